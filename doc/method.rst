@@ -1,0 +1,350 @@
+Characterisation method
+=======================
+
+Design
+------
+
+zapcorn drives libngspice through the shared-library interface of ``sharedspice.h``. The library is opened at run time by the libloading crate, as ``libngspice.so.0`` or from the path in ``ZAPCORN_LIBNGSPICE``, and a missing library or symbol (``ngSpice_Init``, ``ngSpice_Command``, ``ngGet_Vec_Info``) stops the worker with an error that names it. Because libngspice keeps global state, each worker is a process of its own and holds one instance, driven from one thread. A command returns when ngspice has finished it. An output line that reports an error, a fatal condition, an interrupted simulation, a timestep too small or a singular matrix fails the command.
+
+A circuit is one model set, one view and one cell. A worker renders the testbench of its circuit, loads it once with ``source circuit.sp`` and runs every job of its list in that session. A job sets the input sources and the load capacitors with ``alter``, runs a new transient and reads its ``meas`` results. After each job ``destroy all`` removes the job's plots to keep memory flat over a long job list. No job loads a circuit of its own.
+
+Results reach Rust through the callbacks given to ``ngSpice_Init``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - callback
+     - use
+   * - SendChar
+     - output lines, searched for errors and kept in the log of the circuit load
+   * - SendInitData
+     - vector names of each new plot
+   * - SendData
+     - one row for every accepted time point of the saved vectors
+   * - ControlledExit
+     - an ngspice exit fails the command that was running
+   * - SendStat, BGThreadRunning
+     - not used
+
+A ``save`` command limits the saved vectors to the output voltages, the input voltages, the input source currents and the currents of the VPWR, VPB and VGND sources. The worker ends with a direct process exit and leaves the library mapped, because libngspice faults in its exit handlers after a shared-library session.
+
+Kit inputs
+----------
+
+Every kit path is formed from ``$PDK_ROOT``. A missing variable, directory or file is an error that names the path.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 55 25
+
+   * - input
+     - path under ``$PDK_ROOT``
+     - used for
+   * - model library
+     - ``sky130A/libs.tech/combined/sky130.lib.spice``
+     - ``.lib`` line, section tt
+   * - cell netlists
+     - ``sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice``
+     - plain view
+   * - shipped Liberty
+     - ``sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib``
+     - header, grids, functions, cell and pin attributes
+
+The header of the shipped tt_025C_1v80 library is read with its units, measurement thresholds, slew derate, nominal conditions, operating conditions, voltage map, ``switching_power_split_model`` and table templates. Its operating_conditions group tt_025C_1v80 (1.80 V, 25 C) is the written corner and sets ``.param vdd`` and ``.temp`` of the testbench. For each cell the area, footprint, pg_pin groups, pin directions, functions and tables are read. Every table keeps the index_1 and index_2 written in it, because the delay and power tables of a cell need not share an index. A table without an index of its own takes the index of its template.
+
+The function of each output is checked against the netlist of each view before any table is built. Every assignment of the inputs is applied, and the output is read from a DC operating point (``op``). A level above 90 % of VDD reads as 1, and a level below 10 % of VDD reads as 0. A level between the two, a missing assignment or a level that differs from the function stops the run with an error that names the assignment.
+
+Views
+-----
+
+Both views are characterised by the same code. The view is an axis of the job list, and both views share the testbench, the measurements and the gates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 40 45
+
+   * - view
+     - netlist
+     - origin
+   * - plain
+     - ``build/netlists/plain/CELL.spice``
+     - the cell's subcircuit as it stands in the kit's cell netlist
+   * - extracted
+     - ``build/extracted/CELL.spice``
+     - written by ``signoff extract signoff/extracted.toml CELL``
+
+The extracted netlist is the netlist that signoff simulates with ``parasitics = "c"``. zapcorn runs ``signoff extract`` from the project root when the file is missing, and fails when the command does not write it. The kit's plain netlists give their transistors no ``ad``, ``as``, ``pd`` or ``ps`` and hold no wiring capacitance, which the extracted netlists carry.
+
+Extracted netlist against signoff's
+-----------------------------------
+
+The netlist that zapcorn simulates in the extracted view is compared with the netlist that the signoff arcs check simulates, and the result of the comparison is recorded below.
+
+.. comparison result: to be filled by the lead
+
+Arcs and states
+---------------
+
+For every input pin and every assignment of the other inputs (the side state), the function of each output is evaluated with the pin at 0 and at 1. An output whose value differs gives a sensitized (arc, state) pair, which is positive when the output follows the input. When no output differs, the side state is a hidden-power state of that pin. Side states are counted in binary, with the first of the other pins in the cell's input order as the most significant bit. A side state is written as a when string in the same order (``!B&!C&D_N``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Liberty group
+     - content
+   * - ``timing()`` on the output, with related_pin and timing_type combinational
+     - delay tables of the slowest sensitizing state at each point, and transition tables of the largest transition over the states, taken apart from the delay. timing_sense is positive_unate or negative_unate when every state gives the same sense, and non_unate otherwise. No when is written.
+   * - ``internal_power()`` on the output, one for each related_pin
+     - rise_power and fall_power by output edge, each the mean energy over the sensitizing states
+   * - ``internal_power()`` on the input pin with when
+     - one group for each hidden-power state, rise_power and fall_power by input edge
+
+The enumerator gives these counts for the characterised cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - cell
+     - sensitized (arc, state) pairs
+     - hidden-power states
+   * - sky130_fd_sc_hd__nor4b_4
+     - 4
+     - 28
+   * - sky130_fd_sc_hd__a2bb2o_1
+     - 12
+     - 20
+
+Testbench
+---------
+
+Every circuit is rendered from ``templates/cell.sp``.
+
+.. code-block:: text
+
+   * zapcorn {view} {cell} at {corner}, {vdd} V, {temp} C
+   {models}
+   .include "{netlist}"
+   .temp {temp}
+   .param vdd={vdd}
+   xdut {nodes} {cell}
+   vvpwr vpwr 0 {vdd}
+   vvpb vpb 0 {vdd}
+   vvgnd vgnd 0 0
+   vvnb vnb 0 0
+   {inputs}
+   {loads}
+   .option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.8e-09
+   .end
+
+``{models}`` is the line ``.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt`` with ``$PDK_ROOT`` expanded, and ``{nodes}`` lists the subcircuit's ports in their netlist order. Each input pin is driven by a PWL source named ``v`` and the pin (``va`` for A), and each output is loaded by a capacitor named ``cload_`` and the pin. VPWR, VPB, VGND and VNB have a source each, and the current of every supply is measured apart. The session sets ``ngbehavior=hsa`` and ``ng_nomodcheck`` before the circuit is loaded. A rendering that leaves a placeholder or names a port that the subcircuit lacks is an error.
+
+The ``.option`` line is the line of the decks that the signoff arcs check writes. Both simulations then use the same integration method and tolerances, so a difference between a written table and signoff's run comes from the characterisation and not from the solver settings.
+
+The switching input is a linear ramp over the full swing whose 20 % to 80 % time equals the index value. With the slew thresholds and derate read from the shipped header (20 %, 80 %, 1.0) the full ramp lasts index/0.6. The other inputs are held at their side-state levels. Every output carries the load of the point, and a hidden-power point loads every output with the smallest load index of the cell.
+
+One transient serves one (state, slew, load) point and carries the rising and then the falling input edge. The rising ramp starts at 50 ps, the falling ramp one period later, and the transient stops one period after that. The period is
+
+   period = full ramp + 3·D + 1 ns
+
+where D is the largest of the kit's cell_rise, cell_fall, rise_transition and fall_transition of that arc, interpolated at the point. D is zero at a hidden-power point, which has no arc. The period only sizes the transient. When an energy window does not close, the period is doubled and the transient is run again, at most twice.
+
+The transient is ``tran STEP STOP 0 MAX``. STEP is the full ramp divided by 10, held between 1 ps and 20 ps. MAX is the smaller of half the full ramp and STOP/400, and at least 0.1 ps. The cap of STOP/400 keeps the Simpson and trapezoid integrations of the two energy measures close enough for the measure agreement gate.
+
+Measurements
+------------
+
+Each input edge is measured over its own trace, from the start of its ramp to the start of the next ramp or the end of the transient. The direction of each output edge follows from the output level just before the first ramp.
+
+Delay and transition are measured by ngspice ``meas`` with ``trig`` and ``targ`` at the header's thresholds, both from the start of the edge. The delay runs from the input crossing input_threshold_pct_rise to the output crossing output_threshold_pct_rise. The transition runs between slew_lower_threshold_pct_rise and slew_upper_threshold_pct_rise and is divided by slew_derate_from_library. The rise thresholds serve both edges, which is exact for the shipped header because its rise and fall thresholds are equal. A delay or transition that is not positive voids the point.
+
+The energy window opens at the start of the input ramp. It closes at the first sample after which two conditions hold to the end of the trace:
+
+- the timed output stays within 0.1 % of the swing of the rail that it switches to, and
+- the VPWR current stays within 0.1 % of its peak deviation from the static level, or within 1 nA where that is larger.
+
+A hidden-power edge has no output condition. The static level is the time-weighted mean of the VPWR current over the last 10 % of the period. The window must close before that span begins, and the output must end within 0.1 % of the swing of its rail. A window that does not close is retried with a longer period as given under Testbench. An output away from its rail voids the point.
+
+The two energy measures use the same window and differ in the integration and in the source of the samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - quantity
+     - first measure
+     - second measure
+   * - samples
+     - the saved vectors, inside ngspice
+     - the SendData rows, in Rust
+   * - charge Q over the window
+     - ``meas tran integ i(vvpwr)``, Simpson's rule in ngspice 45
+     - trapezoid rule
+   * - static current I\ :sub:`s`
+     - ``meas tran avg i(vvpwr)`` over the static span
+     - trapezoid mean over the static span
+   * - supply energy
+     - −VDD·(Q − I\ :sub:`s`·T)
+     - −VDD·(Q − I\ :sub:`s`·T)
+
+T is the window length. ngspice gives the current of a source that delivers power a negative sign, hence the minus. The second measure reads no ``meas`` result. The shipped header sets ``switching_power_split_model : "true"``, so both measures subtract half of C\ :sub:`load`·VDD² from the supply energy on both output edges, once for each output that toggles. Hidden-power energy has no load term. The written tables hold the first measure, and the second measure serves the unseen energy and measure agreement gates.
+
+The energy of VPB over the window is recorded and is not added to the internal energy.
+
+Pin capacitance is the charge delivered by the switching input's source over the window divided by VDD, with the rising and falling input edges taken apart (rise_capacitance, fall_capacitance), and capacitance is their mean. It is measured at the middle slew of the kit grid of each arc and hidden-power state of the pin (index n/2, counted from 0) and at the smallest load index, and averaged over every state simulated there, sensitizing and hidden alike.
+
+Each job leaves one record in ``records.jsonl``, which holds these fields for each of its two edges, in pJ, pC and ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - field
+     - content
+   * - outputs
+     - for each toggling output its edge, delay and transition
+   * - energy_measure
+     - first measure after the split
+   * - energy_stream
+     - second measure after the split
+   * - supply
+     - second-measure supply energy before the split
+   * - bias
+     - VPB energy over the window
+   * - ground_charge
+     - charge into VGND over the window
+   * - input_charge
+     - charge from the switching input's source over the window
+   * - window_ns
+     - length of the energy window
+
+A failed transient or measure voids its point. The record keeps the error, the run reports it and nothing is filled in. A table that needs the point cannot be built, and the run fails.
+
+Grids and refinement
+--------------------
+
+The grid of a timing arc is the union of the indices of the kit's delay table and power table for that related pin. The kit points are kept. Index values within 1e-5 relative of each other are one simulated point, and the delay table's value is the one written. A hidden-power state takes the index_1 of the kit's input power table of its pin.
+
+The first stage simulates every kit point of every state together with the geometric centre of every grid cell, at the geometric mean of its two slews and of its two loads (the arithmetic mean where an index value is not positive). A centre whose delay, transition or energy misses the bilinear interpolation of its four corners by more than half the gate's bound adds its slew as a row and its load as a column of that arc.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - quantity
+     - a centre misses beyond
+   * - cell_rise, cell_fall, rise_transition, fall_transition
+     - 2.5 % or 1 ps, whichever is larger
+   * - rise_power, fall_power
+     - 2.5 % or 0.25 fJ, whichever is larger
+
+The added rows and columns apply to every state of the arc, and a hidden-power state gains the slew of its centre. The new grid points and the centres of the new grid cells are then simulated. Refinement runs three passes at most and stops early when a pass adds nothing. The report lists every arc and hidden-power state whose centres still miss after the last pass, with their slews and loads.
+
+The unseen points are taken from the final grid. Each interval from a to b contributes the point a\ :sup:`0.7`·b\ :sup:`0.3`, which is 0.3 of the interval in log space, on both axes and including the last interval. Every combination of unseen slew and unseen load is simulated fresh for every state in a stage of its own, and no table is built from these points.
+
+Tables are read as OpenSTA reads them. An index value within 1e-5 relative of a table entry reads the entry, and any other point is interpolated bilinearly in the index values, with linear extrapolation outside the index.
+
+Gates
+-----
+
+The bounds are read from ``spec/accuracy.toml``. Each gate is evaluated for every cell of every view.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 20 40
+
+   * - gate
+     - figure
+     - bound
+     - compares
+   * - kit_power_median
+     - median of abs(ours − kit) / max(abs(kit), 0.5 fJ)
+     - 35 % plain, 20 % extracted
+     - every entry of the shipped internal_power tables of the cell with the written table read at the same point. Each input-pin group with when is compared with the kit's input-pin group of that pin.
+   * - unseen_energy
+     - worst error over the allowance
+     - 5 % or 0.5 fJ, whichever is larger
+     - the written energy table at each unseen point with the second measure of the fresh run there, for arcs and hidden-power states
+   * - unseen_timing
+     - worst error over the allowance
+     - 5 % or 2 ps, whichever is larger
+     - the written delay and transition tables at each unseen point with the fresh delay and transition there, taken over the states as the tables are
+   * - measure_agreement
+     - worst difference over the allowance
+     - 0.1 % or 0.05 fJ, whichever is larger
+     - the first and second energy measure of each edge of every state at every point of the final grids
+
+A gate whose figure is an error over its allowance passes at 1 or below. An unseen point that failed counts as an infinite error. The report gives every gate's figure with its worst item, and error histograms against the kit and against the unseen runs, with the share of the power error that the input-pin groups carry.
+
+A gate miss fails the run unless the committed ``signoff/pending`` holds a row whose key is ``VIEW:liberty:CELL/tt/present`` (VIEW is ``plain`` or ``extracted``, and ``*`` matches any text in VIEW and CELL). The cell is then left out of that view's library, and the report names the pending line. zapcorn reads the pending list and never writes it. A failed point or a table that cannot be built fails the run in every case.
+
+Liberty output
+--------------
+
+Each view that keeps at least one cell is written to ``build/lib/VIEW/tt_025C_1v80/zapcorn_sky130_fd_sc_hd__tt_025C_1v80.lib`` with the library name ``zapcorn_sky130_fd_sc_hd__tt_025C_1v80``. A view without a cell writes no library and removes an earlier one. The file is written to a temporary name and renamed into place.
+
+The header is that of the shipped library with the written corner. The defines, simple and complex attributes, templates and voltage map are taken in file order, and ``technology("cmos")`` is added. default_operating_conditions, nom_process, nom_temperature and nom_voltage come from the written corner, and its operating_conditions group is the only one written. default_wire_load is left out, because no wire_load group is written. No table value is copied from the shipped library.
+
+normalized_driver_waveform ``ramp`` is computed from the ramp and not copied. Its index_1 holds the slews of the header's transition templates and every characterised slew, index_2 holds the normalized voltages 0, 0.5 and 1, and each value is the voltage times slew/0.6, the time at which the linear ramp reaches that voltage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - item
+     - content
+   * - area, cell_footprint
+     - from the shipped cell
+   * - pg_pin groups
+     - VPWR, VGND, VPB and VNB with pg_type, voltage_name, related_bias_pin and physical_connection as in the kit
+   * - related_power_pin, related_ground_pin
+     - on every signal pin, as in the kit
+   * - function
+     - as in the kit, after the DC truth-table check
+   * - capacitance, rise_capacitance, fall_capacitance
+     - on every input pin, as measured
+   * - max_transition
+     - on every input pin, the largest last slew index of its tables
+   * - max_capacitance
+     - on every output pin, the last load index of its tables (the smallest over its arcs)
+   * - ``timing()``
+     - NLDM cell_rise, cell_fall, rise_transition and fall_transition on the final grid, templates named as in the kit
+   * - ``internal_power()``
+     - on outputs one group for each related_pin, on inputs one group for each when, rise_power and fall_power in pJ
+
+Job control
+-----------
+
+``zapcorn run`` plans the jobs and hands them to worker processes (``zapcorn worker``). ``--jobs N`` sets the number of workers running at once, and its default is the number of cores. A run passes through the stages grid (the DC points, kit grids and centres), refine1 to refine3 and unseen. In each stage the jobs without a record are grouped by circuit. A group of n jobs is split into ceil(n/250) workers, at most N, and every worker loads the same circuit.
+
+Each worker owns a run folder ``build/runs/RUN/wNNN/``, numbered across the stages of the run. The folder of a run name is emptied when the run starts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - file
+     - content
+   * - ``circuit.json``, ``jobs.json``
+     - the circuit and the job list handed to the worker
+   * - ``circuit.sp``, ``.spiceinit``
+     - the rendered testbench and the ngspice settings
+   * - ``records.jsonl``
+     - one record per job, appended as each job ends to keep the finished jobs through a crash
+   * - ``ngspice.txt``
+     - the ngspice output of the circuit load and the errors of failed jobs
+   * - ``summary.json``
+     - circuit loads, load time, transients and transient time
+   * - ``worker.out``, ``worker.err``
+     - the worker's own output
+
+A progress bar shows the jobs done over the jobs planned in each stage. Every limit is a count (three refinement passes, two retries, 250 jobs a worker, the transient step cap) and none is a time. A worker that exits with an error or leaves jobs without a record is counted as a failure, and the run fails.
+
+The report is written to ``build/reports/RUN/report.md`` with every edge record in ``points.csv``. It gives the views, cells and workers, the circuit loads with their load time, the transients, the mean transient time, the failed points, the refinement passes, the centres still missing, the gate lines and the histograms.
+
+Not built yet
+-------------
+
+The corner expansion and its equivalence proof, the corner families, Monte Carlo, the three-state arcs of ebufn_2, the split of fa_1 events that switch two outputs, leakage, the design-level check, the fault entries and the cells other than nor4b_4 and a2bb2o_1 are not built. Each is listed in ``signoff/pending``.

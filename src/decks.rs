@@ -1,0 +1,154 @@
+use anyhow::{bail, Result};
+use serde::{Deserialize, Serialize};
+use std::path::PathBuf;
+
+pub const CELL_TEMPLATE: &str = include_str!("../templates/cell.sp");
+
+/// One loaded circuit: a model set, a view and a cell.
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct Circuit {
+    pub view: String,
+    pub corner: String,
+    pub cell: String,
+    pub vdd: f64,
+    pub temp: f64,
+    /// model lines, such as a .lib line into the kit's sky130.lib.spice
+    pub models: Vec<String>,
+    pub netlist: PathBuf,
+    pub ports: Vec<String>,
+    pub inputs: Vec<String>,
+    pub outputs: Vec<String>,
+}
+
+pub fn node(port: &str) -> String {
+    port.to_ascii_lowercase()
+}
+
+pub fn source(pin: &str) -> String {
+    format!("v{}", node(pin))
+}
+
+pub fn load(pin: &str) -> String {
+    format!("cload_{}", node(pin))
+}
+
+pub fn render(template: &str, circuit: &Circuit) -> Result<String> {
+    for supply in ["VPWR", "VGND", "VPB", "VNB"] {
+        if !circuit.ports.iter().any(|p| p == supply) {
+            bail!("{} has no port {supply}", circuit.cell);
+        }
+    }
+    for pin in circuit.inputs.iter().chain(&circuit.outputs) {
+        if !circuit.ports.iter().any(|p| p == pin) {
+            bail!("{} has no port {pin} in its netlist", circuit.cell);
+        }
+    }
+    let nodes: Vec<String> = circuit.ports.iter().map(|p| node(p)).collect();
+    let inputs: Vec<String> = circuit
+        .inputs
+        .iter()
+        .map(|pin| format!("{} {} 0 pwl(0 0 1 0)", source(pin), node(pin)))
+        .collect();
+    let loads: Vec<String> = circuit
+        .outputs
+        .iter()
+        .map(|pin| format!("{} {} 0 1f", load(pin), node(pin)))
+        .collect();
+    let values = [
+        ("view", circuit.view.clone()),
+        ("cell", circuit.cell.clone()),
+        ("corner", circuit.corner.clone()),
+        ("vdd", format!("{}", circuit.vdd)),
+        ("temp", format!("{}", circuit.temp)),
+        ("models", circuit.models.join("\n")),
+        ("netlist", circuit.netlist.display().to_string()),
+        ("nodes", nodes.join(" ")),
+        ("inputs", inputs.join("\n")),
+        ("loads", loads.join("\n")),
+    ];
+    let mut text = template.to_string();
+    for (key, value) in values {
+        text = text.replace(&format!("{{{key}}}"), &value);
+    }
+    if let Some(start) = text.find('{') {
+        let rest = &text[start..];
+        let end = rest.find('}').map_or(rest.len(), |e| e + 1);
+        bail!("template keeps an unknown placeholder {}", &rest[..end]);
+    }
+    Ok(text)
+}
+
+/// ngspice vector form of a piecewise-linear source, for `alter @v[pwl] = [...]`.
+pub fn pwl_vector(points: &[(f64, f64)]) -> String {
+    let body: Vec<String> = points.iter().map(|(t, v)| format!("{t:e} {v}")).collect();
+    format!("[ {} ]", body.join(" "))
+}
+
+/// A level held from time zero.
+pub fn constant(level: f64) -> Vec<(f64, f64)> {
+    vec![(0.0, level), (1.0, level)]
+}
+
+/// A rising ramp at `first` and a falling one at `second`, each lasting `full` (s).
+pub fn edge_pair(vdd: f64, first: f64, second: f64, full: f64) -> Vec<(f64, f64)> {
+    vec![
+        (0.0, 0.0),
+        (first, 0.0),
+        (first + full, vdd),
+        (second, vdd),
+        (second + full, 0.0),
+        (second + 1.0, 0.0),
+    ]
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn circuit() -> Circuit {
+        Circuit {
+            view: "plain".into(),
+            corner: "tt".into(),
+            cell: "test_inv".into(),
+            vdd: 1.8,
+            temp: 25.0,
+            models: vec![".lib \"models.lib\" tt".into()],
+            netlist: PathBuf::from("cell.spice"),
+            ports: ["A", "VGND", "VNB", "VPB", "VPWR", "Y"].map(String::from).to_vec(),
+            inputs: vec!["A".into()],
+            outputs: vec!["Y".into()],
+        }
+    }
+
+    #[test]
+    fn renders_every_placeholder() {
+        let text = render(CELL_TEMPLATE, &circuit()).unwrap();
+        assert!(text.starts_with("* zapcorn plain test_inv"));
+        assert!(text.contains("xdut a vgnd vnb vpb vpwr y test_inv"));
+        assert!(text.contains("va a 0 pwl(0 0 1 0)"));
+        assert!(text.contains("cload_y y 0 1f"));
+        assert!(!text.contains('{'));
+    }
+
+    #[test]
+    fn unknown_placeholder_fails() {
+        assert!(render("{cell} {nosuch}", &circuit()).is_err());
+    }
+
+    #[test]
+    fn missing_port_fails() {
+        let mut bad = circuit();
+        bad.inputs.push("B".into());
+        assert!(render(CELL_TEMPLATE, &bad).is_err());
+        let mut bad = circuit();
+        bad.ports.retain(|p| p != "VPB");
+        assert!(render(CELL_TEMPLATE, &bad).is_err());
+    }
+
+    #[test]
+    fn edge_pair_ramps() {
+        let points = edge_pair(1.8, 1e-10, 2e-9, 5e-11);
+        assert_eq!(points[2], (1.5e-10, 1.8));
+        assert_eq!(points[4], (2.05e-9, 0.0));
+    }
+}

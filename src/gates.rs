@@ -1,0 +1,786 @@
+use std::fmt;
+use std::path::Path;
+
+use anyhow::{bail, Context, Result};
+use serde::Deserialize;
+
+use crate::tables::relative_error;
+
+// accuracy bounds
+
+#[derive(Clone, Debug, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Accuracy {
+    pub kit_power_median: KitPowerMedian,
+    pub unseen_energy: UnseenEnergy,
+    pub unseen_timing: UnseenTiming,
+    pub measure_agreement: MeasureAgreement,
+    pub timed_paths: TimedPaths,
+    pub expansion: Expansion,
+}
+
+#[derive(Clone, Debug, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct KitPowerMedian {
+    pub plain_pct: f64,
+    pub extracted_pct: f64,
+    pub floor_fj: f64,
+}
+
+#[derive(Clone, Debug, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct UnseenEnergy {
+    pub pct: f64,
+    pub floor_fj: f64,
+}
+
+#[derive(Clone, Debug, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct UnseenTiming {
+    pub pct: f64,
+    pub floor_ps: f64,
+}
+
+#[derive(Clone, Debug, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct MeasureAgreement {
+    pub pct: f64,
+    pub floor_fj: f64,
+}
+
+#[derive(Clone, Debug, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct TimedPaths {
+    pub pct: f64,
+}
+
+#[derive(Clone, Debug, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Expansion {
+    pub relative: f64,
+}
+
+impl Accuracy {
+    fn bounds(&self) -> [(&'static str, f64); 11] {
+        [
+            (
+                "kit_power_median.plain_pct",
+                self.kit_power_median.plain_pct,
+            ),
+            (
+                "kit_power_median.extracted_pct",
+                self.kit_power_median.extracted_pct,
+            ),
+            ("kit_power_median.floor_fj", self.kit_power_median.floor_fj),
+            ("unseen_energy.pct", self.unseen_energy.pct),
+            ("unseen_energy.floor_fj", self.unseen_energy.floor_fj),
+            ("unseen_timing.pct", self.unseen_timing.pct),
+            ("unseen_timing.floor_ps", self.unseen_timing.floor_ps),
+            ("measure_agreement.pct", self.measure_agreement.pct),
+            (
+                "measure_agreement.floor_fj",
+                self.measure_agreement.floor_fj,
+            ),
+            ("timed_paths.pct", self.timed_paths.pct),
+            ("expansion.relative", self.expansion.relative),
+        ]
+    }
+}
+
+pub fn parse_accuracy(text: &str) -> Result<Accuracy> {
+    let accuracy: Accuracy = toml::from_str(text)?;
+    for (key, bound) in accuracy.bounds() {
+        if !bound.is_finite() || bound < 0.0 {
+            bail!("{key} = {bound} is not a finite, non-negative bound");
+        }
+    }
+    Ok(accuracy)
+}
+
+pub fn read_accuracy(path: &Path) -> Result<Accuracy> {
+    let text = std::fs::read_to_string(path)
+        .with_context(|| format!("cannot read accuracy bounds {}", path.display()))?;
+    parse_accuracy(&text).with_context(|| format!("bad accuracy bounds in {}", path.display()))
+}
+
+// statistics
+
+/// Median, with the mean of the middle two for an even count. An empty slice has none,
+/// and a NaN is refused because it would sort to an arbitrary place.
+pub fn median(values: &[f64]) -> Result<Option<f64>> {
+    if let Some(position) = values.iter().position(|value| value.is_nan()) {
+        bail!("median of {} values: value {position} is NaN", values.len());
+    }
+    if values.is_empty() {
+        return Ok(None);
+    }
+
+    let mut sorted = values.to_vec();
+    sorted.sort_by(|a, b| a.total_cmp(b));
+    let middle = sorted.len() / 2;
+    if sorted.len() % 2 == 1 {
+        Ok(Some(sorted[middle]))
+    } else {
+        Ok(Some((sorted[middle - 1] + sorted[middle]) / 2.0))
+    }
+}
+
+/// Median of |ours - kit| / max(|kit|, floor) in percent over (ours, kit) pairs in fJ.
+pub fn kit_power_median(pairs: &[(f64, f64)], floor: f64) -> Result<Option<f64>> {
+    if let Some(position) = pairs
+        .iter()
+        .position(|(ours, kit)| !ours.is_finite() || !kit.is_finite())
+    {
+        let (ours, kit) = pairs[position];
+        bail!("kit power pair {position} is not finite (ours {ours} fJ, kit {kit} fJ)");
+    }
+    let errors: Vec<f64> = pairs
+        .iter()
+        .map(|&(ours, kit)| 100.0 * relative_error(ours, kit, floor))
+        .collect();
+    median(&errors)
+}
+
+// worst point
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Check {
+    pub item: String,
+    pub ours: f64,
+    pub reference: f64,
+    pub allowed: f64,
+}
+
+impl Check {
+    /// Error as a multiple of the allowance; above 1 fails. A NaN or a zero allowance
+    /// with any error counts as infinite, so a broken point is always the worst one.
+    pub fn excess(&self) -> f64 {
+        let excess = (self.ours - self.reference).abs() / self.allowed;
+        if excess.is_nan() {
+            if self.ours == self.reference {
+                0.0
+            } else {
+                f64::INFINITY
+            }
+        } else {
+            excess.abs()
+        }
+    }
+}
+
+pub fn worst(checks: &[Check]) -> Option<&Check> {
+    let mut worst: Option<&Check> = None;
+    for check in checks {
+        match worst {
+            Some(kept) if check.excess() <= kept.excess() => {}
+            _ => worst = Some(check),
+        }
+    }
+    worst
+}
+
+// gate results
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct GateResult {
+    pub gate: String,
+    pub view: String,
+    pub cell: String,
+    pub figure: f64,
+    pub bound: f64,
+    pub unit: String,
+    pub pass: bool,
+    pub worst_item: Option<String>,
+}
+
+fn number(value: f64) -> String {
+    if value == 0.0 || !value.is_finite() {
+        return format!("{value}");
+    }
+    if value.abs() < 0.01 || value.abs() >= 1e6 {
+        return format!("{value:.3e}");
+    }
+    let fixed = format!("{value:.3}");
+    fixed
+        .trim_end_matches('0')
+        .trim_end_matches('.')
+        .to_string()
+}
+
+fn with_unit(value: f64, unit: &str) -> String {
+    if unit.is_empty() {
+        number(value)
+    } else {
+        format!("{} {unit}", number(value))
+    }
+}
+
+impl fmt::Display for GateResult {
+    fn fmt(&self, formatter: &mut fmt::Formatter<'_>) -> fmt::Result {
+        write!(
+            formatter,
+            "{} {} {} {} {} (bound {})",
+            if self.pass { "PASS" } else { "FAIL" },
+            self.gate,
+            self.view,
+            self.cell,
+            with_unit(self.figure, &self.unit),
+            with_unit(self.bound, &self.unit),
+        )?;
+        if let Some(item) = &self.worst_item {
+            write!(formatter, " worst {item}")?;
+        }
+        Ok(())
+    }
+}
+
+// pending list
+
+const GATE_NAMES: [&str; 7] = [
+    "kit_power_median",
+    "unseen_energy",
+    "unseen_timing",
+    "measure_agreement",
+    "timed_paths",
+    "expansion",
+    "reference",
+];
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct PendingRow {
+    pub key: String,
+    pub reason: String,
+    pub line: usize,
+}
+
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct Pending {
+    pub rows: Vec<PendingRow>,
+}
+
+pub fn parse_pending(text: &str) -> Result<Pending> {
+    let mut rows: Vec<PendingRow> = Vec::new();
+    for (number, raw) in text.lines().enumerate() {
+        let line = number + 1;
+        let trimmed = raw.trim();
+        if trimmed.is_empty() || trimmed.starts_with('#') {
+            continue;
+        }
+
+        let (key, reason) = match trimmed.split_once(char::is_whitespace) {
+            Some((key, reason)) => (key, reason.trim()),
+            None => (trimmed, ""),
+        };
+        if reason.is_empty() {
+            bail!("line {line}: row {key} gives no reason");
+        }
+        if let Some(earlier) = rows.iter().find(|row| row.key == key) {
+            bail!(
+                "line {line}: key {key} is already listed on line {}",
+                earlier.line
+            );
+        }
+        rows.push(PendingRow {
+            key: key.to_string(),
+            reason: reason.to_string(),
+            line,
+        });
+    }
+    Ok(Pending { rows })
+}
+
+pub fn read_pending(path: &Path) -> Result<Pending> {
+    let text = std::fs::read_to_string(path)
+        .with_context(|| format!("cannot read pending list {}", path.display()))?;
+    parse_pending(&text).with_context(|| format!("bad pending list {}", path.display()))
+}
+
+/// `*` matches any run of characters, including none.
+fn glob_match(pattern: &str, text: &str) -> bool {
+    let pattern: Vec<char> = pattern.chars().collect();
+    let text: Vec<char> = text.chars().collect();
+    let (mut p, mut t) = (0, 0);
+    let mut star: Option<(usize, usize)> = None;
+    while t < text.len() {
+        if p < pattern.len() && pattern[p] == '*' {
+            star = Some((p, t));
+            p += 1;
+        } else if p < pattern.len() && pattern[p] == text[t] {
+            p += 1;
+            t += 1;
+        } else if let Some((star_p, star_t)) = star {
+            p = star_p + 1;
+            t = star_t + 1;
+            star = Some((star_p, star_t + 1));
+        } else {
+            return false;
+        }
+    }
+    pattern[p..].iter().all(|&c| c == '*')
+}
+
+// a key of the form CONFIG:liberty:CELL/CORNER/present
+fn liberty_key(key: &str) -> Option<(&str, &str, &str)> {
+    let mut parts = key.splitn(3, ':');
+    let config = parts.next()?;
+    if parts.next()? != "liberty" {
+        return None;
+    }
+    let mut path = parts.next()?.split('/');
+    let cell = path.next()?;
+    let corner = path.next()?;
+    if path.next()? != "present" || path.next().is_some() {
+        return None;
+    }
+    Some((config, cell, corner))
+}
+
+impl Pending {
+    pub fn cell_left_out(&self, config: &str, cell: &str, corner: &str) -> Option<&PendingRow> {
+        self.rows.iter().find(|row| match liberty_key(&row.key) {
+            Some((key_config, key_cell, key_corner)) => {
+                key_corner == corner && glob_match(key_config, config) && glob_match(key_cell, cell)
+            }
+            None => false,
+        })
+    }
+
+    /// Rows that excuse an accuracy gate rather than a single cell.
+    pub fn gate_rows(&self) -> Vec<&PendingRow> {
+        self.rows
+            .iter()
+            .filter(|row| {
+                row.key.contains("kit_median")
+                    || row.key.split(':').any(|part| GATE_NAMES.contains(&part))
+            })
+            .collect()
+    }
+}
+
+// error histogram
+
+const BIN_EDGES: [f64; 7] = [1.0, 2.0, 5.0, 10.0, 20.0, 50.0, 100.0];
+const BIN_LABELS: [&str; 8] = [
+    "0-1", "1-2", "2-5", "5-10", "10-20", "20-50", "50-100", ">100",
+];
+const BAR_WIDTH: usize = 40;
+
+/// Text histogram of absolute errors in percent. A value on a bin edge goes to the
+/// upper bin. NaN errors are counted on a line of their own and kept out of the bins.
+pub fn histogram(title: &str, errors_pct: &[f64]) -> String {
+    let mut text = format!("{title}\n");
+    if errors_pct.is_empty() {
+        text.push_str("  no points\n");
+        return text;
+    }
+
+    let magnitudes: Vec<f64> = errors_pct
+        .iter()
+        .filter(|error| !error.is_nan())
+        .map(|error| error.abs())
+        .collect();
+    let not_numbers = errors_pct.len() - magnitudes.len();
+
+    let mut counts = [0usize; 8];
+    for magnitude in &magnitudes {
+        let bin = BIN_EDGES.partition_point(|&edge| edge <= *magnitude);
+        counts[bin] += 1;
+    }
+
+    // bars
+    let largest = counts.iter().copied().max().unwrap_or(0).max(1);
+    for (label, count) in BIN_LABELS.iter().zip(counts) {
+        let mut bar = count * BAR_WIDTH / largest;
+        if count > 0 && bar == 0 {
+            bar = 1;
+        }
+        let line = format!("  {label:>8} % {count:>7} {}", "#".repeat(bar));
+        text.push_str(line.trim_end());
+        text.push('\n');
+    }
+    if not_numbers > 0 {
+        text.push_str(&format!("  {not_numbers} not a number\n"));
+    }
+
+    // summary
+    let median = median(&magnitudes).ok().flatten();
+    let max = magnitudes
+        .iter()
+        .copied()
+        .fold(None, |kept: Option<f64>, value| {
+            Some(kept.map_or(value, |kept| kept.max(value)))
+        });
+    let show =
+        |value: Option<f64>| value.map_or("none".to_string(), |v| format!("{} %", number(v)));
+    text.push_str(&format!(
+        "  count {}, median {}, max {}\n",
+        errors_pct.len(),
+        show(median),
+        show(max)
+    ));
+    text
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use std::path::PathBuf;
+
+    const GOOD: &str = "
+[kit_power_median]
+plain_pct = 35.0
+extracted_pct = 20
+floor_fj = 0.5
+[unseen_energy]
+pct = 5.0
+floor_fj = 0.5
+[unseen_timing]
+pct = 5.0
+floor_ps = 2.0
+[measure_agreement]
+pct = 0.1
+floor_fj = 0.05
+[timed_paths]
+pct = 10.0
+[expansion]
+relative = 1e-6
+";
+
+    fn error_text<T: fmt::Debug>(result: Result<T>) -> String {
+        format!("{:#}", result.unwrap_err())
+    }
+
+    #[test]
+    fn reads_project_bounds() {
+        let path = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("spec/accuracy.toml");
+        let accuracy = read_accuracy(&path).unwrap();
+        assert!(accuracy.kit_power_median.plain_pct > 0.0);
+        assert!(accuracy.kit_power_median.extracted_pct > 0.0);
+        assert!(accuracy.expansion.relative > 0.0);
+    }
+
+    #[test]
+    fn parses_good_bounds() {
+        let accuracy = parse_accuracy(GOOD).unwrap();
+        assert_eq!(accuracy.kit_power_median.extracted_pct, 20.0);
+        assert_eq!(accuracy.unseen_timing.floor_ps, 2.0);
+        assert_eq!(accuracy.expansion.relative, 1e-6);
+    }
+
+    #[test]
+    fn missing_bounds_file_fails() {
+        let error = error_text(read_accuracy(Path::new("spec/nokit_accuracy.toml")));
+        assert!(error.contains("nokit_accuracy.toml"), "{error}");
+    }
+
+    #[test]
+    fn garbled_bounds_fail() {
+        let missing = GOOD.replace("floor_ps = 2.0\n", "");
+        assert!(error_text(parse_accuracy(&missing)).contains("floor_ps"));
+
+        let unknown = GOOD.replace("[timed_paths]\n", "[timed_paths]\nslack_ps = 3\n");
+        assert!(error_text(parse_accuracy(&unknown)).contains("slack_ps"));
+
+        let unknown_table = format!("{GOOD}\n[nokit]\npct = 1\n");
+        assert!(error_text(parse_accuracy(&unknown_table)).contains("nokit"));
+
+        let text = GOOD.replace("pct = 10.0", "pct = \"10\"");
+        assert!(parse_accuracy(&text).is_err());
+
+        let negative = GOOD.replace("relative = 1e-6", "relative = -1e-6");
+        assert!(error_text(parse_accuracy(&negative)).contains("expansion.relative"));
+
+        let infinite = GOOD.replace("pct = 0.1", "pct = inf");
+        assert!(error_text(parse_accuracy(&infinite)).contains("measure_agreement.pct"));
+
+        assert!(parse_accuracy("[kit_power_median\nplain_pct = 35").is_err());
+        assert!(parse_accuracy("").is_err());
+    }
+
+    #[test]
+    fn median_odd_even_and_order() {
+        assert_eq!(median(&[]).unwrap(), None);
+        assert_eq!(median(&[4.0]).unwrap(), Some(4.0));
+        assert_eq!(median(&[9.0, 1.0, 5.0]).unwrap(), Some(5.0));
+        assert_eq!(median(&[1.0, 5.0, 9.0]).unwrap(), Some(5.0));
+        assert_eq!(median(&[8.0, 1.0, 2.0, 4.0]).unwrap(), Some(3.0));
+        assert_eq!(median(&[1.0, 2.0, 4.0, 8.0]).unwrap(), Some(3.0));
+        assert!(error_text(median(&[1.0, f64::NAN])).contains("NaN"));
+    }
+
+    #[test]
+    fn kit_power_median_uses_floor() {
+        // errors 10 %, 50 %, 40 % (kit below floor 0.5 uses 0.5)
+        let pairs = [(110.0, 100.0), (3.0, 2.0), (0.3, 0.1)];
+        let figure = kit_power_median(&pairs, 0.5).unwrap().unwrap();
+        assert!((figure - 40.0).abs() < 1e-9, "{figure}");
+
+        let reversed: Vec<_> = pairs.iter().rev().copied().collect();
+        let figure = kit_power_median(&reversed, 0.5).unwrap().unwrap();
+        assert!((figure - 40.0).abs() < 1e-9, "{figure}");
+
+        assert_eq!(kit_power_median(&[], 0.5).unwrap(), None);
+        assert!(kit_power_median(&[(f64::NAN, 1.0)], 0.5).is_err());
+    }
+
+    fn check(item: &str, ours: f64, reference: f64, allowed: f64) -> Check {
+        Check {
+            item: item.into(),
+            ours,
+            reference,
+            allowed,
+        }
+    }
+
+    #[test]
+    fn worst_picks_largest_excess_in_either_order() {
+        // excess 0.5 and 2.0
+        let small = check("small", 10.5, 10.0, 1.0);
+        let large = check("large", 8.0, 10.0, 1.0);
+        assert_eq!(
+            worst(&[small.clone(), large.clone()]).unwrap().item,
+            "large"
+        );
+        assert_eq!(
+            worst(&[large.clone(), small.clone()]).unwrap().item,
+            "large"
+        );
+        assert!(worst(&[]).is_none());
+    }
+
+    #[test]
+    fn worst_keeps_first_of_a_tie() {
+        let first = check("first", 11.0, 10.0, 1.0);
+        let second = check("second", 9.0, 10.0, 1.0);
+        assert_eq!(
+            worst(&[first.clone(), second.clone()]).unwrap().item,
+            "first"
+        );
+        assert_eq!(worst(&[second, first]).unwrap().item, "second");
+    }
+
+    #[test]
+    fn broken_point_is_worst() {
+        let normal = check("normal", 30.0, 10.0, 1.0);
+        let broken = check("broken", f64::NAN, 10.0, 1.0);
+        assert_eq!(
+            worst(&[normal.clone(), broken.clone()]).unwrap().item,
+            "broken"
+        );
+        assert_eq!(worst(&[broken, normal]).unwrap().item, "broken");
+        assert_eq!(check("exact", 1.0, 1.0, 0.0).excess(), 0.0);
+        assert_eq!(check("off", 1.1, 1.0, 0.0).excess(), f64::INFINITY);
+    }
+
+    #[test]
+    fn gate_result_line() {
+        let mut result = GateResult {
+            gate: "kit_power_median".into(),
+            view: "plain".into(),
+            cell: "sky130_fd_sc_hd__nor4b_4".into(),
+            figure: 12.3,
+            bound: 35.0,
+            unit: "%".into(),
+            pass: true,
+            worst_item: None,
+        };
+        assert_eq!(
+            result.to_string(),
+            "PASS kit_power_median plain sky130_fd_sc_hd__nor4b_4 12.3 % (bound 35 %)"
+        );
+
+        result.pass = false;
+        result.figure = 36.123456;
+        result.worst_item = Some("A rise".into());
+        assert_eq!(
+            result.to_string(),
+            "FAIL kit_power_median plain sky130_fd_sc_hd__nor4b_4 36.123 % (bound 35 %) worst A rise"
+        );
+
+        result.gate = "expansion".into();
+        result.unit = String::new();
+        result.figure = 2e-7;
+        result.bound = 1e-6;
+        result.pass = true;
+        result.worst_item = None;
+        assert_eq!(
+            result.to_string(),
+            "PASS expansion plain sky130_fd_sc_hd__nor4b_4 2.000e-7 (bound 1.000e-6)"
+        );
+    }
+
+    const PENDING: &str = "
+# rows left out of the gates
+plain:liberty:sky130_fd_sc_hd__dlrtp_1/ss_100C_1v60/present   latch reset arc not yet characterised
+*:liberty:sky130_fd_sc_hd__sdf*/tt_025C_1v80/present  scan flops wait for the sequential benches
+
+extracted:kit_power_median   parasitic kit tables are older than the layout
+plain:kit_median_xor  xor kit tables use a different load model
+";
+
+    #[test]
+    fn pending_cell_matches() {
+        let pending = parse_pending(PENDING).unwrap();
+        assert_eq!(pending.rows.len(), 4);
+
+        let row = pending
+            .cell_left_out("plain", "sky130_fd_sc_hd__dlrtp_1", "ss_100C_1v60")
+            .unwrap();
+        assert_eq!(row.line, 3);
+        assert_eq!(row.reason, "latch reset arc not yet characterised");
+
+        // other view, other corner, other cell
+        assert!(pending
+            .cell_left_out("extracted", "sky130_fd_sc_hd__dlrtp_1", "ss_100C_1v60")
+            .is_none());
+        assert!(pending
+            .cell_left_out("plain", "sky130_fd_sc_hd__dlrtp_1", "tt_025C_1v80")
+            .is_none());
+        assert!(pending
+            .cell_left_out("plain", "sky130_fd_sc_hd__dlrtp_2", "ss_100C_1v60")
+            .is_none());
+    }
+
+    #[test]
+    fn pending_glob_matches() {
+        let pending = parse_pending(PENDING).unwrap();
+        for config in ["plain", "extracted"] {
+            let row = pending
+                .cell_left_out(config, "sky130_fd_sc_hd__sdfxtp_4", "tt_025C_1v80")
+                .unwrap();
+            assert_eq!(row.line, 4);
+        }
+        assert!(pending
+            .cell_left_out("plain", "sky130_fd_sc_hd__sdfxtp_4", "ff_n40C_1v95")
+            .is_none());
+        assert!(pending
+            .cell_left_out("plain", "sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80")
+            .is_none());
+
+        assert!(glob_match("a*c", "abbbc"));
+        assert!(glob_match("*", ""));
+        assert!(!glob_match("a*c", "abcd"));
+        assert!(!glob_match("abc", "ab"));
+    }
+
+    #[test]
+    fn pending_other_key_forms_do_not_match_cells() {
+        let pending = parse_pending(
+            "plain:verilog:sky130_fd_sc_hd__inv_1/tt_025C_1v80/present  other kind\n\
+             plain:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80/absent  other state\n\
+             plain:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80  short path\n",
+        )
+        .unwrap();
+        assert!(pending
+            .cell_left_out("plain", "sky130_fd_sc_hd__inv_1", "tt_025C_1v80")
+            .is_none());
+    }
+
+    #[test]
+    fn pending_gate_rows() {
+        let pending = parse_pending(PENDING).unwrap();
+        let keys: Vec<&str> = pending
+            .gate_rows()
+            .iter()
+            .map(|row| row.key.as_str())
+            .collect();
+        assert_eq!(
+            keys,
+            vec!["extracted:kit_power_median", "plain:kit_median_xor"]
+        );
+
+        let pending = parse_pending(
+            "extracted:reference:sky130_fd_sc_hd__inv_1  old layout\n\
+             plain:timed_paths  sta path through a latch\n\
+             plain:references  not a gate name\n\
+             plain:unseen_energy_extra  not a gate name either\n",
+        )
+        .unwrap();
+        let keys: Vec<&str> = pending
+            .gate_rows()
+            .iter()
+            .map(|row| row.key.as_str())
+            .collect();
+        assert_eq!(
+            keys,
+            vec![
+                "extracted:reference:sky130_fd_sc_hd__inv_1",
+                "plain:timed_paths"
+            ]
+        );
+    }
+
+    #[test]
+    fn pending_garbled_rows_fail() {
+        let error = error_text(parse_pending("# list\nplain:liberty:x/tt/present\n"));
+        assert!(
+            error.contains("line 2") && error.contains("no reason"),
+            "{error}"
+        );
+
+        let error = error_text(parse_pending("a:b  first\n\na:b  second\n"));
+        assert!(
+            error.contains("line 3") && error.contains("line 1"),
+            "{error}"
+        );
+
+        let error = error_text(read_pending(Path::new("signoff/nokit.pending")));
+        assert!(error.contains("nokit.pending"), "{error}");
+
+        assert!(parse_pending("").unwrap().rows.is_empty());
+    }
+
+    fn bin_count(text: &str, label: &str) -> usize {
+        let line = text
+            .lines()
+            .find(|line| line.split_whitespace().next() == Some(label))
+            .unwrap();
+        line.split_whitespace().nth(2).unwrap().parse().unwrap()
+    }
+
+    #[test]
+    fn histogram_bins_edges_upward() {
+        let text = histogram("unseen energy", &[5.0, 4.999, 100.0, 0.0]);
+        assert_eq!(bin_count(&text, "5-10"), 1);
+        assert_eq!(bin_count(&text, "2-5"), 1);
+        assert_eq!(bin_count(&text, ">100"), 1);
+        assert_eq!(bin_count(&text, "50-100"), 0);
+        assert_eq!(bin_count(&text, "0-1"), 1);
+        assert!(text.starts_with("unseen energy\n"));
+        assert!(
+            text.contains("count 4, median 4.999 %, max 100 %"),
+            "{text}"
+        );
+    }
+
+    #[test]
+    fn histogram_uses_magnitude() {
+        let text = histogram("kit power", &[-12.0, 3.0]);
+        assert_eq!(bin_count(&text, "10-20"), 1);
+        assert_eq!(bin_count(&text, "2-5"), 1);
+        assert!(text.contains("max 12 %"), "{text}");
+    }
+
+    #[test]
+    fn histogram_bar_scale() {
+        let mut errors = vec![0.5; 80];
+        errors.push(30.0);
+        let text = histogram("scale", &errors);
+        let longest = text
+            .lines()
+            .map(|line| line.matches('#').count())
+            .max()
+            .unwrap();
+        assert_eq!(longest, 40);
+        let line = text.lines().find(|line| line.contains("20-50")).unwrap();
+        assert_eq!(line.matches('#').count(), 1);
+    }
+
+    #[test]
+    fn histogram_empty_and_nan() {
+        assert!(histogram("empty", &[]).contains("no points"));
+        let text = histogram("broken", &[f64::NAN, 1.5]);
+        assert!(text.contains("1 not a number"), "{text}");
+        assert_eq!(bin_count(&text, "1-2"), 1);
+    }
+}

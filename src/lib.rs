@@ -1,0 +1,12 @@
+pub mod arcs;
+pub mod decks;
+pub mod gates;
+pub mod kit;
+pub mod liberty;
+pub mod logic;
+pub mod measure;
+pub mod model;
+pub mod ngspice;
+pub mod run;
+pub mod tables;
+pub mod worker;

@@ -1,0 +1,1422 @@
+use crate::arcs::{self, ArcState, HiddenState};
+use crate::decks::Circuit;
+use crate::gates::{self, Accuracy, Check, GateResult};
+use crate::kit::{self, KitPaths};
+use crate::liberty;
+use crate::logic;
+use crate::model::{Cell, Library, OperatingConditions, Pin, Power, Table, Timing};
+use crate::tables;
+use crate::worker::{Job, JobKind, Record};
+use anyhow::{anyhow, bail, Context, Result};
+use std::collections::{BTreeMap, HashMap};
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+use std::process::{Child, Command};
+use std::time::{Duration, Instant};
+
+pub const DEFAULT_CELLS: [&str; 2] = ["sky130_fd_sc_hd__nor4b_4", "sky130_fd_sc_hd__a2bb2o_1"];
+pub const VIEWS: [&str; 2] = ["plain", "extracted"];
+pub const KIT_CORNER: &str = "tt_025C_1v80";
+pub const CONFIG_CORNER: &str = "tt";
+pub const LIBRARY_NAME: &str = "zapcorn_sky130_fd_sc_hd__tt_025C_1v80";
+/// Refinement passes at most.
+pub const PASSES: usize = 3;
+/// Index values this close (relative) are one simulated point.
+const SAME_POINT: f64 = 1e-5;
+/// Jobs a worker takes before a circuit group is split over more workers.
+const JOBS_PER_WORKER: usize = 250;
+
+#[derive(Clone, Debug)]
+pub struct Options {
+    pub root: PathBuf,
+    pub views: Vec<String>,
+    pub cells: Vec<String>,
+    pub workers: usize,
+    pub name: String,
+}
+
+/// Where a job's result is filed: one (arc, state) or hidden state at one point.
+#[derive(Clone, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+struct Key {
+    view: String,
+    cell: String,
+    input: String,
+    side: String,
+    slew: u64,
+    load: u64,
+}
+
+fn bits(value: f64) -> u64 {
+    // points that agree within SAME_POINT share a key
+    let rounded = format!("{:.5e}", value);
+    rounded.parse::<f64>().unwrap_or(value).to_bits()
+}
+
+#[derive(Default)]
+struct Counters {
+    loads: usize,
+    load_seconds: f64,
+    transients: usize,
+    transient_seconds: f64,
+    failed: Vec<String>,
+}
+
+/// Timing arc of one input to one output, with its states and its grid.
+#[derive(Clone, Debug)]
+struct ArcPlan {
+    input: String,
+    output: String,
+    states: Vec<ArcState>,
+    slews: Vec<f64>,
+    loads: Vec<f64>,
+    kit_slews: Vec<f64>,
+    kit_loads: Vec<f64>,
+}
+
+#[derive(Clone, Debug)]
+struct HiddenPlan {
+    state: HiddenState,
+    slews: Vec<f64>,
+    kit_slews: Vec<f64>,
+    load: f64,
+}
+
+struct CellPlan {
+    view: String,
+    kit_cell: Cell,
+    circuit: Circuit,
+    arcs: Vec<ArcPlan>,
+    hidden: Vec<HiddenPlan>,
+    inputs: Vec<String>,
+}
+
+struct Session {
+    options: Options,
+    header: crate::model::Header,
+    vdd: f64,
+    records: HashMap<Key, Record>,
+    counters: Counters,
+    run_dir: PathBuf,
+    batch: usize,
+}
+
+pub fn characterise(options: Options) -> Result<bool> {
+    let started = Instant::now();
+    let root = options.root.clone();
+    let accuracy = gates::read_accuracy(&root.join("spec/accuracy.toml"))?;
+    let pending = gates::read_pending(&root.join("signoff/pending"))?;
+    let paths = KitPaths::from_env()?;
+    let names: Vec<&str> = options.cells.iter().map(String::as_str).collect();
+    let kit_library = kit::read_liberty(&paths.liberty(KIT_CORNER), &names)?;
+    let header = kit_library.header.clone();
+    let corner = header
+        .operating_conditions
+        .iter()
+        .find(|c| c.name == KIT_CORNER)
+        .cloned()
+        .ok_or_else(|| anyhow!("the kit's {KIT_CORNER} library has no operating_conditions {KIT_CORNER}"))?;
+    let run_dir = root.join("build/runs").join(&options.name);
+    if run_dir.exists() {
+        std::fs::remove_dir_all(&run_dir).with_context(|| format!("clearing {}", run_dir.display()))?;
+    }
+    std::fs::create_dir_all(&run_dir)?;
+
+    let mut plans = Vec::new();
+    for view in &options.views {
+        for cell in &kit_library.cells {
+            plans.push(plan_cell(&root, &paths, view, cell, &corner)?);
+        }
+    }
+    let mut context = Session {
+        options: options.clone(),
+        header: header.clone(),
+        vdd: corner.voltage,
+        records: HashMap::new(),
+        counters: Counters::default(),
+        run_dir: run_dir.clone(),
+        batch: 0,
+    };
+
+    // truth tables and the kit grids with their cell centres
+    let mut jobs = Vec::new();
+    for plan in &plans {
+        jobs.extend(dc_jobs(plan));
+        jobs.extend(grid_jobs(&context, plan));
+    }
+    execute(&mut context, &plans, jobs, "grid")?;
+    for plan in &plans {
+        check_truth(&context, plan)?;
+    }
+
+    // refinement passes
+    let mut refinement = Vec::new();
+    for pass in 1..=PASSES {
+        let mut jobs = Vec::new();
+        let mut added = 0;
+        for plan in plans.iter_mut() {
+            let (rows, new_jobs) = refine(&context, plan, &accuracy);
+            added += rows;
+            jobs.extend(new_jobs);
+        }
+        refinement.push(format!("pass {pass}: {added} rows or columns added"));
+        if jobs.is_empty() {
+            break;
+        }
+        execute(&mut context, &plans, jobs, &format!("refine{pass}"))?;
+    }
+    let worst_midpoints: Vec<String> = plans.iter().flat_map(|plan| midpoint_misses(&context, plan, &accuracy)).collect();
+
+    // unseen points, simulated fresh
+    let mut jobs = Vec::new();
+    for plan in &plans {
+        jobs.extend(unseen_jobs(&context, plan));
+    }
+    execute(&mut context, &plans, jobs, "unseen")?;
+
+    // tables, gates and libraries
+    let mut report = String::new();
+    let mut all_pass = true;
+    let mut gate_lines = Vec::new();
+    let mut histograms = String::new();
+    let mut written: BTreeMap<String, Vec<Cell>> = BTreeMap::new();
+    for plan in &plans {
+        let cell = match build_cell(&context, plan) {
+            Ok(cell) => cell,
+            Err(error) => {
+                all_pass = false;
+                gate_lines.push(format!("FAIL tables {} {}: {error:#}", plan.view, plan.kit_cell.name));
+                continue;
+            }
+        };
+        let results = evaluate(&context, plan, &cell, &accuracy, &mut histograms)?;
+        for result in &results {
+            gate_lines.push(result.to_string());
+        }
+        match decide(&results, &pending, &plan.view, &plan.kit_cell.name) {
+            Decision::Write => written.entry(plan.view.clone()).or_default().push(cell),
+            Decision::LeaveOut(line) => gate_lines.push(line),
+            Decision::Fail(line) => {
+                gate_lines.push(line);
+                all_pass = false;
+            }
+        }
+    }
+    if !context.counters.failed.is_empty() {
+        all_pass = false;
+    }
+
+    for (view, cells) in &written {
+        let library = Library { header: header.clone(), cells: cells.clone() };
+        let slews = driver_slews(&header, &plans);
+        let waveform = liberty::driver_waveform(&slews, header.thresholds.slew_lower_rise_pct, header.thresholds.slew_upper_rise_pct);
+        let text = liberty::write_library(&library, LIBRARY_NAME, &corner, &waveform)?;
+        let path = root.join("build/lib").join(view).join(KIT_CORNER).join(format!("{LIBRARY_NAME}.lib"));
+        liberty::write_file(&path, &text)?;
+        gate_lines.push(format!("wrote {} ({} cells)", path.strip_prefix(&root).unwrap_or(&path).display(), cells.len()));
+    }
+    for view in &options.views {
+        if !written.contains_key(view) {
+            let path = root.join("build/lib").join(view).join(KIT_CORNER).join(format!("{LIBRARY_NAME}.lib"));
+            let _ = std::fs::remove_file(&path);
+            gate_lines.push(format!("no library written for {view}"));
+        }
+    }
+
+    let counters = &context.counters;
+    let mean = if counters.transients > 0 { counters.transient_seconds / counters.transients as f64 } else { 0.0 };
+    writeln!(report, "# zapcorn run {}\n", options.name)?;
+    writeln!(report, "views: {}", options.views.join(" "))?;
+    writeln!(report, "cells: {}", options.cells.join(" "))?;
+    writeln!(report, "workers: {}", options.workers)?;
+    writeln!(report, "circuit loads: {} ({:.1} s)", counters.loads, counters.load_seconds)?;
+    writeln!(report, "transients: {}", counters.transients)?;
+    writeln!(report, "mean transient time: {:.3} s", mean)?;
+    writeln!(report, "failed points: {}", counters.failed.len())?;
+    for failure in counters.failed.iter().take(20) {
+        writeln!(report, "  {failure}")?;
+    }
+    writeln!(report, "wall time: {:.0} s\n", started.elapsed().as_secs_f64())?;
+    writeln!(report, "## refinement\n")?;
+    for line in &refinement {
+        writeln!(report, "{line}")?;
+    }
+    for line in worst_midpoints.iter() {
+        writeln!(report, "{line}")?;
+    }
+    writeln!(report, "\n## gates\n")?;
+    for line in &gate_lines {
+        writeln!(report, "{line}")?;
+    }
+    writeln!(report, "\n## histograms\n\n{histograms}")?;
+    let report_dir = root.join("build/reports").join(&options.name);
+    std::fs::create_dir_all(&report_dir)?;
+    std::fs::write(report_dir.join("report.md"), &report)?;
+    write_records(&context, &report_dir)?;
+    println!("{report}");
+    Ok(all_pass)
+}
+
+#[derive(Debug, PartialEq)]
+enum Decision {
+    Write,
+    LeaveOut(String),
+    Fail(String),
+}
+
+/// A cell that misses a gate is left out only where the committed pending list names it.
+fn decide(results: &[GateResult], pending: &gates::Pending, view: &str, cell: &str) -> Decision {
+    let misses: Vec<&str> = results.iter().filter(|r| !r.pass).map(|r| r.gate.as_str()).collect();
+    if misses.is_empty() {
+        return Decision::Write;
+    }
+    match pending.cell_left_out(view, cell, CONFIG_CORNER) {
+        Some(row) => Decision::LeaveOut(format!(
+            "LEFT OUT {view} {cell}: missed {}; signoff/pending line {} names it ({})",
+            misses.join(", "),
+            row.line,
+            row.reason
+        )),
+        None => Decision::Fail(format!(
+            "FAIL {view} {cell}: missed {} and signoff/pending has no row {view}:liberty:{cell}/{CONFIG_CORNER}/present",
+            misses.join(", ")
+        )),
+    }
+}
+
+fn driver_slews(header: &crate::model::Header, plans: &[CellPlan]) -> Vec<f64> {
+    let mut slews = header
+        .templates
+        .iter()
+        .filter(|t| t.variables.first().map_or(false, |v| v.contains("transition")))
+        .flat_map(|t| t.indices.first().cloned().unwrap_or_default())
+        .filter(|v| *v > 0.0 && *v < 100.0)
+        .collect::<Vec<f64>>();
+    for plan in plans {
+        for arc in &plan.arcs {
+            slews = tables::merge_index(&slews, &arc.slews);
+        }
+        for hidden in &plan.hidden {
+            slews = tables::merge_index(&slews, &hidden.slews);
+        }
+    }
+    tables::merge_index(&[], &slews).into_iter().filter(|v| *v >= 1e-4).collect()
+}
+
+fn plan_cell(root: &Path, paths: &KitPaths, view: &str, cell: &Cell, corner: &OperatingConditions) -> Result<CellPlan> {
+    let netlist = match view {
+        "plain" => {
+            let subckt = kit::read_subckt(&paths.cell_spice, &cell.name)?;
+            let path = root.join("build/netlists/plain").join(format!("{}.spice", cell.name));
+            std::fs::create_dir_all(path.parent().unwrap())?;
+            std::fs::write(&path, format!("* {} from the kit's cell netlist\n{}\n", cell.name, subckt.text))?;
+            path
+        }
+        "extracted" => {
+            let path = root.join("build/extracted").join(format!("{}.spice", cell.name));
+            if !path.exists() {
+                let status = Command::new("signoff")
+                    .args(["extract", "signoff/extracted.toml", &cell.name])
+                    .current_dir(root)
+                    .status()
+                    .context("running signoff extract (is signoff on PATH?)")?;
+                if !status.success() || !path.exists() {
+                    bail!("signoff extract signoff/extracted.toml {} did not write {}", cell.name, path.display());
+                }
+            }
+            path
+        }
+        other => bail!("unknown view {other}: the views are plain and extracted"),
+    };
+    let subckt = kit::read_subckt(&netlist, &cell.name)?;
+    let inputs: Vec<String> = cell.inputs().iter().map(|p| p.name.clone()).collect();
+    let mut functions = Vec::new();
+    for pin in cell.outputs() {
+        let text = pin.function.as_deref().ok_or_else(|| anyhow!("{} pin {} has no function", cell.name, pin.name))?;
+        let expr = logic::parse(text.trim_matches('"')).with_context(|| format!("{} pin {}", cell.name, pin.name))?;
+        functions.push((pin.name.clone(), expr));
+    }
+    let found = arcs::enumerate(&inputs, &functions).with_context(|| format!("arcs of {}", cell.name))?;
+    let model_lib = paths.model_lib.display().to_string();
+    let circuit = Circuit {
+        view: view.to_string(),
+        corner: KIT_CORNER.to_string(),
+        cell: cell.name.clone(),
+        vdd: corner.voltage,
+        temp: corner.temperature,
+        models: vec![format!(".lib \"{model_lib}\" tt")],
+        netlist,
+        ports: subckt.ports.clone(),
+        inputs: inputs.clone(),
+        outputs: functions.iter().map(|(name, _)| name.clone()).collect(),
+    };
+
+    let mut arc_plans: Vec<ArcPlan> = Vec::new();
+    for state in &found.timing {
+        if let Some(plan) = arc_plans.iter_mut().find(|a| a.input == state.input && a.output == state.output) {
+            plan.states.push(state.clone());
+            continue;
+        }
+        let output = cell.pin(&state.output).ok_or_else(|| anyhow!("{} has no pin {}", cell.name, state.output))?;
+        let timing = output
+            .timing
+            .iter()
+            .find(|t| t.related_pin == state.input)
+            .ok_or_else(|| anyhow!("{} {}: the kit has no timing group for related pin {}", cell.name, state.output, state.input))?;
+        let delay = timing
+            .cell_rise
+            .as_ref()
+            .or(timing.cell_fall.as_ref())
+            .ok_or_else(|| anyhow!("{} {} from {}: no delay table in the kit", cell.name, state.output, state.input))?;
+        let power = output.power.iter().find(|p| p.related_pin.as_deref() == Some(state.input.as_str()));
+        let power_table = power.and_then(|p| p.rise_power.as_ref().or(p.fall_power.as_ref()));
+        let (power_slews, power_loads) =
+            power_table.map(|t| (t.index_1.clone(), t.index_2.clone())).unwrap_or_else(|| (delay.index_1.clone(), delay.index_2.clone()));
+        let slews = merge_close(&delay.index_1, &power_slews);
+        let loads = merge_close(&delay.index_2, &power_loads);
+        arc_plans.push(ArcPlan {
+            input: state.input.clone(),
+            output: state.output.clone(),
+            states: vec![state.clone()],
+            kit_slews: slews.clone(),
+            kit_loads: loads.clone(),
+            slews,
+            loads,
+        });
+    }
+    let smallest_load = arc_plans.iter().filter_map(|a| a.loads.first().copied()).fold(f64::INFINITY, f64::min);
+    let smallest_load = if smallest_load.is_finite() { smallest_load } else { 0.0005 };
+    let mut hidden = Vec::new();
+    for state in &found.hidden {
+        let pin = cell.pin(&state.input).ok_or_else(|| anyhow!("{} has no pin {}", cell.name, state.input))?;
+        let table = pin
+            .power
+            .iter()
+            .find_map(|p| p.rise_power.as_ref().or(p.fall_power.as_ref()))
+            .ok_or_else(|| anyhow!("{} pin {}: the kit has no input power table to take a grid from", cell.name, pin.name))?;
+        hidden.push(HiddenPlan { state: state.clone(), slews: table.index_1.clone(), kit_slews: table.index_1.clone(), load: smallest_load });
+    }
+    Ok(CellPlan { view: view.to_string(), kit_cell: cell.clone(), circuit, arcs: arc_plans, hidden, inputs })
+}
+
+/// Union of two indices, where values within SAME_POINT are one point and the first index's value is kept.
+fn merge_close(first: &[f64], second: &[f64]) -> Vec<f64> {
+    let mut merged: Vec<f64> = first.to_vec();
+    for &value in second {
+        if !merged.iter().any(|&m| (m - value).abs() <= SAME_POINT * m.abs().max(value.abs())) {
+            merged.push(value);
+        }
+    }
+    merged.sort_by(|a, b| a.partial_cmp(b).unwrap());
+    merged
+}
+
+fn side_text(side: &[(String, bool)]) -> String {
+    side.iter().map(|(p, v)| format!("{p}={}", u8::from(*v))).collect::<Vec<_>>().join(",")
+}
+
+fn key(view: &str, cell: &str, input: &str, side: &[(String, bool)], slew: f64, load: f64) -> Key {
+    Key { view: view.into(), cell: cell.into(), input: input.into(), side: side_text(side), slew: bits(slew), load: bits(load) }
+}
+
+struct Planned {
+    key: Key,
+    job: Job,
+}
+
+fn dc_jobs(plan: &CellPlan) -> Vec<Planned> {
+    let count = plan.inputs.len();
+    (0..(1usize << count))
+        .map(|code| {
+            let side: Vec<(String, bool)> =
+                plan.inputs.iter().enumerate().map(|(k, pin)| (pin.clone(), code >> (count - 1 - k) & 1 == 1)).collect();
+            Planned {
+                key: key(&plan.view, &plan.kit_cell.name, "", &side, 0.0, 0.0),
+                job: Job {
+                    id: 0,
+                    kind: JobKind::Dc,
+                    input: String::new(),
+                    side,
+                    toggles: vec![],
+                    slew: 0.0,
+                    full_ramp: 0.0,
+                    load: 0.0,
+                    other_load: 0.0,
+                    period: 0.0,
+                    input_share: 0.5,
+                    output_share: 0.5,
+                    slew_lower: 0.2,
+                    slew_upper: 0.8,
+                    slew_derate: 1.0,
+                },
+            }
+        })
+        .collect()
+}
+
+fn edge_job(context: &Session, plan: &CellPlan, input: &str, side: &[(String, bool)], toggles: Vec<String>, slew: f64, load: f64) -> Planned {
+    let t = &context.header.thresholds;
+    let share = (t.slew_upper_rise_pct - t.slew_lower_rise_pct) / 100.0;
+    let full_ramp = slew * 1e-9 * t.slew_derate / share;
+    let period = full_ramp + settle_estimate(plan, input, toggles.first().map(String::as_str), slew, load);
+    Planned {
+        key: key(&plan.view, &plan.kit_cell.name, input, side, slew, load),
+        job: Job {
+            id: 0,
+            kind: JobKind::Edge,
+            input: input.to_string(),
+            side: side.to_vec(),
+            toggles,
+            slew,
+            full_ramp,
+            load,
+            other_load: load,
+            period,
+            input_share: t.input_threshold_share(),
+            output_share: t.output_rise_pct / 100.0,
+            slew_lower: t.slew_lower_rise_pct / 100.0,
+            slew_upper: t.slew_upper_rise_pct / 100.0,
+            slew_derate: t.slew_derate,
+        },
+    }
+}
+
+trait Shares {
+    fn input_threshold_share(&self) -> f64;
+}
+
+impl Shares for crate::model::Thresholds {
+    fn input_threshold_share(&self) -> f64 {
+        self.input_rise_pct / 100.0
+    }
+}
+
+/// Settling time after the input ramp, from the kit's own delay and transition at that point;
+/// it only sizes the transient, and a window that does not close is retried longer.
+fn settle_estimate(plan: &CellPlan, input: &str, output: Option<&str>, slew: f64, load: f64) -> f64 {
+    let mut longest: f64 = 0.0;
+    if let Some(output) = output.and_then(|o| plan.kit_cell.pin(o)) {
+        if let Some(timing) = output.timing.iter().find(|t| t.related_pin == input) {
+            for table in [&timing.cell_rise, &timing.cell_fall, &timing.rise_transition, &timing.fall_transition].into_iter().flatten() {
+                longest = longest.max(tables::interpolate(table, slew, load));
+            }
+        }
+    }
+    (3.0 * longest.max(0.0) + 1.0) * 1e-9
+}
+
+fn grid_jobs(context: &Session, plan: &CellPlan) -> Vec<Planned> {
+    let mut jobs = Vec::new();
+    for arc in &plan.arcs {
+        let centres_1 = tables::geometric_midpoints(&arc.slews);
+        let centres_2 = tables::geometric_midpoints(&arc.loads);
+        for state in &arc.states {
+            for &slew in &arc.slews {
+                for &load in &arc.loads {
+                    jobs.push(edge_job(context, plan, &arc.input, &state.side, vec![arc.output.clone()], slew, load));
+                }
+            }
+            for &slew in &centres_1 {
+                for &load in &centres_2 {
+                    jobs.push(edge_job(context, plan, &arc.input, &state.side, vec![arc.output.clone()], slew, load));
+                }
+            }
+        }
+    }
+    for hidden in &plan.hidden {
+        for &slew in hidden.slews.iter().chain(tables::geometric_midpoints(&hidden.slews).iter()) {
+            jobs.push(edge_job(context, plan, &hidden.state.input, &hidden.state.side, vec![], slew, hidden.load));
+        }
+    }
+    jobs
+}
+
+fn unseen_jobs(context: &Session, plan: &CellPlan) -> Vec<Planned> {
+    let mut jobs = Vec::new();
+    for arc in &plan.arcs {
+        for state in &arc.states {
+            for &slew in &tables::unseen_points(&arc.slews) {
+                for &load in &tables::unseen_points(&arc.loads) {
+                    jobs.push(edge_job(context, plan, &arc.input, &state.side, vec![arc.output.clone()], slew, load));
+                }
+            }
+        }
+    }
+    for hidden in &plan.hidden {
+        for &slew in &tables::unseen_points(&hidden.slews) {
+            jobs.push(edge_job(context, plan, &hidden.state.input, &hidden.state.side, vec![], slew, hidden.load));
+        }
+    }
+    jobs
+}
+
+/// Runs the planned jobs that have no record yet, grouped by circuit and split over workers.
+fn execute(context: &mut Session, plans: &[CellPlan], planned: Vec<Planned>, stage: &str) -> Result<()> {
+    let mut groups: BTreeMap<(String, String), Vec<Planned>> = BTreeMap::new();
+    let mut seen = std::collections::HashSet::new();
+    for item in planned {
+        if context.records.contains_key(&item.key) || !seen.insert(item.key.clone()) {
+            continue;
+        }
+        groups.entry((item.key.view.clone(), item.key.cell.clone())).or_default().push(item);
+    }
+    let total: usize = groups.values().map(Vec::len).sum();
+    if total == 0 {
+        return Ok(());
+    }
+    let executable = std::env::current_exe()?;
+    let mut shards: Vec<(PathBuf, Vec<Key>)> = Vec::new();
+    for ((view, cell), items) in groups {
+        let plan = plans
+            .iter()
+            .find(|p| p.view == view && p.kit_cell.name == cell)
+            .ok_or_else(|| anyhow!("no plan for {view} {cell}"))?;
+        let pieces = items.len().div_ceil(JOBS_PER_WORKER).clamp(1, context.options.workers.max(1));
+        let size = items.len().div_ceil(pieces);
+        for chunk in items.chunks(size) {
+            context.batch += 1;
+            let folder = context.run_dir.join(format!("w{:03}", context.batch));
+            std::fs::create_dir_all(&folder)?;
+            let jobs: Vec<Job> = chunk.iter().enumerate().map(|(id, p)| Job { id, ..p.job.clone() }).collect();
+            std::fs::write(folder.join("circuit.json"), serde_json::to_string_pretty(&plan.circuit)?)?;
+            std::fs::write(folder.join("jobs.json"), serde_json::to_string(&jobs)?)?;
+            shards.push((folder, chunk.iter().map(|p| p.key.clone()).collect()));
+        }
+    }
+
+    let bar = indicatif::ProgressBar::new(total as u64);
+    bar.set_style(
+        indicatif::ProgressStyle::with_template("{prefix:>8} [{bar:40}] {pos}/{len} jobs, {elapsed}")
+            .unwrap_or_else(|_| indicatif::ProgressStyle::default_bar())
+            .progress_chars("=> "),
+    );
+    bar.set_prefix(stage.to_string());
+    let mut waiting: Vec<usize> = (0..shards.len()).rev().collect();
+    let mut running: Vec<(usize, Child)> = Vec::new();
+    let mut failures = Vec::new();
+    loop {
+        while running.len() < context.options.workers.max(1) {
+            let Some(index) = waiting.pop() else { break };
+            let folder = &shards[index].0;
+            let child = Command::new(&executable)
+                .arg("worker")
+                .arg(folder.join("circuit.json"))
+                .arg(folder.join("jobs.json"))
+                .arg(folder.join("records.jsonl"))
+                .env("OMP_NUM_THREADS", "1")
+                .stdout(std::fs::File::create(folder.join("worker.out"))?)
+                .stderr(std::fs::File::create(folder.join("worker.err"))?)
+                .spawn()
+                .with_context(|| format!("starting a worker in {}", folder.display()))?;
+            running.push((index, child));
+        }
+        if running.is_empty() {
+            break;
+        }
+        std::thread::sleep(Duration::from_millis(300));
+        let mut still = Vec::new();
+        for (index, mut child) in running {
+            match child.try_wait()? {
+                Some(status) if !status.success() => failures.push(format!("worker {} exited with {status}", shards[index].0.display())),
+                Some(_) => {}
+                None => still.push((index, child)),
+            }
+        }
+        running = still;
+        let done: usize = shards.iter().map(|(folder, _)| count_lines(&folder.join("records.jsonl"))).sum();
+        bar.set_position(done as u64);
+    }
+    bar.finish();
+
+    for (folder, keys) in &shards {
+        let text = std::fs::read_to_string(folder.join("records.jsonl")).unwrap_or_default();
+        let mut got = 0;
+        for line in text.lines() {
+            let record: Record = serde_json::from_str(line).with_context(|| format!("record in {}", folder.display()))?;
+            let key = keys.get(record.id).ok_or_else(|| anyhow!("record id {} out of range in {}", record.id, folder.display()))?;
+            context.counters.transients += record.transients;
+            context.counters.transient_seconds += record.seconds;
+            if let Some(error) = &record.error {
+                context.counters.failed.push(format!("{} {} {} [{}] slew {:e} load {:e}: {error}", key.view, key.cell, key.input, key.side, f64::from_bits(key.slew), f64::from_bits(key.load)));
+            }
+            context.records.insert(key.clone(), record);
+            got += 1;
+        }
+        if got < keys.len() {
+            context.counters.failed.push(format!("{}: {} of {} jobs have no record", folder.display(), keys.len() - got, keys.len()));
+        }
+        if let Ok(summary) = std::fs::read_to_string(folder.join("summary.json")) {
+            if let Ok(summary) = serde_json::from_str::<crate::worker::Summary>(&summary) {
+                context.counters.loads += summary.loads;
+                context.counters.load_seconds += summary.load_seconds;
+            }
+        }
+    }
+    context.counters.failed.extend(failures);
+    Ok(())
+}
+
+fn count_lines(path: &Path) -> usize {
+    std::fs::read(path).map(|b| b.iter().filter(|&&c| c == b'\n').count()).unwrap_or(0)
+}
+
+fn check_truth(context: &Session, plan: &CellPlan) -> Result<()> {
+    for output in &plan.circuit.outputs {
+        let pin = plan.kit_cell.pin(output).ok_or_else(|| anyhow!("no pin {output}"))?;
+        let expr = logic::parse(pin.function.as_deref().unwrap_or_default().trim_matches('"'))?;
+        let mut measured = Vec::new();
+        for planned in dc_jobs(plan) {
+            let record = context
+                .records
+                .get(&planned.key)
+                .ok_or_else(|| anyhow!("{} {}: DC point [{}] was not simulated", plan.view, plan.kit_cell.name, planned.key.side))?;
+            if let Some(error) = &record.error {
+                bail!("{} {}: DC point [{}] failed: {error}", plan.view, plan.kit_cell.name, planned.key.side);
+            }
+            let level = record.levels.iter().find(|(p, _)| p == output).map(|(_, v)| *v).ok_or_else(|| anyhow!("no level of {output}"))?;
+            let assignment: BTreeMap<String, bool> = planned.job.side.iter().cloned().collect();
+            measured.push((assignment, level));
+        }
+        arcs::check_truth_table(output, &expr, &measured, context.vdd)
+            .with_context(|| format!("{} netlist of {} against its Liberty function", plan.view, plan.kit_cell.name))?;
+    }
+    Ok(())
+}
+
+/// Values at one point of an arc: worst delay and transition per output edge and mean energies.
+#[derive(Clone, Copy, Debug, Default)]
+struct ArcPoint {
+    rise_delay: f64,
+    fall_delay: f64,
+    rise_transition: f64,
+    fall_transition: f64,
+    rise_energy: f64,
+    fall_energy: f64,
+    rise_energy_stream: f64,
+    fall_energy_stream: f64,
+}
+
+fn arc_point(context: &Session, view: &str, cell: &str, arc: &ArcPlan, slew: f64, load: f64) -> Option<ArcPoint> {
+    let mut point = ArcPoint::default();
+    let (mut rises, mut falls) = (0.0, 0.0);
+    for state in &arc.states {
+        let record = context.records.get(&key(view, cell, &arc.input, &state.side, slew, load))?;
+        if record.error.is_some() {
+            return None;
+        }
+        for edge in &record.edges {
+            let (_, output_rise, delay, transition) = edge.outputs.iter().find(|o| o.0 == arc.output)?.clone();
+            if output_rise {
+                point.rise_delay = point.rise_delay.max(delay);
+                point.rise_transition = point.rise_transition.max(transition);
+                point.rise_energy += edge.energy_measure;
+                point.rise_energy_stream += edge.energy_stream;
+                rises += 1.0;
+            } else {
+                point.fall_delay = point.fall_delay.max(delay);
+                point.fall_transition = point.fall_transition.max(transition);
+                point.fall_energy += edge.energy_measure;
+                point.fall_energy_stream += edge.energy_stream;
+                falls += 1.0;
+            }
+        }
+    }
+    if rises == 0.0 || falls == 0.0 {
+        return None;
+    }
+    point.rise_energy /= rises;
+    point.fall_energy /= falls;
+    point.rise_energy_stream /= rises;
+    point.fall_energy_stream /= falls;
+    Some(point)
+}
+
+fn hidden_point(context: &Session, view: &str, cell: &str, hidden: &HiddenPlan, slew: f64) -> Option<(f64, f64, f64, f64)> {
+    let record = context.records.get(&key(view, cell, &hidden.state.input, &hidden.state.side, slew, hidden.load))?;
+    if record.error.is_some() || record.edges.len() != 2 {
+        return None;
+    }
+    let rise = record.edges.iter().find(|e| e.input_rise)?;
+    let fall = record.edges.iter().find(|e| !e.input_rise)?;
+    Some((rise.energy_measure, fall.energy_measure, rise.energy_stream, fall.energy_stream))
+}
+
+type Quantity = fn(&ArcPoint) -> f64;
+
+const QUANTITIES: [(&str, Quantity, bool); 6] = [
+    ("cell_rise", |p| p.rise_delay, true),
+    ("cell_fall", |p| p.fall_delay, true),
+    ("rise_transition", |p| p.rise_transition, true),
+    ("fall_transition", |p| p.fall_transition, true),
+    ("rise_power", |p| p.rise_energy, false),
+    ("fall_power", |p| p.fall_energy, false),
+];
+
+fn arc_table(context: &Session, plan: &CellPlan, arc: &ArcPlan, quantity: Quantity, template: &str, slews: &[f64], loads: &[f64]) -> Result<Table> {
+    tables::build_table(template, slews, loads, |i, j| {
+        arc_point(context, &plan.view, &plan.kit_cell.name, arc, slews[i], loads[j]).map(|p| quantity(&p))
+    })
+    .with_context(|| format!("{} {} {} to {}", plan.view, plan.kit_cell.name, arc.input, arc.output))
+}
+
+/// Adds the slew row and load column of every cell centre whose value misses bilinear
+/// interpolation of the current grid by more than half the gate's bound.
+fn refine(context: &Session, plan: &mut CellPlan, accuracy: &Accuracy) -> (usize, Vec<Planned>) {
+    let mut added = 0;
+    let mut jobs = Vec::new();
+    let view = plan.view.clone();
+    let cell = plan.kit_cell.name.clone();
+    let snapshot: Vec<ArcPlan> = plan.arcs.clone();
+    for (index, arc) in snapshot.iter().enumerate() {
+        let (rows, columns) = misses_of_arc(context, &view, &cell, arc, accuracy);
+        if rows.is_empty() && columns.is_empty() {
+            continue;
+        }
+        added += rows.len() + columns.len();
+        let target = &mut plan.arcs[index];
+        target.slews = tables::merge_index(&target.slews, &rows);
+        target.loads = tables::merge_index(&target.loads, &columns);
+        let grown = target.clone();
+        let centres_1 = tables::geometric_midpoints(&grown.slews);
+        let centres_2 = tables::geometric_midpoints(&grown.loads);
+        for state in &grown.states {
+            for &slew in &grown.slews {
+                for &load in &grown.loads {
+                    jobs.push(edge_job(context, plan, &grown.input, &state.side, vec![grown.output.clone()], slew, load));
+                }
+            }
+            for &slew in &centres_1 {
+                for &load in &centres_2 {
+                    jobs.push(edge_job(context, plan, &grown.input, &state.side, vec![grown.output.clone()], slew, load));
+                }
+            }
+        }
+    }
+    let hidden_snapshot = plan.hidden.clone();
+    for (index, hidden) in hidden_snapshot.iter().enumerate() {
+        let rows = hidden_misses(context, &view, &cell, hidden, accuracy);
+        if rows.is_empty() {
+            continue;
+        }
+        added += rows.len();
+        let target = &mut plan.hidden[index];
+        target.slews = tables::merge_index(&target.slews, &rows);
+        let grown = target.clone();
+        for &slew in grown.slews.iter().chain(tables::geometric_midpoints(&grown.slews).iter()) {
+            jobs.push(edge_job(context, plan, &grown.state.input, &grown.state.side, vec![], slew, grown.load));
+        }
+    }
+    (added, jobs)
+}
+
+fn misses_of_arc(context: &Session, view: &str, cell: &str, arc: &ArcPlan, accuracy: &Accuracy) -> (Vec<f64>, Vec<f64>) {
+    let centres_1 = tables::geometric_midpoints(&arc.slews);
+    let centres_2 = tables::geometric_midpoints(&arc.loads);
+    let (mut rows, mut columns) = (Vec::new(), Vec::new());
+    let grid: Vec<Vec<Option<ArcPoint>>> =
+        arc.slews.iter().map(|&s| arc.loads.iter().map(|&l| arc_point(context, view, cell, arc, s, l)).collect()).collect();
+    for (i, &slew) in centres_1.iter().enumerate() {
+        for (j, &load) in centres_2.iter().enumerate() {
+            let Some(centre) = arc_point(context, view, cell, arc, slew, load) else { continue };
+            let corners = [grid[i][j], grid[i][j + 1], grid[i + 1][j], grid[i + 1][j + 1]];
+            if corners.iter().any(Option::is_none) {
+                continue;
+            }
+            for (_, quantity, timing) in QUANTITIES {
+                let table = Table {
+                    template: String::new(),
+                    index_1: vec![arc.slews[i], arc.slews[i + 1]],
+                    index_2: vec![arc.loads[j], arc.loads[j + 1]],
+                    values: corners.iter().map(|c| quantity(&c.unwrap())).collect(),
+                };
+                let estimate = tables::interpolate(&table, slew, load);
+                let (pct, floor) = if timing {
+                    (accuracy.unseen_timing.pct, accuracy.unseen_timing.floor_ps * 1e-3)
+                } else {
+                    (accuracy.unseen_energy.pct, accuracy.unseen_energy.floor_fj * 1e-3)
+                };
+                if !tables::within(quantity(&centre), estimate, pct / 2.0, floor / 2.0) {
+                    rows.push(slew);
+                    columns.push(load);
+                    break;
+                }
+            }
+        }
+    }
+    (tables::merge_index(&[], &rows), tables::merge_index(&[], &columns))
+}
+
+fn hidden_misses(context: &Session, view: &str, cell: &str, hidden: &HiddenPlan, accuracy: &Accuracy) -> Vec<f64> {
+    let mut rows = Vec::new();
+    let centres = tables::geometric_midpoints(&hidden.slews);
+    for (i, &slew) in centres.iter().enumerate() {
+        let (Some(a), Some(b), Some(c)) = (
+            hidden_point(context, view, cell, hidden, hidden.slews[i]),
+            hidden_point(context, view, cell, hidden, hidden.slews[i + 1]),
+            hidden_point(context, view, cell, hidden, slew),
+        ) else {
+            continue;
+        };
+        for (left, right, middle) in [(a.0, b.0, c.0), (a.1, b.1, c.1)] {
+            let table = Table { template: String::new(), index_1: vec![hidden.slews[i], hidden.slews[i + 1]], index_2: vec![], values: vec![left, right] };
+            let estimate = tables::interpolate(&table, slew, 0.0);
+            if !tables::within(middle, estimate, accuracy.unseen_energy.pct / 2.0, accuracy.unseen_energy.floor_fj * 1e-3 / 2.0) {
+                rows.push(slew);
+                break;
+            }
+        }
+    }
+    rows
+}
+
+fn midpoint_misses(context: &Session, plan: &CellPlan, accuracy: &Accuracy) -> Vec<String> {
+    let mut lines = Vec::new();
+    for arc in &plan.arcs {
+        let (rows, columns) = misses_of_arc(context, &plan.view, &plan.kit_cell.name, arc, accuracy);
+        if !rows.is_empty() || !columns.is_empty() {
+            lines.push(format!(
+                "after {PASSES} passes {} {} {} to {}: midpoints still past half the bound at slews {:?} loads {:?}",
+                plan.view, plan.kit_cell.name, arc.input, arc.output, rows, columns
+            ));
+        }
+    }
+    for hidden in &plan.hidden {
+        let rows = hidden_misses(context, &plan.view, &plan.kit_cell.name, hidden, accuracy);
+        if !rows.is_empty() {
+            lines.push(format!(
+                "after {PASSES} passes {} {} {} when {}: midpoints still past half the bound at slews {:?}",
+                plan.view,
+                plan.kit_cell.name,
+                hidden.state.input,
+                arcs::when_string(&hidden.state.side),
+                rows
+            ));
+        }
+    }
+    lines
+}
+
+fn build_cell(context: &Session, plan: &CellPlan) -> Result<Cell> {
+    let kit_cell = &plan.kit_cell;
+    let mut cell = Cell {
+        name: kit_cell.name.clone(),
+        area: kit_cell.area,
+        cell_footprint: kit_cell.cell_footprint.clone(),
+        pg_pins: kit_cell.pg_pins.clone(),
+        pins: Vec::new(),
+    };
+    let power_template = |pin: &Pin, two: bool| -> String {
+        pin.power
+            .iter()
+            .find_map(|p| p.rise_power.as_ref().or(p.fall_power.as_ref()).map(|t| t.template.clone()))
+            .unwrap_or_else(|| if two { "power_outputs_1".into() } else { "power_inputs_1".into() })
+    };
+    for kit_pin in &kit_cell.pins {
+        let mut pin = Pin {
+            name: kit_pin.name.clone(),
+            direction: kit_pin.direction.clone(),
+            function: kit_pin.function.clone(),
+            three_state: kit_pin.three_state.clone(),
+            related_power_pin: kit_pin.related_power_pin.clone(),
+            related_ground_pin: kit_pin.related_ground_pin.clone(),
+            ..Default::default()
+        };
+        if kit_pin.direction == "input" {
+            let (rise, fall) = capacitance(context, plan, &kit_pin.name)?;
+            pin.rise_capacitance = Some(rise);
+            pin.fall_capacitance = Some(fall);
+            pin.capacitance = Some(0.5 * (rise + fall));
+            pin.max_transition = plan
+                .hidden
+                .iter()
+                .filter(|h| h.state.input == kit_pin.name)
+                .flat_map(|h| h.slews.last().copied())
+                .chain(plan.arcs.iter().filter(|a| a.input == kit_pin.name).flat_map(|a| a.slews.last().copied()))
+                .reduce(f64::max);
+            let template = power_template(kit_pin, false);
+            for hidden in plan.hidden.iter().filter(|h| h.state.input == kit_pin.name) {
+                let point = |i: usize| hidden_point(context, &plan.view, &kit_cell.name, hidden, hidden.slews[i]);
+                let rise = tables::build_table(&template, &hidden.slews, &[], |i, _| point(i).map(|p| p.0))?;
+                let fall = tables::build_table(&template, &hidden.slews, &[], |i, _| point(i).map(|p| p.1))?;
+                pin.power.push(Power {
+                    related_pin: None,
+                    when: Some(arcs::when_string(&hidden.state.side)),
+                    rise_power: Some(rise),
+                    fall_power: Some(fall),
+                });
+            }
+        } else {
+            let template = power_template(kit_pin, true);
+            for arc in plan.arcs.iter().filter(|a| a.output == kit_pin.name) {
+                let kit_timing = kit_pin.timing.iter().find(|t| t.related_pin == arc.input);
+                let delay_template = kit_timing
+                    .and_then(|t| t.cell_rise.as_ref().or(t.cell_fall.as_ref()))
+                    .map(|t| t.template.clone())
+                    .unwrap_or_else(|| "del_1_7_7".into());
+                let states: Vec<&ArcState> = arc.states.iter().collect();
+                let sense = arcs::timing_sense(&states)?;
+                let table = |n: usize| arc_table(context, plan, arc, QUANTITIES[n].1, &delay_template, &arc.slews, &arc.loads);
+                pin.timing.push(Timing {
+                    related_pin: arc.input.clone(),
+                    timing_sense: sense.to_string(),
+                    timing_type: "combinational".into(),
+                    when: None,
+                    cell_rise: Some(table(0)?),
+                    cell_fall: Some(table(1)?),
+                    rise_transition: Some(table(2)?),
+                    fall_transition: Some(table(3)?),
+                });
+                let rise = arc_table(context, plan, arc, QUANTITIES[4].1, &template, &arc.slews, &arc.loads)?;
+                let fall = arc_table(context, plan, arc, QUANTITIES[5].1, &template, &arc.slews, &arc.loads)?;
+                pin.power.push(Power { related_pin: Some(arc.input.clone()), when: None, rise_power: Some(rise), fall_power: Some(fall) });
+                pin.max_capacitance = arc.loads.last().copied().map(|l| pin.max_capacitance.map_or(l, |m: f64| m.min(l)));
+            }
+        }
+        cell.pins.push(pin);
+    }
+    Ok(cell)
+}
+
+/// Rise and fall pin capacitance (pF): input charge over swing, at the middle slew of the pin's
+/// grid and the smallest load, averaged over every state simulated there.
+fn capacitance(context: &Session, plan: &CellPlan, pin: &str) -> Result<(f64, f64)> {
+    let mut rises = Vec::new();
+    let mut falls = Vec::new();
+    let mut pick = |side: &[(String, bool)], slew: f64, load: f64| {
+        if let Some(record) = context.records.get(&key(&plan.view, &plan.kit_cell.name, pin, side, slew, load)) {
+            if record.error.is_none() {
+                for edge in &record.edges {
+                    if edge.input_rise {
+                        rises.push(edge.input_charge / context.vdd);
+                    } else {
+                        falls.push(-edge.input_charge / context.vdd);
+                    }
+                }
+            }
+        }
+    };
+    for hidden in plan.hidden.iter().filter(|h| h.state.input == pin) {
+        let slew = hidden.kit_slews[hidden.kit_slews.len() / 2];
+        pick(&hidden.state.side, slew, hidden.load);
+    }
+    for arc in plan.arcs.iter().filter(|a| a.input == pin) {
+        let slew = arc.kit_slews[arc.kit_slews.len() / 2];
+        for state in &arc.states {
+            pick(&state.side, slew, arc.kit_loads[0]);
+        }
+    }
+    if rises.is_empty() || falls.is_empty() {
+        bail!("{} {}: no simulated point gives the capacitance of pin {pin}", plan.view, plan.kit_cell.name);
+    }
+    let mean = |v: &[f64]| v.iter().sum::<f64>() / v.len() as f64;
+    Ok((mean(&rises), mean(&falls)))
+}
+
+fn evaluate(context: &Session, plan: &CellPlan, cell: &Cell, accuracy: &Accuracy, histograms: &mut String) -> Result<Vec<GateResult>> {
+    let view = &plan.view;
+    let name = &plan.kit_cell.name;
+    let mut results = Vec::new();
+
+    // kit power median: output groups against the kit's event energy, input-pin groups against the kit's group of that pin
+    let mut output_pairs = Vec::new();
+    let mut input_pairs = Vec::new();
+    for pin in &cell.pins {
+        let Some(kit_pin) = plan.kit_cell.pin(&pin.name) else { continue };
+        for power in &pin.power {
+            let kit_power = match &power.related_pin {
+                Some(related) => kit_pin.power.iter().find(|p| p.related_pin.as_deref() == Some(related.as_str())),
+                None => kit_pin.power.iter().find(|p| p.related_pin.is_none()),
+            };
+            let Some(kit_power) = kit_power else { continue };
+            for (output_rise, ours, theirs) in [(true, &power.rise_power, &kit_power.rise_power), (false, &power.fall_power, &kit_power.fall_power)] {
+                let (Some(ours), Some(theirs)) = (ours, theirs) else { continue };
+                for (i, &slew) in theirs.index_1.iter().enumerate() {
+                    for j in 0..theirs.columns() {
+                        let load = theirs.index_2.get(j).copied().unwrap_or(0.0);
+                        let our_value = table_value_at(ours, slew, load) * 1e3;
+                        match &power.related_pin {
+                            Some(related) => {
+                                let arc = plan.arcs.iter().find(|a| &a.input == related && a.output == pin.name);
+                                let edges = arc.map(|a| input_edges(&a.states, output_rise)).unwrap_or_default();
+                                let kit_value = theirs.at(i, j) * 1e3 + 1e3 * kit_input_energy(&plan.kit_cell, related, &edges, slew);
+                                output_pairs.push((our_value, kit_value));
+                            }
+                            None => input_pairs.push((our_value, theirs.at(i, j) * 1e3)),
+                        }
+                    }
+                }
+            }
+        }
+    }
+    let bound = if view == "plain" { accuracy.kit_power_median.plain_pct } else { accuracy.kit_power_median.extracted_pct };
+    let floor = accuracy.kit_power_median.floor_fj;
+    let all: Vec<(f64, f64)> = output_pairs.iter().chain(input_pairs.iter()).copied().collect();
+    let median = gates::kit_power_median(&all, floor)?.ok_or_else(|| anyhow!("{view} {name}: no internal_power entry to compare with the kit"))?;
+    results.push(GateResult {
+        gate: "kit_power_median".into(),
+        view: view.clone(),
+        cell: name.clone(),
+        figure: median,
+        bound,
+        unit: "%".into(),
+        pass: median <= bound,
+        worst_item: None,
+    });
+    let errors = |pairs: &[(f64, f64)]| pairs.iter().map(|(o, k)| 100.0 * tables::relative_error(*o, *k, floor)).collect::<Vec<f64>>();
+    let output_errors = errors(&output_pairs);
+    let input_errors = errors(&input_pairs);
+    let share_input = {
+        let total: f64 = output_errors.iter().chain(input_errors.iter()).sum();
+        if total > 0.0 { 100.0 * input_errors.iter().sum::<f64>() / total } else { 0.0 }
+    };
+    writeln!(histograms, "### {view} {name}\n")?;
+    writeln!(histograms, "input-pin groups carry {share_input:.1} % of the summed power error against the kit\n")?;
+    writeln!(histograms, "```\n{}```\n", gates::histogram("output power against the kit", &output_errors))?;
+    writeln!(histograms, "```\n{}```\n", gates::histogram("hidden power against the kit (every when group against the kit's one group)", &input_errors))?;
+
+    // unseen energy and timing
+    let mut energy_checks = Vec::new();
+    let mut timing_checks = Vec::new();
+    let mut energy_errors = Vec::new();
+    let mut delay_errors = Vec::new();
+    let mut slew_errors = Vec::new();
+    let energy_allowed = |value: f64| (accuracy.unseen_energy.pct / 100.0 * value.abs()).max(accuracy.unseen_energy.floor_fj);
+    let timing_allowed = |value: f64| (accuracy.unseen_timing.pct / 100.0 * value.abs()).max(accuracy.unseen_timing.floor_ps);
+    for arc in &plan.arcs {
+        let pin = cell.pin(&arc.output).ok_or_else(|| anyhow!("no pin {}", arc.output))?;
+        let timing = pin.timing.iter().find(|t| t.related_pin == arc.input).ok_or_else(|| anyhow!("no timing {}", arc.input))?;
+        let power = pin.power.iter().find(|p| p.related_pin.as_deref() == Some(arc.input.as_str())).ok_or_else(|| anyhow!("no power"))?;
+        for &slew in &tables::unseen_points(&arc.slews) {
+            for &load in &tables::unseen_points(&arc.loads) {
+                let item = format!("{} to {} at slew {:.4} ns load {:.5} pF", arc.input, arc.output, slew, load);
+                let Some(point) = arc_point(context, view, name, arc, slew, load) else {
+                    timing_checks.push(Check { item: format!("{item}: point failed"), ours: f64::NAN, reference: 0.0, allowed: 0.0 });
+                    continue;
+                };
+                for (table, fresh) in [(&timing.cell_rise, point.rise_delay), (&timing.cell_fall, point.fall_delay)] {
+                    let written = table_value_at(table.as_ref().unwrap(), slew, load) * 1e3;
+                    delay_errors.push(100.0 * (written - fresh * 1e3) / (fresh * 1e3));
+                    timing_checks.push(Check { item: format!("delay {item}"), ours: written, reference: fresh * 1e3, allowed: timing_allowed(fresh * 1e3) });
+                }
+                for (table, fresh) in [(&timing.rise_transition, point.rise_transition), (&timing.fall_transition, point.fall_transition)] {
+                    let written = table_value_at(table.as_ref().unwrap(), slew, load) * 1e3;
+                    slew_errors.push(100.0 * (written - fresh * 1e3) / (fresh * 1e3));
+                    timing_checks.push(Check { item: format!("slew {item}"), ours: written, reference: fresh * 1e3, allowed: timing_allowed(fresh * 1e3) });
+                }
+                for (table, fresh) in [(&power.rise_power, point.rise_energy_stream), (&power.fall_power, point.fall_energy_stream)] {
+                    let written = table_value_at(table.as_ref().unwrap(), slew, load) * 1e3;
+                    energy_errors.push(100.0 * tables::relative_error(written, fresh * 1e3, accuracy.unseen_energy.floor_fj));
+                    energy_checks.push(Check { item: format!("energy {item}"), ours: written, reference: fresh * 1e3, allowed: energy_allowed(fresh * 1e3) });
+                }
+            }
+        }
+    }
+    let mut hidden_errors = Vec::new();
+    for hidden in &plan.hidden {
+        let when = arcs::when_string(&hidden.state.side);
+        let pin = cell.pin(&hidden.state.input).ok_or_else(|| anyhow!("no pin"))?;
+        let power = pin.power.iter().find(|p| p.when.as_deref() == Some(when.as_str())).ok_or_else(|| anyhow!("no hidden group {when}"))?;
+        for &slew in &tables::unseen_points(&hidden.slews) {
+            let item = format!("hidden {} when {} at slew {:.4} ns", hidden.state.input, when, slew);
+            let Some(point) = hidden_point(context, view, name, hidden, slew) else {
+                energy_checks.push(Check { item: format!("{item}: point failed"), ours: f64::NAN, reference: 0.0, allowed: 0.0 });
+                continue;
+            };
+            for (edge, table, fresh) in [("rise", &power.rise_power, point.2), ("fall", &power.fall_power, point.3)] {
+                let written = table_value_at(table.as_ref().unwrap(), slew, 0.0) * 1e3;
+                hidden_errors.push(100.0 * tables::relative_error(written, fresh * 1e3, accuracy.unseen_energy.floor_fj));
+                energy_checks.push(Check { item: format!("{item} {edge}"), ours: written, reference: fresh * 1e3, allowed: energy_allowed(fresh * 1e3) });
+            }
+        }
+    }
+    for (gate, checks, bound, unit) in [
+        ("unseen_energy", &energy_checks, accuracy.unseen_energy.pct, "fJ"),
+        ("unseen_timing", &timing_checks, accuracy.unseen_timing.pct, "ps"),
+    ] {
+        let worst = gates::worst(checks);
+        let (figure, pass, item) = match worst {
+            Some(w) => (w.excess(), w.excess() <= 1.0, Some(format!("{}: written {:.3} {unit}, fresh {:.3} {unit}, allowed {:.3} {unit}", w.item, w.ours, w.reference, w.allowed))),
+            None => (f64::NAN, false, Some("no unseen point".into())),
+        };
+        results.push(GateResult {
+            gate: gate.into(),
+            view: view.clone(),
+            cell: name.clone(),
+            figure,
+            bound: 1.0,
+            unit: format!("of the allowed error ({bound} % or floor)"),
+            pass,
+            worst_item: item,
+        });
+    }
+
+    // measure agreement at every grid point
+    let mut agreement = Vec::new();
+    let mut points = Vec::new();
+    for arc in &plan.arcs {
+        for state in &arc.states {
+            for &slew in &arc.slews {
+                for &load in &arc.loads {
+                    points.push(key(view, name, &arc.input, &state.side, slew, load));
+                }
+            }
+        }
+    }
+    for hidden in &plan.hidden {
+        for &slew in &hidden.slews {
+            points.push(key(view, name, &hidden.state.input, &hidden.state.side, slew, hidden.load));
+        }
+    }
+    for point in &points {
+        let Some(record) = context.records.get(point) else {
+            agreement.push(Check { item: format!("{} [{}]: no record", point.input, point.side), ours: f64::NAN, reference: 0.0, allowed: 0.0 });
+            continue;
+        };
+        for edge in &record.edges {
+            let first = edge.energy_measure * 1e3;
+            let second = edge.energy_stream * 1e3;
+            agreement.push(Check {
+                item: format!("{} [{}] slew {:.4} load {:.5} {}", point.input, point.side, f64::from_bits(point.slew), f64::from_bits(point.load), if edge.input_rise { "rise" } else { "fall" }),
+                ours: first,
+                reference: second,
+                allowed: (accuracy.measure_agreement.pct / 100.0 * second.abs()).max(accuracy.measure_agreement.floor_fj),
+            });
+        }
+    }
+    let worst = gates::worst(&agreement);
+    results.push(GateResult {
+        gate: "measure_agreement".into(),
+        view: view.clone(),
+        cell: name.clone(),
+        figure: worst.map_or(f64::NAN, Check::excess),
+        bound: 1.0,
+        unit: format!("of the allowed difference ({} % or {} fJ)", accuracy.measure_agreement.pct, accuracy.measure_agreement.floor_fj),
+        pass: worst.map_or(false, |w| w.excess() <= 1.0),
+        worst_item: worst.map(|w| format!("{}: .measure {:.4} fJ, callback {:.4} fJ", w.item, w.ours, w.reference)),
+    });
+
+    writeln!(histograms, "```\n{}```\n", gates::histogram("output energy, written table against fresh unseen runs", &energy_errors))?;
+    writeln!(histograms, "```\n{}```\n", gates::histogram("hidden energy, written table against fresh unseen runs", &hidden_errors))?;
+    writeln!(histograms, "```\n{}```\n", gates::histogram("delay, written table against fresh unseen runs", &delay_errors))?;
+    writeln!(histograms, "```\n{}```\n", gates::histogram("slew, written table against fresh unseen runs", &slew_errors))?;
+    Ok(results)
+}
+
+/// Input edges (true for rise) that give the output edge, one per sensitizing state.
+fn input_edges(states: &[ArcState], output_rise: bool) -> Vec<bool> {
+    states.iter().map(|s| if s.positive { output_rise } else { !output_rise }).collect()
+}
+
+/// The kit's input-pin energy (pJ) that OpenSTA adds to an event on that pin, as the mean over the
+/// given input edges. The kit's input groups carry no when, so they are charged on every edge of
+/// the pin, and its output groups hold only the rest of the event; zapcorn's output groups hold the
+/// whole event, so the kit's figure for the same event is the sum of both.
+fn kit_input_energy(kit_cell: &Cell, input: &str, edges: &[bool], slew: f64) -> f64 {
+    let Some(pin) = kit_cell.pin(input) else { return 0.0 };
+    let groups: Vec<&Power> = pin.power.iter().filter(|p| p.related_pin.is_none()).collect();
+    if groups.is_empty() || edges.is_empty() {
+        return 0.0;
+    }
+    let mut total = 0.0;
+    for &rise in edges {
+        let mut sum = 0.0;
+        for group in &groups {
+            let table = if rise { &group.rise_power } else { &group.fall_power };
+            sum += table.as_ref().map_or(0.0, |t| tables::interpolate(t, slew, 0.0));
+        }
+        total += sum / groups.len() as f64;
+    }
+    total / edges.len() as f64
+}
+
+fn table_value_at(table: &Table, slew: f64, load: f64) -> f64 {
+    // exact grid entries are read, not interpolated, so a refined row never shifts a kit point
+    if let (Some(i), Some(j)) = (
+        table.index_1.iter().position(|&v| (v - slew).abs() <= SAME_POINT * v.abs()),
+        if table.index_2.is_empty() { Some(0) } else { table.index_2.iter().position(|&v| (v - load).abs() <= SAME_POINT * v.abs()) },
+    ) {
+        return table.at(i, j);
+    }
+    tables::interpolate(table, slew, load)
+}
+
+fn write_records(context: &Session, folder: &Path) -> Result<()> {
+    let mut lines = String::new();
+    let mut keys: Vec<&Key> = context.records.keys().collect();
+    keys.sort();
+    for key in keys {
+        let record = &context.records[key];
+        for edge in &record.edges {
+            writeln!(
+                lines,
+                "{},{},{},{},{:.6e},{:.6e},{},{:.6e},{:.6e},{:.6e},{:.6e},{:.6e},{}",
+                key.view,
+                key.cell,
+                key.input,
+                key.side,
+                f64::from_bits(key.slew),
+                f64::from_bits(key.load),
+                if edge.input_rise { "rise" } else { "fall" },
+                edge.energy_measure,
+                edge.energy_stream,
+                edge.bias,
+                edge.ground_charge,
+                edge.input_charge,
+                edge.outputs.iter().map(|o| format!("{}:{}:{:.6e}:{:.6e}", o.0, if o.1 { "rise" } else { "fall" }, o.2, o.3)).collect::<Vec<_>>().join(" ")
+            )?;
+        }
+    }
+    std::fs::write(
+        folder.join("points.csv"),
+        format!("view,cell,input,side,slew_ns,load_pf,input_edge,energy_measure_pj,energy_stream_pj,bias_pj,ground_charge_pc,input_charge_pc,outputs\n{lines}"),
+    )?;
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn close_index_values_merge_and_far_ones_stay() {
+        let merged = merge_close(&[0.01, 0.0230506, 0.1224740], &[0.01, 0.02305058, 0.1224745, 0.5]);
+        assert_eq!(merged, vec![0.01, 0.0230506, 0.1224740, 0.5]);
+        let apart = merge_close(&[1.0], &[1.0001]);
+        assert_eq!(apart.len(), 2);
+    }
+
+    #[test]
+    fn keys_of_close_points_agree() {
+        let a = key("plain", "c", "A", &[("B".into(), true)], 0.1224740, 0.0075344300);
+        let b = key("plain", "c", "A", &[("B".into(), true)], 0.1224740000001, 0.00753443);
+        assert_eq!(a, b);
+        let c = key("plain", "c", "A", &[("B".into(), false)], 0.1224740, 0.0075344300);
+        assert_ne!(a, c);
+    }
+
+    fn result(gate: &str, pass: bool) -> GateResult {
+        GateResult {
+            gate: gate.into(),
+            view: "plain".into(),
+            cell: "cell_a".into(),
+            figure: 1.0,
+            bound: 1.0,
+            unit: String::new(),
+            pass,
+            worst_item: None,
+        }
+    }
+
+    #[test]
+    fn a_miss_fails_unless_the_pending_list_names_the_cell() {
+        let empty = gates::parse_pending("").unwrap();
+        let named = gates::parse_pending("plain:liberty:cell_a/tt/present  kit power median 44 %\n").unwrap();
+        let other = gates::parse_pending("extracted:liberty:cell_a/tt/present  kit power median 44 %\n").unwrap();
+        let passing = [result("kit_power_median", true), result("unseen_energy", true)];
+        let missing = [result("kit_power_median", false), result("unseen_energy", true)];
+        assert_eq!(decide(&passing, &empty, "plain", "cell_a"), Decision::Write);
+        assert_eq!(decide(&passing, &named, "plain", "cell_a"), Decision::Write);
+        assert!(matches!(decide(&missing, &empty, "plain", "cell_a"), Decision::Fail(_)));
+        assert!(matches!(decide(&missing, &other, "plain", "cell_a"), Decision::Fail(_)));
+        assert!(matches!(decide(&missing, &named, "plain", "cell_b"), Decision::Fail(_)));
+        assert!(matches!(decide(&missing, &named, "plain", "cell_a"), Decision::LeaveOut(_)));
+    }
+
+    fn session_with(states: &[(Vec<(String, bool)>, f64, f64, f64)]) -> Session {
+        let mut session = Session {
+            options: Options { root: PathBuf::from("."), views: vec![], cells: vec![], workers: 1, name: "test".into() },
+            header: crate::model::Header::default(),
+            vdd: 1.8,
+            records: HashMap::new(),
+            counters: Counters::default(),
+            run_dir: PathBuf::from("."),
+            batch: 0,
+        };
+        for (side, delay, transition, energy) in states {
+            let edge = |input_rise: bool, output_rise: bool| crate::worker::EdgeRecord {
+                input_rise,
+                outputs: vec![("Y".into(), output_rise, *delay, *transition)],
+                energy_measure: *energy,
+                energy_stream: *energy,
+                ..Default::default()
+            };
+            let record = Record { edges: vec![edge(true, false), edge(false, true)], ..Default::default() };
+            session.records.insert(key("plain", "cell_a", "A", side, 0.1, 0.01), record);
+        }
+        session
+    }
+
+    fn two_state_arc() -> ArcPlan {
+        let state = |level: bool| ArcState { input: "A".into(), output: "Y".into(), side: vec![("B".into(), level)], positive: false };
+        ArcPlan {
+            input: "A".into(),
+            output: "Y".into(),
+            states: vec![state(false), state(true)],
+            slews: vec![0.1],
+            loads: vec![0.01],
+            kit_slews: vec![0.1],
+            kit_loads: vec![0.01],
+        }
+    }
+
+    #[test]
+    fn slowest_state_sets_delay_and_energy_is_the_mean_in_either_order() {
+        let arc = two_state_arc();
+        let low = vec![("B".to_string(), false)];
+        let high = vec![("B".to_string(), true)];
+        for (first, second) in [((0.2, 0.05, 0.010), (0.3, 0.04, 0.030)), ((0.3, 0.04, 0.030), (0.2, 0.05, 0.010))] {
+            let session = session_with(&[(low.clone(), first.0, first.1, first.2), (high.clone(), second.0, second.1, second.2)]);
+            let point = arc_point(&session, "plain", "cell_a", &arc, 0.1, 0.01).unwrap();
+            assert_eq!(point.rise_delay, 0.3);
+            assert_eq!(point.fall_delay, 0.3);
+            assert_eq!(point.rise_transition, 0.05);
+            assert!((point.rise_energy - 0.020).abs() < 1e-12);
+            assert!((point.fall_energy_stream - 0.020).abs() < 1e-12);
+        }
+    }
+
+    #[test]
+    fn a_missing_or_failed_state_voids_the_point() {
+        let arc = two_state_arc();
+        let low = vec![("B".to_string(), false)];
+        let session = session_with(&[(low.clone(), 0.2, 0.05, 0.01)]);
+        assert!(arc_point(&session, "plain", "cell_a", &arc, 0.1, 0.01).is_none());
+        let high = vec![("B".to_string(), true)];
+        let mut session = session_with(&[(low, 0.2, 0.05, 0.01), (high.clone(), 0.3, 0.04, 0.03)]);
+        session.records.get_mut(&key("plain", "cell_a", "A", &high, 0.1, 0.01)).unwrap().error = Some("measure failed".into());
+        assert!(arc_point(&session, "plain", "cell_a", &arc, 0.1, 0.01).is_none());
+    }
+
+    #[test]
+    fn kit_event_adds_the_input_group_of_the_edge_that_drives_it() {
+        let table = |values: Vec<f64>| Table { template: "power_inputs_1".into(), index_1: vec![0.1, 1.0], index_2: vec![], values };
+        let cell = Cell {
+            name: "cell_a".into(),
+            pins: vec![Pin {
+                name: "A".into(),
+                direction: "input".into(),
+                power: vec![Power { related_pin: None, when: None, rise_power: Some(table(vec![-0.010, -0.020])), fall_power: Some(table(vec![0.030, 0.050])) }],
+                ..Default::default()
+            }],
+            ..Default::default()
+        };
+        let state = |positive: bool| ArcState { input: "A".into(), output: "Y".into(), side: vec![], positive };
+        // negative unate: the output rises on the falling input
+        let edges = input_edges(&[state(false)], true);
+        assert_eq!(edges, vec![false]);
+        assert!((kit_input_energy(&cell, "A", &edges, 0.1) - 0.030).abs() < 1e-12);
+        assert!((kit_input_energy(&cell, "A", &input_edges(&[state(false)], false), 1.0) + 0.020).abs() < 1e-12);
+        // positive unate, off the grid in slew
+        assert!((kit_input_energy(&cell, "A", &input_edges(&[state(true)], true), 0.55) + 0.015).abs() < 1e-12);
+        // both senses in one arc take the mean of both edges
+        let both = input_edges(&[state(true), state(false)], true);
+        assert!((kit_input_energy(&cell, "A", &both, 0.1) - 0.010).abs() < 1e-12);
+        assert_eq!(kit_input_energy(&cell, "B", &both, 0.1), 0.0);
+    }
+
+    #[test]
+    fn grid_entries_are_read_exactly() {
+        let table = Table { template: "t".into(), index_1: vec![1.0, 2.0], index_2: vec![10.0, 20.0], values: vec![1.0, 2.0, 3.0, 7.0] };
+        assert_eq!(table_value_at(&table, 2.0, 20.0), 7.0);
+        assert_eq!(table_value_at(&table, 1.5, 15.0), 3.25);
+    }
+}

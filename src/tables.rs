@@ -1,0 +1,318 @@
+use anyhow::{bail, Result};
+
+use crate::model::Table;
+
+// interval used for a lookup
+fn axis_interval(index: &[f64], x: f64) -> usize {
+    let last = index.len() - 2;
+    if x <= index[0] {
+        return 0;
+    }
+    if x >= index[last + 1] {
+        return last;
+    }
+    index
+        .partition_point(|&point| point <= x)
+        .saturating_sub(1)
+        .min(last)
+}
+
+fn axis_fraction(index: &[f64], x: f64) -> (usize, f64) {
+    let lower = axis_interval(index, x);
+    let span = index[lower + 1] - index[lower];
+    if span == 0.0 {
+        return (lower, 0.0);
+    }
+    (lower, (x - index[lower]) / span)
+}
+
+fn linear(low: f64, high: f64, fraction: f64) -> f64 {
+    low + (high - low) * fraction
+}
+
+/// Bilinear lookup in index values, as OpenSTA does it: outside the index the first or
+/// last interval is extended, so the table extrapolates linearly. A 1-D table ignores
+/// `x2`, and a single-point axis is constant along it. A table whose value count does
+/// not match its index gives NaN, which fails every bound it is checked against.
+pub fn interpolate(table: &Table, x1: f64, x2: f64) -> f64 {
+    let rows = table.index_1.len();
+    let columns = table.columns();
+    if rows == 0 || table.values.len() != rows * columns {
+        return f64::NAN;
+    }
+
+    // row weights
+    let (row, row_fraction) = if rows == 1 {
+        (0, 0.0)
+    } else {
+        axis_fraction(&table.index_1, x1)
+    };
+    let (column, column_fraction) = if columns == 1 {
+        (0, 0.0)
+    } else {
+        axis_fraction(&table.index_2, x2)
+    };
+    let next_row = (row + 1).min(rows - 1);
+    let next_column = (column + 1).min(columns - 1);
+
+    let low = linear(
+        table.at(row, column),
+        table.at(row, next_column),
+        column_fraction,
+    );
+    let high = linear(
+        table.at(next_row, column),
+        table.at(next_row, next_column),
+        column_fraction,
+    );
+    linear(low, high, row_fraction)
+}
+
+pub fn geometric_midpoints(index: &[f64]) -> Vec<f64> {
+    index
+        .windows(2)
+        .map(|pair| {
+            let (low, high) = (pair[0], pair[1]);
+            if low <= 0.0 || high <= 0.0 {
+                (low + high) / 2.0
+            } else {
+                (low * high).sqrt()
+            }
+        })
+        .collect()
+}
+
+/// One point per interval at 0.3 of the way across in log space (a^0.7 * b^0.3), away
+/// from both the grid and the geometric midpoint. An interval touching zero or below
+/// falls back to the same fraction on a linear scale.
+pub fn unseen_points(index: &[f64]) -> Vec<f64> {
+    index
+        .windows(2)
+        .map(|pair| {
+            let (low, high) = (pair[0], pair[1]);
+            if low <= 0.0 || high <= 0.0 {
+                0.7 * low + 0.3 * high
+            } else {
+                low.powf(0.7) * high.powf(0.3)
+            }
+        })
+        .collect()
+}
+
+fn same_point(a: f64, b: f64) -> bool {
+    (a - b).abs() <= 1e-9 * a.abs().max(b.abs())
+}
+
+pub fn merge_index(index: &[f64], added: &[f64]) -> Vec<f64> {
+    let mut merged: Vec<f64> = index.iter().chain(added).copied().collect();
+    merged.sort_by(|a, b| a.total_cmp(b));
+    merged.dedup_by(|later, kept| same_point(*later, *kept));
+    merged
+}
+
+/// Fills a table from `value(row, column)`; a 1-D table is asked for column 0 only.
+pub fn build_table(
+    template: &str,
+    index_1: &[f64],
+    index_2: &[f64],
+    value: impl Fn(usize, usize) -> Option<f64>,
+) -> Result<Table> {
+    if index_1.is_empty() {
+        bail!("table {template}: index_1 is empty");
+    }
+
+    let columns = index_2.len().max(1);
+    let mut values = Vec::with_capacity(index_1.len() * columns);
+    for (row, x1) in index_1.iter().enumerate() {
+        for column in 0..columns {
+            match value(row, column) {
+                Some(point) => values.push(point),
+                None if index_2.is_empty() => {
+                    bail!("table {template}: no value at index_1[{row}] = {x1}")
+                }
+                None => bail!(
+                    "table {template}: no value at index_1[{row}] = {x1}, index_2[{column}] = {}",
+                    index_2[column]
+                ),
+            }
+        }
+    }
+
+    Ok(Table {
+        template: template.to_string(),
+        index_1: index_1.to_vec(),
+        index_2: index_2.to_vec(),
+        values,
+    })
+}
+
+pub fn within(ours: f64, reference: f64, pct: f64, floor: f64) -> bool {
+    (ours - reference).abs() <= (pct / 100.0 * reference.abs()).max(floor)
+}
+
+pub fn relative_error(ours: f64, reference: f64, floor: f64) -> f64 {
+    (ours - reference).abs() / reference.abs().max(floor)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    // values 10*i + j*j + 1 with unequal steps on both axes
+    fn grid() -> Table {
+        Table {
+            template: "grid_3x3".into(),
+            index_1: vec![0.01, 0.1, 0.5],
+            index_2: vec![0.001, 0.01, 0.05],
+            values: vec![1.0, 2.0, 5.0, 11.0, 12.0, 15.0, 21.0, 22.0, 25.0],
+        }
+    }
+
+    fn close(actual: f64, expected: f64) {
+        assert!(
+            (actual - expected).abs() <= 1e-9 * expected.abs().max(1.0),
+            "got {actual}, expected {expected}"
+        );
+    }
+
+    #[test]
+    fn grid_points_are_exact() {
+        let table = grid();
+        for (row, x1) in table.index_1.iter().enumerate() {
+            for (column, x2) in table.index_2.iter().enumerate() {
+                close(interpolate(&table, *x1, *x2), table.at(row, column));
+            }
+        }
+    }
+
+    #[test]
+    fn off_grid_in_both_axes() {
+        // x1 = 0.055 is half way through row interval 0, x2 = 0.0055 half way through column interval 0
+        // corners 1, 2, 11, 12 -> 6.5
+        close(interpolate(&grid(), 0.055, 0.0055), 6.5);
+        // x1 = 0.04 is 1/3 of row interval 0, x2 = 0.004 is 1/3 of column interval 0
+        // low row 1 + 1/3 = 4/3, high row 11 + 1/3 = 34/3, result 4/3 + 10/3 = 14/3
+        close(interpolate(&grid(), 0.04, 0.004), 14.0 / 3.0);
+    }
+
+    #[test]
+    fn last_interval_of_each_axis() {
+        // x1 = 0.4 is 0.75 of row interval 1, x2 = 0.04 is 0.75 of column interval 1
+        // row 1: 12 + 3*0.75 = 14.25, row 2: 22 + 3*0.75 = 24.25, result 14.25 + 10*0.75 = 21.75
+        close(interpolate(&grid(), 0.4, 0.04), 21.75);
+    }
+
+    #[test]
+    fn beyond_last_point_extrapolates() {
+        // x1 = 0.8 is 1.75 of row interval 1, x2 = 0.07 is 1.5 of column interval 1
+        // row 1: 12 + 3*1.5 = 16.5, row 2: 22 + 3*1.5 = 26.5, result 16.5 + 10*1.75 = 34
+        close(interpolate(&grid(), 0.8, 0.07), 34.0);
+        // below the first point: x1 = 0.0 is -1/9 of row interval 0, x2 at the first column
+        // 1 + 10 * (-1/9)
+        close(interpolate(&grid(), 0.0, 0.001), 1.0 - 10.0 / 9.0);
+    }
+
+    #[test]
+    fn one_dimensional_table() {
+        let table = Table {
+            template: "line_3".into(),
+            index_1: vec![1.0, 2.0, 4.0],
+            index_2: vec![],
+            values: vec![10.0, 30.0, 40.0],
+        };
+        close(interpolate(&table, 1.5, 999.0), 20.0);
+        close(interpolate(&table, 3.0, -5.0), 35.0);
+        close(interpolate(&table, 6.0, 0.0), 50.0);
+        close(interpolate(&table, 2.0, 0.0), 30.0);
+    }
+
+    #[test]
+    fn single_point_axis_is_constant() {
+        let table = Table {
+            template: "row_1x2".into(),
+            index_1: vec![0.5],
+            index_2: vec![1.0, 3.0],
+            values: vec![4.0, 8.0],
+        };
+        close(interpolate(&table, 0.0, 2.0), 6.0);
+        close(interpolate(&table, 9.0, 2.0), 6.0);
+    }
+
+    #[test]
+    fn malformed_table_gives_nan() {
+        let mut table = grid();
+        table.values.pop();
+        assert!(interpolate(&table, 0.1, 0.01).is_nan());
+        assert!(interpolate(&Table::default(), 0.1, 0.01).is_nan());
+    }
+
+    #[test]
+    fn midpoints_and_unseen_points() {
+        let midpoints = geometric_midpoints(&[0.0, 1.0, 4.0, 16.0]);
+        assert_eq!(midpoints.len(), 3);
+        close(midpoints[0], 0.5);
+        close(midpoints[1], 2.0);
+        close(midpoints[2], 8.0);
+
+        let unseen = unseen_points(&[1.0, 10.0, 100.0]);
+        assert_eq!(unseen.len(), 2);
+        close(unseen[0], 10f64.powf(0.3));
+        close(unseen[1], 10f64.powf(1.3));
+        assert!(unseen_points(&[0.5]).is_empty());
+    }
+
+    #[test]
+    fn merge_sorts_and_drops_duplicates() {
+        let merged = merge_index(&[0.1, 0.5, 0.01], &[0.5 * (1.0 + 1e-12), 0.2, 0.01]);
+        assert_eq!(merged, vec![0.01, 0.1, 0.2, 0.5]);
+        let kept = merge_index(&[1.0], &[1.0 + 1e-6]);
+        assert_eq!(kept.len(), 2);
+    }
+
+    #[test]
+    fn build_table_fills_and_names_missing_point() {
+        let table = build_table("t2", &[1.0, 2.0], &[3.0, 4.0], |row, column| {
+            Some((row * 10 + column) as f64)
+        })
+        .unwrap();
+        assert_eq!(table.values, vec![0.0, 1.0, 10.0, 11.0]);
+
+        let error = build_table("t2", &[1.0, 2.0], &[3.0, 4.0], |row, column| {
+            (row == 0 || column == 0).then_some(1.0)
+        })
+        .unwrap_err()
+        .to_string();
+        assert!(error.contains("index_1[1] = 2"), "{error}");
+        assert!(error.contains("index_2[1] = 4"), "{error}");
+
+        let error = build_table("t1", &[1.0, 2.0], &[], |row, _| (row == 0).then_some(1.0))
+            .unwrap_err()
+            .to_string();
+        assert!(
+            error.contains("t1") && error.contains("index_1[1] = 2"),
+            "{error}"
+        );
+
+        assert!(build_table("t0", &[], &[], |_, _| Some(1.0)).is_err());
+    }
+
+    #[test]
+    fn within_uses_larger_of_percent_and_floor() {
+        // percent side: 5 % of 100 is 5
+        assert!(within(105.0, 100.0, 5.0, 0.5));
+        assert!(!within(105.001, 100.0, 5.0, 0.5));
+        assert!(within(95.0, 100.0, 5.0, 0.5));
+        assert!(!within(94.999, 100.0, 5.0, 0.5));
+        // floor side: 5 % of 1 is 0.05, floor 0.5
+        assert!(within(1.5, 1.0, 5.0, 0.5));
+        assert!(!within(1.501, 1.0, 5.0, 0.5));
+        assert!(!within(f64::NAN, 1.0, 5.0, 0.5));
+    }
+
+    #[test]
+    fn relative_error_uses_floor() {
+        close(relative_error(110.0, 100.0, 0.5), 0.1);
+        close(relative_error(90.0, -100.0, 0.5), 1.9);
+        close(relative_error(0.3, 0.1, 0.5), 0.4);
+    }
+}

@@ -1,0 +1,67 @@
+# zapcorn
+
+zapcorn characterises sky130_fd_sc_hd cells for internal power and writes Liberty that OpenSTA and Yosys read. It drives libngspice from Rust. Each worker process loads one circuit (model set, view and cell) once and runs all of its jobs in that session by `alter`, `option temp` and a new transient. Supply currents are streamed into Rust by the SendData callback, so every energy is measured twice, once by `.measure` and once from the callback samples. The kit is read from `$PDK_ROOT/sky130A`.
+
+Every cell is characterised in two netlist views. The plain view uses the kit netlists. The extracted view uses the C-only netlist that `signoff extract signoff/extracted.toml CELL` writes to `build/extracted/CELL.spice`, which is the netlist that signoff simulates with `parasitics = "c"`. The characteriser calls `signoff extract` itself when that file is missing.
+
+## Requirements
+
+| tool | use |
+| --- | --- |
+| Rust (cargo) | builds the `zapcorn` binary into `target/release/zapcorn` |
+| libngspice | loaded at run time as `libngspice.so.0`, or from the path in `ZAPCORN_LIBNGSPICE` |
+| sky130A under `$PDK_ROOT` | model library, cell netlists and the shipped Liberty |
+| signoff | extraction of the cells, and the sign-off of the written Liberty |
+| OpenSTA (`sta`), Yosys | reading the written Liberty, mapping and timing |
+
+## Commands
+
+The main job characterises the embedded default: sky130_fd_sc_hd__nor4b_4 and sky130_fd_sc_hd__a2bb2o_1 in both views at the tt corner, 1.80 V and 25 C.
+
+    cargo run --release -- run
+
+The tests are run with:
+
+    cargo test --release
+
+`zapcorn run` takes these options:
+
+| option | default | meaning |
+| --- | --- | --- |
+| `--views` | plain and extracted | views to characterise |
+| `--cells` | the two default cells | cells to characterise, by full name |
+| `--jobs N` | number of cores | worker processes |
+| `--name RUN` | `default` | name of the run folder and report |
+
+`zapcorn pending` prints `signoff/pending` and exits non-zero when a row names an accuracy gate.
+
+## Outputs
+
+| path | contents |
+| --- | --- |
+| `build/lib/plain/tt_025C_1v80/zapcorn_sky130_fd_sc_hd__tt_025C_1v80.lib` | Liberty of the plain view |
+| `build/lib/extracted/tt_025C_1v80/zapcorn_sky130_fd_sc_hd__tt_025C_1v80.lib` | Liberty of the extracted view |
+| `build/reports/RUN/` | the run's report (`report.md`) with gate figures, error histograms, circuit loads and transients |
+| `build/runs/RUN/wNN/` | run folder of worker NN with its records and ngspice logs |
+| `build/extracted/CELL.spice` | extracted netlist of each cell |
+
+## Accuracy gates
+
+The bounds of zapcorn's own gates are given in `spec/accuracy.toml`. Any miss fails the run. A cell that misses is left out of the written library only when the committed `signoff/pending` already names it with the key `VIEW:liberty:CELL/tt/present` (VIEW is `plain` or `extracted`) and its measured error. The characteriser reads that list and never edits it.
+
+## Sign-off
+
+signoff is a tool that the project needs and does not contain. It simulates the written Liberty again against the kit's transistors:
+
+    signoff run signoff/plain.toml
+    signoff run signoff/extracted.toml
+
+Each configuration includes its locked limits file (`signoff/plain.limits.toml`, `signoff/extracted.limits.toml`), which must equal the shared lock. A library is signed off only when the last line of its run is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is on the pending list, and is not a sign-off.
+
+## Open items
+
+`signoff/pending` is the one list of open items: every figure not met and every part of the specification not built yet, one row a line as `KEY  reason`. Keys of the form `NAME:CHECK` or `NAME:CHECK:ITEM` belong to signoff, and keys starting with `zapcorn:` are the project's own. An accuracy gate is never pending. A row is removed when nothing fails under it any more.
+
+## Continuous integration
+
+`.ci/run` installs what it needs, runs the tests, characterises both views afresh, runs both signoff configurations and prints the pending list, the CPU time used and the transient count. It fails when a test fails, a gate misses, a signoff run ends in neither `SIGNOFF PASS` nor `SIGNOFF OPEN`, or a pending row names an accuracy gate.
