@@ -4,7 +4,7 @@ Characterisation method
 Design
 ------
 
-zapcorn drives libngspice through the shared-library interface of ``sharedspice.h``. The library is opened at run time by the libloading crate, as ``libngspice.so.0`` or from the path in ``ZAPCORN_LIBNGSPICE``, and a missing library or symbol (``ngSpice_Init``, ``ngSpice_Command``, ``ngGet_Vec_Info``) stops the worker with an error that names it. Because libngspice keeps global state, each worker is a process of its own and holds one instance, driven from one thread. A command returns when ngspice has finished it. An output line that reports an error, a fatal condition, an interrupted simulation, a timestep too small or a singular matrix fails the command.
+zapcorn drives libngspice through the shared-library interface of ``sharedspice.h``. The library is opened at run time by the libloading crate, as ``libngspice.so.0`` or from the path in ``ZAPCORN_LIBNGSPICE``, and a missing library or symbol (``ngSpice_Init``, ``ngSpice_Command``, ``ngGet_Vec_Info``) stops the worker with an error that names it. Because libngspice keeps global state, each worker is a process of its own and holds one instance, driven from one thread. The installed libngspice is built with OpenMP, so every worker runs with ``OMP_NUM_THREADS=1`` and ``set num_threads=1``. A command returns when ngspice has finished it. An output line that reports an error, a fatal condition, an interrupted simulation, a timestep too small or a singular matrix fails the command.
 
 A circuit is one model set, one view and one cell. A worker renders the testbench of its circuit, loads it once with ``source circuit.sp`` and runs every job of its list in that session. A job sets the input sources and the load capacitors with ``alter``, runs a new transient and reads its ``meas`` results. After each job ``destroy all`` removes the job's plots to keep memory flat over a long job list. No job loads a circuit of its own.
 
@@ -81,7 +81,7 @@ Extracted netlist against signoff's
 
 The netlist that zapcorn simulates in the extracted view is compared with the netlist that the signoff arcs check simulates, and the result of the comparison is recorded below.
 
-.. comparison result: to be filled by the lead
+The files ``build/extracted/CELL.spice`` and ``build/signoff/extracted/netlists/CELL.spice`` were compared byte for byte with ``cmp`` after ``signoff run signoff/extracted.toml`` on the libraries of run ``full``, for nor4b_4 (34 transistors, 62 capacitors) and a2bb2o_1 (12 transistors, 61 capacitors). Both pairs are identical.
 
 Arcs and states
 ---------------
@@ -163,9 +163,9 @@ Delay and transition are measured by ngspice ``meas`` with ``trig`` and ``targ``
 The energy window opens at the start of the input ramp. It closes at the first sample after which two conditions hold to the end of the trace:
 
 - the timed output stays within 0.1 % of the swing of the rail that it switches to, and
-- the VPWR current stays within 0.1 % of its peak deviation from the static level, or within 1 nA where that is larger.
+- the supply current (VPWR and VPB together) stays within 0.1 % of its peak deviation from the static level, or within 10 nA where that is larger.
 
-A hidden-power edge has no output condition. The static level is the time-weighted mean of the VPWR current over the last 10 % of the period. The window must close before that span begins, and the output must end within 0.1 % of the swing of its rail. A window that does not close is retried with a longer period as given under Testbench. An output away from its rail voids the point.
+A hidden-power edge has no output condition. The static level is the time-weighted mean of the supply current over the last 10 % of the period. The 10 nA floor lets a window close while a floating node of a series stack still drifts by leakage, which at most moves 0.2 fJ over a 10 ns window. The window must close before that span begins, and the output must end within 0.1 % of the swing of its rail. A window that does not close is retried with a longer period as given under Testbench. An output away from its rail voids the point.
 
 The two energy measures use the same window and differ in the integration and in the source of the samples.
 
@@ -180,10 +180,10 @@ The two energy measures use the same window and differ in the integration and in
      - the saved vectors, inside ngspice
      - the SendData rows, in Rust
    * - charge Q over the window
-     - ``meas tran integ i(vvpwr)``, Simpson's rule in ngspice 45
-     - trapezoid rule
+     - ``meas tran integ`` of i(vvpwr) and of i(vvpb), added; Simpson's rule in ngspice 45
+     - trapezoid rule on i(vvpwr) + i(vvpb)
    * - static current I\ :sub:`s`
-     - ``meas tran avg i(vvpwr)`` over the static span
+     - ``meas tran avg`` of both currents over the static span, added
      - trapezoid mean over the static span
    * - supply energy
      - −VDD·(Q − I\ :sub:`s`·T)
@@ -191,7 +191,7 @@ The two energy measures use the same window and differ in the integration and in
 
 T is the window length. ngspice gives the current of a source that delivers power a negative sign, hence the minus. The second measure reads no ``meas`` result. The shipped header sets ``switching_power_split_model : "true"``, so both measures subtract half of C\ :sub:`load`·VDD² from the supply energy on both output edges, once for each output that toggles. Hidden-power energy has no load term. The written tables hold the first measure, and the second measure serves the unseen energy and measure agreement gates.
 
-The energy of VPB over the window is recorded and is not added to the internal energy.
+The supply is VPWR and VPB together. The n-well of every cell is tied to VPWR where the cell is used, and in both views the VPB source carries the charge that an input edge couples into the well through the pfet gates. On the extracted nor4b_4 at 0.01 ns and 0.5 fF, the A edge that makes Y fall draws −5.9 fJ from VPWR and 19.2 fJ from VPB, and the kit's figure for that event (below) is 12.5 fJ. With VPWR alone the run ``full`` of doc/results/tt_first_cells.md gave kit power medians of 62 % (nor4b_4) and 31 % (a2bb2o_1) on the extracted view, and with both sources 5.2 % and 7.0 %. The VPB share of each edge is still recorded apart (field bias).
 
 Pin capacitance is the charge delivered by the switching input's source over the window divided by VDD, with the rising and falling input edges taken apart (rise_capacitance, fall_capacitance), and capacitance is their mean. It is measured at the middle slew of the kit grid of each arc and hidden-power state of the pin (index n/2, counted from 0) and at the smallest load index, and averaged over every state simulated there, sensitizing and hidden alike.
 
@@ -210,9 +210,9 @@ Each job leaves one record in ``records.jsonl``, which holds these fields for ea
    * - energy_stream
      - second measure after the split
    * - supply
-     - second-measure supply energy before the split
+     - second-measure supply energy (VPWR and VPB) before the split
    * - bias
-     - VPB energy over the window
+     - the VPB part of the supply energy, with no static level taken off
    * - ground_charge
      - charge into VGND over the window
    * - input_charge
@@ -262,7 +262,7 @@ The bounds are read from ``spec/accuracy.toml``. Each gate is evaluated for ever
    * - kit_power_median
      - median of abs(ours − kit) / max(abs(kit), 0.5 fJ)
      - 35 % plain, 20 % extracted
-     - every entry of the shipped internal_power tables of the cell with the written table read at the same point. Each input-pin group with when is compared with the kit's input-pin group of that pin.
+     - every entry of the shipped internal_power tables of the cell with the written table read at the same point. An output group is compared with the kit's energy for the same event (below). Each input-pin group with when is compared with the kit's input-pin group of that pin.
    * - unseen_energy
      - worst error over the allowance
      - 5 % or 0.5 fJ, whichever is larger
@@ -275,6 +275,8 @@ The bounds are read from ``spec/accuracy.toml``. Each gate is evaluated for ever
      - worst difference over the allowance
      - 0.1 % or 0.05 fJ, whichever is larger
      - the first and second energy measure of each edge of every state at every point of the final grids
+
+The kit and zapcorn book an event that switches the output in different groups. The kit's input pins carry one internal_power group without when, which OpenSTA charges on every edge of the pin, and its output groups hold the rest of the event. zapcorn's input-pin groups carry when strings that hold only in hidden-power states, so its output groups hold the whole event. The kit's figure for an output entry is therefore the kit's output entry plus the kit's input-pin energy of the input edge that gives that output edge (the same edge for a positive state, the other for a negative one, the mean over the arc's states), read at the entry's slew. On the extracted nor4b_4 the two books agree to a few femtojoules: the A fall that makes Y rise is 67.5 fJ here against 56.5 + 14.1 fJ in the kit, and the D_N fall that makes Y fall is 32.3 fJ against 9.2 + 21.4 fJ (run ``full``).
 
 A gate whose figure is an error over its allowance passes at 1 or below. An unseen point that failed counts as an infinite error. The report gives every gate's figure with its worst item, and error histograms against the kit and against the unseen runs, with the share of the power error that the input-pin groups carry.
 

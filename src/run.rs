@@ -693,6 +693,9 @@ struct ArcPoint {
     fall_energy: f64,
     rise_energy_stream: f64,
     fall_energy_stream: f64,
+    /// the VPB share of the mean energies
+    rise_well: f64,
+    fall_well: f64,
 }
 
 fn arc_point(context: &Session, view: &str, cell: &str, arc: &ArcPlan, slew: f64, load: f64) -> Option<ArcPoint> {
@@ -710,12 +713,14 @@ fn arc_point(context: &Session, view: &str, cell: &str, arc: &ArcPlan, slew: f64
                 point.rise_transition = point.rise_transition.max(transition);
                 point.rise_energy += edge.energy_measure;
                 point.rise_energy_stream += edge.energy_stream;
+                point.rise_well += edge.bias;
                 rises += 1.0;
             } else {
                 point.fall_delay = point.fall_delay.max(delay);
                 point.fall_transition = point.fall_transition.max(transition);
                 point.fall_energy += edge.energy_measure;
                 point.fall_energy_stream += edge.energy_stream;
+                point.fall_well += edge.bias;
                 falls += 1.0;
             }
         }
@@ -727,17 +732,37 @@ fn arc_point(context: &Session, view: &str, cell: &str, arc: &ArcPlan, slew: f64
     point.fall_energy /= falls;
     point.rise_energy_stream /= rises;
     point.fall_energy_stream /= falls;
+    point.rise_well /= rises;
+    point.fall_well /= falls;
     Some(point)
 }
 
-fn hidden_point(context: &Session, view: &str, cell: &str, hidden: &HiddenPlan, slew: f64) -> Option<(f64, f64, f64, f64)> {
+/// Energies of one hidden-power point by input edge: first measure, second measure and VPB share.
+#[derive(Clone, Copy, Debug)]
+struct HiddenPoint {
+    rise: f64,
+    fall: f64,
+    rise_stream: f64,
+    fall_stream: f64,
+    rise_well: f64,
+    fall_well: f64,
+}
+
+fn hidden_point(context: &Session, view: &str, cell: &str, hidden: &HiddenPlan, slew: f64) -> Option<HiddenPoint> {
     let record = context.records.get(&key(view, cell, &hidden.state.input, &hidden.state.side, slew, hidden.load))?;
     if record.error.is_some() || record.edges.len() != 2 {
         return None;
     }
     let rise = record.edges.iter().find(|e| e.input_rise)?;
     let fall = record.edges.iter().find(|e| !e.input_rise)?;
-    Some((rise.energy_measure, fall.energy_measure, rise.energy_stream, fall.energy_stream))
+    Some(HiddenPoint {
+        rise: rise.energy_measure,
+        fall: fall.energy_measure,
+        rise_stream: rise.energy_stream,
+        fall_stream: fall.energy_stream,
+        rise_well: rise.bias,
+        fall_well: fall.bias,
+    })
 }
 
 type Quantity = fn(&ArcPoint) -> f64;
@@ -856,7 +881,7 @@ fn hidden_misses(context: &Session, view: &str, cell: &str, hidden: &HiddenPlan,
         ) else {
             continue;
         };
-        for (left, right, middle) in [(a.0, b.0, c.0), (a.1, b.1, c.1)] {
+        for (left, right, middle) in [(a.rise, b.rise, c.rise), (a.fall, b.fall, c.fall)] {
             let table = Table { template: String::new(), index_1: vec![hidden.slews[i], hidden.slews[i + 1]], index_2: vec![], values: vec![left, right] };
             let estimate = tables::interpolate(&table, slew, 0.0);
             if !tables::within(middle, estimate, accuracy.unseen_energy.pct / 2.0, accuracy.unseen_energy.floor_fj * 1e-3 / 2.0) {
@@ -935,8 +960,8 @@ fn build_cell(context: &Session, plan: &CellPlan) -> Result<Cell> {
             let template = power_template(kit_pin, false);
             for hidden in plan.hidden.iter().filter(|h| h.state.input == kit_pin.name) {
                 let point = |i: usize| hidden_point(context, &plan.view, &kit_cell.name, hidden, hidden.slews[i]);
-                let rise = tables::build_table(&template, &hidden.slews, &[], |i, _| point(i).map(|p| p.0))?;
-                let fall = tables::build_table(&template, &hidden.slews, &[], |i, _| point(i).map(|p| p.1))?;
+                let rise = tables::build_table(&template, &hidden.slews, &[], |i, _| point(i).map(|p| p.rise))?;
+                let fall = tables::build_table(&template, &hidden.slews, &[], |i, _| point(i).map(|p| p.fall))?;
                 pin.power.push(Power {
                     related_pin: None,
                     when: Some(arcs::when_string(&hidden.state.side)),
@@ -1019,6 +1044,7 @@ fn evaluate(context: &Session, plan: &CellPlan, cell: &Cell, accuracy: &Accuracy
     // kit power median: output groups against the kit's event energy, input-pin groups against the kit's group of that pin
     let mut output_pairs = Vec::new();
     let mut input_pairs = Vec::new();
+    let mut without_well = Vec::new();
     for pin in &cell.pins {
         let Some(kit_pin) = plan.kit_cell.pin(&pin.name) else { continue };
         for power in &pin.power {
@@ -1039,8 +1065,25 @@ fn evaluate(context: &Session, plan: &CellPlan, cell: &Cell, accuracy: &Accuracy
                                 let edges = arc.map(|a| input_edges(&a.states, output_rise)).unwrap_or_default();
                                 let kit_value = theirs.at(i, j) * 1e3 + 1e3 * kit_input_energy(&plan.kit_cell, related, &edges, slew);
                                 output_pairs.push((our_value, kit_value));
+                                let well = arc
+                                    .and_then(|a| arc_point(context, view, name, a, slew, load))
+                                    .map(|p| if output_rise { p.rise_well } else { p.fall_well });
+                                if let Some(well) = well {
+                                    without_well.push((our_value - well * 1e3, kit_value));
+                                }
                             }
-                            None => input_pairs.push((our_value, theirs.at(i, j) * 1e3)),
+                            None => {
+                                input_pairs.push((our_value, theirs.at(i, j) * 1e3));
+                                let hidden = plan.hidden.iter().find(|h| {
+                                    h.state.input == pin.name && Some(arcs::when_string(&h.state.side)) == power.when
+                                });
+                                let well = hidden
+                                    .and_then(|h| hidden_point(context, view, name, h, slew))
+                                    .map(|p| if output_rise { p.rise_well } else { p.fall_well });
+                                if let Some(well) = well {
+                                    without_well.push((our_value - well * 1e3, theirs.at(i, j) * 1e3));
+                                }
+                            }
                         }
                     }
                 }
@@ -1070,6 +1113,13 @@ fn evaluate(context: &Session, plan: &CellPlan, cell: &Cell, accuracy: &Accuracy
     };
     writeln!(histograms, "### {view} {name}\n")?;
     writeln!(histograms, "input-pin groups carry {share_input:.1} % of the summed power error against the kit\n")?;
+    if let Some(alone) = gates::kit_power_median(&without_well, floor)? {
+        writeln!(
+            histograms,
+            "with the supply taken as VPWR alone (VPB left out) the kit power median would be {alone:.1} % over {} entries, against {median:.1} % written\n",
+            without_well.len()
+        )?;
+    }
     writeln!(histograms, "```\n{}```\n", gates::histogram("output power against the kit", &output_errors))?;
     writeln!(histograms, "```\n{}```\n", gates::histogram("hidden power against the kit (every when group against the kit's one group)", &input_errors))?;
 
@@ -1121,7 +1171,7 @@ fn evaluate(context: &Session, plan: &CellPlan, cell: &Cell, accuracy: &Accuracy
                 energy_checks.push(Check { item: format!("{item}: point failed"), ours: f64::NAN, reference: 0.0, allowed: 0.0 });
                 continue;
             };
-            for (edge, table, fresh) in [("rise", &power.rise_power, point.2), ("fall", &power.fall_power, point.3)] {
+            for (edge, table, fresh) in [("rise", &power.rise_power, point.rise_stream), ("fall", &power.fall_power, point.fall_stream)] {
                 let written = table_value_at(table.as_ref().unwrap(), slew, 0.0) * 1e3;
                 hidden_errors.push(100.0 * tables::relative_error(written, fresh * 1e3, accuracy.unseen_energy.floor_fj));
                 energy_checks.push(Check { item: format!("{item} {edge}"), ours: written, reference: fresh * 1e3, allowed: energy_allowed(fresh * 1e3) });
