@@ -289,7 +289,7 @@ Each view that keeps at least one cell is written to ``build/lib/VIEW/tt_025C_1v
 
 The header is that of the shipped library with the written corner. The defines, simple and complex attributes, templates and voltage map are taken in file order, and ``technology("cmos")`` is added. default_operating_conditions, nom_process, nom_temperature and nom_voltage come from the written corner, and its operating_conditions group is the only one written. default_wire_load is left out, because no wire_load group is written. No table value is copied from the shipped library.
 
-normalized_driver_waveform ``ramp`` is computed from the ramp and not copied. Its index_1 holds the slews of the header's transition templates and every characterised slew, index_2 holds the normalized voltages 0, 0.5 and 1, and each value is the voltage times slew/0.6, the time at which the linear ramp reaches that voltage.
+normalized_driver_waveform ``ramp`` is computed from the ramp and not copied. Its index_1 holds every characterised slew of the library, index_2 holds the normalized voltages 0, 0.5 and 1, and each value is the voltage times slew/0.6, the time at which the linear ramp reaches that voltage.
 
 .. list-table::
    :header-rows: 1

@@ -207,7 +207,7 @@ pub fn characterise(options: Options) -> Result<bool> {
 
     for (view, cells) in &written {
         let library = Library { header: header.clone(), cells: cells.clone() };
-        let slews = driver_slews(&header, &plans);
+        let slews = driver_slews(&plans);
         let waveform = liberty::driver_waveform(&slews, header.thresholds.slew_lower_rise_pct, header.thresholds.slew_upper_rise_pct);
         let text = liberty::write_library(&library, LIBRARY_NAME, &corner, &waveform)?;
         let path = root.join("build/lib").join(view).join(KIT_CORNER).join(format!("{LIBRARY_NAME}.lib"));
@@ -283,14 +283,9 @@ fn decide(results: &[GateResult], pending: &gates::Pending, view: &str, cell: &s
     }
 }
 
-fn driver_slews(header: &crate::model::Header, plans: &[CellPlan]) -> Vec<f64> {
-    let mut slews = header
-        .templates
-        .iter()
-        .filter(|t| t.variables.first().map_or(false, |v| v.contains("transition")))
-        .flat_map(|t| t.indices.first().cloned().unwrap_or_default())
-        .filter(|v| *v > 0.0 && *v < 100.0)
-        .collect::<Vec<f64>>();
+/// Every characterised slew, for the normalized_driver_waveform index.
+fn driver_slews(plans: &[CellPlan]) -> Vec<f64> {
+    let mut slews = Vec::new();
     for plan in plans {
         for arc in &plan.arcs {
             slews = tables::merge_index(&slews, &arc.slews);
@@ -299,7 +294,7 @@ fn driver_slews(header: &crate::model::Header, plans: &[CellPlan]) -> Vec<f64> {
             slews = tables::merge_index(&slews, &hidden.slews);
         }
     }
-    tables::merge_index(&[], &slews).into_iter().filter(|v| *v >= 1e-4).collect()
+    slews
 }
 
 fn plan_cell(root: &Path, paths: &KitPaths, view: &str, cell: &Cell, corner: &OperatingConditions) -> Result<CellPlan> {
@@ -408,6 +403,11 @@ fn merge_close(first: &[f64], second: &[f64]) -> Vec<f64> {
     }
     merged.sort_by(|a, b| a.partial_cmp(b).unwrap());
     merged
+}
+
+/// The grid's own value for an index value within SAME_POINT of it.
+fn grid_value(index: &[f64], value: f64) -> f64 {
+    index.iter().copied().find(|&v| (v - value).abs() <= SAME_POINT * v.abs().max(value.abs())).unwrap_or(value)
 }
 
 fn side_text(side: &[(String, bool)]) -> String {
@@ -1066,7 +1066,7 @@ fn evaluate(context: &Session, plan: &CellPlan, cell: &Cell, accuracy: &Accuracy
                                 let kit_value = theirs.at(i, j) * 1e3 + 1e3 * kit_input_energy(&plan.kit_cell, related, &edges, slew);
                                 output_pairs.push((our_value, kit_value));
                                 let well = arc
-                                    .and_then(|a| arc_point(context, view, name, a, slew, load))
+                                    .and_then(|a| arc_point(context, view, name, a, grid_value(&a.slews, slew), grid_value(&a.loads, load)))
                                     .map(|p| if output_rise { p.rise_well } else { p.fall_well });
                                 if let Some(well) = well {
                                     without_well.push((our_value - well * 1e3, kit_value));
@@ -1078,7 +1078,7 @@ fn evaluate(context: &Session, plan: &CellPlan, cell: &Cell, accuracy: &Accuracy
                                     h.state.input == pin.name && Some(arcs::when_string(&h.state.side)) == power.when
                                 });
                                 let well = hidden
-                                    .and_then(|h| hidden_point(context, view, name, h, slew))
+                                    .and_then(|h| hidden_point(context, view, name, h, grid_value(&h.slews, slew)))
                                     .map(|p| if output_rise { p.rise_well } else { p.fall_well });
                                 if let Some(well) = well {
                                     without_well.push((our_value - well * 1e3, theirs.at(i, j) * 1e3));
@@ -1461,6 +1461,13 @@ mod tests {
         let both = input_edges(&[state(true), state(false)], true);
         assert!((kit_input_energy(&cell, "A", &both, 0.1) - 0.010).abs() < 1e-12);
         assert_eq!(kit_input_energy(&cell, "B", &both, 0.1), 0.0);
+    }
+
+    #[test]
+    fn kit_index_values_find_the_merged_grid_point() {
+        let grid = merge_close(&[0.01, 0.1224740, 1.5], &[0.01, 0.1224745, 1.5]);
+        assert_eq!(grid_value(&grid, 0.1224745), 0.1224740);
+        assert_eq!(grid_value(&grid, 0.5), 0.5);
     }
 
     #[test]
