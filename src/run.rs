@@ -504,28 +504,37 @@ fn settle_estimate(plan: &CellPlan, input: &str, output: Option<&str>, slew: f64
     (3.0 * longest.max(0.0) + 1.0) * 1e-9
 }
 
+/// Every grid point and cell centre of an arc, for each of its states.
+fn arc_grid_jobs(context: &Session, plan: &CellPlan, arc: &ArcPlan) -> Vec<Planned> {
+    let mut jobs = Vec::new();
+    let centres_1 = tables::geometric_midpoints(&arc.slews);
+    let centres_2 = tables::geometric_midpoints(&arc.loads);
+    for state in &arc.states {
+        let points = arc.slews.iter().flat_map(|&s| arc.loads.iter().map(move |&l| (s, l)));
+        let centres = centres_1.iter().flat_map(|&s| centres_2.iter().map(move |&l| (s, l)));
+        for (slew, load) in points.chain(centres) {
+            jobs.push(edge_job(context, plan, &arc.input, &state.side, vec![arc.output.clone()], slew, load));
+        }
+    }
+    jobs
+}
+
+fn hidden_grid_jobs(context: &Session, plan: &CellPlan, hidden: &HiddenPlan) -> Vec<Planned> {
+    hidden
+        .slews
+        .iter()
+        .chain(tables::geometric_midpoints(&hidden.slews).iter())
+        .map(|&slew| edge_job(context, plan, &hidden.state.input, &hidden.state.side, vec![], slew, hidden.load))
+        .collect()
+}
+
 fn grid_jobs(context: &Session, plan: &CellPlan) -> Vec<Planned> {
     let mut jobs = Vec::new();
     for arc in &plan.arcs {
-        let centres_1 = tables::geometric_midpoints(&arc.slews);
-        let centres_2 = tables::geometric_midpoints(&arc.loads);
-        for state in &arc.states {
-            for &slew in &arc.slews {
-                for &load in &arc.loads {
-                    jobs.push(edge_job(context, plan, &arc.input, &state.side, vec![arc.output.clone()], slew, load));
-                }
-            }
-            for &slew in &centres_1 {
-                for &load in &centres_2 {
-                    jobs.push(edge_job(context, plan, &arc.input, &state.side, vec![arc.output.clone()], slew, load));
-                }
-            }
-        }
+        jobs.extend(arc_grid_jobs(context, plan, arc));
     }
     for hidden in &plan.hidden {
-        for &slew in hidden.slews.iter().chain(tables::geometric_midpoints(&hidden.slews).iter()) {
-            jobs.push(edge_job(context, plan, &hidden.state.input, &hidden.state.side, vec![], slew, hidden.load));
-        }
+        jobs.extend(hidden_grid_jobs(context, plan, hidden));
     }
     jobs
 }
@@ -801,20 +810,7 @@ fn refine(context: &Session, plan: &mut CellPlan, accuracy: &Accuracy) -> (usize
         target.slews = tables::merge_index(&target.slews, &rows);
         target.loads = tables::merge_index(&target.loads, &columns);
         let grown = target.clone();
-        let centres_1 = tables::geometric_midpoints(&grown.slews);
-        let centres_2 = tables::geometric_midpoints(&grown.loads);
-        for state in &grown.states {
-            for &slew in &grown.slews {
-                for &load in &grown.loads {
-                    jobs.push(edge_job(context, plan, &grown.input, &state.side, vec![grown.output.clone()], slew, load));
-                }
-            }
-            for &slew in &centres_1 {
-                for &load in &centres_2 {
-                    jobs.push(edge_job(context, plan, &grown.input, &state.side, vec![grown.output.clone()], slew, load));
-                }
-            }
-        }
+        jobs.extend(arc_grid_jobs(context, plan, &grown));
     }
     let hidden_snapshot = plan.hidden.clone();
     for (index, hidden) in hidden_snapshot.iter().enumerate() {
@@ -826,9 +822,7 @@ fn refine(context: &Session, plan: &mut CellPlan, accuracy: &Accuracy) -> (usize
         let target = &mut plan.hidden[index];
         target.slews = tables::merge_index(&target.slews, &rows);
         let grown = target.clone();
-        for &slew in grown.slews.iter().chain(tables::geometric_midpoints(&grown.slews).iter()) {
-            jobs.push(edge_job(context, plan, &grown.state.input, &grown.state.side, vec![], slew, grown.load));
-        }
+        jobs.extend(hidden_grid_jobs(context, plan, &grown));
     }
     (added, jobs)
 }
