@@ -81,7 +81,7 @@ Extracted netlist against signoff's
 
 The netlist that zapcorn simulates in the extracted view is compared with the netlist that the signoff arcs check simulates, and the result of the comparison is recorded below.
 
-The files ``build/extracted/CELL.spice`` and ``build/signoff/extracted/netlists/CELL.spice`` were compared byte for byte with ``cmp`` after ``signoff run signoff/extracted.toml`` on the libraries of run ``full``, for nor4b_4 (34 transistors, 62 capacitors) and a2bb2o_1 (12 transistors, 61 capacitors). Both pairs are identical.
+The files ``build/extracted/CELL.spice`` and ``build/signoff/extracted/netlists/CELL.spice`` were compared byte for byte with ``cmp`` after ``signoff run signoff/extracted.toml`` on the libraries of run ``default`` (doc/results/tt_first_cells.md), for nor4b_4 (34 transistors, 62 capacitors) and a2bb2o_1 (12 transistors, 61 capacitors). Both pairs are identical.
 
 Arcs and states
 ---------------
@@ -191,7 +191,7 @@ The two energy measures use the same window and differ in the integration and in
 
 T is the window length. ngspice gives the current of a source that delivers power a negative sign, hence the minus. The second measure reads no ``meas`` result. The shipped header sets ``switching_power_split_model : "true"``, so both measures subtract half of C\ :sub:`load`·VDD² from the supply energy on both output edges, once for each output that toggles. Hidden-power energy has no load term. The written tables hold the first measure, and the second measure serves the unseen energy and measure agreement gates.
 
-The supply is VPWR and VPB together. The n-well of every cell is tied to VPWR where the cell is used, and in both views the VPB source carries the charge that an input edge couples into the well through the pfet gates. On the extracted nor4b_4 at 0.01 ns and 0.5 fF, the A edge that makes Y fall draws −5.9 fJ from VPWR and 19.2 fJ from VPB, and the kit's figure for that event (below) is 12.5 fJ. With VPWR alone the run ``full`` of doc/results/tt_first_cells.md gave kit power medians of 62 % (nor4b_4) and 31 % (a2bb2o_1) on the extracted view, and with both sources 5.2 % and 7.0 %. The VPB share of each edge is still recorded apart (field bias).
+The supply is VPWR and VPB together. The n-well of every cell is tied to VPWR where the cell is used, and in both views the VPB source carries the charge that an input edge couples into the well through the pfet gates. On the extracted nor4b_4 at 0.01 ns and 0.5 fF, the rising A edge that makes Y fall draws −6.4 fJ from VPWR and 20.2 fJ from VPB, and the kit's figure for that event (see Gates) is 12.5 fJ. Run ``default`` of doc/results/tt_first_cells.md reports the kit power median that VPWR alone would give: 33.0 % (nor4b_4) and 15.1 % (a2bb2o_1) on the extracted view, against 5.2 % and 7.0 % with both sources. The VPB share of each edge is still recorded apart (field bias).
 
 Pin capacitance is the charge delivered by the switching input's source over the window divided by VDD, with the rising and falling input edges taken apart (rise_capacitance, fall_capacitance), and capacitance is their mean. It is measured at the middle slew of the kit grid of each arc and hidden-power state of the pin (index n/2, counted from 0) and at the smallest load index, and averaged over every state simulated there, sensitizing and hidden alike.
 
@@ -276,7 +276,7 @@ The bounds are read from ``spec/accuracy.toml``. Each gate is evaluated for ever
      - 0.1 % or 0.05 fJ, whichever is larger
      - the first and second energy measure of each edge of every state at every point of the final grids
 
-The kit and zapcorn book an event that switches the output in different groups. The kit's input pins carry one internal_power group without when, which OpenSTA charges on every edge of the pin, and its output groups hold the rest of the event. zapcorn's input-pin groups carry when strings that hold only in hidden-power states, so its output groups hold the whole event. The kit's figure for an output entry is therefore the kit's output entry plus the kit's input-pin energy of the input edge that gives that output edge (the same edge for a positive state, the other for a negative one, the mean over the arc's states), read at the entry's slew. On the extracted nor4b_4 the two books agree to a few femtojoules: the A fall that makes Y rise is 67.5 fJ here against 56.5 + 14.1 fJ in the kit, and the D_N fall that makes Y fall is 32.3 fJ against 9.2 + 21.4 fJ (run ``full``).
+The kit and zapcorn book an event that switches the output in different groups. The kit's input pins carry one internal_power group without when, which OpenSTA charges on every edge of the pin, and its output groups hold the rest of the event. zapcorn's input-pin groups carry when strings that hold only in hidden-power states, so its output groups hold the whole event. The kit's figure for an output entry is therefore the kit's output entry plus the kit's input-pin energy of the input edge that gives that output edge (the same edge for a positive state, the other for a negative one, the mean over the arc's states), read at the entry's slew. On the extracted nor4b_4 at 0.01 ns and 0.5 fF the two books agree to a few femtojoules (run ``default``): the A fall that makes Y rise is 67.5 fJ here against 56.5 + 14.1 fJ in the kit, and the D_N fall that makes Y fall is 32.3 fJ against 9.2 + 21.4 fJ.
 
 A gate whose figure is an error over its allowance passes at 1 or below. An unseen point that failed counts as an infinite error. The report gives every gate's figure with its worst item, and error histograms against the kit and against the unseen runs, with the share of the power error that the input-pin groups carry.
 

@@ -42,7 +42,7 @@ The tests are run with:
 | `build/lib/plain/tt_025C_1v80/zapcorn_sky130_fd_sc_hd__tt_025C_1v80.lib` | Liberty of the plain view |
 | `build/lib/extracted/tt_025C_1v80/zapcorn_sky130_fd_sc_hd__tt_025C_1v80.lib` | Liberty of the extracted view |
 | `build/reports/RUN/` | the run's report (`report.md`) with gate figures, error histograms, circuit loads and transients |
-| `build/runs/RUN/wNN/` | run folder of worker NN with its records and ngspice logs |
+| `build/runs/RUN/wNNN/` | run folder of worker NNN with its records and ngspice logs |
 | `build/extracted/CELL.spice` | extracted netlist of each cell |
 
 ## Accuracy gates
@@ -65,3 +65,7 @@ Each configuration includes its locked limits file (`signoff/plain.limits.toml`,
 ## Continuous integration
 
 `.ci/run` installs what it needs, runs the tests, characterises both views afresh, runs both signoff configurations and prints the pending list, the CPU time used and the transient count. It fails when a test fails, a gate misses, a signoff run ends in neither `SIGNOFF PASS` nor `SIGNOFF OPEN`, or a pending row names an accuracy gate.
+
+## Results
+
+The first characterisation run, its figures and the Liberty it wrote for both views are in `doc/results/tt_first_cells.md`. The method is described in `doc/method.rst` and the design review in `doc/design_review.rst`.
