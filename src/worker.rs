@@ -194,7 +194,8 @@ fn edge_pair(spice: &Ngspice, circuit: &Circuit, job: &Job, period: f64, record:
     let ramp = decks::edge_pair(vdd, first, second, job.full_ramp);
     spice.run(&format!("alter @{}[pwl] = {}", decks::source(&job.input), decks::pwl_vector(&ramp)))?;
     let step = (job.full_ramp / 10.0).clamp(1e-12, 20e-12);
-    // a step cap of stop/400 keeps the Simpson (.measure) and trapezoid (callback) energies within 0.01 %
+    // a step cap of stop/400 keeps the Simpson (.measure) and trapezoid (callback) energies close
+    // enough for the measure agreement gate; stop/100 missed it by half again on slow edges
     let largest = (job.full_ramp / 2.0).min(stop / 400.0).max(1e-13);
     spice.run(&format!("tran {step:e} {stop:e} 0 {largest:e}"))?;
     record.transients += 1;
