@@ -47,7 +47,8 @@ struct Key {
 }
 
 fn bits(value: f64) -> u64 {
-    // points that agree within SAME_POINT share a key
+    // six significant digits absorb float noise in a grid value; kit index values that differ from
+    // the grid only in their last digits are mapped onto the grid by grid_value before a lookup
     let rounded = format!("{:.5e}", value);
     rounded.parse::<f64>().unwrap_or(value).to_bits()
 }
@@ -397,7 +398,7 @@ fn plan_cell(root: &Path, paths: &KitPaths, view: &str, cell: &Cell, corner: &Op
 fn merge_close(first: &[f64], second: &[f64]) -> Vec<f64> {
     let mut merged: Vec<f64> = first.to_vec();
     for &value in second {
-        if !merged.iter().any(|&m| (m - value).abs() <= SAME_POINT * m.abs().max(value.abs())) {
+        if !merged.iter().any(|&m| same_point(m, value)) {
             merged.push(value);
         }
     }
@@ -405,9 +406,13 @@ fn merge_close(first: &[f64], second: &[f64]) -> Vec<f64> {
     merged
 }
 
+fn same_point(a: f64, b: f64) -> bool {
+    (a - b).abs() <= SAME_POINT * a.abs().max(b.abs())
+}
+
 /// The grid's own value for an index value within SAME_POINT of it.
 fn grid_value(index: &[f64], value: f64) -> f64 {
-    index.iter().copied().find(|&v| (v - value).abs() <= SAME_POINT * v.abs().max(value.abs())).unwrap_or(value)
+    index.iter().copied().find(|&v| same_point(v, value)).unwrap_or(value)
 }
 
 fn side_text(side: &[(String, bool)]) -> String {
@@ -1275,8 +1280,8 @@ fn kit_input_energy(kit_cell: &Cell, input: &str, edges: &[bool], slew: f64) -> 
 fn table_value_at(table: &Table, slew: f64, load: f64) -> f64 {
     // exact grid entries are read, not interpolated, so a refined row never shifts a kit point
     if let (Some(i), Some(j)) = (
-        table.index_1.iter().position(|&v| (v - slew).abs() <= SAME_POINT * v.abs()),
-        if table.index_2.is_empty() { Some(0) } else { table.index_2.iter().position(|&v| (v - load).abs() <= SAME_POINT * v.abs()) },
+        table.index_1.iter().position(|&v| same_point(v, slew)),
+        if table.index_2.is_empty() { Some(0) } else { table.index_2.iter().position(|&v| same_point(v, load)) },
     ) {
         return table.at(i, j);
     }
@@ -1455,6 +1460,14 @@ mod tests {
         let both = input_edges(&[state(true), state(false)], true);
         assert!((kit_input_energy(&cell, "A", &both, 0.1) - 0.010).abs() < 1e-12);
         assert_eq!(kit_input_energy(&cell, "B", &both, 0.1), 0.0);
+    }
+
+    #[test]
+    fn same_point_limit_in_both_orders() {
+        assert!(same_point(1.0, 1.0 + 0.99e-5));
+        assert!(same_point(1.0 + 0.99e-5, 1.0));
+        assert!(!same_point(1.0, 1.0 + 1.01e-5));
+        assert!(!same_point(1.0 + 1.01e-5, 1.0));
     }
 
     #[test]
