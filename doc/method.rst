@@ -220,7 +220,7 @@ Each job leaves one record in ``records.jsonl``, which holds these fields for ea
    * - window_ns
      - length of the energy window
 
-A failed transient or measure voids its point. The record keeps the error, the run reports it and nothing is filled in. A table that needs the point cannot be built, and the run fails.
+A failed transient or measure voids its point. The record keeps the error, and nothing is filled in. A failed point of any stage (a grid point, a cell centre, a refinement point or an unseen point) is a miss of its cell. The report names every failed point, and the cell is written only where the pending list names it (see Gates).
 
 Grids and refinement
 --------------------
@@ -240,11 +240,11 @@ The first stage simulates every kit point of every state together with the geome
    * - rise_power, fall_power
      - 2.5 % or 0.25 fJ, whichever is larger
 
-The added rows and columns apply to every state of the arc, and a hidden-power state gains the slew of its centre. The new grid points and the centres of the new grid cells are then simulated. Refinement runs three passes at most and stops early when a pass adds nothing. The report lists every arc and hidden-power state whose centres still miss after the last pass, with their slews and loads.
+The added rows and columns apply to every state of the arc, and a hidden-power state gains the slew of its centre. The new grid points and the centres of the new grid cells are then simulated. Refinement runs three passes at most and stops early when a pass adds nothing. The report lists every arc and hidden-power state whose centres still miss after the last pass, with their slews and loads, and names every centre whose point failed, with its error. A failed centre adds no row, so the interval around it is unchecked and its cell fails the failed_points gate.
 
 The unseen points are taken from the final grid. Each interval from a to b contributes the point a\ :sup:`0.7`·b\ :sup:`0.3`, which is 0.3 of the interval in log space, on both axes and including the last interval. Every combination of unseen slew and unseen load is simulated fresh for every state in a stage of its own, and no table is built from these points.
 
-Tables are read as OpenSTA reads them. An index value within 1e-5 relative of a table entry reads the entry, and any other point is interpolated bilinearly in the index values, with linear extrapolation outside the index.
+Tables are read as OpenSTA reads them. An index value within 1e-5 relative of a table entry reads the entry, and any other point is interpolated bilinearly in the index values, with linear extrapolation outside the index. The exact read serves the kit's index values that differ from the merged grid in their last digits (0.1224745 in the kit against 0.122474 on the grid).
 
 Gates
 -----
@@ -275,12 +275,20 @@ The bounds are read from ``spec/accuracy.toml``. Each gate is evaluated for ever
      - worst difference over the allowance
      - 0.1 % or 0.05 fJ, whichever is larger
      - the first and second energy measure of each edge of every state at every point of the final grids
+   * - failed_points
+     - number of failed points of the cell
+     - 0
+     - every point of the cell in every stage, grid, centres, refinement and unseen
 
 The kit and zapcorn book an event that switches the output in different groups. The kit's input pins carry one internal_power group without when, which OpenSTA charges on every edge of the pin, and its output groups hold the rest of the event. zapcorn's input-pin groups carry when strings that hold only in hidden-power states, so its output groups hold the whole event. The kit's figure for an output entry is therefore the kit's output entry plus the kit's input-pin energy of the input edge that gives that output edge (the same edge for a positive state, the other for a negative one, the mean over the arc's states), read at the entry's slew. On the extracted nor4b_4 at 0.01 ns and 0.5 fF the two books agree to a few femtojoules (run ``default``): the A fall that makes Y rise is 67.5 fJ here against 56.5 + 14.1 fJ in the kit, and the D_N fall that makes Y fall is 32.3 fJ against 9.2 + 21.4 fJ.
 
-A gate whose figure is an error over its allowance passes at 1 or below. An unseen point that failed counts as an infinite error. The report gives every gate's figure with its worst item, and error histograms against the kit and against the unseen runs, with the share of the power error that the input-pin groups carry.
+Every kit entry whose counterpart can be formed is compared. The report counts the entries compared (output and input-pin) and names every written group or table that has no kit counterpart, with the reason: a kit pin, group, rise_power or fall_power table that is missing, or a kit input-pin table that the event needs. Such an entry is left out of the median and is never compared with zero.
 
-A gate miss fails the run unless the committed ``signoff/pending`` holds a row whose key is ``VIEW:liberty:CELL/tt/present`` (VIEW is ``plain`` or ``extracted``, and ``*`` matches any text in VIEW and CELL). The cell is then left out of that view's library, and the report names the pending line. zapcorn reads the pending list and never writes it. A failed point or a table that cannot be built fails the run in every case.
+A gate whose figure is an error over its allowance passes at 1 or below. An unseen point that failed counts as an infinite error, and so does a written or fresh value that is not finite. The report gives every gate's figure with its worst item, and error histograms against the kit and against the unseen runs, with the share of the power error that the input-pin groups carry.
+
+A gate miss fails the run unless the committed ``signoff/pending`` holds a row whose key is ``VIEW:liberty:CELL/tt/present``. Such a row names exactly one view (``plain`` or ``extracted``) and one cell, with no ``*``. The cell is then left out of that view's library, and the report names the pending line. zapcorn reads the pending list and never writes it. A table that cannot be built fails the run in every case.
+
+The pending list is read before any folder is touched, and a row that cannot be read stops both ``zapcorn run`` and ``zapcorn pending`` with its line number. A line that is not valid UTF-8, holds a control character other than a tab, has a key that is not of the form NAME:CHECK or NAME:CHECK:ITEM, gives no reason or repeats a key is refused, and so is a present row with a pattern. A row that names an accuracy gate is refused by both commands, because a gate is never pending.
 
 Liberty output
 --------------
@@ -342,9 +350,15 @@ Each worker owns a run folder ``build/runs/RUN/wNNN/``, numbered across the stag
    * - ``worker.out``, ``worker.err``
      - the worker's own output
 
-A progress bar shows the jobs done over the jobs planned in each stage. Every limit is a count (three refinement passes, two retries, 250 jobs a worker, the transient step cap) and none is a time. A worker that exits with an error or leaves jobs without a record is counted as a failure, and the run fails.
+A progress bar shows the jobs done over the jobs planned in each stage. Every limit is a count (three refinement passes, two retries, 250 jobs a worker, the transient step cap) and none is a time.
 
-The report is written to ``build/reports/RUN/report.md`` with every edge record in ``points.csv``. It gives the views, cells and workers, the circuit loads with their load time, the transients, the mean transient time, the failed points, the refinement passes, the centres still missing, the gate lines and the histograms.
+A worker that fails writes its error as one line starting ``zapcorn worker:`` to ``worker.err``, with every path in it made absolute, because the worker runs in its own folder. The run prints that line with the worker's folder as soon as the worker ends (a missing libngspice, a file that is not a library, a model library whose section has no ``.endl``). At the end of a stage with a failed worker the run stops with the list of every failed worker. A worker that ends without error but leaves jobs without a record stops the run too. The run folders are kept in both cases.
+
+The options are checked before any folder is touched. ``--jobs`` must be 1 or more, every view must be ``plain`` or ``extracted``, a cell name must not be blank or hold white space, no view or cell may be named twice, and ``--name`` must be one folder name of letters, digits, ``_``, ``-`` and ``.`` that does not start with ``.``.
+
+SIGINT, SIGTERM and SIGHUP to ``zapcorn run`` stop every running worker (and a running ``signoff extract``) by its own process id. The run sends SIGTERM, reaps each process, sends SIGKILL to one that has not ended after 100 polls 20 ms apart, prints the process ids and folders that it stopped, and exits with 128 plus the signal number. No worker is started after the signal. The run folders are kept.
+
+The report is written to ``build/reports/RUN/report.md`` with every edge record in ``points.csv``. The CSV file is written by the csv crate, so a side state of several pins (``B=1,C=0,D_N=1``) is one quoted field and every row has the 13 fields of the header. It gives the views, cells and workers, the circuit loads with their load time, the transients, the mean transient time, the failed points, the refinement passes, the centres still missing, the gate lines and the histograms.
 
 Not built yet
 -------------

@@ -1,6 +1,7 @@
 pub mod arcs;
 pub mod decks;
 pub mod gates;
+pub mod jobs;
 pub mod kit;
 pub mod liberty;
 pub mod logic;

@@ -34,6 +34,8 @@ fn main() -> Result<()> {
         Command::Run { views, cells, jobs, name } => {
             let workers = jobs.unwrap_or_else(|| std::thread::available_parallelism().map_or(2, |n| n.get()));
             let options = zapcorn::run::Options { root: std::env::current_dir()?, views, cells, workers, name };
+            options.check()?;
+            zapcorn::jobs::stop_on_signals()?;
             if !zapcorn::run::characterise(options)? {
                 eprintln!("zapcorn: a gate missed or a point failed, and signoff/pending does not name the cell");
                 std::process::exit(1);
@@ -56,9 +58,14 @@ fn main() -> Result<()> {
             Ok(())
         }
         Command::Worker { circuit, jobs, records } => {
-            zapcorn::worker::run(&circuit, &jobs, &records)?;
             // skip libngspice's atexit handlers, which fault after a shared-library session
-            std::process::exit(0)
+            match zapcorn::worker::run(&circuit, &jobs, &records) {
+                Ok(()) => std::process::exit(0),
+                Err(error) => {
+                    eprintln!("{} {error:#}", zapcorn::jobs::ERROR_PREFIX);
+                    std::process::exit(1)
+                }
+            }
         }
     }
 }

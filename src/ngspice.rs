@@ -171,7 +171,8 @@ extern "C" fn on_bg(_running: bool, _id: c_int, _user: *mut c_void) -> c_int {
 
 /// One libngspice instance. The library keeps global state, so a process holds at most one.
 pub struct Ngspice {
-    _library: Library,
+    // never unloaded, because libngspice faults in its exit handlers after dlclose
+    _library: std::mem::ManuallyDrop<Library>,
     command: CommandFn,
     vec_info: VecInfoFn,
 }
@@ -213,7 +214,7 @@ impl Ngspice {
         if status != 0 {
             bail!("ngSpice_Init returned {status}");
         }
-        Ok(Ngspice { _library: library, command, vec_info })
+        Ok(Ngspice { _library: std::mem::ManuallyDrop::new(library), command, vec_info })
     }
 
     /// Runs one control command in this thread; an error message from ngspice fails it.

@@ -1,6 +1,7 @@
 use crate::arcs::{self, ArcState, HiddenState};
 use crate::decks::Circuit;
 use crate::gates::{self, Accuracy, Check, GateResult};
+use crate::jobs;
 use crate::kit::{self, KitPaths};
 use crate::liberty;
 use crate::logic;
@@ -101,8 +102,49 @@ struct Session {
     batch: usize,
 }
 
+impl Options {
+    /// Every option is checked here, before any folder is touched.
+    pub fn check(&self) -> Result<()> {
+        if self.workers == 0 {
+            bail!("--jobs must be 1 or more");
+        }
+        if self.views.is_empty() {
+            bail!("--views names no view; the views are {}", VIEWS.join(" and "));
+        }
+        for (position, view) in self.views.iter().enumerate() {
+            if !VIEWS.contains(&view.as_str()) {
+                bail!("--views: unknown view '{view}'; the views are {}", VIEWS.join(" and "));
+            }
+            if self.views[..position].contains(view) {
+                bail!("--views names {view} twice");
+            }
+        }
+        if self.cells.is_empty() {
+            bail!("--cells names no cell");
+        }
+        for (position, cell) in self.cells.iter().enumerate() {
+            if cell.trim().is_empty() {
+                bail!("--cells: cell {} of the list is blank", position + 1);
+            }
+            if cell.chars().any(|c| c.is_whitespace() || c.is_control()) {
+                bail!("--cells: '{}' holds white space or a control character", cell.escape_debug());
+            }
+            if self.cells[..position].contains(cell) {
+                bail!("--cells names {cell} twice");
+            }
+        }
+        // the run folder build/runs/NAME is emptied, so NAME must stay a single plain folder name
+        let plain = self.name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_' || c == '-' || c == '.');
+        if self.name.is_empty() || !plain || self.name.starts_with('.') {
+            bail!("--name '{}' must be a folder name of letters, digits, '_', '-' and '.', not starting with '.'", self.name.escape_debug());
+        }
+        Ok(())
+    }
+}
+
 pub fn characterise(options: Options) -> Result<bool> {
     let started = Instant::now();
+    options.check()?;
     let root = options.root.clone();
     let accuracy = gates::read_accuracy(&root.join("spec/accuracy.toml"))?;
     let pending = gates::read_pending(&root.join("signoff/pending"))?;
@@ -189,10 +231,12 @@ pub fn characterise(options: Options) -> Result<bool> {
                 continue;
             }
         };
-        let results = evaluate(&context, plan, &cell, &accuracy, &mut histograms)?;
+        let mut notes = Vec::new();
+        let results = evaluate(&context, plan, &cell, &accuracy, &mut histograms, &mut notes)?;
         for result in &results {
             gate_lines.push(result.to_string());
         }
+        gate_lines.extend(notes);
         match decide(&results, &pending, &plan.view, &plan.kit_cell.name) {
             Decision::Write => written.entry(plan.view.clone()).or_default().push(cell),
             Decision::LeaveOut(line) => gate_lines.push(line),
@@ -202,9 +246,7 @@ pub fn characterise(options: Options) -> Result<bool> {
             }
         }
     }
-    if !context.counters.failed.is_empty() {
-        all_pass = false;
-    }
+    // every failed point belongs to a cell, whose failed_points result has decided it above
 
     for (view, cells) in &written {
         let library = Library { header: header.clone(), cells: cells.clone() };
@@ -233,7 +275,7 @@ pub fn characterise(options: Options) -> Result<bool> {
     writeln!(report, "transients: {}", counters.transients)?;
     writeln!(report, "mean transient time: {:.3} s", mean)?;
     writeln!(report, "failed points: {}", counters.failed.len())?;
-    for failure in counters.failed.iter().take(20) {
+    for failure in &counters.failed {
         writeln!(report, "  {failure}")?;
     }
     writeln!(report, "wall time: {:.0} s\n", started.elapsed().as_secs_f64())?;
@@ -310,11 +352,10 @@ fn plan_cell(root: &Path, paths: &KitPaths, view: &str, cell: &Cell, corner: &Op
         "extracted" => {
             let path = root.join("build/extracted").join(format!("{}.spice", cell.name));
             if !path.exists() {
-                let status = Command::new("signoff")
-                    .args(["extract", "signoff/extracted.toml", &cell.name])
-                    .current_dir(root)
-                    .status()
-                    .context("running signoff extract (is signoff on PATH?)")?;
+                let mut command = Command::new("signoff");
+                command.args(["extract", "signoff/extracted.toml", &cell.name]).current_dir(root);
+                let mut child = jobs::spawn(&mut command, root).context("running signoff extract (is signoff on PATH?)")?;
+                let status = jobs::wait(&mut child)?;
                 if !status.success() || !path.exists() {
                     bail!("signoff extract signoff/extracted.toml {} did not write {}", cell.name, path.display());
                 }
@@ -611,17 +652,20 @@ fn execute(context: &mut Session, plans: &[CellPlan], planned: Vec<Planned>, sta
         while running.len() < context.options.workers.max(1) {
             let Some(index) = waiting.pop() else { break };
             let folder = &shards[index].0;
-            let child = Command::new(&executable)
+            let create = |name: &str| {
+                let path = folder.join(name);
+                std::fs::File::create(&path).with_context(|| format!("cannot create {}", path.display()))
+            };
+            let mut command = Command::new(&executable);
+            command
                 .arg("worker")
                 .arg(folder.join("circuit.json"))
                 .arg(folder.join("jobs.json"))
                 .arg(folder.join("records.jsonl"))
                 .env("OMP_NUM_THREADS", "1")
-                .stdout(std::fs::File::create(folder.join("worker.out"))?)
-                .stderr(std::fs::File::create(folder.join("worker.err"))?)
-                .spawn()
-                .with_context(|| format!("starting a worker in {}", folder.display()))?;
-            running.push((index, child));
+                .stdout(create("worker.out")?)
+                .stderr(create("worker.err")?);
+            running.push((index, jobs::spawn(&mut command, folder)?));
         }
         if running.is_empty() {
             break;
@@ -629,8 +673,12 @@ fn execute(context: &mut Session, plans: &[CellPlan], planned: Vec<Planned>, sta
         std::thread::sleep(Duration::from_millis(300));
         let mut still = Vec::new();
         for (index, mut child) in running {
-            match child.try_wait()? {
-                Some(status) if !status.success() => failures.push(format!("worker {} exited with {status}", shards[index].0.display())),
+            match jobs::poll(&mut child)? {
+                Some(status) if !status.success() => {
+                    let failure = jobs::failure(&shards[index].0, status);
+                    bar.println(&failure);
+                    failures.push(failure);
+                }
                 Some(_) => {}
                 None => still.push((index, child)),
             }
@@ -640,13 +688,17 @@ fn execute(context: &mut Session, plans: &[CellPlan], planned: Vec<Planned>, sta
         bar.set_position(done as u64);
     }
     bar.finish();
+    if !failures.is_empty() {
+        bail!("{} of {} workers of stage {stage} failed, and their run folders are kept:\n  {}", failures.len(), shards.len(), failures.join("\n  "));
+    }
 
     for (folder, keys) in &shards {
-        let text = std::fs::read_to_string(folder.join("records.jsonl")).unwrap_or_default();
+        let path = folder.join("records.jsonl");
+        let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
         let mut got = 0;
         for line in text.lines() {
-            let record: Record = serde_json::from_str(line).with_context(|| format!("record in {}", folder.display()))?;
-            let key = keys.get(record.id).ok_or_else(|| anyhow!("record id {} out of range in {}", record.id, folder.display()))?;
+            let record: Record = serde_json::from_str(line).with_context(|| format!("record in {}", path.display()))?;
+            let key = keys.get(record.id).ok_or_else(|| anyhow!("record id {} out of range in {}", record.id, path.display()))?;
             context.counters.transients += record.transients;
             context.counters.transient_seconds += record.seconds;
             if let Some(error) = &record.error {
@@ -656,16 +708,14 @@ fn execute(context: &mut Session, plans: &[CellPlan], planned: Vec<Planned>, sta
             got += 1;
         }
         if got < keys.len() {
-            context.counters.failed.push(format!("{}: {} of {} jobs have no record", folder.display(), keys.len() - got, keys.len()));
+            bail!("worker {} ended without error but wrote {} of {} records", folder.display(), got, keys.len());
         }
-        if let Ok(summary) = std::fs::read_to_string(folder.join("summary.json")) {
-            if let Ok(summary) = serde_json::from_str::<crate::worker::Summary>(&summary) {
-                context.counters.loads += summary.loads;
-                context.counters.load_seconds += summary.load_seconds;
-            }
-        }
+        let path = folder.join("summary.json");
+        let summary = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
+        let summary: crate::worker::Summary = serde_json::from_str(&summary).with_context(|| format!("bad summary {}", path.display()))?;
+        context.counters.loads += summary.loads;
+        context.counters.load_seconds += summary.load_seconds;
     }
-    context.counters.failed.extend(failures);
     Ok(())
 }
 
@@ -806,7 +856,7 @@ fn refine(context: &Session, plan: &mut CellPlan, accuracy: &Accuracy) -> (usize
     let cell = plan.kit_cell.name.clone();
     let snapshot: Vec<ArcPlan> = plan.arcs.clone();
     for (index, arc) in snapshot.iter().enumerate() {
-        let (rows, columns) = misses_of_arc(context, &view, &cell, arc, accuracy);
+        let Misses { rows, columns, .. } = misses_of_arc(context, &view, &cell, arc, accuracy);
         if rows.is_empty() && columns.is_empty() {
             continue;
         }
@@ -819,7 +869,7 @@ fn refine(context: &Session, plan: &mut CellPlan, accuracy: &Accuracy) -> (usize
     }
     let hidden_snapshot = plan.hidden.clone();
     for (index, hidden) in hidden_snapshot.iter().enumerate() {
-        let rows = hidden_misses(context, &view, &cell, hidden, accuracy);
+        let rows = hidden_misses(context, &view, &cell, hidden, accuracy).rows;
         if rows.is_empty() {
             continue;
         }
@@ -832,15 +882,45 @@ fn refine(context: &Session, plan: &mut CellPlan, accuracy: &Accuracy) -> (usize
     (added, jobs)
 }
 
-fn misses_of_arc(context: &Session, view: &str, cell: &str, arc: &ArcPlan, accuracy: &Accuracy) -> (Vec<f64>, Vec<f64>) {
+/// Centres past half the gate's bound (as rows and columns to add) and centres whose point failed.
+#[derive(Debug, Default, PartialEq)]
+struct Misses {
+    rows: Vec<f64>,
+    columns: Vec<f64>,
+    failed: Vec<String>,
+}
+
+/// The error of the first state that voids a point, or the state with no record.
+fn point_failure(context: &Session, view: &str, cell: &str, input: &str, sides: &[&[(String, bool)]], slew: f64, load: f64) -> String {
+    for side in sides {
+        match context.records.get(&key(view, cell, input, side, slew, load)) {
+            None => return format!("[{}] has no record", side_text(side)),
+            Some(record) => {
+                if let Some(error) = &record.error {
+                    return format!("[{}] {error}", side_text(side));
+                }
+            }
+        }
+    }
+    "no state gives both output edges".into()
+}
+
+fn misses_of_arc(context: &Session, view: &str, cell: &str, arc: &ArcPlan, accuracy: &Accuracy) -> Misses {
     let centres_1 = tables::geometric_midpoints(&arc.slews);
     let centres_2 = tables::geometric_midpoints(&arc.loads);
+    let mut misses = Misses::default();
     let (mut rows, mut columns) = (Vec::new(), Vec::new());
+    let sides: Vec<&[(String, bool)]> = arc.states.iter().map(|s| s.side.as_slice()).collect();
     let grid: Vec<Vec<Option<ArcPoint>>> =
         arc.slews.iter().map(|&s| arc.loads.iter().map(|&l| arc_point(context, view, cell, arc, s, l)).collect()).collect();
     for (i, &slew) in centres_1.iter().enumerate() {
         for (j, &load) in centres_2.iter().enumerate() {
-            let Some(centre) = arc_point(context, view, cell, arc, slew, load) else { continue };
+            let Some(centre) = arc_point(context, view, cell, arc, slew, load) else {
+                let cause = point_failure(context, view, cell, &arc.input, &sides, slew, load);
+                misses.failed.push(format!("{} to {} centre at slew {slew:.4} ns load {load:.5} pF failed: {cause}", arc.input, arc.output));
+                continue;
+            };
+            // a failed grid point voids its cell's tables and stands among its failed points
             let corners = [grid[i][j], grid[i][j + 1], grid[i + 1][j], grid[i + 1][j + 1]];
             if corners.iter().any(Option::is_none) {
                 continue;
@@ -866,17 +946,28 @@ fn misses_of_arc(context: &Session, view: &str, cell: &str, arc: &ArcPlan, accur
             }
         }
     }
-    (tables::merge_index(&[], &rows), tables::merge_index(&[], &columns))
+    misses.rows = tables::merge_index(&[], &rows);
+    misses.columns = tables::merge_index(&[], &columns);
+    misses
 }
 
-fn hidden_misses(context: &Session, view: &str, cell: &str, hidden: &HiddenPlan, accuracy: &Accuracy) -> Vec<f64> {
-    let mut rows = Vec::new();
+fn hidden_misses(context: &Session, view: &str, cell: &str, hidden: &HiddenPlan, accuracy: &Accuracy) -> Misses {
+    let mut misses = Misses::default();
     let centres = tables::geometric_midpoints(&hidden.slews);
+    let side = [hidden.state.side.as_slice()];
     for (i, &slew) in centres.iter().enumerate() {
-        let (Some(a), Some(b), Some(c)) = (
+        let Some(c) = hidden_point(context, view, cell, hidden, slew) else {
+            let cause = point_failure(context, view, cell, &hidden.state.input, &side, slew, hidden.load);
+            misses.failed.push(format!(
+                "{} when {} centre at slew {slew:.4} ns failed: {cause}",
+                hidden.state.input,
+                arcs::when_string(&hidden.state.side)
+            ));
+            continue;
+        };
+        let (Some(a), Some(b)) = (
             hidden_point(context, view, cell, hidden, hidden.slews[i]),
             hidden_point(context, view, cell, hidden, hidden.slews[i + 1]),
-            hidden_point(context, view, cell, hidden, slew),
         ) else {
             continue;
         };
@@ -884,39 +975,67 @@ fn hidden_misses(context: &Session, view: &str, cell: &str, hidden: &HiddenPlan,
             let table = Table { template: String::new(), index_1: vec![hidden.slews[i], hidden.slews[i + 1]], index_2: vec![], values: vec![left, right] };
             let estimate = tables::interpolate(&table, slew, 0.0);
             if !tables::within(middle, estimate, accuracy.unseen_energy.pct / 2.0, accuracy.unseen_energy.floor_fj * 1e-3 / 2.0) {
-                rows.push(slew);
+                misses.rows.push(slew);
                 break;
             }
         }
     }
-    rows
+    misses
 }
 
 fn midpoint_misses(context: &Session, plan: &CellPlan, accuracy: &Accuracy) -> Vec<String> {
     let mut lines = Vec::new();
+    let (view, name) = (&plan.view, &plan.kit_cell.name);
     for arc in &plan.arcs {
-        let (rows, columns) = misses_of_arc(context, &plan.view, &plan.kit_cell.name, arc, accuracy);
-        if !rows.is_empty() || !columns.is_empty() {
+        let misses = misses_of_arc(context, view, name, arc, accuracy);
+        if !misses.rows.is_empty() || !misses.columns.is_empty() {
             lines.push(format!(
-                "after {PASSES} passes {} {} {} to {}: midpoints still past half the bound at slews {:?} loads {:?}",
-                plan.view, plan.kit_cell.name, arc.input, arc.output, rows, columns
+                "after {PASSES} passes {view} {name} {} to {}: midpoints still past half the bound at slews {:?} loads {:?}",
+                arc.input, arc.output, misses.rows, misses.columns
             ));
         }
+        lines.extend(misses.failed.iter().map(|failure| format!("FAILED {view} {name} {failure}")));
     }
     for hidden in &plan.hidden {
-        let rows = hidden_misses(context, &plan.view, &plan.kit_cell.name, hidden, accuracy);
-        if !rows.is_empty() {
+        let misses = hidden_misses(context, view, name, hidden, accuracy);
+        if !misses.rows.is_empty() {
             lines.push(format!(
-                "after {PASSES} passes {} {} {} when {}: midpoints still past half the bound at slews {:?}",
-                plan.view,
-                plan.kit_cell.name,
+                "after {PASSES} passes {view} {name} {} when {}: midpoints still past half the bound at slews {:?}",
                 hidden.state.input,
                 arcs::when_string(&hidden.state.side),
-                rows
+                misses.rows
             ));
         }
+        lines.extend(misses.failed.iter().map(|failure| format!("FAILED {view} {name} {failure}")));
     }
     lines
+}
+
+/// Every failed point of a cell in any stage (grid, centres, refinement, unseen), sorted by key.
+fn failed_points(context: &Session, view: &str, cell: &str) -> Vec<String> {
+    let mut keys: Vec<&Key> = context.records.iter().filter(|(k, r)| k.view == view && k.cell == cell && r.error.is_some()).map(|(k, _)| k).collect();
+    keys.sort();
+    keys.into_iter()
+        .map(|k| {
+            let error = context.records[k].error.as_deref().unwrap_or_default();
+            format!("{} [{}] slew {:.4} ns load {:.5} pF: {error}", k.input, k.side, f64::from_bits(k.slew), f64::from_bits(k.load))
+        })
+        .collect()
+}
+
+/// A failed point is a miss of its cell, so the cell is written only where the pending list names it.
+fn failed_points_result(context: &Session, view: &str, cell: &str) -> GateResult {
+    let failed = failed_points(context, view, cell);
+    GateResult {
+        gate: "failed_points".into(),
+        view: view.into(),
+        cell: cell.into(),
+        figure: failed.len() as f64,
+        bound: 0.0,
+        unit: "points".into(),
+        pass: failed.is_empty(),
+        worst_item: failed.first().map(|first| format!("first {first}")),
+    }
 }
 
 fn build_cell(context: &Session, plan: &CellPlan) -> Result<Cell> {
@@ -1035,59 +1154,48 @@ fn capacitance(context: &Session, plan: &CellPlan, pin: &str) -> Result<(f64, f6
     Ok((mean(&rises), mean(&falls)))
 }
 
-fn evaluate(context: &Session, plan: &CellPlan, cell: &Cell, accuracy: &Accuracy, histograms: &mut String) -> Result<Vec<GateResult>> {
+fn evaluate(context: &Session, plan: &CellPlan, cell: &Cell, accuracy: &Accuracy, histograms: &mut String, notes: &mut Vec<String>) -> Result<Vec<GateResult>> {
     let view = &plan.view;
     let name = &plan.kit_cell.name;
-    let mut results = Vec::new();
+    let mut results = vec![failed_points_result(context, view, name)];
 
     // kit power median: output groups against the kit's event energy, input-pin groups against the kit's group of that pin
+    let comparison = compare_with_kit(&plan.kit_cell, cell, &plan.arcs);
     let mut output_pairs = Vec::new();
     let mut input_pairs = Vec::new();
     let mut without_well = Vec::new();
-    for pin in &cell.pins {
-        let Some(kit_pin) = plan.kit_cell.pin(&pin.name) else { continue };
-        for power in &pin.power {
-            let kit_power = match &power.related_pin {
-                Some(related) => kit_pin.power.iter().find(|p| p.related_pin.as_deref() == Some(related.as_str())),
-                None => kit_pin.power.iter().find(|p| p.related_pin.is_none()),
-            };
-            let Some(kit_power) = kit_power else { continue };
-            for (output_rise, ours, theirs) in [(true, &power.rise_power, &kit_power.rise_power), (false, &power.fall_power, &kit_power.fall_power)] {
-                let (Some(ours), Some(theirs)) = (ours, theirs) else { continue };
-                for (i, &slew) in theirs.index_1.iter().enumerate() {
-                    for j in 0..theirs.columns() {
-                        let load = theirs.index_2.get(j).copied().unwrap_or(0.0);
-                        let our_value = table_value_at(ours, slew, load) * 1e3;
-                        match &power.related_pin {
-                            Some(related) => {
-                                let arc = plan.arcs.iter().find(|a| &a.input == related && a.output == pin.name);
-                                let edges = arc.map(|a| input_edges(&a.states, output_rise)).unwrap_or_default();
-                                let kit_value = theirs.at(i, j) * 1e3 + 1e3 * kit_input_energy(&plan.kit_cell, related, &edges, slew);
-                                output_pairs.push((our_value, kit_value));
-                                let well = arc
-                                    .and_then(|a| arc_point(context, view, name, a, grid_value(&a.slews, slew), grid_value(&a.loads, load)))
-                                    .map(|p| if output_rise { p.rise_well } else { p.fall_well });
-                                if let Some(well) = well {
-                                    without_well.push((our_value - well * 1e3, kit_value));
-                                }
-                            }
-                            None => {
-                                input_pairs.push((our_value, theirs.at(i, j) * 1e3));
-                                let hidden = plan.hidden.iter().find(|h| {
-                                    h.state.input == pin.name && Some(arcs::when_string(&h.state.side)) == power.when
-                                });
-                                let well = hidden
-                                    .and_then(|h| hidden_point(context, view, name, h, grid_value(&h.slews, slew)))
-                                    .map(|p| if output_rise { p.rise_well } else { p.fall_well });
-                                if let Some(well) = well {
-                                    without_well.push((our_value - well * 1e3, theirs.at(i, j) * 1e3));
-                                }
-                            }
-                        }
-                    }
-                }
+    for entry in &comparison.entries {
+        let well = match &entry.related {
+            Some(related) => {
+                output_pairs.push((entry.ours, entry.kit));
+                plan.arcs
+                    .iter()
+                    .find(|a| &a.input == related && a.output == entry.pin)
+                    .and_then(|a| arc_point(context, view, name, a, grid_value(&a.slews, entry.slew), grid_value(&a.loads, entry.load)))
+                    .map(|p| if entry.rise { p.rise_well } else { p.fall_well })
             }
+            None => {
+                input_pairs.push((entry.ours, entry.kit));
+                plan.hidden
+                    .iter()
+                    .find(|h| h.state.input == entry.pin && Some(arcs::when_string(&h.state.side)) == entry.when)
+                    .and_then(|h| hidden_point(context, view, name, h, grid_value(&h.slews, entry.slew)))
+                    .map(|p| if entry.rise { p.rise_well } else { p.fall_well })
+            }
+        };
+        if let Some(well) = well {
+            without_well.push((entry.ours - well * 1e3, entry.kit));
         }
+    }
+    notes.push(format!(
+        "kit power median {view} {name}: {} entries compared ({} output, {} input-pin); groups with no kit counterpart: {}",
+        comparison.entries.len(),
+        output_pairs.len(),
+        input_pairs.len(),
+        if comparison.unmatched.is_empty() { "none".to_string() } else { comparison.unmatched.len().to_string() }
+    ));
+    for unmatched in &comparison.unmatched {
+        notes.push(format!("  no kit counterpart {view} {name}: {unmatched}"));
     }
     let bound = if view == "plain" { accuracy.kit_power_median.plain_pct } else { accuracy.kit_power_median.extracted_pct };
     let floor = accuracy.kit_power_median.floor_fj;
@@ -1258,23 +1366,119 @@ fn input_edges(states: &[ArcState], output_rise: bool) -> Vec<bool> {
 /// The kit's input-pin energy (pJ) that OpenSTA adds to an event on that pin, as the mean over the
 /// given input edges. The kit's input groups carry no when, so they are charged on every edge of
 /// the pin, and its output groups hold only the rest of the event; zapcorn's output groups hold the
-/// whole event, so the kit's figure for the same event is the sum of both.
-fn kit_input_energy(kit_cell: &Cell, input: &str, edges: &[bool], slew: f64) -> f64 {
-    let Some(pin) = kit_cell.pin(input) else { return 0.0 };
+/// whole event, so the kit's figure for the same event is the sum of both. A part that the kit
+/// lacks gives the reason, never zero.
+fn kit_input_energy(kit_cell: &Cell, input: &str, edges: &[bool], slew: f64) -> std::result::Result<f64, String> {
+    let pin = kit_cell.pin(input).ok_or_else(|| format!("the kit cell has no pin {input}"))?;
     let groups: Vec<&Power> = pin.power.iter().filter(|p| p.related_pin.is_none()).collect();
-    if groups.is_empty() || edges.is_empty() {
-        return 0.0;
+    if groups.is_empty() {
+        return Err(format!("kit pin {input} has no internal_power group of its own"));
+    }
+    if edges.is_empty() {
+        return Err(format!("no sensitizing state gives the input edge of pin {input}"));
     }
     let mut total = 0.0;
     for &rise in edges {
         let mut sum = 0.0;
         for group in &groups {
-            let table = if rise { &group.rise_power } else { &group.fall_power };
-            sum += table.as_ref().map_or(0.0, |t| tables::interpolate(t, slew, 0.0));
+            let (table, name) = if rise { (&group.rise_power, "rise_power") } else { (&group.fall_power, "fall_power") };
+            let table = table.as_ref().ok_or_else(|| format!("an internal_power group of kit pin {input} has no {name}"))?;
+            sum += tables::interpolate(table, slew, 0.0);
         }
         total += sum / groups.len() as f64;
     }
-    total / edges.len() as f64
+    let energy = total / edges.len() as f64;
+    if !energy.is_finite() {
+        return Err(format!("the input power of kit pin {input} is not finite at slew {slew} ns"));
+    }
+    Ok(energy)
+}
+
+/// One written internal_power entry at a kit index point beside the kit's figure, in fJ.
+#[derive(Clone, Debug, PartialEq)]
+struct KitEntry {
+    pin: String,
+    related: Option<String>,
+    when: Option<String>,
+    /// rise_power, else fall_power
+    rise: bool,
+    slew: f64,
+    load: f64,
+    ours: f64,
+    kit: f64,
+}
+
+#[derive(Debug, Default)]
+struct KitComparison {
+    entries: Vec<KitEntry>,
+    /// written groups or tables with no kit counterpart, by name and reason
+    unmatched: Vec<String>,
+}
+
+fn compare_with_kit(kit_cell: &Cell, cell: &Cell, arcs: &[ArcPlan]) -> KitComparison {
+    let mut comparison = KitComparison::default();
+    for pin in &cell.pins {
+        for power in &pin.power {
+            let group = match (&power.related_pin, &power.when) {
+                (Some(related), _) => format!("pin {} related_pin {related}", pin.name),
+                (None, Some(when)) => format!("pin {} when {when}", pin.name),
+                (None, None) => format!("pin {}", pin.name),
+            };
+            let Some(kit_pin) = kit_cell.pin(&pin.name) else {
+                comparison.unmatched.push(format!("{group}: the kit cell has no pin {}", pin.name));
+                continue;
+            };
+            let kit_power = match &power.related_pin {
+                Some(related) => kit_pin.power.iter().find(|p| p.related_pin.as_deref() == Some(related.as_str())),
+                None => kit_pin.power.iter().find(|p| p.related_pin.is_none()),
+            };
+            let Some(kit_power) = kit_power else {
+                comparison.unmatched.push(format!("{group}: the kit pin has no such internal_power group"));
+                continue;
+            };
+            let arc = power.related_pin.as_ref().map(|related| arcs.iter().find(|a| &a.input == related && a.output == pin.name));
+            if let Some(None) = arc {
+                comparison.unmatched.push(format!("{group}: no characterised arc gives this group"));
+                continue;
+            }
+            for (rise, table_name, ours, theirs) in
+                [(true, "rise_power", &power.rise_power, &kit_power.rise_power), (false, "fall_power", &power.fall_power, &kit_power.fall_power)]
+            {
+                let Some(ours) = ours else { continue };
+                let Some(theirs) = theirs else {
+                    comparison.unmatched.push(format!("{group} {table_name}: the kit group has no {table_name}"));
+                    continue;
+                };
+                let mut entries = Vec::new();
+                let mut missing = None;
+                for (i, &slew) in theirs.index_1.iter().enumerate() {
+                    for j in 0..theirs.columns() {
+                        let load = theirs.index_2.get(j).copied().unwrap_or(0.0);
+                        let mut kit = theirs.at(i, j) * 1e3;
+                        if let Some(Some(arc)) = arc {
+                            match kit_input_energy(kit_cell, &arc.input, &input_edges(&arc.states, rise), slew) {
+                                Ok(energy) => kit += energy * 1e3,
+                                Err(reason) => {
+                                    missing = Some(reason);
+                                    break;
+                                }
+                            }
+                        }
+                        let ours = table_value_at(ours, slew, load) * 1e3;
+                        entries.push(KitEntry { pin: pin.name.clone(), related: power.related_pin.clone(), when: power.when.clone(), rise, slew, load, ours, kit });
+                    }
+                    if missing.is_some() {
+                        break;
+                    }
+                }
+                match missing {
+                    Some(reason) => comparison.unmatched.push(format!("{group} {table_name}: {reason}")),
+                    None => comparison.entries.extend(entries),
+                }
+            }
+        }
+    }
+    comparison
 }
 
 fn table_value_at(table: &Table, slew: f64, load: f64) -> f64 {
@@ -1288,37 +1492,56 @@ fn table_value_at(table: &Table, slew: f64, load: f64) -> f64 {
     tables::interpolate(table, slew, load)
 }
 
-fn write_records(context: &Session, folder: &Path) -> Result<()> {
-    let mut lines = String::new();
-    let mut keys: Vec<&Key> = context.records.keys().collect();
+const POINTS_HEADER: [&str; 13] = [
+    "view",
+    "cell",
+    "input",
+    "side",
+    "slew_ns",
+    "load_pf",
+    "input_edge",
+    "energy_measure_pj",
+    "energy_stream_pj",
+    "bias_pj",
+    "ground_charge_pc",
+    "input_charge_pc",
+    "outputs",
+];
+
+/// One row per measured edge; a side state of several pins holds commas, so fields are quoted by the csv writer.
+fn points_csv(records: &HashMap<Key, Record>) -> Result<String> {
+    let mut writer = csv::Writer::from_writer(Vec::new());
+    writer.write_record(POINTS_HEADER)?;
+    let mut keys: Vec<&Key> = records.keys().collect();
     keys.sort();
     for key in keys {
-        let record = &context.records[key];
-        for edge in &record.edges {
-            writeln!(
-                lines,
-                "{},{},{},{},{:.6e},{:.6e},{},{:.6e},{:.6e},{:.6e},{:.6e},{:.6e},{}",
-                key.view,
-                key.cell,
-                key.input,
-                key.side,
-                f64::from_bits(key.slew),
-                f64::from_bits(key.load),
-                if edge.input_rise { "rise" } else { "fall" },
-                edge.energy_measure,
-                edge.energy_stream,
-                edge.bias,
-                edge.ground_charge,
-                edge.input_charge,
-                edge.outputs.iter().map(|o| format!("{}:{}:{:.6e}:{:.6e}", o.0, if o.1 { "rise" } else { "fall" }, o.2, o.3)).collect::<Vec<_>>().join(" ")
-            )?;
+        for edge in &records[key].edges {
+            let outputs: Vec<String> =
+                edge.outputs.iter().map(|o| format!("{}:{}:{:.6e}:{:.6e}", o.0, if o.1 { "rise" } else { "fall" }, o.2, o.3)).collect();
+            writer.write_record([
+                key.view.clone(),
+                key.cell.clone(),
+                key.input.clone(),
+                key.side.clone(),
+                format!("{:.6e}", f64::from_bits(key.slew)),
+                format!("{:.6e}", f64::from_bits(key.load)),
+                if edge.input_rise { "rise" } else { "fall" }.to_string(),
+                format!("{:.6e}", edge.energy_measure),
+                format!("{:.6e}", edge.energy_stream),
+                format!("{:.6e}", edge.bias),
+                format!("{:.6e}", edge.ground_charge),
+                format!("{:.6e}", edge.input_charge),
+                outputs.join(" "),
+            ])?;
         }
     }
-    std::fs::write(
-        folder.join("points.csv"),
-        format!("view,cell,input,side,slew_ns,load_pf,input_edge,energy_measure_pj,energy_stream_pj,bias_pj,ground_charge_pc,input_charge_pc,outputs\n{lines}"),
-    )?;
-    Ok(())
+    let bytes = writer.into_inner().map_err(|error| anyhow!("writing points.csv: {error}"))?;
+    Ok(String::from_utf8(bytes)?)
+}
+
+fn write_records(context: &Session, folder: &Path) -> Result<()> {
+    let path = folder.join("points.csv");
+    std::fs::write(&path, points_csv(&context.records)?).with_context(|| format!("cannot write {}", path.display()))
 }
 
 #[cfg(test)]
@@ -1452,14 +1675,132 @@ mod tests {
         // negative unate: the output rises on the falling input
         let edges = input_edges(&[state(false)], true);
         assert_eq!(edges, vec![false]);
-        assert!((kit_input_energy(&cell, "A", &edges, 0.1) - 0.030).abs() < 1e-12);
-        assert!((kit_input_energy(&cell, "A", &input_edges(&[state(false)], false), 1.0) + 0.020).abs() < 1e-12);
+        let energy = |edges: &[bool], slew: f64| kit_input_energy(&cell, "A", edges, slew).unwrap();
+        assert!((energy(&edges, 0.1) - 0.030).abs() < 1e-12);
+        assert!((energy(&input_edges(&[state(false)], false), 1.0) + 0.020).abs() < 1e-12);
         // positive unate, off the grid in slew
-        assert!((kit_input_energy(&cell, "A", &input_edges(&[state(true)], true), 0.55) + 0.015).abs() < 1e-12);
+        assert!((energy(&input_edges(&[state(true)], true), 0.55) + 0.015).abs() < 1e-12);
         // both senses in one arc take the mean of both edges
         let both = input_edges(&[state(true), state(false)], true);
-        assert!((kit_input_energy(&cell, "A", &both, 0.1) - 0.010).abs() < 1e-12);
-        assert_eq!(kit_input_energy(&cell, "B", &both, 0.1), 0.0);
+        assert!((energy(&both, 0.1) - 0.010).abs() < 1e-12);
+    }
+
+    fn kit_pin(name: &str, direction: &str, power: Vec<Power>) -> Pin {
+        Pin { name: name.into(), direction: direction.into(), power, ..Default::default() }
+    }
+
+    fn power_table(values: Vec<f64>) -> Option<Table> {
+        Some(Table { template: "power_inputs_1".into(), index_1: vec![0.1, 1.0], index_2: vec![], values })
+    }
+
+    fn output_table(values: Vec<f64>) -> Option<Table> {
+        Some(Table { template: "power_outputs_1".into(), index_1: vec![0.1, 1.0], index_2: vec![0.01, 0.1], values })
+    }
+
+    #[test]
+    fn a_missing_kit_part_is_a_reason_and_never_zero() {
+        let full = Power { related_pin: None, when: None, rise_power: power_table(vec![0.01, 0.02]), fall_power: power_table(vec![0.03, 0.04]) };
+        let no_fall = Power { fall_power: None, ..full.clone() };
+        let cell = Cell { name: "cell_a".into(), pins: vec![kit_pin("A", "input", vec![no_fall]), kit_pin("B", "input", vec![])], ..Default::default() };
+        assert!(kit_input_energy(&cell, "A", &[true], 0.1).is_ok());
+        assert!(kit_input_energy(&cell, "A", &[false], 0.1).unwrap_err().contains("no fall_power"));
+        assert!(kit_input_energy(&cell, "B", &[true], 0.1).unwrap_err().contains("no internal_power group"));
+        assert!(kit_input_energy(&cell, "C", &[true], 0.1).unwrap_err().contains("no pin C"));
+        assert!(kit_input_energy(&cell, "A", &[], 0.1).unwrap_err().contains("no sensitizing state"));
+    }
+
+    #[test]
+    fn groups_without_a_kit_counterpart_are_named_and_left_out_of_the_median() {
+        let input_group = |fall: bool| Power {
+            related_pin: None,
+            when: None,
+            rise_power: power_table(vec![0.001, 0.002]),
+            fall_power: if fall { power_table(vec![0.003, 0.004]) } else { None },
+        };
+        let output_group = |related: &str| Power {
+            related_pin: Some(related.into()),
+            when: None,
+            rise_power: output_table(vec![0.01, 0.02, 0.03, 0.04]),
+            fall_power: output_table(vec![0.05, 0.06, 0.07, 0.08]),
+        };
+        // the kit lacks the B arc group, the fall table of B's own group and the pin C
+        let kit = Cell {
+            name: "cell_a".into(),
+            pins: vec![
+                kit_pin("A", "input", vec![input_group(true)]),
+                kit_pin("B", "input", vec![input_group(false)]),
+                kit_pin("Y", "output", vec![output_group("A")]),
+            ],
+            ..Default::default()
+        };
+        let hidden = |when: &str| Power { when: Some(when.into()), ..input_group(true) };
+        let ours = Cell {
+            name: "cell_a".into(),
+            pins: vec![
+                kit_pin("A", "input", vec![hidden("B")]),
+                kit_pin("B", "input", vec![hidden("!A")]),
+                kit_pin("C", "input", vec![hidden("A")]),
+                kit_pin("Y", "output", vec![output_group("A"), output_group("B")]),
+            ],
+            ..Default::default()
+        };
+        let arc = |input: &str| ArcPlan {
+            input: input.into(),
+            output: "Y".into(),
+            states: vec![ArcState { input: input.into(), output: "Y".into(), side: vec![], positive: false }],
+            slews: vec![0.1, 1.0],
+            loads: vec![0.01, 0.1],
+            kit_slews: vec![0.1, 1.0],
+            kit_loads: vec![0.01, 0.1],
+        };
+        let comparison = compare_with_kit(&kit, &ours, &[arc("A"), arc("B")]);
+        let unmatched = comparison.unmatched.join("\n");
+        assert_eq!(comparison.unmatched.len(), 3, "{unmatched}");
+        assert!(unmatched.contains("pin B when !A fall_power: the kit group has no fall_power"), "{unmatched}");
+        assert!(unmatched.contains("pin C when A: the kit cell has no pin C"), "{unmatched}");
+        assert!(unmatched.contains("pin Y related_pin B: the kit pin has no such internal_power group"), "{unmatched}");
+        // A's hidden group (2 + 2), B's hidden rise (2) and Y from A (4 + 4)
+        assert_eq!(comparison.entries.len(), 14);
+        // Y rises on the falling A edge: kit output entry plus the kit's A fall energy at that slew
+        let entry = comparison.entries.iter().find(|e| e.pin == "Y" && e.rise && e.slew == 1.0 && e.load == 0.1).unwrap();
+        assert!((entry.kit - (0.04 + 0.004) * 1e3).abs() < 1e-9, "{entry:?}");
+        assert!((entry.ours - 0.04 * 1e3).abs() < 1e-9, "{entry:?}");
+    }
+
+    #[test]
+    fn a_kit_input_table_that_is_missing_leaves_its_output_group_unmatched() {
+        let kit = Cell {
+            name: "cell_a".into(),
+            pins: vec![
+                kit_pin("A", "input", vec![Power { related_pin: None, when: None, rise_power: power_table(vec![0.001, 0.002]), fall_power: None }]),
+                kit_pin(
+                    "Y",
+                    "output",
+                    vec![Power {
+                        related_pin: Some("A".into()),
+                        when: None,
+                        rise_power: output_table(vec![0.01, 0.02, 0.03, 0.04]),
+                        fall_power: output_table(vec![0.05, 0.06, 0.07, 0.08]),
+                    }],
+                ),
+            ],
+            ..Default::default()
+        };
+        let ours = Cell { pins: vec![kit.pins[1].clone()], ..kit.clone() };
+        let arc = ArcPlan {
+            input: "A".into(),
+            output: "Y".into(),
+            states: vec![ArcState { input: "A".into(), output: "Y".into(), side: vec![], positive: false }],
+            slews: vec![0.1, 1.0],
+            loads: vec![0.01, 0.1],
+            kit_slews: vec![0.1, 1.0],
+            kit_loads: vec![0.01, 0.1],
+        };
+        // negative unate: Y rises on the falling A edge, whose kit table is missing
+        let comparison = compare_with_kit(&kit, &ours, &[arc]);
+        assert_eq!(comparison.unmatched, vec!["pin Y related_pin A rise_power: an internal_power group of kit pin A has no fall_power".to_string()]);
+        assert_eq!(comparison.entries.len(), 4);
+        assert!(comparison.entries.iter().all(|e| !e.rise));
     }
 
     #[test]
@@ -1478,9 +1819,165 @@ mod tests {
     }
 
     #[test]
-    fn grid_entries_are_read_exactly() {
-        let table = Table { template: "t".into(), index_1: vec![1.0, 2.0], index_2: vec![10.0, 20.0], values: vec![1.0, 2.0, 3.0, 7.0] };
-        assert_eq!(table_value_at(&table, 2.0, 20.0), 7.0);
-        assert_eq!(table_value_at(&table, 1.5, 15.0), 3.25);
+    fn options_are_checked_at_their_limits() {
+        let good = Options {
+            root: PathBuf::from("."),
+            views: vec!["plain".into(), "extracted".into()],
+            cells: vec!["sky130_fd_sc_hd__inv_1".into()],
+            workers: 1,
+            name: "default".into(),
+        };
+        assert!(good.check().is_ok());
+        let bad = |change: &dyn Fn(&mut Options)| {
+            let mut options = good.clone();
+            change(&mut options);
+            options.check().unwrap_err().to_string()
+        };
+        assert!(bad(&|o| o.workers = 0).contains("--jobs"));
+        assert!(bad(&|o| o.views = vec![]).contains("no view"));
+        assert!(bad(&|o| o.views = vec!["nokit".into()]).contains("unknown view 'nokit'"));
+        assert!(bad(&|o| o.views = vec!["Plain".into()]).contains("unknown view"));
+        assert!(bad(&|o| o.views = vec!["extracted".into(), "extracted".into()]).contains("twice"));
+        assert!(bad(&|o| o.cells = vec![]).contains("no cell"));
+        assert!(bad(&|o| o.cells = vec![" ".into()]).contains("blank"));
+        assert!(bad(&|o| o.cells = vec!["sky130_fd_sc_hd__inv_1\u{0}".into()]).contains("control"));
+        assert!(bad(&|o| o.cells = vec!["a".into(), "b".into(), "a".into()]).contains("twice"));
+        for name in ["", ".", "..", ".hidden", "a/b", "../default", "a b"] {
+            assert!(bad(&|o| o.name = name.into()).contains("--name"), "{name:?}");
+        }
+        for name in ["release", "ci-2", "run_1.b"] {
+            let mut options = good.clone();
+            options.name = name.into();
+            assert!(options.check().is_ok(), "{name}");
+        }
+    }
+
+    #[test]
+    fn a_kit_index_value_reads_the_grid_entry_it_was_merged_into() {
+        // the kit writes 0.1224745 where the merged grid keeps 0.122474; the steep last column makes
+        // interpolation at the kit value differ from the entry by about 0.36
+        let table = Table {
+            template: "t".into(),
+            index_1: vec![0.01, 0.122474, 1.5],
+            index_2: vec![0.0005, 0.1],
+            values: vec![1.0, 2.0, 3.0, 7.0, 5.0, 1.0e6],
+        };
+        assert_eq!(table_value_at(&table, 0.1224745, 0.0005), 3.0);
+        assert!((tables::interpolate(&table, 0.1224745, 0.0005) - 3.0).abs() > 1e-7);
+        assert_eq!(table_value_at(&table, 0.122474, 0.1), 7.0);
+        let interpolated = tables::interpolate(&table, 0.1224745, 0.1);
+        assert!((interpolated - 7.0).abs() > 0.3, "{interpolated}");
+        assert_eq!(table_value_at(&table, 0.1224745, 0.1), 7.0);
+        // past SAME_POINT the point is interpolated
+        assert_eq!(table_value_at(&table, 0.122474 * (1.0 + 2e-5), 0.1), tables::interpolate(&table, 0.122474 * (1.0 + 2e-5), 0.1));
+    }
+
+    #[test]
+    fn a_side_state_of_three_pins_stays_one_csv_field() {
+        let side = [("B".to_string(), true), ("C".to_string(), false), ("D_N".to_string(), true)];
+        let edge = |input_rise: bool| crate::worker::EdgeRecord {
+            input_rise,
+            outputs: vec![("Y".into(), !input_rise, 0.25, 0.125)],
+            energy_measure: 0.0105,
+            energy_stream: 0.0106,
+            ..Default::default()
+        };
+        let mut records = HashMap::new();
+        records.insert(key("plain", "cell_a", "A", &side, 0.1, 0.01), Record { edges: vec![edge(true), edge(false)], ..Default::default() });
+        records.insert(key("plain", "cell_a", "A", &side, 0.5, 0.01), Record { error: Some("measure failed".into()), ..Default::default() });
+        let text = points_csv(&records).unwrap();
+        let mut reader = csv::Reader::from_reader(text.as_bytes());
+        assert_eq!(reader.headers().unwrap().len(), 13);
+        let rows: Vec<csv::StringRecord> = reader.records().map(Result::unwrap).collect();
+        assert_eq!(rows.len(), 2);
+        for row in &rows {
+            assert_eq!(row.len(), 13, "{row:?}");
+            assert_eq!(&row[3], "B=1,C=0,D_N=1");
+            assert_eq!(&row[2], "A");
+        }
+        assert_eq!(&rows[0][6], "rise");
+        assert_eq!(&rows[0][12], "Y:fall:2.500000e-1:1.250000e-1");
+    }
+
+    fn point_record(edges: bool, error: Option<&str>) -> Record {
+        let edge = |input_rise: bool| crate::worker::EdgeRecord {
+            input_rise,
+            outputs: vec![("Y".into(), !input_rise, 0.2, 0.05)],
+            energy_measure: 0.01,
+            energy_stream: 0.01,
+            ..Default::default()
+        };
+        Record { edges: if edges { vec![edge(true), edge(false)] } else { vec![] }, error: error.map(String::from), ..Default::default() }
+    }
+
+    fn one_state_arc() -> ArcPlan {
+        ArcPlan {
+            input: "A".into(),
+            output: "Y".into(),
+            states: vec![ArcState { input: "A".into(), output: "Y".into(), side: vec![], positive: false }],
+            slews: vec![0.1, 1.0],
+            loads: vec![0.01, 0.1],
+            kit_slews: vec![0.1, 1.0],
+            kit_loads: vec![0.01, 0.1],
+        }
+    }
+
+    fn accuracy() -> Accuracy {
+        gates::read_accuracy(&PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("spec/accuracy.toml")).unwrap()
+    }
+
+    #[test]
+    fn a_failed_centre_is_named_and_fails_its_cell() {
+        let arc = one_state_arc();
+        let mut session = session_with(&[]);
+        for &slew in &arc.slews {
+            for &load in &arc.loads {
+                session.records.insert(key("plain", "cell_a", "A", &[], slew, load), point_record(true, None));
+            }
+        }
+        let (slew, load) = ((0.1f64 * 1.0).sqrt(), (0.01f64 * 0.1).sqrt());
+        session.records.insert(key("plain", "cell_a", "A", &[], slew, load), point_record(false, Some("output ends at 0.9 V, not at its rail")));
+        let misses = misses_of_arc(&session, "plain", "cell_a", &arc, &accuracy());
+        assert!(misses.rows.is_empty() && misses.columns.is_empty());
+        assert_eq!(misses.failed.len(), 1);
+        assert!(misses.failed[0].contains("centre at slew 0.3162 ns load 0.03162 pF failed: [] output ends at 0.9 V"), "{:?}", misses.failed);
+
+        let result = failed_points_result(&session, "plain", "cell_a");
+        assert!(!result.pass);
+        assert_eq!(result.figure, 1.0);
+        assert!(result.worst_item.as_deref().unwrap().contains("not at its rail"));
+        assert!(failed_points_result(&session, "extracted", "cell_a").pass);
+        assert!(failed_points_result(&session, "plain", "cell_b").pass);
+
+        let empty = gates::parse_pending("").unwrap();
+        let named = gates::parse_pending("plain:liberty:cell_a/tt/present  centre fails to settle\n").unwrap();
+        assert!(matches!(decide(&[result.clone()], &empty, "plain", "cell_a"), Decision::Fail(_)));
+        assert!(matches!(decide(&[result], &named, "plain", "cell_a"), Decision::LeaveOut(_)));
+    }
+
+    #[test]
+    fn a_failed_hidden_centre_is_named() {
+        let hidden = HiddenPlan {
+            state: HiddenState { input: "A".into(), side: vec![("B".into(), true)] },
+            slews: vec![0.1, 1.0],
+            kit_slews: vec![0.1, 1.0],
+            load: 0.0005,
+        };
+        let side = hidden.state.side.clone();
+        let mut session = session_with(&[]);
+        let hidden_record = |error: Option<&str>| {
+            let mut record = point_record(true, error);
+            record.edges.iter_mut().for_each(|e| e.outputs.clear());
+            if error.is_some() {
+                record.edges.clear();
+            }
+            record
+        };
+        session.records.insert(key("plain", "cell_a", "A", &side, 0.1, 0.0005), hidden_record(None));
+        session.records.insert(key("plain", "cell_a", "A", &side, 1.0, 0.0005), hidden_record(None));
+        session.records.insert(key("plain", "cell_a", "A", &side, 0.1f64.sqrt(), 0.0005), hidden_record(Some("energy window did not close")));
+        let misses = hidden_misses(&session, "plain", "cell_a", &hidden, &accuracy());
+        assert_eq!(misses.failed.len(), 1, "{:?}", misses.failed);
+        assert!(misses.failed[0].contains("A when B centre at slew 0.3162 ns failed: [B=1] energy window did not close"), "{:?}", misses.failed);
     }
 }

@@ -85,18 +85,24 @@ pub struct Summary {
 /// Worker entry: loads the circuit once, runs every job in order and appends one JSON record
 /// per line to `records`, so a crash keeps what was done.
 pub fn run(circuit_path: &Path, jobs_path: &Path, records_path: &Path) -> Result<()> {
-    let circuit: Circuit = serde_json::from_str(&std::fs::read_to_string(circuit_path)?)
-        .with_context(|| format!("reading {}", circuit_path.display()))?;
-    let jobs: Vec<Job> = serde_json::from_str(&std::fs::read_to_string(jobs_path)?)
-        .with_context(|| format!("reading {}", jobs_path.display()))?;
-    let folder = records_path.parent().unwrap_or(Path::new("."));
-    let deck = folder.join("circuit.sp");
-    std::fs::write(&deck, decks::render(decks::CELL_TEMPLATE, &circuit)?)?;
-    std::fs::write(folder.join(".spiceinit"), "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")?;
+    // the worker changes into its folder, so every path is made absolute first
+    let absolute = |path: &Path| std::path::absolute(path).with_context(|| format!("cannot form an absolute path from {}", path.display()));
+    let (circuit_path, jobs_path, records_path) = (absolute(circuit_path)?, absolute(jobs_path)?, absolute(records_path)?);
+    let read = |path: &Path| std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()));
+    let circuit: Circuit = serde_json::from_str(&read(&circuit_path)?).with_context(|| format!("bad circuit in {}", circuit_path.display()))?;
+    let jobs: Vec<Job> = serde_json::from_str(&read(&jobs_path)?).with_context(|| format!("bad job list in {}", jobs_path.display()))?;
+    let folder = records_path.parent().ok_or_else(|| anyhow!("records path {} has no folder", records_path.display()))?.to_path_buf();
+    let write = |name: &str, text: &str| {
+        let path = folder.join(name);
+        std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))
+    };
+    let create = |path: &Path| std::fs::File::create(path).with_context(|| format!("cannot create {}", path.display()));
+    write("circuit.sp", &decks::render(decks::CELL_TEMPLATE, &circuit)?)?;
+    write(".spiceinit", "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")?;
 
-    let mut out = std::fs::File::create(records_path)?;
-    let mut log = std::fs::File::create(folder.join("ngspice.txt"))?;
-    std::env::set_current_dir(folder)?;
+    let mut out = create(&records_path)?;
+    let mut log = create(&folder.join("ngspice.txt"))?;
+    std::env::set_current_dir(&folder).with_context(|| format!("cannot change into {}", folder.display()))?;
     let spice = Ngspice::load()?;
     let started = Instant::now();
     spice.run("set ngbehavior=hsa")?;
@@ -133,7 +139,7 @@ pub fn run(circuit_path: &Path, jobs_path: &Path, records_path: &Path) -> Result
         writeln!(out, "{}", serde_json::to_string(&record)?)?;
         out.flush()?;
     }
-    std::fs::write(folder.join("summary.json"), serde_json::to_string(&summary)?)?;
+    write("summary.json", &serde_json::to_string(&summary)?)?;
     // libngspice crashes in its exit handlers when unloaded, so the library stays mapped
     std::mem::forget(spice);
     Ok(())
