@@ -4,6 +4,7 @@ use std::path::Path;
 use anyhow::{bail, Context, Result};
 use serde::Deserialize;
 
+use crate::run::VIEWS;
 use crate::tables::relative_error;
 
 // accuracy bounds
@@ -152,18 +153,20 @@ pub struct Check {
 }
 
 impl Check {
-    /// Error as a multiple of the allowance; above 1 fails. A NaN or a zero allowance
-    /// with any error counts as infinite, so a broken point is always the worst one.
+    /// Error as a multiple of the allowance; above 1 fails. A value or allowance that is
+    /// not finite, a negative allowance, or a zero allowance with any error counts as
+    /// infinite, so a broken point is always the worst one.
     pub fn excess(&self) -> f64 {
-        let excess = (self.ours - self.reference).abs() / self.allowed;
-        if excess.is_nan() {
-            if self.ours == self.reference {
-                0.0
-            } else {
-                f64::INFINITY
-            }
+        let finite =
+            self.ours.is_finite() && self.reference.is_finite() && self.allowed.is_finite();
+        if !finite || self.allowed < 0.0 {
+            return f64::INFINITY;
+        }
+        let error = (self.ours - self.reference).abs();
+        if error == 0.0 {
+            0.0
         } else {
-            excess.abs()
+            (error / self.allowed).abs()
         }
     }
 }
@@ -258,10 +261,61 @@ pub struct Pending {
     pub rows: Vec<PendingRow>,
 }
 
+fn present_key(view: &str, cell: &str, corner: &str) -> String {
+    format!("{view}:liberty:{cell}/{corner}/present")
+}
+
+// one view, one cell and one corner, each written out in full
+fn check_present_row(key: &str) -> Result<()> {
+    let parts: Vec<&str> = key.split(':').collect();
+    let path: Vec<&str> = match parts.as_slice() {
+        [_, _, item] => item.split('/').collect(),
+        _ => bail!("present row {key} is not VIEW:liberty:CELL/CORNER/present"),
+    };
+    let (view, cell, corner) = match path.as_slice() {
+        [cell, corner, "present"] => (parts[0], *cell, *corner),
+        _ => bail!("present row {key} is not VIEW:liberty:CELL/CORNER/present"),
+    };
+    if !VIEWS.contains(&view) {
+        bail!(
+            "present row {key} names view {view}, which is not one of {}",
+            VIEWS.join(", ")
+        );
+    }
+    if cell.is_empty() || cell.contains('*') {
+        bail!("present row {key} must name exactly one cell");
+    }
+    if corner.is_empty() || corner.contains('*') {
+        bail!("present row {key} must name exactly one corner");
+    }
+    Ok(())
+}
+
+fn check_key(key: &str) -> Result<()> {
+    if let Some(character) = key.chars().find(|c| !c.is_ascii_graphic()) {
+        bail!("key {key} holds {character:?}, which is not printable ASCII");
+    }
+    let parts: Vec<&str> = key.split(':').collect();
+    if parts.len() < 2 || parts.iter().any(|part| part.is_empty()) {
+        bail!("key {key} is not NAME:CHECK or NAME:CHECK:ITEM with no empty part");
+    }
+    if parts[1] == "liberty" && key.ends_with("/present") {
+        check_present_row(key)?;
+    }
+    Ok(())
+}
+
 pub fn parse_pending(text: &str) -> Result<Pending> {
     let mut rows: Vec<PendingRow> = Vec::new();
-    for (number, raw) in text.lines().enumerate() {
+    for (number, raw) in text.split('\n').enumerate() {
         let line = number + 1;
+        let raw = raw.strip_suffix('\r').unwrap_or(raw);
+        if let Some(control) = raw.chars().find(|&c| c.is_control() && c != '\t') {
+            bail!(
+                "line {line} holds control character U+{:04X}",
+                u32::from(control)
+            );
+        }
         let trimmed = raw.trim();
         if trimmed.is_empty() || trimmed.starts_with('#') {
             continue;
@@ -271,6 +325,7 @@ pub fn parse_pending(text: &str) -> Result<Pending> {
             Some((key, reason)) => (key, reason.trim()),
             None => (trimmed, ""),
         };
+        check_key(key).with_context(|| format!("line {line}"))?;
         if reason.is_empty() {
             bail!("line {line}: row {key} gives no reason");
         }
@@ -289,60 +344,32 @@ pub fn parse_pending(text: &str) -> Result<Pending> {
     Ok(Pending { rows })
 }
 
-pub fn read_pending(path: &Path) -> Result<Pending> {
-    let text = std::fs::read_to_string(path)
-        .with_context(|| format!("cannot read pending list {}", path.display()))?;
-    parse_pending(&text).with_context(|| format!("bad pending list {}", path.display()))
-}
-
-/// `*` matches any run of characters, including none.
-fn glob_match(pattern: &str, text: &str) -> bool {
-    let pattern: Vec<char> = pattern.chars().collect();
-    let text: Vec<char> = text.chars().collect();
-    let (mut p, mut t) = (0, 0);
-    let mut star: Option<(usize, usize)> = None;
-    while t < text.len() {
-        if p < pattern.len() && pattern[p] == '*' {
-            star = Some((p, t));
-            p += 1;
-        } else if p < pattern.len() && pattern[p] == text[t] {
-            p += 1;
-            t += 1;
-        } else if let Some((star_p, star_t)) = star {
-            p = star_p + 1;
-            t = star_t + 1;
-            star = Some((star_p, star_t + 1));
-        } else {
-            return false;
+// the list as text, or the first line that is not UTF-8
+fn pending_text(bytes: &[u8]) -> Result<&str> {
+    for (number, line) in bytes.split(|&byte| byte == b'\n').enumerate() {
+        if let Err(error) = std::str::from_utf8(line) {
+            bail!(
+                "line {} is not valid UTF-8 (from byte {} of the line)",
+                number + 1,
+                error.valid_up_to() + 1
+            );
         }
     }
-    pattern[p..].iter().all(|&c| c == '*')
+    Ok(std::str::from_utf8(bytes)?)
 }
 
-// a key of the form CONFIG:liberty:CELL/CORNER/present
-fn liberty_key(key: &str) -> Option<(&str, &str, &str)> {
-    let mut parts = key.splitn(3, ':');
-    let config = parts.next()?;
-    if parts.next()? != "liberty" {
-        return None;
-    }
-    let mut path = parts.next()?.split('/');
-    let cell = path.next()?;
-    let corner = path.next()?;
-    if path.next()? != "present" || path.next().is_some() {
-        return None;
-    }
-    Some((config, cell, corner))
+pub fn read_pending(path: &Path) -> Result<Pending> {
+    let bytes = std::fs::read(path)
+        .with_context(|| format!("cannot read pending list {}", path.display()))?;
+    pending_text(&bytes)
+        .and_then(parse_pending)
+        .with_context(|| format!("bad pending list {}", path.display()))
 }
 
 impl Pending {
-    pub fn cell_left_out(&self, config: &str, cell: &str, corner: &str) -> Option<&PendingRow> {
-        self.rows.iter().find(|row| match liberty_key(&row.key) {
-            Some((key_config, key_cell, key_corner)) => {
-                key_corner == corner && glob_match(key_config, config) && glob_match(key_cell, cell)
-            }
-            None => false,
-        })
+    pub fn cell_left_out(&self, view: &str, cell: &str, corner: &str) -> Option<&PendingRow> {
+        let key = present_key(view, cell, corner);
+        self.rows.iter().find(|row| row.key == key)
     }
 
     /// Rows that excuse an accuracy gate rather than a single cell.
@@ -354,6 +381,21 @@ impl Pending {
                     || row.key.split(':').any(|part| GATE_NAMES.contains(&part))
             })
             .collect()
+    }
+
+    pub fn refuse_gate_rows(&self) -> Result<()> {
+        let rows = self.gate_rows();
+        if rows.is_empty() {
+            return Ok(());
+        }
+        let listed: Vec<String> = rows
+            .iter()
+            .map(|row| format!("line {} {}", row.line, row.key))
+            .collect();
+        bail!(
+            "an accuracy gate is never pending, yet the list names one in {}",
+            listed.join(", ")
+        )
     }
 }
 
@@ -573,6 +615,40 @@ relative = 1e-6
     }
 
     #[test]
+    fn infinite_values_and_bad_allowances_are_worst() {
+        let normal = check("normal", 12.0, 10.0, 1.0);
+        for broken in [
+            check("both infinite", f64::INFINITY, f64::INFINITY, 1.0),
+            check("both below", f64::NEG_INFINITY, f64::NEG_INFINITY, 1.0),
+            check("ours infinite", f64::INFINITY, 10.0, 1.0),
+            check("reference infinite", 10.0, f64::INFINITY, 1.0),
+            check("reference NaN", 10.0, f64::NAN, 1.0),
+            check("NaN allowance", 10.0, 10.0, f64::NAN),
+            check("infinite allowance", 11.0, 10.0, f64::INFINITY),
+            check("negative allowance", 11.0, 10.0, -1.0),
+            check("negative allowance, no error", 10.0, 10.0, -1e-12),
+        ] {
+            assert_eq!(broken.excess(), f64::INFINITY, "{}", broken.item);
+            assert_eq!(
+                worst(&[normal.clone(), broken.clone()]).unwrap().item,
+                broken.item
+            );
+            assert_eq!(
+                worst(&[broken.clone(), normal.clone()]).unwrap().item,
+                broken.item
+            );
+        }
+
+        assert_eq!(check("exact", 10.0, 10.0, 0.0).excess(), 0.0);
+        assert_eq!(check("exact", 10.0, 10.0, 1e-12).excess(), 0.0);
+        assert_eq!(check("largest", f64::MAX, f64::MAX, 0.0).excess(), 0.0);
+        assert_eq!(
+            check("apart", f64::MAX, -f64::MAX, 1.0).excess(),
+            f64::INFINITY
+        );
+    }
+
+    #[test]
     fn gate_result_line() {
         let mut result = GateResult {
             gate: "kit_power_median".into(),
@@ -612,7 +688,7 @@ relative = 1e-6
     const PENDING: &str = "
 # rows left out of the gates
 plain:liberty:sky130_fd_sc_hd__dlrtp_1/ss_100C_1v60/present   latch reset arc not yet characterised
-*:liberty:sky130_fd_sc_hd__sdf*/tt_025C_1v80/present  scan flops wait for the sequential benches
+extracted:liberty:sky130_fd_sc_hd__sdfxtp_4/tt_025C_1v80/present  scan flops wait for the sequential benches
 
 extracted:kit_power_median   parasitic kit tables are older than the layout
 plain:kit_median_xor  xor kit tables use a different load model
@@ -642,25 +718,158 @@ plain:kit_median_xor  xor kit tables use a different load model
     }
 
     #[test]
-    fn pending_glob_matches() {
+    fn pending_present_rows_match_exactly() {
         let pending = parse_pending(PENDING).unwrap();
-        for config in ["plain", "extracted"] {
-            let row = pending
-                .cell_left_out(config, "sky130_fd_sc_hd__sdfxtp_4", "tt_025C_1v80")
-                .unwrap();
-            assert_eq!(row.line, 4);
+        let row = pending
+            .cell_left_out("extracted", "sky130_fd_sc_hd__sdfxtp_4", "tt_025C_1v80")
+            .unwrap();
+        assert_eq!(row.line, 4);
+        for (view, cell) in [
+            ("plain", "sky130_fd_sc_hd__sdfxtp_4"),
+            ("extracted", "sky130_fd_sc_hd__sdfxtp_44"),
+            ("extracted", "sky130_fd_sc_hd__sdfxtp"),
+            ("extracted", "sky130_fd_sc_hd__sdf*"),
+            ("*", "sky130_fd_sc_hd__sdfxtp_4"),
+        ] {
+            assert!(
+                pending.cell_left_out(view, cell, "tt_025C_1v80").is_none(),
+                "{view} {cell}"
+            );
         }
-        assert!(pending
-            .cell_left_out("plain", "sky130_fd_sc_hd__sdfxtp_4", "ff_n40C_1v95")
-            .is_none());
-        assert!(pending
-            .cell_left_out("plain", "sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80")
-            .is_none());
 
-        assert!(glob_match("a*c", "abbbc"));
-        assert!(glob_match("*", ""));
-        assert!(!glob_match("a*c", "abcd"));
-        assert!(!glob_match("abc", "ab"));
+        // a glob row put in by hand matches only its own text
+        let by_hand = Pending {
+            rows: vec![PendingRow {
+                key: "*:liberty:*/tt/present".into(),
+                reason: "every cell".into(),
+                line: 1,
+            }],
+        };
+        assert!(by_hand
+            .cell_left_out("plain", "sky130_fd_sc_hd__nor4b_4", "tt")
+            .is_none());
+    }
+
+    #[test]
+    fn pending_glob_and_loose_present_rows_are_refused() {
+        for key in [
+            "*:liberty:*/tt/present",
+            "*:liberty:sky130_fd_sc_hd__sdfxtp_4/tt/present",
+            "plain*:liberty:sky130_fd_sc_hd__sdfxtp_4/tt/present",
+            "plain:liberty:*/tt/present",
+            "plain:liberty:sky130_fd_sc_hd__sdf*/tt/present",
+            "plain:liberty:sky130_fd_sc_hd__sdfxtp_4/*/present",
+            "plain:liberty:sky130_fd_sc_hd__sdfxtp_4/t*/present",
+            "Plain:liberty:sky130_fd_sc_hd__sdfxtp_4/tt/present",
+            "extracted_2:liberty:sky130_fd_sc_hd__sdfxtp_4/tt/present",
+            "plain:liberty:/tt/present",
+            "plain:liberty:sky130_fd_sc_hd__sdfxtp_4//present",
+            "plain:liberty:sky130_fd_sc_hd__sdfxtp_4/present",
+            "plain:liberty:lib/sky130_fd_sc_hd__sdfxtp_4/tt/present",
+            "plain:liberty:sky130_fd_sc_hd__sdfxtp_4:x/tt/present",
+        ] {
+            let text = format!(
+                "# list
+{key}  scan flops wait
+"
+            );
+            let error = error_text(parse_pending(&text));
+            assert!(
+                error.contains("line 2") && error.contains(key),
+                "{key}: {error}"
+            );
+        }
+
+        let text = PENDING.replace(
+            "extracted:liberty:sky130_fd_sc_hd__sdfxtp_4",
+            "*:liberty:sky130_fd_sc_hd__sdf*",
+        );
+        let error = error_text(parse_pending(&text));
+        assert!(error.contains("line 4"), "{error}");
+
+        // one view and one cell, written out, is taken
+        for view in VIEWS {
+            let text =
+                format!("{view}:liberty:sky130_fd_sc_hd__sdfxtp_4/tt/present  scan flops wait\n");
+            assert_eq!(parse_pending(&text).unwrap().rows.len(), 1);
+        }
+    }
+
+    #[test]
+    fn pending_control_characters_fail_with_line() {
+        for (text, code) in [
+            ("a:b  first\n\0  nul row\n", "U+0000"),
+            ("a:b  first\nc:d\0  nul in key\n", "U+0000"),
+            ("a:b  first\nc:d  nul in reason\0\n", "U+0000"),
+            ("a:b  first\n# comment \u{7}\n", "U+0007"),
+            ("a:b  first\nc:d  colour \u{1b}[31m\n", "U+001B"),
+            ("a:b  first\nc:d  one\re:f  two\n", "U+000D"),
+            ("a:b  first\nc:d  delete \u{7f}\n", "U+007F"),
+            ("a:b  first\nc:d  next line \u{85}\n", "U+0085"),
+            ("a:b  first\n\u{c}\n", "U+000C"),
+        ] {
+            let error = error_text(parse_pending(text));
+            assert!(
+                error.contains("line 2") && error.contains(code),
+                "{text:?}: {error}"
+            );
+        }
+
+        let pending = parse_pending("a:b\tfirst\twith tab\r\nc:d  second\r\n").unwrap();
+        assert_eq!(pending.rows.len(), 2);
+        assert_eq!(pending.rows[0].key, "a:b");
+        assert_eq!(pending.rows[0].reason, "first\twith tab");
+        assert_eq!(pending.rows[1].reason, "second");
+    }
+
+    #[test]
+    fn pending_keys_must_be_printable_with_every_part() {
+        for key in [
+            "a",
+            "a:",
+            ":b",
+            "a::b",
+            "a:b:",
+            "a:b::c",
+            "a:bé",
+            "a:b\u{200b}c",
+            "\u{feff}a:b",
+        ] {
+            let text = format!("x:y  first\n{key}  reason\n");
+            let error = error_text(parse_pending(&text));
+            assert!(error.contains("line 2"), "{key:?}: {error}");
+        }
+
+        let pending =
+            parse_pending("a:b  short\na:b:c:d/e  long\n!:~  edges of printable\nf:g  café\n")
+                .unwrap();
+        let keys: Vec<&str> = pending.rows.iter().map(|row| row.key.as_str()).collect();
+        assert_eq!(keys, ["a:b", "a:b:c:d/e", "!:~", "f:g"]);
+        assert_eq!(pending.rows[3].reason, "café");
+    }
+
+    #[test]
+    fn pending_invalid_utf8_names_its_line() {
+        let error = error_text(pending_text(b"a:b  first\nc:d  caf\xe9\ne:f  third\n"));
+        assert!(
+            error.contains("line 2") && error.contains("UTF-8"),
+            "{error}"
+        );
+        let error = error_text(pending_text(b"\xff"));
+        assert!(error.contains("line 1"), "{error}");
+        assert_eq!(
+            pending_text("a:b  café\n".as_bytes()).unwrap(),
+            "a:b  café\n"
+        );
+
+        let path = std::env::temp_dir().join(format!("zapcorn-pending-{}", std::process::id()));
+        std::fs::write(&path, b"# list\na:b  first\n\nc:d  s\xc3\n").unwrap();
+        let error = error_text(read_pending(&path));
+        std::fs::remove_file(&path).unwrap();
+        assert!(
+            error.contains("line 4") && error.contains(&path.display().to_string()),
+            "{error}"
+        );
     }
 
     #[test]
@@ -708,6 +917,35 @@ plain:kit_median_xor  xor kit tables use a different load model
                 "plain:timed_paths"
             ]
         );
+    }
+
+    #[test]
+    fn pending_gate_rows_are_refused_with_every_line() {
+        let error = error_text(parse_pending(PENDING).unwrap().refuse_gate_rows());
+        assert!(
+            error.contains("line 6 extracted:kit_power_median")
+                && error.contains("line 7 plain:kit_median_xor"),
+            "{error}"
+        );
+
+        let one =
+            parse_pending("a:b  first\nplain:timed_paths  sta path through a latch\n").unwrap();
+        let error = error_text(one.refuse_gate_rows());
+        assert!(error.contains("line 2 plain:timed_paths"), "{error}");
+
+        let cells = PENDING
+            .replace("extracted:kit_power_median", "extracted:kit_power")
+            .replace("plain:kit_median_xor", "plain:kit_xor");
+        assert!(parse_pending(&cells).unwrap().refuse_gate_rows().is_ok());
+        assert!(Pending::default().refuse_gate_rows().is_ok());
+    }
+
+    #[test]
+    fn project_pending_list_parses_without_gate_rows() {
+        let path = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("signoff/pending");
+        let pending = read_pending(&path).unwrap();
+        assert!(!pending.rows.is_empty());
+        pending.refuse_gate_rows().unwrap();
     }
 
     #[test]
