@@ -36,12 +36,42 @@ pub fn static_start(time: &[f64]) -> usize {
     time.iter().position(|&t| t >= begin).unwrap_or(n - 2).min(n - 2)
 }
 
+fn check_samples(signal: &str, values: &[f64]) -> Result<()> {
+    if let Some(k) = values.iter().position(|value| !value.is_finite()) {
+        bail!("{signal} sample {k} is {}", values[k]);
+    }
+    Ok(())
+}
+
+/// Every signal must have one finite sample per time point. A NaN would otherwise pass for
+/// a settled output or a quiet supply and close the window early.
+pub fn check_trace(trace: &Trace) -> Result<()> {
+    let n = trace.time.len();
+    for (signal, values) in [
+        ("time", &trace.time),
+        ("output", &trace.output),
+        ("supply", &trace.supply),
+        ("input", &trace.input),
+    ] {
+        if values.len() != n {
+            bail!("{signal} has {} samples but time has {n}", values.len());
+        }
+        check_samples(signal, values)?;
+    }
+    Ok(())
+}
+
 /// Time-weighted mean over the last STATIC_SHARE of the trace.
 pub fn static_level(time: &[f64], values: &[f64]) -> Result<f64> {
     let n = time.len();
     if n < 3 {
         bail!("trace has {n} samples, too few for a static level");
     }
+    if values.len() != n {
+        bail!("{} values for {n} time samples", values.len());
+    }
+    check_samples("time", time)?;
+    check_samples("value", values)?;
     let first = static_start(time);
     let span = time[n - 1] - time[first];
     if span <= 0.0 {
@@ -54,6 +84,13 @@ pub fn static_level(time: &[f64], values: &[f64]) -> Result<f64> {
 /// within RAIL_SHARE of `rail` (if given) and the supply current within tolerance of its static
 /// value. Fails when it does not close before the static span at the end of the trace.
 pub fn window(trace: &Trace, rail: Option<f64>, vdd: f64) -> Result<Window> {
+    check_trace(trace)?;
+    if !vdd.is_finite() || vdd <= 0.0 {
+        bail!("supply voltage {vdd} V is not a finite, positive value");
+    }
+    if let Some(r) = rail.filter(|r| !r.is_finite()) {
+        bail!("output rail {r} V is not finite");
+    }
     let n = trace.time.len();
     let quiet = static_level(&trace.time, &trace.supply)?;
     let peak = trace.supply.iter().map(|i| (i - quiet).abs()).fold(0.0, f64::max);
@@ -85,6 +122,15 @@ pub fn window(trace: &Trace, rail: Option<f64>, vdd: f64) -> Result<Window> {
 
 /// Supply energy over the window less the static current times its length, in J.
 pub fn supply_energy(trace: &Trace, window: Window, vdd: f64) -> Result<f64> {
+    check_trace(trace)?;
+    if window.start > window.end || window.end >= trace.time.len() {
+        bail!(
+            "window {}..{} does not lie within the {} samples of the trace",
+            window.start,
+            window.end,
+            trace.time.len()
+        );
+    }
     let quiet = static_level(&trace.time, &trace.supply)?;
     let charge = trapezoid(&trace.time, &trace.supply, window.start, window.end);
     let length = trace.time[window.end] - trace.time[window.start];
@@ -163,6 +209,103 @@ mod tests {
         assert!(window(&trace, Some(1.8), 1.8).is_ok());
         trace.output[n - 1] = 1.8 - 1.01 * RAIL_SHARE * 1.8;
         assert!(window(&trace, Some(1.8), 1.8).is_err());
+    }
+
+    fn error_text(result: Result<impl std::fmt::Debug>) -> String {
+        format!("{:#}", result.expect_err("a broken trace must fail"))
+    }
+
+    #[test]
+    fn nan_output_does_not_count_as_settled() {
+        let mut trace = ramp_trace(50e-12, 10e-15, 1.8, 0.0);
+        trace.output.iter_mut().for_each(|v| *v = f64::NAN);
+        let error = error_text(window(&trace, Some(1.8), 1.8));
+        assert!(error.contains("output sample 0"), "{error}");
+
+        // without a rail the output is still read
+        let error = error_text(window(&trace, None, 1.8));
+        assert!(error.contains("output sample 0"), "{error}");
+    }
+
+    #[test]
+    fn nan_supply_sample_does_not_count_as_quiet() {
+        let mut trace = ramp_trace(50e-12, 10e-15, 1.8, 0.0);
+        trace.supply[7] = f64::NAN;
+        let error = error_text(window(&trace, Some(1.8), 1.8));
+        assert!(error.contains("supply sample 7"), "{error}");
+        let span = Window { start: 0, end: 100 };
+        let error = error_text(supply_energy(&trace, span, 1.8));
+        assert!(error.contains("supply sample 7"), "{error}");
+
+        let error = error_text(static_level(&trace.time, &trace.supply));
+        assert!(error.contains("sample 7"), "{error}");
+    }
+
+    #[test]
+    fn non_finite_input_or_time_fails() {
+        let clean = ramp_trace(50e-12, 10e-15, 1.8, 0.0);
+        for (signal, value) in [
+            ("input", f64::INFINITY),
+            ("input", f64::NEG_INFINITY),
+            ("time", f64::NAN),
+            ("output", f64::INFINITY),
+            ("supply", f64::NEG_INFINITY),
+        ] {
+            let mut trace = clean.clone();
+            let samples = match signal {
+                "input" => &mut trace.input,
+                "time" => &mut trace.time,
+                "output" => &mut trace.output,
+                _ => &mut trace.supply,
+            };
+            samples[3999] = value;
+            let error = error_text(window(&trace, Some(1.8), 1.8));
+            assert!(error.contains(&format!("{signal} sample 3999")), "{error}");
+        }
+
+        let mut trace = clean.clone();
+        trace.time[0] = f64::INFINITY;
+        let error = error_text(static_level(&trace.time, &trace.supply));
+        assert!(error.contains("time sample 0"), "{error}");
+
+        let mut trace = clean.clone();
+        let n = trace.input.len();
+        trace.input[n - 1] = f64::NAN;
+        let error = error_text(supply_energy(&trace, Window { start: 0, end: 10 }, 1.8));
+        assert!(error.contains(&format!("input sample {}", n - 1)), "{error}");
+    }
+
+    #[test]
+    fn clean_trace_passes_the_sample_checks() {
+        let trace = ramp_trace(50e-12, 10e-15, 1.8, 2e-9);
+        check_trace(&trace).unwrap();
+        let span = window(&trace, Some(1.8), 1.8).unwrap();
+        assert!(supply_energy(&trace, span, 1.8).unwrap().is_finite());
+        assert!(window(&trace, None, 1.8).is_ok());
+    }
+
+    #[test]
+    fn garbled_trace_or_arguments_fail() {
+        let clean = ramp_trace(50e-12, 10e-15, 1.8, 0.0);
+
+        let mut trace = clean.clone();
+        trace.input.pop();
+        let error = error_text(window(&trace, Some(1.8), 1.8));
+        assert!(error.contains("input has 4000 samples"), "{error}");
+        let mut trace = clean.clone();
+        trace.output.push(1.8);
+        assert!(window(&trace, Some(1.8), 1.8).is_err());
+        assert!(static_level(&clean.time, &clean.supply[1..]).is_err());
+
+        for vdd in [f64::NAN, f64::INFINITY, 0.0, -1.8] {
+            assert!(window(&clean, Some(1.8), vdd).is_err(), "{vdd}");
+        }
+        assert!(window(&clean, Some(f64::NAN), 1.8).is_err());
+
+        let n = clean.time.len();
+        assert!(supply_energy(&clean, Window { start: 0, end: n - 1 }, 1.8).is_ok());
+        assert!(supply_energy(&clean, Window { start: 0, end: n }, 1.8).is_err());
+        assert!(supply_energy(&clean, Window { start: 5, end: 4 }, 1.8).is_err());
     }
 
     #[test]
