@@ -7,6 +7,7 @@ use crate::model::{
     Cell, Header, Library, OperatingConditions, PgPin, Pin, Power, Table, TableTemplate,
     Thresholds, Timing,
 };
+use crate::tables;
 
 // kit layout
 
@@ -483,12 +484,20 @@ impl<'a, 'b> Builder<'a, 'b> {
                 values.len()
             );
         }
-        Ok(Table {
+        let table = Table {
             template: template_name.to_string(),
             index_1,
             index_2,
             values,
-        })
+        };
+        tables::check_table(&table).map_err(|error| {
+            anyhow!(
+                "line {}: {} table: {error}",
+                self.line(group.offset),
+                group.kind
+            )
+        })?;
+        Ok(table)
     }
 
     fn optional_table(&self, group: &Group, kind: &str) -> Result<Option<Table>> {
@@ -1296,6 +1305,69 @@ mod tests {
             message.contains("rise_power table has 3 values"),
             "{message}"
         );
+    }
+
+    #[test]
+    fn repeated_or_broken_table_index_fails_with_line() {
+        let line_of_text = |text: &str, needle: &str| {
+            text.lines().position(|line| line.contains(needle)).unwrap() + 1
+        };
+        let cases = [
+            (
+                "index_1 (\"0.01, 0.1\");",
+                "index_1 (\"0.01, 0.01\");",
+                "cell_rise (",
+                "index_1 is not strictly increasing",
+            ),
+            (
+                "index_2 (\"0.0005, 0.005\");",
+                "index_2 (\"0.005, 0.005\");",
+                "cell_rise (",
+                "index_2 is not strictly increasing",
+            ),
+            (
+                "index_2 (\"0.0005, 0.005\");",
+                "index_2 (\"0.005, 0.0005\");",
+                "cell_rise (",
+                "index_2 is not strictly increasing",
+            ),
+            (
+                "index_1 (\"0.01, 0.1\");",
+                "index_1 (\"0.01, nan\");",
+                "cell_rise (",
+                "index_1[1] = NaN",
+            ),
+            (
+                "\"0.021, 0.022\"",
+                "\"0.021, inf\"",
+                "cell_rise (",
+                "row 1, column 1",
+            ),
+            (
+                "index_1 (\"0.5, 0.7\");",
+                "index_1 (\"0.7, 0.7\");",
+                "rise_power (",
+                "index_1 is not strictly increasing",
+            ),
+        ];
+        for (from, to, table, expected) in cases {
+            assert!(SMALL.contains(from), "{from}");
+            let text = SMALL.replacen(from, to, 1);
+            let message = error_text(parse_liberty(&text, &["demo_inv"]));
+            let line = line_of_text(&text, table);
+            assert!(
+                message.contains(&format!("line {line}:")) && message.contains(expected),
+                "{to}: {message}"
+            );
+        }
+
+        // a strictly increasing index one step apart is read
+        let text = SMALL.replacen(
+            "index_1 (\"0.01, 0.1\");",
+            "index_1 (\"0.01, 0.0100001\");",
+            1,
+        );
+        assert!(parse_liberty(&text, &["demo_inv"]).is_ok());
     }
 
     #[test]

@@ -1,4 +1,4 @@
-use anyhow::{bail, Result};
+use anyhow::{anyhow, bail, Result};
 
 use crate::model::Table;
 
@@ -20,9 +20,6 @@ fn axis_interval(index: &[f64], x: f64) -> usize {
 fn axis_fraction(index: &[f64], x: f64) -> (usize, f64) {
     let lower = axis_interval(index, x);
     let span = index[lower + 1] - index[lower];
-    if span == 0.0 {
-        return (lower, 0.0);
-    }
     (lower, (x - index[lower]) / span)
 }
 
@@ -30,14 +27,57 @@ fn linear(low: f64, high: f64, fraction: f64) -> f64 {
     low + (high - low) * fraction
 }
 
+fn check_index(label: &str, index: &[f64]) -> Result<()> {
+    if let Some(position) = index.iter().position(|value| !value.is_finite()) {
+        bail!("{label}[{position}] = {} is not finite", index[position]);
+    }
+    if let Some(position) = index.windows(2).position(|pair| pair[1] <= pair[0]) {
+        bail!(
+            "{label} is not strictly increasing ({label}[{position}] = {}, {label}[{}] = {})",
+            index[position],
+            position + 1,
+            index[position + 1]
+        );
+    }
+    Ok(())
+}
+
+/// A table is well formed when both indices are finite and strictly increasing, its values
+/// are finite, and their count is the product of the index lengths. A scalar table has no
+/// index and one value.
+pub fn check_table(table: &Table) -> Result<()> {
+    check_index("index_1", &table.index_1)?;
+    check_index("index_2", &table.index_2)?;
+    if table.index_1.is_empty() && !table.index_2.is_empty() {
+        bail!("table has an index_2 but no index_1");
+    }
+    let rows = table.index_1.len().max(1);
+    let columns = table.columns();
+    if table.values.len() != rows * columns {
+        bail!(
+            "table has {} values but its indices give {rows} x {columns}",
+            table.values.len()
+        );
+    }
+    if let Some(position) = table.values.iter().position(|value| !value.is_finite()) {
+        bail!(
+            "value {} (row {}, column {}) is not finite",
+            table.values[position],
+            position / columns,
+            position % columns
+        );
+    }
+    Ok(())
+}
+
 /// Bilinear lookup in index values, as OpenSTA does it: outside the index the first or
 /// last interval is extended, so the table extrapolates linearly. A 1-D table ignores
-/// `x2`, and a single-point axis is constant along it. A table whose value count does
-/// not match its index gives NaN, which fails every bound it is checked against.
+/// `x2`, and a single-point axis is constant along it. A scalar table, or one that
+/// `check_table` refuses, gives NaN, which fails every bound it is checked against.
 pub fn interpolate(table: &Table, x1: f64, x2: f64) -> f64 {
     let rows = table.index_1.len();
     let columns = table.columns();
-    if rows == 0 || table.values.len() != rows * columns {
+    if rows == 0 || check_table(table).is_err() {
         return f64::NAN;
     }
 
@@ -120,6 +160,9 @@ pub fn build_table(
     if index_1.is_empty() {
         bail!("table {template}: index_1 is empty");
     }
+    check_index("index_1", index_1)
+        .and_then(|_| check_index("index_2", index_2))
+        .map_err(|error| anyhow!("table {template}: {error}"))?;
 
     let columns = index_2.len().max(1);
     let mut values = Vec::with_capacity(index_1.len() * columns);
@@ -138,12 +181,14 @@ pub fn build_table(
         }
     }
 
-    Ok(Table {
+    let table = Table {
         template: template.to_string(),
         index_1: index_1.to_vec(),
         index_2: index_2.to_vec(),
         values,
-    })
+    };
+    check_table(&table).map_err(|error| anyhow!("table {template}: {error}"))?;
+    Ok(table)
 }
 
 pub fn within(ours: f64, reference: f64, pct: f64, floor: f64) -> bool {
@@ -244,6 +289,128 @@ mod tests {
         table.values.pop();
         assert!(interpolate(&table, 0.1, 0.01).is_nan());
         assert!(interpolate(&Table::default(), 0.1, 0.01).is_nan());
+    }
+
+    #[test]
+    fn repeated_index_value_gives_nan() {
+        let mut table = grid();
+        table.index_1 = vec![0.1, 0.1, 0.5];
+        assert!(interpolate(&table, 0.1, 0.01).is_nan());
+        assert!(interpolate(&table, 0.3, 0.01).is_nan());
+        let error = check_table(&table).unwrap_err().to_string();
+        assert!(
+            error.contains("index_1") && error.contains("strictly increasing"),
+            "{error}"
+        );
+
+        let mut table = grid();
+        table.index_2 = vec![0.001, 0.05, 0.05];
+        assert!(interpolate(&table, 0.1, 0.05).is_nan());
+        assert!(interpolate(&table, 0.1, 0.001).is_nan());
+        let error = check_table(&table).unwrap_err().to_string();
+        assert!(error.contains("index_2[1] = 0.05"), "{error}");
+
+        // falling index, and one just above its neighbour
+        let mut table = grid();
+        table.index_1 = vec![0.01, 0.5, 0.1];
+        assert!(interpolate(&table, 0.1, 0.01).is_nan());
+        table.index_1 = vec![0.01, 0.1, 0.1 * (1.0 + f64::EPSILON)];
+        assert!(check_table(&table).is_ok());
+        assert!(interpolate(&table, 0.05, 0.01).is_finite());
+    }
+
+    #[test]
+    fn non_finite_index_or_value_gives_nan() {
+        for (axis, position, value) in [
+            (1, 0, f64::NAN),
+            (1, 2, f64::INFINITY),
+            (2, 1, f64::NAN),
+            (2, 0, f64::NEG_INFINITY),
+        ] {
+            let mut table = grid();
+            let index = if axis == 1 {
+                &mut table.index_1
+            } else {
+                &mut table.index_2
+            };
+            index[position] = value;
+            assert!(
+                interpolate(&table, 0.1, 0.01).is_nan(),
+                "index_{axis}[{position}]"
+            );
+            let error = check_table(&table).unwrap_err().to_string();
+            assert!(
+                error.contains(&format!("index_{axis}[{position}]")),
+                "{error}"
+            );
+        }
+
+        for value in [f64::NAN, f64::INFINITY, f64::NEG_INFINITY] {
+            let mut table = grid();
+            table.values[8] = value;
+            assert!(interpolate(&table, 0.01, 0.001).is_nan(), "{value}");
+            let error = check_table(&table).unwrap_err().to_string();
+            assert!(error.contains("row 2, column 2"), "{error}");
+        }
+    }
+
+    #[test]
+    fn check_table_takes_well_formed_tables() {
+        check_table(&grid()).unwrap();
+        let scalar = Table {
+            template: "scalar".into(),
+            values: vec![0.5],
+            ..Table::default()
+        };
+        check_table(&scalar).unwrap();
+        let mut table = scalar.clone();
+        table.values.push(0.6);
+        assert!(check_table(&table).is_err());
+        let mut table = scalar.clone();
+        table.index_2 = vec![1.0];
+        assert!(check_table(&table).is_err());
+        let mut table = grid();
+        table.values.pop();
+        assert!(check_table(&table).is_err());
+    }
+
+    #[test]
+    fn build_table_refuses_bad_indices_and_values() {
+        let cases: [(&[f64], &[f64], &str); 5] = [
+            (&[0.1, 0.1, 0.5], &[], "index_1 is not strictly increasing"),
+            (
+                &[0.1, 0.5],
+                &[1.0, 1.0],
+                "index_2 is not strictly increasing",
+            ),
+            (
+                &[0.5, 0.1],
+                &[1.0, 2.0],
+                "index_1 is not strictly increasing",
+            ),
+            (&[0.1, f64::NAN], &[1.0, 2.0], "index_1[1] = NaN"),
+            (&[0.1, 0.5], &[1.0, f64::INFINITY], "index_2[1] = inf"),
+        ];
+        for (index_1, index_2, expected) in cases {
+            let error = build_table("t", index_1, index_2, |_, _| Some(1.0))
+                .unwrap_err()
+                .to_string();
+            assert!(
+                error.contains("table t: ") && error.contains(expected),
+                "{error}"
+            );
+        }
+
+        let error = build_table("t", &[0.1, 0.5], &[1.0, 2.0], |row, column| {
+            Some(if row == 1 && column == 0 {
+                f64::NAN
+            } else {
+                1.0
+            })
+        })
+        .unwrap_err()
+        .to_string();
+        assert!(error.contains("row 1, column 0"), "{error}");
     }
 
     #[test]
