@@ -83,3 +83,57 @@ A second reading of the plan gave three more cases. Each was checked against the
      - No check covers the written pin capacitances, so a factor of 2 in the Z capacitance of ebufn_2 would pass.
      - Does not hold for input pins. The signoff arcs check simulates every input pin's charge over swing and holds the written capacitance to a factor of 1.35 (items ``CELL/tt/capacitance/PIN`` of its report), which a factor of 2 misses. Holds for Z with the driver off, which is not built yet.
      - signoff arcs; ``zapcorn:capacitance:sky130_fd_sc_hd__ebufn_2/Z``
+
+Third review
+------------
+
+A third reading ran the project as a new user would, in a clean clone with an empty HOME, and probed it with bad input and faults. Each case was seen on commit 7f5dd74. Every mend is at the cause, and no bound was changed. The tests of items 2 to 4 in ``tests/run_control.rs`` were run against 7f5dd74 and all seven failed there. The test of item 1 failed with the former pipeline put back into ``loader_lists``. The tests of items 5 and 7 in ``src/gates.rs``, ``src/measure.rs``, ``src/tables.rs`` and ``src/kit.rs`` failed on the code of 7f5dd74 with the new functions stubbed. The test of item 10 fails when the exact read is reduced to equality of index values. The tests of items 6, 8 and 9 and the gate-row test of item 5 in ``tests/run_control.rs`` call functions or behaviour added here and were not run against 7f5dd74.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 34 28
+
+   * - item
+     - case
+     - mend
+     - covered by
+   * - 1
+     - ``.ci/run`` piped ``ldconfig -p`` into ``grep -q`` under ``set -o pipefail``. grep stops at the first match, ldconfig dies of SIGPIPE, and CI stopped with "libngspice.so.0 is not known to the loader" although the cache lists it.
+     - ``loader_lists`` in ``.ci/checks.sh`` reads the whole cache into a variable and matches it in the shell. No other pipeline in ``.ci/run`` has a reader that stops early.
+     - ``ci_checks::a_library_listed_early_in_a_long_cache_is_found`` (a stand-in ldconfig with 4,000 entries, five runs), ``a_library_that_is_not_listed_is_not_found``, ``a_failing_ldconfig_fails_the_check``
+   * - 2
+     - A worker failure reached the console only as "DC point [...] was not simulated". ``zapcorn worker`` named no file in its errors, and with relative paths it ran its jobs and then failed writing ``summary.json``.
+     - The worker makes its paths absolute before it changes into its folder, names the path in every file error and writes its error as one ``zapcorn worker:`` line. The run prints that line with the folder as soon as the worker ends, and stops at the end of the stage with the list of failed workers.
+     - ``run_control::a_library_that_is_missing_is_named_on_the_console``, ``an_executable_that_is_not_a_library_is_named_on_the_console``, ``a_model_library_cut_inside_section_tt_is_named_on_the_console``, ``a_worker_given_relative_paths_writes_its_summary_in_its_folder``, ``a_worker_names_the_file_that_it_cannot_read``; ``jobs::tests::the_tagged_error_line_wins_over_ngspice_noise``
+   * - 3
+     - SIGINT or SIGTERM to ``zapcorn run`` left its workers simulating under PID 1.
+     - The run tracks every child by process id. On SIGINT, SIGTERM or SIGHUP it sends SIGTERM to each, reaps it, kills one that has not ended after 100 polls, names the ids and folders it stopped and exits with 128 plus the signal. No child starts after the signal.
+     - ``run_control::a_terminated_run_stops_its_workers_by_their_own_ids``; ``jobs::tests::stop_message_names_each_process``
+   * - 4
+     - ``--jobs 0`` was taken, ``--views bogus`` emptied ``build/runs/NAME`` before it failed, and ``--cells ""`` gave a blank cell name.
+     - ``Options::check`` checks every option before any folder is touched, and also refuses a view or cell named twice and a ``--name`` that is not one plain folder name.
+     - ``run_control::a_bad_option_fails_before_the_run_folder_is_touched``; ``run::tests::options_are_checked_at_their_limits``
+   * - 5
+     - The pending list took a line of control characters or NUL bytes as a row, a glob row ``*:liberty:*/tt/present`` excused every cell, ``zapcorn run`` took a row that names an accuracy gate, and invalid UTF-8 was reported without its line.
+     - A line with a control character other than a tab, a key that is not NAME:CHECK or NAME:CHECK:ITEM, and a present row with a pattern or an unknown view are refused with the line number. Invalid UTF-8 is reported by line. Both commands refuse a gate row before any folder is touched, and a present row is matched exactly.
+     - ``gates::tests::pending_control_characters_fail_with_line``, ``pending_glob_and_loose_present_rows_are_refused``, ``pending_invalid_utf8_names_its_line``, ``pending_keys_must_be_printable_with_every_part``, ``pending_gate_rows_are_refused_with_every_line``, ``pending_present_rows_match_exactly``; ``run_control::a_pending_row_that_names_a_gate_stops_the_run_before_any_folder_is_touched``
+   * - 6
+     - A refinement centre that failed (nor4b_4 A to Y at 0.0807 ns and 0.786 fF, "output ends ... not at its rail") was skipped. The report did not name it, and the cell was written although that interval was never checked.
+     - A failed centre is named in the refinement part of the report. Every failed point of a cell, in any stage, fails the cell's failed_points gate, so the cell is written only where the pending list names it.
+     - ``run::tests::a_failed_centre_is_named_and_fails_its_cell``, ``run::tests::a_failed_hidden_centre_is_named``
+   * - 7
+     - A NaN output sample counted as being at the rail and a NaN supply sample as quiet. An infinite value against an infinite reference had an excess of 0. A repeated index value read the lower entry with no error.
+     - The energy window refuses a trace with a sample that is not finite. A check with a value or allowance that is not finite, or a negative allowance, has an infinite excess. An index that is not strictly increasing gives NaN from the interpolation, is refused when a table is built, and is an error with its line when a kit table is read.
+     - ``measure::tests::nan_output_does_not_count_as_settled``, ``nan_supply_sample_does_not_count_as_quiet``, ``non_finite_input_or_time_fails``; ``gates::tests::infinite_values_and_bad_allowances_are_worst``; ``tables::tests::repeated_index_value_gives_nan``, ``build_table_refuses_bad_indices_and_values``; ``kit::tests::repeated_or_broken_table_index_fails_with_line``
+   * - 8
+     - A written group with no kit counterpart left the kit power median without a word, and a missing kit arc, pin or input table added 0 fJ to the kit figure.
+     - The comparison counts the entries compared, output and input-pin, and the report names every group or table with no kit counterpart and the reason. A missing kit part is a reason, never zero, and such entries stay out of the median.
+     - ``run::tests::groups_without_a_kit_counterpart_are_named_and_left_out_of_the_median``, ``a_missing_kit_part_is_a_reason_and_never_zero``, ``a_kit_input_table_that_is_missing_leaves_its_output_group_unmatched``
+   * - 9
+     - ``points.csv`` joined a side state of several pins with commas and wrote it unquoted, so every edge row had 15 fields under a 13-column header.
+     - The file is written by the csv crate, which quotes such a field.
+     - ``run::tests::a_side_state_of_three_pins_stays_one_csv_field``
+   * - 10
+     - ``run::tests::grid_entries_are_read_exactly`` read the table at exact grid values, where interpolation gives the same answer, so it could not fail.
+     - It is replaced by a test of the case the exact read exists for, the kit value 0.1224745 against the grid value 0.122474 on a table whose last column makes interpolation differ by about 0.36.
+     - ``run::tests::a_kit_index_value_reads_the_grid_entry_it_was_merged_into``

@@ -272,9 +272,11 @@ fn check_present_row(key: &str) -> Result<()> {
         [_, _, item] => item.split('/').collect(),
         _ => bail!("present row {key} is not VIEW:liberty:CELL/CORNER/present"),
     };
+    // signoff also takes VIEW:liberty:CORNER/present for a corner left out whole
     let (view, cell, corner) = match path.as_slice() {
         [cell, corner, "present"] => (parts[0], *cell, *corner),
-        _ => bail!("present row {key} is not VIEW:liberty:CELL/CORNER/present"),
+        [corner, "present"] => (parts[0], "whole corner", *corner),
+        _ => bail!("present row {key} is not VIEW:liberty:CELL/CORNER/present or VIEW:liberty:CORNER/present"),
     };
     if !VIEWS.contains(&view) {
         bail!(
@@ -764,7 +766,9 @@ plain:kit_median_xor  xor kit tables use a different load model
             "extracted_2:liberty:sky130_fd_sc_hd__sdfxtp_4/tt/present",
             "plain:liberty:/tt/present",
             "plain:liberty:sky130_fd_sc_hd__sdfxtp_4//present",
-            "plain:liberty:sky130_fd_sc_hd__sdfxtp_4/present",
+            "plain:liberty:*/present",
+            "*:liberty:tt/present",
+            "plain:liberty:/present",
             "plain:liberty:lib/sky130_fd_sc_hd__sdfxtp_4/tt/present",
             "plain:liberty:sky130_fd_sc_hd__sdfxtp_4:x/tt/present",
         ] {
@@ -787,11 +791,13 @@ plain:kit_median_xor  xor kit tables use a different load model
         let error = error_text(parse_pending(&text));
         assert!(error.contains("line 4"), "{error}");
 
-        // one view and one cell, written out, is taken
+        // one view and one cell, or one view and a whole corner, written out, is taken
         for view in VIEWS {
             let text =
-                format!("{view}:liberty:sky130_fd_sc_hd__sdfxtp_4/tt/present  scan flops wait\n");
-            assert_eq!(parse_pending(&text).unwrap().rows.len(), 1);
+                format!("{view}:liberty:sky130_fd_sc_hd__sdfxtp_4/tt/present  scan flops wait\n{view}:liberty:tt/present  corner left out\n");
+            let pending = parse_pending(&text).unwrap();
+            assert_eq!(pending.rows.len(), 2);
+            assert!(pending.cell_left_out(view, "tt", "present").is_none());
         }
     }
 

@@ -148,6 +148,7 @@ pub fn characterise(options: Options) -> Result<bool> {
     let root = options.root.clone();
     let accuracy = gates::read_accuracy(&root.join("spec/accuracy.toml"))?;
     let pending = gates::read_pending(&root.join("signoff/pending"))?;
+    pending.refuse_gate_rows()?;
     let paths = KitPaths::from_env()?;
     let names: Vec<&str> = options.cells.iter().map(String::as_str).collect();
     let kit_library = kit::read_liberty(&paths.liberty(KIT_CORNER), &names)?;
@@ -477,23 +478,7 @@ fn dc_jobs(plan: &CellPlan) -> Vec<Planned> {
                 plan.inputs.iter().enumerate().map(|(k, pin)| (pin.clone(), code >> (count - 1 - k) & 1 == 1)).collect();
             Planned {
                 key: key(&plan.view, &plan.kit_cell.name, "", &side, 0.0, 0.0),
-                job: Job {
-                    id: 0,
-                    kind: JobKind::Dc,
-                    input: String::new(),
-                    side,
-                    toggles: vec![],
-                    slew: 0.0,
-                    full_ramp: 0.0,
-                    load: 0.0,
-                    other_load: 0.0,
-                    period: 0.0,
-                    input_share: 0.5,
-                    output_share: 0.5,
-                    slew_lower: 0.2,
-                    slew_upper: 0.8,
-                    slew_derate: 1.0,
-                },
+                job: Job::dc(side),
             }
         })
         .collect()
@@ -1744,16 +1729,7 @@ mod tests {
             ],
             ..Default::default()
         };
-        let arc = |input: &str| ArcPlan {
-            input: input.into(),
-            output: "Y".into(),
-            states: vec![ArcState { input: input.into(), output: "Y".into(), side: vec![], positive: false }],
-            slews: vec![0.1, 1.0],
-            loads: vec![0.01, 0.1],
-            kit_slews: vec![0.1, 1.0],
-            kit_loads: vec![0.01, 0.1],
-        };
-        let comparison = compare_with_kit(&kit, &ours, &[arc("A"), arc("B")]);
+        let comparison = compare_with_kit(&kit, &ours, &[arc_from("A"), arc_from("B")]);
         let unmatched = comparison.unmatched.join("\n");
         assert_eq!(comparison.unmatched.len(), 3, "{unmatched}");
         assert!(unmatched.contains("pin B when !A fall_power: the kit group has no fall_power"), "{unmatched}");
@@ -1787,15 +1763,7 @@ mod tests {
             ..Default::default()
         };
         let ours = Cell { pins: vec![kit.pins[1].clone()], ..kit.clone() };
-        let arc = ArcPlan {
-            input: "A".into(),
-            output: "Y".into(),
-            states: vec![ArcState { input: "A".into(), output: "Y".into(), side: vec![], positive: false }],
-            slews: vec![0.1, 1.0],
-            loads: vec![0.01, 0.1],
-            kit_slews: vec![0.1, 1.0],
-            kit_loads: vec![0.01, 0.1],
-        };
+        let arc = arc_from("A");
         // negative unate: Y rises on the falling A edge, whose kit table is missing
         let comparison = compare_with_kit(&kit, &ours, &[arc]);
         assert_eq!(comparison.unmatched, vec!["pin Y related_pin A rise_power: an internal_power group of kit pin A has no fall_power".to_string()]);
@@ -1911,10 +1879,14 @@ mod tests {
     }
 
     fn one_state_arc() -> ArcPlan {
+        arc_from("A")
+    }
+
+    fn arc_from(input: &str) -> ArcPlan {
         ArcPlan {
-            input: "A".into(),
+            input: input.into(),
             output: "Y".into(),
-            states: vec![ArcState { input: "A".into(), output: "Y".into(), side: vec![], positive: false }],
+            states: vec![ArcState { input: input.into(), output: "Y".into(), side: vec![], positive: false }],
             slews: vec![0.1, 1.0],
             loads: vec![0.01, 0.1],
             kit_slews: vec![0.1, 1.0],

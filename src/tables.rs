@@ -72,13 +72,16 @@ pub fn check_table(table: &Table) -> Result<()> {
 
 /// Bilinear lookup in index values, as OpenSTA does it: outside the index the first or
 /// last interval is extended, so the table extrapolates linearly. A 1-D table ignores
-/// `x2`, and a single-point axis is constant along it. A scalar table, or one that
-/// `check_table` refuses, gives NaN, which fails every bound it is checked against.
+/// `x2`, a single-point axis is constant along it, and a scalar table is its one value.
+/// A table that `check_table` refuses gives NaN, which fails every bound it is checked against.
 pub fn interpolate(table: &Table, x1: f64, x2: f64) -> f64 {
     let rows = table.index_1.len();
     let columns = table.columns();
-    if rows == 0 || check_table(table).is_err() {
+    if check_table(table).is_err() {
         return f64::NAN;
+    }
+    if rows == 0 {
+        return table.values[0];
     }
 
     // row weights
@@ -363,6 +366,7 @@ mod tests {
             ..Table::default()
         };
         check_table(&scalar).unwrap();
+        close(interpolate(&scalar, 0.3, 7.0), 0.5);
         let mut table = scalar.clone();
         table.values.push(0.6);
         assert!(check_table(&table).is_err());

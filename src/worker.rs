@@ -44,6 +44,29 @@ pub struct Job {
     pub slew_derate: f64,
 }
 
+impl Job {
+    /// A DC operating point with every input at its level in `side`.
+    pub fn dc(side: Vec<(String, bool)>) -> Job {
+        Job {
+            id: 0,
+            kind: JobKind::Dc,
+            input: String::new(),
+            side,
+            toggles: vec![],
+            slew: 0.0,
+            full_ramp: 0.0,
+            load: 0.0,
+            other_load: 0.0,
+            period: 0.0,
+            input_share: 0.5,
+            output_share: 0.5,
+            slew_lower: 0.2,
+            slew_upper: 0.8,
+            slew_derate: 1.0,
+        }
+    }
+}
+
 #[derive(Clone, Debug, Default, Serialize, Deserialize)]
 pub struct EdgeRecord {
     pub input_rise: bool,
@@ -308,6 +331,12 @@ fn window_integral(stream: &Stream, name: &str, start: f64, end: f64, samples: u
     let clock = stream.time().ok_or_else(|| anyhow!("no time in the stream"))?;
     let values: Vec<f64> = rows_between(stream, start, end).map(|r| r[column]).collect();
     let times: Vec<f64> = rows_between(stream, start, end).map(|r| r[clock]).collect();
+    if let Some(k) = values.iter().position(|v| !v.is_finite()) {
+        bail!("{name} sample {k} after {start:e} s is {}", values[k]);
+    }
+    if samples >= times.len() {
+        bail!("{name}: a window of {samples} intervals needs more than the {} samples after {start:e} s", times.len());
+    }
     Ok(measure::trapezoid(&times, &values, 0, samples))
 }
 

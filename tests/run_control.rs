@@ -5,7 +5,7 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Output, Stdio};
 use std::time::Duration;
 use zapcorn::decks::Circuit;
-use zapcorn::worker::{Job, JobKind, Record};
+use zapcorn::worker::{Job, Record};
 
 const CELL: &str = "sky130_fd_sc_hd__inv_1";
 
@@ -62,6 +62,34 @@ fn a_bad_option_fails_before_the_run_folder_is_touched() {
         assert!(text.contains(says), "{options:?}: {text}");
         assert!(kept.exists(), "{options:?} touched build/runs/keep");
     }
+}
+
+#[test]
+fn a_pending_row_that_names_a_gate_stops_the_run_before_any_folder_is_touched() {
+    let root = project("gate_row");
+    let kept = root.join("build/runs/keep/w001/records.jsonl");
+    std::fs::create_dir_all(kept.parent().unwrap()).unwrap();
+    std::fs::write(&kept, "{}\n").unwrap();
+    let list = root.join("signoff/pending");
+    let mut text = std::fs::read_to_string(&list).unwrap();
+    text.push_str("extracted:kit_power_median  parasitic tables differ\n");
+    std::fs::write(&list, &text).unwrap();
+    let line = text.lines().count();
+    for command in [&["run", "--name", "keep"][..], &["pending"][..]] {
+        let output = zapcorn(&root, command, &[]);
+        let says = stderr(&output);
+        assert!(!output.status.success(), "{command:?}");
+        assert!(says.contains(&format!("line {line}")) && says.contains("extracted:kit_power_median"), "{command:?}: {says}");
+    }
+    assert!(kept.exists());
+
+    std::fs::write(&list, "*:liberty:*/tt/present  every cell\n").unwrap();
+    for command in [&["run", "--name", "keep"][..], &["pending"][..]] {
+        let output = zapcorn(&root, command, &[]);
+        assert!(!output.status.success(), "{command:?}");
+        assert!(stderr(&output).contains("line 1"), "{command:?}: {}", stderr(&output));
+    }
+    assert!(kept.exists());
 }
 
 // worker failures
@@ -128,23 +156,7 @@ fn resistor_worker(folder: &Path) {
         inputs: vec!["A".into()],
         outputs: vec!["Y".into()],
     };
-    let job = Job {
-        id: 0,
-        kind: JobKind::Dc,
-        input: String::new(),
-        side: vec![("A".into(), true)],
-        toggles: vec![],
-        slew: 0.0,
-        full_ramp: 0.0,
-        load: 0.0,
-        other_load: 0.0,
-        period: 0.0,
-        input_share: 0.5,
-        output_share: 0.5,
-        slew_lower: 0.2,
-        slew_upper: 0.8,
-        slew_derate: 1.0,
-    };
+    let job = Job::dc(vec![("A".into(), true)]);
     std::fs::write(folder.join("circuit.json"), serde_json::to_string(&circuit).unwrap()).unwrap();
     std::fs::write(folder.join("jobs.json"), serde_json::to_string(&vec![job]).unwrap()).unwrap();
 }

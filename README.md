@@ -33,7 +33,9 @@ The tests are run with:
 | `--jobs N` | number of cores | worker processes |
 | `--name RUN` | `default` | name of the run folder and report |
 
-`zapcorn pending` prints `signoff/pending` and exits non-zero when a row names an accuracy gate.
+The options and the pending list are checked before any folder is touched. A worker that fails prints its error with its run folder, and SIGINT or SIGTERM to `zapcorn run` stops every worker by its process id before the run exits. Run folders are kept in both cases.
+
+`zapcorn pending` prints `signoff/pending` and exits non-zero when a row names an accuracy gate; `zapcorn run` refuses such a list too.
 
 ## Outputs
 
