@@ -739,15 +739,15 @@ plain:kit_median_xor  xor kit tables use a different load model
             );
         }
 
-        // a glob row put in by hand matches only its own text
-        let by_hand = Pending {
+        // a glob row built around the parser matches only its own text
+        let unparsed = Pending {
             rows: vec![PendingRow {
                 key: "*:liberty:*/tt/present".into(),
                 reason: "every cell".into(),
                 line: 1,
             }],
         };
-        assert!(by_hand
+        assert!(unparsed
             .cell_left_out("plain", "sky130_fd_sc_hd__nor4b_4", "tt")
             .is_none());
     }
