@@ -34,7 +34,6 @@ fn main() -> Result<()> {
         Command::Run { views, cells, jobs, name } => {
             let workers = jobs.unwrap_or_else(|| std::thread::available_parallelism().map_or(2, |n| n.get()));
             let options = zapcorn::run::Options { root: std::env::current_dir()?, views, cells, workers, name };
-            options.check()?;
             zapcorn::jobs::stop_on_signals()?;
             if !zapcorn::run::characterise(options)? {
                 eprintln!("zapcorn: a gate missed or a point failed, and signoff/pending does not name the cell");

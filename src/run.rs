@@ -60,7 +60,6 @@ struct Counters {
     load_seconds: f64,
     transients: usize,
     transient_seconds: f64,
-    failed: Vec<String>,
 }
 
 /// Timing arc of one input to one output, with its states and its grid.
@@ -275,8 +274,12 @@ pub fn characterise(options: Options) -> Result<bool> {
     writeln!(report, "circuit loads: {} ({:.1} s)", counters.loads, counters.load_seconds)?;
     writeln!(report, "transients: {}", counters.transients)?;
     writeln!(report, "mean transient time: {:.3} s", mean)?;
-    writeln!(report, "failed points: {}", counters.failed.len())?;
-    for failure in &counters.failed {
+    let failed: Vec<String> = plans
+        .iter()
+        .flat_map(|plan| failed_points(&context, &plan.view, &plan.kit_cell.name).into_iter().map(move |f| format!("{} {} {f}", plan.view, plan.kit_cell.name)))
+        .collect();
+    writeln!(report, "failed points: {}", failed.len())?;
+    for failure in &failed {
         writeln!(report, "  {failure}")?;
     }
     writeln!(report, "wall time: {:.0} s\n", started.elapsed().as_secs_f64())?;
@@ -686,9 +689,6 @@ fn execute(context: &mut Session, plans: &[CellPlan], planned: Vec<Planned>, sta
             let key = keys.get(record.id).ok_or_else(|| anyhow!("record id {} out of range in {}", record.id, path.display()))?;
             context.counters.transients += record.transients;
             context.counters.transient_seconds += record.seconds;
-            if let Some(error) = &record.error {
-                context.counters.failed.push(format!("{} {} {} [{}] slew {:e} load {:e}: {error}", key.view, key.cell, key.input, key.side, f64::from_bits(key.slew), f64::from_bits(key.load)));
-            }
             context.records.insert(key.clone(), record);
             got += 1;
         }

@@ -163,8 +163,6 @@ pub fn run(circuit_path: &Path, jobs_path: &Path, records_path: &Path) -> Result
         out.flush()?;
     }
     write("summary.json", &serde_json::to_string(&summary)?)?;
-    // libngspice crashes in its exit handlers when unloaded, so the library stays mapped
-    std::mem::forget(spice);
     Ok(())
 }
 
