@@ -36,7 +36,7 @@ The plan of zapcorn was examined by three readers for faults in ordinary operati
      - medium
      - Monte Carlo forms draw new values in every unseeded session, so Kmc and Amc differ far beyond 1e-6. Ktt_mm had no single .lib form to compare with, and ``reset`` draws again.
      - Both forms of an _mm or mc corner run with the same ``.option seed``, the single .lib list includes the _mm sections, and the bench never resets.
-     - ``zapcorn:corners:proof``
+     - ``zapcorn corners`` in ``.ci/run`` proves all 19 corners, the _mm forms and Kmc among them, at ``.option seed=17`` (doc/results/corners.md); test ``corner_proof::probe_energies_match_a_hand_calculation_and_the_seed_moves_the_mismatch_bench`` shows that Ktt_mm draws a sample and that seed 18 draws another
    * - D6
      - medium
      - The relative corner spread was divided by the written split energy, which can be near zero. For mux2i_2 Y fall_power from A0 at 0.01 ns and 7.35 fF the kit gives -0.106 fJ, so a 2 fJ spread reads as about -2,000 %.

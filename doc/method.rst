@@ -43,7 +43,7 @@ Every kit path is formed from ``$PDK_ROOT``. A missing variable, directory or fi
      - used for
    * - model library
      - ``sky130A/libs.tech/combined/sky130.lib.spice``
-     - ``.lib`` line, section tt
+     - ``.lib`` line, section tt; every section in the corner proof
    * - cell netlists
      - ``sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice``
      - plain view
@@ -360,7 +360,45 @@ SIGINT, SIGTERM and SIGHUP to ``zapcorn run`` stop every running worker (and a r
 
 The report is written to ``build/reports/RUN/report.md`` with every edge record in ``points.csv``. The CSV file is written by the csv crate, so a side state of several pins (``B=1,C=0,D_N=1``) is one quoted field and every row has the 13 fields of the header. It gives the views, cells and workers, the circuit loads with their load time, the transients, the mean transient time, the failed points, the refinement passes, the centres still missing, the gate lines and the histograms.
 
+Corners
+-------
+
+``zapcorn expand`` reads every section of the kit's ``sky130.lib.spice`` and writes two decks for it into ``build/corners``, and ``zapcorn corners`` writes them and proves them. ``K<section>.spice`` holds the section's own ``.param`` lines as the kit writes them and each of its ``.include`` lines with the path made absolute against the library's folder. ``A<section>.spice`` is the single line ``.lib "<library>" <section>``. The sections must be exactly the corners of ``corners.toml`` (Ktt, Kss, Kff, Ksf and Kfs, Khh, Khl, Klh and Kll, the nine _mm forms and Kmc), so a section that the kit adds or drops stops the command. The library parser takes only ``.lib NAME``, ``.endl``, ``.param`` and ``.include`` in a section. A section without ``.endl``, a section opened inside another, a parameter given twice in one section and any other statement fail with the file and line.
+
+``corners.toml`` also holds the temperatures (-40, 27 and 125 C, and 25 C for the comparison with the shipped tables), the supply of 1.80 V, the seed bases of the Monte Carlo samples and the equivalence bench. A temperature above 125 C is shown with the words "model extrapolation".
+
+The proof has two parts for each corner.
+
+The text part flattens both decks. Continuation lines are joined across comment lines, comments are removed, every ``.include`` and ``.lib FILE SECTION`` is read in place with its relative path taken against the file that names it, and every statement is put in lower case with single spaces. Each top-level parameter becomes one statement ``.param name=value``, whose value is evaluated in file order where it is a number, and is kept as its expression text where it draws a random number or reads a parameter without a numeric value. The two statement lists must be equal. A missing file, an include cycle, a ``.subckt`` without ``.ends`` and a top-level parameter given twice are errors. A ``.param`` line that assigns nothing is kept as a statement, because two of the kit's rescap files have one.
+
+The bench part loads each form once in its own ngspice session. The bench (``templates/equivalence.sp``) holds the six cells of the specification at three arcs each (``[[bench.arc]]``), every lane with its own supply source and a 5 fF load on every output, and six probe devices (``[[bench.probe]]``). Each stimulus rises at 0.2 ns with a 100 ps ramp and falls 2 ns later. The cell lanes run in one transient with the probe sources held at 0 V, and the probe lanes in a second transient with the cell inputs held at 0 V, so a probe whose models change cannot move the time steps of a cell lane. The rise energy is the integral of the supply power from 0 to 2 ns and the fall energy that from 2 to 4 ns. Every energy of the K form must agree with that of the A form within the expansion bound of ``spec/accuracy.toml`` (1e-6 relative). Both forms run at ``.option seed`` of ``corners.toml`` and are never reset, so the _mm and mc forms draw the same sample.
+
+The report tells which kit devices read which file of a section. A device reads a file when the file defines it, defines a parameter that its model or subcircuit reads (directly or through other parameters) or defines a device that it instantiates. The probes are chosen so that each corner-dependent file is read by a lane:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - probe
+     - reads
+   * - ``sky130_fd_pr__res_generic_po``
+     - resistor parameters (``continuous/parameters_res_*``)
+   * - ``sky130_fd_pr__cap_mim_m3_1``
+     - capacitor parameters (``continuous/parameters_cap_*``)
+   * - resistor model ``mrcl1``
+     - the legacy rescap file (``rcl1``)
+   * - ``sky130_fd_pr__cap_var_lvt``
+     - the legacy corner file ``corners/<fet>.spice``
+   * - ``sky130_fd_pr__special_nfet_latch``
+     - ``corners/<fet>/specialized_cells.spice``
+   * - ``sky130_fd_pr__cap_vpp_08p6x07p8_m1m2_noshield``
+     - the legacy rescap ``__lin`` file
+
+A file that no bench lane reads is covered by the text part alone, and the report says so for that file. For the second sigma reading the sigma parameter of each _mm and mc section (``mismatch_factor`` or ``process_mc_factor``) is ``{1/3}`` in its own ``.param`` line of ``K<section>_reading2.spice``, with a comment that says so. Its flattened text must differ from the single .lib form in that parameter alone.
+
+``zapcorn corners --sections Kss`` proves one corner. The command prints a line for each corner and its CPU time, names every failed item and ends with ``failed corners:`` and the failed parts of each, as ``Kss (text, bench)``. ``--report FILE`` writes the wiring report (``doc/results/corners.md``).
+
 Not built yet
 -------------
 
-The corner expansion and its equivalence proof, the corner families, Monte Carlo, the three-state arcs of ebufn_2, the split of fa_1 events that switch two outputs, leakage, the design-level check, the fault entries and the cells other than nor4b_4 and a2bb2o_1 are not built. Each is listed in ``signoff/pending``.
+The corner families, Monte Carlo, the three-state arcs of ebufn_2, the split of fa_1 events that switch two outputs, leakage, the design-level check, the fault entries other than the Kss wiring and the cells other than nor4b_4 and a2bb2o_1 are not built. Each is listed in ``signoff/pending``.

@@ -105,6 +105,19 @@ pub fn spawn(command: &mut Command, folder: &Path) -> Result<Child> {
     Ok(child)
 }
 
+/// Starts this binary as a tracked worker with one OpenMP thread and its output in the
+/// folder's worker.out and worker.err.
+pub fn start_worker<S: AsRef<std::ffi::OsStr>>(arguments: &[S], folder: &Path) -> Result<Child> {
+    let create = |name: &str| {
+        let path = folder.join(name);
+        std::fs::File::create(&path).with_context(|| format!("cannot create {}", path.display()))
+    };
+    let executable = std::env::current_exe().context("finding the zapcorn binary")?;
+    let mut command = Command::new(executable);
+    command.args(arguments).env("OMP_NUM_THREADS", "1").stdout(create("worker.out")?).stderr(create("worker.err")?);
+    spawn(&mut command, folder)
+}
+
 /// try_wait under the registry lock, so a reaped child is never signalled by its old id.
 pub fn poll(child: &mut Child) -> Result<Option<ExitStatus>> {
     let mut registry = registry();

@@ -1,4 +1,5 @@
 pub mod arcs;
+pub mod corners;
 pub mod decks;
 pub mod gates;
 pub mod jobs;
@@ -7,6 +8,7 @@ pub mod liberty;
 pub mod logic;
 pub mod measure;
 pub mod model;
+pub mod proof;
 pub mod ngspice;
 pub mod run;
 pub mod tables;

@@ -27,6 +27,26 @@ enum Command {
     Pending,
     /// run one worker: one circuit, its jobs, one ngspice instance
     Worker { circuit: PathBuf, jobs: PathBuf, records: PathBuf },
+    /// write build/corners/K<section>.spice for every section of the kit's sky130.lib.spice, with its A form
+    Expand {
+        /// corners to expand, such as Kss (default: every corner of corners.toml)
+        #[arg(long, value_delimiter = ',')]
+        sections: Vec<String>,
+    },
+    /// expand every section of the kit's sky130.lib.spice into build/corners and prove each equal to its .lib form
+    Corners {
+        /// corners to prove, such as Kss (default: every corner of corners.toml)
+        #[arg(long, value_delimiter = ',')]
+        sections: Vec<String>,
+        /// bench sessions at once (default: the number of cores)
+        #[arg(long)]
+        jobs: Option<usize>,
+        /// write the wiring and proof report here
+        #[arg(long)]
+        report: Option<PathBuf>,
+    },
+    /// run one equivalence bench session in FOLDER
+    Bench { folder: PathBuf },
 }
 
 fn main() -> Result<()> {
@@ -56,6 +76,31 @@ fn main() -> Result<()> {
             }
             Ok(())
         }
+        Command::Expand { sections } => {
+            for path in zapcorn::proof::expand(&std::env::current_dir()?, &sections)? {
+                println!("{}", path.display());
+            }
+            Ok(())
+        }
+        Command::Corners { sections, jobs, report } => {
+            let workers = jobs.unwrap_or_else(|| std::thread::available_parallelism().map_or(2, |n| n.get()));
+            if workers == 0 {
+                anyhow::bail!("--jobs 0 runs nothing; give at least 1");
+            }
+            zapcorn::jobs::stop_on_signals()?;
+            let options = zapcorn::proof::Options { root: std::env::current_dir()?, sections, workers, report };
+            if !zapcorn::proof::main(&options)? {
+                std::process::exit(1);
+            }
+            Ok(())
+        }
+        Command::Bench { folder } => match zapcorn::proof::run_bench(&folder) {
+            Ok(()) => std::process::exit(0),
+            Err(error) => {
+                eprintln!("{} {error:#}", zapcorn::jobs::ERROR_PREFIX);
+                std::process::exit(1)
+            }
+        },
         Command::Worker { circuit, jobs, records } => {
             // skip libngspice's atexit handlers, which fault after a shared-library session
             match zapcorn::worker::run(&circuit, &jobs, &records) {

@@ -606,7 +606,6 @@ fn execute(context: &mut Session, plans: &[CellPlan], planned: Vec<Planned>, sta
     if total == 0 {
         return Ok(());
     }
-    let executable = std::env::current_exe()?;
     let mut shards: Vec<(PathBuf, Vec<Key>)> = Vec::new();
     for ((view, cell), items) in groups {
         let plan = plans
@@ -640,20 +639,8 @@ fn execute(context: &mut Session, plans: &[CellPlan], planned: Vec<Planned>, sta
         while running.len() < context.options.workers.max(1) {
             let Some(index) = waiting.pop() else { break };
             let folder = &shards[index].0;
-            let create = |name: &str| {
-                let path = folder.join(name);
-                std::fs::File::create(&path).with_context(|| format!("cannot create {}", path.display()))
-            };
-            let mut command = Command::new(&executable);
-            command
-                .arg("worker")
-                .arg(folder.join("circuit.json"))
-                .arg(folder.join("jobs.json"))
-                .arg(folder.join("records.jsonl"))
-                .env("OMP_NUM_THREADS", "1")
-                .stdout(create("worker.out")?)
-                .stderr(create("worker.err")?);
-            running.push((index, jobs::spawn(&mut command, folder)?));
+            let arguments = [PathBuf::from("worker"), folder.join("circuit.json"), folder.join("jobs.json"), folder.join("records.jsonl")];
+            running.push((index, jobs::start_worker(&arguments, folder)?));
         }
         if running.is_empty() {
             break;

@@ -35,6 +35,8 @@ The tests are run with:
 
 The options and the pending list are checked before any folder is touched. A worker that fails prints its error with its run folder, and SIGINT or SIGTERM to `zapcorn run` stops every worker by its process id before the run exits. Run folders are kept in both cases.
 
+`zapcorn expand` writes those decks alone. `zapcorn corners` expands every section of the kit's `sky130.lib.spice` into `build/corners/K<section>.spice` with explicit includes, writes the single .lib form `build/corners/A<section>.spice` beside it, and proves each pair equal by their flattened text and by an equivalence bench run in one ngspice session of each form. `--sections Kss,Ktt` limits it to some corners, `--jobs N` sets the sessions run at once and `--report FILE` writes the wiring report. The corner names, temperatures, supply, seeds and the bench are in `corners.toml`. It exits non-zero and names each failed corner when a proof fails.
+
 `zapcorn pending` prints `signoff/pending` and exits non-zero when a row names an accuracy gate; `zapcorn run` refuses such a list too.
 
 ## Outputs
@@ -46,6 +48,7 @@ The options and the pending list are checked before any folder is touched. A wor
 | `build/reports/RUN/` | the run's report (`report.md`) with gate figures, error histograms, circuit loads and transients |
 | `build/runs/RUN/wNNN/` | run folder of worker NNN with its records and ngspice logs |
 | `build/extracted/CELL.spice` | extracted netlist of each cell |
+| `build/corners/` | K and A decks of every corner, the benches (`bench/FORM/`) and `proof.json` |
 
 ## Accuracy gates
 
@@ -58,7 +61,7 @@ signoff is a tool that the project needs and does not contain. It simulates the 
     signoff run signoff/plain.toml
     signoff run signoff/extracted.toml
 
-Each configuration includes its locked limits file (`signoff/plain.limits.toml`, `signoff/extracted.limits.toml`), which must equal the shared lock. A library is signed off only when the last line of its run is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is on the pending list, and is not a sign-off.
+Each configuration includes its locked limits file (`signoff/plain.limits.toml`, `signoff/extracted.limits.toml`), which must equal the shared lock. A library is signed off only when the last line of its run is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is on the pending list, and is not a sign-off. `signoff/extracted.toml` also carries the fault entries: each applies a patch from `tests/faults/` (first lines: a deliberate test bug) to a copy of the project and expects its command to fail there and pass on a clean copy. `kss_res_low_cap_low` wires Kss to the res_low__cap_low files, and `zapcorn corners --sections Kss` must name Kss.
 
 ## Open items
 
@@ -66,8 +69,8 @@ Each configuration includes its locked limits file (`signoff/plain.limits.toml`,
 
 ## Continuous integration
 
-`.ci/run` installs what it needs, runs the tests, characterises both views afresh, runs both signoff configurations and prints the pending list, the CPU time used and the transient count. It fails when a test fails, a gate misses, a signoff run ends in neither `SIGNOFF PASS` nor `SIGNOFF OPEN`, or a pending row names an accuracy gate.
+`.ci/run` installs what it needs, runs the tests, proves every corner with `zapcorn corners` and prints its CPU time, characterises both views afresh, runs both signoff configurations and prints the pending list, the CPU time used and the transient count. It fails when a test fails, a corner proof fails, a gate misses, a signoff run ends in neither `SIGNOFF PASS` nor `SIGNOFF OPEN`, or a pending row names an accuracy gate.
 
 ## Results
 
-The first characterisation run, its figures and the Liberty it wrote for both views are in `doc/results/tt_first_cells.md`. The method is described in `doc/method.rst` and the design review in `doc/design_review.rst`.
+The first characterisation run, its figures and the Liberty it wrote for both views are in `doc/results/tt_first_cells.md`. The wiring of every corner as read from the installed kit, with the result of its proof, is in `doc/results/corners.md`. The method is described in `doc/method.rst` and the design review in `doc/design_review.rst`.
