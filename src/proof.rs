@@ -238,7 +238,7 @@ fn node(text: &str) -> String {
 }
 
 /// The bench deck of one form and its plan, from the template.
-pub fn render_bench(config: &Config, form: &str, models: &str, cells_path: &Path, cells: &[kit::Subckt], library: &crate::model::Library, devices: &BTreeMap<String, Vec<String>>) -> Result<(String, BenchPlan)> {
+pub fn render_bench(config: &Config, probes: &[&Probe], form: &str, models: &str, cells_path: &Path, cells: &[kit::Subckt], library: &crate::model::Library, devices: &BTreeMap<String, Vec<String>>) -> Result<(String, BenchPlan)> {
     let bench = &config.bench;
     let vdd = config.supply.typical;
     let ramp = bench.ramp_ps * 1e-12;
@@ -279,7 +279,7 @@ pub fn render_bench(config: &Config, form: &str, models: &str, cells_path: &Path
         let used = devices.get(&arc.cell).cloned().ok_or_else(|| anyhow!("no device list of {}", arc.cell))?;
         lanes.push(Lane { name: lane.clone(), source: format!("vs_{lane}"), node: format!("s_{lane}"), stimulus: format!("vi_{lane}"), probe: false, label, devices: used });
     }
-    for probe in &bench.probe {
+    for probe in probes {
         let lane = format!("p_{}", probe.name);
         lines.push(format!("* probe {}", probe.device));
         lines.push(format!("vs_{lane} n_{lane} 0 {pwl}"));
@@ -418,6 +418,8 @@ pub struct SectionResult {
     pub beyond_tt: Vec<String>,
     /// `.param` lines that assign nothing
     pub empty_params: Vec<String>,
+    /// probe devices that the section does not define
+    pub absent_probes: Vec<String>,
 }
 
 #[derive(Clone, Debug, Default, Serialize, Deserialize)]
@@ -600,14 +602,17 @@ pub fn prove(options: &Options) -> Result<Vec<SectionResult>> {
             }
             devices.insert(subckt.name.clone(), used.into_iter().collect());
         }
-        result.files = file_uses(k_flat, &readers, &config, &devices, &kit_folder)?;
+        // a probe whose device the section does not define is left out of both forms
+        let (probes, absent): (Vec<&Probe>, Vec<&Probe>) = config.bench.probe.iter().partition(|p| readers.devices.contains_key(&p.device.to_ascii_lowercase()));
+        result.absent_probes = absent.iter().map(|p| p.device.clone()).collect();
+        result.files = file_uses(k_flat, &readers, &probes, &devices, &kit_folder)?;
         for (form, models) in [(&result.k, format!(".include \"{}\"", k_path.display())), (&result.a, format!(".lib \"{}\" {}", library.display(), result.section))] {
             let folder = out.join("bench").join(form);
             if folder.exists() {
                 std::fs::remove_dir_all(&folder).with_context(|| format!("clearing {}", folder.display()))?;
             }
             std::fs::create_dir_all(&folder)?;
-            let (deck, plan) = render_bench(&config, form, &models, &cells_path, &subckts, &kit_library, &devices)?;
+            let (deck, plan) = render_bench(&config, &probes, form, &models, &cells_path, &subckts, &kit_library, &devices)?;
             std::fs::write(folder.join("bench.sp"), deck)?;
             std::fs::write(folder.join("plan.json"), serde_json::to_string_pretty(&plan)?)?;
             benches.push(folder);
@@ -634,12 +639,12 @@ fn energies_errors(energies: &BTreeMap<String, BTreeMap<String, f64>>, forms: &[
     forms.iter().filter(|form| !energies.contains_key(form.as_str())).map(|form| (form.to_string(), "its bench session failed".to_string())).collect()
 }
 
-fn file_uses(flat: &Flat, readers: &Readers, config: &Config, devices: &BTreeMap<String, Vec<String>>, kit_folder: &Path) -> Result<Vec<FileUse>> {
+fn file_uses(flat: &Flat, readers: &Readers, probes: &[&Probe], devices: &BTreeMap<String, Vec<String>>, kit_folder: &Path) -> Result<Vec<FileUse>> {
     let mut lanes: Vec<(String, BTreeSet<Option<usize>>)> = Vec::new();
     for (cell, used) in devices {
         lanes.push((cell.trim_start_matches("sky130_fd_sc_hd__").to_string(), readers.read_by(used)?));
     }
-    for probe in &config.bench.probe {
+    for probe in probes {
         lanes.push((format!("probe {}", probe.device), readers.read_by(std::slice::from_ref(&probe.device))?));
     }
     let mut sources: Vec<Option<usize>> = vec![None];
@@ -918,6 +923,9 @@ pub fn report(results: &[SectionResult], config: &Config, options: &Options) -> 
                 if r.absent_from_tt.is_empty() { String::new() } else { format!("; it lacks {} of Ktt", listed(&r.absent_from_tt)) },
                 if r.beyond_tt.is_empty() { String::new() } else { format!("; it adds {}", listed(&r.beyond_tt)) }
             ));
+        }
+        if !r.absent_probes.is_empty() {
+            facts.push(format!("{} defines no {}, so its bench leaves {} out.", r.k, r.absent_probes.join(" and no "), if r.absent_probes.len() == 1 { "that probe" } else { "those probes" }));
         }
         for place in &r.empty_params {
             facts.push(format!("{} reads an empty .param line at {place}.", r.k));
