@@ -902,13 +902,18 @@ pub fn report(results: &[SectionResult], config: &Config, options: &Options) -> 
                 result.files.iter().filter(|f| f.lanes.iter().any(|l| !l.starts_with("probe "))).map(|f| f.file.clone()).collect()
             };
             let same_files = lanes_of(tt) == lanes_of(r);
+            let verdict = match (same_files, cells) {
+                (true, Some(0.0)) => "changes no device of the cells' plain netlists",
+                (true, None) => "changes no file that the cells' FETs read, and its bench was not simulated",
+                _ => "CHANGES a device of the cells' plain netlists",
+            };
             let cell_text = match cells {
                 None => "not simulated".to_string(),
                 Some(0.0) => "equal to Ktt".to_string(),
                 Some(_) => format!("{} from Ktt", percent(cells)),
             };
             facts.push(format!(
-                "K{section}: the FETs of the cells read {} files as in Ktt, every cell lane energy is {cell_text}, and the probe lanes change by up to {}.",
+                "K{section} {verdict}: the FETs of the cells read {} files as in Ktt, every cell lane energy is {cell_text}, and the probe lanes change by up to {}.",
                 if same_files { "the same" } else { "DIFFERENT" },
                 percent(probes)
             ));
