@@ -1081,6 +1081,11 @@ mod tests {
         assert_eq!(change(&tt, &hh), (Some(0.0), Some(0.5)));
         assert_eq!(change(&hh, &tt), (Some(0.0), Some(0.5)));
         assert_eq!(change(&tt, &BTreeMap::new()), (None, None));
+        let first = map(&[("c0/rise", 1.0), ("c1/rise", 1.0)]);
+        let second = map(&[("c0/rise", 0.5), ("c1/rise", 0.9)]);
+        let third = map(&[("c0/rise", 0.9), ("c1/rise", 0.5)]);
+        assert_eq!(change(&first, &second).0, Some(0.5));
+        assert_eq!(change(&first, &third).0, Some(0.5));
         assert_eq!(percent(None), "not simulated");
         assert_eq!(percent(Some(0.0)), "0 (equal)");
         assert_eq!(percent(Some(0.5)), "50.000 %");
@@ -1127,8 +1132,14 @@ mod tests {
         let mut bad = config.clone();
         bad.bench.probe[0].instance = "x a 0 nokit_res".into();
         assert!(bad.check().is_err());
+        // a ramp must fit four times in a half period
+        let mut edge = config.clone();
+        edge.bench.ramp_ps = 500.0;
+        assert!(edge.check().is_ok());
+        edge.bench.ramp_ps = 500.001;
+        assert!(edge.check().is_err());
         let mut bad = config;
-        bad.bench.ramp_ps = 2000.0;
+        bad.temperature.typical = bad.temperature.high;
         assert!(bad.check().is_err());
         assert!(toml::from_str::<Config>("[names]\nfirst = []\n").is_err());
     }
