@@ -830,7 +830,11 @@ pub fn report(results: &[SectionResult], config: &Config, options: &Options) -> 
     let root = &options.root;
     let commit = git(root, &["rev-parse", "--short", "HEAD"]).unwrap_or_else(|| "unknown (no git)".into());
     let dirty = git(root, &["status", "--porcelain", "--untracked-files=no"]).is_some_and(|s| !s.is_empty());
-    let library = KitPaths::from_env()?.model_lib;
+    let paths = KitPaths::from_env()?;
+    let library = match paths.model_lib.strip_prefix(&paths.root) {
+        Ok(rest) => format!("$PDK_ROOT/{}", rest.display()),
+        Err(_) => paths.model_lib.display().to_string(),
+    };
     let bench = &config.bench;
     let find = |name: &str| results.iter().find(|r| r.section == name);
     let mut out = String::new();
@@ -840,7 +844,7 @@ pub fn report(results: &[SectionResult], config: &Config, options: &Options) -> 
         "Run: `{}` on the sources of commit {commit}{}, with the kit's library {} and {} bench sessions at once. It proved {} corners.\n\n",
         command_line(),
         if dirty { " with uncommitted changes" } else { "" },
-        library.display(),
+        library,
         options.workers,
         results.len()
     ));
