@@ -217,6 +217,21 @@ impl Ngspice {
         Ok(Ngspice { _library: std::mem::ManuallyDrop::new(library), command, vec_info })
     }
 
+    /// Changes into `folder`, writes its .spiceinit and opens a session with the settings of
+    /// every zapcorn deck: HSPICE-style parsing, no model check and one thread.
+    pub fn open_in(folder: &std::path::Path) -> Result<Ngspice> {
+        let settings = ["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"];
+        let init = folder.join(".spiceinit");
+        std::fs::write(&init, format!("{}\n", settings.join("\n"))).with_context(|| format!("cannot write {}", init.display()))?;
+        std::env::set_current_dir(folder).with_context(|| format!("cannot change into {}", folder.display()))?;
+        let spice = Ngspice::load()?;
+        // libngspice is built with OpenMP; one worker is one thread
+        for line in settings {
+            spice.run(line)?;
+        }
+        Ok(spice)
+    }
+
     /// Runs one control command in this thread; an error message from ngspice fails it.
     pub fn run(&self, line: &str) -> Result<Vec<String>> {
         with_shared(|shared| shared.output.clear());

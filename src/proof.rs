@@ -15,6 +15,9 @@ use crate::ngspice::Ngspice;
 
 pub const BENCH_TEMPLATE: &str = include_str!("../templates/equivalence.sp");
 
+/// Arcs of each cell in the equivalence bench.
+const ARCS_PER_CELL: usize = 3;
+
 /// Temperatures above this are outside the range of the kit's models.
 pub const MODEL_RANGE_MAX_C: f64 = 125.0;
 
@@ -230,11 +233,10 @@ pub fn check_arcs(bench: &Bench, library: &crate::model::Library) -> Result<()> 
         }
         *counts.entry(arc.cell.as_str()).or_default() += 1;
     }
+    if let Some((cell, count)) = counts.iter().find(|(_, count)| **count != ARCS_PER_CELL) {
+        bail!("the bench holds {count} arcs of {cell}; every cell has {ARCS_PER_CELL}");
+    }
     Ok(())
-}
-
-fn node(text: &str) -> String {
-    text.to_ascii_lowercase()
 }
 
 /// The bench deck of one form and its plan, from the template.
@@ -261,7 +263,7 @@ pub fn render_bench(config: &Config, probes: &[&Probe], form: &str, models: &str
                 pin => match arc.side.get(pin) {
                     Some(true) => "hi".to_string(),
                     Some(false) => "0".to_string(),
-                    None if cell.outputs().iter().any(|p| p.name == pin) => format!("o_{lane}_{}", node(pin)),
+                    None if cell.outputs().iter().any(|p| p.name == pin) => format!("o_{lane}_{}", decks::node(pin)),
                     None => bail!("port {pin} of {} is neither a supply, an input nor an output", arc.cell),
                 },
             };
@@ -274,7 +276,7 @@ pub fn render_bench(config: &Config, probes: &[&Probe], form: &str, models: &str
         lines.push(format!("vi_{lane} i_{lane} 0 {pwl}"));
         lines.push(format!("x{lane} {} {}", ports.join(" "), arc.cell));
         for pin in cell.outputs() {
-            lines.push(format!("cl_{lane}_{0} o_{lane}_{0} 0 {1}f", node(&pin.name), bench.load_ff));
+            lines.push(format!("cl_{lane}_{0} o_{lane}_{0} 0 {1}f", decks::node(&pin.name), bench.load_ff));
         }
         let used = devices.get(&arc.cell).cloned().ok_or_else(|| anyhow!("no device list of {}", arc.cell))?;
         lanes.push(Lane { name: lane.clone(), source: format!("vs_{lane}"), node: format!("s_{lane}"), stimulus: format!("vi_{lane}"), probe: false, label, devices: used });
@@ -306,19 +308,14 @@ pub fn render_bench(config: &Config, probes: &[&Probe], form: &str, models: &str
     Ok((text, plan))
 }
 
-/// Worker entry: one session of one form; loads the bench once, runs one transient and writes
-/// the rise and fall energy of every lane (pJ) to energies.json.
+/// Worker entry: one session of one form; loads the bench once, runs the cell and the probe
+/// transient and writes the rise and fall energy of every lane (pJ) to energies.json.
 pub fn run_bench(folder: &Path) -> Result<()> {
     let folder = std::path::absolute(folder).with_context(|| format!("cannot form an absolute path from {}", folder.display()))?;
     let plan_path = folder.join("plan.json");
     let text = std::fs::read_to_string(&plan_path).with_context(|| format!("cannot read {}", plan_path.display()))?;
     let plan: BenchPlan = serde_json::from_str(&text).with_context(|| format!("bad bench plan in {}", plan_path.display()))?;
-    std::fs::write(folder.join(".spiceinit"), "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n").with_context(|| format!("cannot write in {}", folder.display()))?;
-    std::env::set_current_dir(&folder).with_context(|| format!("cannot change into {}", folder.display()))?;
-    let spice = Ngspice::load()?;
-    spice.run("set ngbehavior=hsa")?;
-    spice.run("set ng_nomodcheck")?;
-    spice.run("set num_threads=1")?;
+    let spice = Ngspice::open_in(&folder)?;
     let log = spice.run("source bench.sp").context("loading the bench")?;
     std::fs::write(folder.join("ngspice.txt"), log.join("\n")).with_context(|| format!("cannot write in {}", folder.display()))?;
     // cells and probes run in two transients, so that a changed probe cannot move the time
@@ -1168,9 +1165,16 @@ mod tests {
         let mut bench = config.bench.clone();
         bench.arc[0].side.remove("B2");
         assert!(check_arcs(&bench, &library).unwrap_err().to_string().contains("the other inputs are"));
-        let mut bench = config.bench;
+        let mut bench = config.bench.clone();
         bench.arc[0].input = "Q".into();
         assert!(check_arcs(&bench, &library).is_err());
+        // one arc short and one arc over
+        let mut bench = config.bench.clone();
+        bench.arc.remove(0);
+        assert!(check_arcs(&bench, &library).unwrap_err().to_string().contains("2 arcs of sky130_fd_sc_hd__a2bb2o_1"));
+        let mut bench = config.bench;
+        bench.arc.push(bench.arc[0].clone());
+        assert!(check_arcs(&bench, &library).unwrap_err().to_string().contains("4 arcs of sky130_fd_sc_hd__a2bb2o_1"));
     }
 
     #[test]

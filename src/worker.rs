@@ -121,17 +121,11 @@ pub fn run(circuit_path: &Path, jobs_path: &Path, records_path: &Path) -> Result
     };
     let create = |path: &Path| std::fs::File::create(path).with_context(|| format!("cannot create {}", path.display()));
     write("circuit.sp", &decks::render(decks::CELL_TEMPLATE, &circuit)?)?;
-    write(".spiceinit", "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")?;
 
     let mut out = create(&records_path)?;
     let mut log = create(&folder.join("ngspice.txt"))?;
-    std::env::set_current_dir(&folder).with_context(|| format!("cannot change into {}", folder.display()))?;
-    let spice = Ngspice::load()?;
     let started = Instant::now();
-    spice.run("set ngbehavior=hsa")?;
-    spice.run("set ng_nomodcheck")?;
-    // libngspice is built with OpenMP; one worker is one thread
-    spice.run("set num_threads=1")?;
+    let spice = Ngspice::open_in(&folder)?;
     let lines = spice.run("source circuit.sp").context("loading the circuit")?;
     writeln!(log, "{}", lines.join("\n"))?;
     let mut summary = Summary { loads: 1, load_seconds: started.elapsed().as_secs_f64(), ..Default::default() };
