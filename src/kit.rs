@@ -788,6 +788,16 @@ pub fn parse_liberty(text: &str, cells: &[&str]) -> Result<Library> {
     })
 }
 
+/// Names of the cell groups of a Liberty text in file order, repeats kept.
+pub fn liberty_cell_names(text: &str) -> Result<Vec<String>> {
+    let library = Parser::new(text).library()?;
+    Ok(library
+        .groups()
+        .filter(|group| group.kind == "cell")
+        .map(|group| group.name().to_string())
+        .collect())
+}
+
 pub fn read_liberty(path: &Path, cells: &[&str]) -> Result<Library> {
     let text = std::fs::read_to_string(path)
         .with_context(|| format!("cannot read liberty file {}", path.display()))?;
@@ -1277,6 +1287,25 @@ mod tests {
         assert_eq!(table.index_2, [0.0005, 0.005]);
         assert_eq!(table.values, [0.011, 0.012, 0.021, 0.022]);
         assert!(timing.cell_fall.is_none());
+    }
+
+    #[test]
+    fn cell_names_in_file_order() {
+        assert_eq!(liberty_cell_names(SMALL).unwrap(), ["demo_inv"]);
+        let second = SMALL.replace(
+            "cell (\"demo_inv\")",
+            "cell (\"demo_nand\") { area : 1; }\n    cell (\"demo_inv\")",
+        );
+        assert_eq!(
+            liberty_cell_names(&second).unwrap(),
+            ["demo_nand", "demo_inv"]
+        );
+        let empty = "library (demo) {\n    time_unit : \"1ns\";\n}\n";
+        assert!(liberty_cell_names(empty).unwrap().is_empty());
+        let message = error_text(liberty_cell_names(
+            SMALL.trim_end().strip_suffix('}').unwrap(),
+        ));
+        assert!(message.contains("never closed"), "{message}");
     }
 
     #[test]

@@ -1,4 +1,5 @@
 pub mod arcs;
+pub mod compare;
 pub mod corners;
 pub mod decks;
 pub mod gates;

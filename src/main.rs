@@ -47,6 +47,13 @@ enum Command {
     },
     /// run one equivalence bench session in FOLDER
     Bench { folder: PathBuf },
+    /// compare every table entry and input capacitance of NEW with OLD and print a table per arc class
+    Compare {
+        old: PathBuf,
+        new: PathBuf,
+        #[arg(long, default_value = "spec/accuracy.toml")]
+        bounds: PathBuf,
+    },
 }
 
 fn main() -> Result<()> {
@@ -92,6 +99,11 @@ fn main() -> Result<()> {
             if !zapcorn::proof::main(&options)? {
                 std::process::exit(1);
             }
+            Ok(())
+        }
+        Command::Compare { old, new, bounds } => {
+            let accuracy = zapcorn::gates::read_accuracy(&bounds)?;
+            print!("{}", zapcorn::compare::report(&old, &new, &accuracy)?);
             Ok(())
         }
         Command::Bench { folder } => match zapcorn::proof::run_bench(&folder) {

@@ -39,6 +39,18 @@ The options and the pending list are checked before any folder is touched. A wor
 
 `zapcorn pending` prints `signoff/pending` and exits non-zero when a row names an accuracy gate; `zapcorn run` refuses such a list too.
 
+`zapcorn compare OLD NEW` compares two Liberty files, such as a fresh library against `doc/results/tt_first_cells.plain.lib`, and prints a Markdown table with one row per arc class.
+
+| class | entries |
+| --- | --- |
+| delay | cell_rise and cell_fall of every timing group |
+| transition | rise_transition and fall_transition of every timing group |
+| output power | rise_power and fall_power of output pins, by related_pin |
+| hidden power | rise_power and fall_power of input pins, by when |
+| capacitance | capacitance, rise_capacitance and fall_capacitance of input pins |
+
+Groups are matched by cell, pin, related_pin and when, and by timing_type when it is not combinational. Table entries are compared only at the index points that both tables hold, and two index values within a relative 1e-5 are taken as one point. The move of an entry is |new - old| / max(|old|, floor). Each row counts the moves over 1 % and over the bound of its class, and names the largest. Timing classes take the bound and floor of `[unseen_timing]` and power classes those of `[unseen_energy]` in `spec/accuracy.toml` (or the file given by `--bounds`). Capacitance is bounded at 5 % with no floor. The floors are converted with the time, voltage and capacitance units of the files, and files in different units are refused. Entries without a shared index point are counted per class, and every cell, pin, group or table that only one file holds is listed below the table. A file that cannot be read, has no cell or repeats a group fails the command. It exits with zero whenever the comparison could be made, whatever the moves.
+
 ## Outputs
 
 | path | contents |
