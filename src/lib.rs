@@ -2,6 +2,7 @@ pub mod arcs;
 pub mod corners;
 pub mod decks;
 pub mod gates;
+pub mod independent;
 pub mod jobs;
 pub mod kit;
 pub mod liberty;

@@ -47,6 +47,20 @@ enum Command {
     },
     /// run one equivalence bench session in FOLDER
     Bench { folder: PathBuf },
+    /// simulate the points of a case file with plain ngspice decks and compare them with the written Liberty
+    Independent {
+        /// run whose records (build/reports/RUN/points.csv) are read
+        #[arg(long, default_value = "default")]
+        run: String,
+        /// decks at once (default: the number of cores)
+        #[arg(long)]
+        jobs: Option<usize>,
+        #[arg(long, default_value = "tests/cases/independent.toml")]
+        cases: PathBuf,
+        /// folder whose build/ holds the libraries, extracted netlists and run records (default: the current folder)
+        #[arg(long)]
+        root: Option<PathBuf>,
+    },
 }
 
 fn main() -> Result<()> {
@@ -90,6 +104,25 @@ fn main() -> Result<()> {
             zapcorn::jobs::stop_on_signals()?;
             let options = zapcorn::proof::Options { root: std::env::current_dir()?, sections, workers, report };
             if !zapcorn::proof::main(&options)? {
+                std::process::exit(1);
+            }
+            Ok(())
+        }
+        Command::Independent { run, jobs, cases, root } => {
+            let here = std::env::current_dir()?;
+            let pdk_root = std::env::var_os("PDK_ROOT").ok_or_else(|| anyhow::anyhow!("PDK_ROOT is not set"))?;
+            let options = zapcorn::independent::Options {
+                root: root.unwrap_or_else(|| here.clone()),
+                output: here.clone(),
+                run,
+                workers: jobs.unwrap_or_else(|| std::thread::available_parallelism().map_or(2, |n| n.get())),
+                cases,
+                accuracy: here.join("spec/accuracy.toml"),
+                pdk_root: PathBuf::from(pdk_root),
+                ngspice: PathBuf::from("ngspice"),
+            };
+            zapcorn::jobs::stop_on_signals()?;
+            if !zapcorn::independent::main(&options)? {
                 std::process::exit(1);
             }
             Ok(())

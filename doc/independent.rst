@@ -1,0 +1,180 @@
+Independent decks
+=================
+
+Design
+------
+
+``zapcorn independent`` simulates a small fixed set of points with plain ngspice decks and compares the results with the written Liberty. The decks, their measure lines, the energy window and the integration are written in ``src/independent.rs``, which shares no code with the characteriser's testbench (``templates/cell.sp``, ``src/decks.rs``) or its measurements (``src/measure.rs``, ``src/worker.rs``, ``src/run.rs``). The decks are run by the ngspice program as ``ngspice -b DECK.sp``, several at once, and not through libngspice. The written libraries are read with the project's Liberty reader, and each table is looked up by bilinear interpolation as OpenSTA does. The bounds come from ``spec/accuracy.toml``.
+
+The characteriser's two energy measures share the window, the static current and the state before the edge, so its own gates cannot find a fault in those definitions. The decks described here define all three again.
+
+Testbench
+---------
+
+Every deck starts with its title line, loads ``.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt`` and includes the netlist of its view. The plain view includes the kit's ``sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice`` whole, and the extracted view includes ``build/extracted/CELL.spice``. The port order is read from the ``.subckt`` line of the cell, and a port that is no pin of the written cell fails the point. The temperature is 25 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - element
+     - connection
+   * - ``vrail_vpwr``, ``vrail_vpb``
+     - VPWR and VPB at 1.80 V, one source each
+   * - ``vrail_vgnd``, ``vrail_vnb``
+     - VGND and VNB at 0 V, one source each
+   * - ``vpin_PIN``
+     - the switching input, a PWL source; every other input has a DC source at its side-state level
+   * - ``cout_OUT``
+     - an ideal capacitor equal to the load index on the output; hidden-power decks have none
+
+The decks are run in ``build/independent/``, whose ``.spiceinit`` sets ``ngbehavior=hsa``, ``ng_nomodcheck`` and ``num_threads=1``. Each deck writes its log (``.log``, ``.err``) and its samples (``.dat``) beside it.
+
+Edge sequence
+-------------
+
+The input is a linear ramp over the full swing. Its time between the slew thresholds of the written header equals the slew index times ``slew_derate_from_library``, so at 20 %, 80 % and a derate of 1.0 the full ramp R lasts slew/0.6.
+
+The measured edge is preceded in the same transient by the opposite edge of the same input with the same side state. The input starts at the level that the measured edge ends at, the first ramp starts at 0.5 ns, and after a hold H the measured ramp follows. The transient ends H after the measured ramp. H is R + 5 ns at first. When the window of the measured edge has not closed, H is doubled and the deck is run again, at most 4 times, and the item fails after that. Both holds take the new value.
+
+The deck never starts from the DC point, because the state before an edge depends on its history. On the plain nor4b_4 at 1.5 ns and 0.5 fF, A falling gives a delay of 417.4 ps after a 3 ns hold, 420.4 ps after 6 ns, 421.5 ps after 7.5 ns (R + 5 ns), 434.7 ps after 200 ns and 443.1 ps with no preceding edge. On the extracted nor4b_4, B rising in the hidden state ``A&C&!D_N`` at 0.836 ns gives −9.28 fJ after a preceding fall with holds from 1 ns to 400 ns, and −11.9 fJ up to the next ramp when the transient starts from the DC point.
+
+Static current and options
+--------------------------
+
+The two edges return the input to its start level, so the DC point of the deck is the state after the measured edge. It is solved first by ``op`` with ``reltol=1e-6`` and ``abstol=1e-15``, and I\ :sub:`dc` is the sum of I(VPWR) and I(VPB) there. The options are then set to ``reltol=1e-4 abstol=1e-13 chgtol=1e-16`` with ``method=gear``, or ``method=trap`` where the case file asks for it, and the deck runs ``tran STEP STOP 0 STEP``. STEP is R/50, at most 10 ps.
+
+Measurements
+------------
+
+The delay runs from the input crossing its input threshold to the output crossing its output threshold, and the transition runs between the slew thresholds of the output edge and is divided by the derate. Both are ngspice ``meas`` results with ``td`` at the start of the measured ramp. Both output directions are measured, because the direction is known only from the simulation, and the measure of the other direction fails in the log. The output edge is taken from the output at the start of the measured ramp and its DC level after the edge. An output point whose output does not cross to the other rail fails, and so does a hidden-power point whose output moves.
+
+The supply samples are read from ``wrdata`` with ``wr_singlescale`` and ``wr_vecnames``. A missing column, a row of the wrong length, a value that is not a finite number and a time that goes back all fail the deck.
+
+Window rule
+-----------
+
+The span of the measured edge runs from the start of its ramp to the end of the transient. I(t) is I(VPWR) + I(VPB) as ngspice gives it, so a source that delivers current reads negative.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - quantity
+     - definition
+   * - peak
+     - the largest \|I(t) − I\ :sub:`dc`\| over the span
+   * - tolerance
+     - the larger of 1e-3 × peak and 10 nA
+   * - busy sample
+     - \|I − I\ :sub:`dc`\| above the tolerance, or the output more than 0.1 % of VDD away from its rail (the rail it switches to, or the rail it holds in a hidden-power state)
+   * - window end
+     - the sample after the last busy sample
+   * - closed
+     - the samples after the window end cover at least the last 10 % of the span
+
+The window has no maximum length. The energy is
+
+    E = −VDD · (∫ I dt − I\ :sub:`dc` · T)
+
+over the window of length T, by the trapezoid rule on the transient's own time points. An output edge subtracts ½ · C\ :sub:`load` · VDD² on both edges (``switching_power_split_model``), and a hidden-power edge has no load term. A written library that does not set ``switching_power_split_model`` fails its view.
+
+Compared items
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - item
+     - written table
+     - deck figure
+   * - delay
+     - cell_rise or cell_fall of the timing group of the arc, at the slew and load
+     - the greatest delay over the sensitizing states
+   * - transition
+     - rise_transition or fall_transition of that group
+     - the greatest transition over the sensitizing states
+   * - output energy
+     - rise_power or fall_power by output edge, in the output's internal_power group with related_pin the input
+     - the mean energy over the sensitizing states
+   * - hidden energy
+     - rise_power (input rising) or fall_power (input falling) in the input's internal_power group with that ``when`` and no related_pin, at the slew (load axis 0)
+     - the energy of the one state
+   * - ramp charge capacitance
+     - input_charge_pc / VDD (rising) or / −VDD (falling) from ``build/reports/RUN/points.csv``, at the largest slew and smallest load of the pin's delay table
+     - the mean capacitance of the admittance sweep
+
+Energy agrees within the larger of ``[unseen_energy] pct`` and ``floor_fj``, delay and transition within the larger of ``[unseen_timing] pct`` and ``floor_ps``, and capacitance within 5 %, each of the deck figure. A failed deck fails every item that uses it.
+
+Admittance sweep
+----------------
+
+The quasi-static input capacitance is measured with the input's DC bias stepped from 0 to VDD in 37 steps. At each bias an ``ac`` at 100 kHz gives C(v) = −imag(I(source)) / (2π f), and the mean of C over the bias by the trapezoid rule is the deck figure. The output carries the smallest load index. An ``op`` at both ends of the bias checks that the state is held (the output keeps its level) or switching, as the case file says. On the plain nor4b_4, A gives 8.12 fF with B = C = 0 and D_N = 1 (switching) and 7.28 fF with B = 1 (held), so the 5 % bound separates the two states and catches a factor of 2.
+
+points.csv must hold every column of the current record: view, cell, input, side, slew_ns, load_pf, input_edge, energy_measure_pj, energy_stream_pj, bias_pj, ground_charge_pc, input_charge_pc, tail_pc, window_ns and outputs. A missing column or a missing row fails the item.
+
+Case file
+---------
+
+The points are in ``tests/cases/independent.toml``. Every entry has a name that is used once.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - table
+     - field
+     - meaning
+   * - all
+     - ``view``, ``cell``, ``pin``, ``output``
+     - plain or extracted, the cell, the switching input and the output
+   * - ``output_point``
+     - ``states``
+     - every sensitizing side state of the arc, as ``B=0,C=0,D_N=1`` with every other input once
+   * - ``output_point``
+     - ``slew``, ``load``
+     - slew index (ns) and load index (pF)
+   * - ``output_point``, ``hidden_point``
+     - ``edges``
+     - input edges to compare, ``rise`` and/or ``fall``
+   * - ``output_point``, ``hidden_point``
+     - ``method``
+     - ``gear`` (default) or ``trap``
+   * - ``hidden_point``
+     - ``state``, ``when``, ``slew``
+     - the one side state, its when string as the written library has it, and the slew index
+   * - ``capacitance``
+     - ``state``, ``kind``
+     - the side state and whether it is ``held`` or ``switching``
+
+A state that leaves an input unset, a when string that differs from the state, an unknown field, view, edge or method, and a slew or load that is not positive all fail the file.
+
+Command
+-------
+
+.. code-block:: text
+
+    zapcorn independent [--run NAME] [--jobs N] [--cases FILE] [--root DIR]
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 35 45
+
+   * - option
+     - default
+     - meaning
+   * - ``--run``
+     - ``default``
+     - run whose ``build/reports/RUN/points.csv`` is read
+   * - ``--jobs``
+     - number of cores
+     - decks run at once
+   * - ``--cases``
+     - ``tests/cases/independent.toml``
+     - case file
+   * - ``--root``
+     - current folder
+     - folder whose ``build/`` holds the written libraries, the extracted netlists and the run records
+
+The decks go to ``build/independent/`` and the report to ``build/reports/independent/report.md``, both under the current folder. Every item is printed with its written figure, its deck figure and its allowance, and every miss names its cause. The last line of the output gives the number of items that agreed and that missed. The command exits with status 1 on any miss or failed deck.

@@ -1,0 +1,2722 @@
+use std::collections::{BTreeMap, BTreeSet};
+use std::fmt::Write as _;
+use std::fs::File;
+use std::path::{Path, PathBuf};
+use std::process::{Child, Command};
+use std::time::{Duration, Instant};
+
+use anyhow::{anyhow, bail, Context, Result};
+use serde::Deserialize;
+
+use crate::gates::{self, Accuracy};
+use crate::kit;
+use crate::model::{Cell, Library, Table, Thresholds};
+use crate::tables::interpolate;
+
+pub const VDD: f64 = 1.8;
+pub const TEMPERATURE: f64 = 25.0;
+pub const VIEWS: [&str; 2] = ["plain", "extracted"];
+const LIBRARY_FILE: &str = "tt_025C_1v80/zapcorn_sky130_fd_sc_hd__tt_025C_1v80.lib";
+const SUPPLIES: [&str; 4] = ["VPWR", "VPB", "VGND", "VNB"];
+
+// window rule
+pub const RAIL_FRACTION: f64 = 1e-3;
+pub const PEAK_FRACTION: f64 = 1e-3;
+pub const CURRENT_FLOOR: f64 = 10e-9;
+pub const QUIET_FRACTION: f64 = 0.1;
+
+// transient layout
+const LEAD: f64 = 0.5e-9;
+const BASE_HOLD: f64 = 5e-9;
+pub const DOUBLINGS: u32 = 4;
+const LARGEST_STEP: f64 = 10e-12;
+const STEPS_PER_RAMP: f64 = 50.0;
+
+// admittance sweep
+pub const AC_FREQUENCY: f64 = 1e5;
+pub const BIAS_STEPS: usize = 37;
+pub const CAPACITANCE_PCT: f64 = 5.0;
+
+const DECK_TIME_LIMIT: Duration = Duration::from_secs(900);
+const POLL: Duration = Duration::from_millis(50);
+
+pub const POINTS_COLUMNS: [&str; 15] = [
+    "view",
+    "cell",
+    "input",
+    "side",
+    "slew_ns",
+    "load_pf",
+    "input_edge",
+    "energy_measure_pj",
+    "energy_stream_pj",
+    "bias_pj",
+    "ground_charge_pc",
+    "input_charge_pc",
+    "tail_pc",
+    "window_ns",
+    "outputs",
+];
+
+pub struct Options {
+    /// folder whose build/ holds the libraries, the extracted netlists and the run records
+    pub root: PathBuf,
+    /// folder whose build/ receives the decks and the report
+    pub output: PathBuf,
+    pub run: String,
+    pub workers: usize,
+    pub cases: PathBuf,
+    pub accuracy: PathBuf,
+    pub pdk_root: PathBuf,
+    pub ngspice: PathBuf,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Edge {
+    Rise,
+    Fall,
+}
+
+impl Edge {
+    pub fn parse(text: &str) -> Result<Edge> {
+        match text {
+            "rise" => Ok(Edge::Rise),
+            "fall" => Ok(Edge::Fall),
+            other => bail!("edge {other:?} is neither rise nor fall"),
+        }
+    }
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Edge::Rise => "rise",
+            Edge::Fall => "fall",
+        }
+    }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Method {
+    Gear,
+    Trap,
+}
+
+impl Method {
+    fn name(self) -> &'static str {
+        match self {
+            Method::Gear => "gear",
+            Method::Trap => "trap",
+        }
+    }
+}
+
+// case file
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct CaseFile {
+    #[serde(default)]
+    output_point: Vec<OutputEntry>,
+    #[serde(default)]
+    hidden_point: Vec<HiddenEntry>,
+    #[serde(default)]
+    capacitance: Vec<CapacitanceEntry>,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct OutputEntry {
+    name: String,
+    view: String,
+    cell: String,
+    pin: String,
+    output: String,
+    states: Vec<String>,
+    slew: f64,
+    load: f64,
+    edges: Vec<String>,
+    method: Option<String>,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct HiddenEntry {
+    name: String,
+    view: String,
+    cell: String,
+    pin: String,
+    output: String,
+    state: String,
+    when: String,
+    slew: f64,
+    edges: Vec<String>,
+    method: Option<String>,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct CapacitanceEntry {
+    name: String,
+    view: String,
+    cell: String,
+    pin: String,
+    output: String,
+    state: String,
+    kind: String,
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub enum Kind {
+    Output,
+    Hidden { when: String },
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Point {
+    pub name: String,
+    pub view: String,
+    pub cell: String,
+    pub pin: String,
+    pub output: String,
+    pub states: Vec<Vec<(String, bool)>>,
+    pub slew: f64,
+    pub load: Option<f64>,
+    pub edges: Vec<Edge>,
+    pub method: Method,
+    pub kind: Kind,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct CapacitancePoint {
+    pub name: String,
+    pub view: String,
+    pub cell: String,
+    pub pin: String,
+    pub output: String,
+    pub state: Vec<(String, bool)>,
+    pub held: bool,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Cases {
+    pub points: Vec<Point>,
+    pub capacitance: Vec<CapacitancePoint>,
+}
+
+/// Parses `B=0,C=0,D_N=1`; every name once, every level 0 or 1.
+pub fn parse_state(text: &str) -> Result<Vec<(String, bool)>> {
+    let mut levels = Vec::new();
+    for part in text.split(',') {
+        let (name, level) = part
+            .split_once('=')
+            .ok_or_else(|| anyhow!("state {text:?}: {part:?} is not NAME=0 or NAME=1"))?;
+        let name = name.trim();
+        if name.is_empty() {
+            bail!("state {text:?}: {part:?} has no pin name");
+        }
+        let level = match level.trim() {
+            "0" => false,
+            "1" => true,
+            other => bail!("state {text:?}: level {other:?} of {name} is neither 0 nor 1"),
+        };
+        if levels.iter().any(|(kept, _): &(String, bool)| kept == name) {
+            bail!("state {text:?} names {name} twice");
+        }
+        levels.push((name.to_string(), level));
+    }
+    Ok(levels)
+}
+
+/// Parses a `when` string of the form `!B&C&!D_N`.
+pub fn parse_when(text: &str) -> Result<Vec<(String, bool)>> {
+    let mut levels = Vec::new();
+    for literal in text.split('&') {
+        let literal = literal.trim();
+        let (name, level) = match literal.strip_prefix('!') {
+            Some(name) => (name.trim(), false),
+            None => (literal, true),
+        };
+        if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+            bail!("when {text:?}: {literal:?} is not a pin or a negated pin");
+        }
+        if levels.iter().any(|(kept, _): &(String, bool)| kept == name) {
+            bail!("when {text:?} names {name} twice");
+        }
+        levels.push((name.to_string(), level));
+    }
+    Ok(levels)
+}
+
+fn same_levels(a: &[(String, bool)], b: &[(String, bool)]) -> bool {
+    let a: BTreeSet<&(String, bool)> = a.iter().collect();
+    let b: BTreeSet<&(String, bool)> = b.iter().collect();
+    a == b
+}
+
+fn parse_view(view: &str) -> Result<()> {
+    if !VIEWS.contains(&view) {
+        bail!("view {view:?} is neither plain nor extracted");
+    }
+    Ok(())
+}
+
+fn parse_edges(edges: &[String]) -> Result<Vec<Edge>> {
+    if edges.is_empty() {
+        bail!("no input edge is given");
+    }
+    let mut parsed = Vec::new();
+    for edge in edges {
+        let edge = Edge::parse(edge)?;
+        if parsed.contains(&edge) {
+            bail!("edge {} is given twice", edge.name());
+        }
+        parsed.push(edge);
+    }
+    Ok(parsed)
+}
+
+fn parse_method(method: &Option<String>) -> Result<Method> {
+    match method.as_deref() {
+        None | Some("gear") => Ok(Method::Gear),
+        Some("trap") => Ok(Method::Trap),
+        Some(other) => bail!("method {other:?} is neither gear nor trap"),
+    }
+}
+
+fn positive(label: &str, value: f64) -> Result<f64> {
+    if !value.is_finite() || value <= 0.0 {
+        bail!("{label} = {value} is not a finite, positive number");
+    }
+    Ok(value)
+}
+
+pub fn parse_cases(text: &str) -> Result<Cases> {
+    let file: CaseFile = toml::from_str(text)?;
+    if file.output_point.is_empty() || file.hidden_point.is_empty() || file.capacitance.is_empty() {
+        bail!("the case file must hold at least one output_point, one hidden_point and one capacitance entry");
+    }
+    let mut points = Vec::new();
+    let mut names = BTreeSet::new();
+    let mut unique = |name: &str| -> Result<()> {
+        if name.trim().is_empty() {
+            bail!("an entry has an empty name");
+        }
+        if !names.insert(name.to_string()) {
+            bail!("name {name:?} is used twice");
+        }
+        Ok(())
+    };
+
+    for entry in &file.output_point {
+        unique(&entry.name)?;
+        let point = (|| -> Result<Point> {
+            parse_view(&entry.view)?;
+            if entry.states.is_empty() {
+                bail!("no state is given");
+            }
+            let states = entry.states.iter().map(|state| parse_state(state)).collect::<Result<Vec<_>>>()?;
+            for (index, state) in states.iter().enumerate() {
+                if states[..index].iter().any(|other| same_levels(other, state)) {
+                    bail!("state {:?} is given twice", entry.states[index]);
+                }
+            }
+            Ok(Point {
+                name: entry.name.clone(),
+                view: entry.view.clone(),
+                cell: entry.cell.clone(),
+                pin: entry.pin.clone(),
+                output: entry.output.clone(),
+                states,
+                slew: positive("slew", entry.slew)?,
+                load: Some(positive("load", entry.load)?),
+                edges: parse_edges(&entry.edges)?,
+                method: parse_method(&entry.method)?,
+                kind: Kind::Output,
+            })
+        })()
+        .with_context(|| format!("output_point {:?}", entry.name))?;
+        points.push(point);
+    }
+
+    for entry in &file.hidden_point {
+        unique(&entry.name)?;
+        let point = (|| -> Result<Point> {
+            parse_view(&entry.view)?;
+            let state = parse_state(&entry.state)?;
+            let when = parse_when(&entry.when)?;
+            if !same_levels(&state, &when) {
+                bail!("when {:?} does not match state {:?}", entry.when, entry.state);
+            }
+            Ok(Point {
+                name: entry.name.clone(),
+                view: entry.view.clone(),
+                cell: entry.cell.clone(),
+                pin: entry.pin.clone(),
+                output: entry.output.clone(),
+                states: vec![state],
+                slew: positive("slew", entry.slew)?,
+                load: None,
+                edges: parse_edges(&entry.edges)?,
+                method: parse_method(&entry.method)?,
+                kind: Kind::Hidden { when: entry.when.clone() },
+            })
+        })()
+        .with_context(|| format!("hidden_point {:?}", entry.name))?;
+        points.push(point);
+    }
+
+    let mut capacitance = Vec::new();
+    for entry in &file.capacitance {
+        unique(&entry.name)?;
+        let point = (|| -> Result<CapacitancePoint> {
+            parse_view(&entry.view)?;
+            let held = match entry.kind.as_str() {
+                "held" => true,
+                "switching" => false,
+                other => bail!("kind {other:?} is neither held nor switching"),
+            };
+            Ok(CapacitancePoint {
+                name: entry.name.clone(),
+                view: entry.view.clone(),
+                cell: entry.cell.clone(),
+                pin: entry.pin.clone(),
+                output: entry.output.clone(),
+                state: parse_state(&entry.state)?,
+                held,
+            })
+        })()
+        .with_context(|| format!("capacitance {:?}", entry.name))?;
+        capacitance.push(point);
+    }
+    Ok(Cases { points, capacitance })
+}
+
+pub fn read_cases(path: &Path) -> Result<Cases> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read case file {}", path.display()))?;
+    parse_cases(&text).with_context(|| format!("case file {}", path.display()))
+}
+
+// library lookups
+
+/// Input and output pin of the cell, with every other input named exactly once by the state.
+fn check_pins(cell: &Cell, pin: &str, output: &str, state: &[(String, bool)]) -> Result<()> {
+    let inputs: Vec<&str> = cell.inputs().iter().map(|p| p.name.as_str()).collect();
+    if !inputs.contains(&pin) {
+        bail!("{} has no input {pin}", cell.name);
+    }
+    if !cell.outputs().iter().any(|p| p.name == output) {
+        bail!("{} has no output {output}", cell.name);
+    }
+    for (name, _) in state {
+        if name == pin || !inputs.contains(&name.as_str()) {
+            bail!("state names {name}, which is not another input of {}", cell.name);
+        }
+    }
+    for input in inputs.iter().filter(|input| **input != pin) {
+        if !state.iter().any(|(name, _)| name == input) {
+            bail!("state leaves input {input} of {} unset", cell.name);
+        }
+    }
+    Ok(())
+}
+
+/// The side state as points.csv writes it: every other input in pin order.
+fn side_text(cell: &Cell, state: &[(String, bool)]) -> String {
+    cell.inputs()
+        .iter()
+        .filter_map(|pin| state.iter().find(|(name, _)| *name == pin.name))
+        .map(|(name, level)| format!("{name}={}", u8::from(*level)))
+        .collect::<Vec<_>>()
+        .join(",")
+}
+
+fn state_compact(state: &[(String, bool)]) -> String {
+    state.iter().map(|(name, level)| format!("{name}{}", u8::from(*level))).collect()
+}
+
+fn find_cell<'a>(library: &'a Library, name: &str) -> Result<&'a Cell> {
+    library
+        .cells
+        .iter()
+        .find(|cell| cell.name == name)
+        .ok_or_else(|| anyhow!("the written library has no cell {name}"))
+}
+
+fn only<'a, T>(found: Vec<&'a T>, what: &str) -> Result<&'a T> {
+    match found.len() {
+        1 => Ok(found[0]),
+        0 => bail!("the written library has no {what}"),
+        count => bail!("the written library has {count} groups of {what}"),
+    }
+}
+
+/// The written table of one compared quantity, looked up as OpenSTA does.
+pub fn written(table: Option<&Table>, name: &str, slew: f64, load: f64) -> Result<f64> {
+    let table = table.ok_or_else(|| anyhow!("the group has no {name} table"))?;
+    let value = interpolate(table, slew, load);
+    if !value.is_finite() {
+        bail!("the {name} table gives no finite value at {slew} ns, {load} pF");
+    }
+    Ok(value)
+}
+
+/// Delay and slew thresholds in volts.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Levels {
+    pub input_rise: f64,
+    pub input_fall: f64,
+    pub output_rise: f64,
+    pub output_fall: f64,
+    pub lower_rise: f64,
+    pub upper_rise: f64,
+    pub lower_fall: f64,
+    pub upper_fall: f64,
+    pub derate: f64,
+}
+
+impl Levels {
+    pub fn from_thresholds(t: &Thresholds, vdd: f64) -> Result<Levels> {
+        for (name, pct) in [
+            ("input_threshold_pct_rise", t.input_rise_pct),
+            ("input_threshold_pct_fall", t.input_fall_pct),
+            ("output_threshold_pct_rise", t.output_rise_pct),
+            ("output_threshold_pct_fall", t.output_fall_pct),
+            ("slew_lower_threshold_pct_rise", t.slew_lower_rise_pct),
+            ("slew_upper_threshold_pct_rise", t.slew_upper_rise_pct),
+            ("slew_lower_threshold_pct_fall", t.slew_lower_fall_pct),
+            ("slew_upper_threshold_pct_fall", t.slew_upper_fall_pct),
+        ] {
+            if !(pct > 0.0 && pct < 100.0) {
+                bail!("{name} = {pct} is not between 0 and 100");
+            }
+        }
+        if t.slew_lower_rise_pct >= t.slew_upper_rise_pct || t.slew_lower_fall_pct >= t.slew_upper_fall_pct {
+            bail!("a lower slew threshold is not below its upper one");
+        }
+        if !(t.slew_derate > 0.0 && t.slew_derate.is_finite()) {
+            bail!("slew_derate_from_library = {} is not positive", t.slew_derate);
+        }
+        let volts = |pct: f64| pct / 100.0 * vdd;
+        Ok(Levels {
+            input_rise: volts(t.input_rise_pct),
+            input_fall: volts(t.input_fall_pct),
+            output_rise: volts(t.output_rise_pct),
+            output_fall: volts(t.output_fall_pct),
+            lower_rise: volts(t.slew_lower_rise_pct),
+            upper_rise: volts(t.slew_upper_rise_pct),
+            lower_fall: volts(t.slew_lower_fall_pct),
+            upper_fall: volts(t.slew_upper_fall_pct),
+            derate: t.slew_derate,
+        })
+    }
+
+    /// Full 0 to 100 % ramp (s) whose threshold-to-threshold time is the slew index times the derate.
+    pub fn full_ramp(&self, slew_ns: f64, edge: Edge, vdd: f64) -> f64 {
+        let (lower, upper) = match edge {
+            Edge::Rise => (self.lower_rise, self.upper_rise),
+            Edge::Fall => (self.lower_fall, self.upper_fall),
+        };
+        slew_ns * 1e-9 * self.derate / ((upper - lower) / vdd)
+    }
+}
+
+struct View {
+    library: Library,
+    levels: Levels,
+    netlist: PathBuf,
+}
+
+type Views = BTreeMap<String, std::result::Result<View, String>>;
+
+fn view_of<'a>(views: &'a Views, name: &str) -> std::result::Result<&'a View, String> {
+    match views.get(name) {
+        Some(Ok(view)) => Ok(view),
+        Some(Err(error)) => Err(error.clone()),
+        None => Err(format!("view {name} was not read")),
+    }
+}
+
+fn load_view(options: &Options, view: &str, cells: &[&str]) -> Result<View> {
+    let path = options.root.join("build/lib").join(view).join(LIBRARY_FILE);
+    let library = kit::read_liberty(&path, cells)?;
+    let header = &library.header;
+    if (header.nom_voltage - VDD).abs() > 1e-9 || (header.nom_temperature - TEMPERATURE).abs() > 1e-9 {
+        bail!(
+            "{} is written at {} V, {} C, not {VDD} V, {TEMPERATURE} C",
+            path.display(),
+            header.nom_voltage,
+            header.nom_temperature
+        );
+    }
+    if !header.split_model {
+        bail!(
+            "{} does not set switching_power_split_model, which the load term needs",
+            path.display()
+        );
+    }
+    let levels = Levels::from_thresholds(&header.thresholds, VDD).with_context(|| format!("header of {}", path.display()))?;
+    let netlist = match view {
+        "plain" => options
+            .pdk_root
+            .join("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"),
+        _ => options.root.join("build/extracted"),
+    };
+    Ok(View { library, levels, netlist })
+}
+
+fn netlist_of(view: &View, view_name: &str, cell: &str) -> PathBuf {
+    if view_name == "plain" {
+        view.netlist.clone()
+    } else {
+        view.netlist.join(format!("{cell}.spice"))
+    }
+}
+
+// netlists
+
+/// Port list of `.subckt CELL ...`, with `+` continuation lines and without parameters.
+pub fn subckt_ports(text: &str, cell: &str) -> Result<Vec<String>> {
+    let lines: Vec<&str> = text.lines().collect();
+    for (index, line) in lines.iter().enumerate() {
+        let mut words = line.split_whitespace();
+        let (Some(keyword), Some(name)) = (words.next(), words.next()) else {
+            continue;
+        };
+        if !keyword.eq_ignore_ascii_case(".subckt") || !name.eq_ignore_ascii_case(cell) {
+            continue;
+        }
+        let mut ports: Vec<String> = words.map(String::from).collect();
+        for next in &lines[index + 1..] {
+            match next.trim_start().strip_prefix('+') {
+                Some(rest) => ports.extend(rest.split_whitespace().map(String::from)),
+                None => break,
+            }
+        }
+        ports.retain(|port| !port.contains('=') && !port.eq_ignore_ascii_case("params:"));
+        if ports.is_empty() {
+            bail!("subcircuit {cell} has no ports");
+        }
+        return Ok(ports);
+    }
+    bail!("no .subckt {cell} line")
+}
+
+fn read_ports(path: &Path, cell: &Cell) -> Result<Vec<String>> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read netlist {}", path.display()))?;
+    let ports = subckt_ports(&text, &cell.name).with_context(|| format!("netlist {}", path.display()))?;
+    for supply in SUPPLIES {
+        if !ports.iter().any(|port| port == supply) {
+            bail!("{} in {} has no port {supply}", cell.name, path.display());
+        }
+    }
+    for port in &ports {
+        if !SUPPLIES.contains(&port.as_str()) && cell.pin(port).is_none() {
+            bail!("port {port} of {} in {} is no pin of the written cell", cell.name, path.display());
+        }
+    }
+    for pin in &cell.pins {
+        if !ports.contains(&pin.name) {
+            bail!("pin {} of {} is no port in {}", pin.name, cell.name, path.display());
+        }
+    }
+    Ok(ports)
+}
+
+fn node(port: &str) -> String {
+    port.to_ascii_lowercase()
+}
+
+fn level_volts(level: bool) -> f64 {
+    if level {
+        VDD
+    } else {
+        0.0
+    }
+}
+
+// decks
+
+/// One transient deck: the preconditioning edge, the hold, the measured edge and the hold again.
+#[derive(Clone, Debug)]
+pub struct Transient {
+    pub title: String,
+    pub cell: String,
+    pub models: PathBuf,
+    pub netlist: PathBuf,
+    pub ports: Vec<String>,
+    pub pin: String,
+    pub output: String,
+    pub side: Vec<(String, bool)>,
+    pub edge: Edge,
+    pub full_ramp: f64,
+    pub hold: f64,
+    pub load_pf: Option<f64>,
+    pub method: Method,
+    pub levels: Levels,
+    pub measure: bool,
+    pub data: String,
+}
+
+impl Transient {
+    pub fn start(&self) -> f64 {
+        LEAD + self.full_ramp + self.hold
+    }
+
+    pub fn stop(&self) -> f64 {
+        self.start() + self.full_ramp + self.hold
+    }
+
+    fn step(&self) -> f64 {
+        (self.full_ramp / STEPS_PER_RAMP).min(LARGEST_STEP)
+    }
+}
+
+fn seconds(value: f64) -> String {
+    format!("{value:.9e}")
+}
+
+fn volts(value: f64) -> String {
+    format!("{value:.6}")
+}
+
+fn rails_and_cell(out: &mut String, models: &Path, netlist: &Path, ports: &[String], cell: &str) {
+    writeln!(out, ".lib \"{}\" tt", models.display()).unwrap();
+    writeln!(out, ".include \"{}\"", netlist.display()).unwrap();
+    writeln!(out, ".temp {TEMPERATURE}").unwrap();
+    let nodes: Vec<String> = ports.iter().map(|port| node(port)).collect();
+    writeln!(out, "xcell {} {cell}", nodes.join(" ")).unwrap();
+    for (supply, volts) in [("VPWR", VDD), ("VPB", VDD), ("VGND", 0.0), ("VNB", 0.0)] {
+        writeln!(out, "vrail_{} {} 0 {volts}", node(supply), node(supply)).unwrap();
+    }
+}
+
+pub fn transient_deck(spec: &Transient) -> String {
+    let mut out = String::new();
+    writeln!(out, "* {}", spec.title).unwrap();
+    rails_and_cell(&mut out, &spec.models, &spec.netlist, &spec.ports, &spec.cell);
+
+    // input sources
+    let last = spec.edge == Edge::Rise;
+    let (end, other) = (level_volts(last), level_volts(!last));
+    let first_end = LEAD + spec.full_ramp;
+    let start = spec.start();
+    let times = [0.0, LEAD, first_end, start, start + spec.full_ramp, spec.stop()];
+    let values = [end, end, other, other, end, end];
+    let pwl: Vec<String> = times
+        .iter()
+        .zip(values)
+        .map(|(time, volts)| format!("{} {volts}", seconds(*time)))
+        .collect();
+    let pin = node(&spec.pin);
+    writeln!(out, "vpin_{pin} {pin} 0 dc {end} pwl({})", pwl.join(" ")).unwrap();
+    for (name, level) in &spec.side {
+        writeln!(out, "vpin_{} {} 0 {}", node(name), node(name), level_volts(*level)).unwrap();
+    }
+    let output = node(&spec.output);
+    if let Some(load) = spec.load_pf {
+        writeln!(out, "cout_{output} {output} 0 {load:e}p").unwrap();
+    }
+
+    // leakage after the edge, then the transient
+    writeln!(out, ".control").unwrap();
+    writeln!(out, "set numdgt=15").unwrap();
+    writeln!(out, "option reltol=1e-6 abstol=1e-15").unwrap();
+    writeln!(out, "op").unwrap();
+    writeln!(out, "print i(vrail_vpwr) i(vrail_vpb) v({output})").unwrap();
+    writeln!(out, "option reltol=1e-4 abstol=1e-13 chgtol=1e-16 method={}", spec.method.name()).unwrap();
+    let step = seconds(spec.step());
+    writeln!(out, "tran {step} {} 0 {step}", seconds(spec.stop())).unwrap();
+    // both output directions are measured because the edge is only known from the simulation, so one of
+    // each pair fails in the log and is left unread
+    if spec.measure {
+        let levels = &spec.levels;
+        let td = seconds(start);
+        let (input_level, input_edge) = match spec.edge {
+            Edge::Rise => (volts(levels.input_rise), "rise"),
+            Edge::Fall => (volts(levels.input_fall), "fall"),
+        };
+        let trigger = format!("trig v({pin}) val={input_level} td={td} {input_edge}=1");
+        for (name, level, edge) in [
+            ("delay_rise", levels.output_rise, "rise"),
+            ("delay_fall", levels.output_fall, "fall"),
+        ] {
+            writeln!(
+                out,
+                "meas tran {name} {trigger} targ v({output}) val={} td={td} {edge}=1",
+                volts(level)
+            )
+            .unwrap();
+        }
+        for (name, from, to, edge) in [
+            ("transition_rise", levels.lower_rise, levels.upper_rise, "rise"),
+            ("transition_fall", levels.upper_fall, levels.lower_fall, "fall"),
+        ] {
+            writeln!(
+                out,
+                "meas tran {name} trig v({output}) val={} td={td} {edge}=1 targ v({output}) val={} td={td} {edge}=1",
+                volts(from),
+                volts(to)
+            )
+            .unwrap();
+        }
+    }
+    writeln!(out, "set wr_singlescale").unwrap();
+    writeln!(out, "set wr_vecnames").unwrap();
+    writeln!(out, "wrdata {} i(vrail_vpwr) i(vrail_vpb) v({output}) v({pin})", spec.data).unwrap();
+    writeln!(out, ".endc").unwrap();
+    writeln!(out, ".end").unwrap();
+    out
+}
+
+/// One admittance sweep: the input bias stepped from 0 to VDD with an `ac` at each step.
+#[derive(Clone, Debug)]
+pub struct Sweep {
+    pub title: String,
+    pub cell: String,
+    pub models: PathBuf,
+    pub netlist: PathBuf,
+    pub ports: Vec<String>,
+    pub pin: String,
+    pub output: String,
+    pub side: Vec<(String, bool)>,
+    pub load_pf: f64,
+}
+
+pub fn bias(step: usize) -> f64 {
+    VDD * step as f64 / (BIAS_STEPS - 1) as f64
+}
+
+pub fn sweep_deck(spec: &Sweep) -> String {
+    let mut out = String::new();
+    writeln!(out, "* {}", spec.title).unwrap();
+    rails_and_cell(&mut out, &spec.models, &spec.netlist, &spec.ports, &spec.cell);
+    let pin = node(&spec.pin);
+    writeln!(out, "vpin_{pin} {pin} 0 dc 0 ac 1").unwrap();
+    for (name, level) in &spec.side {
+        writeln!(out, "vpin_{} {} 0 {}", node(name), node(name), level_volts(*level)).unwrap();
+    }
+    let output = node(&spec.output);
+    writeln!(out, "cout_{output} {output} 0 {:e}p", spec.load_pf).unwrap();
+
+    writeln!(out, ".control").unwrap();
+    writeln!(out, "set numdgt=15").unwrap();
+    writeln!(out, "option reltol=1e-6 abstol=1e-15").unwrap();
+    for (name, volts) in [("output_low", 0.0), ("output_high", VDD)] {
+        writeln!(out, "alter vpin_{pin} dc={volts}").unwrap();
+        writeln!(out, "op").unwrap();
+        writeln!(out, "let {name} = v({output})").unwrap();
+        writeln!(out, "print {name}").unwrap();
+    }
+    for step in 0..BIAS_STEPS {
+        writeln!(out, "alter vpin_{pin} dc={:.9}", bias(step)).unwrap();
+        writeln!(out, "ac lin 1 {AC_FREQUENCY:e} {AC_FREQUENCY:e}").unwrap();
+        writeln!(out, "let admittance_{step:02} = imag(i(vpin_{pin}))").unwrap();
+        writeln!(out, "print admittance_{step:02}").unwrap();
+    }
+    writeln!(out, ".endc").unwrap();
+    writeln!(out, ".end").unwrap();
+    out
+}
+
+// ngspice output
+
+/// The value of `NAME = value` in an ngspice log; a name missing or given twice, or a value
+/// that is not a finite number, is an error.
+pub fn printed(log: &str, name: &str) -> Result<f64> {
+    let mut found = None;
+    for line in log.lines() {
+        let Some(rest) = line.trim_start().strip_prefix(name) else {
+            continue;
+        };
+        let Some(rest) = rest.trim_start().strip_prefix('=') else {
+            continue;
+        };
+        if rest.starts_with('=') {
+            continue;
+        }
+        if found.is_some() {
+            bail!("{name} is printed twice");
+        }
+        let text = rest.split_whitespace().next().unwrap_or("");
+        let value: f64 = text.parse().map_err(|_| anyhow!("{name} = {text:?} is not a number"))?;
+        if !value.is_finite() {
+            bail!("{name} = {text} is not finite");
+        }
+        found = Some(value);
+    }
+    found.ok_or_else(|| anyhow!("{name} is missing from the ngspice output"))
+}
+
+/// Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name.
+pub fn read_columns(text: &str, names: &[&str]) -> Result<Vec<Vec<f64>>> {
+    let mut lines = text.lines().filter(|line| !line.trim().is_empty());
+    let header: Vec<&str> = lines
+        .next()
+        .ok_or_else(|| anyhow!("the data file is empty"))?
+        .split_whitespace()
+        .collect();
+    let positions = names
+        .iter()
+        .map(|name| {
+            header
+                .iter()
+                .position(|column| column == name)
+                .ok_or_else(|| anyhow!("the data file has no column {name}"))
+        })
+        .collect::<Result<Vec<_>>>()?;
+    let mut columns = vec![Vec::new(); names.len()];
+    for (row, line) in lines.enumerate() {
+        let fields: Vec<&str> = line.split_whitespace().collect();
+        if fields.len() != header.len() {
+            bail!("data row {} has {} fields, the header {}", row + 1, fields.len(), header.len());
+        }
+        for (column, &position) in positions.iter().enumerate() {
+            let text = fields[position];
+            let value: f64 = text
+                .parse()
+                .map_err(|_| anyhow!("data row {}: {} = {text:?} is not a number", row + 1, names[column]))?;
+            if !value.is_finite() {
+                bail!("data row {}: {} = {text} is not finite", row + 1, names[column]);
+            }
+            columns[column].push(value);
+        }
+    }
+    if columns[0].len() < 2 {
+        bail!("the data file holds {} rows", columns[0].len());
+    }
+    if let Some(position) = columns[0].windows(2).position(|pair| pair[1] < pair[0]) {
+        bail!("time goes back at data row {}", position + 2);
+    }
+    Ok(columns)
+}
+
+// window rule
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Window {
+    pub start: f64,
+    pub end: f64,
+    pub closed: bool,
+    pub peak: f64,
+    pub tolerance: f64,
+    /// integral of I - I_dc over the window (C)
+    pub charge: f64,
+}
+
+impl Window {
+    /// Energy delivered by the supplies in the window (fJ); ngspice gives a delivering source a negative current.
+    pub fn energy_fj(&self, vdd: f64) -> f64 {
+        -vdd * self.charge * 1e15
+    }
+}
+
+pub fn window(time: &[f64], current: &[f64], output: &[f64], start: f64, dc_current: f64, rail: f64, vdd: f64) -> Result<Window> {
+    if time.len() != current.len() || time.len() != output.len() {
+        bail!("the traces differ in length");
+    }
+    let first = time.partition_point(|&t| t < start - 1e-15);
+    if first >= time.len() {
+        bail!("no sample lies after the start of the span at {start:e} s");
+    }
+    let last = time.len() - 1;
+    let span = time[last] - start;
+    if span <= 0.0 {
+        bail!("the span after {start:e} s is empty");
+    }
+
+    let excess = |i: usize| (current[i] - dc_current).abs();
+    let peak = (first..=last).map(excess).fold(0.0, f64::max);
+    let tolerance = (PEAK_FRACTION * peak).max(CURRENT_FLOOR);
+    let busy = |i: usize| excess(i) > tolerance || (output[i] - rail).abs() > RAIL_FRACTION * vdd;
+    let end = match (first..=last).rev().find(|&i| busy(i)) {
+        Some(i) => i + 1,
+        None => first,
+    };
+    let closed = end <= last && time[last] - time[end] >= QUIET_FRACTION * span;
+    let end = end.min(last);
+
+    // trapezoid over the transient's own points, from the start of the ramp
+    let mut charge = 0.0;
+    if first > 0 && time[first] > start {
+        let fraction = (start - time[first - 1]) / (time[first] - time[first - 1]);
+        let at_start = current[first - 1] + fraction * (current[first] - current[first - 1]);
+        charge += 0.5 * (at_start + current[first] - 2.0 * dc_current) * (time[first] - start);
+    }
+    for i in first..end {
+        charge += 0.5 * (current[i] + current[i + 1] - 2.0 * dc_current) * (time[i + 1] - time[i]);
+    }
+    Ok(Window {
+        start,
+        end: time[end],
+        closed,
+        peak,
+        tolerance,
+        charge,
+    })
+}
+
+fn at_time(time: &[f64], values: &[f64], t: f64) -> f64 {
+    let upper = time.partition_point(|&x| x < t).min(time.len() - 1);
+    if upper == 0 || time[upper] == time[upper - 1] {
+        return values[upper];
+    }
+    let fraction = (t - time[upper - 1]) / (time[upper] - time[upper - 1]);
+    values[upper - 1] + fraction * (values[upper] - values[upper - 1])
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct EdgeResult {
+    pub dc_current: f64,
+    pub rail: f64,
+    pub output_edge: Option<Edge>,
+    pub delay_ps: Option<f64>,
+    pub transition_ps: Option<f64>,
+    pub window: Window,
+    pub energy_fj: f64,
+    pub samples: usize,
+}
+
+pub fn read_transient(spec: &Transient, log: &str, data: &str) -> Result<EdgeResult> {
+    let output = node(&spec.output);
+    let dc_current = printed(log, "i(vrail_vpwr)")? + printed(log, "i(vrail_vpb)")?;
+    let final_output = printed(log, &format!("v({output})"))?;
+    let rail = if final_output > VDD / 2.0 { VDD } else { 0.0 };
+    if (final_output - rail).abs() > RAIL_FRACTION * VDD {
+        bail!("the output settles at {final_output} V after the edge, away from either rail");
+    }
+
+    let pin = node(&spec.pin);
+    let names = [
+        "time",
+        "i(vrail_vpwr)",
+        "i(vrail_vpb)",
+        &format!("v({output})"),
+        &format!("v({pin})"),
+    ];
+    let columns = read_columns(data, &names)?;
+    let (time, output_trace) = (&columns[0], &columns[3]);
+    let current: Vec<f64> = columns[1].iter().zip(&columns[2]).map(|(a, b)| a + b).collect();
+    let end = *time.last().unwrap();
+    if (end - spec.stop()).abs() > 1e-3 * spec.stop() {
+        bail!("the transient ends at {end:e} s, not at {:e} s", spec.stop());
+    }
+
+    let before = at_time(time, output_trace, spec.start());
+    let switched = (before - rail).abs() > VDD / 2.0;
+    let output_edge = match (spec.measure, switched) {
+        (true, true) => Some(if rail > 0.0 { Edge::Rise } else { Edge::Fall }),
+        (true, false) => {
+            bail!("the output stays at {before} V before and {final_output} V after the edge, so the state does not sensitize the arc")
+        }
+        (false, true) => bail!("the output moves from {before} V to {final_output} V, so the state is not a hidden-power state"),
+        (false, false) if (before - rail).abs() > 0.1 * VDD => bail!("the output is at {before} V before the edge, away from its rail"),
+        (false, false) => None,
+    };
+
+    let (delay_ps, transition_ps) = match output_edge {
+        Some(edge) => {
+            let (delay, transition) = match edge {
+                Edge::Rise => ("delay_rise", "transition_rise"),
+                Edge::Fall => ("delay_fall", "transition_fall"),
+            };
+            let delay = printed(log, delay).context("delay measure")? * 1e12;
+            let transition = printed(log, transition).context("transition measure")? * 1e12 / spec.levels.derate;
+            if delay <= 0.0 || transition <= 0.0 {
+                bail!("delay {delay} ps or transition {transition} ps is not positive");
+            }
+            (Some(delay), Some(transition))
+        }
+        None => (None, None),
+    };
+
+    let window = window(time, &current, output_trace, spec.start(), dc_current, rail, VDD)?;
+    let load_term = spec
+        .load_pf
+        .filter(|_| spec.measure)
+        .map_or(0.0, |load| 0.5 * load * VDD * VDD * 1e3);
+    Ok(EdgeResult {
+        dc_current,
+        rail,
+        output_edge,
+        delay_ps,
+        transition_ps,
+        energy_fj: window.energy_fj(VDD) - load_term,
+        window,
+        samples: time.len(),
+    })
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct SweepResult {
+    pub capacitance_ff: Vec<f64>,
+    pub mean_ff: f64,
+    pub output_low: f64,
+    pub output_high: f64,
+}
+
+/// Mean over the bias by the trapezoid rule on an even grid.
+pub fn trapezoid_mean(values: &[f64]) -> f64 {
+    if values.len() < 2 {
+        return f64::NAN;
+    }
+    let inner: f64 = values[1..values.len() - 1].iter().sum();
+    (inner + 0.5 * (values[0] + values[values.len() - 1])) / (values.len() - 1) as f64
+}
+
+pub fn read_sweep(log: &str) -> Result<SweepResult> {
+    let mut capacitance_ff = Vec::with_capacity(BIAS_STEPS);
+    for step in 0..BIAS_STEPS {
+        let imaginary = printed(log, &format!("admittance_{step:02}"))?;
+        capacitance_ff.push(-imaginary / (2.0 * std::f64::consts::PI * AC_FREQUENCY) * 1e15);
+    }
+    Ok(SweepResult {
+        mean_ff: trapezoid_mean(&capacitance_ff),
+        capacitance_ff,
+        output_low: printed(log, "output_low")?,
+        output_high: printed(log, "output_high")?,
+    })
+}
+
+// points.csv
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct ChargeRow {
+    pub slew_ns: f64,
+    pub load_pf: f64,
+    pub input_charge_pc: f64,
+}
+
+fn same_value(a: f64, b: f64) -> bool {
+    (a - b).abs() <= 1e-6 * a.abs().max(b.abs())
+}
+
+/// The one row of points.csv at a point and input edge; every column of the current format must be present.
+pub fn find_charge(text: &str, view: &str, cell: &str, input: &str, side: &str, slew: f64, load: f64, edge: Edge) -> Result<ChargeRow> {
+    let mut reader = csv::Reader::from_reader(text.as_bytes());
+    let header = reader.headers().context("points.csv has no header")?.clone();
+    let missing: Vec<&str> = POINTS_COLUMNS
+        .iter()
+        .copied()
+        .filter(|name| !header.iter().any(|column| column == *name))
+        .collect();
+    if !missing.is_empty() {
+        bail!("points.csv has no column {}", missing.join(", "));
+    }
+    let column = |name: &str| header.iter().position(|c| c == name).unwrap();
+    let number = |record: &csv::StringRecord, name: &str, line: usize| -> Result<f64> {
+        let text = record.get(column(name)).unwrap_or("");
+        let value: f64 = text
+            .trim()
+            .parse()
+            .map_err(|_| anyhow!("points.csv line {line}: {name} = {text:?} is not a number"))?;
+        if !value.is_finite() {
+            bail!("points.csv line {line}: {name} = {text} is not finite");
+        }
+        Ok(value)
+    };
+    let mut found = Vec::new();
+    for (index, record) in reader.records().enumerate() {
+        let line = index + 2;
+        let record = record.with_context(|| format!("points.csv line {line}"))?;
+        let text = |name: &str| record.get(column(name)).unwrap_or("");
+        if text("view") != view
+            || text("cell") != cell
+            || text("input") != input
+            || text("side") != side
+            || text("input_edge") != edge.name()
+        {
+            continue;
+        }
+        let (row_slew, row_load) = (number(&record, "slew_ns", line)?, number(&record, "load_pf", line)?);
+        if same_value(row_slew, slew) && same_value(row_load, load) {
+            found.push(ChargeRow {
+                slew_ns: row_slew,
+                load_pf: row_load,
+                input_charge_pc: number(&record, "input_charge_pc", line)?,
+            });
+        }
+    }
+    match found.len() {
+        1 => Ok(found.remove(0)),
+        0 => bail!(
+            "points.csv has no row {view} {cell} {input} [{side}] {} at {slew} ns, {load} pF",
+            edge.name()
+        ),
+        count => bail!(
+            "points.csv has {count} rows {view} {cell} {input} [{side}] {} at {slew} ns, {load} pF",
+            edge.name()
+        ),
+    }
+}
+
+/// Capacitance (fF) from the charge a ramp drew from its input source.
+pub fn ramp_capacitance_ff(input_charge_pc: f64, edge: Edge) -> f64 {
+    let swing = match edge {
+        Edge::Rise => VDD,
+        Edge::Fall => -VDD,
+    };
+    input_charge_pc / swing * 1e3
+}
+
+// items
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Item {
+    pub name: String,
+    pub unit: &'static str,
+    pub written: f64,
+    pub fresh: f64,
+    pub allowed: f64,
+    pub failure: Option<String>,
+}
+
+impl Item {
+    fn compared(name: String, unit: &'static str, written: f64, fresh: f64, pct: f64, floor: f64) -> Item {
+        Item {
+            name,
+            unit,
+            written,
+            fresh,
+            allowed: allowed(fresh, pct, floor),
+            failure: None,
+        }
+    }
+
+    fn failed(name: String, unit: &'static str, cause: String) -> Item {
+        Item {
+            name,
+            unit,
+            written: f64::NAN,
+            fresh: f64::NAN,
+            allowed: f64::NAN,
+            failure: Some(cause),
+        }
+    }
+
+    pub fn agrees(&self) -> bool {
+        self.failure.is_none() && agrees(self.written, self.fresh, self.allowed)
+    }
+}
+
+pub fn allowed(reference: f64, pct: f64, floor: f64) -> f64 {
+    (pct / 100.0 * reference.abs()).max(floor)
+}
+
+pub fn agrees(written: f64, fresh: f64, allowed: f64) -> bool {
+    written.is_finite() && fresh.is_finite() && allowed.is_finite() && (written - fresh).abs() <= allowed
+}
+
+/// The greatest value with its label; the first of equal values is kept.
+pub fn greatest<'a>(values: &[(&'a str, f64)]) -> Option<(&'a str, f64)> {
+    let mut best: Option<(&str, f64)> = None;
+    for &(label, value) in values {
+        if best.map_or(true, |(_, kept)| value > kept) {
+            best = Some((label, value));
+        }
+    }
+    best
+}
+
+pub fn mean(values: &[f64]) -> f64 {
+    values.iter().sum::<f64>() / values.len() as f64
+}
+
+// running ngspice
+
+pub struct Simulation {
+    pub folder: PathBuf,
+    pub deck: String,
+    pub log: String,
+    pub errors: String,
+}
+
+fn start(program: &Path, simulation: &Simulation) -> Result<Child> {
+    let create = |name: &str| {
+        let path = simulation.folder.join(name);
+        File::create(&path).with_context(|| format!("cannot create {}", path.display()))
+    };
+    let mut command = Command::new(program);
+    command
+        .arg("-b")
+        .arg(&simulation.deck)
+        .current_dir(&simulation.folder)
+        .env("OMP_NUM_THREADS", "1")
+        .stdout(create(&simulation.log)?)
+        .stderr(create(&simulation.errors)?);
+    crate::jobs::spawn(&mut command, &simulation.folder)
+}
+
+/// Runs every simulation, `workers` at once; one that fails to start, exits with an error or
+/// runs past the limit gives an error.
+pub fn simulate(program: &Path, simulations: &[Simulation], workers: usize, limit: Duration) -> Vec<Result<()>> {
+    let mut results: Vec<Option<Result<()>>> = simulations.iter().map(|_| None).collect();
+    let mut running: Vec<(usize, Child, Instant)> = Vec::new();
+    let mut next = 0;
+    while next < simulations.len() || !running.is_empty() {
+        while running.len() < workers.max(1) && next < simulations.len() {
+            match start(program, &simulations[next]) {
+                Ok(child) => running.push((next, child, Instant::now())),
+                Err(error) => results[next] = Some(Err(error)),
+            }
+            next += 1;
+        }
+        let mut index = 0;
+        while index < running.len() {
+            let (position, child, started) = &mut running[index];
+            let deck = &simulations[*position].deck;
+            let outcome = match crate::jobs::poll(child) {
+                Ok(Some(status)) if status.success() => Some(Ok(())),
+                Ok(Some(status)) => Some(Err(anyhow!("ngspice -b {deck} ended with {status}"))),
+                Ok(None) if started.elapsed() > limit => {
+                    let _ = child.kill();
+                    let _ = crate::jobs::wait(child);
+                    Some(Err(anyhow!(
+                        "ngspice -b {deck} was stopped after the time limit of {} s",
+                        limit.as_secs_f64()
+                    )))
+                }
+                Ok(None) => None,
+                Err(error) => Some(Err(error)),
+            };
+            match outcome {
+                Some(result) => {
+                    results[*position] = Some(result);
+                    running.swap_remove(index);
+                }
+                None => index += 1,
+            }
+        }
+        if !running.is_empty() {
+            std::thread::sleep(POLL);
+        }
+    }
+    results
+        .into_iter()
+        .map(|result| result.unwrap_or_else(|| Err(anyhow!("not run"))))
+        .collect()
+}
+
+fn children_cpu_seconds() -> f64 {
+    let mut usage: libc::rusage = unsafe { std::mem::zeroed() };
+    if unsafe { libc::getrusage(libc::RUSAGE_CHILDREN, &mut usage) } != 0 {
+        return f64::NAN;
+    }
+    let time = |t: libc::timeval| t.tv_sec as f64 + t.tv_usec as f64 * 1e-6;
+    time(usage.ru_utime) + time(usage.ru_stime)
+}
+
+// the check
+
+struct EdgeRun {
+    point: usize,
+    state: usize,
+    edge: Edge,
+    spec: Transient,
+    attempt: u32,
+    stem: String,
+    result: Option<std::result::Result<EdgeResult, String>>,
+    holds: Vec<f64>,
+}
+
+struct SweepRun {
+    point: usize,
+    spec: Sweep,
+    stem: String,
+    grid: (f64, f64),
+    result: Option<std::result::Result<SweepResult, String>>,
+}
+
+fn short(cell: &str) -> &str {
+    cell.strip_prefix("sky130_fd_sc_hd__").unwrap_or(cell)
+}
+
+fn prepare_point(point: &Point, view: &View, models: &Path) -> Result<Vec<(usize, Edge, Transient)>> {
+    let cell = find_cell(&view.library, &point.cell)?;
+    for state in &point.states {
+        check_pins(cell, &point.pin, &point.output, state)?;
+    }
+    let netlist = netlist_of(view, &point.view, &point.cell);
+    let ports = read_ports(&netlist, cell)?;
+    let mut runs = Vec::new();
+    for (index, state) in point.states.iter().enumerate() {
+        for &edge in &point.edges {
+            let full_ramp = view.levels.full_ramp(point.slew, edge, VDD);
+            let spec = Transient {
+                title: format!(
+                    "independent deck: {} {} {} {} with {}",
+                    point.view,
+                    point.cell,
+                    point.pin,
+                    edge.name(),
+                    side_text(cell, state)
+                ),
+                cell: point.cell.clone(),
+                models: models.to_path_buf(),
+                netlist: netlist.clone(),
+                ports: ports.clone(),
+                pin: point.pin.clone(),
+                output: point.output.clone(),
+                side: state.clone(),
+                edge,
+                full_ramp,
+                hold: full_ramp + BASE_HOLD,
+                load_pf: point.load,
+                method: point.method,
+                levels: view.levels.clone(),
+                measure: point.kind == Kind::Output,
+                data: String::new(),
+            };
+            runs.push((index, edge, spec));
+        }
+    }
+    Ok(runs)
+}
+
+fn prepare_sweep(point: &CapacitancePoint, view: &View, models: &Path) -> Result<(Sweep, (f64, f64))> {
+    let cell = find_cell(&view.library, &point.cell)?;
+    check_pins(cell, &point.pin, &point.output, &point.state)?;
+    let output = cell.pin(&point.output).unwrap();
+    let timing = only(
+        output
+            .timing
+            .iter()
+            .filter(|t| t.related_pin == point.pin && t.when.is_none())
+            .collect(),
+        &format!("timing group {} to {}", point.pin, point.output),
+    )?;
+    let table = timing
+        .cell_rise
+        .as_ref()
+        .or(timing.cell_fall.as_ref())
+        .ok_or_else(|| anyhow!("the timing group {} to {} has no delay table", point.pin, point.output))?;
+    let (Some(&slew), Some(&load)) = (table.index_1.last(), table.index_2.first()) else {
+        bail!("the delay table of {} to {} has no grid", point.pin, point.output);
+    };
+    let netlist = netlist_of(view, &point.view, &point.cell);
+    let ports = read_ports(&netlist, cell)?;
+    let spec = Sweep {
+        title: format!(
+            "independent admittance deck: {} {} {} with {}",
+            point.view,
+            point.cell,
+            point.pin,
+            side_text(cell, &point.state)
+        ),
+        cell: point.cell.clone(),
+        models: models.to_path_buf(),
+        netlist,
+        ports,
+        pin: point.pin.clone(),
+        output: point.output.clone(),
+        side: point.state.clone(),
+        load_pf: load,
+    };
+    Ok((spec, (slew, load)))
+}
+
+fn read_text(path: &Path) -> Result<String> {
+    std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))
+}
+
+fn write_text(path: &Path, text: &str) -> Result<()> {
+    std::fs::write(path, text).with_context(|| format!("cannot write {}", path.display()))
+}
+
+/// Runs the check and writes the report; true when every item agrees.
+pub fn main(options: &Options) -> Result<bool> {
+    if options.workers == 0 {
+        bail!("--jobs 0 runs nothing; give at least 1");
+    }
+    let began = Instant::now();
+    let cpu_before = children_cpu_seconds();
+    let accuracy = gates::read_accuracy(&options.accuracy)?;
+    let cases = read_cases(&options.cases)?;
+    let models = options.pdk_root.join("sky130A/libs.tech/combined/sky130.lib.spice");
+    if !models.is_file() {
+        bail!("the model library {} is missing", models.display());
+    }
+
+    // written libraries
+    let mut views = Views::new();
+    for view in VIEWS {
+        let mut cells: Vec<&str> = cases.points.iter().filter(|p| p.view == view).map(|p| p.cell.as_str()).collect();
+        cells.extend(cases.capacitance.iter().filter(|p| p.view == view).map(|p| p.cell.as_str()));
+        cells.sort();
+        cells.dedup();
+        if !cells.is_empty() {
+            views.insert(
+                view.to_string(),
+                load_view(options, view, &cells).map_err(|error| format!("{error:#}")),
+            );
+        }
+    }
+
+    let folder = options.output.join("build/independent");
+    if folder.exists() {
+        std::fs::remove_dir_all(&folder).with_context(|| format!("cannot clear {}", folder.display()))?;
+    }
+    std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
+    write_text(
+        &folder.join(".spiceinit"),
+        "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n",
+    )?;
+
+    // deck plans
+    let mut preparation: BTreeMap<usize, String> = BTreeMap::new();
+    let mut edges: Vec<EdgeRun> = Vec::new();
+    for (index, point) in cases.points.iter().enumerate() {
+        match view_of(&views, &point.view).and_then(|view| prepare_point(point, view, &models).map_err(|error| format!("{error:#}"))) {
+            Ok(runs) => {
+                for (state, edge, spec) in runs {
+                    let stem = format!(
+                        "p{index:02}_{}_{}_{}_{}_{}",
+                        point.view,
+                        short(&point.cell),
+                        point.pin,
+                        state_compact(&point.states[state]),
+                        edge.name()
+                    );
+                    edges.push(EdgeRun {
+                        point: index,
+                        state,
+                        edge,
+                        spec,
+                        attempt: 0,
+                        stem,
+                        result: None,
+                        holds: Vec::new(),
+                    });
+                }
+            }
+            Err(error) => {
+                preparation.insert(index, error);
+            }
+        }
+    }
+    let mut sweeps: Vec<SweepRun> = Vec::new();
+    let mut sweep_preparation: BTreeMap<usize, String> = BTreeMap::new();
+    for (index, point) in cases.capacitance.iter().enumerate() {
+        match view_of(&views, &point.view).and_then(|view| prepare_sweep(point, view, &models).map_err(|error| format!("{error:#}"))) {
+            Ok((spec, grid)) => {
+                let stem = format!(
+                    "c{index:02}_{}_{}_{}_{}",
+                    point.view,
+                    short(&point.cell),
+                    point.pin,
+                    state_compact(&point.state)
+                );
+                sweeps.push(SweepRun {
+                    point: index,
+                    spec,
+                    stem,
+                    grid,
+                    result: None,
+                });
+            }
+            Err(error) => {
+                sweep_preparation.insert(index, error);
+            }
+        }
+    }
+
+    // rounds: every deck once, then the open windows again with a doubled hold
+    let mut transient_count = 0;
+    let mut first_round = true;
+    loop {
+        let pending: Vec<usize> = (0..edges.len()).filter(|&i| edges[i].result.is_none()).collect();
+        if pending.is_empty() && !first_round {
+            break;
+        }
+        let mut simulations = Vec::new();
+        for &i in &pending {
+            let run = &mut edges[i];
+            let name = format!("{}_h{}", run.stem, run.attempt);
+            run.spec.data = format!("{name}.dat");
+            run.holds.push(run.spec.hold);
+            write_text(&folder.join(format!("{name}.sp")), &transient_deck(&run.spec))?;
+            simulations.push(Simulation {
+                folder: folder.clone(),
+                deck: format!("{name}.sp"),
+                log: format!("{name}.log"),
+                errors: format!("{name}.err"),
+            });
+        }
+        transient_count += pending.len();
+        if first_round {
+            for sweep in &sweeps {
+                write_text(&folder.join(format!("{}.sp", sweep.stem)), &sweep_deck(&sweep.spec))?;
+                simulations.push(Simulation {
+                    folder: folder.clone(),
+                    deck: format!("{}.sp", sweep.stem),
+                    log: format!("{}.log", sweep.stem),
+                    errors: format!("{}.err", sweep.stem),
+                });
+            }
+        }
+        let outcomes = simulate(&options.ngspice, &simulations, options.workers, DECK_TIME_LIMIT);
+
+        for (slot, &i) in pending.iter().enumerate() {
+            let run = &mut edges[i];
+            let name = format!("{}_h{}", run.stem, run.attempt);
+            let result = match &outcomes[slot] {
+                Err(error) => Err(format!("{error:#}")),
+                Ok(()) => read_text(&folder.join(format!("{name}.log")))
+                    .and_then(|log| Ok((log, read_text(&folder.join(&run.spec.data))?)))
+                    .and_then(|(log, data)| read_transient(&run.spec, &log, &data))
+                    .map_err(|error| format!("{name}: {error:#}")),
+            };
+            match result {
+                Ok(edge) if !edge.window.closed && run.attempt < DOUBLINGS => {
+                    run.attempt += 1;
+                    run.spec.hold *= 2.0;
+                }
+                Ok(edge) if !edge.window.closed => {
+                    run.result = Some(Err(format!(
+                        "{name}: the window has not closed after {DOUBLINGS} doublings of the hold ({:.1} ns)",
+                        run.spec.hold * 1e9
+                    )));
+                }
+                other => run.result = Some(other),
+            }
+        }
+        if first_round {
+            for (slot, sweep) in sweeps.iter_mut().enumerate() {
+                let outcome = &outcomes[pending.len() + slot];
+                sweep.result = Some(match outcome {
+                    Err(error) => Err(format!("{error:#}")),
+                    Ok(()) => read_text(&folder.join(format!("{}.log", sweep.stem)))
+                        .and_then(|log| read_sweep(&log))
+                        .map_err(|error| format!("{}: {error:#}", sweep.stem)),
+                });
+            }
+        }
+        first_round = false;
+    }
+
+    // items
+    let mut items = Vec::new();
+    for (index, point) in cases.points.iter().enumerate() {
+        items.extend(point_items(point, index, &preparation, &edges, &views, &accuracy));
+    }
+    let points_path = options.root.join("build/reports").join(&options.run).join("points.csv");
+    let points_text = read_text(&points_path).map_err(|error| format!("{error:#}"));
+    for (index, point) in cases.capacitance.iter().enumerate() {
+        items.extend(capacitance_items(point, index, &sweep_preparation, &sweeps, &views, &points_text));
+    }
+
+    let cpu = children_cpu_seconds() - cpu_before;
+    let failed_decks = edges.iter().filter(|run| matches!(run.result, Some(Err(_)))).count()
+        + sweeps.iter().filter(|sweep| matches!(sweep.result, Some(Err(_)))).count();
+    let summary = Summary {
+        run: options.run.clone(),
+        root: options.root.clone(),
+        transient: transient_count,
+        sweeps: sweeps.len(),
+        failed_decks,
+        cpu_seconds: cpu,
+        wall_seconds: began.elapsed().as_secs_f64(),
+    };
+    let report = report(&summary, &accuracy, &items, &cases, &edges, &sweeps);
+    let report_folder = options.output.join("build/reports/independent");
+    std::fs::create_dir_all(&report_folder).with_context(|| format!("cannot create {}", report_folder.display()))?;
+    write_text(&report_folder.join("report.md"), &report)?;
+
+    for item in &items {
+        println!("{}", item_line(item));
+    }
+    println!(
+        "decks: {} transient, {} admittance, {} failed; cpu {:.1} s, wall {:.1} s",
+        summary.transient, summary.sweeps, summary.failed_decks, summary.cpu_seconds, summary.wall_seconds
+    );
+    println!("report: {}", report_folder.join("report.md").display());
+    let agreed = items.iter().filter(|item| item.agrees()).count();
+    println!("independent: {agreed} items agreed, {} missed", items.len() - agreed);
+    Ok(agreed == items.len() && failed_decks == 0 && !items.is_empty())
+}
+
+fn point_items(
+    point: &Point,
+    index: usize,
+    preparation: &BTreeMap<usize, String>,
+    edges: &[EdgeRun],
+    views: &Views,
+    accuracy: &Accuracy,
+) -> Vec<Item> {
+    let hidden = matches!(point.kind, Kind::Hidden { .. });
+    let mut items = Vec::new();
+    for &edge in &point.edges {
+        let label = format!("{}: {} {}", point.name, point.pin, edge.name());
+        let quantities: &[(&str, &'static str)] = if hidden {
+            &[("power", "fJ")]
+        } else {
+            &[("delay", "ps"), ("transition", "ps"), ("power", "fJ")]
+        };
+        let fail_all = |cause: String| -> Vec<Item> {
+            quantities
+                .iter()
+                .map(|(what, unit)| Item::failed(format!("{label} {what}"), unit, cause.clone()))
+                .collect()
+        };
+        if let Some(error) = preparation.get(&index) {
+            items.extend(fail_all(error.clone()));
+            continue;
+        }
+        let runs: Vec<&EdgeRun> = edges.iter().filter(|run| run.point == index && run.edge == edge).collect();
+        let failures: Vec<&str> = runs
+            .iter()
+            .filter_map(|run| run.result.as_ref().and_then(|r| r.as_ref().err()))
+            .map(String::as_str)
+            .collect();
+        if !failures.is_empty() || runs.len() != point.states.len() {
+            items.extend(fail_all(if failures.is_empty() {
+                "a deck did not run".to_string()
+            } else {
+                failures.join("; ")
+            }));
+            continue;
+        }
+        let results: Vec<(&EdgeRun, &EdgeResult)> = runs
+            .iter()
+            .map(|run| (*run, run.result.as_ref().unwrap().as_ref().unwrap()))
+            .collect();
+        let view = match view_of(views, &point.view) {
+            Ok(view) => view,
+            Err(error) => {
+                items.extend(fail_all(error));
+                continue;
+            }
+        };
+        let cell = find_cell(&view.library, &point.cell).unwrap();
+        let energies: Vec<f64> = results.iter().map(|(_, result)| result.energy_fj).collect();
+        let energy = mean(&energies);
+
+        if let Kind::Hidden { when } = &point.kind {
+            let name = format!("{label} hidden power when {when}");
+            let table_name = match edge {
+                Edge::Rise => "rise_power",
+                Edge::Fall => "fall_power",
+            };
+            let item = cell
+                .pin(&point.pin)
+                .ok_or_else(|| anyhow!("no pin {}", point.pin))
+                .and_then(|pin| {
+                    only(
+                        pin.power
+                            .iter()
+                            .filter(|p| p.related_pin.is_none() && p.when.as_deref() == Some(when.as_str()))
+                            .collect(),
+                        &format!("internal_power group of {} when {when}", point.pin),
+                    )
+                })
+                .and_then(|group| {
+                    let table = match edge {
+                        Edge::Rise => group.rise_power.as_ref(),
+                        Edge::Fall => group.fall_power.as_ref(),
+                    };
+                    written(table, table_name, point.slew, 0.0)
+                });
+            items.push(match item {
+                Ok(value) => Item::compared(
+                    format!("{name} {table_name}"),
+                    "fJ",
+                    value * 1e3,
+                    energy,
+                    accuracy.unseen_energy.pct,
+                    accuracy.unseen_energy.floor_fj,
+                ),
+                Err(error) => Item::failed(format!("{name} {table_name}"), "fJ", format!("{error:#}")),
+            });
+            continue;
+        }
+
+        let directions: BTreeSet<Edge> = results.iter().filter_map(|(_, result)| result.output_edge).collect();
+        if directions.len() != 1 {
+            items.extend(fail_all("the states switch the output in different directions".to_string()));
+            continue;
+        }
+        let output_edge = *directions.iter().next().unwrap();
+        let labels: Vec<String> = results.iter().map(|(run, _)| side_text(cell, &point.states[run.state])).collect();
+        let delays: Vec<(&str, f64)> = labels
+            .iter()
+            .zip(&results)
+            .map(|(label, (_, result))| (label.as_str(), result.delay_ps.unwrap()))
+            .collect();
+        let transitions: Vec<(&str, f64)> = labels
+            .iter()
+            .zip(&results)
+            .map(|(label, (_, result))| (label.as_str(), result.transition_ps.unwrap()))
+            .collect();
+        let (slowest, delay) = greatest(&delays).unwrap();
+        let (widest, transition) = greatest(&transitions).unwrap();
+        let load = point.load.unwrap_or(0.0);
+        let output_pin = cell.pin(&point.output).unwrap();
+        let prefix = format!("{label}, {} {}", point.output, output_edge.name());
+        let (delay_table, transition_table, power_table) = match output_edge {
+            Edge::Rise => ("cell_rise", "rise_transition", "rise_power"),
+            Edge::Fall => ("cell_fall", "fall_transition", "fall_power"),
+        };
+
+        let timing = only(
+            output_pin
+                .timing
+                .iter()
+                .filter(|t| t.related_pin == point.pin && t.when.is_none())
+                .collect(),
+            &format!("timing group {} to {}", point.pin, point.output),
+        );
+        let timing_items = [(delay_table, delay, slowest, true), (transition_table, transition, widest, false)];
+        for (table_name, fresh, state, is_delay) in timing_items {
+            let name = format!("{prefix} {table_name} (worst state {state})");
+            let value = timing.as_ref().map_err(|error| anyhow!("{error:#}")).and_then(|group| {
+                let table = match (is_delay, output_edge) {
+                    (true, Edge::Rise) => group.cell_rise.as_ref(),
+                    (true, Edge::Fall) => group.cell_fall.as_ref(),
+                    (false, Edge::Rise) => group.rise_transition.as_ref(),
+                    (false, Edge::Fall) => group.fall_transition.as_ref(),
+                };
+                written(table, table_name, point.slew, load)
+            });
+            items.push(match value {
+                Ok(value) => Item::compared(
+                    name,
+                    "ps",
+                    value * 1e3,
+                    fresh,
+                    accuracy.unseen_timing.pct,
+                    accuracy.unseen_timing.floor_ps,
+                ),
+                Err(error) => Item::failed(name, "ps", format!("{error:#}")),
+            });
+        }
+        let name = format!("{prefix} {power_table} (mean of {} states)", results.len());
+        let value = only(
+            output_pin
+                .power
+                .iter()
+                .filter(|p| p.related_pin.as_deref() == Some(point.pin.as_str()) && p.when.is_none())
+                .collect(),
+            &format!("internal_power group of {} related to {}", point.output, point.pin),
+        )
+        .and_then(|group| {
+            written(
+                if output_edge == Edge::Rise {
+                    group.rise_power.as_ref()
+                } else {
+                    group.fall_power.as_ref()
+                },
+                power_table,
+                point.slew,
+                load,
+            )
+        });
+        items.push(match value {
+            Ok(value) => Item::compared(
+                name,
+                "fJ",
+                value * 1e3,
+                energy,
+                accuracy.unseen_energy.pct,
+                accuracy.unseen_energy.floor_fj,
+            ),
+            Err(error) => Item::failed(name, "fJ", format!("{error:#}")),
+        });
+    }
+    items
+}
+
+fn capacitance_items(
+    point: &CapacitancePoint,
+    index: usize,
+    preparation: &BTreeMap<usize, String>,
+    sweeps: &[SweepRun],
+    views: &Views,
+    points_text: &std::result::Result<String, String>,
+) -> Vec<Item> {
+    let kind = if point.held { "held" } else { "switching" };
+    let names: Vec<(Edge, String)> = [Edge::Rise, Edge::Fall]
+        .into_iter()
+        .map(|edge| {
+            (
+                edge,
+                format!(
+                    "{}: {} ramp charge capacitance, input {}, {kind} state",
+                    point.name,
+                    point.pin,
+                    edge.name()
+                ),
+            )
+        })
+        .collect();
+    let fail_all = |cause: String| -> Vec<Item> {
+        names
+            .iter()
+            .map(|(_, name)| Item::failed(name.clone(), "fF", cause.clone()))
+            .collect()
+    };
+    if let Some(error) = preparation.get(&index) {
+        return fail_all(error.clone());
+    }
+    let Some(sweep) = sweeps.iter().find(|sweep| sweep.point == index) else {
+        return fail_all("the admittance deck was not planned".to_string());
+    };
+    let result = match &sweep.result {
+        Some(Ok(result)) => result,
+        Some(Err(error)) => return fail_all(error.clone()),
+        None => return fail_all("the admittance deck did not run".to_string()),
+    };
+    let switches = (result.output_low > VDD / 2.0) != (result.output_high > VDD / 2.0);
+    if switches == point.held {
+        return fail_all(format!(
+            "the output is at {:.3} V with the input at 0 V and {:.3} V at VDD, so the state is not {kind}",
+            result.output_low, result.output_high
+        ));
+    }
+    let view = match view_of(views, &point.view) {
+        Ok(view) => view,
+        Err(error) => return fail_all(error),
+    };
+    let cell = find_cell(&view.library, &point.cell).unwrap();
+    let side = side_text(cell, &point.state);
+    let text = match points_text {
+        Ok(text) => text,
+        Err(error) => return fail_all(error.clone()),
+    };
+    let (slew, load) = sweep.grid;
+    names
+        .into_iter()
+        .map(|(edge, name)| {
+            let name = format!("{name} at {slew} ns, {load} pF");
+            match find_charge(text, &point.view, &point.cell, &point.pin, &side, slew, load, edge) {
+                Ok(row) => Item::compared(
+                    name,
+                    "fF",
+                    ramp_capacitance_ff(row.input_charge_pc, edge),
+                    result.mean_ff,
+                    CAPACITANCE_PCT,
+                    0.0,
+                ),
+                Err(error) => Item::failed(name, "fF", format!("{error:#}")),
+            }
+        })
+        .collect()
+}
+
+// report
+
+struct Summary {
+    run: String,
+    root: PathBuf,
+    transient: usize,
+    sweeps: usize,
+    failed_decks: usize,
+    cpu_seconds: f64,
+    wall_seconds: f64,
+}
+
+fn figure(value: f64) -> String {
+    if value.is_finite() {
+        format!("{value:.3}")
+    } else {
+        "-".to_string()
+    }
+}
+
+pub fn item_line(item: &Item) -> String {
+    match &item.failure {
+        Some(cause) => format!("MISS {}: failed: {cause}", item.name),
+        None => format!(
+            "{} {}: written {} {unit}, decks {} {unit}, allowed {} {unit}",
+            if item.agrees() { "AGREE" } else { "MISS" },
+            item.name,
+            figure(item.written),
+            figure(item.fresh),
+            figure(item.allowed),
+            unit = item.unit
+        ),
+    }
+}
+
+fn report(summary: &Summary, accuracy: &Accuracy, items: &[Item], cases: &Cases, edges: &[EdgeRun], sweeps: &[SweepRun]) -> String {
+    let mut out = String::new();
+    let agreed = items.iter().filter(|item| item.agrees()).count();
+    writeln!(out, "# independent decks\n").unwrap();
+    writeln!(
+        out,
+        "The written libraries and run `{}` were read from `{}`. Energy is held to {} % or {} fJ, delay and transition to {} % or {} ps, and the ramp charge capacitance to {CAPACITANCE_PCT} % of the admittance figure.\n",
+        summary.run,
+        summary.root.display(),
+        accuracy.unseen_energy.pct,
+        accuracy.unseen_energy.floor_fj,
+        accuracy.unseen_timing.pct,
+        accuracy.unseen_timing.floor_ps
+    )
+    .unwrap();
+    writeln!(
+        out,
+        "| transient decks | admittance decks | failed decks | CPU (s) | wall (s) | agreed | missed |"
+    )
+    .unwrap();
+    writeln!(out, "| --- | --- | --- | --- | --- | --- | --- |").unwrap();
+    writeln!(
+        out,
+        "| {} | {} | {} | {:.1} | {:.1} | {agreed} | {} |\n",
+        summary.transient,
+        summary.sweeps,
+        summary.failed_decks,
+        summary.cpu_seconds,
+        summary.wall_seconds,
+        items.len() - agreed
+    )
+    .unwrap();
+
+    writeln!(out, "## Items\n").unwrap();
+    writeln!(out, "| item | written | decks | allowed | unit | result |").unwrap();
+    writeln!(out, "| --- | --- | --- | --- | --- | --- |").unwrap();
+    for item in items {
+        let result = match &item.failure {
+            Some(cause) => format!("failed: {}", cause.replace('|', "/")),
+            None if item.agrees() => "agrees".to_string(),
+            None => "misses".to_string(),
+        };
+        writeln!(
+            out,
+            "| {} | {} | {} | {} | {} | {result} |",
+            item.name,
+            figure(item.written),
+            figure(item.fresh),
+            figure(item.allowed),
+            item.unit
+        )
+        .unwrap();
+    }
+
+    writeln!(out, "\n## Transient decks\n").unwrap();
+    writeln!(out, "| deck | point | slew (ns) | load (pF) | method | holds (ns) | I_dc (nA) | peak (uA) | window (ns) | energy (fJ) | delay (ps) | transition (ps) |").unwrap();
+    writeln!(out, "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |").unwrap();
+    for run in edges {
+        let point = &cases.points[run.point];
+        let holds: Vec<String> = run.holds.iter().map(|hold| format!("{:.2}", hold * 1e9)).collect();
+        let deck = format!("{}_h{}", run.stem, run.attempt);
+        let load = point.load.map_or("-".to_string(), |load| format!("{load}"));
+        let common = format!(
+            "| {deck} | {} | {} | {load} | {} | {} |",
+            point.name,
+            point.slew,
+            point.method.name(),
+            holds.join(", ")
+        );
+        match &run.result {
+            Some(Ok(result)) => writeln!(
+                out,
+                "{common} {:.4} | {:.2} | {:.3} | {:.3} | {} | {} |",
+                result.dc_current * 1e9,
+                result.window.peak * 1e6,
+                (result.window.end - result.window.start) * 1e9,
+                result.energy_fj,
+                result.delay_ps.map_or("-".to_string(), figure),
+                result.transition_ps.map_or("-".to_string(), figure)
+            )
+            .unwrap(),
+            Some(Err(error)) => writeln!(out, "{common} failed: {} | | | | | |", error.replace('|', "/")).unwrap(),
+            None => writeln!(out, "{common} not run | | | | | |").unwrap(),
+        }
+    }
+
+    writeln!(out, "\n## Admittance decks\n").unwrap();
+    writeln!(
+        out,
+        "| deck | point | load (pF) | output at 0 V (V) | output at VDD (V) | mean C (fF) | C at 0 V (fF) | C at VDD (fF) |"
+    )
+    .unwrap();
+    writeln!(out, "| --- | --- | --- | --- | --- | --- | --- | --- |").unwrap();
+    for sweep in sweeps {
+        let point = &cases.capacitance[sweep.point];
+        match &sweep.result {
+            Some(Ok(result)) => writeln!(
+                out,
+                "| {} | {} | {} | {:.4} | {:.4} | {:.4} | {:.4} | {:.4} |",
+                sweep.stem,
+                point.name,
+                sweep.spec.load_pf,
+                result.output_low,
+                result.output_high,
+                result.mean_ff,
+                result.capacitance_ff[0],
+                result.capacitance_ff[BIAS_STEPS - 1]
+            )
+            .unwrap(),
+            Some(Err(error)) => writeln!(
+                out,
+                "| {} | {} | {} | failed: {} | | | | |",
+                sweep.stem,
+                point.name,
+                sweep.spec.load_pf,
+                error.replace('|', "/")
+            )
+            .unwrap(),
+            None => writeln!(
+                out,
+                "| {} | {} | {} | not run | | | | |",
+                sweep.stem, point.name, sweep.spec.load_pf
+            )
+            .unwrap(),
+        }
+    }
+    out
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn grid(count: usize, step: f64) -> Vec<f64> {
+        (0..count).map(|i| i as f64 * step).collect()
+    }
+
+    fn close(a: f64, b: f64, relative: f64) {
+        assert!((a - b).abs() <= relative * b.abs(), "{a} against {b}");
+    }
+
+    // 1001 samples 0.1 ns apart; a 1 mA pulse in the first 10 ns, output at VDD from 20 ns
+    fn trace(tail_current: f64, tail_output: f64, tail_from: usize, tail_to: usize) -> (Vec<f64>, Vec<f64>, Vec<f64>) {
+        let time = grid(1001, 0.1e-9);
+        let dc = -2e-12;
+        let mut current = vec![dc; time.len()];
+        let mut output = vec![VDD; time.len()];
+        for i in 0..100 {
+            current[i] = dc - 1e-3;
+        }
+        for value in output.iter_mut().take(200) {
+            *value = 0.0;
+        }
+        for i in tail_from..tail_to {
+            current[i] = dc + tail_current;
+            output[i] = tail_output;
+        }
+        (time, current, output)
+    }
+
+    #[test]
+    fn output_just_inside_and_past_the_rail_band() {
+        let inside = VDD - 0.999e-3 * VDD;
+        let (time, current, output) = trace(0.0, inside, 300, 400);
+        let found = window(&time, &current, &output, 0.0, -2e-12, VDD, VDD).unwrap();
+        close(found.end, 20.0e-9, 1e-9);
+        assert!(found.closed);
+
+        let past = VDD - 1.001e-3 * VDD;
+        let (time, current, output) = trace(0.0, past, 300, 400);
+        let found = window(&time, &current, &output, 0.0, -2e-12, VDD, VDD).unwrap();
+        close(found.end, 40.0e-9, 1e-9);
+    }
+
+    #[test]
+    fn current_just_inside_and_past_the_tolerance() {
+        // peak 1 mA gives a 1 uA tolerance
+        let (time, current, output) = trace(0.999e-6, VDD, 300, 400);
+        let found = window(&time, &current, &output, 0.0, -2e-12, VDD, VDD).unwrap();
+        close(found.tolerance, 1e-6, 1e-9);
+        close(found.end, 20.0e-9, 1e-9);
+
+        let (time, current, output) = trace(1.001e-6, VDD, 300, 400);
+        let found = window(&time, &current, &output, 0.0, -2e-12, VDD, VDD).unwrap();
+        close(found.end, 40.0e-9, 1e-9);
+    }
+
+    #[test]
+    fn the_ten_nanoamp_floor_holds_for_a_small_peak() {
+        let time = grid(1001, 0.1e-9);
+        let output = vec![VDD; time.len()];
+        let mut current = vec![0.0; time.len()];
+        current[10] = -1e-6;
+        current[500] = 9.9e-9;
+        let found = window(&time, &current, &output, 0.0, 0.0, VDD, VDD).unwrap();
+        close(found.tolerance, CURRENT_FLOOR, 1e-12);
+        close(found.end, 1.1e-9, 1e-9);
+
+        current[500] = 10.1e-9;
+        let found = window(&time, &current, &output, 0.0, 0.0, VDD, VDD).unwrap();
+        close(found.end, 50.1e-9, 1e-9);
+    }
+
+    #[test]
+    fn a_window_without_a_quiet_tenth_is_open() {
+        // span 100 ns; busy until 89.4 ns leaves 10.5 ns quiet, until 90.4 ns leaves 9.5 ns
+        let (time, current, output) = trace(1e-5, VDD, 300, 895);
+        let found = window(&time, &current, &output, 0.0, -2e-12, VDD, VDD).unwrap();
+        assert!(found.closed, "{found:?}");
+        let (time, current, output) = trace(1e-5, VDD, 300, 905);
+        let found = window(&time, &current, &output, 0.0, -2e-12, VDD, VDD).unwrap();
+        assert!(!found.closed, "{found:?}");
+        let (time, current, output) = trace(1e-5, VDD, 300, 1001);
+        let found = window(&time, &current, &output, 0.0, -2e-12, VDD, VDD).unwrap();
+        assert!(!found.closed);
+        close(found.end, 100e-9, 1e-9);
+    }
+
+    #[test]
+    fn a_start_after_the_last_sample_fails() {
+        let (time, current, output) = trace(0.0, VDD, 0, 0);
+        let error = window(&time, &current, &output, 200e-9, 0.0, VDD, VDD).unwrap_err();
+        assert!(error.to_string().contains("no sample"), "{error}");
+    }
+
+    #[test]
+    fn rc_charge_delivers_c_vdd_squared() {
+        // 10 fF through 10 kohm from a supply with 1 uA of leakage
+        let (capacitance, resistance, leakage) = (10e-15, 10e3, -1e-6);
+        let tau = capacitance * resistance;
+        let time = grid(20001, 0.1e-12);
+        let current: Vec<f64> = time.iter().map(|t| leakage - VDD / resistance * (-t / tau).exp()).collect();
+        let output: Vec<f64> = time.iter().map(|t| VDD * (1.0 - (-t / tau).exp())).collect();
+        let found = window(&time, &current, &output, 0.0, leakage, VDD, VDD).unwrap();
+        // the window ends once the output is within 0.1 % of VDD, so the last 0.1 % of C*VDD^2 is left out
+        close(found.energy_fj(VDD), capacitance * VDD * VDD * 1e15, 1.5e-3);
+        close(found.end, tau * 1e3f64.ln(), 1e-3);
+        assert!(found.closed);
+    }
+
+    #[test]
+    fn a_start_between_samples_is_interpolated() {
+        let time = vec![0.0, 1e-9, 2e-9, 3e-9, 100e-9];
+        let current = vec![-1e-3, -1e-3, -1e-3, 0.0, 0.0];
+        let output = vec![VDD; 5];
+        let found = window(&time, &current, &output, 0.5e-9, 0.0, VDD, VDD).unwrap();
+        // 1.5 ns at 1 mA plus half of the last 1 ns ramp
+        close(found.charge, -2.0e-12, 1e-9);
+    }
+
+    #[test]
+    fn greatest_in_both_orders() {
+        assert_eq!(greatest(&[("a", 1.0), ("b", 2.0)]), Some(("b", 2.0)));
+        assert_eq!(greatest(&[("b", 2.0), ("a", 1.0)]), Some(("b", 2.0)));
+        assert_eq!(greatest(&[("a", -3.0), ("b", -1.0), ("c", -2.0)]), Some(("b", -1.0)));
+        assert_eq!(greatest(&[]), None);
+        close(mean(&[1.0, 2.0, 6.0]), 3.0, 1e-12);
+    }
+
+    #[test]
+    fn bounds_just_inside_and_past() {
+        // 5 % of 100 ps is 5 ps; the 2 ps floor rules below 40 ps
+        assert!(agrees(104.99, 100.0, allowed(100.0, 5.0, 2.0)));
+        assert!(!agrees(105.01, 100.0, allowed(100.0, 5.0, 2.0)));
+        assert!(agrees(95.01, 100.0, allowed(100.0, 5.0, 2.0)));
+        assert!(!agrees(94.99, 100.0, allowed(100.0, 5.0, 2.0)));
+        assert!(agrees(11.99, 10.0, allowed(10.0, 5.0, 2.0)));
+        assert!(!agrees(12.01, 10.0, allowed(10.0, 5.0, 2.0)));
+        assert!(!agrees(f64::NAN, 10.0, 1.0));
+        let item = Item::compared("x".into(), "fJ", 13.0, 12.0, 5.0, 0.5);
+        assert!(!item.agrees());
+        assert!(!Item::failed("x".into(), "fJ", "no deck".into()).agrees());
+    }
+
+    const CASES: &str = r#"
+[[output_point]]
+name = "one"
+view = "plain"
+cell = "sky130_fd_sc_hd__nor4b_4"
+pin = "A"
+output = "Y"
+states = ["B=0,C=0,D_N=1"]
+slew = 1.5
+load = 0.0005
+edges = ["fall"]
+
+[[hidden_point]]
+name = "two"
+view = "extracted"
+cell = "sky130_fd_sc_hd__nor4b_4"
+pin = "A"
+output = "Y"
+state = "B=0,C=0,D_N=0"
+when = "!B&!C&!D_N"
+slew = 0.3
+edges = ["rise", "fall"]
+method = "trap"
+
+[[capacitance]]
+name = "three"
+view = "plain"
+cell = "sky130_fd_sc_hd__nor4b_4"
+pin = "A"
+output = "Y"
+state = "B=1,C=0,D_N=1"
+kind = "held"
+"#;
+
+    #[test]
+    fn a_case_file_is_read() {
+        let cases = parse_cases(CASES).unwrap();
+        assert_eq!(cases.points.len(), 2);
+        assert_eq!(
+            cases.points[0].states[0],
+            vec![("B".into(), false), ("C".into(), false), ("D_N".into(), true)]
+        );
+        assert_eq!(cases.points[1].method, Method::Trap);
+        assert_eq!(cases.points[1].kind, Kind::Hidden { when: "!B&!C&!D_N".into() });
+        assert!(cases.capacitance[0].held);
+    }
+
+    fn refused(from: &str, to: &str, expected: &str) {
+        let text = CASES.replacen(from, to, 1);
+        assert_ne!(text, CASES, "{from} is not in the case file");
+        let error = format!("{:#}", parse_cases(&text).unwrap_err());
+        assert!(error.contains(expected), "{error}");
+    }
+
+    #[test]
+    fn garbled_case_files_fail() {
+        refused("view = \"plain\"", "view = \"nokit\"", "neither plain nor extracted");
+        refused("B=0,C=0,D_N=1", "B=2,C=0,D_N=1", "neither 0 nor 1");
+        refused("B=0,C=0,D_N=1", "B=0,B=0,D_N=1", "names B twice");
+        refused("B=0,C=0,D_N=1", "B0,C=0,D_N=1", "is not NAME=0");
+        refused("edges = [\"fall\"]", "edges = []", "no input edge");
+        refused("edges = [\"fall\"]", "edges = [\"fall\", \"fall\"]", "given twice");
+        refused("slew = 1.5", "slew = -1.5", "finite, positive");
+        refused("load = 0.0005", "load = 0.0", "finite, positive");
+        refused("when = \"!B&!C&!D_N\"", "when = \"!B&C&!D_N\"", "does not match state");
+        refused("method = \"trap\"", "method = \"euler\"", "neither gear nor trap");
+        refused("kind = \"held\"", "kind = \"idle\"", "neither held nor switching");
+        refused("slew = 1.5\n", "", "missing field `slew`");
+        refused("name = \"two\"", "name = \"one\"", "used twice");
+        refused("[[capacitance]]", "[[capacitence]]", "unknown field");
+        let error = format!("{:#}", parse_cases("").unwrap_err());
+        assert!(error.contains("at least one"), "{error}");
+        let error = format!("{:#}", read_cases(Path::new("/nokit/independent.toml")).unwrap_err());
+        assert!(error.contains("cannot read case file"), "{error}");
+    }
+
+    #[test]
+    fn when_strings_are_read() {
+        assert_eq!(
+            parse_when("A2_N&!B1&B2").unwrap(),
+            vec![("A2_N".into(), true), ("B1".into(), false), ("B2".into(), true)]
+        );
+        assert!(parse_when("A|B").is_err());
+        assert!(parse_when("A&&B").is_err());
+    }
+
+    const LOG: &str = "\
+Circuit: * independent deck\n\
+i(vrail_vpwr) = -2.00446430287382e-12\n\
+i(vrail_vpb) = -1.51194334829796e-12\n\
+v(y) = 1.799999991667340e+00\n\
+delay_rise          =  4.214635e-10 targ=  1.177146e-08 trig=  1.135000e-08\n\
+transition_rise     =  1.909891e-10 targ=  1.188642e-08 trig=  1.169543e-08\n";
+
+    #[test]
+    fn printed_values_are_read() {
+        close(printed(LOG, "i(vrail_vpwr)").unwrap(), -2.00446430287382e-12, 1e-15);
+        close(printed(LOG, "delay_rise").unwrap(), 4.214635e-10, 1e-12);
+    }
+
+    #[test]
+    fn garbled_ngspice_output_fails() {
+        let error = printed(LOG, "delay_fall").unwrap_err().to_string();
+        assert!(error.contains("delay_fall is missing"), "{error}");
+        let garbled = LOG.replace("4.214635e-10", "4.21x4635e-10");
+        let error = printed(&garbled, "delay_rise").unwrap_err().to_string();
+        assert!(error.contains("is not a number"), "{error}");
+        let error = printed(&LOG.replace("4.214635e-10", "nan"), "delay_rise").unwrap_err().to_string();
+        assert!(error.contains("not finite"), "{error}");
+        let twice = format!("{LOG}delay_rise = 1e-10\n");
+        assert!(printed(&twice, "delay_rise").unwrap_err().to_string().contains("twice"));
+    }
+
+    const DATA: &str = " time  i(vrail_vpwr)  i(vrail_vpb)  v(y)  v(a)\n 0 -1e-12 -1e-12 1.8 0\n 1e-9 -2e-12 -1e-12 1.8 0\n";
+
+    #[test]
+    fn garbled_data_fails() {
+        let names = ["time", "i(vrail_vpwr)", "i(vrail_vpb)", "v(y)", "v(a)"];
+        assert_eq!(read_columns(DATA, &names).unwrap()[0], vec![0.0, 1e-9]);
+        let error = read_columns(&DATA.replace("-2e-12", "nan"), &names).unwrap_err().to_string();
+        assert!(error.contains("not finite"), "{error}");
+        let error = read_columns(&DATA.replace("-2e-12", "-2e-1x"), &names).unwrap_err().to_string();
+        assert!(error.contains("not a number"), "{error}");
+        let error = read_columns(&DATA.replace(" 1.8 0\n 1e-9", " 1.8\n 1e-9"), &names)
+            .unwrap_err()
+            .to_string();
+        assert!(error.contains("fields"), "{error}");
+        let error = read_columns(&DATA.replace("v(y)", "v(x)"), &names).unwrap_err().to_string();
+        assert!(error.contains("no column v(y)"), "{error}");
+        let error = read_columns(&DATA.replace("1e-9 -2e-12", "-1e-9 -2e-12"), &names)
+            .unwrap_err()
+            .to_string();
+        assert!(error.contains("time goes back"), "{error}");
+        assert!(read_columns("", &names).unwrap_err().to_string().contains("empty"));
+    }
+
+    fn levels() -> Levels {
+        let thresholds = Thresholds {
+            input_rise_pct: 50.0,
+            input_fall_pct: 50.0,
+            output_rise_pct: 50.0,
+            output_fall_pct: 50.0,
+            slew_lower_rise_pct: 20.0,
+            slew_lower_fall_pct: 20.0,
+            slew_upper_rise_pct: 80.0,
+            slew_upper_fall_pct: 80.0,
+            slew_derate: 1.0,
+        };
+        Levels::from_thresholds(&thresholds, VDD).unwrap()
+    }
+
+    fn spec(measure: bool) -> Transient {
+        let levels = levels();
+        Transient {
+            title: "independent deck: test".into(),
+            cell: "sky130_fd_sc_hd__nor4b_4".into(),
+            models: PathBuf::from("/nokit/sky130.lib.spice"),
+            netlist: PathBuf::from("/nokit/cells.spice"),
+            ports: ["A", "B", "C", "D_N", "VGND", "VNB", "VPB", "VPWR", "Y"].map(String::from).to_vec(),
+            pin: "A".into(),
+            output: "Y".into(),
+            side: vec![("B".into(), false), ("C".into(), false), ("D_N".into(), true)],
+            edge: Edge::Fall,
+            full_ramp: levels.full_ramp(1.5, Edge::Fall, VDD),
+            hold: 2.5e-9 + BASE_HOLD,
+            load_pf: Some(0.0005),
+            method: Method::Gear,
+            levels,
+            measure,
+            data: "deck.dat".into(),
+        }
+    }
+
+    #[test]
+    fn ramps_follow_the_thresholds_and_derate() {
+        let mut levels = levels();
+        close(levels.full_ramp(1.5, Edge::Rise, VDD), 2.5e-9, 1e-12);
+        levels.derate = 0.5;
+        close(levels.full_ramp(1.5, Edge::Fall, VDD), 1.25e-9, 1e-12);
+        let mut thresholds = Thresholds {
+            slew_upper_rise_pct: 20.0,
+            ..Thresholds::default()
+        };
+        thresholds.slew_derate = 1.0;
+        assert!(Levels::from_thresholds(&thresholds, VDD).is_err());
+    }
+
+    #[test]
+    fn the_deck_preconditions_and_measures_the_edge() {
+        let deck = transient_deck(&spec(true));
+        assert!(deck.starts_with("* independent deck: test\n"));
+        assert!(deck.contains("xcell a b c d_n vgnd vnb vpb vpwr y sky130_fd_sc_hd__nor4b_4"));
+        // low, rise at 0.5 ns, hold 7.5 ns, fall at 10.5 ns, hold 7.5 ns
+        assert!(deck.contains("vpin_a a 0 dc 0 pwl(0.000000000e0 0 5.000000000e-10 0 3.000000000e-9 1.8 1.050000000e-8 1.8 1.300000000e-8 0 2.050000000e-8 0)"), "{deck}");
+        assert!(deck.contains("vpin_d_n d_n 0 1.8"));
+        assert!(deck.contains("cout_y y 0 5e-4p"));
+        assert!(
+            deck.contains(
+                "meas tran delay_rise trig v(a) val=0.900000 td=1.050000000e-8 fall=1 targ v(y) val=0.900000 td=1.050000000e-8 rise=1"
+            ),
+            "{deck}"
+        );
+        assert!(
+            deck.contains("meas tran transition_fall trig v(y) val=1.440000 td=1.050000000e-8 fall=1 targ v(y) val=0.360000"),
+            "{deck}"
+        );
+        assert!(deck.contains("method=gear"));
+        assert!(!transient_deck(&spec(false)).contains("meas tran"));
+    }
+
+    // 0.1 mA from the supply for exactly 1 ns after the start of the measured ramp
+    fn settled_data(spec: &Transient, final_output: f64, before: f64) -> String {
+        let (start, stop) = (spec.start(), spec.stop());
+        let mut times: Vec<f64> = (0..=2000).map(|i| stop * i as f64 / 2000.0).collect();
+        times.extend([start, start + 0.2e-9, start + 1e-9, start + 1.001e-9]);
+        times.sort_by(f64::total_cmp);
+        times.dedup();
+        let mut data = String::from(" time i(vrail_vpwr) i(vrail_vpb) v(y) v(a)\n");
+        for t in times {
+            let output = if t < start + 0.2e-9 { before } else { final_output };
+            let current = if (start..=start + 1e-9).contains(&t) { -1e-4 } else { -2e-12 };
+            writeln!(data, " {t:e} {current:e} -1.5e-12 {output} 0").unwrap();
+        }
+        data
+    }
+
+    #[test]
+    fn a_transient_is_read_and_its_load_term_taken() {
+        let spec = spec(true);
+        let data = settled_data(&spec, VDD, 0.0);
+        let result = read_transient(&spec, LOG, &data).unwrap();
+        assert_eq!(result.output_edge, Some(Edge::Rise));
+        close(result.delay_ps.unwrap(), 421.4635, 1e-9);
+        close(result.transition_ps.unwrap(), 190.9891, 1e-9);
+        assert!(result.window.closed);
+        // 0.1 mA for 1 ns at 1.8 V is 180 fJ, less half of 0.5 fF * 1.8 V^2
+        close(result.energy_fj, 180.0 - 0.81, 1e-3);
+
+        let error = read_transient(&spec, &LOG.replace("delay_rise", "delay_fail"), &data).unwrap_err();
+        assert!(format!("{error:#}").contains("delay_rise is missing"), "{error:#}");
+        let error = read_transient(&spec, LOG, &settled_data(&spec, VDD, VDD)).unwrap_err();
+        assert!(format!("{error:#}").contains("does not sensitize"), "{error:#}");
+        let error = read_transient(&spec, &LOG.replace("1.799999991667340e+00", "1.7"), &data).unwrap_err();
+        assert!(format!("{error:#}").contains("away from either rail"), "{error:#}");
+    }
+
+    #[test]
+    fn a_hidden_point_keeps_its_output() {
+        let spec = spec(false);
+        let result = read_transient(&spec, LOG, &settled_data(&spec, VDD, VDD)).unwrap();
+        assert_eq!(result.output_edge, None);
+        close(result.energy_fj, 180.0, 1e-3);
+        let error = read_transient(&spec, LOG, &settled_data(&spec, VDD, 0.0)).unwrap_err();
+        assert!(format!("{error:#}").contains("not a hidden-power state"), "{error:#}");
+    }
+
+    #[test]
+    fn ports_come_from_the_subckt_line() {
+        let text =
+            "* cells\n.subckt other A Y\n.ends\n.SUBCKT sky130_fd_sc_hd__a2bb2o_1 A1_N A2_N\n+ B1 B2 VGND VNB VPB VPWR X w=1\nX0 a b\n";
+        assert_eq!(
+            subckt_ports(text, "sky130_fd_sc_hd__a2bb2o_1").unwrap(),
+            ["A1_N", "A2_N", "B1", "B2", "VGND", "VNB", "VPB", "VPWR", "X"]
+        );
+        assert!(subckt_ports(text, "sky130_fd_sc_hd__nokit_1")
+            .unwrap_err()
+            .to_string()
+            .contains("no .subckt"));
+    }
+
+    #[test]
+    fn tables_are_looked_up_bilinearly() {
+        let table = Table {
+            template: "t".into(),
+            index_1: vec![0.1, 0.5],
+            index_2: vec![0.001, 0.011],
+            values: vec![1.0, 2.0, 3.0, 7.0],
+        };
+        // a quarter along slew, half along load: 1.5 and 5.0 mixed 3:1
+        close(written(Some(&table), "cell_rise", 0.2, 0.006).unwrap(), 2.375, 1e-12);
+        close(written(Some(&table), "cell_rise", 0.5, 0.001).unwrap(), 3.0, 1e-12);
+        let hidden = Table {
+            template: "h".into(),
+            index_1: vec![0.1, 0.5],
+            index_2: vec![],
+            values: vec![-1.0, 3.0],
+        };
+        close(written(Some(&hidden), "rise_power", 0.3, 0.0).unwrap(), 1.0, 1e-12);
+        assert!(written(None, "cell_fall", 0.3, 0.001)
+            .unwrap_err()
+            .to_string()
+            .contains("no cell_fall table"));
+        let broken = Table {
+            values: vec![1.0, 2.0, 3.0],
+            ..table
+        };
+        assert!(written(Some(&broken), "cell_rise", 0.2, 0.006).is_err());
+    }
+
+    const POINTS: &str = "view,cell,input,side,slew_ns,load_pf,input_edge,energy_measure_pj,energy_stream_pj,bias_pj,ground_charge_pc,input_charge_pc,tail_pc,window_ns,outputs
+plain,sky130_fd_sc_hd__nor4b_4,A,\"B=1,C=0,D_N=1\",1.500000e0,5.000000e-4,rise,1,1,0,0,1.303190e-2,0,3,
+plain,sky130_fd_sc_hd__nor4b_4,A,\"B=1,C=0,D_N=1\",1.500000e0,5.000000e-4,fall,1,1,0,0,-1.303190e-2,0,3,
+plain,sky130_fd_sc_hd__nor4b_4,A,\"B=1,C=0,D_N=1\",6.507430e-1,5.000000e-4,fall,1,1,0,0,-1.2e-2,0,3,
+";
+
+    #[test]
+    fn ramp_charge_rows_are_found() {
+        let row = find_charge(
+            POINTS,
+            "plain",
+            "sky130_fd_sc_hd__nor4b_4",
+            "A",
+            "B=1,C=0,D_N=1",
+            1.5,
+            0.0005,
+            Edge::Fall,
+        )
+        .unwrap();
+        close(ramp_capacitance_ff(row.input_charge_pc, Edge::Fall), 7.2399, 1e-4);
+        let row = find_charge(
+            POINTS,
+            "plain",
+            "sky130_fd_sc_hd__nor4b_4",
+            "A",
+            "B=1,C=0,D_N=1",
+            1.5,
+            0.0005,
+            Edge::Rise,
+        )
+        .unwrap();
+        close(ramp_capacitance_ff(row.input_charge_pc, Edge::Rise), 7.2399, 1e-4);
+    }
+
+    #[test]
+    fn missing_rows_and_columns_fail() {
+        let error = find_charge(
+            POINTS,
+            "plain",
+            "sky130_fd_sc_hd__nor4b_4",
+            "A",
+            "B=0,C=0,D_N=1",
+            1.5,
+            0.0005,
+            Edge::Fall,
+        )
+        .unwrap_err();
+        assert!(error.to_string().contains("no row"), "{error}");
+        let old = POINTS.replace(",tail_pc,window_ns", "").replace(",0,3,\n", ",\n");
+        let error = find_charge(
+            &old,
+            "plain",
+            "sky130_fd_sc_hd__nor4b_4",
+            "A",
+            "B=1,C=0,D_N=1",
+            1.5,
+            0.0005,
+            Edge::Fall,
+        )
+        .unwrap_err();
+        assert!(error.to_string().contains("no column tail_pc, window_ns"), "{error}");
+        let garbled = POINTS.replace("-1.303190e-2", "x");
+        let error = find_charge(
+            &garbled,
+            "plain",
+            "sky130_fd_sc_hd__nor4b_4",
+            "A",
+            "B=1,C=0,D_N=1",
+            1.5,
+            0.0005,
+            Edge::Fall,
+        )
+        .unwrap_err();
+        assert!(error.to_string().contains("is not a number"), "{error}");
+        let doubled = format!("{POINTS}{}", POINTS.lines().nth(1).unwrap());
+        let error = find_charge(
+            &doubled,
+            "plain",
+            "sky130_fd_sc_hd__nor4b_4",
+            "A",
+            "B=1,C=0,D_N=1",
+            1.5,
+            0.0005,
+            Edge::Rise,
+        )
+        .unwrap_err();
+        assert!(error.to_string().contains("2 rows"), "{error}");
+    }
+
+    #[test]
+    fn admittance_sweeps_are_averaged() {
+        // C(v) rising linearly from 6 fF to 10 fF has a mean of 8 fF
+        let mut log = String::from("output_low = 1.8\noutput_high = 0\n");
+        for step in 0..BIAS_STEPS {
+            let capacitance = 6e-15 + 4e-15 * bias(step) / VDD;
+            writeln!(
+                log,
+                "admittance_{step:02} = {:e}",
+                -capacitance * 2.0 * std::f64::consts::PI * AC_FREQUENCY
+            )
+            .unwrap();
+        }
+        let result = read_sweep(&log).unwrap();
+        close(result.mean_ff, 8.0, 1e-9);
+        let error = read_sweep(&log.replace("admittance_17", "admittance_x")).unwrap_err();
+        assert!(error.to_string().contains("admittance_17 is missing"), "{error}");
+        assert!(trapezoid_mean(&[1.0]).is_nan());
+    }
+
+    #[test]
+    fn the_committed_case_file_covers_both_cells_in_both_views() {
+        let cases = read_cases(&Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/independent.toml")).unwrap();
+        let decks: usize = cases.points.iter().map(|point| point.states.len() * point.edges.len()).sum();
+        assert!((20..=30).contains(&decks), "{decks} transient decks");
+        for view in VIEWS {
+            for cell in ["sky130_fd_sc_hd__nor4b_4", "sky130_fd_sc_hd__a2bb2o_1"] {
+                let here = |point: &&Point| point.view == view && point.cell == cell;
+                let both = |point: &&Point| point.edges.len() == 2;
+                assert!(
+                    cases
+                        .points
+                        .iter()
+                        .filter(here)
+                        .filter(both)
+                        .any(|point| point.kind == Kind::Output),
+                    "{view} {cell}"
+                );
+                assert!(
+                    cases
+                        .points
+                        .iter()
+                        .filter(here)
+                        .filter(both)
+                        .any(|point| point.kind != Kind::Output),
+                    "{view} {cell}"
+                );
+                for held in [true, false] {
+                    assert!(cases
+                        .capacitance
+                        .iter()
+                        .any(|point| point.view == view && point.cell == cell && point.held == held));
+                }
+            }
+        }
+        let case_2 = cases.points.iter().find(|point| point.name == "case 2").unwrap();
+        assert_eq!(
+            (case_2.view.as_str(), case_2.method, case_2.edges.as_slice()),
+            ("extracted", Method::Trap, &[Edge::Rise][..])
+        );
+    }
+
+    #[test]
+    fn a_missing_kit_stops_the_check() {
+        let project = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+        let mut options = Options {
+            root: project.clone(),
+            output: std::env::temp_dir().join(format!("zapcorn_independent_nokit_{}", std::process::id())),
+            run: "default".into(),
+            workers: 1,
+            cases: project.join("tests/cases/independent.toml"),
+            accuracy: project.join("spec/accuracy.toml"),
+            pdk_root: PathBuf::from("/nokit"),
+            ngspice: PathBuf::from("ngspice"),
+        };
+        let error = format!("{:#}", main(&options).unwrap_err());
+        assert!(
+            error.contains("model library /nokit/sky130A/libs.tech/combined/sky130.lib.spice is missing"),
+            "{error}"
+        );
+        options.workers = 0;
+        assert!(main(&options).unwrap_err().to_string().contains("--jobs 0"));
+    }
+
+    #[test]
+    fn a_missing_program_or_a_slow_one_fails() {
+        let folder = std::env::temp_dir().join(format!("zapcorn_independent_runner_{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let simulation = |deck: &str| Simulation {
+            folder: folder.clone(),
+            deck: deck.into(),
+            log: format!("{deck}.log"),
+            errors: format!("{deck}.err"),
+        };
+        let results = simulate(Path::new("/nokit/bin/ngspice"), &[simulation("a.sp")], 1, Duration::from_secs(5));
+        assert!(format!("{:#}", results[0].as_ref().unwrap_err()).contains("starting"));
+
+        let script = |name: &str, body: &str| {
+            use std::os::unix::fs::PermissionsExt;
+            let path = folder.join(name);
+            std::fs::write(&path, format!("#!/bin/sh\n{body}\n")).unwrap();
+            std::fs::set_permissions(&path, std::fs::Permissions::from_mode(0o755)).unwrap();
+            path
+        };
+        let started = Instant::now();
+        let results = simulate(&script("slow", "sleep 5"), &[simulation("a.sp")], 1, Duration::from_millis(300));
+        assert!(results[0].as_ref().unwrap_err().to_string().contains("time limit"));
+        assert!(started.elapsed() < Duration::from_secs(4));
+
+        let results = simulate(
+            &script("fails", "exit 3"),
+            &[simulation("a.sp"), simulation("b.sp")],
+            2,
+            Duration::from_secs(5),
+        );
+        assert!(results
+            .iter()
+            .all(|result| result.as_ref().unwrap_err().to_string().contains("ended with")));
+        let results = simulate(&script("works", "exit 0"), &[simulation("a.sp")], 1, Duration::from_secs(5));
+        assert!(results[0].is_ok());
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+}

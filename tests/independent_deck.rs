@@ -1,0 +1,82 @@
+use std::path::PathBuf;
+use std::time::Duration;
+
+use zapcorn::independent::{self, Edge, Levels, Method, Simulation, Transient, VDD};
+use zapcorn::model::Thresholds;
+
+const CELL: &str = "sky130_fd_sc_hd__inv_1";
+const LOAD_PF: f64 = 0.05;
+
+#[test]
+fn an_inverter_edge_through_the_ngspice_program() {
+    let kit = PathBuf::from(std::env::var_os("PDK_ROOT").expect("PDK_ROOT must name the kit"));
+    let netlist = kit.join("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice");
+    let text = std::fs::read_to_string(&netlist).expect("the kit's cell netlist");
+    let ports = independent::subckt_ports(&text, CELL).unwrap();
+
+    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("independent_deck");
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    std::fs::write(
+        folder.join(".spiceinit"),
+        "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n",
+    )
+    .unwrap();
+
+    let thresholds = Thresholds {
+        input_rise_pct: 50.0,
+        input_fall_pct: 50.0,
+        output_rise_pct: 50.0,
+        output_fall_pct: 50.0,
+        slew_lower_rise_pct: 20.0,
+        slew_lower_fall_pct: 20.0,
+        slew_upper_rise_pct: 80.0,
+        slew_upper_fall_pct: 80.0,
+        slew_derate: 1.0,
+    };
+    let levels = Levels::from_thresholds(&thresholds, VDD).unwrap();
+    let full_ramp = levels.full_ramp(0.05, Edge::Fall, VDD);
+    let spec = Transient {
+        title: "independent deck: plain sky130_fd_sc_hd__inv_1 A fall".into(),
+        cell: CELL.into(),
+        models: kit.join("sky130A/libs.tech/combined/sky130.lib.spice"),
+        netlist,
+        ports,
+        pin: "A".into(),
+        output: "Y".into(),
+        side: vec![],
+        edge: Edge::Fall,
+        full_ramp,
+        hold: 3e-9,
+        load_pf: Some(LOAD_PF),
+        method: Method::Gear,
+        levels,
+        measure: true,
+        data: "inv.dat".into(),
+    };
+    std::fs::write(folder.join("inv.sp"), independent::transient_deck(&spec)).unwrap();
+    let simulation = Simulation {
+        folder: folder.clone(),
+        deck: "inv.sp".into(),
+        log: "inv.log".into(),
+        errors: "inv.err".into(),
+    };
+    let outcome = independent::simulate(&PathBuf::from("ngspice"), &[simulation], 1, Duration::from_secs(60));
+    outcome[0].as_ref().expect("ngspice -b inv.sp");
+
+    let log = std::fs::read_to_string(folder.join("inv.log")).unwrap();
+    let data = std::fs::read_to_string(folder.join("inv.dat")).unwrap();
+    let result = independent::read_transient(&spec, &log, &data).unwrap();
+    assert_eq!(result.output_edge, Some(Edge::Rise));
+    assert!(result.window.closed, "{result:?}");
+    // a rising output draws C*VDD^2 from the supply and the written energy leaves out half of it; the
+    // short-circuit and internal charge of inv_1 stay under 10 fJ at this slew
+    let half = 0.5 * LOAD_PF * VDD * VDD * 1e3;
+    assert!(
+        result.energy_fj > half && result.energy_fj < half + 10.0,
+        "{} fJ against {half} fJ",
+        result.energy_fj
+    );
+    let delay = result.delay_ps.unwrap();
+    assert!(delay > 50.0 && delay < 1000.0, "{delay} ps");
+}

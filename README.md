@@ -37,6 +37,8 @@ The options and the pending list are checked before any folder is touched. A wor
 
 `zapcorn expand` writes those decks alone. `zapcorn corners` expands every section of the kit's `sky130.lib.spice` into `build/corners/K<section>.spice` with explicit includes, writes the single .lib form `build/corners/A<section>.spice` beside it, and proves each pair equal by their flattened text and by an equivalence bench run in one ngspice session of each form. `--sections Kss,Ktt` limits it to some corners, `--jobs N` sets the sessions run at once and `--report FILE` writes the wiring report. The corner names, temperatures, supply, seeds and the bench are in `corners.toml`. It exits non-zero and names each failed corner when a proof fails.
 
+`zapcorn independent` checks the written libraries against plain ngspice decks that share no code with the characteriser. It simulates the points of `tests/cases/independent.toml` with the ngspice program, compares delay, transition, output and hidden-power energy with the written tables and the ramp charge capacitance of `build/reports/RUN/points.csv` with an AC admittance, and exits non-zero on any miss or failed deck. `--run NAME` names the run whose records are read (default `default`), `--jobs N` sets the decks run at once, `--cases FILE` replaces the case file and `--root DIR` reads the libraries and records from another project folder. The method is described in `doc/independent.rst`.
+
 `zapcorn pending` prints `signoff/pending` and exits non-zero when a row names an accuracy gate; `zapcorn run` refuses such a list too.
 
 ## Outputs
@@ -49,6 +51,8 @@ The options and the pending list are checked before any folder is touched. A wor
 | `build/runs/RUN/wNNN/` | run folder of worker NNN with its records and ngspice logs |
 | `build/extracted/CELL.spice` | extracted netlist of each cell |
 | `build/corners/` | K and A decks of every corner, the benches (`bench/FORM/`) and `proof.json` |
+| `build/independent/` | decks of `zapcorn independent` with their logs and samples |
+| `build/reports/independent/report.md` | items, deck figures and admittance sweeps of `zapcorn independent` |
 
 ## Accuracy gates
 
@@ -73,4 +77,4 @@ Each configuration includes its locked limits file (`signoff/plain.limits.toml`,
 
 ## Results
 
-The first characterisation run, its figures and the Liberty it wrote for both views are in `doc/results/tt_first_cells.md`. The wiring of every corner as read from the installed kit, with the result of its proof, is in `doc/results/corners.md`. The method is described in `doc/method.rst` and the design review in `doc/design_review.rst`.
+The first characterisation run, its figures and the Liberty it wrote for both views are in `doc/results/tt_first_cells.md`. The wiring of every corner as read from the installed kit, with the result of its proof, is in `doc/results/corners.md`. The first run of `zapcorn independent`, on the libraries and records of the base of its branch, is in `doc/results/independent_before.md`. The method is described in `doc/method.rst` and the design review in `doc/design_review.rst`.
