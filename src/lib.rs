@@ -3,6 +3,7 @@ pub mod compare;
 pub mod corners;
 pub mod decks;
 pub mod gates;
+pub mod independent;
 pub mod jobs;
 pub mod kit;
 pub mod liberty;

@@ -54,6 +54,20 @@ enum Command {
         #[arg(long, default_value = "spec/accuracy.toml")]
         bounds: PathBuf,
     },
+    /// simulate the points of a case file with plain ngspice decks and compare them with the written Liberty
+    Independent {
+        /// run whose records (build/reports/RUN/points.csv) are read
+        #[arg(long, default_value = "default")]
+        run: String,
+        /// decks at once (default: the number of cores)
+        #[arg(long)]
+        jobs: Option<usize>,
+        #[arg(long, default_value = "tests/cases/independent.toml")]
+        cases: PathBuf,
+        /// folder whose build/ holds the libraries, extracted netlists and run records (default: the current folder)
+        #[arg(long)]
+        root: Option<PathBuf>,
+    },
 }
 
 fn main() -> Result<()> {
@@ -104,6 +118,25 @@ fn main() -> Result<()> {
         Command::Compare { old, new, bounds } => {
             let accuracy = zapcorn::gates::read_accuracy(&bounds)?;
             print!("{}", zapcorn::compare::report(&old, &new, &accuracy)?);
+            Ok(())
+        }
+        Command::Independent { run, jobs, cases, root } => {
+            let here = std::env::current_dir()?;
+            let pdk_root = std::env::var_os("PDK_ROOT").ok_or_else(|| anyhow::anyhow!("PDK_ROOT is not set"))?;
+            let options = zapcorn::independent::Options {
+                root: root.unwrap_or_else(|| here.clone()),
+                output: here.clone(),
+                run,
+                workers: jobs.unwrap_or_else(|| std::thread::available_parallelism().map_or(2, |n| n.get())),
+                cases,
+                accuracy: here.join("spec/accuracy.toml"),
+                pdk_root: PathBuf::from(pdk_root),
+                ngspice: PathBuf::from("ngspice"),
+            };
+            zapcorn::jobs::stop_on_signals()?;
+            if !zapcorn::independent::main(&options)? {
+                std::process::exit(1);
+            }
             Ok(())
         }
         Command::Bench { folder } => match zapcorn::proof::run_bench(&folder) {
