@@ -137,3 +137,33 @@ A third reading ran the project as a new user would, in a clean clone with an em
      - ``run::tests::grid_entries_are_read_exactly`` read the table at exact grid values, where interpolation gives the same answer, so it could not fail.
      - It is replaced by a test of the case the exact read exists for, the kit value 0.1224745 against the grid value 0.122474 on a table whose last column makes interpolation differ by about 0.36.
      - ``run::tests::a_kit_index_value_reads_the_grid_entry_it_was_merged_into``
+
+Second round
+------------
+
+The first run and a probe with plain ngspice decks written apart from the project showed two faults in the measurement, and a reading of the changed plan found a fault in its window rule. Each row names the test or run that now covers it. Runs ``before`` and ``default`` are described in doc/results/tt_preconditioned.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - id
+     - case
+     - mend
+     - covered by
+   * - M1
+     - One transient carried the rising and then the falling input edge, so a falling edge followed a toggle and a rising edge started from the DC point. Plain nor4b_4, A falling with B = C = 0 and D_N = 1, at 1.5 ns and 0.5 fF: 416.72 ps after a rising A edge, 443.03 ps from the DC point.
+     - Every transient starts from the DC point with the input high and carries a preconditioning fall, the measured rise and the measured fall, one period apart, and the preconditioning edge must settle by the window rule. The independent decks start the same way and share no code. A job's record does not depend on the jobs before it in its session.
+     - ``start_state::a_record_does_not_depend_on_the_jobs_before_it`` (the same job alone, after a job of the same states and after one of other states, equal to the last bit, and its delay near the preconditioned figure); ``decks::tests::every_measured_edge_follows_the_opposite_edge``; case 1 of ``zapcorn independent`` in ``.ci/run``
+   * - M2
+     - The static current was the mean over the last 10 % of the trace. On the extracted nor4b_4 after A rising (B = C = 0, D_N = 1, 0.6128 ns, 1.307 fF) that is a decaying stack tail, and the written table gave 10.69 fJ.
+     - The static current is the DC leakage of the state after the edge from an operating point at ``reltol=1e-6 abstol=1e-15``. The tail beyond the window is reported per cell and view.
+     - ``measure::tests::slow_tail_is_charged_to_the_tail_not_the_leakage``, ``rc_charge_draws_cv2_from_the_supply``; case 2 of ``zapcorn independent`` (trapezoidal integration, against gear in the characteriser); the [[fault]] entry ``tail_as_leakage`` of ``signoff/extracted.toml``
+   * - R5
+     - A maximum window length would cut events that settle late, such as a hidden-power edge of plain nor4b_4 (D_N falling, A = 1, B = C = 0, 0.01 ns) or D_N to Y rising at 113.5 fF, and every energy gate shares the window.
+     - The window has no maximum length. It closes only when at least the last 10 % of its span is settled, and otherwise the period is doubled, at most four times, after which the point fails.
+     - ``measure::tests::settled_share_just_inside_and_just_past``, ``window_that_never_closes_fails``, ``current_share_just_inside_and_just_outside``, ``current_floor_just_inside_and_just_outside``
+   * - case 3
+     - rise_capacitance and fall_capacitance were equal by construction, because the input charge of a settled window sums to zero over a cycle (7.334 and 7.332 fF for plain nor4b_4 A, where the kit has 9.05 and 8.12 fF).
+     - Each comes from the charge that the input source delivers during its own ramp. One pin of each cell in each view is compared with an AC admittance swept over the input bias at a held and a switching state, and the report compares the written capacitances with the kit's.
+     - ``measure::tests::ramp_charge_of_a_linear_capacitor``; the capacitance items of ``zapcorn independent`` in ``.ci/run``; the pin capacitance table of the run report

@@ -35,14 +35,14 @@ Edge sequence
 
 The input is a linear ramp over the full swing. Its time between the slew thresholds of the written header equals the slew index times ``slew_derate_from_library``, so at 20 %, 80 % and a derate of 1.0 the full ramp R lasts slew/0.6.
 
-The measured edge is preceded in the same transient by the opposite edge of the same input with the same side state. The input starts at the level that the measured edge ends at, the first ramp starts at 0.5 ns, and after a hold H the measured ramp follows. The transient ends H after the measured ramp. H is R + 5 ns at first. When the window of the measured edge has not closed, H is doubled and the deck is run again, at most 4 times, and the item fails after that. Both holds take the new value.
+The transient starts from the DC point with the input high, as the characteriser's transient does. The input falls at 0.5 ns, and each ramp is followed by a hold H. A measured rise is the second ramp, and a measured fall is the third, so it follows a whole cycle. The transient ends H after the measured ramp. H is R + 5 ns at first. When the window of the measured edge has not closed, H is doubled and the deck is run again, at most 4 times, and the item fails after that. Every hold takes the new value.
 
-The deck never starts from the DC point, because the state before an edge depends on its history. On the plain nor4b_4 at 1.5 ns and 0.5 fF, A falling gives a delay of 417.4 ps after a 3 ns hold, 420.4 ps after 6 ns, 421.5 ps after 7.5 ns (R + 5 ns), 434.7 ps after 200 ns and 443.1 ps with no preceding edge. On the extracted nor4b_4, B rising in the hidden state ``A&C&!D_N`` at 0.836 ns gives −9.28 fJ after a preceding fall with holds from 1 ns to 400 ns, and −11.9 fJ up to the next ramp when the transient starts from the DC point.
+The start level is part of the definition, because a floating node of a series stack can keep the charge that the starting DC point gave it over more than one cycle. On the extracted nor4b_4, B falling in the hidden state ``A&C&!D_N`` at 0.836 ns, decks that started from the DC point with B low gave 10.949 fJ after one rise, where the characteriser wrote 9.279 fJ from the high start. That was the one miss of the first check of run ``default`` (doc/results/tt_preconditioned.md), and the high start removed it.
 
 Static current and options
 --------------------------
 
-The two edges return the input to its start level, so the DC point of the deck is the state after the measured edge. It is solved first by ``op`` with ``reltol=1e-6`` and ``abstol=1e-15``, and I\ :sub:`dc` is the sum of I(VPWR) and I(VPB) there. The options are then set to ``reltol=1e-4 abstol=1e-13 chgtol=1e-16`` with ``method=gear``, or ``method=trap`` where the case file asks for it, and the deck runs ``tran STEP STOP 0 STEP``. STEP is R/50, at most 10 ps.
+The switching source carries a ``dc`` value at the level after the measured edge, which ``op`` uses while the transient starts from the PWL value at time zero. The DC point of the state after the edge is solved first by ``op`` with ``reltol=1e-6`` and ``abstol=1e-15``, and I\ :sub:`dc` is the sum of I(VPWR) and I(VPB) there. The options are then set to ``reltol=1e-4 abstol=1e-13 chgtol=1e-16`` with ``method=gear``, or ``method=trap`` where the case file asks for it, and the deck runs ``tran STEP STOP 0 STEP``. STEP is R/50, at most 10 ps.
 
 Measurements
 ------------
@@ -110,7 +110,7 @@ Energy agrees within the larger of ``[unseen_energy] pct`` and ``floor_fj``, del
 Admittance sweep
 ----------------
 
-The quasi-static input capacitance is measured with the input's DC bias stepped from 0 to VDD in 37 steps. At each bias an ``ac`` at 100 kHz gives C(v) = −imag(I(source)) / (2π f), and the mean of C over the bias by the trapezoid rule is the deck figure. The output carries the smallest load index. An ``op`` at both ends of the bias checks that the state is held (the output keeps its level) or switching, as the case file says. On the plain nor4b_4, A gives 8.12 fF with B = C = 0 and D_N = 1 (switching) and 7.28 fF with B = 1 (held), so the 5 % bound separates the two states and catches a factor of 2.
+The quasi-static input capacitance is measured with the input's DC bias stepped from 0 to VDD in 37 steps. At each bias an ``ac`` at 100 kHz gives C(v) = −imag(I(source)) / (2π f), and the mean of C over the bias by the trapezoid rule is the deck figure. The output carries the smallest load index. An ``op`` at both ends of the bias checks that the state is held (the output keeps its level) or switching, as the case file says. On the plain nor4b_4, A gives 8.119 fF with B = C = 0 and D_N = 1 (switching) and 7.275 fF with B = 1 (held) (doc/results/tt_preconditioned.md), so the 5 % bound separates the two states and catches a factor of 2.
 
 points.csv must hold every column of the current record: view, cell, input, side, slew_ns, load_pf, input_edge, energy_measure_pj, energy_stream_pj, bias_pj, ground_charge_pc, input_charge_pc, tail_pc, window_ns and outputs. A missing column or a missing row fails the item.
 

@@ -136,36 +136,42 @@ Every circuit is rendered from ``templates/cell.sp``.
    vvnb vnb 0 0
    {inputs}
    {loads}
-   .option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.8e-09
+   .option noinit klu method=gear chgtol=1e-16 trtol=0.15 {tolerances}
    .end
 
 ``{models}`` is the line ``.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt`` with ``$PDK_ROOT`` expanded, and ``{nodes}`` lists the subcircuit's ports in their netlist order. Each input pin is driven by a PWL source named ``v`` and the pin (``va`` for A), and each output is loaded by a capacitor named ``cload_`` and the pin. VPWR, VPB, VGND and VNB have a source each, and the current of every supply is measured apart. The session sets ``ngbehavior=hsa`` and ``ng_nomodcheck`` before the circuit is loaded. A rendering that leaves a placeholder or names a port that the subcircuit lacks is an error.
 
-The ``.option`` line is the line of the decks that the signoff arcs check writes. Both simulations then use the same integration method and tolerances, so a difference between a written table and signoff's run comes from the characterisation and not from the solver settings.
+The ``.option`` line is the line of the decks that the signoff arcs check writes, with ``{tolerances}`` set to ``reltol=1e-3 abstol=1.8e-09``. Both simulations then use the same integration method and tolerances, so a difference between a written table and signoff's run comes from the characterisation and not from the solver settings.
 
 The switching input is a linear ramp over the full swing whose 20 % to 80 % time equals the index value. With the slew thresholds and derate read from the shipped header (20 %, 80 %, 1.0) the full ramp lasts index/0.6. The other inputs are held at their side-state levels. Every output carries the load of the point, and a hidden-power point loads every output with the smallest load index of the cell.
 
-One transient serves one (state, slew, load) point and carries the rising and then the falling input edge. The rising ramp starts at 50 ps, the falling ramp one period later, and the transient stops one period after that. The period is
+One transient serves one (state, slew, load) point and carries three edges of the switching input. The input starts high and falls at 50 ps, rises one period later and falls again one period after that, and the transient stops one period after the last edge. Only the rise and the last fall are measured. Each of them therefore follows the opposite edge of the same input and side state, held for one period, and neither starts from the DC operating point. In a series stack the inner nodes float at the operating point, and the start matters: zapcorn architecture (Measurement method, State before an edge) gives 363.3 ps after a rising A edge and 388.7 ps from the operating point for plain nor4b_4, A falling with B = C = 0 and D_N = 1, at 1.0993 ns and 0.64 fF. The delay also grows slowly with the hold after the preconditioning edge, as the floating node relaxes, so the hold is part of the definition and equals the period below. A floating node can even keep the charge of the starting operating point over more than one cycle (doc/independent.rst, Edge sequence), so the start level is part of the definition too, and it is the input high. The preconditioning edge must settle by the window rule of Measurements before the measured rise starts.
 
-   period = full ramp + 3·D + 1 ns
+The period is
 
-where D is the largest of the kit's cell_rise, cell_fall, rise_transition and fall_transition of that arc, interpolated at the point. D is zero at a hidden-power point, which has no arc. The period only sizes the transient. When an energy window does not close, the period is doubled and the transient is run again, at most twice.
+   period = full ramp + 3·D + 6 ns
 
-The transient is ``tran STEP STOP 0 MAX``. STEP is the full ramp divided by 10, held between 1 ps and 20 ps. MAX is the smaller of half the full ramp and STOP/400, and at least 0.1 ps. The cap of STOP/400 keeps the Simpson and trapezoid integrations of the two energy measures close enough for the measure agreement gate.
+where D is the largest of the kit's cell_rise, cell_fall, rise_transition and fall_transition of that arc, interpolated at the point. D is zero at a hidden-power point, which has no arc. The 6 ns margin covers the slow tail of a series stack, which the kit's tables do not show. When any of the three windows does not close, the period is doubled and the whole transient is run again, at most four times, and a point that has still not settled is a failed point. A transient costs about the same at any period because the step cap below scales with it, while a doubling costs a whole transient.
+
+The transient is ``tran STEP STOP 0 MAX``. STEP is the full ramp divided by 10, held between 1 ps and 20 ps. MAX is the smallest of half the full ramp, 1/200 of the first period and 50 ps, and at least 0.1 ps. The cap keeps the Simpson and trapezoid integrations of the two energy measures close enough for the measure agreement gate. It does not grow when the period is doubled, so a doubled transient takes more steps.
+
+The DC leakage of a state comes from an operating point with every input at its level in that state, solved with ``reltol=1e-6 abstol=1e-15`` set by ``option`` before the ``op`` and the transient tolerances of the ``.option`` line set back after it. A worker solves each state once, because the leakage depends neither on the slew nor on the load, and the solution does not depend on the jobs run before it in the session.
 
 Measurements
 ------------
 
-Each input edge is measured over its own trace, from the start of its ramp to the start of the next ramp or the end of the transient. The direction of each output edge follows from the output level just before the first ramp.
+Each measured edge is taken over its own span, from the start of its ramp to the start of the next ramp or the end of the transient. The direction of each output edge follows from the output level at the start of that span.
 
 Delay and transition are measured by ngspice ``meas`` with ``trig`` and ``targ`` at the header's thresholds, both from the start of the edge. The delay runs from the input crossing input_threshold_pct_rise to the output crossing output_threshold_pct_rise. The transition runs between slew_lower_threshold_pct_rise and slew_upper_threshold_pct_rise and is divided by slew_derate_from_library. The rise thresholds serve both edges, which is exact for the shipped header because its rise and fall thresholds are equal. A delay or transition that is not positive voids the point.
 
-The energy window opens at the start of the input ramp. It closes at the first sample after which two conditions hold to the end of the trace:
+The static current of an edge is the DC leakage I\ :sub:`dc` of the state after it (VPWR and VPB together), from its operating point as given under Testbench. The current at the end of a trace is never used for it. After a stack event the end of the trace still carries a decaying tail, which zapcorn architecture (Measurement method, Energy) measures on the extracted nor4b_4 after A rising with B = C = 0 and D_N = 1 at 0.6128 ns and 1.307 fF: 333 nA in VPB at 2.35 ns and 93 nA at 5.5 ns, against 3.3 pA at the operating point. Such a tail falls roughly as 1/t, the current of a node that discharges through a device below threshold, so it carries about the same charge in every decade of time and never meets a fixed floor within a trace.
 
-- the timed output stays within 0.1 % of the swing of the rail that it switches to, and
-- the supply current (VPWR and VPB together) stays within 0.1 % of its peak deviation from the static level, or within 10 nA where that is larger.
+The energy window opens at the start of the input ramp and closes at the first sample after which two conditions hold to the end of the span:
 
-A hidden-power edge has no output condition. The static level is the time-weighted mean of the supply current over the last 10 % of the period. The 10 nA floor lets a window close while a floating node of a series stack still drifts by leakage, which at most moves 0.2 fJ over a 10 ns window. The window must close before that span begins, and the output must end within 0.1 % of the swing of its rail. A window that does not close is retried with a longer period as given under Testbench. An output away from its rail voids the point.
+- the timed output stays within 0.1 % of the swing of the rail that it switches to (at a hidden-power point, the rail that the output holds), and
+- the supply current stays within 0.1 % of its peak deviation from I\ :sub:`dc`, or within 10 nA where that is larger.
+
+The window has no maximum length. It counts as closed only when the last 10 % of the span follows it, and otherwise the period is doubled as given under Testbench. The charge that the supply delivers above I\ :sub:`dc` from the window end to the end of the span is the tail, which the report gives for each cell and view. It shows how much a longer window would add.
 
 The two energy measures use the same window and differ in the integration and in the source of the samples.
 
@@ -182,20 +188,20 @@ The two energy measures use the same window and differ in the integration and in
    * - charge Q over the window
      - ``meas tran integ`` of i(vvpwr) and of i(vvpb), added; Simpson's rule in ngspice 45
      - trapezoid rule on i(vvpwr) + i(vvpb)
-   * - static current I\ :sub:`s`
-     - ``meas tran avg`` of both currents over the static span, added
-     - trapezoid mean over the static span
+   * - static current
+     - I\ :sub:`dc` of the state after the edge
+     - I\ :sub:`dc` of the state after the edge
    * - supply energy
-     - −VDD·(Q − I\ :sub:`s`·T)
-     - −VDD·(Q − I\ :sub:`s`·T)
+     - −VDD·(Q − I\ :sub:`dc`·T)
+     - −VDD·(Q − I\ :sub:`dc`·T)
 
 T is the window length. ngspice gives the current of a source that delivers power a negative sign, hence the minus. The second measure reads no ``meas`` result. The shipped header sets ``switching_power_split_model : "true"``, so both measures subtract half of C\ :sub:`load`·VDD² from the supply energy on both output edges, once for each output that toggles. Hidden-power energy has no load term. The written tables hold the first measure, and the second measure serves the unseen energy and measure agreement gates.
 
 The supply is VPWR and VPB together. The n-well of every cell is tied to VPWR where the cell is used, and in both views the VPB source carries the charge that an input edge couples into the well through the pfet gates. On the extracted nor4b_4 at 0.01 ns and 0.5 fF, the rising A edge that makes Y fall draws −6.4 fJ from VPWR and 20.2 fJ from VPB, and the kit's figure for that event (see Gates) is 12.5 fJ. Run ``default`` of doc/results/tt_first_cells.md reports the kit power median that VPWR alone would give: 33.0 % (nor4b_4) and 15.1 % (a2bb2o_1) on the extracted view, against 5.2 % and 7.0 % with both sources. The VPB share of each edge is still recorded apart (field bias).
 
-Pin capacitance is the charge delivered by the switching input's source over the window divided by VDD, with the rising and falling input edges taken apart (rise_capacitance, fall_capacitance), and capacitance is their mean. It is measured at the middle slew of the kit grid of each arc and hidden-power state of the pin (index n/2, counted from 0) and at the smallest load index, and averaged over every state simulated there, sensitizing and hidden alike.
+Pin capacitance is taken from each input edge on its own: the charge that the switching input's source delivers during its ramp, divided by VDD for the rising edge (rise_capacitance) and by −VDD for the falling edge (fall_capacitance). capacitance is their mean. A charge taken over the whole settled window would give both edges the same value, because the input charge of a full cycle sums to zero, and the first run wrote 7.334 and 7.332 fF for plain nor4b_4 A in that way. The capacitances are measured at the middle slew of the kit grid of each arc and hidden-power state of the pin (index n/2, counted from 0) and at the smallest load index, and averaged over every state of the pin: the sensitizing states of each of its arcs and its hidden-power states. During a fast ramp the output has not yet moved, so the Miller charge of a switching state comes after the ramp, and the rise and fall values differ. At slow ramps both approach the quasi-static charge that an AC admittance swept over the input bias gives, and ``zapcorn independent`` compares them at the largest slew of one pin of each cell (doc/independent.rst).
 
-Each job leaves one record in ``records.jsonl``, which holds these fields for each of its two edges, in pJ, pC and ns.
+Each job leaves one record in ``records.jsonl``, which holds the number of period doublings and these fields for each of its two measured edges, in pJ, pC and ns.
 
 .. list-table::
    :header-rows: 1
@@ -212,11 +218,15 @@ Each job leaves one record in ``records.jsonl``, which holds these fields for ea
    * - supply
      - second-measure supply energy (VPWR and VPB) before the split
    * - bias
-     - the VPB part of the supply energy, with no static level taken off
+     - the VPB part of the supply energy, less the VPB part of I\ :sub:`dc` over the window
    * - ground_charge
      - charge into VGND over the window
    * - input_charge
-     - charge from the switching input's source over the window
+     - charge from the switching input's source during its ramp
+   * - tail
+     - charge above I\ :sub:`dc` from the window end to the end of the span
+   * - leakage
+     - I\ :sub:`dc` of the state after the edge, in nA
    * - window_ns
      - length of the energy window
 

@@ -3,6 +3,10 @@ use serde::{Deserialize, Serialize};
 use std::path::PathBuf;
 
 pub const CELL_TEMPLATE: &str = include_str!("../templates/cell.sp");
+/// Tolerances of every transient, the signoff option line's.
+pub const TRANSIENT_TOLERANCES: &str = "reltol=1e-3 abstol=1.8e-09";
+/// Tolerances of the operating points that give the DC leakage, tight enough for picoamperes.
+pub const LEAKAGE_TOLERANCES: &str = "reltol=1e-6 abstol=1e-15";
 
 /// One loaded circuit: a model set, a view and a cell.
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -65,6 +69,7 @@ pub fn render(template: &str, circuit: &Circuit) -> Result<String> {
         ("nodes", nodes.join(" ")),
         ("inputs", inputs.join("\n")),
         ("loads", loads.join("\n")),
+        ("tolerances", TRANSIENT_TOLERANCES.to_string()),
     ];
     let mut text = template.to_string();
     for (key, value) in values {
@@ -89,15 +94,24 @@ pub fn constant(level: f64) -> Vec<(f64, f64)> {
     vec![(0.0, level), (1.0, level)]
 }
 
-/// A rising ramp at `first` and a falling one at `second`, each lasting `full` (s).
-pub fn edge_pair(vdd: f64, first: f64, second: f64, full: f64) -> Vec<(f64, f64)> {
+/// Start times (s) of the preconditioning fall and the measured rise and fall of `edge_sequence`.
+pub fn edge_starts(lead: f64, period: f64) -> [f64; 3] {
+    [lead, lead + period, lead + 2.0 * period]
+}
+
+/// The input starts high and falls, so that the measured rise and fall that follow one period
+/// apart each come after the opposite edge. Every ramp lasts `full` (s).
+pub fn edge_sequence(vdd: f64, lead: f64, period: f64, full: f64) -> Vec<(f64, f64)> {
+    let [precondition, rise, fall] = edge_starts(lead, period);
     vec![
-        (0.0, 0.0),
-        (first, 0.0),
-        (first + full, vdd),
-        (second, vdd),
-        (second + full, 0.0),
-        (second + 1.0, 0.0),
+        (0.0, vdd),
+        (precondition, vdd),
+        (precondition + full, 0.0),
+        (rise, 0.0),
+        (rise + full, vdd),
+        (fall, vdd),
+        (fall + full, 0.0),
+        (fall + 1.0, 0.0),
     ]
 }
 
@@ -127,6 +141,7 @@ mod tests {
         assert!(text.contains("xdut a vgnd vnb vpb vpwr y test_inv"));
         assert!(text.contains("va a 0 pwl(0 0 1 0)"));
         assert!(text.contains("cload_y y 0 1f"));
+        assert!(text.contains(TRANSIENT_TOLERANCES));
         assert!(!text.contains('{'));
     }
 
@@ -146,9 +161,14 @@ mod tests {
     }
 
     #[test]
-    fn edge_pair_ramps() {
-        let points = edge_pair(1.8, 1e-10, 2e-9, 5e-11);
-        assert_eq!(points[2], (1.5e-10, 1.8));
-        assert_eq!(points[4], (2.05e-9, 0.0));
+    fn every_measured_edge_follows_the_opposite_edge() {
+        let points = edge_sequence(1.8, 5e-11, 2e-9, 5e-10);
+        let expected = [(0.0, 1.8), (5e-11, 1.8), (5.5e-10, 0.0), (2.05e-9, 0.0), (2.55e-9, 1.8), (4.05e-9, 1.8), (4.55e-9, 0.0)];
+        for ((time, level), (want_time, want_level)) in points.iter().zip(expected) {
+            assert!((time - want_time).abs() < 1e-20 && *level == want_level, "{points:?}");
+        }
+        let starts = edge_starts(5e-11, 2e-9);
+        assert!((starts[1] - 2.05e-9).abs() < 1e-20 && (starts[2] - 4.05e-9).abs() < 1e-20, "{starts:?}");
+        assert!(points.windows(2).all(|pair| pair[1].0 > pair[0].0));
     }
 }

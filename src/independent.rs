@@ -657,8 +657,10 @@ pub struct Transient {
 }
 
 impl Transient {
+    /// Start of the measured ramp. The input starts high, so a measured fall follows a whole cycle.
     pub fn start(&self) -> f64 {
-        LEAD + self.full_ramp + self.hold
+        let ramps_before = if self.edge == Edge::Rise { 1.0 } else { 2.0 };
+        LEAD + ramps_before * (self.full_ramp + self.hold)
     }
 
     pub fn stop(&self) -> f64 {
@@ -694,13 +696,21 @@ pub fn transient_deck(spec: &Transient) -> String {
     writeln!(out, "* {}", spec.title).unwrap();
     rails_and_cell(&mut out, &spec.models, &spec.netlist, &spec.ports, &spec.cell);
 
-    // input sources
-    let last = spec.edge == Edge::Rise;
-    let (end, other) = (level_volts(last), level_volts(!last));
-    let first_end = LEAD + spec.full_ramp;
+    // input sources: the transient starts from the DC point with the input high, as the
+    // characteriser's does, because a floating stack node can keep the charge of the starting DC
+    // point over more than one cycle; the dc value sets the op to the state after the edge
+    let end = level_volts(spec.edge == Edge::Rise);
+    let (high, low) = (level_volts(true), level_volts(false));
+    let (ramp, cycle) = (spec.full_ramp, spec.full_ramp + spec.hold);
+    let mut times = vec![0.0, LEAD, LEAD + ramp];
+    let mut values = vec![high, high, low];
+    if spec.edge == Edge::Fall {
+        times.extend([LEAD + cycle, LEAD + cycle + ramp]);
+        values.extend([low, high]);
+    }
     let start = spec.start();
-    let times = [0.0, LEAD, first_end, start, start + spec.full_ramp, spec.stop()];
-    let values = [end, end, other, other, end, end];
+    times.extend([start, start + ramp, spec.stop()]);
+    values.extend([values[values.len() - 1], end, end]);
     let pwl: Vec<String> = times
         .iter()
         .zip(values)
@@ -2401,18 +2411,18 @@ transition_rise     =  1.909891e-10 targ=  1.188642e-08 trig=  1.169543e-08\n";
         let deck = transient_deck(&spec(true));
         assert!(deck.starts_with("* independent deck: test\n"));
         assert!(deck.contains("xcell a b c d_n vgnd vnb vpb vpwr y sky130_fd_sc_hd__nor4b_4"));
-        // low, rise at 0.5 ns, hold 7.5 ns, fall at 10.5 ns, hold 7.5 ns
-        assert!(deck.contains("vpin_a a 0 dc 0 pwl(0.000000000e0 0 5.000000000e-10 0 3.000000000e-9 1.8 1.050000000e-8 1.8 1.300000000e-8 0 2.050000000e-8 0)"), "{deck}");
+        // high, fall at 0.5 ns, hold 7.5 ns, rise at 10.5 ns, hold 7.5 ns, fall at 20.5 ns, hold 7.5 ns
+        assert!(deck.contains("vpin_a a 0 dc 0 pwl(0.000000000e0 1.8 5.000000000e-10 1.8 3.000000000e-9 0 1.050000000e-8 0 1.300000000e-8 1.8 2.050000000e-8 1.8 2.300000000e-8 0 3.050000000e-8 0)"), "{deck}");
         assert!(deck.contains("vpin_d_n d_n 0 1.8"));
         assert!(deck.contains("cout_y y 0 5e-4p"));
         assert!(
             deck.contains(
-                "meas tran delay_rise trig v(a) val=0.900000 td=1.050000000e-8 fall=1 targ v(y) val=0.900000 td=1.050000000e-8 rise=1"
+                "meas tran delay_rise trig v(a) val=0.900000 td=2.050000000e-8 fall=1 targ v(y) val=0.900000 td=2.050000000e-8 rise=1"
             ),
             "{deck}"
         );
         assert!(
-            deck.contains("meas tran transition_fall trig v(y) val=1.440000 td=1.050000000e-8 fall=1 targ v(y) val=0.360000"),
+            deck.contains("meas tran transition_fall trig v(y) val=1.440000 td=2.050000000e-8 fall=1 targ v(y) val=0.360000"),
             "{deck}"
         );
         assert!(deck.contains("method=gear"));

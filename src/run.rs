@@ -24,6 +24,9 @@ pub const LIBRARY_NAME: &str = "zapcorn_sky130_fd_sc_hd__tt_025C_1v80";
 pub const PASSES: usize = 3;
 /// Index values this close (relative) are one simulated point.
 const SAME_POINT: f64 = 1e-5;
+/// Time added to every period beyond three kit delays (ns). A transient costs about the same at
+/// any period, because the step cap scales with it, while a doubling costs a whole transient.
+const SETTLE_MARGIN: f64 = 6.0;
 /// Jobs a worker takes before a circuit group is split over more workers.
 const JOBS_PER_WORKER: usize = 250;
 
@@ -222,6 +225,10 @@ pub fn characterise(options: Options) -> Result<bool> {
     let mut gate_lines = Vec::new();
     let mut histograms = String::new();
     let mut written: BTreeMap<String, Vec<Cell>> = BTreeMap::new();
+    let mut capacitances = vec![
+        "| view | cell | pin | rise_capacitance (fF) | kit | fall_capacitance (fF) | kit | capacitance (fF) | kit |".to_string(),
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- |".to_string(),
+    ];
     for plan in &plans {
         let cell = match build_cell(&context, plan) {
             Ok(cell) => cell,
@@ -231,6 +238,7 @@ pub fn characterise(options: Options) -> Result<bool> {
                 continue;
             }
         };
+        capacitances.extend(capacitance_rows(&plan.view, &plan.kit_cell, &cell));
         let mut notes = Vec::new();
         let results = evaluate(&context, plan, &cell, &accuracy, &mut histograms, &mut notes)?;
         for result in &results {
@@ -274,6 +282,14 @@ pub fn characterise(options: Options) -> Result<bool> {
     writeln!(report, "circuit loads: {} ({:.1} s)", counters.loads, counters.load_seconds)?;
     writeln!(report, "transients: {}", counters.transients)?;
     writeln!(report, "mean transient time: {:.3} s", mean)?;
+    let doubled: Vec<usize> = context.records.values().filter(|r| r.doublings > 0).map(|r| r.doublings).collect();
+    writeln!(
+        report,
+        "points whose period doubled: {} of {} (at most {} doublings)",
+        doubled.len(),
+        context.records.len(),
+        doubled.iter().max().copied().unwrap_or(0)
+    )?;
     let failed: Vec<String> = plans
         .iter()
         .flat_map(|plan| failed_points(&context, &plan.view, &plan.kit_cell.name).into_iter().map(move |f| format!("{} {} {f}", plan.view, plan.kit_cell.name)))
@@ -288,6 +304,14 @@ pub fn characterise(options: Options) -> Result<bool> {
         writeln!(report, "{line}")?;
     }
     for line in worst_midpoints.iter() {
+        writeln!(report, "{line}")?;
+    }
+    writeln!(report, "\n## tails\n")?;
+    for line in tail_lines(&context, &plans) {
+        writeln!(report, "{line}")?;
+    }
+    writeln!(report, "\n## pin capacitance\n")?;
+    for line in &capacitances {
         writeln!(report, "{line}")?;
     }
     writeln!(report, "\n## gates\n")?;
@@ -524,8 +548,9 @@ impl Shares for crate::model::Thresholds {
     }
 }
 
-/// Settling time after the input ramp, from the kit's own delay and transition at that point;
-/// it only sizes the transient, and a window that does not close is retried longer.
+/// Settling time after the input ramp, from the kit's own delay and transition at that point.
+/// The SETTLE_MARGIN covers the slow tail of a series stack, which the kit tables do not show;
+/// a window that does not close within the period is run again with the period doubled.
 fn settle_estimate(plan: &CellPlan, input: &str, output: Option<&str>, slew: f64, load: f64) -> f64 {
     let mut longest: f64 = 0.0;
     if let Some(output) = output.and_then(|o| plan.kit_cell.pin(o)) {
@@ -535,7 +560,7 @@ fn settle_estimate(plan: &CellPlan, input: &str, output: Option<&str>, slew: f64
             }
         }
     }
-    (3.0 * longest.max(0.0) + 1.0) * 1e-9
+    (3.0 * longest.max(0.0) + SETTLE_MARGIN) * 1e-9
 }
 
 /// Every grid point and cell centre of an arc, for each of its states.
@@ -1091,8 +1116,9 @@ fn build_cell(context: &Session, plan: &CellPlan) -> Result<Cell> {
     Ok(cell)
 }
 
-/// Rise and fall pin capacitance (pF): input charge over swing, at the middle slew of the pin's
-/// grid and the smallest load, averaged over every state simulated there.
+/// Rise and fall pin capacitance (pF): charge delivered by the input source during its own ramp over
+/// the swing, at the middle slew of the pin's kit grid and the smallest load, averaged over every
+/// arc and hidden-power state of the pin.
 fn capacitance(context: &Session, plan: &CellPlan, pin: &str) -> Result<(f64, f64)> {
     let mut rises = Vec::new();
     let mut falls = Vec::new();
@@ -1124,6 +1150,71 @@ fn capacitance(context: &Session, plan: &CellPlan, pin: &str) -> Result<(f64, f6
     }
     let mean = |v: &[f64]| v.iter().sum::<f64>() / v.len() as f64;
     Ok((mean(&rises), mean(&falls)))
+}
+
+fn capacitance_rows(view: &str, kit_cell: &Cell, cell: &Cell) -> Vec<String> {
+    let femto = |value: Option<f64>| value.map_or("none".to_string(), |v| format!("{:.3}", v * 1e3));
+    cell.inputs()
+        .into_iter()
+        .map(|pin| {
+            let kit = kit_cell.pin(&pin.name);
+            format!(
+                "| {view} | {} | {} | {} | {} | {} | {} | {} | {} |",
+                cell.name,
+                pin.name,
+                femto(pin.rise_capacitance),
+                femto(kit.and_then(|k| k.rise_capacitance)),
+                femto(pin.fall_capacitance),
+                femto(kit.and_then(|k| k.fall_capacitance)),
+                femto(pin.capacitance),
+                femto(kit.and_then(|k| k.capacitance)),
+            )
+        })
+        .collect()
+}
+
+/// Charge beyond each window, per cell and view: the tail is what a longer window would add.
+fn tail_lines(context: &Session, plans: &[CellPlan]) -> Vec<String> {
+    let mut lines = vec![
+        "| view | cell | edges | tail charge summed (fC) | largest tail (fC) | its share of the window charge | at | median share |".to_string(),
+        "| --- | --- | --- | --- | --- | --- | --- | --- |".to_string(),
+    ];
+    for plan in plans {
+        let (view, name) = (&plan.view, &plan.kit_cell.name);
+        let mut tails = Vec::new();
+        for (key, record) in context.records.iter().filter(|(k, r)| &k.view == view && &k.cell == name && r.error.is_none()) {
+            for edge in &record.edges {
+                let window_charge = edge.supply / context.vdd;
+                let share = if window_charge.abs() > 0.0 { edge.tail / window_charge.abs() } else { f64::NAN };
+                let at = format!(
+                    "{} [{}] {} slew {:.4} ns load {:.5} pF",
+                    key.input,
+                    key.side,
+                    if edge.input_rise { "rise" } else { "fall" },
+                    f64::from_bits(key.slew),
+                    f64::from_bits(key.load)
+                );
+                tails.push((edge.tail * 1e3, share, at));
+            }
+        }
+        tails.sort_by(|a, b| a.2.cmp(&b.2));
+        let summed: f64 = tails.iter().map(|t| t.0).sum();
+        let largest = tails.iter().max_by(|a, b| a.0.total_cmp(&b.0));
+        let mut shares: Vec<f64> = tails.iter().map(|t| t.1).filter(|s| s.is_finite()).collect();
+        shares.sort_by(f64::total_cmp);
+        let median = gates::median(&shares).ok().flatten();
+        let percent = |value: Option<f64>| value.map_or("none".to_string(), |v| format!("{:.2} %", 100.0 * v));
+        lines.push(match largest {
+            Some((tail, share, at)) => format!(
+                "| {view} | {name} | {} | {summed:.3} | {tail:.4} | {} | {at} | {} |",
+                tails.len(),
+                percent(Some(*share)),
+                percent(median)
+            ),
+            None => format!("| {view} | {name} | 0 | none | none | none | no edge was measured | none |"),
+        });
+    }
+    lines
 }
 
 fn evaluate(context: &Session, plan: &CellPlan, cell: &Cell, accuracy: &Accuracy, histograms: &mut String, notes: &mut Vec<String>) -> Result<Vec<GateResult>> {
@@ -1464,7 +1555,7 @@ fn table_value_at(table: &Table, slew: f64, load: f64) -> f64 {
     tables::interpolate(table, slew, load)
 }
 
-const POINTS_HEADER: [&str; 13] = [
+const POINTS_HEADER: [&str; 15] = [
     "view",
     "cell",
     "input",
@@ -1477,6 +1568,8 @@ const POINTS_HEADER: [&str; 13] = [
     "bias_pj",
     "ground_charge_pc",
     "input_charge_pc",
+    "tail_pc",
+    "window_ns",
     "outputs",
 ];
 
@@ -1503,6 +1596,8 @@ fn points_csv(records: &HashMap<Key, Record>) -> Result<String> {
                 format!("{:.6e}", edge.bias),
                 format!("{:.6e}", edge.ground_charge),
                 format!("{:.6e}", edge.input_charge),
+                format!("{:.6e}", edge.tail),
+                format!("{:.6e}", edge.window_ns),
                 outputs.join(" "),
             ])?;
         }
@@ -1842,16 +1937,16 @@ mod tests {
         records.insert(key("plain", "cell_a", "A", &side, 0.5, 0.01), Record { error: Some("measure failed".into()), ..Default::default() });
         let text = points_csv(&records).unwrap();
         let mut reader = csv::Reader::from_reader(text.as_bytes());
-        assert_eq!(reader.headers().unwrap().len(), 13);
+        assert_eq!(reader.headers().unwrap().len(), POINTS_HEADER.len());
         let rows: Vec<csv::StringRecord> = reader.records().map(Result::unwrap).collect();
         assert_eq!(rows.len(), 2);
         for row in &rows {
-            assert_eq!(row.len(), 13, "{row:?}");
+            assert_eq!(row.len(), POINTS_HEADER.len(), "{row:?}");
             assert_eq!(&row[3], "B=1,C=0,D_N=1");
             assert_eq!(&row[2], "A");
         }
         assert_eq!(&rows[0][6], "rise");
-        assert_eq!(&rows[0][12], "Y:fall:2.500000e-1:1.250000e-1");
+        assert_eq!(&rows[0][POINTS_HEADER.len() - 1], "Y:fall:2.500000e-1:1.250000e-1");
     }
 
     fn point_record(edges: bool, error: Option<&str>) -> Record {

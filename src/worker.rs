@@ -3,20 +3,23 @@ use crate::measure::{self, Trace};
 use crate::ngspice::{Ngspice, Stream};
 use anyhow::{anyhow, bail, Context, Result};
 use serde::{Deserialize, Serialize};
+use std::collections::HashMap;
 use std::io::Write;
 use std::path::Path;
 use std::time::Instant;
 
 /// Time before the first edge, in s.
 const LEAD: f64 = 50e-12;
-/// Longer periods tried when an energy window does not close.
-const RETRIES: usize = 2;
+/// Largest time step of any transient, in s.
+const STEP_CAP: f64 = 50e-12;
+/// Times the period doubles when an energy window does not close.
+pub const DOUBLINGS: usize = 4;
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub enum JobKind {
     /// DC operating point with every input at the levels in `side`
     Dc,
-    /// rising then falling edge on `input` with the others held at `side`
+    /// falling, rising and falling edge on `input` with the others held at `side`; the last two are measured
     Edge,
 }
 
@@ -81,8 +84,12 @@ pub struct EdgeRecord {
     pub bias: f64,
     /// charge into VGND over the window, pC
     pub ground_charge: f64,
-    /// charge from the switching input's source, pC
+    /// charge from the switching input's source during its ramp, pC
     pub input_charge: f64,
+    /// charge above the DC leakage from the window end to the next edge, pC
+    pub tail: f64,
+    /// DC leakage of the state after the edge, VPWR and VPB, nA with ngspice's sign
+    pub leakage: f64,
     pub window_ns: f64,
 }
 
@@ -92,7 +99,7 @@ pub struct Record {
     pub error: Option<String>,
     pub levels: Vec<(String, f64)>,
     pub edges: Vec<EdgeRecord>,
-    pub retries: usize,
+    pub doublings: usize,
     pub transients: usize,
     pub seconds: f64,
 }
@@ -138,12 +145,13 @@ pub fn run(circuit_path: &Path, jobs_path: &Path, records_path: &Path) -> Result
     saved.push("i(vvgnd)".into());
     spice.run(&format!("save {}", saved[1..].join(" ")))?;
 
+    let mut leakages = Leakages::default();
     for job in &jobs {
         let clock = Instant::now();
         let mut record = Record { id: job.id, ..Default::default() };
         let result = match job.kind {
             JobKind::Dc => dc(&spice, &circuit, job, &mut record),
-            JobKind::Edge => edges(&spice, &circuit, job, &mut record),
+            JobKind::Edge => edges(&spice, &circuit, job, &mut leakages, &mut record),
         };
         if let Err(error) = result {
             writeln!(log, "job {}: {error:#}", job.id)?;
@@ -160,8 +168,8 @@ pub fn run(circuit_path: &Path, jobs_path: &Path, records_path: &Path) -> Result
     Ok(())
 }
 
-fn set_levels(spice: &Ngspice, circuit: &Circuit, job: &Job) -> Result<()> {
-    for (pin, high) in &job.side {
+fn set_levels(spice: &Ngspice, circuit: &Circuit, side: &[(String, bool)]) -> Result<()> {
+    for (pin, high) in side {
         let level = if *high { circuit.vdd } else { 0.0 };
         spice.run(&format!("alter @{}[pwl] = {}", decks::source(pin), decks::pwl_vector(&decks::constant(level))))?;
     }
@@ -169,7 +177,7 @@ fn set_levels(spice: &Ngspice, circuit: &Circuit, job: &Job) -> Result<()> {
 }
 
 fn dc(spice: &Ngspice, circuit: &Circuit, job: &Job, record: &mut Record) -> Result<()> {
-    set_levels(spice, circuit, job)?;
+    set_levels(spice, circuit, &job.side)?;
     spice.run("op")?;
     for pin in &circuit.outputs {
         let name = decks::node(pin);
@@ -180,18 +188,60 @@ fn dc(spice: &Ngspice, circuit: &Circuit, job: &Job, record: &mut Record) -> Res
     Ok(())
 }
 
-fn edges(spice: &Ngspice, circuit: &Circuit, job: &Job, record: &mut Record) -> Result<()> {
-    set_levels(spice, circuit, job)?;
+/// DC leakage of VPWR and VPB together, and of VPB alone, in A with ngspice's sign.
+#[derive(Clone, Copy, Debug)]
+struct Leakage {
+    supply: f64,
+    well: f64,
+}
+
+/// Operating points of the input states, solved at LEAKAGE_TOLERANCES. A state's leakage does not
+/// depend on the load or the slew, so each is solved once per session.
+#[derive(Default)]
+struct Leakages {
+    solved: HashMap<String, Leakage>,
+}
+
+impl Leakages {
+    fn get(&mut self, spice: &Ngspice, circuit: &Circuit, state: &[(String, bool)]) -> Result<Leakage> {
+        let key: Vec<String> = state.iter().map(|(pin, high)| format!("{pin}={}", u8::from(*high))).collect();
+        let key = key.join(",");
+        if let Some(leakage) = self.solved.get(&key) {
+            return Ok(*leakage);
+        }
+        set_levels(spice, circuit, state)?;
+        spice.run(&format!("option {}", decks::LEAKAGE_TOLERANCES))?;
+        let solved = spice.run("op");
+        spice.run(&format!("option {}", decks::TRANSIENT_TOLERANCES))?;
+        solved.with_context(|| format!("operating point of [{key}]"))?;
+        let read = |source: &str| spice.scalar(&format!("{source}#branch")).ok_or_else(|| anyhow!("no current of {source} at the operating point of [{key}]"));
+        let leakage = Leakage { supply: read("vvpwr")? + read("vvpb")?, well: read("vvpb")? };
+        spice.take_stream();
+        spice.run("destroy all")?;
+        self.solved.insert(key, leakage);
+        Ok(leakage)
+    }
+}
+
+fn edges(spice: &Ngspice, circuit: &Circuit, job: &Job, leakages: &mut Leakages, record: &mut Record) -> Result<()> {
+    let state = |high: bool| {
+        let mut state = job.side.clone();
+        state.push((job.input.clone(), high));
+        state
+    };
+    let after_fall = leakages.get(spice, circuit, &state(false))?;
+    let after_rise = leakages.get(spice, circuit, &state(true))?;
+    set_levels(spice, circuit, &job.side)?;
     for pin in &circuit.outputs {
         let value = if job.toggles.first() == Some(pin) || job.toggles.is_empty() { job.load } else { job.other_load };
         spice.run(&format!("alter {} = {:e}", decks::load(pin), value * 1e-12))?;
     }
     let mut period = job.period;
     let mut last = None;
-    for attempt in 0..=RETRIES {
-        record.retries = attempt;
+    for attempt in 0..=DOUBLINGS {
+        record.doublings = attempt;
         record.edges.clear();
-        match edge_pair(spice, circuit, job, period, record) {
+        match edge_sequence(spice, circuit, job, period, [after_fall, after_rise], record) {
             Ok(()) => return Ok(()),
             Err(error) => {
                 let retry = format!("{error:#}").contains("did not close");
@@ -204,81 +254,87 @@ fn edges(spice: &Ngspice, circuit: &Circuit, job: &Job, record: &mut Record) -> 
             }
         }
     }
-    Err(last.unwrap_or_else(|| anyhow!("no attempt ran")))
+    let error = last.unwrap_or_else(|| anyhow!("no attempt ran"));
+    Err(error.context(format!("after {} period doublings", record.doublings)))
 }
 
-fn edge_pair(spice: &Ngspice, circuit: &Circuit, job: &Job, period: f64, record: &mut Record) -> Result<()> {
+/// Rail that a pin settles at after the edge: the opposite one for a toggling output, else the
+/// nearer one to its level at the edge start.
+fn rail_after(level: f64, vdd: f64, toggles: bool) -> f64 {
+    let high = level >= vdd / 2.0;
+    if high != toggles { vdd } else { 0.0 }
+}
+
+fn edge_sequence(spice: &Ngspice, circuit: &Circuit, job: &Job, period: f64, leakage: [Leakage; 2], record: &mut Record) -> Result<()> {
     let vdd = circuit.vdd;
-    let first = LEAD;
-    let second = LEAD + period;
-    let stop = LEAD + 2.0 * period;
-    let ramp = decks::edge_pair(vdd, first, second, job.full_ramp);
+    let starts = decks::edge_starts(LEAD, period);
+    let stop = LEAD + 3.0 * period;
+    let ramp = decks::edge_sequence(vdd, LEAD, period, job.full_ramp);
     spice.run(&format!("alter @{}[pwl] = {}", decks::source(&job.input), decks::pwl_vector(&ramp)))?;
     let step = (job.full_ramp / 10.0).clamp(1e-12, 20e-12);
-    // a step cap of stop/400 keeps the Simpson (.measure) and trapezoid (callback) energies close
-    // enough for the measure agreement gate; stop/100 missed it by half again on slow edges
-    let largest = (job.full_ramp / 2.0).min(stop / 400.0).max(1e-13);
+    // the step cap keeps the Simpson (.measure) and trapezoid (callback) energies within the measure
+    // agreement gate; it follows the first period, because a doubled period's cap of 100 ps and
+    // more let a slow 72 fF output edge of nor4b_4 differ by 0.12 %
+    let largest = (job.full_ramp / 2.0).min(job.period / 200.0).min(STEP_CAP).max(1e-13);
     spice.run(&format!("tran {step:e} {stop:e} 0 {largest:e}"))?;
     record.transients += 1;
     let stream = spice.take_stream();
+    let timed = job.toggles.first().map(String::as_str);
 
-    let before: Vec<(String, f64)> = job
-        .toggles
-        .iter()
-        .map(|pin| Ok((pin.clone(), value_at(&stream, &format!("v({})", decks::node(pin)), first)?)))
-        .collect::<Result<_>>()?;
-    for (index, (start, end)) in [(first, second), (second, stop)].into_iter().enumerate() {
+    // the preconditioning edge must settle too, so that the measured rise starts from its end state
+    let trace_before = trace(&stream, circuit, job, timed, starts[0], starts[1])?;
+    let level = value_at(&stream, &output_name(circuit, timed), starts[0])?;
+    let rail = rail_after(level, vdd, timed.is_some());
+    measure::window(&trace_before, Some(rail), vdd, leakage[0].supply).context("preconditioning edge")?;
+
+    for (index, (start, end)) in [(starts[1], starts[2]), (starts[2], stop)].into_iter().enumerate() {
         let input_rise = index == 0;
-        let mut edge = EdgeRecord { input_rise, ..Default::default() };
-        let timed = job.toggles.first();
-        let trace = trace(&stream, circuit, job, timed.map(String::as_str), start, end)?;
-        let rail = match timed {
-            Some(pin) => {
-                let low_before = before.iter().find(|(p, _)| p == pin).map(|(_, v)| *v < vdd / 2.0).unwrap_or(true);
-                let rises = low_before == input_rise;
-                Some(if rises { vdd } else { 0.0 })
-            }
-            None => None,
-        };
-        let window = measure::window(&trace, rail, vdd)?;
+        let quiet = leakage[usize::from(input_rise)];
+        let mut edge = EdgeRecord { input_rise, leakage: quiet.supply * 1e9, ..Default::default() };
+        let trace = trace(&stream, circuit, job, timed, start, end)?;
+        let level = value_at(&stream, &output_name(circuit, timed), start)?;
+        let rail = rail_after(level, vdd, timed.is_some());
+        let window = measure::window(&trace, Some(rail), vdd, quiet.supply)?;
         let window_start = trace.time[window.start];
         let window_end = trace.time[window.end];
         edge.window_ns = (window_end - window_start) * 1e9;
 
         // second measure: callback samples
-        let supply = measure::supply_energy(&trace, window, vdd)?;
+        let supply = measure::supply_energy(&trace, window, vdd, quiet.supply)?;
         edge.supply = supply * 1e12;
         let mut load_charged = 0.0;
         for pin in &job.toggles {
-            let low_before = before.iter().find(|(p, _)| p == pin).map(|(_, v)| *v < vdd / 2.0).unwrap_or(true);
-            let rises = low_before == input_rise;
+            let before = value_at(&stream, &format!("v({})", decks::node(pin)), start)?;
+            let rises = before < vdd / 2.0;
             let (delay, transition) = timing(spice, job, vdd, pin, rises, input_rise, start)?;
             edge.outputs.push((pin.clone(), rises, delay, transition));
-            let load = if Some(pin) == timed { job.load } else { job.other_load };
+            let load = if Some(pin.as_str()) == timed { job.load } else { job.other_load };
             load_charged += 0.5 * load * 1e-12 * vdd * vdd;
         }
         edge.energy_stream = (supply - load_charged) * 1e12;
-        edge.input_charge = measure::input_charge(&trace, window) * 1e12;
-        edge.bias = -vdd * window_integral(&stream, "i(vvpb)", start, end, window.end)? * 1e12;
+        edge.input_charge = measure::ramp_charge(&trace, start + job.full_ramp)? * 1e12;
+        edge.tail = measure::tail_charge(&trace, window, quiet.supply)? * 1e12;
+        let well = window_integral(&stream, "i(vvpb)", start, end, window.end)?;
+        edge.bias = -vdd * (well - quiet.well * (window_end - window_start)) * 1e12;
         edge.ground_charge = window_integral(&stream, "i(vvgnd)", start, end, window.end)? * 1e12;
 
-        // first measure: .measure integ over the same window, static level by .measure avg
-        let static_from = trace.time[measure::static_start(&trace.time)];
+        // first measure: .measure integ over the same window, less the same DC leakage
         let tag = if input_rise { "r" } else { "f" };
-        let static_to = trace.time[trace.time.len() - 1];
         let mut integ = 0.0;
-        let mut quiet = 0.0;
         for source in ["vvpwr", "vvpb"] {
             spice.run(&format!("meas tran integ_{tag}_{source} integ i({source}) from={window_start:e} to={window_end:e}"))?;
-            spice.run(&format!("meas tran quiet_{tag}_{source} avg i({source}) from={static_from:e} to={static_to:e}"))?;
             integ += spice.scalar(&format!("integ_{tag}_{source}")).ok_or_else(|| anyhow!("measure integ_{tag}_{source} failed"))?;
-            quiet += spice.scalar(&format!("quiet_{tag}_{source}")).ok_or_else(|| anyhow!("measure quiet_{tag}_{source} failed"))?;
         }
-        let measured = -vdd * (integ - quiet * (window_end - window_start));
+        let measured = -vdd * (integ - quiet.supply * (window_end - window_start));
         edge.energy_measure = (measured - load_charged) * 1e12;
         record.edges.push(edge);
     }
     Ok(())
+}
+
+fn output_name(circuit: &Circuit, timed: Option<&str>) -> String {
+    let output = timed.or(circuit.outputs.first().map(String::as_str)).unwrap_or_default();
+    format!("v({})", decks::node(output))
 }
 
 fn timing(

@@ -10,5 +10,5 @@ vvgnd vgnd 0 0
 vvnb vnb 0 0
 {inputs}
 {loads}
-.option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.8e-09
+.option noinit klu method=gear chgtol=1e-16 trtol=0.15 {tolerances}
 .end

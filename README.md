@@ -77,7 +77,7 @@ signoff is a tool that the project needs and does not contain. It simulates the 
     signoff run signoff/plain.toml
     signoff run signoff/extracted.toml
 
-Each configuration includes its locked limits file (`signoff/plain.limits.toml`, `signoff/extracted.limits.toml`), which must equal the shared lock. A library is signed off only when the last line of its run is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is on the pending list, and is not a sign-off. `signoff/extracted.toml` also carries the fault entries: each applies a patch from `tests/faults/` (first lines: a deliberate test bug) to a copy of the project and expects its command to fail there and pass on a clean copy. `kss_res_low_cap_low` wires Kss to the res_low__cap_low files, and `zapcorn corners --sections Kss` must name Kss.
+Each configuration includes its locked limits file (`signoff/plain.limits.toml`, `signoff/extracted.limits.toml`), which must equal the shared lock. A library is signed off only when the last line of its run is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is on the pending list, and is not a sign-off. `signoff/extracted.toml` also carries the fault entries: each plants a deliberate test bug from `tests/faults/` (its first lines say so) in a copy of the project and expects its command to fail there and pass on a clean copy. `kss_res_low_cap_low` wires Kss to the res_low__cap_low files, and `zapcorn corners --sections Kss` must name Kss. `tail_as_leakage` takes 2.5 fJ off the extracted nor4b_4 Y fall_power from A in the written library, and `zapcorn independent` must miss case 2.
 
 ## Open items
 
@@ -85,8 +85,8 @@ Each configuration includes its locked limits file (`signoff/plain.limits.toml`,
 
 ## Continuous integration
 
-`.ci/run` installs what it needs, runs the tests, proves every corner with `zapcorn corners` and prints its CPU time, characterises both views afresh, runs both signoff configurations and prints the pending list, the CPU time used and the transient count. It fails when a test fails, a corner proof fails, a gate misses, a signoff run ends in neither `SIGNOFF PASS` nor `SIGNOFF OPEN`, or a pending row names an accuracy gate.
+`.ci/run` installs what it needs, runs the tests, proves every corner with `zapcorn corners` and prints its CPU time, characterises both views afresh, checks the written tables against the independent decks of `zapcorn independent`, runs both signoff configurations and prints the pending list, the CPU time used and the transient count. It fails when a test fails, a corner proof fails, a gate misses, an independent deck disagrees with the written tables, a signoff run ends in neither `SIGNOFF PASS` nor `SIGNOFF OPEN`, or a pending row names an accuracy gate.
 
 ## Results
 
-The first characterisation run, its figures and the Liberty it wrote for both views are in `doc/results/tt_first_cells.md`. The wiring of every corner as read from the installed kit, with the result of its proof, is in `doc/results/corners.md`. The first run of `zapcorn independent`, on the libraries and records of the base of its branch, is in `doc/results/independent_before.md`. The method is described in `doc/method.rst` and the design review in `doc/design_review.rst`.
+The first characterisation run, its figures and the Liberty it wrote for both views are in `doc/results/tt_first_cells.md`. The run with preconditioned edges, DC leakage and capacitance from each edge, its comparison with the first run and its libraries are in `doc/results/tt_preconditioned.md`. The wiring of every corner as read from the installed kit, with the result of its proof, is in `doc/results/corners.md`. The first run of `zapcorn independent`, on the libraries and records of the base of its branch, is in `doc/results/independent_before.md`. The method is described in `doc/method.rst` and the design review in `doc/design_review.rst`.

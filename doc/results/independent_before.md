@@ -1,6 +1,6 @@
 # Independent decks against run before
 
-`zapcorn independent --root /tmp/base --run before` was run on the libraries, extracted netlists and records that the characteriser wrote at commit 9fdca5f, the base of this branch. At that commit the rising input edge of every transient starts from the DC point and points.csv has no tail_pc or window_ns column. It ran 28 transient decks (27 points and one rerun of case 2 with a doubled hold) and 8 admittance decks in 231 CPU seconds and 54 s of wall time on 8 cores. 39 items agreed and 18 missed, and the command exited with status 1.
+`zapcorn independent --root /tmp/base --run before`, as built at commit be19ace, was run on the libraries, extracted netlists and records that the characteriser wrote at commit 9fdca5f, the base of this branch. At that commit the rising input edge of every transient starts from the DC point and points.csv has no tail_pc or window_ns column. It ran 28 transient decks (27 points and one rerun of case 2 with a doubled hold) and 8 admittance decks in 231 CPU seconds and 54 s of wall time on 8 cores. 39 items agreed and 18 missed, and the command exited with status 1. The decks of be19ace started a measured fall from the DC point with the input low. The decks now start every transient with the input high (doc/independent.rst, Edge sequence), so the fall figures below are not what the current command gives.
 
 ## Delay, transition and energy
 
@@ -50,7 +50,7 @@
 
 Case 1 agrees. Its deck holds A high for 7.5 ns before the measured fall, and the written cell_rise of 416.96 ps lies 1.1 % below the deck. Case 2 misses by 23.5 %. Its window did not close at a 6.02 ns hold, because the supply current of the extracted nor4b_4 keeps a tail of about 60 nA several nanoseconds after Y has fallen, and it closed after one doubling with a window of 8.47 ns, where the deck gives 13.20 fJ against the written 10.69 fJ.
 
-The hidden rise of B on the extracted nor4b_4 (state A&C&!D_N) misses by 1.78 fJ. The characteriser starts the rising edge from the DC point, and a rising edge from the DC point in the same decks gives −11.9 fJ up to the next ramp, while the deck precedes it with a falling edge and gives −9.28 fJ for every hold from 1 ns to 400 ns. The falling edge, which both precede with the opposite edge, agrees. The hidden rise of B2 on the plain a2bb2o_1 shows the same offset (−1.41 fJ written, −1.72 fJ in the deck) and stays inside the 0.5 fJ floor.
+The hidden rise of B on the extracted nor4b_4 (state A&C&!D_N) misses by 1.78 fJ. The characteriser of commit 9fdca5f started the rising edge from the DC point, while the deck precedes it with a falling edge. The hidden rise of B2 on the plain a2bb2o_1 shows the same offset (−1.41 fJ written, −1.72 fJ in the deck) and stays inside the 0.5 fJ floor.
 
 ## Pin capacitance
 
