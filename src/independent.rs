@@ -2631,7 +2631,8 @@ plain,sky130_fd_sc_hd__nor4b_4,A,\"B=1,C=0,D_N=1\",6.507430e-1,5.000000e-4,fall,
     fn the_committed_case_file_covers_both_cells_in_both_views() {
         let cases = read_cases(&Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/independent.toml")).unwrap();
         let decks: usize = cases.points.iter().map(|point| point.states.len() * point.edges.len()).sum();
-        assert!((20..=30).contains(&decks), "{decks} transient decks");
+        // each deck loads the models again, so the set stays small for CI
+        assert!((20..=40).contains(&decks), "{decks} transient decks");
         for view in VIEWS {
             for cell in ["sky130_fd_sc_hd__nor4b_4", "sky130_fd_sc_hd__a2bb2o_1"] {
                 let here = |point: &&Point| point.view == view && point.cell == cell;

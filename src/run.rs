@@ -307,7 +307,8 @@ pub fn characterise(options: Options) -> Result<bool> {
         writeln!(report, "{line}")?;
     }
     writeln!(report, "\n## tails\n")?;
-    for line in tail_lines(&context, &plans) {
+    let cells: Vec<(String, String)> = plans.iter().map(|plan| (plan.view.clone(), plan.kit_cell.name.clone())).collect();
+    for line in tail_lines(&context, &cells) {
         writeln!(report, "{line}")?;
     }
     writeln!(report, "\n## pin capacitance\n")?;
@@ -1174,13 +1175,12 @@ fn capacitance_rows(view: &str, kit_cell: &Cell, cell: &Cell) -> Vec<String> {
 }
 
 /// Charge beyond each window, per cell and view: the tail is what a longer window would add.
-fn tail_lines(context: &Session, plans: &[CellPlan]) -> Vec<String> {
+fn tail_lines(context: &Session, cells: &[(String, String)]) -> Vec<String> {
     let mut lines = vec![
         "| view | cell | edges | tail charge summed (fC) | largest tail (fC) | its share of the window charge | at | median share |".to_string(),
         "| --- | --- | --- | --- | --- | --- | --- | --- |".to_string(),
     ];
-    for plan in plans {
-        let (view, name) = (&plan.view, &plan.kit_cell.name);
+    for (view, name) in cells {
         let mut tails = Vec::new();
         for (key, record) in context.records.iter().filter(|(k, r)| &k.view == view && &k.cell == name && r.error.is_none()) {
             for edge in &record.edges {
@@ -1682,6 +1682,29 @@ mod tests {
             session.records.insert(key("plain", "cell_a", "A", side, 0.1, 0.01), record);
         }
         session
+    }
+
+    #[test]
+    fn the_largest_tail_is_named_in_either_order() {
+        let low = vec![("B".to_string(), false)];
+        let high = vec![("B".to_string(), true)];
+        let cells = [("plain".to_string(), "cell_a".to_string()), ("plain".to_string(), "cell_b".to_string())];
+        for (first, second) in [(0.002, 0.005), (0.005, 0.002)] {
+            let mut session = session_with(&[(low.clone(), 0.2, 0.05, 0.01), (high.clone(), 0.2, 0.05, 0.01)]);
+            for (side, tail) in [(&low, first), (&high, second)] {
+                let record = session.records.get_mut(&key("plain", "cell_a", "A", side, 0.1, 0.01)).unwrap();
+                for edge in &mut record.edges {
+                    edge.tail = tail;
+                    edge.supply = 0.018;
+                }
+            }
+            let lines = tail_lines(&session, &cells);
+            let larger = if first > second { "[B=0]" } else { "[B=1]" };
+            // 0.005 pC against a window charge of 0.018 pJ / 1.8 V = 0.01 pC
+            assert!(lines[2].starts_with("| plain | cell_a | 4 | 14.000 | 5.0000 | 50.00 % | A "), "{}", lines[2]);
+            assert!(lines[2].contains(larger) && lines[2].ends_with("| 35.00 % |"), "{}", lines[2]);
+            assert_eq!(lines[3], "| plain | cell_b | 0 | none | none | none | no edge was measured | none |");
+        }
     }
 
     fn two_state_arc() -> ArcPlan {

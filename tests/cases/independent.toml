@@ -124,6 +124,28 @@ when = "A2_N&B1&!B2"
 slew = 0.6
 edges = ["rise", "fall"]
 
+[[hidden_point]]
+name = "plain nor4b_4 D_N hidden"
+view = "plain"
+cell = "sky130_fd_sc_hd__nor4b_4"
+pin = "D_N"
+output = "Y"
+state = "A=1,B=0,C=0"
+when = "A&!B&!C"
+slew = 0.282311
+edges = ["rise", "fall"]
+
+[[hidden_point]]
+name = "extracted nor4b_4 D_N hidden"
+view = "extracted"
+cell = "sky130_fd_sc_hd__nor4b_4"
+pin = "D_N"
+output = "Y"
+state = "A=1,B=0,C=0"
+when = "A&!B&!C"
+slew = 0.282311
+edges = ["rise", "fall"]
+
 # pin capacitance against the admittance
 
 [[capacitance]]
