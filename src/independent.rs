@@ -37,26 +37,8 @@ pub const AC_FREQUENCY: f64 = 1e5;
 pub const BIAS_STEPS: usize = 37;
 pub const CAPACITANCE_PCT: f64 = 5.0;
 
-const DECK_TIME_LIMIT: Duration = Duration::from_secs(900);
 const POLL: Duration = Duration::from_millis(50);
 
-pub const POINTS_COLUMNS: [&str; 15] = [
-    "view",
-    "cell",
-    "input",
-    "side",
-    "slew_ns",
-    "load_pf",
-    "input_edge",
-    "energy_measure_pj",
-    "energy_stream_pj",
-    "bias_pj",
-    "ground_charge_pc",
-    "input_charge_pc",
-    "tail_pc",
-    "window_ns",
-    "outputs",
-];
 
 pub struct Options {
     /// folder whose build/ holds the libraries, the extracted netlists and the run records
@@ -1103,7 +1085,7 @@ fn same_value(a: f64, b: f64) -> bool {
 pub fn find_charge(text: &str, view: &str, cell: &str, input: &str, side: &str, slew: f64, load: f64, edge: Edge) -> Result<ChargeRow> {
     let mut reader = csv::Reader::from_reader(text.as_bytes());
     let header = reader.headers().context("points.csv has no header")?.clone();
-    let missing: Vec<&str> = POINTS_COLUMNS
+    let missing: Vec<&str> = crate::run::POINTS_HEADER
         .iter()
         .copied()
         .filter(|name| !header.iter().any(|column| column == *name))
@@ -1255,35 +1237,26 @@ fn start(program: &Path, simulation: &Simulation) -> Result<Child> {
     crate::jobs::spawn(&mut command, &simulation.folder)
 }
 
-/// Runs every simulation, `workers` at once; one that fails to start, exits with an error or
-/// runs past the limit gives an error.
-pub fn simulate(program: &Path, simulations: &[Simulation], workers: usize, limit: Duration) -> Vec<Result<()>> {
+/// Runs every simulation, `workers` at once; one that fails to start or exits with an error gives an error.
+pub fn simulate(program: &Path, simulations: &[Simulation], workers: usize) -> Vec<Result<()>> {
     let mut results: Vec<Option<Result<()>>> = simulations.iter().map(|_| None).collect();
-    let mut running: Vec<(usize, Child, Instant)> = Vec::new();
+    let mut running: Vec<(usize, Child)> = Vec::new();
     let mut next = 0;
     while next < simulations.len() || !running.is_empty() {
         while running.len() < workers.max(1) && next < simulations.len() {
             match start(program, &simulations[next]) {
-                Ok(child) => running.push((next, child, Instant::now())),
+                Ok(child) => running.push((next, child)),
                 Err(error) => results[next] = Some(Err(error)),
             }
             next += 1;
         }
         let mut index = 0;
         while index < running.len() {
-            let (position, child, started) = &mut running[index];
+            let (position, child) = &mut running[index];
             let deck = &simulations[*position].deck;
             let outcome = match crate::jobs::poll(child) {
                 Ok(Some(status)) if status.success() => Some(Ok(())),
                 Ok(Some(status)) => Some(Err(anyhow!("ngspice -b {deck} ended with {status}"))),
-                Ok(None) if started.elapsed() > limit => {
-                    let _ = child.kill();
-                    let _ = crate::jobs::wait(child);
-                    Some(Err(anyhow!(
-                        "ngspice -b {deck} was stopped after the time limit of {} s",
-                        limit.as_secs_f64()
-                    )))
-                }
                 Ok(None) => None,
                 Err(error) => Some(Err(error)),
             };
@@ -1562,7 +1535,7 @@ pub fn main(options: &Options) -> Result<bool> {
                 });
             }
         }
-        let outcomes = simulate(&options.ngspice, &simulations, options.workers, DECK_TIME_LIMIT);
+        let outcomes = simulate(&options.ngspice, &simulations, options.workers);
 
         for (slot, &i) in pending.iter().enumerate() {
             let run = &mut edges[i];
@@ -2693,7 +2666,7 @@ plain,sky130_fd_sc_hd__nor4b_4,A,\"B=1,C=0,D_N=1\",6.507430e-1,5.000000e-4,fall,
     }
 
     #[test]
-    fn a_missing_program_or_a_slow_one_fails() {
+    fn a_missing_or_failing_program_fails() {
         let folder = std::env::temp_dir().join(format!("zapcorn_independent_runner_{}", std::process::id()));
         std::fs::create_dir_all(&folder).unwrap();
         let simulation = |deck: &str| Simulation {
@@ -2702,7 +2675,7 @@ plain,sky130_fd_sc_hd__nor4b_4,A,\"B=1,C=0,D_N=1\",6.507430e-1,5.000000e-4,fall,
             log: format!("{deck}.log"),
             errors: format!("{deck}.err"),
         };
-        let results = simulate(Path::new("/nokit/bin/ngspice"), &[simulation("a.sp")], 1, Duration::from_secs(5));
+        let results = simulate(Path::new("/nokit/bin/ngspice"), &[simulation("a.sp")], 1);
         assert!(format!("{:#}", results[0].as_ref().unwrap_err()).contains("starting"));
 
         let script = |name: &str, body: &str| {
@@ -2712,21 +2685,15 @@ plain,sky130_fd_sc_hd__nor4b_4,A,\"B=1,C=0,D_N=1\",6.507430e-1,5.000000e-4,fall,
             std::fs::set_permissions(&path, std::fs::Permissions::from_mode(0o755)).unwrap();
             path
         };
-        let started = Instant::now();
-        let results = simulate(&script("slow", "sleep 5"), &[simulation("a.sp")], 1, Duration::from_millis(300));
-        assert!(results[0].as_ref().unwrap_err().to_string().contains("time limit"));
-        assert!(started.elapsed() < Duration::from_secs(4));
-
         let results = simulate(
             &script("fails", "exit 3"),
             &[simulation("a.sp"), simulation("b.sp")],
             2,
-            Duration::from_secs(5),
         );
         assert!(results
             .iter()
             .all(|result| result.as_ref().unwrap_err().to_string().contains("ended with")));
-        let results = simulate(&script("works", "exit 0"), &[simulation("a.sp")], 1, Duration::from_secs(5));
+        let results = simulate(&script("works", "exit 0"), &[simulation("a.sp")], 1);
         assert!(results[0].is_ok());
         std::fs::remove_dir_all(&folder).unwrap();
     }

@@ -1555,7 +1555,7 @@ fn table_value_at(table: &Table, slew: f64, load: f64) -> f64 {
     tables::interpolate(table, slew, load)
 }
 
-const POINTS_HEADER: [&str; 15] = [
+pub const POINTS_HEADER: [&str; 15] = [
     "view",
     "cell",
     "input",

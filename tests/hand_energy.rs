@@ -3,8 +3,9 @@
 // couples into VPWR through the gate overlap, about 7 fJ here, so internal energies are held to
 // a tenth of C*VDD^2/2 (16 fJ); a factor of 2 or a swapped edge misses by 80 fJ or more.
 
+mod common;
+
 use std::path::PathBuf;
-use std::process::Command;
 use zapcorn::decks::Circuit;
 use zapcorn::kit::{self, KitPaths};
 use zapcorn::worker::{Job, JobKind, Record};
@@ -51,20 +52,7 @@ fn run_inverter_edge() -> Record {
         slew_upper: 0.8,
         slew_derate: 1.0,
     };
-    std::fs::write(folder.join("circuit.json"), serde_json::to_string(&circuit).unwrap()).unwrap();
-    std::fs::write(folder.join("jobs.json"), serde_json::to_string(&vec![job]).unwrap()).unwrap();
-    let status = Command::new(env!("CARGO_BIN_EXE_zapcorn"))
-        .arg("worker")
-        .arg(folder.join("circuit.json"))
-        .arg(folder.join("jobs.json"))
-        .arg(folder.join("records.jsonl"))
-        .status()
-        .expect("worker starts");
-    assert!(status.success(), "worker failed; see {}", folder.display());
-    let text = std::fs::read_to_string(folder.join("records.jsonl")).unwrap();
-    let record: Record = serde_json::from_str(text.lines().next().expect("one record")).unwrap();
-    assert!(record.error.is_none(), "{:?}", record.error);
-    record
+    common::run_worker(&folder, &circuit, &[job]).remove(0)
 }
 
 #[test]

@@ -1,5 +1,4 @@
 use std::path::PathBuf;
-use std::time::Duration;
 
 use zapcorn::independent::{self, Edge, Levels, Method, Simulation, Transient, VDD};
 use zapcorn::model::Thresholds;
@@ -61,7 +60,7 @@ fn an_inverter_edge_through_the_ngspice_program() {
         log: "inv.log".into(),
         errors: "inv.err".into(),
     };
-    let outcome = independent::simulate(&PathBuf::from("ngspice"), &[simulation], 1, Duration::from_secs(60));
+    let outcome = independent::simulate(&PathBuf::from("ngspice"), &[simulation], 1);
     outcome[0].as_ref().expect("ngspice -b inv.sp");
 
     let log = std::fs::read_to_string(folder.join("inv.log")).unwrap();

@@ -3,8 +3,9 @@
 // states and after one that shares none, on plain nor4b_4 A falling with B = C = 0 and D_N = 1
 // (case 1 of the start-state fault, 1.5 ns and 0.5 fF).
 
+mod common;
+
 use std::path::{Path, PathBuf};
-use std::process::Command;
 use zapcorn::decks::Circuit;
 use zapcorn::kit::{self, KitPaths};
 use zapcorn::worker::{Job, JobKind, Record};
@@ -55,24 +56,7 @@ fn run_session(name: &str, jobs: &[Job]) -> Vec<Record> {
     let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("start_state").join(name);
     let _ = std::fs::remove_dir_all(&folder);
     std::fs::create_dir_all(&folder).unwrap();
-    let jobs: Vec<Job> = jobs.iter().enumerate().map(|(id, job)| Job { id, ..job.clone() }).collect();
-    std::fs::write(folder.join("circuit.json"), serde_json::to_string(&circuit(&folder)).unwrap()).unwrap();
-    std::fs::write(folder.join("jobs.json"), serde_json::to_string(&jobs).unwrap()).unwrap();
-    let status = Command::new(env!("CARGO_BIN_EXE_zapcorn"))
-        .arg("worker")
-        .arg(folder.join("circuit.json"))
-        .arg(folder.join("jobs.json"))
-        .arg(folder.join("records.jsonl"))
-        .status()
-        .expect("worker starts");
-    assert!(status.success(), "worker failed; see {}", folder.display());
-    let text = std::fs::read_to_string(folder.join("records.jsonl")).unwrap();
-    let records: Vec<Record> = text.lines().map(|line| serde_json::from_str(line).unwrap()).collect();
-    assert_eq!(records.len(), jobs.len());
-    for record in &records {
-        assert!(record.error.is_none(), "{name}: {:?}", record.error);
-    }
-    records
+    common::run_worker(&folder, &circuit(&folder), jobs)
 }
 
 /// Every measured figure of a record, for an exact comparison.

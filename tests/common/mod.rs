@@ -1,0 +1,26 @@
+use std::path::Path;
+use std::process::Command;
+use zapcorn::decks::Circuit;
+use zapcorn::worker::{Job, Record};
+
+/// Runs one worker session in `folder` and returns its records, one per job in order.
+pub fn run_worker(folder: &Path, circuit: &Circuit, jobs: &[Job]) -> Vec<Record> {
+    let jobs: Vec<Job> = jobs.iter().enumerate().map(|(id, job)| Job { id, ..job.clone() }).collect();
+    std::fs::write(folder.join("circuit.json"), serde_json::to_string(circuit).unwrap()).unwrap();
+    std::fs::write(folder.join("jobs.json"), serde_json::to_string(&jobs).unwrap()).unwrap();
+    let status = Command::new(env!("CARGO_BIN_EXE_zapcorn"))
+        .arg("worker")
+        .arg(folder.join("circuit.json"))
+        .arg(folder.join("jobs.json"))
+        .arg(folder.join("records.jsonl"))
+        .status()
+        .expect("worker starts");
+    assert!(status.success(), "worker failed; see {}", folder.display());
+    let text = std::fs::read_to_string(folder.join("records.jsonl")).unwrap();
+    let records: Vec<Record> = text.lines().map(|line| serde_json::from_str(line).unwrap()).collect();
+    assert_eq!(records.len(), jobs.len(), "records in {}", folder.display());
+    for record in &records {
+        assert!(record.error.is_none(), "{}: {:?}", folder.display(), record.error);
+    }
+    records
+}
