@@ -151,7 +151,7 @@ The period is
 
    period = full ramp + 3·D + 6 ns
 
-where D is the largest of the kit's cell_rise, cell_fall, rise_transition and fall_transition of that arc, interpolated at the point. D is zero at a hidden-power point, which has no arc. The 6 ns margin covers the slow tail of a series stack, which the kit's tables do not show. When any of the three windows does not close, the period is doubled and the whole transient is run again, at most four times, and a point that has still not settled is a failed point. A transient costs about the same at any period because the step cap below scales with it, while a doubling costs a whole transient.
+where D is the largest of the kit's cell_rise, cell_fall, rise_transition and fall_transition of that arc, interpolated at the point. D is zero at a hidden-power point, which has no arc. The 6 ns margin covers the slow tail of a series stack, which the kit's tables do not show. When any of the three windows does not close, the period is doubled and the whole transient is run again, at most four times, and a point that has still not settled is a failed point. A longer first period costs little, because the step cap below grows with it up to 50 ps, while a doubling costs a whole transient.
 
 The transient is ``tran STEP STOP 0 MAX``. STEP is the full ramp divided by 10, held between 1 ps and 20 ps. MAX is the smallest of half the full ramp, 1/200 of the first period and 50 ps, and at least 0.1 ps. The cap keeps the Simpson and trapezoid integrations of the two energy measures close enough for the measure agreement gate. It does not grow when the period is doubled, so a doubled transient takes more steps.
 

@@ -1,6 +1,6 @@
 # nor4b_4 and a2bb2o_1 at tt with preconditioned edges
 
-These figures come from run `default`, made by `.ci/run` in a clean clone of commit ebc673c with an empty HOME (`CI=true HOME=$(mktemp -d) bash .ci/run`), on an 8-core machine. Each transient now starts from the DC point with the input high and carries a preconditioning fall, the measured rise and the measured fall. The static current is the DC leakage of the state after the edge, the window has no maximum length, and pin capacitance comes from the charge of each input ramp (doc/method.rst). The corner is tt_025C_1v80 (1.80 V, 25 C). `tt_preconditioned.plain.lib` and `tt_preconditioned.extracted.lib` are the libraries that run wrote, copied without change. They are generated files, and their generator is `zapcorn run`. The first run, to which this one is compared, is doc/results/tt_first_cells.md.
+These figures come from run `default`, made by `.ci/run` in a clean clone of commit eec7080 with an empty HOME (`CI=true HOME=$(mktemp -d) bash .ci/run`), on an 8-core machine. Each transient now starts from the DC point with the input high and carries a preconditioning fall, the measured rise and the measured fall. The static current is the DC leakage of the state after the edge, the window has no maximum length, and pin capacitance comes from the charge of each input ramp (doc/method.rst). The corner is tt_025C_1v80 (1.80 V, 25 C). `tt_preconditioned.plain.lib` and `tt_preconditioned.extracted.lib` are the libraries that run wrote, copied without change. They are generated files, and their generator is `zapcorn run`. The first run, to which this one is compared, is doc/results/tt_first_cells.md.
 
 ## Sign-off
 
@@ -29,9 +29,9 @@ The input-pin groups carry 38.8 % (plain nor4b_4), 44.4 % (plain a2bb2o_1), 54.4
 
 ## Independent decks
 
-`zapcorn independent` ran 28 transient decks and 8 admittance decks (269 CPU seconds) on the libraries and records of this run, and all 57 items agreed. The report is doc/results/independent.md. Case 1 (plain nor4b_4, A falling with B = C = 0 and D_N = 1) is written as 425.4 ps at 1.5 ns and 0.5 fF and 368.6 ps at 1.0993 ns and 0.64 fF, against 421.5 and 368.5 ps from the decks. Case 2 (extracted nor4b_4, A rising, 0.6128 ns and 1.307 fF) is written as 13.19 fJ against 13.20 fJ from decks integrated by the trapezoidal method, where the first run wrote 10.69 fJ.
+`zapcorn independent` ran 32 transient decks and 8 admittance decks (254 CPU seconds) on the libraries and records of this run, and all 61 items agreed. The report is doc/results/independent.md. Case 1 (plain nor4b_4, A falling with B = C = 0 and D_N = 1) is written as 425.4 ps at 1.5 ns and 0.5 fF and 368.6 ps at 1.0993 ns and 0.64 fF, against 421.5 and 368.5 ps from the decks. Case 2 (extracted nor4b_4, A rising, 0.6128 ns and 1.307 fF) is written as 13.19 fJ against 13.20 fJ from decks integrated by the trapezoidal method, where the first run wrote 10.69 fJ.
 
-The first check of these libraries, made in the work tree before the decks took the high start, missed one item of 57. The hidden-power fall of B on the extracted nor4b_4 in state A&C&!D_N at 0.836 ns is written as 9.279 fJ, and decks that started from the DC point with B low gave 10.949 fJ. The start level is now part of both definitions (doc/independent.rst, Edge sequence).
+The first check of these libraries, made in the work tree before the decks took the high start and before the two D_N points joined the case file, missed one item of 57. The hidden-power fall of B on the extracted nor4b_4 in state A&C&!D_N at 0.836 ns is written as 9.279 fJ, and decks that started from the DC point with B low gave 10.949 fJ. The start level is now part of both definitions (doc/independent.rst, Edge sequence).
 
 ## Change against the first run
 
@@ -50,7 +50,7 @@ Entries are compared at the index points that both libraries hold, which are all
 | extracted | hidden power | 672 | 296 | 195 | 77 %, nor4b_4 D_N rise_power when A&!B&!C at 0.282 ns, 20.53 to 4.82 fJ |
 | extracted | capacitance | 24 | 21 | 9 | 13.3 %, nor4b_4 D_N fall_capacitance, 2.57 to 2.23 fF |
 
-No delay or transition moved by more than its bound. The largest output power moves are on nor4b_4 Y fall_power from A, where the first run took the stack tail for leakage, at entries near zero, where a small shift is a large share. The hidden-power rise of D_N with A = 1 and B = C = 0 fell by about three quarters, and the first run had started that edge from the DC point.
+No delay or transition moved by more than its bound. The largest output power moves are on nor4b_4 Y fall_power from A, where the first run took the stack tail for leakage, at entries near zero, where a small shift is a large share. The hidden-power rise of D_N with A = 1 and B = C = 0 fell by about three quarters, and the first run had started that edge from the DC point. The independent decks give 2.902 fJ (plain) and 4.808 fJ (extracted) for it at 0.282 ns, against 2.911 and 4.818 fJ written.
 
 ## Tails
 
@@ -84,14 +84,15 @@ Rise and fall now differ, in the same direction as the kit's. The first run wrot
 
 ## Order of jobs and cost
 
-`zapcorn run --jobs 3 --name jobs3` on the work tree at ebc673c wrote a points.csv byte-identical to that of this run, which had 8 workers, so the sharding did not change any record. The libraries of a run of the work tree with 8 workers were byte-identical to this run's.
+`zapcorn run --jobs 3 --name jobs3` on the work tree at ebc673c, whose characteriser sources are those of eec7080, wrote a points.csv byte-identical to that of this run, which had 8 workers, so the sharding did not change any record. The libraries of a run of the work tree with 8 workers (run `default` below) were byte-identical to this run's.
 
 | figure | first run | this run |
 | --- | --- | --- |
 | transients | 9,899 | 9,830 |
 | points whose period doubled | not reported | 355 of 9,456 |
-| circuit loads | 45 | 45, 402.5 s in all |
-| wall time of `zapcorn run` | 415 s | 472 s |
-| CPU time of the whole `.ci/run` | 2,341 s | 3,229 s |
+| circuit loads | 45, 514.5 s in all | 45, 300.4 s in all |
+| mean transient time | 0.160 s | 0.194 s |
+| wall time of `zapcorn run` | 415 s | 431 s |
+| CPU time of the whole `.ci/run` | 2,341 s | 3,387 s |
 
-The `.ci/run` total now also holds the corner proof, the independent decks and two fault entries. This CI run shared its cores with run jobs3, so its times are longer than the machine gives alone. The preconditioning edge is best seen on runs of the same machine without other load: run `before` of commit 9fdca5f (6 workers) spent 921 s in 9,899 transients at 0.093 s each, and run `default` of the work tree at ebc673c (8 workers) spent 1,769 s in 9,830 transients at 0.180 s each. A transient now holds three spans of one period where it held two, and a span costs about the same at any period because the step cap scales with the first period, so about one third of the new transient time, some 590 s, is the preconditioning span. The rest of the growth comes from the 6 ns margin of the period with its step cap, and from the doubled points.
+The `.ci/run` total now also holds the corner proof (423 s), the independent decks (254 s) and two fault entries. The first run's figures were taken in an earlier session, so the preconditioning edge is best seen on two runs of this session on the same machine: run `before` of commit 9fdca5f (6 workers) spent 921 s in 9,899 transients at 0.093 s each, and run `default` of the work tree at ebc673c (8 workers) spent 1,769 s in 9,830 transients at 0.180 s each. A transient now holds three spans of one period where it held two, and the step cap scales with the first period up to 50 ps, so the spans cost about the same and about one third of the new transient time, some 590 s, is the preconditioning span. This share is an estimate from the span count, not a separate run. The rest of the growth comes from the 6 ns margin of the period with its step cap, and from the doubled points.
