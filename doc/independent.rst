@@ -11,7 +11,7 @@ The characteriser's two energy measures share the window, the static current and
 Testbench
 ---------
 
-Every deck starts with its title line, loads ``.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt`` and includes the netlist of its view. The plain view includes the kit's ``sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice`` whole, and the extracted view includes ``build/extracted/CELL.spice``. The port order is read from the ``.subckt`` line of the cell, and a port that is no pin of the written cell fails the point. The temperature is 25 C.
+Every deck starts with its title line, loads ``.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt`` and includes the netlist of its view. The plain view includes the kit's ``sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice`` whole, and the extracted view includes ``build/extracted/CELL.spice``. The port order is read from the ``.subckt`` line of the cell by the project's netlist reader, and a port that is no pin of the written cell fails the point. The temperature is 25 C.
 
 .. list-table::
    :header-rows: 1

@@ -555,36 +555,9 @@ fn netlist_of(view: &View, view_name: &str, cell: &str) -> PathBuf {
 
 // netlists
 
-/// Port list of `.subckt CELL ...`, with `+` continuation lines and without parameters.
-pub fn subckt_ports(text: &str, cell: &str) -> Result<Vec<String>> {
-    let lines: Vec<&str> = text.lines().collect();
-    for (index, line) in lines.iter().enumerate() {
-        let mut words = line.split_whitespace();
-        let (Some(keyword), Some(name)) = (words.next(), words.next()) else {
-            continue;
-        };
-        if !keyword.eq_ignore_ascii_case(".subckt") || !name.eq_ignore_ascii_case(cell) {
-            continue;
-        }
-        let mut ports: Vec<String> = words.map(String::from).collect();
-        for next in &lines[index + 1..] {
-            match next.trim_start().strip_prefix('+') {
-                Some(rest) => ports.extend(rest.split_whitespace().map(String::from)),
-                None => break,
-            }
-        }
-        ports.retain(|port| !port.contains('=') && !port.eq_ignore_ascii_case("params:"));
-        if ports.is_empty() {
-            bail!("subcircuit {cell} has no ports");
-        }
-        return Ok(ports);
-    }
-    bail!("no .subckt {cell} line")
-}
-
 fn read_ports(path: &Path, cell: &Cell) -> Result<Vec<String>> {
     let text = std::fs::read_to_string(path).with_context(|| format!("cannot read netlist {}", path.display()))?;
-    let ports = subckt_ports(&text, &cell.name).with_context(|| format!("netlist {}", path.display()))?;
+    let ports = crate::kit::parse_subckt(&text, &cell.name).with_context(|| format!("netlist {}", path.display()))?.ports;
     for supply in SUPPLIES {
         if !ports.iter().any(|port| port == supply) {
             bail!("{} in {} has no port {supply}", cell.name, path.display());
@@ -1278,15 +1251,6 @@ pub fn simulate(program: &Path, simulations: &[Simulation], workers: usize) -> V
         .collect()
 }
 
-fn children_cpu_seconds() -> f64 {
-    let mut usage: libc::rusage = unsafe { std::mem::zeroed() };
-    if unsafe { libc::getrusage(libc::RUSAGE_CHILDREN, &mut usage) } != 0 {
-        return f64::NAN;
-    }
-    let time = |t: libc::timeval| t.tv_sec as f64 + t.tv_usec as f64 * 1e-6;
-    time(usage.ru_utime) + time(usage.ru_stime)
-}
-
 // the check
 
 struct EdgeRun {
@@ -1410,7 +1374,7 @@ pub fn main(options: &Options) -> Result<bool> {
         bail!("--jobs 0 runs nothing; give at least 1");
     }
     let began = Instant::now();
-    let cpu_before = children_cpu_seconds();
+    let cpu_before = crate::jobs::children_cpu_seconds();
     let accuracy = gates::read_accuracy(&options.accuracy)?;
     let cases = read_cases(&options.cases)?;
     let models = options.pdk_root.join("sky130A/libs.tech/combined/sky130.lib.spice");
@@ -1586,7 +1550,7 @@ pub fn main(options: &Options) -> Result<bool> {
         items.extend(capacitance_items(point, index, &sweep_preparation, &sweeps, &views, &points_text));
     }
 
-    let cpu = children_cpu_seconds() - cpu_before;
+    let cpu = crate::jobs::children_cpu_seconds() - cpu_before;
     let failed_decks = edges.iter().filter(|run| matches!(run.result, Some(Err(_)))).count()
         + sweeps.iter().filter(|sweep| matches!(sweep.result, Some(Err(_)))).count();
     let summary = Summary {
@@ -2446,20 +2410,6 @@ transition_rise     =  1.909891e-10 targ=  1.188642e-08 trig=  1.169543e-08\n";
         close(result.energy_fj, 180.0, 1e-3);
         let error = read_transient(&spec, LOG, &settled_data(&spec, VDD, 0.0)).unwrap_err();
         assert!(format!("{error:#}").contains("not a hidden-power state"), "{error:#}");
-    }
-
-    #[test]
-    fn ports_come_from_the_subckt_line() {
-        let text =
-            "* cells\n.subckt other A Y\n.ends\n.SUBCKT sky130_fd_sc_hd__a2bb2o_1 A1_N A2_N\n+ B1 B2 VGND VNB VPB VPWR X w=1\nX0 a b\n";
-        assert_eq!(
-            subckt_ports(text, "sky130_fd_sc_hd__a2bb2o_1").unwrap(),
-            ["A1_N", "A2_N", "B1", "B2", "VGND", "VNB", "VPB", "VPWR", "X"]
-        );
-        assert!(subckt_ports(text, "sky130_fd_sc_hd__nokit_1")
-            .unwrap_err()
-            .to_string()
-            .contains("no .subckt"));
     }
 
     #[test]

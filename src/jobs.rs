@@ -157,9 +157,39 @@ fn first_error(text: &str) -> Option<String> {
     tagged.or_else(|| lines.next().map(String::from))
 }
 
+fn usage_seconds(who: libc::c_int) -> f64 {
+    let mut usage: libc::rusage = unsafe { std::mem::zeroed() };
+    if unsafe { libc::getrusage(who, &mut usage) } != 0 {
+        return f64::NAN;
+    }
+    let time = |t: libc::timeval| t.tv_sec as f64 + t.tv_usec as f64 * 1e-6;
+    time(usage.ru_utime) + time(usage.ru_stime)
+}
+
+/// CPU seconds of the finished children of this process, NaN when the kernel does not answer.
+pub fn children_cpu_seconds() -> f64 {
+    usage_seconds(libc::RUSAGE_CHILDREN)
+}
+
+/// CPU seconds of this process and its finished children, NaN when the kernel does not answer.
+pub fn cpu_seconds() -> f64 {
+    usage_seconds(libc::RUSAGE_SELF) + children_cpu_seconds()
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn a_busy_child_adds_to_both_cpu_counts() {
+        let (children, total) = (children_cpu_seconds(), cpu_seconds());
+        assert!(children.is_finite() && total >= children, "{children} {total}");
+        let status = Command::new("sh").args(["-c", "i=0; while [ $i -lt 300000 ]; do i=$((i+1)); done"]).status().unwrap();
+        assert!(status.success());
+        let spent = children_cpu_seconds() - children;
+        assert!(spent > 0.05, "{spent} s");
+        assert!(cpu_seconds() - total >= spent * 0.99, "{}", cpu_seconds() - total);
+    }
 
     #[test]
     fn the_tagged_error_line_wins_over_ngspice_noise() {

@@ -734,7 +734,7 @@ pub fn main(options: &Options) -> Result<bool> {
         std::fs::write(path, text).with_context(|| format!("cannot write {}", path.display()))?;
         println!("report: {}", path.display());
     }
-    println!("cpu: {:.0} s for {} corners ({} bench sessions)", cpu_seconds(), results.len(), 2 * results.len());
+    println!("cpu: {:.0} s for {} corners ({} bench sessions)", crate::jobs::cpu_seconds(), results.len(), 2 * results.len());
     for failure in &failures {
         eprintln!("zapcorn corners: {failure}");
     }
@@ -1009,17 +1009,6 @@ pub fn report(results: &[SectionResult], config: &Config, options: &Options) -> 
         out.push('\n');
     }
     Ok(out)
-}
-
-/// CPU seconds of this process and its finished children.
-pub fn cpu_seconds() -> f64 {
-    let seconds = |who| {
-        let mut usage: libc::rusage = unsafe { std::mem::zeroed() };
-        unsafe { libc::getrusage(who, &mut usage) };
-        let time = |t: libc::timeval| t.tv_sec as f64 + t.tv_usec as f64 * 1e-6;
-        time(usage.ru_utime) + time(usage.ru_stime)
-    };
-    seconds(libc::RUSAGE_SELF) + seconds(libc::RUSAGE_CHILDREN)
 }
 
 #[cfg(test)]

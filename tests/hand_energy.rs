@@ -6,8 +6,6 @@
 mod common;
 
 use std::path::PathBuf;
-use zapcorn::decks::Circuit;
-use zapcorn::kit::{self, KitPaths};
 use zapcorn::worker::{Job, JobKind, Record};
 
 const CELL: &str = "sky130_fd_sc_hd__inv_1";
@@ -15,26 +13,10 @@ const LOAD_PF: f64 = 0.1;
 const VDD: f64 = 1.8;
 
 fn run_inverter_edge() -> Record {
-    let paths = KitPaths::from_env().expect("PDK_ROOT must name the kit");
     let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("hand_energy");
     let _ = std::fs::remove_dir_all(&folder);
     std::fs::create_dir_all(&folder).unwrap();
-    let subckt = kit::read_subckt(&paths.cell_spice, CELL).unwrap();
-    let netlist = folder.join("inv_1.spice");
-    std::fs::write(&netlist, &subckt.text).unwrap();
-
-    let circuit = Circuit {
-        view: "plain".into(),
-        corner: "tt_025C_1v80".into(),
-        cell: CELL.into(),
-        vdd: VDD,
-        temp: 25.0,
-        models: vec![format!(".lib \"{}\" tt", paths.model_lib.display())],
-        netlist,
-        ports: subckt.ports.clone(),
-        inputs: vec!["A".into()],
-        outputs: vec!["Y".into()],
-    };
+    let circuit = common::kit_circuit(&folder, CELL, &["A"], &["Y"]);
     let job = Job {
         id: 0,
         kind: JobKind::Edge,

@@ -11,7 +11,7 @@ fn an_inverter_edge_through_the_ngspice_program() {
     let kit = PathBuf::from(std::env::var_os("PDK_ROOT").expect("PDK_ROOT must name the kit"));
     let netlist = kit.join("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice");
     let text = std::fs::read_to_string(&netlist).expect("the kit's cell netlist");
-    let ports = independent::subckt_ports(&text, CELL).unwrap();
+    let ports = zapcorn::kit::parse_subckt(&text, CELL).unwrap().ports;
 
     let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("independent_deck");
     let _ = std::fs::remove_dir_all(&folder);

@@ -5,32 +5,10 @@
 
 mod common;
 
-use std::path::{Path, PathBuf};
-use zapcorn::decks::Circuit;
-use zapcorn::kit::{self, KitPaths};
+use std::path::PathBuf;
 use zapcorn::worker::{Job, JobKind, Record};
 
 const CELL: &str = "sky130_fd_sc_hd__nor4b_4";
-const VDD: f64 = 1.8;
-
-fn circuit(folder: &Path) -> Circuit {
-    let paths = KitPaths::from_env().expect("PDK_ROOT must name the kit");
-    let subckt = kit::read_subckt(&paths.cell_spice, CELL).unwrap();
-    let netlist = folder.join("nor4b_4.spice");
-    std::fs::write(&netlist, &subckt.text).unwrap();
-    Circuit {
-        view: "plain".into(),
-        corner: "tt_025C_1v80".into(),
-        cell: CELL.into(),
-        vdd: VDD,
-        temp: 25.0,
-        models: vec![format!(".lib \"{}\" tt", paths.model_lib.display())],
-        netlist,
-        ports: subckt.ports.clone(),
-        inputs: ["A", "B", "C", "D_N"].map(String::from).to_vec(),
-        outputs: vec!["Y".into()],
-    }
-}
 
 fn job(input: &str, side: &[(&str, bool)], toggles: bool, slew: f64, load: f64, period: f64) -> Job {
     Job {
@@ -56,7 +34,7 @@ fn run_session(name: &str, jobs: &[Job]) -> Vec<Record> {
     let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("start_state").join(name);
     let _ = std::fs::remove_dir_all(&folder);
     std::fs::create_dir_all(&folder).unwrap();
-    common::run_worker(&folder, &circuit(&folder), jobs)
+    common::run_worker(&folder, &common::kit_circuit(&folder, CELL, &["A", "B", "C", "D_N"], &["Y"]), jobs)
 }
 
 /// Every measured figure of a record, for an exact comparison.

@@ -1,7 +1,28 @@
 use std::path::Path;
 use std::process::Command;
 use zapcorn::decks::Circuit;
+use zapcorn::kit::{self, KitPaths};
 use zapcorn::worker::{Job, Record};
+
+/// A plain-view tt circuit of a kit cell, its subcircuit copied into `folder`.
+pub fn kit_circuit(folder: &Path, cell: &str, inputs: &[&str], outputs: &[&str]) -> Circuit {
+    let paths = KitPaths::from_env().expect("PDK_ROOT must name the kit");
+    let subckt = kit::read_subckt(&paths.cell_spice, cell).unwrap();
+    let netlist = folder.join(format!("{cell}.spice"));
+    std::fs::write(&netlist, &subckt.text).unwrap();
+    Circuit {
+        view: "plain".into(),
+        corner: "tt_025C_1v80".into(),
+        cell: cell.into(),
+        vdd: 1.8,
+        temp: 25.0,
+        models: vec![format!(".lib \"{}\" tt", paths.model_lib.display())],
+        netlist,
+        ports: subckt.ports,
+        inputs: inputs.iter().map(|pin| pin.to_string()).collect(),
+        outputs: outputs.iter().map(|pin| pin.to_string()).collect(),
+    }
+}
 
 /// Runs one worker session in `folder` and returns its records, one per job in order.
 pub fn run_worker(folder: &Path, circuit: &Circuit, jobs: &[Job]) -> Vec<Record> {
