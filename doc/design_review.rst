@@ -141,7 +141,7 @@ A third reading ran the project as a new user would, in a clean clone with an em
 Second round
 ------------
 
-The first run and a probe with plain ngspice decks written apart from the project showed two faults in the measurement, and a reading of the changed plan found a fault in its window rule. Each row names the test or run that now covers it. Runs ``before`` and ``default`` are described in doc/results/tt_preconditioned.md.
+The first run and a probe with plain ngspice decks written apart from the project showed two faults in the measurement, and a reading of the changed plan found a fault in its window rule. Each row names the test or run that now covers it. Runs ``before`` and ``default`` are described in doc/results/tt_preconditioned.md. The figures of each failing case are those of the second round of the zapcorn design review, and the first run is that of doc/results/tt_first_cells.md.
 
 .. list-table::
    :header-rows: 1

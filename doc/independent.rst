@@ -110,7 +110,7 @@ Energy agrees within the larger of ``[unseen_energy] pct`` and ``floor_fj``, del
 Admittance sweep
 ----------------
 
-The quasi-static input capacitance is measured with the input's DC bias stepped from 0 to VDD in 37 steps. At each bias an ``ac`` at 100 kHz gives C(v) = −imag(I(source)) / (2π f), and the mean of C over the bias by the trapezoid rule is the deck figure. The output carries the smallest load index. An ``op`` at both ends of the bias checks that the state is held (the output keeps its level) or switching, as the case file says. On the plain nor4b_4, A gives 8.119 fF with B = C = 0 and D_N = 1 (switching) and 7.275 fF with B = 1 (held) (doc/results/tt_preconditioned.md), so the 5 % bound separates the two states and catches a factor of 2.
+The quasi-static input capacitance is measured with the input's DC bias stepped from 0 to VDD in 37 steps. At each bias an ``ac`` at 100 kHz gives C(v) = −imag(I(source)) / (2π f), and the mean of C over the bias by the trapezoid rule is the deck figure. The output carries the smallest load index. An ``op`` at both ends of the bias checks that the state is held (the output keeps its level) or switching, as the case file says. On the plain nor4b_4, A gives 8.119 fF with B = C = 0 and D_N = 1 (switching) and 7.275 fF with B = 1 (held) in the check of doc/results/independent.md, so the 5 % bound separates the two states and catches a factor of 2.
 
 points.csv must hold every column of the current record: view, cell, input, side, slew_ns, load_pf, input_edge, energy_measure_pj, energy_stream_pj, bias_pj, ground_charge_pc, input_charge_pc, tail_pc, window_ns and outputs. A missing column or a missing row fails the item.
 

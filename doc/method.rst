@@ -199,7 +199,7 @@ T is the window length. ngspice gives the current of a source that delivers powe
 
 The supply is VPWR and VPB together. The n-well of every cell is tied to VPWR where the cell is used, and in both views the VPB source carries the charge that an input edge couples into the well through the pfet gates. On the extracted nor4b_4 at 0.01 ns and 0.5 fF, the rising A edge that makes Y fall draws −6.4 fJ from VPWR and 20.2 fJ from VPB, and the kit's figure for that event (see Gates) is 12.5 fJ. Run ``default`` of doc/results/tt_first_cells.md reports the kit power median that VPWR alone would give: 33.0 % (nor4b_4) and 15.1 % (a2bb2o_1) on the extracted view, against 5.2 % and 7.0 % with both sources. The VPB share of each edge is still recorded apart (field bias).
 
-Pin capacitance is taken from each input edge on its own: the charge that the switching input's source delivers during its ramp, divided by VDD for the rising edge (rise_capacitance) and by −VDD for the falling edge (fall_capacitance). capacitance is their mean. A charge taken over the whole settled window would give both edges the same value, because the input charge of a full cycle sums to zero, and the first run wrote 7.334 and 7.332 fF for plain nor4b_4 A in that way. The capacitances are measured at the middle slew of the kit grid of each arc and hidden-power state of the pin (index n/2, counted from 0) and at the smallest load index, and averaged over every state of the pin: the sensitizing states of each of its arcs and its hidden-power states. During a fast ramp the output has not yet moved, so the Miller charge of a switching state comes after the ramp, and the rise and fall values differ. At slow ramps both approach the quasi-static charge that an AC admittance swept over the input bias gives, and ``zapcorn independent`` compares them at the largest slew of one pin of each cell (doc/independent.rst).
+Pin capacitance is taken from each input edge on its own: the charge that the switching input's source delivers during its ramp, divided by VDD for the rising edge (rise_capacitance) and by −VDD for the falling edge (fall_capacitance). capacitance is their mean. A charge taken over the whole settled window would give both edges the same value, because the input charge of a full cycle sums to zero, and the first run (doc/results/tt_first_cells.md) wrote 7.334 and 7.332 fF for plain nor4b_4 A in that way. The capacitances are measured at the middle slew of the kit grid of each arc and hidden-power state of the pin (index n/2, counted from 0) and at the smallest load index, and averaged over every state of the pin: the sensitizing states of each of its arcs and its hidden-power states. During a fast ramp the output has not yet moved, so the Miller charge of a switching state comes after the ramp, and the rise and fall values differ. At slow ramps both approach the quasi-static charge that an AC admittance swept over the input bias gives, and ``zapcorn independent`` compares them at the largest slew of one pin of each cell (doc/independent.rst).
 
 Each job leaves one record in ``records.jsonl``, which holds the number of period doublings and these fields for each of its two measured edges, in pJ, pC and ns.
 

@@ -80,7 +80,7 @@ Written rise_capacitance and fall_capacitance come from the ramp charge at the m
 | a2bb2o_1 | B1 | 1.511 | 1.532 | 1.484 | 1.450 | 1.498 | 1.491 |
 | a2bb2o_1 | B2 | 1.473 | 1.597 | 1.451 | 1.534 | 1.462 | 1.566 |
 
-Rise and fall now differ, in the same direction as the kit's. The first run wrote 7.334 and 7.332 fF for plain nor4b_4 A. The plain view's capacitance is 16 % to 44 % below the kit's, as its netlist has no wiring capacitance, and the run report gives its table too.
+Rise and fall now differ, in the same direction as the kit's. The first run wrote 7.334 and 7.332 fF for plain nor4b_4 A (tt_first_cells.plain.lib). The plain view's capacitance is 16 % to 44 % below the kit's, as its netlist has no wiring capacitance, and the run report gives its table too.
 
 ## Order of jobs and cost
 
