@@ -1058,7 +1058,7 @@ fn same_value(a: f64, b: f64) -> bool {
 pub fn find_charge(text: &str, view: &str, cell: &str, input: &str, side: &str, slew: f64, load: f64, edge: Edge) -> Result<ChargeRow> {
     let mut reader = csv::Reader::from_reader(text.as_bytes());
     let header = reader.headers().context("points.csv has no header")?.clone();
-    let missing: Vec<&str> = crate::run::POINTS_HEADER
+    let missing: Vec<&str> = crate::execute::POINTS_HEADER
         .iter()
         .copied()
         .filter(|name| !header.iter().any(|column| column == *name))

@@ -365,12 +365,55 @@ fn timing(
         to * vdd,
         sense(output_rise)
     ))?;
-    let delay = spice.scalar(&format!("delay_{tag}")).ok_or_else(|| anyhow!("delay measure of {pin} failed"))?;
-    let slew = spice.scalar(&format!("slew_{tag}")).ok_or_else(|| anyhow!("slew measure of {pin} failed"))?;
-    if delay <= 0.0 || slew <= 0.0 {
-        bail!("{pin}: delay {delay:e} s or slew {slew:e} s is not positive");
-    }
+    let delay = spice.scalar(&format!("delay_{tag}"));
+    let slew = spice.scalar(&format!("slew_{tag}"));
+    let (delay, slew) = edge_timing(pin, delay, slew)?;
     Ok((delay * 1e9, slew * 1e9 / job.slew_derate))
+}
+
+/// Delay and transition of one output edge, in s. A slow ramp into a light load can carry the
+/// output past its threshold before the input gets there, and that negative delay is kept as
+/// measured, because Liberty and OpenSTA take it. A missing crossing voids the point.
+pub fn edge_timing(pin: &str, delay: Option<f64>, slew: Option<f64>) -> Result<(f64, f64)> {
+    let delay = delay.ok_or_else(|| anyhow!("delay measure of {pin} failed"))?;
+    let slew = slew.ok_or_else(|| anyhow!("slew measure of {pin} failed"))?;
+    if !delay.is_finite() {
+        bail!("{pin}: delay {delay:e} s is not finite");
+    }
+    if !(slew.is_finite() && slew > 0.0) {
+        bail!("{pin}: slew {slew:e} s is not positive");
+    }
+    Ok((delay, slew))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn a_negative_delay_is_kept_as_measured() {
+        let (delay, slew) = edge_timing("Y", Some(-4.017e-12), Some(1.648e-10)).unwrap();
+        assert_eq!(delay, -4.017e-12);
+        assert_eq!(slew, 1.648e-10);
+    }
+
+    #[test]
+    fn a_missing_crossing_voids_the_point() {
+        let error = edge_timing("Y", None, Some(1.648e-10)).unwrap_err().to_string();
+        assert!(error.contains("delay measure of Y failed"), "{error}");
+        let error = edge_timing("Y", Some(2.0e-11), None).unwrap_err().to_string();
+        assert!(error.contains("slew measure of Y failed"), "{error}");
+    }
+
+    #[test]
+    fn a_transition_must_be_positive() {
+        for slew in [0.0, -1e-12, f64::NAN] {
+            assert!(edge_timing("Y", Some(2.0e-11), Some(slew)).is_err(), "{slew}");
+        }
+        assert!(edge_timing("Y", Some(f64::INFINITY), Some(1e-10)).is_err());
+        // just inside the limit
+        assert!(edge_timing("Y", Some(0.0), Some(1e-18)).is_ok());
+    }
 }
 
 /// Trapezoid integral of one streamed column from `start` over the first `samples` intervals.

@@ -1,0 +1,224 @@
+use crate::arcs::{self, ArcState};
+use crate::model::{Cell, Pin, Power, Table, Timing};
+use crate::plan::{key, ArcPlan, CellPlan, HiddenPlan, Session};
+use crate::tables;
+use anyhow::{bail, Context, Result};
+
+/// Values at one point of an arc: worst delay and transition per output edge and mean energies.
+#[derive(Clone, Copy, Debug, Default)]
+pub(crate) struct ArcPoint {
+    pub(crate) rise_delay: f64,
+    pub(crate) fall_delay: f64,
+    pub(crate) rise_transition: f64,
+    pub(crate) fall_transition: f64,
+    pub(crate) rise_energy: f64,
+    pub(crate) fall_energy: f64,
+    pub(crate) rise_energy_stream: f64,
+    pub(crate) fall_energy_stream: f64,
+    /// the VPB share of the mean energies
+    pub(crate) rise_well: f64,
+    pub(crate) fall_well: f64,
+}
+
+pub(crate) fn arc_point(context: &Session, view: &str, cell: &str, arc: &ArcPlan, slew: f64, load: f64) -> Option<ArcPoint> {
+    let mut point = ArcPoint::default();
+    let (mut rises, mut falls) = (0.0, 0.0);
+    for state in &arc.states {
+        let record = context.records.get(&key(view, cell, &arc.input, &state.side, slew, load))?;
+        if record.error.is_some() {
+            return None;
+        }
+        for edge in &record.edges {
+            let (_, output_rise, delay, transition) = edge.outputs.iter().find(|o| o.0 == arc.output)?.clone();
+            if output_rise {
+                point.rise_delay = point.rise_delay.max(delay);
+                point.rise_transition = point.rise_transition.max(transition);
+                point.rise_energy += edge.energy_measure;
+                point.rise_energy_stream += edge.energy_stream;
+                point.rise_well += edge.bias;
+                rises += 1.0;
+            } else {
+                point.fall_delay = point.fall_delay.max(delay);
+                point.fall_transition = point.fall_transition.max(transition);
+                point.fall_energy += edge.energy_measure;
+                point.fall_energy_stream += edge.energy_stream;
+                point.fall_well += edge.bias;
+                falls += 1.0;
+            }
+        }
+    }
+    if rises == 0.0 || falls == 0.0 {
+        return None;
+    }
+    point.rise_energy /= rises;
+    point.fall_energy /= falls;
+    point.rise_energy_stream /= rises;
+    point.fall_energy_stream /= falls;
+    point.rise_well /= rises;
+    point.fall_well /= falls;
+    Some(point)
+}
+
+/// Energies of one hidden-power point by input edge: first measure, second measure and VPB share.
+#[derive(Clone, Copy, Debug)]
+pub(crate) struct HiddenPoint {
+    pub(crate) rise: f64,
+    pub(crate) fall: f64,
+    pub(crate) rise_stream: f64,
+    pub(crate) fall_stream: f64,
+    pub(crate) rise_well: f64,
+    pub(crate) fall_well: f64,
+}
+
+pub(crate) fn hidden_point(context: &Session, view: &str, cell: &str, hidden: &HiddenPlan, slew: f64) -> Option<HiddenPoint> {
+    let record = context.records.get(&key(view, cell, &hidden.state.input, &hidden.state.side, slew, hidden.load))?;
+    if record.error.is_some() || record.edges.len() != 2 {
+        return None;
+    }
+    let rise = record.edges.iter().find(|e| e.input_rise)?;
+    let fall = record.edges.iter().find(|e| !e.input_rise)?;
+    Some(HiddenPoint {
+        rise: rise.energy_measure,
+        fall: fall.energy_measure,
+        rise_stream: rise.energy_stream,
+        fall_stream: fall.energy_stream,
+        rise_well: rise.bias,
+        fall_well: fall.bias,
+    })
+}
+
+pub(crate) type Quantity = fn(&ArcPoint) -> f64;
+
+pub(crate) const QUANTITIES: [(&str, Quantity, bool); 6] = [
+    ("cell_rise", |p| p.rise_delay, true),
+    ("cell_fall", |p| p.fall_delay, true),
+    ("rise_transition", |p| p.rise_transition, true),
+    ("fall_transition", |p| p.fall_transition, true),
+    ("rise_power", |p| p.rise_energy, false),
+    ("fall_power", |p| p.fall_energy, false),
+];
+
+pub(crate) fn arc_table(context: &Session, plan: &CellPlan, arc: &ArcPlan, quantity: Quantity, template: &str, slews: &[f64], loads: &[f64]) -> Result<Table> {
+    tables::build_table(template, slews, loads, |i, j| {
+        arc_point(context, &plan.view, &plan.kit_cell.name, arc, slews[i], loads[j]).map(|p| quantity(&p))
+    })
+    .with_context(|| format!("{} {} {} to {}", plan.view, plan.kit_cell.name, arc.input, arc.output))
+}
+
+
+pub(crate) fn build_cell(context: &Session, plan: &CellPlan) -> Result<Cell> {
+    let kit_cell = &plan.kit_cell;
+    let mut cell = Cell {
+        name: kit_cell.name.clone(),
+        area: kit_cell.area,
+        cell_footprint: kit_cell.cell_footprint.clone(),
+        pg_pins: kit_cell.pg_pins.clone(),
+        pins: Vec::new(),
+    };
+    let power_template = |pin: &Pin, two: bool| -> String {
+        pin.power
+            .iter()
+            .find_map(|p| p.rise_power.as_ref().or(p.fall_power.as_ref()).map(|t| t.template.clone()))
+            .unwrap_or_else(|| if two { "power_outputs_1".into() } else { "power_inputs_1".into() })
+    };
+    for kit_pin in &kit_cell.pins {
+        let mut pin = Pin {
+            name: kit_pin.name.clone(),
+            direction: kit_pin.direction.clone(),
+            function: kit_pin.function.clone(),
+            three_state: kit_pin.three_state.clone(),
+            related_power_pin: kit_pin.related_power_pin.clone(),
+            related_ground_pin: kit_pin.related_ground_pin.clone(),
+            ..Default::default()
+        };
+        if kit_pin.direction == "input" {
+            let (rise, fall) = capacitance(context, plan, &kit_pin.name)?;
+            pin.rise_capacitance = Some(rise);
+            pin.fall_capacitance = Some(fall);
+            pin.capacitance = Some(0.5 * (rise + fall));
+            pin.max_transition = plan
+                .hidden
+                .iter()
+                .filter(|h| h.state.input == kit_pin.name)
+                .flat_map(|h| h.slews.last().copied())
+                .chain(plan.arcs.iter().filter(|a| a.input == kit_pin.name).flat_map(|a| a.slews.last().copied()))
+                .reduce(f64::max);
+            let template = power_template(kit_pin, false);
+            for hidden in plan.hidden.iter().filter(|h| h.state.input == kit_pin.name) {
+                let point = |i: usize| hidden_point(context, &plan.view, &kit_cell.name, hidden, hidden.slews[i]);
+                let rise = tables::build_table(&template, &hidden.slews, &[], |i, _| point(i).map(|p| p.rise))?;
+                let fall = tables::build_table(&template, &hidden.slews, &[], |i, _| point(i).map(|p| p.fall))?;
+                pin.power.push(Power {
+                    related_pin: None,
+                    when: Some(arcs::when_string(&hidden.state.side)),
+                    rise_power: Some(rise),
+                    fall_power: Some(fall),
+                });
+            }
+        } else {
+            let template = power_template(kit_pin, true);
+            for arc in plan.arcs.iter().filter(|a| a.output == kit_pin.name) {
+                let kit_timing = kit_pin.timing.iter().find(|t| t.related_pin == arc.input);
+                let delay_template = kit_timing
+                    .and_then(|t| t.cell_rise.as_ref().or(t.cell_fall.as_ref()))
+                    .map(|t| t.template.clone())
+                    .unwrap_or_else(|| "del_1_7_7".into());
+                let states: Vec<&ArcState> = arc.states.iter().collect();
+                let sense = arcs::timing_sense(&states)?;
+                let table = |n: usize| arc_table(context, plan, arc, QUANTITIES[n].1, &delay_template, &arc.slews, &arc.loads);
+                pin.timing.push(Timing {
+                    related_pin: arc.input.clone(),
+                    timing_sense: sense.to_string(),
+                    timing_type: "combinational".into(),
+                    when: None,
+                    cell_rise: Some(table(0)?),
+                    cell_fall: Some(table(1)?),
+                    rise_transition: Some(table(2)?),
+                    fall_transition: Some(table(3)?),
+                });
+                let rise = arc_table(context, plan, arc, QUANTITIES[4].1, &template, &arc.slews, &arc.loads)?;
+                let fall = arc_table(context, plan, arc, QUANTITIES[5].1, &template, &arc.slews, &arc.loads)?;
+                pin.power.push(Power { related_pin: Some(arc.input.clone()), when: None, rise_power: Some(rise), fall_power: Some(fall) });
+                pin.max_capacitance = arc.loads.last().copied().map(|l| pin.max_capacitance.map_or(l, |m: f64| m.min(l)));
+            }
+        }
+        cell.pins.push(pin);
+    }
+    Ok(cell)
+}
+
+/// Rise and fall pin capacitance (pF): charge delivered by the input source during its own ramp over
+/// the swing, at the middle slew of the pin's kit grid and the smallest load, averaged over every
+/// arc and hidden-power state of the pin.
+pub(crate) fn capacitance(context: &Session, plan: &CellPlan, pin: &str) -> Result<(f64, f64)> {
+    let mut rises = Vec::new();
+    let mut falls = Vec::new();
+    let mut pick = |side: &[(String, bool)], slew: f64, load: f64| {
+        if let Some(record) = context.records.get(&key(&plan.view, &plan.kit_cell.name, pin, side, slew, load)) {
+            if record.error.is_none() {
+                for edge in &record.edges {
+                    if edge.input_rise {
+                        rises.push(edge.input_charge / context.vdd);
+                    } else {
+                        falls.push(-edge.input_charge / context.vdd);
+                    }
+                }
+            }
+        }
+    };
+    for hidden in plan.hidden.iter().filter(|h| h.state.input == pin) {
+        let slew = hidden.kit_slews[hidden.kit_slews.len() / 2];
+        pick(&hidden.state.side, slew, hidden.load);
+    }
+    for arc in plan.arcs.iter().filter(|a| a.input == pin) {
+        let slew = arc.kit_slews[arc.kit_slews.len() / 2];
+        for state in &arc.states {
+            pick(&state.side, slew, arc.kit_loads[0]);
+        }
+    }
+    if rises.is_empty() || falls.is_empty() {
+        bail!("{} {}: no simulated point gives the capacitance of pin {pin}", plan.view, plan.kit_cell.name);
+    }
+    let mean = |v: &[f64]| v.iter().sum::<f64>() / v.len() as f64;
+    Ok((mean(&rises), mean(&falls)))
+}

@@ -1,0 +1,438 @@
+use crate::arcs::{self, ArcState};
+use crate::build::{arc_point, hidden_point};
+use crate::gates::{self, Accuracy, Check, GateResult};
+use crate::model::{Cell, Power, Table};
+use crate::plan::{grid_value, key, same_point, ArcPlan, CellPlan, Key, Session};
+use crate::tables;
+use anyhow::{anyhow, Result};
+use std::fmt::Write as _;
+
+/// Every failed point of a cell in any stage (grid, centres, refinement, unseen), sorted by key.
+pub(crate) fn failed_points(context: &Session, view: &str, cell: &str) -> Vec<String> {
+    let mut keys: Vec<&Key> = context.records.iter().filter(|(k, r)| k.view == view && k.cell == cell && r.error.is_some()).map(|(k, _)| k).collect();
+    keys.sort();
+    keys.into_iter()
+        .map(|k| {
+            let error = context.records[k].error.as_deref().unwrap_or_default();
+            format!("{} [{}] slew {:.4} ns load {:.5} pF: {error}", k.input, k.side, f64::from_bits(k.slew), f64::from_bits(k.load))
+        })
+        .collect()
+}
+
+/// A failed point is a miss of its cell, so the cell is written only where the pending list names it.
+pub(crate) fn failed_points_result(context: &Session, view: &str, cell: &str) -> GateResult {
+    let failed = failed_points(context, view, cell);
+    GateResult {
+        gate: "failed_points".into(),
+        view: view.into(),
+        cell: cell.into(),
+        figure: failed.len() as f64,
+        bound: 0.0,
+        unit: "points".into(),
+        pass: failed.is_empty(),
+        worst_item: failed.first().map(|first| format!("first {first}")),
+    }
+}
+
+
+pub(crate) fn capacitance_rows(view: &str, kit_cell: &Cell, cell: &Cell) -> Vec<String> {
+    let femto = |value: Option<f64>| value.map_or("none".to_string(), |v| format!("{:.3}", v * 1e3));
+    cell.inputs()
+        .into_iter()
+        .map(|pin| {
+            let kit = kit_cell.pin(&pin.name);
+            format!(
+                "| {view} | {} | {} | {} | {} | {} | {} | {} | {} |",
+                cell.name,
+                pin.name,
+                femto(pin.rise_capacitance),
+                femto(kit.and_then(|k| k.rise_capacitance)),
+                femto(pin.fall_capacitance),
+                femto(kit.and_then(|k| k.fall_capacitance)),
+                femto(pin.capacitance),
+                femto(kit.and_then(|k| k.capacitance)),
+            )
+        })
+        .collect()
+}
+
+/// Charge beyond each window, per cell and view: the tail is what a longer window would add.
+pub(crate) fn tail_lines(context: &Session, cells: &[(String, String)]) -> Vec<String> {
+    let mut lines = vec![
+        "| view | cell | edges | tail charge summed (fC) | largest tail (fC) | its share of the window charge | at | median share |".to_string(),
+        "| --- | --- | --- | --- | --- | --- | --- | --- |".to_string(),
+    ];
+    for (view, name) in cells {
+        let mut tails = Vec::new();
+        for (key, record) in context.records.iter().filter(|(k, r)| &k.view == view && &k.cell == name && r.error.is_none()) {
+            for edge in &record.edges {
+                let window_charge = edge.supply / context.vdd;
+                let share = if window_charge.abs() > 0.0 { edge.tail / window_charge.abs() } else { f64::NAN };
+                let at = format!(
+                    "{} [{}] {} slew {:.4} ns load {:.5} pF",
+                    key.input,
+                    key.side,
+                    if edge.input_rise { "rise" } else { "fall" },
+                    f64::from_bits(key.slew),
+                    f64::from_bits(key.load)
+                );
+                tails.push((edge.tail * 1e3, share, at));
+            }
+        }
+        tails.sort_by(|a, b| a.2.cmp(&b.2));
+        let summed: f64 = tails.iter().map(|t| t.0).sum();
+        let largest = tails.iter().max_by(|a, b| a.0.total_cmp(&b.0));
+        let mut shares: Vec<f64> = tails.iter().map(|t| t.1).filter(|s| s.is_finite()).collect();
+        shares.sort_by(f64::total_cmp);
+        let median = gates::median(&shares).ok().flatten();
+        let percent = |value: Option<f64>| value.map_or("none".to_string(), |v| format!("{:.2} %", 100.0 * v));
+        lines.push(match largest {
+            Some((tail, share, at)) => format!(
+                "| {view} | {name} | {} | {summed:.3} | {tail:.4} | {} | {at} | {} |",
+                tails.len(),
+                percent(Some(*share)),
+                percent(median)
+            ),
+            None => format!("| {view} | {name} | 0 | none | none | none | no edge was measured | none |"),
+        });
+    }
+    lines
+}
+
+pub(crate) fn evaluate(context: &Session, plan: &CellPlan, cell: &Cell, accuracy: &Accuracy, histograms: &mut String, notes: &mut Vec<String>) -> Result<Vec<GateResult>> {
+    let view = &plan.view;
+    let name = &plan.kit_cell.name;
+    let mut results = vec![failed_points_result(context, view, name)];
+
+    // kit power median: output groups against the kit's event energy, input-pin groups against the kit's group of that pin
+    let comparison = compare_with_kit(&plan.kit_cell, cell, &plan.arcs);
+    let mut output_pairs = Vec::new();
+    let mut input_pairs = Vec::new();
+    let mut without_well = Vec::new();
+    for entry in &comparison.entries {
+        let well = match &entry.related {
+            Some(related) => {
+                output_pairs.push((entry.ours, entry.kit));
+                plan.arcs
+                    .iter()
+                    .find(|a| &a.input == related && a.output == entry.pin)
+                    .and_then(|a| arc_point(context, view, name, a, grid_value(&a.slews, entry.slew), grid_value(&a.loads, entry.load)))
+                    .map(|p| if entry.rise { p.rise_well } else { p.fall_well })
+            }
+            None => {
+                input_pairs.push((entry.ours, entry.kit));
+                plan.hidden
+                    .iter()
+                    .find(|h| h.state.input == entry.pin && Some(arcs::when_string(&h.state.side)) == entry.when)
+                    .and_then(|h| hidden_point(context, view, name, h, grid_value(&h.slews, entry.slew)))
+                    .map(|p| if entry.rise { p.rise_well } else { p.fall_well })
+            }
+        };
+        if let Some(well) = well {
+            without_well.push((entry.ours - well * 1e3, entry.kit));
+        }
+    }
+    notes.push(format!(
+        "kit power median {view} {name}: {} entries compared ({} output, {} input-pin); groups with no kit counterpart: {}",
+        comparison.entries.len(),
+        output_pairs.len(),
+        input_pairs.len(),
+        if comparison.unmatched.is_empty() { "none".to_string() } else { comparison.unmatched.len().to_string() }
+    ));
+    for unmatched in &comparison.unmatched {
+        notes.push(format!("  no kit counterpart {view} {name}: {unmatched}"));
+    }
+    let bound = if view == "plain" { accuracy.kit_power_median.plain_pct } else { accuracy.kit_power_median.extracted_pct };
+    let floor = accuracy.kit_power_median.floor_fj;
+    let all: Vec<(f64, f64)> = output_pairs.iter().chain(input_pairs.iter()).copied().collect();
+    let median = gates::kit_power_median(&all, floor)?.ok_or_else(|| anyhow!("{view} {name}: no internal_power entry to compare with the kit"))?;
+    results.push(GateResult {
+        gate: "kit_power_median".into(),
+        view: view.clone(),
+        cell: name.clone(),
+        figure: median,
+        bound,
+        unit: "%".into(),
+        pass: median <= bound,
+        worst_item: None,
+    });
+    let errors = |pairs: &[(f64, f64)]| pairs.iter().map(|(o, k)| 100.0 * tables::relative_error(*o, *k, floor)).collect::<Vec<f64>>();
+    let output_errors = errors(&output_pairs);
+    let input_errors = errors(&input_pairs);
+    let share_input = {
+        let total: f64 = output_errors.iter().chain(input_errors.iter()).sum();
+        if total > 0.0 { 100.0 * input_errors.iter().sum::<f64>() / total } else { 0.0 }
+    };
+    writeln!(histograms, "### {view} {name}\n")?;
+    writeln!(histograms, "input-pin groups carry {share_input:.1} % of the summed power error against the kit\n")?;
+    if let Some(alone) = gates::kit_power_median(&without_well, floor)? {
+        writeln!(
+            histograms,
+            "with the supply taken as VPWR alone (VPB left out) the kit power median would be {alone:.1} % over {} entries, against {median:.1} % written\n",
+            without_well.len()
+        )?;
+    }
+    writeln!(histograms, "```\n{}```\n", gates::histogram("output power against the kit", &output_errors))?;
+    writeln!(histograms, "```\n{}```\n", gates::histogram("hidden power against the kit (every when group against the kit's one group)", &input_errors))?;
+
+    // unseen energy and timing
+    let mut energy_checks = Vec::new();
+    let mut timing_checks = Vec::new();
+    let mut energy_errors = Vec::new();
+    let mut delay_errors = Vec::new();
+    let mut slew_errors = Vec::new();
+    let energy_allowed = |value: f64| (accuracy.unseen_energy.pct / 100.0 * value.abs()).max(accuracy.unseen_energy.floor_fj);
+    let timing_allowed = |value: f64| (accuracy.unseen_timing.pct / 100.0 * value.abs()).max(accuracy.unseen_timing.floor_ps);
+    for arc in &plan.arcs {
+        let pin = cell.pin(&arc.output).ok_or_else(|| anyhow!("no pin {}", arc.output))?;
+        let timing = pin.timing.iter().find(|t| t.related_pin == arc.input).ok_or_else(|| anyhow!("no timing {}", arc.input))?;
+        let power = pin.power.iter().find(|p| p.related_pin.as_deref() == Some(arc.input.as_str())).ok_or_else(|| anyhow!("no power"))?;
+        for &slew in &tables::unseen_points(&arc.slews) {
+            for &load in &tables::unseen_points(&arc.loads) {
+                let item = format!("{} to {} at slew {:.4} ns load {:.5} pF", arc.input, arc.output, slew, load);
+                let Some(point) = arc_point(context, view, name, arc, slew, load) else {
+                    timing_checks.push(Check { item: format!("{item}: point failed"), ours: f64::NAN, reference: 0.0, allowed: 0.0 });
+                    continue;
+                };
+                for (table, fresh) in [(&timing.cell_rise, point.rise_delay), (&timing.cell_fall, point.fall_delay)] {
+                    let written = table_value_at(table.as_ref().unwrap(), slew, load) * 1e3;
+                    delay_errors.push(100.0 * (written - fresh * 1e3) / (fresh * 1e3));
+                    timing_checks.push(Check { item: format!("delay {item}"), ours: written, reference: fresh * 1e3, allowed: timing_allowed(fresh * 1e3) });
+                }
+                for (table, fresh) in [(&timing.rise_transition, point.rise_transition), (&timing.fall_transition, point.fall_transition)] {
+                    let written = table_value_at(table.as_ref().unwrap(), slew, load) * 1e3;
+                    slew_errors.push(100.0 * (written - fresh * 1e3) / (fresh * 1e3));
+                    timing_checks.push(Check { item: format!("slew {item}"), ours: written, reference: fresh * 1e3, allowed: timing_allowed(fresh * 1e3) });
+                }
+                for (table, fresh) in [(&power.rise_power, point.rise_energy_stream), (&power.fall_power, point.fall_energy_stream)] {
+                    let written = table_value_at(table.as_ref().unwrap(), slew, load) * 1e3;
+                    energy_errors.push(100.0 * tables::relative_error(written, fresh * 1e3, accuracy.unseen_energy.floor_fj));
+                    energy_checks.push(Check { item: format!("energy {item}"), ours: written, reference: fresh * 1e3, allowed: energy_allowed(fresh * 1e3) });
+                }
+            }
+        }
+    }
+    let mut hidden_errors = Vec::new();
+    for hidden in &plan.hidden {
+        let when = arcs::when_string(&hidden.state.side);
+        let pin = cell.pin(&hidden.state.input).ok_or_else(|| anyhow!("no pin"))?;
+        let power = pin.power.iter().find(|p| p.when.as_deref() == Some(when.as_str())).ok_or_else(|| anyhow!("no hidden group {when}"))?;
+        for &slew in &tables::unseen_points(&hidden.slews) {
+            let item = format!("hidden {} when {} at slew {:.4} ns", hidden.state.input, when, slew);
+            let Some(point) = hidden_point(context, view, name, hidden, slew) else {
+                energy_checks.push(Check { item: format!("{item}: point failed"), ours: f64::NAN, reference: 0.0, allowed: 0.0 });
+                continue;
+            };
+            for (edge, table, fresh) in [("rise", &power.rise_power, point.rise_stream), ("fall", &power.fall_power, point.fall_stream)] {
+                let written = table_value_at(table.as_ref().unwrap(), slew, 0.0) * 1e3;
+                hidden_errors.push(100.0 * tables::relative_error(written, fresh * 1e3, accuracy.unseen_energy.floor_fj));
+                energy_checks.push(Check { item: format!("{item} {edge}"), ours: written, reference: fresh * 1e3, allowed: energy_allowed(fresh * 1e3) });
+            }
+        }
+    }
+    for (gate, checks, bound, unit) in [
+        ("unseen_energy", &energy_checks, accuracy.unseen_energy.pct, "fJ"),
+        ("unseen_timing", &timing_checks, accuracy.unseen_timing.pct, "ps"),
+    ] {
+        let worst = gates::worst(checks);
+        let (figure, pass, item) = match worst {
+            Some(w) => (w.excess(), w.excess() <= 1.0, Some(format!("{}: written {:.3} {unit}, fresh {:.3} {unit}, allowed {:.3} {unit}", w.item, w.ours, w.reference, w.allowed))),
+            None => (f64::NAN, false, Some("no unseen point".into())),
+        };
+        results.push(GateResult {
+            gate: gate.into(),
+            view: view.clone(),
+            cell: name.clone(),
+            figure,
+            bound: 1.0,
+            unit: format!("of the allowed error ({bound} % or floor)"),
+            pass,
+            worst_item: item,
+        });
+    }
+
+    // measure agreement at every grid point
+    let mut agreement = Vec::new();
+    let mut points = Vec::new();
+    for arc in &plan.arcs {
+        for state in &arc.states {
+            for &slew in &arc.slews {
+                for &load in &arc.loads {
+                    points.push(key(view, name, &arc.input, &state.side, slew, load));
+                }
+            }
+        }
+    }
+    for hidden in &plan.hidden {
+        for &slew in &hidden.slews {
+            points.push(key(view, name, &hidden.state.input, &hidden.state.side, slew, hidden.load));
+        }
+    }
+    for point in &points {
+        let Some(record) = context.records.get(point) else {
+            agreement.push(Check { item: format!("{} [{}]: no record", point.input, point.side), ours: f64::NAN, reference: 0.0, allowed: 0.0 });
+            continue;
+        };
+        for edge in &record.edges {
+            let first = edge.energy_measure * 1e3;
+            let second = edge.energy_stream * 1e3;
+            agreement.push(Check {
+                item: format!("{} [{}] slew {:.4} load {:.5} {}", point.input, point.side, f64::from_bits(point.slew), f64::from_bits(point.load), if edge.input_rise { "rise" } else { "fall" }),
+                ours: first,
+                reference: second,
+                allowed: (accuracy.measure_agreement.pct / 100.0 * second.abs()).max(accuracy.measure_agreement.floor_fj),
+            });
+        }
+    }
+    let worst = gates::worst(&agreement);
+    results.push(GateResult {
+        gate: "measure_agreement".into(),
+        view: view.clone(),
+        cell: name.clone(),
+        figure: worst.map_or(f64::NAN, Check::excess),
+        bound: 1.0,
+        unit: format!("of the allowed difference ({} % or {} fJ)", accuracy.measure_agreement.pct, accuracy.measure_agreement.floor_fj),
+        pass: worst.map_or(false, |w| w.excess() <= 1.0),
+        worst_item: worst.map(|w| format!("{}: .measure {:.4} fJ, callback {:.4} fJ", w.item, w.ours, w.reference)),
+    });
+
+    writeln!(histograms, "```\n{}```\n", gates::histogram("output energy, written table against fresh unseen runs", &energy_errors))?;
+    writeln!(histograms, "```\n{}```\n", gates::histogram("hidden energy, written table against fresh unseen runs", &hidden_errors))?;
+    writeln!(histograms, "```\n{}```\n", gates::histogram("delay, written table against fresh unseen runs", &delay_errors))?;
+    writeln!(histograms, "```\n{}```\n", gates::histogram("slew, written table against fresh unseen runs", &slew_errors))?;
+    Ok(results)
+}
+
+/// Input edges (true for rise) that give the output edge, one per sensitizing state.
+pub(crate) fn input_edges(states: &[ArcState], output_rise: bool) -> Vec<bool> {
+    states.iter().map(|s| if s.positive { output_rise } else { !output_rise }).collect()
+}
+
+/// The kit's input-pin energy (pJ) that OpenSTA adds to an event on that pin, as the mean over the
+/// given input edges. The kit's input groups carry no when, so they are charged on every edge of
+/// the pin, and its output groups hold only the rest of the event; zapcorn's output groups hold the
+/// whole event, so the kit's figure for the same event is the sum of both. A part that the kit
+/// lacks gives the reason, never zero.
+pub(crate) fn kit_input_energy(kit_cell: &Cell, input: &str, edges: &[bool], slew: f64) -> std::result::Result<f64, String> {
+    let pin = kit_cell.pin(input).ok_or_else(|| format!("the kit cell has no pin {input}"))?;
+    let groups: Vec<&Power> = pin.power.iter().filter(|p| p.related_pin.is_none()).collect();
+    if groups.is_empty() {
+        return Err(format!("kit pin {input} has no internal_power group of its own"));
+    }
+    if edges.is_empty() {
+        return Err(format!("no sensitizing state gives the input edge of pin {input}"));
+    }
+    let mut total = 0.0;
+    for &rise in edges {
+        let mut sum = 0.0;
+        for group in &groups {
+            let (table, name) = if rise { (&group.rise_power, "rise_power") } else { (&group.fall_power, "fall_power") };
+            let table = table.as_ref().ok_or_else(|| format!("an internal_power group of kit pin {input} has no {name}"))?;
+            sum += tables::interpolate(table, slew, 0.0);
+        }
+        total += sum / groups.len() as f64;
+    }
+    let energy = total / edges.len() as f64;
+    if !energy.is_finite() {
+        return Err(format!("the input power of kit pin {input} is not finite at slew {slew} ns"));
+    }
+    Ok(energy)
+}
+
+/// One written internal_power entry at a kit index point beside the kit's figure, in fJ.
+#[derive(Clone, Debug, PartialEq)]
+pub(crate) struct KitEntry {
+    pub(crate) pin: String,
+    pub(crate) related: Option<String>,
+    pub(crate) when: Option<String>,
+    /// rise_power, else fall_power
+    pub(crate) rise: bool,
+    pub(crate) slew: f64,
+    pub(crate) load: f64,
+    pub(crate) ours: f64,
+    pub(crate) kit: f64,
+}
+
+#[derive(Debug, Default)]
+pub(crate) struct KitComparison {
+    pub(crate) entries: Vec<KitEntry>,
+    /// written groups or tables with no kit counterpart, by name and reason
+    pub(crate) unmatched: Vec<String>,
+}
+
+pub(crate) fn compare_with_kit(kit_cell: &Cell, cell: &Cell, arcs: &[ArcPlan]) -> KitComparison {
+    let mut comparison = KitComparison::default();
+    for pin in &cell.pins {
+        for power in &pin.power {
+            let group = match (&power.related_pin, &power.when) {
+                (Some(related), _) => format!("pin {} related_pin {related}", pin.name),
+                (None, Some(when)) => format!("pin {} when {when}", pin.name),
+                (None, None) => format!("pin {}", pin.name),
+            };
+            let Some(kit_pin) = kit_cell.pin(&pin.name) else {
+                comparison.unmatched.push(format!("{group}: the kit cell has no pin {}", pin.name));
+                continue;
+            };
+            let kit_power = match &power.related_pin {
+                Some(related) => kit_pin.power.iter().find(|p| p.related_pin.as_deref() == Some(related.as_str())),
+                None => kit_pin.power.iter().find(|p| p.related_pin.is_none()),
+            };
+            let Some(kit_power) = kit_power else {
+                comparison.unmatched.push(format!("{group}: the kit pin has no such internal_power group"));
+                continue;
+            };
+            let arc = power.related_pin.as_ref().map(|related| arcs.iter().find(|a| &a.input == related && a.output == pin.name));
+            if let Some(None) = arc {
+                comparison.unmatched.push(format!("{group}: no characterised arc gives this group"));
+                continue;
+            }
+            for (rise, table_name, ours, theirs) in
+                [(true, "rise_power", &power.rise_power, &kit_power.rise_power), (false, "fall_power", &power.fall_power, &kit_power.fall_power)]
+            {
+                let Some(ours) = ours else { continue };
+                let Some(theirs) = theirs else {
+                    comparison.unmatched.push(format!("{group} {table_name}: the kit group has no {table_name}"));
+                    continue;
+                };
+                let mut entries = Vec::new();
+                let mut missing = None;
+                for (i, &slew) in theirs.index_1.iter().enumerate() {
+                    for j in 0..theirs.columns() {
+                        let load = theirs.index_2.get(j).copied().unwrap_or(0.0);
+                        let mut kit = theirs.at(i, j) * 1e3;
+                        if let Some(Some(arc)) = arc {
+                            match kit_input_energy(kit_cell, &arc.input, &input_edges(&arc.states, rise), slew) {
+                                Ok(energy) => kit += energy * 1e3,
+                                Err(reason) => {
+                                    missing = Some(reason);
+                                    break;
+                                }
+                            }
+                        }
+                        let ours = table_value_at(ours, slew, load) * 1e3;
+                        entries.push(KitEntry { pin: pin.name.clone(), related: power.related_pin.clone(), when: power.when.clone(), rise, slew, load, ours, kit });
+                    }
+                    if missing.is_some() {
+                        break;
+                    }
+                }
+                match missing {
+                    Some(reason) => comparison.unmatched.push(format!("{group} {table_name}: {reason}")),
+                    None => comparison.entries.extend(entries),
+                }
+            }
+        }
+    }
+    comparison
+}
+
+pub(crate) fn table_value_at(table: &Table, slew: f64, load: f64) -> f64 {
+    // exact grid entries are read, not interpolated, so a refined row never shifts a kit point
+    if let (Some(i), Some(j)) = (
+        table.index_1.iter().position(|&v| same_point(v, slew)),
+        if table.index_2.is_empty() { Some(0) } else { table.index_2.iter().position(|&v| same_point(v, load)) },
+    ) {
+        return table.at(i, j);
+    }
+    tables::interpolate(table, slew, load)
+}

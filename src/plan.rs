@@ -1,0 +1,334 @@
+use crate::arcs::{self, ArcState, HiddenState};
+use crate::decks::Circuit;
+use crate::jobs;
+use crate::kit::{self, KitPaths};
+use crate::logic;
+use crate::model::{Cell, OperatingConditions};
+use crate::run::{Options, KIT_CORNER};
+use crate::tables;
+use crate::worker::{Job, JobKind, Record};
+use anyhow::{anyhow, bail, Context, Result};
+use std::collections::HashMap;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+/// Index values this close (relative) are one simulated point.
+pub(crate) const SAME_POINT: f64 = 1e-5;
+
+/// Time added to every period beyond three kit delays (ns). A transient costs about the same at
+/// any period, because the step cap scales with it, while a doubling costs a whole transient.
+pub(crate) const SETTLE_MARGIN: f64 = 6.0;
+
+/// Where a job's result is filed: one (arc, state) or hidden state at one point.
+#[derive(Clone, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub(crate) struct Key {
+    pub(crate) view: String,
+    pub(crate) cell: String,
+    pub(crate) input: String,
+    pub(crate) side: String,
+    pub(crate) slew: u64,
+    pub(crate) load: u64,
+}
+
+pub(crate) fn bits(value: f64) -> u64 {
+    // six significant digits absorb float noise in a grid value; kit index values that differ from
+    // the grid only in their last digits are mapped onto the grid by grid_value before a lookup
+    let rounded = format!("{:.5e}", value);
+    rounded.parse::<f64>().unwrap_or(value).to_bits()
+}
+
+#[derive(Default)]
+pub(crate) struct Counters {
+    pub(crate) loads: usize,
+    pub(crate) load_seconds: f64,
+    pub(crate) transients: usize,
+    pub(crate) transient_seconds: f64,
+}
+
+/// Timing arc of one input to one output, with its states and its grid.
+#[derive(Clone, Debug)]
+pub(crate) struct ArcPlan {
+    pub(crate) input: String,
+    pub(crate) output: String,
+    pub(crate) states: Vec<ArcState>,
+    pub(crate) slews: Vec<f64>,
+    pub(crate) loads: Vec<f64>,
+    pub(crate) kit_slews: Vec<f64>,
+    pub(crate) kit_loads: Vec<f64>,
+}
+
+#[derive(Clone, Debug)]
+pub(crate) struct HiddenPlan {
+    pub(crate) state: HiddenState,
+    pub(crate) slews: Vec<f64>,
+    pub(crate) kit_slews: Vec<f64>,
+    pub(crate) load: f64,
+}
+
+pub(crate) struct CellPlan {
+    pub(crate) view: String,
+    pub(crate) kit_cell: Cell,
+    pub(crate) circuit: Circuit,
+    pub(crate) arcs: Vec<ArcPlan>,
+    pub(crate) hidden: Vec<HiddenPlan>,
+    pub(crate) inputs: Vec<String>,
+}
+
+pub(crate) struct Session {
+    pub(crate) options: Options,
+    pub(crate) header: crate::model::Header,
+    pub(crate) vdd: f64,
+    pub(crate) records: HashMap<Key, Record>,
+    pub(crate) counters: Counters,
+    pub(crate) run_dir: PathBuf,
+    pub(crate) batch: usize,
+}
+
+pub(crate) fn plan_cell(root: &Path, paths: &KitPaths, view: &str, cell: &Cell, corner: &OperatingConditions) -> Result<CellPlan> {
+    let netlist = match view {
+        "plain" => {
+            let subckt = kit::read_subckt(&paths.cell_spice, &cell.name)?;
+            let path = root.join("build/netlists/plain").join(format!("{}.spice", cell.name));
+            std::fs::create_dir_all(path.parent().unwrap())?;
+            std::fs::write(&path, format!("* {} from the kit's cell netlist\n{}\n", cell.name, subckt.text))?;
+            path
+        }
+        "extracted" => {
+            let path = root.join("build/extracted").join(format!("{}.spice", cell.name));
+            if !path.exists() {
+                let mut command = Command::new("signoff");
+                command.args(["extract", "signoff/extracted.toml", &cell.name]).current_dir(root);
+                let mut child = jobs::spawn(&mut command, root).context("running signoff extract (is signoff on PATH?)")?;
+                let status = jobs::wait(&mut child)?;
+                if !status.success() || !path.exists() {
+                    bail!("signoff extract signoff/extracted.toml {} did not write {}", cell.name, path.display());
+                }
+            }
+            path
+        }
+        other => bail!("unknown view {other}: the views are plain and extracted"),
+    };
+    let subckt = kit::read_subckt(&netlist, &cell.name)?;
+    let inputs: Vec<String> = cell.inputs().iter().map(|p| p.name.clone()).collect();
+    let mut functions = Vec::new();
+    for pin in cell.outputs() {
+        let text = pin.function.as_deref().ok_or_else(|| anyhow!("{} pin {} has no function", cell.name, pin.name))?;
+        let expr = logic::parse(text.trim_matches('"')).with_context(|| format!("{} pin {}", cell.name, pin.name))?;
+        functions.push((pin.name.clone(), expr));
+    }
+    let found = arcs::enumerate(&inputs, &functions).with_context(|| format!("arcs of {}", cell.name))?;
+    let model_lib = paths.model_lib.display().to_string();
+    let circuit = Circuit {
+        view: view.to_string(),
+        corner: KIT_CORNER.to_string(),
+        cell: cell.name.clone(),
+        vdd: corner.voltage,
+        temp: corner.temperature,
+        models: vec![format!(".lib \"{model_lib}\" tt")],
+        netlist,
+        ports: subckt.ports.clone(),
+        inputs: inputs.clone(),
+        outputs: functions.iter().map(|(name, _)| name.clone()).collect(),
+    };
+
+    let mut arc_plans: Vec<ArcPlan> = Vec::new();
+    for state in &found.timing {
+        if let Some(plan) = arc_plans.iter_mut().find(|a| a.input == state.input && a.output == state.output) {
+            plan.states.push(state.clone());
+            continue;
+        }
+        let output = cell.pin(&state.output).ok_or_else(|| anyhow!("{} has no pin {}", cell.name, state.output))?;
+        let timing = output
+            .timing
+            .iter()
+            .find(|t| t.related_pin == state.input)
+            .ok_or_else(|| anyhow!("{} {}: the kit has no timing group for related pin {}", cell.name, state.output, state.input))?;
+        let delay = timing
+            .cell_rise
+            .as_ref()
+            .or(timing.cell_fall.as_ref())
+            .ok_or_else(|| anyhow!("{} {} from {}: no delay table in the kit", cell.name, state.output, state.input))?;
+        let power = output.power.iter().find(|p| p.related_pin.as_deref() == Some(state.input.as_str()));
+        let power_table = power.and_then(|p| p.rise_power.as_ref().or(p.fall_power.as_ref()));
+        let (power_slews, power_loads) =
+            power_table.map(|t| (t.index_1.clone(), t.index_2.clone())).unwrap_or_else(|| (delay.index_1.clone(), delay.index_2.clone()));
+        let slews = merge_close(&delay.index_1, &power_slews);
+        let loads = merge_close(&delay.index_2, &power_loads);
+        arc_plans.push(ArcPlan {
+            input: state.input.clone(),
+            output: state.output.clone(),
+            states: vec![state.clone()],
+            kit_slews: slews.clone(),
+            kit_loads: loads.clone(),
+            slews,
+            loads,
+        });
+    }
+    let smallest_load = arc_plans.iter().filter_map(|a| a.loads.first().copied()).fold(f64::INFINITY, f64::min);
+    let smallest_load = if smallest_load.is_finite() { smallest_load } else { 0.0005 };
+    let mut hidden = Vec::new();
+    for state in &found.hidden {
+        let pin = cell.pin(&state.input).ok_or_else(|| anyhow!("{} has no pin {}", cell.name, state.input))?;
+        let table = pin
+            .power
+            .iter()
+            .find_map(|p| p.rise_power.as_ref().or(p.fall_power.as_ref()))
+            .ok_or_else(|| anyhow!("{} pin {}: the kit has no input power table to take a grid from", cell.name, pin.name))?;
+        hidden.push(HiddenPlan { state: state.clone(), slews: table.index_1.clone(), kit_slews: table.index_1.clone(), load: smallest_load });
+    }
+    Ok(CellPlan { view: view.to_string(), kit_cell: cell.clone(), circuit, arcs: arc_plans, hidden, inputs })
+}
+
+/// Union of two indices, where values within SAME_POINT are one point and the first index's value is kept.
+pub(crate) fn merge_close(first: &[f64], second: &[f64]) -> Vec<f64> {
+    let mut merged: Vec<f64> = first.to_vec();
+    for &value in second {
+        if !merged.iter().any(|&m| same_point(m, value)) {
+            merged.push(value);
+        }
+    }
+    merged.sort_by(|a, b| a.partial_cmp(b).unwrap());
+    merged
+}
+
+pub(crate) fn same_point(a: f64, b: f64) -> bool {
+    (a - b).abs() <= SAME_POINT * a.abs().max(b.abs())
+}
+
+/// The grid's own value for an index value within SAME_POINT of it.
+pub(crate) fn grid_value(index: &[f64], value: f64) -> f64 {
+    index.iter().copied().find(|&v| same_point(v, value)).unwrap_or(value)
+}
+
+pub(crate) fn side_text(side: &[(String, bool)]) -> String {
+    side.iter().map(|(p, v)| format!("{p}={}", u8::from(*v))).collect::<Vec<_>>().join(",")
+}
+
+pub(crate) fn key(view: &str, cell: &str, input: &str, side: &[(String, bool)], slew: f64, load: f64) -> Key {
+    Key { view: view.into(), cell: cell.into(), input: input.into(), side: side_text(side), slew: bits(slew), load: bits(load) }
+}
+
+pub(crate) struct Planned {
+    pub(crate) key: Key,
+    pub(crate) job: Job,
+}
+
+pub(crate) fn dc_jobs(plan: &CellPlan) -> Vec<Planned> {
+    let count = plan.inputs.len();
+    (0..(1usize << count))
+        .map(|code| {
+            let side: Vec<(String, bool)> =
+                plan.inputs.iter().enumerate().map(|(k, pin)| (pin.clone(), code >> (count - 1 - k) & 1 == 1)).collect();
+            Planned {
+                key: key(&plan.view, &plan.kit_cell.name, "", &side, 0.0, 0.0),
+                job: Job::dc(side),
+            }
+        })
+        .collect()
+}
+
+pub(crate) fn edge_job(context: &Session, plan: &CellPlan, input: &str, side: &[(String, bool)], toggles: Vec<String>, slew: f64, load: f64) -> Planned {
+    let t = &context.header.thresholds;
+    let share = (t.slew_upper_rise_pct - t.slew_lower_rise_pct) / 100.0;
+    let full_ramp = slew * 1e-9 * t.slew_derate / share;
+    let period = full_ramp + settle_estimate(plan, input, toggles.first().map(String::as_str), slew, load);
+    Planned {
+        key: key(&plan.view, &plan.kit_cell.name, input, side, slew, load),
+        job: Job {
+            id: 0,
+            kind: JobKind::Edge,
+            input: input.to_string(),
+            side: side.to_vec(),
+            toggles,
+            slew,
+            full_ramp,
+            load,
+            other_load: load,
+            period,
+            input_share: t.input_threshold_share(),
+            output_share: t.output_rise_pct / 100.0,
+            slew_lower: t.slew_lower_rise_pct / 100.0,
+            slew_upper: t.slew_upper_rise_pct / 100.0,
+            slew_derate: t.slew_derate,
+        },
+    }
+}
+
+pub(crate) trait Shares {
+    fn input_threshold_share(&self) -> f64;
+}
+
+impl Shares for crate::model::Thresholds {
+    fn input_threshold_share(&self) -> f64 {
+        self.input_rise_pct / 100.0
+    }
+}
+
+/// Settling time after the input ramp, from the kit's own delay and transition at that point.
+/// The SETTLE_MARGIN covers the slow tail of a series stack, which the kit tables do not show;
+/// a window that does not close within the period is run again with the period doubled.
+pub(crate) fn settle_estimate(plan: &CellPlan, input: &str, output: Option<&str>, slew: f64, load: f64) -> f64 {
+    let mut longest: f64 = 0.0;
+    if let Some(output) = output.and_then(|o| plan.kit_cell.pin(o)) {
+        if let Some(timing) = output.timing.iter().find(|t| t.related_pin == input) {
+            for table in [&timing.cell_rise, &timing.cell_fall, &timing.rise_transition, &timing.fall_transition].into_iter().flatten() {
+                longest = longest.max(tables::interpolate(table, slew, load));
+            }
+        }
+    }
+    (3.0 * longest.max(0.0) + SETTLE_MARGIN) * 1e-9
+}
+
+/// Every grid point and cell centre of an arc, for each of its states.
+pub(crate) fn arc_grid_jobs(context: &Session, plan: &CellPlan, arc: &ArcPlan) -> Vec<Planned> {
+    let mut jobs = Vec::new();
+    let centres_1 = tables::geometric_midpoints(&arc.slews);
+    let centres_2 = tables::geometric_midpoints(&arc.loads);
+    for state in &arc.states {
+        let points = arc.slews.iter().flat_map(|&s| arc.loads.iter().map(move |&l| (s, l)));
+        let centres = centres_1.iter().flat_map(|&s| centres_2.iter().map(move |&l| (s, l)));
+        for (slew, load) in points.chain(centres) {
+            jobs.push(edge_job(context, plan, &arc.input, &state.side, vec![arc.output.clone()], slew, load));
+        }
+    }
+    jobs
+}
+
+pub(crate) fn hidden_grid_jobs(context: &Session, plan: &CellPlan, hidden: &HiddenPlan) -> Vec<Planned> {
+    hidden
+        .slews
+        .iter()
+        .chain(tables::geometric_midpoints(&hidden.slews).iter())
+        .map(|&slew| edge_job(context, plan, &hidden.state.input, &hidden.state.side, vec![], slew, hidden.load))
+        .collect()
+}
+
+pub(crate) fn grid_jobs(context: &Session, plan: &CellPlan) -> Vec<Planned> {
+    let mut jobs = Vec::new();
+    for arc in &plan.arcs {
+        jobs.extend(arc_grid_jobs(context, plan, arc));
+    }
+    for hidden in &plan.hidden {
+        jobs.extend(hidden_grid_jobs(context, plan, hidden));
+    }
+    jobs
+}
+
+pub(crate) fn unseen_jobs(context: &Session, plan: &CellPlan) -> Vec<Planned> {
+    let mut jobs = Vec::new();
+    for arc in &plan.arcs {
+        for state in &arc.states {
+            for &slew in &tables::unseen_points(&arc.slews) {
+                for &load in &tables::unseen_points(&arc.loads) {
+                    jobs.push(edge_job(context, plan, &arc.input, &state.side, vec![arc.output.clone()], slew, load));
+                }
+            }
+        }
+    }
+    for hidden in &plan.hidden {
+        for &slew in &tables::unseen_points(&hidden.slews) {
+            jobs.push(edge_job(context, plan, &hidden.state.input, &hidden.state.side, vec![], slew, hidden.load));
+        }
+    }
+    jobs
+}
