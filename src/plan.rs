@@ -332,3 +332,57 @@ pub(crate) fn unseen_jobs(context: &Session, plan: &CellPlan) -> Vec<Planned> {
     }
     jobs
 }
+
+/// One circuit of a run as the release digest reads it: the rendered testbench and the job list
+/// of its first stage, both computed without simulating. The project root and the kit root are
+/// written as $ROOT and $PDK_ROOT, so the text does not depend on where the project is checked out.
+pub struct CircuitInputs {
+    pub view: String,
+    pub cell: String,
+    pub netlist: PathBuf,
+    pub testbench: String,
+    pub jobs: String,
+}
+
+pub fn circuit_inputs(root: &Path, views: &[String], cells: &[String]) -> Result<Vec<CircuitInputs>> {
+    let paths = KitPaths::from_env()?;
+    let names: Vec<&str> = cells.iter().map(String::as_str).collect();
+    let kit_library = kit::read_liberty(&paths.liberty(KIT_CORNER), &names)?;
+    let corner = kit_library
+        .header
+        .operating_conditions
+        .iter()
+        .find(|c| c.name == KIT_CORNER)
+        .cloned()
+        .ok_or_else(|| anyhow!("the kit's {KIT_CORNER} library has no operating_conditions {KIT_CORNER}"))?;
+    let context = Session {
+        options: Options { root: root.to_path_buf(), views: views.to_vec(), cells: cells.to_vec(), workers: 1, name: String::new() },
+        header: kit_library.header.clone(),
+        vdd: corner.voltage,
+        records: HashMap::new(),
+        counters: Counters::default(),
+        run_dir: PathBuf::new(),
+        batch: 0,
+    };
+    let root_text = root.display().to_string();
+    let kit_text = paths.root.display().to_string();
+    let placeholders = |text: String| text.replace(&root_text, "$ROOT").replace(&kit_text, "$PDK_ROOT");
+    let mut circuits = Vec::new();
+    for view in views {
+        for cell in &kit_library.cells {
+            let plan = plan_cell(root, &paths, view, cell, &corner)?;
+            let testbench = crate::decks::render(crate::decks::CELL_TEMPLATE, &plan.circuit)?;
+            let mut planned = dc_jobs(&plan);
+            planned.extend(grid_jobs(&context, &plan));
+            let jobs: Vec<Job> = planned.into_iter().map(|p| p.job).collect();
+            circuits.push(CircuitInputs {
+                view: view.clone(),
+                cell: cell.name.clone(),
+                netlist: plan.circuit.netlist.clone(),
+                testbench: placeholders(testbench),
+                jobs: placeholders(serde_json::to_string(&jobs)?),
+            });
+        }
+    }
+    Ok(circuits)
+}
