@@ -140,6 +140,51 @@ pub fn timing_sense(states: &[&ArcState]) -> Result<&'static str> {
     })
 }
 
+/// Timing groups of one arc. A pin whose sensitizing states have both senses gets one group
+/// of each sense, as the kit writes them, because a single non_unate group gives a rising and a
+/// falling input the same cell_rise and a timed path through it is wrong by the difference.
+/// The groups come negative_unate first, in the kit's order.
+pub fn sense_groups<'a>(states: &'a [ArcState]) -> Result<Vec<(&'static str, Vec<&'a ArcState>)>> {
+    let all: Vec<&ArcState> = states.iter().collect();
+    timing_sense(&all)?;
+    let mut groups = Vec::new();
+    for (sense, positive) in [("negative_unate", false), ("positive_unate", true)] {
+        let members: Vec<&ArcState> = states.iter().filter(|state| state.positive == positive).collect();
+        if !members.is_empty() {
+            groups.push((sense, members));
+        }
+    }
+    Ok(groups)
+}
+
+/// The one side state that a written when string names, over the given pins in their order.
+/// A when that holds in no state or in more than one, or that reads another pin, is refused.
+pub fn state_of_when(when: &str, pins: &[String]) -> Result<Vec<(String, bool)>> {
+    let expr = crate::logic::parse(when).map_err(|error| anyhow!("when \"{when}\" cannot be read: {error:#}"))?;
+    for name in expr.variables() {
+        if !pins.contains(&name) {
+            bail!("when \"{when}\" reads {name}, which is not a side pin ({})", pins.join(" "));
+        }
+    }
+    if pins.len() > MAX_INPUTS {
+        bail!("{} side pins is more than {MAX_INPUTS}", pins.len());
+    }
+    let mut found = Vec::new();
+    for code in 0..(1usize << pins.len()) {
+        let side: Vec<(String, bool)> =
+            pins.iter().enumerate().map(|(bit, name)| (name.clone(), (code >> (pins.len() - 1 - bit)) & 1 == 1)).collect();
+        let values: BTreeMap<String, bool> = side.iter().cloned().collect();
+        if expr.eval(&values)? {
+            found.push(side);
+        }
+    }
+    match found.len() {
+        1 => Ok(found.remove(0)),
+        0 => bail!("when \"{when}\" holds in no side state"),
+        n => bail!("when \"{when}\" holds in {n} side states, not one"),
+    }
+}
+
 pub fn when_string(side: &[(String, bool)]) -> String {
     side.iter()
         .map(|(name, value)| {
@@ -351,6 +396,71 @@ mod tests {
         assert!(!select[0].positive);
         assert_eq!(when_string(&select[1].side), "A0&!A1");
         assert!(select[1].positive);
+    }
+
+    fn group_summary(arcs: &Arcs, input: &str, output: &str) -> Vec<(&'static str, Vec<String>)> {
+        let owned: Vec<ArcState> = states(arcs, input, output).into_iter().cloned().collect();
+        sense_groups(&owned)
+            .unwrap()
+            .into_iter()
+            .map(|(sense, members)| (sense, members.iter().map(|state| when_string(&state.side)).collect()))
+            .collect()
+    }
+
+    #[test]
+    fn a_pin_of_both_senses_gets_two_groups() {
+        let mux = cell(&["A0", "A1", "S"], &[("Y", "(!A0&!S) | (!A1&S)")]);
+        assert_eq!(
+            group_summary(&mux, "S", "Y"),
+            vec![("negative_unate", vec!["!A0&A1".to_string()]), ("positive_unate", vec!["A0&!A1".to_string()])]
+        );
+        let xnor = cell(&["A", "B", "C"], &[("X", "(!A&!B&!C) | (A&B&!C) | (A&!B&C) | (!A&B&C)")]);
+        for input in ["A", "B", "C"] {
+            let groups = group_summary(&xnor, input, "X");
+            assert_eq!(groups.len(), 2, "{input}");
+            assert_eq!(groups[0].0, "negative_unate");
+            assert_eq!(groups[1].0, "positive_unate");
+            assert_eq!(groups[0].1.len() + groups[1].1.len(), 4, "{input}");
+        }
+        // X follows A when B and C differ
+        assert_eq!(group_summary(&xnor, "A", "X")[1].1, vec!["!B&C", "B&!C"]);
+    }
+
+    #[test]
+    fn a_unate_pin_stays_one_group() {
+        let mux = cell(&["A0", "A1", "S"], &[("Y", "(!A0&!S) | (!A1&S)")]);
+        assert_eq!(group_summary(&mux, "A0", "Y"), vec![("negative_unate", vec!["!A1&!S".to_string(), "A1&!S".to_string()])]);
+        let nor = nor4b();
+        assert_eq!(group_summary(&nor, "D_N", "Y"), vec![("positive_unate", vec!["!A&!B&!C".to_string()])]);
+    }
+
+    #[test]
+    fn groups_of_no_state_or_two_arcs_are_refused() {
+        assert!(sense_groups(&[]).is_err());
+        let nor = nor4b();
+        let mixed: Vec<ArcState> = nor.timing.iter().filter(|state| state.input == "A" || state.input == "B").cloned().collect();
+        assert!(sense_groups(&mixed).is_err());
+    }
+
+    #[test]
+    fn a_when_string_names_its_one_state() {
+        let pins: Vec<String> = ["B", "C", "D_N"].iter().map(|p| p.to_string()).collect();
+        let state = state_of_when("!B&C&D_N", &pins).unwrap();
+        assert_eq!(when_string(&state), "!B&C&D_N");
+        // every literal inverted names another state
+        assert_eq!(when_string(&state_of_when("B&!C&!D_N", &pins).unwrap()), "B&!C&!D_N");
+        // the order of the literals does not matter
+        assert_eq!(when_string(&state_of_when("D_N&C&!B", &pins).unwrap()), "!B&C&D_N");
+    }
+
+    #[test]
+    fn a_when_of_many_states_none_or_garbled_is_refused() {
+        let pins: Vec<String> = ["B", "C"].iter().map(|p| p.to_string()).collect();
+        assert!(state_of_when("!(B&C)", &pins).unwrap_err().to_string().contains("3 side states"));
+        assert!(state_of_when("B&!B", &pins).unwrap_err().to_string().contains("no side state"));
+        assert!(state_of_when("B&X", &pins).unwrap_err().to_string().contains("reads X"));
+        assert!(state_of_when("B&&", &pins).is_err());
+        assert!(state_of_when("", &pins).is_err());
     }
 
     #[test]

@@ -21,9 +21,22 @@ pub(crate) struct ArcPoint {
 }
 
 pub(crate) fn arc_point(context: &Session, view: &str, cell: &str, arc: &ArcPlan, slew: f64, load: f64) -> Option<ArcPoint> {
-    let mut point = ArcPoint::default();
+    let states: Vec<&ArcState> = arc.states.iter().collect();
+    arc_point_of(context, view, cell, arc, &states, slew, load)
+}
+
+/// The point over some of the arc's states, such as those of one timing sense.
+pub(crate) fn arc_point_of(context: &Session, view: &str, cell: &str, arc: &ArcPlan, states: &[&ArcState], slew: f64, load: f64) -> Option<ArcPoint> {
+    // a delay can be negative, so the slowest state is sought from below zero
+    let mut point = ArcPoint {
+        rise_delay: f64::NEG_INFINITY,
+        fall_delay: f64::NEG_INFINITY,
+        rise_transition: f64::NEG_INFINITY,
+        fall_transition: f64::NEG_INFINITY,
+        ..Default::default()
+    };
     let (mut rises, mut falls) = (0.0, 0.0);
-    for state in &arc.states {
+    for state in states {
         let record = context.records.get(&key(view, cell, &arc.input, &state.side, slew, load))?;
         if record.error.is_some() {
             return None;
@@ -98,9 +111,9 @@ pub(crate) const QUANTITIES: [(&str, Quantity, bool); 6] = [
     ("fall_power", |p| p.fall_energy, false),
 ];
 
-pub(crate) fn arc_table(context: &Session, plan: &CellPlan, arc: &ArcPlan, quantity: Quantity, template: &str, slews: &[f64], loads: &[f64]) -> Result<Table> {
-    tables::build_table(template, slews, loads, |i, j| {
-        arc_point(context, &plan.view, &plan.kit_cell.name, arc, slews[i], loads[j]).map(|p| quantity(&p))
+pub(crate) fn arc_table(context: &Session, plan: &CellPlan, arc: &ArcPlan, states: &[&ArcState], quantity: Quantity, template: &str) -> Result<Table> {
+    tables::build_table(template, &arc.slews, &arc.loads, |i, j| {
+        arc_point_of(context, &plan.view, &plan.kit_cell.name, arc, states, arc.slews[i], arc.loads[j]).map(|p| quantity(&p))
     })
     .with_context(|| format!("{} {} {} to {}", plan.view, plan.kit_cell.name, arc.input, arc.output))
 }
@@ -163,21 +176,22 @@ pub(crate) fn build_cell(context: &Session, plan: &CellPlan) -> Result<Cell> {
                     .and_then(|t| t.cell_rise.as_ref().or(t.cell_fall.as_ref()))
                     .map(|t| t.template.clone())
                     .unwrap_or_else(|| "del_1_7_7".into());
-                let states: Vec<&ArcState> = arc.states.iter().collect();
-                let sense = arcs::timing_sense(&states)?;
-                let table = |n: usize| arc_table(context, plan, arc, QUANTITIES[n].1, &delay_template, &arc.slews, &arc.loads);
-                pin.timing.push(Timing {
-                    related_pin: arc.input.clone(),
-                    timing_sense: sense.to_string(),
-                    timing_type: "combinational".into(),
-                    when: None,
-                    cell_rise: Some(table(0)?),
-                    cell_fall: Some(table(1)?),
-                    rise_transition: Some(table(2)?),
-                    fall_transition: Some(table(3)?),
-                });
-                let rise = arc_table(context, plan, arc, QUANTITIES[4].1, &template, &arc.slews, &arc.loads)?;
-                let fall = arc_table(context, plan, arc, QUANTITIES[5].1, &template, &arc.slews, &arc.loads)?;
+                for (sense, states) in arcs::sense_groups(&arc.states)? {
+                    let table = |n: usize| arc_table(context, plan, arc, &states, QUANTITIES[n].1, &delay_template);
+                    pin.timing.push(Timing {
+                        related_pin: arc.input.clone(),
+                        timing_sense: sense.to_string(),
+                        timing_type: "combinational".into(),
+                        when: None,
+                        cell_rise: Some(table(0)?),
+                        cell_fall: Some(table(1)?),
+                        rise_transition: Some(table(2)?),
+                        fall_transition: Some(table(3)?),
+                    });
+                }
+                let all: Vec<&ArcState> = arc.states.iter().collect();
+                let rise = arc_table(context, plan, arc, &all, QUANTITIES[4].1, &template)?;
+                let fall = arc_table(context, plan, arc, &all, QUANTITIES[5].1, &template)?;
                 pin.power.push(Power { related_pin: Some(arc.input.clone()), when: None, rise_power: Some(rise), fall_power: Some(fall) });
                 pin.max_capacitance = arc.loads.last().copied().map(|l| pin.max_capacitance.map_or(l, |m: f64| m.min(l)));
             }

@@ -1,10 +1,11 @@
 use crate::arcs::{self, ArcState};
-use crate::build::{arc_point, hidden_point};
+use crate::build::{arc_point, arc_point_of, hidden_point};
+use crate::compare::Units;
 use crate::gates::{self, Accuracy, Check, GateResult};
 use crate::model::{Cell, Power, Table};
 use crate::plan::{grid_value, key, same_point, ArcPlan, CellPlan, Key, Session};
 use crate::tables;
-use anyhow::{anyhow, Result};
+use anyhow::{anyhow, Context, Result};
 use std::fmt::Write as _;
 
 /// Every failed point of a cell in any stage (grid, centres, refinement, unseen), sorted by key.
@@ -99,13 +100,16 @@ pub(crate) fn tail_lines(context: &Session, cells: &[(String, String)]) -> Vec<S
     lines
 }
 
-pub(crate) fn evaluate(context: &Session, plan: &CellPlan, cell: &Cell, accuracy: &Accuracy, histograms: &mut String, notes: &mut Vec<String>) -> Result<Vec<GateResult>> {
+/// The gates of one cell, judged on the cell as read back from the written Liberty, whose
+/// values are in the library's units.
+pub(crate) fn evaluate(context: &Session, plan: &CellPlan, cell: &Cell, units: Units, accuracy: &Accuracy, histograms: &mut String, notes: &mut Vec<String>) -> Result<Vec<GateResult>> {
     let view = &plan.view;
     let name = &plan.kit_cell.name;
     let mut results = vec![failed_points_result(context, view, name)];
 
     // kit power median: output groups against the kit's event energy, input-pin groups against the kit's group of that pin
-    let comparison = compare_with_kit(&plan.kit_cell, cell, &plan.arcs);
+    let kit_units = crate::compare::units(&context.header).context("units of the kit's library")?;
+    let comparison = compare_with_kit(&plan.kit_cell, cell, &plan.arcs, units.energy_pj * 1e3, kit_units.energy_pj * 1e3);
     let mut output_pairs = Vec::new();
     let mut input_pairs = Vec::new();
     let mut without_well = Vec::new();
@@ -175,7 +179,7 @@ pub(crate) fn evaluate(context: &Session, plan: &CellPlan, cell: &Cell, accuracy
     writeln!(histograms, "```\n{}```\n", gates::histogram("output power against the kit", &output_errors))?;
     writeln!(histograms, "```\n{}```\n", gates::histogram("hidden power against the kit (every when group against the kit's one group)", &input_errors))?;
 
-    // unseen energy and timing
+    // unseen energy and timing; each written group is found by its own related_pin, timing_sense and when
     let mut energy_checks = Vec::new();
     let mut timing_checks = Vec::new();
     let mut energy_errors = Vec::new();
@@ -183,51 +187,107 @@ pub(crate) fn evaluate(context: &Session, plan: &CellPlan, cell: &Cell, accuracy
     let mut slew_errors = Vec::new();
     let energy_allowed = |value: f64| (accuracy.unseen_energy.pct / 100.0 * value.abs()).max(accuracy.unseen_energy.floor_fj);
     let timing_allowed = |value: f64| (accuracy.unseen_timing.pct / 100.0 * value.abs()).max(accuracy.unseen_timing.floor_ps);
+    let failed = |item: String| Check { item, ours: f64::NAN, reference: 0.0, allowed: 0.0 };
+    let ps = units.time_ns * 1e3;
+    let fj = units.energy_pj * 1e3;
     for arc in &plan.arcs {
-        let pin = cell.pin(&arc.output).ok_or_else(|| anyhow!("no pin {}", arc.output))?;
-        let timing = pin.timing.iter().find(|t| t.related_pin == arc.input).ok_or_else(|| anyhow!("no timing {}", arc.input))?;
-        let power = pin.power.iter().find(|p| p.related_pin.as_deref() == Some(arc.input.as_str())).ok_or_else(|| anyhow!("no power"))?;
+        let Some(pin) = cell.pin(&arc.output) else {
+            timing_checks.push(failed(format!("{} to {}: the written cell has no pin {}", arc.input, arc.output, arc.output)));
+            continue;
+        };
+        let groups = arcs::sense_groups(&arc.states)?;
+        for timing in pin.timing.iter().filter(|t| t.related_pin == arc.input) {
+            if !groups.iter().any(|(sense, _)| *sense == timing.timing_sense) {
+                timing_checks.push(failed(format!("{} to {}: written {} group has no such sensitizing state", arc.input, arc.output, timing.timing_sense)));
+            }
+        }
+        for (sense, states) in &groups {
+            let Some(timing) = pin.timing.iter().find(|t| t.related_pin == arc.input && t.timing_sense == *sense) else {
+                timing_checks.push(failed(format!("{} to {}: no written {sense} group", arc.input, arc.output)));
+                continue;
+            };
+            for &slew in &tables::unseen_points(&arc.slews) {
+                for &load in &tables::unseen_points(&arc.loads) {
+                    let item = format!("{} to {} {sense} at slew {:.4} ns load {:.5} pF", arc.input, arc.output, slew, load);
+                    let Some(point) = arc_point_of(context, view, name, arc, states, slew, load) else {
+                        timing_checks.push(failed(format!("{item}: point failed")));
+                        continue;
+                    };
+                    for (label, table, fresh) in [
+                        ("delay", &timing.cell_rise, point.rise_delay),
+                        ("delay", &timing.cell_fall, point.fall_delay),
+                        ("slew", &timing.rise_transition, point.rise_transition),
+                        ("slew", &timing.fall_transition, point.fall_transition),
+                    ] {
+                        let written = written_at(table, slew, load) * ps;
+                        let error = 100.0 * tables::relative_error(written, fresh * 1e3, accuracy.unseen_timing.floor_ps);
+                        if label == "delay" { delay_errors.push(error) } else { slew_errors.push(error) }
+                        timing_checks.push(Check { item: format!("{label} {item}"), ours: written, reference: fresh * 1e3, allowed: timing_allowed(fresh * 1e3) });
+                    }
+                }
+            }
+        }
+        let Some(power) = pin.power.iter().find(|p| p.related_pin.as_deref() == Some(arc.input.as_str())) else {
+            energy_checks.push(failed(format!("{} to {}: no written internal_power group", arc.input, arc.output)));
+            continue;
+        };
         for &slew in &tables::unseen_points(&arc.slews) {
             for &load in &tables::unseen_points(&arc.loads) {
-                let item = format!("{} to {} at slew {:.4} ns load {:.5} pF", arc.input, arc.output, slew, load);
+                let item = format!("energy {} to {} at slew {:.4} ns load {:.5} pF", arc.input, arc.output, slew, load);
                 let Some(point) = arc_point(context, view, name, arc, slew, load) else {
-                    timing_checks.push(Check { item: format!("{item}: point failed"), ours: f64::NAN, reference: 0.0, allowed: 0.0 });
+                    energy_checks.push(failed(format!("{item}: point failed")));
                     continue;
                 };
-                for (table, fresh) in [(&timing.cell_rise, point.rise_delay), (&timing.cell_fall, point.fall_delay)] {
-                    let written = table_value_at(table.as_ref().unwrap(), slew, load) * 1e3;
-                    delay_errors.push(100.0 * (written - fresh * 1e3) / (fresh * 1e3));
-                    timing_checks.push(Check { item: format!("delay {item}"), ours: written, reference: fresh * 1e3, allowed: timing_allowed(fresh * 1e3) });
-                }
-                for (table, fresh) in [(&timing.rise_transition, point.rise_transition), (&timing.fall_transition, point.fall_transition)] {
-                    let written = table_value_at(table.as_ref().unwrap(), slew, load) * 1e3;
-                    slew_errors.push(100.0 * (written - fresh * 1e3) / (fresh * 1e3));
-                    timing_checks.push(Check { item: format!("slew {item}"), ours: written, reference: fresh * 1e3, allowed: timing_allowed(fresh * 1e3) });
-                }
                 for (table, fresh) in [(&power.rise_power, point.rise_energy_stream), (&power.fall_power, point.fall_energy_stream)] {
-                    let written = table_value_at(table.as_ref().unwrap(), slew, load) * 1e3;
+                    let written = written_at(table, slew, load) * fj;
                     energy_errors.push(100.0 * tables::relative_error(written, fresh * 1e3, accuracy.unseen_energy.floor_fj));
-                    energy_checks.push(Check { item: format!("energy {item}"), ours: written, reference: fresh * 1e3, allowed: energy_allowed(fresh * 1e3) });
+                    energy_checks.push(Check { item: item.clone(), ours: written, reference: fresh * 1e3, allowed: energy_allowed(fresh * 1e3) });
                 }
             }
         }
     }
+
+    // an input-pin group is simulated in the state that its written when names, not the one it was built from
     let mut hidden_errors = Vec::new();
-    for hidden in &plan.hidden {
-        let when = arcs::when_string(&hidden.state.side);
-        let pin = cell.pin(&hidden.state.input).ok_or_else(|| anyhow!("no pin"))?;
-        let power = pin.power.iter().find(|p| p.when.as_deref() == Some(when.as_str())).ok_or_else(|| anyhow!("no hidden group {when}"))?;
-        for &slew in &tables::unseen_points(&hidden.slews) {
-            let item = format!("hidden {} when {} at slew {:.4} ns", hidden.state.input, when, slew);
-            let Some(point) = hidden_point(context, view, name, hidden, slew) else {
-                energy_checks.push(Check { item: format!("{item}: point failed"), ours: f64::NAN, reference: 0.0, allowed: 0.0 });
+    let mut named = vec![false; plan.hidden.len()];
+    for pin in cell.inputs() {
+        let others: Vec<String> = plan.inputs.iter().filter(|p| **p != pin.name).cloned().collect();
+        for power in pin.power.iter().filter(|p| p.related_pin.is_none()) {
+            let Some(when) = &power.when else {
+                energy_checks.push(failed(format!("hidden {}: an internal_power group without when", pin.name)));
                 continue;
             };
-            for (edge, table, fresh) in [("rise", &power.rise_power, point.rise_stream), ("fall", &power.fall_power, point.fall_stream)] {
-                let written = table_value_at(table.as_ref().unwrap(), slew, 0.0) * 1e3;
-                hidden_errors.push(100.0 * tables::relative_error(written, fresh * 1e3, accuracy.unseen_energy.floor_fj));
-                energy_checks.push(Check { item: format!("{item} {edge}"), ours: written, reference: fresh * 1e3, allowed: energy_allowed(fresh * 1e3) });
+            let side = match arcs::state_of_when(when, &others) {
+                Ok(side) => side,
+                Err(error) => {
+                    energy_checks.push(failed(format!("hidden {}: {error:#}", pin.name)));
+                    continue;
+                }
+            };
+            let Some(index) = plan.hidden.iter().position(|h| h.state.input == pin.name && h.state.side == side) else {
+                energy_checks.push(failed(format!("hidden {} when {when}: not a hidden-power state of the pin", pin.name)));
+                continue;
+            };
+            named[index] = true;
+            let hidden = &plan.hidden[index];
+            for &slew in &tables::unseen_points(&hidden.slews) {
+                let item = format!("hidden {} when {when} at slew {:.4} ns", pin.name, slew);
+                let Some(point) = hidden_point(context, view, name, hidden, slew) else {
+                    energy_checks.push(failed(format!("{item}: point failed")));
+                    continue;
+                };
+                for (edge, table, fresh) in [("rise", &power.rise_power, point.rise_stream), ("fall", &power.fall_power, point.fall_stream)] {
+                    let written = written_at(table, slew, 0.0) * fj;
+                    hidden_errors.push(100.0 * tables::relative_error(written, fresh * 1e3, accuracy.unseen_energy.floor_fj));
+                    energy_checks.push(Check { item: format!("{item} {edge}"), ours: written, reference: fresh * 1e3, allowed: energy_allowed(fresh * 1e3) });
+                }
             }
+        }
+    }
+    for (hidden, named) in plan.hidden.iter().zip(named) {
+        if !named {
+            let when = arcs::when_string(&hidden.state.side);
+            energy_checks.push(failed(format!("hidden {} when {when}: no written group names this state", hidden.state.input)));
         }
     }
     for (gate, checks, bound, unit) in [
@@ -311,16 +371,20 @@ pub(crate) fn input_edges(states: &[ArcState], output_rise: bool) -> Vec<bool> {
 /// The kit's input-pin energy (pJ) that OpenSTA adds to an event on that pin, as the mean over the
 /// given input edges. The kit's input groups carry no when, so they are charged on every edge of
 /// the pin, and its output groups hold only the rest of the event; zapcorn's output groups hold the
-/// whole event, so the kit's figure for the same event is the sum of both. A part that the kit
-/// lacks gives the reason, never zero.
+/// whole event, so the kit's figure for the same event is the sum of both. A kit pin with no
+/// internal_power group at all (every input of xnor3_1) is charged nothing by OpenSTA, so its
+/// events are the kit's output entry alone. A table that a kit group lacks gives the reason, never zero.
 pub(crate) fn kit_input_energy(kit_cell: &Cell, input: &str, edges: &[bool], slew: f64) -> std::result::Result<f64, String> {
     let pin = kit_cell.pin(input).ok_or_else(|| format!("the kit cell has no pin {input}"))?;
     let groups: Vec<&Power> = pin.power.iter().filter(|p| p.related_pin.is_none()).collect();
-    if groups.is_empty() {
-        return Err(format!("kit pin {input} has no internal_power group of its own"));
-    }
     if edges.is_empty() {
         return Err(format!("no sensitizing state gives the input edge of pin {input}"));
+    }
+    if pin.power.is_empty() {
+        return Ok(0.0);
+    }
+    if groups.is_empty() {
+        return Err(format!("kit pin {input} has internal_power groups, none of its own"));
     }
     let mut total = 0.0;
     for &rise in edges {
@@ -360,7 +424,8 @@ pub(crate) struct KitComparison {
     pub(crate) unmatched: Vec<String>,
 }
 
-pub(crate) fn compare_with_kit(kit_cell: &Cell, cell: &Cell, arcs: &[ArcPlan]) -> KitComparison {
+/// Entries in fJ: `ours_fj` and `kit_fj` are one energy unit of each library in fJ.
+pub(crate) fn compare_with_kit(kit_cell: &Cell, cell: &Cell, arcs: &[ArcPlan], ours_fj: f64, kit_fj: f64) -> KitComparison {
     let mut comparison = KitComparison::default();
     for pin in &cell.pins {
         for power in &pin.power {
@@ -399,17 +464,17 @@ pub(crate) fn compare_with_kit(kit_cell: &Cell, cell: &Cell, arcs: &[ArcPlan]) -
                 for (i, &slew) in theirs.index_1.iter().enumerate() {
                     for j in 0..theirs.columns() {
                         let load = theirs.index_2.get(j).copied().unwrap_or(0.0);
-                        let mut kit = theirs.at(i, j) * 1e3;
+                        let mut kit = theirs.at(i, j) * kit_fj;
                         if let Some(Some(arc)) = arc {
                             match kit_input_energy(kit_cell, &arc.input, &input_edges(&arc.states, rise), slew) {
-                                Ok(energy) => kit += energy * 1e3,
+                                Ok(energy) => kit += energy * kit_fj,
                                 Err(reason) => {
                                     missing = Some(reason);
                                     break;
                                 }
                             }
                         }
-                        let ours = table_value_at(ours, slew, load) * 1e3;
+                        let ours = table_value_at(ours, slew, load) * ours_fj;
                         entries.push(KitEntry { pin: pin.name.clone(), related: power.related_pin.clone(), when: power.when.clone(), rise, slew, load, ours, kit });
                     }
                     if missing.is_some() {
@@ -424,6 +489,11 @@ pub(crate) fn compare_with_kit(kit_cell: &Cell, cell: &Cell, arcs: &[ArcPlan]) -
         }
     }
     comparison
+}
+
+/// A written table read at a point, NaN when the table is missing, so its check fails.
+fn written_at(table: &Option<Table>, slew: f64, load: f64) -> f64 {
+    table.as_ref().map_or(f64::NAN, |table| table_value_at(table, slew, load))
 }
 
 pub(crate) fn table_value_at(table: &Table, slew: f64, load: f64) -> f64 {

@@ -26,6 +26,13 @@ pub(crate) fn execute(context: &mut Session, plans: &[CellPlan], planned: Vec<Pl
     if total == 0 {
         return Ok(());
     }
+    if context.options.replay {
+        let first = groups.values().flatten().next().map(|item| describe(&item.key)).unwrap_or_default();
+        bail!(
+            "run {} has no record of {total} jobs of stage {stage} (first: {first}); its records were made by other sources, options or kit, so it must be run again",
+            context.options.name
+        );
+    }
     let mut shards: Vec<(PathBuf, Vec<Key>)> = Vec::new();
     for ((view, cell), items) in groups {
         let plan = plans
@@ -105,6 +112,51 @@ pub(crate) fn execute(context: &mut Session, plans: &[CellPlan], planned: Vec<Pl
         let path = folder.join("summary.json");
         let summary = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
         let summary: crate::worker::Summary = serde_json::from_str(&summary).with_context(|| format!("bad summary {}", path.display()))?;
+        context.counters.loads += summary.loads;
+        context.counters.load_seconds += summary.load_seconds;
+    }
+    Ok(())
+}
+
+fn describe(key: &Key) -> String {
+    format!("{} {} {} [{}] slew {:e} ns load {:e} pF", key.view, key.cell, key.input, key.side, f64::from_bits(key.slew), f64::from_bits(key.load))
+}
+
+/// Reads every record of the run's worker folders, keyed by the circuit and job that made it.
+pub(crate) fn load_records(context: &mut Session) -> Result<()> {
+    let run_dir = context.run_dir.clone();
+    let mut folders: Vec<PathBuf> = std::fs::read_dir(&run_dir)
+        .with_context(|| format!("cannot read the run folder {}", run_dir.display()))?
+        .filter_map(|entry| entry.ok().map(|e| e.path()))
+        .filter(|path| path.is_dir() && path.file_name().and_then(|n| n.to_str()).is_some_and(|n| n.starts_with('w')))
+        .collect();
+    folders.sort();
+    if folders.is_empty() {
+        bail!("the run folder {} holds no worker folder", run_dir.display());
+    }
+    for folder in folders {
+        let read = |name: &str| {
+            let path = folder.join(name);
+            std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))
+        };
+        let circuit: crate::decks::Circuit = serde_json::from_str(&read("circuit.json")?).with_context(|| format!("bad circuit.json in {}", folder.display()))?;
+        let jobs: Vec<Job> = serde_json::from_str(&read("jobs.json")?).with_context(|| format!("bad jobs.json in {}", folder.display()))?;
+        let mut got = 0;
+        for (line, text) in read("records.jsonl")?.lines().enumerate() {
+            let record: Record = serde_json::from_str(text).with_context(|| format!("record {} in {}", line + 1, folder.display()))?;
+            let job = jobs.get(record.id).ok_or_else(|| anyhow!("record id {} out of range in {}", record.id, folder.display()))?;
+            let key = crate::plan::key(&circuit.view, &circuit.cell, &job.input, &job.side, job.slew, job.load);
+            context.counters.transients += record.transients;
+            context.counters.transient_seconds += record.seconds;
+            if context.records.insert(key.clone(), record).is_some() {
+                bail!("{} holds a second record of {}", folder.display(), describe(&key));
+            }
+            got += 1;
+        }
+        if got < jobs.len() {
+            bail!("{} holds {got} records of its {} jobs", folder.display(), jobs.len());
+        }
+        let summary: crate::worker::Summary = serde_json::from_str(&read("summary.json")?).with_context(|| format!("bad summary.json in {}", folder.display()))?;
         context.counters.loads += summary.loads;
         context.counters.load_seconds += summary.load_seconds;
     }

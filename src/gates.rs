@@ -237,6 +237,33 @@ impl fmt::Display for GateResult {
     }
 }
 
+#[derive(Debug, PartialEq)]
+pub enum Decision {
+    Write,
+    LeaveOut(String),
+    Fail(String),
+}
+
+/// A cell that misses a gate is left out only where the committed pending list names it.
+pub fn decide(results: &[GateResult], pending: &Pending, view: &str, cell: &str, corner: &str) -> Decision {
+    let misses: Vec<&str> = results.iter().filter(|r| !r.pass).map(|r| r.gate.as_str()).collect();
+    if misses.is_empty() {
+        return Decision::Write;
+    }
+    match pending.cell_left_out(view, cell, corner) {
+        Some(row) => Decision::LeaveOut(format!(
+            "LEFT OUT {view} {cell}: missed {}; signoff/pending line {} names it ({})",
+            misses.join(", "),
+            row.line,
+            row.reason
+        )),
+        None => Decision::Fail(format!(
+            "FAIL {view} {cell}: missed {} and signoff/pending has no row {view}:liberty:{cell}/{corner}/present",
+            misses.join(", ")
+        )),
+    }
+}
+
 // pending list
 
 const GATE_NAMES: [&str; 7] = [

@@ -16,6 +16,7 @@ pub mod model;
 pub mod plan;
 pub mod proof;
 pub mod refine;
+pub mod release;
 pub mod ngspice;
 pub mod run;
 pub mod tables;

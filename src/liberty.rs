@@ -181,11 +181,25 @@ fn check_table(table: &Table) -> Result<()> {
     Ok(())
 }
 
-#[derive(Default)]
 struct Writer {
     text: String,
     // template name to its number of variables
     templates: HashMap<String, usize>,
+    // one library energy unit in pJ
+    energy_unit_pj: f64,
+}
+
+impl Default for Writer {
+    fn default() -> Self {
+        Writer { text: String::new(), templates: HashMap::new(), energy_unit_pj: 1.0 }
+    }
+}
+
+/// Liberty gives internal power no unit of its own: its tables hold capacitive_load_unit times
+/// voltage_unit squared. The model holds pJ, so each energy is divided by that unit in pJ.
+fn energy_unit_pj(header: &Header) -> Result<f64> {
+    let units = crate::compare::units(header).context("energy unit of the header")?;
+    Ok(units.energy_pj)
 }
 
 impl Writer {
@@ -209,6 +223,7 @@ impl Writer {
         waveform: &Table,
     ) -> Result<()> {
         let header = &library.header;
+        self.energy_unit_pj = energy_unit_pj(header)?;
         self.line(0, &format!("library ({}) {{", quoted(name)?));
 
         for define in &header.defines {
@@ -572,8 +587,12 @@ impl Writer {
         self.line(3, "internal_power () {");
         self.optional_string(4, "related_pin", &power.related_pin)?;
         self.optional_string(4, "when", &power.when)?;
-        self.optional_table(4, "rise_power", &power.rise_power)?;
-        self.optional_table(4, "fall_power", &power.fall_power)?;
+        let scale = |table: &Option<Table>| {
+            table.as_ref().map(|table| Table { values: table.values.iter().map(|v| v / self.energy_unit_pj).collect(), ..table.clone() })
+        };
+        let (rise, fall) = (scale(&power.rise_power), scale(&power.fall_power));
+        self.optional_table(4, "rise_power", &rise)?;
+        self.optional_table(4, "fall_power", &fall)?;
         self.line(3, "}");
         Ok(())
     }

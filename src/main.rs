@@ -13,14 +13,23 @@ struct Cli {
 enum Command {
     /// characterise the cells in both views at tt and write Liberty (default: the two first cells)
     Run {
-        #[arg(long, value_delimiter = ',', default_values_t = zapcorn::run::VIEWS.map(String::from).to_vec())]
-        views: Vec<String>,
-        #[arg(long, value_delimiter = ',', default_values_t = zapcorn::run::DEFAULT_CELLS.map(String::from).to_vec())]
-        cells: Vec<String>,
+        /// views to characterise (default: plain and extracted)
+        #[arg(long, value_delimiter = ',')]
+        views: Option<Vec<String>>,
+        /// cells to characterise, by full name (default: the two first cells; run release: every cell of cells.toml)
+        #[arg(long, value_delimiter = ',')]
+        cells: Option<Vec<String>>,
+        /// characterise the sample of cells.toml, each cell in the views that it names there
+        #[arg(long)]
+        sample: bool,
         /// worker processes (default: the number of cores)
         #[arg(long)]
         jobs: Option<usize>,
         #[arg(long, default_value = "default")]
+        name: String,
+    },
+    /// write the libraries of a run again from the records in its run folder, with every gate, simulating nothing
+    Write {
         name: String,
     },
     /// print signoff/pending; fails when a row names an accuracy gate
@@ -68,14 +77,28 @@ enum Command {
         #[arg(long)]
         root: Option<PathBuf>,
     },
+    /// compare the release inputs and the committed libraries with doc/results/release.toml
+    Release {
+        /// compare, and exit 1 on any difference; `zapcorn run --name release` writes the record
+        #[arg(long, required = true)]
+        check: bool,
+    },
 }
 
 fn main() -> Result<()> {
     match Cli::parse().command {
-        Command::Run { views, cells, jobs, name } => {
+        Command::Run { views, cells, sample, jobs, name } => {
             let workers = jobs.unwrap_or_else(|| std::thread::available_parallelism().map_or(2, |n| n.get()));
-            let options = zapcorn::run::Options { root: std::env::current_dir()?, views, cells, workers, name };
+            let options = zapcorn::run::Options::from_command(std::env::current_dir()?, views, cells, sample, workers, name)?;
             zapcorn::jobs::stop_on_signals()?;
+            if !zapcorn::run::characterise(options)? {
+                eprintln!("zapcorn: a gate missed or a point failed, and signoff/pending does not name the cell");
+                std::process::exit(1);
+            }
+            Ok(())
+        }
+        Command::Write { name } => {
+            let options = zapcorn::run::Options::saved(&std::env::current_dir()?, &name, 1)?;
             if !zapcorn::run::characterise(options)? {
                 eprintln!("zapcorn: a gate missed or a point failed, and signoff/pending does not name the cell");
                 std::process::exit(1);
@@ -156,5 +179,13 @@ fn main() -> Result<()> {
                 }
             }
         }
+        Command::Release { check: _ } => match zapcorn::release::check(&std::env::current_dir()?) {
+            // exit here, as the worker does, because libngspice was loaded for its version
+            Ok(matched) => std::process::exit(if matched { 0 } else { 1 }),
+            Err(error) => {
+                eprintln!("zapcorn release: {error:#}");
+                std::process::exit(1)
+            }
+        },
     }
 }

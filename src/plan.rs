@@ -138,22 +138,32 @@ pub(crate) fn plan_cell(root: &Path, paths: &KitPaths, view: &str, cell: &Cell, 
             continue;
         }
         let output = cell.pin(&state.output).ok_or_else(|| anyhow!("{} has no pin {}", cell.name, state.output))?;
-        let timing = output
+        // a pin of both senses has a kit group of each, and the grid is the union of their indices
+        let delays: Vec<&crate::model::Table> = output
             .timing
             .iter()
-            .find(|t| t.related_pin == state.input)
-            .ok_or_else(|| anyhow!("{} {}: the kit has no timing group for related pin {}", cell.name, state.output, state.input))?;
-        let delay = timing
-            .cell_rise
-            .as_ref()
-            .or(timing.cell_fall.as_ref())
-            .ok_or_else(|| anyhow!("{} {} from {}: no delay table in the kit", cell.name, state.output, state.input))?;
+            .filter(|t| t.related_pin == state.input)
+            .map(|timing| {
+                timing
+                    .cell_rise
+                    .as_ref()
+                    .or(timing.cell_fall.as_ref())
+                    .ok_or_else(|| anyhow!("{} {} from {}: no delay table in the kit", cell.name, state.output, state.input))
+            })
+            .collect::<Result<_>>()?;
+        let Some(first) = delays.first() else {
+            bail!("{} {}: the kit has no timing group for related pin {}", cell.name, state.output, state.input);
+        };
+        let (mut slews, mut loads) = (first.index_1.clone(), first.index_2.clone());
+        for delay in &delays[1..] {
+            slews = merge_close(&slews, &delay.index_1);
+            loads = merge_close(&loads, &delay.index_2);
+        }
         let power = output.power.iter().find(|p| p.related_pin.as_deref() == Some(state.input.as_str()));
-        let power_table = power.and_then(|p| p.rise_power.as_ref().or(p.fall_power.as_ref()));
-        let (power_slews, power_loads) =
-            power_table.map(|t| (t.index_1.clone(), t.index_2.clone())).unwrap_or_else(|| (delay.index_1.clone(), delay.index_2.clone()));
-        let slews = merge_close(&delay.index_1, &power_slews);
-        let loads = merge_close(&delay.index_2, &power_loads);
+        if let Some(table) = power.and_then(|p| p.rise_power.as_ref().or(p.fall_power.as_ref())) {
+            slews = merge_close(&slews, &table.index_1);
+            loads = merge_close(&loads, &table.index_2);
+        }
         arc_plans.push(ArcPlan {
             input: state.input.clone(),
             output: state.output.clone(),
@@ -270,7 +280,7 @@ impl Shares for crate::model::Thresholds {
 pub(crate) fn settle_estimate(plan: &CellPlan, input: &str, output: Option<&str>, slew: f64, load: f64) -> f64 {
     let mut longest: f64 = 0.0;
     if let Some(output) = output.and_then(|o| plan.kit_cell.pin(o)) {
-        if let Some(timing) = output.timing.iter().find(|t| t.related_pin == input) {
+        for timing in output.timing.iter().filter(|t| t.related_pin == input) {
             for table in [&timing.cell_rise, &timing.cell_fall, &timing.rise_transition, &timing.fall_transition].into_iter().flatten() {
                 longest = longest.max(tables::interpolate(table, slew, load));
             }
@@ -356,7 +366,7 @@ pub fn circuit_inputs(root: &Path, views: &[String], cells: &[String]) -> Result
         .cloned()
         .ok_or_else(|| anyhow!("the kit's {KIT_CORNER} library has no operating_conditions {KIT_CORNER}"))?;
     let context = Session {
-        options: Options { root: root.to_path_buf(), views: views.to_vec(), cells: cells.to_vec(), workers: 1, name: String::new() },
+        options: Options { root: root.to_path_buf(), views: views.to_vec(), cells: cells.to_vec(), pairs: None, workers: 1, name: String::new(), replay: false },
         header: kit_library.header.clone(),
         vdd: corner.voltage,
         records: HashMap::new(),

@@ -1,5 +1,5 @@
-use crate::arcs;
-use crate::build::{arc_point, hidden_point, ArcPoint, QUANTITIES};
+use crate::arcs::{self, ArcState};
+use crate::build::{arc_point_of, hidden_point, ArcPoint, QUANTITIES};
 use crate::gates::Accuracy;
 use crate::model::Table;
 use crate::plan::{arc_grid_jobs, hidden_grid_jobs, key, side_text, ArcPlan, CellPlan, HiddenPlan, Planned, Session};
@@ -72,37 +72,52 @@ pub(crate) fn misses_of_arc(context: &Session, view: &str, cell: &str, arc: &Arc
     let mut misses = Misses::default();
     let (mut rows, mut columns) = (Vec::new(), Vec::new());
     let sides: Vec<&[(String, bool)]> = arc.states.iter().map(|s| s.side.as_slice()).collect();
-    let grid: Vec<Vec<Option<ArcPoint>>> =
-        arc.slews.iter().map(|&s| arc.loads.iter().map(|&l| arc_point(context, view, cell, arc, s, l)).collect()).collect();
-    for (i, &slew) in centres_1.iter().enumerate() {
-        for (j, &load) in centres_2.iter().enumerate() {
-            let Some(centre) = arc_point(context, view, cell, arc, slew, load) else {
-                let cause = point_failure(context, view, cell, &arc.input, &sides, slew, load);
-                misses.failed.push(format!("{} to {} centre at slew {slew:.4} ns load {load:.5} pF failed: {cause}", arc.input, arc.output));
-                continue;
-            };
-            // a failed grid point voids its cell's tables and stands among its failed points
-            let corners = [grid[i][j], grid[i][j + 1], grid[i + 1][j], grid[i + 1][j + 1]];
-            if corners.iter().any(Option::is_none) {
-                continue;
-            }
-            for (_, quantity, timing) in QUANTITIES {
-                let table = Table {
-                    template: String::new(),
-                    index_1: vec![arc.slews[i], arc.slews[i + 1]],
-                    index_2: vec![arc.loads[j], arc.loads[j + 1]],
-                    values: corners.iter().map(|c| quantity(&c.unwrap())).collect(),
+
+    // timing is judged per sense group, as it is written; energy over every state
+    let all: Vec<&ArcState> = arc.states.iter().collect();
+    let mut views: Vec<(Vec<&ArcState>, bool)> = arcs::sense_groups(&arc.states)
+        .map(|groups| groups.into_iter().map(|(_, states)| (states, true)).collect())
+        .unwrap_or_default();
+    views.push((all, false));
+
+    for (states, timing) in &views {
+        let point = |slew: f64, load: f64| arc_point_of(context, view, cell, arc, states, slew, load);
+        let grid: Vec<Vec<Option<ArcPoint>>> = arc.slews.iter().map(|&s| arc.loads.iter().map(|&l| point(s, l)).collect()).collect();
+        for (i, &slew) in centres_1.iter().enumerate() {
+            for (j, &load) in centres_2.iter().enumerate() {
+                let Some(centre) = point(slew, load) else {
+                    if !*timing {
+                        let cause = point_failure(context, view, cell, &arc.input, &sides, slew, load);
+                        misses.failed.push(format!("{} to {} centre at slew {slew:.4} ns load {load:.5} pF failed: {cause}", arc.input, arc.output));
+                    }
+                    continue;
                 };
-                let estimate = tables::interpolate(&table, slew, load);
-                let (pct, floor) = if timing {
-                    (accuracy.unseen_timing.pct, accuracy.unseen_timing.floor_ps * 1e-3)
-                } else {
-                    (accuracy.unseen_energy.pct, accuracy.unseen_energy.floor_fj * 1e-3)
-                };
-                if !tables::within(quantity(&centre), estimate, pct / 2.0, floor / 2.0) {
-                    rows.push(slew);
-                    columns.push(load);
-                    break;
+                // a failed grid point voids its cell's tables and stands among its failed points
+                let corners = [grid[i][j], grid[i][j + 1], grid[i + 1][j], grid[i + 1][j + 1]];
+                if corners.iter().any(Option::is_none) {
+                    continue;
+                }
+                for (_, quantity, of_timing) in QUANTITIES {
+                    if of_timing != *timing {
+                        continue;
+                    }
+                    let table = Table {
+                        template: String::new(),
+                        index_1: vec![arc.slews[i], arc.slews[i + 1]],
+                        index_2: vec![arc.loads[j], arc.loads[j + 1]],
+                        values: corners.iter().map(|c| quantity(&c.unwrap())).collect(),
+                    };
+                    let estimate = tables::interpolate(&table, slew, load);
+                    let (pct, floor) = if of_timing {
+                        (accuracy.unseen_timing.pct, accuracy.unseen_timing.floor_ps * 1e-3)
+                    } else {
+                        (accuracy.unseen_energy.pct, accuracy.unseen_energy.floor_fj * 1e-3)
+                    };
+                    if !tables::within(quantity(&centre), estimate, pct / 2.0, floor / 2.0) {
+                        rows.push(slew);
+                        columns.push(load);
+                        break;
+                    }
                 }
             }
         }

@@ -1,18 +1,18 @@
 use crate::build::build_cell;
+use crate::compare;
 use crate::evaluate::{capacitance_rows, evaluate, failed_points, tail_lines};
-use crate::execute::write_records;
-use crate::execute::{check_truth, execute};
-use crate::gates::{self, GateResult};
+use crate::execute::{check_truth, execute, load_records, write_records};
+use crate::gates::{self, Decision};
 use crate::kit::{self, KitPaths};
 use crate::liberty;
 use crate::model::{Cell, Library};
 use crate::plan::{dc_jobs, grid_jobs, plan_cell, unseen_jobs, CellPlan, Counters, Session};
 use crate::refine::{midpoint_misses, refine, PASSES};
-use crate::tables;
 use anyhow::{anyhow, bail, Context, Result};
+use serde::{Deserialize, Serialize};
 use std::collections::{BTreeMap, HashMap};
 use std::fmt::Write as _;
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 use std::time::Instant;
 
 pub const DEFAULT_CELLS: [&str; 2] = ["sky130_fd_sc_hd__nor4b_4", "sky130_fd_sc_hd__a2bb2o_1"];
@@ -20,16 +20,91 @@ pub const VIEWS: [&str; 2] = ["plain", "extracted"];
 pub const KIT_CORNER: &str = "tt_025C_1v80";
 pub const CONFIG_CORNER: &str = "tt";
 pub const LIBRARY_NAME: &str = "zapcorn_sky130_fd_sc_hd__tt_025C_1v80";
+/// The cell list of the release, its CI sample and the driver waveform slews.
+pub const CELL_LIST: &str = "cells.toml";
+/// The run whose libraries are committed and given to users.
+pub const RELEASE: &str = "release";
 
-#[derive(Clone, Debug)]
+#[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct Options {
     pub root: PathBuf,
     pub views: Vec<String>,
     pub cells: Vec<String>,
+    /// only these (view, cell) circuits, when given; otherwise every view with every cell
+    pub pairs: Option<Vec<(String, String)>>,
     pub workers: usize,
     pub name: String,
+    /// write the library again from the records of an earlier run of this name, simulating nothing
+    pub replay: bool,
 }
 
+/// cells.toml: the release's cells, the sample that CI characterises afresh, and the slews that
+/// normalized_driver_waveform lists in every library.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct CellList {
+    pub cells: Vec<String>,
+    pub sample: BTreeMap<String, Vec<String>>,
+    pub waveform: Waveform,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Waveform {
+    pub slews: Vec<f64>,
+}
+
+impl CellList {
+    pub fn read(root: &Path) -> Result<CellList> {
+        let path = root.join(CELL_LIST);
+        let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
+        let list: CellList = toml::from_str(&text).with_context(|| format!("bad cell list {}", path.display()))?;
+        list.check().with_context(|| format!("in {}", path.display()))?;
+        Ok(list)
+    }
+
+    pub fn check(&self) -> Result<()> {
+        if self.cells.is_empty() {
+            bail!("cells names no cell");
+        }
+        for (view, cells) in &self.sample {
+            if !VIEWS.contains(&view.as_str()) {
+                bail!("sample: unknown view '{view}'; the views are {}", VIEWS.join(" and "));
+            }
+            for cell in cells {
+                if !self.cells.contains(cell) {
+                    bail!("sample {view}: {cell} is not among the cells");
+                }
+            }
+        }
+        if self.sample.values().all(Vec::is_empty) {
+            bail!("the sample names no cell");
+        }
+        let slews = &self.waveform.slews;
+        if slews.is_empty() || slews.iter().any(|s| !(s.is_finite() && *s > 0.0)) || slews.windows(2).any(|w| w[1] <= w[0]) {
+            bail!("waveform slews {slews:?} must be positive and rising");
+        }
+        Ok(())
+    }
+
+    /// The sample's (view, cell) circuits, view by view in the order of VIEWS.
+    pub fn sample_pairs(&self) -> Vec<(String, String)> {
+        VIEWS
+            .iter()
+            .flat_map(|view| self.sample.get(*view).into_iter().flatten().map(move |cell| (view.to_string(), cell.clone())))
+            .collect()
+    }
+}
+
+/// build/lib/RUN/VIEW/tt_025C_1v80/LIBRARY_NAME.lib
+pub fn library_path(root: &Path, run: &str, view: &str) -> PathBuf {
+    root.join("build/lib").join(run).join(view).join(KIT_CORNER).join(format!("{LIBRARY_NAME}.lib"))
+}
+
+/// build/lib/RUN/sample/VIEW/tt_025C_1v80/LIBRARY_NAME.lib, the library of the CI sample alone
+pub fn sample_library_path(root: &Path, run: &str, view: &str) -> PathBuf {
+    root.join("build/lib").join(run).join("sample").join(view).join(KIT_CORNER).join(format!("{LIBRARY_NAME}.lib"))
+}
 
 impl Options {
     /// Every option is checked here, before any folder is touched.
@@ -62,12 +137,83 @@ impl Options {
                 bail!("--cells names {cell} twice");
             }
         }
+        if let Some(pairs) = &self.pairs {
+            if pairs.is_empty() {
+                bail!("the circuit list names no circuit");
+            }
+            for (position, (view, cell)) in pairs.iter().enumerate() {
+                if !self.views.contains(view) || !self.cells.contains(cell) {
+                    bail!("circuit {view} {cell} is outside the views and cells of the run");
+                }
+                if pairs[..position].contains(&(view.clone(), cell.clone())) {
+                    bail!("circuit {view} {cell} is named twice");
+                }
+            }
+        }
         // the run folder build/runs/NAME is emptied, so NAME must stay a single plain folder name
         let plain = self.name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_' || c == '-' || c == '.');
         if self.name.is_empty() || !plain || self.name.starts_with('.') {
             bail!("--name '{}' must be a folder name of letters, digits, '_', '-' and '.', not starting with '.'", self.name.escape_debug());
         }
         Ok(())
+    }
+
+    /// The (view, cell) circuits of the run, view by view.
+    pub fn circuits(&self) -> Vec<(String, String)> {
+        match &self.pairs {
+            Some(pairs) => self.views.iter().flat_map(|view| pairs.iter().filter(move |(v, _)| v == view).cloned()).collect(),
+            None => self.views.iter().flat_map(|view| self.cells.iter().map(move |cell| (view.clone(), cell.clone()))).collect(),
+        }
+    }
+
+    /// The options of `zapcorn run`. The release run takes every cell of cells.toml in both views,
+    /// and --sample takes the sample's circuits; neither takes --cells or --views.
+    pub fn from_command(root: PathBuf, views: Option<Vec<String>>, cells: Option<Vec<String>>, sample: bool, workers: usize, name: String) -> Result<Options> {
+        let fixed = if sample { Some("--sample") } else if name == RELEASE { Some("--name release") } else { None };
+        if let Some(what) = fixed {
+            if views.is_some() || cells.is_some() {
+                bail!("{what} takes its cells and views from {CELL_LIST}, so --cells and --views are refused");
+            }
+        }
+        let all_views = || VIEWS.map(String::from).to_vec();
+        let options = if sample {
+            let list = CellList::read(&root)?;
+            let pairs = list.sample_pairs();
+            let mut cells: Vec<String> = Vec::new();
+            for (_, cell) in &pairs {
+                if !cells.contains(cell) {
+                    cells.push(cell.clone());
+                }
+            }
+            let views = all_views().into_iter().filter(|view| pairs.iter().any(|(v, _)| v == view)).collect();
+            Options { root, views, cells, pairs: Some(pairs), workers, name, replay: false }
+        } else if name == RELEASE {
+            let list = CellList::read(&root)?;
+            Options { root, views: all_views(), cells: list.cells, pairs: None, workers, name, replay: false }
+        } else {
+            Options {
+                root,
+                views: views.unwrap_or_else(all_views),
+                cells: cells.unwrap_or_else(|| DEFAULT_CELLS.map(String::from).to_vec()),
+                pairs: None,
+                workers,
+                name,
+                replay: false,
+            }
+        };
+        options.check()?;
+        Ok(options)
+    }
+
+    /// The options of a run as saved in its folder, for a replay.
+    pub fn saved(root: &Path, name: &str, workers: usize) -> Result<Options> {
+        let path = root.join("build/runs").join(name).join("run.json");
+        let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}; was run {name} made?", path.display()))?;
+        let mut options: Options = serde_json::from_str(&text).with_context(|| format!("bad run options in {}", path.display()))?;
+        options.root = root.to_path_buf();
+        options.workers = workers;
+        options.replay = true;
+        Ok(options)
     }
 }
 
@@ -78,6 +224,7 @@ pub fn characterise(options: Options) -> Result<bool> {
     let accuracy = gates::read_accuracy(&root.join("spec/accuracy.toml"))?;
     let pending = gates::read_pending(&root.join("signoff/pending"))?;
     pending.refuse_gate_rows()?;
+    let list = CellList::read(&root)?;
     let paths = KitPaths::from_env()?;
     let names: Vec<&str> = options.cells.iter().map(String::as_str).collect();
     let kit_library = kit::read_liberty(&paths.liberty(KIT_CORNER), &names)?;
@@ -89,17 +236,6 @@ pub fn characterise(options: Options) -> Result<bool> {
         .cloned()
         .ok_or_else(|| anyhow!("the kit's {KIT_CORNER} library has no operating_conditions {KIT_CORNER}"))?;
     let run_dir = root.join("build/runs").join(&options.name);
-    if run_dir.exists() {
-        std::fs::remove_dir_all(&run_dir).with_context(|| format!("clearing {}", run_dir.display()))?;
-    }
-    std::fs::create_dir_all(&run_dir)?;
-
-    let mut plans = Vec::new();
-    for view in &options.views {
-        for cell in &kit_library.cells {
-            plans.push(plan_cell(&root, &paths, view, cell, &corner)?);
-        }
-    }
     let mut context = Session {
         options: options.clone(),
         header: header.clone(),
@@ -109,6 +245,21 @@ pub fn characterise(options: Options) -> Result<bool> {
         run_dir: run_dir.clone(),
         batch: 0,
     };
+    if options.replay {
+        load_records(&mut context)?;
+    } else {
+        if run_dir.exists() {
+            std::fs::remove_dir_all(&run_dir).with_context(|| format!("clearing {}", run_dir.display()))?;
+        }
+        std::fs::create_dir_all(&run_dir)?;
+        std::fs::write(run_dir.join("run.json"), serde_json::to_string_pretty(&options)?)?;
+    }
+
+    let mut plans = Vec::new();
+    for (view, name) in options.circuits() {
+        let cell = kit_library.cells.iter().find(|c| c.name == name).ok_or_else(|| anyhow!("the kit's library has no cell {name}"))?;
+        plans.push(plan_cell(&root, &paths, &view, cell, &corner)?);
+    }
 
     // truth tables and the kit grids with their cell centres
     let mut jobs = Vec::new();
@@ -146,65 +297,115 @@ pub fn characterise(options: Options) -> Result<bool> {
     }
     execute(&mut context, &plans, jobs, "unseen")?;
 
-    // tables, gates and libraries
-    let mut report = String::new();
+    // tables
     let mut all_pass = true;
     let mut gate_lines = Vec::new();
     let mut histograms = String::new();
-    let mut written: BTreeMap<String, Vec<Cell>> = BTreeMap::new();
     let mut capacitances = vec![
         "| view | cell | pin | rise_capacitance (fF) | kit | fall_capacitance (fF) | kit | capacitance (fF) | kit |".to_string(),
         "| --- | --- | --- | --- | --- | --- | --- | --- | --- |".to_string(),
     ];
+    let mut built: Vec<(&CellPlan, Cell)> = Vec::new();
     for plan in &plans {
-        let cell = match build_cell(&context, plan) {
-            Ok(cell) => cell,
+        let groups: usize = plan.arcs.iter().map(|arc| crate::arcs::sense_groups(&arc.states).map_or(0, |g| g.len())).sum();
+        let pairs: usize = plan.arcs.iter().map(|arc| arc.states.len()).sum();
+        gate_lines.push(format!(
+            "arcs {} {}: {pairs} sensitized pairs in {groups} timing groups, {} hidden-power states",
+            plan.view,
+            plan.kit_cell.name,
+            plan.hidden.len()
+        ));
+        match build_cell(&context, plan) {
+            Ok(cell) => {
+                capacitances.extend(capacitance_rows(&plan.view, &plan.kit_cell, &cell));
+                built.push((plan, cell));
+            }
             Err(error) => {
                 all_pass = false;
                 gate_lines.push(format!("FAIL tables {} {}: {error:#}", plan.view, plan.kit_cell.name));
+            }
+        }
+    }
+
+    // the gates judge each view's library as written and read back, so a fault of the writer
+    // reaches them; the cells that pass are then written again without the others
+    let waveform = liberty::driver_waveform(&list.waveform.slews, header.thresholds.slew_lower_rise_pct, header.thresholds.slew_upper_rise_pct);
+    let mut written: BTreeMap<String, Vec<Cell>> = BTreeMap::new();
+    for view in &options.views {
+        let cells: Vec<(&CellPlan, &Cell)> = built.iter().filter(|(plan, _)| &plan.view == view).map(|(plan, cell)| (*plan, cell)).collect();
+        if cells.is_empty() {
+            continue;
+        }
+        let library = Library { header: header.clone(), cells: cells.iter().map(|(_, cell)| (*cell).clone()).collect() };
+        let text = liberty::write_library(&library, LIBRARY_NAME, &corner, &waveform)?;
+        let cell_names: Vec<&str> = cells.iter().map(|(_, cell)| cell.name.as_str()).collect();
+        let read_back = kit::parse_liberty(&text, &cell_names).with_context(|| format!("reading back the {view} library as written"))?;
+        let units = compare::units(&read_back.header).with_context(|| format!("units of the {view} library as written"))?;
+        for (plan, cell) in cells {
+            let as_written = read_back.cells.iter().find(|c| c.name == cell.name).ok_or_else(|| anyhow!("{view} {} is missing from the written text", cell.name))?;
+            let mut notes = Vec::new();
+            let results = evaluate(&context, plan, as_written, units, &accuracy, &mut histograms, &mut notes)?;
+            for result in &results {
+                gate_lines.push(result.to_string());
+            }
+            gate_lines.extend(notes);
+            match gates::decide(&results, &pending, view, &cell.name, CONFIG_CORNER) {
+                Decision::Write => written.entry(view.clone()).or_default().push(cell.clone()),
+                Decision::LeaveOut(line) => gate_lines.push(line),
+                Decision::Fail(line) => {
+                    gate_lines.push(line);
+                    all_pass = false;
+                }
+            }
+        }
+    }
+
+    for view in &options.views {
+        let path = library_path(&root, &options.name, view);
+        match written.get(view) {
+            Some(cells) => {
+                let library = Library { header: header.clone(), cells: cells.clone() };
+                liberty::write_file(&path, &liberty::write_library(&library, LIBRARY_NAME, &corner, &waveform)?)?;
+                gate_lines.push(format!("wrote {} ({} cells)", path.strip_prefix(&root).unwrap_or(&path).display(), cells.len()));
+            }
+            None => {
+                let _ = std::fs::remove_file(&path);
+                gate_lines.push(format!("no library written for {view}"));
+            }
+        }
+    }
+
+    // the sample's own library, from the same records, for the rebuilt comparison of CI
+    let circuits = options.circuits();
+    let sample = list.sample_pairs();
+    if sample.iter().all(|pair| circuits.contains(pair)) {
+        for (view, cells) in &list.sample {
+            let path = sample_library_path(&root, &options.name, view);
+            let _ = std::fs::remove_file(&path);
+            let chosen: Vec<Cell> = cells.iter().filter_map(|name| written.get(view).and_then(|w| w.iter().find(|c| &c.name == name)).cloned()).collect();
+            if chosen.len() < cells.len() {
+                gate_lines.push(format!("no sample library for {view}: {} of its {} cells were written", chosen.len(), cells.len()));
                 continue;
             }
-        };
-        capacitances.extend(capacitance_rows(&plan.view, &plan.kit_cell, &cell));
-        let mut notes = Vec::new();
-        let results = evaluate(&context, plan, &cell, &accuracy, &mut histograms, &mut notes)?;
-        for result in &results {
-            gate_lines.push(result.to_string());
+            let library = Library { header: header.clone(), cells: chosen };
+            liberty::write_file(&path, &liberty::write_library(&library, LIBRARY_NAME, &corner, &waveform)?)?;
+            gate_lines.push(format!("wrote {} ({} cells)", path.strip_prefix(&root).unwrap_or(&path).display(), cells.len()));
         }
-        gate_lines.extend(notes);
-        match decide(&results, &pending, &plan.view, &plan.kit_cell.name) {
-            Decision::Write => written.entry(plan.view.clone()).or_default().push(cell),
-            Decision::LeaveOut(line) => gate_lines.push(line),
-            Decision::Fail(line) => {
-                gate_lines.push(line);
-                all_pass = false;
-            }
-        }
-    }
-    // every failed point belongs to a cell, whose failed_points result has decided it above
-
-    for (view, cells) in &written {
-        let library = Library { header: header.clone(), cells: cells.clone() };
-        let slews = driver_slews(&plans);
-        let waveform = liberty::driver_waveform(&slews, header.thresholds.slew_lower_rise_pct, header.thresholds.slew_upper_rise_pct);
-        let text = liberty::write_library(&library, LIBRARY_NAME, &corner, &waveform)?;
-        let path = root.join("build/lib").join(view).join(KIT_CORNER).join(format!("{LIBRARY_NAME}.lib"));
-        liberty::write_file(&path, &text)?;
-        gate_lines.push(format!("wrote {} ({} cells)", path.strip_prefix(&root).unwrap_or(&path).display(), cells.len()));
-    }
-    for view in &options.views {
-        if !written.contains_key(view) {
-            let path = root.join("build/lib").join(view).join(KIT_CORNER).join(format!("{LIBRARY_NAME}.lib"));
-            let _ = std::fs::remove_file(&path);
-            gate_lines.push(format!("no library written for {view}"));
-        }
+    } else {
+        gate_lines.push("no sample library: the run does not hold every circuit of the sample".to_string());
     }
 
+    let mut report = String::new();
     let counters = &context.counters;
     let mean = if counters.transients > 0 { counters.transient_seconds / counters.transients as f64 } else { 0.0 };
     writeln!(report, "# zapcorn run {}\n", options.name)?;
+    if options.replay {
+        writeln!(report, "written again from the records of build/runs/{}, with no simulation\n", options.name)?;
+    }
     writeln!(report, "views: {}", options.views.join(" "))?;
     writeln!(report, "cells: {}", options.cells.join(" "))?;
+    let circuit_names: Vec<String> = circuits.iter().map(|(view, cell)| format!("{view} {cell}")).collect();
+    writeln!(report, "circuits: {}", circuit_names.join(", "))?;
     writeln!(report, "workers: {}", options.workers)?;
     writeln!(report, "circuit loads: {} ({:.1} s)", counters.loads, counters.load_seconds)?;
     writeln!(report, "transients: {}", counters.transients)?;
@@ -255,48 +456,6 @@ pub fn characterise(options: Options) -> Result<bool> {
     Ok(all_pass)
 }
 
-#[derive(Debug, PartialEq)]
-enum Decision {
-    Write,
-    LeaveOut(String),
-    Fail(String),
-}
-
-/// A cell that misses a gate is left out only where the committed pending list names it.
-fn decide(results: &[GateResult], pending: &gates::Pending, view: &str, cell: &str) -> Decision {
-    let misses: Vec<&str> = results.iter().filter(|r| !r.pass).map(|r| r.gate.as_str()).collect();
-    if misses.is_empty() {
-        return Decision::Write;
-    }
-    match pending.cell_left_out(view, cell, CONFIG_CORNER) {
-        Some(row) => Decision::LeaveOut(format!(
-            "LEFT OUT {view} {cell}: missed {}; signoff/pending line {} names it ({})",
-            misses.join(", "),
-            row.line,
-            row.reason
-        )),
-        None => Decision::Fail(format!(
-            "FAIL {view} {cell}: missed {} and signoff/pending has no row {view}:liberty:{cell}/{CONFIG_CORNER}/present",
-            misses.join(", ")
-        )),
-    }
-}
-
-/// Every characterised slew, for the normalized_driver_waveform index.
-fn driver_slews(plans: &[CellPlan]) -> Vec<f64> {
-    let mut slews = Vec::new();
-    for plan in plans {
-        for arc in &plan.arcs {
-            slews = tables::merge_index(&slews, &arc.slews);
-        }
-        for hidden in &plan.hidden {
-            slews = tables::merge_index(&slews, &hidden.slews);
-        }
-    }
-    slews
-}
-
-
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -304,7 +463,8 @@ mod tests {
     use crate::build::*;
     use crate::evaluate::*;
     use crate::execute::*;
-    use crate::gates::Accuracy;
+    use crate::gates::{Accuracy, GateResult};
+    use crate::tables;
     use crate::model::{Pin, Power, Table};
     use crate::plan::*;
     use crate::refine::*;
@@ -347,17 +507,17 @@ mod tests {
         let other = gates::parse_pending("extracted:liberty:cell_a/tt/present  kit power median 44 %\n").unwrap();
         let passing = [result("kit_power_median", true), result("unseen_energy", true)];
         let missing = [result("kit_power_median", false), result("unseen_energy", true)];
-        assert_eq!(decide(&passing, &empty, "plain", "cell_a"), Decision::Write);
-        assert_eq!(decide(&passing, &named, "plain", "cell_a"), Decision::Write);
-        assert!(matches!(decide(&missing, &empty, "plain", "cell_a"), Decision::Fail(_)));
-        assert!(matches!(decide(&missing, &other, "plain", "cell_a"), Decision::Fail(_)));
-        assert!(matches!(decide(&missing, &named, "plain", "cell_b"), Decision::Fail(_)));
-        assert!(matches!(decide(&missing, &named, "plain", "cell_a"), Decision::LeaveOut(_)));
+        assert_eq!(gates::decide(&passing, &empty, "plain", "cell_a", CONFIG_CORNER), Decision::Write);
+        assert_eq!(gates::decide(&passing, &named, "plain", "cell_a", CONFIG_CORNER), Decision::Write);
+        assert!(matches!(gates::decide(&missing, &empty, "plain", "cell_a", CONFIG_CORNER), Decision::Fail(_)));
+        assert!(matches!(gates::decide(&missing, &other, "plain", "cell_a", CONFIG_CORNER), Decision::Fail(_)));
+        assert!(matches!(gates::decide(&missing, &named, "plain", "cell_b", CONFIG_CORNER), Decision::Fail(_)));
+        assert!(matches!(gates::decide(&missing, &named, "plain", "cell_a", CONFIG_CORNER), Decision::LeaveOut(_)));
     }
 
     fn session_with(states: &[(Vec<(String, bool)>, f64, f64, f64)]) -> Session {
         let mut session = Session {
-            options: Options { root: PathBuf::from("."), views: vec![], cells: vec![], workers: 1, name: "test".into() },
+            options: Options { root: PathBuf::from("."), views: vec![], cells: vec![], pairs: None, workers: 1, name: "test".into(), replay: false },
             header: crate::model::Header::default(),
             vdd: 1.8,
             records: HashMap::new(),
@@ -486,10 +646,17 @@ mod tests {
     fn a_missing_kit_part_is_a_reason_and_never_zero() {
         let full = Power { related_pin: None, when: None, rise_power: power_table(vec![0.01, 0.02]), fall_power: power_table(vec![0.03, 0.04]) };
         let no_fall = Power { fall_power: None, ..full.clone() };
-        let cell = Cell { name: "cell_a".into(), pins: vec![kit_pin("A", "input", vec![no_fall]), kit_pin("B", "input", vec![])], ..Default::default() };
+        let related = Power { related_pin: Some("B".into()), ..full.clone() };
+        let cell = Cell {
+            name: "cell_a".into(),
+            pins: vec![kit_pin("A", "input", vec![no_fall]), kit_pin("B", "input", vec![]), kit_pin("D", "input", vec![related])],
+            ..Default::default()
+        };
         assert!(kit_input_energy(&cell, "A", &[true], 0.1).is_ok());
         assert!(kit_input_energy(&cell, "A", &[false], 0.1).unwrap_err().contains("no fall_power"));
-        assert!(kit_input_energy(&cell, "B", &[true], 0.1).unwrap_err().contains("no internal_power group"));
+        // a pin that the kit charges nothing is the output entry alone
+        assert_eq!(kit_input_energy(&cell, "B", &[true], 0.1), Ok(0.0));
+        assert!(kit_input_energy(&cell, "D", &[true], 0.1).unwrap_err().contains("none of its own"));
         assert!(kit_input_energy(&cell, "C", &[true], 0.1).unwrap_err().contains("no pin C"));
         assert!(kit_input_energy(&cell, "A", &[], 0.1).unwrap_err().contains("no sensitizing state"));
     }
@@ -529,7 +696,7 @@ mod tests {
             ],
             ..Default::default()
         };
-        let comparison = compare_with_kit(&kit, &ours, &[arc_from("A"), arc_from("B")]);
+        let comparison = compare_with_kit(&kit, &ours, &[arc_from("A"), arc_from("B")], 1e3, 1e3);
         let unmatched = comparison.unmatched.join("\n");
         assert_eq!(comparison.unmatched.len(), 3, "{unmatched}");
         assert!(unmatched.contains("pin B when !A fall_power: the kit group has no fall_power"), "{unmatched}");
@@ -565,7 +732,7 @@ mod tests {
         let ours = Cell { pins: vec![kit.pins[1].clone()], ..kit.clone() };
         let arc = arc_from("A");
         // negative unate: Y rises on the falling A edge, whose kit table is missing
-        let comparison = compare_with_kit(&kit, &ours, &[arc]);
+        let comparison = compare_with_kit(&kit, &ours, &[arc], 1e3, 1e3);
         assert_eq!(comparison.unmatched, vec!["pin Y related_pin A rise_power: an internal_power group of kit pin A has no fall_power".to_string()]);
         assert_eq!(comparison.entries.len(), 4);
         assert!(comparison.entries.iter().all(|e| !e.rise));
@@ -592,8 +759,10 @@ mod tests {
             root: PathBuf::from("."),
             views: vec!["plain".into(), "extracted".into()],
             cells: vec!["sky130_fd_sc_hd__inv_1".into()],
+            pairs: None,
             workers: 1,
             name: "default".into(),
+            replay: false,
         };
         assert!(good.check().is_ok());
         let bad = |change: &dyn Fn(&mut Options)| {
@@ -613,6 +782,15 @@ mod tests {
         for name in ["", ".", "..", ".hidden", "a/b", "../default", "a b"] {
             assert!(bad(&|o| o.name = name.into()).contains("--name"), "{name:?}");
         }
+        let inverter = |view: &str| (view.to_string(), "sky130_fd_sc_hd__inv_1".to_string());
+        assert!(bad(&|o| o.pairs = Some(vec![])).contains("no circuit"));
+        assert!(bad(&|o| o.pairs = Some(vec![inverter("plain"), inverter("plain")])).contains("twice"));
+        assert!(bad(&|o| o.pairs = Some(vec![("plain".into(), "sky130_fd_sc_hd__nand2_1".into())])).contains("outside"));
+        let mut one = good.clone();
+        one.pairs = Some(vec![inverter("extracted")]);
+        assert!(one.check().is_ok());
+        assert_eq!(one.circuits(), vec![inverter("extracted")]);
+        assert_eq!(good.circuits(), vec![inverter("plain"), inverter("extracted")]);
         for name in ["release", "ci-2", "run_1.b"] {
             let mut options = good.clone();
             options.name = name.into();
@@ -723,8 +901,8 @@ mod tests {
 
         let empty = gates::parse_pending("").unwrap();
         let named = gates::parse_pending("plain:liberty:cell_a/tt/present  centre fails to settle\n").unwrap();
-        assert!(matches!(decide(&[result.clone()], &empty, "plain", "cell_a"), Decision::Fail(_)));
-        assert!(matches!(decide(&[result], &named, "plain", "cell_a"), Decision::LeaveOut(_)));
+        assert!(matches!(gates::decide(&[result.clone()], &empty, "plain", "cell_a", CONFIG_CORNER), Decision::Fail(_)));
+        assert!(matches!(gates::decide(&[result], &named, "plain", "cell_a", CONFIG_CORNER), Decision::LeaveOut(_)));
     }
 
     #[test]

@@ -1,0 +1,189 @@
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use zapcorn::release::{self, Input, LibraryEntry, Record};
+
+const CELL: &str = "sky130_fd_sc_hd__nor4b_4";
+
+fn project() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn copy_folder(from: &Path, to: &Path) {
+    std::fs::create_dir_all(to).unwrap();
+    for entry in std::fs::read_dir(from).unwrap() {
+        let entry = entry.unwrap();
+        let target = to.join(entry.file_name());
+        if entry.file_type().unwrap().is_dir() {
+            copy_folder(&entry.path(), &target);
+        } else {
+            std::fs::copy(entry.path(), target).unwrap();
+        }
+    }
+}
+
+/// A copy of the project's files with nor4b_4 as the only release cell.
+fn scratch(name: &str) -> PathBuf {
+    let root = project().join("target/test-release-digest").join(name);
+    let _ = std::fs::remove_dir_all(&root);
+    std::fs::create_dir_all(&root).unwrap();
+    for folder in ["src", "templates", "spec", "signoff"] {
+        copy_folder(&project().join(folder), &root.join(folder));
+    }
+    std::fs::copy(project().join("Cargo.toml"), root.join("Cargo.toml")).unwrap();
+    let cells = std::fs::read_to_string(project().join("cells.toml")).unwrap();
+    let start = cells.find("cells = [").unwrap();
+    let end = start + cells[start..].find(']').unwrap() + 1;
+    std::fs::write(root.join("cells.toml"), format!("{}cells = [\"{CELL}\"]{}", &cells[..start], &cells[end..])).unwrap();
+    root
+}
+
+fn views() -> Vec<String> {
+    vec!["plain".into(), "extracted".into()]
+}
+
+fn cells() -> Vec<String> {
+    vec![CELL.into()]
+}
+
+fn inputs(root: &Path) -> Vec<Input> {
+    release::release_inputs(root, &views(), &cells()).unwrap()
+}
+
+fn edit(path: &Path, change: impl Fn(String) -> String) {
+    let text = std::fs::read_to_string(path).unwrap();
+    let changed = change(text.clone());
+    assert_ne!(changed, text, "{} is unchanged", path.display());
+    std::fs::write(path, changed).unwrap();
+}
+
+fn extracted(root: &Path) -> PathBuf {
+    root.join(format!("build/extracted/{CELL}.spice"))
+}
+
+#[test]
+fn the_inputs_are_named_without_the_roots() {
+    let first = scratch("names-a");
+    let second = scratch("names-b");
+    let before = inputs(&first);
+    let names: Vec<&str> = before.iter().map(|input| input.name.as_str()).collect();
+    for name in [
+        format!("testbench plain {CELL}"),
+        format!("testbench extracted {CELL}"),
+        format!("jobs extracted {CELL}"),
+        format!("netlist build/netlists/plain/{CELL}.spice"),
+        format!("netlist build/extracted/{CELL}.spice"),
+        "model $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice".into(),
+        "liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib".into(),
+        "spec spec/accuracy.toml".into(),
+        "cells cells.toml".into(),
+        "source templates/cell.sp".into(),
+        "source src/liberty.rs".into(),
+        "version libngspice".into(),
+        "version signoff".into(),
+    ] {
+        assert!(names.contains(&name.as_str()), "{name} is not among {names:?}");
+    }
+    let models = names.iter().filter(|name| name.starts_with("model $PDK_ROOT/")).count();
+    assert!(models > 3, "only {models} model files in {names:?}");
+    for name in &names {
+        assert!(!name.contains("pending") && !name.contains("independent") && !name.contains("signoff/"), "{name}");
+        assert!(!name.contains(&*first.display().to_string()), "{name}");
+    }
+    let versions: Vec<&str> = before.iter().filter(|input| input.name.starts_with("version ")).filter_map(|input| input.text.as_deref()).collect();
+    assert!(versions.iter().any(|line| line.contains("ngspice-")), "{versions:?}");
+    assert!(versions.iter().any(|line| line.starts_with("signoff ")), "{versions:?}");
+
+    // a second checkout gives the same digest
+    assert_eq!(release::digest(&before), release::digest(&inputs(&second)));
+}
+
+#[test]
+fn pending_rows_fault_entries_and_study_code_leave_the_digest_alone() {
+    let root = scratch("pending");
+    let before = release::digest(&inputs(&root));
+    edit(&root.join("signoff/pending"), |text| {
+        let text = text.replacen("not characterised yet", "not characterised in this release", 1);
+        format!("{text}zapcorn:cell:sky130_fd_sc_hd__dfxtp_1  not characterised yet\n")
+    });
+    edit(&root.join("signoff/extracted.toml"), |text| {
+        format!("{text}\n[[fault]]\nname = \"extra\"\nbuild = \"true\"\ncommand = \"false\"\nsays = \"x\"\n")
+    });
+    edit(&root.join("src/independent.rs"), |text| format!("{text}\n// moved\n"));
+    edit(&root.join("src/corners.rs"), |text| format!("{text}\n// moved\n"));
+    assert_eq!(release::digest(&inputs(&root)), before);
+}
+
+#[test]
+fn a_changed_netlist_moves_the_digest() {
+    let root = scratch("netlist");
+    let before = inputs(&root);
+    edit(&extracted(&root), |text| text.replacen("w=0.65", "w=0.66", 1));
+    let after = inputs(&root);
+    assert_ne!(release::digest(&after), release::digest(&before));
+    assert_eq!(release::input_changes(&before, &after), vec![format!("changed  netlist build/extracted/{CELL}.spice")]);
+}
+
+#[test]
+fn a_changed_liberty_writer_moves_the_digest() {
+    let root = scratch("writer");
+    let before = inputs(&root);
+    edit(&root.join("src/liberty.rs"), |text| format!("{text}\n// moved\n"));
+    let after = inputs(&root);
+    assert_ne!(release::digest(&after), release::digest(&before));
+    assert_eq!(release::input_changes(&before, &after), vec!["changed  source src/liberty.rs".to_string()]);
+}
+
+#[test]
+fn a_stale_extracted_netlist_is_refused() {
+    let root = scratch("stale");
+    release::checked_inputs(&root, &views(), &cells()).unwrap();
+    release::check_extracted(&root, &cells()).unwrap();
+
+    edit(&extracted(&root), |text| text.replacen("w=0.65", "w=0.66", 1));
+    let error = format!("{:#}", release::check_extracted(&root, &cells()).unwrap_err());
+    assert!(error.contains(&format!("build/extracted/{CELL}.spice differs from a fresh")), "{error}");
+    let error = format!("{:#}", release::checked_inputs(&root, &views(), &cells()).unwrap_err());
+    assert!(error.contains(&format!("build/extracted/{CELL}.spice")), "{error}");
+}
+
+#[test]
+fn check_needs_a_sound_record_and_names_what_changed() {
+    let root = scratch("check");
+    let error = format!("{:#}", release::check(&root).unwrap_err());
+    assert!(error.contains("doc/results/release.toml is missing"), "{error}");
+
+    let record = root.join(release::RECORD);
+    std::fs::create_dir_all(record.parent().unwrap()).unwrap();
+    std::fs::write(&record, "digest = \"abc\"\n[[input]\nname = ").unwrap();
+    let error = format!("{:#}", release::check(&root).unwrap_err());
+    assert!(error.contains("is not a release record"), "{error}");
+
+    // a record of the current inputs with one committed library
+    let current = release::checked_inputs(&root, &views(), &cells()).unwrap();
+    let library = root.join("doc/results/release/plain/z.lib");
+    std::fs::create_dir_all(library.parent().unwrap()).unwrap();
+    std::fs::write(&library, "library (z) { }\n").unwrap();
+    let written = Record {
+        digest: release::digest(&current),
+        signoff: BTreeMap::from([("plain".into(), "SIGNOFF PASS".into()), ("extracted".into(), "SIGNOFF OPEN".into())]),
+        library: vec![LibraryEntry {
+            scope: "release".into(),
+            view: "plain".into(),
+            path: "doc/results/release/plain/z.lib".into(),
+            built: "build/lib/release/plain/tt_025C_1v80/z.lib".into(),
+            sha256: release::file_sha256(&library).unwrap(),
+        }],
+        input: current,
+    };
+    release::write_record(&root, &written).unwrap();
+    assert!(std::fs::read_to_string(&record).unwrap().starts_with("# generated by `zapcorn run --name release`"));
+    assert!(release::check(&root).unwrap());
+
+    edit(&root.join("src/measure.rs"), |text| format!("{text}\n// moved\n"));
+    assert!(!release::check(&root).unwrap());
+    edit(&root.join("src/measure.rs"), |text| text.replace("\n// moved\n", ""));
+    assert!(release::check(&root).unwrap());
+    std::fs::write(&library, "library (z) { cell (a) { } }\n").unwrap();
+    assert!(!release::check(&root).unwrap());
+}
