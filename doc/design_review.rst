@@ -167,3 +167,45 @@ The first run and a probe with plain ngspice decks written apart from the projec
      - rise_capacitance and fall_capacitance were equal by construction, because the input charge of a settled window sums to zero over a cycle (7.334 and 7.332 fF for plain nor4b_4 A, where the kit has 9.05 and 8.12 fF).
      - Each comes from the charge that the input source delivers during its own ramp. One pin of each cell in each view is compared with an AC admittance swept over the input bias at a held and a switching state, and the report compares the written capacitances with the kit's.
      - ``measure::tests::ramp_charge_of_a_linear_capacitor``; the capacitance items of ``zapcorn independent`` in ``.ci/run``; the pin capacitance table of the run report
+
+Release and third round
+-----------------------
+
+With four cells in two views the library no longer fits CI whole, so it is built by a release run that CI holds to its inputs. The rows R4, R6 and R7 are the second round's findings on that run, and T1 is the third round's finding on pins of both senses. The figures of each failing case are those of the zapcorn design review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - id
+     - case
+     - mend
+     - covered by
+   * - R2
+     - A library too large for CI would be signed off on a fixed sample, so an arc outside the sample could miss its bound while CI prints SIGNOFF PASS.
+     - Holds since the third and fourth cells. The release run signs off every cell of both views on the committed files, and CI fails when the release inputs differ from those of that run.
+     - ``zapcorn run --name release``; ``zapcorn release --check`` in ``.ci/run``
+   * - R4
+     - CI builds only the sample, so a committed library of every cell could never match it in [[rebuilt]], and normalized_driver_waveform listed every characterised slew, so even the same cells gave another header. One configuration could not serve both scopes.
+     - The release run writes the library of the sample alone from its own records into ``doc/results/sample/``, which is the reference of [[rebuilt]]. The driver waveform takes its slews from ``cells.toml``. The configurations take the variable ``scope`` (``name = "plain-$scope"``), which selects the cell list in ``signoff/scope/``.
+     - the [[rebuilt]] entries of ``signoff/plain.toml`` and ``signoff/extracted.toml`` in ``.ci/run``; ``run::tests::options_are_checked_at_their_limits``
+   * - R6
+     - 7,000 CPU-seconds in an hour on two cores needs 97 % of both cores, where the first run kept 8 workers 63 % busy.
+     - CI is held under 5,000 CPU-seconds. Every part of ``.ci/run`` runs with ``--jobs 2``, the script prints the CPU time of each part and its wall time, and each fault entry rebuilds and checks only what it touches (``zapcorn write`` for the writer faults, one cell in one view for the netlist fault).
+     - the cost lines of ``.ci/run``
+   * - R7
+     - A digest over ``src/`` and ``signoff/`` changed with a fault entry or a pending row and missed the extracted netlists and the tool versions.
+     - The digest covers the rendered testbenches and first-stage job lists, every simulated netlist (extracted ones checked against a fresh ``signoff extract``), the included model files, the shipped Liberty, ``spec/accuracy.toml``, ``cells.toml``, the measurement and writer sources, and the version lines of libngspice and signoff.
+     - ``release_digest`` tests (a pending row, a fault entry and study sources leave the digest alone; a netlist and ``src/liberty.rs`` change it; a stale extracted netlist is refused)
+   * - T1
+     - A pin whose sensitizing states have both senses (every input of xnor3_1, S of mux2i_2) was written as one non_unate group holding the slowest state, so a rising and a falling input read the same cell_rise. In the shipped tt library xnor3_1 A to X cell_rise is 439 ps in one sense and 286 ps in the other at the middle of the grid.
+     - Such a pin gets a positive_unate and a negative_unate group, each holding the slowest state of its own sense. Refinement judges each group's timing on its own states, and the unseen timing gate finds each written group by its sense.
+     - ``arcs::tests::a_pin_of_both_senses_gets_two_groups``, ``a_unate_pin_stays_one_group``; ``evaluate::tests::each_sense_group_is_held_to_its_own_states``, ``a_missing_or_foreign_sense_group_fails``; ``plan::tests::a_state_is_paired_with_the_kit_group_of_its_sense`` (the period of a job comes from the kit group of its sense); ``run::tests::kit_event_adds_the_input_group_of_the_edge_that_drives_it`` (an arc of both senses adds the kit's input energy of both edges); the independent decks pick the group of the case's sense
+   * - negative delay
+     - A slow ramp into a light load makes the output cross 50 % before the input. ``zapcorn run --cells sky130_fd_sc_hd__mux2i_2 --views plain`` at f250eb8 voided 8 points that way (A0 to Y at 1.2174 ns and 0.63 fF gave -4.0 ps) and wrote no library.
+     - A negative delay is kept as measured, because Liberty and OpenSTA take it. A missing crossing still voids the point, and a transition must be positive. The slowest state is sought from below zero.
+     - ``worker::tests::a_negative_delay_is_kept_as_measured``, ``a_missing_crossing_voids_the_point``, ``a_transition_must_be_positive``; the negative-delay point of ``tests/cases/independent.toml``
+   * - item 8
+     - xnor3_1's input pins carry no internal_power group in the kit, so its output entries had no kit counterpart and the kit power median had no entry.
+     - A kit pin with no internal_power group at all is charged nothing by OpenSTA, so the kit's figure for its events is the output entry alone. A table missing from a kit group that exists is still a reason, never zero.
+     - ``run::tests::a_missing_kit_part_is_a_reason_and_never_zero``

@@ -100,6 +100,132 @@ pub(crate) fn tail_lines(context: &Session, cells: &[(String, String)]) -> Vec<S
     lines
 }
 
+/// Unseen-point checks of one cell and the errors of its histograms.
+#[derive(Default)]
+pub(crate) struct Unseen {
+    pub(crate) energy: Vec<Check>,
+    pub(crate) timing: Vec<Check>,
+    pub(crate) energy_errors: Vec<f64>,
+    pub(crate) hidden_errors: Vec<f64>,
+    pub(crate) delay_errors: Vec<f64>,
+    pub(crate) slew_errors: Vec<f64>,
+}
+
+/// The written tables at every unseen point against the fresh runs there. Each written group is
+/// found by its own related_pin, timing_sense and when, and an input-pin group is compared in
+/// the state that its when names, so a group written for the wrong state or sense fails.
+pub(crate) fn unseen_checks(context: &Session, plan: &CellPlan, cell: &Cell, units: Units, accuracy: &Accuracy) -> Result<Unseen> {
+    let view = &plan.view;
+    let name = &plan.kit_cell.name;
+    let mut unseen = Unseen::default();
+    let Unseen { energy: energy_checks, timing: timing_checks, energy_errors, hidden_errors, delay_errors, slew_errors } = &mut unseen;
+    let energy_allowed = |value: f64| (accuracy.unseen_energy.pct / 100.0 * value.abs()).max(accuracy.unseen_energy.floor_fj);
+    let timing_allowed = |value: f64| (accuracy.unseen_timing.pct / 100.0 * value.abs()).max(accuracy.unseen_timing.floor_ps);
+    let failed = |item: String| Check { item, ours: f64::NAN, reference: 0.0, allowed: 0.0 };
+    let ps = units.time_ns * 1e3;
+    let fj = units.energy_pj * 1e3;
+    for arc in &plan.arcs {
+        let Some(pin) = cell.pin(&arc.output) else {
+            timing_checks.push(failed(format!("{} to {}: the written cell has no pin {}", arc.input, arc.output, arc.output)));
+            continue;
+        };
+        let groups = arcs::sense_groups(&arc.states)?;
+        for timing in pin.timing.iter().filter(|t| t.related_pin == arc.input) {
+            if !groups.iter().any(|(sense, _)| *sense == timing.timing_sense) {
+                timing_checks.push(failed(format!("{} to {}: written {} group has no such sensitizing state", arc.input, arc.output, timing.timing_sense)));
+            }
+        }
+        for (sense, states) in &groups {
+            let Some(timing) = pin.timing.iter().find(|t| t.related_pin == arc.input && t.timing_sense == *sense) else {
+                timing_checks.push(failed(format!("{} to {}: no written {sense} group", arc.input, arc.output)));
+                continue;
+            };
+            for &slew in &tables::unseen_points(&arc.slews) {
+                for &load in &tables::unseen_points(&arc.loads) {
+                    let item = format!("{} to {} {sense} at slew {:.4} ns load {:.5} pF", arc.input, arc.output, slew, load);
+                    let Some(point) = arc_point_of(context, view, name, arc, states, slew, load) else {
+                        timing_checks.push(failed(format!("{item}: point failed")));
+                        continue;
+                    };
+                    for (label, table, fresh) in [
+                        ("delay", &timing.cell_rise, point.rise_delay),
+                        ("delay", &timing.cell_fall, point.fall_delay),
+                        ("slew", &timing.rise_transition, point.rise_transition),
+                        ("slew", &timing.fall_transition, point.fall_transition),
+                    ] {
+                        let written = written_at(table, slew, load) * ps;
+                        let error = 100.0 * tables::relative_error(written, fresh * 1e3, accuracy.unseen_timing.floor_ps);
+                        if label == "delay" { delay_errors.push(error) } else { slew_errors.push(error) }
+                        timing_checks.push(Check { item: format!("{label} {item}"), ours: written, reference: fresh * 1e3, allowed: timing_allowed(fresh * 1e3) });
+                    }
+                }
+            }
+        }
+        let Some(power) = pin.power.iter().find(|p| p.related_pin.as_deref() == Some(arc.input.as_str())) else {
+            energy_checks.push(failed(format!("{} to {}: no written internal_power group", arc.input, arc.output)));
+            continue;
+        };
+        for &slew in &tables::unseen_points(&arc.slews) {
+            for &load in &tables::unseen_points(&arc.loads) {
+                let item = format!("energy {} to {} at slew {:.4} ns load {:.5} pF", arc.input, arc.output, slew, load);
+                let Some(point) = arc_point(context, view, name, arc, slew, load) else {
+                    energy_checks.push(failed(format!("{item}: point failed")));
+                    continue;
+                };
+                for (table, fresh) in [(&power.rise_power, point.rise_energy_stream), (&power.fall_power, point.fall_energy_stream)] {
+                    let written = written_at(table, slew, load) * fj;
+                    energy_errors.push(100.0 * tables::relative_error(written, fresh * 1e3, accuracy.unseen_energy.floor_fj));
+                    energy_checks.push(Check { item: item.clone(), ours: written, reference: fresh * 1e3, allowed: energy_allowed(fresh * 1e3) });
+                }
+            }
+        }
+    }
+
+    // an input-pin group is compared in the state that its written when names, not the one it was built from
+    let mut named = vec![false; plan.hidden.len()];
+    for pin in cell.inputs() {
+        let others: Vec<String> = plan.inputs.iter().filter(|p| **p != pin.name).cloned().collect();
+        for power in pin.power.iter().filter(|p| p.related_pin.is_none()) {
+            let Some(when) = &power.when else {
+                energy_checks.push(failed(format!("hidden {}: an internal_power group without when", pin.name)));
+                continue;
+            };
+            let side = match arcs::state_of_when(when, &others) {
+                Ok(side) => side,
+                Err(error) => {
+                    energy_checks.push(failed(format!("hidden {}: {error:#}", pin.name)));
+                    continue;
+                }
+            };
+            let Some(index) = plan.hidden.iter().position(|h| h.state.input == pin.name && h.state.side == side) else {
+                energy_checks.push(failed(format!("hidden {} when {when}: not a hidden-power state of the pin", pin.name)));
+                continue;
+            };
+            named[index] = true;
+            let hidden = &plan.hidden[index];
+            for &slew in &tables::unseen_points(&hidden.slews) {
+                let item = format!("hidden {} when {when} at slew {:.4} ns", pin.name, slew);
+                let Some(point) = hidden_point(context, view, name, hidden, slew) else {
+                    energy_checks.push(failed(format!("{item}: point failed")));
+                    continue;
+                };
+                for (edge, table, fresh) in [("rise", &power.rise_power, point.rise_stream), ("fall", &power.fall_power, point.fall_stream)] {
+                    let written = written_at(table, slew, 0.0) * fj;
+                    hidden_errors.push(100.0 * tables::relative_error(written, fresh * 1e3, accuracy.unseen_energy.floor_fj));
+                    energy_checks.push(Check { item: format!("{item} {edge}"), ours: written, reference: fresh * 1e3, allowed: energy_allowed(fresh * 1e3) });
+                }
+            }
+        }
+    }
+    for (hidden, named) in plan.hidden.iter().zip(named) {
+        if !named {
+            let when = arcs::when_string(&hidden.state.side);
+            energy_checks.push(failed(format!("hidden {} when {when}: no written group names this state", hidden.state.input)));
+        }
+    }
+    Ok(unseen)
+}
+
 /// The gates of one cell, judged on the cell as read back from the written Liberty, whose
 /// values are in the library's units.
 pub(crate) fn evaluate(context: &Session, plan: &CellPlan, cell: &Cell, units: Units, accuracy: &Accuracy, histograms: &mut String, notes: &mut Vec<String>) -> Result<Vec<GateResult>> {
@@ -179,117 +305,8 @@ pub(crate) fn evaluate(context: &Session, plan: &CellPlan, cell: &Cell, units: U
     writeln!(histograms, "```\n{}```\n", gates::histogram("output power against the kit", &output_errors))?;
     writeln!(histograms, "```\n{}```\n", gates::histogram("hidden power against the kit (every when group against the kit's one group)", &input_errors))?;
 
-    // unseen energy and timing; each written group is found by its own related_pin, timing_sense and when
-    let mut energy_checks = Vec::new();
-    let mut timing_checks = Vec::new();
-    let mut energy_errors = Vec::new();
-    let mut delay_errors = Vec::new();
-    let mut slew_errors = Vec::new();
-    let energy_allowed = |value: f64| (accuracy.unseen_energy.pct / 100.0 * value.abs()).max(accuracy.unseen_energy.floor_fj);
-    let timing_allowed = |value: f64| (accuracy.unseen_timing.pct / 100.0 * value.abs()).max(accuracy.unseen_timing.floor_ps);
-    let failed = |item: String| Check { item, ours: f64::NAN, reference: 0.0, allowed: 0.0 };
-    let ps = units.time_ns * 1e3;
-    let fj = units.energy_pj * 1e3;
-    for arc in &plan.arcs {
-        let Some(pin) = cell.pin(&arc.output) else {
-            timing_checks.push(failed(format!("{} to {}: the written cell has no pin {}", arc.input, arc.output, arc.output)));
-            continue;
-        };
-        let groups = arcs::sense_groups(&arc.states)?;
-        for timing in pin.timing.iter().filter(|t| t.related_pin == arc.input) {
-            if !groups.iter().any(|(sense, _)| *sense == timing.timing_sense) {
-                timing_checks.push(failed(format!("{} to {}: written {} group has no such sensitizing state", arc.input, arc.output, timing.timing_sense)));
-            }
-        }
-        for (sense, states) in &groups {
-            let Some(timing) = pin.timing.iter().find(|t| t.related_pin == arc.input && t.timing_sense == *sense) else {
-                timing_checks.push(failed(format!("{} to {}: no written {sense} group", arc.input, arc.output)));
-                continue;
-            };
-            for &slew in &tables::unseen_points(&arc.slews) {
-                for &load in &tables::unseen_points(&arc.loads) {
-                    let item = format!("{} to {} {sense} at slew {:.4} ns load {:.5} pF", arc.input, arc.output, slew, load);
-                    let Some(point) = arc_point_of(context, view, name, arc, states, slew, load) else {
-                        timing_checks.push(failed(format!("{item}: point failed")));
-                        continue;
-                    };
-                    for (label, table, fresh) in [
-                        ("delay", &timing.cell_rise, point.rise_delay),
-                        ("delay", &timing.cell_fall, point.fall_delay),
-                        ("slew", &timing.rise_transition, point.rise_transition),
-                        ("slew", &timing.fall_transition, point.fall_transition),
-                    ] {
-                        let written = written_at(table, slew, load) * ps;
-                        let error = 100.0 * tables::relative_error(written, fresh * 1e3, accuracy.unseen_timing.floor_ps);
-                        if label == "delay" { delay_errors.push(error) } else { slew_errors.push(error) }
-                        timing_checks.push(Check { item: format!("{label} {item}"), ours: written, reference: fresh * 1e3, allowed: timing_allowed(fresh * 1e3) });
-                    }
-                }
-            }
-        }
-        let Some(power) = pin.power.iter().find(|p| p.related_pin.as_deref() == Some(arc.input.as_str())) else {
-            energy_checks.push(failed(format!("{} to {}: no written internal_power group", arc.input, arc.output)));
-            continue;
-        };
-        for &slew in &tables::unseen_points(&arc.slews) {
-            for &load in &tables::unseen_points(&arc.loads) {
-                let item = format!("energy {} to {} at slew {:.4} ns load {:.5} pF", arc.input, arc.output, slew, load);
-                let Some(point) = arc_point(context, view, name, arc, slew, load) else {
-                    energy_checks.push(failed(format!("{item}: point failed")));
-                    continue;
-                };
-                for (table, fresh) in [(&power.rise_power, point.rise_energy_stream), (&power.fall_power, point.fall_energy_stream)] {
-                    let written = written_at(table, slew, load) * fj;
-                    energy_errors.push(100.0 * tables::relative_error(written, fresh * 1e3, accuracy.unseen_energy.floor_fj));
-                    energy_checks.push(Check { item: item.clone(), ours: written, reference: fresh * 1e3, allowed: energy_allowed(fresh * 1e3) });
-                }
-            }
-        }
-    }
-
-    // an input-pin group is simulated in the state that its written when names, not the one it was built from
-    let mut hidden_errors = Vec::new();
-    let mut named = vec![false; plan.hidden.len()];
-    for pin in cell.inputs() {
-        let others: Vec<String> = plan.inputs.iter().filter(|p| **p != pin.name).cloned().collect();
-        for power in pin.power.iter().filter(|p| p.related_pin.is_none()) {
-            let Some(when) = &power.when else {
-                energy_checks.push(failed(format!("hidden {}: an internal_power group without when", pin.name)));
-                continue;
-            };
-            let side = match arcs::state_of_when(when, &others) {
-                Ok(side) => side,
-                Err(error) => {
-                    energy_checks.push(failed(format!("hidden {}: {error:#}", pin.name)));
-                    continue;
-                }
-            };
-            let Some(index) = plan.hidden.iter().position(|h| h.state.input == pin.name && h.state.side == side) else {
-                energy_checks.push(failed(format!("hidden {} when {when}: not a hidden-power state of the pin", pin.name)));
-                continue;
-            };
-            named[index] = true;
-            let hidden = &plan.hidden[index];
-            for &slew in &tables::unseen_points(&hidden.slews) {
-                let item = format!("hidden {} when {when} at slew {:.4} ns", pin.name, slew);
-                let Some(point) = hidden_point(context, view, name, hidden, slew) else {
-                    energy_checks.push(failed(format!("{item}: point failed")));
-                    continue;
-                };
-                for (edge, table, fresh) in [("rise", &power.rise_power, point.rise_stream), ("fall", &power.fall_power, point.fall_stream)] {
-                    let written = written_at(table, slew, 0.0) * fj;
-                    hidden_errors.push(100.0 * tables::relative_error(written, fresh * 1e3, accuracy.unseen_energy.floor_fj));
-                    energy_checks.push(Check { item: format!("{item} {edge}"), ours: written, reference: fresh * 1e3, allowed: energy_allowed(fresh * 1e3) });
-                }
-            }
-        }
-    }
-    for (hidden, named) in plan.hidden.iter().zip(named) {
-        if !named {
-            let when = arcs::when_string(&hidden.state.side);
-            energy_checks.push(failed(format!("hidden {} when {when}: no written group names this state", hidden.state.input)));
-        }
-    }
+    let Unseen { energy: energy_checks, timing: timing_checks, energy_errors, hidden_errors, delay_errors, slew_errors } =
+        unseen_checks(context, plan, cell, units, accuracy)?;
     for (gate, checks, bound, unit) in [
         ("unseen_energy", &energy_checks, accuracy.unseen_energy.pct, "fJ"),
         ("unseen_timing", &timing_checks, accuracy.unseen_timing.pct, "ps"),
@@ -505,4 +522,222 @@ pub(crate) fn table_value_at(table: &Table, slew: f64, load: f64) -> f64 {
         return table.at(i, j);
     }
     tables::interpolate(table, slew, load)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::arcs::HiddenState;
+    use crate::decks::Circuit;
+    use crate::model::{Pin, Timing};
+    use crate::plan::{Counters, HiddenPlan};
+    use crate::run::Options;
+    use crate::worker::{EdgeRecord, Record};
+    use std::collections::HashMap;
+    use std::path::PathBuf;
+
+    const SLEWS: [f64; 2] = [0.1, 0.4];
+    const LOADS: [f64; 2] = [0.01, 0.04];
+    const HIDDEN_LOAD: f64 = 0.0005;
+    const UNITS: Units = Units { time_ns: 1.0, capacitance_pf: 1.0, energy_pj: 1.0 };
+
+    fn side(pairs: &[(&str, bool)]) -> Vec<(String, bool)> {
+        pairs.iter().map(|(pin, level)| (pin.to_string(), *level)).collect()
+    }
+
+    fn state(input: &str, pairs: &[(&str, bool)], positive: bool) -> ArcState {
+        ArcState { input: input.into(), output: "Y".into(), side: side(pairs), positive }
+    }
+
+    // a mux whose select arc has a state of each sense and whose A0 has two hidden-power states
+    fn plan() -> CellPlan {
+        let arc = |input: &str, states: Vec<ArcState>| ArcPlan {
+            input: input.into(),
+            output: "Y".into(),
+            states,
+            slews: SLEWS.to_vec(),
+            loads: LOADS.to_vec(),
+            kit_slews: SLEWS.to_vec(),
+            kit_loads: LOADS.to_vec(),
+        };
+        let hidden = |pairs: &[(&str, bool)]| HiddenPlan {
+            state: HiddenState { input: "A0".into(), side: side(pairs) },
+            slews: SLEWS.to_vec(),
+            kit_slews: SLEWS.to_vec(),
+            load: HIDDEN_LOAD,
+        };
+        CellPlan {
+            view: "plain".into(),
+            kit_cell: Cell { name: "mux".into(), ..Default::default() },
+            circuit: Circuit {
+                view: "plain".into(),
+                corner: "tt".into(),
+                cell: "mux".into(),
+                vdd: 1.8,
+                temp: 25.0,
+                models: vec![],
+                netlist: PathBuf::new(),
+                ports: vec![],
+                inputs: vec![],
+                outputs: vec![],
+            },
+            arcs: vec![
+                arc("S", vec![state("S", &[("A0", false), ("A1", true)], false), state("S", &[("A0", true), ("A1", false)], true)]),
+                arc("A1", vec![state("A1", &[("A0", false), ("S", true)], false), state("A1", &[("A0", true), ("S", true)], false)]),
+            ],
+            hidden: vec![hidden(&[("A1", false), ("S", true)]), hidden(&[("A1", true), ("S", true)])],
+            inputs: vec!["A0".into(), "A1".into(), "S".into()],
+        }
+    }
+
+    fn edge(input_rise: bool, output: Option<bool>, delay: f64, energy: f64) -> EdgeRecord {
+        EdgeRecord {
+            input_rise,
+            outputs: output.map(|rise| vec![("Y".to_string(), rise, delay, 0.05)]).unwrap_or_default(),
+            energy_measure: energy,
+            energy_stream: energy,
+            ..Default::default()
+        }
+    }
+
+    // the select is 0.4 ns slow in its negative state and 0.2 ns in its positive one; the A0
+    // hidden states draw 10 and 20 fJ on a rise and 8 and 16 fJ on a fall
+    fn session(plan: &CellPlan) -> Session {
+        let mut session = Session {
+            options: Options { root: PathBuf::from("."), views: vec![], cells: vec![], pairs: None, workers: 1, name: "test".into(), replay: false },
+            header: crate::model::Header::default(),
+            vdd: 1.8,
+            records: HashMap::new(),
+            counters: Counters::default(),
+            run_dir: PathBuf::from("."),
+            batch: 0,
+        };
+        let slews: Vec<f64> = SLEWS.iter().copied().chain(tables::unseen_points(&SLEWS)).collect();
+        let loads: Vec<f64> = LOADS.iter().copied().chain(tables::unseen_points(&LOADS)).collect();
+        for arc in &plan.arcs {
+            for state in &arc.states {
+                let delay = if state.positive { 0.2 } else { 0.4 };
+                let record = Record { edges: vec![edge(true, Some(state.positive), delay, 0.01), edge(false, Some(!state.positive), delay, 0.01)], ..Default::default() };
+                for &slew in &slews {
+                    for &load in &loads {
+                        session.records.insert(key("plain", "mux", &arc.input, &state.side, slew, load), record.clone());
+                    }
+                }
+            }
+        }
+        for (hidden, scale) in plan.hidden.iter().zip([1.0, 2.0]) {
+            let record = Record { edges: vec![edge(true, None, 0.0, 0.010 * scale), edge(false, None, 0.0, 0.008 * scale)], ..Default::default() };
+            for &slew in &slews {
+                session.records.insert(key("plain", "mux", "A0", &hidden.state.side, slew, HIDDEN_LOAD), record.clone());
+            }
+        }
+        session
+    }
+
+    fn flat(value: f64, loads: &[f64]) -> Option<Table> {
+        Some(Table { template: String::new(), index_1: SLEWS.to_vec(), index_2: loads.to_vec(), values: vec![value; SLEWS.len() * loads.len().max(1)] })
+    }
+
+    fn timing(related: &str, sense: &str, delay: f64) -> Timing {
+        Timing {
+            related_pin: related.into(),
+            timing_sense: sense.into(),
+            timing_type: "combinational".into(),
+            when: None,
+            cell_rise: flat(delay, &LOADS),
+            cell_fall: flat(delay, &LOADS),
+            rise_transition: flat(0.05, &LOADS),
+            fall_transition: flat(0.05, &LOADS),
+        }
+    }
+
+    fn hidden_group(when: &str, rise: f64, fall: f64) -> Power {
+        Power { related_pin: None, when: Some(when.into()), rise_power: flat(rise, &[]), fall_power: flat(fall, &[]) }
+    }
+
+    fn written(select: Vec<Timing>, hidden: Vec<Power>) -> Cell {
+        let output_power = |related: &str| Power { related_pin: Some(related.into()), when: None, rise_power: flat(0.01, &LOADS), fall_power: flat(0.01, &LOADS) };
+        let mut timing = select;
+        timing.push(self::timing("A1", "negative_unate", 0.4));
+        Cell {
+            name: "mux".into(),
+            pins: vec![
+                Pin { name: "A0".into(), direction: "input".into(), power: hidden, ..Default::default() },
+                Pin { name: "A1".into(), direction: "input".into(), ..Default::default() },
+                Pin { name: "S".into(), direction: "input".into(), ..Default::default() },
+                Pin { name: "Y".into(), direction: "output".into(), timing, power: vec![output_power("S"), output_power("A1")], ..Default::default() },
+            ],
+            ..Default::default()
+        }
+    }
+
+    fn good_hidden() -> Vec<Power> {
+        vec![hidden_group("!A1&S", 0.010, 0.008), hidden_group("A1&S", 0.020, 0.016)]
+    }
+
+    fn worst(checks: &[Check]) -> (f64, String) {
+        let worst = gates::worst(checks).unwrap();
+        (worst.excess(), worst.item.clone())
+    }
+
+    fn accuracy() -> Accuracy {
+        gates::read_accuracy(&PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("spec/accuracy.toml")).unwrap()
+    }
+
+    fn checks(cell: &Cell) -> Unseen {
+        let plan = plan();
+        unseen_checks(&session(&plan), &plan, cell, UNITS, &accuracy()).unwrap()
+    }
+
+    #[test]
+    fn each_sense_group_is_held_to_its_own_states() {
+        let good = checks(&written(vec![timing("S", "negative_unate", 0.4), timing("S", "positive_unate", 0.2)], good_hidden()));
+        assert_eq!(worst(&good.timing).0, 0.0);
+        assert_eq!(worst(&good.energy).0, 0.0);
+        // 2 unseen points a group times four tables, for the two select groups and the unate A1 group
+        assert_eq!(good.timing.len(), 12);
+
+        let swapped = checks(&written(vec![timing("S", "negative_unate", 0.2), timing("S", "positive_unate", 0.4)], good_hidden()));
+        let (excess, item) = worst(&swapped.timing);
+        // the positive group is 200 ps off against 5 % of its fresh 200 ps
+        assert!((excess - 20.0).abs() < 1e-9 && item.contains("S to Y positive_unate"), "{excess} {item}");
+    }
+
+    #[test]
+    fn a_missing_or_foreign_sense_group_fails() {
+        let one = checks(&written(vec![timing("S", "non_unate", 0.4)], good_hidden()));
+        let failed: Vec<&str> = one.timing.iter().filter(|c| c.excess() > 1.0).map(|c| c.item.as_str()).collect();
+        assert!(failed.iter().any(|item| item.contains("written non_unate group has no such sensitizing state")), "{failed:?}");
+        assert!(failed.iter().any(|item| item.contains("no written negative_unate group")), "{failed:?}");
+        assert!(failed.iter().any(|item| item.contains("no written positive_unate group")), "{failed:?}");
+    }
+
+    #[test]
+    fn a_hidden_group_is_judged_in_the_state_its_when_names() {
+        // the two groups trade their when strings, so each table meets the other state's runs
+        let traded = checks(&written(
+            vec![timing("S", "negative_unate", 0.4), timing("S", "positive_unate", 0.2)],
+            vec![hidden_group("A1&S", 0.010, 0.008), hidden_group("!A1&S", 0.020, 0.016)],
+        ));
+        let (excess, item) = worst(&traded.energy);
+        assert!(excess > 1.0 && item.starts_with("hidden A0 when "), "{excess} {item}");
+
+        // every literal inverted names a state where A0 switches Y
+        let inverted = checks(&written(
+            vec![timing("S", "negative_unate", 0.4), timing("S", "positive_unate", 0.2)],
+            vec![hidden_group("A1&!S", 0.010, 0.008), hidden_group("A1&S", 0.020, 0.016)],
+        ));
+        let failed: Vec<&str> = inverted.energy.iter().filter(|c| c.excess() > 1.0).map(|c| c.item.as_str()).collect();
+        assert!(failed.iter().any(|item| item.contains("when A1&!S: not a hidden-power state")), "{failed:?}");
+        assert!(failed.iter().any(|item| item.contains("when !A1&S: no written group names this state")), "{failed:?}");
+
+        // a when of two states, and a garbled one
+        for when in ["S", "A1&&S"] {
+            let wide = checks(&written(
+                vec![timing("S", "negative_unate", 0.4), timing("S", "positive_unate", 0.2)],
+                vec![hidden_group(when, 0.010, 0.008), hidden_group("A1&S", 0.020, 0.016)],
+            ));
+            assert!(worst(&wide.energy).0.is_infinite(), "{when}");
+        }
+    }
 }

@@ -246,3 +246,125 @@ pub(crate) fn write_records(context: &Session, folder: &Path) -> Result<()> {
     let path = folder.join("points.csv");
     std::fs::write(&path, points_csv(&context.records)?).with_context(|| format!("cannot write {}", path.display()))
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::decks::Circuit;
+    use crate::plan::{key, Counters};
+    use crate::run::Options;
+    use crate::worker::{Job, Summary};
+
+    fn scratch(label: &str) -> PathBuf {
+        let folder = std::env::temp_dir().join(format!("zapcorn-execute-{}-{label}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(&folder).unwrap();
+        folder
+    }
+
+    fn session(run_dir: &Path) -> Session {
+        Session {
+            options: Options {
+                root: PathBuf::from("."),
+                views: vec!["plain".into()],
+                cells: vec!["cell_a".into()],
+                pairs: None,
+                workers: 1,
+                name: "old".into(),
+                replay: true,
+            },
+            header: crate::model::Header::default(),
+            vdd: 1.8,
+            records: HashMap::new(),
+            counters: Counters::default(),
+            run_dir: run_dir.to_path_buf(),
+            batch: 0,
+        }
+    }
+
+    fn job(slew: f64) -> Job {
+        Job { input: "A".into(), side: vec![("B".into(), true)], slew, load: 0.01, ..Job::dc(vec![]) }
+    }
+
+    /// A worker folder with two jobs and the given records.jsonl text.
+    fn worker(run_dir: &Path, name: &str, records: &str) {
+        let folder = run_dir.join(name);
+        std::fs::create_dir_all(&folder).unwrap();
+        let circuit = Circuit {
+            view: "plain".into(),
+            corner: "tt".into(),
+            cell: "cell_a".into(),
+            vdd: 1.8,
+            temp: 25.0,
+            models: vec![],
+            netlist: PathBuf::new(),
+            ports: vec![],
+            inputs: vec![],
+            outputs: vec![],
+        };
+        std::fs::write(folder.join("circuit.json"), serde_json::to_string(&circuit).unwrap()).unwrap();
+        std::fs::write(folder.join("jobs.json"), serde_json::to_string(&[job(0.1), job(0.2)]).unwrap()).unwrap();
+        std::fs::write(folder.join("records.jsonl"), records).unwrap();
+        let summary = Summary { loads: 1, load_seconds: 7.0, transients: 3, transient_seconds: 1.0 };
+        std::fs::write(folder.join("summary.json"), serde_json::to_string(&summary).unwrap()).unwrap();
+    }
+
+    fn record(id: usize, transients: usize) -> String {
+        serde_json::to_string(&Record { id, transients, ..Default::default() }).unwrap() + "\n"
+    }
+
+    #[test]
+    fn a_run_folder_is_read_back_by_circuit_and_job() {
+        let run_dir = scratch("read");
+        worker(&run_dir, "w001", &(record(1, 2) + &record(0, 1)));
+        let mut context = session(&run_dir);
+        load_records(&mut context).unwrap();
+        assert_eq!(context.records.len(), 2);
+        let side = vec![("B".to_string(), true)];
+        assert_eq!(context.records[&key("plain", "cell_a", "A", &side, 0.2, 0.01)].transients, 2);
+        assert_eq!(context.records[&key("plain", "cell_a", "A", &side, 0.1, 0.01)].transients, 1);
+        assert_eq!((context.counters.transients, context.counters.loads), (3, 1));
+        let _ = std::fs::remove_dir_all(&run_dir);
+    }
+
+    #[test]
+    fn a_short_garbled_or_doubled_folder_is_refused() {
+        for (label, records, says) in [
+            ("short", record(0, 1), "holds 1 records of its 2 jobs"),
+            ("garbled", record(0, 1) + "{\"id\": 1, \"transients\": \n", "record 2 in"),
+            ("range", record(0, 1) + &record(2, 1), "record id 2 out of range"),
+        ] {
+            let run_dir = scratch(label);
+            worker(&run_dir, "w001", &records);
+            let error = format!("{:#}", load_records(&mut session(&run_dir)).unwrap_err());
+            assert!(error.contains(says), "{label}: {error}");
+            let _ = std::fs::remove_dir_all(&run_dir);
+        }
+        let run_dir = scratch("twice");
+        worker(&run_dir, "w001", &(record(0, 1) + &record(1, 1)));
+        worker(&run_dir, "w002", &(record(0, 1) + &record(1, 1)));
+        let error = format!("{:#}", load_records(&mut session(&run_dir)).unwrap_err());
+        assert!(error.contains("second record"), "{error}");
+        let _ = std::fs::remove_dir_all(&run_dir);
+
+        let empty = scratch("empty");
+        assert!(format!("{:#}", load_records(&mut session(&empty)).unwrap_err()).contains("no worker folder"));
+        let _ = std::fs::remove_dir_all(&empty);
+        assert!(load_records(&mut session(&empty)).is_err());
+    }
+
+    #[test]
+    fn a_replay_refuses_a_job_without_a_record() {
+        let run_dir = scratch("replay");
+        worker(&run_dir, "w001", &(record(0, 1) + &record(1, 1)));
+        let mut context = session(&run_dir);
+        load_records(&mut context).unwrap();
+        let side = vec![("B".to_string(), true)];
+        let planned = |slew: f64| Planned { key: key("plain", "cell_a", "A", &side, slew, 0.01), job: job(slew) };
+        execute(&mut context, &[], vec![planned(0.1), planned(0.2)], "grid").unwrap();
+        let error = format!("{:#}", execute(&mut context, &[], vec![planned(0.1), planned(0.3)], "refine1").unwrap_err());
+        assert!(error.contains("run old has no record of 1 jobs of stage refine1"), "{error}");
+        assert!(error.contains("slew 3e-1 ns"), "{error}");
+        let _ = std::fs::remove_dir_all(&run_dir);
+    }
+}

@@ -91,6 +91,17 @@ fn main() -> Result<()> {
             let workers = jobs.unwrap_or_else(|| std::thread::available_parallelism().map_or(2, |n| n.get()));
             let options = zapcorn::run::Options::from_command(std::env::current_dir()?, views, cells, sample, workers, name)?;
             zapcorn::jobs::stop_on_signals()?;
+            if options.name == zapcorn::run::RELEASE {
+                // exit here, as the worker does, because libngspice was loaded for its version
+                match zapcorn::run::release(options) {
+                    Ok(true) => std::process::exit(0),
+                    Ok(false) => std::process::exit(1),
+                    Err(error) => {
+                        eprintln!("zapcorn run: {error:#}");
+                        std::process::exit(1)
+                    }
+                }
+            }
             if !zapcorn::run::characterise(options)? {
                 eprintln!("zapcorn: a gate missed or a point failed, and signoff/pending does not name the cell");
                 std::process::exit(1);

@@ -241,7 +241,7 @@ pub(crate) fn edge_job(context: &Session, plan: &CellPlan, input: &str, side: &[
     let t = &context.header.thresholds;
     let share = (t.slew_upper_rise_pct - t.slew_lower_rise_pct) / 100.0;
     let full_ramp = slew * 1e-9 * t.slew_derate / share;
-    let period = full_ramp + settle_estimate(plan, input, toggles.first().map(String::as_str), slew, load);
+    let period = full_ramp + settle_estimate(plan, input, side, toggles.first().map(String::as_str), slew, load);
     Planned {
         key: key(&plan.view, &plan.kit_cell.name, input, side, slew, load),
         job: Job {
@@ -277,16 +277,36 @@ impl Shares for crate::model::Thresholds {
 /// Settling time after the input ramp, from the kit's own delay and transition at that point.
 /// The SETTLE_MARGIN covers the slow tail of a series stack, which the kit tables do not show;
 /// a window that does not close within the period is run again with the period doubled.
-pub(crate) fn settle_estimate(plan: &CellPlan, input: &str, output: Option<&str>, slew: f64, load: f64) -> f64 {
+pub(crate) fn settle_estimate(plan: &CellPlan, input: &str, side: &[(String, bool)], output: Option<&str>, slew: f64, load: f64) -> f64 {
     let mut longest: f64 = 0.0;
     if let Some(output) = output.and_then(|o| plan.kit_cell.pin(o)) {
-        for timing in output.timing.iter().filter(|t| t.related_pin == input) {
+        let positive = plan
+            .arcs
+            .iter()
+            .filter(|arc| arc.input == input && arc.output == output.name)
+            .flat_map(|arc| arc.states.iter())
+            .find(|state| state.side == side)
+            .map(|state| state.positive);
+        for timing in kit_groups(&output.timing, input, positive) {
             for table in [&timing.cell_rise, &timing.cell_fall, &timing.rise_transition, &timing.fall_transition].into_iter().flatten() {
                 longest = longest.max(tables::interpolate(table, slew, load));
             }
         }
     }
     (3.0 * longest.max(0.0) + SETTLE_MARGIN) * 1e-9
+}
+
+/// The kit's timing groups of a related pin that hold a state of the given sense: the group of
+/// the same sense where the kit writes one of each, and otherwise every group of the pin.
+pub(crate) fn kit_groups<'a>(timing: &'a [crate::model::Timing], input: &str, positive: Option<bool>) -> Vec<&'a crate::model::Timing> {
+    let of_pin: Vec<&crate::model::Timing> = timing.iter().filter(|t| t.related_pin == input).collect();
+    let sense = match positive {
+        Some(true) => "positive_unate",
+        Some(false) => "negative_unate",
+        None => return of_pin,
+    };
+    let same: Vec<&crate::model::Timing> = of_pin.iter().copied().filter(|t| t.timing_sense == sense).collect();
+    if same.is_empty() { of_pin } else { same }
 }
 
 /// Every grid point and cell centre of an arc, for each of its states.
@@ -395,4 +415,30 @@ pub fn circuit_inputs(root: &Path, views: &[String], cells: &[String]) -> Result
         }
     }
     Ok(circuits)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::model::Timing;
+
+    fn group(sense: &str, related: &str) -> Timing {
+        Timing { related_pin: related.into(), timing_sense: sense.into(), ..Default::default() }
+    }
+
+    #[test]
+    fn a_state_is_paired_with_the_kit_group_of_its_sense() {
+        let split = [group("negative_unate", "A"), group("positive_unate", "A"), group("negative_unate", "B")];
+        let senses = |positive: Option<bool>| -> Vec<(String, String)> {
+            kit_groups(&split, "A", positive).iter().map(|t| (t.related_pin.clone(), t.timing_sense.clone())).collect()
+        };
+        assert_eq!(senses(Some(true)), vec![("A".to_string(), "positive_unate".to_string())]);
+        assert_eq!(senses(Some(false)), vec![("A".to_string(), "negative_unate".to_string())]);
+        assert_eq!(senses(None).len(), 2);
+
+        // a kit that writes the pin as one group of another sense serves every state
+        let single = [group("non_unate", "A")];
+        assert_eq!(kit_groups(&single, "A", Some(true)).len(), 1);
+        assert!(kit_groups(&single, "C", Some(true)).is_empty());
+    }
 }

@@ -217,6 +217,31 @@ impl Options {
     }
 }
 
+/// The release run: the inputs are taken before any simulation and again at the end, every
+/// cell of both views is characterised, and the libraries are put in place and signed off by
+/// crate::release::finish, which writes doc/results/release.toml only when both runs pass or are open.
+pub fn release(options: Options) -> Result<bool> {
+    let root = options.root.clone();
+    let inputs = crate::release::checked_inputs(&root, &options.views, &options.cells)?;
+    if !characterise(options.clone())? {
+        eprintln!("zapcorn: the release run missed a gate, so nothing is signed off or recorded");
+        return Ok(false);
+    }
+    let again = crate::release::checked_inputs(&root, &options.views, &options.cells)?;
+    if crate::release::digest(&again) != crate::release::digest(&inputs) {
+        for line in crate::release::input_changes(&inputs, &again) {
+            eprintln!("{line}");
+        }
+        bail!("the release inputs changed while the run went on, so its libraries are not recorded");
+    }
+    let relative = |path: PathBuf| path.strip_prefix(&root).map(Path::to_path_buf).unwrap_or(path);
+    let libraries: Vec<(String, PathBuf)> = options.views.iter().map(|view| (view.clone(), relative(library_path(&root, &options.name, view)))).collect();
+    let list = CellList::read(&root)?;
+    let samples: Vec<(String, PathBuf)> =
+        list.sample.keys().map(|view| (view.clone(), relative(sample_library_path(&root, &options.name, view)))).collect();
+    crate::release::finish(&root, &inputs, &libraries, &samples)
+}
+
 pub fn characterise(options: Options) -> Result<bool> {
     let started = Instant::now();
     options.check()?;
