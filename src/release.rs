@@ -135,7 +135,8 @@ pub fn release_inputs(root: &Path, views: &[String], cells: &[String]) -> Result
     for (kind, name) in [("spec", "spec/accuracy.toml"), ("cells", "cells.toml")].into_iter().chain(SOURCES.iter().map(|name| ("source", *name))) {
         let path = root.join(name);
         let bytes = std::fs::read(&path).with_context(|| format!("cannot read {}", path.display()))?;
-        add(Input::new(format!("{kind} {name}"), &bytes));
+        let bytes = if name.ends_with(".rs") { without_tests(&bytes) } else { bytes.as_slice() };
+        add(Input::new(format!("{kind} {name}"), bytes));
     }
 
     // tool versions
@@ -143,6 +144,13 @@ pub fn release_inputs(root: &Path, views: &[String], cells: &[String]) -> Result
         add(Input { text: Some(line.clone()), ..Input::new(format!("version {tool}"), line.as_bytes()) });
     }
     Ok(inputs.into_values().collect())
+}
+
+/// A Rust source without its unit tests, which close the file under `#[cfg(test)]` and `mod tests`,
+/// because tests are not release inputs.
+fn without_tests(bytes: &[u8]) -> &[u8] {
+    let marker = b"\n#[cfg(test)]\nmod tests";
+    bytes.windows(marker.len()).position(|window| window == marker).map_or(bytes, |at| &bytes[..at + 1])
 }
 
 /// The model lines of a circuit's testbench (every .lib and .include but the netlist's), with
@@ -611,6 +619,17 @@ mod tests {
             }],
             input: inputs,
         }
+    }
+
+    #[test]
+    fn unit_tests_are_cut_from_a_source() {
+        let source = b"fn a() {}\n\n#[cfg(test)]\nmod tests {\n    fn b() {}\n}\n";
+        assert_eq!(without_tests(source), b"fn a() {}\n\n");
+        let changed = b"fn a() {}\n\n#[cfg(test)]\nmod tests {\n    fn c() {}\n}\n";
+        assert_eq!(without_tests(source), without_tests(changed));
+        // a file without a test module is taken whole, and code before the tests still counts
+        assert_eq!(without_tests(b"fn a() {}\n"), b"fn a() {}\n");
+        assert_ne!(without_tests(source), without_tests(b"fn d() {}\n\n#[cfg(test)]\nmod tests {}\n"));
     }
 
     #[test]

@@ -2,12 +2,14 @@
 # extracted library, as the first run did to case 2 when it subtracted the stack tail as leakage
 # (10.69 fJ written, 13.20 fJ from independent decks with the DC leakage subtracted).
 # Run as the build of the [[fault]] entry tail_as_leakage of signoff/extracted.toml, in a copy of
-# the project; the independent decks must miss case 2.
+# the project, with the path of the written extracted library; the independent decks must miss case 2.
 
 import re
 import sys
 
-PATH = "build/lib/extracted/tt_025C_1v80/zapcorn_sky130_fd_sc_hd__tt_025C_1v80.lib"
+if len(sys.argv) != 2:
+    sys.exit("tail_as_leakage: give the path of the written extracted library")
+PATH = sys.argv[1]
 OFFSET_PJ = 0.0025
 
 
