@@ -36,7 +36,7 @@ The tests are run with:
 
 The options and the pending list are checked before any folder is touched. A worker that fails prints its error with its run folder, and SIGINT or SIGTERM to `zapcorn run` stops every worker by its process id before the run exits. Run folders are kept in both cases.
 
-`zapcorn write RUN` writes the libraries of run RUN again from the records in `build/runs/RUN`, with every gate, and simulates nothing. It fails when a job that the run plans has no record, which is the case when the sources, options or kit have changed since the run.
+`zapcorn write RUN` writes the libraries of run RUN again from the records in `build/runs/RUN`, with every gate, and simulates nothing. It fails when a job that it plans has no record, as when the grids or states have changed since the run. It does not check that the records were made by the current sources.
 
 `cells.toml` lists the cells of the release library, the fixed sample that CI characterises, and the slews of normalized_driver_waveform, which every library carries in its header. `zapcorn run --name release` characterises every cell of `cells.toml` in both views and ends with both signoff runs on the libraries that it puts in place under `doc/results/release/`. It also writes, from the same records, the library of the sample alone into `doc/results/sample/`, which is the reference of signoff's rebuilt check in CI. `doc/results/release.toml` records the digest of the release inputs, the signoff verdicts and the digest of each committed library, and is written only when both signoff runs end in SIGNOFF PASS or SIGNOFF OPEN. The release inputs are the rendered testbench and first-stage job list of every circuit, every simulated netlist, the model files that the testbench includes, the shipped Liberty, `spec/accuracy.toml`, `cells.toml`, the sources of the measurement and the Liberty writer, and the version lines of libngspice and signoff. `zapcorn release --check` computes them again, names every input that differs from the record and every committed library that differs from its digest, and exits non-zero on any difference.
 
