@@ -94,28 +94,41 @@ For every input pin and every assignment of the other inputs (the side state), t
 
    * - Liberty group
      - content
-   * - ``timing()`` on the output, with related_pin and timing_type combinational
-     - delay tables of the slowest sensitizing state at each point, and transition tables of the largest transition over the states, taken apart from the delay. timing_sense is positive_unate or negative_unate when every state gives the same sense, and non_unate otherwise. No when is written.
+   * - ``timing()`` on the output, with related_pin and timing_type combinational, one for each sense of the related pin
+     - timing_sense positive_unate or negative_unate. The delay tables hold the slowest state of that sense at each point, and the transition tables the largest transition over the same states, taken apart from the delay. A pin whose sensitizing states have both senses gets two groups, negative_unate first, as the kit writes them. No non_unate group and no when is written.
    * - ``internal_power()`` on the output, one for each related_pin
-     - rise_power and fall_power by output edge, each the mean energy over the sensitizing states
+     - rise_power and fall_power by output edge, each the mean energy over every sensitizing state of the related pin, of both senses
    * - ``internal_power()`` on the input pin with when
      - one group for each hidden-power state, rise_power and fall_power by input edge
 
-The enumerator gives these counts for the characterised cells.
+The enumerator gives these counts for the characterised cells, in both views of run ``probe2``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 40 20 20 20
 
    * - cell
      - sensitized (arc, state) pairs
+     - timing groups
      - hidden-power states
    * - sky130_fd_sc_hd__nor4b_4
+     - 4
      - 4
      - 28
    * - sky130_fd_sc_hd__a2bb2o_1
      - 12
+     - 4
      - 20
+   * - sky130_fd_sc_hd__mux2i_2
+     - 6
+     - 4
+     - 6
+   * - sky130_fd_sc_hd__xnor3_1
+     - 12
+     - 6
+     - 0
+
+The run report gives these counts for every circuit in a line ``arcs VIEW CELL: N sensitized pairs in G timing groups, M hidden-power states``. A cell with no hidden-power state gets no input-pin group, and its line gives the count as 0.
 
 Testbench
 ---------
@@ -151,7 +164,7 @@ The period is
 
    period = full ramp + 3·D + 6 ns
 
-where D is the largest of the kit's cell_rise, cell_fall, rise_transition and fall_transition of that arc, interpolated at the point. D is zero at a hidden-power point, which has no arc. The 6 ns margin covers the slow tail of a series stack, which the kit's tables do not show. When any of the three windows does not close, the period is doubled and the whole transient is run again, at most four times, and a point that has still not settled is a failed point. A longer first period costs little, because the step cap below grows with it up to 50 ps, while a doubling costs a whole transient.
+where D is the largest of the kit's cell_rise, cell_fall, rise_transition and fall_transition for the arc, interpolated at the point. Where the kit writes a timing group of the job's own sense for the related pin, D is taken from that group, and otherwise from every kit group of the related pin. D is zero at a hidden-power point, which has no arc. The 6 ns margin covers the slow tail of a series stack, which the kit's tables do not show. When any of the three windows does not close, the period is doubled and the whole transient is run again, at most four times, and a point that has still not settled is a failed point. A longer first period costs little, because the step cap below grows with it up to 50 ps, while a doubling costs a whole transient.
 
 The transient is ``tran STEP STOP 0 MAX``. STEP is the full ramp divided by 10, held between 1 ps and 20 ps. MAX is the smallest of half the full ramp, 1/200 of the first period and 50 ps, and at least 0.1 ps. The cap keeps the Simpson and trapezoid integrations of the two energy measures close enough for the measure agreement gate. It does not grow when the period is doubled, so a doubled transient takes more steps.
 
@@ -162,7 +175,9 @@ Measurements
 
 Each measured edge is taken over its own span, from the start of its ramp to the start of the next ramp or the end of the transient. The direction of each output edge follows from the output level at the start of that span.
 
-Delay and transition are measured by ngspice ``meas`` with ``trig`` and ``targ`` at the header's thresholds, both from the start of the edge. The delay runs from the input crossing input_threshold_pct_rise to the output crossing output_threshold_pct_rise. The transition runs between slew_lower_threshold_pct_rise and slew_upper_threshold_pct_rise and is divided by slew_derate_from_library. The rise thresholds serve both edges, which is exact for the shipped header because its rise and fall thresholds are equal. A delay or transition that is not positive voids the point.
+Delay and transition are measured by ngspice ``meas`` with ``trig`` and ``targ`` at the header's thresholds, both from the start of the edge. The delay runs from the input crossing input_threshold_pct_rise to the output crossing output_threshold_pct_rise. The transition runs between slew_lower_threshold_pct_rise and slew_upper_threshold_pct_rise and is divided by slew_derate_from_library. The rise thresholds serve both edges, which is exact for the shipped header because its rise and fall thresholds are equal.
+
+A delay may be negative. A slow ramp into a light load can carry the output across its threshold before the input reaches its own, and such a delay is kept as measured, because Liberty and OpenSTA accept it. A missing crossing voids the point, and so does a delay that is not finite or a transition that is not positive. The slowest state at a point is sought from below zero, so a point whose states all give negative delays keeps the largest of them.
 
 The static current of an edge is the DC leakage I\ :sub:`dc` of the state after it (VPWR and VPB together), from its operating point as given under Testbench. The current at the end of a trace is never used for it. After a stack event the end of the trace still carries a decaying tail, which zapcorn architecture (Measurement method, Energy) measures on the extracted nor4b_4 after A rising with B = C = 0 and D_N = 1 at 0.6128 ns and 1.307 fF: 333 nA in VPB at 2.35 ns and 93 nA at 5.5 ns, against 3.3 pA at the operating point. Such a tail falls roughly as 1/t, the current of a node that discharges through a device below threshold, so it carries about the same charge in every decade of time and never meets a fixed floor within a trace.
 
@@ -235,7 +250,7 @@ A failed transient or measure voids its point. The record keeps the error, and n
 Grids and refinement
 --------------------
 
-The grid of a timing arc is the union of the indices of the kit's delay table and power table for that related pin. The kit points are kept. Index values within 1e-5 relative of each other are one simulated point, and the delay table's value is the one written. A hidden-power state takes the index_1 of the kit's input power table of its pin.
+The grid of a timing arc is the union of the indices of the kit's delay tables (one from each kit timing group of the related pin) and its power table for that related pin, so both timing groups of a pin of both senses share one grid. The kit points are kept. Index values within 1e-5 relative of each other are one simulated point, and the delay table's value is the one written. A hidden-power state takes the index_1 of the kit's input power table of its pin.
 
 The first stage simulates every kit point of every state together with the geometric centre of every grid cell, at the geometric mean of its two slews and of its two loads (the arithmetic mean where an index value is not positive). A centre whose delay, transition or energy misses the bilinear interpolation of its four corners by more than half the gate's bound adds its slew as a row and its load as a column of that arc.
 
@@ -250,7 +265,7 @@ The first stage simulates every kit point of every state together with the geome
    * - rise_power, fall_power
      - 2.5 % or 0.25 fJ, whichever is larger
 
-The added rows and columns apply to every state of the arc, and a hidden-power state gains the slew of its centre. The new grid points and the centres of the new grid cells are then simulated. Refinement runs three passes at most and stops early when a pass adds nothing. The report lists every arc and hidden-power state whose centres still miss after the last pass, with their slews and loads, and names every centre whose point failed, with its error. A failed centre adds no row, so the interval around it is unchecked and its cell fails the failed_points gate.
+A centre's delay and transition are judged in each timing group over the states of its own sense, as the group is written, and its energy over every state of the arc. The added rows and columns apply to every state of the arc, and a hidden-power state gains the slew of its centre. The new grid points and the centres of the new grid cells are then simulated. Refinement runs three passes at most and stops early when a pass adds nothing. The report lists every arc and hidden-power state whose centres still miss after the last pass, with their slews and loads, and names every centre whose point failed, with its error. A failed centre adds no row, so the interval around it is unchecked and its cell fails the failed_points gate.
 
 The unseen points are taken from the final grid. Each interval from a to b contributes the point a\ :sup:`0.7`·b\ :sup:`0.3`, which is 0.3 of the interval in log space, on both axes and including the last interval. Every combination of unseen slew and unseen load is simulated fresh for every state in a stage of its own, and no table is built from these points.
 
@@ -260,6 +275,8 @@ Gates
 -----
 
 The bounds are read from ``spec/accuracy.toml``. Each gate is evaluated for every cell of every view.
+
+The gates judge each view's library as written and read back. Every built cell of the view is written into one library text, which is parsed again, and each cell is judged as read. Its values are converted by the units of the written library, time by time_unit and energy by capacitive_load_unit times voltage_unit squared. A fault of the Liberty writer, such as an energy in the wrong unit or a when string that names the wrong state, thus reaches the gates. The library is then written again with the cells that the gates let through (see Liberty output).
 
 .. list-table::
    :header-rows: 1
@@ -272,15 +289,15 @@ The bounds are read from ``spec/accuracy.toml``. Each gate is evaluated for ever
    * - kit_power_median
      - median of abs(ours − kit) / max(abs(kit), 0.5 fJ)
      - 35 % plain, 20 % extracted
-     - every entry of the shipped internal_power tables of the cell with the written table read at the same point. An output group is compared with the kit's energy for the same event (below). Each input-pin group with when is compared with the kit's input-pin group of that pin.
+     - every entry of the shipped internal_power tables of the cell with the table as written, read at the same point. An output group is compared with the kit's energy for the same event (below). Each input-pin group with when is compared with the kit's input-pin group of that pin.
    * - unseen_energy
      - worst error over the allowance
      - 5 % or 0.5 fJ, whichever is larger
-     - the written energy table at each unseen point with the second measure of the fresh run there, for arcs and hidden-power states
+     - the written energy tables at each unseen point with the second measure of the fresh runs there. An output group, found by related_pin, is held to the mean over every sensitizing state, and an input-pin group to the side state that its when names.
    * - unseen_timing
      - worst error over the allowance
      - 5 % or 2 ps, whichever is larger
-     - the written delay and transition tables at each unseen point with the fresh delay and transition there, taken over the states as the tables are
+     - the written delay and transition tables at each unseen point with the slowest fresh delay and the largest fresh transition there. Each timing group, found by related_pin and timing_sense, is held to the states of its own sense.
    * - measure_agreement
      - worst difference over the allowance
      - 0.1 % or 0.05 fJ, whichever is larger
@@ -290,9 +307,11 @@ The bounds are read from ``spec/accuracy.toml``. Each gate is evaluated for ever
      - 0
      - every point of the cell in every stage, grid, centres, refinement and unseen
 
-The kit and zapcorn book an event that switches the output in different groups. The kit's input pins carry one internal_power group without when, which OpenSTA charges on every edge of the pin, and its output groups hold the rest of the event. zapcorn's input-pin groups carry when strings that hold only in hidden-power states, so its output groups hold the whole event. The kit's figure for an output entry is therefore the kit's output entry plus the kit's input-pin energy of the input edge that gives that output edge (the same edge for a positive state, the other for a negative one, the mean over the arc's states), read at the entry's slew. On the extracted nor4b_4 at 0.01 ns and 0.5 fF the two books agree to a few femtojoules (run ``default``): the A fall that makes Y rise is 67.5 fJ here against 56.5 + 14.1 fJ in the kit, and the D_N fall that makes Y fall is 32.3 fJ against 9.2 + 21.4 fJ.
+The unseen timing gate fails a written timing group whose sense no sensitizing state of the pin has, and a sense of the pin that has no written group. The unseen energy gate reads the single side state that the when of each input-pin group names over the other inputs of the cell. A when that cannot be read, names no state or more than one, or names a state that is not a hidden-power state of the pin fails the gate. An input-pin group without when, a hidden-power state that no written group names and an arc without its output group fail it as well.
 
-Every kit entry whose counterpart can be formed is compared. The report counts the entries compared (output and input-pin) and names every written group or table that has no kit counterpart, with the reason: a kit pin, group, rise_power or fall_power table that is missing, or a kit input-pin table that the event needs. Such an entry is left out of the median and is never compared with zero.
+The kit and zapcorn book an event that switches the output in different groups. The kit's input pins carry internal_power without when, which OpenSTA charges on every edge of the pin, and its output groups hold the rest of the event. zapcorn's input-pin groups carry when strings that hold only in hidden-power states, so its output groups hold the whole event. The kit's figure for an output entry is therefore the kit's output entry plus the kit's input-pin energy of the input edge that gives that output edge (the same edge for a positive state, the other for a negative one, the mean over every state of the arc), read at the entry's slew. A kit input pin with no internal_power group at all (every input of xnor3_1) adds nothing to the kit's figure, because OpenSTA charges nothing for its edges. On the extracted nor4b_4 at 0.01 ns and 0.5 fF the two books agree to a few femtojoules (run ``default``): the A fall that makes Y rise is 67.5 fJ here against 56.5 + 14.1 fJ in the kit, and the D_N fall that makes Y fall is 32.3 fJ against 9.2 + 21.4 fJ.
+
+Every kit entry whose counterpart can be formed is compared. The report counts the entries compared (output and input-pin) and names every written group or table that has no kit counterpart, with the reason: a kit pin, group, rise_power or fall_power table that is missing, or a kit input-pin table that the event needs. A table missing from a kit input-pin group that exists is such a reason as well. Such an entry is left out of the median and is never compared with zero.
 
 A gate whose figure is an error over its allowance passes at 1 or below. An unseen point that failed counts as an infinite error, and so does a written or fresh value that is not finite. The report gives every gate's figure with its worst item, and error histograms against the kit and against the unseen runs, with the share of the power error that the input-pin groups carry.
 
@@ -303,11 +322,15 @@ The pending list is read before any folder is touched, and a row that cannot be 
 Liberty output
 --------------
 
-Each view that keeps at least one cell is written to ``build/lib/VIEW/tt_025C_1v80/zapcorn_sky130_fd_sc_hd__tt_025C_1v80.lib`` with the library name ``zapcorn_sky130_fd_sc_hd__tt_025C_1v80``. A view without a cell writes no library and removes an earlier one. The file is written to a temporary name and renamed into place.
+Each view of run RUN that keeps at least one cell is written to ``build/lib/RUN/VIEW/tt_025C_1v80/zapcorn_sky130_fd_sc_hd__tt_025C_1v80.lib`` with the library name ``zapcorn_sky130_fd_sc_hd__tt_025C_1v80``. A view without a cell writes no library and removes an earlier one. The file is written to a temporary name and renamed into place.
+
+When the run holds every circuit of the sample of ``cells.toml``, the sample library of each view is written from the same records to ``build/lib/RUN/sample/VIEW/tt_025C_1v80/`` under the same file name. It holds the sample's cells of that view and is written only when every one of them was kept. Otherwise an earlier sample library is removed, and the report says why.
 
 The header is that of the shipped library with the written corner. The defines, simple and complex attributes, templates and voltage map are taken in file order, and ``technology("cmos")`` is added. default_operating_conditions, nom_process, nom_temperature and nom_voltage come from the written corner, and its operating_conditions group is the only one written. default_wire_load is left out, because no wire_load group is written. No table value is copied from the shipped library.
 
-normalized_driver_waveform ``ramp`` is computed from the ramp and not copied. Its index_1 holds every characterised slew of the library, index_2 holds the normalized voltages 0, 0.5 and 1, and each value is the voltage times slew/0.6, the time at which the linear ramp reaches that voltage.
+normalized_driver_waveform ``ramp`` is computed from the ramp and not copied. Its index_1 holds the slews of ``[waveform]`` in ``cells.toml``, which are the kit's seven input slews, and not the characterised grid, so the header does not depend on the cells of a library or on its refinement rows. index_2 holds the normalized voltages 0, 0.5 and 1, and each value is the voltage times slew/0.6, the time at which the linear ramp reaches that voltage.
+
+Energies are held in pJ, and the writer divides each by the library's energy unit in pJ. Liberty gives internal power no unit of its own, and its tables are read in capacitive_load_unit times voltage_unit squared, which is 1 pJ for the shipped header.
 
 .. list-table::
    :header-rows: 1
@@ -330,16 +353,16 @@ normalized_driver_waveform ``ramp`` is computed from the ramp and not copied. It
    * - max_capacitance
      - on every output pin, the last load index of its tables (the smallest over its arcs)
    * - ``timing()``
-     - NLDM cell_rise, cell_fall, rise_transition and fall_transition on the final grid, templates named as in the kit
+     - one group for each sense of each related_pin (see Arcs and states), NLDM cell_rise, cell_fall, rise_transition and fall_transition on the final grid, templates named as in the kit
    * - ``internal_power()``
-     - on outputs one group for each related_pin, on inputs one group for each when, rise_power and fall_power in pJ
+     - on outputs one group for each related_pin, on inputs one group for each when, rise_power and fall_power in the library's energy unit
 
 Job control
 -----------
 
-``zapcorn run`` plans the jobs and hands them to worker processes (``zapcorn worker``). ``--jobs N`` sets the number of workers running at once, and its default is the number of cores. A run passes through the stages grid (the DC points, kit grids and centres), refine1 to refine3 and unseen. In each stage the jobs without a record are grouped by circuit. A group of n jobs is split into ceil(n/250) workers, at most N, and every worker loads the same circuit.
+``zapcorn run`` plans the jobs and hands them to worker processes (``zapcorn worker``). ``--jobs N`` sets the number of workers running at once, and its default is the number of cores. ``--cells`` and ``--views`` choose the circuits, and ``--sample`` characterises instead the sample of ``cells.toml``, each cell in the views that its ``[sample]`` table names. A run passes through the stages grid (the DC points, kit grids and centres), refine1 to refine3 and unseen. In each stage the jobs without a record are grouped by circuit. A group of n jobs is split into ceil(n/250) workers, at most N, and every worker loads the same circuit.
 
-Each worker owns a run folder ``build/runs/RUN/wNNN/``, numbered across the stages of the run. The folder of a run name is emptied when the run starts.
+Each worker owns a run folder ``build/runs/RUN/wNNN/``, numbered across the stages of the run. The folder of a run name is emptied when the run starts, and the run's options are then written to ``build/runs/RUN/run.json``.
 
 .. list-table::
    :header-rows: 1
@@ -364,11 +387,79 @@ A progress bar shows the jobs done over the jobs planned in each stage. Every li
 
 A worker that fails writes its error as one line starting ``zapcorn worker:`` to ``worker.err``, with every path in it made absolute, because the worker runs in its own folder. The run prints that line with the worker's folder as soon as the worker ends (a missing libngspice, a file that is not a library, a model library whose section has no ``.endl``). At the end of a stage with a failed worker the run stops with the list of every failed worker. A worker that ends without error but leaves jobs without a record stops the run too. The run folders are kept in both cases.
 
-The options are checked before any folder is touched. ``--jobs`` must be 1 or more, every view must be ``plain`` or ``extracted``, a cell name must not be blank or hold white space, no view or cell may be named twice, and ``--name`` must be one folder name of letters, digits, ``_``, ``-`` and ``.`` that does not start with ``.``.
+The options are checked before any folder is touched. ``--jobs`` must be 1 or more, every view must be ``plain`` or ``extracted``, a cell name must not be blank or hold white space, no view or cell may be named twice, and ``--name`` must be one folder name of letters, digits, ``_``, ``-`` and ``.`` that does not start with ``.``. ``--sample`` and ``--name release`` take their cells and views from ``cells.toml`` and refuse ``--cells`` and ``--views``.
 
 SIGINT, SIGTERM and SIGHUP to ``zapcorn run`` stop every running worker (and a running ``signoff extract``) by its own process id. The run sends SIGTERM, reaps each process, sends SIGKILL to one that has not ended after 100 polls 20 ms apart, prints the process ids and folders that it stopped, and exits with 128 plus the signal number. No worker is started after the signal. The run folders are kept.
 
-The report is written to ``build/reports/RUN/report.md`` with every edge record in ``points.csv``. The CSV file is written by the csv crate, so a side state of several pins (``B=1,C=0,D_N=1``) is one quoted field and every row has the 13 fields of the header. It gives the views, cells and workers, the circuit loads with their load time, the transients, the mean transient time, the failed points, the refinement passes, the centres still missing, the gate lines and the histograms.
+The report is written to ``build/reports/RUN/report.md`` with every edge record in ``points.csv``. The CSV file is written by the csv crate, so a side state of several pins (``B=1,C=0,D_N=1``) is one quoted field and every row has the 15 fields of the header. It gives the views, cells, circuits and workers, the circuit loads with their load time, the transients, the mean transient time, the failed points, the refinement passes, the centres still missing, the arc counts of each circuit, the gate lines and the histograms.
+
+``zapcorn write RUN`` writes the libraries and the report of run RUN again from the records of ``build/runs/RUN`` and simulates nothing. It takes the run's options from ``run.json`` and every record of the worker folders, and runs the same planning, refinement and gates as ``zapcorn run``. A planned job without a record fails the command, as when the grids or states have changed since the run, and so does a worker folder with fewer records than jobs or with a job recorded twice. The command does not prove that the records came from the current sources.
+
+Release
+-------
+
+The release library is made by one run, ``zapcorn run --name release``, which characterises every cell of ``cells.toml`` in both views. Its libraries are committed under ``doc/results/`` together with a record of the inputs that made them, and CI holds the committed files to that record instead of characterising every cell again.
+
+The release inputs are the files and texts that the simulations and the Liberty writer read. Each is hashed with sha256 under its name, and the digest of the release is the sha256 of the sorted lines of name and hash.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - input
+     - content
+   * - ``testbench VIEW CELL``
+     - the rendered testbench of each circuit, computed without simulating, with the project root and the kit root written as ``$ROOT`` and ``$PDK_ROOT``
+   * - ``jobs VIEW CELL``
+     - the job list of the first stage of each circuit (DC points, kit grids and centres), computed without simulating
+   * - ``netlist``
+     - every simulated netlist of both views
+   * - ``model``
+     - every file that the model lines of the testbenches read through their ``.lib`` sections and includes
+   * - ``liberty``
+     - the shipped ``sky130_fd_sc_hd__tt_025C_1v80.lib``
+   * - ``spec``, ``cells``
+     - ``spec/accuracy.toml`` and ``cells.toml``
+   * - ``source``
+     - ``templates/cell.sp`` and the Rust sources arcs, build, decks, evaluate, execute, gates, kit, liberty, logic, measure, model, ngspice, plan, refine, run, tables and worker under ``src/``, each without its unit-test module
+   * - ``version``
+     - the version lines of libngspice (``version -f``) and of signoff (``signoff --version``)
+
+A Rust source is hashed up to the line ``#[cfg(test)]`` that opens its ``mod tests``, so a change to the unit tests does not change the digest. The extracted netlists in ``build/extracted`` must equal a fresh ``signoff extract`` of every cell, made in a scratch folder, and a netlist that differs or is missing stops the run with its name.
+
+The inputs are taken before any simulation and again at the end of the characterisation, and the two digests must agree. When they differ, the run names the inputs that changed and records nothing. A gate miss that the pending list does not name also ends the run with nothing signed off or recorded.
+
+The libraries are then put in place before both signoff runs, so that signoff judges exactly the files that are committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - built
+     - committed
+   * - ``build/lib/release/VIEW/tt_025C_1v80/``
+     - ``doc/results/release/VIEW/tt_025C_1v80/``
+   * - ``build/lib/release/sample/VIEW/tt_025C_1v80/``
+     - ``doc/results/sample/VIEW/tt_025C_1v80/``
+
+Each view is signed off with ``signoff run signoff/VIEW.toml -D scope=release -D libs=doc/results/release``, whose release scope lists every cell of the release, and its whole output is kept in ``build/reports/release/signoff-VIEW.log``. ``doc/results/release.toml`` is written only when both runs exit without error and their last lines are SIGNOFF PASS or SIGNOFF OPEN.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - entry
+     - content
+   * - digest
+     - the digest of the release inputs
+   * - signoff
+     - the last line of each view's signoff run
+   * - library
+     - for each committed library its scope (release or sample), view, committed path, the built file that it was copied from and its sha256
+   * - input
+     - the name and sha256 of every release input, and the text of each version line
+
+CI characterises the sample afresh as run ``ci`` (``zapcorn run --name ci --sample``) and compares its sample libraries with ``doc/results/sample/`` through signoff's rebuilt check in both configurations. ``zapcorn release --check`` computes the release inputs again, with the same fresh extraction, prints every input that differs from the record and every committed library that differs from its sha256, and exits non-zero on any difference, which fails CI. Any change to a release input therefore needs a new release run, with its record and libraries committed. Pending rows, fault entries, tests and study code are not release inputs and need none.
 
 Corners
 -------
@@ -411,4 +502,4 @@ A file that no bench lane reads is covered by the text part alone, and the repor
 Not built yet
 -------------
 
-The corner families, Monte Carlo, the three-state arcs of ebufn_2, the split of fa_1 events that switch two outputs, leakage, the design-level check, the fault entries other than the Kss wiring and the cells other than nor4b_4 and a2bb2o_1 are not built. Each is listed in ``signoff/pending``.
+The corner families, Monte Carlo, the three-state arcs of ebufn_2, the split of fa_1 events that switch two outputs, leakage, the design-level check, the fault entry that swaps rise and fall power on fa_1 COUT and the cells other than nor4b_4, a2bb2o_1, mux2i_2 and xnor3_1 are not built. Each is listed in ``signoff/pending``.
