@@ -4,7 +4,7 @@ Independent decks
 Design
 ------
 
-``zapcorn independent`` simulates a small fixed set of points with plain ngspice decks and compares the results with the written Liberty. The decks, their measure lines, the energy window and the integration are written in ``src/independent.rs``, which shares no code with the characteriser's testbench (``templates/cell.sp``, ``src/decks.rs``) or its measurements (``src/measure.rs``, ``src/worker.rs``, ``src/run.rs``). The decks are run by the ngspice program as ``ngspice -b DECK.sp``, several at once, and not through libngspice. The written libraries are read with the project's Liberty reader, and each table is looked up by bilinear interpolation as OpenSTA does. The bounds come from ``spec/accuracy.toml``.
+``zapcorn independent`` simulates a small fixed set of points with plain ngspice decks and compares the results with the written Liberty. The decks, their measure lines, the energy window and the integration are written in ``src/independent.rs``, which shares no code with the characteriser's testbench (``templates/cell.sp``, ``src/decks.rs``) or its measurements (``src/measure.rs``, ``src/worker.rs``, ``src/run.rs``). The decks are run by the ngspice program as ``ngspice -b DECK.sp``, several at once, and not through libngspice. The libraries of run RUN (``build/lib/RUN/VIEW/tt_025C_1v80/zapcorn_sky130_fd_sc_hd__tt_025C_1v80.lib``) are read with the project's Liberty reader, and each table is looked up by bilinear interpolation as OpenSTA does. The bounds come from ``spec/accuracy.toml``.
 
 The characteriser's two energy measures share the window, the static current and the state before the edge, so its own gates cannot find a fault in those definitions. The decks described here define all three again.
 
@@ -49,6 +49,8 @@ Measurements
 
 The delay runs from the input crossing its input threshold to the output crossing its output threshold, and the transition runs between the slew thresholds of the output edge and is divided by the derate. Both are ngspice ``meas`` results with ``td`` at the start of the measured ramp. Both output directions are measured, because the direction is known only from the simulation, and the measure of the other direction fails in the log. The output edge is taken from the output at the start of the measured ramp and its DC level after the edge. An output point whose output does not cross to the other rail fails, and so does a hidden-power point whose output moves.
 
+A slow input ramp into a light load can carry the output across its threshold before the input gets there. Such a delay is negative and is compared as measured, as the characteriser keeps it. A transition that is not positive and a measure that finds no crossing fail the deck. On the plain mux2i_2 of run ``probe2``, A0 rising with A1=1 and S=0 at 1.21737 ns and 0.000625526 pF gave −4.03 ps in the records and −3.71 ps in the decks. The written cell_fall there is positive, because its group also holds the slower state A1=0, S=0 (53.9 ps), and no delay entry of that run is negative.
+
 The supply samples are read from ``wrdata`` with ``wr_singlescale`` and ``wr_vecnames``. A missing column, a row of the wrong length, a value that is not a finite number and a time that goes back all fail the deck.
 
 Window rule
@@ -90,20 +92,24 @@ Compared items
      - written table
      - deck figure
    * - delay
-     - cell_rise or cell_fall of the timing group of the arc, at the slew and load
-     - the greatest delay over the sensitizing states
+     - cell_rise or cell_fall of the timing group of the arc whose timing_sense is that of the case, at the slew and load
+     - the greatest delay over the states of the case
    * - transition
      - rise_transition or fall_transition of that group
-     - the greatest transition over the sensitizing states
+     - the greatest transition over the states of the case
    * - output energy
      - rise_power or fall_power by output edge, in the output's internal_power group with related_pin the input
-     - the mean energy over the sensitizing states
+     - the mean energy of that output edge over the states of the case and its ``other_states``
    * - hidden energy
      - rise_power (input rising) or fall_power (input falling) in the input's internal_power group with that ``when`` and no related_pin, at the slew (load axis 0)
      - the energy of the one state
    * - ramp charge capacitance
-     - input_charge_pc / VDD (rising) or / −VDD (falling) from ``build/reports/RUN/points.csv``, at the largest slew and smallest load of the pin's delay table
+     - input_charge_pc / VDD (rising) or / −VDD (falling) from ``build/reports/RUN/points.csv``, at the largest slew and smallest load of the pin's delay table (both timing groups of a pin must have the same grid)
      - the mean capacitance of the admittance sweep
+
+A pin whose sensitizing states have both senses (every input of xnor3_1, S of mux2i_2) is written as two timing groups, positive_unate and negative_unate, each holding the slowest state of its own sense. The sense of a case is taken from its decks for each input edge: positive_unate when the output edge equals the input edge, negative_unate otherwise. A case whose states show both senses fails its timing and energy items, and so does a written library that has no group of the case's sense or more than one.
+
+The internal_power group of such a pin is one group, and its rise_power and fall_power average the output edge over the states of both senses. A case on that pin must therefore list the states of the other sense as ``other_states``. They are simulated on the opposite input edge, so they give the same output edge, and they enter the output energy alone. An output energy item fails when the written arc has groups of both senses and the case has no ``other_states``, when the case has ``other_states`` and the written arc has one sense, and when an ``other_states`` deck does not give the output edge of the case. On the plain mux2i_2 of run ``probe2``, S rising with A0=0 and A1=1 gave 1.197 fJ and S falling with A0=1 and A1=0 gave 20.806 fJ at 0.650743 ns and 0.00191701 pF, and the written fall_power there is their mean, 11.002 fJ.
 
 Energy agrees within the larger of ``[unseen_energy] pct`` and ``floor_fj``, delay and transition within the larger of ``[unseen_timing] pct`` and ``floor_ps``, and capacitance within 5 %, each of the deck figure. A failed deck fails every item that uses it.
 
@@ -131,7 +137,10 @@ The points are in ``tests/cases/independent.toml``. Every entry has a name that 
      - plain or extracted, the cell, the switching input and the output
    * - ``output_point``
      - ``states``
-     - every sensitizing side state of the arc, as ``B=0,C=0,D_N=1`` with every other input once
+     - every sensitizing side state of the arc of one timing sense, as ``B=0,C=0,D_N=1`` with every other input once
+   * - ``output_point``
+     - ``other_states``
+     - for a pin with states of both senses, every sensitizing state of the other sense (default none)
    * - ``output_point``
      - ``slew``, ``load``
      - slew index (ns) and load index (pF)
@@ -148,7 +157,22 @@ The points are in ``tests/cases/independent.toml``. Every entry has a name that 
      - ``state``, ``kind``
      - the side state and whether it is ``held`` or ``switching``
 
-A state that leaves an input unset, a when string that differs from the state, an unknown field, view, edge or method, and a slew or load that is not positive all fail the file.
+A state that leaves an input unset or is given twice in ``states`` and ``other_states``, a when string that differs from the state, an unknown field, view, edge or method, and a slew or load that is not positive all fail the file.
+
+Two smaller case files are kept beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - file
+     - contents
+   * - ``tests/cases/independent_ci.toml``
+     - exactly the cases of ``independent.toml`` whose view and cell are in the ``[sample]`` of ``cells.toml``, with the same figures, for the libraries of run ``ci``, which hold only the sample
+   * - ``tests/cases/independent_fault.toml``
+     - case 2 with one hidden-power and one capacitance point of the sample, for the fault entry ``tail_as_leakage``
+
+The test ``the_ci_cases_are_the_sample_part_of_the_full_set`` of ``tests/independent_deck.rs`` fails when a case of ``independent_ci.toml`` is not in ``independent.toml`` with the same figures, when a case of either small file names a circuit outside the sample, and when ``independent_ci.toml`` leaves out a case of the sample.
 
 Command
 -------
@@ -166,7 +190,7 @@ Command
      - meaning
    * - ``--run``
      - ``default``
-     - run whose ``build/reports/RUN/points.csv`` is read
+     - run whose libraries (``build/lib/RUN/``) and records (``build/reports/RUN/points.csv``) are read
    * - ``--jobs``
      - number of cores
      - decks run at once
@@ -175,6 +199,6 @@ Command
      - case file
    * - ``--root``
      - current folder
-     - folder whose ``build/`` holds the written libraries, the extracted netlists and the run records
+     - folder whose ``build/`` holds the libraries, the extracted netlists and the records of the run
 
 The decks go to ``build/independent/`` and the report to ``build/reports/independent/report.md``, both under the current folder. Every item is printed with its written figure, its deck figure and its allowance, and every miss names its cause. The last line of the output gives the number of items that agreed and that missed. The command exits with status 1 on any miss or failed deck.

@@ -67,7 +67,10 @@ pub(crate) fn execute(context: &mut Session, plans: &[CellPlan], planned: Vec<Pl
             let Some(index) = waiting.pop() else { break };
             let folder = &shards[index].0;
             let arguments = [PathBuf::from("worker"), folder.join("circuit.json"), folder.join("jobs.json"), folder.join("records.jsonl")];
-            running.push((index, jobs::start_worker(&arguments, folder)?));
+            match jobs::start_worker(&arguments, folder) {
+                Ok(child) => running.push((index, child)),
+                Err(error) => return Err(error.context(jobs::stop_after_error())),
+            }
         }
         if running.is_empty() {
             break;
@@ -75,7 +78,11 @@ pub(crate) fn execute(context: &mut Session, plans: &[CellPlan], planned: Vec<Pl
         std::thread::sleep(Duration::from_millis(300));
         let mut still = Vec::new();
         for (index, mut child) in running {
-            match jobs::poll(&mut child)? {
+            let status = match jobs::poll(&mut child) {
+                Ok(status) => status,
+                Err(error) => return Err(error.context(jobs::stop_after_error())),
+            };
+            match status {
                 Some(status) if !status.success() => {
                     let failure = jobs::failure(&shards[index].0, status);
                     bar.println(&failure);

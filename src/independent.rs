@@ -10,13 +10,12 @@ use serde::Deserialize;
 
 use crate::gates::{self, Accuracy};
 use crate::kit;
-use crate::model::{Cell, Library, Table, Thresholds};
+use crate::model::{Cell, Library, Pin, Table, Thresholds, Timing};
 use crate::tables::interpolate;
 
 pub const VDD: f64 = 1.8;
 pub const TEMPERATURE: f64 = 25.0;
 pub const VIEWS: [&str; 2] = ["plain", "extracted"];
-const LIBRARY_FILE: &str = "tt_025C_1v80/zapcorn_sky130_fd_sc_hd__tt_025C_1v80.lib";
 const SUPPLIES: [&str; 4] = ["VPWR", "VPB", "VGND", "VNB"];
 
 // window rule
@@ -74,6 +73,13 @@ impl Edge {
             Edge::Fall => "fall",
         }
     }
+
+    pub fn opposite(self) -> Edge {
+        match self {
+            Edge::Rise => Edge::Fall,
+            Edge::Fall => Edge::Rise,
+        }
+    }
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -87,6 +93,22 @@ impl Method {
         match self {
             Method::Gear => "gear",
             Method::Trap => "trap",
+        }
+    }
+}
+
+/// Timing sense of an arc state: positive when the output follows the input.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Sense {
+    Positive,
+    Negative,
+}
+
+impl Sense {
+    pub fn name(self) -> &'static str {
+        match self {
+            Sense::Positive => "positive_unate",
+            Sense::Negative => "negative_unate",
         }
     }
 }
@@ -113,6 +135,8 @@ struct OutputEntry {
     pin: String,
     output: String,
     states: Vec<String>,
+    #[serde(default)]
+    other_states: Vec<String>,
     slew: f64,
     load: f64,
     edges: Vec<String>,
@@ -160,6 +184,8 @@ pub struct Point {
     pub pin: String,
     pub output: String,
     pub states: Vec<Vec<(String, bool)>>,
+    /// states of the other timing sense, simulated on the opposite input edge for the output energy alone
+    pub other_states: Vec<Vec<(String, bool)>>,
     pub slew: f64,
     pub load: Option<f64>,
     pub edges: Vec<Edge>,
@@ -296,9 +322,16 @@ pub fn parse_cases(text: &str) -> Result<Cases> {
                 bail!("no state is given");
             }
             let states = entry.states.iter().map(|state| parse_state(state)).collect::<Result<Vec<_>>>()?;
-            for (index, state) in states.iter().enumerate() {
-                if states[..index].iter().any(|other| same_levels(other, state)) {
-                    bail!("state {:?} is given twice", entry.states[index]);
+            let other_states = entry
+                .other_states
+                .iter()
+                .map(|state| parse_state(state))
+                .collect::<Result<Vec<_>>>()?;
+            let every: Vec<&Vec<(String, bool)>> = states.iter().chain(&other_states).collect();
+            let texts: Vec<&String> = entry.states.iter().chain(&entry.other_states).collect();
+            for (index, state) in every.iter().enumerate() {
+                if every[..index].iter().any(|other| same_levels(other, state)) {
+                    bail!("state {:?} is given twice", texts[index]);
                 }
             }
             Ok(Point {
@@ -308,6 +341,7 @@ pub fn parse_cases(text: &str) -> Result<Cases> {
                 pin: entry.pin.clone(),
                 output: entry.output.clone(),
                 states,
+                other_states,
                 slew: positive("slew", entry.slew)?,
                 load: Some(positive("load", entry.load)?),
                 edges: parse_edges(&entry.edges)?,
@@ -335,6 +369,7 @@ pub fn parse_cases(text: &str) -> Result<Cases> {
                 pin: entry.pin.clone(),
                 output: entry.output.clone(),
                 states: vec![state],
+                other_states: Vec::new(),
                 slew: positive("slew", entry.slew)?,
                 load: None,
                 edges: parse_edges(&entry.edges)?,
@@ -375,6 +410,68 @@ pub fn parse_cases(text: &str) -> Result<Cases> {
 pub fn read_cases(path: &Path) -> Result<Cases> {
     let text = std::fs::read_to_string(path).with_context(|| format!("cannot read case file {}", path.display()))?;
     parse_cases(&text).with_context(|| format!("case file {}", path.display()))
+}
+
+// the CI sample
+
+/// Entries of a case file whose circuit (view and cell) is not in the sample.
+pub fn outside_sample(cases: &Cases, sample: &[(String, String)]) -> Vec<String> {
+    let in_sample = |view: &str, cell: &str| sample.iter().any(|(v, c)| v == view && c == cell);
+    let points = cases.points.iter().map(|p| (&p.name, &p.view, &p.cell));
+    let capacitance = cases.capacitance.iter().map(|p| (&p.name, &p.view, &p.cell));
+    points
+        .chain(capacitance)
+        .filter(|(_, view, cell)| !in_sample(view, cell))
+        .map(|(name, view, cell)| format!("{name:?} names {view} {cell}, which is outside the sample"))
+        .collect()
+}
+
+fn compare_entries<T: PartialEq>(
+    sample_cases: &[T],
+    full: &[T],
+    key: impl Fn(&T) -> (&str, &str, &str),
+    in_sample: impl Fn(&str, &str) -> bool,
+    faults: &mut Vec<String>,
+) {
+    for entry in sample_cases {
+        let (name, _, _) = key(entry);
+        match full.iter().find(|other| key(other).0 == name) {
+            None => faults.push(format!("{name:?} is not in the full case file")),
+            Some(other) if other != entry => faults.push(format!("{name:?} differs from the full case file")),
+            Some(_) => {}
+        }
+    }
+    for entry in full {
+        let (name, view, cell) = key(entry);
+        if in_sample(view, cell) && !sample_cases.iter().any(|other| key(other).0 == name) {
+            faults.push(format!("{name:?} of {view} {cell} is left out"));
+        }
+    }
+}
+
+/// The CI case file must hold exactly the cases of the full file whose circuit is in the sample,
+/// each with the same figures.
+pub fn check_sample_cases(sample_cases: &Cases, full: &Cases, sample: &[(String, String)]) -> Result<()> {
+    let mut faults = outside_sample(sample_cases, sample);
+    let in_sample = |view: &str, cell: &str| sample.iter().any(|(v, c)| v == view && c == cell);
+    compare_entries(
+        &sample_cases.points,
+        &full.points,
+        |p| (p.name.as_str(), p.view.as_str(), p.cell.as_str()),
+        in_sample,
+        &mut faults,
+    );
+    compare_entries(
+        &sample_cases.capacitance,
+        &full.capacitance,
+        |p| (p.name.as_str(), p.view.as_str(), p.cell.as_str()),
+        in_sample,
+        &mut faults,
+    );
+    if !faults.is_empty() {
+        bail!("{}", faults.join("; "));
+    }
+    Ok(())
 }
 
 // library lookups
@@ -429,6 +526,94 @@ fn only<'a, T>(found: Vec<&'a T>, what: &str) -> Result<&'a T> {
         0 => bail!("the written library has no {what}"),
         count => bail!("the written library has {count} groups of {what}"),
     }
+}
+
+/// The sense that every simulated state of an output case shows for one input edge.
+pub fn case_sense(input: Edge, outputs: &[Edge]) -> Result<Sense> {
+    let sense = |output: &Edge| if *output == input { Sense::Positive } else { Sense::Negative };
+    let first = outputs.first().ok_or_else(|| anyhow!("no state switched the output"))?;
+    if outputs.iter().any(|output| sense(output) != sense(first)) {
+        bail!(
+            "the states switch the output in both directions on an input {}, so they mix timing senses",
+            input.name()
+        );
+    }
+    Ok(sense(first))
+}
+
+/// The timing group of the arc with that timing_sense and no when.
+pub fn timing_group<'a>(output: &'a Pin, related: &str, sense: Sense) -> Result<&'a Timing> {
+    only(
+        output
+            .timing
+            .iter()
+            .filter(|t| t.related_pin == related && t.when.is_none() && t.timing_sense == sense.name())
+            .collect(),
+        &format!("{} timing group of {related} to {}", sense.name(), output.name),
+    )
+}
+
+/// True when the written arc has a timing group of each sense, so its internal_power group holds both.
+pub fn both_senses(output: &Pin, related: &str) -> bool {
+    [Sense::Positive, Sense::Negative].iter().all(|sense| {
+        output
+            .timing
+            .iter()
+            .any(|t| t.related_pin == related && t.when.is_none() && t.timing_sense == sense.name())
+    })
+}
+
+/// Mean energy (fJ) of one output edge over the case's states and the states of the other sense.
+/// The written internal_power group of a pin with both senses averages the edges of both, so the
+/// other sense is required there and refused elsewhere.
+pub fn output_energy(output_edge: Edge, case: &[f64], other: &[(Option<Edge>, f64)], both: bool) -> Result<f64> {
+    if case.is_empty() {
+        bail!("no state of the case gave an energy");
+    }
+    match (both, other.is_empty()) {
+        (true, true) => bail!("the written arc has groups of both senses, so the energy needs other_states"),
+        (false, false) => bail!("other_states are given, but the written arc has one timing sense"),
+        _ => {}
+    }
+    if let Some((edge, _)) = other.iter().find(|(edge, _)| *edge != Some(output_edge)) {
+        bail!(
+            "a state of other_states gives the output {} on the opposite input edge, not {}",
+            edge.map_or("no edge", Edge::name),
+            output_edge.name()
+        );
+    }
+    let energies: Vec<f64> = case.iter().copied().chain(other.iter().map(|(_, energy)| *energy)).collect();
+    Ok(mean(&energies))
+}
+
+/// The largest slew and smallest load of the delay tables of an arc, which every group of it must share.
+pub fn delay_grid(output: &Pin, related: &str) -> Result<(f64, f64)> {
+    let groups: Vec<&Timing> = output
+        .timing
+        .iter()
+        .filter(|t| t.related_pin == related && t.when.is_none())
+        .collect();
+    if groups.is_empty() {
+        bail!("the written library has no timing group of {related} to {}", output.name);
+    }
+    let mut grids = Vec::new();
+    for group in groups {
+        let table = group.cell_rise.as_ref().or(group.cell_fall.as_ref()).ok_or_else(|| {
+            anyhow!(
+                "the {} group of {related} to {} has no delay table",
+                group.timing_sense,
+                output.name
+            )
+        })?;
+        let (Some(&slew), Some(&load)) = (table.index_1.last(), table.index_2.first()) else {
+            bail!("the delay table of {related} to {} has no grid", output.name);
+        };
+        grids.push((slew, load));
+    }
+    if grids.iter().any(|grid| *grid != grids[0]) {
+        bail!("the timing groups of {related} to {} have different grids: {grids:?}", output.name);
+    }
+    Ok(grids[0])
 }
 
 /// The written table of one compared quantity, looked up as OpenSTA does.
@@ -518,7 +703,7 @@ fn view_of<'a>(views: &'a Views, name: &str) -> std::result::Result<&'a View, St
 }
 
 fn load_view(options: &Options, view: &str, cells: &[&str]) -> Result<View> {
-    let path = options.root.join("build/lib").join(view).join(LIBRARY_FILE);
+    let path = crate::run::library_path(&options.root, &options.run, view);
     let library = kit::read_liberty(&path, cells)?;
     let header = &library.header;
     if (header.nom_voltage - VDD).abs() > 1e-9 || (header.nom_temperature - TEMPERATURE).abs() > 1e-9 {
@@ -983,10 +1168,12 @@ pub fn read_transient(spec: &Transient, log: &str, data: &str) -> Result<EdgeRes
                 Edge::Rise => ("delay_rise", "transition_rise"),
                 Edge::Fall => ("delay_fall", "transition_fall"),
             };
+            // a slow ramp into a light load can carry the output past its threshold first, and that
+            // negative delay is compared as measured
             let delay = printed(log, delay).context("delay measure")? * 1e12;
             let transition = printed(log, transition).context("transition measure")? * 1e12 / spec.levels.derate;
-            if delay <= 0.0 || transition <= 0.0 {
-                bail!("delay {delay} ps or transition {transition} ps is not positive");
+            if transition <= 0.0 {
+                bail!("transition {transition} ps is not positive");
             }
             (Some(delay), Some(transition))
         }
@@ -1256,6 +1443,7 @@ pub fn simulate(program: &Path, simulations: &[Simulation], workers: usize) -> V
 struct EdgeRun {
     point: usize,
     state: usize,
+    other: bool,
     edge: Edge,
     spec: Transient,
     attempt: u32,
@@ -1276,44 +1464,53 @@ fn short(cell: &str) -> &str {
     cell.strip_prefix("sky130_fd_sc_hd__").unwrap_or(cell)
 }
 
-fn prepare_point(point: &Point, view: &View, models: &Path) -> Result<Vec<(usize, Edge, Transient)>> {
+/// Decks of a point as (other sense, state index, input edge, deck).
+fn prepare_point(point: &Point, view: &View, models: &Path) -> Result<Vec<(bool, usize, Edge, Transient)>> {
     let cell = find_cell(&view.library, &point.cell)?;
-    for state in &point.states {
+    for state in point.states.iter().chain(&point.other_states) {
         check_pins(cell, &point.pin, &point.output, state)?;
     }
     let netlist = netlist_of(view, &point.view, &point.cell);
     let ports = read_ports(&netlist, cell)?;
+    let case = point
+        .states
+        .iter()
+        .enumerate()
+        .flat_map(|(index, state)| point.edges.iter().map(move |&edge| (false, index, state, edge)));
+    let other = point
+        .other_states
+        .iter()
+        .enumerate()
+        .flat_map(|(index, state)| point.edges.iter().map(move |&edge| (true, index, state, edge.opposite())));
     let mut runs = Vec::new();
-    for (index, state) in point.states.iter().enumerate() {
-        for &edge in &point.edges {
-            let full_ramp = view.levels.full_ramp(point.slew, edge, VDD);
-            let spec = Transient {
-                title: format!(
-                    "independent deck: {} {} {} {} with {}",
-                    point.view,
-                    point.cell,
-                    point.pin,
-                    edge.name(),
-                    side_text(cell, state)
-                ),
-                cell: point.cell.clone(),
-                models: models.to_path_buf(),
-                netlist: netlist.clone(),
-                ports: ports.clone(),
-                pin: point.pin.clone(),
-                output: point.output.clone(),
-                side: state.clone(),
-                edge,
-                full_ramp,
-                hold: full_ramp + BASE_HOLD,
-                load_pf: point.load,
-                method: point.method,
-                levels: view.levels.clone(),
-                measure: point.kind == Kind::Output,
-                data: String::new(),
-            };
-            runs.push((index, edge, spec));
-        }
+    for (is_other, index, state, edge) in case.chain(other) {
+        let full_ramp = view.levels.full_ramp(point.slew, edge, VDD);
+        let spec = Transient {
+            title: format!(
+                "independent deck: {} {} {} {} with {}",
+                point.view,
+                point.cell,
+                point.pin,
+                edge.name(),
+                side_text(cell, state)
+            ),
+            cell: point.cell.clone(),
+            models: models.to_path_buf(),
+            netlist: netlist.clone(),
+            ports: ports.clone(),
+            pin: point.pin.clone(),
+            output: point.output.clone(),
+            side: state.clone(),
+            edge,
+            full_ramp,
+            hold: full_ramp + BASE_HOLD,
+            load_pf: point.load,
+            method: point.method,
+            levels: view.levels.clone(),
+            measure: point.kind == Kind::Output,
+            data: String::new(),
+        };
+        runs.push((is_other, index, edge, spec));
     }
     Ok(runs)
 }
@@ -1321,23 +1518,7 @@ fn prepare_point(point: &Point, view: &View, models: &Path) -> Result<Vec<(usize
 fn prepare_sweep(point: &CapacitancePoint, view: &View, models: &Path) -> Result<(Sweep, (f64, f64))> {
     let cell = find_cell(&view.library, &point.cell)?;
     check_pins(cell, &point.pin, &point.output, &point.state)?;
-    let output = cell.pin(&point.output).unwrap();
-    let timing = only(
-        output
-            .timing
-            .iter()
-            .filter(|t| t.related_pin == point.pin && t.when.is_none())
-            .collect(),
-        &format!("timing group {} to {}", point.pin, point.output),
-    )?;
-    let table = timing
-        .cell_rise
-        .as_ref()
-        .or(timing.cell_fall.as_ref())
-        .ok_or_else(|| anyhow!("the timing group {} to {} has no delay table", point.pin, point.output))?;
-    let (Some(&slew), Some(&load)) = (table.index_1.last(), table.index_2.first()) else {
-        bail!("the delay table of {} to {} has no grid", point.pin, point.output);
-    };
+    let (slew, load) = delay_grid(cell.pin(&point.output).unwrap(), &point.pin)?;
     let netlist = netlist_of(view, &point.view, &point.cell);
     let ports = read_ports(&netlist, cell)?;
     let spec = Sweep {
@@ -1413,18 +1594,20 @@ pub fn main(options: &Options) -> Result<bool> {
     for (index, point) in cases.points.iter().enumerate() {
         match view_of(&views, &point.view).and_then(|view| prepare_point(point, view, &models).map_err(|error| format!("{error:#}"))) {
             Ok(runs) => {
-                for (state, edge, spec) in runs {
+                for (other, state, edge, spec) in runs {
+                    let levels = if other { &point.other_states[state] } else { &point.states[state] };
                     let stem = format!(
                         "p{index:02}_{}_{}_{}_{}_{}",
                         point.view,
                         short(&point.cell),
                         point.pin,
-                        state_compact(&point.states[state]),
+                        state_compact(levels),
                         edge.name()
                     );
                     edges.push(EdgeRun {
                         point: index,
                         state,
+                        other,
                         edge,
                         spec,
                         attempt: 0,
@@ -1607,7 +1790,10 @@ fn point_items(
             items.extend(fail_all(error.clone()));
             continue;
         }
-        let runs: Vec<&EdgeRun> = edges.iter().filter(|run| run.point == index && run.edge == edge).collect();
+        let runs: Vec<&EdgeRun> = edges
+            .iter()
+            .filter(|run| run.point == index && !run.other && run.edge == edge)
+            .collect();
         let failures: Vec<&str> = runs
             .iter()
             .filter_map(|run| run.result.as_ref().and_then(|r| r.as_ref().err()))
@@ -1675,12 +1861,15 @@ fn point_items(
             continue;
         }
 
-        let directions: BTreeSet<Edge> = results.iter().filter_map(|(_, result)| result.output_edge).collect();
-        if directions.len() != 1 {
-            items.extend(fail_all("the states switch the output in different directions".to_string()));
-            continue;
-        }
-        let output_edge = *directions.iter().next().unwrap();
+        let outputs: Vec<Edge> = results.iter().filter_map(|(_, result)| result.output_edge).collect();
+        let sense = match case_sense(edge, &outputs) {
+            Ok(sense) => sense,
+            Err(error) => {
+                items.extend(fail_all(format!("{error:#}")));
+                continue;
+            }
+        };
+        let output_edge = outputs[0];
         let labels: Vec<String> = results.iter().map(|(run, _)| side_text(cell, &point.states[run.state])).collect();
         let delays: Vec<(&str, f64)> = labels
             .iter()
@@ -1702,17 +1891,10 @@ fn point_items(
             Edge::Fall => ("cell_fall", "fall_transition", "fall_power"),
         };
 
-        let timing = only(
-            output_pin
-                .timing
-                .iter()
-                .filter(|t| t.related_pin == point.pin && t.when.is_none())
-                .collect(),
-            &format!("timing group {} to {}", point.pin, point.output),
-        );
+        let timing = timing_group(output_pin, &point.pin, sense);
         let timing_items = [(delay_table, delay, slowest, true), (transition_table, transition, widest, false)];
         for (table_name, fresh, state, is_delay) in timing_items {
-            let name = format!("{prefix} {table_name} (worst state {state})");
+            let name = format!("{prefix} {table_name} of the {} group (worst state {state})", sense.name());
             let value = timing.as_ref().map_err(|error| anyhow!("{error:#}")).and_then(|group| {
                 let table = match (is_delay, output_edge) {
                     (true, Edge::Rise) => group.cell_rise.as_ref(),
@@ -1734,7 +1916,27 @@ fn point_items(
                 Err(error) => Item::failed(name, "ps", format!("{error:#}")),
             });
         }
-        let name = format!("{prefix} {power_table} (mean of {} states)", results.len());
+        let other_runs: Vec<&EdgeRun> = edges
+            .iter()
+            .filter(|run| run.point == index && run.other && run.edge == edge.opposite())
+            .collect();
+        let other: Result<Vec<(Option<Edge>, f64)>> = if other_runs.len() != point.other_states.len() {
+            Err(anyhow!("a deck of other_states did not run"))
+        } else {
+            other_runs
+                .iter()
+                .map(|run| match &run.result {
+                    Some(Ok(result)) => Ok((result.output_edge, result.energy_fj)),
+                    Some(Err(error)) => Err(anyhow!("{error}")),
+                    None => Err(anyhow!("a deck of other_states did not run")),
+                })
+                .collect()
+        };
+        let energy = other.and_then(|other| output_energy(output_edge, &energies, &other, both_senses(output_pin, &point.pin)));
+        let name = format!(
+            "{prefix} {power_table} (mean of {} states)",
+            results.len() + point.other_states.len()
+        );
         let value = only(
             output_pin
                 .power
@@ -1755,8 +1957,8 @@ fn point_items(
                 load,
             )
         });
-        items.push(match value {
-            Ok(value) => Item::compared(
+        items.push(match value.and_then(|value| Ok((value, energy?))) {
+            Ok((value, energy)) => Item::compared(
                 name,
                 "fJ",
                 value * 1e3,
@@ -1945,8 +2147,9 @@ fn report(summary: &Summary, accuracy: &Accuracy, items: &[Item], cases: &Cases,
         let deck = format!("{}_h{}", run.stem, run.attempt);
         let load = point.load.map_or("-".to_string(), |load| format!("{load}"));
         let common = format!(
-            "| {deck} | {} | {} | {load} | {} | {} |",
+            "| {deck} | {}{} | {} | {load} | {} | {} |",
             point.name,
+            if run.other { " (other sense)" } else { "" },
             point.slew,
             point.method.name(),
             holds.join(", ")
@@ -2199,6 +2402,13 @@ kind = "held"
             vec![("B".into(), false), ("C".into(), false), ("D_N".into(), true)]
         );
         assert_eq!(cases.points[1].method, Method::Trap);
+        assert!(cases.points[0].other_states.is_empty());
+        let other =
+            parse_cases(&CASES.replacen("edges = [\"fall\"]", "other_states = [\"B=1,C=0,D_N=1\"]\nedges = [\"fall\"]", 1)).unwrap();
+        assert_eq!(
+            other.points[0].other_states,
+            vec![vec![("B".into(), true), ("C".into(), false), ("D_N".into(), true)]]
+        );
         assert_eq!(cases.points[1].kind, Kind::Hidden { when: "!B&!C&!D_N".into() });
         assert!(cases.capacitance[0].held);
     }
@@ -2225,11 +2435,61 @@ kind = "held"
         refused("kind = \"held\"", "kind = \"idle\"", "neither held nor switching");
         refused("slew = 1.5\n", "", "missing field `slew`");
         refused("name = \"two\"", "name = \"one\"", "used twice");
+        refused(
+            "edges = [\"fall\"]",
+            "other_states = [\"B=0,D_N=1,C=0\"]\nedges = [\"fall\"]",
+            "given twice",
+        );
+        refused(
+            "edges = [\"fall\"]",
+            "other_states = [\"B=0,C=1\", \"B=2,C=0\"]\nedges = [\"fall\"]",
+            "neither 0 nor 1",
+        );
         refused("[[capacitance]]", "[[capacitence]]", "unknown field");
         let error = format!("{:#}", parse_cases("").unwrap_err());
         assert!(error.contains("at least one"), "{error}");
         let error = format!("{:#}", read_cases(Path::new("/nokit/independent.toml")).unwrap_err());
         assert!(error.contains("cannot read case file"), "{error}");
+    }
+
+    #[test]
+    fn the_sample_file_holds_exactly_the_sample_cases() {
+        let full = parse_cases(CASES).unwrap();
+        let sample = vec![("extracted".to_string(), "sky130_fd_sc_hd__nor4b_4".to_string())];
+        let only_two = |cases: &Cases| Cases {
+            points: cases.points.iter().filter(|p| p.name == "two").cloned().collect(),
+            capacitance: Vec::new(),
+        };
+        check_sample_cases(&only_two(&full), &full, &sample).unwrap();
+
+        let mut moved = only_two(&full);
+        moved.points[0].slew = 0.31;
+        let error = check_sample_cases(&moved, &full, &sample).unwrap_err().to_string();
+        assert!(error.contains("\"two\" differs"), "{error}");
+
+        let mut renamed = only_two(&full);
+        renamed.points[0].name = "two again".into();
+        let error = check_sample_cases(&renamed, &full, &sample).unwrap_err().to_string();
+        assert!(error.contains("\"two again\" is not in the full case file"), "{error}");
+        assert!(
+            error.contains("\"two\" of extracted sky130_fd_sc_hd__nor4b_4 is left out"),
+            "{error}"
+        );
+
+        let error = check_sample_cases(&full, &full, &sample).unwrap_err().to_string();
+        assert!(
+            error.contains("\"one\" names plain sky130_fd_sc_hd__nor4b_4, which is outside the sample"),
+            "{error}"
+        );
+        assert!(error.contains("\"three\" names plain"), "{error}");
+
+        let empty = Cases {
+            points: Vec::new(),
+            capacitance: Vec::new(),
+        };
+        assert!(check_sample_cases(&empty, &full, &sample).is_err());
+        assert!(outside_sample(&only_two(&full), &sample).is_empty());
+        assert_eq!(outside_sample(&full, &[]).len(), 3);
     }
 
     #[test]
@@ -2403,6 +2663,205 @@ transition_rise     =  1.909891e-10 targ=  1.188642e-08 trig=  1.169543e-08\n";
     }
 
     #[test]
+    fn a_negative_delay_is_taken_as_measured() {
+        let spec = spec(true);
+        let data = settled_data(&spec, VDD, 0.0);
+        let early = LOG.replace("4.214635e-10", "-4.017e-12");
+        close(read_transient(&spec, &early, &data).unwrap().delay_ps.unwrap(), -4.017, 1e-9);
+        let level = LOG.replace("4.214635e-10", "0.000000e+00");
+        assert_eq!(read_transient(&spec, &level, &data).unwrap().delay_ps, Some(0.0));
+
+        // just above zero and at zero
+        let narrow = LOG.replace("1.909891e-10", "1.0e-18");
+        close(read_transient(&spec, &narrow, &data).unwrap().transition_ps.unwrap(), 1e-6, 1e-9);
+        for transition in ["0.000000e+00", "-1.909891e-10"] {
+            let error = read_transient(&spec, &LOG.replace("1.909891e-10", transition), &data).unwrap_err();
+            assert!(format!("{error:#}").contains("is not positive"), "{error:#}");
+        }
+
+        let lines: Vec<&str> = LOG.lines().collect();
+        let missing = |name: &str| {
+            lines
+                .iter()
+                .filter(|line| !line.starts_with(name))
+                .map(|line| format!("{line}\n"))
+                .collect::<String>()
+        };
+        let error = read_transient(&spec, &missing("delay_rise"), &data).unwrap_err();
+        assert!(format!("{error:#}").contains("delay_rise is missing"), "{error:#}");
+        let error = read_transient(&spec, &missing("transition_rise"), &data).unwrap_err();
+        assert!(format!("{error:#}").contains("transition_rise is missing"), "{error:#}");
+    }
+
+    #[test]
+    fn the_sense_follows_the_output_edge() {
+        assert_eq!(case_sense(Edge::Rise, &[Edge::Rise, Edge::Rise]).unwrap(), Sense::Positive);
+        assert_eq!(case_sense(Edge::Fall, &[Edge::Fall]).unwrap(), Sense::Positive);
+        assert_eq!(case_sense(Edge::Rise, &[Edge::Fall]).unwrap(), Sense::Negative);
+        assert_eq!(case_sense(Edge::Fall, &[Edge::Rise, Edge::Rise]).unwrap(), Sense::Negative);
+        for outputs in [[Edge::Rise, Edge::Fall], [Edge::Fall, Edge::Rise]] {
+            let error = case_sense(Edge::Rise, &outputs).unwrap_err().to_string();
+            assert!(error.contains("mix timing senses"), "{error}");
+        }
+        assert!(case_sense(Edge::Rise, &[]).is_err());
+    }
+
+    const TWO_SENSES: &str = r#"library (demo) {
+    time_unit : "1ns";
+    capacitive_load_unit (1.0000000000, "pf");
+    operating_conditions ("typical") {
+        voltage : 1.8000000000;
+        process : 1.0000000000;
+        temperature : 25.000000000;
+    }
+    default_operating_conditions : "typical";
+    input_threshold_pct_fall : 50.0;
+    input_threshold_pct_rise : 50.0;
+    output_threshold_pct_fall : 50.0;
+    output_threshold_pct_rise : 50.0;
+    slew_derate_from_library : 1.0;
+    slew_lower_threshold_pct_fall : 20.0;
+    slew_lower_threshold_pct_rise : 20.0;
+    slew_upper_threshold_pct_fall : 80.0;
+    slew_upper_threshold_pct_rise : 80.0;
+    nom_voltage : 1.8000000000;
+    switching_power_split_model : "true";
+    cell ("demo_mux") {
+        area : 10.0;
+        pin ("A0") {
+            direction : "input";
+        }
+        pin ("A1") {
+            direction : "input";
+        }
+        pin ("S") {
+            direction : "input";
+        }
+        pin ("Y") {
+            direction : "output";
+            function : "(!A0&!S) | (!A1&S)";
+            timing () {
+                related_pin : "S";
+                timing_sense : "negative_unate";
+                cell_rise ("del") {
+                    index_1 ("0.1, 1.5");
+                    index_2 ("0.0005, 0.01");
+                    values ("0.10, 0.20", "0.30, 0.40");
+                }
+                rise_transition ("del") {
+                    index_1 ("0.1, 1.5");
+                    index_2 ("0.0005, 0.01");
+                    values ("0.05, 0.15", "0.07, 0.17");
+                }
+            }
+            timing () {
+                related_pin : "S";
+                timing_sense : "positive_unate";
+                cell_rise ("del") {
+                    index_1 ("0.1, 1.5");
+                    index_2 ("0.0005, 0.01");
+                    values ("0.08, 0.18", "-0.004, 0.096");
+                }
+                rise_transition ("del") {
+                    index_1 ("0.1, 1.5");
+                    index_2 ("0.0005, 0.01");
+                    values ("0.04, 0.14", "0.06, 0.16");
+                }
+            }
+            timing () {
+                related_pin : "A0";
+                timing_sense : "negative_unate";
+                cell_rise ("del") {
+                    index_1 ("0.1, 2.0");
+                    index_2 ("0.0005, 0.01");
+                    values ("0.10, 0.20", "0.30, 0.40");
+                }
+            }
+        }
+    }
+}
+"#;
+
+    #[test]
+    fn the_group_of_the_case_sense_is_compared() {
+        let library = kit::parse_liberty(TWO_SENSES, &["demo_mux"]).unwrap();
+        let output = library.cells[0].pin("Y").unwrap().clone();
+        let mut reversed = output.clone();
+        reversed.timing.reverse();
+        for pin in [&output, &reversed] {
+            let lookup = |sense: Sense| {
+                let group = timing_group(pin, "S", sense).unwrap();
+                assert_eq!(group.timing_sense, sense.name());
+                (
+                    written(group.cell_rise.as_ref(), "cell_rise", 1.5, 0.0005).unwrap(),
+                    written(group.rise_transition.as_ref(), "rise_transition", 1.5, 0.0005).unwrap(),
+                )
+            };
+            let (delay, transition) = lookup(Sense::Negative);
+            close(delay, 0.30, 1e-12);
+            close(transition, 0.07, 1e-12);
+            let (delay, transition) = lookup(Sense::Positive);
+            close(delay, -0.004, 1e-12);
+            close(transition, 0.06, 1e-12);
+            assert_eq!(delay_grid(pin, "S").unwrap(), (1.5, 0.0005));
+        }
+
+        let error = format!("{:#}", timing_group(&output, "A0", Sense::Positive).unwrap_err());
+        assert!(error.contains("no positive_unate timing group of A0 to Y"), "{error}");
+        assert!(timing_group(&output, "A1", Sense::Negative).is_err());
+        let mut doubled = output.clone();
+        doubled.timing.push(output.timing[0].clone());
+        let error = format!("{:#}", timing_group(&doubled, "S", Sense::Negative).unwrap_err());
+        assert!(error.contains("2 groups"), "{error}");
+    }
+
+    #[test]
+    fn the_energy_of_a_pin_with_both_senses_takes_the_other_sense() {
+        let library = kit::parse_liberty(TWO_SENSES, &["demo_mux"]).unwrap();
+        let output = library.cells[0].pin("Y").unwrap();
+        assert!(both_senses(output, "S"));
+        assert!(!both_senses(output, "A0"));
+        assert!(!both_senses(output, "A1"));
+
+        // written fall_power of plain mux2i_2 S at 0.650743 ns, 0.00191701 pF in run probe2: 11.0016 fJ,
+        // the mean of 1.1967 fJ (S rise, A0=0, A1=1) and 20.8064 fJ (S fall, A0=1, A1=0)
+        let other = [(Some(Edge::Fall), 20.8064)];
+        close(output_energy(Edge::Fall, &[1.1967], &other, true).unwrap(), 11.00155, 1e-9);
+        close(
+            output_energy(Edge::Fall, &[4.0, 2.0], &[(Some(Edge::Fall), 9.0)], true).unwrap(),
+            5.0,
+            1e-12,
+        );
+        close(output_energy(Edge::Rise, &[4.0, 2.0], &[], false).unwrap(), 3.0, 1e-12);
+
+        let error = output_energy(Edge::Fall, &[1.1967], &[], true).unwrap_err().to_string();
+        assert!(error.contains("needs other_states"), "{error}");
+        let error = output_energy(Edge::Fall, &[1.1967], &other, false).unwrap_err().to_string();
+        assert!(error.contains("one timing sense"), "{error}");
+        for edge in [Some(Edge::Rise), None] {
+            let error = output_energy(Edge::Fall, &[1.1967], &[(edge, 20.8064)], true)
+                .unwrap_err()
+                .to_string();
+            assert!(error.contains("not fall"), "{error}");
+        }
+        assert!(output_energy(Edge::Fall, &[], &other, true).is_err());
+    }
+
+    #[test]
+    fn the_groups_of_one_arc_share_their_grid() {
+        let library = kit::parse_liberty(TWO_SENSES, &["demo_mux"]).unwrap();
+        let mut output = library.cells[0].pin("Y").unwrap().clone();
+        assert_eq!(delay_grid(&output, "A0").unwrap(), (2.0, 0.0005));
+        assert!(delay_grid(&output, "A1").unwrap_err().to_string().contains("no timing group"));
+        output.timing[1].cell_rise.as_mut().unwrap().index_1[1] = 1.2;
+        let error = delay_grid(&output, "S").unwrap_err().to_string();
+        assert!(error.contains("different grids"), "{error}");
+        output.timing[1].cell_rise = None;
+        let error = delay_grid(&output, "S").unwrap_err().to_string();
+        assert!(error.contains("no delay table"), "{error}");
+    }
+
+    #[test]
     fn a_hidden_point_keeps_its_output() {
         let spec = spec(false);
         let result = read_transient(&spec, LOG, &settled_data(&spec, VDD, VDD)).unwrap();
@@ -2551,39 +3010,62 @@ plain,sky130_fd_sc_hd__nor4b_4,A,\"B=1,C=0,D_N=1\",6.507430e-1,5.000000e-4,fall,
     }
 
     #[test]
-    fn the_committed_case_file_covers_both_cells_in_both_views() {
+    fn the_committed_case_file_covers_every_cell_in_both_views() {
         let cases = read_cases(&Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/independent.toml")).unwrap();
-        let decks: usize = cases.points.iter().map(|point| point.states.len() * point.edges.len()).sum();
-        // each deck loads the models again, so the set stays small for CI
-        assert!((20..=40).contains(&decks), "{decks} transient decks");
+        let decks: usize = cases
+            .points
+            .iter()
+            .map(|point| (point.states.len() + point.other_states.len()) * point.edges.len())
+            .sum();
+        // each deck loads the models again, so the set stays small
+        assert!((40..=80).contains(&decks), "{decks} transient decks");
+        let cells = [
+            "sky130_fd_sc_hd__nor4b_4",
+            "sky130_fd_sc_hd__a2bb2o_1",
+            "sky130_fd_sc_hd__mux2i_2",
+            "sky130_fd_sc_hd__xnor3_1",
+        ];
         for view in VIEWS {
-            for cell in ["sky130_fd_sc_hd__nor4b_4", "sky130_fd_sc_hd__a2bb2o_1"] {
-                let here = |point: &&Point| point.view == view && point.cell == cell;
-                let both = |point: &&Point| point.edges.len() == 2;
+            for cell in cells {
+                // every input change of xnor3_1 switches X, so it has no hidden or held state
+                let toggles_always = cell == "sky130_fd_sc_hd__xnor3_1";
+                let here = |point: &&Point| point.view == view && point.cell == cell && point.edges.len() == 2;
                 assert!(
-                    cases
-                        .points
-                        .iter()
-                        .filter(here)
-                        .filter(both)
-                        .any(|point| point.kind == Kind::Output),
+                    cases.points.iter().filter(here).any(|point| point.kind == Kind::Output),
                     "{view} {cell}"
                 );
-                assert!(
-                    cases
-                        .points
-                        .iter()
-                        .filter(here)
-                        .filter(both)
-                        .any(|point| point.kind != Kind::Output),
+                assert_eq!(
+                    cases.points.iter().filter(here).any(|point| point.kind != Kind::Output),
+                    !toggles_always,
                     "{view} {cell}"
                 );
                 for held in [true, false] {
-                    assert!(cases
-                        .capacitance
-                        .iter()
-                        .any(|point| point.view == view && point.cell == cell && point.held == held));
+                    assert_eq!(
+                        cases
+                            .capacitance
+                            .iter()
+                            .any(|point| point.view == view && point.cell == cell && point.held == held),
+                        !(held && toggles_always),
+                        "{view} {cell} held {held}"
+                    );
                 }
+            }
+
+            // X follows A, B or C when the other two inputs differ
+            let senses: BTreeSet<bool> = cases
+                .points
+                .iter()
+                .filter(|point| point.view == view && point.cell == "sky130_fd_sc_hd__xnor3_1")
+                .flat_map(|point| &point.states)
+                .map(|state| state.iter().filter(|(_, level)| *level).count() == 1)
+                .collect();
+            assert_eq!(senses.len(), 2, "{view} xnor3_1 has cases of one sense only");
+            for point in cases
+                .points
+                .iter()
+                .filter(|point| point.view == view && point.cell == "sky130_fd_sc_hd__xnor3_1")
+            {
+                assert_eq!(point.states.len() + point.other_states.len(), 4, "{}", point.name);
             }
         }
         let case_2 = cases.points.iter().find(|point| point.name == "case 2").unwrap();

@@ -94,6 +94,18 @@ fn stop_all() -> Vec<(u32, PathBuf)> {
     children.into_iter().map(|child| (child.pid, child.folder)).collect()
 }
 
+/// Stops every tracked child after an error of the run itself, so that no worker goes on
+/// simulating under PID 1, and names them.
+pub fn stop_after_error() -> String {
+    let stopped = stop_all();
+    if stopped.is_empty() {
+        return "no worker was running".into();
+    }
+    let list: Vec<String> = stopped.iter().map(|(pid, folder)| format!("pid {pid} ({})", folder.display())).collect();
+    let count = if stopped.len() == 1 { "1 running worker".to_string() } else { format!("{} running workers", stopped.len()) };
+    format!("stopped {count} by process id: {}; their run folders are kept", list.join(", "))
+}
+
 /// Starts a child that a signal to the run stops; none starts once the run is stopping.
 pub fn spawn(command: &mut Command, folder: &Path) -> Result<Child> {
     let mut registry = registry();

@@ -65,7 +65,7 @@ enum Command {
     },
     /// simulate the points of a case file with plain ngspice decks and compare them with the written Liberty
     Independent {
-        /// run whose records (build/reports/RUN/points.csv) are read
+        /// run whose libraries (build/lib/RUN) and records (build/reports/RUN/points.csv) are read
         #[arg(long, default_value = "default")]
         run: String,
         /// decks at once (default: the number of cores)

@@ -1,7 +1,8 @@
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 
-use zapcorn::independent::{self, Edge, Levels, Method, Simulation, Transient, VDD};
+use zapcorn::independent::{self, Edge, Kind, Levels, Method, Simulation, Transient, VDD};
 use zapcorn::model::Thresholds;
+use zapcorn::run::CellList;
 
 const CELL: &str = "sky130_fd_sc_hd__inv_1";
 const LOAD_PF: f64 = 0.05;
@@ -78,4 +79,40 @@ fn an_inverter_edge_through_the_ngspice_program() {
     );
     let delay = result.delay_ps.unwrap();
     assert!(delay > 50.0 && delay < 1000.0, "{delay} ps");
+}
+
+#[test]
+fn the_ci_cases_are_the_sample_part_of_the_full_set() {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let sample = CellList::read(root).unwrap().sample_pairs();
+    let read = |name: &str| independent::read_cases(&root.join("tests/cases").join(name)).unwrap();
+    let full = read("independent.toml");
+    let ci = read("independent_ci.toml");
+    if let Err(error) = independent::check_sample_cases(&ci, &full, &sample) {
+        panic!("independent_ci.toml: {error:#}");
+    }
+
+    for name in ["case 1 at 1.5 ns", "case 1 at 1.0993 ns", "case 2"] {
+        assert!(ci.points.iter().any(|point| point.name == name), "{name}");
+    }
+    let mux = |kind: fn(&Kind) -> bool| {
+        ci.points
+            .iter()
+            .any(|point| point.view == "extracted" && point.cell == "sky130_fd_sc_hd__mux2i_2" && kind(&point.kind))
+    };
+    assert!(mux(|kind| *kind == Kind::Output));
+    assert!(mux(|kind| matches!(kind, Kind::Hidden { .. })));
+
+    // the fault entry runs this file against the libraries of the CI run
+    let fault = read("independent_fault.toml");
+    assert_eq!(independent::outside_sample(&fault, &sample), Vec::<String>::new());
+    let outputs: Vec<&str> = fault
+        .points
+        .iter()
+        .filter(|point| point.kind == Kind::Output)
+        .map(|point| point.name.as_str())
+        .collect();
+    assert_eq!(outputs, ["case 2"]);
+    let case_2 = |cases: &independent::Cases| cases.points.iter().find(|point| point.name == "case 2").cloned();
+    assert_eq!(case_2(&fault), case_2(&full));
 }

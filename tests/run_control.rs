@@ -13,7 +13,7 @@ fn project(name: &str) -> PathBuf {
     let root = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("run_control").join(name);
     let _ = std::fs::remove_dir_all(&root);
     let source = Path::new(env!("CARGO_MANIFEST_DIR"));
-    for file in ["spec/accuracy.toml", "signoff/pending"] {
+    for file in ["spec/accuracy.toml", "signoff/pending", "cells.toml"] {
         std::fs::create_dir_all(root.join(file).parent().unwrap()).unwrap();
         std::fs::copy(source.join(file), root.join(file)).unwrap();
     }

@@ -78,6 +78,98 @@ slew = 0.45
 load = 0.02
 edges = ["rise", "fall"]
 
+# S of mux2i_2 and every input of xnor3_1 have sensitizing states of both senses; the written
+# internal_power group of such a pin averages both, so other_states are simulated on the opposite
+# input edge for the output energy
+
+[[output_point]]
+name = "plain mux2i_2 S"
+view = "plain"
+cell = "sky130_fd_sc_hd__mux2i_2"
+pin = "S"
+output = "Y"
+states = ["A0=0,A1=1"]
+other_states = ["A0=1,A1=0"]
+slew = 0.6
+load = 0.002
+edges = ["rise", "fall"]
+
+[[output_point]]
+name = "extracted mux2i_2 S"
+view = "extracted"
+cell = "sky130_fd_sc_hd__mux2i_2"
+pin = "S"
+output = "Y"
+states = ["A0=1,A1=0"]
+other_states = ["A0=0,A1=1"]
+slew = 0.45
+load = 0.02
+edges = ["rise", "fall"]
+
+# at this unseen point of run probe2, A0 rising with A1=1,S=0 moved Y across 50 % 4.03 ps before A0
+# (-4.032066e-3 ns in build/reports/probe2/points.csv), while A1=0,S=0 gave +53.86 ps, so the written
+# cell_fall, which holds the slower state, is positive there; no delay entry of probe2 is negative
+[[output_point]]
+name = "plain mux2i_2 A0 early output"
+view = "plain"
+cell = "sky130_fd_sc_hd__mux2i_2"
+pin = "A0"
+output = "Y"
+states = ["A1=0,S=0", "A1=1,S=0"]
+slew = 1.21737
+load = 0.000625526
+edges = ["rise"]
+
+# X follows A, B or C when the other two inputs differ
+
+[[output_point]]
+name = "plain xnor3_1 A positive"
+view = "plain"
+cell = "sky130_fd_sc_hd__xnor3_1"
+pin = "A"
+output = "X"
+states = ["B=0,C=1", "B=1,C=0"]
+other_states = ["B=0,C=0", "B=1,C=1"]
+slew = 0.6
+load = 0.002
+edges = ["rise", "fall"]
+
+[[output_point]]
+name = "plain xnor3_1 C negative"
+view = "plain"
+cell = "sky130_fd_sc_hd__xnor3_1"
+pin = "C"
+output = "X"
+states = ["A=0,B=0", "A=1,B=1"]
+other_states = ["A=0,B=1", "A=1,B=0"]
+slew = 0.45
+load = 0.02
+edges = ["rise", "fall"]
+
+[[output_point]]
+name = "extracted xnor3_1 B positive"
+view = "extracted"
+cell = "sky130_fd_sc_hd__xnor3_1"
+pin = "B"
+output = "X"
+states = ["A=0,C=1", "A=1,C=0"]
+other_states = ["A=0,C=0", "A=1,C=1"]
+slew = 0.45
+load = 0.02
+edges = ["rise", "fall"]
+
+[[output_point]]
+name = "extracted xnor3_1 A negative"
+view = "extracted"
+cell = "sky130_fd_sc_hd__xnor3_1"
+pin = "A"
+output = "X"
+states = ["B=0,C=0", "B=1,C=1"]
+other_states = ["B=0,C=1", "B=1,C=0"]
+slew = 0.6
+load = 0.002
+edges = ["rise", "fall"]
+
 # hidden power
 
 [[hidden_point]]
@@ -145,6 +237,30 @@ state = "A=1,B=0,C=0"
 when = "A&!B&!C"
 slew = 0.282311
 edges = ["rise", "fall"]
+
+[[hidden_point]]
+name = "plain mux2i_2 A0 hidden"
+view = "plain"
+cell = "sky130_fd_sc_hd__mux2i_2"
+pin = "A0"
+output = "Y"
+state = "A1=0,S=1"
+when = "!A1&S"
+slew = 0.3
+edges = ["rise", "fall"]
+
+[[hidden_point]]
+name = "extracted mux2i_2 S hidden"
+view = "extracted"
+cell = "sky130_fd_sc_hd__mux2i_2"
+pin = "S"
+output = "Y"
+state = "A0=1,A1=1"
+when = "A0&A1"
+slew = 0.6
+edges = ["rise", "fall"]
+
+# every input change of xnor3_1 switches X, so it has no hidden-power state and no held state
 
 # pin capacitance against the admittance
 
@@ -219,3 +335,57 @@ pin = "B1"
 output = "X"
 state = "A1_N=1,A2_N=1,B2=0"
 kind = "held"
+
+[[capacitance]]
+name = "plain mux2i_2 S switching"
+view = "plain"
+cell = "sky130_fd_sc_hd__mux2i_2"
+pin = "S"
+output = "Y"
+state = "A0=1,A1=0"
+kind = "switching"
+
+[[capacitance]]
+name = "plain mux2i_2 S held"
+view = "plain"
+cell = "sky130_fd_sc_hd__mux2i_2"
+pin = "S"
+output = "Y"
+state = "A0=0,A1=0"
+kind = "held"
+
+[[capacitance]]
+name = "plain xnor3_1 A switching"
+view = "plain"
+cell = "sky130_fd_sc_hd__xnor3_1"
+pin = "A"
+output = "X"
+state = "B=0,C=0"
+kind = "switching"
+
+[[capacitance]]
+name = "extracted mux2i_2 S switching"
+view = "extracted"
+cell = "sky130_fd_sc_hd__mux2i_2"
+pin = "S"
+output = "Y"
+state = "A0=1,A1=0"
+kind = "switching"
+
+[[capacitance]]
+name = "extracted mux2i_2 S held"
+view = "extracted"
+cell = "sky130_fd_sc_hd__mux2i_2"
+pin = "S"
+output = "Y"
+state = "A0=0,A1=0"
+kind = "held"
+
+[[capacitance]]
+name = "extracted xnor3_1 A switching"
+view = "extracted"
+cell = "sky130_fd_sc_hd__xnor3_1"
+pin = "A"
+output = "X"
+state = "B=0,C=0"
+kind = "switching"

@@ -1,5 +1,6 @@
 # the smallest case file that the independent check takes: case 2, one hidden-power point and one
-# capacitance point; read by the [[fault]] entry tail_as_leakage of signoff/extracted.toml
+# capacitance point, all of the CI sample; read by the [[fault]] entry tail_as_leakage of
+# signoff/extracted.toml against the libraries of the CI run
 
 [[output_point]]
 name = "case 2"
@@ -14,21 +15,21 @@ edges = ["rise"]
 method = "trap"
 
 [[hidden_point]]
-name = "plain a2bb2o_1 B2 hidden"
+name = "plain nor4b_4 A hidden"
 view = "plain"
-cell = "sky130_fd_sc_hd__a2bb2o_1"
-pin = "B2"
-output = "X"
-state = "A1_N=1,A2_N=1,B1=0"
-when = "A1_N&A2_N&!B1"
-slew = 0.1
-edges = ["rise"]
+cell = "sky130_fd_sc_hd__nor4b_4"
+pin = "A"
+output = "Y"
+state = "B=0,C=0,D_N=0"
+when = "!B&!C&!D_N"
+slew = 0.3
+edges = ["rise", "fall"]
 
 [[capacitance]]
-name = "plain a2bb2o_1 B1 held"
+name = "plain nor4b_4 A held"
 view = "plain"
-cell = "sky130_fd_sc_hd__a2bb2o_1"
-pin = "B1"
-output = "X"
-state = "A1_N=1,A2_N=1,B2=0"
+cell = "sky130_fd_sc_hd__nor4b_4"
+pin = "A"
+output = "Y"
+state = "B=1,C=0,D_N=1"
 kind = "held"

@@ -42,7 +42,7 @@ The options and the pending list are checked before any folder is touched. A wor
 
 `zapcorn expand` writes those decks alone. `zapcorn corners` expands every section of the kit's `sky130.lib.spice` into `build/corners/K<section>.spice` with explicit includes, writes the single .lib form `build/corners/A<section>.spice` beside it, and proves each pair equal by their flattened text and by an equivalence bench run in one ngspice session of each form. `--sections Kss,Ktt` limits it to some corners, `--jobs N` sets the sessions run at once and `--report FILE` writes the wiring report. The corner names, temperatures, supply, seeds and the bench are in `corners.toml`. It exits non-zero and names each failed corner when a proof fails.
 
-`zapcorn independent` checks the written libraries against plain ngspice decks that share no code with the characteriser. It simulates the points of `tests/cases/independent.toml` with the ngspice program, compares delay, transition, output and hidden-power energy with the written tables and the ramp charge capacitance of `build/reports/RUN/points.csv` with an AC admittance, and exits non-zero on any miss or failed deck. `--run NAME` names the run whose records are read (default `default`), `--jobs N` sets the decks run at once, `--cases FILE` replaces the case file and `--root DIR` reads the libraries and records from another project folder. The method is described in `doc/independent.rst`.
+`zapcorn independent` checks the written libraries against plain ngspice decks that share no code with the characteriser. It simulates the points of `tests/cases/independent.toml` with the ngspice program, compares delay, transition, output and hidden-power energy with the written tables and the ramp charge capacitance of `build/reports/RUN/points.csv` with an AC admittance, and exits non-zero on any miss or failed deck. `--run NAME` names the run whose libraries and records are read (default `default`), `--jobs N` sets the decks run at once, `--cases FILE` replaces the case file and `--root DIR` reads the libraries and records from another project folder. The method is described in `doc/independent.rst`.
 
 `zapcorn pending` prints `signoff/pending` and exits non-zero when a row names an accuracy gate; `zapcorn run` refuses such a list too.
 
