@@ -650,10 +650,10 @@ mod tests {
 
     #[test]
     fn file_names_do_not_hold_the_roots() {
-        let (root, kit) = (Path::new("/work/project"), Path::new("/opt/pdk"));
-        assert_eq!(file_name(root, kit, Path::new("/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice")), "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice");
-        assert_eq!(file_name(root, kit, Path::new("/work/project/build/extracted/x.spice")), "build/extracted/x.spice");
-        assert_eq!(file_name(root, kit, Path::new("/opt/pdk/sky130A/libs.tech/../libs.ref/a.lib")), "$PDK_ROOT/sky130A/libs.ref/a.lib");
+        let (root, kit) = (Path::new("/srv/project"), Path::new("/srv/kit"));
+        assert_eq!(file_name(root, kit, Path::new("/srv/kit/sky130A/libs.tech/combined/sky130.lib.spice")), "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice");
+        assert_eq!(file_name(root, kit, Path::new("/srv/project/build/extracted/x.spice")), "build/extracted/x.spice");
+        assert_eq!(file_name(root, kit, Path::new("/srv/kit/sky130A/libs.tech/../libs.ref/a.lib")), "$PDK_ROOT/sky130A/libs.ref/a.lib");
     }
 
     #[test]
