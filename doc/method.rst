@@ -421,7 +421,7 @@ The release inputs are the files and texts that the simulations and the Liberty 
    * - ``spec``, ``cells``
      - ``spec/accuracy.toml`` and ``cells.toml``
    * - ``source``
-     - ``templates/cell.sp`` and the Rust sources arcs, build, decks, evaluate, execute, gates, kit, liberty, logic, measure, model, ngspice, plan, refine, run, tables and worker under ``src/``, each without its unit-test module
+     - ``templates/cell.sp`` and the Rust sources arcs, build, compare, decks, evaluate, execute, gates, kit, liberty, logic, measure, model, ngspice, plan, refine, run, tables and worker under ``src/``, each without its unit-test module
    * - ``version``
      - the version lines of libngspice (``version -f``) and of signoff (``signoff --version``)
 
