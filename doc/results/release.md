@@ -26,6 +26,10 @@ The open item is the energy of mux2i_2 A1 when !A0&!S in the extracted view. sig
 
 The five fault entries of `signoff/extracted.toml` were caught in the release scope. mux2i_2_pfet_length, whose copy characterised mux2i_2 again with X1 twice as long, was caught by the A0 to Y rise delay, written as 1158 ps at 185.9 ps and 108 fF against 974.9 ps from ngspice (+18.8 %).
 
+## Independent decks
+
+`zapcorn independent --run release --jobs 2`, run in the same clone after the release run on its libraries and records, simulated the points of `tests/cases/independent.toml` with 78 transient decks and 14 admittance decks (602.5 CPU seconds). All 116 items agreed and no deck failed. The items cover an output edge of every cell in each view, an xnor3_1 case of each sense, a mux2i_2 hidden-power state in each view, the mux2i_2 A0 point where one state's delay is negative (the slower state sets the table), and the ramp charge capacitance of one pin of each cell against its AC admittance.
+
 ## zapcorn gates
 
 Unseen and agreement figures are the worst point's error as a share of its allowance, so 1 is the bound. Every cell passed every gate, so none was left out.
