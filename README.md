@@ -99,7 +99,7 @@ Each configuration includes its locked limits file (`signoff/plain.limits.toml`,
 
 ## Continuous integration
 
-`.ci/run` installs what it needs, runs the tests, proves every corner with `zapcorn corners`, characterises the sample of `cells.toml` afresh as run `ci`, checks its tables against the independent decks of `tests/cases/independent_ci.toml`, checks the committed release against its inputs with `zapcorn release --check`, runs both signoff configurations in the `ci` scope and prints the pending list. Every part runs with `--jobs 2` (signoff with `-j 2`), and the script prints the CPU time of each part and the whole wall time. It fails when a test fails, a corner proof fails, a gate misses, an independent deck disagrees with the written tables, the release inputs differ from `doc/results/release.toml`, a signoff run ends in neither `SIGNOFF PASS` nor `SIGNOFF OPEN`, or a pending row names an accuracy gate.
+`.ci/run` installs what it needs, runs the tests, proves every corner with `zapcorn corners`, characterises the sample of `cells.toml` afresh as run `ci`, checks its tables against the independent decks of `tests/cases/independent_ci.toml`, compares its sample libraries with `doc/results/sample/` byte for byte, checks the committed release against its inputs with `zapcorn release --check`, runs both signoff configurations in the `ci` scope and prints the pending list. Every part runs with `--jobs 2` (signoff with `-j 2`), and the script prints the CPU time of each part and the whole wall time. It fails when a test fails, a corner proof fails, a gate misses, an independent deck disagrees with the written tables, a sample library differs from the committed one, the release inputs differ from `doc/results/release.toml`, a signoff run ends in neither `SIGNOFF PASS` nor `SIGNOFF OPEN`, or a pending row names an accuracy gate.
 
 ## Results
 
