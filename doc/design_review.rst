@@ -77,8 +77,8 @@ A second reading of the plan gave three more cases. Each was checked against the
      - ``zapcorn:hidden_power:sky130_fd_sc_hd__ebufn_2/TE_B``
    * - R2
      - A library too large for CI would be signed off on a fixed sample, so an arc outside the sample could miss its bound while CI prints SIGNOFF PASS.
-     - Does not hold for the library built now. ``.ci/run`` characterises the whole default library afresh and runs both signoff configurations on exactly the files it wrote. The rule for a larger library is written into its pending row.
-     - ``.ci/run``; ``zapcorn:named_run:release``
+     - Did not hold while CI characterised the whole library. It holds since the third and fourth cells, and its mend is the release run (row R2 of Release and third round below).
+     - ``zapcorn run --name release``; ``zapcorn release --check`` in ``.ci/run``
    * - R3
      - No check covers the written pin capacitances, so a factor of 2 in the Z capacitance of ebufn_2 would pass.
      - Does not hold for input pins. The signoff arcs check simulates every input pin's charge over swing and holds the written capacitance to a factor of 1.35 (items ``CELL/tt/capacitance/PIN`` of its report), which a factor of 2 misses. Holds for Z with the driver off, which is not built yet.
