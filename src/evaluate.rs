@@ -528,13 +528,10 @@ pub(crate) fn table_value_at(table: &Table, slew: f64, load: f64) -> f64 {
 mod tests {
     use super::*;
     use crate::arcs::HiddenState;
-    use crate::decks::Circuit;
     use crate::model::{Pin, Timing};
-    use crate::plan::{Counters, HiddenPlan};
-    use crate::run::Options;
+    use crate::plan::HiddenPlan;
     use crate::worker::{EdgeRecord, Record};
-    use std::collections::HashMap;
-    use std::path::PathBuf;
+    use std::path::{Path, PathBuf};
 
     const SLEWS: [f64; 2] = [0.1, 0.4];
     const LOADS: [f64; 2] = [0.01, 0.04];
@@ -569,18 +566,7 @@ mod tests {
         CellPlan {
             view: "plain".into(),
             kit_cell: Cell { name: "mux".into(), ..Default::default() },
-            circuit: Circuit {
-                view: "plain".into(),
-                corner: "tt".into(),
-                cell: "mux".into(),
-                vdd: 1.8,
-                temp: 25.0,
-                models: vec![],
-                netlist: PathBuf::new(),
-                ports: vec![],
-                inputs: vec![],
-                outputs: vec![],
-            },
+            circuit: crate::fixtures::circuit("plain", "mux"),
             arcs: vec![
                 arc("S", vec![state("S", &[("A0", false), ("A1", true)], false), state("S", &[("A0", true), ("A1", false)], true)]),
                 arc("A1", vec![state("A1", &[("A0", false), ("S", true)], false), state("A1", &[("A0", true), ("S", true)], false)]),
@@ -603,15 +589,7 @@ mod tests {
     // the select is 0.4 ns slow in its negative state and 0.2 ns in its positive one; the A0
     // hidden states draw 10 and 20 fJ on a rise and 8 and 16 fJ on a fall
     fn session(plan: &CellPlan) -> Session {
-        let mut session = Session {
-            options: Options { root: PathBuf::from("."), views: vec![], cells: vec![], pairs: None, workers: 1, name: "test".into(), replay: false },
-            header: crate::model::Header::default(),
-            vdd: 1.8,
-            records: HashMap::new(),
-            counters: Counters::default(),
-            run_dir: PathBuf::from("."),
-            batch: 0,
-        };
+        let mut session = crate::fixtures::session("test", Path::new("."), false);
         let slews: Vec<f64> = SLEWS.iter().copied().chain(tables::unseen_points(&SLEWS)).collect();
         let loads: Vec<f64> = LOADS.iter().copied().chain(tables::unseen_points(&LOADS)).collect();
         for arc in &plan.arcs {

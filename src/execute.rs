@@ -257,9 +257,7 @@ pub(crate) fn write_records(context: &Session, folder: &Path) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::decks::Circuit;
-    use crate::plan::{key, Counters};
-    use crate::run::Options;
+    use crate::plan::key;
     use crate::worker::{Job, Summary};
 
     fn scratch(label: &str) -> PathBuf {
@@ -270,23 +268,7 @@ mod tests {
     }
 
     fn session(run_dir: &Path) -> Session {
-        Session {
-            options: Options {
-                root: PathBuf::from("."),
-                views: vec!["plain".into()],
-                cells: vec!["cell_a".into()],
-                pairs: None,
-                workers: 1,
-                name: "old".into(),
-                replay: true,
-            },
-            header: crate::model::Header::default(),
-            vdd: 1.8,
-            records: HashMap::new(),
-            counters: Counters::default(),
-            run_dir: run_dir.to_path_buf(),
-            batch: 0,
-        }
+        crate::fixtures::session("old", run_dir, true)
     }
 
     fn job(slew: f64) -> Job {
@@ -297,18 +279,7 @@ mod tests {
     fn worker(run_dir: &Path, name: &str, records: &str) {
         let folder = run_dir.join(name);
         std::fs::create_dir_all(&folder).unwrap();
-        let circuit = Circuit {
-            view: "plain".into(),
-            corner: "tt".into(),
-            cell: "cell_a".into(),
-            vdd: 1.8,
-            temp: 25.0,
-            models: vec![],
-            netlist: PathBuf::new(),
-            ports: vec![],
-            inputs: vec![],
-            outputs: vec![],
-        };
+        let circuit = crate::fixtures::circuit("plain", "cell_a");
         std::fs::write(folder.join("circuit.json"), serde_json::to_string(&circuit).unwrap()).unwrap();
         std::fs::write(folder.join("jobs.json"), serde_json::to_string(&[job(0.1), job(0.2)]).unwrap()).unwrap();
         std::fs::write(folder.join("records.jsonl"), records).unwrap();

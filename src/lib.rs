@@ -5,6 +5,8 @@ pub mod corners;
 pub mod decks;
 pub mod evaluate;
 pub mod execute;
+#[cfg(test)]
+mod fixtures;
 pub mod gates;
 pub mod independent;
 pub mod jobs;

@@ -541,15 +541,7 @@ mod tests {
     }
 
     fn session_with(states: &[(Vec<(String, bool)>, f64, f64, f64)]) -> Session {
-        let mut session = Session {
-            options: Options { root: PathBuf::from("."), views: vec![], cells: vec![], pairs: None, workers: 1, name: "test".into(), replay: false },
-            header: crate::model::Header::default(),
-            vdd: 1.8,
-            records: HashMap::new(),
-            counters: Counters::default(),
-            run_dir: PathBuf::from("."),
-            batch: 0,
-        };
+        let mut session = crate::fixtures::session("test", Path::new("."), false);
         for (side, delay, transition, energy) in states {
             let edge = |input_rise: bool, output_rise: bool| crate::worker::EdgeRecord {
                 input_rise,
