@@ -493,9 +493,9 @@ pub fn check(root: &Path) -> Result<bool> {
 
 // release run
 
-/// Signs off the release libraries in both views, copies them and the sample libraries to
-/// doc/results and writes the release record. Nothing is copied or written unless both
-/// verdicts are SIGNOFF PASS or SIGNOFF OPEN; false then.
+/// Copies the release and sample libraries to doc/results, signs off the copies in both views
+/// and writes the release record. The record is written only when both verdicts are SIGNOFF
+/// PASS or SIGNOFF OPEN; otherwise the copies stay without a record, and false is returned.
 pub fn finish(root: &Path, digest_inputs: &[Input], libraries: &[(String, PathBuf)], sample_libraries: &[(String, PathBuf)]) -> Result<bool> {
     finish_with(root, Path::new("signoff"), digest_inputs, libraries, sample_libraries)
 }
