@@ -101,7 +101,7 @@ For every input pin and every assignment of the other inputs (the side state), t
    * - ``internal_power()`` on the input pin with when
      - one group for each hidden-power state, rise_power and fall_power by input edge
 
-The enumerator gives these counts for the characterised cells, in both views of run ``probe2``.
+The enumerator gives these counts for the characterised cells, in both views of run ``probe2`` (fa_1: run ``fa1trial``).
 
 .. list-table::
    :header-rows: 1
@@ -127,8 +127,23 @@ The enumerator gives these counts for the characterised cells, in both views of 
      - 12
      - 6
      - 0
+   * - sky130_fd_sc_hd__fa_1
+     - 18
+     - 9
+     - 0
+
+The fa_1 counts are those of run ``fa1trial``. Every single-input change of fa_1 flips SUM, so it has no hidden-power state. SUM has 12 pairs and COUT 6. A, B and CIN to SUM have states of both senses and get two timing groups each, and COUT is positive unate in every input, so fa_1 has nine timing groups.
 
 The run report gives these counts for every circuit in a line ``arcs VIEW CELL: N sensitized pairs in G timing groups, M hidden-power states``. A cell with no hidden-power state gets no input-pin group, and its line gives the count as 0.
+
+Two outputs in one event
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+An input edge of fa_1 switches SUM and COUT together in six of its 18 pairs (A, B or CIN changing while the other two differ). OpenSTA charges the internal_power group of every output that toggles, so such an edge is one event whose internal energy is shared in equal halves between the two outputs' groups of that related pin. The internal energy is the supply energy less the charge that the rising outputs store in their loads (C·VDD² for each), and each group receives half of it. Each group then keeps the load term of its own output under the split model, +½C·VDD² on a rising edge and −½C·VDD² on a falling edge. One output alone thus gets the supply energy less ½C·VDD² on either edge, as in every other cell, and OpenSTA's sum of both groups and the switching power of both outputs is the supply energy of the edge.
+
+Taking both halves of C·VDD² off first and sharing the rest would keep that sum only over a whole cycle. On a single edge it would move ¼(C\ :sub:`COUT` − C\ :sub:`SUM`)·VDD² from one output to the other, 126.4 fJ with COUT at 156.57 fF and SUM at 0.5 fF.
+
+A job of the arc to SUM and a job of the arc to COUT in the same side state are two simulations of the same event. The output on the timed arc carries the load index of the point, and the other output carries the smallest load index of its own grid for that related pin (0.0005 pF for both outputs of fa_1). In a side state where only SUM toggles, SUM's group receives the whole internal energy, so SUM's group for A averages two whole events and two halves at each point, and COUT's group averages two halves.
 
 Testbench
 ---------
@@ -156,7 +171,7 @@ Every circuit is rendered from ``templates/cell.sp``.
 
 The ``.option`` line is the line of the decks that the signoff arcs check writes, with ``{tolerances}`` set to ``reltol=1e-3 abstol=1.8e-09``. Both simulations then use the same integration method and tolerances, so a difference between a written table and signoff's run comes from the characterisation and not from the solver settings.
 
-The switching input is a linear ramp over the full swing whose 20 % to 80 % time equals the index value. With the slew thresholds and derate read from the shipped header (20 %, 80 %, 1.0) the full ramp lasts index/0.6. The other inputs are held at their side-state levels. Every output carries the load of the point, and a hidden-power point loads every output with the smallest load index of the cell.
+The switching input is a linear ramp over the full swing whose 20 % to 80 % time equals the index value. With the slew thresholds and derate read from the shipped header (20 %, 80 %, 1.0) the full ramp lasts index/0.6. The other inputs are held at their side-state levels. The output of the timed arc carries the load of the point, and every other output carries the smallest load index of its own grid for the switching input. A hidden-power point loads every output with the smallest load index of the cell.
 
 One transient serves one (state, slew, load) point and carries three edges of the switching input. The input starts high and falls at 50 ps, rises one period later and falls again one period after that, and the transient stops one period after the last edge. Only the rise and the last fall are measured. Each of them therefore follows the opposite edge of the same input and side state, held for one period, and neither starts from the DC operating point. In a series stack the inner nodes float at the operating point, and the start matters: zapcorn architecture (Measurement method, State before an edge) gives 363.3 ps after a rising A edge and 388.7 ps from the operating point for plain nor4b_4, A falling with B = C = 0 and D_N = 1, at 1.0993 ns and 0.64 fF. The delay also grows slowly with the hold after the preconditioning edge, as the floating node relaxes, so the hold is part of the definition and equals the period below. A floating node can even keep the charge of the starting operating point over more than one cycle (doc/independent.rst, Edge sequence), so the start level is part of the definition too, and it is the input high. The preconditioning edge must settle by the window rule of Measurements before the measured rise starts.
 
@@ -183,7 +198,7 @@ The static current of an edge is the DC leakage I\ :sub:`dc` of the state after 
 
 The energy window opens at the start of the input ramp and closes at the first sample after which two conditions hold to the end of the span:
 
-- the timed output stays within 0.1 % of the swing of the rail that it switches to (at a hidden-power point, the rail that the output holds), and
+- every output that the edge switches stays within 0.1 % of the swing of the rail that it switches to (at a hidden-power point, the first output stays at the rail that it holds), and
 - the supply current stays within 0.1 % of its peak deviation from I\ :sub:`dc`, or within 10 nA where that is larger.
 
 The window has no maximum length. It counts as closed only when the last 10 % of the span follows it, and otherwise the period is doubled as given under Testbench. The charge that the supply delivers above I\ :sub:`dc` from the window end to the end of the span is the tail, which the report gives for each cell and view. It shows how much a longer window would add.
@@ -210,7 +225,7 @@ The two energy measures use the same window and differ in the integration and in
      - −VDD·(Q − I\ :sub:`dc`·T)
      - −VDD·(Q − I\ :sub:`dc`·T)
 
-T is the window length. ngspice gives the current of a source that delivers power a negative sign, hence the minus. The second measure reads no ``meas`` result. The shipped header sets ``switching_power_split_model : "true"``, so both measures subtract half of C\ :sub:`load`·VDD² from the supply energy on both output edges, once for each output that toggles. Hidden-power energy has no load term. The written tables hold the first measure, and the second measure serves the unseen energy and measure agreement gates.
+T is the window length. ngspice gives the current of a source that delivers power a negative sign, hence the minus. The second measure reads no ``meas`` result. The shipped header sets ``switching_power_split_model : "true"``, so both measures subtract half of C\ :sub:`load`·VDD² from the supply energy on both output edges. An edge that switches two outputs is shared between them as given under Two outputs in one event. Hidden-power energy has no load term. The written tables hold the first measure, and the second measure serves the unseen energy and measure agreement gates.
 
 The supply is VPWR and VPB together. The n-well of every cell is tied to VPWR where the cell is used, and in both views the VPB source carries the charge that an input edge couples into the well through the pfet gates. On the extracted nor4b_4 at 0.01 ns and 0.5 fF, the rising A edge that makes Y fall draws −6.4 fJ from VPWR and 20.2 fJ from VPB, and the kit's figure for that event (see Gates) is 12.5 fJ. Run ``default`` of doc/results/tt_first_cells.md reports the kit power median that VPWR alone would give: 33.0 % (nor4b_4) and 15.1 % (a2bb2o_1) on the extracted view, against 5.2 % and 7.0 % with both sources. The VPB share of each edge is still recorded apart (field bias).
 
@@ -227,9 +242,9 @@ Each job leaves one record in ``records.jsonl``, which holds the number of perio
    * - outputs
      - for each toggling output its edge, delay and transition
    * - energy_measure
-     - first measure after the split
+     - first measure after the split, the share of one output where the edge switches two
    * - energy_stream
-     - second measure after the split
+     - second measure after the split, shared in the same way
    * - supply
      - second-measure supply energy (VPWR and VPB) before the split
    * - bias

@@ -37,7 +37,7 @@ pub(crate) fn arc_point_of(context: &Session, view: &str, cell: &str, arc: &ArcP
     };
     let (mut rises, mut falls) = (0.0, 0.0);
     for state in states {
-        let record = context.records.get(&key(view, cell, &arc.input, &state.side, slew, load))?;
+        let record = context.records.get(&key(view, cell, &arc.input, &arc.output, &state.side, slew, load))?;
         if record.error.is_some() {
             return None;
         }
@@ -84,7 +84,7 @@ pub(crate) struct HiddenPoint {
 }
 
 pub(crate) fn hidden_point(context: &Session, view: &str, cell: &str, hidden: &HiddenPlan, slew: f64) -> Option<HiddenPoint> {
-    let record = context.records.get(&key(view, cell, &hidden.state.input, &hidden.state.side, slew, hidden.load))?;
+    let record = context.records.get(&key(view, cell, &hidden.state.input, "", &hidden.state.side, slew, hidden.load))?;
     if record.error.is_some() || record.edges.len() != 2 {
         return None;
     }
@@ -203,12 +203,14 @@ pub(crate) fn build_cell(context: &Session, plan: &CellPlan) -> Result<Cell> {
 
 /// Rise and fall pin capacitance (pF): charge delivered by the input source during its own ramp over
 /// the swing, at the middle slew of the pin's kit grid and the smallest load, averaged over every
-/// arc and hidden-power state of the pin.
+/// arc and hidden-power state of the pin. A side state that switches two outputs is taken once, from
+/// the first arc that holds it, because every output is at its smallest load there.
 pub(crate) fn capacitance(context: &Session, plan: &CellPlan, pin: &str) -> Result<(f64, f64)> {
     let mut rises = Vec::new();
     let mut falls = Vec::new();
-    let mut pick = |side: &[(String, bool)], slew: f64, load: f64| {
-        if let Some(record) = context.records.get(&key(&plan.view, &plan.kit_cell.name, pin, side, slew, load)) {
+    let mut taken: Vec<&[(String, bool)]> = Vec::new();
+    let mut pick = |output: &str, side: &[(String, bool)], slew: f64, load: f64| {
+        if let Some(record) = context.records.get(&key(&plan.view, &plan.kit_cell.name, pin, output, side, slew, load)) {
             if record.error.is_none() {
                 for edge in &record.edges {
                     if edge.input_rise {
@@ -222,12 +224,15 @@ pub(crate) fn capacitance(context: &Session, plan: &CellPlan, pin: &str) -> Resu
     };
     for hidden in plan.hidden.iter().filter(|h| h.state.input == pin) {
         let slew = hidden.kit_slews[hidden.kit_slews.len() / 2];
-        pick(&hidden.state.side, slew, hidden.load);
+        pick("", &hidden.state.side, slew, hidden.load);
     }
     for arc in plan.arcs.iter().filter(|a| a.input == pin) {
         let slew = arc.kit_slews[arc.kit_slews.len() / 2];
         for state in &arc.states {
-            pick(&state.side, slew, arc.kit_loads[0]);
+            if !taken.contains(&state.side.as_slice()) {
+                taken.push(&state.side);
+                pick(&arc.output, &state.side, slew, arc.kit_loads[0]);
+            }
         }
     }
     if rises.is_empty() || falls.is_empty() {

@@ -172,10 +172,10 @@ pub(crate) fn unseen_checks(context: &Session, plan: &CellPlan, cell: &Cell, uni
                     energy_checks.push(failed(format!("{item}: point failed")));
                     continue;
                 };
-                for (table, fresh) in [(&power.rise_power, point.rise_energy_stream), (&power.fall_power, point.fall_energy_stream)] {
+                for (table_name, table, fresh) in [("rise_power", &power.rise_power, point.rise_energy_stream), ("fall_power", &power.fall_power, point.fall_energy_stream)] {
                     let written = written_at(table, slew, load) * fj;
                     energy_errors.push(100.0 * tables::relative_error(written, fresh * 1e3, accuracy.unseen_energy.floor_fj));
-                    energy_checks.push(Check { item: item.clone(), ours: written, reference: fresh * 1e3, allowed: energy_allowed(fresh * 1e3) });
+                    energy_checks.push(Check { item: format!("{item} {table_name}"), ours: written, reference: fresh * 1e3, allowed: energy_allowed(fresh * 1e3) });
                 }
             }
         }
@@ -335,14 +335,14 @@ pub(crate) fn evaluate(context: &Session, plan: &CellPlan, cell: &Cell, units: U
         for state in &arc.states {
             for &slew in &arc.slews {
                 for &load in &arc.loads {
-                    points.push(key(view, name, &arc.input, &state.side, slew, load));
+                    points.push(key(view, name, &arc.input, &arc.output, &state.side, slew, load));
                 }
             }
         }
     }
     for hidden in &plan.hidden {
         for &slew in &hidden.slews {
-            points.push(key(view, name, &hidden.state.input, &hidden.state.side, slew, hidden.load));
+            points.push(key(view, name, &hidden.state.input, "", &hidden.state.side, slew, hidden.load));
         }
     }
     for point in &points {
@@ -572,6 +572,7 @@ mod tests {
                 arc("A1", vec![state("A1", &[("A0", false), ("S", true)], false), state("A1", &[("A0", true), ("S", true)], false)]),
             ],
             hidden: vec![hidden(&[("A1", false), ("S", true)]), hidden(&[("A1", true), ("S", true)])],
+            events: vec![],
             inputs: vec!["A0".into(), "A1".into(), "S".into()],
         }
     }
@@ -598,7 +599,7 @@ mod tests {
                 let record = Record { edges: vec![edge(true, Some(state.positive), delay, 0.01), edge(false, Some(!state.positive), delay, 0.01)], ..Default::default() };
                 for &slew in &slews {
                     for &load in &loads {
-                        session.records.insert(key("plain", "mux", &arc.input, &state.side, slew, load), record.clone());
+                        session.records.insert(key("plain", "mux", &arc.input, &arc.output, &state.side, slew, load), record.clone());
                     }
                 }
             }
@@ -606,7 +607,7 @@ mod tests {
         for (hidden, scale) in plan.hidden.iter().zip([1.0, 2.0]) {
             let record = Record { edges: vec![edge(true, None, 0.0, 0.010 * scale), edge(false, None, 0.0, 0.008 * scale)], ..Default::default() };
             for &slew in &slews {
-                session.records.insert(key("plain", "mux", "A0", &hidden.state.side, slew, HIDDEN_LOAD), record.clone());
+                session.records.insert(key("plain", "mux", "A0", "", &hidden.state.side, slew, HIDDEN_LOAD), record.clone());
             }
         }
         session

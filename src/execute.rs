@@ -126,7 +126,8 @@ pub(crate) fn execute(context: &mut Session, plans: &[CellPlan], planned: Vec<Pl
 }
 
 fn describe(key: &Key) -> String {
-    format!("{} {} {} [{}] slew {:e} ns load {:e} pF", key.view, key.cell, key.input, key.side, f64::from_bits(key.slew), f64::from_bits(key.load))
+    let timed = if key.output.is_empty() { String::new() } else { format!(" to {}", key.output) };
+    format!("{} {} {}{timed} [{}] slew {:e} ns load {:e} pF", key.view, key.cell, key.input, key.side, f64::from_bits(key.slew), f64::from_bits(key.load))
 }
 
 /// Reads every record of the run's worker folders, keyed by the circuit and job that made it.
@@ -152,7 +153,8 @@ pub(crate) fn load_records(context: &mut Session) -> Result<()> {
         for (line, text) in read("records.jsonl")?.lines().enumerate() {
             let record: Record = serde_json::from_str(text).with_context(|| format!("record {} in {}", line + 1, folder.display()))?;
             let job = jobs.get(record.id).ok_or_else(|| anyhow!("record id {} out of range in {}", record.id, folder.display()))?;
-            let key = crate::plan::key(&circuit.view, &circuit.cell, &job.input, &job.side, job.slew, job.load);
+            let timed = job.toggles.first().map_or("", String::as_str);
+            let key = crate::plan::key(&circuit.view, &circuit.cell, &job.input, timed, &job.side, job.slew, job.load);
             context.counters.transients += record.transients;
             context.counters.transient_seconds += record.seconds;
             if context.records.insert(key.clone(), record).is_some() {
@@ -198,10 +200,11 @@ pub(crate) fn check_truth(context: &Session, plan: &CellPlan) -> Result<()> {
 }
 
 
-pub const POINTS_HEADER: [&str; 15] = [
+pub const POINTS_HEADER: [&str; 16] = [
     "view",
     "cell",
     "input",
+    "output",
     "side",
     "slew_ns",
     "load_pf",
@@ -230,6 +233,7 @@ pub(crate) fn points_csv(records: &HashMap<Key, Record>) -> Result<String> {
                 key.view.clone(),
                 key.cell.clone(),
                 key.input.clone(),
+                key.output.clone(),
                 key.side.clone(),
                 format!("{:.6e}", f64::from_bits(key.slew)),
                 format!("{:.6e}", f64::from_bits(key.load)),
@@ -272,7 +276,7 @@ mod tests {
     }
 
     fn job(slew: f64) -> Job {
-        Job { input: "A".into(), side: vec![("B".into(), true)], slew, load: 0.01, ..Job::dc(vec![]) }
+        Job { input: "A".into(), side: vec![("B".into(), true)], toggles: vec!["Y".into()], slew, load: 0.01, ..Job::dc(vec![]) }
     }
 
     /// A worker folder with two jobs and the given records.jsonl text.
@@ -299,8 +303,8 @@ mod tests {
         load_records(&mut context).unwrap();
         assert_eq!(context.records.len(), 2);
         let side = vec![("B".to_string(), true)];
-        assert_eq!(context.records[&key("plain", "cell_a", "A", &side, 0.2, 0.01)].transients, 2);
-        assert_eq!(context.records[&key("plain", "cell_a", "A", &side, 0.1, 0.01)].transients, 1);
+        assert_eq!(context.records[&key("plain", "cell_a", "A", "Y", &side, 0.2, 0.01)].transients, 2);
+        assert_eq!(context.records[&key("plain", "cell_a", "A", "Y", &side, 0.1, 0.01)].transients, 1);
         assert_eq!((context.counters.transients, context.counters.loads), (3, 1));
         let _ = std::fs::remove_dir_all(&run_dir);
     }
@@ -338,7 +342,7 @@ mod tests {
         let mut context = session(&run_dir);
         load_records(&mut context).unwrap();
         let side = vec![("B".to_string(), true)];
-        let planned = |slew: f64| Planned { key: key("plain", "cell_a", "A", &side, slew, 0.01), job: job(slew) };
+        let planned = |slew: f64| Planned { key: key("plain", "cell_a", "A", "Y", &side, slew, 0.01), job: job(slew) };
         execute(&mut context, &[], vec![planned(0.1), planned(0.2)], "grid").unwrap();
         let error = format!("{:#}", execute(&mut context, &[], vec![planned(0.1), planned(0.3)], "refine1").unwrap_err());
         assert!(error.contains("run old has no record of 1 jobs of stage refine1"), "{error}");

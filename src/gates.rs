@@ -244,19 +244,28 @@ pub enum Decision {
     Fail(String),
 }
 
-/// A cell that misses a gate is left out only where the committed pending list names it.
+/// A cell that misses a gate is left out only where the committed pending list names it, and
+/// its row must name every gate that it misses, so a new miss behind an old row still fails.
 pub fn decide(results: &[GateResult], pending: &Pending, view: &str, cell: &str, corner: &str) -> Decision {
     let misses: Vec<&str> = results.iter().filter(|r| !r.pass).map(|r| r.gate.as_str()).collect();
     if misses.is_empty() {
         return Decision::Write;
     }
     match pending.cell_left_out(view, cell, corner) {
-        Some(row) => Decision::LeaveOut(format!(
-            "LEFT OUT {view} {cell}: missed {}; signoff/pending line {} names it ({})",
-            misses.join(", "),
-            row.line,
-            row.reason
-        )),
+        Some(row) => {
+            let named = |gate: &str| row.reason.split(|c: char| !(c.is_ascii_alphanumeric() || c == '_')).any(|word| word == gate);
+            let unnamed: Vec<&str> = misses.iter().copied().filter(|gate| !named(gate)).collect();
+            if unnamed.is_empty() {
+                Decision::LeaveOut(format!("LEFT OUT {view} {cell}: missed {}; signoff/pending line {} names it ({})", misses.join(", "), row.line, row.reason))
+            } else {
+                Decision::Fail(format!(
+                    "FAIL {view} {cell}: missed {}, which signoff/pending line {} does not name ({})",
+                    unnamed.join(", "),
+                    row.line,
+                    row.reason
+                ))
+            }
+        }
         None => Decision::Fail(format!(
             "FAIL {view} {cell}: missed {} and signoff/pending has no row {view}:liberty:{cell}/{corner}/present",
             misses.join(", ")
@@ -305,11 +314,16 @@ fn check_present_row(key: &str) -> Result<()> {
         [corner, "present"] => (parts[0], "whole corner", *corner),
         _ => bail!("present row {key} is not VIEW:liberty:CELL/CORNER/present or VIEW:liberty:CORNER/present"),
     };
+    // a row narrowed to one signoff scope is named VIEW-SCOPE, as plain-release
+    let (view, scope) = view.split_once('-').unwrap_or((view, "all"));
     if !VIEWS.contains(&view) {
         bail!(
             "present row {key} names view {view}, which is not one of {}",
             VIEWS.join(", ")
         );
+    }
+    if scope.is_empty() || scope.contains('*') {
+        bail!("present row {key} must name one scope after its view, or none");
     }
     if cell.is_empty() || cell.contains('*') {
         bail!("present row {key} must name exactly one cell");
@@ -396,9 +410,13 @@ pub fn read_pending(path: &Path) -> Result<Pending> {
 }
 
 impl Pending {
+    /// The row that leaves a cell out of a view, for every scope (VIEW:...) or for one (VIEW-SCOPE:...).
     pub fn cell_left_out(&self, view: &str, cell: &str, corner: &str) -> Option<&PendingRow> {
         let key = present_key(view, cell, corner);
-        self.rows.iter().find(|row| row.key == key)
+        let scoped = |row: &PendingRow| {
+            row.key.split_once(':').is_some_and(|(name, rest)| name.split_once('-').is_some_and(|(base, _)| base == view) && rest == &key[view.len() + 1..])
+        };
+        self.rows.iter().find(|row| row.key == key || scoped(row))
     }
 
     /// Rows that excuse an accuracy gate rather than a single cell.
@@ -825,6 +843,26 @@ plain:kit_median_xor  xor kit tables use a different load model
             let pending = parse_pending(&text).unwrap();
             assert_eq!(pending.rows.len(), 2);
             assert!(pending.cell_left_out(view, "tt", "present").is_none());
+        }
+    }
+
+    #[test]
+    fn a_present_row_narrowed_to_one_scope_leaves_the_cell_out_of_its_view() {
+        let pending = parse_pending("plain-release:liberty:sky130_fd_sc_hd__fa_1/tt/present  kit_power_median 85 %\n").unwrap();
+        let row = pending.cell_left_out("plain", "sky130_fd_sc_hd__fa_1", "tt").unwrap();
+        assert_eq!(row.line, 1);
+        assert!(pending.cell_left_out("extracted", "sky130_fd_sc_hd__fa_1", "tt").is_none());
+        assert!(pending.cell_left_out("plain", "sky130_fd_sc_hd__fa_2", "tt").is_none());
+        assert!(pending.cell_left_out("plain", "sky130_fd_sc_hd__fa_1", "ss").is_none());
+
+        for key in [
+            "plain-:liberty:sky130_fd_sc_hd__fa_1/tt/present",
+            "plain-rel*:liberty:sky130_fd_sc_hd__fa_1/tt/present",
+            "plainer-release:liberty:sky130_fd_sc_hd__fa_1/tt/present",
+            "-release:liberty:sky130_fd_sc_hd__fa_1/tt/present",
+        ] {
+            let error = error_text(parse_pending(&format!("{key}  kit_power_median 85 %\n")));
+            assert!(error.contains(key), "{key}: {error}");
         }
     }
 

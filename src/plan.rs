@@ -1,4 +1,4 @@
-use crate::arcs::{self, ArcState, HiddenState};
+use crate::arcs::{self, ArcState, Event, HiddenState};
 use crate::decks::Circuit;
 use crate::jobs;
 use crate::kit::{self, KitPaths};
@@ -15,6 +15,9 @@ use std::process::Command;
 /// Index values this close (relative) are one simulated point.
 pub(crate) const SAME_POINT: f64 = 1e-5;
 
+/// Load of a cell with no timing arc to take a smallest load from (pF).
+pub(crate) const HIDDEN_LOAD: f64 = 0.0005;
+
 /// Time added to every period beyond three kit delays (ns). A transient costs about the same at
 /// any period, because the step cap scales with it, while a doubling costs a whole transient.
 pub(crate) const SETTLE_MARGIN: f64 = 6.0;
@@ -25,6 +28,8 @@ pub(crate) struct Key {
     pub(crate) view: String,
     pub(crate) cell: String,
     pub(crate) input: String,
+    /// the timed output; empty for a hidden-power or DC point
+    pub(crate) output: String,
     pub(crate) side: String,
     pub(crate) slew: u64,
     pub(crate) load: u64,
@@ -71,6 +76,8 @@ pub(crate) struct CellPlan {
     pub(crate) circuit: Circuit,
     pub(crate) arcs: Vec<ArcPlan>,
     pub(crate) hidden: Vec<HiddenPlan>,
+    /// every single-input change with the outputs that it switches
+    pub(crate) events: Vec<Event>,
     pub(crate) inputs: Vec<String>,
 }
 
@@ -175,7 +182,7 @@ pub(crate) fn plan_cell(root: &Path, paths: &KitPaths, view: &str, cell: &Cell, 
         });
     }
     let smallest_load = arc_plans.iter().filter_map(|a| a.loads.first().copied()).fold(f64::INFINITY, f64::min);
-    let smallest_load = if smallest_load.is_finite() { smallest_load } else { 0.0005 };
+    let smallest_load = if smallest_load.is_finite() { smallest_load } else { HIDDEN_LOAD };
     let mut hidden = Vec::new();
     for state in &found.hidden {
         let pin = cell.pin(&state.input).ok_or_else(|| anyhow!("{} has no pin {}", cell.name, state.input))?;
@@ -186,7 +193,7 @@ pub(crate) fn plan_cell(root: &Path, paths: &KitPaths, view: &str, cell: &Cell, 
             .ok_or_else(|| anyhow!("{} pin {}: the kit has no input power table to take a grid from", cell.name, pin.name))?;
         hidden.push(HiddenPlan { state: state.clone(), slews: table.index_1.clone(), kit_slews: table.index_1.clone(), load: smallest_load });
     }
-    Ok(CellPlan { view: view.to_string(), kit_cell: cell.clone(), circuit, arcs: arc_plans, hidden, inputs })
+    Ok(CellPlan { view: view.to_string(), kit_cell: cell.clone(), circuit, arcs: arc_plans, hidden, events: found.events, inputs })
 }
 
 /// Union of two indices, where values within SAME_POINT are one point and the first index's value is kept.
@@ -214,8 +221,8 @@ pub(crate) fn side_text(side: &[(String, bool)]) -> String {
     side.iter().map(|(p, v)| format!("{p}={}", u8::from(*v))).collect::<Vec<_>>().join(",")
 }
 
-pub(crate) fn key(view: &str, cell: &str, input: &str, side: &[(String, bool)], slew: f64, load: f64) -> Key {
-    Key { view: view.into(), cell: cell.into(), input: input.into(), side: side_text(side), slew: bits(slew), load: bits(load) }
+pub(crate) fn key(view: &str, cell: &str, input: &str, output: &str, side: &[(String, bool)], slew: f64, load: f64) -> Key {
+    Key { view: view.into(), cell: cell.into(), input: input.into(), output: output.into(), side: side_text(side), slew: bits(slew), load: bits(load) }
 }
 
 pub(crate) struct Planned {
@@ -230,20 +237,27 @@ pub(crate) fn dc_jobs(plan: &CellPlan) -> Vec<Planned> {
             let side: Vec<(String, bool)> =
                 plan.inputs.iter().enumerate().map(|(k, pin)| (pin.clone(), code >> (count - 1 - k) & 1 == 1)).collect();
             Planned {
-                key: key(&plan.view, &plan.kit_cell.name, "", &side, 0.0, 0.0),
+                key: key(&plan.view, &plan.kit_cell.name, "", "", &side, 0.0, 0.0),
                 job: Job::dc(side),
             }
         })
         .collect()
 }
 
-pub(crate) fn edge_job(context: &Session, plan: &CellPlan, input: &str, side: &[(String, bool)], toggles: Vec<String>, slew: f64, load: f64) -> Planned {
+/// One edge job. The timed output carries `load`, and every other output the smallest load of its
+/// own grid for that input. A hidden-power job (`timed` is None) loads every output with `load`.
+pub(crate) fn edge_job(context: &Session, plan: &CellPlan, input: &str, side: &[(String, bool)], timed: Option<&str>, slew: f64, load: f64) -> Planned {
     let t = &context.header.thresholds;
     let share = (t.slew_upper_rise_pct - t.slew_lower_rise_pct) / 100.0;
     let full_ramp = slew * 1e-9 * t.slew_derate / share;
-    let period = full_ramp + settle_estimate(plan, input, side, toggles.first().map(String::as_str), slew, load);
+    let toggles = toggled_outputs(plan, input, side, timed);
+    let other_loads: Vec<(String, f64)> = match timed {
+        Some(timed) => plan.circuit.outputs.iter().filter(|o| *o != timed).map(|o| (o.clone(), smallest_load(plan, input, o))).collect(),
+        None => Vec::new(),
+    };
+    let period = full_ramp + settle_estimate(plan, input, side, &toggles, slew, load);
     Planned {
-        key: key(&plan.view, &plan.kit_cell.name, input, side, slew, load),
+        key: key(&plan.view, &plan.kit_cell.name, input, timed.unwrap_or(""), side, slew, load),
         job: Job {
             id: 0,
             kind: JobKind::Edge,
@@ -253,7 +267,7 @@ pub(crate) fn edge_job(context: &Session, plan: &CellPlan, input: &str, side: &[
             slew,
             full_ramp,
             load,
-            other_load: load,
+            other_loads,
             period,
             input_share: t.input_threshold_share(),
             output_share: t.output_rise_pct / 100.0,
@@ -262,6 +276,30 @@ pub(crate) fn edge_job(context: &Session, plan: &CellPlan, input: &str, side: &[
             slew_derate: t.slew_derate,
         },
     }
+}
+
+/// Outputs that an edge of `input` switches in `side`, the timed one first; none for a hidden-power job.
+pub(crate) fn toggled_outputs(plan: &CellPlan, input: &str, side: &[(String, bool)], timed: Option<&str>) -> Vec<String> {
+    let Some(timed) = timed else {
+        return Vec::new();
+    };
+    let mut toggles = vec![timed.to_string()];
+    if let Some(event) = plan.events.iter().find(|e| e.input == input && e.side == side) {
+        toggles.extend(event.outputs.iter().filter(|o| *o != timed).cloned());
+    }
+    toggles
+}
+
+/// Smallest load index of an output's arc from `input`, or of any of its arcs, or the cell's smallest.
+pub(crate) fn smallest_load(plan: &CellPlan, input: &str, output: &str) -> f64 {
+    let first = |arc: &&ArcPlan| arc.loads.first().copied();
+    plan.arcs
+        .iter()
+        .filter(|a| a.input == input && a.output == output)
+        .find_map(|a| first(&a))
+        .or_else(|| plan.arcs.iter().filter(|a| a.output == output).filter_map(|a| first(&a)).reduce(f64::min))
+        .or_else(|| plan.arcs.iter().filter_map(|a| first(&a)).reduce(f64::min))
+        .unwrap_or(HIDDEN_LOAD)
 }
 
 pub(crate) trait Shares {
@@ -277,9 +315,9 @@ impl Shares for crate::model::Thresholds {
 /// Settling time after the input ramp, from the kit's own delay and transition at that point.
 /// The SETTLE_MARGIN covers the slow tail of a series stack, which the kit tables do not show;
 /// a window that does not close within the period is run again with the period doubled.
-pub(crate) fn settle_estimate(plan: &CellPlan, input: &str, side: &[(String, bool)], output: Option<&str>, slew: f64, load: f64) -> f64 {
+pub(crate) fn settle_estimate(plan: &CellPlan, input: &str, side: &[(String, bool)], outputs: &[String], slew: f64, load: f64) -> f64 {
     let mut longest: f64 = 0.0;
-    if let Some(output) = output.and_then(|o| plan.kit_cell.pin(o)) {
+    for output in outputs.iter().filter_map(|o| plan.kit_cell.pin(o)) {
         let positive = plan
             .arcs
             .iter()
@@ -318,7 +356,7 @@ pub(crate) fn arc_grid_jobs(context: &Session, plan: &CellPlan, arc: &ArcPlan) -
         let points = arc.slews.iter().flat_map(|&s| arc.loads.iter().map(move |&l| (s, l)));
         let centres = centres_1.iter().flat_map(|&s| centres_2.iter().map(move |&l| (s, l)));
         for (slew, load) in points.chain(centres) {
-            jobs.push(edge_job(context, plan, &arc.input, &state.side, vec![arc.output.clone()], slew, load));
+            jobs.push(edge_job(context, plan, &arc.input, &state.side, Some(&arc.output), slew, load));
         }
     }
     jobs
@@ -329,7 +367,7 @@ pub(crate) fn hidden_grid_jobs(context: &Session, plan: &CellPlan, hidden: &Hidd
         .slews
         .iter()
         .chain(tables::geometric_midpoints(&hidden.slews).iter())
-        .map(|&slew| edge_job(context, plan, &hidden.state.input, &hidden.state.side, vec![], slew, hidden.load))
+        .map(|&slew| edge_job(context, plan, &hidden.state.input, &hidden.state.side, None, slew, hidden.load))
         .collect()
 }
 
@@ -350,14 +388,14 @@ pub(crate) fn unseen_jobs(context: &Session, plan: &CellPlan) -> Vec<Planned> {
         for state in &arc.states {
             for &slew in &tables::unseen_points(&arc.slews) {
                 for &load in &tables::unseen_points(&arc.loads) {
-                    jobs.push(edge_job(context, plan, &arc.input, &state.side, vec![arc.output.clone()], slew, load));
+                    jobs.push(edge_job(context, plan, &arc.input, &state.side, Some(&arc.output), slew, load));
                 }
             }
         }
     }
     for hidden in &plan.hidden {
         for &slew in &tables::unseen_points(&hidden.slews) {
-            jobs.push(edge_job(context, plan, &hidden.state.input, &hidden.state.side, vec![], slew, hidden.load));
+            jobs.push(edge_job(context, plan, &hidden.state.input, &hidden.state.side, None, slew, hidden.load));
         }
     }
     jobs
@@ -424,6 +462,63 @@ mod tests {
 
     fn group(sense: &str, related: &str) -> Timing {
         Timing { related_pin: related.into(), timing_sense: sense.into(), ..Default::default() }
+    }
+
+    fn fa_1_plan(sum_first_load: f64) -> CellPlan {
+        let functions = [
+            ("COUT".to_string(), crate::logic::parse("(A&B) | (A&CIN) | (B&CIN)").unwrap()),
+            ("SUM".to_string(), crate::logic::parse("(A&!B&!CIN) | (!A&B&!CIN) | (!A&!B&CIN) | (A&B&CIN)").unwrap()),
+        ];
+        let inputs: Vec<String> = ["A", "B", "CIN"].map(String::from).to_vec();
+        let found = arcs::enumerate(&inputs, &functions).unwrap();
+        let arc = |input: &str, output: &str, first: f64| ArcPlan {
+            input: input.into(),
+            output: output.into(),
+            states: found.timing.iter().filter(|s| s.input == input && s.output == output).cloned().collect(),
+            slews: vec![0.01, 1.5],
+            loads: vec![first, 0.15],
+            kit_slews: vec![0.01, 1.5],
+            kit_loads: vec![first, 0.15],
+        };
+        let mut circuit = crate::fixtures::circuit("plain", "fa");
+        circuit.outputs = vec!["COUT".into(), "SUM".into()];
+        CellPlan {
+            view: "plain".into(),
+            kit_cell: crate::model::Cell { name: "fa".into(), ..Default::default() },
+            circuit,
+            arcs: vec![arc("A", "COUT", 0.0007), arc("A", "SUM", sum_first_load), arc("B", "SUM", 0.0002)],
+            hidden: vec![],
+            events: found.events,
+            inputs,
+        }
+    }
+
+    fn side(pairs: &[(&str, bool)]) -> Vec<(String, bool)> {
+        pairs.iter().map(|(pin, level)| (pin.to_string(), *level)).collect()
+    }
+
+    #[test]
+    fn an_edge_that_switches_both_outputs_lists_both_timed_first() {
+        let plan = fa_1_plan(0.0005);
+        let unequal = side(&[("B", true), ("CIN", false)]);
+        assert_eq!(toggled_outputs(&plan, "A", &unequal, Some("SUM")), vec!["SUM", "COUT"]);
+        assert_eq!(toggled_outputs(&plan, "A", &unequal, Some("COUT")), vec!["COUT", "SUM"]);
+        // with B and CIN equal only SUM follows A
+        let equal = side(&[("B", true), ("CIN", true)]);
+        assert_eq!(toggled_outputs(&plan, "A", &equal, Some("SUM")), vec!["SUM"]);
+        assert!(toggled_outputs(&plan, "A", &equal, None).is_empty());
+    }
+
+    #[test]
+    fn the_other_output_takes_the_smallest_load_of_its_own_arc() {
+        // the arc from the same input decides, whether its first load is the larger or the smaller
+        assert_eq!(smallest_load(&fa_1_plan(0.0005), "A", "SUM"), 0.0005);
+        assert_eq!(smallest_load(&fa_1_plan(0.0009), "A", "SUM"), 0.0009);
+        assert_eq!(smallest_load(&fa_1_plan(0.0005), "A", "COUT"), 0.0007);
+        // an output with no arc from the input takes the least of its other arcs
+        assert_eq!(smallest_load(&fa_1_plan(0.0005), "CIN", "SUM"), 0.0002);
+        assert_eq!(smallest_load(&fa_1_plan(0.0001), "CIN", "SUM"), 0.0001);
+        assert_eq!(smallest_load(&fa_1_plan(0.0005), "CIN", "NONE"), 0.0002);
     }
 
     #[test]

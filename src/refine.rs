@@ -52,9 +52,9 @@ pub(crate) struct Misses {
 }
 
 /// The error of the first state that voids a point, or the state with no record.
-pub(crate) fn point_failure(context: &Session, view: &str, cell: &str, input: &str, sides: &[&[(String, bool)]], slew: f64, load: f64) -> String {
+pub(crate) fn point_failure(context: &Session, view: &str, cell: &str, input: &str, output: &str, sides: &[&[(String, bool)]], slew: f64, load: f64) -> String {
     for side in sides {
-        match context.records.get(&key(view, cell, input, side, slew, load)) {
+        match context.records.get(&key(view, cell, input, output, side, slew, load)) {
             None => return format!("[{}] has no record", side_text(side)),
             Some(record) => {
                 if let Some(error) = &record.error {
@@ -87,7 +87,7 @@ pub(crate) fn misses_of_arc(context: &Session, view: &str, cell: &str, arc: &Arc
             for (j, &load) in centres_2.iter().enumerate() {
                 let Some(centre) = point(slew, load) else {
                     if !*timing {
-                        let cause = point_failure(context, view, cell, &arc.input, &sides, slew, load);
+                        let cause = point_failure(context, view, cell, &arc.input, &arc.output, &sides, slew, load);
                         misses.failed.push(format!("{} to {} centre at slew {slew:.4} ns load {load:.5} pF failed: {cause}", arc.input, arc.output));
                     }
                     continue;
@@ -133,7 +133,7 @@ pub(crate) fn hidden_misses(context: &Session, view: &str, cell: &str, hidden: &
     let side = [hidden.state.side.as_slice()];
     for (i, &slew) in centres.iter().enumerate() {
         let Some(c) = hidden_point(context, view, cell, hidden, slew) else {
-            let cause = point_failure(context, view, cell, &hidden.state.input, &side, slew, hidden.load);
+            let cause = point_failure(context, view, cell, &hidden.state.input, "", &side, slew, hidden.load);
             misses.failed.push(format!(
                 "{} when {} centre at slew {slew:.4} ns failed: {cause}",
                 hidden.state.input,

@@ -106,6 +106,12 @@ pub fn sample_library_path(root: &Path, run: &str, view: &str) -> PathBuf {
     root.join("build/lib").join(run).join("sample").join(view).join(KIT_CORNER).join(format!("{LIBRARY_NAME}.lib"))
 }
 
+/// build/lib/RUN/left_out/VIEW/tt_025C_1v80/LIBRARY_NAME.lib: the cells that the pending list
+/// leaves out, written apart so that their tables can still be studied; never signed off
+pub fn left_out_library_path(root: &Path, run: &str, view: &str) -> PathBuf {
+    root.join("build/lib").join(run).join("left_out").join(view).join(KIT_CORNER).join(format!("{LIBRARY_NAME}.lib"))
+}
+
 impl Options {
     /// Every option is checked here, before any folder is touched.
     pub fn check(&self) -> Result<()> {
@@ -356,6 +362,7 @@ pub fn characterise(options: Options) -> Result<bool> {
     // reaches them; the cells that pass are then written again without the others
     let waveform = liberty::driver_waveform(&list.waveform.slews, header.thresholds.slew_lower_rise_pct, header.thresholds.slew_upper_rise_pct);
     let mut written: BTreeMap<String, Vec<Cell>> = BTreeMap::new();
+    let mut left_out: BTreeMap<String, Vec<Cell>> = BTreeMap::new();
     for view in &options.views {
         let cells: Vec<(&CellPlan, &Cell)> = built.iter().filter(|(plan, _)| &plan.view == view).map(|(plan, cell)| (*plan, cell)).collect();
         if cells.is_empty() {
@@ -376,7 +383,10 @@ pub fn characterise(options: Options) -> Result<bool> {
             gate_lines.extend(notes);
             match gates::decide(&results, &pending, view, &cell.name, CONFIG_CORNER) {
                 Decision::Write => written.entry(view.clone()).or_default().push(cell.clone()),
-                Decision::LeaveOut(line) => gate_lines.push(line),
+                Decision::LeaveOut(line) => {
+                    gate_lines.push(line);
+                    left_out.entry(view.clone()).or_default().push(cell.clone());
+                }
                 Decision::Fail(line) => {
                     gate_lines.push(line);
                     all_pass = false;
@@ -397,6 +407,13 @@ pub fn characterise(options: Options) -> Result<bool> {
                 let _ = std::fs::remove_file(&path);
                 gate_lines.push(format!("no library written for {view}"));
             }
+        }
+        let path = left_out_library_path(&root, &options.name, view);
+        let _ = std::fs::remove_file(&path);
+        if let Some(cells) = left_out.get(view) {
+            let library = Library { header: header.clone(), cells: cells.clone() };
+            liberty::write_file(&path, &liberty::write_library(&library, LIBRARY_NAME, &corner, &waveform)?)?;
+            gate_lines.push(format!("wrote the left-out cells to {} ({} cells)", path.strip_prefix(&root).unwrap_or(&path).display(), cells.len()));
         }
     }
 
@@ -505,10 +522,10 @@ mod tests {
 
     #[test]
     fn keys_of_close_points_agree() {
-        let a = key("plain", "c", "A", &[("B".into(), true)], 0.1224740, 0.0075344300);
-        let b = key("plain", "c", "A", &[("B".into(), true)], 0.1224740000001, 0.00753443);
+        let a = key("plain", "c", "A", "Y", &[("B".into(), true)], 0.1224740, 0.0075344300);
+        let b = key("plain", "c", "A", "Y", &[("B".into(), true)], 0.1224740000001, 0.00753443);
         assert_eq!(a, b);
-        let c = key("plain", "c", "A", &[("B".into(), false)], 0.1224740, 0.0075344300);
+        let c = key("plain", "c", "A", "Y", &[("B".into(), false)], 0.1224740, 0.0075344300);
         assert_ne!(a, c);
     }
 
@@ -528,8 +545,8 @@ mod tests {
     #[test]
     fn a_miss_fails_unless_the_pending_list_names_the_cell() {
         let empty = gates::parse_pending("").unwrap();
-        let named = gates::parse_pending("plain:liberty:cell_a/tt/present  kit power median 44 %\n").unwrap();
-        let other = gates::parse_pending("extracted:liberty:cell_a/tt/present  kit power median 44 %\n").unwrap();
+        let named = gates::parse_pending("plain:liberty:cell_a/tt/present  kit_power_median 44 %\n").unwrap();
+        let other = gates::parse_pending("extracted:liberty:cell_a/tt/present  kit_power_median 44 %\n").unwrap();
         let passing = [result("kit_power_median", true), result("unseen_energy", true)];
         let missing = [result("kit_power_median", false), result("unseen_energy", true)];
         assert_eq!(gates::decide(&passing, &empty, "plain", "cell_a", CONFIG_CORNER), Decision::Write);
@@ -538,6 +555,24 @@ mod tests {
         assert!(matches!(gates::decide(&missing, &other, "plain", "cell_a", CONFIG_CORNER), Decision::Fail(_)));
         assert!(matches!(gates::decide(&missing, &named, "plain", "cell_b", CONFIG_CORNER), Decision::Fail(_)));
         assert!(matches!(gates::decide(&missing, &named, "plain", "cell_a", CONFIG_CORNER), Decision::LeaveOut(_)));
+    }
+
+    #[test]
+    fn a_row_must_name_every_gate_that_the_cell_misses() {
+        let both = [result("kit_power_median", false), result("unseen_energy", false)];
+        let row = |reason: &str| gates::parse_pending(&format!("plain:liberty:cell_a/tt/present  {reason}\n")).unwrap();
+        let decide = |reason: &str| gates::decide(&both, &row(reason), "plain", "cell_a", CONFIG_CORNER);
+
+        // either gate named alone leaves the other one failing
+        for (reason, unnamed) in [("kit_power_median 51.4 %", "unseen_energy"), ("unseen_energy 1.2", "kit_power_median")] {
+            match decide(reason) {
+                Decision::Fail(line) => assert!(line.contains(&format!("missed {unnamed}, which")), "{line}"),
+                other => panic!("{reason}: {other:?}"),
+            }
+        }
+        assert!(matches!(decide("kit_power_median 51.4 %, unseen_energy 1.2"), Decision::LeaveOut(_)));
+        // a gate name inside a longer word, or spelt apart, names nothing
+        assert!(matches!(decide("kit_power_median_old and unseen energy"), Decision::Fail(_)));
     }
 
     fn session_with(states: &[(Vec<(String, bool)>, f64, f64, f64)]) -> Session {
@@ -551,7 +586,7 @@ mod tests {
                 ..Default::default()
             };
             let record = Record { edges: vec![edge(true, false), edge(false, true)], ..Default::default() };
-            session.records.insert(key("plain", "cell_a", "A", side, 0.1, 0.01), record);
+            session.records.insert(key("plain", "cell_a", "A", "Y", side, 0.1, 0.01), record);
         }
         session
     }
@@ -564,7 +599,7 @@ mod tests {
         for (first, second) in [(0.002, 0.005), (0.005, 0.002)] {
             let mut session = session_with(&[(low.clone(), 0.2, 0.05, 0.01), (high.clone(), 0.2, 0.05, 0.01)]);
             for (side, tail) in [(&low, first), (&high, second)] {
-                let record = session.records.get_mut(&key("plain", "cell_a", "A", side, 0.1, 0.01)).unwrap();
+                let record = session.records.get_mut(&key("plain", "cell_a", "A", "Y", side, 0.1, 0.01)).unwrap();
                 for edge in &mut record.edges {
                     edge.tail = tail;
                     edge.supply = 0.018;
@@ -616,7 +651,7 @@ mod tests {
         assert!(arc_point(&session, "plain", "cell_a", &arc, 0.1, 0.01).is_none());
         let high = vec![("B".to_string(), true)];
         let mut session = session_with(&[(low, 0.2, 0.05, 0.01), (high.clone(), 0.3, 0.04, 0.03)]);
-        session.records.get_mut(&key("plain", "cell_a", "A", &high, 0.1, 0.01)).unwrap().error = Some("measure failed".into());
+        session.records.get_mut(&key("plain", "cell_a", "A", "Y", &high, 0.1, 0.01)).unwrap().error = Some("measure failed".into());
         assert!(arc_point(&session, "plain", "cell_a", &arc, 0.1, 0.01).is_none());
     }
 
@@ -846,8 +881,8 @@ mod tests {
             ..Default::default()
         };
         let mut records = HashMap::new();
-        records.insert(key("plain", "cell_a", "A", &side, 0.1, 0.01), Record { edges: vec![edge(true), edge(false)], ..Default::default() });
-        records.insert(key("plain", "cell_a", "A", &side, 0.5, 0.01), Record { error: Some("measure failed".into()), ..Default::default() });
+        records.insert(key("plain", "cell_a", "A", "Y", &side, 0.1, 0.01), Record { edges: vec![edge(true), edge(false)], ..Default::default() });
+        records.insert(key("plain", "cell_a", "A", "Y", &side, 0.5, 0.01), Record { error: Some("measure failed".into()), ..Default::default() });
         let text = points_csv(&records).unwrap();
         let mut reader = csv::Reader::from_reader(text.as_bytes());
         assert_eq!(reader.headers().unwrap().len(), POINTS_HEADER.len());
@@ -855,10 +890,11 @@ mod tests {
         assert_eq!(rows.len(), 2);
         for row in &rows {
             assert_eq!(row.len(), POINTS_HEADER.len(), "{row:?}");
-            assert_eq!(&row[3], "B=1,C=0,D_N=1");
+            assert_eq!(&row[4], "B=1,C=0,D_N=1");
             assert_eq!(&row[2], "A");
+            assert_eq!(&row[3], "Y");
         }
-        assert_eq!(&rows[0][6], "rise");
+        assert_eq!(&rows[0][7], "rise");
         assert_eq!(&rows[0][POINTS_HEADER.len() - 1], "Y:fall:2.500000e-1:1.250000e-1");
     }
 
@@ -899,11 +935,11 @@ mod tests {
         let mut session = session_with(&[]);
         for &slew in &arc.slews {
             for &load in &arc.loads {
-                session.records.insert(key("plain", "cell_a", "A", &[], slew, load), point_record(true, None));
+                session.records.insert(key("plain", "cell_a", "A", "Y", &[], slew, load), point_record(true, None));
             }
         }
         let (slew, load) = ((0.1f64 * 1.0).sqrt(), (0.01f64 * 0.1).sqrt());
-        session.records.insert(key("plain", "cell_a", "A", &[], slew, load), point_record(false, Some("output ends at 0.9 V, not at its rail")));
+        session.records.insert(key("plain", "cell_a", "A", "Y", &[], slew, load), point_record(false, Some("output ends at 0.9 V, not at its rail")));
         let misses = misses_of_arc(&session, "plain", "cell_a", &arc, &accuracy());
         assert!(misses.rows.is_empty() && misses.columns.is_empty());
         assert_eq!(misses.failed.len(), 1);
@@ -917,7 +953,7 @@ mod tests {
         assert!(failed_points_result(&session, "plain", "cell_b").pass);
 
         let empty = gates::parse_pending("").unwrap();
-        let named = gates::parse_pending("plain:liberty:cell_a/tt/present  centre fails to settle\n").unwrap();
+        let named = gates::parse_pending("plain:liberty:cell_a/tt/present  failed_points: a centre fails to settle\n").unwrap();
         assert!(matches!(gates::decide(&[result.clone()], &empty, "plain", "cell_a", CONFIG_CORNER), Decision::Fail(_)));
         assert!(matches!(gates::decide(&[result], &named, "plain", "cell_a", CONFIG_CORNER), Decision::LeaveOut(_)));
     }
@@ -940,9 +976,9 @@ mod tests {
             }
             record
         };
-        session.records.insert(key("plain", "cell_a", "A", &side, 0.1, 0.0005), hidden_record(None));
-        session.records.insert(key("plain", "cell_a", "A", &side, 1.0, 0.0005), hidden_record(None));
-        session.records.insert(key("plain", "cell_a", "A", &side, 0.1f64.sqrt(), 0.0005), hidden_record(Some("energy window did not close")));
+        session.records.insert(key("plain", "cell_a", "A", "", &side, 0.1, 0.0005), hidden_record(None));
+        session.records.insert(key("plain", "cell_a", "A", "", &side, 1.0, 0.0005), hidden_record(None));
+        session.records.insert(key("plain", "cell_a", "A", "", &side, 0.1f64.sqrt(), 0.0005), hidden_record(Some("energy window did not close")));
         let misses = hidden_misses(&session, "plain", "cell_a", &hidden, &accuracy());
         assert_eq!(misses.failed.len(), 1, "{:?}", misses.failed);
         assert!(misses.failed[0].contains("A when B centre at slew 0.3162 ns failed: [B=1] energy window did not close"), "{:?}", misses.failed);

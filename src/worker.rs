@@ -34,9 +34,10 @@ pub struct Job {
     /// input slew as written in the table (ns) and the ramp that gives it (s, 0 to 100 %)
     pub slew: f64,
     pub full_ramp: f64,
-    /// load on the timed output (pF); other outputs carry `other_load`
+    /// load on the timed output (pF), and on every output of a hidden-power job
     pub load: f64,
-    pub other_load: f64,
+    /// load of every other output of an edge with a timed output (pF)
+    pub other_loads: Vec<(String, f64)>,
     /// time allowed for each edge to settle (s)
     pub period: f64,
     /// measurement thresholds, as shares of the swing
@@ -59,7 +60,7 @@ impl Job {
             slew: 0.0,
             full_ramp: 0.0,
             load: 0.0,
-            other_load: 0.0,
+            other_loads: vec![],
             period: 0.0,
             input_share: 0.5,
             output_share: 0.5,
@@ -75,7 +76,8 @@ pub struct EdgeRecord {
     pub input_rise: bool,
     /// per toggling output: (name, output rises, delay ns, transition ns)
     pub outputs: Vec<(String, bool, f64, f64)>,
-    /// internal energy after the split, pJ: from .measure, and from the SendData samples
+    /// internal energy after the split, pJ, from .measure and from the SendData samples; an edge
+    /// that switches several outputs is shared equally among them
     pub energy_measure: f64,
     pub energy_stream: f64,
     /// supply energy (VPWR and VPB) before the split, pJ
@@ -233,8 +235,7 @@ fn edges(spice: &Ngspice, circuit: &Circuit, job: &Job, leakages: &mut Leakages,
     let after_rise = leakages.get(spice, circuit, &state(true))?;
     set_levels(spice, circuit, &job.side)?;
     for pin in &circuit.outputs {
-        let value = if job.toggles.first() == Some(pin) || job.toggles.is_empty() { job.load } else { job.other_load };
-        spice.run(&format!("alter {} = {:e}", decks::load(pin), value * 1e-12))?;
+        spice.run(&format!("alter {} = {:e}", decks::load(pin), output_load(job, pin)? * 1e-12))?;
     }
     let mut period = job.period;
     let mut last = None;
@@ -258,6 +259,43 @@ fn edges(spice: &Ngspice, circuit: &Circuit, job: &Job, leakages: &mut Leakages,
     Err(error.context(format!("after {} period doublings", record.doublings)))
 }
 
+/// Load of an output in a job (pF).
+pub fn output_load(job: &Job, pin: &str) -> Result<f64> {
+    match job.toggles.first() {
+        None => Ok(job.load),
+        Some(timed) if timed == pin => Ok(job.load),
+        Some(_) => job
+            .other_loads
+            .iter()
+            .find(|(name, _)| name == pin)
+            .map(|(_, load)| *load)
+            .ok_or_else(|| anyhow!("job {} gives output {pin} no load", job.id)),
+    }
+}
+
+/// One output that an edge switches, with its load (F).
+#[derive(Clone, Copy, Debug)]
+pub struct Toggle {
+    pub load: f64,
+    pub rises: bool,
+}
+
+/// Energy of the first output's internal_power group for one edge (J). The charge that the rising
+/// outputs store in their loads comes off the supply energy, and the rest is shared equally among
+/// the outputs that switch, because OpenSTA charges the group of every output that toggles. Each
+/// group keeps its own output's load term of the split model (+1/2 C*VDD^2 rising, -1/2 falling),
+/// so a single output gets the supply energy less 1/2 C*VDD^2 on either edge, and OpenSTA's sum of
+/// the groups and the switching power of every output is the supply energy. A hidden-power edge
+/// keeps the whole energy.
+pub fn group_energy(supply: f64, toggles: &[Toggle], vdd: f64) -> f64 {
+    let Some(own) = toggles.first() else {
+        return supply;
+    };
+    let stored: f64 = toggles.iter().filter(|t| t.rises).map(|t| t.load * vdd * vdd).sum();
+    let sign = if own.rises { 0.5 } else { -0.5 };
+    (supply - stored) / toggles.len() as f64 + sign * own.load * vdd * vdd
+}
+
 /// Rail that a pin settles at after the edge: the opposite one for a toggling output, else the
 /// nearer one to its level at the edge start.
 fn rail_after(level: f64, vdd: f64, toggles: bool) -> f64 {
@@ -279,22 +317,15 @@ fn edge_sequence(spice: &Ngspice, circuit: &Circuit, job: &Job, period: f64, lea
     spice.run(&format!("tran {step:e} {stop:e} 0 {largest:e}"))?;
     record.transients += 1;
     let stream = spice.take_stream();
-    let timed = job.toggles.first().map(String::as_str);
 
     // the preconditioning edge must settle too, so that the measured rise starts from its end state
-    let trace_before = trace(&stream, circuit, job, timed, starts[0], starts[1])?;
-    let level = value_at(&stream, &output_name(circuit, timed), starts[0])?;
-    let rail = rail_after(level, vdd, timed.is_some());
-    measure::window(&trace_before, Some(rail), vdd, leakage[0].supply).context("preconditioning edge")?;
+    event_window(&stream, circuit, job, starts[0], starts[1], leakage[0].supply).context("preconditioning edge")?;
 
     for (index, (start, end)) in [(starts[1], starts[2]), (starts[2], stop)].into_iter().enumerate() {
         let input_rise = index == 0;
         let quiet = leakage[usize::from(input_rise)];
         let mut edge = EdgeRecord { input_rise, leakage: quiet.supply * 1e9, ..Default::default() };
-        let trace = trace(&stream, circuit, job, timed, start, end)?;
-        let level = value_at(&stream, &output_name(circuit, timed), start)?;
-        let rail = rail_after(level, vdd, timed.is_some());
-        let window = measure::window(&trace, Some(rail), vdd, quiet.supply)?;
+        let (trace, window) = event_window(&stream, circuit, job, start, end, quiet.supply)?;
         let window_start = trace.time[window.start];
         let window_end = trace.time[window.end];
         edge.window_ns = (window_end - window_start) * 1e9;
@@ -302,16 +333,15 @@ fn edge_sequence(spice: &Ngspice, circuit: &Circuit, job: &Job, period: f64, lea
         // second measure: callback samples
         let supply = measure::supply_energy(&trace, window, vdd, quiet.supply)?;
         edge.supply = supply * 1e12;
-        let mut load_charged = 0.0;
+        let mut toggled = Vec::new();
         for pin in &job.toggles {
             let before = value_at(&stream, &format!("v({})", decks::node(pin)), start)?;
             let rises = before < vdd / 2.0;
             let (delay, transition) = timing(spice, job, vdd, pin, rises, input_rise, start)?;
             edge.outputs.push((pin.clone(), rises, delay, transition));
-            let load = if Some(pin.as_str()) == timed { job.load } else { job.other_load };
-            load_charged += 0.5 * load * 1e-12 * vdd * vdd;
+            toggled.push(Toggle { load: output_load(job, pin)? * 1e-12, rises });
         }
-        edge.energy_stream = (supply - load_charged) * 1e12;
+        edge.energy_stream = group_energy(supply, &toggled, vdd) * 1e12;
         edge.input_charge = measure::ramp_charge(&trace, start + job.full_ramp)? * 1e12;
         edge.tail = measure::tail_charge(&trace, window, quiet.supply)? * 1e12;
         let well = window_integral(&stream, "i(vvpb)", start, end, window.end)?;
@@ -326,15 +356,32 @@ fn edge_sequence(spice: &Ngspice, circuit: &Circuit, job: &Job, period: f64, lea
             integ += spice.scalar(&format!("integ_{tag}_{source}")).ok_or_else(|| anyhow!("measure integ_{tag}_{source} failed"))?;
         }
         let measured = -vdd * (integ - quiet.supply * (window_end - window_start));
-        edge.energy_measure = (measured - load_charged) * 1e12;
+        edge.energy_measure = group_energy(measured, &toggled, vdd) * 1e12;
         record.edges.push(edge);
     }
     Ok(())
 }
 
-fn output_name(circuit: &Circuit, timed: Option<&str>) -> String {
-    let output = timed.or(circuit.outputs.first().map(String::as_str)).unwrap_or_default();
-    format!("v({})", decks::node(output))
+/// The window of one edge span and the trace it was found on. Every output that the edge switches
+/// must reach its rail, so the window is the latest of their windows. A hidden-power edge holds the
+/// first output at the rail nearer its level.
+fn event_window(stream: &Stream, circuit: &Circuit, job: &Job, start: f64, end: f64, leakage: f64) -> Result<(Trace, measure::Window)> {
+    let watched: Vec<&str> = if job.toggles.is_empty() {
+        circuit.outputs.first().map(String::as_str).into_iter().collect()
+    } else {
+        job.toggles.iter().map(String::as_str).collect()
+    };
+    let mut latest: Option<(Trace, measure::Window)> = None;
+    for output in watched {
+        let trace = trace(stream, circuit, job, Some(output), start, end)?;
+        let level = value_at(stream, &format!("v({})", decks::node(output)), start)?;
+        let rail = rail_after(level, circuit.vdd, !job.toggles.is_empty());
+        let window = measure::window(&trace, Some(rail), circuit.vdd, leakage).with_context(|| format!("output {output}"))?;
+        if latest.as_ref().map_or(true, |(_, last)| window.end > last.end) {
+            latest = Some((trace, window));
+        }
+    }
+    latest.ok_or_else(|| anyhow!("{} has no output to close a window on", circuit.cell))
 }
 
 fn timing(
@@ -389,6 +436,62 @@ pub fn edge_timing(pin: &str, delay: Option<f64>, slew: Option<f64>) -> Result<(
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    fn fa_1_job(toggles: &[&str]) -> Job {
+        Job {
+            toggles: toggles.iter().map(|t| t.to_string()).collect(),
+            load: 0.012,
+            other_loads: vec![("SUM".into(), 0.0005)],
+            ..Job::dc(vec![])
+        }
+    }
+
+    #[test]
+    fn the_timed_output_takes_the_point_load_and_the_other_its_own() {
+        let job = fa_1_job(&["COUT", "SUM"]);
+        assert_eq!(output_load(&job, "COUT").unwrap(), 0.012);
+        assert_eq!(output_load(&job, "SUM").unwrap(), 0.0005);
+        assert!(output_load(&job, "X").unwrap_err().to_string().contains("no load"));
+
+        // a hidden-power job loads every output alike
+        let hidden = Job { load: 0.0005, ..Job::dc(vec![]) };
+        assert_eq!(output_load(&hidden, "SUM").unwrap(), 0.0005);
+        assert_eq!(output_load(&hidden, "COUT").unwrap(), 0.0005);
+    }
+
+    fn femto(value: f64, expected: f64) {
+        assert!((value - expected * 1e-15).abs() < 1e-21, "{value:e} against {expected} fJ");
+    }
+
+    #[test]
+    fn a_two_output_edge_shares_what_the_loads_do_not_store() {
+        let vdd = 1.8;
+        let rising = |load_ff: f64| Toggle { load: load_ff * 1e-15, rises: true };
+        let falling = |load_ff: f64| Toggle { load: load_ff * 1e-15, rises: false };
+
+        // COUT rises into 12 fF, SUM falls at 0.5 fF: (40 - 38.88) / 2 + 19.44 = 20.0 fJ
+        femto(group_energy(40e-15, &[rising(12.0), falling(0.5)], vdd), 20.0);
+        // the same event timed on SUM: (40 - 38.88) / 2 - 0.81 = -0.25 fJ
+        femto(group_energy(40e-15, &[falling(0.5), rising(12.0)], vdd), -0.25);
+        // SUM timed at 12 fF and falling, COUT rising at 0.5 fF: (25 - 1.62) / 2 - 19.44 = -7.75 fJ
+        femto(group_energy(25e-15, &[falling(12.0), rising(0.5)], vdd), -7.75);
+
+        // one output keeps the supply energy less half C*VDD^2 on either edge
+        femto(group_energy(40e-15, &[rising(12.0)], vdd), 20.56);
+        femto(group_energy(40e-15, &[falling(12.0)], vdd), 20.56);
+        // a hidden-power edge has no load term
+        assert_eq!(group_energy(3e-15, &[], vdd), 3e-15);
+    }
+
+    #[test]
+    fn both_groups_and_the_switching_power_give_back_the_supply_energy() {
+        let vdd = 1.8;
+        let (cout, sum) = (Toggle { load: 9e-15, rises: true }, Toggle { load: 4e-15, rises: false });
+        let supply = 61e-15;
+        let groups = group_energy(supply, &[cout, sum], vdd) + group_energy(supply, &[sum, cout], vdd);
+        let switching = 0.5 * (cout.load + sum.load) * vdd * vdd;
+        assert!((groups + switching - supply).abs() < 1e-27, "{:e}", groups + switching - supply);
+    }
 
     #[test]
     fn a_negative_delay_is_kept_as_measured() {

@@ -26,7 +26,7 @@ fn run_inverter_edge() -> Record {
         slew: 0.05,
         full_ramp: 0.05e-9 / 0.6,
         load: LOAD_PF,
-        other_load: LOAD_PF,
+        other_loads: vec![],
         period: 4e-9,
         input_share: 0.5,
         output_share: 0.5,

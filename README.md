@@ -64,6 +64,7 @@ Groups are matched by cell, pin, related_pin and when, and by timing_type when i
 | --- | --- |
 | `build/lib/RUN/VIEW/tt_025C_1v80/zapcorn_sky130_fd_sc_hd__tt_025C_1v80.lib` | Liberty of run RUN, view VIEW (`plain` or `extracted`) |
 | `build/lib/RUN/sample/VIEW/tt_025C_1v80/zapcorn_sky130_fd_sc_hd__tt_025C_1v80.lib` | Liberty of the sample alone, written when the run holds every circuit of the sample |
+| `build/lib/RUN/left_out/VIEW/tt_025C_1v80/zapcorn_sky130_fd_sc_hd__tt_025C_1v80.lib` | Liberty of the cells that the pending list leaves out, for study only |
 | `build/reports/RUN/` | the run's report (`report.md`) with gate figures, error histograms, circuit loads and transients, and `points.csv` |
 | `build/runs/RUN/` | the run's options (`run.json`) and the folder `wNNN` of each worker with its records and ngspice logs |
 | `build/extracted/CELL.spice` | extracted netlist of each cell |
@@ -74,7 +75,7 @@ Groups are matched by cell, pin, related_pin and when, and by timing_type when i
 
 ## Accuracy gates
 
-The bounds of zapcorn's own gates are given in `spec/accuracy.toml`. Any miss fails the run. A cell that misses is left out of the written library only when the committed `signoff/pending` already names it with the key `VIEW:liberty:CELL/tt/present` (VIEW is `plain` or `extracted`) and its measured error. The characteriser reads that list and never edits it. The gates judge each library as written and read back, so an energy written in the wrong unit or a when string that names the wrong state fails them.
+The bounds of zapcorn's own gates are given in `spec/accuracy.toml`. Any miss fails the run. A cell that misses is left out of the written library only when the committed `signoff/pending` already names it with the key `VIEW:liberty:CELL/tt/present` (VIEW is `plain` or `extracted`), or `VIEW-SCOPE:liberty:CELL/tt/present` for one signoff scope, and its reason names every gate that the cell misses by the gate's name (`kit_power_median 90.0 %`). A gate that the row does not name fails the run, so a new miss behind an old row is not hidden. The left-out cells are written apart, into `build/lib/RUN/left_out/`, where their tables can still be studied. That library is never signed off. The characteriser reads the pending list and never edits it. The gates judge each library as written and read back, so an energy written in the wrong unit or a when string that names the wrong state fails them.
 
 ## Sign-off
 
@@ -92,6 +93,9 @@ Each configuration includes its locked limits file (`signoff/plain.limits.toml`,
 | `energy_unit` | the Liberty writer takes its energy unit as fJ | `zapcorn write` fails the kit power median gate |
 | `inverted_when` | the writer inverts the when of the first input-pin group | `zapcorn write` fails the unseen energy gate |
 | `mux2i_2_pfet_length` | one A0 pfet of the extracted mux2i_2 netlist twice as long | the signoff arcs item of A0 to Y |
+| `fa_1_cout_power_swap` | the Liberty writer swaps rise_power and fall_power of fa_1 COUT | `zapcorn write` fails the unseen energy gate of fa_1 |
+
+The entry `fa_1_cout_power_swap` stands in `signoff/scope/release.extracted.toml`, because only the release run has records of fa_1, so it runs with the release scope alone.
 
 ## Open items
 
