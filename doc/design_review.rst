@@ -26,12 +26,12 @@ The plan of zapcorn was examined by three readers for faults in ordinary operati
      - medium
      - An fa_1 edge that switches SUM and COUT together had its whole energy written into both output groups, so OpenSTA counts that event twice.
      - The internal energy of such an event is split in halves between the two groups, each output's own half of C·VDD² is subtracted, and the output off the timed arc carries the smallest load of its index. One event is compared with a transistor-level run.
-     - ``zapcorn:cell:sky130_fd_sc_hd__fa_1``
+     - ``worker::group_energy`` (doc/method.rst, Two outputs in one event) and its tests ``a_two_output_edge_shares_what_the_loads_do_not_store`` and ``both_groups_and_the_switching_power_give_back_the_supply_energy``; the two fa_1 cases of ``tests/cases/independent.toml`` and the OpenSTA event comparison of ``zapcorn event`` on run ``release`` (doc/results/release.md). fa_1 misses the kit power median and is left out under its rows ``plain-release:liberty:sky130_fd_sc_hd__fa_1/tt/present`` and ``extracted-release:liberty:sky130_fd_sc_hd__fa_1/tt/present``
    * - D4
      - high
      - A cell that missed a gate was dropped quietly. A swapped carry power then removed fa_1 and passed, energies in the wrong unit emptied the library, and a failed ngspice point lost its cell without notice.
      - A cell is left out only when the committed pending list names it with its measured error. Any other miss or failed point fails the run, and fault copies keep the pending list unchanged.
-     - tests ``run::tests::a_miss_fails_unless_the_pending_list_names_the_cell`` and ``run::tests::a_missing_or_failed_state_voids_the_point``; any failed point fails ``zapcorn run``
+     - tests ``run::tests::a_miss_fails_unless_the_pending_list_names_the_cell``, ``run::tests::a_row_must_name_every_gate_that_the_cell_misses`` and ``run::tests::a_missing_or_failed_state_voids_the_point``; any failed point fails ``zapcorn run``. The swapped carry power is the fault entry ``fa_1_cout_power_swap``, which the unseen energy gate of fa_1 catches although the pending list leaves fa_1 out for its kit power median
    * - D5
      - medium
      - Monte Carlo forms draw new values in every unseeded session, so Kmc and Amc differ far beyond 1e-6. Ktt_mm had no single .lib form to compare with, and ``reset`` draws again.

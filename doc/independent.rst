@@ -26,7 +26,7 @@ Every deck starts with its title line, loads ``.lib "$PDK_ROOT/sky130A/libs.tech
    * - ``vpin_PIN``
      - the switching input, a PWL source; every other input has a DC source at its side-state level
    * - ``cout_OUT``
-     - an ideal capacitor equal to the load index on the output; hidden-power decks have none
+     - an ideal capacitor equal to the load index on the output of the case, and on every other output of the cell (fa_1) the smallest load index of that output's own tables for the switching input; hidden-power decks have none
 
 The decks are run in ``build/independent/``, whose ``.spiceinit`` sets ``ngbehavior=hsa``, ``ng_nomodcheck`` and ``num_threads=1``. Each deck writes its log (``.log``, ``.err``) and its samples (``.dat``) beside it.
 
@@ -49,6 +49,8 @@ Measurements
 
 The delay runs from the input crossing its input threshold to the output crossing its output threshold, and the transition runs between the slew thresholds of the output edge and is divided by the derate. Both are ngspice ``meas`` results with ``td`` at the start of the measured ramp. Both output directions are measured, because the direction is known only from the simulation, and the measure of the other direction fails in the log. The output edge is taken from the output at the start of the measured ramp and its DC level after the edge. An output point whose output does not cross to the other rail fails, and so does a hidden-power point whose output moves.
 
+Every other output of an output deck is traced as well. It toggles when its level at the start of the measured ramp and its DC level after the edge lie on opposite sides of VDD/2, and it then enters the window rule and the energy below. One that does not toggle but starts more than 10 % of VDD away from its rail fails the deck, because it moves without crossing. Delay and transition are measured on the output of the case alone.
+
 A slow input ramp into a light load can carry the output across its threshold before the input gets there. Such a delay is negative and is compared as measured, as the characteriser keeps it. A transition that is not positive and a measure that finds no crossing fail the deck. On the plain mux2i_2 of run ``probe2``, A0 rising with A1=1 and S=0 at 1.21737 ns and 0.000625526 pF gave −4.03 ps in the records and −3.71 ps in the decks. The written cell_fall there is positive, because its group also holds the slower state A1=0, S=0 (53.9 ps), and no delay entry of that run is negative.
 
 The supply samples are read from ``wrdata`` with ``wr_singlescale`` and ``wr_vecnames``. A missing column, a row of the wrong length, a value that is not a finite number and a time that goes back all fail the deck.
@@ -69,7 +71,7 @@ The span of the measured edge runs from the start of its ramp to the end of the 
    * - tolerance
      - the larger of 1e-3 × peak and 10 nA
    * - busy sample
-     - \|I − I\ :sub:`dc`\| above the tolerance, or the output more than 0.1 % of VDD away from its rail (the rail it switches to, or the rail it holds in a hidden-power state)
+     - \|I − I\ :sub:`dc`\| above the tolerance, or a toggling output more than 0.1 % of VDD away from the rail it switches to, or the output of a hidden-power deck more than 0.1 % of VDD away from the rail it holds
    * - window end
      - the sample after the last busy sample
    * - closed
@@ -79,7 +81,11 @@ The window has no maximum length. The energy is
 
     E = −VDD · (∫ I dt − I\ :sub:`dc` · T)
 
-over the window of length T, by the trapezoid rule on the transient's own time points. An output edge subtracts ½ · C\ :sub:`load` · VDD² on both edges (``switching_power_split_model``), and a hidden-power edge has no load term. A written library that does not set ``switching_power_split_model`` fails its view.
+over the window of length T, by the trapezoid rule on the transient's own time points. The library sets ``switching_power_split_model``, so a group of one output holds E less ½ · C\ :sub:`load` · VDD² on both edges. OpenSTA charges the internal_power group of every output that toggles, so an edge that switches n outputs shares its energy between their groups. The charge that the rising outputs store in their loads comes off E first, and the group of the case's output receives
+
+    E\ :sub:`out` = (E − Σ\ :sub:`rising` C · VDD²) / n ± ½ · C\ :sub:`out` · VDD²
+
+with the plus sign when its output rises and the minus sign when it falls. For n = 1 this is E − ½ · C\ :sub:`load` · VDD² on either edge. An edge of fa_1 that switches SUM and COUT therefore gives each group half of the energy that the loads do not store. A hidden-power edge has no load term and is not divided. A written library that does not set ``switching_power_split_model`` fails its view.
 
 Compared items
 --------------
@@ -116,9 +122,9 @@ Energy agrees within the larger of ``[unseen_energy] pct`` and ``floor_fj``, del
 Admittance sweep
 ----------------
 
-The quasi-static input capacitance is measured with the input's DC bias stepped from 0 to VDD in 37 steps. At each bias an ``ac`` at 100 kHz gives C(v) = −imag(I(source)) / (2π f), and the mean of C over the bias by the trapezoid rule is the deck figure. The output carries the smallest load index. An ``op`` at both ends of the bias checks that the state is held (the output keeps its level) or switching, as the case file says. On the plain nor4b_4, A gives 8.119 fF with B = C = 0 and D_N = 1 (switching) and 7.275 fF with B = 1 (held) in the check of doc/results/independent.md, so the 5 % bound separates the two states and catches a factor of 2.
+The quasi-static input capacitance is measured with the input's DC bias stepped from 0 to VDD in 361 steps of 5 mV. The steps were 50 mV until the extracted fa_1, whose CIN capacitance peaks at 12.6 fF near mid-bias in a state where SUM and COUT switch: in the decks of run fa1trial2, 37 steps gave a mean of 5.094 fF there and 361 steps 4.777 fF, against 4.789 and 4.704 fF written from the ramp charge. At each bias an ``ac`` at 100 kHz gives C(v) = −imag(I(source)) / (2π f), and the mean of C over the bias by the trapezoid rule is the deck figure. Every output carries the smallest load index of its own tables for the pin. An ``op`` at both ends of the bias checks that the state is held (the output keeps its level) or switching, as the case file says. On the plain nor4b_4, A gives 8.119 fF with B = C = 0 and D_N = 1 (switching) and 7.275 fF with B = 1 (held) in the check of doc/results/independent.md, so the 5 % bound separates the two states and catches a factor of 2.
 
-points.csv must hold every column of the current record: view, cell, input, side, slew_ns, load_pf, input_edge, energy_measure_pj, energy_stream_pj, bias_pj, ground_charge_pc, input_charge_pc, tail_pc, window_ns and outputs. A missing column or a missing row fails the item.
+points.csv must hold every column of the current record: view, cell, input, output, side, slew_ns, load_pf, input_edge, energy_measure_pj, energy_stream_pj, bias_pj, ground_charge_pc, input_charge_pc, tail_pc, window_ns and outputs. The row is the one whose timed output (``output``) is the output of the case, because fa_1 has a row for each of SUM and COUT at the same input, side state, slew and load. A missing column or a missing row fails the item.
 
 Case file
 ---------
@@ -134,7 +140,7 @@ The points are in ``tests/cases/independent.toml``. Every entry has a name that 
      - meaning
    * - all
      - ``view``, ``cell``, ``pin``, ``output``
-     - plain or extracted, the cell, the switching input and the output
+     - plain or extracted, the cell, the switching input and the timed output
    * - ``output_point``
      - ``states``
      - every sensitizing side state of the arc of one timing sense, as ``B=0,C=0,D_N=1`` with every other input once

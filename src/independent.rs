@@ -33,7 +33,7 @@ const STEPS_PER_RAMP: f64 = 50.0;
 
 // admittance sweep
 pub const AC_FREQUENCY: f64 = 1e5;
-pub const BIAS_STEPS: usize = 37;
+pub const BIAS_STEPS: usize = 361;
 pub const CAPACITANCE_PCT: f64 = 5.0;
 
 const POLL: Duration = Duration::from_millis(50);
@@ -616,6 +616,42 @@ pub fn delay_grid(output: &Pin, related: &str) -> Result<(f64, f64)> {
     Ok(grids[0])
 }
 
+/// The smallest load index (pF) of every table of `output` for the related pin, which the characteriser
+/// puts on an output that is not the timed one.
+pub fn smallest_load(output: &Pin, related: &str) -> Result<f64> {
+    let timing = output
+        .timing
+        .iter()
+        .filter(|t| t.related_pin == related)
+        .flat_map(|t| [&t.cell_rise, &t.cell_fall, &t.rise_transition, &t.fall_transition]);
+    let power = output
+        .power
+        .iter()
+        .filter(|p| p.related_pin.as_deref() == Some(related))
+        .flat_map(|p| [&p.rise_power, &p.fall_power]);
+    let loads: Vec<f64> = timing
+        .chain(power)
+        .flatten()
+        .flat_map(|table| table.index_2.iter().copied())
+        .collect();
+    if loads.is_empty() {
+        bail!("the written library has no load index of {related} to {}", output.name);
+    }
+    if let Some(load) = loads.iter().find(|load| !(load.is_finite() && **load > 0.0)) {
+        bail!("a table of {related} to {} has the load index {load}, which is not positive", output.name);
+    }
+    Ok(loads.into_iter().fold(f64::INFINITY, f64::min))
+}
+
+/// Every output of the cell but `timed`, with its smallest load index for `related`.
+fn other_outputs(cell: &Cell, timed: &str, related: &str) -> Result<Vec<(String, f64)>> {
+    cell.outputs()
+        .into_iter()
+        .filter(|pin| pin.name != timed)
+        .map(|pin| Ok((pin.name.clone(), smallest_load(pin, related)?)))
+        .collect()
+}
+
 /// The written table of one compared quantity, looked up as OpenSTA does.
 pub fn written(table: Option<&Table>, name: &str, slew: f64, load: f64) -> Result<f64> {
     let table = table.ok_or_else(|| anyhow!("the group has no {name} table"))?;
@@ -702,24 +738,43 @@ fn view_of<'a>(views: &'a Views, name: &str) -> std::result::Result<&'a View, St
     }
 }
 
+/// The run's written library of a view. A cell that the pending list left out of it is read from
+/// the run's left-out library, which holds the same tables, so its model can still be checked.
 fn load_view(options: &Options, view: &str, cells: &[&str]) -> Result<View> {
-    let path = crate::run::library_path(&options.root, &options.run, view);
-    let library = kit::read_liberty(&path, cells)?;
+    let main = crate::run::library_path(&options.root, &options.run, view);
+    let left_out = crate::run::left_out_library_path(&options.root, &options.run, view);
+    let names = |path: &Path| -> Result<Vec<String>> {
+        if !path.exists() {
+            return Ok(Vec::new());
+        }
+        kit::liberty_cell_names(&read_text(path)?).with_context(|| format!("liberty file {}", path.display()))
+    };
+    let (in_main, in_left_out) = (names(&main)?, names(&left_out)?);
+    let mut library: Option<Library> = None;
+    for (path, held) in [(&main, &in_main), (&left_out, &in_left_out)] {
+        let wanted: Vec<&str> = cells.iter().copied().filter(|cell| held.iter().any(|name| name == cell)).filter(|cell| library.as_ref().map_or(true, |l| !l.cells.iter().any(|c| c.name == *cell))).collect();
+        if wanted.is_empty() {
+            continue;
+        }
+        let read = kit::read_liberty(path, &wanted)?;
+        let header = &read.header;
+        if (header.nom_voltage - VDD).abs() > 1e-9 || (header.nom_temperature - TEMPERATURE).abs() > 1e-9 {
+            bail!("{} is written at {} V, {} C, not {VDD} V, {TEMPERATURE} C", path.display(), header.nom_voltage, header.nom_temperature);
+        }
+        if !header.split_model {
+            bail!("{} does not set switching_power_split_model, which the load term needs", path.display());
+        }
+        match library.as_mut() {
+            Some(library) => library.cells.extend(read.cells),
+            None => library = Some(read),
+        }
+    }
+    let library = library.unwrap_or_default();
+    if let Some(missing) = cells.iter().find(|cell| !library.cells.iter().any(|c| c.name == **cell)) {
+        bail!("cell {missing} is in neither {} nor {}", main.display(), left_out.display());
+    }
+    let path = main;
     let header = &library.header;
-    if (header.nom_voltage - VDD).abs() > 1e-9 || (header.nom_temperature - TEMPERATURE).abs() > 1e-9 {
-        bail!(
-            "{} is written at {} V, {} C, not {VDD} V, {TEMPERATURE} C",
-            path.display(),
-            header.nom_voltage,
-            header.nom_temperature
-        );
-    }
-    if !header.split_model {
-        bail!(
-            "{} does not set switching_power_split_model, which the load term needs",
-            path.display()
-        );
-    }
     let levels = Levels::from_thresholds(&header.thresholds, VDD).with_context(|| format!("header of {}", path.display()))?;
     let netlist = match view {
         "plain" => options
@@ -790,6 +845,9 @@ pub struct Transient {
     pub full_ramp: f64,
     pub hold: f64,
     pub load_pf: Option<f64>,
+    /// every other output of the cell with its load (pF); an output deck traces them and counts the
+    /// ones that toggle, a hidden-power deck has none
+    pub other_outputs: Vec<(String, f64)>,
     pub method: Method,
     pub levels: Levels,
     pub measure: bool,
@@ -865,13 +923,17 @@ pub fn transient_deck(spec: &Transient) -> String {
     if let Some(load) = spec.load_pf {
         writeln!(out, "cout_{output} {output} 0 {load:e}p").unwrap();
     }
+    for (name, load) in &spec.other_outputs {
+        writeln!(out, "cout_{} {} 0 {load:e}p", node(name), node(name)).unwrap();
+    }
+    let traced: String = spec.other_outputs.iter().map(|(name, _)| format!(" v({})", node(name))).collect();
 
     // leakage after the edge, then the transient
     writeln!(out, ".control").unwrap();
     writeln!(out, "set numdgt=15").unwrap();
     writeln!(out, "option reltol=1e-6 abstol=1e-15").unwrap();
     writeln!(out, "op").unwrap();
-    writeln!(out, "print i(vrail_vpwr) i(vrail_vpb) v({output})").unwrap();
+    writeln!(out, "print i(vrail_vpwr) i(vrail_vpb) v({output}){traced}").unwrap();
     writeln!(out, "option reltol=1e-4 abstol=1e-13 chgtol=1e-16 method={}", spec.method.name()).unwrap();
     let step = seconds(spec.step());
     writeln!(out, "tran {step} {} 0 {step}", seconds(spec.stop())).unwrap();
@@ -911,7 +973,7 @@ pub fn transient_deck(spec: &Transient) -> String {
     }
     writeln!(out, "set wr_singlescale").unwrap();
     writeln!(out, "set wr_vecnames").unwrap();
-    writeln!(out, "wrdata {} i(vrail_vpwr) i(vrail_vpb) v({output}) v({pin})", spec.data).unwrap();
+    writeln!(out, "wrdata {} i(vrail_vpwr) i(vrail_vpb) v({output}) v({pin}){traced}", spec.data).unwrap();
     writeln!(out, ".endc").unwrap();
     writeln!(out, ".end").unwrap();
     out
@@ -929,6 +991,7 @@ pub struct Sweep {
     pub output: String,
     pub side: Vec<(String, bool)>,
     pub load_pf: f64,
+    pub other_outputs: Vec<(String, f64)>,
 }
 
 pub fn bias(step: usize) -> f64 {
@@ -946,6 +1009,9 @@ pub fn sweep_deck(spec: &Sweep) -> String {
     }
     let output = node(&spec.output);
     writeln!(out, "cout_{output} {output} 0 {:e}p", spec.load_pf).unwrap();
+    for (name, load) in &spec.other_outputs {
+        writeln!(out, "cout_{} {} 0 {load:e}p", node(name), node(name)).unwrap();
+    }
 
     writeln!(out, ".control").unwrap();
     writeln!(out, "set numdgt=15").unwrap();
@@ -959,8 +1025,8 @@ pub fn sweep_deck(spec: &Sweep) -> String {
     for step in 0..BIAS_STEPS {
         writeln!(out, "alter vpin_{pin} dc={:.9}", bias(step)).unwrap();
         writeln!(out, "ac lin 1 {AC_FREQUENCY:e} {AC_FREQUENCY:e}").unwrap();
-        writeln!(out, "let admittance_{step:02} = imag(i(vpin_{pin}))").unwrap();
-        writeln!(out, "print admittance_{step:02}").unwrap();
+        writeln!(out, "let admittance_{step:03} = imag(i(vpin_{pin}))").unwrap();
+        writeln!(out, "print admittance_{step:03}").unwrap();
     }
     writeln!(out, ".endc").unwrap();
     writeln!(out, ".end").unwrap();
@@ -1059,8 +1125,9 @@ impl Window {
     }
 }
 
-pub fn window(time: &[f64], current: &[f64], output: &[f64], start: f64, dc_current: f64, rail: f64, vdd: f64) -> Result<Window> {
-    if time.len() != current.len() || time.len() != output.len() {
+/// `outputs` holds each traced output with the rail it ends at.
+pub fn window(time: &[f64], current: &[f64], outputs: &[(&[f64], f64)], start: f64, dc_current: f64, vdd: f64) -> Result<Window> {
+    if current.len() != time.len() || outputs.iter().any(|(trace, _)| trace.len() != time.len()) {
         bail!("the traces differ in length");
     }
     let first = time.partition_point(|&t| t < start - 1e-15);
@@ -1076,7 +1143,7 @@ pub fn window(time: &[f64], current: &[f64], output: &[f64], start: f64, dc_curr
     let excess = |i: usize| (current[i] - dc_current).abs();
     let peak = (first..=last).map(excess).fold(0.0, f64::max);
     let tolerance = (PEAK_FRACTION * peak).max(CURRENT_FLOOR);
-    let busy = |i: usize| excess(i) > tolerance || (output[i] - rail).abs() > RAIL_FRACTION * vdd;
+    let busy = |i: usize| excess(i) > tolerance || outputs.iter().any(|(trace, rail)| (trace[i] - rail).abs() > RAIL_FRACTION * vdd);
     let end = match (first..=last).rev().find(|&i| busy(i)) {
         Some(i) => i + 1,
         None => first,
@@ -1118,6 +1185,8 @@ pub struct EdgeResult {
     pub dc_current: f64,
     pub rail: f64,
     pub output_edge: Option<Edge>,
+    /// outputs that toggle on the edge, the case's output first
+    pub toggled: Vec<String>,
     pub delay_ps: Option<f64>,
     pub transition_ps: Option<f64>,
     pub window: Window,
@@ -1125,32 +1194,54 @@ pub struct EdgeResult {
     pub samples: usize,
 }
 
+/// Energy (fJ) that the group of the first toggling output holds. The charge that the rising
+/// outputs store (C·VDD² each) comes off the supply energy, the rest is shared equally between the
+/// toggling outputs, and the group keeps its own output's ½·C·VDD², added on a rise and taken off
+/// on a fall. One output alone thus keeps the supply energy less ½·C·VDD² on either edge, and a
+/// hidden-power edge toggles none and keeps all.
+pub fn internal_energy_fj(supply_fj: f64, toggled: &[(f64, bool)]) -> f64 {
+    let Some(&(own_load, own_rises)) = toggled.first() else {
+        return supply_fj;
+    };
+    let stored: f64 = toggled.iter().filter(|(_, rises)| *rises).map(|(load, _)| load * VDD * VDD * 1e3).sum();
+    let own = 0.5 * own_load * VDD * VDD * 1e3;
+    (supply_fj - stored) / toggled.len() as f64 + if own_rises { own } else { -own }
+}
+
 pub fn read_transient(spec: &Transient, log: &str, data: &str) -> Result<EdgeResult> {
-    let output = node(&spec.output);
     let dc_current = printed(log, "i(vrail_vpwr)")? + printed(log, "i(vrail_vpb)")?;
-    let final_output = printed(log, &format!("v({output})"))?;
-    let rail = if final_output > VDD / 2.0 { VDD } else { 0.0 };
-    if (final_output - rail).abs() > RAIL_FRACTION * VDD {
-        bail!("the output settles at {final_output} V after the edge, away from either rail");
+    let outputs: Vec<(&str, Option<f64>)> = std::iter::once((spec.output.as_str(), spec.load_pf))
+        .chain(spec.other_outputs.iter().map(|(name, load)| (name.as_str(), Some(*load))))
+        .collect();
+    let mut finals = Vec::new();
+    for (name, _) in &outputs {
+        let level = printed(log, &format!("v({})", node(name)))?;
+        let rail = if level > VDD / 2.0 { VDD } else { 0.0 };
+        if (level - rail).abs() > RAIL_FRACTION * VDD {
+            bail!("{name} settles at {level} V after the edge, away from either rail");
+        }
+        finals.push((level, rail));
     }
+    let (final_output, rail) = finals[0];
 
     let pin = node(&spec.pin);
-    let names = [
-        "time",
-        "i(vrail_vpwr)",
-        "i(vrail_vpb)",
-        &format!("v({output})"),
-        &format!("v({pin})"),
+    let mut names = vec![
+        "time".to_string(),
+        "i(vrail_vpwr)".to_string(),
+        "i(vrail_vpb)".to_string(),
+        format!("v({pin})"),
     ];
+    names.extend(outputs.iter().map(|(name, _)| format!("v({})", node(name))));
+    let names: Vec<&str> = names.iter().map(String::as_str).collect();
     let columns = read_columns(data, &names)?;
-    let (time, output_trace) = (&columns[0], &columns[3]);
+    let (time, traces) = (&columns[0], &columns[4..]);
     let current: Vec<f64> = columns[1].iter().zip(&columns[2]).map(|(a, b)| a + b).collect();
     let end = *time.last().unwrap();
     if (end - spec.stop()).abs() > 1e-3 * spec.stop() {
         bail!("the transient ends at {end:e} s, not at {:e} s", spec.stop());
     }
 
-    let before = at_time(time, output_trace, spec.start());
+    let before = at_time(time, &traces[0], spec.start());
     let switched = (before - rail).abs() > VDD / 2.0;
     let output_edge = match (spec.measure, switched) {
         (true, true) => Some(if rail > 0.0 { Edge::Rise } else { Edge::Fall }),
@@ -1161,6 +1252,19 @@ pub fn read_transient(spec: &Transient, log: &str, data: &str) -> Result<EdgeRes
         (false, false) if (before - rail).abs() > 0.1 * VDD => bail!("the output is at {before} V before the edge, away from its rail"),
         (false, false) => None,
     };
+
+    // the other outputs count where they cross to the other rail, each in its own window rule
+    let mut toggled = if spec.measure { vec![0] } else { Vec::new() };
+    for index in 1..outputs.len() {
+        let (level, other_rail) = finals[index];
+        let before = at_time(time, &traces[index], spec.start());
+        let name = outputs[index].0;
+        if (before - other_rail).abs() > VDD / 2.0 {
+            toggled.push(index);
+        } else if (before - other_rail).abs() > 0.1 * VDD {
+            bail!("{name} is at {before} V before the edge and {level} V after it, so it moves without crossing");
+        }
+    }
 
     let (delay_ps, transition_ps) = match output_edge {
         Some(edge) => {
@@ -1180,18 +1284,20 @@ pub fn read_transient(spec: &Transient, log: &str, data: &str) -> Result<EdgeRes
         None => (None, None),
     };
 
-    let window = window(time, &current, output_trace, spec.start(), dc_current, rail, VDD)?;
-    let load_term = spec
-        .load_pf
-        .filter(|_| spec.measure)
-        .map_or(0.0, |load| 0.5 * load * VDD * VDD * 1e3);
+    // a hidden-power deck holds its one output at its rail
+    let held = [(traces[0].as_slice(), rail)];
+    let settling: Vec<(&[f64], f64)> = toggled.iter().map(|&index| (traces[index].as_slice(), finals[index].1)).collect();
+    let watched = if spec.measure { settling.as_slice() } else { &held[..] };
+    let window = window(time, &current, watched, spec.start(), dc_current, VDD)?;
+    let loads: Vec<(f64, bool)> = toggled.iter().map(|&index| (outputs[index].1.unwrap_or(0.0), finals[index].1 > 0.0)).collect();
     Ok(EdgeResult {
         dc_current,
         rail,
         output_edge,
+        toggled: toggled.iter().map(|&index| outputs[index].0.to_string()).collect(),
         delay_ps,
         transition_ps,
-        energy_fj: window.energy_fj(VDD) - load_term,
+        energy_fj: internal_energy_fj(window.energy_fj(VDD), &loads),
         window,
         samples: time.len(),
     })
@@ -1217,7 +1323,7 @@ pub fn trapezoid_mean(values: &[f64]) -> f64 {
 pub fn read_sweep(log: &str) -> Result<SweepResult> {
     let mut capacitance_ff = Vec::with_capacity(BIAS_STEPS);
     for step in 0..BIAS_STEPS {
-        let imaginary = printed(log, &format!("admittance_{step:02}"))?;
+        let imaginary = printed(log, &format!("admittance_{step:03}"))?;
         capacitance_ff.push(-imaginary / (2.0 * std::f64::consts::PI * AC_FREQUENCY) * 1e15);
     }
     Ok(SweepResult {
@@ -1241,8 +1347,19 @@ fn same_value(a: f64, b: f64) -> bool {
     (a - b).abs() <= 1e-6 * a.abs().max(b.abs())
 }
 
-/// The one row of points.csv at a point and input edge; every column of the current format must be present.
-pub fn find_charge(text: &str, view: &str, cell: &str, input: &str, side: &str, slew: f64, load: f64, edge: Edge) -> Result<ChargeRow> {
+/// The one row of points.csv at a point, timed output and input edge; every column of the current format
+/// must be present.
+pub fn find_charge(
+    text: &str,
+    view: &str,
+    cell: &str,
+    input: &str,
+    output: &str,
+    side: &str,
+    slew: f64,
+    load: f64,
+    edge: Edge,
+) -> Result<ChargeRow> {
     let mut reader = csv::Reader::from_reader(text.as_bytes());
     let header = reader.headers().context("points.csv has no header")?.clone();
     let missing: Vec<&str> = crate::execute::POINTS_HEADER
@@ -1273,6 +1390,7 @@ pub fn find_charge(text: &str, view: &str, cell: &str, input: &str, side: &str, 
         if text("view") != view
             || text("cell") != cell
             || text("input") != input
+            || text("output") != output
             || text("side") != side
             || text("input_edge") != edge.name()
         {
@@ -1290,11 +1408,11 @@ pub fn find_charge(text: &str, view: &str, cell: &str, input: &str, side: &str, 
     match found.len() {
         1 => Ok(found.remove(0)),
         0 => bail!(
-            "points.csv has no row {view} {cell} {input} [{side}] {} at {slew} ns, {load} pF",
+            "points.csv has no row {view} {cell} {input} to {output} [{side}] {} at {slew} ns, {load} pF",
             edge.name()
         ),
         count => bail!(
-            "points.csv has {count} rows {view} {cell} {input} [{side}] {} at {slew} ns, {load} pF",
+            "points.csv has {count} rows {view} {cell} {input} to {output} [{side}] {} at {slew} ns, {load} pF",
             edge.name()
         ),
     }
@@ -1472,6 +1590,10 @@ fn prepare_point(point: &Point, view: &View, models: &Path) -> Result<Vec<(bool,
     }
     let netlist = netlist_of(view, &point.view, &point.cell);
     let ports = read_ports(&netlist, cell)?;
+    let others = match point.kind {
+        Kind::Output => other_outputs(cell, &point.output, &point.pin)?,
+        Kind::Hidden { .. } => Vec::new(),
+    };
     let case = point
         .states
         .iter()
@@ -1505,6 +1627,7 @@ fn prepare_point(point: &Point, view: &View, models: &Path) -> Result<Vec<(bool,
             full_ramp,
             hold: full_ramp + BASE_HOLD,
             load_pf: point.load,
+            other_outputs: others.clone(),
             method: point.method,
             levels: view.levels.clone(),
             measure: point.kind == Kind::Output,
@@ -1537,6 +1660,7 @@ fn prepare_sweep(point: &CapacitancePoint, view: &View, models: &Path) -> Result
         output: point.output.clone(),
         side: point.state.clone(),
         load_pf: load,
+        other_outputs: other_outputs(cell, &point.output, &point.pin)?,
     };
     Ok((spec, (slew, load)))
 }
@@ -2030,11 +2154,13 @@ fn capacitance_items(
         Err(error) => return fail_all(error.clone()),
     };
     let (slew, load) = sweep.grid;
+    // a held state is a hidden-power point, whose rows name no timed output
+    let timed = if point.held { "" } else { point.output.as_str() };
     names
         .into_iter()
         .map(|(edge, name)| {
             let name = format!("{name} at {slew} ns, {load} pF");
-            match find_charge(text, &point.view, &point.cell, &point.pin, &side, slew, load, edge) {
+            match find_charge(text, &point.view, &point.cell, &point.pin, timed, &side, slew, load, edge) {
                 Ok(row) => Item::compared(
                     name,
                     "fF",
@@ -2139,8 +2265,8 @@ fn report(summary: &Summary, accuracy: &Accuracy, items: &[Item], cases: &Cases,
     }
 
     writeln!(out, "\n## Transient decks\n").unwrap();
-    writeln!(out, "| deck | point | slew (ns) | load (pF) | method | holds (ns) | I_dc (nA) | peak (uA) | window (ns) | energy (fJ) | delay (ps) | transition (ps) |").unwrap();
-    writeln!(out, "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |").unwrap();
+    writeln!(out, "| deck | point | slew (ns) | load (pF) | method | holds (ns) | I_dc (nA) | peak (uA) | window (ns) | toggling outputs | energy (fJ) | delay (ps) | transition (ps) |").unwrap();
+    writeln!(out, "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |").unwrap();
     for run in edges {
         let point = &cases.points[run.point];
         let holds: Vec<String> = run.holds.iter().map(|hold| format!("{:.2}", hold * 1e9)).collect();
@@ -2157,17 +2283,18 @@ fn report(summary: &Summary, accuracy: &Accuracy, items: &[Item], cases: &Cases,
         match &run.result {
             Some(Ok(result)) => writeln!(
                 out,
-                "{common} {:.4} | {:.2} | {:.3} | {:.3} | {} | {} |",
+                "{common} {:.4} | {:.2} | {:.3} | {} | {:.3} | {} | {} |",
                 result.dc_current * 1e9,
                 result.window.peak * 1e6,
                 (result.window.end - result.window.start) * 1e9,
+                if result.toggled.is_empty() { "-".to_string() } else { result.toggled.join(", ") },
                 result.energy_fj,
                 result.delay_ps.map_or("-".to_string(), figure),
                 result.transition_ps.map_or("-".to_string(), figure)
             )
             .unwrap(),
-            Some(Err(error)) => writeln!(out, "{common} failed: {} | | | | | |", error.replace('|', "/")).unwrap(),
-            None => writeln!(out, "{common} not run | | | | | |").unwrap(),
+            Some(Err(error)) => writeln!(out, "{common} failed: {} | | | | | | |", error.replace('|', "/")).unwrap(),
+            None => writeln!(out, "{common} not run | | | | | | |").unwrap(),
         }
     }
 
@@ -2217,6 +2344,7 @@ fn report(summary: &Summary, accuracy: &Accuracy, items: &[Item], cases: &Cases,
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::model::Power;
 
     fn grid(count: usize, step: f64) -> Vec<f64> {
         (0..count).map(|i| i as f64 * step).collect()
@@ -2249,13 +2377,13 @@ mod tests {
     fn output_just_inside_and_past_the_rail_band() {
         let inside = VDD - 0.999e-3 * VDD;
         let (time, current, output) = trace(0.0, inside, 300, 400);
-        let found = window(&time, &current, &output, 0.0, -2e-12, VDD, VDD).unwrap();
+        let found = window(&time, &current, &[(&output, VDD)], 0.0, -2e-12, VDD).unwrap();
         close(found.end, 20.0e-9, 1e-9);
         assert!(found.closed);
 
         let past = VDD - 1.001e-3 * VDD;
         let (time, current, output) = trace(0.0, past, 300, 400);
-        let found = window(&time, &current, &output, 0.0, -2e-12, VDD, VDD).unwrap();
+        let found = window(&time, &current, &[(&output, VDD)], 0.0, -2e-12, VDD).unwrap();
         close(found.end, 40.0e-9, 1e-9);
     }
 
@@ -2263,12 +2391,12 @@ mod tests {
     fn current_just_inside_and_past_the_tolerance() {
         // peak 1 mA gives a 1 uA tolerance
         let (time, current, output) = trace(0.999e-6, VDD, 300, 400);
-        let found = window(&time, &current, &output, 0.0, -2e-12, VDD, VDD).unwrap();
+        let found = window(&time, &current, &[(&output, VDD)], 0.0, -2e-12, VDD).unwrap();
         close(found.tolerance, 1e-6, 1e-9);
         close(found.end, 20.0e-9, 1e-9);
 
         let (time, current, output) = trace(1.001e-6, VDD, 300, 400);
-        let found = window(&time, &current, &output, 0.0, -2e-12, VDD, VDD).unwrap();
+        let found = window(&time, &current, &[(&output, VDD)], 0.0, -2e-12, VDD).unwrap();
         close(found.end, 40.0e-9, 1e-9);
     }
 
@@ -2279,12 +2407,12 @@ mod tests {
         let mut current = vec![0.0; time.len()];
         current[10] = -1e-6;
         current[500] = 9.9e-9;
-        let found = window(&time, &current, &output, 0.0, 0.0, VDD, VDD).unwrap();
+        let found = window(&time, &current, &[(&output, VDD)], 0.0, 0.0, VDD).unwrap();
         close(found.tolerance, CURRENT_FLOOR, 1e-12);
         close(found.end, 1.1e-9, 1e-9);
 
         current[500] = 10.1e-9;
-        let found = window(&time, &current, &output, 0.0, 0.0, VDD, VDD).unwrap();
+        let found = window(&time, &current, &[(&output, VDD)], 0.0, 0.0, VDD).unwrap();
         close(found.end, 50.1e-9, 1e-9);
     }
 
@@ -2292,13 +2420,13 @@ mod tests {
     fn a_window_without_a_quiet_tenth_is_open() {
         // span 100 ns; busy until 89.4 ns leaves 10.5 ns quiet, until 90.4 ns leaves 9.5 ns
         let (time, current, output) = trace(1e-5, VDD, 300, 895);
-        let found = window(&time, &current, &output, 0.0, -2e-12, VDD, VDD).unwrap();
+        let found = window(&time, &current, &[(&output, VDD)], 0.0, -2e-12, VDD).unwrap();
         assert!(found.closed, "{found:?}");
         let (time, current, output) = trace(1e-5, VDD, 300, 905);
-        let found = window(&time, &current, &output, 0.0, -2e-12, VDD, VDD).unwrap();
+        let found = window(&time, &current, &[(&output, VDD)], 0.0, -2e-12, VDD).unwrap();
         assert!(!found.closed, "{found:?}");
         let (time, current, output) = trace(1e-5, VDD, 300, 1001);
-        let found = window(&time, &current, &output, 0.0, -2e-12, VDD, VDD).unwrap();
+        let found = window(&time, &current, &[(&output, VDD)], 0.0, -2e-12, VDD).unwrap();
         assert!(!found.closed);
         close(found.end, 100e-9, 1e-9);
     }
@@ -2306,7 +2434,7 @@ mod tests {
     #[test]
     fn a_start_after_the_last_sample_fails() {
         let (time, current, output) = trace(0.0, VDD, 0, 0);
-        let error = window(&time, &current, &output, 200e-9, 0.0, VDD, VDD).unwrap_err();
+        let error = window(&time, &current, &[(&output, VDD)], 200e-9, 0.0, VDD).unwrap_err();
         assert!(error.to_string().contains("no sample"), "{error}");
     }
 
@@ -2318,7 +2446,7 @@ mod tests {
         let time = grid(20001, 0.1e-12);
         let current: Vec<f64> = time.iter().map(|t| leakage - VDD / resistance * (-t / tau).exp()).collect();
         let output: Vec<f64> = time.iter().map(|t| VDD * (1.0 - (-t / tau).exp())).collect();
-        let found = window(&time, &current, &output, 0.0, leakage, VDD, VDD).unwrap();
+        let found = window(&time, &current, &[(&output, VDD)], 0.0, leakage, VDD).unwrap();
         // the window ends once the output is within 0.1 % of VDD, so the last 0.1 % of C*VDD^2 is left out
         close(found.energy_fj(VDD), capacitance * VDD * VDD * 1e15, 1.5e-3);
         close(found.end, tau * 1e3f64.ln(), 1e-3);
@@ -2330,7 +2458,7 @@ mod tests {
         let time = vec![0.0, 1e-9, 2e-9, 3e-9, 100e-9];
         let current = vec![-1e-3, -1e-3, -1e-3, 0.0, 0.0];
         let output = vec![VDD; 5];
-        let found = window(&time, &current, &output, 0.5e-9, 0.0, VDD, VDD).unwrap();
+        let found = window(&time, &current, &[(&output, VDD)], 0.5e-9, 0.0, VDD).unwrap();
         // 1.5 ns at 1 mA plus half of the last 1 ns ramp
         close(found.charge, -2.0e-12, 1e-9);
     }
@@ -2582,6 +2710,7 @@ transition_rise     =  1.909891e-10 targ=  1.188642e-08 trig=  1.169543e-08\n";
             full_ramp: levels.full_ramp(1.5, Edge::Fall, VDD),
             hold: 2.5e-9 + BASE_HOLD,
             load_pf: Some(0.0005),
+            other_outputs: Vec::new(),
             method: Method::Gear,
             levels,
             measure,
@@ -2900,10 +3029,10 @@ transition_rise     =  1.909891e-10 targ=  1.188642e-08 trig=  1.169543e-08\n";
         assert!(written(Some(&broken), "cell_rise", 0.2, 0.006).is_err());
     }
 
-    const POINTS: &str = "view,cell,input,side,slew_ns,load_pf,input_edge,energy_measure_pj,energy_stream_pj,bias_pj,ground_charge_pc,input_charge_pc,tail_pc,window_ns,outputs
-plain,sky130_fd_sc_hd__nor4b_4,A,\"B=1,C=0,D_N=1\",1.500000e0,5.000000e-4,rise,1,1,0,0,1.303190e-2,0,3,
-plain,sky130_fd_sc_hd__nor4b_4,A,\"B=1,C=0,D_N=1\",1.500000e0,5.000000e-4,fall,1,1,0,0,-1.303190e-2,0,3,
-plain,sky130_fd_sc_hd__nor4b_4,A,\"B=1,C=0,D_N=1\",6.507430e-1,5.000000e-4,fall,1,1,0,0,-1.2e-2,0,3,
+    const POINTS: &str = "view,cell,input,output,side,slew_ns,load_pf,input_edge,energy_measure_pj,energy_stream_pj,bias_pj,ground_charge_pc,input_charge_pc,tail_pc,window_ns,outputs
+plain,sky130_fd_sc_hd__nor4b_4,A,Y,\"B=1,C=0,D_N=1\",1.500000e0,5.000000e-4,rise,1,1,0,0,1.303190e-2,0,3,
+plain,sky130_fd_sc_hd__nor4b_4,A,Y,\"B=1,C=0,D_N=1\",1.500000e0,5.000000e-4,fall,1,1,0,0,-1.303190e-2,0,3,
+plain,sky130_fd_sc_hd__nor4b_4,A,Y,\"B=1,C=0,D_N=1\",6.507430e-1,5.000000e-4,fall,1,1,0,0,-1.2e-2,0,3,
 ";
 
     #[test]
@@ -2913,6 +3042,7 @@ plain,sky130_fd_sc_hd__nor4b_4,A,\"B=1,C=0,D_N=1\",6.507430e-1,5.000000e-4,fall,
             "plain",
             "sky130_fd_sc_hd__nor4b_4",
             "A",
+            "Y",
             "B=1,C=0,D_N=1",
             1.5,
             0.0005,
@@ -2925,6 +3055,7 @@ plain,sky130_fd_sc_hd__nor4b_4,A,\"B=1,C=0,D_N=1\",6.507430e-1,5.000000e-4,fall,
             "plain",
             "sky130_fd_sc_hd__nor4b_4",
             "A",
+            "Y",
             "B=1,C=0,D_N=1",
             1.5,
             0.0005,
@@ -2941,6 +3072,7 @@ plain,sky130_fd_sc_hd__nor4b_4,A,\"B=1,C=0,D_N=1\",6.507430e-1,5.000000e-4,fall,
             "plain",
             "sky130_fd_sc_hd__nor4b_4",
             "A",
+            "Y",
             "B=0,C=0,D_N=1",
             1.5,
             0.0005,
@@ -2954,6 +3086,7 @@ plain,sky130_fd_sc_hd__nor4b_4,A,\"B=1,C=0,D_N=1\",6.507430e-1,5.000000e-4,fall,
             "plain",
             "sky130_fd_sc_hd__nor4b_4",
             "A",
+            "Y",
             "B=1,C=0,D_N=1",
             1.5,
             0.0005,
@@ -2967,6 +3100,7 @@ plain,sky130_fd_sc_hd__nor4b_4,A,\"B=1,C=0,D_N=1\",6.507430e-1,5.000000e-4,fall,
             "plain",
             "sky130_fd_sc_hd__nor4b_4",
             "A",
+            "Y",
             "B=1,C=0,D_N=1",
             1.5,
             0.0005,
@@ -2980,6 +3114,7 @@ plain,sky130_fd_sc_hd__nor4b_4,A,\"B=1,C=0,D_N=1\",6.507430e-1,5.000000e-4,fall,
             "plain",
             "sky130_fd_sc_hd__nor4b_4",
             "A",
+            "Y",
             "B=1,C=0,D_N=1",
             1.5,
             0.0005,
@@ -2990,6 +3125,197 @@ plain,sky130_fd_sc_hd__nor4b_4,A,\"B=1,C=0,D_N=1\",6.507430e-1,5.000000e-4,fall,
     }
 
     #[test]
+    fn the_latest_output_closes_the_window_in_either_order() {
+        let (time, current, early) = trace(0.0, VDD, 0, 0);
+        let mut late = vec![VDD; time.len()];
+        for value in late.iter_mut().take(400) {
+            *value = 0.0;
+        }
+        let falling: Vec<f64> = late.iter().map(|level| VDD - level).collect();
+        for outputs in [[(&early[..], VDD), (&falling[..], 0.0)], [(&falling[..], 0.0), (&early[..], VDD)]] {
+            let found = window(&time, &current, &outputs, 0.0, -2e-12, VDD).unwrap();
+            close(found.end, 40.0e-9, 1e-9);
+        }
+        let found = window(&time, &current, &[(&early[..], VDD)], 0.0, -2e-12, VDD).unwrap();
+        close(found.end, 20.0e-9, 1e-9);
+        let short = &falling[..10];
+        assert!(window(&time, &current, &[(&early[..], VDD), (short, 0.0)], 0.0, -2e-12, VDD).is_err());
+    }
+
+    #[test]
+    fn two_toggling_outputs_share_the_energy() {
+        // 180 fJ from the supply, 10 fF on the timed output and 4 fF on the other
+        close(internal_energy_fj(180.0, &[(0.01, true)]), 180.0 - 16.2, 1e-12);
+        close(internal_energy_fj(180.0, &[(0.01, false)]), 180.0 - 16.2, 1e-12);
+        // the rising 10 fF stores 32.4 fJ: (180 - 32.4) / 2 + 16.2 on its own group
+        close(internal_energy_fj(180.0, &[(0.01, true), (0.004, false)]), 90.0, 1e-12);
+        // and the falling 4 fF group of the same supply energy: (180 - 32.4) / 2 - 6.48
+        close(internal_energy_fj(180.0, &[(0.004, false), (0.01, true)]), 67.32, 1e-12);
+        // both rising store 45.36 fJ
+        close(internal_energy_fj(180.0, &[(0.01, true), (0.004, true)]), 83.52, 1e-12);
+        close(internal_energy_fj(180.0, &[]), 180.0, 1e-12);
+    }
+
+    fn adder_spec() -> Transient {
+        Transient {
+            cell: "sky130_fd_sc_hd__fa_1".into(),
+            ports: ["A", "B", "CIN", "VGND", "VNB", "VPB", "VPWR", "COUT", "SUM"].map(String::from).to_vec(),
+            output: "SUM".into(),
+            side: vec![("B".into(), false), ("CIN".into(), true)],
+            load_pf: Some(0.01),
+            other_outputs: vec![("COUT".into(), 0.004)],
+            ..spec(true)
+        }
+    }
+
+    fn adder_log(cout: f64) -> String {
+        LOG.replace("v(y) = 1.799999991667340e+00", &format!("v(sum) = 1.8\nv(cout) = {cout}"))
+    }
+
+    // as settled_data, with SUM from `sum` and COUT moving from `cout.0` to `cout.1` at `cout.2` after the start
+    fn adder_data(spec: &Transient, sum: (f64, f64), cout: (f64, f64, f64)) -> String {
+        let (start, stop) = (spec.start(), spec.stop());
+        let mut times: Vec<f64> = (0..=2000).map(|i| stop * i as f64 / 2000.0).collect();
+        times.extend([start, start + 0.2e-9, start + 1e-9, start + 1.001e-9, start + cout.2]);
+        times.sort_by(f64::total_cmp);
+        times.dedup();
+        let mut data = String::from(" time i(vrail_vpwr) i(vrail_vpb) v(sum) v(a) v(cout)\n");
+        for t in times {
+            let sum = if t < start + 0.2e-9 { sum.0 } else { sum.1 };
+            let cout = if t < start + cout.2 { cout.0 } else { cout.1 };
+            let current = if (start..=start + 1e-9).contains(&t) { -1e-4 } else { -2e-12 };
+            writeln!(data, " {t:e} {current:e} -1.5e-12 {sum} 0 {cout}").unwrap();
+        }
+        data
+    }
+
+    #[test]
+    fn the_adder_deck_loads_and_traces_both_outputs() {
+        let deck = transient_deck(&adder_spec());
+        assert!(deck.contains("cout_sum sum 0 1e-2p\ncout_cout cout 0 4e-3p\n"), "{deck}");
+        assert!(deck.contains("print i(vrail_vpwr) i(vrail_vpb) v(sum) v(cout)\n"), "{deck}");
+        assert!(deck.contains("wrdata deck.dat i(vrail_vpwr) i(vrail_vpb) v(sum) v(a) v(cout)\n"), "{deck}");
+        assert!(deck.contains("targ v(sum) val=0.900000"), "{deck}");
+        assert!(!deck.contains("targ v(cout)"), "{deck}");
+    }
+
+    #[test]
+    fn an_edge_of_both_adder_outputs_is_split_in_halves() {
+        let spec = adder_spec();
+        let both = read_transient(&spec, &adder_log(0.0), &adder_data(&spec, (0.0, VDD), (VDD, 0.0, 0.5e-9))).unwrap();
+        assert_eq!(both.toggled, ["SUM", "COUT"]);
+        assert_eq!(both.output_edge, Some(Edge::Rise));
+        close(both.energy_fj, 90.0, 1e-3);
+        close(both.window.end - both.window.start, 1.001e-9, 1e-6);
+
+        let sum_only = read_transient(&spec, &adder_log(VDD), &adder_data(&spec, (0.0, VDD), (VDD, VDD, 0.5e-9))).unwrap();
+        assert_eq!(sum_only.toggled, ["SUM"]);
+        close(sum_only.energy_fj, 180.0 - 16.2, 1e-3);
+
+        // COUT settles 5 ns after the start, so it holds the window open
+        let late = read_transient(&spec, &adder_log(0.0), &adder_data(&spec, (0.0, VDD), (VDD, 0.0, 5e-9))).unwrap();
+        close(late.window.end - late.window.start, 5e-9, 1e-6);
+    }
+
+    #[test]
+    fn a_bad_second_output_fails_the_adder_deck() {
+        let spec = adder_spec();
+        let data = adder_data(&spec, (0.0, VDD), (VDD, 0.0, 0.5e-9));
+        let failure = |log: &str, data: &str| format!("{:#}", read_transient(&spec, log, data).unwrap_err());
+
+        let error = failure(&adder_log(0.0), &data.replace("v(cout)", "v(co)"));
+        assert!(error.contains("no column v(cout)"), "{error}");
+        let garbled = data.replacen(" 0 1.8\n", " 0 1.8x\n", 1);
+        assert_ne!(garbled, data);
+        assert!(failure(&adder_log(0.0), &garbled).contains("v(cout) = \"1.8x\" is not a number"));
+        let short: String = data.lines().map(|line| format!("{}\n", line.rsplit_once(' ').unwrap().0)).collect();
+        assert!(failure(&adder_log(0.0), &short).contains("no column v(cout)"));
+        let error = failure(&LOG.replace("v(y)", "v(sum)"), &data);
+        assert!(error.contains("v(cout) is missing"), "{error}");
+        let error = failure(&adder_log(0.02), &data);
+        assert!(error.contains("COUT settles at 0.02 V"), "{error}");
+
+        // 0.19 V before the edge and 0 V after it moves COUT without a crossing
+        let error = failure(&adder_log(0.0), &adder_data(&spec, (0.0, VDD), (0.19, 0.0, 0.5e-9)));
+        assert!(error.contains("COUT is at 0.19 V before the edge and 0 V after it"), "{error}");
+        let near = read_transient(&spec, &adder_log(0.0), &adder_data(&spec, (0.0, VDD), (0.17, 0.0, 0.5e-9))).unwrap();
+        assert_eq!(near.toggled, ["SUM"]);
+    }
+
+    fn table(loads: &[f64]) -> Option<Table> {
+        Some(Table {
+            template: "t".into(),
+            index_1: vec![0.1],
+            index_2: loads.to_vec(),
+            values: vec![0.0; loads.len()],
+        })
+    }
+
+    #[test]
+    fn the_other_output_takes_its_smallest_load() {
+        let timing = |related: &str, loads: &[f64]| Timing {
+            related_pin: related.into(),
+            cell_rise: table(loads),
+            ..Timing::default()
+        };
+        let power = |related: &str, loads: &[f64]| Power {
+            related_pin: Some(related.into()),
+            fall_power: table(loads),
+            ..Power::default()
+        };
+        let pin = |timing: Vec<Timing>, power: Vec<Power>| Pin {
+            name: "COUT".into(),
+            direction: "output".into(),
+            timing,
+            power,
+            ..Pin::default()
+        };
+        let timed_first = pin(vec![timing("A", &[0.0008, 0.01])], vec![power("A", &[0.0005, 0.01])]);
+        let power_first = pin(vec![timing("A", &[0.0005, 0.01])], vec![power("A", &[0.0008, 0.01])]);
+        for output in [&timed_first, &power_first] {
+            close(smallest_load(output, "A").unwrap(), 0.0005, 1e-12);
+        }
+        let other_pin = pin(vec![timing("A", &[0.0008]), timing("B", &[0.0002])], vec![power("B", &[0.0001])]);
+        close(smallest_load(&other_pin, "A").unwrap(), 0.0008, 1e-12);
+
+        let error = smallest_load(&other_pin, "CIN").unwrap_err().to_string();
+        assert!(error.contains("no load index of CIN to COUT"), "{error}");
+        for bad in [0.0, -0.0005, f64::NAN] {
+            let error = smallest_load(&pin(vec![timing("A", &[bad, 0.01])], vec![]), "A").unwrap_err().to_string();
+            assert!(error.contains("not positive"), "{error}");
+        }
+    }
+
+    const ADDER_POINTS: &str = "view,cell,input,output,side,slew_ns,load_pf,input_edge,energy_measure_pj,energy_stream_pj,bias_pj,ground_charge_pc,input_charge_pc,tail_pc,window_ns,outputs
+plain,sky130_fd_sc_hd__fa_1,A,COUT,\"B=0,CIN=1\",1.500000e0,5.000000e-4,rise,1,1,0,0,1.0e-2,0,3,
+plain,sky130_fd_sc_hd__fa_1,A,SUM,\"B=0,CIN=1\",1.500000e0,5.000000e-4,rise,1,1,0,0,1.1e-2,0,3,
+plain,sky130_fd_sc_hd__fa_1,A,,\"B=0,CIN=1\",1.500000e0,5.000000e-4,rise,1,1,0,0,1.2e-2,0,3,
+";
+
+    #[test]
+    fn the_rows_of_two_timed_outputs_are_told_apart() {
+        let charge = |output: &str| {
+            find_charge(ADDER_POINTS, "plain", "sky130_fd_sc_hd__fa_1", "A", output, "B=0,CIN=1", 1.5, 0.0005, Edge::Rise)
+        };
+        close(charge("SUM").unwrap().input_charge_pc, 1.1e-2, 1e-12);
+        close(charge("COUT").unwrap().input_charge_pc, 1.0e-2, 1e-12);
+        assert!(charge("X").unwrap_err().to_string().contains("no row plain sky130_fd_sc_hd__fa_1 A to X"));
+        let error = find_charge(
+            &ADDER_POINTS.replace(",output,", ","),
+            "plain",
+            "sky130_fd_sc_hd__fa_1",
+            "A",
+            "SUM",
+            "B=0,CIN=1",
+            1.5,
+            0.0005,
+            Edge::Rise,
+        )
+        .unwrap_err();
+        assert!(error.to_string().contains("no column output"), "{error}");
+    }
+
+    #[test]
     fn admittance_sweeps_are_averaged() {
         // C(v) rising linearly from 6 fF to 10 fF has a mean of 8 fF
         let mut log = String::from("output_low = 1.8\noutput_high = 0\n");
@@ -2997,15 +3323,15 @@ plain,sky130_fd_sc_hd__nor4b_4,A,\"B=1,C=0,D_N=1\",6.507430e-1,5.000000e-4,fall,
             let capacitance = 6e-15 + 4e-15 * bias(step) / VDD;
             writeln!(
                 log,
-                "admittance_{step:02} = {:e}",
+                "admittance_{step:03} = {:e}",
                 -capacitance * 2.0 * std::f64::consts::PI * AC_FREQUENCY
             )
             .unwrap();
         }
         let result = read_sweep(&log).unwrap();
         close(result.mean_ff, 8.0, 1e-9);
-        let error = read_sweep(&log.replace("admittance_17", "admittance_x")).unwrap_err();
-        assert!(error.to_string().contains("admittance_17 is missing"), "{error}");
+        let error = read_sweep(&log.replace("admittance_017", "admittance_x")).unwrap_err();
+        assert!(error.to_string().contains("admittance_017 is missing"), "{error}");
         assert!(trapezoid_mean(&[1.0]).is_nan());
     }
 
@@ -3018,17 +3344,19 @@ plain,sky130_fd_sc_hd__nor4b_4,A,\"B=1,C=0,D_N=1\",6.507430e-1,5.000000e-4,fall,
             .map(|point| (point.states.len() + point.other_states.len()) * point.edges.len())
             .sum();
         // each deck loads the models again, so the set stays small
-        assert!((40..=80).contains(&decks), "{decks} transient decks");
+        assert!((40..=90).contains(&decks), "{decks} transient decks");
         let cells = [
             "sky130_fd_sc_hd__nor4b_4",
             "sky130_fd_sc_hd__a2bb2o_1",
             "sky130_fd_sc_hd__mux2i_2",
             "sky130_fd_sc_hd__xnor3_1",
+            "sky130_fd_sc_hd__fa_1",
         ];
         for view in VIEWS {
             for cell in cells {
-                // every input change of xnor3_1 switches X, so it has no hidden or held state
-                let toggles_always = cell == "sky130_fd_sc_hd__xnor3_1";
+                // every input change of xnor3_1 switches X and of fa_1 switches SUM, so neither has a
+                // hidden or held state
+                let toggles_always = ["sky130_fd_sc_hd__xnor3_1", "sky130_fd_sc_hd__fa_1"].contains(&cell);
                 let here = |point: &&Point| point.view == view && point.cell == cell && point.edges.len() == 2;
                 assert!(
                     cases.points.iter().filter(here).any(|point| point.kind == Kind::Output),
@@ -3060,6 +3388,15 @@ plain,sky130_fd_sc_hd__nor4b_4,A,\"B=1,C=0,D_N=1\",6.507430e-1,5.000000e-4,fall,
                 .map(|state| state.iter().filter(|(_, level)| *level).count() == 1)
                 .collect();
             assert_eq!(senses.len(), 2, "{view} xnor3_1 has cases of one sense only");
+
+            // COUT toggles with SUM where the two other inputs of fa_1 differ
+            let both_outputs = cases
+                .points
+                .iter()
+                .filter(|point| point.view == view && point.cell == "sky130_fd_sc_hd__fa_1" && point.kind == Kind::Output)
+                .flat_map(|point| point.states.iter().chain(&point.other_states))
+                .any(|state| state.len() == 2 && state[0].1 != state[1].1);
+            assert!(both_outputs, "{view} fa_1 has no edge of both outputs");
             for point in cases
                 .points
                 .iter()
@@ -3095,6 +3432,42 @@ plain,sky130_fd_sc_hd__nor4b_4,A,\"B=1,C=0,D_N=1\",6.507430e-1,5.000000e-4,fall,
         );
         options.workers = 0;
         assert!(main(&options).unwrap_err().to_string().contains("--jobs 0"));
+    }
+
+    #[test]
+    fn a_left_out_cell_is_read_from_the_left_out_library() {
+        let project = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+        let root = std::env::temp_dir().join(format!("zapcorn_independent_left_out_{}", std::process::id()));
+        let options = Options {
+            root: root.clone(),
+            output: root.clone(),
+            run: "probe".into(),
+            workers: 1,
+            cases: project.join("tests/cases/independent.toml"),
+            accuracy: project.join("spec/accuracy.toml"),
+            pdk_root: PathBuf::from("/nokit"),
+            ngspice: PathBuf::from("ngspice"),
+        };
+        let library = "tt_025C_1v80/zapcorn_sky130_fd_sc_hd__tt_025C_1v80.lib";
+        let place = |from: &str, to: PathBuf| {
+            std::fs::create_dir_all(to.parent().unwrap()).unwrap();
+            std::fs::copy(project.join(from).join(library), to).unwrap();
+        };
+        // the sample holds nor4b_4 alone and the release every cell, so xnor3_1 is only left out
+        place("doc/results/sample/plain", crate::run::library_path(&root, "probe", "plain"));
+        place("doc/results/release/plain", crate::run::left_out_library_path(&root, "probe", "plain"));
+
+        let view = load_view(&options, "plain", &["sky130_fd_sc_hd__xnor3_1", "sky130_fd_sc_hd__nor4b_4"]).unwrap();
+        let names: Vec<&str> = view.library.cells.iter().map(|cell| cell.name.as_str()).collect();
+        assert_eq!(names, ["sky130_fd_sc_hd__nor4b_4", "sky130_fd_sc_hd__xnor3_1"]);
+        let error = format!("{:#}", load_view(&options, "plain", &["sky130_fd_sc_hd__fa_2"]).err().unwrap());
+        assert!(error.contains("cell sky130_fd_sc_hd__fa_2 is in neither"), "{error}");
+
+        // with no left-out library a cell that is not in the main one fails
+        std::fs::remove_file(crate::run::left_out_library_path(&root, "probe", "plain")).unwrap();
+        assert!(load_view(&options, "plain", &["sky130_fd_sc_hd__xnor3_1"]).is_err());
+        assert!(load_view(&options, "plain", &["sky130_fd_sc_hd__nor4b_4"]).is_ok());
+        std::fs::remove_dir_all(&root).unwrap();
     }
 
     #[test]

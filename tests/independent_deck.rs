@@ -23,18 +23,7 @@ fn an_inverter_edge_through_the_ngspice_program() {
     )
     .unwrap();
 
-    let thresholds = Thresholds {
-        input_rise_pct: 50.0,
-        input_fall_pct: 50.0,
-        output_rise_pct: 50.0,
-        output_fall_pct: 50.0,
-        slew_lower_rise_pct: 20.0,
-        slew_lower_fall_pct: 20.0,
-        slew_upper_rise_pct: 80.0,
-        slew_upper_fall_pct: 80.0,
-        slew_derate: 1.0,
-    };
-    let levels = Levels::from_thresholds(&thresholds, VDD).unwrap();
+    let levels = thresholds();
     let full_ramp = levels.full_ramp(0.05, Edge::Fall, VDD);
     let spec = Transient {
         title: "independent deck: plain sky130_fd_sc_hd__inv_1 A fall".into(),
@@ -49,6 +38,7 @@ fn an_inverter_edge_through_the_ngspice_program() {
         full_ramp,
         hold: 3e-9,
         load_pf: Some(LOAD_PF),
+        other_outputs: vec![],
         method: Method::Gear,
         levels,
         measure: true,
@@ -79,6 +69,90 @@ fn an_inverter_edge_through_the_ngspice_program() {
     );
     let delay = result.delay_ps.unwrap();
     assert!(delay > 50.0 && delay < 1000.0, "{delay} ps");
+}
+
+#[test]
+fn a_full_adder_edge_of_both_outputs_through_the_ngspice_program() {
+    let kit = PathBuf::from(std::env::var_os("PDK_ROOT").expect("PDK_ROOT must name the kit"));
+    let netlist = kit.join("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice");
+    let text = std::fs::read_to_string(&netlist).expect("the kit's cell netlist");
+    let cell = "sky130_fd_sc_hd__fa_1";
+    let ports = zapcorn::kit::parse_subckt(&text, cell).unwrap().ports;
+
+    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("independent_adder");
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    std::fs::write(
+        folder.join(".spiceinit"),
+        "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n",
+    )
+    .unwrap();
+
+    // A rising with B=0 and CIN=1 takes SUM low and COUT high; COUT carries the heavy load here
+    let levels = thresholds();
+    let full_ramp = levels.full_ramp(0.1, Edge::Rise, VDD);
+    let (sum_load, cout_load) = (0.0005, 0.05);
+    let spec = Transient {
+        title: "independent deck: plain sky130_fd_sc_hd__fa_1 A rise with B=0,CIN=1".into(),
+        cell: cell.into(),
+        models: kit.join("sky130A/libs.tech/combined/sky130.lib.spice"),
+        netlist,
+        ports,
+        pin: "A".into(),
+        output: "SUM".into(),
+        side: vec![("B".into(), false), ("CIN".into(), true)],
+        edge: Edge::Rise,
+        full_ramp,
+        hold: 3e-9,
+        load_pf: Some(sum_load),
+        other_outputs: vec![("COUT".into(), cout_load)],
+        method: Method::Gear,
+        levels,
+        measure: true,
+        data: "adder.dat".into(),
+    };
+    std::fs::write(folder.join("adder.sp"), independent::transient_deck(&spec)).unwrap();
+    let simulation = Simulation {
+        folder: folder.clone(),
+        deck: "adder.sp".into(),
+        log: "adder.log".into(),
+        errors: "adder.err".into(),
+    };
+    let outcome = independent::simulate(&PathBuf::from("ngspice"), &[simulation], 1);
+    outcome[0].as_ref().expect("ngspice -b adder.sp");
+
+    let log = std::fs::read_to_string(folder.join("adder.log")).unwrap();
+    let data = std::fs::read_to_string(folder.join("adder.dat")).unwrap();
+    let result = independent::read_transient(&spec, &log, &data).unwrap();
+    assert_eq!(result.output_edge, Some(Edge::Fall));
+    assert_eq!(result.toggled, ["SUM", "COUT"]);
+    assert!(result.window.closed, "{result:?}");
+    // the rising COUT stores C*VDD^2 of the supply energy, each group has half of the rest, and the
+    // falling SUM's group gives up its own half of C*VDD^2; with COUT's group and both load halves
+    // the supply energy comes back
+    let supply = result.window.energy_fj(VDD);
+    let own = supply - cout_load * VDD * VDD * 1e3;
+    assert!(own > 0.0 && own < 40.0, "{own} fJ of the cell's own against {supply} fJ from the supply");
+    let sum_group = own / 2.0 - 0.5 * sum_load * VDD * VDD * 1e3;
+    assert!((result.energy_fj - sum_group).abs() < 1e-9 * supply, "{result:?}");
+    let cout_group = own / 2.0 + 0.5 * cout_load * VDD * VDD * 1e3;
+    let load_halves = 0.5 * (sum_load + cout_load) * VDD * VDD * 1e3;
+    assert!((result.energy_fj + cout_group + load_halves - supply).abs() < 1e-9 * supply, "{result:?}");
+}
+
+fn thresholds() -> Levels {
+    let thresholds = Thresholds {
+        input_rise_pct: 50.0,
+        input_fall_pct: 50.0,
+        output_rise_pct: 50.0,
+        output_fall_pct: 50.0,
+        slew_lower_rise_pct: 20.0,
+        slew_lower_fall_pct: 20.0,
+        slew_upper_rise_pct: 80.0,
+        slew_upper_fall_pct: 80.0,
+        slew_derate: 1.0,
+    };
+    Levels::from_thresholds(&thresholds, VDD).unwrap()
 }
 
 #[test]

@@ -170,6 +170,32 @@ slew = 0.6
 load = 0.002
 edges = ["rise", "fall"]
 
+# SUM of fa_1 toggles on every input change, and COUT toggles with it where the other two inputs
+# differ, so these decks load the other output and share a two-output edge between both groups
+
+[[output_point]]
+name = "plain fa_1 A to SUM"
+view = "plain"
+cell = "sky130_fd_sc_hd__fa_1"
+pin = "A"
+output = "SUM"
+states = ["B=0,CIN=1", "B=1,CIN=0"]
+other_states = ["B=0,CIN=0", "B=1,CIN=1"]
+slew = 0.2
+load = 0.006
+edges = ["rise", "fall"]
+
+[[output_point]]
+name = "extracted fa_1 CIN to COUT"
+view = "extracted"
+cell = "sky130_fd_sc_hd__fa_1"
+pin = "CIN"
+output = "COUT"
+states = ["A=0,B=1", "A=1,B=0"]
+slew = 0.45
+load = 0.012
+edges = ["rise", "fall"]
+
 # hidden power
 
 [[hidden_point]]
@@ -260,7 +286,8 @@ when = "A0&A1"
 slew = 0.6
 edges = ["rise", "fall"]
 
-# every input change of xnor3_1 switches X, so it has no hidden-power state and no held state
+# every input change of xnor3_1 switches X and every input change of fa_1 switches SUM, so neither
+# has a hidden-power state or a held state
 
 # pin capacitance against the admittance
 
@@ -388,4 +415,22 @@ cell = "sky130_fd_sc_hd__xnor3_1"
 pin = "A"
 output = "X"
 state = "B=0,C=0"
+kind = "switching"
+
+[[capacitance]]
+name = "plain fa_1 A switching"
+view = "plain"
+cell = "sky130_fd_sc_hd__fa_1"
+pin = "A"
+output = "SUM"
+state = "B=0,CIN=1"
+kind = "switching"
+
+[[capacitance]]
+name = "extracted fa_1 CIN switching"
+view = "extracted"
+cell = "sky130_fd_sc_hd__fa_1"
+pin = "CIN"
+output = "COUT"
+state = "A=0,B=1"
 kind = "switching"
