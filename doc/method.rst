@@ -101,7 +101,7 @@ For every input pin and every assignment of the other inputs (the side state), t
    * - ``internal_power()`` on the input pin with when
      - one group for each hidden-power state, rise_power and fall_power by input edge
 
-The enumerator gives these counts for the characterised cells, in both views of run ``probe2`` (fa_1: run ``fa1trial``).
+The enumerator gives these counts for the characterised cells, in both views of run ``probe2`` (fa_1: run ``release``).
 
 .. list-table::
    :header-rows: 1
@@ -132,7 +132,7 @@ The enumerator gives these counts for the characterised cells, in both views of 
      - 9
      - 0
 
-The fa_1 counts are those of run ``fa1trial``. Every single-input change of fa_1 flips SUM, so it has no hidden-power state. SUM has 12 pairs and COUT 6. A, B and CIN to SUM have states of both senses and get two timing groups each, and COUT is positive unate in every input, so fa_1 has nine timing groups.
+The fa_1 counts are those of run ``release`` (doc/results/release.md). Every single-input change of fa_1 flips SUM, so it has no hidden-power state. SUM has 12 pairs and COUT 6. A, B and CIN to SUM have states of both senses and get two timing groups each, and COUT is positive unate in every input, so fa_1 has nine timing groups.
 
 The run report gives these counts for every circuit in a line ``arcs VIEW CELL: N sensitized pairs in G timing groups, M hidden-power states``. A cell with no hidden-power state gets no input-pin group, and its line gives the count as 0.
 
@@ -144,6 +144,10 @@ An input edge of fa_1 switches SUM and COUT together in six of its 18 pairs (A, 
 Taking both halves of C·VDD² off first and sharing the rest gives the same sum within one simulation. OpenSTA adds up groups that were simulated apart, each with the other output at its smallest load, and that sum would then miss the supply energy of an edge where COUT rises and SUM falls by ¼(C\ :sub:`COUT` − C\ :sub:`SUM`)·VDD² (126.4 fJ with COUT at 156.57 fF and SUM at 0.5 fF), and the next edge by the opposite amount.
 
 A job of the arc to SUM and a job of the arc to COUT in the same side state are two simulations of the same event. The output on the timed arc carries the load index of the point, and the other output carries the smallest load index of its own grid for that related pin (0.0005 pF for both outputs of fa_1). In a side state where only SUM toggles, SUM's group receives the whole internal energy, so SUM's group for A averages two whole events and two halves at each point, and COUT's group averages two halves.
+
+``zapcorn event --lib LIBRARY --view VIEW`` compares the energy that OpenSTA reports for fa_1 with a transistor-level run. ``sta/fa_1_event.tcl`` gives OpenSTA one fa_1 instance (``sta/fa_1_event.v``) with a 0.2 ns input transition, 0.01 pF on SUM and 0.005 pF on COUT, all off the table grid and inside it. A switches at a density of 0.1 per ns, and B and CIN have zero density and a duty of 0.5. OpenSTA charges each output group at the rate of its own output, so SUM toggles on every edge of A and COUT on half of them, and its internal energy per A transition is the SUM group plus half of the COUT group. Under the sharing rule above that is the mean over the four side states of the internal energy of an A edge. The compared figure is the instance's internal and switching power ``report_power`` divided by the density of A. The library writes no leakage, so OpenSTA reports none.
+
+The decks of the comparison are plain ngspice decks of their own. Each drives A in one of the four B and CIN states. A falls once to precondition, and a rise and a fall are then measured, each followed by a 10 ns hold, with both outputs at the loads that OpenSTA was given. The energy of each edge is the VPWR and VPB supply energy over its settled window less the DC leakage of the state after the edge, and the load charge stays in, because OpenSTA adds it as switching power. The deck figure is the mean of the eight edges, and it must agree with OpenSTA within the unseen energy bound of ``spec/accuracy.toml``. All four states are needed because the written tables hold means over the side states, so a single held state is reported for information only. OpenSTA averages the rise and fall tables of a group, so the comparison finds an event counted twice or not at all, but not a swap of rise and fall.
 
 Testbench
 ---------

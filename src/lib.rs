@@ -4,6 +4,7 @@ pub mod compare;
 pub mod corners;
 pub mod decks;
 pub mod evaluate;
+pub mod event;
 pub mod execute;
 #[cfg(test)]
 mod fixtures;

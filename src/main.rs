@@ -77,6 +77,18 @@ enum Command {
         #[arg(long)]
         root: Option<PathBuf>,
     },
+    /// compare the energy that OpenSTA reports for fa_1 events of A with a transistor-level run
+    Event {
+        /// the Liberty file that OpenSTA reads
+        #[arg(long)]
+        lib: PathBuf,
+        /// netlist of the decks: plain or extracted
+        #[arg(long)]
+        view: String,
+        /// decks at once (default: the number of cores)
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
     /// compare the release inputs and the committed libraries with doc/results/release.toml
     Release {
         /// compare, and exit 1 on any difference; `zapcorn run --name release` writes the record
@@ -169,6 +181,23 @@ fn main() -> Result<()> {
             };
             zapcorn::jobs::stop_on_signals()?;
             if !zapcorn::independent::main(&options)? {
+                std::process::exit(1);
+            }
+            Ok(())
+        }
+        Command::Event { lib, view, jobs } => {
+            let here = std::env::current_dir()?;
+            let pdk_root = std::env::var_os("PDK_ROOT").ok_or_else(|| anyhow::anyhow!("PDK_ROOT is not set"))?;
+            let options = zapcorn::event::Options {
+                root: here.clone(),
+                view,
+                liberty: lib,
+                workers: jobs.unwrap_or_else(|| std::thread::available_parallelism().map_or(2, |n| n.get())),
+                pdk_root: PathBuf::from(pdk_root),
+                accuracy: here.join("spec/accuracy.toml"),
+            };
+            zapcorn::jobs::stop_on_signals()?;
+            if !zapcorn::event::main(&options)? {
                 std::process::exit(1);
             }
             Ok(())

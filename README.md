@@ -44,6 +44,8 @@ The options and the pending list are checked before any folder is touched. A wor
 
 `zapcorn independent` checks the written libraries against plain ngspice decks that share no code with the characteriser. It simulates the points of `tests/cases/independent.toml` with the ngspice program, compares delay, transition, output and hidden-power energy with the written tables and the ramp charge capacitance of `build/reports/RUN/points.csv` with an AC admittance, and exits non-zero on any miss or failed deck. `--run NAME` names the run whose libraries and records are read (default `default`), `--jobs N` sets the decks run at once, `--cases FILE` replaces the case file and `--root DIR` reads the libraries and records from another project folder. The method is described in `doc/independent.rst`.
 
+`zapcorn event --lib LIBRARY --view VIEW` compares the energy that OpenSTA reports for edges of fa_1 A with plain ngspice decks of the same edges (doc/method.rst, Two outputs in one event). It runs `sta` with `sta/fa_1_event.tcl` on the one-cell design `sta/fa_1_event.v`, writes its decks and report to `build/event/VIEW/`, and exits non-zero when the two differ by more than the unseen energy bound. `--jobs N` sets the decks run at once.
+
 `zapcorn pending` prints `signoff/pending` and exits non-zero when a row names an accuracy gate; `zapcorn run` refuses such a list too.
 
 `zapcorn compare OLD NEW` compares two Liberty files, such as a fresh library against `doc/results/tt_first_cells.plain.lib`, and prints a Markdown table with one row per arc class.
@@ -107,4 +109,4 @@ The entry `fa_1_cout_power_swap` stands in `signoff/scope/release.extracted.toml
 
 ## Results
 
-The first characterisation run, its figures and the Liberty it wrote for both views are in `doc/results/tt_first_cells.md`. The run with preconditioned edges, DC leakage and capacitance from each edge, its comparison with the first run and its libraries are in `doc/results/tt_preconditioned.md`. The wiring of every corner as read from the installed kit, with the result of its proof, is in `doc/results/corners.md`. The first run of `zapcorn independent`, on the libraries and records of the base of its branch, is in `doc/results/independent_before.md`. The release of four cells in both views, with its sign-off, gates and errors by arc class, is in `doc/results/release.md`, and its libraries are under `doc/results/release/`. The method is described in `doc/method.rst` and the design review in `doc/design_review.rst`.
+The first characterisation run, its figures and the Liberty it wrote for both views are in `doc/results/tt_first_cells.md`. The run with preconditioned edges, DC leakage and capacitance from each edge, its comparison with the first run and its libraries are in `doc/results/tt_preconditioned.md`. The wiring of every corner as read from the installed kit, with the result of its proof, is in `doc/results/corners.md`. The first run of `zapcorn independent`, on the libraries and records of the base of its branch, is in `doc/results/independent_before.md`. The release of five cells in both views (fa_1 left out by its kit power median), with its sign-off, gates, errors by arc class and the OpenSTA comparison of fa_1 events, is in `doc/results/release.md`, and its libraries are under `doc/results/release/`. The method is described in `doc/method.rst` and the design review in `doc/design_review.rst`.
