@@ -52,7 +52,7 @@ Every state of the extracted CIN case and the two plain states with B ≠ CIN sw
 
 ## OpenSTA against the transistors for one fa_1 edge
 
-`zapcorn event`, built from the commit that follows bd51087, read the left-out fa_1 library of each view of run `release` into OpenSTA 3.1.0 and ran the decks of doc/method.rst (Two outputs in one event). A switched with B and CIN at a duty of 0.5, at 0.2 ns, with 0.01 pF on SUM and 0.005 pF on COUT.
+`zapcorn event`, built from the sources of commit bcb5060, read the left-out fa_1 library of each view of run `release` into OpenSTA 3.1.0 and ran the decks of doc/method.rst (Two outputs in one event). A switched with B and CIN at a duty of 0.5, at 0.2 ns, with 0.01 pF on SUM and 0.005 pF on COUT.
 
 | view | OpenSTA (fJ an A edge) | decks, mean of 8 edges (fJ) | error | allowed | internal part, OpenSTA and decks (fJ) |
 | --- | --- | --- | --- | --- | --- |
