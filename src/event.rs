@@ -1027,7 +1027,7 @@ event activity COUT 5.00000e+07 0.500 propagated
         std::fs::write(&liberty, made_up_library()).unwrap();
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
 
-        // by hand at the script's slew and loads, in fJ: each group is the mean of its rise and
+        // hand calculation at the script's slew and loads, in fJ: each group is the mean of its rise and
         // fall tables, SUM toggles on every A edge and COUT on half of them, plus C·VDD²/2 per toggle
         let (slew, sum_load, cout_load) = (0.2, 0.01, 0.005);
         let group_fj = |rise, fall| {

@@ -14,15 +14,6 @@ fn an_inverter_edge_through_the_ngspice_program() {
     let text = std::fs::read_to_string(&netlist).expect("the kit's cell netlist");
     let ports = zapcorn::kit::parse_subckt(&text, CELL).unwrap().ports;
 
-    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("independent_deck");
-    let _ = std::fs::remove_dir_all(&folder);
-    std::fs::create_dir_all(&folder).unwrap();
-    std::fs::write(
-        folder.join(".spiceinit"),
-        "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n",
-    )
-    .unwrap();
-
     let levels = thresholds();
     let full_ramp = levels.full_ramp(0.05, Edge::Fall, VDD);
     let spec = Transient {
@@ -44,19 +35,7 @@ fn an_inverter_edge_through_the_ngspice_program() {
         measure: true,
         data: "inv.dat".into(),
     };
-    std::fs::write(folder.join("inv.sp"), independent::transient_deck(&spec)).unwrap();
-    let simulation = Simulation {
-        folder: folder.clone(),
-        deck: "inv.sp".into(),
-        log: "inv.log".into(),
-        errors: "inv.err".into(),
-    };
-    let outcome = independent::simulate(&PathBuf::from("ngspice"), &[simulation], 1);
-    outcome[0].as_ref().expect("ngspice -b inv.sp");
-
-    let log = std::fs::read_to_string(folder.join("inv.log")).unwrap();
-    let data = std::fs::read_to_string(folder.join("inv.dat")).unwrap();
-    let result = independent::read_transient(&spec, &log, &data).unwrap();
+    let result = simulate("independent_deck", "inv", &spec);
     assert_eq!(result.output_edge, Some(Edge::Rise));
     assert!(result.window.closed, "{result:?}");
     // a rising output draws C*VDD^2 from the supply and the written energy leaves out half of it; the
@@ -78,15 +57,6 @@ fn a_full_adder_edge_of_both_outputs_through_the_ngspice_program() {
     let text = std::fs::read_to_string(&netlist).expect("the kit's cell netlist");
     let cell = "sky130_fd_sc_hd__fa_1";
     let ports = zapcorn::kit::parse_subckt(&text, cell).unwrap().ports;
-
-    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("independent_adder");
-    let _ = std::fs::remove_dir_all(&folder);
-    std::fs::create_dir_all(&folder).unwrap();
-    std::fs::write(
-        folder.join(".spiceinit"),
-        "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n",
-    )
-    .unwrap();
 
     // A rising with B=0 and CIN=1 takes SUM low and COUT high; COUT carries the heavy load here
     let levels = thresholds();
@@ -111,19 +81,7 @@ fn a_full_adder_edge_of_both_outputs_through_the_ngspice_program() {
         measure: true,
         data: "adder.dat".into(),
     };
-    std::fs::write(folder.join("adder.sp"), independent::transient_deck(&spec)).unwrap();
-    let simulation = Simulation {
-        folder: folder.clone(),
-        deck: "adder.sp".into(),
-        log: "adder.log".into(),
-        errors: "adder.err".into(),
-    };
-    let outcome = independent::simulate(&PathBuf::from("ngspice"), &[simulation], 1);
-    outcome[0].as_ref().expect("ngspice -b adder.sp");
-
-    let log = std::fs::read_to_string(folder.join("adder.log")).unwrap();
-    let data = std::fs::read_to_string(folder.join("adder.dat")).unwrap();
-    let result = independent::read_transient(&spec, &log, &data).unwrap();
+    let result = simulate("independent_adder", "adder", &spec);
     assert_eq!(result.output_edge, Some(Edge::Fall));
     assert_eq!(result.toggled, ["SUM", "COUT"]);
     assert!(result.window.closed, "{result:?}");
@@ -138,6 +96,26 @@ fn a_full_adder_edge_of_both_outputs_through_the_ngspice_program() {
     let cout_group = own / 2.0 + 0.5 * cout_load * VDD * VDD * 1e3;
     let load_halves = 0.5 * (sum_load + cout_load) * VDD * VDD * 1e3;
     assert!((result.energy_fj + cout_group + load_halves - supply).abs() < 1e-9 * supply, "{result:?}");
+}
+
+/// Runs one deck with the ngspice program in a fresh folder and reads its result.
+fn simulate(folder: &str, stem: &str, spec: &Transient) -> independent::EdgeResult {
+    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(folder);
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    std::fs::write(folder.join(".spiceinit"), "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n").unwrap();
+    std::fs::write(folder.join(format!("{stem}.sp")), independent::transient_deck(spec)).unwrap();
+    let simulation = Simulation {
+        folder: folder.clone(),
+        deck: format!("{stem}.sp").into(),
+        log: format!("{stem}.log").into(),
+        errors: format!("{stem}.err").into(),
+    };
+    let outcome = independent::simulate(&PathBuf::from("ngspice"), &[simulation], 1);
+    outcome[0].as_ref().unwrap_or_else(|error| panic!("ngspice -b {stem}.sp: {error}"));
+    let log = std::fs::read_to_string(folder.join(format!("{stem}.log"))).unwrap();
+    let data = std::fs::read_to_string(folder.join(format!("{stem}.dat"))).unwrap();
+    independent::read_transient(spec, &log, &data).unwrap()
 }
 
 fn thresholds() -> Levels {

@@ -59,7 +59,7 @@ Every state of the extracted CIN case and the two plain states with B ≠ CIN sw
 | plain | 32.425 | 32.615 | −0.190 fJ (−0.58 %) | 1.631 fJ | 12.175, 12.365 |
 | extracted | 40.677 | 40.790 | −0.113 fJ (−0.28 %) | 2.039 fJ | 20.427, 20.540 |
 
-In the extracted decks an A edge draws 13.5 fJ of internal energy in the states where only SUM switches and 27.6 fJ where both outputs switch. Worked by hand from these deck figures, writing the whole two-output event into both groups would have added about 13.8 fJ to OpenSTA's figure (34 %), and writing nothing into COUT would have taken about 6.9 fJ off it (17 %). With B = 1 and CIN = 0 held, OpenSTA gave 40.414 and 51.556 fJ against 40.433 and 51.867 fJ from the decks of that state alone. That figure is reported for information, because the tables hold means over the side states.
+In the extracted decks an A edge draws 13.5 fJ of internal energy in the states where only SUM switches and 27.6 fJ where both outputs switch. A hand calculation from these deck figures gives the effect of two faults. Writing the whole two-output event into both groups would have added about 13.8 fJ to OpenSTA's figure (34 %), and writing nothing into COUT would have taken about 6.9 fJ off it (17 %). With B = 1 and CIN = 0 held, OpenSTA gave 40.414 and 51.556 fJ against 40.433 and 51.867 fJ from the decks of that state alone. That figure is reported for information, because the tables hold means over the side states.
 
 ## zapcorn gates
 
