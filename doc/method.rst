@@ -139,7 +139,7 @@ The run report gives these counts for every circuit in a line ``arcs VIEW CELL: 
 Two outputs in one event
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-An input edge of fa_1 switches SUM and COUT together in six of its 18 pairs (A, B or CIN changing while the other two differ). OpenSTA charges the internal_power group of every output that toggles, so such an edge is one event whose internal energy is shared in equal halves between the two outputs' groups of that related pin. The internal energy is the supply energy less the charge that the rising outputs store in their loads (C·VDD² for each), and each group receives half of it. Each group then keeps the load term of its own output under the split model, +½C·VDD² on a rising edge and −½C·VDD² on a falling edge. One output alone thus gets the supply energy less ½C·VDD² on either edge, as in every other cell, and OpenSTA's sum of both groups and the switching power of both outputs is the supply energy of the edge.
+An input edge of fa_1 switches SUM and COUT together in six of its 12 single-input changes (A, B or CIN changing while the other two differ), which make 12 of its 18 pairs. OpenSTA charges the internal_power group of every output that toggles, so such an edge is one event whose internal energy is shared in equal halves between the two outputs' groups of that related pin. The internal energy is the supply energy less the charge that the rising outputs store in their loads (C·VDD² for each), and each group receives half of it. Each group then keeps the load term of its own output under the split model, +½C·VDD² on a rising edge and −½C·VDD² on a falling edge. One output alone thus gets the supply energy less ½C·VDD² on either edge, as in every other cell, and OpenSTA's sum of both groups and the switching power of both outputs is the supply energy of the edge.
 
 Taking both halves of C·VDD² off first and sharing the rest gives the same sum within one simulation. OpenSTA adds up groups that were simulated apart, each with the other output at its smallest load, and that sum would then miss the supply energy of an edge where COUT rises and SUM falls by ¼(C\ :sub:`COUT` − C\ :sub:`SUM`)·VDD² (126.4 fJ with COUT at 156.57 fF and SUM at 0.5 fF), and the next edge by the opposite amount.
 

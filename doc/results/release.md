@@ -16,7 +16,7 @@ fa_1 misses the kit power median gate in both views and is left out of both rele
 | xnor3_1 | 12 | 6 | 0 |
 | fa_1 | 18 | 9 | 0 |
 
-S of mux2i_2, every input of xnor3_1 and A, B and CIN to SUM of fa_1 have sensitizing states of both senses and are written as a positive_unate and a negative_unate group. xnor3_1 and fa_1 have no input-pin group. Six of the 18 pairs of fa_1 switch SUM and COUT in one edge, and their energy is shared between both groups as doc/method.rst gives (Two outputs in one event).
+S of mux2i_2, every input of xnor3_1 and A, B and CIN to SUM of fa_1 have sensitizing states of both senses and are written as a positive_unate and a negative_unate group. xnor3_1 and fa_1 have no input-pin group. Six of the 12 single-input changes of fa_1 switch SUM and COUT in one edge, and their energy is shared between both groups as doc/method.rst gives (Two outputs in one event).
 
 ## Sign-off
 
