@@ -1,12 +1,12 @@
 use std::fmt::Write as _;
 use std::fs::File;
 use std::path::{Path, PathBuf};
-use std::process::{Child, Command};
+use std::process::Command;
 
 use anyhow::{anyhow, bail, Context, Result};
 
 use crate::gates::UnseenEnergy;
-use crate::independent::{printed, read_columns};
+use crate::independent::{printed, read_columns, simulate, Simulation};
 
 pub const VDD: f64 = 1.8;
 const TEMPERATURE: f64 = 25.0;
@@ -542,22 +542,6 @@ fn write_text(path: &Path, text: &str) -> Result<()> {
     std::fs::write(path, text).with_context(|| format!("cannot write {}", path.display()))
 }
 
-fn start_ngspice(folder: &Path, stem: &str) -> Result<Child> {
-    let create = |name: String| {
-        let path = folder.join(name);
-        File::create(&path).with_context(|| format!("cannot create {}", path.display()))
-    };
-    let mut command = Command::new("ngspice");
-    command
-        .arg("-b")
-        .arg(format!("{stem}.sp"))
-        .current_dir(folder)
-        .env("OMP_NUM_THREADS", "1")
-        .stdout(create(format!("{stem}.log"))?)
-        .stderr(create(format!("{stem}.err"))?);
-    crate::jobs::spawn(&mut command, folder).context("ngspice must be on PATH")
-}
-
 fn netlist(options: &Options) -> Result<PathBuf> {
     let path = match options.view.as_str() {
         "plain" => options
@@ -658,29 +642,26 @@ pub fn main(options: &Options) -> Result<bool> {
         )?;
     }
 
+    let stem = |deck: &Deck| format!("side_{}", side_key(deck.side));
+    let simulations: Vec<Simulation> = decks
+        .iter()
+        .map(|deck| Simulation {
+            folder: folder.clone(),
+            deck: format!("{}.sp", stem(deck)),
+            log: format!("{}.log", stem(deck)),
+            errors: format!("{}.err", stem(deck)),
+        })
+        .collect();
+    let outcomes = simulate(Path::new("ngspice"), &simulations, options.workers);
     let mut results = Vec::new();
-    for batch in decks.chunks(options.workers.max(1)) {
-        let mut children = Vec::new();
-        for deck in batch {
-            children.push(start_ngspice(
-                &folder,
-                &format!("side_{}", side_key(deck.side)),
-            )?);
-        }
-        for (deck, child) in batch.iter().zip(children.iter_mut()) {
-            let stem = format!("side_{}", side_key(deck.side));
-            let status = crate::jobs::wait(child)?;
-            let outcome = if status.success() {
-                let log = read_text(&folder.join(format!("{stem}.log")))?;
-                let data = read_text(&folder.join(&deck.data))?;
-                read_deck(deck, &log, &data)
-            } else {
-                Err(anyhow!("ngspice -b {stem}.sp ended with {status}"))
-            };
-            results.push(outcome.with_context(|| {
-                format!("deck {}", folder.join(format!("{stem}.sp")).display())
-            })?);
-        }
+    for (deck, outcome) in decks.iter().zip(outcomes) {
+        let read = || -> Result<[Window; 2]> {
+            outcome?;
+            let log = read_text(&folder.join(format!("{}.log", stem(deck))))?;
+            let data = read_text(&folder.join(&deck.data))?;
+            read_deck(deck, &log, &data)
+        };
+        results.push(read().with_context(|| format!("deck {}", folder.join(format!("{}.sp", stem(deck))).display()))?);
     }
 
     // per state, then the mean of the eight edges
