@@ -7,13 +7,35 @@ use crate::logic::Expr;
 // exhaustive enumeration, so the pin count is bounded
 const MAX_INPUTS: usize = 16;
 
-#[derive(Clone, Debug, PartialEq)]
+/// How an input edge reaches an output: through its function, or by enabling or disabling a
+/// three-state driver.
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq, Hash)]
+pub enum ArcKind {
+    #[default]
+    Combinational,
+    Enable,
+    Disable,
+}
+
+impl ArcKind {
+    pub fn timing_type(self) -> &'static str {
+        match self {
+            ArcKind::Combinational => "combinational",
+            ArcKind::Enable => "three_state_enable",
+            ArcKind::Disable => "three_state_disable",
+        }
+    }
+}
+
+#[derive(Clone, Debug, Default, PartialEq)]
 pub struct ArcState {
     pub input: String,
     pub output: String,
     pub side: Vec<(String, bool)>,
-    /// the output moves in the same direction as the input
+    /// the output moves in the same direction as the input; for a three-state arc, the input
+    /// edge that enables or disables is a rising one
     pub positive: bool,
+    pub kind: ArcKind,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -64,7 +86,25 @@ fn check_pins(inputs: &[String], outputs: &[(String, Expr)]) -> Result<()> {
 }
 
 pub fn enumerate(inputs: &[String], outputs: &[(String, Expr)]) -> Result<Arcs> {
+    enumerate_three_state(inputs, outputs, &[])
+}
+
+/// Arcs of a cell whose outputs may be three-state: `three_state` gives, per output, the
+/// expression under which it is undriven. An input that moves that expression gets an enable
+/// and a disable arc in each side state, and a hidden-power state for the energy of the enable
+/// circuit itself; an input edge while the output is undriven toggles nothing.
+pub fn enumerate_three_state(inputs: &[String], outputs: &[(String, Expr)], three_state: &[(String, Expr)]) -> Result<Arcs> {
     check_pins(inputs, outputs)?;
+    for (output, expr) in three_state {
+        if !outputs.iter().any(|(name, _)| name == output) {
+            bail!("three_state is given for {output}, which is not an output");
+        }
+        for name in expr.variables() {
+            if !inputs.contains(&name) {
+                bail!("three_state of output {output} reads {name}, which is not an input pin");
+            }
+        }
+    }
     let mut arcs = Arcs::default();
 
     for input in inputs {
@@ -84,23 +124,32 @@ pub fn enumerate(inputs: &[String], outputs: &[(String, Expr)]) -> Result<Arcs> 
 
             let mut values: BTreeMap<String, bool> = side.iter().cloned().collect();
             let mut toggled = Vec::new();
+            let mut enables = false;
             for (output, function) in outputs {
+                let off = three_state.iter().find(|(name, _)| name == output).map(|(_, expr)| expr);
+                let undriven = |values: &BTreeMap<String, bool>| -> Result<bool> { off.map_or(Ok(false), |expr| expr.eval(values)) };
                 values.insert(input.clone(), false);
-                let low = function.eval(&values)?;
+                let (low, low_off) = (function.eval(&values)?, undriven(&values)?);
                 values.insert(input.clone(), true);
-                let high = function.eval(&values)?;
-                if low != high {
+                let (high, high_off) = (function.eval(&values)?, undriven(&values)?);
+                if low_off != high_off {
+                    enables = true;
+                    for (kind, rising) in [(ArcKind::Enable, low_off), (ArcKind::Disable, high_off)] {
+                        arcs.timing.push(ArcState { input: input.clone(), output: output.clone(), side: side.clone(), positive: rising, kind });
+                    }
+                } else if !low_off && low != high {
                     toggled.push(output.clone());
                     arcs.timing.push(ArcState {
                         input: input.clone(),
                         output: output.clone(),
                         side: side.clone(),
                         positive: high,
+                        kind: ArcKind::Combinational,
                     });
                 }
             }
 
-            if toggled.is_empty() {
+            if toggled.is_empty() || enables {
                 arcs.hidden.push(HiddenState {
                     input: input.clone(),
                     side: side.clone(),
@@ -215,6 +264,18 @@ pub fn check_truth_table(
     measured: &[(BTreeMap<String, bool>, f64)],
     vdd: f64,
 ) -> Result<()> {
+    check_three_state_table(output, function, None, measured, vdd)
+}
+
+/// The truth table of an output that is undriven where `off` holds. Every row must be present,
+/// and an undriven row's level, which floats between the rails, is not judged.
+pub fn check_three_state_table(
+    output: &str,
+    function: &Expr,
+    off: Option<&Expr>,
+    measured: &[(BTreeMap<String, bool>, f64)],
+    vdd: f64,
+) -> Result<()> {
     if !(vdd.is_finite() && vdd > 0.0) {
         bail!("truth table of {output}: supply {vdd} V is not a positive voltage");
     }
@@ -255,6 +316,14 @@ pub fn check_truth_table(
             );
         }
 
+        if let Some(off) = off {
+            if off.eval(assignment)? {
+                if !voltage.is_finite() {
+                    bail!("truth table of {output}: {voltage} V at {} is not finite", describe(assignment));
+                }
+                continue;
+            }
+        }
         let level = if voltage.is_finite() && *voltage > high {
             true
         } else if voltage.is_finite() && *voltage < low {
@@ -572,6 +641,7 @@ mod tests {
             output: "Y".into(),
             side: vec![],
             positive: true,
+            ..Default::default()
         };
         let fall = ArcState {
             positive: false,
@@ -595,6 +665,7 @@ mod tests {
             output: "Y".into(),
             side: vec![],
             positive: true,
+            ..Default::default()
         };
         let second = ArcState {
             input: "B".into(),

@@ -1,6 +1,6 @@
-use crate::arcs::{self, ArcState};
+use crate::arcs::{self, ArcKind, ArcState};
 use crate::model::{Cell, Pin, Power, Table, Timing};
-use crate::plan::{key, ArcPlan, CellPlan, HiddenPlan, Session};
+use crate::plan::{key, three_state_output, ArcPlan, CellPlan, HiddenPlan, Session};
 use crate::tables;
 use anyhow::{bail, Context, Result};
 
@@ -27,6 +27,9 @@ pub(crate) fn arc_point(context: &Session, view: &str, cell: &str, arc: &ArcPlan
 
 /// The point over some of the arc's states, such as those of one timing sense.
 pub(crate) fn arc_point_of(context: &Session, view: &str, cell: &str, arc: &ArcPlan, states: &[&ArcState], slew: f64, load: f64) -> Option<ArcPoint> {
+    if arc.kind != ArcKind::Combinational {
+        return three_state_point(context, view, cell, arc, states, slew, load);
+    }
     // a delay can be negative, so the slowest state is sought from below zero
     let mut point = ArcPoint {
         rise_delay: f64::NEG_INFINITY,
@@ -69,6 +72,69 @@ pub(crate) fn arc_point_of(context: &Session, view: &str, cell: &str, arc: &ArcP
     point.fall_energy_stream /= falls;
     point.rise_well /= rises;
     point.fall_well /= falls;
+    Some(point)
+}
+
+/// A point of an enable or disable arc, from the edge of each state's record that enables or
+/// disables. An output edge that no state gives stays NaN. An enable point's energies leave out
+/// the input's own hidden-power energy of the same edge at the same slew, which its input-pin
+/// group carries. A disable arc has no energy of its own, because its edge is charged to the
+/// input-pin group, and its transitions are the kit's fixed zero.
+fn three_state_point(context: &Session, view: &str, cell: &str, arc: &ArcPlan, states: &[&ArcState], slew: f64, load: f64) -> Option<ArcPoint> {
+    let nan = f64::NAN;
+    let mut point = ArcPoint {
+        rise_delay: nan,
+        fall_delay: nan,
+        rise_transition: nan,
+        fall_transition: nan,
+        rise_energy: nan,
+        fall_energy: nan,
+        rise_energy_stream: nan,
+        fall_energy_stream: nan,
+        rise_well: nan,
+        fall_well: nan,
+    };
+    let slowest = |now: f64, value: f64| if now.is_nan() { value } else { now.max(value) };
+    let mut sums = [[0.0; 3]; 2];
+    let mut counts = [0.0; 2];
+    for state in states {
+        let record = context.records.get(&key(view, cell, &arc.input, &arc.output, &state.side, slew, load))?;
+        if record.error.is_some() {
+            return None;
+        }
+        let edge = record.edges.iter().find(|e| e.input_rise == state.positive)?;
+        let (_, rise, delay, transition) = edge.outputs.iter().find(|o| o.0 == arc.output)?.clone();
+        let energies = match arc.kind {
+            ArcKind::Enable => {
+                let share = context.records.get(&key(view, cell, &arc.input, "", &state.side, slew, arc.hidden_load))?;
+                if share.error.is_some() {
+                    return None;
+                }
+                let own = share.edges.iter().find(|e| e.input_rise == state.positive)?;
+                [edge.energy_measure - own.energy_measure, edge.energy_stream - own.energy_stream, edge.bias - own.bias]
+            }
+            _ => [0.0; 3],
+        };
+        let transition = if arc.kind == ArcKind::Disable { 0.0 } else { transition };
+        let side = usize::from(!rise);
+        if rise {
+            point.rise_delay = slowest(point.rise_delay, delay);
+            point.rise_transition = slowest(point.rise_transition, transition);
+        } else {
+            point.fall_delay = slowest(point.fall_delay, delay);
+            point.fall_transition = slowest(point.fall_transition, transition);
+        }
+        for (sum, value) in sums[side].iter_mut().zip(energies) {
+            *sum += value;
+        }
+        counts[side] += 1.0;
+    }
+    if counts == [0.0, 0.0] {
+        return None;
+    }
+    let mean = |side: usize, k: usize| if counts[side] > 0.0 { sums[side][k] / counts[side] } else { nan };
+    (point.rise_energy, point.rise_energy_stream, point.rise_well) = (mean(0, 0), mean(0, 1), mean(0, 2));
+    (point.fall_energy, point.fall_energy_stream, point.fall_well) = (mean(1, 0), mean(1, 1), mean(1, 2));
     Some(point)
 }
 
@@ -170,6 +236,10 @@ pub(crate) fn build_cell(context: &Session, plan: &CellPlan) -> Result<Cell> {
             }
         } else {
             let template = power_template(kit_pin, true);
+            if kit_pin.three_state.is_some() {
+                let own = plan.own.iter().find(|(name, _)| name == &kit_pin.name).map(|(_, c)| *c);
+                pin.capacitance = Some(own.with_context(|| format!("{} {}: three-state pin {} has no measured capacitance", plan.view, kit_cell.name, kit_pin.name))?);
+            }
             for arc in plan.arcs.iter().filter(|a| a.output == kit_pin.name) {
                 let kit_timing = kit_pin.timing.iter().find(|t| t.related_pin == arc.input);
                 let delay_template = kit_timing
@@ -178,27 +248,56 @@ pub(crate) fn build_cell(context: &Session, plan: &CellPlan) -> Result<Cell> {
                     .unwrap_or_else(|| "del_1_7_7".into());
                 for (sense, states) in arcs::sense_groups(&arc.states)? {
                     let table = |n: usize| arc_table(context, plan, arc, &states, QUANTITIES[n].1, &delay_template);
+                    // the kit writes a disable arc's transitions as a scalar zero, the output being undriven
+                    let transition = |n: usize| match arc.kind {
+                        ArcKind::Disable => Ok(Table { template: crate::liberty::SCALAR.into(), index_1: vec![], index_2: vec![], values: vec![0.0] }),
+                        _ => table(n),
+                    };
                     pin.timing.push(Timing {
                         related_pin: arc.input.clone(),
                         timing_sense: sense.to_string(),
-                        timing_type: "combinational".into(),
+                        timing_type: arc.kind.timing_type().into(),
                         when: None,
                         cell_rise: Some(table(0)?),
                         cell_fall: Some(table(1)?),
-                        rise_transition: Some(table(2)?),
-                        fall_transition: Some(table(3)?),
+                        rise_transition: Some(transition(2)?),
+                        fall_transition: Some(transition(3)?),
                     });
                 }
-                let all: Vec<&ArcState> = arc.states.iter().collect();
-                let rise = arc_table(context, plan, arc, &all, QUANTITIES[4].1, &template)?;
-                let fall = arc_table(context, plan, arc, &all, QUANTITIES[5].1, &template)?;
-                pin.power.push(Power { related_pin: Some(arc.input.clone()), when: None, rise_power: Some(rise), fall_power: Some(fall) });
+                match arc.kind {
+                    ArcKind::Combinational => {
+                        let all: Vec<&ArcState> = arc.states.iter().collect();
+                        let rise = arc_table(context, plan, arc, &all, QUANTITIES[4].1, &template)?;
+                        let fall = arc_table(context, plan, arc, &all, QUANTITIES[5].1, &template)?;
+                        pin.power.push(Power { related_pin: Some(arc.input.clone()), when: None, rise_power: Some(rise), fall_power: Some(fall) });
+                    }
+                    // one group per state, holding the one output edge that the enable gives there
+                    ArcKind::Enable => {
+                        for state in &arc.states {
+                            let rises = enable_rises(plan, state)?;
+                            let table = arc_table(context, plan, arc, &[state], QUANTITIES[if rises { 4 } else { 5 }].1, &template)?;
+                            let (rise_power, fall_power) = if rises { (Some(table), None) } else { (None, Some(table)) };
+                            pin.power.push(Power { related_pin: Some(arc.input.clone()), when: Some(arcs::when_string(&state.side)), rise_power, fall_power });
+                        }
+                    }
+                    ArcKind::Disable => {}
+                }
                 pin.max_capacitance = arc.loads.last().copied().map(|l| pin.max_capacitance.map_or(l, |m: f64| m.min(l)));
             }
         }
         cell.pins.push(pin);
     }
     Ok(cell)
+}
+
+/// The output rises on the enable edge of a three-state arc state.
+pub(crate) fn enable_rises(plan: &CellPlan, state: &ArcState) -> Result<bool> {
+    let output = three_state_output(plan, &state.input, &state.side).with_context(|| format!("{} has no three-state output", plan.kit_cell.name))?;
+    let enabled = usize::from(state.positive);
+    if !output.driven[enabled] || output.pin != state.output {
+        bail!("{} {} does not drive {} after its enable edge", plan.kit_cell.name, state.input, state.output);
+    }
+    Ok(output.high[enabled])
 }
 
 /// Rise and fall pin capacitance (pF): charge delivered by the input source during its own ramp over
@@ -226,7 +325,8 @@ pub(crate) fn capacitance(context: &Session, plan: &CellPlan, pin: &str) -> Resu
         let slew = hidden.kit_slews[hidden.kit_slews.len() / 2];
         pick("", &hidden.state.side, slew, hidden.load);
     }
-    for arc in plan.arcs.iter().filter(|a| a.input == pin) {
+    // a three-state arc's records hold the pull of its output, so an enable pin is taken from its hidden-power states
+    for arc in plan.arcs.iter().filter(|a| a.input == pin && a.kind == ArcKind::Combinational) {
         let slew = arc.kit_slews[arc.kit_slews.len() / 2];
         for state in &arc.states {
             if !taken.contains(&state.side.as_slice()) {

@@ -22,6 +22,9 @@ pub struct Circuit {
     pub ports: Vec<String>,
     pub inputs: Vec<String>,
     pub outputs: Vec<String>,
+    /// outputs with a three-state driver, which get a pull element
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub three_state: Vec<String>,
 }
 
 pub fn node(port: &str) -> String {
@@ -36,6 +39,34 @@ pub fn load(pin: &str) -> String {
     format!("cload_{}", node(pin))
 }
 
+/// Source whose value is the conductance (S) of the pull element on a three-state output.
+pub fn pull_conductance(pin: &str) -> String {
+    format!("vgpull_{}", node(pin))
+}
+
+/// Source whose value is the voltage that the pull element draws the output towards.
+pub fn pull_target(pin: &str) -> String {
+    format!("vtpull_{}", node(pin))
+}
+
+/// Zero-volt source in series with the pull element, whose current is the pull's.
+pub fn pull_sense(pin: &str) -> String {
+    format!("vsense_{}", node(pin))
+}
+
+/// A current i = g*(v(pin) - target) from the pin, with g and the target given by two sources.
+/// With g at zero it is open, with a large g it drives the pin to the target, and with a small g
+/// it is a resistive pull.
+fn pull_lines(pin: &str) -> Vec<String> {
+    let n = node(pin);
+    vec![
+        format!("{} {n} pull_{n} 0", pull_sense(pin)),
+        format!("bpull_{n} pull_{n} 0 i=v(gpull_{n})*(v(pull_{n})-v(tpull_{n}))"),
+        format!("{} gpull_{n} 0 pwl(0 0 1 0)", pull_conductance(pin)),
+        format!("{} tpull_{n} 0 pwl(0 0 1 0)", pull_target(pin)),
+    ]
+}
+
 pub fn render(template: &str, circuit: &Circuit) -> Result<String> {
     for supply in ["VPWR", "VGND", "VPB", "VNB"] {
         if !circuit.ports.iter().any(|p| p == supply) {
@@ -47,17 +78,25 @@ pub fn render(template: &str, circuit: &Circuit) -> Result<String> {
             bail!("{} has no port {pin} in its netlist", circuit.cell);
         }
     }
+    for pin in &circuit.three_state {
+        if !circuit.outputs.contains(pin) {
+            bail!("{}: three-state pin {pin} is not an output", circuit.cell);
+        }
+    }
     let nodes: Vec<String> = circuit.ports.iter().map(|p| node(p)).collect();
     let inputs: Vec<String> = circuit
         .inputs
         .iter()
         .map(|pin| format!("{} {} 0 pwl(0 0 1 0)", source(pin), node(pin)))
         .collect();
-    let loads: Vec<String> = circuit
+    let mut loads: Vec<String> = circuit
         .outputs
         .iter()
         .map(|pin| format!("{} {} 0 1f", load(pin), node(pin)))
         .collect();
+    for pin in &circuit.three_state {
+        loads.extend(pull_lines(pin));
+    }
     let values = [
         ("view", circuit.view.clone()),
         ("cell", circuit.cell.clone()),
@@ -99,6 +138,22 @@ pub fn edge_starts(lead: f64, period: f64) -> [f64; 3] {
     [lead, lead + period, lead + 2.0 * period]
 }
 
+/// Input of a three-state arc: it starts at the level that enables the driver, disables it to
+/// precondition, enables it (measured) and disables it again (measured), one period apart.
+pub fn three_state_sequence(enable_level: f64, disable_level: f64, lead: f64, period: f64, full: f64) -> Vec<(f64, f64)> {
+    let [precondition, enable, disable] = edge_starts(lead, period);
+    vec![
+        (0.0, enable_level),
+        (precondition, enable_level),
+        (precondition + full, disable_level),
+        (enable, disable_level),
+        (enable + full, enable_level),
+        (disable, enable_level),
+        (disable + full, disable_level),
+        (disable + 1.0, disable_level),
+    ]
+}
+
 /// The input starts high and falls, so that the measured rise and fall that follow one period
 /// apart each come after the opposite edge. Every ramp lasts `full` (s).
 pub fn edge_sequence(vdd: f64, lead: f64, period: f64, full: f64) -> Vec<(f64, f64)> {
@@ -131,6 +186,7 @@ mod tests {
             ports: ["A", "VGND", "VNB", "VPB", "VPWR", "Y"].map(String::from).to_vec(),
             inputs: vec!["A".into()],
             outputs: vec!["Y".into()],
+            three_state: vec![],
         }
     }
 
@@ -143,6 +199,20 @@ mod tests {
         assert!(text.contains("cload_y y 0 1f"));
         assert!(text.contains(TRANSIENT_TOLERANCES));
         assert!(!text.contains('{'));
+    }
+
+    #[test]
+    fn a_three_state_output_gets_its_pull_and_others_none() {
+        let plain = render(CELL_TEMPLATE, &circuit()).unwrap();
+        assert!(!plain.contains("pull"));
+        let mut buffer = circuit();
+        buffer.three_state = vec!["Y".into()];
+        let text = render(CELL_TEMPLATE, &buffer).unwrap();
+        assert!(text.contains("vsense_y y pull_y 0"), "{text}");
+        assert!(text.contains("bpull_y pull_y 0 i=v(gpull_y)*(v(pull_y)-v(tpull_y))"), "{text}");
+        assert!(text.contains("vgpull_y gpull_y 0 pwl(0 0 1 0)") && text.contains("vtpull_y tpull_y 0 pwl(0 0 1 0)"), "{text}");
+        buffer.three_state = vec!["A".into()];
+        assert!(render(CELL_TEMPLATE, &buffer).unwrap_err().to_string().contains("not an output"));
     }
 
     #[test]

@@ -1,4 +1,4 @@
-use crate::arcs::{self, ArcState};
+use crate::arcs::{self, ArcKind, ArcState};
 use crate::build::{arc_point, arc_point_of, hidden_point};
 use crate::compare::Units;
 use crate::gates::{self, Accuracy, Check, GateResult};
@@ -106,6 +106,7 @@ pub(crate) struct Unseen {
     pub(crate) energy: Vec<Check>,
     pub(crate) timing: Vec<Check>,
     pub(crate) energy_errors: Vec<f64>,
+    pub(crate) three_state_errors: Vec<f64>,
     pub(crate) hidden_errors: Vec<f64>,
     pub(crate) delay_errors: Vec<f64>,
     pub(crate) slew_errors: Vec<f64>,
@@ -118,7 +119,7 @@ pub(crate) fn unseen_checks(context: &Session, plan: &CellPlan, cell: &Cell, uni
     let view = &plan.view;
     let name = &plan.kit_cell.name;
     let mut unseen = Unseen::default();
-    let Unseen { energy: energy_checks, timing: timing_checks, energy_errors, hidden_errors, delay_errors, slew_errors } = &mut unseen;
+    let Unseen { energy: energy_checks, timing: timing_checks, energy_errors, three_state_errors, hidden_errors, delay_errors, slew_errors } = &mut unseen;
     let energy_allowed = |value: f64| (accuracy.unseen_energy.pct / 100.0 * value.abs()).max(accuracy.unseen_energy.floor_fj);
     let timing_allowed = |value: f64| (accuracy.unseen_timing.pct / 100.0 * value.abs()).max(accuracy.unseen_timing.floor_ps);
     let failed = |item: String| Check { item, ours: f64::NAN, reference: 0.0, allowed: 0.0 };
@@ -130,19 +131,23 @@ pub(crate) fn unseen_checks(context: &Session, plan: &CellPlan, cell: &Cell, uni
             continue;
         };
         let groups = arcs::sense_groups(&arc.states)?;
-        for timing in pin.timing.iter().filter(|t| t.related_pin == arc.input) {
+        let of_kind = |t: &&crate::model::Timing| t.related_pin == arc.input && timing_type(t) == arc.kind.timing_type();
+        for timing in pin.timing.iter().filter(of_kind) {
             if !groups.iter().any(|(sense, _)| *sense == timing.timing_sense) {
                 timing_checks.push(failed(format!("{} to {}: written {} group has no such sensitizing state", arc.input, arc.output, timing.timing_sense)));
             }
         }
         for (sense, states) in &groups {
-            let Some(timing) = pin.timing.iter().find(|t| t.related_pin == arc.input && t.timing_sense == *sense) else {
-                timing_checks.push(failed(format!("{} to {}: no written {sense} group", arc.input, arc.output)));
+            let Some(timing) = pin.timing.iter().filter(of_kind).find(|t| t.timing_sense == *sense) else {
+                timing_checks.push(failed(format!("{} to {}: no written {sense} {} group", arc.input, arc.output, arc.kind.timing_type())));
                 continue;
             };
             for &slew in &tables::unseen_points(&arc.slews) {
                 for &load in &tables::unseen_points(&arc.loads) {
-                    let item = format!("{} to {} {sense} at slew {:.4} ns load {:.5} pF", arc.input, arc.output, slew, load);
+                    let item = match arc.kind {
+                        ArcKind::Combinational => format!("{} to {} {sense} at slew {:.4} ns load {:.5} pF", arc.input, arc.output, slew, load),
+                        kind => format!("{} to {} {} at slew {:.4} ns load {:.5} pF", arc.input, arc.output, kind.timing_type(), slew, load),
+                    };
                     let Some(point) = arc_point_of(context, view, name, arc, states, slew, load) else {
                         timing_checks.push(failed(format!("{item}: point failed")));
                         continue;
@@ -153,12 +158,24 @@ pub(crate) fn unseen_checks(context: &Session, plan: &CellPlan, cell: &Cell, uni
                         ("slew", &timing.rise_transition, point.rise_transition),
                         ("slew", &timing.fall_transition, point.fall_transition),
                     ] {
+                        // a disable arc's transitions are the kit's fixed zero, not a measurement
+                        if arc.kind == ArcKind::Disable && label == "slew" {
+                            continue;
+                        }
                         let written = written_at(table, slew, load) * ps;
                         let error = 100.0 * tables::relative_error(written, fresh * 1e3, accuracy.unseen_timing.floor_ps);
                         if label == "delay" { delay_errors.push(error) } else { slew_errors.push(error) }
                         timing_checks.push(Check { item: format!("{label} {item}"), ours: written, reference: fresh * 1e3, allowed: timing_allowed(fresh * 1e3) });
                     }
                 }
+            }
+        }
+        match arc.kind {
+            ArcKind::Combinational => {}
+            ArcKind::Disable => continue,
+            ArcKind::Enable => {
+                enable_checks(context, plan, arc, pin, fj, &energy_allowed, accuracy, energy_checks, three_state_errors)?;
+                continue;
             }
         }
         let Some(power) = pin.power.iter().find(|p| p.related_pin.as_deref() == Some(arc.input.as_str())) else {
@@ -226,6 +243,50 @@ pub(crate) fn unseen_checks(context: &Session, plan: &CellPlan, cell: &Cell, uni
     Ok(unseen)
 }
 
+fn timing_type(timing: &crate::model::Timing) -> &str {
+    if timing.timing_type.is_empty() { "combinational" } else { &timing.timing_type }
+}
+
+/// The enable arc's groups at every unseen point, each found by its when and holding the one
+/// output edge that the enable gives in that state.
+#[allow(clippy::too_many_arguments)]
+fn enable_checks(
+    context: &Session,
+    plan: &CellPlan,
+    arc: &ArcPlan,
+    pin: &crate::model::Pin,
+    fj: f64,
+    allowed: &dyn Fn(f64) -> f64,
+    accuracy: &Accuracy,
+    checks: &mut Vec<Check>,
+    errors: &mut Vec<f64>,
+) -> Result<()> {
+    let (view, name) = (&plan.view, &plan.kit_cell.name);
+    for state in &arc.states {
+        let when = arcs::when_string(&state.side);
+        let Some(power) = pin.power.iter().find(|p| p.related_pin.as_deref() == Some(arc.input.as_str()) && p.when.as_deref() == Some(when.as_str())) else {
+            checks.push(Check { item: format!("{} to {} when {when}: no written internal_power group", arc.input, arc.output), ours: f64::NAN, reference: 0.0, allowed: 0.0 });
+            continue;
+        };
+        let rises = crate::build::enable_rises(plan, state)?;
+        let (table_name, table) = if rises { ("rise_power", &power.rise_power) } else { ("fall_power", &power.fall_power) };
+        for &slew in &tables::unseen_points(&arc.slews) {
+            for &load in &tables::unseen_points(&arc.loads) {
+                let item = format!("energy {} to {} when {when} at slew {:.4} ns load {:.5} pF {table_name}", arc.input, arc.output, slew, load);
+                let fresh = arc_point_of(context, view, name, arc, &[state], slew, load).map(|p| if rises { p.rise_energy_stream } else { p.fall_energy_stream });
+                let Some(fresh) = fresh.filter(|f| f.is_finite()) else {
+                    checks.push(Check { item: format!("{item}: point failed"), ours: f64::NAN, reference: 0.0, allowed: 0.0 });
+                    continue;
+                };
+                let written = written_at(table, slew, load) * fj;
+                errors.push(100.0 * tables::relative_error(written, fresh * 1e3, accuracy.unseen_energy.floor_fj));
+                checks.push(Check { item, ours: written, reference: fresh * 1e3, allowed: allowed(fresh * 1e3) });
+            }
+        }
+    }
+    Ok(())
+}
+
 /// The gates of one cell, judged on the cell as read back from the written Liberty, whose
 /// values are in the library's units.
 pub(crate) fn evaluate(context: &Session, plan: &CellPlan, cell: &Cell, units: Units, accuracy: &Accuracy, histograms: &mut String, notes: &mut Vec<String>) -> Result<Vec<GateResult>> {
@@ -235,14 +296,16 @@ pub(crate) fn evaluate(context: &Session, plan: &CellPlan, cell: &Cell, units: U
 
     // kit power median: output groups against the kit's event energy, input-pin groups against the kit's group of that pin
     let kit_units = crate::compare::units(&context.header).context("units of the kit's library")?;
-    let comparison = compare_with_kit(&plan.kit_cell, cell, &plan.arcs, units.energy_pj * 1e3, kit_units.energy_pj * 1e3);
+    let comparison = compare_with_kit(&plan.kit_cell, cell, &plan.arcs, units.energy_pj * 1e3, kit_units.energy_pj * 1e3, context.vdd);
     let mut output_pairs = Vec::new();
+    let mut three_state_pairs = Vec::new();
     let mut input_pairs = Vec::new();
     let mut without_well = Vec::new();
     for entry in &comparison.entries {
         let well = match &entry.related {
             Some(related) => {
-                output_pairs.push((entry.ours, entry.kit));
+                let enables = plan.arcs.iter().any(|a| &a.input == related && a.output == entry.pin && a.kind == ArcKind::Enable);
+                if enables { three_state_pairs.push((entry.ours, entry.kit)) } else { output_pairs.push((entry.ours, entry.kit)) }
                 plan.arcs
                     .iter()
                     .find(|a| &a.input == related && a.output == entry.pin)
@@ -263,9 +326,10 @@ pub(crate) fn evaluate(context: &Session, plan: &CellPlan, cell: &Cell, units: U
         }
     }
     notes.push(format!(
-        "kit power median {view} {name}: {} entries compared ({} output, {} input-pin); groups with no kit counterpart: {}",
+        "kit power median {view} {name}: {} entries compared ({} output, {} three-state, {} input-pin); groups with no kit counterpart: {}",
         comparison.entries.len(),
         output_pairs.len(),
+        three_state_pairs.len(),
         input_pairs.len(),
         if comparison.unmatched.is_empty() { "none".to_string() } else { comparison.unmatched.len().to_string() }
     ));
@@ -274,7 +338,7 @@ pub(crate) fn evaluate(context: &Session, plan: &CellPlan, cell: &Cell, units: U
     }
     let bound = if view == "plain" { accuracy.kit_power_median.plain_pct } else { accuracy.kit_power_median.extracted_pct };
     let floor = accuracy.kit_power_median.floor_fj;
-    let all: Vec<(f64, f64)> = output_pairs.iter().chain(input_pairs.iter()).copied().collect();
+    let all: Vec<(f64, f64)> = output_pairs.iter().chain(three_state_pairs.iter()).chain(input_pairs.iter()).copied().collect();
     let median = gates::kit_power_median(&all, floor)?.ok_or_else(|| anyhow!("{view} {name}: no internal_power entry to compare with the kit"))?;
     results.push(GateResult {
         gate: "kit_power_median".into(),
@@ -288,9 +352,10 @@ pub(crate) fn evaluate(context: &Session, plan: &CellPlan, cell: &Cell, units: U
     });
     let errors = |pairs: &[(f64, f64)]| pairs.iter().map(|(o, k)| 100.0 * tables::relative_error(*o, *k, floor)).collect::<Vec<f64>>();
     let output_errors = errors(&output_pairs);
+    let three_state_kit_errors = errors(&three_state_pairs);
     let input_errors = errors(&input_pairs);
     let share_input = {
-        let total: f64 = output_errors.iter().chain(input_errors.iter()).sum();
+        let total: f64 = output_errors.iter().chain(three_state_kit_errors.iter()).chain(input_errors.iter()).sum();
         if total > 0.0 { 100.0 * input_errors.iter().sum::<f64>() / total } else { 0.0 }
     };
     writeln!(histograms, "### {view} {name}\n")?;
@@ -303,9 +368,12 @@ pub(crate) fn evaluate(context: &Session, plan: &CellPlan, cell: &Cell, units: U
         )?;
     }
     writeln!(histograms, "```\n{}```\n", gates::histogram("output power against the kit", &output_errors))?;
+    if !three_state_pairs.is_empty() {
+        writeln!(histograms, "```\n{}```\n", gates::histogram("three-state power against the kit", &three_state_kit_errors))?;
+    }
     writeln!(histograms, "```\n{}```\n", gates::histogram("hidden power against the kit (every when group against the kit's one group)", &input_errors))?;
 
-    let Unseen { energy: energy_checks, timing: timing_checks, energy_errors, hidden_errors, delay_errors, slew_errors } =
+    let Unseen { energy: energy_checks, timing: timing_checks, energy_errors, three_state_errors, hidden_errors, delay_errors, slew_errors } =
         unseen_checks(context, plan, cell, units, accuracy)?;
     for (gate, checks, bound, unit) in [
         ("unseen_energy", &energy_checks, accuracy.unseen_energy.pct, "fJ"),
@@ -374,6 +442,9 @@ pub(crate) fn evaluate(context: &Session, plan: &CellPlan, cell: &Cell, units: U
     });
 
     writeln!(histograms, "```\n{}```\n", gates::histogram("output energy, written table against fresh unseen runs", &energy_errors))?;
+    if plan.arcs.iter().any(|a| a.kind == ArcKind::Enable) {
+        writeln!(histograms, "```\n{}```\n", gates::histogram("three-state energy, written table against fresh unseen runs", &three_state_errors))?;
+    }
     writeln!(histograms, "```\n{}```\n", gates::histogram("hidden energy, written table against fresh unseen runs", &hidden_errors))?;
     writeln!(histograms, "```\n{}```\n", gates::histogram("delay, written table against fresh unseen runs", &delay_errors))?;
     writeln!(histograms, "```\n{}```\n", gates::histogram("slew, written table against fresh unseen runs", &slew_errors))?;
@@ -442,7 +513,7 @@ pub(crate) struct KitComparison {
 }
 
 /// Entries in fJ: `ours_fj` and `kit_fj` are one energy unit of each library in fJ.
-pub(crate) fn compare_with_kit(kit_cell: &Cell, cell: &Cell, arcs: &[ArcPlan], ours_fj: f64, kit_fj: f64) -> KitComparison {
+pub(crate) fn compare_with_kit(kit_cell: &Cell, cell: &Cell, arcs: &[ArcPlan], ours_fj: f64, kit_fj: f64, vdd: f64) -> KitComparison {
     let mut comparison = KitComparison::default();
     for pin in &cell.pins {
         for power in &pin.power {
@@ -455,10 +526,20 @@ pub(crate) fn compare_with_kit(kit_cell: &Cell, cell: &Cell, arcs: &[ArcPlan], o
                 comparison.unmatched.push(format!("{group}: the kit cell has no pin {}", pin.name));
                 continue;
             };
+            // a group with when meets the kit's group of the same when where the kit has one
             let kit_power = match &power.related_pin {
-                Some(related) => kit_pin.power.iter().find(|p| p.related_pin.as_deref() == Some(related.as_str())),
+                Some(related) => {
+                    let of_pin: Vec<&Power> = kit_pin.power.iter().filter(|p| p.related_pin.as_deref() == Some(related.as_str())).collect();
+                    of_pin.iter().find(|p| p.when.is_some() && p.when == power.when).or(of_pin.first()).copied()
+                }
                 None => kit_pin.power.iter().find(|p| p.related_pin.is_none()),
             };
+            // the kit indexes a three-state output's power by the external load and takes half of
+            // that load's C*VDD^2 off, zapcorn indexes by the net's total and takes half of the
+            // total off, so the kit's figure is read at its load plus its pin capacitance and loses
+            // half of that capacitance's C*VDD^2
+            let offset = if kit_pin.three_state.is_some() { kit_pin.capacitance.unwrap_or(0.0) } else { 0.0 };
+            let kit_split = 0.5 * offset * vdd * vdd * 1e3 / kit_fj;
             let Some(kit_power) = kit_power else {
                 comparison.unmatched.push(format!("{group}: the kit pin has no such internal_power group"));
                 continue;
@@ -481,18 +562,35 @@ pub(crate) fn compare_with_kit(kit_cell: &Cell, cell: &Cell, arcs: &[ArcPlan], o
                 for (i, &slew) in theirs.index_1.iter().enumerate() {
                     for j in 0..theirs.columns() {
                         let load = theirs.index_2.get(j).copied().unwrap_or(0.0);
-                        let mut kit = theirs.at(i, j) * kit_fj;
+                        let mut kit = (theirs.at(i, j) - kit_split) * kit_fj;
+                        let mut share = 0.0;
                         if let Some(Some(arc)) = arc {
-                            match kit_input_energy(kit_cell, &arc.input, &input_edges(&arc.states, rise), slew) {
+                            // an enable's input edge is the same for both output edges
+                            let edges = match arc.kind {
+                                ArcKind::Combinational => input_edges(&arc.states, rise),
+                                _ => arc.states.iter().map(|s| s.positive).collect(),
+                            };
+                            match kit_input_energy(kit_cell, &arc.input, &edges, slew) {
                                 Ok(energy) => kit += energy * kit_fj,
                                 Err(reason) => {
                                     missing = Some(reason);
                                     break;
                                 }
                             }
+                            // zapcorn charges an enable event partly to the enable pin's own group
+                            // of the same when, the kit all to the output's
+                            if arc.kind == ArcKind::Enable {
+                                match own_input_energy(cell, &arc.input, power.when.as_deref(), edges[0], slew) {
+                                    Ok(energy) => share = energy * ours_fj,
+                                    Err(reason) => {
+                                        missing = Some(reason);
+                                        break;
+                                    }
+                                }
+                            }
                         }
-                        let ours = table_value_at(ours, slew, load) * ours_fj;
-                        entries.push(KitEntry { pin: pin.name.clone(), related: power.related_pin.clone(), when: power.when.clone(), rise, slew, load, ours, kit });
+                        let ours = table_value_at(ours, slew, load + offset) * ours_fj + share;
+                        entries.push(KitEntry { pin: pin.name.clone(), related: power.related_pin.clone(), when: power.when.clone(), rise, slew, load: load + offset, ours, kit });
                     }
                     if missing.is_some() {
                         break;
@@ -506,6 +604,19 @@ pub(crate) fn compare_with_kit(kit_cell: &Cell, cell: &Cell, arcs: &[ArcPlan], o
         }
     }
     comparison
+}
+
+/// The written energy of an input pin's group of the given when, for one input edge (library units).
+fn own_input_energy(cell: &Cell, input: &str, when: Option<&str>, rise: bool, slew: f64) -> std::result::Result<f64, String> {
+    let pin = cell.pin(input).ok_or_else(|| format!("the written cell has no pin {input}"))?;
+    let group = pin
+        .power
+        .iter()
+        .find(|p| p.related_pin.is_none() && p.when.as_deref() == when)
+        .ok_or_else(|| format!("written pin {input} has no internal_power group when {}", when.unwrap_or("(none)")))?;
+    let table = if rise { &group.rise_power } else { &group.fall_power };
+    let table = table.as_ref().ok_or_else(|| format!("the group of written pin {input} has no {}", if rise { "rise_power" } else { "fall_power" }))?;
+    Ok(table_value_at(table, slew, 0.0))
 }
 
 /// A written table read at a point, NaN when the table is missing, so its check fails.
@@ -543,12 +654,14 @@ mod tests {
     }
 
     fn state(input: &str, pairs: &[(&str, bool)], positive: bool) -> ArcState {
-        ArcState { input: input.into(), output: "Y".into(), side: side(pairs), positive }
+        ArcState { input: input.into(), output: "Y".into(), side: side(pairs), positive, ..Default::default() }
     }
 
     // a mux whose select arc has a state of each sense and whose A0 has two hidden-power states
     fn plan() -> CellPlan {
         let arc = |input: &str, states: Vec<ArcState>| ArcPlan {
+            kind: crate::arcs::ArcKind::Combinational,
+            hidden_load: 0.0005,
             input: input.into(),
             output: "Y".into(),
             states,
@@ -574,6 +687,8 @@ mod tests {
             hidden: vec![hidden(&[("A1", false), ("S", true)]), hidden(&[("A1", true), ("S", true)])],
             events: vec![],
             inputs: vec!["A0".into(), "A1".into(), "S".into()],
+            three_state: vec![],
+            own: vec![],
         }
     }
 

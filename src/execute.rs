@@ -193,7 +193,8 @@ pub(crate) fn check_truth(context: &Session, plan: &CellPlan) -> Result<()> {
             let assignment: BTreeMap<String, bool> = planned.job.side.iter().cloned().collect();
             measured.push((assignment, level));
         }
-        arcs::check_truth_table(output, &expr, &measured, context.vdd)
+        let off = plan.three_state.iter().find(|(pin, _, _)| pin == output).map(|(_, _, off)| off);
+        arcs::check_three_state_table(output, &expr, off, &measured, context.vdd)
             .with_context(|| format!("{} netlist of {} against its Liberty function", plan.view, plan.kit_cell.name))?;
     }
     Ok(())

@@ -38,5 +38,6 @@ pub(crate) fn circuit(view: &str, cell: &str) -> Circuit {
         ports: vec![],
         inputs: vec![],
         outputs: vec![],
+        three_state: vec![],
     }
 }

@@ -23,4 +23,7 @@ pub mod release;
 pub mod ngspice;
 pub mod run;
 pub mod tables;
+#[cfg(test)]
+mod three_state_tests;
 pub mod worker;
+pub mod zload;

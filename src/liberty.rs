@@ -155,6 +155,9 @@ fn check_index(index: &[f64], label: &str) -> Result<()> {
     Ok(())
 }
 
+/// Name of Liberty's built-in template of a single value.
+pub const SCALAR: &str = "scalar";
+
 fn check_table(table: &Table) -> Result<()> {
     if table.index_1.is_empty() {
         bail!("table has an empty index_1");
@@ -474,6 +477,16 @@ impl Writer {
 
     fn table(&mut self, depth: usize, group: &str, table: &Table) -> Result<()> {
         let result = (|| -> Result<()> {
+            // Liberty's built-in template of one value
+            if table.template == SCALAR {
+                if !table.index_1.is_empty() || !table.index_2.is_empty() || table.values.len() != 1 {
+                    bail!("a scalar table holds one value and no index, not {} values", table.values.len());
+                }
+                self.line(depth, &format!("{group} ({}) {{", quoted(SCALAR)?));
+                self.values(depth + 1, table)?;
+                self.line(depth, "}");
+                return Ok(());
+            }
             let variables = *self.templates.get(&table.template).ok_or_else(|| {
                 anyhow!("template {:?} is not defined in the header", table.template)
             })?;
@@ -1193,6 +1206,26 @@ mod tests {
             String::from_utf8_lossy(&run.stderr)
         );
         fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn a_scalar_table_is_one_value_with_no_index() {
+        let mut values = Values::default();
+        let mut library = test_library(&mut values);
+        let scalar = Table { template: SCALAR.into(), index_1: vec![], index_2: vec![], values: vec![0.0] };
+        let timing = library.cells[0].pins.iter_mut().find_map(|p| p.timing.first_mut()).unwrap();
+        timing.rise_transition = Some(scalar.clone());
+        let waveform = driver_waveform(&SLEWS, 20.0, 80.0);
+        let text = write_library(&library, "lib", &corner(), &waveform).unwrap();
+        assert!(text.contains("rise_transition (\"scalar\") {"), "{text}");
+        let read = crate::kit::parse_liberty(&text, &[library.cells[0].name.as_str()]).unwrap();
+        let back = read.cells[0].pins.iter().find_map(|p| p.timing.first()).unwrap();
+        assert_eq!(back.rise_transition.as_ref().unwrap().values, [0.0]);
+        assert!(back.rise_transition.as_ref().unwrap().index_1.is_empty());
+
+        let timing = library.cells[0].pins.iter_mut().find_map(|p| p.timing.first_mut()).unwrap();
+        timing.rise_transition = Some(Table { values: vec![0.0, 1.0], ..scalar });
+        assert!(write_library(&library, "lib", &corner(), &waveform).is_err());
     }
 
     #[test]

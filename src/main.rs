@@ -89,6 +89,18 @@ enum Command {
         #[arg(long)]
         jobs: Option<usize>,
     },
+    /// compare the A to Z delay that OpenSTA reports for ebufn_2 at two Z loads with a transistor-level run
+    Zload {
+        /// the Liberty file that OpenSTA reads
+        #[arg(long)]
+        lib: PathBuf,
+        /// netlist of the decks: plain or extracted
+        #[arg(long)]
+        view: String,
+        /// decks at once (default: the number of cores)
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
     /// compare the release inputs and the committed libraries with doc/results/release.toml
     Release {
         /// compare, and exit 1 on any difference; `zapcorn run --name release` writes the record
@@ -198,6 +210,23 @@ fn main() -> Result<()> {
             };
             zapcorn::jobs::stop_on_signals()?;
             if !zapcorn::event::main(&options)? {
+                std::process::exit(1);
+            }
+            Ok(())
+        }
+        Command::Zload { lib, view, jobs } => {
+            let here = std::env::current_dir()?;
+            let pdk_root = std::env::var_os("PDK_ROOT").ok_or_else(|| anyhow::anyhow!("PDK_ROOT is not set"))?;
+            let options = zapcorn::zload::Options {
+                root: here.clone(),
+                view,
+                liberty: lib,
+                workers: jobs.unwrap_or_else(|| std::thread::available_parallelism().map_or(2, |n| n.get())),
+                pdk_root: PathBuf::from(pdk_root),
+                accuracy: here.join("spec/accuracy.toml"),
+            };
+            zapcorn::jobs::stop_on_signals()?;
+            if !zapcorn::zload::main(&options)? {
                 std::process::exit(1);
             }
             Ok(())

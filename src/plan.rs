@@ -1,4 +1,4 @@
-use crate::arcs::{self, ArcState, Event, HiddenState};
+use crate::arcs::{self, ArcKind, ArcState, Event, HiddenState};
 use crate::decks::Circuit;
 use crate::jobs;
 use crate::kit::{self, KitPaths};
@@ -6,7 +6,7 @@ use crate::logic;
 use crate::model::{Cell, OperatingConditions};
 use crate::run::{Options, KIT_CORNER};
 use crate::tables;
-use crate::worker::{Job, JobKind, Record};
+use crate::worker::{Job, JobKind, Record, ThreeStateOutput};
 use anyhow::{anyhow, bail, Context, Result};
 use std::collections::HashMap;
 use std::path::{Path, PathBuf};
@@ -21,6 +21,9 @@ pub(crate) const HIDDEN_LOAD: f64 = 0.0005;
 /// Time added to every period beyond three kit delays (ns). A transient costs about the same at
 /// any period, because the step cap scales with it, while a doubling costs a whole transient.
 pub(crate) const SETTLE_MARGIN: f64 = 6.0;
+
+/// Time after a capacitance ramp before the next (s).
+pub(crate) const CAPACITANCE_SETTLE: f64 = 1e-9;
 
 /// Where a job's result is filed: one (arc, state) or hidden state at one point.
 #[derive(Clone, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
@@ -55,6 +58,9 @@ pub(crate) struct Counters {
 pub(crate) struct ArcPlan {
     pub(crate) input: String,
     pub(crate) output: String,
+    pub(crate) kind: ArcKind,
+    /// load of the input's hidden-power points, whose energy an enable arc's group leaves out
+    pub(crate) hidden_load: f64,
     pub(crate) states: Vec<ArcState>,
     pub(crate) slews: Vec<f64>,
     pub(crate) loads: Vec<f64>,
@@ -79,6 +85,11 @@ pub(crate) struct CellPlan {
     /// every single-input change with the outputs that it switches
     pub(crate) events: Vec<Event>,
     pub(crate) inputs: Vec<String>,
+    /// three-state outputs with their function and the expression under which they are undriven
+    pub(crate) three_state: Vec<(String, logic::Expr, logic::Expr)>,
+    /// capacitance of each three-state output with its driver off (pF), once measured; its load
+    /// indices include it
+    pub(crate) own: Vec<(String, f64)>,
 }
 
 pub(crate) struct Session {
@@ -118,12 +129,18 @@ pub(crate) fn plan_cell(root: &Path, paths: &KitPaths, view: &str, cell: &Cell, 
     let subckt = kit::read_subckt(&netlist, &cell.name)?;
     let inputs: Vec<String> = cell.inputs().iter().map(|p| p.name.clone()).collect();
     let mut functions = Vec::new();
+    let mut three_state = Vec::new();
     for pin in cell.outputs() {
         let text = pin.function.as_deref().ok_or_else(|| anyhow!("{} pin {} has no function", cell.name, pin.name))?;
         let expr = logic::parse(text.trim_matches('"')).with_context(|| format!("{} pin {}", cell.name, pin.name))?;
+        if let Some(off) = pin.three_state.as_deref() {
+            let off = logic::parse(off.trim_matches('"')).with_context(|| format!("{} pin {} three_state", cell.name, pin.name))?;
+            three_state.push((pin.name.clone(), expr.clone(), off));
+        }
         functions.push((pin.name.clone(), expr));
     }
-    let found = arcs::enumerate(&inputs, &functions).with_context(|| format!("arcs of {}", cell.name))?;
+    let undriven: Vec<(String, logic::Expr)> = three_state.iter().map(|(pin, _, off)| (pin.clone(), off.clone())).collect();
+    let found = arcs::enumerate_three_state(&inputs, &functions, &undriven).with_context(|| format!("arcs of {}", cell.name))?;
     let model_lib = paths.model_lib.display().to_string();
     let circuit = Circuit {
         view: view.to_string(),
@@ -136,20 +153,25 @@ pub(crate) fn plan_cell(root: &Path, paths: &KitPaths, view: &str, cell: &Cell, 
         ports: subckt.ports.clone(),
         inputs: inputs.clone(),
         outputs: functions.iter().map(|(name, _)| name.clone()).collect(),
+        three_state: three_state.iter().map(|(pin, _, _)| pin.clone()).collect(),
     };
 
     let mut arc_plans: Vec<ArcPlan> = Vec::new();
     for state in &found.timing {
-        if let Some(plan) = arc_plans.iter_mut().find(|a| a.input == state.input && a.output == state.output) {
+        if let Some(plan) = arc_plans.iter_mut().find(|a| a.input == state.input && a.output == state.output && a.kind == state.kind) {
             plan.states.push(state.clone());
             continue;
         }
         let output = cell.pin(&state.output).ok_or_else(|| anyhow!("{} has no pin {}", cell.name, state.output))?;
         // a pin of both senses has a kit group of each, and the grid is the union of their indices
+        let of_kind = |t: &&crate::model::Timing| {
+            t.timing_type == state.kind.timing_type() || (state.kind == ArcKind::Combinational && t.timing_type.is_empty())
+        };
         let delays: Vec<&crate::model::Table> = output
             .timing
             .iter()
             .filter(|t| t.related_pin == state.input)
+            .filter(of_kind)
             .map(|timing| {
                 timing
                     .cell_rise
@@ -166,14 +188,18 @@ pub(crate) fn plan_cell(root: &Path, paths: &KitPaths, view: &str, cell: &Cell, 
             slews = merge_close(&slews, &delay.index_1);
             loads = merge_close(&loads, &delay.index_2);
         }
+        // a three-state output's power index is its external load, which its delay index already
+        // holds less the pin's own capacitance, so only the delay index is taken
         let power = output.power.iter().find(|p| p.related_pin.as_deref() == Some(state.input.as_str()));
-        if let Some(table) = power.and_then(|p| p.rise_power.as_ref().or(p.fall_power.as_ref())) {
+        if let Some(table) = power.and_then(|p| p.rise_power.as_ref().or(p.fall_power.as_ref())).filter(|_| output.three_state.is_none()) {
             slews = merge_close(&slews, &table.index_1);
             loads = merge_close(&loads, &table.index_2);
         }
         arc_plans.push(ArcPlan {
             input: state.input.clone(),
             output: state.output.clone(),
+            kind: state.kind,
+            hidden_load: HIDDEN_LOAD,
             states: vec![state.clone()],
             kit_slews: slews.clone(),
             kit_loads: loads.clone(),
@@ -183,17 +209,23 @@ pub(crate) fn plan_cell(root: &Path, paths: &KitPaths, view: &str, cell: &Cell, 
     }
     let smallest_load = arc_plans.iter().filter_map(|a| a.loads.first().copied()).fold(f64::INFINITY, f64::min);
     let smallest_load = if smallest_load.is_finite() { smallest_load } else { HIDDEN_LOAD };
+    for arc in arc_plans.iter_mut() {
+        arc.hidden_load = smallest_load;
+    }
     let mut hidden = Vec::new();
     for state in &found.hidden {
         let pin = cell.pin(&state.input).ok_or_else(|| anyhow!("{} has no pin {}", cell.name, state.input))?;
-        let table = pin
+        // an enable pin with no input power table in the kit takes the slews of its arcs
+        let slews = pin
             .power
             .iter()
             .find_map(|p| p.rise_power.as_ref().or(p.fall_power.as_ref()))
+            .map(|table| table.index_1.clone())
+            .or_else(|| arc_plans.iter().find(|a| a.input == pin.name && a.kind != ArcKind::Combinational).map(|a| a.kit_slews.clone()))
             .ok_or_else(|| anyhow!("{} pin {}: the kit has no input power table to take a grid from", cell.name, pin.name))?;
-        hidden.push(HiddenPlan { state: state.clone(), slews: table.index_1.clone(), kit_slews: table.index_1.clone(), load: smallest_load });
+        hidden.push(HiddenPlan { state: state.clone(), kit_slews: slews.clone(), slews, load: smallest_load });
     }
-    Ok(CellPlan { view: view.to_string(), kit_cell: cell.clone(), circuit, arcs: arc_plans, hidden, events: found.events, inputs })
+    Ok(CellPlan { view: view.to_string(), kit_cell: cell.clone(), circuit, arcs: arc_plans, hidden, events: found.events, inputs, three_state, own: Vec::new() })
 }
 
 /// Union of two indices, where values within SAME_POINT are one point and the first index's value is kept.
@@ -274,8 +306,125 @@ pub(crate) fn edge_job(context: &Session, plan: &CellPlan, input: &str, side: &[
             slew_lower: t.slew_lower_rise_pct / 100.0,
             slew_upper: t.slew_upper_rise_pct / 100.0,
             slew_derate: t.slew_derate,
+            three_state: three_state_output(plan, input, side),
         },
     }
+}
+
+/// The job of one arc point: an ordinary edge job, or the enable and disable of a three-state arc.
+pub(crate) fn arc_job(context: &Session, plan: &CellPlan, arc: &ArcPlan, side: &[(String, bool)], slew: f64, load: f64) -> Planned {
+    let mut planned = edge_job(context, plan, &arc.input, side, Some(&arc.output), slew, load);
+    if arc.kind != ArcKind::Combinational {
+        planned.job.kind = JobKind::ThreeState;
+    }
+    planned
+}
+
+/// Hidden-power points of an enable arc's input at the arc's own slews, whose energy the arc's
+/// group leaves out, so that each point of the arc has its share at the same slew.
+pub(crate) fn share_jobs(context: &Session, plan: &CellPlan, arc: &ArcPlan, side: &[(String, bool)], slews: &[f64]) -> Vec<Planned> {
+    if arc.kind != ArcKind::Enable {
+        return Vec::new();
+    }
+    slews.iter().map(|&slew| edge_job(context, plan, &arc.input, side, None, slew, arc.hidden_load)).collect()
+}
+
+/// The cell's three-state output as a job on `input` in `side` sees it, with the written
+/// capacitance of the output (NaN until it is measured, so a job given no capacitance fails).
+pub(crate) fn three_state_output(plan: &CellPlan, input: &str, side: &[(String, bool)]) -> Option<ThreeStateOutput> {
+    let (pin, function, off) = plan.three_state.first()?;
+    let at = |level: bool| -> (bool, bool) {
+        let mut values: std::collections::BTreeMap<String, bool> = side.iter().cloned().collect();
+        if plan.inputs.iter().any(|p| p == input) {
+            values.insert(input.to_string(), level);
+        }
+        (!off.eval(&values).unwrap_or(true), function.eval(&values).unwrap_or(false))
+    };
+    let (low, high) = (at(false), at(true));
+    let own = plan.own.iter().find(|(name, _)| name == pin).map_or(f64::NAN, |(_, value)| *value);
+    Some(ThreeStateOutput { pin: pin.clone(), own, driven: [low.0, high.0], high: [low.1, high.1] })
+}
+
+/// Capacitance jobs of every three-state output, in each input state that leaves it undriven,
+/// at the middle slew of its delay index.
+pub(crate) fn pin_jobs(context: &Session, plan: &CellPlan) -> Vec<Planned> {
+    let t = &context.header.thresholds;
+    let share = (t.slew_upper_rise_pct - t.slew_lower_rise_pct) / 100.0;
+    let mut jobs = Vec::new();
+    for (pin, _, _) in &plan.three_state {
+        let Some(arc) = plan.arcs.iter().find(|a| &a.output == pin) else { continue };
+        let slew = arc.kit_slews[arc.kit_slews.len() / 2];
+        let full_ramp = slew * 1e-9 * t.slew_derate / share;
+        for planned in dc_jobs(plan) {
+            let side = planned.job.side;
+            let Some(output) = three_state_output(plan, pin, &side) else { continue };
+            if output.driven[0] {
+                continue;
+            }
+            let mut job = Job { kind: JobKind::Capacitance, input: pin.clone(), slew, full_ramp, period: full_ramp + CAPACITANCE_SETTLE, ..Job::dc(side.clone()) };
+            job.three_state = Some(ThreeStateOutput { own: 0.0, ..output });
+            jobs.push(Planned { key: key(&plan.view, &plan.kit_cell.name, pin, "", &side, slew, 0.0), job });
+        }
+    }
+    jobs
+}
+
+impl CellPlan {
+    /// Takes the measured capacitance of the three-state outputs. No net can load such an output
+    /// with less than its own capacitance, so index values below it leave the output's grids, and
+    /// where any did, the capacitance itself (the output with no load) becomes their first value. The loads of
+    /// hidden-power points follow the new smallest index.
+    pub(crate) fn take_own(&mut self, own: Vec<(String, f64)>) {
+        for arc in self.arcs.iter_mut() {
+            if let Some((_, c)) = own.iter().find(|(pin, _)| *pin == arc.output) {
+                let lift = |index: &[f64]| -> Vec<f64> {
+                    let kept: Vec<f64> = index.iter().copied().filter(|&v| v > *c && !same_point(v, *c)).collect();
+                    if kept.len() == index.len() {
+                        return kept;
+                    }
+                    let mut lifted = vec![*c];
+                    lifted.extend(kept);
+                    lifted
+                };
+                arc.loads = lift(&arc.loads);
+                arc.kit_loads = lift(&arc.kit_loads);
+            }
+        }
+        let smallest = self.arcs.iter().filter_map(|a| a.loads.first().copied()).fold(f64::INFINITY, f64::min);
+        if smallest.is_finite() {
+            for hidden in self.hidden.iter_mut() {
+                hidden.load = smallest;
+            }
+            for arc in self.arcs.iter_mut() {
+                arc.hidden_load = smallest;
+            }
+        }
+        self.own = own;
+    }
+}
+
+/// Capacitance of each three-state output (pF): the mean charge over the swing of its rising and
+/// falling ramps in every state that leaves it undriven.
+pub(crate) fn pin_capacitances(context: &Session, plan: &CellPlan) -> Result<Vec<(String, f64)>> {
+    let mut found: Vec<(String, f64)> = Vec::new();
+    for (pin, _, _) in &plan.three_state {
+        let mut figures = Vec::new();
+        for planned in pin_jobs(context, plan).into_iter().filter(|p| &p.job.input == pin) {
+            let record = context.records.get(&planned.key).ok_or_else(|| anyhow!("{} {}: capacitance of {pin} [{}] has no record", plan.view, plan.kit_cell.name, planned.key.side))?;
+            if let Some(error) = &record.error {
+                bail!("{} {}: capacitance of {pin} [{}] failed: {error}", plan.view, plan.kit_cell.name, planned.key.side);
+            }
+            for edge in &record.edges {
+                let sign = if edge.input_rise { 1.0 } else { -1.0 };
+                figures.push(sign * edge.input_charge / context.vdd);
+            }
+        }
+        if figures.len() < 2 || figures.iter().any(|f| !(f.is_finite() && *f > 0.0)) {
+            bail!("{} {}: no positive capacitance of {pin} from its ramps ({figures:?})", plan.view, plan.kit_cell.name);
+        }
+        found.push((pin.clone(), figures.iter().sum::<f64>() / figures.len() as f64));
+    }
+    Ok(found)
 }
 
 /// Outputs that an edge of `input` switches in `side`, the timed one first; none for a hidden-power job.
@@ -356,8 +505,10 @@ pub(crate) fn arc_grid_jobs(context: &Session, plan: &CellPlan, arc: &ArcPlan) -
         let points = arc.slews.iter().flat_map(|&s| arc.loads.iter().map(move |&l| (s, l)));
         let centres = centres_1.iter().flat_map(|&s| centres_2.iter().map(move |&l| (s, l)));
         for (slew, load) in points.chain(centres) {
-            jobs.push(edge_job(context, plan, &arc.input, &state.side, Some(&arc.output), slew, load));
+            jobs.push(arc_job(context, plan, arc, &state.side, slew, load));
         }
+        let slews: Vec<f64> = arc.slews.iter().chain(&centres_1).copied().collect();
+        jobs.extend(share_jobs(context, plan, arc, &state.side, &slews));
     }
     jobs
 }
@@ -388,9 +539,10 @@ pub(crate) fn unseen_jobs(context: &Session, plan: &CellPlan) -> Vec<Planned> {
         for state in &arc.states {
             for &slew in &tables::unseen_points(&arc.slews) {
                 for &load in &tables::unseen_points(&arc.loads) {
-                    jobs.push(edge_job(context, plan, &arc.input, &state.side, Some(&arc.output), slew, load));
+                    jobs.push(arc_job(context, plan, arc, &state.side, slew, load));
                 }
             }
+            jobs.extend(share_jobs(context, plan, arc, &state.side, &tables::unseen_points(&arc.slews)));
         }
     }
     for hidden in &plan.hidden {
@@ -440,8 +592,13 @@ pub fn circuit_inputs(root: &Path, views: &[String], cells: &[String]) -> Result
         for cell in &kit_library.cells {
             let plan = plan_cell(root, &paths, view, cell, &corner)?;
             let testbench = crate::decks::render(crate::decks::CELL_TEMPLATE, &plan.circuit)?;
+            // a three-state cell's grid waits on the capacitance of its output, so its first stage is that
             let mut planned = dc_jobs(&plan);
-            planned.extend(grid_jobs(&context, &plan));
+            if plan.three_state.is_empty() {
+                planned.extend(grid_jobs(&context, &plan));
+            } else {
+                planned.extend(pin_jobs(&context, &plan));
+            }
             let jobs: Vec<Job> = planned.into_iter().map(|p| p.job).collect();
             circuits.push(CircuitInputs {
                 view: view.clone(),
@@ -472,6 +629,8 @@ mod tests {
         let inputs: Vec<String> = ["A", "B", "CIN"].map(String::from).to_vec();
         let found = arcs::enumerate(&inputs, &functions).unwrap();
         let arc = |input: &str, output: &str, first: f64| ArcPlan {
+            kind: crate::arcs::ArcKind::Combinational,
+            hidden_load: 0.0005,
             input: input.into(),
             output: output.into(),
             states: found.timing.iter().filter(|s| s.input == input && s.output == output).cloned().collect(),
@@ -490,6 +649,8 @@ mod tests {
             hidden: vec![],
             events: found.events,
             inputs,
+            three_state: vec![],
+            own: vec![],
         }
     }
 

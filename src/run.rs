@@ -6,7 +6,7 @@ use crate::gates::{self, Decision};
 use crate::kit::{self, KitPaths};
 use crate::liberty;
 use crate::model::{Cell, Library};
-use crate::plan::{dc_jobs, grid_jobs, plan_cell, unseen_jobs, CellPlan, Counters, Session};
+use crate::plan::{dc_jobs, grid_jobs, pin_capacitances, pin_jobs, plan_cell, unseen_jobs, CellPlan, Counters, Session};
 use crate::refine::{midpoint_misses, refine, PASSES};
 use anyhow::{anyhow, bail, Context, Result};
 use serde::{Deserialize, Serialize};
@@ -292,6 +292,14 @@ pub fn characterise(options: Options) -> Result<bool> {
         plans.push(plan_cell(&root, &paths, &view, cell, &corner)?);
     }
 
+    // the capacitance of three-state outputs, which their load indices include
+    let jobs: Vec<_> = plans.iter().flat_map(|plan| pin_jobs(&context, plan)).collect();
+    execute(&mut context, &plans, jobs, "pins")?;
+    for plan in plans.iter_mut() {
+        let own = pin_capacitances(&context, plan)?;
+        plan.take_own(own);
+    }
+
     // truth tables and the kit grids with their cell centres
     let mut jobs = Vec::new();
     for plan in &plans {
@@ -340,8 +348,15 @@ pub fn characterise(options: Options) -> Result<bool> {
     for plan in &plans {
         let groups: usize = plan.arcs.iter().map(|arc| crate::arcs::sense_groups(&arc.states).map_or(0, |g| g.len())).sum();
         let pairs: usize = plan.arcs.iter().map(|arc| arc.states.len()).sum();
+        let of_kind = |kind: crate::arcs::ArcKind| -> usize { plan.arcs.iter().filter(|a| a.kind == kind).map(|a| a.states.len()).sum() };
+        let kinds = if plan.three_state.is_empty() {
+            String::new()
+        } else {
+            use crate::arcs::ArcKind::*;
+            format!(" ({} combinational, {} enable, {} disable)", of_kind(Combinational), of_kind(Enable), of_kind(Disable))
+        };
         gate_lines.push(format!(
-            "arcs {} {}: {pairs} sensitized pairs in {groups} timing groups, {} hidden-power states",
+            "arcs {} {}: {pairs} sensitized pairs{kinds} in {groups} timing groups, {} hidden-power states",
             plan.view,
             plan.kit_cell.name,
             plan.hidden.len()
@@ -615,8 +630,10 @@ mod tests {
     }
 
     fn two_state_arc() -> ArcPlan {
-        let state = |level: bool| ArcState { input: "A".into(), output: "Y".into(), side: vec![("B".into(), level)], positive: false };
+        let state = |level: bool| ArcState { input: "A".into(), output: "Y".into(), side: vec![("B".into(), level)], positive: false, ..Default::default() };
         ArcPlan {
+            kind: crate::arcs::ArcKind::Combinational,
+            hidden_load: 0.0005,
             input: "A".into(),
             output: "Y".into(),
             states: vec![state(false), state(true)],
@@ -668,7 +685,7 @@ mod tests {
             }],
             ..Default::default()
         };
-        let state = |positive: bool| ArcState { input: "A".into(), output: "Y".into(), side: vec![], positive };
+        let state = |positive: bool| ArcState { input: "A".into(), output: "Y".into(), side: vec![], positive, ..Default::default() };
         // negative unate: the output rises on the falling input
         let edges = input_edges(&[state(false)], true);
         assert_eq!(edges, vec![false]);
@@ -748,7 +765,7 @@ mod tests {
             ],
             ..Default::default()
         };
-        let comparison = compare_with_kit(&kit, &ours, &[arc_from("A"), arc_from("B")], 1e3, 1e3);
+        let comparison = compare_with_kit(&kit, &ours, &[arc_from("A"), arc_from("B")], 1e3, 1e3, 1.8);
         let unmatched = comparison.unmatched.join("\n");
         assert_eq!(comparison.unmatched.len(), 3, "{unmatched}");
         assert!(unmatched.contains("pin B when !A fall_power: the kit group has no fall_power"), "{unmatched}");
@@ -784,7 +801,7 @@ mod tests {
         let ours = Cell { pins: vec![kit.pins[1].clone()], ..kit.clone() };
         let arc = arc_from("A");
         // negative unate: Y rises on the falling A edge, whose kit table is missing
-        let comparison = compare_with_kit(&kit, &ours, &[arc], 1e3, 1e3);
+        let comparison = compare_with_kit(&kit, &ours, &[arc], 1e3, 1e3, 1.8);
         assert_eq!(comparison.unmatched, vec!["pin Y related_pin A rise_power: an internal_power group of kit pin A has no fall_power".to_string()]);
         assert_eq!(comparison.entries.len(), 4);
         assert!(comparison.entries.iter().all(|e| !e.rise));
@@ -915,9 +932,11 @@ mod tests {
 
     fn arc_from(input: &str) -> ArcPlan {
         ArcPlan {
+            kind: crate::arcs::ArcKind::Combinational,
+            hidden_load: 0.0005,
             input: input.into(),
             output: "Y".into(),
-            states: vec![ArcState { input: input.into(), output: "Y".into(), side: vec![], positive: false }],
+            states: vec![ArcState { input: input.into(), output: "Y".into(), side: vec![], positive: false, ..Default::default() }],
             slews: vec![0.1, 1.0],
             loads: vec![0.01, 0.1],
             kit_slews: vec![0.1, 1.0],

@@ -12,15 +12,47 @@ use std::time::Instant;
 const LEAD: f64 = 50e-12;
 /// Largest time step of any transient, in s.
 const STEP_CAP: f64 = 50e-12;
+/// Largest time step of a three-state transient, in s. At STEP_CAP an enable edge of plain
+/// ebufn_2 (0.80 ns, 34.5 fF) gave .measure and callback energies 0.10 % apart.
+const THREE_STATE_STEP_CAP: f64 = 20e-12;
 /// Times the period doubles when an energy window does not close.
 pub const DOUBLINGS: usize = 4;
+/// Pull on a three-state output that takes it to the opposite rail before an enable edge (S).
+pub const PRECHARGE_CONDUCTANCE: f64 = 1e-3;
+/// Pull on a three-state output during a disable edge (S), 10 kOhm.
+pub const DISABLE_CONDUCTANCE: f64 = 1e-4;
+/// Departure of a disabled output from its level before the edge, as a share of VDD, that ends the disable delay.
+pub const DISABLE_DEPARTURE: f64 = 0.1;
+/// Conductance that drives a three-state output while its capacitance is measured (S).
+pub const DRIVE_CONDUCTANCE: f64 = 1.0;
+/// The precharged output must be this close to its rail, as a share of VDD, when the enable edge starts.
+const PRECHARGE_SHARE: f64 = 0.01;
+/// Switching time of the pull element (s).
+const PULL_EDGE: f64 = 10e-12;
 
-#[derive(Clone, Debug, Serialize, Deserialize)]
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Serialize, Deserialize)]
 pub enum JobKind {
     /// DC operating point with every input at the levels in `side`
     Dc,
     /// falling, rising and falling edge on `input` with the others held at `side`; the last two are measured
     Edge,
+    /// disable, enable and disable edge of a three-state output by `input`; the last two are measured
+    ThreeState,
+    /// a three-state output (`input`) driven by a ramp with its driver off, for its capacitance
+    Capacitance,
+}
+
+/// The three-state output of a job, with the capacitance written on it, which its load index
+/// includes, so the ideal capacitor on the pin is the load less this.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct ThreeStateOutput {
+    pub pin: String,
+    /// pF
+    pub own: f64,
+    /// the pin is driven with the job's input low and high
+    pub driven: [bool; 2],
+    /// its level where driven, with the input low and high
+    pub high: [bool; 2],
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -46,6 +78,8 @@ pub struct Job {
     pub slew_lower: f64,
     pub slew_upper: f64,
     pub slew_derate: f64,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub three_state: Option<ThreeStateOutput>,
 }
 
 impl Job {
@@ -67,6 +101,7 @@ impl Job {
             slew_lower: 0.2,
             slew_upper: 0.8,
             slew_derate: 1.0,
+            three_state: None,
         }
     }
 }
@@ -142,6 +177,7 @@ pub fn run(circuit_path: &Path, jobs_path: &Path, records_path: &Path) -> Result
     saved.extend(circuit.outputs.iter().map(|p| format!("v({})", decks::node(p))));
     saved.extend(circuit.inputs.iter().map(|p| format!("v({})", decks::node(p))));
     saved.extend(circuit.inputs.iter().map(|p| format!("i({})", decks::source(p))));
+    saved.extend(circuit.three_state.iter().map(|p| format!("i({})", decks::pull_sense(p))));
     saved.push("i(vvpwr)".into());
     saved.push("i(vvpb)".into());
     saved.push("i(vvgnd)".into());
@@ -151,10 +187,12 @@ pub fn run(circuit_path: &Path, jobs_path: &Path, records_path: &Path) -> Result
     for job in &jobs {
         let clock = Instant::now();
         let mut record = Record { id: job.id, ..Default::default() };
-        let result = match job.kind {
+        let result = release_pulls(&spice, &circuit).and_then(|()| match job.kind {
             JobKind::Dc => dc(&spice, &circuit, job, &mut record),
             JobKind::Edge => edges(&spice, &circuit, job, &mut leakages, &mut record),
-        };
+            JobKind::ThreeState => three_state_edges(&spice, &circuit, job, &mut leakages, &mut record),
+            JobKind::Capacitance => pin_capacitance(&spice, &circuit, job, &mut record),
+        });
         if let Err(error) = result {
             writeln!(log, "job {}: {error:#}", job.id)?;
             record.error = Some(format!("{error:#}"));
@@ -167,6 +205,20 @@ pub fn run(circuit_path: &Path, jobs_path: &Path, records_path: &Path) -> Result
         out.flush()?;
     }
     write("summary.json", &serde_json::to_string(&summary)?)?;
+    Ok(())
+}
+
+/// Opens every pull element, so operating points and ordinary edges see none.
+fn release_pulls(spice: &Ngspice, circuit: &Circuit) -> Result<()> {
+    for pin in &circuit.three_state {
+        set_pull(spice, pin, &decks::constant(0.0), &decks::constant(0.0))?;
+    }
+    Ok(())
+}
+
+fn set_pull(spice: &Ngspice, pin: &str, conductance: &[(f64, f64)], target: &[(f64, f64)]) -> Result<()> {
+    spice.run(&format!("alter @{}[pwl] = {}", decks::pull_conductance(pin), decks::pwl_vector(conductance)))?;
+    spice.run(&format!("alter @{}[pwl] = {}", decks::pull_target(pin), decks::pwl_vector(target)))?;
     Ok(())
 }
 
@@ -234,15 +286,25 @@ fn edges(spice: &Ngspice, circuit: &Circuit, job: &Job, leakages: &mut Leakages,
     let after_fall = leakages.get(spice, circuit, &state(false))?;
     let after_rise = leakages.get(spice, circuit, &state(true))?;
     set_levels(spice, circuit, &job.side)?;
+    set_capacitors(spice, circuit, job)?;
+    with_doublings(spice, job, record, |period, record| edge_sequence(spice, circuit, job, period, [after_fall, after_rise], record))
+}
+
+fn set_capacitors(spice: &Ngspice, circuit: &Circuit, job: &Job) -> Result<()> {
     for pin in &circuit.outputs {
-        spice.run(&format!("alter {} = {:e}", decks::load(pin), output_load(job, pin)? * 1e-12))?;
+        spice.run(&format!("alter {} = {:e}", decks::load(pin), capacitor(job, pin)? * 1e-12))?;
     }
+    Ok(())
+}
+
+/// Runs a sequence, doubling the period while an energy window does not close.
+fn with_doublings(spice: &Ngspice, job: &Job, record: &mut Record, mut sequence: impl FnMut(f64, &mut Record) -> Result<()>) -> Result<()> {
     let mut period = job.period;
     let mut last = None;
     for attempt in 0..=DOUBLINGS {
         record.doublings = attempt;
         record.edges.clear();
-        match edge_sequence(spice, circuit, job, period, [after_fall, after_rise], record) {
+        match sequence(period, record) {
             Ok(()) => return Ok(()),
             Err(error) => {
                 let retry = format!("{error:#}").contains("did not close");
@@ -257,6 +319,23 @@ fn edges(spice: &Ngspice, circuit: &Circuit, job: &Job, leakages: &mut Leakages,
     }
     let error = last.unwrap_or_else(|| anyhow!("no attempt ran"));
     Err(error.context(format!("after {} period doublings", record.doublings)))
+}
+
+/// Ideal capacitor on an output (pF): its load, less the capacitance written on a three-state
+/// output, because that output's load index is the total on the net.
+pub fn capacitor(job: &Job, pin: &str) -> Result<f64> {
+    let load = output_load(job, pin)?;
+    match &job.three_state {
+        Some(output) if output.pin == pin => {
+            // an index equal to the pin's own capacitance is the pin with no load
+            let capacitor = load - output.own;
+            if !(capacitor >= -1e-5 * load) {
+                bail!("load index {load} pF of {pin} is below the capacitance {} pF written on it", output.own);
+            }
+            Ok(capacitor.max(0.0))
+        }
+        _ => Ok(load),
+    }
 }
 
 /// Load of an output in a job (pF).
@@ -309,55 +388,205 @@ fn edge_sequence(spice: &Ngspice, circuit: &Circuit, job: &Job, period: f64, lea
     let stop = LEAD + 3.0 * period;
     let ramp = decks::edge_sequence(vdd, LEAD, period, job.full_ramp);
     spice.run(&format!("alter @{}[pwl] = {}", decks::source(&job.input), decks::pwl_vector(&ramp)))?;
-    let step = (job.full_ramp / 10.0).clamp(1e-12, 20e-12);
-    // the step cap keeps the Simpson (.measure) and trapezoid (callback) energies within the measure
-    // agreement gate; it follows the first period, because a doubled period's cap of 100 ps and
-    // more let a slow 72 fF output edge of nor4b_4 differ by 0.12 %
-    let largest = (job.full_ramp / 2.0).min(job.period / 200.0).min(STEP_CAP).max(1e-13);
-    spice.run(&format!("tran {step:e} {stop:e} 0 {largest:e}"))?;
-    record.transients += 1;
-    let stream = spice.take_stream();
+    let stream = transient(spice, job, stop, record)?;
 
     // the preconditioning edge must settle too, so that the measured rise starts from its end state
-    event_window(&stream, circuit, job, starts[0], starts[1], leakage[0].supply).context("preconditioning edge")?;
+    event_window(&stream, circuit, job, starts[0], starts[1], leakage[0].supply, false).context("preconditioning edge")?;
 
     for (index, (start, end)) in [(starts[1], starts[2]), (starts[2], stop)].into_iter().enumerate() {
         let input_rise = index == 0;
-        let quiet = leakage[usize::from(input_rise)];
-        let mut edge = EdgeRecord { input_rise, leakage: quiet.supply * 1e9, ..Default::default() };
-        let (trace, window) = event_window(&stream, circuit, job, start, end, quiet.supply)?;
-        let window_start = trace.time[window.start];
-        let window_end = trace.time[window.end];
-        edge.window_ns = (window_end - window_start) * 1e9;
-
-        // second measure: callback samples
-        let supply = measure::supply_energy(&trace, window, vdd, quiet.supply)?;
-        edge.supply = supply * 1e12;
+        let mut outputs = Vec::new();
         let mut toggled = Vec::new();
         for pin in &job.toggles {
             let before = value_at(&stream, &format!("v({})", decks::node(pin)), start)?;
             let rises = before < vdd / 2.0;
             let (delay, transition) = timing(spice, job, vdd, pin, rises, input_rise, start)?;
-            edge.outputs.push((pin.clone(), rises, delay, transition));
+            outputs.push((pin.clone(), rises, delay, transition));
             toggled.push(Toggle { load: output_load(job, pin)? * 1e-12, rises });
         }
-        edge.energy_stream = group_energy(supply, &toggled, vdd) * 1e12;
-        edge.input_charge = measure::ramp_charge(&trace, start + job.full_ramp)? * 1e12;
-        edge.tail = measure::tail_charge(&trace, window, quiet.supply)? * 1e12;
-        let well = window_integral(&stream, "i(vvpb)", start, end, window.end)?;
-        edge.bias = -vdd * (well - quiet.well * (window_end - window_start)) * 1e12;
-        edge.ground_charge = window_integral(&stream, "i(vvgnd)", start, end, window.end)? * 1e12;
+        let quiet = leakage[usize::from(input_rise)];
+        record.edges.push(edge_record(spice, &stream, circuit, job, (start, end), input_rise, quiet, outputs, &toggled)?);
+    }
+    Ok(())
+}
 
-        // first measure: .measure integ over the same window, less the same DC leakage
-        let tag = if input_rise { "r" } else { "f" };
-        let mut integ = 0.0;
-        for source in ["vvpwr", "vvpb"] {
-            spice.run(&format!("meas tran integ_{tag}_{source} integ i({source}) from={window_start:e} to={window_end:e}"))?;
-            integ += spice.scalar(&format!("integ_{tag}_{source}")).ok_or_else(|| anyhow!("measure integ_{tag}_{source} failed"))?;
+fn transient(spice: &Ngspice, job: &Job, stop: f64, record: &mut Record) -> Result<Stream> {
+    let step = (job.full_ramp / 10.0).clamp(1e-12, 20e-12);
+    // the step cap keeps the Simpson (.measure) and trapezoid (callback) energies within the measure
+    // agreement gate; it follows the first period, because a doubled period's cap of 100 ps and
+    // more let a slow 72 fF output edge of nor4b_4 differ by 0.12 %
+    let cap = if job.kind == JobKind::ThreeState { THREE_STATE_STEP_CAP } else { STEP_CAP };
+    let largest = (job.full_ramp / 2.0).min(job.period / 200.0).min(cap).max(1e-13);
+    spice.run(&format!("tran {step:e} {stop:e} 0 {largest:e}"))?;
+    record.transients += 1;
+    Ok(spice.take_stream())
+}
+
+/// Energy figures of one measured edge over its window, by both measures. `toggled` are the
+/// outputs that switch, whose load terms the split takes off.
+#[allow(clippy::too_many_arguments)]
+fn edge_record(
+    spice: &Ngspice,
+    stream: &Stream,
+    circuit: &Circuit,
+    job: &Job,
+    (start, end): (f64, f64),
+    input_rise: bool,
+    quiet: Leakage,
+    outputs: Vec<(String, bool, f64, f64)>,
+    toggled: &[Toggle],
+) -> Result<EdgeRecord> {
+    let vdd = circuit.vdd;
+    let mut edge = EdgeRecord { input_rise, outputs, leakage: quiet.supply * 1e9, ..Default::default() };
+    let (trace, window) = event_window(stream, circuit, job, start, end, quiet.supply, input_rise)?;
+    let window_start = trace.time[window.start];
+    let window_end = trace.time[window.end];
+    edge.window_ns = (window_end - window_start) * 1e9;
+
+    // second measure: callback samples
+    let supply = measure::supply_energy(&trace, window, vdd, quiet.supply)?;
+    edge.supply = supply * 1e12;
+    edge.energy_stream = group_energy(supply, toggled, vdd) * 1e12;
+    edge.input_charge = measure::ramp_charge(&trace, start + job.full_ramp)? * 1e12;
+    edge.tail = measure::tail_charge(&trace, window, quiet.supply)? * 1e12;
+    let well = window_integral(stream, "i(vvpb)", start, end, window.end)?;
+    edge.bias = -vdd * (well - quiet.well * (window_end - window_start)) * 1e12;
+    edge.ground_charge = window_integral(stream, "i(vvgnd)", start, end, window.end)? * 1e12;
+
+    // first measure: .measure integ over the same window, less the same DC leakage
+    let tag = if input_rise { "r" } else { "f" };
+    let mut integ = 0.0;
+    for source in ["vvpwr", "vvpb"] {
+        spice.run(&format!("meas tran integ_{tag}_{source} integ i({source}) from={window_start:e} to={window_end:e}"))?;
+        integ += spice.scalar(&format!("integ_{tag}_{source}")).ok_or_else(|| anyhow!("measure integ_{tag}_{source} failed"))?;
+    }
+    let measured = -vdd * (integ - quiet.supply * (window_end - window_start));
+    edge.energy_measure = group_energy(measured, toggled, vdd) * 1e12;
+    Ok(edge)
+}
+
+/// Enable and disable of a three-state output. The input starts at the level that enables the
+/// driver, so the DC point has the output at its driven level. The preconditioning disable
+/// takes the output to the opposite rail through a strong pull, which opens a quarter period
+/// before the measured enable, so the enable starts from the other rail with no fight. A weak
+/// pull to the opposite rail closes a quarter period before the measured disable, whose delay
+/// ends when the output has left its level by DISABLE_DEPARTURE of VDD.
+fn three_state_edges(spice: &Ngspice, circuit: &Circuit, job: &Job, leakages: &mut Leakages, record: &mut Record) -> Result<()> {
+    let output = job.three_state.as_ref().ok_or_else(|| anyhow!("three-state job {} names no three-state output", job.id))?;
+    let enable_high = match output.driven {
+        [false, true] => true,
+        [true, false] => false,
+        other => bail!("input {} does not enable {} on one level and disable it on the other ({other:?})", job.input, output.pin),
+    };
+    let state = |high: bool| {
+        let mut state = job.side.clone();
+        state.push((job.input.clone(), high));
+        state
+    };
+    let enabled = leakages.get(spice, circuit, &state(enable_high))?;
+    let disabled = leakages.get(spice, circuit, &state(!enable_high))?;
+    set_levels(spice, circuit, &job.side)?;
+    set_capacitors(spice, circuit, job)?;
+    with_doublings(spice, job, record, |period, record| three_state_sequence(spice, circuit, job, output, enable_high, period, [enabled, disabled], record))
+}
+
+#[allow(clippy::too_many_arguments)]
+fn three_state_sequence(
+    spice: &Ngspice,
+    circuit: &Circuit,
+    job: &Job,
+    output: &ThreeStateOutput,
+    enable_high: bool,
+    period: f64,
+    [enabled, disabled]: [Leakage; 2],
+    record: &mut Record,
+) -> Result<()> {
+    let vdd = circuit.vdd;
+    let level = |high: bool| if high { vdd } else { 0.0 };
+    let [precondition, enable, disable] = decks::edge_starts(LEAD, period);
+    let stop = LEAD + 3.0 * period;
+    let quarter = period / 4.0;
+    let driven_high = output.high[usize::from(enable_high)];
+    let opposite = level(!driven_high);
+    let ramp = decks::three_state_sequence(level(enable_high), level(!enable_high), LEAD, period, job.full_ramp);
+    spice.run(&format!("alter @{}[pwl] = {}", decks::source(&job.input), decks::pwl_vector(&ramp)))?;
+    let conductance = [
+        (0.0, 0.0),
+        (precondition, 0.0),
+        (precondition + PULL_EDGE, PRECHARGE_CONDUCTANCE),
+        (enable - quarter, PRECHARGE_CONDUCTANCE),
+        (enable - quarter + PULL_EDGE, 0.0),
+        (disable - quarter, 0.0),
+        (disable - quarter + PULL_EDGE, DISABLE_CONDUCTANCE),
+        (stop + 1.0, DISABLE_CONDUCTANCE),
+    ];
+    set_pull(spice, &output.pin, &conductance, &decks::constant(opposite))?;
+    let stream = transient(spice, job, stop, record)?;
+    let node = decks::node(&output.pin);
+
+    // precharge
+    let precharged = value_at(&stream, &format!("v({node})"), enable - quarter)?;
+    if (precharged - opposite).abs() > PRECHARGE_SHARE * vdd {
+        bail!("precharge of {} did not close: {precharged:.4} V against {opposite} V when the pull opens", output.pin);
+    }
+
+    // enable
+    let (delay, transition) = timing(spice, job, vdd, &output.pin, driven_high, enable_high, enable)?;
+    let toggled = [Toggle { load: job.load * 1e-12, rises: driven_high }];
+    let outputs = vec![(output.pin.clone(), driven_high, delay, transition)];
+    record.edges.push(edge_record(spice, &stream, circuit, job, (enable, disable - quarter), enable_high, enabled, outputs, &toggled)?);
+
+    // disable, timed to the departure from the level held against the weak pull
+    let held = value_at(&stream, &format!("v({node})"), disable)?;
+    let departure = if driven_high { held - DISABLE_DEPARTURE * vdd } else { held + DISABLE_DEPARTURE * vdd };
+    let sense = |rise: bool| if rise { "rise" } else { "fall" };
+    spice.run(&format!(
+        "meas tran disable_{node} trig v({}) val={:e} td={disable:e} {}=1 targ v({node}) val={departure:e} td={disable:e} cross=1",
+        decks::node(&job.input),
+        job.input_share * vdd,
+        sense(!enable_high),
+    ))?;
+    let delay = spice.scalar(&format!("disable_{node}")).ok_or_else(|| anyhow!("disable measure of {} failed: it never left {held:.4} V by {:.3} V", output.pin, DISABLE_DEPARTURE * vdd))?;
+    if !delay.is_finite() {
+        bail!("{}: disable delay {delay:e} s is not finite", output.pin);
+    }
+    // 0 to Z is the rise of a disable arc, as Liberty has it
+    let outputs = vec![(output.pin.clone(), !driven_high, delay * 1e9, 0.0)];
+    record.edges.push(edge_record(spice, &stream, circuit, job, (disable, stop), !enable_high, disabled, outputs, &[])?);
+    Ok(())
+}
+
+/// Capacitance of a three-state output with its driver off: the pin is driven through the pull
+/// element at DRIVE_CONDUCTANCE along a falling, rising and falling ramp, with no load capacitor,
+/// and each measured edge keeps the charge that the pin takes during its ramp.
+fn pin_capacitance(spice: &Ngspice, circuit: &Circuit, job: &Job, record: &mut Record) -> Result<()> {
+    let output = job.three_state.as_ref().ok_or_else(|| anyhow!("capacitance job {} names no three-state output", job.id))?;
+    if output.pin != job.input {
+        bail!("capacitance job {} drives {} but names {}", job.id, job.input, output.pin);
+    }
+    set_levels(spice, circuit, &job.side)?;
+    for pin in &circuit.outputs {
+        spice.run(&format!("alter {} = 0", decks::load(pin)))?;
+    }
+    let vdd = circuit.vdd;
+    let starts = decks::edge_starts(LEAD, job.period);
+    let stop = LEAD + 3.0 * job.period;
+    let ramp = decks::edge_sequence(vdd, LEAD, job.period, job.full_ramp);
+    set_pull(spice, &output.pin, &decks::constant(DRIVE_CONDUCTANCE), &ramp)?;
+    let stream = transient(spice, job, stop, record)?;
+    let sense = format!("i({})", decks::pull_sense(&output.pin));
+    let column = stream.column(&sense).ok_or_else(|| anyhow!("no {sense} in the stream"))?;
+    let clock = stream.time().ok_or_else(|| anyhow!("no time in the stream"))?;
+    for (input_rise, start) in [(true, starts[1]), (false, starts[2])] {
+        let mut trace = Trace::default();
+        for row in rows_between(&stream, start, start + job.full_ramp + 2.0 * STEP_CAP) {
+            trace.time.push(row[clock]);
+            trace.input.push(row[column]);
+            trace.output.push(0.0);
+            trace.supply.push(0.0);
         }
-        let measured = -vdd * (integ - quiet.supply * (window_end - window_start));
-        edge.energy_measure = group_energy(measured, &toggled, vdd) * 1e12;
-        record.edges.push(edge);
+        let charge = measure::ramp_charge(&trace, start + job.full_ramp).with_context(|| format!("charge of {} on its ramp", output.pin))?;
+        record.edges.push(EdgeRecord { input_rise, input_charge: charge * 1e12, ..Default::default() });
     }
     Ok(())
 }
@@ -365,17 +594,31 @@ fn edge_sequence(spice: &Ngspice, circuit: &Circuit, job: &Job, period: f64, lea
 /// The window of one edge span and the trace it was found on. Every output that the edge switches
 /// must reach its rail, so the window is the latest of their windows. A hidden-power edge holds the
 /// first output at the rail nearer its level.
-fn event_window(stream: &Stream, circuit: &Circuit, job: &Job, start: f64, end: f64, leakage: f64) -> Result<(Trace, measure::Window)> {
+fn event_window(stream: &Stream, circuit: &Circuit, job: &Job, start: f64, end: f64, leakage: f64, after_high: bool) -> Result<(Trace, measure::Window)> {
+    let undriven = |pin: &str| job.three_state.as_ref().is_some_and(|o| o.pin == pin && !o.driven[usize::from(after_high)]);
     let watched: Vec<&str> = if job.toggles.is_empty() {
         circuit.outputs.first().map(String::as_str).into_iter().collect()
     } else {
         job.toggles.iter().map(String::as_str).collect()
     };
+    let watched: Vec<&str> = watched.into_iter().filter(|pin| !undriven(pin)).collect();
+
+    // an edge that leaves every watched output undriven ends on the supply current alone
+    if watched.is_empty() {
+        let trace = trace(stream, circuit, job, None, start, end)?;
+        let window = measure::window(&trace, None, circuit.vdd, leakage).context("supply current alone, the output being undriven")?;
+        return Ok((trace, window));
+    }
     let mut latest: Option<(Trace, measure::Window)> = None;
     for output in watched {
         let trace = trace(stream, circuit, job, Some(output), start, end)?;
         let level = value_at(stream, &format!("v({})", decks::node(output)), start)?;
-        let rail = rail_after(level, circuit.vdd, !job.toggles.is_empty());
+        let rail = match &job.three_state {
+            Some(three_state) if three_state.pin == output => {
+                if three_state.high[usize::from(after_high)] { circuit.vdd } else { 0.0 }
+            }
+            _ => rail_after(level, circuit.vdd, !job.toggles.is_empty()),
+        };
         let window = measure::window(&trace, Some(rail), circuit.vdd, leakage).with_context(|| format!("output {output}"))?;
         if latest.as_ref().map_or(true, |(_, last)| window.end > last.end) {
             latest = Some((trace, window));

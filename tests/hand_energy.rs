@@ -33,6 +33,7 @@ fn run_inverter_edge() -> Record {
         slew_lower: 0.2,
         slew_upper: 0.8,
         slew_derate: 1.0,
+        three_state: None,
     };
     common::run_worker(&folder, &circuit, &[job]).remove(0)
 }

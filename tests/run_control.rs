@@ -155,6 +155,7 @@ fn resistor_worker(folder: &Path) {
         ports: ["A", "VGND", "VNB", "VPB", "VPWR", "Y"].map(String::from).to_vec(),
         inputs: vec!["A".into()],
         outputs: vec!["Y".into()],
+        three_state: vec![],
     };
     let job = Job::dc(vec![("A".into(), true)]);
     std::fs::write(folder.join("circuit.json"), serde_json::to_string(&circuit).unwrap()).unwrap();

@@ -27,6 +27,7 @@ fn job(input: &str, side: &[(&str, bool)], toggles: bool, slew: f64, load: f64, 
         slew_lower: 0.2,
         slew_upper: 0.8,
         slew_derate: 1.0,
+        three_state: None,
     }
 }
 

@@ -21,6 +21,7 @@ pub fn kit_circuit(folder: &Path, cell: &str, inputs: &[&str], outputs: &[&str])
         ports: subckt.ports,
         inputs: inputs.iter().map(|pin| pin.to_string()).collect(),
         outputs: outputs.iter().map(|pin| pin.to_string()).collect(),
+        three_state: vec![],
     }
 }
 
