@@ -15,8 +15,8 @@ The plan of zapcorn was examined by three readers for faults in ordinary operati
    * - D1
      - high
      - With TE_B high and only a capacitor on Z, ebufn_2 leaves Z near 0.45 V or 1.35 V, so neither an enable nor a disable edge crosses 50 %. The A toggles with the driver off never bring Z near a rail, so their energy window never closes. Four of the five pairs and the TE_B energies came out void.
-     - Z is driven to the opposite rail by a stimulus sequence before an enable edge. A disable arc uses a resistive pull and a fixed voltage departure, as the signoff arcs check simulates it. The energy window of an undriven Z ends on supply current alone, and no half of C·VDD² is subtracted for it.
-     - ``zapcorn:three_state:sky130_fd_sc_hd__ebufn_2``
+     - Z is driven to the opposite rail by a stimulus sequence before an enable edge. A disable arc uses a resistive pull and a fixed voltage departure. The signoff arcs check starts an enable edge from the other rail and does not simulate a disable arc. The energy window of an undriven Z ends on supply current alone, and no half of C·VDD² is subtracted for it.
+     - the three-state jobs of ``src/worker.rs`` (doc/method.rst, Three-state outputs); run ``release`` voided no ebufn_2 point; ``three_state_tests::an_enable_point_leaves_out_the_pins_own_energy_of_the_same_edge``, ``undriven_rows_are_present_but_not_judged``
    * - D2
      - high
      - Rendering one deck per job loads the model library for every job, at about 8.5 s and 37 MB a load. About 9,000 jobs would cost some 76,500 CPU-seconds.
@@ -73,16 +73,16 @@ A second reading of the plan gave three more cases. Each was checked against the
      - covered by
    * - R1
      - An ebufn_2 TE_B edge that leaves Z at its level switches the enable circuit and draws supply energy, but TE_B had no input-pin group and Z's group is charged only when Z toggles, so OpenSTA would report nothing for it.
-     - Holds for the plan. ebufn_2 is not characterised yet. TE_B will carry internal_power for both edges, when A and when !A, measured with Z already at its driven level and no pull resistor, and that part comes off Z's TE_B group.
-     - ``zapcorn:hidden_power:sky130_fd_sc_hd__ebufn_2/TE_B``
+     - Held for the plan and is mended. TE_B carries internal_power for both edges, when A and when !A, measured with Z already at its driven level and no pull resistor, and that part comes off Z's TE_B group.
+     - the TE_B groups of ebufn_2 in run ``release``, held by the unseen energy gate; ``three_state_tests::an_enable_point_leaves_out_the_pins_own_energy_of_the_same_edge``; the TE_B cases of ``tests/cases/independent.toml``
    * - R2
      - A library too large for CI would be signed off on a fixed sample, so an arc outside the sample could miss its bound while CI prints SIGNOFF PASS.
      - Did not hold while CI characterised the whole library. It holds since the third and fourth cells, and its mend is the release run (row R2 of Release and third round below).
      - ``zapcorn run --name release``; ``zapcorn release --check`` in ``.ci/run``
    * - R3
      - No check covers the written pin capacitances, so a factor of 2 in the Z capacitance of ebufn_2 would pass.
-     - Does not hold for input pins. The signoff arcs check simulates every input pin's charge over swing and holds the written capacitance to a factor of 1.35 (items ``CELL/tt/capacitance/PIN`` of its report), which a factor of 2 misses. Holds for Z with the driver off, which is not built yet.
-     - signoff arcs; ``zapcorn:capacitance:sky130_fd_sc_hd__ebufn_2/Z``
+     - Does not hold for input pins. The signoff arcs check simulates every input pin's charge over swing and holds the written capacitance to a factor of 1.35 (items ``CELL/tt/capacitance/PIN`` of its report), which a factor of 2 misses. Held for Z with the driver off, which signoff does not simulate. Z's capacitance is now measured by ramp charge with TE_B high and compared with an AC admittance of Z with TE_B high within 5 %.
+     - signoff arcs; the driver-off capacitance cases of ``tests/cases/independent.toml`` in run ``release``
 
 Third review
 ------------
@@ -171,7 +171,7 @@ The first run and a probe with plain ngspice decks written apart from the projec
 Release and third round
 -----------------------
 
-With four cells in two views the library no longer fits CI whole, so it is built by a release run that CI holds to its inputs. The rows R4, R6 and R7 are the second round's findings on that run, and T1 is the third round's finding on pins of both senses. The figures of each failing case are those of the zapcorn design review.
+With four cells in two views the library no longer fits CI whole, so it is built by a release run that CI holds to its inputs. The rows R4, R6 and R7 are the second round's findings on that run, T1 is the third round's finding on pins of both senses and T2 its finding on the load of ebufn_2's Z. The figures of each failing case are those of the zapcorn design review.
 
 .. list-table::
    :header-rows: 1
@@ -201,6 +201,10 @@ With four cells in two views the library no longer fits CI whole, so it is built
      - A pin whose sensitizing states have both senses (every input of xnor3_1, S of mux2i_2) was written as one non_unate group holding the slowest state, so a rising and a falling input read the same cell_rise. In the shipped tt library xnor3_1 A to X cell_rise is 439 ps in one sense and 286 ps in the other at the middle of the grid.
      - Such a pin gets a positive_unate and a negative_unate group, each holding the slowest state of its own sense. Refinement judges each group's timing on its own states, and the unseen timing gate finds each written group by its sense.
      - ``arcs::tests::a_pin_of_both_senses_gets_two_groups``, ``a_unate_pin_stays_one_group``; ``evaluate::tests::each_sense_group_is_held_to_its_own_states``, ``a_missing_or_foreign_sense_group_fails``; ``plan::tests::a_state_is_paired_with_the_kit_group_of_its_sense`` (the period of a job comes from the kit group of its sense); ``run::tests::kit_event_adds_the_input_group_of_the_edge_that_drives_it`` (an arc of both senses adds the kit's input energy of both edges); the independent decks pick the group of the case's sense
+   * - T2
+     - OpenSTA sums the capacitance of every pin on a net, the driver's own Z included. With Z capacitance written and each table point simulated with an ideal capacitor equal to its index, OpenSTA reads Z's tables at the external load plus Z while the simulated cell already carries its own output capacitance. At the kit's lightest entries A to Z cell_rise moves from 104 ps at 3.25 fF to 130 ps at 5.91 fF, so those entries would be about a quarter too slow. The unseen timing gate shares the convention and cannot see it.
+     - Z's delay and power tables are indexed by the total load (the kit's delay index), each point is simulated with an ideal capacitor of the index less the written Z capacitance, and the split takes half of index·VDD² off. Index values below the written Z capacitance, which no net can have, leave the grid. One point of each edge at 2 fF and 20 fF is checked through OpenSTA against a transistor-level run.
+     - ``zapcorn zload`` in ``.ci/run`` on both release libraries (on run ``eb2`` every edge agreed within 0.9 ps, and a library indexed by the external load would have been 11.5 to 36.6 ps slow at 2 fF); ``three_state_tests::the_capacitor_is_the_index_less_the_written_pin_capacitance``, ``index_values_below_the_pin_capacitance_leave_the_grid``, ``the_kit_three_state_power_is_read_at_its_load_plus_its_pin_and_loses_half_its_cv2``; the ``tool:`` rows of Z in ``signoff/pending``, each with the figure of ``tests/cases/index_as_load.py``
    * - negative delay
      - A slow ramp into a light load makes the output cross 50 % before the input. ``zapcorn run --cells sky130_fd_sc_hd__mux2i_2 --views plain`` at f250eb8 voided 8 points that way (A0 to Y at 1.2174 ns and 0.63 fF gave -4.0 ps) and wrote no library.
      - A negative delay is kept as measured, because Liberty and OpenSTA take it. A missing crossing still voids the point, and a transition must be positive. The slowest state is sought from below zero.

@@ -802,8 +802,8 @@ mod tests {
         let one = checks(&written(vec![timing("S", "non_unate", 0.4)], good_hidden()));
         let failed: Vec<&str> = one.timing.iter().filter(|c| c.excess() > 1.0).map(|c| c.item.as_str()).collect();
         assert!(failed.iter().any(|item| item.contains("written non_unate group has no such sensitizing state")), "{failed:?}");
-        assert!(failed.iter().any(|item| item.contains("no written negative_unate group")), "{failed:?}");
-        assert!(failed.iter().any(|item| item.contains("no written positive_unate group")), "{failed:?}");
+        assert!(failed.iter().any(|item| item.contains("no written negative_unate combinational group")), "{failed:?}");
+        assert!(failed.iter().any(|item| item.contains("no written positive_unate combinational group")), "{failed:?}");
     }
 
     #[test]

@@ -48,6 +48,8 @@ The options and the pending list are checked before any folder is touched. A wor
 
 `zapcorn pending` prints `signoff/pending` and exits non-zero when a row names an accuracy gate; `zapcorn run` refuses such a list too.
 
+`zapcorn zload --lib LIBRARY --view VIEW` holds the Z load convention of ebufn_2 to OpenSTA (doc/method.rst, Three-state outputs). It runs `sta` with `sta/ebufn_2_load.tcl` on the one-cell design `sta/ebufn_2_load.v`, with TE_B held low and Z at 2 fF and then 20 fF of external load, and compares the A to Z delay of each edge with a plain ngspice deck of the cell driving the same ideal capacitor. It fails when one differs by more than the unseen timing bound, and also when no load would tell the library from one indexed by the external load. Its report goes to `build/zload/VIEW/report.md`.
+
 `zapcorn compare OLD NEW` compares two Liberty files, such as a fresh library against `doc/results/tt_first_cells.plain.lib`, and prints a Markdown table with one row per arc class.
 
 | class | entries |
@@ -105,7 +107,7 @@ The entry `fa_1_cout_power_swap` stands in `signoff/scope/release.extracted.toml
 
 ## Continuous integration
 
-`.ci/run` installs what it needs, runs the tests, proves every corner with `zapcorn corners`, characterises the sample of `cells.toml` afresh as run `ci`, checks its tables against the independent decks of `tests/cases/independent_ci.toml`, compares its sample libraries with `doc/results/sample/` byte for byte, checks the committed release against its inputs with `zapcorn release --check`, runs both signoff configurations in the `ci` scope and prints the pending list. Every part runs with `--jobs 2` (signoff with `-j 2`), and the script prints the CPU time of each part and the whole wall time. It fails when a test fails, a corner proof fails, a gate misses, an independent deck disagrees with the written tables, a sample library differs from the committed one, the release inputs differ from `doc/results/release.toml`, a signoff run ends in neither `SIGNOFF PASS` nor `SIGNOFF OPEN`, or a pending row names an accuracy gate.
+`.ci/run` installs what it needs, runs the tests, proves every corner with `zapcorn corners`, characterises the sample of `cells.toml` afresh as run `ci`, checks its tables against the independent decks of `tests/cases/independent_ci.toml`, compares its sample libraries with `doc/results/sample/` byte for byte, checks the committed release against its inputs with `zapcorn release --check`, runs `zapcorn zload` on both committed release libraries, runs both signoff configurations in the `ci` scope and prints the pending list. Every part runs with `--jobs 2` (signoff with `-j 2`), and the script prints the CPU time of each part and the whole wall time. It fails when a test fails, a corner proof fails, a gate misses, an independent deck disagrees with the written tables, a sample library differs from the committed one, the release inputs differ from `doc/results/release.toml`, the OpenSTA delay of ebufn_2 misses its transistor-level run, a signoff run ends in neither `SIGNOFF PASS` nor `SIGNOFF OPEN`, or a pending row names an accuracy gate.
 
 ## Results
 
