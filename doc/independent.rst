@@ -87,6 +87,13 @@ over the window of length T, by the trapezoid rule on the transient's own time p
 
 with the plus sign when its output rises and the minus sign when it falls. For n = 1 this is E − ½ · C\ :sub:`load` · VDD² on either edge. An edge of fa_1 that switches SUM and COUT therefore gives each group half of the energy that the loads do not store. A hidden-power edge has no load term and is not divided. A written library that does not set ``switching_power_split_model`` fails its view.
 
+Three-state outputs
+-------------------
+
+Where the written pin has ``three_state`` and the case's state makes it true after the edge, the output is undriven. Its window closes on the supply current alone, no load term comes off, and its level is not checked against a rail. An edge that turns the driver off fails if the output is more than 10 % of VDD from a rail just before it, and an output case whose state leaves the output undriven on either side of its edge fails. The load of a three-state output in a case file is the total on the net, as OpenSTA sums it. The deck's capacitor is that load less the capacitance written on the pin, and the split takes half of the whole load's C·VDD² off. A case whose load does not leave a positive capacitor fails. A hidden-power deck loads the output with its smallest delay index and places no capacitor where that index equals the written capacitance.
+
+The capacitance kind ``driver_off`` sweeps the three-state output itself in the listed states, all of which leave it undriven, with nothing attached to it. The mean over the states is held to the written ``capacitance`` of the pin within 5 %, because the written figure is a mean over the same states. At every bias the pin's conductance must stay below its susceptance, so a driver that is really on fails the sweep.
+
 Compared items
 --------------
 

@@ -169,11 +169,11 @@ Every three-state output carries a pull element in the testbench, a current sour
    * - disable delay
      - from the input's 50 % point to Z leaving its level at the edge start by 10 % of VDD
    * - drive for the pin capacitance
-     - 1 S to a ramp target, with no load capacitor
+     - 1 S to a ramp target of 200 ns, with no load capacitor
    * - largest time step of an enable and disable transient
      - 20 ps
 
-Capacitance of the output. The output is driven through the pull element at 1 S along a falling, rising and falling ramp (full ramp 0.122474 ns / 0.6) in each input state that leaves it undriven. The charge that the pin takes during a ramp, divided by VDD, gives one figure, and ``capacitance`` on Z is the mean of the four figures of ebufn_2 (A at 0 and 1, both ramps). Run ``eb2`` gave 2.611 fF in the plain view and 4.286 fF in the extracted view, where the kit writes 2.754 fF. No rise_capacitance or fall_capacitance is written on Z.
+Capacitance of the output. The output is driven through the pull element at 1 S along a falling, rising and falling ramp of 200 ns in each input state that leaves it undriven. The charge that the pin takes during a ramp, divided by VDD, gives one figure, and ``capacitance`` on Z is the mean of the four figures of ebufn_2 (A at 0 and 1, both ramps). No rise_capacitance or fall_capacitance is written on Z. The ramp is slow because the inner node of the output stack sits behind a pass pair that conducts only weakly near a threshold below the rail, so it takes its charge over many nanoseconds. On the worker of run ``eb2`` the figure of plain ebufn_2 came to 2.611, 2.759, 2.814 and 2.861 fF on ramps of 0.204, 2.5, 20 and 200 ns (extracted 4.285, 4.559, 4.676 and 4.783 fF), where the kit writes 2.754 fF. Liberty gives the pin one capacitance for every edge, so the slow limit is written. It loads a driver of the net by at most the charge that a fast edge leaves behind (9 % in the plain view), and it is the figure that an AC admittance of the pin at 100 kHz gives too. The independent decks hold it to that admittance within 5 % (doc/independent.rst). With the 0.204 ns ramp the admittance was 11 % (plain) and 14 % (extracted) above the written figure.
 
 Load of the output. OpenSTA sums the capacitance of every pin on a net, the driver's own output included, and reads the driver's tables at that sum. The delay and power tables of a three-state output are therefore indexed by the total load of the net. They take the kit's delay index of the output, which is its power index plus the kit's Z capacitance, and every point is simulated with an ideal capacitor of the index less the written capacitance of the output. The split takes half of index·VDD² off each output edge, which OpenSTA adds back as switching power. No net can load the output with less than its own capacitance, so index values below the written capacitance leave the grid and the capacitance itself (the output with no load) becomes the first value. In the extracted view of run ``eb2`` that replaced 3.2537 and 4.0094 fF by 4.286 fF.
 

@@ -165,8 +165,9 @@ struct CapacitanceEntry {
     view: String,
     cell: String,
     pin: String,
-    output: String,
-    state: String,
+    output: Option<String>,
+    state: Option<String>,
+    states: Option<Vec<String>>,
     kind: String,
 }
 
@@ -193,15 +194,36 @@ pub struct Point {
     pub kind: Kind,
 }
 
+/// The state of a capacitance point: the output keeps its level (held), follows the swept input
+/// (switching), or is itself the swept pin with its three-state driver off (driver_off).
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum CapacitanceKind {
+    Held,
+    Switching,
+    DriverOff,
+}
+
+impl CapacitanceKind {
+    pub fn name(self) -> &'static str {
+        match self {
+            CapacitanceKind::Held => "held",
+            CapacitanceKind::Switching => "switching",
+            CapacitanceKind::DriverOff => "driver_off",
+        }
+    }
+}
+
 #[derive(Clone, Debug, PartialEq)]
 pub struct CapacitancePoint {
     pub name: String,
     pub view: String,
     pub cell: String,
     pub pin: String,
+    /// the output watched at both ends of the bias, which a driver_off point sweeps itself
     pub output: String,
-    pub state: Vec<(String, bool)>,
-    pub held: bool,
+    /// one state, or for driver_off every state whose mean the written capacitance holds
+    pub states: Vec<Vec<(String, bool)>>,
+    pub kind: CapacitanceKind,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -386,19 +408,42 @@ pub fn parse_cases(text: &str) -> Result<Cases> {
         unique(&entry.name)?;
         let point = (|| -> Result<CapacitancePoint> {
             parse_view(&entry.view)?;
-            let held = match entry.kind.as_str() {
-                "held" => true,
-                "switching" => false,
-                other => bail!("kind {other:?} is neither held nor switching"),
+            let kind = match entry.kind.as_str() {
+                "held" => CapacitanceKind::Held,
+                "switching" => CapacitanceKind::Switching,
+                "driver_off" => CapacitanceKind::DriverOff,
+                other => bail!("kind {other:?} is not held, switching or driver_off"),
+            };
+            let output = match (kind, &entry.output) {
+                (CapacitanceKind::DriverOff, None) => entry.pin.clone(),
+                (CapacitanceKind::DriverOff, Some(_)) => {
+                    bail!("a driver_off point sweeps its output pin itself, so it names no output")
+                }
+                (_, Some(output)) => output.clone(),
+                (_, None) => bail!("a {} point must name its output", kind.name()),
+            };
+            let states = match (kind, &entry.state, &entry.states) {
+                (CapacitanceKind::DriverOff, None, Some(states)) if !states.is_empty() => {
+                    let parsed = states.iter().map(|state| parse_state(state)).collect::<Result<Vec<_>>>()?;
+                    for (index, state) in parsed.iter().enumerate() {
+                        if parsed[..index].iter().any(|other| same_levels(other, state)) {
+                            bail!("state {:?} is given twice", states[index]);
+                        }
+                    }
+                    parsed
+                }
+                (CapacitanceKind::DriverOff, _, _) => bail!("a driver_off point gives its states as a list in states"),
+                (_, Some(state), None) => vec![parse_state(state)?],
+                (_, _, _) => bail!("a {} point gives its one state in state", kind.name()),
             };
             Ok(CapacitancePoint {
                 name: entry.name.clone(),
                 view: entry.view.clone(),
                 cell: entry.cell.clone(),
                 pin: entry.pin.clone(),
-                output: entry.output.clone(),
-                state: parse_state(&entry.state)?,
-                held,
+                output,
+                states,
+                kind,
             })
         })()
         .with_context(|| format!("capacitance {:?}", entry.name))?;
@@ -648,8 +693,113 @@ fn other_outputs(cell: &Cell, timed: &str, related: &str) -> Result<Vec<(String,
     cell.outputs()
         .into_iter()
         .filter(|pin| pin.name != timed)
-        .map(|pin| Ok((pin.name.clone(), smallest_load(pin, related)?)))
+        .map(|pin| {
+            if pin.three_state.is_some() {
+                bail!("{} has a second three-state output {}, which the decks do not load", cell.name, pin.name);
+            }
+            Ok((pin.name.clone(), smallest_load(pin, related)?))
+        })
         .collect()
+}
+
+// three-state outputs
+
+/// True when the written three_state of the output holds at these pin levels, so the output is undriven.
+/// An output without three_state is always driven.
+pub fn undriven(output: &Pin, levels: &[(String, bool)]) -> Result<bool> {
+    let Some(text) = &output.three_state else {
+        return Ok(false);
+    };
+    let values: BTreeMap<String, bool> = levels.iter().cloned().collect();
+    crate::logic::parse(text)
+        .and_then(|expression| expression.eval(&values))
+        .with_context(|| format!("three_state {text:?} of {}", output.name))
+}
+
+/// The written capacitance (pF) of a three-state output, which its load index already counts.
+/// Any other output gives 0.
+pub fn counted_pin_capacitance(output: &Pin) -> Result<f64> {
+    if output.three_state.is_none() {
+        return Ok(0.0);
+    }
+    match output.capacitance {
+        Some(capacitance) if capacitance.is_finite() && capacitance > 0.0 => Ok(capacitance),
+        Some(capacitance) => {
+            bail!("three-state output {} has the capacitance {capacitance}, which is not positive", output.name)
+        }
+        None => bail!("three-state output {} has no written capacitance, which its load index counts", output.name),
+    }
+}
+
+/// The ideal capacitor (pF) that a deck places for a load index of the written tables: the index less the
+/// counted pin capacitance. The smallest index of a three-state output can equal its own capacitance,
+/// which leaves no capacitor, but never less.
+pub fn placed_capacitor(output: &Pin, load: f64) -> Result<f64> {
+    let counted = counted_pin_capacitance(output)?;
+    let capacitor = load - counted;
+    if !(capacitor >= 0.0) {
+        bail!(
+            "the load {load} pF is less than the written capacitance {counted} pF of {}, so no capacitor can be placed",
+            output.name
+        );
+    }
+    Ok(capacitor)
+}
+
+/// The capacitor (pF) for a load that the case file gives, which must leave a positive one.
+pub fn case_capacitor(output: &Pin, load: f64) -> Result<f64> {
+    let capacitor = placed_capacitor(output, load)?;
+    if capacitor <= 0.0 {
+        bail!("the load {load} pF equals the written capacitance of {}, so the case places no capacitor", output.name);
+    }
+    Ok(capacitor)
+}
+
+/// The smallest load index (pF) of the delay tables of the output, for any related pin. A three-state
+/// output takes its delay index as the total load, so its hidden-power decks use this one.
+pub fn smallest_delay_load(output: &Pin) -> Result<f64> {
+    let loads: Vec<f64> = output
+        .timing
+        .iter()
+        .flat_map(|t| [&t.cell_rise, &t.cell_fall])
+        .flatten()
+        .flat_map(|table| table.index_2.iter().copied())
+        .collect();
+    if loads.is_empty() {
+        bail!("the written library has no delay table on {}", output.name);
+    }
+    if let Some(load) = loads.iter().find(|load| !(load.is_finite() && **load > 0.0)) {
+        bail!("a delay table of {} has the load index {load}, which is not positive", output.name);
+    }
+    Ok(loads.into_iter().fold(f64::INFINITY, f64::min))
+}
+
+/// A three-state output swept with its driver off, with every input named exactly once by the state.
+fn check_driver_off(cell: &Cell, output: &str, state: &[(String, bool)]) -> Result<()> {
+    let pin = cell
+        .outputs()
+        .into_iter()
+        .find(|pin| pin.name == output)
+        .ok_or_else(|| anyhow!("{} has no output {output}", cell.name))?;
+    if pin.three_state.is_none() {
+        bail!("output {output} of {} has no three_state, so its driver cannot be turned off", cell.name);
+    }
+    if cell.outputs().len() != 1 {
+        bail!("{} has more than one output, and a driver_off sweep loads none of them", cell.name);
+    }
+    let inputs: Vec<&str> = cell.inputs().iter().map(|p| p.name.as_str()).collect();
+    for (name, _) in state {
+        if !inputs.contains(&name.as_str()) {
+            bail!("state names {name}, which is not an input of {}", cell.name);
+        }
+    }
+    if let Some(input) = inputs.iter().find(|input| !state.iter().any(|(name, _)| name == *input)) {
+        bail!("state leaves input {input} of {} unset", cell.name);
+    }
+    if !undriven(pin, state)? {
+        bail!("the state {} drives {output}, so its admittance would be the driver's", side_text(cell, state));
+    }
+    Ok(())
 }
 
 /// The written table of one compared quantity, looked up as OpenSTA does.
@@ -844,6 +994,7 @@ pub struct Transient {
     pub edge: Edge,
     pub full_ramp: f64,
     pub hold: f64,
+    /// load index of the output (pF), which the energy split takes
     pub load_pf: Option<f64>,
     /// every other output of the cell with its load (pF); an output deck traces them and counts the
     /// ones that toggle, a hidden-power deck has none
@@ -852,6 +1003,17 @@ pub struct Transient {
     pub levels: Levels,
     pub measure: bool,
     pub data: String,
+}
+
+/// The three-state output of a transient deck.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct ThreeState {
+    /// written capacitance of the output (pF), which its load index counts, so the deck's capacitor is
+    /// the load less this
+    pub pin_pf: f64,
+    /// the written three_state holds before or after the measured edge
+    pub undriven_before: bool,
+    pub undriven_after: bool,
 }
 
 impl Transient {
@@ -889,7 +1051,17 @@ fn rails_and_cell(out: &mut String, models: &Path, netlist: &Path, ports: &[Stri
     }
 }
 
+/// The deck of an output that is always driven, with a capacitor equal to its load.
 pub fn transient_deck(spec: &Transient) -> String {
+    render_transient(spec, None)
+}
+
+/// The deck of a three-state output, with a capacitor equal to its load less its written capacitance.
+pub fn three_state_deck(spec: &Transient, output: &ThreeState) -> String {
+    render_transient(spec, Some(output))
+}
+
+fn render_transient(spec: &Transient, three_state: Option<&ThreeState>) -> String {
     let mut out = String::new();
     writeln!(out, "* {}", spec.title).unwrap();
     rails_and_cell(&mut out, &spec.models, &spec.netlist, &spec.ports, &spec.cell);
@@ -920,8 +1092,10 @@ pub fn transient_deck(spec: &Transient) -> String {
         writeln!(out, "vpin_{} {} 0 {}", node(name), node(name), level_volts(*level)).unwrap();
     }
     let output = node(&spec.output);
-    if let Some(load) = spec.load_pf {
-        writeln!(out, "cout_{output} {output} 0 {load:e}p").unwrap();
+    // a three-state output loaded at its own capacitance takes no capacitor
+    match spec.load_pf.map(|load| load - three_state.map_or(0.0, |output| output.pin_pf)) {
+        Some(capacitor) if capacitor > 0.0 => writeln!(out, "cout_{output} {output} 0 {capacitor:e}p").unwrap(),
+        _ => {}
     }
     for (name, load) in &spec.other_outputs {
         writeln!(out, "cout_{} {} 0 {load:e}p", node(name), node(name)).unwrap();
@@ -988,9 +1162,10 @@ pub struct Sweep {
     pub netlist: PathBuf,
     pub ports: Vec<String>,
     pub pin: String,
-    pub output: String,
     pub side: Vec<(String, bool)>,
-    pub load_pf: f64,
+    /// the output watched at both ends of the bias with its load (pF), or none when the swept pin is the
+    /// undriven output itself
+    pub output: Option<(String, f64)>,
     pub other_outputs: Vec<(String, f64)>,
 }
 
@@ -1007,8 +1182,10 @@ pub fn sweep_deck(spec: &Sweep) -> String {
     for (name, level) in &spec.side {
         writeln!(out, "vpin_{} {} 0 {}", node(name), node(name), level_volts(*level)).unwrap();
     }
-    let output = node(&spec.output);
-    writeln!(out, "cout_{output} {output} 0 {:e}p", spec.load_pf).unwrap();
+    let watched = spec.output.as_ref().map(|(name, load)| (node(name), *load));
+    if let Some((output, load)) = watched.as_ref().filter(|(_, load)| *load > 0.0) {
+        writeln!(out, "cout_{output} {output} 0 {load:e}p").unwrap();
+    }
     for (name, load) in &spec.other_outputs {
         writeln!(out, "cout_{} {} 0 {load:e}p", node(name), node(name)).unwrap();
     }
@@ -1016,17 +1193,23 @@ pub fn sweep_deck(spec: &Sweep) -> String {
     writeln!(out, ".control").unwrap();
     writeln!(out, "set numdgt=15").unwrap();
     writeln!(out, "option reltol=1e-6 abstol=1e-15").unwrap();
-    for (name, volts) in [("output_low", 0.0), ("output_high", VDD)] {
-        writeln!(out, "alter vpin_{pin} dc={volts}").unwrap();
-        writeln!(out, "op").unwrap();
-        writeln!(out, "let {name} = v({output})").unwrap();
-        writeln!(out, "print {name}").unwrap();
+    if let Some((output, _)) = &watched {
+        for (name, volts) in [("output_low", 0.0), ("output_high", VDD)] {
+            writeln!(out, "alter vpin_{pin} dc={volts}").unwrap();
+            writeln!(out, "op").unwrap();
+            writeln!(out, "let {name} = v({output})").unwrap();
+            writeln!(out, "print {name}").unwrap();
+        }
     }
     for step in 0..BIAS_STEPS {
         writeln!(out, "alter vpin_{pin} dc={:.9}", bias(step)).unwrap();
         writeln!(out, "ac lin 1 {AC_FREQUENCY:e} {AC_FREQUENCY:e}").unwrap();
         writeln!(out, "let admittance_{step:03} = imag(i(vpin_{pin}))").unwrap();
         writeln!(out, "print admittance_{step:03}").unwrap();
+        if watched.is_none() {
+            writeln!(out, "let conductance_{step:03} = real(i(vpin_{pin}))").unwrap();
+            writeln!(out, "print conductance_{step:03}").unwrap();
+        }
     }
     writeln!(out, ".endc").unwrap();
     writeln!(out, ".end").unwrap();
@@ -1183,7 +1366,8 @@ fn at_time(time: &[f64], values: &[f64], t: f64) -> f64 {
 #[derive(Clone, Debug, PartialEq)]
 pub struct EdgeResult {
     pub dc_current: f64,
-    pub rail: f64,
+    /// the rail the output settles at, or none when the edge leaves it undriven
+    pub rail: Option<f64>,
     pub output_edge: Option<Edge>,
     /// outputs that toggle on the edge, the case's output first
     pub toggled: Vec<String>,
@@ -1209,15 +1393,32 @@ pub fn internal_energy_fj(supply_fj: f64, toggled: &[(f64, bool)]) -> f64 {
 }
 
 pub fn read_transient(spec: &Transient, log: &str, data: &str) -> Result<EdgeResult> {
+    read_edge(spec, None, log, data)
+}
+
+/// The edge of a three-state output. An output that is undriven after the edge is left out of the window
+/// and of the energy split.
+pub fn read_three_state(spec: &Transient, output: &ThreeState, log: &str, data: &str) -> Result<EdgeResult> {
+    read_edge(spec, Some(output), log, data)
+}
+
+fn read_edge(spec: &Transient, three_state: Option<&ThreeState>, log: &str, data: &str) -> Result<EdgeResult> {
+    let undriven_before = three_state.is_some_and(|output| output.undriven_before);
+    let undriven_after = three_state.is_some_and(|output| output.undriven_after);
     let dc_current = printed(log, "i(vrail_vpwr)")? + printed(log, "i(vrail_vpb)")?;
     let outputs: Vec<(&str, Option<f64>)> = std::iter::once((spec.output.as_str(), spec.load_pf))
         .chain(spec.other_outputs.iter().map(|(name, load)| (name.as_str(), Some(*load))))
         .collect();
+    if spec.measure && (undriven_before || undriven_after) {
+        bail!("{} is undriven on one side of the edge, so the edge has no delay", spec.output);
+    }
     let mut finals = Vec::new();
-    for (name, _) in &outputs {
+    for (index, (name, _)) in outputs.iter().enumerate() {
         let level = printed(log, &format!("v({})", node(name)))?;
         let rail = if level > VDD / 2.0 { VDD } else { 0.0 };
-        if (level - rail).abs() > RAIL_FRACTION * VDD {
+        // an undriven output settles wherever the leakage leaves it
+        let driven = index > 0 || !undriven_after;
+        if driven && (level - rail).abs() > RAIL_FRACTION * VDD {
             bail!("{name} settles at {level} V after the edge, away from either rail");
         }
         finals.push((level, rail));
@@ -1244,6 +1445,13 @@ pub fn read_transient(spec: &Transient, log: &str, data: &str) -> Result<EdgeRes
     let before = at_time(time, &traces[0], spec.start());
     let switched = (before - rail).abs() > VDD / 2.0;
     let output_edge = match (spec.measure, switched) {
+        // the edge that turns the driver off must find the output where the driver left it
+        _ if undriven_after => {
+            if !undriven_before && before.min(VDD - before) > 0.1 * VDD {
+                bail!("{} is at {before} V before its driver turns off, away from either rail", spec.output);
+            }
+            None
+        }
         (true, true) => Some(if rail > 0.0 { Edge::Rise } else { Edge::Fall }),
         (true, false) => {
             bail!("the output stays at {before} V before and {final_output} V after the edge, so the state does not sensitize the arc")
@@ -1284,15 +1492,19 @@ pub fn read_transient(spec: &Transient, log: &str, data: &str) -> Result<EdgeRes
         None => (None, None),
     };
 
-    // a hidden-power deck holds its one output at its rail
+    // a hidden-power deck holds its one output at its rail, unless the output is left undriven
     let held = [(traces[0].as_slice(), rail)];
     let settling: Vec<(&[f64], f64)> = toggled.iter().map(|&index| (traces[index].as_slice(), finals[index].1)).collect();
-    let watched = if spec.measure { settling.as_slice() } else { &held[..] };
+    let watched = match (spec.measure, undriven_after) {
+        (true, _) => settling.as_slice(),
+        (false, false) => &held[..],
+        (false, true) => &[][..],
+    };
     let window = window(time, &current, watched, spec.start(), dc_current, VDD)?;
     let loads: Vec<(f64, bool)> = toggled.iter().map(|&index| (outputs[index].1.unwrap_or(0.0), finals[index].1 > 0.0)).collect();
     Ok(EdgeResult {
         dc_current,
-        rail,
+        rail: (!undriven_after).then_some(rail),
         output_edge,
         toggled: toggled.iter().map(|&index| outputs[index].0.to_string()).collect(),
         delay_ps,
@@ -1307,8 +1519,8 @@ pub fn read_transient(spec: &Transient, log: &str, data: &str) -> Result<EdgeRes
 pub struct SweepResult {
     pub capacitance_ff: Vec<f64>,
     pub mean_ff: f64,
-    pub output_low: f64,
-    pub output_high: f64,
+    /// the watched output with the swept pin at 0 V and at VDD
+    pub output_levels: Option<(f64, f64)>,
 }
 
 /// Mean over the bias by the trapezoid rule on an even grid.
@@ -1320,17 +1532,34 @@ pub fn trapezoid_mean(values: &[f64]) -> f64 {
     (inner + 0.5 * (values[0] + values[values.len() - 1])) / (values.len() - 1) as f64
 }
 
-pub fn read_sweep(log: &str) -> Result<SweepResult> {
+/// An unwatched sweep drives an output whose driver must be off, so at every bias its conductance must
+/// stay below its susceptance. A driver that is on conducts orders of magnitude more.
+pub fn read_sweep(log: &str, watched: bool) -> Result<SweepResult> {
     let mut capacitance_ff = Vec::with_capacity(BIAS_STEPS);
     for step in 0..BIAS_STEPS {
         let imaginary = printed(log, &format!("admittance_{step:03}"))?;
         capacitance_ff.push(-imaginary / (2.0 * std::f64::consts::PI * AC_FREQUENCY) * 1e15);
+        if !watched {
+            let real = printed(log, &format!("conductance_{step:03}"))?;
+            if real.abs() >= imaginary.abs() {
+                bail!(
+                    "at {:.3} V the pin conducts {:e} S against a susceptance of {:e} S, so its driver is not off",
+                    bias(step),
+                    real.abs(),
+                    imaginary.abs()
+                );
+            }
+        }
     }
+    let output_levels = if watched {
+        Some((printed(log, "output_low")?, printed(log, "output_high")?))
+    } else {
+        None
+    };
     Ok(SweepResult {
         mean_ff: trapezoid_mean(&capacitance_ff),
         capacitance_ff,
-        output_low: printed(log, "output_low")?,
-        output_high: printed(log, "output_high")?,
+        output_levels,
     })
 }
 
@@ -1564,6 +1793,7 @@ struct EdgeRun {
     other: bool,
     edge: Edge,
     spec: Transient,
+    three_state: Option<ThreeState>,
     attempt: u32,
     stem: String,
     result: Option<std::result::Result<EdgeResult, String>>,
@@ -1572,9 +1802,10 @@ struct EdgeRun {
 
 struct SweepRun {
     point: usize,
+    state: usize,
     spec: Sweep,
     stem: String,
-    grid: (f64, f64),
+    grid: Option<(f64, f64)>,
     result: Option<std::result::Result<SweepResult, String>>,
 }
 
@@ -1582,8 +1813,10 @@ fn short(cell: &str) -> &str {
     cell.strip_prefix("sky130_fd_sc_hd__").unwrap_or(cell)
 }
 
-/// Decks of a point as (other sense, state index, input edge, deck).
-fn prepare_point(point: &Point, view: &View, models: &Path) -> Result<Vec<(bool, usize, Edge, Transient)>> {
+/// Decks of a point as (other sense, state index, input edge, deck, three-state output).
+type PlannedEdge = (bool, usize, Edge, Transient, Option<ThreeState>);
+
+fn prepare_point(point: &Point, view: &View, models: &Path) -> Result<Vec<PlannedEdge>> {
     let cell = find_cell(&view.library, &point.cell)?;
     for state in point.states.iter().chain(&point.other_states) {
         check_pins(cell, &point.pin, &point.output, state)?;
@@ -1594,6 +1827,25 @@ fn prepare_point(point: &Point, view: &View, models: &Path) -> Result<Vec<(bool,
         Kind::Output => other_outputs(cell, &point.output, &point.pin)?,
         Kind::Hidden { .. } => Vec::new(),
     };
+
+    // a three-state output's load index counts its own capacitance, and its hidden-power decks load it too
+    let output = cell.pin(&point.output).unwrap();
+    let load = match point.kind {
+        Kind::Output => point.load,
+        Kind::Hidden { .. } if output.three_state.is_some() => Some(smallest_delay_load(output)?),
+        Kind::Hidden { .. } => None,
+    };
+    match (&point.kind, load) {
+        (Kind::Output, Some(load)) => {
+            case_capacitor(output, load)?;
+        }
+        (_, Some(load)) => {
+            placed_capacitor(output, load)?;
+        }
+        (_, None) => {}
+    }
+    let pin_pf = counted_pin_capacitance(output)?;
+
     let case = point
         .states
         .iter()
@@ -1607,6 +1859,20 @@ fn prepare_point(point: &Point, view: &View, models: &Path) -> Result<Vec<(bool,
     let mut runs = Vec::new();
     for (is_other, index, state, edge) in case.chain(other) {
         let full_ramp = view.levels.full_ramp(point.slew, edge, VDD);
+        let at = |level: bool| -> Result<bool> {
+            let mut levels = state.clone();
+            levels.push((point.pin.clone(), level));
+            undriven(output, &levels)
+        };
+        let (undriven_before, undriven_after) = (at(edge == Edge::Fall)?, at(edge == Edge::Rise)?);
+        if point.kind == Kind::Output && (undriven_before || undriven_after) {
+            bail!(
+                "{} with {} is undriven on one side of the {} edge, so the edge has no delay",
+                point.output,
+                side_text(cell, state),
+                edge.name()
+            );
+        }
         let spec = Transient {
             title: format!(
                 "independent deck: {} {} {} {} with {}",
@@ -1626,22 +1892,42 @@ fn prepare_point(point: &Point, view: &View, models: &Path) -> Result<Vec<(bool,
             edge,
             full_ramp,
             hold: full_ramp + BASE_HOLD,
-            load_pf: point.load,
+            load_pf: load,
             other_outputs: others.clone(),
             method: point.method,
             levels: view.levels.clone(),
             measure: point.kind == Kind::Output,
             data: String::new(),
         };
-        runs.push((is_other, index, edge, spec));
+        let three_state = output.three_state.is_some().then_some(ThreeState {
+            pin_pf,
+            undriven_before,
+            undriven_after,
+        });
+        runs.push((is_other, index, edge, spec, three_state));
     }
     Ok(runs)
 }
 
-fn prepare_sweep(point: &CapacitancePoint, view: &View, models: &Path) -> Result<(Sweep, (f64, f64))> {
+/// The sweep of one state of a point, with the slew and load of its points.csv row (none for a
+/// driver_off point).
+fn prepare_sweep(
+    point: &CapacitancePoint,
+    state: &[(String, bool)],
+    view: &View,
+    models: &Path,
+) -> Result<(Sweep, Option<(f64, f64)>)> {
     let cell = find_cell(&view.library, &point.cell)?;
-    check_pins(cell, &point.pin, &point.output, &point.state)?;
-    let (slew, load) = delay_grid(cell.pin(&point.output).unwrap(), &point.pin)?;
+    let (grid, output, other_outputs) = if point.kind == CapacitanceKind::DriverOff {
+        check_driver_off(cell, &point.pin, state)?;
+        (None, None, Vec::new())
+    } else {
+        check_pins(cell, &point.pin, &point.output, state)?;
+        let output = cell.pin(&point.output).unwrap();
+        let (slew, load) = delay_grid(output, &point.pin)?;
+        let watched = (point.output.clone(), placed_capacitor(output, load)?);
+        (Some((slew, load)), Some(watched), other_outputs(cell, &point.output, &point.pin)?)
+    };
     let netlist = netlist_of(view, &point.view, &point.cell);
     let ports = read_ports(&netlist, cell)?;
     let spec = Sweep {
@@ -1650,19 +1936,18 @@ fn prepare_sweep(point: &CapacitancePoint, view: &View, models: &Path) -> Result
             point.view,
             point.cell,
             point.pin,
-            side_text(cell, &point.state)
+            side_text(cell, state)
         ),
         cell: point.cell.clone(),
         models: models.to_path_buf(),
         netlist,
         ports,
         pin: point.pin.clone(),
-        output: point.output.clone(),
-        side: point.state.clone(),
-        load_pf: load,
-        other_outputs: other_outputs(cell, &point.output, &point.pin)?,
+        side: state.to_vec(),
+        output,
+        other_outputs,
     };
-    Ok((spec, (slew, load)))
+    Ok((spec, grid))
 }
 
 fn read_text(path: &Path) -> Result<String> {
@@ -1718,7 +2003,7 @@ pub fn main(options: &Options) -> Result<bool> {
     for (index, point) in cases.points.iter().enumerate() {
         match view_of(&views, &point.view).and_then(|view| prepare_point(point, view, &models).map_err(|error| format!("{error:#}"))) {
             Ok(runs) => {
-                for (other, state, edge, spec) in runs {
+                for (other, state, edge, spec, three_state) in runs {
                     let levels = if other { &point.other_states[state] } else { &point.states[state] };
                     let stem = format!(
                         "p{index:02}_{}_{}_{}_{}_{}",
@@ -1734,6 +2019,7 @@ pub fn main(options: &Options) -> Result<bool> {
                         other,
                         edge,
                         spec,
+                        three_state,
                         attempt: 0,
                         stem,
                         result: None,
@@ -1749,22 +2035,33 @@ pub fn main(options: &Options) -> Result<bool> {
     let mut sweeps: Vec<SweepRun> = Vec::new();
     let mut sweep_preparation: BTreeMap<usize, String> = BTreeMap::new();
     for (index, point) in cases.capacitance.iter().enumerate() {
-        match view_of(&views, &point.view).and_then(|view| prepare_sweep(point, view, &models).map_err(|error| format!("{error:#}"))) {
-            Ok((spec, grid)) => {
-                let stem = format!(
-                    "c{index:02}_{}_{}_{}_{}",
-                    point.view,
-                    short(&point.cell),
-                    point.pin,
-                    state_compact(&point.state)
-                );
-                sweeps.push(SweepRun {
-                    point: index,
-                    spec,
-                    stem,
-                    grid,
-                    result: None,
-                });
+        let planned = view_of(&views, &point.view).and_then(|view| {
+            point
+                .states
+                .iter()
+                .map(|state| prepare_sweep(point, state, view, &models))
+                .collect::<Result<Vec<_>>>()
+                .map_err(|error| format!("{error:#}"))
+        });
+        match planned {
+            Ok(planned) => {
+                for (state, (spec, grid)) in planned.into_iter().enumerate() {
+                    let stem = format!(
+                        "c{index:02}_{}_{}_{}_{}",
+                        point.view,
+                        short(&point.cell),
+                        point.pin,
+                        state_compact(&point.states[state])
+                    );
+                    sweeps.push(SweepRun {
+                        point: index,
+                        state,
+                        spec,
+                        stem,
+                        grid,
+                        result: None,
+                    });
+                }
             }
             Err(error) => {
                 sweep_preparation.insert(index, error);
@@ -1786,7 +2083,7 @@ pub fn main(options: &Options) -> Result<bool> {
             let name = format!("{}_h{}", run.stem, run.attempt);
             run.spec.data = format!("{name}.dat");
             run.holds.push(run.spec.hold);
-            write_text(&folder.join(format!("{name}.sp")), &transient_deck(&run.spec))?;
+            write_text(&folder.join(format!("{name}.sp")), &render_transient(&run.spec, run.three_state.as_ref()))?;
             simulations.push(Simulation {
                 folder: folder.clone(),
                 deck: format!("{name}.sp"),
@@ -1815,7 +2112,7 @@ pub fn main(options: &Options) -> Result<bool> {
                 Err(error) => Err(format!("{error:#}")),
                 Ok(()) => read_text(&folder.join(format!("{name}.log")))
                     .and_then(|log| Ok((log, read_text(&folder.join(&run.spec.data))?)))
-                    .and_then(|(log, data)| read_transient(&run.spec, &log, &data))
+                    .and_then(|(log, data)| read_edge(&run.spec, run.three_state.as_ref(), &log, &data))
                     .map_err(|error| format!("{name}: {error:#}")),
             };
             match result {
@@ -1838,7 +2135,7 @@ pub fn main(options: &Options) -> Result<bool> {
                 sweep.result = Some(match outcome {
                     Err(error) => Err(format!("{error:#}")),
                     Ok(()) => read_text(&folder.join(format!("{}.log", sweep.stem)))
-                        .and_then(|log| read_sweep(&log))
+                        .and_then(|log| read_sweep(&log, sweep.spec.output.is_some()))
                         .map_err(|error| format!("{}: {error:#}", sweep.stem)),
                 });
             }
@@ -2104,7 +2401,11 @@ fn capacitance_items(
     views: &Views,
     points_text: &std::result::Result<String, String>,
 ) -> Vec<Item> {
-    let kind = if point.held { "held" } else { "switching" };
+    if point.kind == CapacitanceKind::DriverOff {
+        return driver_off_items(point, index, preparation, sweeps, views);
+    }
+    let held = point.kind == CapacitanceKind::Held;
+    let kind = point.kind.name();
     let names: Vec<(Edge, String)> = [Edge::Rise, Edge::Fall]
         .into_iter()
         .map(|edge| {
@@ -2136,11 +2437,14 @@ fn capacitance_items(
         Some(Err(error)) => return fail_all(error.clone()),
         None => return fail_all("the admittance deck did not run".to_string()),
     };
-    let switches = (result.output_low > VDD / 2.0) != (result.output_high > VDD / 2.0);
-    if switches == point.held {
+    let Some((output_low, output_high)) = result.output_levels else {
+        return fail_all("the admittance deck did not watch the output".to_string());
+    };
+    let switches = (output_low > VDD / 2.0) != (output_high > VDD / 2.0);
+    if switches == held {
         return fail_all(format!(
-            "the output is at {:.3} V with the input at 0 V and {:.3} V at VDD, so the state is not {kind}",
-            result.output_low, result.output_high
+            "the output is at {output_low:.3} V with the input at 0 V and {output_high:.3} V at VDD, \
+             so the state is not {kind}"
         ));
     }
     let view = match view_of(views, &point.view) {
@@ -2148,14 +2452,16 @@ fn capacitance_items(
         Err(error) => return fail_all(error),
     };
     let cell = find_cell(&view.library, &point.cell).unwrap();
-    let side = side_text(cell, &point.state);
+    let side = side_text(cell, &point.states[0]);
     let text = match points_text {
         Ok(text) => text,
         Err(error) => return fail_all(error.clone()),
     };
-    let (slew, load) = sweep.grid;
+    let Some((slew, load)) = sweep.grid else {
+        return fail_all("the point has no grid for its points.csv row".to_string());
+    };
     // a held state is a hidden-power point, whose rows name no timed output
-    let timed = if point.held { "" } else { point.output.as_str() };
+    let timed = if held { "" } else { point.output.as_str() };
     names
         .into_iter()
         .map(|(edge, name)| {
@@ -2173,6 +2479,73 @@ fn capacitance_items(
             }
         })
         .collect()
+}
+
+/// Every capacitance written on a three-state output against the mean admittance of the point's states
+/// with the driver off. The pin's own capacitance is part of the load index that OpenSTA sums, so a
+/// factor of 2 in it moves every Z table.
+fn driver_off_items(
+    point: &CapacitancePoint,
+    index: usize,
+    preparation: &BTreeMap<usize, String>,
+    sweeps: &[SweepRun],
+    views: &Views,
+) -> Vec<Item> {
+    let states: Vec<String> = point.states.iter().map(|state| state_text(state)).collect();
+    let name = |attribute: &str| {
+        format!(
+            "{}: {} admittance with the driver off, mean of {}, against {attribute}",
+            point.name,
+            point.pin,
+            states.join(" and ")
+        )
+    };
+    let fail = |cause: String| vec![Item::failed(name("capacitance"), "fF", cause)];
+    if let Some(error) = preparation.get(&index) {
+        return fail(error.clone());
+    }
+    let runs: Vec<&SweepRun> = sweeps.iter().filter(|sweep| sweep.point == index).collect();
+    if runs.len() != point.states.len() {
+        return fail("an admittance deck was not planned".to_string());
+    }
+    let mut figures = Vec::new();
+    for run in runs {
+        match &run.result {
+            Some(Ok(result)) => figures.push(result.mean_ff),
+            Some(Err(error)) => return fail(error.clone()),
+            None => return fail("an admittance deck did not run".to_string()),
+        }
+    }
+    let view = match view_of(views, &point.view) {
+        Ok(view) => view,
+        Err(error) => return fail(error),
+    };
+    let pin = find_cell(&view.library, &point.cell).unwrap().pin(&point.pin).unwrap();
+    driver_off_compared(pin, mean(&figures), &name)
+}
+
+fn state_text(state: &[(String, bool)]) -> String {
+    state
+        .iter()
+        .map(|(name, level)| format!("{name}={}", u8::from(*level)))
+        .collect::<Vec<_>>()
+        .join(",")
+}
+
+pub fn driver_off_compared(pin: &Pin, admittance_ff: f64, name: &dyn Fn(&str) -> String) -> Vec<Item> {
+    let compared = |attribute: &str, written: f64| {
+        Item::compared(name(attribute), "fF", written * 1e3, admittance_ff, CAPACITANCE_PCT, 0.0)
+    };
+    let mut items = vec![match pin.capacitance {
+        Some(capacitance) => compared("capacitance", capacitance),
+        None => Item::failed(name("capacitance"), "fF", format!("{} has no written capacitance", pin.name)),
+    }];
+    for (attribute, value) in [("rise_capacitance", pin.rise_capacitance), ("fall_capacitance", pin.fall_capacitance)] {
+        if let Some(capacitance) = value {
+            items.push(compared(attribute, capacitance));
+        }
+    }
+    items
 }
 
 // report
@@ -2216,7 +2589,7 @@ fn report(summary: &Summary, accuracy: &Accuracy, items: &[Item], cases: &Cases,
     writeln!(out, "# independent decks\n").unwrap();
     writeln!(
         out,
-        "The written libraries and run `{}` were read from `{}`. Energy is held to {} % or {} fJ, delay and transition to {} % or {} ps, and the ramp charge capacitance to {CAPACITANCE_PCT} % of the admittance figure.\n",
+        "The written libraries and run `{}` were read from `{}`. Energy is held to {} % or {} fJ, delay and transition to {} % or {} ps, and the ramp charge capacitance and the written capacitance of a three-state output to {CAPACITANCE_PCT} % of the admittance figure.\n",
         summary.run,
         summary.root.display(),
         accuracy.unseen_energy.pct,
@@ -2271,7 +2644,11 @@ fn report(summary: &Summary, accuracy: &Accuracy, items: &[Item], cases: &Cases,
         let point = &cases.points[run.point];
         let holds: Vec<String> = run.holds.iter().map(|hold| format!("{:.2}", hold * 1e9)).collect();
         let deck = format!("{}_h{}", run.stem, run.attempt);
-        let load = point.load.map_or("-".to_string(), |load| format!("{load}"));
+        let load = match (run.spec.load_pf, run.three_state) {
+            (None, _) => "-".to_string(),
+            (Some(load), Some(output)) => format!("{load} less {}", output.pin_pf),
+            (Some(load), None) => format!("{load}"),
+        };
         let common = format!(
             "| {deck} | {}{} | {} | {load} | {} | {} |",
             point.name,
@@ -2307,35 +2684,35 @@ fn report(summary: &Summary, accuracy: &Accuracy, items: &[Item], cases: &Cases,
     writeln!(out, "| --- | --- | --- | --- | --- | --- | --- | --- |").unwrap();
     for sweep in sweeps {
         let point = &cases.capacitance[sweep.point];
+        let label = format!("{} [{}]", point.name, state_text(&point.states[sweep.state]));
+        let load = sweep.spec.output.as_ref().map_or("-".to_string(), |(_, load)| format!("{load}"));
         match &sweep.result {
-            Some(Ok(result)) => writeln!(
-                out,
-                "| {} | {} | {} | {:.4} | {:.4} | {:.4} | {:.4} | {:.4} |",
-                sweep.stem,
-                point.name,
-                sweep.spec.load_pf,
-                result.output_low,
-                result.output_high,
-                result.mean_ff,
-                result.capacitance_ff[0],
-                result.capacitance_ff[BIAS_STEPS - 1]
-            )
-            .unwrap(),
+            Some(Ok(result)) => {
+                let levels = |pick: fn(&(f64, f64)) -> f64| {
+                    result.output_levels.as_ref().map_or("-".to_string(), |levels| format!("{:.4}", pick(levels)))
+                };
+                writeln!(
+                    out,
+                    "| {} | {} | {load} | {} | {} | {:.4} | {:.4} | {:.4} |",
+                    sweep.stem,
+                    label,
+                    levels(|levels| levels.0),
+                    levels(|levels| levels.1),
+                    result.mean_ff,
+                    result.capacitance_ff[0],
+                    result.capacitance_ff[BIAS_STEPS - 1]
+                )
+                .unwrap()
+            }
             Some(Err(error)) => writeln!(
                 out,
-                "| {} | {} | {} | failed: {} | | | | |",
+                "| {} | {} | {load} | failed: {} | | | | |",
                 sweep.stem,
-                point.name,
-                sweep.spec.load_pf,
+                label,
                 error.replace('|', "/")
             )
             .unwrap(),
-            None => writeln!(
-                out,
-                "| {} | {} | {} | not run | | | | |",
-                sweep.stem, point.name, sweep.spec.load_pf
-            )
-            .unwrap(),
+            None => writeln!(out, "| {} | {} | {load} | not run | | | | |", sweep.stem, label).unwrap(),
         }
     }
     out
@@ -2538,7 +2915,7 @@ kind = "held"
             vec![vec![("B".into(), true), ("C".into(), false), ("D_N".into(), true)]]
         );
         assert_eq!(cases.points[1].kind, Kind::Hidden { when: "!B&!C&!D_N".into() });
-        assert!(cases.capacitance[0].held);
+        assert_eq!(cases.capacitance[0].kind, CapacitanceKind::Held);
     }
 
     fn refused(from: &str, to: &str, expected: &str) {
@@ -2560,7 +2937,9 @@ kind = "held"
         refused("load = 0.0005", "load = 0.0", "finite, positive");
         refused("when = \"!B&!C&!D_N\"", "when = \"!B&C&!D_N\"", "does not match state");
         refused("method = \"trap\"", "method = \"euler\"", "neither gear nor trap");
-        refused("kind = \"held\"", "kind = \"idle\"", "neither held nor switching");
+        refused("kind = \"held\"", "kind = \"idle\"", "not held, switching or driver_off");
+        refused("output = \"Y\"\nstate = \"B=1", "state = \"B=1", "must name its output");
+        refused("kind = \"held\"", "kind = \"driver_off\"", "names no output");
         refused("slew = 1.5\n", "", "missing field `slew`");
         refused("name = \"two\"", "name = \"one\"", "used twice");
         refused(
@@ -2578,6 +2957,36 @@ kind = "held"
         assert!(error.contains("at least one"), "{error}");
         let error = format!("{:#}", read_cases(Path::new("/nokit/independent.toml")).unwrap_err());
         assert!(error.contains("cannot read case file"), "{error}");
+    }
+
+    #[test]
+    fn a_driver_off_entry_lists_its_states() {
+        let entry = r#"
+[[capacitance]]
+name = "z"
+view = "plain"
+cell = "sky130_fd_sc_hd__ebufn_2"
+pin = "Z"
+states = ["A=0,TE_B=1", "A=1,TE_B=1"]
+kind = "driver_off"
+"#;
+        let cases = parse_cases(&format!("{CASES}{entry}")).unwrap();
+        let point = &cases.capacitance[1];
+        assert_eq!((point.kind, point.output.as_str()), (CapacitanceKind::DriverOff, "Z"));
+        assert_eq!(point.states, [levels_of("A=0,TE_B=1"), levels_of("A=1,TE_B=1")]);
+
+        let refused = |from: &str, to: &str, expected: &str| {
+            let text = format!("{CASES}{}", entry.replacen(from, to, 1));
+            let error = format!("{:#}", parse_cases(&text).unwrap_err());
+            assert!(error.contains(expected), "{error}");
+        };
+        refused("\"A=1,TE_B=1\"]", "\"TE_B=1,A=0\"]", "given twice");
+        refused("[\"A=0,TE_B=1\", \"A=1,TE_B=1\"]", "[]", "as a list in states");
+        refused("states = [\"A=0,TE_B=1\", \"A=1,TE_B=1\"]", "state = \"A=0,TE_B=1\"", "as a list in states");
+        refused("\"A=1,TE_B=1\"]", "\"A=1,TE_B=2\"]", "neither 0 nor 1");
+        refused("kind = \"driver_off\"", "kind = \"held\"\noutput = \"Z\"", "one state in state");
+        let error = format!("{:#}", parse_cases(&CASES.replacen("state = \"B=1,C=0,D_N=1\"", "", 1)).unwrap_err());
+        assert!(error.contains("one state in state"), "{error}");
     }
 
     #[test]
@@ -3328,9 +3737,9 @@ plain,sky130_fd_sc_hd__fa_1,A,,\"B=0,CIN=1\",1.500000e0,5.000000e-4,rise,1,1,0,0
             )
             .unwrap();
         }
-        let result = read_sweep(&log).unwrap();
+        let result = read_sweep(&log, true).unwrap();
         close(result.mean_ff, 8.0, 1e-9);
-        let error = read_sweep(&log.replace("admittance_017", "admittance_x")).unwrap_err();
+        let error = read_sweep(&log.replace("admittance_017", "admittance_x"), true).unwrap_err();
         assert!(error.to_string().contains("admittance_017 is missing"), "{error}");
         assert!(trapezoid_mean(&[1.0]).is_nan());
     }
@@ -3344,19 +3753,22 @@ plain,sky130_fd_sc_hd__fa_1,A,,\"B=0,CIN=1\",1.500000e0,5.000000e-4,rise,1,1,0,0
             .map(|point| (point.states.len() + point.other_states.len()) * point.edges.len())
             .sum();
         // each deck loads the models again, so the set stays small
-        assert!((40..=90).contains(&decks), "{decks} transient decks");
+        assert!((40..=110).contains(&decks), "{decks} transient decks");
+        let ebufn = "sky130_fd_sc_hd__ebufn_2";
         let cells = [
             "sky130_fd_sc_hd__nor4b_4",
             "sky130_fd_sc_hd__a2bb2o_1",
             "sky130_fd_sc_hd__mux2i_2",
             "sky130_fd_sc_hd__xnor3_1",
             "sky130_fd_sc_hd__fa_1",
+            ebufn,
         ];
         for view in VIEWS {
             for cell in cells {
                 // every input change of xnor3_1 switches X and of fa_1 switches SUM, so neither has a
                 // hidden or held state
                 let toggles_always = ["sky130_fd_sc_hd__xnor3_1", "sky130_fd_sc_hd__fa_1"].contains(&cell);
+                let three_state = cell == ebufn;
                 let here = |point: &&Point| point.view == view && point.cell == cell && point.edges.len() == 2;
                 assert!(
                     cases.points.iter().filter(here).any(|point| point.kind == Kind::Output),
@@ -3367,17 +3779,50 @@ plain,sky130_fd_sc_hd__fa_1,A,,\"B=0,CIN=1\",1.500000e0,5.000000e-4,rise,1,1,0,0
                     !toggles_always,
                     "{view} {cell}"
                 );
-                for held in [true, false] {
+                for kind in [CapacitanceKind::Held, CapacitanceKind::Switching, CapacitanceKind::DriverOff] {
+                    let expected = match kind {
+                        CapacitanceKind::Held => !toggles_always && !three_state,
+                        CapacitanceKind::Switching => !three_state,
+                        CapacitanceKind::DriverOff => three_state,
+                    };
                     assert_eq!(
                         cases
                             .capacitance
                             .iter()
-                            .any(|point| point.view == view && point.cell == cell && point.held == held),
-                        !(held && toggles_always),
-                        "{view} {cell} held {held}"
+                            .any(|point| point.view == view && point.cell == cell && point.kind == kind),
+                        expected,
+                        "{view} {cell} {}",
+                        kind.name()
                     );
                 }
             }
+
+            // Z of ebufn_2 with its driver off at both levels of A, and TE_B hidden at both
+            let levels = |pin: &str, states: Vec<&Vec<(String, bool)>>| -> BTreeSet<bool> {
+                states
+                    .into_iter()
+                    .flat_map(|state| state.iter().filter(|(name, _)| name == pin).map(|(_, level)| *level))
+                    .collect()
+            };
+            let driver_off: Vec<&Vec<(String, bool)>> = cases
+                .capacitance
+                .iter()
+                .filter(|point| point.view == view && point.cell == ebufn)
+                .flat_map(|point| &point.states)
+                .collect();
+            assert_eq!(levels("A", driver_off.clone()).len(), 2, "{view} ebufn_2 driver off");
+            assert_eq!(levels("TE_B", driver_off), BTreeSet::from([true]), "{view} ebufn_2 driver off");
+            let hidden = |pin: &str| -> Vec<&Vec<(String, bool)>> {
+                cases
+                    .points
+                    .iter()
+                    .filter(|point| point.view == view && point.cell == ebufn && point.pin == pin)
+                    .filter(|point| point.kind != Kind::Output)
+                    .flat_map(|point| &point.states)
+                    .collect()
+            };
+            assert_eq!(levels("A", hidden("TE_B")).len(), 2, "{view} ebufn_2 TE_B hidden");
+            assert_eq!(levels("TE_B", hidden("A")), BTreeSet::from([true]), "{view} ebufn_2 A hidden");
 
             // X follows A, B or C when the other two inputs differ
             let senses: BTreeSet<bool> = cases
@@ -3468,6 +3913,484 @@ plain,sky130_fd_sc_hd__fa_1,A,,\"B=0,CIN=1\",1.500000e0,5.000000e-4,rise,1,1,0,0
         assert!(load_view(&options, "plain", &["sky130_fd_sc_hd__xnor3_1"]).is_err());
         assert!(load_view(&options, "plain", &["sky130_fd_sc_hd__nor4b_4"]).is_ok());
         std::fs::remove_dir_all(&root).unwrap();
+    }
+
+    const THREE_STATE: &str = r#"library (demo) {
+    time_unit : "1ns";
+    capacitive_load_unit (1.0000000000, "pf");
+    operating_conditions ("typical") {
+        voltage : 1.8000000000;
+        process : 1.0000000000;
+        temperature : 25.000000000;
+    }
+    default_operating_conditions : "typical";
+    input_threshold_pct_fall : 50.0;
+    input_threshold_pct_rise : 50.0;
+    output_threshold_pct_fall : 50.0;
+    output_threshold_pct_rise : 50.0;
+    slew_derate_from_library : 1.0;
+    slew_lower_threshold_pct_fall : 20.0;
+    slew_lower_threshold_pct_rise : 20.0;
+    slew_upper_threshold_pct_fall : 80.0;
+    slew_upper_threshold_pct_rise : 80.0;
+    nom_voltage : 1.8000000000;
+    switching_power_split_model : "true";
+    cell ("demo_ebufn") {
+        area : 11.0;
+        pin ("A") {
+            direction : "input";
+        }
+        pin ("TE_B") {
+            direction : "input";
+        }
+        pin ("Z") {
+            direction : "output";
+            function : "(A)";
+            three_state : "(TE_B)";
+            capacitance : 0.002754;
+            timing () {
+                related_pin : "A";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+                cell_rise ("del") {
+                    index_1 ("0.1, 1.5");
+                    index_2 ("0.0032537, 0.0040094");
+                    values ("0.10, 0.20", "0.30, 0.40");
+                }
+            }
+            timing () {
+                related_pin : "TE_B";
+                timing_sense : "negative_unate";
+                timing_type : "three_state_enable";
+                cell_fall ("del") {
+                    index_1 ("0.1, 1.5");
+                    index_2 ("0.0040094, 0.0059072");
+                    values ("0.10, 0.20", "0.30, 0.40");
+                }
+            }
+            internal_power () {
+                related_pin : "A";
+                rise_power ("power") {
+                    index_1 ("0.1, 1.5");
+                    index_2 ("0.0005, 0.0012557");
+                    values ("0.01, 0.02", "0.03, 0.04");
+                }
+            }
+        }
+    }
+}
+"#;
+
+    fn three_state_output() -> Pin {
+        let library = kit::parse_liberty(THREE_STATE, &["demo_ebufn"]).unwrap();
+        library.cells[0].pin("Z").unwrap().clone()
+    }
+
+    fn levels_of(text: &str) -> Vec<(String, bool)> {
+        parse_state(text).unwrap()
+    }
+
+    #[test]
+    fn the_three_state_function_decides_the_driver() {
+        let output = three_state_output();
+        assert!(undriven(&output, &levels_of("A=0,TE_B=1")).unwrap());
+        assert!(!undriven(&output, &levels_of("A=1,TE_B=0")).unwrap());
+        let error = format!("{:#}", undriven(&output, &levels_of("A=1")).unwrap_err());
+        assert!(error.contains("three_state \"(TE_B)\" of Z") && error.contains("TE_B"), "{error}");
+        let mut garbled = output.clone();
+        garbled.three_state = Some("(TE_B".into());
+        assert!(undriven(&garbled, &levels_of("TE_B=1")).is_err());
+        let mut plain = output.clone();
+        plain.three_state = None;
+        assert!(!undriven(&plain, &levels_of("TE_B=1")).unwrap());
+    }
+
+    #[test]
+    fn the_capacitor_is_the_load_less_the_written_z() {
+        let output = three_state_output();
+        close(counted_pin_capacitance(&output).unwrap(), 0.002754, 1e-12);
+        close(placed_capacitor(&output, 0.0032537).unwrap(), 0.0004997, 1e-9);
+        close(placed_capacitor(&output, 0.002754 + 1e-9).unwrap(), 1e-9, 1e-3);
+        close(case_capacitor(&output, 0.002754 + 1e-9).unwrap(), 1e-9, 1e-3);
+
+        // a table index may sit at Z itself, a case load may not, and neither below it
+        assert_eq!(placed_capacitor(&output, 0.002754).unwrap(), 0.0);
+        let error = case_capacitor(&output, 0.002754).unwrap_err().to_string();
+        assert!(error.contains("equals the written capacitance of Z, so the case places no capacitor"), "{error}");
+        for load in [0.002754 - 1e-9, 0.0005] {
+            for error in [placed_capacitor(&output, load).unwrap_err(), case_capacitor(&output, load).unwrap_err()] {
+                let error = error.to_string();
+                assert!(error.contains("is less than the written capacitance 0.002754 pF of Z"), "{error}");
+            }
+        }
+
+        let mut unwritten = output.clone();
+        unwritten.capacitance = None;
+        let error = placed_capacitor(&unwritten, 0.0032537).unwrap_err().to_string();
+        assert!(error.contains("no written capacitance"), "{error}");
+        unwritten.capacitance = Some(-0.002754);
+        assert!(placed_capacitor(&unwritten, 0.0032537).unwrap_err().to_string().contains("not positive"));
+
+        // an output that is always driven keeps its load as the capacitor
+        let mut driven = output.clone();
+        driven.three_state = None;
+        assert_eq!(counted_pin_capacitance(&driven).unwrap(), 0.0);
+        assert_eq!(placed_capacitor(&driven, 0.0005).unwrap(), 0.0005);
+    }
+
+    #[test]
+    fn the_smallest_delay_index_ignores_the_power_index() {
+        let output = three_state_output();
+        close(smallest_delay_load(&output).unwrap(), 0.0032537, 1e-12);
+        let mut reversed = output.clone();
+        reversed.timing.reverse();
+        close(smallest_delay_load(&reversed).unwrap(), 0.0032537, 1e-12);
+        let mut bad = output.clone();
+        bad.timing[1].cell_fall.as_mut().unwrap().index_2[0] = 0.0;
+        assert!(smallest_delay_load(&bad).unwrap_err().to_string().contains("not positive"));
+        bad.timing.clear();
+        assert!(smallest_delay_load(&bad).unwrap_err().to_string().contains("no delay table"));
+    }
+
+    fn three_state_spec(edge: Edge) -> Transient {
+        Transient {
+            cell: "demo_ebufn".into(),
+            ports: ["A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"].map(String::from).to_vec(),
+            pin: "TE_B".into(),
+            output: "Z".into(),
+            side: vec![("A".into(), true)],
+            edge,
+            load_pf: Some(0.0032537),
+            measure: false,
+            ..spec(false)
+        }
+    }
+
+    fn driver(undriven_before: bool, undriven_after: bool) -> ThreeState {
+        ThreeState {
+            pin_pf: 0.002754,
+            undriven_before,
+            undriven_after,
+        }
+    }
+
+    fn three_state_log(z: f64) -> String {
+        LOG.replace("v(y) = 1.799999991667340e+00", &format!("v(z) = {z}"))
+    }
+
+    // as settled_data for Z and TE_B, with Z at `before` until 0.2 ns after the start, at `after` until
+    // `late` after the start and at `last` from then on
+    fn three_state_data(spec: &Transient, before: f64, after: f64, late: f64, last: f64) -> String {
+        let (start, stop) = (spec.start(), spec.stop());
+        let mut times: Vec<f64> = (0..=2000).map(|i| stop * i as f64 / 2000.0).collect();
+        times.extend([start, start + 0.2e-9, start + 1e-9, start + 1.001e-9, start + late]);
+        times.sort_by(f64::total_cmp);
+        times.dedup();
+        let mut data = String::from(" time i(vrail_vpwr) i(vrail_vpb) v(z) v(te_b)\n");
+        for t in times {
+            let z = if t < start + 0.2e-9 {
+                before
+            } else if t < start + late {
+                after
+            } else {
+                last
+            };
+            let current = if (start..=start + 1e-9).contains(&t) { -1e-4 } else { -2e-12 };
+            writeln!(data, " {t:e} {current:e} -1.5e-12 {z} 0").unwrap();
+        }
+        data
+    }
+
+    fn capacitor_pf(deck: &str) -> f64 {
+        let line = deck.lines().find(|line| line.starts_with("cout_z z 0 ")).unwrap();
+        line.trim_start_matches("cout_z z 0 ").trim_end_matches('p').parse().unwrap()
+    }
+
+    #[test]
+    fn the_three_state_deck_places_the_load_less_z() {
+        let spec = three_state_spec(Edge::Rise);
+        let deck = three_state_deck(&spec, &driver(false, true));
+        assert!(deck.contains("xcell a te_b vgnd vnb vpb vpwr z demo_ebufn\n"), "{deck}");
+        assert!(deck.contains("vpin_a a 0 1.8\n"), "{deck}");
+        close(capacitor_pf(&deck), 0.0004997, 1e-9);
+        assert!(!deck.contains("meas tran"), "{deck}");
+        // an always-driven output takes its whole load
+        close(capacitor_pf(&transient_deck(&spec)), 0.0032537, 1e-12);
+    }
+
+    #[test]
+    fn an_undriven_output_leaves_the_window_to_the_supply_current() {
+        // A toggling with TE_B high, where Z floats near mid-rail and drifts until 5 ns after the start
+        let spec = three_state_spec(Edge::Rise);
+        let data = three_state_data(&spec, 0.448, 0.45, 5e-9, 0.46);
+        let result = read_three_state(&spec, &driver(true, true), &three_state_log(0.448), &data).unwrap();
+        assert_eq!((result.output_edge, result.rail), (None, None));
+        close(result.window.end - result.window.start, 1.001e-9, 1e-3);
+        close(result.energy_fj, 180.0, 1e-3);
+
+        // the same deck with Z driven after the edge fails on the level
+        let log = three_state_log(0.448);
+        for driven in [read_three_state(&spec, &driver(true, false), &log, &data), read_transient(&spec, &log, &data)] {
+            let error = driven.unwrap_err().to_string();
+            assert!(error.contains("Z settles at 0.448 V"), "{error}");
+        }
+        let error = read_three_state(&spec, &driver(true, false), &three_state_log(VDD), &data).unwrap_err();
+        assert!(error.to_string().contains("not a hidden-power state"), "{error}");
+    }
+
+    #[test]
+    fn the_edge_that_turns_the_driver_off_must_find_z_at_a_rail() {
+        // TE_B rising with A high, after the preconditioning fall has driven Z to VDD
+        let spec = three_state_spec(Edge::Rise);
+        let (log, off) = (three_state_log(1.345), driver(false, true));
+        for before in [VDD, VDD - 0.179, 0.179, 0.0] {
+            let data = three_state_data(&spec, before, before, 5e-9, 1.7);
+            close(read_three_state(&spec, &off, &log, &data).unwrap().energy_fj, 180.0, 1e-3);
+        }
+        for before in [VDD - 0.181, 0.181, 0.9] {
+            let data = three_state_data(&spec, before, before, 5e-9, 1.7);
+            let error = read_three_state(&spec, &off, &log, &data).unwrap_err().to_string();
+            assert!(error.contains("before its driver turns off, away from either rail"), "{error}");
+        }
+
+        // TE_B falling, with Z floating at its level before the edge and held there by the driver after it
+        let spec = three_state_spec(Edge::Fall);
+        let (log, on) = (three_state_log(1.799999), driver(true, false));
+        let result = read_three_state(&spec, &on, &log, &three_state_data(&spec, VDD - 0.05, VDD, 0.5e-9, VDD)).unwrap();
+        assert_eq!(result.rail, Some(VDD));
+        // Z back at VDD 0.2 ns after the start, before the current ends at 1 ns
+        close(result.window.end - result.window.start, 1.001e-9, 1e-3);
+        let data = three_state_data(&spec, VDD - 0.05, VDD - 0.01, 3e-9, VDD);
+        let late = read_three_state(&spec, &on, &log, &data).unwrap();
+        close(late.window.end - late.window.start, 3e-9, 1e-3);
+        let data = three_state_data(&spec, VDD - 0.19, VDD, 0.5e-9, VDD);
+        let error = read_three_state(&spec, &on, &log, &data).unwrap_err().to_string();
+        assert!(error.contains("away from its rail"), "{error}");
+    }
+
+    #[test]
+    fn a_three_state_edge_takes_the_full_load_in_the_split() {
+        let spec = Transient {
+            pin: "A".into(),
+            side: vec![("TE_B".into(), false)],
+            measure: true,
+            ..three_state_spec(Edge::Fall)
+        };
+        let log = format!(
+            "{}delay_rise = 1.0e-10\ntransition_rise = 5.0e-11\n",
+            three_state_log(1.799999991667340)
+                .lines()
+                .filter(|line| !line.starts_with("delay") && !line.starts_with("transition"))
+                .map(|line| format!("{line}\n"))
+                .collect::<String>()
+        );
+        let data = three_state_data(&spec, 0.0, VDD, 0.5e-9, VDD).replace("v(te_b)", "v(a)");
+        let result = read_three_state(&spec, &driver(false, false), &log, &data).unwrap();
+        assert_eq!(result.output_edge, Some(Edge::Rise));
+        // half of the 3.2537 fF index (5.271 fJ), not of the 0.4997 fF capacitor (0.810 fJ)
+        close(result.energy_fj, 180.0 - 0.5 * 0.0032537 * VDD * VDD * 1e3, 1e-3);
+
+        for (before, after) in [(true, false), (false, true)] {
+            let error = read_three_state(&spec, &driver(before, after), &log, &data).unwrap_err().to_string();
+            assert!(error.contains("Z is undriven on one side of the edge"), "{error}");
+        }
+    }
+
+    fn three_state_view(folder: &Path) -> View {
+        std::fs::create_dir_all(folder).unwrap();
+        let netlist = folder.join("cells.spice");
+        std::fs::write(&netlist, ".subckt demo_ebufn A TE_B VGND VNB VPB VPWR Z\n.ends\n").unwrap();
+        View {
+            library: kit::parse_liberty(THREE_STATE, &["demo_ebufn"]).unwrap(),
+            levels: levels(),
+            netlist,
+        }
+    }
+
+    fn three_state_point(kind: Kind, pin: &str, state: &str, load: Option<f64>) -> Point {
+        Point {
+            name: "z".into(),
+            view: "plain".into(),
+            cell: "demo_ebufn".into(),
+            pin: pin.into(),
+            output: "Z".into(),
+            states: vec![levels_of(state)],
+            other_states: Vec::new(),
+            slew: 0.1,
+            load,
+            edges: vec![Edge::Rise, Edge::Fall],
+            method: Method::Gear,
+            kind,
+        }
+    }
+
+    #[test]
+    fn three_state_points_are_planned_with_their_driver() {
+        let folder = std::env::temp_dir().join(format!("zapcorn_independent_three_state_{}", std::process::id()));
+        let view = three_state_view(&folder);
+        let models = Path::new("/nokit/sky130.lib.spice");
+        let refused = |point: Point, view: &View| format!("{:#}", prepare_point(&point, view, models).unwrap_err());
+
+        let output = three_state_point(Kind::Output, "A", "TE_B=0", Some(0.0032537));
+        let runs = prepare_point(&output, &view, models).unwrap();
+        assert_eq!(runs.len(), 2);
+        for (_, _, _, spec, output) in &runs {
+            assert_eq!(spec.load_pf, Some(0.0032537));
+            assert_eq!(*output, Some(driver(false, false)));
+        }
+        for (load, expected) in [(0.002754, "places no capacitor"), (0.0005, "is less than the written capacitance")] {
+            let error = refused(three_state_point(Kind::Output, "A", "TE_B=0", Some(load)), &view);
+            assert!(error.contains(expected), "{error}");
+        }
+        let error = refused(three_state_point(Kind::Output, "A", "TE_B=1", Some(0.0032537)), &view);
+        assert!(error.contains("Z with TE_B=1 is undriven on one side of the rise edge"), "{error}");
+
+        let hidden = |when: &str| Kind::Hidden { when: when.into() };
+        let runs = prepare_point(&three_state_point(hidden("TE_B"), "A", "TE_B=1", None), &view, models).unwrap();
+        for (_, _, _, spec, output) in &runs {
+            assert_eq!((spec.load_pf, *output), (Some(0.0032537), Some(driver(true, true))));
+        }
+        let runs = prepare_point(&three_state_point(hidden("A"), "TE_B", "A=1", None), &view, models).unwrap();
+        let flags: Vec<(Edge, Option<ThreeState>)> = runs.iter().map(|run| (run.2, run.4)).collect();
+        assert_eq!(flags, [(Edge::Rise, Some(driver(false, true))), (Edge::Fall, Some(driver(true, false)))]);
+
+        // the hidden decks take a smallest index equal to Z with no capacitor, and fail below it
+        let mut light = three_state_view(&folder);
+        fn index(view: &mut View) -> &mut f64 {
+            let pin = view.library.cells[0].pins.iter_mut().find(|pin| pin.name == "Z").unwrap();
+            &mut pin.timing[0].cell_rise.as_mut().unwrap().index_2[0]
+        }
+        *index(&mut light) = 0.002754;
+        let runs = prepare_point(&three_state_point(hidden("TE_B"), "A", "TE_B=1", None), &light, models).unwrap();
+        assert_eq!(runs[0].3.load_pf, Some(0.002754));
+        let deck = three_state_deck(&runs[0].3, runs[0].4.as_ref().unwrap());
+        assert!(!deck.contains("cout_z") && deck.contains("v(z)"), "{deck}");
+        *index(&mut light) = 0.0005;
+        let error = refused(three_state_point(hidden("TE_B"), "A", "TE_B=1", None), &light);
+        assert!(error.contains("the load 0.0005 pF is less than the written capacitance"), "{error}");
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    fn driver_off_point(state: &str) -> CapacitancePoint {
+        CapacitancePoint {
+            name: "z off".into(),
+            view: "plain".into(),
+            cell: "demo_ebufn".into(),
+            pin: "Z".into(),
+            output: "Z".into(),
+            states: vec![levels_of(state)],
+            kind: CapacitanceKind::DriverOff,
+        }
+    }
+
+    fn sweep_of(point: &CapacitancePoint, view: &View) -> Result<(Sweep, Option<(f64, f64)>)> {
+        prepare_sweep(point, &point.states[0], view, Path::new("/nokit/sky130.lib.spice"))
+    }
+
+    #[test]
+    fn a_driver_off_sweep_drives_z_and_loads_nothing() {
+        let folder = std::env::temp_dir().join(format!("zapcorn_independent_driver_off_{}", std::process::id()));
+        let view = three_state_view(&folder);
+        let (spec, grid) = sweep_of(&driver_off_point("A=1,TE_B=1"), &view).unwrap();
+        assert_eq!(grid, None);
+        let deck = sweep_deck(&spec);
+        assert!(deck.contains("vpin_z z 0 dc 0 ac 1\nvpin_a a 0 1.8\nvpin_te_b te_b 0 1.8\n"), "{deck}");
+        assert!(!deck.contains("cout_"), "{deck}");
+        assert!(!deck.contains("output_low"), "{deck}");
+        let last = "alter vpin_z dc=1.800000000\nac lin 1 1e5 1e5\nlet admittance_360 = imag(i(vpin_z))\n\
+                    print admittance_360\nlet conductance_360 = real(i(vpin_z))\nprint conductance_360\n";
+        assert!(deck.contains(last), "{deck}");
+        let watched = Sweep {
+            pin: "A".into(),
+            side: vec![("TE_B".into(), false)],
+            output: Some(("Z".into(), 0.0005)),
+            ..spec.clone()
+        };
+        let deck = sweep_deck(&watched);
+        assert!(deck.contains("cout_z z 0 5e-4p\n"), "{deck}");
+        assert!(deck.contains("let output_low = v(z)\n"), "{deck}");
+        assert!(!deck.contains("conductance"), "{deck}");
+
+        let error = format!("{:#}", sweep_of(&driver_off_point("A=1,TE_B=0"), &view).unwrap_err());
+        assert!(error.contains("the state A=1,TE_B=0 drives Z"), "{error}");
+        let error = format!("{:#}", sweep_of(&driver_off_point("TE_B=1"), &view).unwrap_err());
+        assert!(error.contains("leaves input A of demo_ebufn unset"), "{error}");
+        let mut not_three_state = three_state_view(&folder);
+        not_three_state.library.cells[0].pins.iter_mut().find(|pin| pin.name == "Z").unwrap().three_state = None;
+        let error = format!("{:#}", sweep_of(&driver_off_point("A=1,TE_B=1"), &not_three_state).unwrap_err());
+        assert!(error.contains("has no three_state"), "{error}");
+        let mut on_input = driver_off_point("TE_B=1");
+        on_input.pin = "A".into();
+        let error = format!("{:#}", sweep_of(&on_input, &view).unwrap_err());
+        assert!(error.contains("has no output A"), "{error}");
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn a_driver_off_log_has_no_output_levels() {
+        let mut log = String::new();
+        for step in 0..BIAS_STEPS {
+            let imaginary = -2.754e-15 * 2.0 * std::f64::consts::PI * AC_FREQUENCY;
+            writeln!(log, "admittance_{step:03} = {imaginary:e}\nconductance_{step:03} = -1e-12").unwrap();
+        }
+        let result = read_sweep(&log, false).unwrap();
+        close(result.mean_ff, 2.754, 1e-9);
+        assert_eq!(result.output_levels, None);
+        assert!(read_sweep(&log, true).unwrap_err().to_string().contains("output_low is missing"));
+        let garbled = log.replace("admittance_200 = ", "admittance_200 = x");
+        assert!(read_sweep(&garbled, false).unwrap_err().to_string().contains("is not a number"));
+        let missing = log.replace("conductance_200 = ", "conductance_2 = ");
+        assert!(read_sweep(&missing, false).unwrap_err().to_string().contains("conductance_200 is missing"));
+
+        // 2.754 fF at 100 kHz has a susceptance of 1.7304 nS, and step 200 (1 V) is given each conductance
+        for (conductance, off) in [(-1.7303e-9, true), (1.7303e-9, true), (-1.7305e-9, false), (2e-4, false)] {
+            let driven = log.replace("conductance_200 = -1e-12", &format!("conductance_200 = {conductance:e}"));
+            match read_sweep(&driven, false) {
+                Ok(_) => assert!(off, "{conductance}"),
+                Err(error) => {
+                    assert!(!off, "{conductance}: {error}");
+                    assert!(error.to_string().contains("at 1.000 V the pin conducts"), "{error}");
+                }
+            }
+        }
+        // a watched sweep reads no conductance
+        let conducting = log.replace("conductance_200 = -1e-12", "conductance_200 = 2e-4");
+        let watched = format!("{conducting}output_low = 0\noutput_high = 1.8\n");
+        assert!(read_sweep(&watched, true).is_ok());
+    }
+
+    #[test]
+    fn the_written_z_is_held_to_its_admittance() {
+        let output = three_state_output();
+        let name = |attribute: &str| format!("Z against {attribute}");
+        // 5 % of 2.754 fF is 0.1377 fF
+        let items = driver_off_compared(&output, 2.754 / 1.0499, &name);
+        assert_eq!(items.len(), 1);
+        assert!(items[0].agrees(), "{:?}", items[0]);
+        assert!(driver_off_compared(&output, 2.754 / 0.9501, &name)[0].agrees());
+        assert!(!driver_off_compared(&output, 2.754 / 1.0501, &name)[0].agrees());
+        assert!(!driver_off_compared(&output, 2.754 / 0.9499, &name)[0].agrees());
+        // a Z written twice too large
+        assert!(!driver_off_compared(&output, 2.754 / 2.0, &name)[0].agrees());
+
+        let mut both = output.clone();
+        both.rise_capacitance = Some(0.0026);
+        both.fall_capacitance = Some(0.00285);
+        let items = driver_off_compared(&both, 2.754, &name);
+        let agreed: Vec<(&str, bool)> = items.iter().map(|item| (item.name.as_str(), item.agrees())).collect();
+        assert_eq!(
+            agreed,
+            [
+                ("Z against capacitance", true),
+                ("Z against rise_capacitance", false),
+                ("Z against fall_capacitance", true)
+            ]
+        );
+        let mut unwritten = output.clone();
+        unwritten.capacitance = None;
+        let items = driver_off_compared(&unwritten, 2.754, &name);
+        assert!(items[0].failure.as_deref().unwrap().contains("no written capacitance"));
+        assert!(!driver_off_compared(&output, f64::NAN, &name)[0].agrees());
     }
 
     #[test]

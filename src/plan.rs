@@ -22,6 +22,14 @@ pub(crate) const HIDDEN_LOAD: f64 = 0.0005;
 /// any period, because the step cap scales with it, while a doubling costs a whole transient.
 pub(crate) const SETTLE_MARGIN: f64 = 6.0;
 
+/// Full ramp (s) that drives a three-state output for its capacitance. The inner stack node
+/// behind Z's pass pair charges slowly through a weakly conducting transistor, so the charge
+/// over swing of plain ebufn_2 grew from 2.611 fF on a 0.204 ns ramp to 2.759 fF on 2.5 ns,
+/// 2.814 fF on 20 ns and 2.861 fF on 200 ns (extracted 4.285, 4.559, 4.676 and 4.783 fF).
+/// Liberty gives the pin one capacitance for every edge, so the slow limit is written, which
+/// loads a driver of the net at most by the charge that a fast edge leaves behind.
+pub(crate) const OUTPUT_RAMP: f64 = 200e-9;
+
 /// Time after a capacitance ramp before the next (s).
 pub(crate) const CAPACITANCE_SETTLE: f64 = 1e-9;
 
@@ -346,15 +354,14 @@ pub(crate) fn three_state_output(plan: &CellPlan, input: &str, side: &[(String, 
 }
 
 /// Capacitance jobs of every three-state output, in each input state that leaves it undriven,
-/// at the middle slew of its delay index.
+/// on a ramp of OUTPUT_RAMP.
 pub(crate) fn pin_jobs(context: &Session, plan: &CellPlan) -> Vec<Planned> {
     let t = &context.header.thresholds;
     let share = (t.slew_upper_rise_pct - t.slew_lower_rise_pct) / 100.0;
+    let full_ramp = OUTPUT_RAMP;
+    let slew = full_ramp * 1e9 * share / t.slew_derate;
     let mut jobs = Vec::new();
     for (pin, _, _) in &plan.three_state {
-        let Some(arc) = plan.arcs.iter().find(|a| &a.output == pin) else { continue };
-        let slew = arc.kit_slews[arc.kit_slews.len() / 2];
-        let full_ramp = slew * 1e-9 * t.slew_derate / share;
         for planned in dc_jobs(plan) {
             let side = planned.job.side;
             let Some(output) = three_state_output(plan, pin, &side) else { continue };

@@ -1,6 +1,6 @@
 use std::path::{Path, PathBuf};
 
-use zapcorn::independent::{self, Edge, Kind, Levels, Method, Simulation, Transient, VDD};
+use zapcorn::independent::{self, Edge, Kind, Levels, Method, Simulation, Sweep, ThreeState, Transient, BIAS_STEPS, VDD};
 use zapcorn::model::Thresholds;
 use zapcorn::run::CellList;
 
@@ -98,13 +98,102 @@ fn a_full_adder_edge_of_both_outputs_through_the_ngspice_program() {
     assert!((result.energy_fj + cout_group + load_halves - supply).abs() < 1e-9 * supply, "{result:?}");
 }
 
+#[test]
+fn an_ebufn_2_edge_that_leaves_z_floating_through_the_ngspice_program() {
+    let kit = PathBuf::from(std::env::var_os("PDK_ROOT").expect("PDK_ROOT must name the kit"));
+    let netlist = kit.join("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice");
+    let text = std::fs::read_to_string(&netlist).expect("the kit's cell netlist");
+    let cell = "sky130_fd_sc_hd__ebufn_2";
+    let ports = zapcorn::kit::parse_subckt(&text, cell).unwrap().ports;
+
+    // TE_B rising with A high, after a preconditioning fall that drives Z high. The measured rise turns
+    // the driver off, and the deck places the smallest index less the kit's 2.754 fF of Z.
+    let levels = thresholds();
+    let full_ramp = levels.full_ramp(0.122474, Edge::Rise, VDD);
+    let spec = Transient {
+        title: "independent deck: plain sky130_fd_sc_hd__ebufn_2 TE_B rise with A=1".into(),
+        cell: cell.into(),
+        models: kit.join("sky130A/libs.tech/combined/sky130.lib.spice"),
+        netlist: netlist.clone(),
+        ports: ports.clone(),
+        pin: "TE_B".into(),
+        output: "Z".into(),
+        side: vec![("A".into(), true)],
+        edge: Edge::Rise,
+        full_ramp,
+        hold: 3e-9,
+        load_pf: Some(0.0032537),
+        other_outputs: vec![],
+        method: Method::Gear,
+        levels,
+        measure: false,
+        data: "ebufn.dat".into(),
+    };
+    let off = ThreeState {
+        pin_pf: 0.002754,
+        undriven_before: false,
+        undriven_after: true,
+    };
+    let result = simulate_output("independent_ebufn", "ebufn", &spec, Some(&off));
+    assert_eq!((result.output_edge, result.rail), (None, None));
+    assert!(result.toggled.is_empty());
+    assert!(result.window.closed, "{result:?}");
+
+    // Z with the driver off, where A decides which inner node of the output stack Z reaches
+    for (a, low_bias_larger) in [(false, true), (true, false)] {
+        let sweep = Sweep {
+            title: format!("independent admittance deck: plain {cell} Z with A={},TE_B=1", u8::from(a)),
+            cell: cell.into(),
+            models: kit.join("sky130A/libs.tech/combined/sky130.lib.spice"),
+            netlist: netlist.clone(),
+            ports: ports.clone(),
+            pin: "Z".into(),
+            side: vec![("A".into(), a), ("TE_B".into(), true)],
+            output: None,
+            other_outputs: vec![],
+        };
+        let figures = sweep_in("independent_ebufn_sweep", &format!("z_a{}", u8::from(a)), &sweep);
+        let (low, high) = (figures.capacitance_ff[0], figures.capacitance_ff[BIAS_STEPS - 1]);
+        assert!(figures.mean_ff > 0.0 && figures.output_levels.is_none(), "{figures:?}");
+        // with A low the NMOS pair is on while Z is low and joins Z to the node above the off NMOS
+        // switch, and with A high the PMOS pair does the same while Z is high
+        assert_eq!(low > high, low_bias_larger, "A={a}: {low} fF at 0 V, {high} fF at VDD");
+    }
+}
+
+/// Runs one admittance deck with the ngspice program in a fresh folder and reads its result.
+fn sweep_in(folder: &str, stem: &str, spec: &Sweep) -> independent::SweepResult {
+    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    std::fs::write(folder.join(".spiceinit"), "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n").unwrap();
+    std::fs::write(folder.join(format!("{stem}.sp")), independent::sweep_deck(spec)).unwrap();
+    let simulation = Simulation {
+        folder: folder.clone(),
+        deck: format!("{stem}.sp").into(),
+        log: format!("{stem}.log").into(),
+        errors: format!("{stem}.err").into(),
+    };
+    let outcome = independent::simulate(&PathBuf::from("ngspice"), &[simulation], 1);
+    outcome[0].as_ref().unwrap_or_else(|error| panic!("ngspice -b {stem}.sp: {error}"));
+    let log = std::fs::read_to_string(folder.join(format!("{stem}.log"))).unwrap();
+    independent::read_sweep(&log, false).unwrap()
+}
+
 /// Runs one deck with the ngspice program in a fresh folder and reads its result.
 fn simulate(folder: &str, stem: &str, spec: &Transient) -> independent::EdgeResult {
+    simulate_output(folder, stem, spec, None)
+}
+
+fn simulate_output(folder: &str, stem: &str, spec: &Transient, output: Option<&ThreeState>) -> independent::EdgeResult {
     let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(folder);
     let _ = std::fs::remove_dir_all(&folder);
     std::fs::create_dir_all(&folder).unwrap();
     std::fs::write(folder.join(".spiceinit"), "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n").unwrap();
-    std::fs::write(folder.join(format!("{stem}.sp")), independent::transient_deck(spec)).unwrap();
+    let deck = match output {
+        Some(output) => independent::three_state_deck(spec, output),
+        None => independent::transient_deck(spec),
+    };
+    std::fs::write(folder.join(format!("{stem}.sp")), deck).unwrap();
     let simulation = Simulation {
         folder: folder.clone(),
         deck: format!("{stem}.sp").into(),
@@ -115,7 +204,10 @@ fn simulate(folder: &str, stem: &str, spec: &Transient) -> independent::EdgeResu
     outcome[0].as_ref().unwrap_or_else(|error| panic!("ngspice -b {stem}.sp: {error}"));
     let log = std::fs::read_to_string(folder.join(format!("{stem}.log"))).unwrap();
     let data = std::fs::read_to_string(folder.join(format!("{stem}.dat"))).unwrap();
-    independent::read_transient(spec, &log, &data).unwrap()
+    match output {
+        Some(output) => independent::read_three_state(spec, output, &log, &data).unwrap(),
+        None => independent::read_transient(spec, &log, &data).unwrap(),
+    }
 }
 
 fn thresholds() -> Levels {

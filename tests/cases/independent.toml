@@ -196,6 +196,57 @@ slew = 0.45
 load = 0.012
 edges = ["rise", "fall"]
 
+# Z of ebufn_2 is three-state, and its load index is the total load on the net including Z's own
+# written capacitance, so each deck places the index less that capacitance. The plain grid point at
+# the smallest kit index (3.2537 fF) leaves a 0.5 fF capacitor, where Z counted twice would move the
+# delay most. Run eb2 writes the extracted Z at 4.286 fF, above the two smallest kit indices, so the
+# extracted grid point is the third (5.9072 fF). The point at 0.2 ns and 5 fF lies between two slews
+# and two loads of the kit's grid, so the written figures are interpolated in both axes.
+
+[[output_point]]
+name = "plain ebufn_2 A grid"
+view = "plain"
+cell = "sky130_fd_sc_hd__ebufn_2"
+pin = "A"
+output = "Z"
+states = ["TE_B=0"]
+slew = 0.122474
+load = 0.0032537
+edges = ["rise", "fall"]
+
+[[output_point]]
+name = "plain ebufn_2 A unseen"
+view = "plain"
+cell = "sky130_fd_sc_hd__ebufn_2"
+pin = "A"
+output = "Z"
+states = ["TE_B=0"]
+slew = 0.2
+load = 0.005
+edges = ["rise", "fall"]
+
+[[output_point]]
+name = "extracted ebufn_2 A grid"
+view = "extracted"
+cell = "sky130_fd_sc_hd__ebufn_2"
+pin = "A"
+output = "Z"
+states = ["TE_B=0"]
+slew = 0.122474
+load = 0.0059072
+edges = ["rise", "fall"]
+
+[[output_point]]
+name = "extracted ebufn_2 A unseen"
+view = "extracted"
+cell = "sky130_fd_sc_hd__ebufn_2"
+pin = "A"
+output = "Z"
+states = ["TE_B=0"]
+slew = 0.2
+load = 0.005
+edges = ["rise", "fall"]
+
 # hidden power
 
 [[hidden_point]]
@@ -284,6 +335,76 @@ output = "Y"
 state = "A0=1,A1=1"
 when = "A0&A1"
 slew = 0.6
+edges = ["rise", "fall"]
+
+# Z of ebufn_2 is undriven while TE_B is high, so these windows close on the supply current alone
+# and Z carries its smallest load index less its written capacitance. A TE_B deck starts with TE_B
+# high and falls first, so Z is driven to the level of A before the measured edge.
+
+[[hidden_point]]
+name = "plain ebufn_2 A hidden"
+view = "plain"
+cell = "sky130_fd_sc_hd__ebufn_2"
+pin = "A"
+output = "Z"
+state = "TE_B=1"
+when = "TE_B"
+slew = 0.282311
+edges = ["rise", "fall"]
+
+[[hidden_point]]
+name = "extracted ebufn_2 A hidden"
+view = "extracted"
+cell = "sky130_fd_sc_hd__ebufn_2"
+pin = "A"
+output = "Z"
+state = "TE_B=1"
+when = "TE_B"
+slew = 0.0531329
+edges = ["rise", "fall"]
+
+[[hidden_point]]
+name = "plain ebufn_2 TE_B hidden, A high"
+view = "plain"
+cell = "sky130_fd_sc_hd__ebufn_2"
+pin = "TE_B"
+output = "Z"
+state = "A=1"
+when = "A"
+slew = 0.122474
+edges = ["rise", "fall"]
+
+[[hidden_point]]
+name = "plain ebufn_2 TE_B hidden, A low"
+view = "plain"
+cell = "sky130_fd_sc_hd__ebufn_2"
+pin = "TE_B"
+output = "Z"
+state = "A=0"
+when = "!A"
+slew = 0.282311
+edges = ["rise", "fall"]
+
+[[hidden_point]]
+name = "extracted ebufn_2 TE_B hidden, A high"
+view = "extracted"
+cell = "sky130_fd_sc_hd__ebufn_2"
+pin = "TE_B"
+output = "Z"
+state = "A=1"
+when = "A"
+slew = 0.282311
+edges = ["rise", "fall"]
+
+[[hidden_point]]
+name = "extracted ebufn_2 TE_B hidden, A low"
+view = "extracted"
+cell = "sky130_fd_sc_hd__ebufn_2"
+pin = "TE_B"
+output = "Z"
+state = "A=0"
+when = "!A"
+slew = 0.122474
 edges = ["rise", "fall"]
 
 # every input change of xnor3_1 switches X and every input change of fa_1 switches SUM, so neither
@@ -434,3 +555,22 @@ pin = "CIN"
 output = "COUT"
 state = "A=0,B=1"
 kind = "switching"
+
+# Z of ebufn_2 swept with TE_B high, where its driver is off. The written capacitance is a mean over
+# both levels of A, and so is the deck figure.
+
+[[capacitance]]
+name = "plain ebufn_2 Z driver off"
+view = "plain"
+cell = "sky130_fd_sc_hd__ebufn_2"
+pin = "Z"
+states = ["A=0,TE_B=1", "A=1,TE_B=1"]
+kind = "driver_off"
+
+[[capacitance]]
+name = "extracted ebufn_2 Z driver off"
+view = "extracted"
+cell = "sky130_fd_sc_hd__ebufn_2"
+pin = "Z"
+states = ["A=0,TE_B=1", "A=1,TE_B=1"]
+kind = "driver_off"
