@@ -16,7 +16,7 @@ The plan of zapcorn was examined by three readers for faults in ordinary operati
      - high
      - With TE_B high and only a capacitor on Z, ebufn_2 leaves Z near 0.45 V or 1.35 V, so neither an enable nor a disable edge crosses 50 %. The A toggles with the driver off never bring Z near a rail, so their energy window never closes. Four of the five pairs and the TE_B energies came out void.
      - Z is driven to the opposite rail by a stimulus sequence before an enable edge. A disable arc uses a resistive pull and a fixed voltage departure. The signoff arcs check starts an enable edge from the other rail and does not simulate a disable arc. The energy window of an undriven Z ends on supply current alone, and no half of C·VDD² is subtracted for it.
-     - the three-state jobs of ``src/worker.rs`` (doc/method.rst, Three-state outputs); run ``release`` voided no ebufn_2 point; ``three_state_tests::an_enable_point_leaves_out_the_pins_own_energy_of_the_same_edge``, ``undriven_rows_are_present_but_not_judged``
+     - the three-state jobs of ``src/worker.rs`` (doc/method.rst, Three-state outputs); run ``release`` voided no ebufn_2 point (doc/results/release.md); ``three_state_tests::an_enable_point_leaves_out_the_pins_own_energy_of_the_same_edge``, ``undriven_rows_are_present_but_not_judged``
    * - D2
      - high
      - Rendering one deck per job loads the model library for every job, at about 8.5 s and 37 MB a load. About 9,000 jobs would cost some 76,500 CPU-seconds.
@@ -204,7 +204,7 @@ With four cells in two views the library no longer fits CI whole, so it is built
    * - T2
      - OpenSTA sums the capacitance of every pin on a net, the driver's own Z included. With Z capacitance written and each table point simulated with an ideal capacitor equal to its index, OpenSTA reads Z's tables at the external load plus Z while the simulated cell already carries its own output capacitance. At the kit's lightest entries A to Z cell_rise moves from 104 ps at 3.25 fF to 130 ps at 5.91 fF, so those entries would be about a quarter too slow. The unseen timing gate shares the convention and cannot see it.
      - Z's delay and power tables are indexed by the total load (the kit's delay index), each point is simulated with an ideal capacitor of the index less the written Z capacitance, and the split takes half of index·VDD² off. Index values below the written Z capacitance, which no net can have, leave the grid. One point of each edge at 2 fF and 20 fF is checked through OpenSTA against a transistor-level run.
-     - ``zapcorn zload`` in ``.ci/run`` on both release libraries (on run ``eb2`` every edge agreed within 0.9 ps, and a library indexed by the external load would have been 11.5 to 36.6 ps slow at 2 fF); ``three_state_tests::the_capacitor_is_the_index_less_the_written_pin_capacitance``, ``index_values_below_the_pin_capacitance_leave_the_grid``, ``the_kit_three_state_power_is_read_at_its_load_plus_its_pin_and_loses_half_its_cv2``; the ``tool:`` rows of Z in ``signoff/pending``, each with the figure of ``tests/cases/index_as_load.py``
+     - ``zapcorn zload`` in ``.ci/run`` on both release libraries (on those of run ``release`` every edge agreed within 0.83 ps, and a library indexed by the external load would have been 12.5 to 40.3 ps slow at 2 fF, doc/results/release.md); ``three_state_tests::the_capacitor_is_the_index_less_the_written_pin_capacitance``, ``index_values_below_the_pin_capacitance_leave_the_grid``, ``the_kit_three_state_power_is_read_at_its_load_plus_its_pin_and_loses_half_its_cv2``; the ``tool:`` rows of Z in ``signoff/pending``, each with the figure of ``tests/cases/index_as_load.py``
    * - negative delay
      - A slow ramp into a light load makes the output cross 50 % before the input. ``zapcorn run --cells sky130_fd_sc_hd__mux2i_2 --views plain`` at f250eb8 voided 8 points that way (A0 to Y at 1.2174 ns and 0.63 fF gave -4.0 ps) and wrote no library.
      - A negative delay is kept as measured, because Liberty and OpenSTA take it. A missing crossing still voids the point, and a transition must be positive. The slowest state is sought from below zero.

@@ -152,7 +152,7 @@ The decks of the comparison are plain ngspice decks of their own. Each drives A 
 Three-state outputs
 ~~~~~~~~~~~~~~~~~~~
 
-An output with a ``three_state`` attribute is undriven wherever that expression holds. The kit writes ebufn_2 with Z = A and ``three_state : "(TE_B)"``. In a side state where an input moves the expression, its edges give an enable and a disable arc, and no combinational pair. The enable arc is written as ``timing_type : three_state_enable`` and the disable arc as ``three_state_disable``, each with the sense of the input edge that enables or disables (negative_unate and positive_unate for TE_B). Such an input also has a hidden-power state in every side state, which carries the energy of the enable circuit itself. An input edge while the output is undriven toggles nothing and is a hidden-power state. For ebufn_2 this gives 5 pairs (1 combinational, 2 enable, 2 disable) in three timing groups and three hidden-power states (A when TE_B, TE_B when A and when !A) in both views of run ``eb2``. The truth table judges only the driven rows, and every row must be present.
+An output with a ``three_state`` attribute is undriven wherever that expression holds. The kit writes ebufn_2 with Z = A and ``three_state : "(TE_B)"``. In a side state where an input moves the expression, its edges give an enable and a disable arc, and no combinational pair. The enable arc is written as ``timing_type : three_state_enable`` and the disable arc as ``three_state_disable``, each with the sense of the input edge that enables or disables (negative_unate and positive_unate for TE_B). Such an input also has a hidden-power state in every side state, which carries the energy of the enable circuit itself. An input edge while the output is undriven toggles nothing and is a hidden-power state. For ebufn_2 this gives 5 pairs (1 combinational, 2 enable, 2 disable) in three timing groups and three hidden-power states (A when TE_B, TE_B when A and when !A) in both views of run ``release`` (doc/results/release.md). The truth table judges only the driven rows, and every row must be present.
 
 Every three-state output carries a pull element in the testbench, a current source of value g·(V(Z) − V\ :sub:`target`) with g and the target set by two PWL sources and a zero-volt source in series to read its current. g is zero in every job except the three below, and in every operating point.
 
@@ -173,15 +173,15 @@ Every three-state output carries a pull element in the testbench, a current sour
    * - largest time step of an enable and disable transient
      - 20 ps
 
-Capacitance of the output. The output is driven through the pull element at 1 S along a falling, rising and falling ramp of 200 ns in each input state that leaves it undriven. The charge that the pin takes during a ramp, divided by VDD, gives one figure, and ``capacitance`` on Z is the mean of the four figures of ebufn_2 (A at 0 and 1, both ramps). No rise_capacitance or fall_capacitance is written on Z. The ramp is slow because the inner node of the output stack sits behind a pass pair that conducts only weakly near a threshold below the rail, so it takes its charge over many nanoseconds. On the worker of run ``eb2`` the figure of plain ebufn_2 came to 2.611, 2.759, 2.814 and 2.861 fF on ramps of 0.204, 2.5, 20 and 200 ns (extracted 4.285, 4.559, 4.676 and 4.783 fF), where the kit writes 2.754 fF. Liberty gives the pin one capacitance for every edge, so the slow limit is written. It loads a driver of the net by at most the charge that a fast edge leaves behind (9 % in the plain view), and it is the figure that an AC admittance of the pin at 100 kHz gives too. The independent decks hold it to that admittance within 5 % (doc/independent.rst). With the 0.204 ns ramp the admittance was 11 % (plain) and 14 % (extracted) above the written figure.
+Capacitance of the output. The output is driven through the pull element at 1 S along a falling, rising and falling ramp of 200 ns in each input state that leaves it undriven. The charge that the pin takes during a ramp, divided by VDD, gives one figure, and ``capacitance`` on Z is the mean of the four figures of ebufn_2 (A at 0 and 1, both ramps). No rise_capacitance or fall_capacitance is written on Z. The ramp is slow because the inner node of the output stack sits behind a pass pair that conducts only weakly near a threshold below the rail, so it takes its charge over many nanoseconds. Run through the worker on the circuits of run ``eb2``, the figure of plain ebufn_2 came to 2.611, 2.759, 2.814 and 2.861 fF on ramps of 0.204, 2.5, 20 and 200 ns (extracted 4.285, 4.559, 4.676 and 4.783 fF), where the kit writes 2.754 fF. Liberty gives the pin one capacitance for every edge, so the slow limit is written. It loads a driver of the net by at most the charge that a fast edge leaves behind (9 % in the plain view), and it is the figure that an AC admittance of the pin at 100 kHz gives too. The independent decks hold it to that admittance within 5 % (doc/independent.rst). With the 0.204 ns ramp the admittance was 11 % (plain) and 14 % (extracted) above the written figure.
 
-Load of the output. OpenSTA sums the capacitance of every pin on a net, the driver's own output included, and reads the driver's tables at that sum. The delay and power tables of a three-state output are therefore indexed by the total load of the net. They take the kit's delay index of the output, which is its power index plus the kit's Z capacitance, and every point is simulated with an ideal capacitor of the index less the written capacitance of the output. The split takes half of index·VDD² off each output edge, which OpenSTA adds back as switching power. No net can load the output with less than its own capacitance, so index values below the written capacitance leave the grid and the capacitance itself (the output with no load) becomes the first value. In the extracted view of run ``eb2`` that replaced 3.2537 and 4.0094 fF by 4.286 fF.
+Load of the output. OpenSTA sums the capacitance of every pin on a net, the driver's own output included, and reads the driver's tables at that sum. The delay and power tables of a three-state output are therefore indexed by the total load of the net. They take the kit's delay index of the output, which is its power index plus the kit's Z capacitance, and every point is simulated with an ideal capacitor of the index less the written capacitance of the output. The split takes half of index·VDD² off each output edge, which OpenSTA adds back as switching power. No net can load the output with less than its own capacitance, so index values below the written capacitance leave the grid and the capacitance itself (the output with no load) becomes the first value. In the extracted view of run ``release`` that replaced 3.2537 and 4.0094 fF by 4.783 fF.
 
 Enable and disable. One transient serves one state, slew and load of both arcs. The input starts at the level that enables the driver, so the operating point has the output at its driven level, and it disables, enables and disables again one period apart. The preconditioning disable takes the output to the opposite rail through the precharge pull, which opens a quarter period before the enable edge, so the enable starts from the other rail with no fight, as the signoff arcs check starts it ("Z starting at 0 V"). The output must be within 1 % of VDD of that rail when the pull opens, or the period is doubled. The enable edge is timed like any output edge, and its window closes on the output and the supply current. The disable pull closes a quarter period before the disable edge, so its delay runs from the level that the output holds against the pull. The disable arc's transitions are written as the kit writes them, a scalar 0, and are not checked. The signoff arcs check does not simulate ``three_state_disable`` (its report notes "entry types that are not simulated: three_state_disable"), so the unseen timing gate alone holds the disable tables.
 
 Energy. The window of an edge that leaves the output undriven closes on the supply current alone, and no load term is taken off for that output. The input's own hidden-power points (no pull, the output already at its driven level after a preconditioning enable) give its input-pin groups when A and when !A, and these points are also simulated at every slew of the enable arc. The output's group of the enable input holds the enable edge less the input's own energy of the same edge at the same slew, one group per side state with its when, holding the one output edge that the enable gives there (rise_power when A, fall_power when !A). OpenSTA then charges an enable event to both groups, and a disable event to the input's group alone. The disable edge's energy is recorded with the pull's current in it and is not written.
 
-Comparison with the kit. The kit indexes Z's power tables by the external load and writes the whole enable event into Z's group, with no group on TE_B. On its own ebufn_2 with ``parasitics = "c"``, the signoff arcs check gave 31.37 fJ for an A cycle at 10 ps and 0.5 fF beyond the load's C·VDD², against 30.41 fJ in the kit's tables (Z and A's own group), so the kit's split takes half of the external load's C·VDD² off. The kit power median therefore reads zapcorn's Z tables at the kit's load plus its Z capacitance, takes half of that capacitance's C·VDD² off the kit's figure, and adds TE_B's own group of the same edge to zapcorn's enable figure. In run ``eb2`` the median came to 28.6 % in the plain view and 6.9 % in the extracted view.
+Comparison with the kit. The kit indexes Z's power tables by the external load and writes the whole enable event into Z's group, with no group on TE_B. On its own ebufn_2 with ``parasitics = "c"``, the signoff arcs check gave 31.37 fJ for an A cycle at 10 ps and 0.5 fF beyond the load's C·VDD², against 30.41 fJ in the kit's tables (Z and A's own group), so the kit's split takes half of the external load's C·VDD² off. The kit power median therefore reads zapcorn's Z tables at the kit's load plus its Z capacitance, takes half of that capacitance's C·VDD² off the kit's figure, and adds TE_B's own group of the same edge to zapcorn's enable figure. In run ``release`` the median came to 32.7 % in the plain view and 7.17 % in the extracted view. On trial runs before the Z capacitance took its 200 ns ramp, reading the kit at its load plus its Z capacitance alone gave 57.8 % (plain, run ``eb1``), taking half of that capacitance's C·VDD² off as well gave 43.0 % (plain) and 24.1 % (extracted, run ``eb2``), and adding TE_B's own group then gave 28.6 % and 6.9 % on the records of ``eb2``.
 
 The signoff arcs check loads Z with an ideal capacitor equal to the index and adds the cell's own capacitance, so its delays and slews at light loads read the tables at a load that is the written Z capacitance too heavy. Its failed Z items stand in ``signoff/pending`` one item a row, each with signoff's figure and the figure that ``tests/cases/index_as_load.py`` gets from the characteriser's worker at the same point with the index as the external capacitor. The own checks that stand in for those items are the unseen timing gate, the independent decks at two Z points and ``zapcorn zload``, which holds OpenSTA's delay of ebufn_2 at a known external load to a transistor-level run.
 

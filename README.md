@@ -111,4 +111,4 @@ The entry `fa_1_cout_power_swap` stands in `signoff/scope/release.extracted.toml
 
 ## Results
 
-The first characterisation run, its figures and the Liberty it wrote for both views are in `doc/results/tt_first_cells.md`. The run with preconditioned edges, DC leakage and capacitance from each edge, its comparison with the first run and its libraries are in `doc/results/tt_preconditioned.md`. The wiring of every corner as read from the installed kit, with the result of its proof, is in `doc/results/corners.md`. The first run of `zapcorn independent`, on the libraries and records of the base of its branch, is in `doc/results/independent_before.md`. The release of five cells in both views (fa_1 left out by its kit power median), with its sign-off, gates, errors by arc class and the OpenSTA comparison of fa_1 events, is in `doc/results/release.md`, and its libraries are under `doc/results/release/`. The method is described in `doc/method.rst` and the design review in `doc/design_review.rst`.
+The first characterisation run, its figures and the Liberty it wrote for both views are in `doc/results/tt_first_cells.md`. The run with preconditioned edges, DC leakage and capacitance from each edge, its comparison with the first run and its libraries are in `doc/results/tt_preconditioned.md`. The wiring of every corner as read from the installed kit, with the result of its proof, is in `doc/results/corners.md`. The first run of `zapcorn independent`, on the libraries and records of the base of its branch, is in `doc/results/independent_before.md`. The release of six cells in both views (fa_1 left out by its kit power median), with its sign-off, gates, errors by arc class, the OpenSTA comparison of fa_1 events and the Z load check of ebufn_2, is in `doc/results/release.md`, and its libraries are under `doc/results/release/`. The method is described in `doc/method.rst` and the design review in `doc/design_review.rst`.

@@ -1,10 +1,10 @@
-# Release of five cells at tt
+# Release of six cells at tt
 
-These figures come from run `release`, made by `target/release/zapcorn run --name release` in a clean clone of commit 3301b00 with 8 workers on an 8-core machine, with the shared folder beside the clone. The corner is tt_025C_1v80 (1.80 V, 25 C). The run characterised sky130_fd_sc_hd__nor4b_4, a2bb2o_1, mux2i_2, xnor3_1 and fa_1 in the plain and the extracted view, put its libraries in place under `doc/results/release/` and the libraries of the CI sample under `doc/results/sample/`, and ran both signoff configurations with `-D scope=release -D libs=doc/results/release`. `doc/results/release.toml` holds the digest of its inputs, the verdict lines and the digest of each library. These libraries are generated files, and their generator is `zapcorn run --name release`.
+These figures come from run `release`, made by `target/release/zapcorn run --name release --jobs 8` in a clean clone of commit 2337945 on an 8-core machine, with the shared folder beside the clone. The corner is tt_025C_1v80 (1.80 V, 25 C). The run characterised sky130_fd_sc_hd__nor4b_4, a2bb2o_1, mux2i_2, xnor3_1, fa_1 and ebufn_2 in the plain and the extracted view, put its libraries in place under `doc/results/release/` and the libraries of the CI sample under `doc/results/sample/`, and ran both signoff configurations with `-D scope=release -D libs=doc/results/release`. `doc/results/release.toml` holds the digest of its inputs, the verdict lines and the digest of each library. These libraries are generated files, and their generator is `zapcorn run --name release`.
 
-The characterisation took 29,066 transients in 132 circuit loads (938 s of loading), 0.240 s a transient on average, and 1,074 s of wall time. 371 of 28,724 points doubled their period, at most 3 times, and no point failed. Refinement added 221 rows or columns in its first pass, 11 in its second and none in its third. The whole run, signoff runs and fault entries included, took 23 min of wall time. Its CPU time was not measured. Other work shared the machine during the run.
+The characterisation took 32,797 transients in 153 circuit loads (1,313.5 s of loading), 0.284 s a transient on average, and 1,401 s of wall time. 371 of 32,463 points doubled their period, at most 3 times, and no point failed. Refinement added 260 rows or columns in its first pass, 28 in its second and none in its third. The whole run, signoff runs and fault entries included, took 32 min of wall time. Its CPU time was not measured. Other work shared the machine during the run. The committed release libraries were copied from the clone, with `doc/results/release.toml`. The sample libraries it wrote are identical to the committed ones.
 
-fa_1 misses the kit power median gate in both views and is left out of both release libraries under its rows in `signoff/pending` (see zapcorn gates). Its tables are in the left-out libraries of the run (`build/lib/release/left_out/`), which are not committed. The four other cells were written with tables identical, byte for byte, to those of the previous release at commit 55f2dc0.
+fa_1 misses the kit power median gate in both views and is left out of both release libraries under its rows in `signoff/pending` (see zapcorn gates). Its tables are in the left-out libraries of the run (`build/lib/release/left_out/`), which are not committed. nor4b_4, a2bb2o_1, mux2i_2 and xnor3_1 were written with tables identical, byte for byte, to those of the previous release at commit 3301b00, and the libraries differ from it only by the cell ebufn_2 (`diff` of the committed files).
 
 ## Arcs
 
@@ -15,25 +15,60 @@ fa_1 misses the kit power median gate in both views and is left out of both rele
 | mux2i_2 | 6 | 4 | 6 |
 | xnor3_1 | 12 | 6 | 0 |
 | fa_1 | 18 | 9 | 0 |
+| ebufn_2 | 5 (1 combinational, 2 enable, 2 disable) | 3 | 3 |
 
 S of mux2i_2, every input of xnor3_1 and A, B and CIN to SUM of fa_1 have sensitizing states of both senses and are written as a positive_unate and a negative_unate group. xnor3_1 and fa_1 have no input-pin group. Six of the 12 single-input changes of fa_1 switch SUM and COUT in one edge, and their energy is shared between both groups as doc/method.rst gives (Two outputs in one event).
+
+ebufn_2 has a combinational arc from A (TE_B low), an enable and a disable arc from TE_B in each state of A, an input-pin group on A when TE_B and input-pin groups on TE_B when A and when !A, as doc/method.rst gives (Three-state outputs).
+
+## ebufn_2
+
+Pin Z carries the capacitance of a 200 ns ramp with TE_B high, 2.861 fF (plain) and 4.783 fF (extracted), where the kit writes 2.754 fF. Z's delay and power tables are indexed by the total load on the net. In the extracted view the kit's first two delay index values (3.2537 and 4.0094 fF) lie below the written capacitance and left the grid, whose first value is 4.783 fF. The plain grid keeps the kit's index.
+
+`zapcorn zload`, built from commit 2337945, read each committed release library into OpenSTA 3.1.0 with TE_B held low, an input transition of 0.1 ns and 2 fF and then 20 fF on Z, and compared the A to Z delay with a plain ngspice deck of the cell driving the same capacitor. The last column is the deck with Z's own capacitance added to the capacitor, which is what OpenSTA would report from a library indexed by the external load.
+
+| view | load | edge | OpenSTA | deck | error | allowed | deck at load + Z |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| plain | 2 fF | rise | 103.31 ps | 104.14 ps | −0.83 ps | 5.21 ps | 128.70 ps |
+| plain | 2 fF | fall | 131.44 ps | 131.39 ps | +0.04 ps | 6.57 ps | 143.89 ps |
+| plain | 20 fF | rise | 251.42 ps | 252.10 ps | −0.68 ps | 12.60 ps | 274.93 ps |
+| plain | 20 fF | fall | 191.15 ps | 191.05 ps | +0.11 ps | 9.55 ps | 199.04 ps |
+| extracted | 2 fF | rise | 129.93 ps | 130.34 ps | −0.41 ps | 6.52 ps | 170.65 ps |
+| extracted | 2 fF | fall | 163.66 ps | 163.87 ps | −0.21 ps | 8.19 ps | 184.77 ps |
+| extracted | 20 fF | rise | 277.68 ps | 278.05 ps | −0.37 ps | 13.90 ps | 316.27 ps |
+| extracted | 20 fF | fall | 227.39 ps | 227.63 ps | −0.23 ps | 11.38 ps | 241.47 ps |
+
+The signoff arcs check loads Z with a capacitor equal to the index and adds the cell's own capacitance, so it reads every Z table at a load that is the written Z capacitance too heavy. It failed 15 delay and slew items of Z and the energy item of Z in the plain view, and 14 and the energy item in the extracted view, all with the tables faster or cheaper than its decks (for example extracted A to Z cell_rise at 38.09 ps and 6.924 fF, 109.0 ps written against 150.1 ps). `tests/cases/index_as_load.py` ran each of those points through the characteriser's worker with the index as the external capacitor, on the records of run eb3, whose ebufn_2 tables are identical to the release's. Every figure came within 1.1 % of signoff's (for that item 150.09 ps). Each item stands in `signoff/pending` under a row that starts with `tool:` and gives both figures. The check does not simulate three_state_disable, and it noted that no allowed input sequence shows the energy of TE_B.
+
+The kit power median of ebufn_2 reads the kit's Z tables at its external load plus its Z capacitance and takes half of that capacitance's C·VDD² off the kit's figure, and it adds TE_B's own group of the same edge to zapcorn's enable figure, as doc/method.rst gives. Without the half C·VDD² and TE_B's group, the trial run eb2 (Z capacitance from a 0.204 ns ramp) gave 43.0 % (plain) and 24.1 % (extracted), and the same records gave 28.6 % and 6.9 % with both.
 
 ## Sign-off
 
 | view | verdict | kit timing median (signoff reference) | arcs | faults |
 | --- | --- | --- | --- | --- |
-| plain | SIGNOFF OPEN | 20.65 % over 7,916 entries, xnor3_1 furthest at 26.2 % | 173 of 173 | none listed |
-| extracted | SIGNOFF OPEN | 7.84 % over 7,096 entries, a2bb2o_1 furthest at 9.71 % | 172 of 173, one open | 6 of 6 |
+| plain | SIGNOFF OPEN | 20.19 % over 8,708 entries, xnor3_1 furthest at 26.2 % | 177 of 193, 16 open | none listed |
+| extracted | SIGNOFF OPEN | 8.04 % over 7,712 entries, ebufn_2 furthest at 11.5 % | 177 of 193, 16 open | 6 of 6 |
+
+The open arcs items are the 16 items of ebufn_2's Z in the plain view and 15 in the extracted view (see ebufn_2 above) and the mux2i_2 item below.
 
 In both views the liberty check lists sky130_fd_sc_hd__fa_1/tt/present as open, because the pending list leaves fa_1 out. These rows are narrowed to the release scope (`plain-release:liberty:...`), so the CI scope, whose sample has no fa_1, does not see them. The logic and arcs checks noted that they did not simulate fa_1.
 
-The open item is the energy of mux2i_2 A1 when !A0&!S in the extracted view. signoff gives 2.97 fJ for rise_power plus fall_power at 10 ps and 0.5 fF, and the library 0.0577 fJ. With S low, node a_193_47 has no path to a rail, and signoff's figure is the first cycle from the DC point, which charges it once. `tests/cases/floating_node.sp` gives 2.98 fJ for that first cycle and 0.137 fJ for the next one, which is the preconditioned state that zapcorn writes. The item stands in `signoff/pending` with a row that starts with `tool:`. The same start state stands behind mux2i_2 A0 when !A1&S (0.2009 fJ written against 2.959 fJ) and both items of the plain view (A1 0.1445 against 1.269 fJ, A0 0.2186 against 1.481 fJ). signoff accepted those three, so their difference is within its rough energy bound and not a sign of agreement.
+The other open item is the energy of mux2i_2 A1 when !A0&!S in the extracted view. signoff gives 2.97 fJ for rise_power plus fall_power at 10 ps and 0.5 fF, and the library 0.0577 fJ. With S low, node a_193_47 has no path to a rail, and signoff's figure is the first cycle from the DC point, which charges it once. `tests/cases/floating_node.sp` gives 2.98 fJ for that first cycle and 0.137 fJ for the next one, which is the preconditioned state that zapcorn writes. The item stands in `signoff/pending` with a row that starts with `tool:`. The same start state stands behind mux2i_2 A0 when !A1&S (0.2009 fJ written against 2.959 fJ) and both items of the plain view (A1 0.1445 against 1.269 fJ, A0 0.2186 against 1.481 fJ). signoff accepted those three, so their difference is within its rough energy bound and not a sign of agreement.
 
 The five fault entries of `signoff/extracted.toml` and the entry fa_1_cout_power_swap of `signoff/scope/release.extracted.toml` were caught in the release scope. In the fa_1_cout_power_swap copy, `zapcorn write release` exited with 1 and printed `FAIL unseen_energy extracted sky130_fd_sc_hd__fa_1`, although the pending list leaves fa_1 out, because its row names the kit power median alone. mux2i_2_pfet_length, whose copy characterised mux2i_2 again with X1 twice as long, was caught by the A0 to Y rise delay, written as 1158 ps at 185.9 ps and 108 fF against 974.9 ps from ngspice (+18.8 %).
 
 ## Independent decks
 
-`zapcorn independent --run release --jobs 4`, built from commit bd51087 and given the release clone by `--root`, simulated the points of `tests/cases/independent.toml` with 90 transient decks and 16 admittance decks of 361 bias steps (933.8 CPU seconds). All 132 items agreed and no deck failed. The items cover an output edge of every cell in each view, an xnor3_1 case of each sense, a mux2i_2 hidden-power state in each view, the mux2i_2 A0 point where one state's delay is negative (the slower state sets the table), and the ramp charge capacitance of one pin of each cell against its AC admittance. The fa_1 tables were read from the left-out libraries.
+`zapcorn independent --run release --root CLONE --jobs 5`, built from commit 2337945 and given the release clone by `--root`, simulated the points of `tests/cases/independent.toml` with 110 transient decks and 20 admittance decks of 361 bias steps (1,045.2 CPU seconds). All 170 items agreed and no deck failed. The items cover an output edge of every cell in each view, an xnor3_1 case of each sense, a mux2i_2 hidden-power state in each view, the mux2i_2 A0 point where one state's delay is negative (the slower state sets the table), the ramp charge capacitance of one pin of each cell against its AC admittance, and for ebufn_2 in each view A to Z at a grid point and an unseen point, A when TE_B, TE_B when A and when !A, and Z's capacitance with the driver off against its admittance. The fa_1 tables were read from the left-out libraries.
+
+| ebufn_2 item | written | decks | allowed |
+| --- | --- | --- | --- |
+| plain Z with the driver off, mean of A = 0 and 1 | 2.861 fF | 2.906 fF | 0.145 fF |
+| extracted Z with the driver off, mean of A = 0 and 1 | 4.783 fF | 4.902 fF | 0.245 fF |
+| plain A rise, Z cell_rise at 0.122474 ns and 3.2537 fF | 95.468 ps | 95.564 ps | 4.778 ps |
+| extracted A rise, Z cell_rise at 0.2 ns and 5 fF (unseen) | 141.474 ps | 144.255 ps | 7.213 ps |
+| extracted TE_B fall when A, TE_B's own fall_power | 18.199 fJ | 18.208 fJ | 0.910 fJ |
+| extracted TE_B rise when A, TE_B's own rise_power | −6.530 fJ | −6.529 fJ | 0.500 fJ |
 
 | fa_1 item | written | decks | allowed |
 | --- | --- | --- | --- |
@@ -77,9 +112,11 @@ Unseen and agreement figures are the worst point's error as a share of its allow
 | extracted | xnor3_1 | 10.98 % | 0.099 | 0.388 | 0.395 |
 | plain | fa_1 | 85.1 %, missed | 0.046 | 0.341 | 0.457 |
 | extracted | fa_1 | 90.0 %, missed | 0.046 | 0.406 | 0.458 |
+| plain | ebufn_2 | 32.7 % | 0.147 | 0.345 | 0.628 |
+| extracted | ebufn_2 | 7.17 % | 0.184 | 0.393 | 0.597 |
 
 The kit's fa_1 tables book far less energy than the transistors draw. At 10 ps and 0.5 fF the kit gives 2.75 fJ for COUT rise_power plus fall_power from CIN (0.24 and 2.51 fJ), and zapcorn 16.13 fJ (plain) and 27.22 fJ (extracted) for its share, which is half of each event because every CIN edge that switches COUT also switches SUM. The signoff arcs check, run on the identical left-out libraries of the trial run fa1trial2 in a study scope of fa_1 alone, simulated that event at 33.24 fJ (plain) and 55.35 fJ (extracted) from the supplies, beyond leakage and the load, and passed all 77 arcs items of fa_1 in each view, its timing median at 20.2 % (plain) and 9.16 % (extracted). For xnor3_1, a cell of like size, the kit gives 80.7 fJ for X rise_power plus fall_power from A at the same point, where the extracted release library gives 96.8 fJ. The kit's fa_1 COUT rise_power from A also stays under its fall_power up to 8.8 fF. No sharing rule reaches the kit. Trial run fa1trial, which took both halves of C·VDD² off before halving, gave 51.4 % (plain) and 50.7 % (extracted), and writing the whole event into both groups gives 100.3 % and 110.4 % when recomputed from its records.
-The bounds of the kit power median are 35 % (plain) and 20 % (extracted). plain xnor3_1 is the closest to its bound. The kit books no input-pin energy for xnor3_1, so its 294 entries are output entries alone. The measure agreement of plain mux2i_2 is the closest to its bound, at A1 falling with A0 = 0 and S = 1 at 0.429 ns and 28.2 fF (61.236 fJ by `.measure`, 61.296 fJ from the callback samples).
+The bounds of the kit power median are 35 % (plain) and 20 % (extracted). plain xnor3_1 is the closest to its bound, and plain ebufn_2 the next. The kit books no input-pin energy for xnor3_1, so its 294 entries are output entries alone. The measure agreement of plain mux2i_2 is the closest to its bound, at A1 falling with A0 = 0 and S = 1 at 0.429 ns and 28.2 fF (61.236 fJ by `.measure`, 61.296 fJ from the callback samples).
 
 ## Errors by arc class
 
@@ -97,5 +134,9 @@ Median and largest relative error of each class, from the histograms of the run 
 | extracted | xnor3_1 | 11.0 %, 127 % | no group | 0.034 %, 7.1 % | no group | 0.37 %, 1.9 % | 0.15 %, 1.7 % |
 | plain | fa_1 | 85.1 %, 1403 % | no group | 0.042 %, 2.1 % | no group | 0.22 %, 1.7 % | 0.16 %, 1.7 % |
 | extracted | fa_1 | 90.0 %, 2074 % | no group | 0.042 %, 2.5 % | no group | 0.19 %, 1.8 % | 0.15 %, 2.0 % |
+| plain | ebufn_2 | 34.2 %, 595 % | 48.0 %, 61.5 % | 0.129 %, 2.9 % | 0.234 %, 0.88 % | 0.27 %, 11.8 % | 0.17 %, 4.1 % |
+| extracted | ebufn_2 | 6.5 %, 85.1 % | 16.2 %, 23.6 % | 0.136 %, 6.3 % | 0.154 %, 0.70 % | 0.27 %, 20.0 % | 0.18 %, 2.3 % |
 
-An unseen energy error above 5 % is an entry within the 0.5 fJ floor of the gate, which every cell passed.
+The three-state class of ebufn_2 (Z's groups of TE_B) is kept apart from its output power. Against the kit it gave 28.2 % median and 105 % largest error in the plain view and 7.1 % and 33.4 % in the extracted view, and against the fresh unseen runs 0.046 % and 3.2 % (plain) and 0.040 % and 2.0 % (extracted).
+
+An unseen energy error above 5 % is an entry within the 0.5 fJ floor of the gate, which every cell passed. The largest unseen delay errors of ebufn_2 (11.8 % and 20.0 %) lie within the 2 ps floor of the timing gate, which ebufn_2 passed at 0.345 (plain) and 0.393 (extracted) of its allowance.
