@@ -181,7 +181,7 @@ Enable and disable. One transient serves one state, slew and load of both arcs. 
 
 Energy. The window of an edge that leaves the output undriven closes on the supply current alone, and no load term is taken off for that output. The input's own hidden-power points (no pull, the output already at its driven level after a preconditioning enable) give its input-pin groups when A and when !A, and these points are also simulated at every slew of the enable arc. The output's group of the enable input holds the enable edge less the input's own energy of the same edge at the same slew, one group per side state with its when, holding the one output edge that the enable gives there (rise_power when A, fall_power when !A). OpenSTA then charges an enable event to both groups, and a disable event to the input's group alone. The disable edge's energy is recorded with the pull's current in it and is not written.
 
-Comparison with the kit. The kit indexes Z's power tables by the external load and writes the whole enable event into Z's group, with no group on TE_B. On its own ebufn_2 with ``parasitics = "c"``, the signoff arcs check gave 31.37 fJ for an A cycle at 10 ps and 0.5 fF beyond the load's C·VDD², against 30.41 fJ in the kit's tables (Z and A's own group), so the kit's split takes half of the external load's C·VDD² off. The kit power median therefore reads zapcorn's Z tables at the kit's load plus its Z capacitance, takes half of that capacitance's C·VDD² off the kit's figure, and adds TE_B's own group of the same edge to zapcorn's enable figure. In run ``release`` the median came to 32.7 % in the plain view and 7.17 % in the extracted view. On trial runs before the Z capacitance took its 200 ns ramp, reading the kit at its load plus its Z capacitance alone gave 57.8 % (plain, run ``eb1``), taking half of that capacitance's C·VDD² off as well gave 43.0 % (plain) and 24.1 % (extracted, run ``eb2``), and adding TE_B's own group then gave 28.6 % and 6.9 % on the records of ``eb2``.
+Comparison with the kit. The kit indexes Z's power tables by the external load and writes the whole enable event into Z's group, with no group on TE_B. Run on the kit's own tt library reduced to ebufn_2, in a study scope with ``parasitics = "c"`` that is not committed, the signoff arcs check gave 31.37 fJ for an A cycle at 10 ps and 0.5 fF beyond the load's C·VDD², against 30.41 fJ in the kit's tables (Z and A's own group), so the kit's split takes half of the external load's C·VDD² off. The kit power median therefore reads zapcorn's Z tables at the kit's load plus its Z capacitance, takes half of that capacitance's C·VDD² off the kit's figure, and adds TE_B's own group of the same edge to zapcorn's enable figure. In run ``release`` the median came to 32.7 % in the plain view and 7.17 % in the extracted view. On trial runs before the Z capacitance took its 200 ns ramp, reading the kit at its load plus its Z capacitance alone gave 57.8 % (plain, run ``eb1``), taking half of that capacitance's C·VDD² off as well gave 43.0 % (plain) and 24.1 % (extracted, run ``eb2``), and adding TE_B's own group then gave 28.6 % and 6.9 % on the records of ``eb2``.
 
 The signoff arcs check loads Z with an ideal capacitor equal to the index and adds the cell's own capacitance, so its delays and slews at light loads read the tables at a load that is the written Z capacitance too heavy. Its failed Z items stand in ``signoff/pending`` one item a row, each with signoff's figure and the figure that ``tests/cases/index_as_load.py`` gets from the characteriser's worker at the same point with the index as the external capacitor. The own checks that stand in for those items are the unseen timing gate, the independent decks at two Z points and ``zapcorn zload``, which holds OpenSTA's delay of ebufn_2 at a known external load to a transistor-level run.
 
