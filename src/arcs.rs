@@ -25,6 +25,11 @@ impl ArcKind {
             ArcKind::Disable => "three_state_disable",
         }
     }
+
+    /// A timing group of this timing_type holds arcs of this kind; Liberty's default is combinational.
+    pub fn writes(self, timing_type: &str) -> bool {
+        timing_type == self.timing_type() || (self == ArcKind::Combinational && timing_type.is_empty())
+    }
 }
 
 #[derive(Clone, Debug, Default, PartialEq)]

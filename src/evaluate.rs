@@ -131,7 +131,7 @@ pub(crate) fn unseen_checks(context: &Session, plan: &CellPlan, cell: &Cell, uni
             continue;
         };
         let groups = arcs::sense_groups(&arc.states)?;
-        let of_kind = |t: &&crate::model::Timing| t.related_pin == arc.input && timing_type(t) == arc.kind.timing_type();
+        let of_kind = |t: &&crate::model::Timing| t.related_pin == arc.input && arc.kind.writes(&t.timing_type);
         for timing in pin.timing.iter().filter(of_kind) {
             if !groups.iter().any(|(sense, _)| *sense == timing.timing_sense) {
                 timing_checks.push(failed(format!("{} to {}: written {} group has no such sensitizing state", arc.input, arc.output, timing.timing_sense)));
@@ -241,10 +241,6 @@ pub(crate) fn unseen_checks(context: &Session, plan: &CellPlan, cell: &Cell, uni
         }
     }
     Ok(unseen)
-}
-
-fn timing_type(timing: &crate::model::Timing) -> &str {
-    if timing.timing_type.is_empty() { "combinational" } else { &timing.timing_type }
 }
 
 /// The enable arc's groups at every unseen point, each found by its when and holding the one

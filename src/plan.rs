@@ -172,9 +172,7 @@ pub(crate) fn plan_cell(root: &Path, paths: &KitPaths, view: &str, cell: &Cell, 
         }
         let output = cell.pin(&state.output).ok_or_else(|| anyhow!("{} has no pin {}", cell.name, state.output))?;
         // a pin of both senses has a kit group of each, and the grid is the union of their indices
-        let of_kind = |t: &&crate::model::Timing| {
-            t.timing_type == state.kind.timing_type() || (state.kind == ArcKind::Combinational && t.timing_type.is_empty())
-        };
+        let of_kind = |t: &&crate::model::Timing| state.kind.writes(&t.timing_type);
         let delays: Vec<&crate::model::Table> = output
             .timing
             .iter()
@@ -339,6 +337,8 @@ pub(crate) fn share_jobs(context: &Session, plan: &CellPlan, arc: &ArcPlan, side
 
 /// The cell's three-state output as a job on `input` in `side` sees it, with the written
 /// capacitance of the output (NaN until it is measured, so a job given no capacitance fails).
+/// A job's side state and input hold every input, which the enumerator has checked the
+/// expressions to read, so an expression that cannot be evaluated is a fault of the planner.
 pub(crate) fn three_state_output(plan: &CellPlan, input: &str, side: &[(String, bool)]) -> Option<ThreeStateOutput> {
     let (pin, function, off) = plan.three_state.first()?;
     let at = |level: bool| -> (bool, bool) {
@@ -346,7 +346,8 @@ pub(crate) fn three_state_output(plan: &CellPlan, input: &str, side: &[(String, 
         if plan.inputs.iter().any(|p| p == input) {
             values.insert(input.to_string(), level);
         }
-        (!off.eval(&values).unwrap_or(true), function.eval(&values).unwrap_or(false))
+        let evaluate = |expr: &logic::Expr| expr.eval(&values).unwrap_or_else(|error| panic!("{} {pin} in [{}]: {error:#}", plan.kit_cell.name, side_text(side)));
+        (!evaluate(off), evaluate(function))
     };
     let (low, high) = (at(false), at(true));
     let own = plan.own.iter().find(|(name, _)| name == pin).map_or(f64::NAN, |(_, value)| *value);

@@ -245,3 +245,18 @@ fn the_kit_three_state_power_is_read_at_its_load_plus_its_pin_and_loses_half_its
     assert!(comparison.entries.is_empty());
     assert!(comparison.unmatched.iter().any(|u| u.contains("no internal_power group when A")), "{:?}", comparison.unmatched);
 }
+
+#[test]
+fn a_timing_group_is_read_by_its_timing_type() {
+    assert!(ArcKind::Combinational.writes("combinational") && ArcKind::Combinational.writes(""));
+    assert!(ArcKind::Enable.writes("three_state_enable") && !ArcKind::Enable.writes("three_state_disable"));
+    assert!(ArcKind::Disable.writes("three_state_disable") && !ArcKind::Disable.writes("three_state_enable"));
+    assert!(!ArcKind::Enable.writes("") && !ArcKind::Disable.writes("combinational"));
+}
+
+#[test]
+#[should_panic(expected = "TE_B")]
+fn a_job_state_that_misses_an_input_of_the_three_state_expression_stops_the_planner() {
+    let plan = buffer_plan(vec![0.0032537, 0.128191]);
+    three_state_output(&plan, "A", &[]);
+}

@@ -189,8 +189,7 @@ pub fn run(circuit_path: &Path, jobs_path: &Path, records_path: &Path) -> Result
         let mut record = Record { id: job.id, ..Default::default() };
         let result = release_pulls(&spice, &circuit).and_then(|()| match job.kind {
             JobKind::Dc => dc(&spice, &circuit, job, &mut record),
-            JobKind::Edge => edges(&spice, &circuit, job, &mut leakages, &mut record),
-            JobKind::ThreeState => three_state_edges(&spice, &circuit, job, &mut leakages, &mut record),
+            JobKind::Edge | JobKind::ThreeState => edges(&spice, &circuit, job, &mut leakages, &mut record),
             JobKind::Capacitance => pin_capacitance(&spice, &circuit, job, &mut record),
         });
         if let Err(error) = result {
@@ -287,7 +286,17 @@ fn edges(spice: &Ngspice, circuit: &Circuit, job: &Job, leakages: &mut Leakages,
     let after_rise = leakages.get(spice, circuit, &state(true))?;
     set_levels(spice, circuit, &job.side)?;
     set_capacitors(spice, circuit, job)?;
-    with_doublings(spice, job, record, |period, record| edge_sequence(spice, circuit, job, period, [after_fall, after_rise], record))
+    if job.kind != JobKind::ThreeState {
+        return with_doublings(spice, job, record, |period, record| edge_sequence(spice, circuit, job, period, [after_fall, after_rise], record));
+    }
+    let output = job.three_state.as_ref().ok_or_else(|| anyhow!("three-state job {} names no three-state output", job.id))?;
+    let enable_high = match output.driven {
+        [false, true] => true,
+        [true, false] => false,
+        other => bail!("input {} does not enable {} on one level and disable it on the other ({other:?})", job.input, output.pin),
+    };
+    let leakage = if enable_high { [after_rise, after_fall] } else { [after_fall, after_rise] };
+    with_doublings(spice, job, record, |period, record| three_state_sequence(spice, circuit, job, output, enable_high, period, leakage, record))
 }
 
 fn set_capacitors(spice: &Ngspice, circuit: &Circuit, job: &Job) -> Result<()> {
@@ -471,25 +480,6 @@ fn edge_record(
 /// before the measured enable, so the enable starts from the other rail with no fight. A weak
 /// pull to the opposite rail closes a quarter period before the measured disable, whose delay
 /// ends when the output has left its level by DISABLE_DEPARTURE of VDD.
-fn three_state_edges(spice: &Ngspice, circuit: &Circuit, job: &Job, leakages: &mut Leakages, record: &mut Record) -> Result<()> {
-    let output = job.three_state.as_ref().ok_or_else(|| anyhow!("three-state job {} names no three-state output", job.id))?;
-    let enable_high = match output.driven {
-        [false, true] => true,
-        [true, false] => false,
-        other => bail!("input {} does not enable {} on one level and disable it on the other ({other:?})", job.input, output.pin),
-    };
-    let state = |high: bool| {
-        let mut state = job.side.clone();
-        state.push((job.input.clone(), high));
-        state
-    };
-    let enabled = leakages.get(spice, circuit, &state(enable_high))?;
-    let disabled = leakages.get(spice, circuit, &state(!enable_high))?;
-    set_levels(spice, circuit, &job.side)?;
-    set_capacitors(spice, circuit, job)?;
-    with_doublings(spice, job, record, |period, record| three_state_sequence(spice, circuit, job, output, enable_high, period, [enabled, disabled], record))
-}
-
 #[allow(clippy::too_many_arguments)]
 fn three_state_sequence(
     spice: &Ngspice,
