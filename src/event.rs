@@ -6,7 +6,7 @@ use std::process::Command;
 use anyhow::{anyhow, bail, Context, Result};
 
 use crate::gates::UnseenEnergy;
-use crate::independent::{printed, read_columns, simulate, Simulation};
+use crate::independent::{printed, read_columns, read_text, simulate, write_text, Simulation};
 
 pub const VDD: f64 = 1.8;
 const TEMPERATURE: f64 = 25.0;
@@ -34,8 +34,9 @@ const PEAK_FRACTION: f64 = 1e-3;
 const CURRENT_FLOOR: f64 = 10e-9;
 const QUIET_FRACTION: f64 = 0.1;
 
+/// Options of the OpenSTA checks of one library, `zapcorn event` and `zapcorn zload`.
 pub struct Options {
-    /// folder that holds sta/, build/extracted and receives build/event
+    /// folder that holds sta/, build/extracted and receives the check's build folder
     pub root: PathBuf,
     pub view: String,
     pub liberty: PathBuf,
@@ -534,25 +535,18 @@ impl Comparison {
     }
 }
 
-fn read_text(path: &Path) -> Result<String> {
-    std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))
-}
-
-fn write_text(path: &Path, text: &str) -> Result<()> {
-    std::fs::write(path, text).with_context(|| format!("cannot write {}", path.display()))
-}
-
-fn netlist(options: &Options) -> Result<PathBuf> {
+/// The netlist of `cell` in the view of the options: the kit's cell netlist, or the extraction.
+pub(crate) fn netlist(options: &Options, cell: &str) -> Result<PathBuf> {
     let path = match options.view.as_str() {
         "plain" => options
             .pdk_root
             .join("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"),
-        "extracted" => options.root.join(format!("build/extracted/{CELL}.spice")),
+        "extracted" => options.root.join(format!("build/extracted/{cell}.spice")),
         other => bail!("view {other:?} is neither plain nor extracted"),
     };
     if !path.is_file() {
         let hint = if options.view == "extracted" {
-            format!("; zapcorn run makes it with signoff extract signoff/extracted.toml {CELL}")
+            format!("; zapcorn run makes it with signoff extract signoff/extracted.toml {cell}")
         } else {
             String::new()
         };
@@ -565,18 +559,19 @@ fn netlist(options: &Options) -> Result<PathBuf> {
     Ok(path)
 }
 
-fn ports(path: &Path) -> Result<Vec<String>> {
+/// The ports of `cell` in its netlist, in their order, which must be `expected` in some order.
+pub(crate) fn ports(path: &Path, cell: &str, expected: &[&str]) -> Result<Vec<String>> {
     let text = read_text(path)?;
-    let ports = crate::kit::parse_subckt(&text, CELL)
+    let ports = crate::kit::parse_subckt(&text, cell)
         .with_context(|| format!("netlist {}", path.display()))?
         .ports;
     let mut sorted: Vec<String> = ports.iter().map(|port| port.to_ascii_uppercase()).collect();
     sorted.sort();
-    let mut expected: Vec<String> = PORTS.iter().map(|port| port.to_string()).collect();
-    expected.sort();
-    if sorted != expected {
+    let mut wanted: Vec<String> = expected.iter().map(|port| port.to_string()).collect();
+    wanted.sort();
+    if sorted != wanted {
         bail!(
-            "{CELL} in {} has ports {ports:?}, not {PORTS:?}",
+            "{cell} in {} has ports {ports:?}, not {expected:?}",
             path.display()
         );
     }
@@ -603,8 +598,8 @@ pub fn main(options: &Options) -> Result<bool> {
     if !models.is_file() {
         bail!("the model library {} is missing", models.display());
     }
-    let netlist = netlist(options)?;
-    let ports = ports(&netlist)?;
+    let netlist = netlist(options, CELL)?;
+    let ports = ports(&netlist, CELL, &PORTS)?;
     let folder = options.root.join("build/event").join(&options.view);
     std::fs::create_dir_all(&folder)
         .with_context(|| format!("cannot create {}", folder.display()))?;
@@ -991,12 +986,7 @@ event activity COUT 5.00000e+07 0.500 propagated
     }
 
     fn bilinear(values: &[[f64; 2]; 2], slew: f64, load: f64) -> f64 {
-        let x = (slew - 0.1) / (0.3 - 0.1);
-        let y = (load - 0.002) / (0.02 - 0.002);
-        values[0][0] * (1.0 - x) * (1.0 - y)
-            + values[0][1] * (1.0 - x) * y
-            + values[1][0] * x * (1.0 - y)
-            + values[1][1] * x * y
+        crate::fixtures::bilinear(values, [0.1, 0.3], [0.002, 0.02], slew, load)
     }
 
     #[test]

@@ -41,3 +41,25 @@ pub(crate) fn circuit(view: &str, cell: &str) -> Circuit {
         three_state: vec![],
     }
 }
+
+/// The measurement thresholds of the kit's header: 50 % delay, 20 % and 80 % slew, derate 1.0.
+pub(crate) fn kit_thresholds() -> crate::model::Thresholds {
+    crate::model::Thresholds {
+        input_rise_pct: 50.0,
+        input_fall_pct: 50.0,
+        output_rise_pct: 50.0,
+        output_fall_pct: 50.0,
+        slew_lower_rise_pct: 20.0,
+        slew_lower_fall_pct: 20.0,
+        slew_upper_rise_pct: 80.0,
+        slew_upper_fall_pct: 80.0,
+        slew_derate: 1.0,
+    }
+}
+
+/// Hand bilinear lookup in a 2x2 table, `values[slew][load]`, over the given index pairs.
+pub(crate) fn bilinear(values: &[[f64; 2]; 2], slews: [f64; 2], loads: [f64; 2], slew: f64, load: f64) -> f64 {
+    let x = (slew - slews[0]) / (slews[1] - slews[0]);
+    let y = (load - loads[0]) / (loads[1] - loads[0]);
+    values[0][0] * (1.0 - x) * (1.0 - y) + values[0][1] * (1.0 - x) * y + values[1][0] * x * (1.0 - y) + values[1][1] * x * y
+}

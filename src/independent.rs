@@ -1950,11 +1950,11 @@ fn prepare_sweep(
     Ok((spec, grid))
 }
 
-fn read_text(path: &Path) -> Result<String> {
+pub(crate) fn read_text(path: &Path) -> Result<String> {
     std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))
 }
 
-fn write_text(path: &Path, text: &str) -> Result<()> {
+pub(crate) fn write_text(path: &Path, text: &str) -> Result<()> {
     std::fs::write(path, text).with_context(|| format!("cannot write {}", path.display()))
 }
 
@@ -3090,18 +3090,7 @@ transition_rise     =  1.909891e-10 targ=  1.188642e-08 trig=  1.169543e-08\n";
     }
 
     fn levels() -> Levels {
-        let thresholds = Thresholds {
-            input_rise_pct: 50.0,
-            input_fall_pct: 50.0,
-            output_rise_pct: 50.0,
-            output_fall_pct: 50.0,
-            slew_lower_rise_pct: 20.0,
-            slew_lower_fall_pct: 20.0,
-            slew_upper_rise_pct: 80.0,
-            slew_upper_fall_pct: 80.0,
-            slew_derate: 1.0,
-        };
-        Levels::from_thresholds(&thresholds, VDD).unwrap()
+        Levels::from_thresholds(&crate::fixtures::kit_thresholds(), VDD).unwrap()
     }
 
     fn spec(measure: bool) -> Transient {
@@ -3244,7 +3233,7 @@ transition_rise     =  1.909891e-10 targ=  1.188642e-08 trig=  1.169543e-08\n";
         assert!(case_sense(Edge::Rise, &[]).is_err());
     }
 
-    const TWO_SENSES: &str = r#"library (demo) {
+    const DEMO_HEADER: &str = r#"library (demo) {
     time_unit : "1ns";
     capacitive_load_unit (1.0000000000, "pf");
     operating_conditions ("typical") {
@@ -3264,7 +3253,14 @@ transition_rise     =  1.909891e-10 targ=  1.188642e-08 trig=  1.169543e-08\n";
     slew_upper_threshold_pct_rise : 80.0;
     nom_voltage : 1.8000000000;
     switching_power_split_model : "true";
-    cell ("demo_mux") {
+"#;
+
+    /// A library of the kit's units, thresholds and split model around the given cell groups.
+    fn demo_library(cells: &str) -> String {
+        format!("{DEMO_HEADER}{cells}")
+    }
+
+    const TWO_SENSES_CELLS: &str = r#"    cell ("demo_mux") {
         area : 10.0;
         pin ("A0") {
             direction : "input";
@@ -3322,7 +3318,7 @@ transition_rise     =  1.909891e-10 targ=  1.188642e-08 trig=  1.169543e-08\n";
 
     #[test]
     fn the_group_of_the_case_sense_is_compared() {
-        let library = kit::parse_liberty(TWO_SENSES, &["demo_mux"]).unwrap();
+        let library = kit::parse_liberty(&demo_library(TWO_SENSES_CELLS), &["demo_mux"]).unwrap();
         let output = library.cells[0].pin("Y").unwrap().clone();
         let mut reversed = output.clone();
         reversed.timing.reverse();
@@ -3355,7 +3351,7 @@ transition_rise     =  1.909891e-10 targ=  1.188642e-08 trig=  1.169543e-08\n";
 
     #[test]
     fn the_energy_of_a_pin_with_both_senses_takes_the_other_sense() {
-        let library = kit::parse_liberty(TWO_SENSES, &["demo_mux"]).unwrap();
+        let library = kit::parse_liberty(&demo_library(TWO_SENSES_CELLS), &["demo_mux"]).unwrap();
         let output = library.cells[0].pin("Y").unwrap();
         assert!(both_senses(output, "S"));
         assert!(!both_senses(output, "A0"));
@@ -3387,7 +3383,7 @@ transition_rise     =  1.909891e-10 targ=  1.188642e-08 trig=  1.169543e-08\n";
 
     #[test]
     fn the_groups_of_one_arc_share_their_grid() {
-        let library = kit::parse_liberty(TWO_SENSES, &["demo_mux"]).unwrap();
+        let library = kit::parse_liberty(&demo_library(TWO_SENSES_CELLS), &["demo_mux"]).unwrap();
         let mut output = library.cells[0].pin("Y").unwrap().clone();
         assert_eq!(delay_grid(&output, "A0").unwrap(), (2.0, 0.0005));
         assert!(delay_grid(&output, "A1").unwrap_err().to_string().contains("no timing group"));
@@ -3915,27 +3911,7 @@ plain,sky130_fd_sc_hd__fa_1,A,,\"B=0,CIN=1\",1.500000e0,5.000000e-4,rise,1,1,0,0
         std::fs::remove_dir_all(&root).unwrap();
     }
 
-    const THREE_STATE: &str = r#"library (demo) {
-    time_unit : "1ns";
-    capacitive_load_unit (1.0000000000, "pf");
-    operating_conditions ("typical") {
-        voltage : 1.8000000000;
-        process : 1.0000000000;
-        temperature : 25.000000000;
-    }
-    default_operating_conditions : "typical";
-    input_threshold_pct_fall : 50.0;
-    input_threshold_pct_rise : 50.0;
-    output_threshold_pct_fall : 50.0;
-    output_threshold_pct_rise : 50.0;
-    slew_derate_from_library : 1.0;
-    slew_lower_threshold_pct_fall : 20.0;
-    slew_lower_threshold_pct_rise : 20.0;
-    slew_upper_threshold_pct_fall : 80.0;
-    slew_upper_threshold_pct_rise : 80.0;
-    nom_voltage : 1.8000000000;
-    switching_power_split_model : "true";
-    cell ("demo_ebufn") {
+    const THREE_STATE_CELLS: &str = r#"    cell ("demo_ebufn") {
         area : 11.0;
         pin ("A") {
             direction : "input";
@@ -3982,7 +3958,7 @@ plain,sky130_fd_sc_hd__fa_1,A,,\"B=0,CIN=1\",1.500000e0,5.000000e-4,rise,1,1,0,0
 "#;
 
     fn three_state_output() -> Pin {
-        let library = kit::parse_liberty(THREE_STATE, &["demo_ebufn"]).unwrap();
+        let library = kit::parse_liberty(&demo_library(THREE_STATE_CELLS), &["demo_ebufn"]).unwrap();
         library.cells[0].pin("Z").unwrap().clone()
     }
 
@@ -4201,7 +4177,7 @@ plain,sky130_fd_sc_hd__fa_1,A,,\"B=0,CIN=1\",1.500000e0,5.000000e-4,rise,1,1,0,0
         let netlist = folder.join("cells.spice");
         std::fs::write(&netlist, ".subckt demo_ebufn A TE_B VGND VNB VPB VPWR Z\n.ends\n").unwrap();
         View {
-            library: kit::parse_liberty(THREE_STATE, &["demo_ebufn"]).unwrap(),
+            library: kit::parse_liberty(&demo_library(THREE_STATE_CELLS), &["demo_ebufn"]).unwrap(),
             levels: levels(),
             netlist,
         }

@@ -198,16 +198,7 @@ fn main() -> Result<()> {
             Ok(())
         }
         Command::Event { lib, view, jobs } => {
-            let here = std::env::current_dir()?;
-            let pdk_root = std::env::var_os("PDK_ROOT").ok_or_else(|| anyhow::anyhow!("PDK_ROOT is not set"))?;
-            let options = zapcorn::event::Options {
-                root: here.clone(),
-                view,
-                liberty: lib,
-                workers: jobs.unwrap_or_else(|| std::thread::available_parallelism().map_or(2, |n| n.get())),
-                pdk_root: PathBuf::from(pdk_root),
-                accuracy: here.join("spec/accuracy.toml"),
-            };
+            let options = check_options(lib, view, jobs)?;
             zapcorn::jobs::stop_on_signals()?;
             if !zapcorn::event::main(&options)? {
                 std::process::exit(1);
@@ -215,16 +206,7 @@ fn main() -> Result<()> {
             Ok(())
         }
         Command::Zload { lib, view, jobs } => {
-            let here = std::env::current_dir()?;
-            let pdk_root = std::env::var_os("PDK_ROOT").ok_or_else(|| anyhow::anyhow!("PDK_ROOT is not set"))?;
-            let options = zapcorn::zload::Options {
-                root: here.clone(),
-                view,
-                liberty: lib,
-                workers: jobs.unwrap_or_else(|| std::thread::available_parallelism().map_or(2, |n| n.get())),
-                pdk_root: PathBuf::from(pdk_root),
-                accuracy: here.join("spec/accuracy.toml"),
-            };
+            let options = check_options(lib, view, jobs)?;
             zapcorn::jobs::stop_on_signals()?;
             if !zapcorn::zload::main(&options)? {
                 std::process::exit(1);
@@ -257,4 +239,18 @@ fn main() -> Result<()> {
             }
         },
     }
+}
+
+/// Options of an OpenSTA check of one library, run from the project root.
+fn check_options(liberty: PathBuf, view: String, jobs: Option<usize>) -> Result<zapcorn::event::Options> {
+    let here = std::env::current_dir()?;
+    let pdk_root = std::env::var_os("PDK_ROOT").ok_or_else(|| anyhow::anyhow!("PDK_ROOT is not set"))?;
+    Ok(zapcorn::event::Options {
+        root: here.clone(),
+        view,
+        liberty,
+        workers: jobs.unwrap_or_else(|| std::thread::available_parallelism().map_or(2, |n| n.get())),
+        pdk_root: PathBuf::from(pdk_root),
+        accuracy: here.join("spec/accuracy.toml"),
+    })
 }

@@ -5,7 +5,9 @@ use std::process::Command;
 
 use anyhow::{anyhow, bail, Context, Result};
 
+use crate::event::{netlist, ports};
 use crate::gates::UnseenTiming;
+use crate::independent::{read_text, write_text};
 use crate::independent::{self, Edge, Levels, Method, Simulation, Transient, VDD};
 use crate::model::{Library, Table};
 
@@ -18,15 +20,7 @@ const HOLD: f64 = 5e-9;
 const PRINTED_PF: f64 = 1e-6;
 const PRINTED_NS: f64 = 1e-6;
 
-pub struct Options {
-    /// folder that holds sta/, build/extracted and receives build/zload
-    pub root: PathBuf,
-    pub view: String,
-    pub liberty: PathBuf,
-    pub workers: usize,
-    pub pdk_root: PathBuf,
-    pub accuracy: PathBuf,
-}
+pub use crate::event::Options;
 
 // OpenSTA
 
@@ -341,39 +335,6 @@ fn check_grid(library: &Library, slew_ns: f64, net_pf: f64) -> Result<()> {
 
 // decks
 
-fn netlist(options: &Options) -> Result<PathBuf> {
-    let path = match options.view.as_str() {
-        "plain" => options
-            .pdk_root
-            .join("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"),
-        "extracted" => options.root.join(format!("build/extracted/{CELL}.spice")),
-        other => bail!("view {other:?} is neither plain nor extracted"),
-    };
-    if !path.is_file() {
-        let hint = if options.view == "extracted" {
-            format!("; zapcorn run makes it with signoff extract signoff/extracted.toml {CELL}")
-        } else {
-            String::new()
-        };
-        bail!("the {} netlist {} is missing{hint}", options.view, path.display());
-    }
-    Ok(path)
-}
-
-fn ports(path: &Path) -> Result<Vec<String>> {
-    let ports = crate::kit::parse_subckt(&read_text(path)?, CELL)
-        .with_context(|| format!("netlist {}", path.display()))?
-        .ports;
-    let mut found = ports.clone();
-    found.sort();
-    let mut expected: Vec<String> = PORTS.iter().map(|port| port.to_string()).collect();
-    expected.sort();
-    if found != expected {
-        bail!("{CELL} in {} has ports {ports:?}, not {PORTS:?}", path.display());
-    }
-    Ok(ports)
-}
-
 #[derive(Clone, Debug)]
 pub struct Setup {
     pub view: String,
@@ -457,14 +418,6 @@ pub fn blind_edges(rows: &[Row]) -> Vec<Edge> {
         .collect()
 }
 
-fn read_text(path: &Path) -> Result<String> {
-    std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))
-}
-
-fn write_text(path: &Path, text: &str) -> Result<()> {
-    std::fs::write(path, text).with_context(|| format!("cannot write {}", path.display()))
-}
-
 pub fn report(view: &str, liberty: &Path, slew_ns: f64, pin_pf: f64, rows: &[Row]) -> String {
     let mut out = String::new();
     writeln!(out, "{CELL}, {view} view, A to Z with TE_B low").unwrap();
@@ -522,8 +475,8 @@ pub fn main(options: &Options) -> Result<bool> {
     if !models.is_file() {
         bail!("the model library {} is missing", models.display());
     }
-    let netlist = netlist(options)?;
-    let ports = ports(&netlist)?;
+    let netlist = netlist(options, CELL)?;
+    let ports = ports(&netlist, CELL, &PORTS)?;
     let folder = options.root.join("build/zload").join(&options.view);
     if folder.exists() {
         std::fs::remove_dir_all(&folder).with_context(|| format!("cannot clear {}", folder.display()))?;
@@ -837,17 +790,7 @@ Driver waveform slew = 0.050000
     }
 
     fn setup() -> Setup {
-        let thresholds = Thresholds {
-            input_rise_pct: 50.0,
-            input_fall_pct: 50.0,
-            output_rise_pct: 50.0,
-            output_fall_pct: 50.0,
-            slew_lower_rise_pct: 20.0,
-            slew_lower_fall_pct: 20.0,
-            slew_upper_rise_pct: 80.0,
-            slew_upper_fall_pct: 80.0,
-            slew_derate: 1.0,
-        };
+        let thresholds = crate::fixtures::kit_thresholds();
         Setup {
             view: "plain".into(),
             models: PathBuf::from("models.lib"),
@@ -945,12 +888,7 @@ Driver waveform slew = 0.050000
     }
 
     fn bilinear(values: &[[f64; 2]; 2], slew: f64, load: f64) -> f64 {
-        let x = (slew - 0.05) / (0.2 - 0.05);
-        let y = (load - 0.003) / (0.03 - 0.003);
-        values[0][0] * (1.0 - x) * (1.0 - y)
-            + values[0][1] * (1.0 - x) * y
-            + values[1][0] * x * (1.0 - y)
-            + values[1][1] * x * y
+        crate::fixtures::bilinear(values, [0.05, 0.2], [0.003, 0.03], slew, load)
     }
 
     #[test]

@@ -7,12 +7,18 @@ use zapcorn::run::CellList;
 const CELL: &str = "sky130_fd_sc_hd__inv_1";
 const LOAD_PF: f64 = 0.05;
 
-#[test]
-fn an_inverter_edge_through_the_ngspice_program() {
+/// The kit's root, its cell netlist and the ports of `cell` in it.
+fn kit_cell(cell: &str) -> (PathBuf, PathBuf, Vec<String>) {
     let kit = PathBuf::from(std::env::var_os("PDK_ROOT").expect("PDK_ROOT must name the kit"));
     let netlist = kit.join("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice");
     let text = std::fs::read_to_string(&netlist).expect("the kit's cell netlist");
-    let ports = zapcorn::kit::parse_subckt(&text, CELL).unwrap().ports;
+    let ports = zapcorn::kit::parse_subckt(&text, cell).unwrap().ports;
+    (kit, netlist, ports)
+}
+
+#[test]
+fn an_inverter_edge_through_the_ngspice_program() {
+    let (kit, netlist, ports) = kit_cell(CELL);
 
     let levels = thresholds();
     let full_ramp = levels.full_ramp(0.05, Edge::Fall, VDD);
@@ -52,11 +58,8 @@ fn an_inverter_edge_through_the_ngspice_program() {
 
 #[test]
 fn a_full_adder_edge_of_both_outputs_through_the_ngspice_program() {
-    let kit = PathBuf::from(std::env::var_os("PDK_ROOT").expect("PDK_ROOT must name the kit"));
-    let netlist = kit.join("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice");
-    let text = std::fs::read_to_string(&netlist).expect("the kit's cell netlist");
     let cell = "sky130_fd_sc_hd__fa_1";
-    let ports = zapcorn::kit::parse_subckt(&text, cell).unwrap().ports;
+    let (kit, netlist, ports) = kit_cell(cell);
 
     // A rising with B=0 and CIN=1 takes SUM low and COUT high; COUT carries the heavy load here
     let levels = thresholds();
@@ -100,11 +103,8 @@ fn a_full_adder_edge_of_both_outputs_through_the_ngspice_program() {
 
 #[test]
 fn an_ebufn_2_edge_that_leaves_z_floating_through_the_ngspice_program() {
-    let kit = PathBuf::from(std::env::var_os("PDK_ROOT").expect("PDK_ROOT must name the kit"));
-    let netlist = kit.join("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice");
-    let text = std::fs::read_to_string(&netlist).expect("the kit's cell netlist");
     let cell = "sky130_fd_sc_hd__ebufn_2";
-    let ports = zapcorn::kit::parse_subckt(&text, cell).unwrap().ports;
+    let (kit, netlist, ports) = kit_cell(cell);
 
     // TE_B rising with A high, after a preconditioning fall that drives Z high. The measured rise turns
     // the driver off, and the deck places the smallest index less the kit's 2.754 fF of Z.
