@@ -24,7 +24,7 @@ pub(crate) const SETTLE_MARGIN: f64 = 6.0;
 
 /// Full ramp (s) that drives a three-state output for its capacitance. The inner stack node
 /// behind Z's pass pair charges slowly through a weakly conducting transistor, so the charge
-/// over swing of plain ebufn_2 grew from 2.611 fF on a 0.204 ns ramp to 2.759 fF on 2.5 ns,
+/// over swing of plain ebufn_2, on the circuits of run eb2, grew from 2.611 fF on a 0.204 ns ramp to 2.759 fF on 2.5 ns,
 /// 2.814 fF on 20 ns and 2.861 fF on 200 ns (extracted 4.285, 4.559, 4.676 and 4.783 fF).
 /// Liberty gives the pin one capacitance for every edge, so the slow limit is written, which
 /// loads a driver of the net at most by the charge that a fast edge leaves behind.

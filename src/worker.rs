@@ -13,7 +13,7 @@ const LEAD: f64 = 50e-12;
 /// Largest time step of any transient, in s.
 const STEP_CAP: f64 = 50e-12;
 /// Largest time step of a three-state transient, in s. At STEP_CAP an enable edge of plain
-/// ebufn_2 (0.80 ns, 34.5 fF) gave .measure and callback energies 0.10 % apart.
+/// ebufn_2 (0.80 ns, 34.5 fF) gave .measure and callback energies 0.10 % apart in run eb1.
 const THREE_STATE_STEP_CAP: f64 = 20e-12;
 /// Times the period doubles when an energy window does not close.
 pub const DOUBLINGS: usize = 4;
