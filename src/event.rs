@@ -124,8 +124,10 @@ impl StaFigures {
     }
 }
 
-fn number(text: &str, what: &str) -> Result<f64> {
+/// A number of an OpenSTA report, which must be finite.
+pub(crate) fn number(text: &str, what: &str) -> Result<f64> {
     let value: f64 = text
+        .trim()
         .parse()
         .map_err(|_| anyhow!("{what} {text:?} is not a number"))?;
     if !value.is_finite() {

@@ -5,7 +5,7 @@ use std::process::Command;
 
 use anyhow::{anyhow, bail, Context, Result};
 
-use crate::event::{netlist, ports};
+use crate::event::{netlist, number, ports};
 use crate::gates::UnseenTiming;
 use crate::independent::{read_text, write_text};
 use crate::independent::{self, Edge, Levels, Method, Simulation, Transient, VDD};
@@ -51,17 +51,6 @@ struct Section {
     load_pf: f64,
     rise: Option<Arc>,
     fall: Option<Arc>,
-}
-
-fn number(text: &str, what: &str) -> Result<f64> {
-    let value: f64 = text
-        .trim()
-        .parse()
-        .map_err(|_| anyhow!("{what} {text:?} is not a number"))?;
-    if !value.is_finite() {
-        bail!("{what} {text} is not finite");
-    }
-    Ok(value)
 }
 
 /// The value of `NAME = value` on a report_dcalc line, which may start with a table rule.
