@@ -1,8 +1,8 @@
 # Release of six cells at tt
 
-These figures come from run `release`, made by `target/release/zapcorn run --name release --jobs 8` in a clean clone of commit 2337945 on an 8-core machine, with the shared folder beside the clone. The corner is tt_025C_1v80 (1.80 V, 25 C). The run characterised sky130_fd_sc_hd__nor4b_4, a2bb2o_1, mux2i_2, xnor3_1, fa_1 and ebufn_2 in the plain and the extracted view, put its libraries in place under `doc/results/release/` and the libraries of the CI sample under `doc/results/sample/`, and ran both signoff configurations with `-D scope=release -D libs=doc/results/release`. `doc/results/release.toml` holds the digest of its inputs, the verdict lines and the digest of each library. These libraries are generated files, and their generator is `zapcorn run --name release`.
+These figures come from run `release`, made by `target/release/zapcorn run --name release --jobs 8` in a clean clone of commit 137cff3 on an 8-core machine, with the shared folder beside the clone. The corner is tt_025C_1v80 (1.80 V, 25 C). The run characterised sky130_fd_sc_hd__nor4b_4, a2bb2o_1, mux2i_2, xnor3_1, fa_1 and ebufn_2 in the plain and the extracted view, put its libraries in place under `doc/results/release/` and the libraries of the CI sample under `doc/results/sample/`, and ran both signoff configurations with `-D scope=release -D libs=doc/results/release`. `doc/results/release.toml` holds the digest of its inputs, the verdict lines and the digest of each library. These libraries are generated files, and their generator is `zapcorn run --name release`.
 
-The characterisation took 32,797 transients in 153 circuit loads (1,313.5 s of loading), 0.284 s a transient on average, and 1,401 s of wall time. 371 of 32,463 points doubled their period, at most 3 times, and no point failed. Refinement added 260 rows or columns in its first pass, 28 in its second and none in its third. The whole run, signoff runs and fault entries included, took 32 min of wall time. Its CPU time was not measured. Other work shared the machine during the run. The committed release libraries were copied from the clone, with `doc/results/release.toml`. The sample libraries it wrote are identical to the committed ones.
+The characterisation took 32,797 transients in 153 circuit loads (1,132.8 s of loading), 0.259 s a transient on average, and 1,289 s of wall time. 371 of 32,463 points doubled their period, at most 3 times, and no point failed. Refinement added 260 rows or columns in its first pass, 28 in its second and none in its third. The whole run, signoff runs and fault entries included, took 27 min of wall time. An earlier release run at commit 2337945, before the edge jobs of the worker were joined into one path, wrote the same libraries byte for byte. Its CPU time was not measured. Other work shared the machine during the run. The committed release libraries were copied from the clone, with `doc/results/release.toml`. The sample libraries it wrote are identical to the committed ones.
 
 fa_1 misses the kit power median gate in both views and is left out of both release libraries under its rows in `signoff/pending` (see zapcorn gates). Its tables are in the left-out libraries of the run (`build/lib/release/left_out/`), which are not committed. nor4b_4, a2bb2o_1, mux2i_2 and xnor3_1 were written with tables identical, byte for byte, to those of the previous release at commit 3301b00, and the libraries differ from it only by the cell ebufn_2 (`diff` of the committed files).
 
@@ -25,7 +25,7 @@ ebufn_2 has a combinational arc from A (TE_B low), an enable and a disable arc f
 
 Pin Z carries the capacitance of a 200 ns ramp with TE_B high, 2.861 fF (plain) and 4.783 fF (extracted), where the kit writes 2.754 fF. Z's delay and power tables are indexed by the total load on the net. In the extracted view the kit's first two delay index values (3.2537 and 4.0094 fF) lie below the written capacitance and left the grid, whose first value is 4.783 fF. The plain grid keeps the kit's index.
 
-`zapcorn zload`, built from commit 2337945, read each committed release library into OpenSTA 3.1.0 with TE_B held low, an input transition of 0.1 ns and 2 fF and then 20 fF on Z, and compared the A to Z delay with a plain ngspice deck of the cell driving the same capacitor. The last column is the deck with Z's own capacitance added to the capacitor, which is what OpenSTA would report from a library indexed by the external load.
+`zapcorn zload`, built from commit 0938ba3, read each committed release library into OpenSTA 3.1.0 with TE_B held low, an input transition of 0.1 ns and 2 fF and then 20 fF on Z, and compared the A to Z delay with a plain ngspice deck of the cell driving the same capacitor. The last column is the deck with Z's own capacitance added to the capacitor, which is what OpenSTA would report from a library indexed by the external load.
 
 | view | load | edge | OpenSTA | deck | error | allowed | deck at load + Z |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -59,7 +59,7 @@ The five fault entries of `signoff/extracted.toml` and the entry fa_1_cout_power
 
 ## Independent decks
 
-`zapcorn independent --run release --root CLONE --jobs 5`, built from commit 2337945 and given the release clone by `--root`, simulated the points of `tests/cases/independent.toml` with 110 transient decks and 20 admittance decks of 361 bias steps (1,045.2 CPU seconds). All 170 items agreed and no deck failed. The items cover an output edge of every cell in each view, an xnor3_1 case of each sense, a mux2i_2 hidden-power state in each view, the mux2i_2 A0 point where one state's delay is negative (the slower state sets the table), the ramp charge capacitance of one pin of each cell against its AC admittance, and for ebufn_2 in each view A to Z at a grid point and an unseen point, A when TE_B, TE_B when A and when !A, and Z's capacitance with the driver off against its admittance. The fa_1 tables were read from the left-out libraries.
+`zapcorn independent --run release --root CLONE --jobs 6`, built from commit 0938ba3 and given the release clone by `--root`, simulated the points of `tests/cases/independent.toml` with 110 transient decks and 20 admittance decks of 361 bias steps (976.4 CPU seconds). All 170 items agreed and no deck failed. The items cover an output edge of every cell in each view, an xnor3_1 case of each sense, a mux2i_2 hidden-power state in each view, the mux2i_2 A0 point where one state's delay is negative (the slower state sets the table), the ramp charge capacitance of one pin of each cell against its AC admittance, and for ebufn_2 in each view A to Z at a grid point and an unseen point, A when TE_B, TE_B when A and when !A, and Z's capacitance with the driver off against its admittance. The fa_1 tables were read from the left-out libraries.
 
 | ebufn_2 item | written | decks | allowed |
 | --- | --- | --- | --- |
