@@ -9,6 +9,7 @@ use anyhow::{anyhow, bail, Context, Result};
 use crate::model::{
     Cell, Header, Library, OperatingConditions, PgPin, Pin, Power, Table, TableTemplate, Timing,
 };
+use crate::tables;
 
 const WAVEFORM_TEMPLATE: &str = "driver_waveform_template";
 const WAVEFORM_NAME: &str = "ramp";
@@ -143,45 +144,15 @@ fn quoted(text: &str) -> Result<String> {
     Ok(format!("\"{text}\""))
 }
 
-fn check_index(index: &[f64], label: &str) -> Result<()> {
-    for value in index {
-        if !value.is_finite() {
-            bail!("{label} holds {value}, which is not finite");
-        }
-    }
-    if let Some(pair) = index.windows(2).find(|pair| pair[1] <= pair[0]) {
-        bail!("{label} is not increasing ({} then {})", pair[0], pair[1]);
-    }
-    Ok(())
-}
-
 /// Name of Liberty's built-in template of a single value.
 pub const SCALAR: &str = "scalar";
 
+// a table group needs an index; the scalar template is written apart
 fn check_table(table: &Table) -> Result<()> {
     if table.index_1.is_empty() {
         bail!("table has an empty index_1");
     }
-    check_index(&table.index_1, "index_1")?;
-    check_index(&table.index_2, "index_2")?;
-    let expected = table.index_1.len() * table.columns();
-    if table.values.len() != expected {
-        bail!(
-            "table has {} values but its indices ({} x {}) need {expected}",
-            table.values.len(),
-            table.index_1.len(),
-            table.columns()
-        );
-    }
-    if let Some(position) = table.values.iter().position(|value| !value.is_finite()) {
-        bail!(
-            "table value {} (row {}, column {}) is not finite",
-            table.values[position],
-            position / table.columns(),
-            position % table.columns()
-        );
-    }
-    Ok(())
+    tables::check_table(table)
 }
 
 struct Writer {
@@ -398,7 +369,7 @@ impl Writer {
         }
         for (position, index) in template.indices.iter().enumerate() {
             let label = format!("index_{}", position + 1);
-            check_index(index, &label)?;
+            tables::check_index(&label, index)?;
             self.line(2, &format!("{label}(\"{}\");", numbers(index)?));
         }
         self.line(1, "}");
@@ -1240,7 +1211,7 @@ mod tests {
             .pop();
         let message = library_error(&library);
         assert!(
-            message.contains("has 8 values but its indices (3 x 3) need 9"),
+            message.contains("has 8 values but its indices give 3 x 3"),
             "{message}"
         );
         assert!(message.contains("test_cell_inv"), "{message}");
@@ -1261,7 +1232,7 @@ mod tests {
             .as_mut()
             .unwrap();
         power.values.push(0.5);
-        assert!(library_error(&library).contains("has 4 values but its indices (3 x 1) need 3"));
+        assert!(library_error(&library).contains("has 4 values but its indices give 3 x 1"));
     }
 
     #[test]
@@ -1328,7 +1299,7 @@ mod tests {
             .as_mut()
             .unwrap()
             .index_1 = vec![0.2, 0.2, 0.3];
-        assert!(library_error(&library).contains("index_1 is not increasing"));
+        assert!(library_error(&library).contains("index_1 is not strictly increasing"));
 
         let mut library = test_library(&mut values);
         first_timing(&mut library)
@@ -1336,7 +1307,7 @@ mod tests {
             .as_mut()
             .unwrap()
             .index_1 = vec![0.3, 0.2, 0.1];
-        assert!(library_error(&library).contains("index_1 is not increasing"));
+        assert!(library_error(&library).contains("index_1 is not strictly increasing"));
 
         let mut library = test_library(&mut values);
         let table = first_timing(&mut library).cell_rise.as_mut().unwrap();

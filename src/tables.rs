@@ -27,7 +27,7 @@ fn linear(low: f64, high: f64, fraction: f64) -> f64 {
     low + (high - low) * fraction
 }
 
-fn check_index(label: &str, index: &[f64]) -> Result<()> {
+pub fn check_index(label: &str, index: &[f64]) -> Result<()> {
     if let Some(position) = index.iter().position(|value| !value.is_finite()) {
         bail!("{label}[{position}] = {} is not finite", index[position]);
     }
