@@ -211,7 +211,7 @@ Every circuit is rendered from ``templates/cell.sp``.
 
 The ``.option`` line is the line of the decks that the signoff arcs check writes, with ``{tolerances}`` set to ``reltol=1e-3 abstol=1.8e-09``. Both simulations then use the same integration method and tolerances, so a difference between a written table and signoff's run comes from the characterisation and not from the solver settings.
 
-The switching input is a linear ramp over the full swing whose 20 % to 80 % time equals the index value. With the slew thresholds and derate read from the shipped header (20 %, 80 %, 1.0) the full ramp lasts index/0.6. The other inputs are held at their side-state levels. The output of the timed arc carries the load of the point, and every other output carries the smallest load index of its own grid for the switching input. A hidden-power point loads every output with the smallest load index of the cell.
+The switching input is a linear ramp over the full swing whose 20 % to 80 % time equals the index value. With the slew thresholds and derate read from the shipped header (20 %, 80 %, 1.0) the full ramp lasts index/0.6. The other inputs are held at their side-state levels. The output of the timed arc carries the load of the point, and every other output carries the smallest load index of its own grid for the switching input. A hidden-power point loads every output with the smallest load index of the cell's final arc grids. That is 0.0005 pF (0.5 fF) for every cell so far except ebufn_2, whose first Z index is the kit's 3.2537 fF in the plain view and the written Z capacitance of 4.783 fF in the extracted view (see Three-state outputs).
 
 One transient serves one (state, slew, load) point and carries three edges of the switching input. The input starts high and falls at 50 ps, rises one period later and falls again one period after that, and the transient stops one period after the last edge. Only the rise and the last fall are measured. Each of them therefore follows the opposite edge of the same input and side state, held for one period, and neither starts from the DC operating point. In a series stack the inner nodes float at the operating point, and the start matters: zapcorn architecture (Measurement method, State before an edge) gives 363.3 ps after a rising A edge and 388.7 ps from the operating point for plain nor4b_4, A falling with B = C = 0 and D_N = 1, at 1.0993 ns and 0.64 fF. The delay also grows slowly with the hold after the preconditioning edge, as the floating node relaxes, so the hold is part of the definition and equals the period below. A floating node can even keep the charge of the starting operating point over more than one cycle (doc/independent.rst, Edge sequence), so the start level is part of the definition too, and it is the input high. The preconditioning edge must settle by the window rule of Measurements before the measured rise starts.
 
@@ -220,6 +220,27 @@ The period is
    period = full ramp + 3·D + 6 ns
 
 where D is the largest of the kit's cell_rise, cell_fall, rise_transition and fall_transition for the arc, interpolated at the point. Where the kit writes a timing group of the job's own sense for the related pin, D is taken from that group, and otherwise from every kit group of the related pin. D is zero at a hidden-power point, which has no arc. The 6 ns margin covers the slow tail of a series stack, which the kit's tables do not show. When any of the three windows does not close, the period is doubled and the whole transient is run again, at most four times, and a point that has still not settled is a failed point. A longer first period costs little, because the step cap below grows with it up to 50 ps, while a doubling costs a whole transient.
+
+The start level and the hold of every job are fixed as follows. The hold is the time from one edge of the switching input to the next, and it always equals the period.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 24 24
+
+   * - job
+     - operating point
+     - edges
+     - measured
+   * - arc and hidden-power point
+     - switching input high, every other input at its side-state level
+     - fall at 50 ps, rise and fall one period apart
+     - the rise and the second fall
+   * - enable and disable point
+     - the input at the level that enables the driver
+     - disable, enable and disable one period apart
+     - the enable and the second disable
+
+A doubled period doubles every hold of the transient, and the start level does not change.
 
 The transient is ``tran STEP STOP 0 MAX``. STEP is the full ramp divided by 10, held between 1 ps and 20 ps. MAX is the smallest of half the full ramp, 1/200 of the first period and 50 ps, and at least 0.1 ps. The cap keeps the Simpson and trapezoid integrations of the two energy measures close enough for the measure agreement gate. It does not grow when the period is doubled, so a doubled transient takes more steps.
 
@@ -367,6 +388,8 @@ The unseen timing gate fails a written timing group whose sense no sensitizing s
 The kit and zapcorn book an event that switches the output in different groups. The kit's input pins carry internal_power without when, which OpenSTA charges on every edge of the pin, and its output groups hold the rest of the event. zapcorn's input-pin groups carry when strings that hold only in hidden-power states, so its output groups hold the whole event. The kit's figure for an output entry is therefore the kit's output entry plus the kit's input-pin energy of the input edge that gives that output edge (the same edge for a positive state, the other for a negative one, the mean over every state of the arc), read at the entry's slew. A kit input pin with no internal_power group at all (every input of xnor3_1) adds nothing to the kit's figure, because OpenSTA charges nothing for its edges. On the extracted nor4b_4 at 0.01 ns and 0.5 fF the two books agree to a few femtojoules (run ``default``): the A fall that makes Y rise is 67.5 fJ here against 56.5 + 14.1 fJ in the kit, and the D_N fall that makes Y fall is 32.3 fJ against 9.2 + 21.4 fJ.
 
 Every kit entry whose counterpart can be formed is compared. The report counts the entries compared (output and input-pin) and names every written group or table that has no kit counterpart, with the reason: a kit pin, group, rise_power or fall_power table that is missing, or a kit input-pin table that the event needs. A table missing from a kit input-pin group that exists is such a reason as well. Such an entry is left out of the median and is never compared with zero.
+
+The percentages of the unseen energy and unseen timing bounds are taken of the fresh simulation at the unseen point, not of the written table. The allowance is the larger of that share and the floor, so an energy whose fresh value is below 10 fJ (5 % of it being below 0.5 fJ) is held to 0.5 fJ, and a delay or transition below 40 ps to 2 ps. A fresh value at or near zero, as a split energy can be, is thus judged by the floor alone, and a relative error is never formed against it. The measure agreement bound is read the same way, with the second measure as the base. The kit power median divides by the kit's value and uses its floor in the same way.
 
 A gate whose figure is an error over its allowance passes at 1 or below. An unseen point that failed counts as an infinite error, and so does a written or fresh value that is not finite. The report gives every gate's figure with its worst item, and error histograms against the kit and against the unseen runs, with the share of the power error that the input-pin groups carry.
 

@@ -250,7 +250,7 @@ pub(crate) fn build_cell(context: &Session, plan: &CellPlan) -> Result<Cell> {
                     let table = |n: usize| arc_table(context, plan, arc, &states, QUANTITIES[n].1, &delay_template);
                     // the kit writes a disable arc's transitions as a scalar zero, the output being undriven
                     let transition = |n: usize| match arc.kind {
-                        ArcKind::Disable => Ok(Table { template: crate::liberty::SCALAR.into(), index_1: vec![], index_2: vec![], values: vec![0.0] }),
+                        ArcKind::Disable => Ok(Table { template: crate::model::SCALAR.into(), index_1: vec![], index_2: vec![], values: vec![0.0] }),
                         _ => table(n),
                     };
                     pin.timing.push(Timing {

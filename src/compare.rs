@@ -2,11 +2,11 @@ use std::collections::HashSet;
 use std::fmt::Write as _;
 use std::path::Path;
 
-use anyhow::{anyhow, bail, Context, Result};
+use anyhow::{bail, Context, Result};
 
 use crate::gates::Accuracy;
 use crate::kit;
-use crate::model::{Cell, Header, Library, Pin, Table};
+use crate::model::{units, Cell, Header, Library, Pin, Table, Units};
 use crate::tables::relative_error;
 
 // index values closer than this, relative to the larger, are one point
@@ -45,62 +45,6 @@ impl Class {
 }
 
 // units and bounds
-
-/// One library unit of time in ns, of capacitance in pF and of internal energy in pJ.
-#[derive(Clone, Copy, Debug, PartialEq)]
-pub struct Units {
-    pub time_ns: f64,
-    pub capacitance_pf: f64,
-    pub energy_pj: f64,
-}
-
-fn scaled(text: &str, suffixes: &[(&str, f64)]) -> Option<f64> {
-    let text = text.trim().trim_matches('"').trim().to_ascii_lowercase();
-    suffixes.iter().find_map(|(suffix, scale)| {
-        let value = text.strip_suffix(suffix)?.trim().parse::<f64>().ok()?;
-        (value.is_finite() && value > 0.0).then_some(value * scale)
-    })
-}
-
-/// Internal power tables hold energy in capacitive_load_unit times voltage_unit squared,
-/// as Liberty has no unit of its own for them.
-pub fn units(header: &Header) -> Result<Units> {
-    let attribute = |name: &str| {
-        header
-            .attributes
-            .iter()
-            .find(|(key, _)| key == name)
-            .map(|(_, value)| value.as_str())
-            .ok_or_else(|| anyhow!("library has no {name}"))
-    };
-
-    let time = attribute("time_unit")?;
-    let time_ns = scaled(time, &[("ps", 1e-3), ("ns", 1.0), ("us", 1e3)])
-        .ok_or_else(|| anyhow!("time_unit {time} is not a count of ps, ns or us"))?;
-
-    let voltage = attribute("voltage_unit")?;
-    let volts = scaled(voltage, &[("mv", 1e-3), ("v", 1.0)])
-        .ok_or_else(|| anyhow!("voltage_unit {voltage} is not a count of mV or V"))?;
-
-    let load = header
-        .complex
-        .iter()
-        .find(|(key, _)| key == "capacitive_load_unit")
-        .map(|(_, args)| args.as_str())
-        .ok_or_else(|| anyhow!("library has no capacitive_load_unit"))?;
-    let joined: String = load
-        .chars()
-        .filter(|c| !matches!(c, ',' | '"') && !c.is_whitespace())
-        .collect();
-    let picofarads = scaled(&joined, &[("ff", 1e-3), ("pf", 1.0)])
-        .ok_or_else(|| anyhow!("capacitive_load_unit({load}) is not a count of ff or pf"))?;
-
-    Ok(Units {
-        time_ns,
-        capacitance_pf: picofarads,
-        energy_pj: picofarads * volts * volts,
-    })
-}
 
 fn same_units(first: Units, second: Units) -> bool {
     let close = |a: f64, b: f64| (a - b).abs() <= 1e-9 * a.abs().max(b.abs());

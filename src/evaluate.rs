@@ -1,6 +1,6 @@
 use crate::arcs::{self, ArcKind, ArcState};
 use crate::build::{arc_point, arc_point_of, hidden_point};
-use crate::compare::Units;
+use crate::model::Units;
 use crate::gates::{self, Accuracy, Check, GateResult};
 use crate::model::{Cell, Power, Table};
 use crate::plan::{grid_value, key, same_point, ArcPlan, CellPlan, Key, Session};
@@ -291,7 +291,7 @@ pub(crate) fn evaluate(context: &Session, plan: &CellPlan, cell: &Cell, units: U
     let mut results = vec![failed_points_result(context, view, name)];
 
     // kit power median: output groups against the kit's event energy, input-pin groups against the kit's group of that pin
-    let kit_units = crate::compare::units(&context.header).context("units of the kit's library")?;
+    let kit_units = crate::model::units(&context.header).context("units of the kit's library")?;
     let comparison = compare_with_kit(&plan.kit_cell, cell, &plan.arcs, units.energy_pj * 1e3, kit_units.energy_pj * 1e3, context.vdd);
     let mut output_pairs = Vec::new();
     let mut three_state_pairs = Vec::new();

@@ -7,7 +7,7 @@ use std::sync::atomic::{AtomicUsize, Ordering};
 use anyhow::{anyhow, bail, Context, Result};
 
 use crate::model::{
-    Cell, Header, Library, OperatingConditions, PgPin, Pin, Power, Table, TableTemplate, Timing,
+    Cell, Header, Library, OperatingConditions, PgPin, Pin, Power, Table, TableTemplate, Timing, SCALAR,
 };
 use crate::tables;
 
@@ -144,8 +144,6 @@ fn quoted(text: &str) -> Result<String> {
     Ok(format!("\"{text}\""))
 }
 
-/// Name of Liberty's built-in template of a single value.
-pub const SCALAR: &str = "scalar";
 
 // a table group needs an index; the scalar template is written apart
 fn check_table(table: &Table) -> Result<()> {
@@ -172,7 +170,7 @@ impl Default for Writer {
 /// Liberty gives internal power no unit of its own: its tables hold capacitive_load_unit times
 /// voltage_unit squared. The model holds pJ, so each energy is divided by that unit in pJ.
 fn energy_unit_pj(header: &Header) -> Result<f64> {
-    let units = crate::compare::units(header).context("energy unit of the header")?;
+    let units = crate::model::units(header).context("energy unit of the header")?;
     Ok(units.energy_pj)
 }
 

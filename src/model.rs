@@ -1,6 +1,10 @@
+use anyhow::{anyhow, Result};
 use serde::{Deserialize, Serialize};
 
 // Liberty units throughout: ns, pF, V, pJ (pF * V^2)
+
+/// Name of Liberty's built-in template of a single value.
+pub const SCALAR: &str = "scalar";
 
 /// A lookup table; `values` is row-major with index_1 as rows. A 1-D table has an empty index_2.
 #[derive(Clone, Debug, Default, PartialEq, Serialize, Deserialize)]
@@ -145,4 +149,60 @@ impl Cell {
 pub struct Library {
     pub header: Header,
     pub cells: Vec<Cell>,
+}
+
+/// One library unit of time in ns, of capacitance in pF and of internal energy in pJ.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Units {
+    pub time_ns: f64,
+    pub capacitance_pf: f64,
+    pub energy_pj: f64,
+}
+
+fn scaled(text: &str, suffixes: &[(&str, f64)]) -> Option<f64> {
+    let text = text.trim().trim_matches('"').trim().to_ascii_lowercase();
+    suffixes.iter().find_map(|(suffix, scale)| {
+        let value = text.strip_suffix(suffix)?.trim().parse::<f64>().ok()?;
+        (value.is_finite() && value > 0.0).then_some(value * scale)
+    })
+}
+
+/// Internal power tables hold energy in capacitive_load_unit times voltage_unit squared,
+/// as Liberty has no unit of its own for them.
+pub fn units(header: &Header) -> Result<Units> {
+    let attribute = |name: &str| {
+        header
+            .attributes
+            .iter()
+            .find(|(key, _)| key == name)
+            .map(|(_, value)| value.as_str())
+            .ok_or_else(|| anyhow!("library has no {name}"))
+    };
+
+    let time = attribute("time_unit")?;
+    let time_ns = scaled(time, &[("ps", 1e-3), ("ns", 1.0), ("us", 1e3)])
+        .ok_or_else(|| anyhow!("time_unit {time} is not a count of ps, ns or us"))?;
+
+    let voltage = attribute("voltage_unit")?;
+    let volts = scaled(voltage, &[("mv", 1e-3), ("v", 1.0)])
+        .ok_or_else(|| anyhow!("voltage_unit {voltage} is not a count of mV or V"))?;
+
+    let load = header
+        .complex
+        .iter()
+        .find(|(key, _)| key == "capacitive_load_unit")
+        .map(|(_, args)| args.as_str())
+        .ok_or_else(|| anyhow!("library has no capacitive_load_unit"))?;
+    let joined: String = load
+        .chars()
+        .filter(|c| !matches!(c, ',' | '"') && !c.is_whitespace())
+        .collect();
+    let picofarads = scaled(&joined, &[("ff", 1e-3), ("pf", 1.0)])
+        .ok_or_else(|| anyhow!("capacitive_load_unit({load}) is not a count of ff or pf"))?;
+
+    Ok(Units {
+        time_ns,
+        capacitance_pf: picofarads,
+        energy_pj: picofarads * volts * volts,
+    })
 }

@@ -1,5 +1,4 @@
 use crate::build::build_cell;
-use crate::compare;
 use crate::evaluate::{capacitance_rows, evaluate, failed_points, tail_lines};
 use crate::execute::{check_truth, execute, load_records, write_records};
 use crate::gates::{self, Decision};
@@ -387,7 +386,7 @@ pub fn characterise(options: Options) -> Result<bool> {
         let text = liberty::write_library(&library, LIBRARY_NAME, &corner, &waveform)?;
         let cell_names: Vec<&str> = cells.iter().map(|(_, cell)| cell.name.as_str()).collect();
         let read_back = kit::parse_liberty(&text, &cell_names).with_context(|| format!("reading back the {view} library as written"))?;
-        let units = compare::units(&read_back.header).with_context(|| format!("units of the {view} library as written"))?;
+        let units = crate::model::units(&read_back.header).with_context(|| format!("units of the {view} library as written"))?;
         for (plan, cell) in cells {
             let as_written = read_back.cells.iter().find(|c| c.name == cell.name).ok_or_else(|| anyhow!("{view} {} is missing from the written text", cell.name))?;
             let mut notes = Vec::new();
