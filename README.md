@@ -88,7 +88,7 @@ signoff is a tool that the project needs and does not contain. It simulates the 
     signoff run signoff/plain.toml
     signoff run signoff/extracted.toml
 
-Each configuration includes its locked limits file (`signoff/plain.limits.toml`, `signoff/extracted.limits.toml`), which must equal the shared lock, and the cell list of its scope from `signoff/scope/`. The scope is a variable: `ci` (the default) judges the sample in `build/lib/ci`, and the release run passes `-D scope=release -D libs=doc/results/release`. A library is signed off only when the last line of its run is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is on the pending list, and is not a sign-off. Both configurations compare the sample library just built with the committed `doc/results/sample/` through signoff's rebuilt check. `signoff/extracted.toml` also carries the fault entries. Each plants a deliberate test bug from `tests/faults/` (its first lines say so) in a copy of the project:
+Each configuration includes its locked limits file (`signoff/plain.limits.toml`, `signoff/extracted.limits.toml`), and the cell list of its scope from `signoff/scope/`. The scope is a variable: `ci` (the default) judges the sample in `build/lib/ci`, and the release run passes `-D scope=release -D libs=doc/results/release`. A library is signed off only when the last line of its run is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is on the pending list, and is not a sign-off. Both configurations compare the sample library just built with the committed `doc/results/sample/` through signoff's rebuilt check. The limits files and `spec/accuracy.toml` are copies of the project's shared lock, and are changed only there. `signoff run` compares them with the folder `../shared/lock` beside the project, which CI lays next to its clone (`signoff lock` runs the comparison alone). In a clone without that folder the comparison reports N/A and compares nothing, so only a run with the lock beside it holds the copies to it. `signoff/extracted.toml` also carries the fault entries. Each plants a deliberate test bug from `tests/faults/` (its first lines say so) in a copy of the project:
 
 | fault | planted in | must fail |
 | --- | --- | --- |
@@ -107,7 +107,7 @@ The entry `fa_1_cout_power_swap` stands in `signoff/scope/release.extracted.toml
 
 ## Continuous integration
 
-`.ci/run` installs what it needs, runs the tests, proves every corner with `zapcorn corners`, characterises the sample of `cells.toml` afresh as run `ci`, checks its tables against the independent decks of `tests/cases/independent_ci.toml`, compares its sample libraries with `doc/results/sample/` byte for byte, checks the committed release against its inputs with `zapcorn release --check`, runs `zapcorn zload` on both committed release libraries, runs both signoff configurations in the `ci` scope and prints the pending list. Every part runs with `--jobs 2` (signoff with `-j 2`), and the script prints the CPU time of each part and the whole wall time. It fails when a test fails, a corner proof fails, a gate misses, an independent deck disagrees with the written tables, a sample library differs from the committed one, the release inputs differ from `doc/results/release.toml`, the OpenSTA delay of ebufn_2 misses its transistor-level run, a signoff run ends in neither `SIGNOFF PASS` nor `SIGNOFF OPEN`, or a pending row names an accuracy gate.
+`.ci/run` installs what it needs, runs the tests, proves every corner with `zapcorn corners`, characterises the sample of `cells.toml` afresh as run `ci`, checks its tables against the independent decks of `tests/cases/independent_ci.toml`, compares its sample libraries with `doc/results/sample/` byte for byte, checks the committed release against its inputs with `zapcorn release --check`, runs `zapcorn zload` on both committed release libraries, runs both signoff configurations in the `ci` scope and prints the pending list. The script sets `TMPDIR=/tmp`, because Yosys runs abc in TMPDIR and abc hangs when that path is long. Every part runs with `--jobs 2` (signoff with `-j 2`), and the script prints the CPU time of each part and the whole wall time. It fails when a test fails, a corner proof fails, a gate misses, an independent deck disagrees with the written tables, a sample library differs from the committed one, the release inputs differ from `doc/results/release.toml`, the OpenSTA delay of ebufn_2 misses its transistor-level run, a signoff run ends in neither `SIGNOFF PASS` nor `SIGNOFF OPEN`, or a pending row names an accuracy gate.
 
 ## Results
 
