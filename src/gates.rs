@@ -285,6 +285,11 @@ const GATE_NAMES: [&str; 7] = [
     "reference",
 ];
 
+const WILDCARDS: [char; 2] = ['*', '?'];
+
+// signoff checks whose rows must name one item, because a missing cell or a failed arc hides under a wildcard
+const EXACT_CHECKS: [&str; 4] = ["liberty", "arcs", "reference", "logic"];
+
 #[derive(Clone, Debug, PartialEq)]
 pub struct PendingRow {
     pub key: String,
@@ -322,14 +327,33 @@ fn check_present_row(key: &str) -> Result<()> {
             VIEWS.join(", ")
         );
     }
-    if scope.is_empty() || scope.contains('*') {
+    if scope.is_empty() {
         bail!("present row {key} must name one scope after its view, or none");
     }
-    if cell.is_empty() || cell.contains('*') {
+    if cell.is_empty() {
         bail!("present row {key} must name exactly one cell");
     }
-    if corner.is_empty() || corner.contains('*') {
+    if corner.is_empty() {
         bail!("present row {key} must name exactly one corner");
+    }
+    Ok(())
+}
+
+fn check_wildcards(key: &str, check: &str, item: Option<&str>) -> Result<()> {
+    let wild = |text: &str| text.contains(|c: char| WILDCARDS.contains(&c));
+    if wild(check) {
+        bail!("key {key} holds a wildcard in its check, so it could cover a whole configuration");
+    }
+    let check = check.to_ascii_lowercase();
+    if !EXACT_CHECKS.contains(&check.as_str()) {
+        return Ok(());
+    }
+    if wild(key) {
+        bail!("key {key} holds a wildcard, so it could cover a missing cell or a failed {check} item");
+    }
+    // signoff reads NAME:CHECK as every item of CHECK
+    if item.is_none() {
+        bail!("key {key} names no item, so it would cover every {check} item");
     }
     Ok(())
 }
@@ -342,6 +366,7 @@ fn check_key(key: &str) -> Result<()> {
     if parts.len() < 2 || parts.iter().any(|part| part.is_empty()) {
         bail!("key {key} is not NAME:CHECK or NAME:CHECK:ITEM with no empty part");
     }
+    check_wildcards(key, parts[1], parts.get(2).copied())?;
     if parts[1] == "liberty" && key.ends_with("/present") {
         check_present_row(key)?;
     }
@@ -409,6 +434,12 @@ pub fn read_pending(path: &Path) -> Result<Pending> {
         .with_context(|| format!("bad pending list {}", path.display()))
 }
 
+// a part holds a gate when the gate's name is found anywhere in it, in any case
+fn holds_gate(part: &str) -> bool {
+    let part = part.to_lowercase();
+    part.contains("kit_median") || GATE_NAMES.iter().any(|gate| part.contains(gate))
+}
+
 impl Pending {
     /// The row that leaves a cell out of a view, for every scope (VIEW:...) or for one (VIEW-SCOPE:...).
     pub fn cell_left_out(&self, view: &str, cell: &str, corner: &str) -> Option<&PendingRow> {
@@ -423,10 +454,7 @@ impl Pending {
     pub fn gate_rows(&self) -> Vec<&PendingRow> {
         self.rows
             .iter()
-            .filter(|row| {
-                row.key.contains("kit_median")
-                    || row.key.split(':').any(|part| GATE_NAMES.contains(&part))
-            })
+            .filter(|row| row.key.split(':').any(holds_gate))
             .collect()
     }
 
@@ -972,8 +1000,9 @@ plain:kit_median_xor  xor kit tables use a different load model
         let pending = parse_pending(
             "extracted:reference:sky130_fd_sc_hd__inv_1  old layout\n\
              plain:timed_paths  sta path through a latch\n\
-             plain:references  not a gate name\n\
-             plain:unseen_energy_extra  not a gate name either\n",
+             plain:references  holds a gate name\n\
+             plain:unseen_energy_extra  holds a gate name too\n\
+             plain:unseen-energy  only resembles one\n",
         )
         .unwrap();
         let keys: Vec<&str> = pending
@@ -985,9 +1014,98 @@ plain:kit_median_xor  xor kit tables use a different load model
             keys,
             vec![
                 "extracted:reference:sky130_fd_sc_hd__inv_1",
-                "plain:timed_paths"
+                "plain:timed_paths",
+                "plain:references",
+                "plain:unseen_energy_extra"
             ]
         );
+    }
+
+    #[test]
+    fn pending_rows_that_hold_a_gate_name_in_any_case_are_refused() {
+        for key in [
+            "plain:Unseen_Energy",
+            "zapcorn:unseen_energy_a2bb2o",
+            "zapcorn:UNSEEN_TIMING",
+            "plain:goals:fa_1_Kit_Power_Median",
+            "zapcorn:Kit_Median",
+            "zapcorn:design:sta_timed_paths",
+            "zapcorn:corners:pre_Expansion",
+            "zapcorn:measure_agreement:mux2i_2",
+            "plain-release:arcs:sky130_fd_sc_hd__fa_1/tt/Reference",
+        ] {
+            let pending = parse_pending(&format!("a:b  first\n{key}  open until the next release\n")).unwrap();
+            let error = error_text(pending.refuse_gate_rows());
+            assert!(error.contains(&format!("line 2 {key}")), "{key}: {error}");
+        }
+
+        // parts that resemble a gate name without holding one
+        let pending = parse_pending(
+            "zapcorn:unseen-energy_a2bb2o  hyphen in place of the underscore\n\
+             zapcorn:unseen_energ  one letter short\n\
+             zapcorn:kit_power:median  split by the colon\n\
+             zapcorn:timed:paths  split by the colon\n\
+             zapcorn:refer_ence  broken by an underscore\n\
+             zapcorn:expanse  another word\n",
+        )
+        .unwrap();
+        assert_eq!(pending.rows.len(), 6);
+        assert!(pending.refuse_gate_rows().is_ok(), "{:?}", pending.gate_rows());
+    }
+
+    #[test]
+    fn pending_wildcard_rows_are_refused_only_where_they_could_hide_a_cell_or_an_item() {
+        for key in [
+            "*:liberty:*",
+            "plain:liberty:*",
+            "plain:*",
+            "plain:liberty:sky130_fd_sc_hd__a2bb2o_?/tt/present",
+            "*:*",
+            "plain:*:sky130_fd_sc_hd__a2bb2o_1",
+            "plain:l?berty:sky130_fd_sc_hd__a2bb2o_1/tt/present",
+            "plain:arcs:sky130_fd_sc_hd__ebufn_2/tt/*",
+            "plain-release:arcs:sky130_fd_sc_hd__ebufn_2/tt/delay/A-Z/fal?",
+            "*:arcs:sky130_fd_sc_hd__ebufn_2/tt/energy/Z",
+            "plain-*:reference:sky130_fd_sc_hd__inv_1",
+            "extracted:logic:sky130_fd_sc_hd__mux2i_?",
+            "PLAIN:Liberty:sky130_fd_sc_hd__A2BB2O_*/tt/present",
+            "plain:ARCS:*",
+            "Plain:LoGiC:?",
+        ] {
+            let text = format!("# list\n{key}  open until the next release\n");
+            let error = error_text(parse_pending(&text));
+            assert!(
+                error.contains("line 2") && error.contains(key) && error.contains("wildcard"),
+                "{key}: {error}"
+            );
+        }
+
+        // wildcards in the name or item of another check, and rows spelled out
+        let text = "\
+plain:faults:*  every planted fault waits for the new benches
+*:faults:kss_res_low_cap_low  the expander fault waits for the corner proof
+plain-ci:rebuilt:*  the sample is rebuilt at the next release
+extracted:spec:row?  spec rows wait for their benches
+zapcorn:design:*  no design is mapped yet
+zapcorn:families:n?0C  the cold corner families are not run
+plain:liberty:sky130_fd_sc_hd__a2bb2o_1/tt/present  kit_power_median 40 %
+plain-release:arcs:sky130_fd_sc_hd__ebufn_2/tt/delay/TE_B-Z~neg/fall  tool: the deck adds the Z capacitance
+extracted:logic:sky130_fd_sc_hd__mux2i_2  tool: the floating node reads as a latch
+";
+        let pending = parse_pending(text).unwrap();
+        assert_eq!(pending.rows.len(), 9);
+        assert!(pending.refuse_gate_rows().is_ok());
+        let row = pending.cell_left_out("plain", "sky130_fd_sc_hd__a2bb2o_1", "tt").unwrap();
+        assert_eq!(row.line, 7);
+        assert!(pending.cell_left_out("plain", "sky130_fd_sc_hd__a2bb2o_2", "tt").is_none());
+    }
+
+    #[test]
+    fn pending_rows_of_the_cell_and_arc_checks_must_name_an_item() {
+        for key in ["plain:liberty", "extracted:arcs", "plain-release:reference", "plain-ci:logic", "plain:Arcs"] {
+            let error = error_text(parse_pending(&format!("a:b  first\n{key}  open until the next release\n")));
+            assert!(error.contains("line 2") && error.contains(key) && error.contains("no item"), "{key}: {error}");
+        }
     }
 
     #[test]
