@@ -103,7 +103,7 @@ The entry `fa_1_cout_power_swap` stands in `signoff/scope/release.extracted.toml
 
 ## Open items
 
-`signoff/pending` is the one list of open items: every figure not met and every part of the specification not built yet, one row a line as `KEY  reason`. Keys of the form `NAME:CHECK` or `NAME:CHECK:ITEM` belong to signoff, and keys starting with `zapcorn:` are the project's own. An accuracy gate is never pending. A row is removed when nothing fails under it any more.
+`signoff/pending` is the one list of open items: every figure not met and every part of the specification not built yet, one row a line as `KEY  reason`. Keys of the form `NAME:CHECK` or `NAME:CHECK:ITEM` belong to signoff, and keys starting with `zapcorn:` are the project's own. An accuracy gate is never pending. A row is removed when nothing fails under it any more. `zapcorn pending` and `zapcorn run` refuse, with its line, a key whose CHECK holds `*` or `?`, a key of the liberty, arcs, reference or logic check that holds `*` or `?` or names no ITEM, and a key any part of which contains the name of an accuracy gate in any case, because each could hide a missing cell, a failed item or a gate.
 
 ## Continuous integration
 
