@@ -337,11 +337,16 @@ impl Flat {
 /// Reads a deck with its includes and `.lib` references recursively, each relative path against
 /// the file that names it, and evaluates the top-level parameters in order.
 pub fn flatten(deck: &Path) -> Result<Flat> {
+    let text = std::fs::read_to_string(deck).with_context(|| format!("cannot read {}", deck.display()))?;
+    flatten_text(deck, &text)
+}
+
+/// Flattens the text of a deck as if it stood at `deck`, which need not exist yet.
+pub fn flatten_text(deck: &Path, text: &str) -> Result<Flat> {
     let mut flat = Flat::default();
     let mut state = Walk { stack: vec![], depth: 0, libraries: HashMap::new() };
     let deck = std::path::absolute(deck).with_context(|| format!("cannot form an absolute path from {}", deck.display()))?;
-    let text = std::fs::read_to_string(&deck).with_context(|| format!("cannot read {}", deck.display()))?;
-    state.file(&mut flat, &deck, &text, None, true)?;
+    state.file(&mut flat, &deck, text, None, true)?;
     if state.depth != 0 {
         bail!("{}: a .subckt is not closed by .ends", deck.display());
     }
@@ -356,10 +361,6 @@ struct Walk {
 
 impl Walk {
     fn file(&mut self, flat: &mut Flat, path: &Path, text: &str, source: Option<usize>, own: bool) -> Result<()> {
-        if let Some(at) = self.stack.iter().position(|p| p == path) {
-            let cycle: Vec<String> = self.stack[at..].iter().chain([&path.to_path_buf()]).map(|p| p.display().to_string()).collect();
-            bail!("include cycle: {}", cycle.join(" -> "));
-        }
         self.stack.push(path.to_path_buf());
         flat.files.push(path.to_path_buf());
         let file = flat.files.len() - 1;
@@ -378,6 +379,10 @@ impl Walk {
                 ".include" | ".inc" => {
                     let written = include_argument(text).ok_or_else(|| anyhow!("{}: .include names no file", here(line)))?;
                     let target = normalise(&folder.join(&written));
+                    if let Some(at) = self.stack.iter().position(|p| p == &target) {
+                        let cycle: Vec<String> = self.stack[at..].iter().chain([&target]).map(|p| p.display().to_string()).collect();
+                        bail!("{}: include cycle: {}", here(line), cycle.join(" -> "));
+                    }
                     let body = std::fs::read_to_string(&target).with_context(|| format!("{}: cannot read included file {}", here(line), target.display()))?;
                     let next = if own { Some(flat.files.len()) } else { source };
                     self.file(flat, &target, &body, next, false)?;
@@ -399,7 +404,7 @@ impl Walk {
                         .cloned()
                         .ok_or_else(|| anyhow!("{}: {} has no section {name}", here(line), target.display()))?;
                     if self.stack.contains(&target) {
-                        bail!("include cycle: {} reads its own section {name}", target.display());
+                        bail!("{}: include cycle: {} reads its own section {name}", here(line), target.display());
                     }
                     self.stack.push(target.clone());
                     flat.files.push(target.clone());
@@ -994,7 +999,7 @@ mod tests {
         write(&folder, "one.spice", ".include two.spice\n");
         write(&folder, "two.spice", ".include \"one.spice\"\n");
         let error = format!("{:#}", flatten(&folder.join("one.spice")).unwrap_err());
-        assert!(error.contains("include cycle") && error.contains("one.spice -> ") && error.contains("two.spice"), "{error}");
+        assert!(error.contains("two.spice line 1: include cycle: ") && error.contains("one.spice -> "), "{error}");
 
         write(&folder, "missing.spice", "* deck\n.include nokit/models.spice\n");
         let error = format!("{:#}", flatten(&folder.join("missing.spice")).unwrap_err());

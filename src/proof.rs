@@ -447,22 +447,66 @@ fn relative_to(path: &Path, base: &Path) -> String {
     path.strip_prefix(base).map(|p| p.display().to_string()).unwrap_or_else(|_| path.display().to_string())
 }
 
-/// The kit's sections in the order of corners.toml, and those that `names` picks (all if empty).
-fn choose(config: &Config, library: &Path, names: &[String]) -> Result<(Vec<Section>, Vec<Section>)> {
-    let sections = match_sections(config, &corners::read_library(library)?)?;
+/// The bare section names that `--sections` gives, in its order, or every corner of corners.toml.
+fn pick(config: &Config, names: &[String]) -> Result<Vec<String>> {
+    let known: Vec<String> = config.names().iter().map(|name| name[1..].to_string()).collect();
     if names.is_empty() {
-        return Ok((sections.clone(), sections));
+        return Ok(known);
     }
-    let mut list: Vec<Section> = Vec::new();
+    let mut list: Vec<String> = Vec::new();
     for name in names {
         let bare = name.strip_prefix('K').unwrap_or(name);
-        let section = sections.iter().find(|s| s.name == bare).ok_or_else(|| anyhow!("no corner {name} in corners.toml"))?;
-        if list.iter().any(|s| s.name == section.name) {
+        if !known.iter().any(|known| known == bare) {
+            bail!("no corner {name} in corners.toml");
+        }
+        if list.iter().any(|picked| picked == bare) {
             bail!("corner {name} is given twice");
         }
-        list.push(section.clone());
+        list.push(bare.to_string());
     }
-    Ok((sections, list))
+    Ok(list)
+}
+
+/// The kit's sections in the order of corners.toml, and those of the picked names.
+fn choose(config: &Config, library: &Path, names: &[String]) -> Result<(Vec<Section>, Vec<Section>)> {
+    let sections = match_sections(config, &corners::read_library(library)?)?;
+    let mut chosen = Vec::new();
+    for name in names {
+        chosen.push(sections.iter().find(|s| &s.name == name).cloned().ok_or_else(|| anyhow!("the kit's library has no section {name}"))?);
+    }
+    Ok((sections, chosen))
+}
+
+/// The kit's model library by an absolute path, because the decks in build/corners name it and
+/// PDK_ROOT may be relative to the project root.
+fn model_library(paths: &KitPaths) -> Result<PathBuf> {
+    std::path::absolute(&paths.model_lib).with_context(|| format!("cannot form an absolute path from {}", paths.model_lib.display()))
+}
+
+/// Every deck that a section may have in `out`, written or not.
+fn deck_paths(out: &Path, section: &str) -> [PathBuf; 3] {
+    let k_name = corners::k_name(section);
+    [out.join(format!("{k_name}.spice")), out.join(format!("{}.spice", corners::a_name(section))), out.join(format!("{k_name}_reading2.spice"))]
+}
+
+fn remove_file(path: &Path) -> Result<()> {
+    match std::fs::remove_file(path) {
+        Err(error) if error.kind() != std::io::ErrorKind::NotFound => Err(error).with_context(|| format!("cannot remove {}", path.display())),
+        _ => Ok(()),
+    }
+}
+
+/// Writes every file, or none: on an error the files already written are removed again.
+fn write_all(files: &[(PathBuf, String)]) -> Result<()> {
+    for (index, (path, text)) in files.iter().enumerate() {
+        if let Err(error) = std::fs::write(path, text) {
+            for (written, _) in &files[..=index] {
+                let _ = std::fs::remove_file(written);
+            }
+            return Err(error).with_context(|| format!("cannot write {}", path.display()));
+        }
+    }
+    Ok(())
 }
 
 pub struct Decks {
@@ -472,77 +516,94 @@ pub struct Decks {
     pub a: PathBuf,
     /// the deck of the second sigma reading, with the parameter that it changes
     pub second: Option<(String, PathBuf, &'static str)>,
+    pub k_flat: Flat,
+    pub a_flat: Flat,
+    pub second_flat: Option<Flat>,
+    /// every deck with its text, in the order written
+    pub texts: Vec<(PathBuf, String)>,
 }
 
-fn write_decks(out: &Path, library: &Path, section: &Section) -> Result<Decks> {
-    let write = |path: &Path, text: String| std::fs::write(path, text).with_context(|| format!("cannot write {}", path.display()));
+/// The decks of a section as they will stand in `out`, each flattened; nothing is written.
+fn read_decks(out: &Path, library: &Path, section: &Section) -> Result<Decks> {
     let k_name = corners::k_name(&section.name);
     let a_name = corners::a_name(&section.name);
-    let k = out.join(format!("{k_name}.spice"));
-    let a = out.join(format!("{a_name}.spice"));
-    write(&k, corners::expand(library, section, false)?)?;
-    write(&a, corners::single_lib(library, &section.name))?;
-    let second = match corners::sigma_parameter(section) {
+    let [k, a, second_path] = deck_paths(out, &section.name);
+    let k_text = corners::expand(library, section, false)?;
+    let a_text = corners::single_lib(library, &section.name);
+
+    // the .lib form goes first, so that a fault of the kit is named by the kit file and line
+    let a_flat = corners::flatten_text(&a, &a_text).with_context(|| format!("flattening {a_name}"))?;
+    let k_flat = corners::flatten_text(&k, &k_text).with_context(|| format!("flattening {k_name}"))?;
+    let mut texts = vec![(k.clone(), k_text), (a.clone(), a_text)];
+
+    let (second, second_flat) = match corners::sigma_parameter(section) {
         Some(parameter) => {
             let name = format!("{k_name}_reading2");
-            let path = out.join(format!("{name}.spice"));
-            write(&path, corners::expand(library, section, true)?)?;
-            Some((name, path, parameter))
+            let text = corners::expand(library, section, true)?;
+            let flat = corners::flatten_text(&second_path, &text).with_context(|| format!("flattening {name}"))?;
+            texts.push((second_path.clone(), text));
+            (Some((name, second_path, parameter)), Some(flat))
         }
-        None => None,
+        None => (None, None),
     };
-    Ok(Decks { k_name, a_name, k, a, second })
+    Ok(Decks { k_name, a_name, k, a, second, k_flat, a_flat, second_flat, texts })
 }
 
-/// `zapcorn expand`: writes the decks of the chosen corners and returns their paths.
+fn write_decks(out: &Path, decks: &[Decks]) -> Result<()> {
+    std::fs::create_dir_all(out).with_context(|| format!("cannot create {}", out.display()))?;
+    let files: Vec<(PathBuf, String)> = decks.iter().flat_map(|d| d.texts.iter().cloned()).collect();
+    write_all(&files)
+}
+
+/// `zapcorn expand`: writes the decks of the chosen corners and returns their paths. The decks of
+/// those corners are removed first, and new ones are written only when every one of them flattens.
 pub fn expand(root: &Path, names: &[String]) -> Result<Vec<PathBuf>> {
     let config = Config::read(&root.join("corners.toml"))?;
-    let library = KitPaths::from_env()?.model_lib;
-    let (_, chosen) = choose(&config, &library, names)?;
+    let names = pick(&config, names)?;
     let out = root.join("build/corners");
-    std::fs::create_dir_all(&out).with_context(|| format!("cannot create {}", out.display()))?;
-    let mut written = Vec::new();
-    for section in &chosen {
-        let decks = write_decks(&out, &library, section)?;
-        written.push(decks.k);
-        written.push(decks.a);
-        written.extend(decks.second.map(|(_, path, _)| path));
+    for name in &names {
+        for path in deck_paths(&out, name) {
+            remove_file(&path)?;
+        }
     }
-    Ok(written)
+
+    let library = model_library(&KitPaths::from_env()?)?;
+    let (_, chosen) = choose(&config, &library, &names)?;
+    let decks = chosen.iter().map(|section| read_decks(&out, &library, section)).collect::<Result<Vec<_>>>()?;
+    write_decks(&out, &decks)?;
+    Ok(decks.into_iter().flat_map(|d| d.texts.into_iter().map(|(path, _)| path)).collect())
 }
 
-/// Expands the chosen sections, proves each against its single .lib form and returns the
-/// results; the caller decides on failure.
-pub fn prove(options: &Options) -> Result<Vec<SectionResult>> {
+/// Expands the picked sections, proves each against its single .lib form and returns the
+/// results; the caller writes them and decides on failure.
+pub fn prove(options: &Options, config: &Config, names: &[String]) -> Result<Vec<SectionResult>> {
     let root = &options.root;
-    let config = Config::read(&root.join("corners.toml"))?;
     let accuracy = crate::gates::read_accuracy(&root.join("spec/accuracy.toml"))?;
     let bound = accuracy.expansion.relative;
     let paths = KitPaths::from_env()?;
-    let library = &paths.model_lib;
+    let library = &model_library(&paths)?;
     let kit_folder = library.parent().unwrap_or(Path::new("/")).to_path_buf();
-    let (sections, chosen) = choose(&config, library, &options.sections)?;
+    let (sections, chosen) = choose(config, library, names)?;
     let out = root.join("build/corners");
     std::fs::create_dir_all(out.join("bench")).with_context(|| format!("cannot create {}", out.display()))?;
 
     // decks and their text
-    let mut results = Vec::new();
-    let mut flats = Vec::new();
+    let decks = chosen.iter().map(|section| read_decks(&out, library, section)).collect::<Result<Vec<_>>>()?;
+    write_decks(&out, &decks)?;
     let reference = {
         let tt = sections.iter().find(|s| s.name == "tt").ok_or_else(|| anyhow!("the kit's library has no section tt"))?;
         let path = out.join("reference_tt.spice");
         std::fs::write(&path, corners::expand(library, tt, false)?).with_context(|| format!("cannot write {}", path.display()))?;
         corners::flatten(&path).context("flattening the tt reference")?
     };
-    for section in &chosen {
-        let decks = write_decks(&out, library, section)?;
-        let (k_name, a_name, k_path, a_path) = (decks.k_name.clone(), decks.a_name.clone(), decks.k.clone(), decks.a.clone());
-        let k_flat = corners::flatten(&k_path).with_context(|| format!("flattening {k_name}"))?;
-        let a_flat = corners::flatten(&a_path).with_context(|| format!("flattening {a_name}"))?;
+    let mut results = Vec::new();
+    let mut flats = Vec::new();
+    for (section, decks) in chosen.iter().zip(decks) {
+        let Decks { k_name, a_name, k: k_path, second, k_flat, a_flat, second_flat, .. } = decks;
         let mut result = SectionResult {
             section: section.name.clone(),
-            k: k_name.clone(),
-            a: a_name.clone(),
+            k: k_name,
+            a: a_name,
             text: corners::compare_text(&k_flat, &a_flat),
             ..Default::default()
         };
@@ -552,10 +613,9 @@ pub fn prove(options: &Options) -> Result<Vec<SectionResult>> {
                 corners::Entry::Param { text, .. } => result.switches.push(text.trim_start_matches(".param").trim().to_string()),
             }
         }
-        if let Some((name, path, parameter)) = &decks.second {
-            let flat = corners::flatten(&path).with_context(|| format!("flattening {name}"))?;
-            let error = corners::differs_only_in(&flat, &a_flat, parameter).err().map(|e| format!("{e:#}"));
-            result.second_reading = Some((name.clone(), error));
+        if let (Some((name, _, parameter)), Some(flat)) = (second, &second_flat) {
+            let error = corners::differs_only_in(flat, &a_flat, parameter).err().map(|e| format!("{e:#}"));
+            result.second_reading = Some((name, error));
         }
         let names = |flat: &Flat| flat.parameters.keys().cloned().collect::<BTreeSet<String>>();
         result.absent_from_tt = names(&reference).difference(&names(&k_flat)).cloned().collect();
@@ -609,7 +669,7 @@ pub fn prove(options: &Options) -> Result<Vec<SectionResult>> {
                 std::fs::remove_dir_all(&folder).with_context(|| format!("clearing {}", folder.display()))?;
             }
             std::fs::create_dir_all(&folder)?;
-            let (deck, plan) = render_bench(&config, &probes, form, &models, &cells_path, &subckts, &kit_library, &devices)?;
+            let (deck, plan) = render_bench(config, &probes, form, &models, &cells_path, &subckts, &kit_library, &devices)?;
             std::fs::write(folder.join("bench.sp"), deck)?;
             std::fs::write(folder.join("plan.json"), serde_json::to_string_pretty(&plan)?)?;
             benches.push(folder);
@@ -627,8 +687,6 @@ pub fn prove(options: &Options) -> Result<Vec<SectionResult>> {
             result.energy.misses.push(format!("{form}: {error}"));
         }
     }
-    let summary = out.join("proof.json");
-    std::fs::write(&summary, serde_json::to_string_pretty(&results)?).with_context(|| format!("cannot write {}", summary.display()))?;
     Ok(results)
 }
 
@@ -715,8 +773,32 @@ pub fn failed_parts(result: &SectionResult) -> Option<String> {
 }
 
 /// `zapcorn corners`: proves, prints a line a corner and each failure by its corner name.
+/// Once the options are checked, proof.json, the report and the decks and benches of the picked
+/// corners are removed, so that a run stopped by an error leaves none of them from an earlier run.
 pub fn main(options: &Options) -> Result<bool> {
-    let results = prove(options)?;
+    let config = Config::read(&options.root.join("corners.toml"))?;
+    let names = pick(&config, &options.sections)?;
+    let out = options.root.join("build/corners");
+    let summary = out.join("proof.json");
+
+    // earlier outputs
+    remove_file(&summary)?;
+    if let Some(path) = &options.report {
+        remove_file(path)?;
+    }
+    for name in &names {
+        for path in deck_paths(&out, name) {
+            remove_file(&path)?;
+        }
+        for form in [corners::k_name(name), corners::a_name(name)] {
+            let folder = out.join("bench").join(form);
+            if folder.exists() {
+                std::fs::remove_dir_all(&folder).with_context(|| format!("cannot remove {}", folder.display()))?;
+            }
+        }
+    }
+
+    let results = prove(options, &config, &names)?;
     let mut failures = Vec::new();
     for result in &results {
         let text = match &result.text.difference {
@@ -728,10 +810,12 @@ pub fn main(options: &Options) -> Result<bool> {
         println!("{:<8} {text}; {energy}; {}", result.k, if own.is_empty() { "pass" } else { "FAIL" });
         failures.extend(own);
     }
+    let mut outputs = vec![(summary, serde_json::to_string_pretty(&results)?)];
     if let Some(path) = &options.report {
-        let config = Config::read(&options.root.join("corners.toml"))?;
-        let text = report(&results, &config, options)?;
-        std::fs::write(path, text).with_context(|| format!("cannot write {}", path.display()))?;
+        outputs.push((path.clone(), report(&results, &config, options)?));
+    }
+    write_all(&outputs)?;
+    if let Some(path) = &options.report {
         println!("report: {}", path.display());
     }
     println!("cpu: {:.0} s for {} corners ({} bench sessions)", crate::jobs::cpu_seconds(), results.len(), 2 * results.len());

@@ -173,3 +173,130 @@ fn expand_writes_the_section_and_nothing_else() {
     assert!(second.contains(".param mismatch_factor={1/3}") && second.contains("* second sigma reading: mismatch_factor"), "{second}");
     assert!(!root.join("build/corners/Kss_reading2.spice").exists());
 }
+
+fn expand(root: &Path, pdk: &Path) -> Output {
+    Command::new(env!("CARGO_BIN_EXE_zapcorn"))
+        .args(["expand", "--sections", "Ktt,Kss"])
+        .current_dir(root)
+        .env("PDK_ROOT", pdk)
+        .env("RUST_BACKTRACE", "0")
+        .output()
+        .unwrap()
+}
+
+fn decks(root: &Path) -> Vec<String> {
+    let Ok(entries) = std::fs::read_dir(root.join("build/corners")) else { return vec![] };
+    let mut names: Vec<String> = entries.map(|entry| entry.unwrap().file_name().to_string_lossy().into_owned()).filter(|name| name.ends_with(".spice")).collect();
+    names.sort();
+    names
+}
+
+/// A made-up kit and a project root that holds its expanded Ktt and Kss.
+fn expanded(name: &str) -> (PathBuf, PathBuf) {
+    let pdk = fake_kit(&format!("expand_{name}"), |t| t);
+    let root = scratch(&format!("expand_{name}"), |t| t);
+    let output = expand(&root, &pdk);
+    assert!(output.status.success(), "{}", text(&output));
+    assert_eq!(decks(&root), ["Ass.spice", "Att.spice", "Kss.spice", "Ktt.spice"]);
+    (pdk, root)
+}
+
+fn combined(pdk: &Path) -> PathBuf {
+    pdk.join("sky130A/libs.tech/combined")
+}
+
+/// Points section ss of the kit's library at `include` and writes `files` beside the library;
+/// returns the line of that include.
+fn break_ss(pdk: &Path, include: &str, files: &[(&str, &str)]) -> usize {
+    let path = combined(pdk).join("sky130.lib.spice");
+    let shared = ".lib ss\n.param mismatch_factor=1\n.include continuous/parameters.spice\n";
+    let library = std::fs::read_to_string(&path).unwrap().replacen(shared, &format!(".lib ss\n.param mismatch_factor=1\n.include {include}\n"), 1);
+    std::fs::write(&path, &library).unwrap();
+    for (name, body) in files {
+        std::fs::write(combined(pdk).join(name), body).unwrap();
+    }
+    library.lines().position(|line| line.contains(include)).unwrap() + 1
+}
+
+/// Expands Ktt and Kss again, which must fail with `expected` and leave no deck of either.
+fn expand_fails(root: &Path, pdk: &Path, expected: &str) {
+    let output = expand(root, pdk);
+    assert!(!output.status.success(), "{}", text(&output));
+    assert!(text(&output).contains(expected), "{}", text(&output));
+    assert!(decks(root).is_empty(), "decks left: {:?}", decks(root));
+}
+
+#[test]
+fn expand_names_the_include_that_closes_a_cycle_and_leaves_no_deck() {
+    let (pdk, root) = expanded("cycle");
+    break_ss(&pdk, "continuous/ss.spice", &[("continuous/ss.spice", "* ss\n.include loop.spice\n"), ("continuous/loop.spice", "* loop\n.param nokit_c = 1\n.include ss.spice\n")]);
+    let closing = combined(&pdk).join("continuous/loop.spice");
+    expand_fails(&root, &pdk, &format!("{} line 3: include cycle", closing.display()));
+}
+
+#[test]
+fn expand_names_a_missing_include_of_the_library_and_leaves_no_deck() {
+    let (pdk, root) = expanded("missing_top");
+    let line = break_ss(&pdk, "continuous/nokit_models.spice", &[]);
+    let library = combined(&pdk).join("sky130.lib.spice");
+    expand_fails(&root, &pdk, &format!("{} line {line}: cannot read included file", library.display()));
+}
+
+#[test]
+fn expand_names_a_missing_nested_include_and_leaves_no_deck() {
+    let (pdk, root) = expanded("missing_nested");
+    break_ss(&pdk, "continuous/ss.spice", &[("continuous/ss.spice", "* ss\n.include parameters.spice\n.include nokit_models.spice\n")]);
+    let including = combined(&pdk).join("continuous/ss.spice");
+    expand_fails(&root, &pdk, &format!("{} line 3: cannot read included file", including.display()));
+}
+
+#[test]
+fn expand_names_a_parameter_given_twice_across_files_and_leaves_no_deck() {
+    let (pdk, root) = expanded("twice");
+    break_ss(&pdk, "continuous/ss.spice", &[("continuous/ss.spice", "* ss\n.include parameters.spice\n.param nokit_r = 2\n")]);
+    let first = combined(&pdk).join("continuous/parameters.spice");
+    let again = combined(&pdk).join("continuous/ss.spice");
+    expand_fails(&root, &pdk, &format!("{} line 3: parameter nokit_r is given twice (first at {} line 2)", again.display(), first.display()));
+}
+
+#[test]
+fn expand_names_the_kit_by_absolute_paths_from_a_relative_pdk_root() {
+    let (pdk, root) = expanded("relative");
+    let relative = Path::new("../kits/expand_relative");
+    let output = expand(&root, relative);
+    assert!(output.status.success(), "{}", text(&output));
+    let deck = std::fs::read_to_string(root.join("build/corners/Kss.spice")).unwrap();
+    let include = format!(".include \"{}\"", combined(&pdk).join("continuous/parameters.spice").display());
+    assert!(deck.lines().any(|line| line == include), "{deck}");
+}
+
+#[test]
+fn a_failed_proof_leaves_neither_proof_nor_report_of_an_earlier_run() {
+    let root = scratch("stale", |t| t);
+    let report = root.join("corners.md");
+    let proof = root.join("build/corners/proof.json");
+    let arguments = ["--sections", "Ktt", "--jobs", "2", "--report", report.to_str().unwrap()];
+    let output = corners(&root, &arguments, None);
+    assert!(output.status.success(), "{}", text(&output));
+    assert!(proof.is_file() && report.is_file() && root.join("build/corners/bench/Ktt").is_dir());
+
+    // an unknown corner is an option error and touches nothing
+    let output = corners(&root, &["--sections", "Knokit", "--report", report.to_str().unwrap()], None);
+    assert!(!output.status.success() && text(&output).contains("no corner Knokit"), "{}", text(&output));
+    assert!(proof.is_file() && report.is_file());
+
+    // the made-up kit flattens but has no bench cells
+    let pdk = fake_kit("stale", |t| t);
+    let output = corners(&root, &arguments, Some(&pdk));
+    assert!(!output.status.success(), "{}", text(&output));
+    assert!(!proof.exists(), "proof.json of the earlier run is left");
+    assert!(!report.exists(), "the report of the earlier run is left");
+    assert!(!root.join("build/corners/bench/Ktt").exists(), "the bench of the earlier run is left");
+
+    // a kit that does not flatten leaves no deck of Ktt
+    let pdk = fake_kit("stale_include", |t| t.replacen("continuous/parameters.spice", "continuous/nokit_models.spice", 1));
+    let output = corners(&root, &arguments, Some(&pdk));
+    assert!(!output.status.success() && text(&output).contains("cannot read included file"), "{}", text(&output));
+    assert!(!proof.exists() && !report.exists());
+    assert!(!root.join("build/corners/Ktt.spice").exists() && !root.join("build/corners/Att.spice").exists(), "decks: {:?}", decks(&root));
+}
