@@ -40,7 +40,7 @@ The options and the pending list are checked before any folder is touched. A wor
 
 `cells.toml` lists the cells of the release library, the fixed sample that CI characterises, and the slews of normalized_driver_waveform, which every library carries in its header. `zapcorn run --name release` characterises every cell of `cells.toml` in both views and ends with both signoff runs on the libraries that it puts in place under `doc/results/release/`. It also writes, from the same records, the library of the sample alone into `doc/results/sample/`, which is the reference of signoff's rebuilt check in CI. `doc/results/release.toml` records the digest of the release inputs, the signoff verdicts and the digest of each committed library, and is written only when both signoff runs end in SIGNOFF PASS or SIGNOFF OPEN. The release inputs are the rendered testbench and first-stage job list of every circuit, every simulated netlist, the model files that the testbench includes, the shipped Liberty, `spec/accuracy.toml`, `cells.toml`, the sources of the measurement and the Liberty writer, and the version lines of libngspice and signoff. `zapcorn release --check` computes them again, names every input that differs from the record and every committed library that differs from its digest, and exits non-zero on any difference.
 
-`zapcorn expand` writes those decks alone. `zapcorn corners` expands every section of the kit's `sky130.lib.spice` into `build/corners/K<section>.spice` with explicit includes, writes the single .lib form `build/corners/A<section>.spice` beside it, and proves each pair equal by their flattened text and by an equivalence bench run in one ngspice session of each form. `--sections Kss,Ktt` limits it to some corners, `--jobs N` sets the sessions run at once and `--report FILE` writes the wiring report. The corner names, temperatures, supply, seeds and the bench are in `corners.toml`. It exits non-zero and names each failed corner when a proof fails.
+`zapcorn expand` writes those decks alone. `zapcorn corners` expands every section of the kit's `sky130.lib.spice` into `build/corners/K<section>.spice` with explicit includes, writes the single .lib form `build/corners/A<section>.spice` beside it, and proves each pair equal by their flattened text and by an equivalence bench run in one ngspice session of each form. `--sections Kss,Ktt` limits it to some corners, `--jobs N` sets the sessions run at once and `--report FILE` writes the wiring report. The corner names, temperatures, supply, seeds and the bench are in `corners.toml`. It exits non-zero and names each failed corner when a proof fails. The corner names are checked against `corners.toml` before anything is touched. `proof.json`, the report and the decks and benches of the chosen corners are then removed, and `proof.json` and the report are written together once every chosen corner has been proved or has failed, so a run stopped by an error leaves neither, and a `--sections` run records its own corners only. `zapcorn expand` reads every deck through the same flattening as the proof before it writes any, so an include cycle, an included file that cannot be read or a parameter given twice fails it with the file and line and leaves no deck of the chosen corners. The decks name the kit by absolute paths, also when `PDK_ROOT` is relative.
 
 `zapcorn independent` checks the written libraries against plain ngspice decks that share no code with the characteriser. It simulates the points of `tests/cases/independent.toml` with the ngspice program, compares delay, transition, output and hidden-power energy with the written tables and the ramp charge capacitance of `build/reports/RUN/points.csv` with an AC admittance, and exits non-zero on any miss or failed deck. `--run NAME` names the run whose libraries and records are read (default `default`), `--jobs N` sets the decks run at once, `--cases FILE` replaces the case file and `--root DIR` reads the libraries and records from another project folder. The method is described in `doc/independent.rst`.
 
