@@ -255,6 +255,7 @@ pub fn characterise(options: Options) -> Result<bool> {
     let accuracy = gates::read_accuracy(&root.join("spec/accuracy.toml"))?;
     let pending = gates::read_pending(&root.join("signoff/pending"))?;
     pending.refuse_gate_rows()?;
+    clear_outputs(&root, &options.name)?;
     let list = CellList::read(&root)?;
     let paths = KitPaths::from_env()?;
     let names: Vec<&str> = options.cells.iter().map(String::as_str).collect();
@@ -410,52 +411,63 @@ pub fn characterise(options: Options) -> Result<bool> {
         }
     }
 
-    for view in &options.views {
-        let path = library_path(&root, &options.name, view);
-        match written.get(view) {
-            Some(cells) => {
-                let library = Library { header: header.clone(), cells: cells.clone() };
-                liberty::write_file(&path, &liberty::write_library(&library, LIBRARY_NAME, &corner, &waveform)?)?;
-                gate_lines.push(format!("wrote {} ({} cells)", path.strip_prefix(&root).unwrap_or(&path).display(), cells.len()));
-            }
-            None => {
-                let _ = std::fs::remove_file(&path);
-                gate_lines.push(format!("no library written for {view}"));
-            }
-        }
-        let path = left_out_library_path(&root, &options.name, view);
-        let _ = std::fs::remove_file(&path);
-        if let Some(cells) = left_out.get(view) {
-            let library = Library { header: header.clone(), cells: cells.clone() };
-            liberty::write_file(&path, &liberty::write_library(&library, LIBRARY_NAME, &corner, &waveform)?)?;
-            gate_lines.push(format!("wrote the left-out cells to {} ({} cells)", path.strip_prefix(&root).unwrap_or(&path).display(), cells.len()));
-        }
-    }
-
-    // the sample's own library, from the same records, for the rebuilt comparison of CI
+    // libraries are staged beside build/lib/RUN and moved into place once the report is out
+    let staging = staging_folder(&root, &options.name);
+    let stage = |path: PathBuf, text: String| -> Result<String> {
+        let inside = path.strip_prefix(root.join("build/lib").join(&options.name))?;
+        liberty::write_file(&staging.join(inside), &text)?;
+        Ok(path.strip_prefix(&root).unwrap_or(&path).display().to_string())
+    };
     let circuits = options.circuits();
-    let sample = list.sample_pairs();
-    if sample.iter().all(|pair| circuits.contains(pair)) {
-        for (view, cells) in &list.sample {
-            let path = sample_library_path(&root, &options.name, view);
-            let _ = std::fs::remove_file(&path);
-            let chosen: Vec<Cell> = cells.iter().filter_map(|name| written.get(view).and_then(|w| w.iter().find(|c| &c.name == name)).cloned()).collect();
-            if chosen.len() < cells.len() {
-                gate_lines.push(format!("no sample library for {view}: {} of its {} cells were written", chosen.len(), cells.len()));
-                continue;
+    if all_pass {
+        for view in &options.views {
+            match written.get(view) {
+                Some(cells) => {
+                    let library = Library { header: header.clone(), cells: cells.clone() };
+                    let shown = stage(library_path(&root, &options.name, view), liberty::write_library(&library, LIBRARY_NAME, &corner, &waveform)?)?;
+                    gate_lines.push(format!("wrote {shown} ({} cells)", cells.len()));
+                }
+                None => gate_lines.push(format!("no library written for {view}")),
             }
-            let library = Library { header: header.clone(), cells: chosen };
-            liberty::write_file(&path, &liberty::write_library(&library, LIBRARY_NAME, &corner, &waveform)?)?;
-            gate_lines.push(format!("wrote {} ({} cells)", path.strip_prefix(&root).unwrap_or(&path).display(), cells.len()));
+            if let Some(cells) = left_out.get(view) {
+                let library = Library { header: header.clone(), cells: cells.clone() };
+                let shown = stage(left_out_library_path(&root, &options.name, view), liberty::write_library(&library, LIBRARY_NAME, &corner, &waveform)?)?;
+                gate_lines.push(format!("wrote the left-out cells to {shown} ({} cells)", cells.len()));
+            }
+        }
+
+        // the sample's own library, from the same records, for the rebuilt comparison of CI
+        let sample = list.sample_pairs();
+        if sample.iter().all(|pair| circuits.contains(pair)) {
+            for (view, cells) in &list.sample {
+                let chosen: Vec<Cell> = cells.iter().filter_map(|name| written.get(view).and_then(|w| w.iter().find(|c| &c.name == name)).cloned()).collect();
+                if chosen.len() < cells.len() {
+                    gate_lines.push(format!("no sample library for {view}: {} of its {} cells were written", chosen.len(), cells.len()));
+                    continue;
+                }
+                let library = Library { header: header.clone(), cells: chosen };
+                let shown = stage(sample_library_path(&root, &options.name, view), liberty::write_library(&library, LIBRARY_NAME, &corner, &waveform)?)?;
+                gate_lines.push(format!("wrote {shown} ({} cells)", cells.len()));
+            }
+        } else {
+            gate_lines.push("no sample library: the run does not hold every circuit of the sample".to_string());
         }
     } else {
-        gate_lines.push("no sample library: the run does not hold every circuit of the sample".to_string());
+        gate_lines.push("no library written, because the run failed".to_string());
     }
 
     let mut report = String::new();
     let counters = &context.counters;
     let mean = if counters.transients > 0 { counters.transient_seconds / counters.transients as f64 } else { 0.0 };
     writeln!(report, "# zapcorn run {}\n", options.name)?;
+    if !all_pass {
+        writeln!(report, "**This run failed.** A gate missed or a point failed, and signoff/pending does not name the cell.")?;
+        writeln!(report, "No library was written, so build/lib/{} is absent. The failures were:\n", options.name)?;
+        for line in gate_lines.iter().filter(|line| line.starts_with("FAIL ")) {
+            writeln!(report, "    {line}")?;
+        }
+        writeln!(report)?;
+    }
     if options.replay {
         writeln!(report, "written again from the records of build/runs/{}, with no simulation\n", options.name)?;
     }
@@ -509,8 +521,41 @@ pub fn characterise(options: Options) -> Result<bool> {
     std::fs::create_dir_all(&report_dir)?;
     std::fs::write(report_dir.join("report.md"), &report)?;
     write_records(&context, &report_dir)?;
+    if staging.exists() {
+        let folder = root.join("build/lib").join(&options.name);
+        std::fs::rename(&staging, &folder).with_context(|| format!("cannot move {} to {}", staging.display(), folder.display()))?;
+    }
     println!("{report}");
     Ok(all_pass)
+}
+
+/// build/lib/.RUN.partial holds the libraries until the report is written. A run name never
+/// starts with '.', so no run can own this folder.
+fn staging_folder(root: &Path, run: &str) -> PathBuf {
+    root.join("build/lib").join(format!(".{run}.partial"))
+}
+
+/// Removes every library of an earlier run of this name, its report and points.csv, so that
+/// whatever the run leaves behind is its own, even when it fails.
+fn clear_outputs(root: &Path, run: &str) -> Result<()> {
+    for folder in [root.join("build/lib").join(run), staging_folder(root, run)] {
+        match std::fs::remove_dir_all(&folder) {
+            Err(error) if error.kind() != std::io::ErrorKind::NotFound => {
+                return Err(error).with_context(|| format!("clearing {}", folder.display()));
+            }
+            _ => {}
+        }
+    }
+    for file in ["report.md", "points.csv"] {
+        let path = root.join("build/reports").join(run).join(file);
+        match std::fs::remove_file(&path) {
+            Err(error) if error.kind() != std::io::ErrorKind::NotFound => {
+                return Err(error).with_context(|| format!("removing {}", path.display()));
+            }
+            _ => {}
+        }
+    }
+    Ok(())
 }
 
 #[cfg(test)]

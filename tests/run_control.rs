@@ -1,8 +1,9 @@
-// Options, worker failures and signals of `zapcorn run` and `zapcorn worker`, each in a project
-// folder of its own under the target's temporary folder.
+// Options, worker failures, failed commands and signals of `zapcorn run`, `zapcorn write` and
+// `zapcorn worker`, each in a project folder of its own under the target's temporary folder.
 
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output, Stdio};
+use std::sync::OnceLock;
 use std::time::Duration;
 use zapcorn::decks::Circuit;
 use zapcorn::worker::{Job, Record};
@@ -183,6 +184,159 @@ fn a_worker_names_the_file_that_it_cannot_read() {
     let text = stderr(&output);
     assert!(!output.status.success());
     assert!(text.contains("zapcorn worker:") && text.contains("w009/circuit.json"), "{text}");
+}
+
+// outputs of a failed command
+
+const GOOD: &str = "good";
+const LIBRARY: &str = "tt_025C_1v80/zapcorn_sky130_fd_sc_hd__tt_025C_1v80.lib";
+
+/// One good run of the inverter, made once, which each test copies into a folder of its own.
+fn good_run() -> &'static Path {
+    static ROOT: OnceLock<PathBuf> = OnceLock::new();
+    ROOT.get_or_init(|| {
+        let root = project("good_run");
+        let output = run_inverter(&root, GOOD, &[]);
+        assert!(output.status.success(), "the good run failed: {}", stderr(&output));
+        root
+    })
+}
+
+fn copy_folder(from: &Path, to: &Path) {
+    std::fs::create_dir_all(to).unwrap();
+    for entry in std::fs::read_dir(from).unwrap() {
+        let entry = entry.unwrap();
+        let target = to.join(entry.file_name());
+        if entry.file_type().unwrap().is_dir() {
+            copy_folder(&entry.path(), &target);
+        } else {
+            std::fs::copy(entry.path(), &target).unwrap();
+        }
+    }
+}
+
+fn copy_of_good_run(name: &str) -> PathBuf {
+    let good = good_run();
+    let root = project(name);
+    copy_folder(&good.join("build"), &root.join("build"));
+    root
+}
+
+/// build/lib/good/FOLDER/tt_025C_1v80/zapcorn_sky130_fd_sc_hd__tt_025C_1v80.lib
+fn library(root: &Path, folder: &str) -> PathBuf {
+    root.join("build/lib").join(GOOD).join(folder).join(LIBRARY)
+}
+
+/// The plain library, report.md and points.csv of the run.
+fn outputs(root: &Path) -> [PathBuf; 3] {
+    let reports = root.join("build/reports").join(GOOD);
+    [library(root, "plain"), reports.join("report.md"), reports.join("points.csv")]
+}
+
+fn assert_no_output(root: &Path, command: &str) {
+    for path in outputs(root) {
+        assert!(!path.exists(), "{command} left {}", path.display());
+    }
+    let libraries = root.join("build/lib").join(GOOD);
+    assert!(!libraries.exists(), "{command} left {}", libraries.display());
+    let staged = root.join("build/lib").join(format!(".{GOOD}.partial"));
+    assert!(!staged.exists(), "{command} left {}", staged.display());
+}
+
+#[test]
+fn a_run_whose_workers_fail_leaves_no_output_of_the_run_before() {
+    let root = copy_of_good_run("failed_run");
+    for folder in ["left_out/plain", "sample/plain"] {
+        let path = library(&root, folder);
+        std::fs::create_dir_all(path.parent().unwrap()).unwrap();
+        std::fs::copy(library(&root, "plain"), path).unwrap();
+    }
+    for path in outputs(&root) {
+        assert!(path.is_file(), "the good run wrote no {}", path.display());
+    }
+
+    let output = run_inverter(&root, GOOD, &[("ZAPCORN_LIBNGSPICE", "/nokit/libngspice.so.0")]);
+    let text = stderr(&output);
+    assert!(!output.status.success());
+    assert!(text.contains("cannot load libngspice from /nokit/libngspice.so.0"), "{text}");
+    assert_no_output(&root, "the failed run");
+    assert!(root.join("build/runs").join(GOOD).join("w001").is_dir(), "the failed run's own folder is gone");
+}
+
+#[test]
+fn a_write_whose_records_are_short_leaves_no_output_of_the_write_before() {
+    let root = copy_of_good_run("failed_write");
+    let plain = library(&root, "plain");
+    let from_run = std::fs::read(&plain).unwrap();
+    let write = || zapcorn(&root, &["write", GOOD], &[]);
+
+    let output = write();
+    assert!(output.status.success(), "{}", stderr(&output));
+    assert_eq!(std::fs::read(&plain).unwrap(), from_run, "the write changed the run's library");
+
+    // the last record line of the first worker cut off
+    let records = root.join("build/runs").join(GOOD).join("w001/records.jsonl");
+    let text = std::fs::read_to_string(&records).unwrap();
+    let lines: Vec<&str> = text.lines().collect();
+    std::fs::write(&records, lines[..lines.len() - 1].join("\n") + "\n").unwrap();
+    let output = write();
+    let says = stderr(&output);
+    assert!(!output.status.success());
+    assert!(says.contains(&format!("holds {} records of its {} jobs", lines.len() - 1, lines.len())), "{says}");
+    assert_no_output(&root, "the write with a record cut off");
+
+    std::fs::write(&records, &text).unwrap();
+    let output = write();
+    assert!(output.status.success(), "{}", stderr(&output));
+    assert_eq!(std::fs::read(&plain).unwrap(), from_run);
+
+    // the last worker folder removed
+    let mut folders: Vec<PathBuf> = std::fs::read_dir(root.join("build/runs").join(GOOD)).unwrap().map(|e| e.unwrap().path()).filter(|p| p.is_dir()).collect();
+    folders.sort();
+    std::fs::remove_dir_all(folders.last().unwrap()).unwrap();
+    let output = write();
+    let says = stderr(&output);
+    assert!(!output.status.success());
+    assert!(says.contains("has no record of"), "{says}");
+    assert_no_output(&root, "the write without its last worker folder");
+}
+
+#[test]
+fn a_write_that_misses_a_gate_writes_no_library_and_says_so_first() {
+    let root = copy_of_good_run("missed_gate");
+
+    // every callback energy doubled, so measure_agreement misses
+    let run = root.join("build/runs").join(GOOD);
+    for entry in std::fs::read_dir(&run).unwrap() {
+        let path = entry.unwrap().path().join("records.jsonl");
+        if !path.is_file() {
+            continue;
+        }
+        let mut text = String::new();
+        for line in std::fs::read_to_string(&path).unwrap().lines() {
+            let mut record: Record = serde_json::from_str(line).unwrap();
+            record.edges.iter_mut().for_each(|edge| edge.energy_stream *= 2.0);
+            text.push_str(&serde_json::to_string(&record).unwrap());
+            text.push('\n');
+        }
+        std::fs::write(&path, text).unwrap();
+    }
+
+    let output = zapcorn(&root, &["write", GOOD], &[]);
+    let says = stderr(&output);
+    assert_eq!(output.status.code(), Some(1), "{says}");
+    assert!(says.contains("a gate missed"), "{says}");
+    let libraries = root.join("build/lib").join(GOOD);
+    assert!(!libraries.exists(), "the failed write left {}", libraries.display());
+    let [_, report, points] = outputs(&root);
+    assert!(points.is_file(), "the failed write wrote no points.csv");
+    let text = std::fs::read_to_string(&report).unwrap();
+    let top: Vec<&str> = text.lines().take(3).collect();
+    assert_eq!(top[0], format!("# zapcorn run {GOOD}"));
+    assert!(top[2].starts_with("**This run failed.**"), "{text}");
+    let gates = text.find("## gates").unwrap();
+    let first = text.find("FAIL measure_agreement plain sky130_fd_sc_hd__inv_1").unwrap_or(usize::MAX);
+    assert!(first < gates, "the failures are not listed at the top: {text}");
 }
 
 // signals
