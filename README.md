@@ -34,7 +34,7 @@ The tests are run with:
 | `--jobs N` | number of cores | worker processes |
 | `--name RUN` | `default` | name of the run folder, the libraries and the report |
 
-The options and the pending list are checked before any folder is touched. A worker that fails prints its error with its run folder, and SIGINT or SIGTERM to `zapcorn run` stops every worker by its process id before the run exits. Run folders are kept in both cases.
+The options and the pending list are checked before any folder is touched. After that check, `zapcorn run` and `zapcorn write` remove the whole `build/lib/RUN` and the `report.md` and `points.csv` of `build/reports/RUN`, so a run that fails never leaves the outputs of an earlier run of its name. A run that passes writes its libraries into `build/lib/.RUN.partial` and moves that folder to `build/lib/RUN` after its report. A run that misses a gate writes no library, and its report, which is kept with `points.csv` for diagnosis, begins by saying that the run failed and lists the failures. A worker that fails prints its error with its run folder, and SIGINT or SIGTERM to `zapcorn run` stops every worker by its process id before the run exits. Run folders are kept in both cases.
 
 `zapcorn write RUN` writes the libraries of run RUN again from the records in `build/runs/RUN`, with every gate, and simulates nothing. It fails when a job that it plans has no record, as when the grids or states have changed since the run. It does not check that the records were made by the current sources.
 
@@ -66,7 +66,7 @@ Groups are matched by cell, pin, related_pin and when, and by timing_type when i
 
 | path | contents |
 | --- | --- |
-| `build/lib/RUN/VIEW/tt_025C_1v80/zapcorn_sky130_fd_sc_hd__tt_025C_1v80.lib` | Liberty of run RUN, view VIEW (`plain` or `extracted`) |
+| `build/lib/RUN/VIEW/tt_025C_1v80/zapcorn_sky130_fd_sc_hd__tt_025C_1v80.lib` | Liberty of run RUN, view VIEW (`plain` or `extracted`), written only by a run that passes every gate |
 | `build/lib/RUN/sample/VIEW/tt_025C_1v80/zapcorn_sky130_fd_sc_hd__tt_025C_1v80.lib` | Liberty of the sample alone, written when the run holds every circuit of the sample |
 | `build/lib/RUN/left_out/VIEW/tt_025C_1v80/zapcorn_sky130_fd_sc_hd__tt_025C_1v80.lib` | Liberty of the cells that the pending list leaves out, for study only |
 | `build/reports/RUN/` | the run's report (`report.md`) with gate figures, error histograms, circuit loads and transients, and `points.csv` |
@@ -79,7 +79,7 @@ Groups are matched by cell, pin, related_pin and when, and by timing_type when i
 
 ## Accuracy gates
 
-The bounds of zapcorn's own gates are given in `spec/accuracy.toml`. Any miss fails the run. A cell that misses is left out of the written library only when the committed `signoff/pending` already names it with the key `VIEW:liberty:CELL/tt/present` (VIEW is `plain` or `extracted`), or `VIEW-SCOPE:liberty:CELL/tt/present` for one signoff scope, and its reason names every gate that the cell misses by the gate's name (`kit_power_median 90.0 %`). A gate that the row does not name fails the run, so a new miss behind an old row is not hidden. The left-out cells are written apart, into `build/lib/RUN/left_out/`, where their tables can still be studied. That library is never signed off. The characteriser reads the pending list and never edits it. The gates judge each library as written and read back, so an energy written in the wrong unit or a when string that names the wrong state fails them.
+The bounds of zapcorn's own gates are given in `spec/accuracy.toml`. Any miss fails the run. A cell that misses is left out of the written library only when the committed `signoff/pending` already names it with the key `VIEW:liberty:CELL/tt/present` (VIEW is `plain` or `extracted`), or `VIEW-SCOPE:liberty:CELL/tt/present` for one signoff scope, and its reason names every gate that the cell misses by the gate's name (`kit_power_median 90.0 %`). A gate that the row does not name fails the run, so a new miss behind an old row is not hidden. The left-out cells are written apart by a run that passes, into `build/lib/RUN/left_out/`, where their tables can still be studied. That library is never signed off. The characteriser reads the pending list and never edits it. The gates judge each library as written and read back, so an energy written in the wrong unit or a when string that names the wrong state fails them.
 
 ## Sign-off
 
