@@ -1565,10 +1565,18 @@ pub fn read_sweep(log: &str, watched: bool) -> Result<SweepResult> {
 
 // points.csv
 
+/// One row of points.csv as the capacitance items read it.
 #[derive(Clone, Debug, PartialEq)]
 pub struct ChargeRow {
+    pub line: u64,
+    pub view: String,
+    pub cell: String,
+    pub input: String,
+    pub output: String,
+    pub side: String,
     pub slew_ns: f64,
     pub load_pf: f64,
+    pub input_edge: Edge,
     pub input_charge_pc: f64,
 }
 
@@ -1576,20 +1584,11 @@ fn same_value(a: f64, b: f64) -> bool {
     (a - b).abs() <= 1e-6 * a.abs().max(b.abs())
 }
 
-/// The one row of points.csv at a point, timed output and input edge; every column of the current format
-/// must be present.
-pub fn find_charge(
-    text: &str,
-    view: &str,
-    cell: &str,
-    input: &str,
-    output: &str,
-    side: &str,
-    slew: f64,
-    load: f64,
-    edge: Edge,
-) -> Result<ChargeRow> {
-    let mut reader = csv::Reader::from_reader(text.as_bytes());
+/// Every row of points.csv, which must hold every column of the current format. A row fails with its
+/// line when its field count differs from the header's or a field read here is garbled.
+pub fn read_points(text: &str) -> Result<Vec<ChargeRow>> {
+    // the field count is checked here, so that the message names the line and both counts
+    let mut reader = csv::ReaderBuilder::new().flexible(true).from_reader(text.as_bytes());
     let header = reader.headers().context("points.csv has no header")?.clone();
     let missing: Vec<&str> = crate::execute::POINTS_HEADER
         .iter()
@@ -1600,49 +1599,87 @@ pub fn find_charge(
         bail!("points.csv has no column {}", missing.join(", "));
     }
     let column = |name: &str| header.iter().position(|c| c == name).unwrap();
-    let number = |record: &csv::StringRecord, name: &str, line: usize| -> Result<f64> {
-        let text = record.get(column(name)).unwrap_or("");
-        let value: f64 = text
-            .trim()
-            .parse()
-            .map_err(|_| anyhow!("points.csv line {line}: {name} = {text:?} is not a number"))?;
-        if !value.is_finite() {
-            bail!("points.csv line {line}: {name} = {text} is not finite");
+
+    let mut rows = Vec::new();
+    for record in reader.records() {
+        let record = record.context("points.csv")?;
+        // the csv crate counts the header as line 1, and a quoted field may span lines
+        let line = record.position().map_or(0, |position| position.line());
+        if record.len() != header.len() {
+            bail!("points.csv line {line}: {} fields where the header has {}", record.len(), header.len());
         }
-        Ok(value)
-    };
-    let mut found = Vec::new();
-    for (index, record) in reader.records().enumerate() {
-        let line = index + 2;
-        let record = record.with_context(|| format!("points.csv line {line}"))?;
-        let text = |name: &str| record.get(column(name)).unwrap_or("");
-        if text("view") != view
-            || text("cell") != cell
-            || text("input") != input
-            || text("output") != output
-            || text("side") != side
-            || text("input_edge") != edge.name()
-        {
-            continue;
-        }
-        let (row_slew, row_load) = (number(&record, "slew_ns", line)?, number(&record, "load_pf", line)?);
-        if same_value(row_slew, slew) && same_value(row_load, load) {
-            found.push(ChargeRow {
-                slew_ns: row_slew,
-                load_pf: row_load,
-                input_charge_pc: number(&record, "input_charge_pc", line)?,
-            });
-        }
+        let text = |name: &str| record.get(column(name)).unwrap();
+        let word = |name: &str| -> Result<String> {
+            if text(name).trim().is_empty() {
+                bail!("points.csv line {line}: {name} is empty");
+            }
+            Ok(text(name).to_string())
+        };
+        let number = |name: &str| -> Result<f64> {
+            let value: f64 = text(name)
+                .trim()
+                .parse()
+                .map_err(|_| anyhow!("points.csv line {line}: {name} = {:?} is not a number", text(name)))?;
+            if !value.is_finite() {
+                bail!("points.csv line {line}: {name} = {} is not finite", text(name));
+            }
+            Ok(value)
+        };
+        let view = word("view")?;
+        parse_view(&view).map_err(|error| anyhow!("points.csv line {line}: {error}"))?;
+        let input_edge = Edge::parse(text("input_edge")).map_err(|error| anyhow!("points.csv line {line}: {error}"))?;
+        rows.push(ChargeRow {
+            line,
+            view,
+            cell: word("cell")?,
+            input: word("input")?,
+            output: text("output").to_string(),
+            side: text("side").to_string(),
+            slew_ns: number("slew_ns")?,
+            load_pf: number("load_pf")?,
+            input_edge,
+            input_charge_pc: number("input_charge_pc")?,
+        });
     }
-    match found.len() {
-        1 => Ok(found.remove(0)),
-        0 => bail!(
+    Ok(rows)
+}
+
+/// The one row at a point, timed output and input edge.
+pub fn find_charge<'a>(
+    rows: &'a [ChargeRow],
+    view: &str,
+    cell: &str,
+    input: &str,
+    output: &str,
+    side: &str,
+    slew: f64,
+    load: f64,
+    edge: Edge,
+) -> Result<&'a ChargeRow> {
+    let found: Vec<&ChargeRow> = rows
+        .iter()
+        .filter(|row| {
+            row.view == view
+                && row.cell == cell
+                && row.input == input
+                && row.output == output
+                && row.side == side
+                && row.input_edge == edge
+                && same_value(row.slew_ns, slew)
+                && same_value(row.load_pf, load)
+        })
+        .collect();
+    match found[..] {
+        [row] => Ok(row),
+        [] => bail!(
             "points.csv has no row {view} {cell} {input} to {output} [{side}] {} at {slew} ns, {load} pF",
             edge.name()
         ),
-        count => bail!(
-            "points.csv has {count} rows {view} {cell} {input} to {output} [{side}] {} at {slew} ns, {load} pF",
-            edge.name()
+        _ => bail!(
+            "points.csv has {} rows {view} {cell} {input} to {output} [{side}] {} at {slew} ns, {load} pF (lines {})",
+            found.len(),
+            edge.name(),
+            found.iter().map(|row| row.line.to_string()).collect::<Vec<_>>().join(", ")
         ),
     }
 }
@@ -1958,8 +1995,24 @@ pub(crate) fn write_text(path: &Path, text: &str) -> Result<()> {
     std::fs::write(path, text).with_context(|| format!("cannot write {}", path.display()))
 }
 
-/// Runs the check and writes the report; true when every item agrees.
+pub const REPORT: &str = "build/reports/independent/report.md";
+pub const FAILED_REPORT: &str = "build/reports/independent/report.failed.md";
+pub const DECKS: &str = "build/independent";
+
+/// Removes the decks and reports of an earlier run, so that a run that fails leaves none of them behind.
+pub fn clear_outputs(output: &Path) -> Result<()> {
+    for folder in [output.join(DECKS), output.join(REPORT).parent().unwrap().to_path_buf()] {
+        if folder.exists() {
+            std::fs::remove_dir_all(&folder).with_context(|| format!("cannot clear {}", folder.display()))?;
+        }
+    }
+    Ok(())
+}
+
+/// Runs the check and writes the report; true when every item agrees. Only such a run writes
+/// report.md, and one with a miss or a failed deck writes report.failed.md.
 pub fn main(options: &Options) -> Result<bool> {
+    clear_outputs(&options.output)?;
     if options.workers == 0 {
         bail!("--jobs 0 runs nothing; give at least 1");
     }
@@ -1971,6 +2024,10 @@ pub fn main(options: &Options) -> Result<bool> {
     if !models.is_file() {
         bail!("the model library {} is missing", models.display());
     }
+
+    // run records, whole, before any deck
+    let points_path = options.root.join("build/reports").join(&options.run).join("points.csv");
+    let charges = read_points(&read_text(&points_path)?).with_context(|| format!("records {}", points_path.display()))?;
 
     // written libraries
     let mut views = Views::new();
@@ -1987,10 +2044,7 @@ pub fn main(options: &Options) -> Result<bool> {
         }
     }
 
-    let folder = options.output.join("build/independent");
-    if folder.exists() {
-        std::fs::remove_dir_all(&folder).with_context(|| format!("cannot clear {}", folder.display()))?;
-    }
+    let folder = options.output.join(DECKS);
     std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
     write_text(
         &folder.join(".spiceinit"),
@@ -2148,10 +2202,8 @@ pub fn main(options: &Options) -> Result<bool> {
     for (index, point) in cases.points.iter().enumerate() {
         items.extend(point_items(point, index, &preparation, &edges, &views, &accuracy));
     }
-    let points_path = options.root.join("build/reports").join(&options.run).join("points.csv");
-    let points_text = read_text(&points_path).map_err(|error| format!("{error:#}"));
     for (index, point) in cases.capacitance.iter().enumerate() {
-        items.extend(capacitance_items(point, index, &sweep_preparation, &sweeps, &views, &points_text));
+        items.extend(capacitance_items(point, index, &sweep_preparation, &sweeps, &views, &charges));
     }
 
     let cpu = crate::jobs::children_cpu_seconds() - cpu_before;
@@ -2166,10 +2218,16 @@ pub fn main(options: &Options) -> Result<bool> {
         cpu_seconds: cpu,
         wall_seconds: began.elapsed().as_secs_f64(),
     };
-    let report = report(&summary, &accuracy, &items, &cases, &edges, &sweeps);
-    let report_folder = options.output.join("build/reports/independent");
-    std::fs::create_dir_all(&report_folder).with_context(|| format!("cannot create {}", report_folder.display()))?;
-    write_text(&report_folder.join("report.md"), &report)?;
+    let agreed = items.iter().filter(|item| item.agrees()).count();
+    let passed = agreed == items.len() && failed_decks == 0 && !items.is_empty();
+
+    // report, moved into place whole
+    let report_path = options.output.join(if passed { REPORT } else { FAILED_REPORT });
+    let report_folder = report_path.parent().unwrap();
+    std::fs::create_dir_all(report_folder).with_context(|| format!("cannot create {}", report_folder.display()))?;
+    let partial = report_path.with_extension("part");
+    write_text(&partial, &report(&summary, &accuracy, &items, &cases, &edges, &sweeps))?;
+    std::fs::rename(&partial, &report_path).with_context(|| format!("cannot move {} into place", partial.display()))?;
 
     for item in &items {
         println!("{}", item_line(item));
@@ -2178,10 +2236,9 @@ pub fn main(options: &Options) -> Result<bool> {
         "decks: {} transient, {} admittance, {} failed; cpu {:.1} s, wall {:.1} s",
         summary.transient, summary.sweeps, summary.failed_decks, summary.cpu_seconds, summary.wall_seconds
     );
-    println!("report: {}", report_folder.join("report.md").display());
-    let agreed = items.iter().filter(|item| item.agrees()).count();
+    println!("report: {}", report_path.display());
     println!("independent: {agreed} items agreed, {} missed", items.len() - agreed);
-    Ok(agreed == items.len() && failed_decks == 0 && !items.is_empty())
+    Ok(passed)
 }
 
 fn point_items(
@@ -2399,7 +2456,7 @@ fn capacitance_items(
     preparation: &BTreeMap<usize, String>,
     sweeps: &[SweepRun],
     views: &Views,
-    points_text: &std::result::Result<String, String>,
+    charges: &[ChargeRow],
 ) -> Vec<Item> {
     if point.kind == CapacitanceKind::DriverOff {
         return driver_off_items(point, index, preparation, sweeps, views);
@@ -2453,10 +2510,6 @@ fn capacitance_items(
     };
     let cell = find_cell(&view.library, &point.cell).unwrap();
     let side = side_text(cell, &point.states[0]);
-    let text = match points_text {
-        Ok(text) => text,
-        Err(error) => return fail_all(error.clone()),
-    };
     let Some((slew, load)) = sweep.grid else {
         return fail_all("the point has no grid for its points.csv row".to_string());
     };
@@ -2466,7 +2519,7 @@ fn capacitance_items(
         .into_iter()
         .map(|(edge, name)| {
             let name = format!("{name} at {slew} ns, {load} pF");
-            match find_charge(text, &point.view, &point.cell, &point.pin, timed, &side, slew, load, edge) {
+            match find_charge(charges, &point.view, &point.cell, &point.pin, timed, &side, slew, load, edge) {
                 Ok(row) => Item::compared(
                     name,
                     "fF",
@@ -3440,93 +3493,62 @@ plain,sky130_fd_sc_hd__nor4b_4,A,Y,\"B=1,C=0,D_N=1\",1.500000e0,5.000000e-4,fall
 plain,sky130_fd_sc_hd__nor4b_4,A,Y,\"B=1,C=0,D_N=1\",6.507430e-1,5.000000e-4,fall,1,1,0,0,-1.2e-2,0,3,
 ";
 
+    fn nor4b_charge<'a>(rows: &'a [ChargeRow], side: &str, slew: f64, edge: Edge) -> Result<&'a ChargeRow> {
+        find_charge(rows, "plain", "sky130_fd_sc_hd__nor4b_4", "A", "Y", side, slew, 0.0005, edge)
+    }
+
     #[test]
     fn ramp_charge_rows_are_found() {
-        let row = find_charge(
-            POINTS,
-            "plain",
-            "sky130_fd_sc_hd__nor4b_4",
-            "A",
-            "Y",
-            "B=1,C=0,D_N=1",
-            1.5,
-            0.0005,
-            Edge::Fall,
-        )
-        .unwrap();
+        let rows = read_points(POINTS).unwrap();
+        assert_eq!(rows.iter().map(|row| row.line).collect::<Vec<_>>(), [2, 3, 4]);
+        let row = nor4b_charge(&rows, "B=1,C=0,D_N=1", 1.5, Edge::Fall).unwrap();
         close(ramp_capacitance_ff(row.input_charge_pc, Edge::Fall), 7.2399, 1e-4);
-        let row = find_charge(
-            POINTS,
-            "plain",
-            "sky130_fd_sc_hd__nor4b_4",
-            "A",
-            "Y",
-            "B=1,C=0,D_N=1",
-            1.5,
-            0.0005,
-            Edge::Rise,
-        )
-        .unwrap();
+        let row = nor4b_charge(&rows, "B=1,C=0,D_N=1", 1.5, Edge::Rise).unwrap();
         close(ramp_capacitance_ff(row.input_charge_pc, Edge::Rise), 7.2399, 1e-4);
     }
 
     #[test]
     fn missing_rows_and_columns_fail() {
-        let error = find_charge(
-            POINTS,
-            "plain",
-            "sky130_fd_sc_hd__nor4b_4",
-            "A",
-            "Y",
-            "B=0,C=0,D_N=1",
-            1.5,
-            0.0005,
-            Edge::Fall,
-        )
-        .unwrap_err();
+        let rows = read_points(POINTS).unwrap();
+        let error = nor4b_charge(&rows, "B=0,C=0,D_N=1", 1.5, Edge::Fall).unwrap_err();
         assert!(error.to_string().contains("no row"), "{error}");
         let old = POINTS.replace(",tail_pc,window_ns", "").replace(",0,3,\n", ",\n");
-        let error = find_charge(
-            &old,
-            "plain",
-            "sky130_fd_sc_hd__nor4b_4",
-            "A",
-            "Y",
-            "B=1,C=0,D_N=1",
-            1.5,
-            0.0005,
-            Edge::Fall,
-        )
-        .unwrap_err();
+        let error = read_points(&old).unwrap_err();
         assert!(error.to_string().contains("no column tail_pc, window_ns"), "{error}");
-        let garbled = POINTS.replace("-1.303190e-2", "x");
-        let error = find_charge(
-            &garbled,
-            "plain",
-            "sky130_fd_sc_hd__nor4b_4",
-            "A",
-            "Y",
-            "B=1,C=0,D_N=1",
-            1.5,
-            0.0005,
-            Edge::Fall,
-        )
-        .unwrap_err();
-        assert!(error.to_string().contains("is not a number"), "{error}");
-        let doubled = format!("{POINTS}{}", POINTS.lines().nth(1).unwrap());
-        let error = find_charge(
-            &doubled,
-            "plain",
-            "sky130_fd_sc_hd__nor4b_4",
-            "A",
-            "Y",
-            "B=1,C=0,D_N=1",
-            1.5,
-            0.0005,
-            Edge::Rise,
-        )
-        .unwrap_err();
+        let doubled = read_points(&format!("{POINTS}{}", POINTS.lines().nth(1).unwrap())).unwrap();
+        let error = nor4b_charge(&doubled, "B=1,C=0,D_N=1", 1.5, Edge::Rise).unwrap_err();
         assert!(error.to_string().contains("2 rows"), "{error}");
+        assert!(error.to_string().contains("(lines 2, 5)"), "{error}");
+    }
+
+    /// POINTS with its last row, which no lookup here reads, garbled by the replacement.
+    fn last_row_garbled(from: &str, to: &str) -> String {
+        let (head, last) = POINTS.trim_end().rsplit_once('\n').unwrap();
+        assert!(last.contains(from), "{from}");
+        format!("{head}\n{}\n", last.replacen(from, to, 1))
+    }
+
+    #[test]
+    fn a_garbled_row_fails_with_its_line_wherever_it_is() {
+        for (from, to, expected) in [
+            ("6.507430e-1", "0.65x", "points.csv line 4: slew_ns = \"0.65x\" is not a number"),
+            ("6.507430e-1", "", "points.csv line 4: slew_ns = \"\" is not a number"),
+            ("5.000000e-4", "inf", "points.csv line 4: load_pf = inf is not finite"),
+            ("-1.2e-2", "NaN", "points.csv line 4: input_charge_pc = NaN is not finite"),
+            (",fall,", ",falls,", "points.csv line 4: edge \"falls\" is neither rise nor fall"),
+            ("plain,", "plane,", "points.csv line 4: view \"plane\" is neither plain nor extracted"),
+            ("sky130_fd_sc_hd__nor4b_4", "", "points.csv line 4: cell is empty"),
+            (",0,3,", ",0,", "points.csv line 4: 15 fields where the header has 16"),
+            (",0,3,", ",0,3,,", "points.csv line 4: 17 fields where the header has 16"),
+        ] {
+            let error = format!("{:#}", read_points(&last_row_garbled(from, to)).unwrap_err());
+            assert_eq!(error, expected);
+        }
+
+        // a quoted field over two lines moves every later row down a line
+        let spread = POINTS.replacen("\"B=1,C=0,D_N=1\"", "\"B=1,\nC=0,D_N=1\"", 1).replace("6.507430e-1", "x");
+        let error = format!("{:#}", read_points(&spread).unwrap_err());
+        assert!(error.starts_with("points.csv line 5: slew_ns"), "{error}");
     }
 
     #[test]
@@ -3699,24 +3721,14 @@ plain,sky130_fd_sc_hd__fa_1,A,,\"B=0,CIN=1\",1.500000e0,5.000000e-4,rise,1,1,0,0
 
     #[test]
     fn the_rows_of_two_timed_outputs_are_told_apart() {
+        let rows = read_points(ADDER_POINTS).unwrap();
         let charge = |output: &str| {
-            find_charge(ADDER_POINTS, "plain", "sky130_fd_sc_hd__fa_1", "A", output, "B=0,CIN=1", 1.5, 0.0005, Edge::Rise)
+            find_charge(&rows, "plain", "sky130_fd_sc_hd__fa_1", "A", output, "B=0,CIN=1", 1.5, 0.0005, Edge::Rise)
         };
         close(charge("SUM").unwrap().input_charge_pc, 1.1e-2, 1e-12);
         close(charge("COUT").unwrap().input_charge_pc, 1.0e-2, 1e-12);
         assert!(charge("X").unwrap_err().to_string().contains("no row plain sky130_fd_sc_hd__fa_1 A to X"));
-        let error = find_charge(
-            &ADDER_POINTS.replace(",output,", ","),
-            "plain",
-            "sky130_fd_sc_hd__fa_1",
-            "A",
-            "SUM",
-            "B=0,CIN=1",
-            1.5,
-            0.0005,
-            Edge::Rise,
-        )
-        .unwrap_err();
+        let error = read_points(&ADDER_POINTS.replace(",output,", ",")).unwrap_err();
         assert!(error.to_string().contains("no column output"), "{error}");
     }
 
