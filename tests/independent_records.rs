@@ -110,6 +110,7 @@ fn a_good_record_file_passes() {
 fn a_garbled_row_that_no_case_reads_fails_with_its_line() {
     let folder = project("garbled");
     let last = OTHER_ROWS.lines().nth(1).unwrap();
+    let mut wrong = Vec::new();
     for (garbled, expected) in [
         (last.replace("-1.303190e-2", "-1.30x190e-2"), "points.csv line 5: input_charge_pc = \"-1.30x190e-2\" is not a number"),
         (last.replace(",0,3,", ",0,"), "points.csv line 5: 15 fields where the header has 16"),
@@ -121,10 +122,14 @@ fn a_garbled_row_that_no_case_reads_fails_with_its_line() {
         write_points(&folder, &format!("{CASE_ROWS}{first}\n{garbled}\n"));
         let output = independent(&folder);
         let text = said(&output);
-        assert!(!output.status.success(), "{garbled}: {text}");
-        assert!(text.contains(expected), "{expected}: {text}");
-        assert!(decks(&folder).iter().all(|name| !name.ends_with(".sp")), "{garbled}: {:?}", decks(&folder));
+        let written: Vec<String> = decks(&folder).into_iter().filter(|name| name.ends_with(".sp")).collect();
+        if output.status.success() || !text.contains(expected) || !written.is_empty() {
+            let lines: Vec<&str> =
+                text.lines().filter(|line| line.contains("points.csv") || line.starts_with("independent:")).collect();
+            wrong.push(format!("wanted {expected}\n  got {}, decks {written:?}, {}", output.status, lines.join(" / ")));
+        }
     }
+    assert!(wrong.is_empty(), "{}", wrong.join("\n\n"));
     std::fs::remove_dir_all(&folder).unwrap();
 }
 
@@ -133,6 +138,7 @@ fn a_failed_run_leaves_no_report_of_the_run_before() {
     let folder = project("stale");
     let good = format!("{CASE_ROWS}{OTHER_ROWS}");
     let passes = || {
+        std::fs::write(folder.join("cases.toml"), CASES).unwrap();
         write_points(&folder, &good);
         let output = independent(&folder);
         assert!(output.status.success(), "{}", said(&output));
@@ -141,13 +147,13 @@ fn a_failed_run_leaves_no_report_of_the_run_before() {
         assert!(decks(&folder).iter().any(|name| name.ends_with(".sp")));
     };
 
-    // records garbled on a row that no case reads
+    // a case file that cannot be read
     passes();
-    write_points(&folder, &good.replace("-1.303190e-2", "x"));
+    std::fs::write(folder.join("cases.toml"), CASES.replace("kind = \"switching\"", "kind = \"both\"")).unwrap();
     let output = independent(&folder);
     assert!(!output.status.success(), "{}", said(&output));
+    assert!(said(&output).contains("case file cases.toml"), "{}", said(&output));
     assert!(!report(&folder).exists());
-    assert!(!failed_report(&folder).exists());
     assert_eq!(decks(&folder), Vec::<String>::new());
 
     // a charge twice the admittance misses, and only a report named as failed is written
@@ -162,11 +168,10 @@ fn a_failed_run_leaves_no_report_of_the_run_before() {
     assert!(failed.contains("input rise, switching state at 1.5 ns, 0.0005 pF | 16.130 |"), "{failed}");
     assert!(failed.contains("| misses |"), "{failed}");
 
-    // a case file that cannot be read takes the failed report and its decks away too
-    std::fs::write(folder.join("cases.toml"), CASES.replace("kind = \"switching\"", "kind = \"both\"")).unwrap();
+    // records garbled on a row that no case reads take the failed report and its decks away too
+    write_points(&folder, &good.replace("-1.303190e-2", "x"));
     let output = independent(&folder);
     assert!(!output.status.success(), "{}", said(&output));
-    assert!(said(&output).contains("case file cases.toml"), "{}", said(&output));
     assert!(!report(&folder).exists());
     assert!(!failed_report(&folder).exists());
     assert_eq!(decks(&folder), Vec::<String>::new());
