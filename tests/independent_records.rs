@@ -4,7 +4,8 @@ use std::process::{Command, Output};
 const RUN: &str = "records";
 const HEADER: &str = "view,cell,input,output,side,slew_ns,load_pf,input_edge,energy_measure_pj,energy_stream_pj,bias_pj,ground_charge_pc,input_charge_pc,tail_pc,window_ns,outputs";
 
-// the case reads lines 2 and 3, and lines 4 and 5 belong to a state that no case names
+// the case reads lines 2 and 3, and lines 4 and 5 belong to a state that no case names. The charges
+// of the case are the 8.065 and 8.091 fF of doc/results/independent.md times VDD.
 const CASE_ROWS: &str = "plain,sky130_fd_sc_hd__nor4b_4,A,Y,\"B=0,C=0,D_N=1\",1.500000e0,5.000000e-4,rise,1,1,0,0,1.451700e-2,0,3,
 plain,sky130_fd_sc_hd__nor4b_4,A,Y,\"B=0,C=0,D_N=1\",1.500000e0,5.000000e-4,fall,1,1,0,0,-1.456380e-2,0,3,
 ";
