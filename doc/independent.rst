@@ -131,7 +131,7 @@ Admittance sweep
 
 The quasi-static input capacitance is measured with the input's DC bias stepped from 0 to VDD in 361 steps of 5 mV. The steps were 50 mV until the extracted fa_1, whose CIN capacitance peaks at 12.6 fF near mid-bias in a state where SUM and COUT switch: in the decks of run fa1trial2, 37 steps gave a mean of 5.094 fF there and 361 steps 4.777 fF, against 4.789 and 4.704 fF written from the ramp charge. At each bias an ``ac`` at 100 kHz gives C(v) = −imag(I(source)) / (2π f), and the mean of C over the bias by the trapezoid rule is the deck figure. Every output carries the smallest load index of its own tables for the pin. An ``op`` at both ends of the bias checks that the state is held (the output keeps its level) or switching, as the case file says. On the plain nor4b_4, A gives 8.119 fF with B = C = 0 and D_N = 1 (switching) and 7.275 fF with B = 1 (held) in the check of doc/results/independent.md, so the 5 % bound separates the two states and catches a factor of 2.
 
-points.csv must hold every column of the current record: view, cell, input, output, side, slew_ns, load_pf, input_edge, energy_measure_pj, energy_stream_pj, bias_pj, ground_charge_pc, input_charge_pc, tail_pc, window_ns and outputs. The row is the one whose timed output (``output``) is the output of the case, because fa_1 has a row for each of SUM and COUT at the same input, side state, slew and load. A missing column or a missing row fails the item.
+points.csv must hold every column of the current record: view, cell, input, output, side, slew_ns, load_pf, input_edge, energy_measure_pj, energy_stream_pj, bias_pj, ground_charge_pc, input_charge_pc, tail_pc, window_ns and outputs. The row is the one whose timed output (``output``) is the output of the case, because fa_1 has a row for each of SUM and COUT at the same input, side state, slew and load. The file is read whole before any deck runs. Every row must have the header's field count, a view of plain or extracted, a cell and an input, an input_edge of rise or fall, and finite numbers in slew_ns, load_pf and input_charge_pc. A file that is missing, lacks a column or has a garbled row anywhere fails the command with the line of the row (the header is line 1), and a row missing for a case fails the item.
 
 Case file
 ---------
@@ -214,4 +214,4 @@ Command
      - current folder
      - folder whose ``build/`` holds the libraries, the extracted netlists and the records of the run
 
-The decks go to ``build/independent/`` and the report to ``build/reports/independent/report.md``, both under the current folder. Every item is printed with its written figure, its deck figure and its allowance, and every miss names its cause. The last line of the output gives the number of items that agreed and that missed. The command exits with status 1 on any miss or failed deck.
+The decks go to ``build/independent/`` and the report to ``build/reports/independent/``, both under the current folder. Both folders are removed when the command starts. A run in which every item agrees writes ``report.md``, and a run with a miss or a failed deck writes ``report.failed.md`` instead, so no later step can take it for a passing report. A run that fails before its items are compared writes no report. Every item is printed with its written figure, its deck figure and its allowance, and every miss names its cause. The last line of the output gives the number of items that agreed and that missed. The command exits with status 1 on any miss or failed deck.
