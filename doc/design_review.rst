@@ -16,12 +16,12 @@ The plan of zapcorn was examined by three readers for faults in ordinary operati
      - high
      - With TE_B high and only a capacitor on Z, ebufn_2 leaves Z near 0.45 V or 1.35 V, so neither an enable nor a disable edge crosses 50 %. The A toggles with the driver off never bring Z near a rail, so their energy window never closes. Four of the five pairs and the TE_B energies came out void.
      - Z is driven to the opposite rail by a stimulus sequence before an enable edge. A disable arc uses a resistive pull and a fixed voltage departure. The signoff arcs check starts an enable edge from the other rail and does not simulate a disable arc. The energy window of an undriven Z ends on supply current alone, and no half of C·VDD² is subtracted for it.
-     - the three-state jobs of ``src/worker.rs`` (doc/method.rst, Three-state outputs); run ``release`` voided no ebufn_2 point (doc/results/release.md); ``three_state_tests::an_enable_point_leaves_out_the_pins_own_energy_of_the_same_edge``, ``undriven_rows_are_present_but_not_judged``
+     - the three-state jobs of ``src/sim/worker.rs`` (doc/method.rst, Three-state outputs); run ``release`` voided no ebufn_2 point (doc/results/release.md); ``three_state_tests::an_enable_point_leaves_out_the_pins_own_energy_of_the_same_edge``, ``undriven_rows_are_present_but_not_judged``
    * - D2
      - high
      - Rendering one deck per job loads the model library for every job, at about 8.5 s and 37 MB a load. About 9,000 jobs would cost some 76,500 CPU-seconds.
      - A worker loads one circuit per model set, view and cell and runs its jobs by ``alter``, ``option temp`` and a new transient. Each transient's plot is destroyed, and loads are counted per group.
-     - the worker design (``src/worker.rs``, ``src/run.rs``); run ``default`` of doc/results/tt_first_cells.md made 9,899 transients with 45 circuit loads
+     - the worker design (``src/sim/worker.rs``, ``src/run.rs``); run ``default`` of doc/results/tt_first_cells.md made 9,899 transients with 45 circuit loads
    * - D3
      - medium
      - An fa_1 edge that switches SUM and COUT together had its whole energy written into both output groups, so OpenSTA counts that event twice.

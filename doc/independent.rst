@@ -4,7 +4,7 @@ Independent decks
 Design
 ------
 
-``zapcorn independent`` simulates a small fixed set of points with plain ngspice decks and compares the results with the written Liberty. The decks, their measure lines, the energy window and the integration are written in ``src/independent.rs``, which shares no code with the characteriser's testbench (``templates/cell.sp``, ``src/decks.rs``) or its measurements (``src/measure.rs``, ``src/worker.rs``, ``src/run.rs``). The decks are run by the ngspice program as ``ngspice -b DECK.sp``, several at once, and not through libngspice. The libraries of run RUN (``build/lib/RUN/VIEW/tt_025C_1v80/zapcorn_sky130_fd_sc_hd__tt_025C_1v80.lib``) are read with the project's Liberty reader, and each table is looked up by bilinear interpolation as OpenSTA does. The bounds come from ``spec/accuracy.toml``.
+``zapcorn independent`` simulates a small fixed set of points with plain ngspice decks and compares the results with the written Liberty. The decks, their measure lines, the energy window and the integration are written in ``src/check/independent.rs``, which shares no code with the characteriser's testbench (``templates/cell.sp``, ``src/sim/decks.rs``) or its measurements (``src/sim/measure.rs``, ``src/sim/worker.rs``, ``src/run.rs``). The decks are run by the ngspice program as ``ngspice -b DECK.sp``, several at once, and not through libngspice. The libraries of run RUN (``build/lib/RUN/VIEW/tt_025C_1v80/zapcorn_sky130_fd_sc_hd__tt_025C_1v80.lib``) are read with the project's Liberty reader, and each table is looked up by bilinear interpolation as OpenSTA does. The bounds come from ``spec/accuracy.toml``.
 
 The characteriser's two energy measures share the window, the static current and the state before the edge, so its own gates cannot find a fault in those definitions. The decks described here define all three again.
 

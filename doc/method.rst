@@ -499,7 +499,7 @@ The release inputs are the files and texts that the simulations and the Liberty 
    * - ``spec``, ``cells``
      - ``spec/accuracy.toml`` and ``cells.toml``
    * - ``source``
-     - ``templates/cell.sp`` and the Rust sources arcs, build, compare, decks, evaluate, execute, gates, kit, liberty, logic, measure, model, ngspice, plan, refine, run, tables and worker under ``src/``, each without its unit-test module
+     - ``templates/cell.sp`` and the Rust sources of the kit reader (``kit/mod.rs``, model, tables, logic), the simulation (ngspice, decks, measure, worker), the characterisation (options, accuracy, arcs, plan, execute, refine, build), the Liberty writer (``liberty.rs``), the gates (gates, compare, evaluate) and ``run.rs``, under ``src/``, each without its unit-test module
    * - ``version``
      - the version lines of libngspice (``version -f``) and of signoff (``signoff --version``)
 
@@ -576,6 +576,30 @@ The report tells which kit devices read which file of a section. A device reads 
 A file that no bench lane reads is covered by the text part alone, and the report says so for that file. For the second sigma reading the sigma parameter of each _mm and mc section (``mismatch_factor`` or ``process_mc_factor``) is ``{1/3}`` in its own ``.param`` line of ``K<section>_reading2.spice``, with a comment that says so. Its flattened text must differ from the single .lib form in that parameter alone.
 
 ``zapcorn corners --sections Kss`` proves one corner. The command prints a line for each corner and its CPU time, names every failed item and ends with ``failed corners:`` and the failed parts of each, as ``Kss (text, bench)``. ``--report FILE`` writes the wiring report (``doc/results/corners.md``).
+
+Source layout
+-------------
+
+The sources under ``src/`` are grouped by the step of the flow that they serve. A module imports only modules of its own folder or of the folders above it in the table, and no two modules import each other.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - folder
+     - modules
+   * - ``kit/``
+     - the kit's paths, netlists and shipped Liberty (``mod.rs``), the Liberty data model and its units, table checks and lookup, cell logic, and the model library's corners
+   * - ``sim/``
+     - the libngspice session, worker processes and their control, deck rendering, measurement and the worker that runs one circuit's jobs
+   * - ``characterise/``
+     - run options and cell lists, the accuracy bounds, arcs and states, planning, execution, refinement and table building
+   * - ``liberty.rs``
+     - the Liberty writer
+   * - ``check/``
+     - the gates, library comparison, gate evaluation, independent decks, corner proof, OpenSTA checks of fa_1 events and of ebufn_2's Z load, and the release record
+   * - ``run.rs``
+     - ``zapcorn run`` and ``zapcorn write``, which call every step in turn
 
 Not built yet
 -------------

@@ -1,6 +1,6 @@
-use crate::decks::Circuit;
-use crate::plan::{Counters, Session};
-use crate::run::Options;
+use crate::characterise::options::Options;
+use crate::characterise::plan::{Counters, Session};
+use crate::sim::decks::Circuit;
 use std::collections::HashMap;
 use std::path::{Path, PathBuf};
 
@@ -16,7 +16,7 @@ pub(crate) fn session(name: &str, run_dir: &Path, replay: bool) -> Session {
             name: name.into(),
             replay,
         },
-        header: crate::model::Header::default(),
+        header: crate::kit::model::Header::default(),
         vdd: 1.8,
         records: HashMap::new(),
         counters: Counters::default(),
@@ -43,8 +43,8 @@ pub(crate) fn circuit(view: &str, cell: &str) -> Circuit {
 }
 
 /// The measurement thresholds of the kit's header: 50 % delay, 20 % and 80 % slew, derate 1.0.
-pub(crate) fn kit_thresholds() -> crate::model::Thresholds {
-    crate::model::Thresholds {
+pub(crate) fn kit_thresholds() -> crate::kit::model::Thresholds {
+    crate::kit::model::Thresholds {
         input_rise_pct: 50.0,
         input_fall_pct: 50.0,
         output_rise_pct: 50.0,

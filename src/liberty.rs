@@ -6,10 +6,10 @@ use std::sync::atomic::{AtomicUsize, Ordering};
 
 use anyhow::{anyhow, bail, Context, Result};
 
-use crate::model::{
+use crate::kit::model::{
     Cell, Header, Library, OperatingConditions, PgPin, Pin, Power, Table, TableTemplate, Timing, SCALAR,
 };
-use crate::tables;
+use crate::kit::tables;
 
 const WAVEFORM_TEMPLATE: &str = "driver_waveform_template";
 const WAVEFORM_NAME: &str = "ramp";
@@ -170,7 +170,7 @@ impl Default for Writer {
 /// Liberty gives internal power no unit of its own: its tables hold capacitive_load_unit times
 /// voltage_unit squared. The model holds pJ, so each energy is divided by that unit in pJ.
 fn energy_unit_pj(header: &Header) -> Result<f64> {
-    let units = crate::model::units(header).context("energy unit of the header")?;
+    let units = crate::kit::model::units(header).context("energy unit of the header")?;
     Ok(units.energy_pj)
 }
 
@@ -601,7 +601,7 @@ impl Writer {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::model::Thresholds;
+    use crate::kit::model::Thresholds;
     use std::process::Command;
 
     fn scratch(label: &str) -> PathBuf {

@@ -113,9 +113,9 @@ fn main() -> Result<()> {
     match Cli::parse().command {
         Command::Run { views, cells, sample, jobs, name } => {
             let workers = jobs.unwrap_or_else(|| std::thread::available_parallelism().map_or(2, |n| n.get()));
-            let options = zapcorn::run::Options::from_command(std::env::current_dir()?, views, cells, sample, workers, name)?;
-            zapcorn::jobs::stop_on_signals()?;
-            if options.name == zapcorn::run::RELEASE {
+            let options = zapcorn::characterise::options::Options::from_command(std::env::current_dir()?, views, cells, sample, workers, name)?;
+            zapcorn::sim::jobs::stop_on_signals()?;
+            if options.name == zapcorn::characterise::options::RELEASE {
                 // exit here, as the worker does, because libngspice was loaded for its version
                 match zapcorn::run::release(options) {
                     Ok(true) => std::process::exit(0),
@@ -133,7 +133,7 @@ fn main() -> Result<()> {
             Ok(())
         }
         Command::Write { name } => {
-            let options = zapcorn::run::Options::saved(&std::env::current_dir()?, &name, 1)?;
+            let options = zapcorn::characterise::options::Options::saved(&std::env::current_dir()?, &name, 1)?;
             if !zapcorn::run::characterise(options)? {
                 eprintln!("zapcorn: a gate missed or a point failed, and signoff/pending does not name the cell");
                 std::process::exit(1);
@@ -141,7 +141,7 @@ fn main() -> Result<()> {
             Ok(())
         }
         Command::Pending => {
-            let pending = zapcorn::gates::read_pending(std::path::Path::new("signoff/pending"))?;
+            let pending = zapcorn::check::gates::read_pending(std::path::Path::new("signoff/pending"))?;
             for row in &pending.rows {
                 println!("{}  {}", row.key, row.reason);
             }
@@ -156,7 +156,7 @@ fn main() -> Result<()> {
             Ok(())
         }
         Command::Expand { sections } => {
-            for path in zapcorn::proof::expand(&std::env::current_dir()?, &sections)? {
+            for path in zapcorn::check::proof::expand(&std::env::current_dir()?, &sections)? {
                 println!("{}", path.display());
             }
             Ok(())
@@ -166,24 +166,24 @@ fn main() -> Result<()> {
             if workers == 0 {
                 anyhow::bail!("--jobs 0 runs nothing; give at least 1");
             }
-            zapcorn::jobs::stop_on_signals()?;
-            let options = zapcorn::proof::Options { root: std::env::current_dir()?, sections, workers, report };
-            if !zapcorn::proof::main(&options)? {
+            zapcorn::sim::jobs::stop_on_signals()?;
+            let options = zapcorn::check::proof::Options { root: std::env::current_dir()?, sections, workers, report };
+            if !zapcorn::check::proof::main(&options)? {
                 std::process::exit(1);
             }
             Ok(())
         }
         Command::Compare { old, new, bounds } => {
-            let accuracy = zapcorn::gates::read_accuracy(&bounds)?;
-            print!("{}", zapcorn::compare::report(&old, &new, &accuracy)?);
+            let accuracy = zapcorn::characterise::accuracy::read_accuracy(&bounds)?;
+            print!("{}", zapcorn::check::compare::report(&old, &new, &accuracy)?);
             Ok(())
         }
         Command::Independent { run, jobs, cases, root } => {
             let here = std::env::current_dir()?;
             // outputs of an earlier run go first, before any check here can fail
-            zapcorn::independent::clear_outputs(&here)?;
+            zapcorn::check::independent::clear_outputs(&here)?;
             let pdk_root = std::env::var_os("PDK_ROOT").ok_or_else(|| anyhow::anyhow!("PDK_ROOT is not set"))?;
-            let options = zapcorn::independent::Options {
+            let options = zapcorn::check::independent::Options {
                 root: root.unwrap_or_else(|| here.clone()),
                 output: here.clone(),
                 run,
@@ -193,46 +193,46 @@ fn main() -> Result<()> {
                 pdk_root: PathBuf::from(pdk_root),
                 ngspice: PathBuf::from("ngspice"),
             };
-            zapcorn::jobs::stop_on_signals()?;
-            if !zapcorn::independent::main(&options)? {
+            zapcorn::sim::jobs::stop_on_signals()?;
+            if !zapcorn::check::independent::main(&options)? {
                 std::process::exit(1);
             }
             Ok(())
         }
         Command::Event { lib, view, jobs } => {
             let options = check_options(lib, view, jobs)?;
-            zapcorn::jobs::stop_on_signals()?;
-            if !zapcorn::event::main(&options)? {
+            zapcorn::sim::jobs::stop_on_signals()?;
+            if !zapcorn::check::event::main(&options)? {
                 std::process::exit(1);
             }
             Ok(())
         }
         Command::Zload { lib, view, jobs } => {
             let options = check_options(lib, view, jobs)?;
-            zapcorn::jobs::stop_on_signals()?;
-            if !zapcorn::zload::main(&options)? {
+            zapcorn::sim::jobs::stop_on_signals()?;
+            if !zapcorn::check::zload::main(&options)? {
                 std::process::exit(1);
             }
             Ok(())
         }
-        Command::Bench { folder } => match zapcorn::proof::run_bench(&folder) {
+        Command::Bench { folder } => match zapcorn::check::proof::run_bench(&folder) {
             Ok(()) => std::process::exit(0),
             Err(error) => {
-                eprintln!("{} {error:#}", zapcorn::jobs::ERROR_PREFIX);
+                eprintln!("{} {error:#}", zapcorn::sim::jobs::ERROR_PREFIX);
                 std::process::exit(1)
             }
         },
         Command::Worker { circuit, jobs, records } => {
             // skip libngspice's atexit handlers, which fault after a shared-library session
-            match zapcorn::worker::run(&circuit, &jobs, &records) {
+            match zapcorn::sim::worker::run(&circuit, &jobs, &records) {
                 Ok(()) => std::process::exit(0),
                 Err(error) => {
-                    eprintln!("{} {error:#}", zapcorn::jobs::ERROR_PREFIX);
+                    eprintln!("{} {error:#}", zapcorn::sim::jobs::ERROR_PREFIX);
                     std::process::exit(1)
                 }
             }
         }
-        Command::Release { check: _ } => match zapcorn::release::check(&std::env::current_dir()?) {
+        Command::Release { check: _ } => match zapcorn::check::release::check(&std::env::current_dir()?) {
             // exit here, as the worker does, because libngspice was loaded for its version
             Ok(matched) => std::process::exit(if matched { 0 } else { 1 }),
             Err(error) => {
@@ -244,10 +244,10 @@ fn main() -> Result<()> {
 }
 
 /// Options of an OpenSTA check of one library, run from the project root.
-fn check_options(liberty: PathBuf, view: String, jobs: Option<usize>) -> Result<zapcorn::event::Options> {
+fn check_options(liberty: PathBuf, view: String, jobs: Option<usize>) -> Result<zapcorn::check::event::Options> {
     let here = std::env::current_dir()?;
     let pdk_root = std::env::var_os("PDK_ROOT").ok_or_else(|| anyhow::anyhow!("PDK_ROOT is not set"))?;
-    Ok(zapcorn::event::Options {
+    Ok(zapcorn::check::event::Options {
         root: here.clone(),
         view,
         liberty,

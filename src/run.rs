@@ -1,240 +1,32 @@
-use crate::build::build_cell;
-use crate::evaluate::{capacitance_rows, evaluate, failed_points, tail_lines};
-use crate::execute::{check_truth, execute, load_records, write_records};
-use crate::gates::{self, Decision};
+use crate::characterise::build::build_cell;
+use crate::characterise::execute::{check_truth, execute, load_records, write_records};
+use crate::characterise::options::{CONFIG_CORNER, CellList, KIT_CORNER, LIBRARY_NAME, Options, left_out_library_path, library_path, sample_library_path};
+use crate::characterise::plan::{dc_jobs, grid_jobs, pin_capacitances, pin_jobs, plan_cell, unseen_jobs, CellPlan, Counters, Session};
+use crate::characterise::refine::{midpoint_misses, refine, PASSES};
+use crate::check::evaluate::{capacitance_rows, evaluate, failed_points, tail_lines};
+use crate::check::gates::{self, Decision};
+use crate::kit::model::{Cell, Library};
 use crate::kit::{self, KitPaths};
 use crate::liberty;
-use crate::model::{Cell, Library};
-use crate::plan::{dc_jobs, grid_jobs, pin_capacitances, pin_jobs, plan_cell, unseen_jobs, CellPlan, Counters, Session};
-use crate::refine::{midpoint_misses, refine, PASSES};
 use anyhow::{anyhow, bail, Context, Result};
-use serde::{Deserialize, Serialize};
 use std::collections::{BTreeMap, HashMap};
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 use std::time::Instant;
 
-pub const DEFAULT_CELLS: [&str; 2] = ["sky130_fd_sc_hd__nor4b_4", "sky130_fd_sc_hd__a2bb2o_1"];
-pub const VIEWS: [&str; 2] = ["plain", "extracted"];
-pub const KIT_CORNER: &str = "tt_025C_1v80";
-pub const CONFIG_CORNER: &str = "tt";
-pub const LIBRARY_NAME: &str = "zapcorn_sky130_fd_sc_hd__tt_025C_1v80";
-/// The cell list of the release, its CI sample and the driver waveform slews.
-pub const CELL_LIST: &str = "cells.toml";
-/// The run whose libraries are committed and given to users.
-pub const RELEASE: &str = "release";
-
-#[derive(Clone, Debug, Serialize, Deserialize)]
-pub struct Options {
-    pub root: PathBuf,
-    pub views: Vec<String>,
-    pub cells: Vec<String>,
-    /// only these (view, cell) circuits, when given; otherwise every view with every cell
-    pub pairs: Option<Vec<(String, String)>>,
-    pub workers: usize,
-    pub name: String,
-    /// write the library again from the records of an earlier run of this name, simulating nothing
-    pub replay: bool,
-}
-
-/// cells.toml: the release's cells, the sample that CI characterises afresh, and the slews that
-/// normalized_driver_waveform lists in every library.
-#[derive(Clone, Debug, Deserialize)]
-#[serde(deny_unknown_fields)]
-pub struct CellList {
-    pub cells: Vec<String>,
-    pub sample: BTreeMap<String, Vec<String>>,
-    pub waveform: Waveform,
-}
-
-#[derive(Clone, Debug, Deserialize)]
-#[serde(deny_unknown_fields)]
-pub struct Waveform {
-    pub slews: Vec<f64>,
-}
-
-impl CellList {
-    pub fn read(root: &Path) -> Result<CellList> {
-        let path = root.join(CELL_LIST);
-        let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
-        let list: CellList = toml::from_str(&text).with_context(|| format!("bad cell list {}", path.display()))?;
-        list.check().with_context(|| format!("in {}", path.display()))?;
-        Ok(list)
-    }
-
-    pub fn check(&self) -> Result<()> {
-        if self.cells.is_empty() {
-            bail!("cells names no cell");
-        }
-        for (view, cells) in &self.sample {
-            if !VIEWS.contains(&view.as_str()) {
-                bail!("sample: unknown view '{view}'; the views are {}", VIEWS.join(" and "));
-            }
-            for cell in cells {
-                if !self.cells.contains(cell) {
-                    bail!("sample {view}: {cell} is not among the cells");
-                }
-            }
-        }
-        if self.sample.values().all(Vec::is_empty) {
-            bail!("the sample names no cell");
-        }
-        let slews = &self.waveform.slews;
-        if slews.is_empty() || slews.iter().any(|s| !(s.is_finite() && *s > 0.0)) || slews.windows(2).any(|w| w[1] <= w[0]) {
-            bail!("waveform slews {slews:?} must be positive and rising");
-        }
-        Ok(())
-    }
-
-    /// The sample's (view, cell) circuits, view by view in the order of VIEWS.
-    pub fn sample_pairs(&self) -> Vec<(String, String)> {
-        VIEWS
-            .iter()
-            .flat_map(|view| self.sample.get(*view).into_iter().flatten().map(move |cell| (view.to_string(), cell.clone())))
-            .collect()
-    }
-}
-
-/// build/lib/RUN/VIEW/tt_025C_1v80/LIBRARY_NAME.lib
-pub fn library_path(root: &Path, run: &str, view: &str) -> PathBuf {
-    root.join("build/lib").join(run).join(view).join(KIT_CORNER).join(format!("{LIBRARY_NAME}.lib"))
-}
-
-/// build/lib/RUN/sample/VIEW/tt_025C_1v80/LIBRARY_NAME.lib, the library of the CI sample alone
-pub fn sample_library_path(root: &Path, run: &str, view: &str) -> PathBuf {
-    root.join("build/lib").join(run).join("sample").join(view).join(KIT_CORNER).join(format!("{LIBRARY_NAME}.lib"))
-}
-
-/// build/lib/RUN/left_out/VIEW/tt_025C_1v80/LIBRARY_NAME.lib: the cells that the pending list
-/// leaves out, written apart so that their tables can still be studied; never signed off
-pub fn left_out_library_path(root: &Path, run: &str, view: &str) -> PathBuf {
-    root.join("build/lib").join(run).join("left_out").join(view).join(KIT_CORNER).join(format!("{LIBRARY_NAME}.lib"))
-}
-
-impl Options {
-    /// Every option is checked here, before any folder is touched.
-    pub fn check(&self) -> Result<()> {
-        if self.workers == 0 {
-            bail!("--jobs must be 1 or more");
-        }
-        if self.views.is_empty() {
-            bail!("--views names no view; the views are {}", VIEWS.join(" and "));
-        }
-        for (position, view) in self.views.iter().enumerate() {
-            if !VIEWS.contains(&view.as_str()) {
-                bail!("--views: unknown view '{view}'; the views are {}", VIEWS.join(" and "));
-            }
-            if self.views[..position].contains(view) {
-                bail!("--views names {view} twice");
-            }
-        }
-        if self.cells.is_empty() {
-            bail!("--cells names no cell");
-        }
-        for (position, cell) in self.cells.iter().enumerate() {
-            if cell.trim().is_empty() {
-                bail!("--cells: cell {} of the list is blank", position + 1);
-            }
-            if cell.chars().any(|c| c.is_whitespace() || c.is_control()) {
-                bail!("--cells: '{}' holds white space or a control character", cell.escape_debug());
-            }
-            if self.cells[..position].contains(cell) {
-                bail!("--cells names {cell} twice");
-            }
-        }
-        if let Some(pairs) = &self.pairs {
-            if pairs.is_empty() {
-                bail!("the circuit list names no circuit");
-            }
-            for (position, (view, cell)) in pairs.iter().enumerate() {
-                if !self.views.contains(view) || !self.cells.contains(cell) {
-                    bail!("circuit {view} {cell} is outside the views and cells of the run");
-                }
-                if pairs[..position].contains(&(view.clone(), cell.clone())) {
-                    bail!("circuit {view} {cell} is named twice");
-                }
-            }
-        }
-        // the run folder build/runs/NAME is emptied, so NAME must stay a single plain folder name
-        let plain = self.name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_' || c == '-' || c == '.');
-        if self.name.is_empty() || !plain || self.name.starts_with('.') {
-            bail!("--name '{}' must be a folder name of letters, digits, '_', '-' and '.', not starting with '.'", self.name.escape_debug());
-        }
-        Ok(())
-    }
-
-    /// The (view, cell) circuits of the run, view by view.
-    pub fn circuits(&self) -> Vec<(String, String)> {
-        match &self.pairs {
-            Some(pairs) => self.views.iter().flat_map(|view| pairs.iter().filter(move |(v, _)| v == view).cloned()).collect(),
-            None => self.views.iter().flat_map(|view| self.cells.iter().map(move |cell| (view.clone(), cell.clone()))).collect(),
-        }
-    }
-
-    /// The options of `zapcorn run`. The release run takes every cell of cells.toml in both views,
-    /// and --sample takes the sample's circuits; neither takes --cells or --views.
-    pub fn from_command(root: PathBuf, views: Option<Vec<String>>, cells: Option<Vec<String>>, sample: bool, workers: usize, name: String) -> Result<Options> {
-        let fixed = if sample { Some("--sample") } else if name == RELEASE { Some("--name release") } else { None };
-        if let Some(what) = fixed {
-            if views.is_some() || cells.is_some() {
-                bail!("{what} takes its cells and views from {CELL_LIST}, so --cells and --views are refused");
-            }
-        }
-        let all_views = || VIEWS.map(String::from).to_vec();
-        let options = if sample {
-            let list = CellList::read(&root)?;
-            let pairs = list.sample_pairs();
-            let mut cells: Vec<String> = Vec::new();
-            for (_, cell) in &pairs {
-                if !cells.contains(cell) {
-                    cells.push(cell.clone());
-                }
-            }
-            let views = all_views().into_iter().filter(|view| pairs.iter().any(|(v, _)| v == view)).collect();
-            Options { root, views, cells, pairs: Some(pairs), workers, name, replay: false }
-        } else if name == RELEASE {
-            let list = CellList::read(&root)?;
-            Options { root, views: all_views(), cells: list.cells, pairs: None, workers, name, replay: false }
-        } else {
-            Options {
-                root,
-                views: views.unwrap_or_else(all_views),
-                cells: cells.unwrap_or_else(|| DEFAULT_CELLS.map(String::from).to_vec()),
-                pairs: None,
-                workers,
-                name,
-                replay: false,
-            }
-        };
-        options.check()?;
-        Ok(options)
-    }
-
-    /// The options of a run as saved in its folder, for a replay.
-    pub fn saved(root: &Path, name: &str, workers: usize) -> Result<Options> {
-        let path = root.join("build/runs").join(name).join("run.json");
-        let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}; was run {name} made?", path.display()))?;
-        let mut options: Options = serde_json::from_str(&text).with_context(|| format!("bad run options in {}", path.display()))?;
-        options.root = root.to_path_buf();
-        options.workers = workers;
-        options.replay = true;
-        Ok(options)
-    }
-}
-
 /// The release run: the inputs are taken before any simulation and again at the end, every
 /// cell of both views is characterised, and the libraries are put in place and signed off by
-/// crate::release::finish, which writes doc/results/release.toml only when both runs pass or are open.
+/// crate::check::release::finish, which writes doc/results/release.toml only when both runs pass or are open.
 pub fn release(options: Options) -> Result<bool> {
     let root = options.root.clone();
-    let inputs = crate::release::checked_inputs(&root, &options.views, &options.cells)?;
+    let inputs = crate::check::release::checked_inputs(&root, &options.views, &options.cells)?;
     if !characterise(options.clone())? {
         eprintln!("zapcorn: the release run missed a gate, so nothing is signed off or recorded");
         return Ok(false);
     }
-    let again = crate::release::checked_inputs(&root, &options.views, &options.cells)?;
-    if crate::release::digest(&again) != crate::release::digest(&inputs) {
-        for line in crate::release::input_changes(&inputs, &again) {
+    let again = crate::check::release::checked_inputs(&root, &options.views, &options.cells)?;
+    if crate::check::release::digest(&again) != crate::check::release::digest(&inputs) {
+        for line in crate::check::release::input_changes(&inputs, &again) {
             eprintln!("{line}");
         }
         bail!("the release inputs changed while the run went on, so its libraries are not recorded");
@@ -244,14 +36,14 @@ pub fn release(options: Options) -> Result<bool> {
     let list = CellList::read(&root)?;
     let samples: Vec<(String, PathBuf)> =
         list.sample.keys().map(|view| (view.clone(), relative(sample_library_path(&root, &options.name, view)))).collect();
-    crate::release::finish(&root, &inputs, &libraries, &samples)
+    crate::check::release::finish(&root, &inputs, &libraries, &samples)
 }
 
 pub fn characterise(options: Options) -> Result<bool> {
     let started = Instant::now();
     options.check()?;
     let root = options.root.clone();
-    let accuracy = gates::read_accuracy(&root.join("spec/accuracy.toml"))?;
+    let accuracy = crate::characterise::accuracy::read_accuracy(&root.join("spec/accuracy.toml"))?;
     let pending = gates::read_pending(&root.join("signoff/pending"))?;
     pending.refuse_gate_rows()?;
     clear_outputs(&root, &options.name)?;
@@ -346,13 +138,13 @@ pub fn characterise(options: Options) -> Result<bool> {
     ];
     let mut built: Vec<(&CellPlan, Cell)> = Vec::new();
     for plan in &plans {
-        let groups: usize = plan.arcs.iter().map(|arc| crate::arcs::sense_groups(&arc.states).map_or(0, |g| g.len())).sum();
+        let groups: usize = plan.arcs.iter().map(|arc| crate::characterise::arcs::sense_groups(&arc.states).map_or(0, |g| g.len())).sum();
         let pairs: usize = plan.arcs.iter().map(|arc| arc.states.len()).sum();
-        let of_kind = |kind: crate::arcs::ArcKind| -> usize { plan.arcs.iter().filter(|a| a.kind == kind).map(|a| a.states.len()).sum() };
+        let of_kind = |kind: crate::characterise::arcs::ArcKind| -> usize { plan.arcs.iter().filter(|a| a.kind == kind).map(|a| a.states.len()).sum() };
         let kinds = if plan.three_state.is_empty() {
             String::new()
         } else {
-            use crate::arcs::ArcKind::*;
+            use crate::characterise::arcs::ArcKind::*;
             format!(" ({} combinational, {} enable, {} disable)", of_kind(Combinational), of_kind(Enable), of_kind(Disable))
         };
         gate_lines.push(format!(
@@ -387,7 +179,7 @@ pub fn characterise(options: Options) -> Result<bool> {
         let text = liberty::write_library(&library, LIBRARY_NAME, &corner, &waveform)?;
         let cell_names: Vec<&str> = cells.iter().map(|(_, cell)| cell.name.as_str()).collect();
         let read_back = kit::parse_liberty(&text, &cell_names).with_context(|| format!("reading back the {view} library as written"))?;
-        let units = crate::model::units(&read_back.header).with_context(|| format!("units of the {view} library as written"))?;
+        let units = crate::kit::model::units(&read_back.header).with_context(|| format!("units of the {view} library as written"))?;
         for (plan, cell) in cells {
             let as_written = read_back.cells.iter().find(|c| c.name == cell.name).ok_or_else(|| anyhow!("{view} {} is missing from the written text", cell.name))?;
             let mut notes = Vec::new();
@@ -560,16 +352,17 @@ fn clear_outputs(root: &Path, run: &str) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::arcs::{ArcState, HiddenState};
-    use crate::build::*;
-    use crate::evaluate::*;
-    use crate::execute::*;
-    use crate::gates::{Accuracy, GateResult};
-    use crate::tables;
-    use crate::model::{Pin, Power, Table};
-    use crate::plan::*;
-    use crate::refine::*;
-    use crate::worker::Record;
+    use crate::characterise::accuracy::Accuracy;
+    use crate::characterise::arcs::{ArcState, HiddenState};
+    use crate::characterise::build::*;
+    use crate::characterise::execute::*;
+    use crate::check::evaluate::*;
+use crate::check::gates::GateResult;
+    use crate::characterise::plan::*;
+    use crate::characterise::refine::*;
+    use crate::kit::model::{Pin, Power, Table};
+    use crate::kit::tables;
+    use crate::sim::worker::Record;
 
     #[test]
     fn close_index_values_merge_and_far_ones_stay() {
@@ -637,7 +430,7 @@ mod tests {
     fn session_with(states: &[(Vec<(String, bool)>, f64, f64, f64)]) -> Session {
         let mut session = crate::fixtures::session("test", Path::new("."), false);
         for (side, delay, transition, energy) in states {
-            let edge = |input_rise: bool, output_rise: bool| crate::worker::EdgeRecord {
+            let edge = |input_rise: bool, output_rise: bool| crate::sim::worker::EdgeRecord {
                 input_rise,
                 outputs: vec![("Y".into(), output_rise, *delay, *transition)],
                 energy_measure: *energy,
@@ -676,7 +469,7 @@ mod tests {
     fn two_state_arc() -> ArcPlan {
         let state = |level: bool| ArcState { input: "A".into(), output: "Y".into(), side: vec![("B".into(), level)], positive: false, ..Default::default() };
         ArcPlan {
-            kind: crate::arcs::ArcKind::Combinational,
+            kind: crate::characterise::arcs::ArcKind::Combinational,
             hidden_load: 0.0005,
             input: "A".into(),
             output: "Y".into(),
@@ -934,7 +727,7 @@ mod tests {
     #[test]
     fn a_side_state_of_three_pins_stays_one_csv_field() {
         let side = [("B".to_string(), true), ("C".to_string(), false), ("D_N".to_string(), true)];
-        let edge = |input_rise: bool| crate::worker::EdgeRecord {
+        let edge = |input_rise: bool| crate::sim::worker::EdgeRecord {
             input_rise,
             outputs: vec![("Y".into(), !input_rise, 0.25, 0.125)],
             energy_measure: 0.0105,
@@ -960,7 +753,7 @@ mod tests {
     }
 
     fn point_record(edges: bool, error: Option<&str>) -> Record {
-        let edge = |input_rise: bool| crate::worker::EdgeRecord {
+        let edge = |input_rise: bool| crate::sim::worker::EdgeRecord {
             input_rise,
             outputs: vec![("Y".into(), !input_rise, 0.2, 0.05)],
             energy_measure: 0.01,
@@ -976,7 +769,7 @@ mod tests {
 
     fn arc_from(input: &str) -> ArcPlan {
         ArcPlan {
-            kind: crate::arcs::ArcKind::Combinational,
+            kind: crate::characterise::arcs::ArcKind::Combinational,
             hidden_load: 0.0005,
             input: input.into(),
             output: "Y".into(),
@@ -989,7 +782,7 @@ mod tests {
     }
 
     fn accuracy() -> Accuracy {
-        gates::read_accuracy(&PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("spec/accuracy.toml")).unwrap()
+        crate::characterise::accuracy::read_accuracy(&PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("spec/accuracy.toml")).unwrap()
     }
 
     #[test]

@@ -1,10 +1,10 @@
-use crate::arcs::{self, ArcKind, ArcState};
-use crate::build::arc_point_of;
-use crate::evaluate::compare_with_kit;
-use crate::logic::parse;
-use crate::model::{Cell, Pin, Power, Table};
-use crate::plan::{key, three_state_output, ArcPlan, CellPlan, HiddenPlan};
-use crate::worker::{capacitor, EdgeRecord, Job, Record, ThreeStateOutput};
+use crate::characterise::arcs::{self, ArcKind, ArcState};
+use crate::characterise::build::arc_point_of;
+use crate::characterise::plan::{key, three_state_output, ArcPlan, CellPlan, HiddenPlan};
+use crate::check::evaluate::compare_with_kit;
+use crate::kit::logic::parse;
+use crate::kit::model::{Cell, Pin, Power, Table};
+use crate::sim::worker::{capacitor, EdgeRecord, Job, Record, ThreeStateOutput};
 use std::collections::BTreeMap;
 use std::path::Path;
 

@@ -6,7 +6,7 @@
 mod common;
 
 use std::path::PathBuf;
-use zapcorn::worker::{Job, JobKind, Record};
+use zapcorn::sim::worker::{Job, JobKind, Record};
 
 const CELL: &str = "sky130_fd_sc_hd__inv_1";
 const LOAD_PF: f64 = 0.1;

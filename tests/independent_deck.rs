@@ -1,8 +1,8 @@
 use std::path::{Path, PathBuf};
 
-use zapcorn::independent::{self, Edge, Kind, Levels, Method, Simulation, Sweep, ThreeState, Transient, BIAS_STEPS, VDD};
-use zapcorn::model::Thresholds;
-use zapcorn::run::CellList;
+use zapcorn::characterise::options::CellList;
+use zapcorn::check::independent::{self, Edge, Kind, Levels, Method, Simulation, Sweep, ThreeState, Transient, BIAS_STEPS, VDD};
+use zapcorn::kit::model::Thresholds;
 
 const CELL: &str = "sky130_fd_sc_hd__inv_1";
 const LOAD_PF: f64 = 0.05;

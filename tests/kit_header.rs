@@ -2,9 +2,9 @@
 // keeps every voltage_map and the technology once and reads in OpenSTA with no warning.
 
 use std::process::Command;
+use zapcorn::kit::model::Library;
 use zapcorn::kit::{self, KitPaths};
 use zapcorn::liberty;
-use zapcorn::model::Library;
 
 #[test]
 fn shipped_header_writes_once_and_reads_cleanly() {

@@ -5,8 +5,8 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Output, Stdio};
 use std::sync::OnceLock;
 use std::time::Duration;
-use zapcorn::decks::Circuit;
-use zapcorn::worker::{Job, Record};
+use zapcorn::sim::decks::Circuit;
+use zapcorn::sim::worker::{Job, Record};
 
 const CELL: &str = "sky130_fd_sc_hd__inv_1";
 

@@ -1,8 +1,8 @@
 use std::path::Path;
 use std::process::Command;
-use zapcorn::decks::Circuit;
 use zapcorn::kit::{self, KitPaths};
-use zapcorn::worker::{Job, Record};
+use zapcorn::sim::decks::Circuit;
+use zapcorn::sim::worker::{Job, Record};
 
 /// A plain-view tt circuit of a kit cell, its subcircuit copied into `folder`.
 pub fn kit_circuit(folder: &Path, cell: &str, inputs: &[&str], outputs: &[&str]) -> Circuit {

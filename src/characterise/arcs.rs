@@ -2,7 +2,7 @@ use std::collections::{BTreeMap, BTreeSet};
 
 use anyhow::{anyhow, bail, Result};
 
-use crate::logic::Expr;
+use crate::kit::logic::Expr;
 
 // exhaustive enumeration, so the pin count is bounded
 const MAX_INPUTS: usize = 16;
@@ -214,7 +214,7 @@ pub fn sense_groups<'a>(states: &'a [ArcState]) -> Result<Vec<(&'static str, Vec
 /// The one side state that a written when string names, over the given pins in their order.
 /// A when that holds in no state or in more than one, or that reads another pin, is refused.
 pub fn state_of_when(when: &str, pins: &[String]) -> Result<Vec<(String, bool)>> {
-    let expr = crate::logic::parse(when).map_err(|error| anyhow!("when \"{when}\" cannot be read: {error:#}"))?;
+    let expr = crate::kit::logic::parse(when).map_err(|error| anyhow!("when \"{when}\" cannot be read: {error:#}"))?;
     for name in expr.variables() {
         if !pins.contains(&name) {
             bail!("when \"{when}\" reads {name}, which is not a side pin ({})", pins.join(" "));
@@ -382,7 +382,7 @@ pub fn check_three_state_table(
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::logic::parse;
+    use crate::kit::logic::parse;
 
     fn pins(names: &[&str]) -> Vec<String> {
         names.iter().map(|name| name.to_string()).collect()

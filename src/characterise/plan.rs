@@ -1,12 +1,12 @@
-use crate::arcs::{self, ArcKind, ArcState, Event, HiddenState};
-use crate::decks::Circuit;
-use crate::jobs;
+use crate::characterise::arcs::{self, ArcKind, ArcState, Event, HiddenState};
+use crate::characterise::options::{Options, KIT_CORNER};
+use crate::kit::logic;
+use crate::kit::model::{Cell, OperatingConditions};
+use crate::kit::tables;
 use crate::kit::{self, KitPaths};
-use crate::logic;
-use crate::model::{Cell, OperatingConditions};
-use crate::run::{Options, KIT_CORNER};
-use crate::tables;
-use crate::worker::{Job, JobKind, Record, ThreeStateOutput};
+use crate::sim::decks::Circuit;
+use crate::sim::jobs;
+use crate::sim::worker::{Job, JobKind, Record, ThreeStateOutput};
 use anyhow::{anyhow, bail, Context, Result};
 use std::collections::HashMap;
 use std::path::{Path, PathBuf};
@@ -102,7 +102,7 @@ pub(crate) struct CellPlan {
 
 pub(crate) struct Session {
     pub(crate) options: Options,
-    pub(crate) header: crate::model::Header,
+    pub(crate) header: crate::kit::model::Header,
     pub(crate) vdd: f64,
     pub(crate) records: HashMap<Key, Record>,
     pub(crate) counters: Counters,
@@ -172,8 +172,8 @@ pub(crate) fn plan_cell(root: &Path, paths: &KitPaths, view: &str, cell: &Cell, 
         }
         let output = cell.pin(&state.output).ok_or_else(|| anyhow!("{} has no pin {}", cell.name, state.output))?;
         // a pin of both senses has a kit group of each, and the grid is the union of their indices
-        let of_kind = |t: &&crate::model::Timing| state.kind.writes(&t.timing_type);
-        let delays: Vec<&crate::model::Table> = output
+        let of_kind = |t: &&crate::kit::model::Timing| state.kind.writes(&t.timing_type);
+        let delays: Vec<&crate::kit::model::Table> = output
             .timing
             .iter()
             .filter(|t| t.related_pin == state.input)
@@ -463,7 +463,7 @@ pub(crate) trait Shares {
     fn input_threshold_share(&self) -> f64;
 }
 
-impl Shares for crate::model::Thresholds {
+impl Shares for crate::kit::model::Thresholds {
     fn input_threshold_share(&self) -> f64 {
         self.input_rise_pct / 100.0
     }
@@ -493,14 +493,14 @@ pub(crate) fn settle_estimate(plan: &CellPlan, input: &str, side: &[(String, boo
 
 /// The kit's timing groups of a related pin that hold a state of the given sense: the group of
 /// the same sense where the kit writes one of each, and otherwise every group of the pin.
-pub(crate) fn kit_groups<'a>(timing: &'a [crate::model::Timing], input: &str, positive: Option<bool>) -> Vec<&'a crate::model::Timing> {
-    let of_pin: Vec<&crate::model::Timing> = timing.iter().filter(|t| t.related_pin == input).collect();
+pub(crate) fn kit_groups<'a>(timing: &'a [crate::kit::model::Timing], input: &str, positive: Option<bool>) -> Vec<&'a crate::kit::model::Timing> {
+    let of_pin: Vec<&crate::kit::model::Timing> = timing.iter().filter(|t| t.related_pin == input).collect();
     let sense = match positive {
         Some(true) => "positive_unate",
         Some(false) => "negative_unate",
         None => return of_pin,
     };
-    let same: Vec<&crate::model::Timing> = of_pin.iter().copied().filter(|t| t.timing_sense == sense).collect();
+    let same: Vec<&crate::kit::model::Timing> = of_pin.iter().copied().filter(|t| t.timing_sense == sense).collect();
     if same.is_empty() { of_pin } else { same }
 }
 
@@ -599,7 +599,7 @@ pub fn circuit_inputs(root: &Path, views: &[String], cells: &[String]) -> Result
     for view in views {
         for cell in &kit_library.cells {
             let plan = plan_cell(root, &paths, view, cell, &corner)?;
-            let testbench = crate::decks::render(crate::decks::CELL_TEMPLATE, &plan.circuit)?;
+            let testbench = crate::sim::decks::render(crate::sim::decks::CELL_TEMPLATE, &plan.circuit)?;
             // a three-state cell's grid waits on the capacitance of its output, so its first stage is that
             let mut planned = dc_jobs(&plan);
             if plan.three_state.is_empty() {
@@ -623,7 +623,7 @@ pub fn circuit_inputs(root: &Path, views: &[String], cells: &[String]) -> Result
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::model::Timing;
+    use crate::kit::model::Timing;
 
     fn group(sense: &str, related: &str) -> Timing {
         Timing { related_pin: related.into(), timing_sense: sense.into(), ..Default::default() }
@@ -631,13 +631,13 @@ mod tests {
 
     fn fa_1_plan(sum_first_load: f64) -> CellPlan {
         let functions = [
-            ("COUT".to_string(), crate::logic::parse("(A&B) | (A&CIN) | (B&CIN)").unwrap()),
-            ("SUM".to_string(), crate::logic::parse("(A&!B&!CIN) | (!A&B&!CIN) | (!A&!B&CIN) | (A&B&CIN)").unwrap()),
+            ("COUT".to_string(), crate::kit::logic::parse("(A&B) | (A&CIN) | (B&CIN)").unwrap()),
+            ("SUM".to_string(), crate::kit::logic::parse("(A&!B&!CIN) | (!A&B&!CIN) | (!A&!B&CIN) | (A&B&CIN)").unwrap()),
         ];
         let inputs: Vec<String> = ["A", "B", "CIN"].map(String::from).to_vec();
         let found = arcs::enumerate(&inputs, &functions).unwrap();
         let arc = |input: &str, output: &str, first: f64| ArcPlan {
-            kind: crate::arcs::ArcKind::Combinational,
+            kind: crate::characterise::arcs::ArcKind::Combinational,
             hidden_load: 0.0005,
             input: input.into(),
             output: output.into(),
@@ -651,7 +651,7 @@ mod tests {
         circuit.outputs = vec!["COUT".into(), "SUM".into()];
         CellPlan {
             view: "plain".into(),
-            kit_cell: crate::model::Cell { name: "fa".into(), ..Default::default() },
+            kit_cell: crate::kit::model::Cell { name: "fa".into(), ..Default::default() },
             circuit,
             arcs: vec![arc("A", "COUT", 0.0007), arc("A", "SUM", sum_first_load), arc("B", "SUM", 0.0002)],
             hidden: vec![],

@@ -1,6 +1,6 @@
-use crate::decks::{self, Circuit};
-use crate::measure::{self, Trace};
-use crate::ngspice::{Ngspice, Stream};
+use crate::sim::decks::{self, Circuit};
+use crate::sim::measure::{self, Trace};
+use crate::sim::ngspice::{Ngspice, Stream};
 use anyhow::{anyhow, bail, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::collections::HashMap;

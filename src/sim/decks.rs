@@ -2,7 +2,7 @@ use anyhow::{bail, Result};
 use serde::{Deserialize, Serialize};
 use std::path::PathBuf;
 
-pub const CELL_TEMPLATE: &str = include_str!("../templates/cell.sp");
+pub const CELL_TEMPLATE: &str = include_str!("../../templates/cell.sp");
 /// Tolerances of every transient, the signoff option line's.
 pub const TRANSIENT_TOLERANCES: &str = "reltol=1e-3 abstol=1.8e-09";
 /// Tolerances of the operating points that give the DC leakage, tight enough for picoamperes.

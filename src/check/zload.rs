@@ -5,11 +5,11 @@ use std::process::Command;
 
 use anyhow::{anyhow, bail, Context, Result};
 
-use crate::event::{netlist, number, ports};
-use crate::gates::UnseenTiming;
-use crate::independent::{read_text, write_text};
-use crate::independent::{self, Edge, Levels, Method, Simulation, Transient, VDD};
-use crate::model::{Library, Table};
+use crate::characterise::accuracy::UnseenTiming;
+use crate::check::event::{netlist, number, ports};
+use crate::check::independent::{read_text, write_text};
+use crate::check::independent::{self, Edge, Levels, Method, Simulation, Transient, VDD};
+use crate::kit::model::{Library, Table};
 
 pub const CELL: &str = "sky130_fd_sc_hd__ebufn_2";
 const PORTS: [&str; 7] = ["A", "TE_B", "Z", "VPWR", "VPB", "VGND", "VNB"];
@@ -20,7 +20,7 @@ const HOLD: f64 = 5e-9;
 const PRINTED_PF: f64 = 1e-6;
 const PRINTED_NS: f64 = 1e-6;
 
-pub use crate::event::Options;
+pub use crate::check::event::Options;
 
 // OpenSTA
 
@@ -229,8 +229,8 @@ fn run_sta(root: &Path, folder: &Path, liberty: &Path) -> Result<StaFigures> {
         .current_dir(folder)
         .stdout(create(&log)?)
         .stderr(create(&errors)?);
-    let mut child = crate::jobs::spawn(&mut command, folder).context("sta (OpenSTA) must be on PATH")?;
-    let status = crate::jobs::wait(&mut child)?;
+    let mut child = crate::sim::jobs::spawn(&mut command, folder).context("sta (OpenSTA) must be on PATH")?;
+    let status = crate::sim::jobs::wait(&mut child)?;
     let text = read_text(&log)?;
     let error_text = read_text(&errors)?;
     if !status.success() || !error_text.trim().is_empty() {
@@ -451,7 +451,7 @@ pub fn report(view: &str, liberty: &Path, slew_ns: f64, pin_pf: f64, rows: &[Row
 
 /// Runs OpenSTA and the decks, prints the comparison, and returns whether every row is within the bound.
 pub fn main(options: &Options) -> Result<bool> {
-    let bound = crate::gates::read_accuracy(&options.accuracy)?.unseen_timing;
+    let bound = crate::characterise::accuracy::read_accuracy(&options.accuracy)?.unseen_timing;
     if !options.liberty.is_file() {
         bail!("the Liberty file {} is missing", options.liberty.display());
     }
@@ -566,7 +566,7 @@ pub fn main(options: &Options) -> Result<bool> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::model::{Cell, Header, Pin, TableTemplate, Thresholds, Timing};
+    use crate::kit::model::{Cell, Header, Pin, TableTemplate, Timing};
 
     fn arc(heading: &str, net: &str, delay: &str) -> String {
         format!(

@@ -1,7 +1,7 @@
-use crate::arcs::{self, ArcKind, ArcState};
-use crate::model::{Cell, Pin, Power, Table, Timing};
-use crate::plan::{key, three_state_output, ArcPlan, CellPlan, HiddenPlan, Session};
-use crate::tables;
+use crate::characterise::arcs::{self, ArcKind, ArcState};
+use crate::characterise::plan::{key, three_state_output, ArcPlan, CellPlan, HiddenPlan, Session};
+use crate::kit::model::{Cell, Pin, Power, Table, Timing};
+use crate::kit::tables;
 use anyhow::{bail, Context, Result};
 
 /// Values at one point of an arc: worst delay and transition per output edge and mean energies.
@@ -250,7 +250,7 @@ pub(crate) fn build_cell(context: &Session, plan: &CellPlan) -> Result<Cell> {
                     let table = |n: usize| arc_table(context, plan, arc, &states, QUANTITIES[n].1, &delay_template);
                     // the kit writes a disable arc's transitions as a scalar zero, the output being undriven
                     let transition = |n: usize| match arc.kind {
-                        ArcKind::Disable => Ok(Table { template: crate::model::SCALAR.into(), index_1: vec![], index_2: vec![], values: vec![0.0] }),
+                        ArcKind::Disable => Ok(Table { template: crate::kit::model::SCALAR.into(), index_1: vec![], index_2: vec![], values: vec![0.0] }),
                         _ => table(n),
                     };
                     pin.timing.push(Timing {

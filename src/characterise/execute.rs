@@ -1,8 +1,8 @@
-use crate::arcs;
-use crate::jobs;
-use crate::logic;
-use crate::plan::{dc_jobs, CellPlan, Key, Planned, Session};
-use crate::worker::{Job, Record};
+use crate::characterise::arcs;
+use crate::characterise::plan::{dc_jobs, CellPlan, Key, Planned, Session};
+use crate::kit::logic;
+use crate::sim::jobs;
+use crate::sim::worker::{Job, Record};
 use anyhow::{anyhow, bail, Context, Result};
 use std::collections::{BTreeMap, HashMap};
 use std::path::{Path, PathBuf};
@@ -118,7 +118,7 @@ pub(crate) fn execute(context: &mut Session, plans: &[CellPlan], planned: Vec<Pl
         }
         let path = folder.join("summary.json");
         let summary = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
-        let summary: crate::worker::Summary = serde_json::from_str(&summary).with_context(|| format!("bad summary {}", path.display()))?;
+        let summary: crate::sim::worker::Summary = serde_json::from_str(&summary).with_context(|| format!("bad summary {}", path.display()))?;
         context.counters.loads += summary.loads;
         context.counters.load_seconds += summary.load_seconds;
     }
@@ -147,14 +147,14 @@ pub(crate) fn load_records(context: &mut Session) -> Result<()> {
             let path = folder.join(name);
             std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))
         };
-        let circuit: crate::decks::Circuit = serde_json::from_str(&read("circuit.json")?).with_context(|| format!("bad circuit.json in {}", folder.display()))?;
+        let circuit: crate::sim::decks::Circuit = serde_json::from_str(&read("circuit.json")?).with_context(|| format!("bad circuit.json in {}", folder.display()))?;
         let jobs: Vec<Job> = serde_json::from_str(&read("jobs.json")?).with_context(|| format!("bad jobs.json in {}", folder.display()))?;
         let mut got = 0;
         for (line, text) in read("records.jsonl")?.lines().enumerate() {
             let record: Record = serde_json::from_str(text).with_context(|| format!("record {} in {}", line + 1, folder.display()))?;
             let job = jobs.get(record.id).ok_or_else(|| anyhow!("record id {} out of range in {}", record.id, folder.display()))?;
             let timed = job.toggles.first().map_or("", String::as_str);
-            let key = crate::plan::key(&circuit.view, &circuit.cell, &job.input, timed, &job.side, job.slew, job.load);
+            let key = crate::characterise::plan::key(&circuit.view, &circuit.cell, &job.input, timed, &job.side, job.slew, job.load);
             context.counters.transients += record.transients;
             context.counters.transient_seconds += record.seconds;
             if context.records.insert(key.clone(), record).is_some() {
@@ -165,7 +165,7 @@ pub(crate) fn load_records(context: &mut Session) -> Result<()> {
         if got < jobs.len() {
             bail!("{} holds {got} records of its {} jobs", folder.display(), jobs.len());
         }
-        let summary: crate::worker::Summary = serde_json::from_str(&read("summary.json")?).with_context(|| format!("bad summary.json in {}", folder.display()))?;
+        let summary: crate::sim::worker::Summary = serde_json::from_str(&read("summary.json")?).with_context(|| format!("bad summary.json in {}", folder.display()))?;
         context.counters.loads += summary.loads;
         context.counters.load_seconds += summary.load_seconds;
     }
@@ -262,8 +262,8 @@ pub(crate) fn write_records(context: &Session, folder: &Path) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::plan::key;
-    use crate::worker::{Job, Summary};
+    use crate::characterise::plan::key;
+    use crate::sim::worker::{Job, Summary};
 
     fn scratch(label: &str) -> PathBuf {
         let folder = std::env::temp_dir().join(format!("zapcorn-execute-{}-{label}", std::process::id()));

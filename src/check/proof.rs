@@ -6,14 +6,14 @@ use std::time::Duration;
 use anyhow::{anyhow, bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
-use crate::corners::{self, Flat, Readers, Section};
-use crate::decks;
-use crate::jobs;
+use crate::kit::corners::{self, Flat, Readers, Section};
+use crate::kit::logic;
 use crate::kit::{self, KitPaths};
-use crate::logic;
-use crate::ngspice::Ngspice;
+use crate::sim::decks;
+use crate::sim::jobs;
+use crate::sim::ngspice::Ngspice;
 
-pub const BENCH_TEMPLATE: &str = include_str!("../templates/equivalence.sp");
+pub const BENCH_TEMPLATE: &str = include_str!("../../templates/equivalence.sp");
 
 /// Arcs of each cell in the equivalence bench.
 const ARCS_PER_CELL: usize = 3;
@@ -195,7 +195,7 @@ pub struct BenchPlan {
 
 /// Checks each bench arc against the cell's function: its side fixes every other input, and
 /// the input either toggles an output or changes an output's three-state condition.
-pub fn check_arcs(bench: &Bench, library: &crate::model::Library) -> Result<()> {
+pub fn check_arcs(bench: &Bench, library: &crate::kit::model::Library) -> Result<()> {
     let mut counts: BTreeMap<&str, usize> = BTreeMap::new();
     for arc in &bench.arc {
         let cell = library.cells.iter().find(|c| c.name == arc.cell).ok_or_else(|| anyhow!("bench cell {} is not in the kit's library", arc.cell))?;
@@ -240,7 +240,7 @@ pub fn check_arcs(bench: &Bench, library: &crate::model::Library) -> Result<()> 
 }
 
 /// The bench deck of one form and its plan, from the template.
-pub fn render_bench(config: &Config, probes: &[&Probe], form: &str, models: &str, cells_path: &Path, cells: &[kit::Subckt], library: &crate::model::Library, devices: &BTreeMap<String, Vec<String>>) -> Result<(String, BenchPlan)> {
+pub fn render_bench(config: &Config, probes: &[&Probe], form: &str, models: &str, cells_path: &Path, cells: &[kit::Subckt], library: &crate::kit::model::Library, devices: &BTreeMap<String, Vec<String>>) -> Result<(String, BenchPlan)> {
     let bench = &config.bench;
     let vdd = config.supply.typical;
     let ramp = bench.ramp_ps * 1e-12;
@@ -578,7 +578,7 @@ pub fn expand(root: &Path, names: &[String]) -> Result<Vec<PathBuf>> {
 /// results; the caller writes them and decides on failure.
 pub fn prove(options: &Options, config: &Config, names: &[String]) -> Result<Vec<SectionResult>> {
     let root = &options.root;
-    let accuracy = crate::gates::read_accuracy(&root.join("spec/accuracy.toml"))?;
+    let accuracy = crate::characterise::accuracy::read_accuracy(&root.join("spec/accuracy.toml"))?;
     let bound = accuracy.expansion.relative;
     let paths = KitPaths::from_env()?;
     let library = &model_library(&paths)?;
@@ -818,7 +818,7 @@ pub fn main(options: &Options) -> Result<bool> {
     if let Some(path) = &options.report {
         println!("report: {}", path.display());
     }
-    println!("cpu: {:.0} s for {} corners ({} bench sessions)", crate::jobs::cpu_seconds(), results.len(), 2 * results.len());
+    println!("cpu: {:.0} s for {} corners ({} bench sessions)", crate::sim::jobs::cpu_seconds(), results.len(), 2 * results.len());
     for failure in &failures {
         eprintln!("zapcorn corners: {failure}");
     }
@@ -920,7 +920,7 @@ pub fn report(results: &[SectionResult], config: &Config, options: &Options) -> 
     let find = |name: &str| results.iter().find(|r| r.section == name);
     let mut out = String::new();
     out.push_str("# Corner expansion of sky130.lib.spice\n\n");
-    out.push_str("This report is written by `zapcorn corners --report` (src/proof.rs) from its own run. Edit the generator, not this file.\n\n");
+    out.push_str("This report is written by `zapcorn corners --report` (src/check/proof.rs) from its own run. Edit the generator, not this file.\n\n");
     out.push_str(&format!(
         "Run: `{}` on the sources of commit {commit}{}, with the kit's library {} and {} bench sessions at once. It proved {} corners.\n\n",
         command_line(),

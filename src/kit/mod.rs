@@ -1,13 +1,17 @@
+pub mod corners;
+pub mod logic;
+pub mod model;
+pub mod tables;
+
 use std::collections::HashSet;
 use std::path::{Path, PathBuf};
 
 use anyhow::{anyhow, bail, Context, Result};
 
-use crate::model::{
+use self::model::{
     Cell, Header, Library, OperatingConditions, PgPin, Pin, Power, Table, TableTemplate,
     Thresholds, Timing,
 };
-use crate::tables;
 
 // kit layout
 

@@ -8,10 +8,10 @@ use std::time::{Duration, Instant};
 use anyhow::{anyhow, bail, Context, Result};
 use serde::Deserialize;
 
-use crate::gates::{self, Accuracy};
+use crate::characterise::accuracy::Accuracy;
+use crate::kit::model::{Cell, Library, Pin, Table, Thresholds, Timing};
+use crate::kit::tables::interpolate;
 use crate::kit;
-use crate::model::{Cell, Library, Pin, Table, Thresholds, Timing};
-use crate::tables::interpolate;
 
 pub const VDD: f64 = 1.8;
 pub const TEMPERATURE: f64 = 25.0;
@@ -711,7 +711,7 @@ pub fn undriven(output: &Pin, levels: &[(String, bool)]) -> Result<bool> {
         return Ok(false);
     };
     let values: BTreeMap<String, bool> = levels.iter().cloned().collect();
-    crate::logic::parse(text)
+    crate::kit::logic::parse(text)
         .and_then(|expression| expression.eval(&values))
         .with_context(|| format!("three_state {text:?} of {}", output.name))
 }
@@ -891,8 +891,8 @@ fn view_of<'a>(views: &'a Views, name: &str) -> std::result::Result<&'a View, St
 /// The run's written library of a view. A cell that the pending list left out of it is read from
 /// the run's left-out library, which holds the same tables, so its model can still be checked.
 fn load_view(options: &Options, view: &str, cells: &[&str]) -> Result<View> {
-    let main = crate::run::library_path(&options.root, &options.run, view);
-    let left_out = crate::run::left_out_library_path(&options.root, &options.run, view);
+    let main = crate::characterise::options::library_path(&options.root, &options.run, view);
+    let left_out = crate::characterise::options::left_out_library_path(&options.root, &options.run, view);
     let names = |path: &Path| -> Result<Vec<String>> {
         if !path.exists() {
             return Ok(Vec::new());
@@ -1590,7 +1590,7 @@ pub fn read_points(text: &str) -> Result<Vec<ChargeRow>> {
     // the field count is checked here, so that the message names the line and both counts
     let mut reader = csv::ReaderBuilder::new().flexible(true).from_reader(text.as_bytes());
     let header = reader.headers().context("points.csv has no header")?.clone();
-    let missing: Vec<&str> = crate::execute::POINTS_HEADER
+    let missing: Vec<&str> = crate::characterise::execute::POINTS_HEADER
         .iter()
         .copied()
         .filter(|name| !header.iter().any(|column| column == *name))
@@ -1778,7 +1778,7 @@ fn start(program: &Path, simulation: &Simulation) -> Result<Child> {
         .env("OMP_NUM_THREADS", "1")
         .stdout(create(&simulation.log)?)
         .stderr(create(&simulation.errors)?);
-    crate::jobs::spawn(&mut command, &simulation.folder)
+    crate::sim::jobs::spawn(&mut command, &simulation.folder)
 }
 
 /// Runs every simulation, `workers` at once; one that fails to start or exits with an error gives an error.
@@ -1798,7 +1798,7 @@ pub fn simulate(program: &Path, simulations: &[Simulation], workers: usize) -> V
         while index < running.len() {
             let (position, child) = &mut running[index];
             let deck = &simulations[*position].deck;
-            let outcome = match crate::jobs::poll(child) {
+            let outcome = match crate::sim::jobs::poll(child) {
                 Ok(Some(status)) if status.success() => Some(Ok(())),
                 Ok(Some(status)) => Some(Err(anyhow!("ngspice -b {deck} ended with {status}"))),
                 Ok(None) => None,
@@ -2017,8 +2017,8 @@ pub fn main(options: &Options) -> Result<bool> {
         bail!("--jobs 0 runs nothing; give at least 1");
     }
     let began = Instant::now();
-    let cpu_before = crate::jobs::children_cpu_seconds();
-    let accuracy = gates::read_accuracy(&options.accuracy)?;
+    let cpu_before = crate::sim::jobs::children_cpu_seconds();
+    let accuracy = crate::characterise::accuracy::read_accuracy(&options.accuracy)?;
     let cases = read_cases(&options.cases)?;
     let models = options.pdk_root.join("sky130A/libs.tech/combined/sky130.lib.spice");
     if !models.is_file() {
@@ -2206,7 +2206,7 @@ pub fn main(options: &Options) -> Result<bool> {
         items.extend(capacitance_items(point, index, &sweep_preparation, &sweeps, &views, &charges));
     }
 
-    let cpu = crate::jobs::children_cpu_seconds() - cpu_before;
+    let cpu = crate::sim::jobs::children_cpu_seconds() - cpu_before;
     let failed_decks = edges.iter().filter(|run| matches!(run.result, Some(Err(_)))).count()
         + sweeps.iter().filter(|sweep| matches!(sweep.result, Some(Err(_)))).count();
     let summary = Summary {
@@ -2774,7 +2774,7 @@ fn report(summary: &Summary, accuracy: &Accuracy, items: &[Item], cases: &Cases,
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::model::Power;
+    use crate::kit::model::Power;
 
     fn grid(count: usize, step: f64) -> Vec<f64> {
         (0..count).map(|i| i as f64 * step).collect()
@@ -3907,8 +3907,8 @@ plain,sky130_fd_sc_hd__fa_1,A,,\"B=0,CIN=1\",1.500000e0,5.000000e-4,rise,1,1,0,0
             std::fs::copy(project.join(from).join(library), to).unwrap();
         };
         // the sample holds nor4b_4 alone and the release every cell, so xnor3_1 is only left out
-        place("doc/results/sample/plain", crate::run::library_path(&root, "probe", "plain"));
-        place("doc/results/release/plain", crate::run::left_out_library_path(&root, "probe", "plain"));
+        place("doc/results/sample/plain", crate::characterise::options::library_path(&root, "probe", "plain"));
+        place("doc/results/release/plain", crate::characterise::options::left_out_library_path(&root, "probe", "plain"));
 
         let view = load_view(&options, "plain", &["sky130_fd_sc_hd__xnor3_1", "sky130_fd_sc_hd__nor4b_4"]).unwrap();
         let names: Vec<&str> = view.library.cells.iter().map(|cell| cell.name.as_str()).collect();
@@ -3917,7 +3917,7 @@ plain,sky130_fd_sc_hd__fa_1,A,,\"B=0,CIN=1\",1.500000e0,5.000000e-4,rise,1,1,0,0
         assert!(error.contains("cell sky130_fd_sc_hd__fa_2 is in neither"), "{error}");
 
         // with no left-out library a cell that is not in the main one fails
-        std::fs::remove_file(crate::run::left_out_library_path(&root, "probe", "plain")).unwrap();
+        std::fs::remove_file(crate::characterise::options::left_out_library_path(&root, "probe", "plain")).unwrap();
         assert!(load_view(&options, "plain", &["sky130_fd_sc_hd__xnor3_1"]).is_err());
         assert!(load_view(&options, "plain", &["sky130_fd_sc_hd__nor4b_4"]).is_ok());
         std::fs::remove_dir_all(&root).unwrap();

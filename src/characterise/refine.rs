@@ -1,9 +1,9 @@
-use crate::arcs::{self, ArcState};
-use crate::build::{arc_point_of, hidden_point, ArcPoint, QUANTITIES};
-use crate::gates::Accuracy;
-use crate::model::Table;
-use crate::plan::{arc_grid_jobs, hidden_grid_jobs, key, side_text, ArcPlan, CellPlan, HiddenPlan, Planned, Session};
-use crate::tables;
+use crate::characterise::accuracy::Accuracy;
+use crate::characterise::arcs::{self, ArcState};
+use crate::characterise::build::{arc_point_of, hidden_point, ArcPoint, QUANTITIES};
+use crate::characterise::plan::{arc_grid_jobs, hidden_grid_jobs, key, side_text, ArcPlan, CellPlan, HiddenPlan, Planned, Session};
+use crate::kit::model::Table;
+use crate::kit::tables;
 
 /// Refinement passes at most.
 pub const PASSES: usize = 3;

@@ -4,10 +4,10 @@ use std::path::Path;
 
 use anyhow::{bail, Context, Result};
 
-use crate::gates::Accuracy;
+use crate::characterise::accuracy::Accuracy;
+use crate::kit::model::{units, Cell, Header, Library, Pin, Table, Units};
+use crate::kit::tables::relative_error;
 use crate::kit;
-use crate::model::{units, Cell, Header, Library, Pin, Table, Units};
-use crate::tables::relative_error;
 
 // index values closer than this, relative to the larger, are one point
 const SAME_POINT: f64 = 1e-5;
@@ -617,9 +617,9 @@ pub fn report(old: &Path, new: &Path, accuracy: &Accuracy) -> Result<String> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::gates::parse_accuracy;
+    use crate::characterise::accuracy::parse_accuracy;
 
-    const ACCURACY: &str = include_str!("../spec/accuracy.toml");
+    const ACCURACY: &str = include_str!("../../spec/accuracy.toml");
     const COLUMNS: &str = "0.001, 0.002, 0.004, 0.008";
     const HIDDEN_INDEX: &str = "0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28";
 

@@ -5,8 +5,8 @@ use std::process::Command;
 
 use anyhow::{anyhow, bail, Context, Result};
 
-use crate::gates::UnseenEnergy;
-use crate::independent::{printed, read_columns, read_text, simulate, write_text, Simulation};
+use crate::characterise::accuracy::UnseenEnergy;
+use crate::check::independent::{printed, read_columns, read_text, simulate, write_text, Simulation};
 
 pub const VDD: f64 = 1.8;
 const TEMPERATURE: f64 = 25.0;
@@ -288,8 +288,8 @@ fn run_sta(root: &Path, folder: &Path, liberty: &Path, side: &str) -> Result<Sta
         .stdout(create(&log)?)
         .stderr(create(&folder.join(format!("sta_{side}.err")))?);
     let mut child =
-        crate::jobs::spawn(&mut command, folder).context("sta (OpenSTA) must be on PATH")?;
-    let status = crate::jobs::wait(&mut child)?;
+        crate::sim::jobs::spawn(&mut command, folder).context("sta (OpenSTA) must be on PATH")?;
+    let status = crate::sim::jobs::wait(&mut child)?;
     let text = read_text(&log)?;
     if !status.success() {
         let errors = read_text(&folder.join(format!("sta_{side}.err"))).unwrap_or_default();
@@ -586,7 +586,7 @@ fn figure(value: f64) -> String {
 
 /// Runs OpenSTA and the decks, prints the comparison, and returns whether it is within the bound.
 pub fn main(options: &Options) -> Result<bool> {
-    let bound = crate::gates::read_accuracy(&options.accuracy)?.unseen_energy;
+    let bound = crate::characterise::accuracy::read_accuracy(&options.accuracy)?.unseen_energy;
     if !options.liberty.is_file() {
         bail!("the Liberty file {} is missing", options.liberty.display());
     }

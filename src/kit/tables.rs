@@ -1,6 +1,6 @@
 use anyhow::{anyhow, bail, Result};
 
-use crate::model::Table;
+use crate::kit::model::Table;
 
 // interval used for a lookup
 fn axis_interval(index: &[f64], x: f64) -> usize {

@@ -1,10 +1,11 @@
-use crate::arcs::{self, ArcKind, ArcState};
-use crate::build::{arc_point, arc_point_of, hidden_point};
-use crate::model::Units;
-use crate::gates::{self, Accuracy, Check, GateResult};
-use crate::model::{Cell, Power, Table};
-use crate::plan::{grid_value, key, same_point, ArcPlan, CellPlan, Key, Session};
-use crate::tables;
+use crate::characterise::accuracy::Accuracy;
+use crate::characterise::arcs::{self, ArcKind, ArcState};
+use crate::characterise::build::{arc_point, arc_point_of, hidden_point};
+use crate::characterise::plan::{grid_value, key, same_point, ArcPlan, CellPlan, Key, Session};
+use crate::check::gates::{self, Check, GateResult};
+use crate::kit::model::Units;
+use crate::kit::model::{Cell, Power, Table};
+use crate::kit::tables;
 use anyhow::{anyhow, Context, Result};
 use std::fmt::Write as _;
 
@@ -131,7 +132,7 @@ pub(crate) fn unseen_checks(context: &Session, plan: &CellPlan, cell: &Cell, uni
             continue;
         };
         let groups = arcs::sense_groups(&arc.states)?;
-        let of_kind = |t: &&crate::model::Timing| t.related_pin == arc.input && arc.kind.writes(&t.timing_type);
+        let of_kind = |t: &&crate::kit::model::Timing| t.related_pin == arc.input && arc.kind.writes(&t.timing_type);
         for timing in pin.timing.iter().filter(of_kind) {
             if !groups.iter().any(|(sense, _)| *sense == timing.timing_sense) {
                 timing_checks.push(failed(format!("{} to {}: written {} group has no such sensitizing state", arc.input, arc.output, timing.timing_sense)));
@@ -250,7 +251,7 @@ fn enable_checks(
     context: &Session,
     plan: &CellPlan,
     arc: &ArcPlan,
-    pin: &crate::model::Pin,
+    pin: &crate::kit::model::Pin,
     fj: f64,
     allowed: &dyn Fn(f64) -> f64,
     accuracy: &Accuracy,
@@ -264,7 +265,7 @@ fn enable_checks(
             checks.push(Check { item: format!("{} to {} when {when}: no written internal_power group", arc.input, arc.output), ours: f64::NAN, reference: 0.0, allowed: 0.0 });
             continue;
         };
-        let rises = crate::build::enable_rises(plan, state)?;
+        let rises = crate::characterise::build::enable_rises(plan, state)?;
         let (table_name, table) = if rises { ("rise_power", &power.rise_power) } else { ("fall_power", &power.fall_power) };
         for &slew in &tables::unseen_points(&arc.slews) {
             for &load in &tables::unseen_points(&arc.loads) {
@@ -291,7 +292,7 @@ pub(crate) fn evaluate(context: &Session, plan: &CellPlan, cell: &Cell, units: U
     let mut results = vec![failed_points_result(context, view, name)];
 
     // kit power median: output groups against the kit's event energy, input-pin groups against the kit's group of that pin
-    let kit_units = crate::model::units(&context.header).context("units of the kit's library")?;
+    let kit_units = crate::kit::model::units(&context.header).context("units of the kit's library")?;
     let comparison = compare_with_kit(&plan.kit_cell, cell, &plan.arcs, units.energy_pj * 1e3, kit_units.energy_pj * 1e3, context.vdd);
     let mut output_pairs = Vec::new();
     let mut three_state_pairs = Vec::new();
@@ -634,10 +635,10 @@ pub(crate) fn table_value_at(table: &Table, slew: f64, load: f64) -> f64 {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::arcs::HiddenState;
-    use crate::model::{Pin, Timing};
-    use crate::plan::HiddenPlan;
-    use crate::worker::{EdgeRecord, Record};
+    use crate::characterise::arcs::HiddenState;
+    use crate::characterise::plan::HiddenPlan;
+    use crate::kit::model::{Pin, Timing};
+    use crate::sim::worker::{EdgeRecord, Record};
     use std::path::{Path, PathBuf};
 
     const SLEWS: [f64; 2] = [0.1, 0.4];
@@ -656,7 +657,7 @@ mod tests {
     // a mux whose select arc has a state of each sense and whose A0 has two hidden-power states
     fn plan() -> CellPlan {
         let arc = |input: &str, states: Vec<ArcState>| ArcPlan {
-            kind: crate::arcs::ArcKind::Combinational,
+            kind: crate::characterise::arcs::ArcKind::Combinational,
             hidden_load: 0.0005,
             input: input.into(),
             output: "Y".into(),
@@ -771,7 +772,7 @@ mod tests {
     }
 
     fn accuracy() -> Accuracy {
-        gates::read_accuracy(&PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("spec/accuracy.toml")).unwrap()
+        crate::characterise::accuracy::read_accuracy(&PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("spec/accuracy.toml")).unwrap()
     }
 
     fn checks(cell: &Cell) -> Unseen {

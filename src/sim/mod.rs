@@ -1,0 +1,5 @@
+pub mod decks;
+pub mod jobs;
+pub mod measure;
+pub mod ngspice;
+pub mod worker;
