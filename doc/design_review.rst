@@ -213,3 +213,37 @@ With four cells in two views the library no longer fits CI whole, so it is built
      - xnor3_1's input pins carry no internal_power group in the kit, so its output entries had no kit counterpart and the kit power median had no entry.
      - A kit pin with no internal_power group at all is charged nothing by OpenSTA, so the kit's figure for its events is the output entry alone. A table missing from a kit group that exists is still a reason, never zero.
      - ``run::tests::a_missing_kit_part_is_a_reason_and_never_zero``
+
+Review of the landed project at f250eb8
+---------------------------------------
+
+A further review ran the landed project at f250eb8 against 40 bad-input, interruption and rerun cases and found five defects. Each is mended at its cause, and no bound, gate or expectation was changed. Every test named below was run against the sources before its mend at b97b1e5 and failed there. The integration tests were also run at f250eb8 and failed there, with the adjustments named in the row where that commit lacked a file or path that the test lays out. Unit tests that call a function added by the mend could not be run at either commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - id
+     - case
+     - mend
+     - covered by
+   * - S1
+     - A pending row ``*:liberty:*``, ``plain:liberty:*``, ``plain:*`` or ``plain:liberty:sky130_fd_sc_hd__a2bb2o_?/tt/present`` was taken by ``zapcorn pending`` and ``zapcorn run``, because only keys ending in ``/present`` were looked at. signoff takes ``*`` in NAME and ITEM, so such a row would turn a missing cell or a failed arcs or reference item into SIGNOFF OPEN.
+     - A key whose CHECK holds ``*`` or ``?`` is refused, and so is a key of the liberty, arcs, reference or logic check that holds either anywhere or names no ITEM, which signoff reads as ``*``. Both commands refuse it with its line, ``run`` before any folder is touched. A wildcard in NAME or ITEM of another check (``plain:faults:*``) is still taken, because it cannot reach an item of those four checks.
+     - ``gates::tests::pending_wildcard_rows_are_refused_only_where_they_could_hide_a_cell_or_an_item``, ``pending_rows_of_the_cell_and_arc_checks_must_name_an_item``; ``pending_rows::wildcard_rows_are_refused_before_any_folder_is_touched_unless_they_only_cover_faults`` (at f250eb8 without ``cells.toml``, which that commit lacks)
+   * - S2
+     - Rows ``plain:Unseen_Energy`` and ``zapcorn:unseen_energy_a2bb2o`` were taken, because a gate row was found only where a part equalled a gate name in lower case.
+     - A key any part of which contains an accuracy gate's name, compared in lower case, is refused as a gate row.
+     - ``gates::tests::pending_rows_that_hold_a_gate_name_in_any_case_are_refused``, ``pending_gate_rows``; ``pending_rows::rows_that_hold_a_gate_name_in_any_case_are_refused_before_any_folder_is_touched``
+   * - S3
+     - A ``zapcorn run`` whose workers failed, a failed ``zapcorn corners`` and a failed ``zapcorn independent``, each after a good run of the same name, left the earlier library, report.md and points.csv, proof.json and report, or independent report.md in place, where signoff or ``independent --run`` read them as current.
+     - ``run`` and ``write`` remove ``build/lib/RUN`` and the run's report.md and points.csv once their options and pending list are checked, stage the libraries of a passing run in ``build/lib/.RUN.partial`` and move them into place after the report, and write no library when a gate misses. ``corners`` removes proof.json, the report and the chosen corners' decks and benches at its start and writes proof.json and the report together at its end. ``independent`` removes ``build/independent`` and ``build/reports/independent`` at its start and writes ``report.md`` only when every item agrees, and ``report.failed.md`` otherwise.
+     - ``run_control::a_run_whose_workers_fail_leaves_no_output_of_the_run_before`` (at f250eb8 with that commit's library path and a good run of a2bb2o_1, because inv_1 missed a gate there), ``a_write_whose_records_are_short_leaves_no_output_of_the_write_before``, ``a_write_that_misses_a_gate_writes_no_library_and_says_so_first`` (f250eb8 has no ``zapcorn write``); ``corner_proof::a_failed_proof_leaves_neither_proof_nor_report_of_an_earlier_run``; ``independent_records::a_failed_run_leaves_no_report_of_the_run_before``
+   * - S4
+     - ``zapcorn expand`` on a copy of the kit with an include cycle, a missing included file (at the top and nested) or a parameter given twice across files exited 0, printed the deck names and left decks that cannot load.
+     - ``expand`` reads every deck of the chosen corners through the flattening of the corner proof before it writes any, and fails with the file and line of the include or the repeated parameter. An include cycle is now named at the include that closes it. The decks name the kit by absolute paths also when ``PDK_ROOT`` is relative.
+     - ``corner_proof::expand_names_the_include_that_closes_a_cycle_and_leaves_no_deck``, ``expand_names_a_missing_include_of_the_library_and_leaves_no_deck``, ``expand_names_a_missing_nested_include_and_leaves_no_deck``, ``expand_names_a_parameter_given_twice_across_files_and_leaves_no_deck``, ``expand_names_the_kit_by_absolute_paths_from_a_relative_pdk_root``
+   * - S5
+     - ``zapcorn independent`` with a points.csv whose garbled row was one that no case reads exited 0 with "6 agreed, 0 missed".
+     - points.csv is read whole into typed rows before any deck runs, and a row with the wrong field count, an unknown view or edge, an empty cell or input, or a slew, load or input charge that is not a finite number fails the command with its line.
+     - ``independent::tests::a_garbled_row_fails_with_its_line_wherever_it_is``; ``independent_records::a_garbled_row_that_no_case_reads_fails_with_its_line`` (at f250eb8 with that commit's library path and the sample library of b97b1e5, which f250eb8 does not commit), ``a_good_record_file_passes``
