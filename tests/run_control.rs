@@ -5,8 +5,11 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Output, Stdio};
 use std::sync::OnceLock;
 use std::time::Duration;
+use common::copy_folder;
 use zapcorn::sim::decks::Circuit;
 use zapcorn::sim::worker::{Job, Record};
+
+mod common;
 
 const CELL: &str = "sky130_fd_sc_hd__inv_1";
 
@@ -200,19 +203,6 @@ fn good_run() -> &'static Path {
         assert!(output.status.success(), "the good run failed: {}", stderr(&output));
         root
     })
-}
-
-fn copy_folder(from: &Path, to: &Path) {
-    std::fs::create_dir_all(to).unwrap();
-    for entry in std::fs::read_dir(from).unwrap() {
-        let entry = entry.unwrap();
-        let target = to.join(entry.file_name());
-        if entry.file_type().unwrap().is_dir() {
-            copy_folder(&entry.path(), &target);
-        } else {
-            std::fs::copy(entry.path(), &target).unwrap();
-        }
-    }
 }
 
 fn copy_of_good_run(name: &str) -> PathBuf {

@@ -1,3 +1,6 @@
+// each test crate takes only the helpers that it needs
+#![allow(dead_code)]
+
 use std::path::Path;
 use std::process::Command;
 use zapcorn::kit::{self, KitPaths};
@@ -45,4 +48,17 @@ pub fn run_worker(folder: &Path, circuit: &Circuit, jobs: &[Job]) -> Vec<Record>
         assert!(record.error.is_none(), "{}: {:?}", folder.display(), record.error);
     }
     records
+}
+
+pub fn copy_folder(from: &Path, to: &Path) {
+    std::fs::create_dir_all(to).unwrap();
+    for entry in std::fs::read_dir(from).unwrap() {
+        let entry = entry.unwrap();
+        let target = to.join(entry.file_name());
+        if entry.file_type().unwrap().is_dir() {
+            copy_folder(&entry.path(), &target);
+        } else {
+            std::fs::copy(entry.path(), target).unwrap();
+        }
+    }
 }
