@@ -1,8 +1,8 @@
 # Release of six cells at tt
 
-These figures come from run `release`, made by `target/release/zapcorn run --name release --jobs 8` in a clean clone of commit 137cff3 on an 8-core machine, with the shared folder beside the clone. The corner is tt_025C_1v80 (1.80 V, 25 C). The run characterised sky130_fd_sc_hd__nor4b_4, a2bb2o_1, mux2i_2, xnor3_1, fa_1 and ebufn_2 in the plain and the extracted view, put its libraries in place under `doc/results/release/` and the libraries of the CI sample under `doc/results/sample/`, and ran both signoff configurations with `-D scope=release -D libs=doc/results/release`. `doc/results/release.toml` holds the digest of its inputs, the verdict lines and the digest of each library. These libraries are generated files, and their generator is `zapcorn run --name release`.
+These figures come from run `release`, made by `target/release/zapcorn run --name release --jobs 8` in a clean clone of commit d4936ad on an 8-core machine, with the shared folder beside the clone. The corner is tt_025C_1v80 (1.80 V, 25 C). The run characterised sky130_fd_sc_hd__nor4b_4, a2bb2o_1, mux2i_2, xnor3_1, fa_1 and ebufn_2 in the plain and the extracted view, put its libraries in place under `doc/results/release/` and the libraries of the CI sample under `doc/results/sample/`, and ran both signoff configurations with `-D scope=release -D libs=doc/results/release`. `doc/results/release.toml` holds the digest of its inputs, the verdict lines and the digest of each library. These libraries are generated files, and their generator is `zapcorn run --name release`.
 
-The characterisation took 32,797 transients in 153 circuit loads (1,132.8 s of loading), 0.259 s a transient on average, and 1,289 s of wall time. 371 of 32,463 points doubled their period, at most 3 times, and no point failed. Refinement added 260 rows or columns in its first pass, 28 in its second and none in its third. The whole run, signoff runs and fault entries included, took 27 min of wall time. An earlier release run at commit 2337945, before the edge jobs of the worker were joined into one path, wrote the same libraries byte for byte. Its CPU time was not measured. Other work shared the machine during the run. The committed release libraries were copied from the clone, with `doc/results/release.toml`. The sample libraries it wrote are identical to the committed ones.
+The characterisation took 32,797 transients in 153 circuit loads (623.9 s of loading), 0.134 s a transient on average, and 668 s of wall time. 371 of 32,463 points doubled their period, at most 3 times, and no point failed. Refinement added 260 rows or columns in its first pass, 28 in its second and none in its third. The whole run, signoff runs and fault entries included, took 14 min 14 s of wall time and 5,648 CPU-seconds (user and system time of the run and its children, from `/usr/bin/time -v`), while a few builds and unit tests shared the machine. Commit d4936ad moved the sources into folders along the flow and mended the outputs of failed commands, the pending-row checks, `zapcorn expand` and the reading of points.csv (doc/design_review.rst, Review of the landed project at f250eb8). None of these changes the measurement, and the run wrote both release libraries and both sample libraries identical, byte for byte, to those of the earlier release run at commit 137cff3 (`cmp` of the committed files), with the same signoff verdicts. Only the digest in `doc/results/release.toml` changed, because the sources that it holds moved. The earlier run at 137cff3 took 1,289 s of characterisation and 27 min in all, while other work shared the machine, and an earlier one still at 2337945 wrote the same libraries too. The committed release record was copied from the clone.
 
 fa_1 misses the kit power median gate in both views and is left out of both release libraries under its rows in `signoff/pending` (see zapcorn gates). Its tables are in the left-out libraries of the run (`build/lib/release/left_out/`), which are not committed. nor4b_4, a2bb2o_1, mux2i_2 and xnor3_1 were written with tables identical, byte for byte, to those of the previous release at commit 3301b00, and the libraries differ from it only by the cell ebufn_2 (`diff` of the committed files).
 
