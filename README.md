@@ -24,7 +24,7 @@ The tests are run with:
 
     cargo test --release
 
-On the 8-core machine of this project, in a clean clone of commit 93db37c with its binary built, the main job took 278 s of wall time and 1,428 CPU-seconds with 8 workers (9,830 transients, the two extracted netlists included), and `cargo test --release` took 137 s of wall time and 282 CPU-seconds, building the test binaries included, for 346 tests. The first `cargo build --release` of a clone, dependencies included, took 28 s there.
+On the 8-core machine of this project, in a clean clone of commit 93db37c with its binary built, the main job took 278 s of wall time and 1,428 CPU-seconds with 8 workers (9,830 transients, with the extraction of both cells), and `cargo test --release` took 137 s of wall time and 282 CPU-seconds, building the test binaries included, for 346 tests. The first `cargo build --release` of a clone, dependencies included, took 28 s there.
 
 `zapcorn run` takes these options:
 
