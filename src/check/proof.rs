@@ -910,7 +910,14 @@ fn listed(names: &[String]) -> String {
 pub fn report(results: &[SectionResult], config: &Config, options: &Options) -> Result<String> {
     let root = &options.root;
     let commit = git(root, &["rev-parse", "--short", "HEAD"]).unwrap_or_else(|| "unknown (no git)".into());
-    let dirty = git(root, &["status", "--porcelain", "--untracked-files=no"]).is_some_and(|s| !s.is_empty());
+    // the report itself is removed when the command starts, so it is left out of the dirty check
+    let mut status = vec!["status".to_string(), "--porcelain".into(), "--untracked-files=no".into()];
+    if let Some(report) = &options.report {
+        let report = if report.is_absolute() { report.clone() } else { root.join(report) };
+        status.extend(["--".into(), ".".into(), format!(":(exclude,top){}", report.strip_prefix(root).unwrap_or(&report).display())]);
+    }
+    let status: Vec<&str> = status.iter().map(String::as_str).collect();
+    let dirty = git(root, &status).is_some_and(|s| !s.is_empty());
     let paths = KitPaths::from_env()?;
     let library = match paths.model_lib.strip_prefix(&paths.root) {
         Ok(rest) => format!("$PDK_ROOT/{}", rest.display()),
