@@ -2,7 +2,7 @@
 
 This report is written by `zapcorn corners --report` (src/check/proof.rs) from its own run. Edit the generator, not this file.
 
-Run: `zapcorn corners --jobs 8 --report doc/results/corners.md` on the sources of commit d331452 with uncommitted changes, with the kit's library $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice and 8 bench sessions at once. It proved 19 corners.
+Run: `zapcorn corners --jobs 8 --report doc/results/corners.md` on the sources of commit bcdb03b, with the kit's library $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice and 8 bench sessions at once. It proved 19 corners.
 
 Each section of the library is written as build/corners/K<section>.spice, with the section's own .param lines and its includes as absolute kit paths, and as the single .lib line A<section>. The text part reads both forms with every include and .lib reference followed recursively, evaluates the top-level parameters and compares the statements one by one. The bench part loads each form once in its own ngspice session and runs one transient in which 18 lanes hold the six cells at three arcs each and 6 probe devices. Each lane has its own supply, and its rise and fall energies are compared against the bound of 1e-6 relative in spec/accuracy.toml. The bench runs at 27 C with `.option seed=17` in both forms and is never reset, so the mismatch and Monte Carlo forms draw the same sample.
 
