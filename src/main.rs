@@ -180,9 +180,8 @@ fn main() -> Result<()> {
         }
         Command::Independent { run, jobs, cases, root } => {
             let here = std::env::current_dir()?;
-            // outputs of an earlier run go first, before any check here can fail
-            zapcorn::check::independent::clear_outputs(&here)?;
-            let pdk_root = std::env::var_os("PDK_ROOT").ok_or_else(|| anyhow::anyhow!("PDK_ROOT is not set"))?;
+            // an unset PDK_ROOT is refused by the check itself, once it has cleared its outputs
+            let pdk_root = std::env::var_os("PDK_ROOT").unwrap_or_default();
             let options = zapcorn::check::independent::Options {
                 root: root.unwrap_or_else(|| here.clone()),
                 output: here.clone(),

@@ -2000,7 +2000,7 @@ pub const FAILED_REPORT: &str = "build/reports/independent/report.failed.md";
 pub const DECKS: &str = "build/independent";
 
 /// Removes the decks and reports of an earlier run, so that a run that fails leaves none of them behind.
-pub fn clear_outputs(output: &Path) -> Result<()> {
+fn clear_outputs(output: &Path) -> Result<()> {
     for folder in [output.join(DECKS), output.join(REPORT).parent().unwrap().to_path_buf()] {
         if folder.exists() {
             std::fs::remove_dir_all(&folder).with_context(|| format!("cannot clear {}", folder.display()))?;
@@ -2013,6 +2013,9 @@ pub fn clear_outputs(output: &Path) -> Result<()> {
 /// report.md, and one with a miss or a failed deck writes report.failed.md.
 pub fn main(options: &Options) -> Result<bool> {
     clear_outputs(&options.output)?;
+    if options.pdk_root.as_os_str().is_empty() {
+        bail!("PDK_ROOT is not set");
+    }
     if options.workers == 0 {
         bail!("--jobs 0 runs nothing; give at least 1");
     }
