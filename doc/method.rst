@@ -211,7 +211,7 @@ Every circuit is rendered from ``templates/cell.sp``.
 
 The ``.option`` line is the line of the decks that the signoff arcs check writes, with ``{tolerances}`` set to ``reltol=1e-3 abstol=1.8e-09``. Both simulations then use the same integration method and tolerances, so a difference between a written table and signoff's run comes from the characterisation and not from the solver settings.
 
-The switching input is a linear ramp over the full swing whose 20 % to 80 % time equals the index value. With the slew thresholds and derate read from the shipped header (20 %, 80 %, 1.0) the full ramp lasts index/0.6. The other inputs are held at their side-state levels. The output of the timed arc carries the load of the point, and every other output carries the smallest load index of its own grid for the switching input. A hidden-power point loads every output with the smallest load index of the cell's final arc grids. That is 0.0005 pF (0.5 fF) for every cell so far except ebufn_2, whose first Z index is the kit's 3.2537 fF in the plain view and the written Z capacitance of 4.783 fF in the extracted view (see Three-state outputs).
+The switching input is a linear ramp over the full swing whose 20 % to 80 % time equals the index value. With the slew thresholds and derate read from the shipped header (20 %, 80 %, 1.0) the full ramp lasts index/0.6. The other inputs are held at their side-state levels. The output of the timed arc carries the load of the point, and every other output carries the smallest load index of its own grid for the switching input. A hidden-power point loads every output with the smallest load index of the cell's final arc grids. That is 0.0005 pF (0.5 fF) for every cell so far except ebufn_2, whose first Z index is the kit's 3.2537 fF in the plain view and the written Z capacitance of 4.783 fF in the extracted view in run ``release`` (see Three-state outputs).
 
 One transient serves one (state, slew, load) point and carries three edges of the switching input. The input starts high and falls at 50 ps, rises one period later and falls again one period after that, and the transient stops one period after the last edge. Only the rise and the last fall are measured. Each of them therefore follows the opposite edge of the same input and side state, held for one period, and neither starts from the DC operating point. In a series stack the inner nodes float at the operating point, and the start matters: zapcorn architecture (Measurement method, State before an edge) gives 363.3 ps after a rising A edge and 388.7 ps from the operating point for plain nor4b_4, A falling with B = C = 0 and D_N = 1, at 1.0993 ns and 0.64 fF. The delay also grows slowly with the hold after the preconditioning edge, as the floating node relaxes, so the hold is part of the definition and equals the period below. A floating node can even keep the charge of the starting operating point over more than one cycle (doc/independent.rst, Edge sequence), so the start level is part of the definition too, and it is the input high. The preconditioning edge must settle by the window rule of Measurements before the measured rise starts.
 
