@@ -284,6 +284,84 @@ fn enable_checks(
     Ok(())
 }
 
+/// One class of timing tables (a timing type and a table) of a cell against the kit's tables of
+/// the same pin, related pin and when, read at the kit's own grid points.
+#[derive(Debug, PartialEq)]
+pub(crate) struct KitTiming {
+    pub pin: String,
+    pub related_pin: String,
+    pub timing_type: String,
+    pub table: &'static str,
+    pub points: usize,
+    /// ps
+    pub median_difference: f64,
+    /// written less the kit at the point of largest magnitude, ps
+    pub worst_difference: f64,
+    /// slew and load of that point, in the kit's units
+    pub worst_point: (f64, f64),
+}
+
+/// Delay and slew tables against the kit's at every kit grid point, where ours is read by
+/// bilinear lookup, so grids of either side may differ. Scalar tables and groups without a kit
+/// counterpart are left out.
+pub(crate) fn timing_against_kit(kit_cell: &Cell, cell: &Cell, units: Units, kit_units: Units) -> Result<Vec<KitTiming>> {
+    let slew_scale = kit_units.time_ns / units.time_ns;
+    let load_scale = kit_units.capacitance_pf / units.capacitance_pf;
+    let mut classes = Vec::new();
+    for pin in &cell.pins {
+        let Some(kit_pin) = kit_cell.pin(&pin.name) else { continue };
+        for timing in &pin.timing {
+            let kind = if timing.timing_type.is_empty() { "combinational" } else { timing.timing_type.as_str() };
+            let kit = kit_pin.timing.iter().find(|k| {
+                let kit_kind = if k.timing_type.is_empty() { "combinational" } else { k.timing_type.as_str() };
+                k.related_pin == timing.related_pin && kit_kind == kind && k.when == timing.when
+            });
+            let Some(kit) = kit else { continue };
+            for (table, written, shipped) in [
+                ("cell_rise", &timing.cell_rise, &kit.cell_rise),
+                ("cell_fall", &timing.cell_fall, &kit.cell_fall),
+                ("rise_transition", &timing.rise_transition, &kit.rise_transition),
+                ("fall_transition", &timing.fall_transition, &kit.fall_transition),
+            ] {
+                let (Some(written), Some(shipped)) = (written, shipped) else { continue };
+                if written.index_1.is_empty() || shipped.index_1.is_empty() {
+                    continue;
+                }
+                tables::check_table(written).with_context(|| format!("{} {} from {} {table}", cell.name, pin.name, timing.related_pin))?;
+                tables::check_table(shipped).with_context(|| format!("kit {} {} from {} {table}", cell.name, pin.name, timing.related_pin))?;
+                let mut differences = Vec::new();
+                let mut worst: Option<(f64, (f64, f64))> = None;
+                for (row, &slew) in shipped.index_1.iter().enumerate() {
+                    for column in 0..shipped.columns() {
+                        let load = shipped.index_2.get(column).copied().unwrap_or(0.0);
+                        let ours = tables::interpolate(written, slew * slew_scale, load * load_scale) * units.time_ns * 1e3;
+                        let difference = ours - shipped.at(row, column) * kit_units.time_ns * 1e3;
+                        if !difference.is_finite() {
+                            anyhow::bail!("{} {} from {} {table}: no finite difference at slew {slew} load {load}", cell.name, pin.name, timing.related_pin);
+                        }
+                        differences.push(difference.abs());
+                        if worst.is_none_or(|(largest, _)| difference.abs() > largest.abs()) {
+                            worst = Some((difference, (slew, load)));
+                        }
+                    }
+                }
+                let Some((worst_difference, worst_point)) = worst else { continue };
+                classes.push(KitTiming {
+                    pin: pin.name.clone(),
+                    related_pin: timing.related_pin.clone(),
+                    timing_type: kind.to_string(),
+                    table,
+                    points: differences.len(),
+                    median_difference: gates::median(&differences)?.unwrap_or(f64::NAN),
+                    worst_difference,
+                    worst_point,
+                });
+            }
+        }
+    }
+    Ok(classes)
+}
+
 /// The gates of one cell, judged on the cell as read back from the written Liberty, whose
 /// values are in the library's units.
 pub(crate) fn evaluate(context: &Session, plan: &CellPlan, cell: &Cell, units: Units, accuracy: &Accuracy, histograms: &mut String, notes: &mut Vec<String>) -> Result<Vec<GateResult>> {
@@ -369,6 +447,30 @@ pub(crate) fn evaluate(context: &Session, plan: &CellPlan, cell: &Cell, units: U
         writeln!(histograms, "```\n{}```\n", gates::histogram("three-state power against the kit", &three_state_kit_errors))?;
     }
     writeln!(histograms, "```\n{}```\n", gates::histogram("hidden power against the kit (every when group against the kit's one group)", &input_errors))?;
+
+    // delay and slew tables at the kit's grid points
+    let classes = timing_against_kit(&plan.kit_cell, cell, units, kit_units)?;
+    if !classes.is_empty() {
+        writeln!(histograms, "timing against the kit at its grid points (written less the kit)\n")?;
+        writeln!(histograms, "| pin | related pin | timing type | table | points | median of the magnitude (ps) | largest (ps) | at slew, load |")?;
+        writeln!(histograms, "| --- | --- | --- | --- | --- | --- | --- | --- |")?;
+        for class in &classes {
+            writeln!(
+                histograms,
+                "| {} | {} | {} | {} | {} | {:.1} | {:.1} | {}, {} |",
+                class.pin,
+                class.related_pin,
+                class.timing_type,
+                class.table,
+                class.points,
+                class.median_difference,
+                class.worst_difference,
+                class.worst_point.0,
+                class.worst_point.1
+            )?;
+        }
+        writeln!(histograms)?;
+    }
 
     let Unseen { energy: energy_checks, timing: timing_checks, energy_errors, three_state_errors, hidden_errors, delay_errors, slew_errors } =
         unseen_checks(context, plan, cell, units, accuracy)?;

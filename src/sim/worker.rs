@@ -19,10 +19,11 @@ const THREE_STATE_STEP_CAP: f64 = 20e-12;
 pub const DOUBLINGS: usize = 4;
 /// Pull on a three-state output that takes it to the opposite rail before an enable edge (S).
 pub const PRECHARGE_CONDUCTANCE: f64 = 1e-3;
-/// Pull on a three-state output during a disable edge (S), 10 kOhm.
-pub const DISABLE_CONDUCTANCE: f64 = 1e-4;
-/// Departure of a disabled output from its level before the edge, as a share of VDD, that ends the disable delay.
-pub const DISABLE_DEPARTURE: f64 = 0.1;
+/// Pull that holds a three-state output at the opposite rail during a disable edge (S). At
+/// 1 S its RC with the largest load index is below a picosecond.
+pub const DISABLE_CONDUCTANCE: f64 = 1.0;
+/// Share of its current at the edge start that the driver still gives when the disable delay ends.
+pub const DISABLE_SHARE: f64 = 0.1;
 /// Conductance that drives a three-state output while its capacitance is measured (S).
 pub const DRIVE_CONDUCTANCE: f64 = 1.0;
 /// The precharged output must be this close to its rail, as a share of VDD, when the enable edge starts.
@@ -477,9 +478,10 @@ fn edge_record(
 /// Enable and disable of a three-state output. The input starts at the level that enables the
 /// driver, so the DC point has the output at its driven level. The preconditioning disable
 /// takes the output to the opposite rail through a strong pull, which opens a quarter period
-/// before the measured enable, so the enable starts from the other rail with no fight. A weak
-/// pull to the opposite rail closes a quarter period before the measured disable, whose delay
-/// ends when the output has left its level by DISABLE_DEPARTURE of VDD.
+/// before the measured enable, so the enable starts from the other rail with no fight. A stiff
+/// pull holds the output at the opposite rail from a quarter period before the measured disable,
+/// whose delay ends when the driver's current into that pull has fallen to DISABLE_SHARE of its
+/// value at the edge start.
 #[allow(clippy::too_many_arguments)]
 fn three_state_sequence(
     spice: &Ngspice,
@@ -526,17 +528,23 @@ fn three_state_sequence(
     let outputs = vec![(output.pin.clone(), driven_high, delay, transition)];
     record.edges.push(edge_record(spice, &stream, circuit, job, (enable, disable - quarter), enable_high, enabled, outputs, &toggled)?);
 
-    // disable, timed to the departure from the level held against the weak pull
-    let held = value_at(&stream, &format!("v({node})"), disable)?;
-    let departure = if driven_high { held - DISABLE_DEPARTURE * vdd } else { held + DISABLE_DEPARTURE * vdd };
-    let sense = |rise: bool| if rise { "rise" } else { "fall" };
+    // disable, timed to the driver's current into the stiff pull
+    let sense = format!("i({})", decks::pull_sense(&output.pin));
+    let on = value_at(&stream, &sense, disable)?;
+    if !on.is_finite() || on == 0.0 {
+        bail!("{} carries {on:e} A into the pull at the disable edge, so it has no on current to fall from", output.pin);
+    }
+    let edge = |rise: bool| if rise { "rise" } else { "fall" };
     spice.run(&format!(
-        "meas tran disable_{node} trig v({}) val={:e} td={disable:e} {}=1 targ v({node}) val={departure:e} td={disable:e} cross=1",
+        "meas tran disable_{node} trig v({}) val={:e} td={disable:e} {}=1 targ {sense} val={:e} td={disable:e} cross=1",
         decks::node(&job.input),
         job.input_share * vdd,
-        sense(!enable_high),
+        edge(!enable_high),
+        DISABLE_SHARE * on,
     ))?;
-    let delay = spice.scalar(&format!("disable_{node}")).ok_or_else(|| anyhow!("disable measure of {} failed: it never left {held:.4} V by {:.3} V", output.pin, DISABLE_DEPARTURE * vdd))?;
+    let delay = spice
+        .scalar(&format!("disable_{node}"))
+        .ok_or_else(|| anyhow!("disable measure of {} failed: its current never fell from {on:e} A to {} of it", output.pin, DISABLE_SHARE))?;
     if !delay.is_finite() {
         bail!("{}: disable delay {delay:e} s is not finite", output.pin);
     }
