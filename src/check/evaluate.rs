@@ -933,4 +933,89 @@ mod tests {
             assert!(worst(&wide.energy).0.is_infinite(), "{when}");
         }
     }
+
+    // timing against the kit
+
+    fn table(index_1: &[f64], index_2: &[f64], values: Vec<f64>) -> Table {
+        Table { template: "t".into(), index_1: index_1.to_vec(), index_2: index_2.to_vec(), values }
+    }
+
+    // bilinear, so a lookup anywhere on or beyond the grid gives it exactly
+    fn plane(slew: f64, load: f64) -> f64 {
+        0.1 + 0.5 * slew + 3.0 * load + 10.0 * slew * load
+    }
+
+    fn timing_cell(related: &str, timing_type: &str, cell_rise: Table) -> Cell {
+        let timing = Timing { related_pin: related.into(), timing_type: timing_type.into(), cell_rise: Some(cell_rise), ..Default::default() };
+        Cell { name: "c".into(), pins: vec![Pin { name: "Z".into(), direction: "output".into(), timing: vec![timing], ..Default::default() }], ..Default::default() }
+    }
+
+    // ours on a grid that the kit's points miss in both axes, the last beyond it
+    fn ours(units_ns: f64, units_pf: f64) -> Cell {
+        let slews = [0.05, 0.3];
+        let loads = [0.005, 0.03];
+        let values = slews.iter().flat_map(|&s| loads.iter().map(move |&c| plane(s, c) / units_ns)).collect();
+        let index_1: Vec<f64> = slews.iter().map(|s| s / units_ns).collect();
+        let index_2: Vec<f64> = loads.iter().map(|c| c / units_pf).collect();
+        timing_cell("TE_B", "three_state_disable", table(&index_1, &index_2, values))
+    }
+
+    fn kit(values: Vec<f64>) -> Cell {
+        timing_cell("TE_B", "three_state_disable", table(&[0.1, 0.4], &[0.01, 0.04], values))
+    }
+
+    #[test]
+    fn timing_against_the_kit_reads_ours_at_the_kit_points_by_hand() {
+        // ours at the kit points: 0.1+0.05+0.03+0.01 = 0.19, 0.1+0.05+0.12+0.04 = 0.31, 0.1+0.2+0.03+0.04 = 0.37, 0.1+0.2+0.12+0.16 = 0.58 ns
+        let kit_cell = kit(vec![0.18, 0.33, 0.37, 0.50]);
+        let classes = timing_against_kit(&kit_cell, &ours(1.0, 1.0), UNITS, UNITS).unwrap();
+        assert_eq!(classes.len(), 1);
+        let class = &classes[0];
+        assert_eq!((class.pin.as_str(), class.related_pin.as_str(), class.timing_type.as_str(), class.table), ("Z", "TE_B", "three_state_disable", "cell_rise"));
+        assert_eq!(class.points, 4);
+        // differences 10, -20, 0 and 80 ps
+        assert!((class.median_difference - 15.0).abs() < 1e-9, "{class:?}");
+        assert!((class.worst_difference - 80.0).abs() < 1e-9, "{class:?}");
+        assert_eq!(class.worst_point, (0.4, 0.04));
+    }
+
+    #[test]
+    fn timing_against_the_kit_keeps_the_sign_of_the_largest_in_either_order() {
+        // -90 ps at the first point, +80 ps at the last
+        let classes = timing_against_kit(&kit(vec![0.28, 0.31, 0.37, 0.50]), &ours(1.0, 1.0), UNITS, UNITS).unwrap();
+        assert!((classes[0].worst_difference + 90.0).abs() < 1e-9, "{:?}", classes[0]);
+        assert_eq!(classes[0].worst_point, (0.1, 0.01));
+        // +80 ps first, -90 ps last
+        let classes = timing_against_kit(&kit(vec![0.11, 0.31, 0.37, 0.67]), &ours(1.0, 1.0), UNITS, UNITS).unwrap();
+        assert!((classes[0].worst_difference + 90.0).abs() < 1e-9, "{:?}", classes[0]);
+        assert_eq!(classes[0].worst_point, (0.4, 0.04));
+    }
+
+    #[test]
+    fn timing_against_the_kit_converts_the_written_units() {
+        let kit_cell = kit(vec![0.18, 0.33, 0.37, 0.50]);
+        let in_ps = Units { time_ns: 0.001, capacitance_pf: 0.001, energy_pj: 1.0 };
+        let classes = timing_against_kit(&kit_cell, &ours(0.001, 0.001), in_ps, UNITS).unwrap();
+        assert!((classes[0].median_difference - 15.0).abs() < 1e-6, "{:?}", classes[0]);
+        assert!((classes[0].worst_difference - 80.0).abs() < 1e-6, "{:?}", classes[0]);
+    }
+
+    #[test]
+    fn timing_against_the_kit_skips_groups_it_has_no_counterpart_for_and_scalars() {
+        let kit_cell = kit(vec![0.18, 0.33, 0.37, 0.50]);
+        let other_type = timing_cell("TE_B", "three_state_enable", ours(1.0, 1.0).pins[0].timing[0].cell_rise.clone().unwrap());
+        assert!(timing_against_kit(&kit_cell, &other_type, UNITS, UNITS).unwrap().is_empty());
+        let other_pin = timing_cell("A", "three_state_disable", ours(1.0, 1.0).pins[0].timing[0].cell_rise.clone().unwrap());
+        assert!(timing_against_kit(&kit_cell, &other_pin, UNITS, UNITS).unwrap().is_empty());
+        let scalar = timing_cell("TE_B", "three_state_disable", table(&[], &[], vec![0.0]));
+        assert!(timing_against_kit(&kit_cell, &scalar, UNITS, UNITS).unwrap().is_empty());
+    }
+
+    #[test]
+    fn timing_against_the_kit_fails_on_a_garbled_table() {
+        let kit_cell = kit(vec![0.18, 0.33, 0.37]);
+        let error = timing_against_kit(&kit_cell, &ours(1.0, 1.0), UNITS, UNITS).unwrap_err();
+        assert!(format!("{error:#}").contains("kit c Z from TE_B cell_rise"), "{error:#}");
+    }
+
 }
