@@ -245,7 +245,8 @@ fn main() -> Result<()> {
 /// Options of an OpenSTA check of one library, run from the project root.
 fn check_options(liberty: PathBuf, view: String, jobs: Option<usize>) -> Result<zapcorn::check::event::Options> {
     let here = std::env::current_dir()?;
-    let pdk_root = std::env::var_os("PDK_ROOT").ok_or_else(|| anyhow::anyhow!("PDK_ROOT is not set"))?;
+    // an unset PDK_ROOT is refused by the check itself, once it has cleared its outputs
+    let pdk_root = std::env::var_os("PDK_ROOT").unwrap_or_default();
     Ok(zapcorn::check::event::Options {
         root: here.clone(),
         view,

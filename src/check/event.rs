@@ -6,7 +6,9 @@ use std::process::Command;
 use anyhow::{anyhow, bail, Context, Result};
 
 use crate::characterise::accuracy::UnseenEnergy;
+use crate::characterise::options::VIEWS;
 use crate::check::independent::{printed, read_columns, read_text, simulate, write_text, Simulation};
+use crate::kit::model::{units, Header};
 
 pub const VDD: f64 = 1.8;
 const TEMPERATURE: f64 = 25.0;
@@ -43,6 +45,56 @@ pub struct Options {
     pub workers: usize,
     pub pdk_root: PathBuf,
     pub accuracy: PathBuf,
+}
+
+impl Options {
+    /// Every option is checked here, before any output is touched.
+    pub fn check(&self) -> Result<()> {
+        if self.workers == 0 {
+            bail!("--jobs 0 runs nothing; give at least 1");
+        }
+        if !VIEWS.contains(&self.view.as_str()) {
+            bail!("--view {:?} is neither plain nor extracted", self.view);
+        }
+        Ok(())
+    }
+
+    /// Checks the options and then removes the outputs of an earlier run, build/CHECK/VIEW, which
+    /// it returns. Every later step that can fail comes after, so a failed run leaves no old report.
+    pub(crate) fn start(&self, check: &str) -> Result<PathBuf> {
+        self.check()?;
+        let folder = self.root.join("build").join(check).join(&self.view);
+        match std::fs::remove_dir_all(&folder) {
+            Err(error) if error.kind() != std::io::ErrorKind::NotFound => {
+                return Err(error).with_context(|| format!("clearing {}", folder.display()));
+            }
+            _ => {}
+        }
+        if self.pdk_root.as_os_str().is_empty() {
+            bail!("PDK_ROOT is not set");
+        }
+        Ok(folder)
+    }
+}
+
+/// Refuses a library whose units differ from those of the script and the decks. OpenSTA takes its
+/// units from the library, so the script's slew and loads and every figure it prints are in them,
+/// while the check reads them as ns and pF (and the internal energy as pJ when `energy` is set).
+pub(crate) fn check_units(header: &Header, energy: bool) -> Result<()> {
+    let found = units(header)?;
+    let one = |value: f64| (value - 1.0).abs() <= 1e-9;
+    if one(found.time_ns) && one(found.capacitance_pf) && (!energy || one(found.energy_pj)) {
+        return Ok(());
+    }
+    let (found_text, wanted) = if energy {
+        (
+            format!("{} ns, {} pF and {} pJ of energy", found.time_ns, found.capacitance_pf, found.energy_pj),
+            "1 ns, 1 pF and 1 pJ (voltage_unit 1V)",
+        )
+    } else {
+        (format!("{} ns and {} pF", found.time_ns, found.capacitance_pf), "1 ns and 1 pF")
+    };
+    bail!("the library's units are {found_text}, and the check needs {wanted}, because OpenSTA takes its units from the library")
 }
 
 fn level(high: bool) -> f64 {
@@ -586,6 +638,7 @@ fn figure(value: f64) -> String {
 
 /// Runs OpenSTA and the decks, prints the comparison, and returns whether it is within the bound.
 pub fn main(options: &Options) -> Result<bool> {
+    let folder = options.start("event")?;
     let bound = crate::characterise::accuracy::read_accuracy(&options.accuracy)?.unseen_energy;
     if !options.liberty.is_file() {
         bail!("the Liberty file {} is missing", options.liberty.display());
@@ -594,6 +647,8 @@ pub fn main(options: &Options) -> Result<bool> {
         .liberty
         .canonicalize()
         .with_context(|| format!("resolving {}", options.liberty.display()))?;
+    let library = crate::kit::read_liberty(&liberty, &[CELL])?;
+    check_units(&library.header, true).with_context(|| format!("liberty file {}", liberty.display()))?;
     let models = options
         .pdk_root
         .join("sky130A/libs.tech/combined/sky130.lib.spice");
@@ -602,7 +657,6 @@ pub fn main(options: &Options) -> Result<bool> {
     }
     let netlist = netlist(options, CELL)?;
     let ports = ports(&netlist, CELL, &PORTS)?;
-    let folder = options.root.join("build/event").join(&options.view);
     std::fs::create_dir_all(&folder)
         .with_context(|| format!("cannot create {}", folder.display()))?;
 
@@ -989,6 +1043,78 @@ event activity COUT 5.00000e+07 0.500 propagated
 
     fn bilinear(values: &[[f64; 2]; 2], slew: f64, load: f64) -> f64 {
         crate::fixtures::bilinear(values, [0.1, 0.3], [0.002, 0.02], slew, load)
+    }
+
+    #[test]
+    fn library_must_be_in_nanoseconds_picofarads_and_volts() {
+        let release = std::fs::read_to_string(
+            Path::new(env!("CARGO_MANIFEST_DIR"))
+                .join("doc/results/release/plain/tt_025C_1v80/zapcorn_sky130_fd_sc_hd__tt_025C_1v80.lib"),
+        )
+        .unwrap();
+        let edited = |from: &str, to: &str| {
+            assert!(release.contains(from), "{from}");
+            release.replace(from, to)
+        };
+        let check = |text: String| {
+            crate::kit::parse_liberty(&text, &[])
+                .and_then(|library| check_units(&library.header, true))
+                .map_err(|error| format!("{error:#}"))
+        };
+
+        check(release.clone()).unwrap();
+        check(edited("\"1ns\"", "\"1000ps\"")).unwrap();
+        let refused = [
+            (edited("\"1ns\"", "\"1ps\""), "0.001 ns, 1 pF"),
+            (edited("\"pf\")", "\"ff\")"), "1 ns, 0.001 pF"),
+            (edited("\"1V\"", "\"1mV\""), "0.000001 pJ"),
+            (edited("time_unit : \"1ns\";", ""), "no time_unit"),
+            (edited("voltage_unit : \"1V\";", ""), "no voltage_unit"),
+            (edited("capacitive_load_unit(1.0000000000, \"pf\");", ""), "no capacitive_load_unit"),
+        ];
+        for (text, expected) in refused {
+            let message = check(text).unwrap_err();
+            assert!(message.contains(expected), "{message}");
+        }
+    }
+
+    #[test]
+    fn options_are_checked_before_the_outputs_are_cleared() {
+        let root = std::env::temp_dir().join(format!("zapcorn-event-start-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&root);
+        let options = |view: &str, workers: usize, pdk_root: &str| Options {
+            root: root.clone(),
+            view: view.to_string(),
+            liberty: root.join("made_up.lib"),
+            workers,
+            pdk_root: PathBuf::from(pdk_root),
+            accuracy: root.join("spec/accuracy.toml"),
+        };
+        let old = |view: &str| root.join("build/event").join(view).join("report.md");
+        let place = || {
+            for view in VIEWS {
+                std::fs::create_dir_all(old(view).parent().unwrap()).unwrap();
+                std::fs::write(old(view), "old\n").unwrap();
+            }
+        };
+
+        // refused with every output in place
+        place();
+        for (view, workers) in [("plain", 0), ("typical", 1), ("plain/..", 1), ("", 1), ("Plain", 1)] {
+            let message = format!("{:#}", options(view, workers, "/kit").start("event").unwrap_err());
+            assert!(message.contains(if workers == 0 { "--jobs 0" } else { "--view" }), "{message}");
+            assert!(VIEWS.iter().all(|view| old(view).is_file()), "{view}");
+        }
+
+        // cleared for its own view only, then an unset PDK_ROOT is refused
+        let message = format!("{:#}", options("plain", 1, "").start("event").unwrap_err());
+        assert!(message.contains("PDK_ROOT is not set"), "{message}");
+        assert!(!old("plain").exists() && old("extracted").is_file());
+        place();
+        assert_eq!(options("extracted", 1, "/kit").start("event").unwrap(), root.join("build/event/extracted"));
+        assert!(old("plain").is_file() && !old("extracted").exists());
+        assert_eq!(options("plain", 1, "/kit").start("event").unwrap(), root.join("build/event/plain"));
+        std::fs::remove_dir_all(&root).unwrap();
     }
 
     #[test]

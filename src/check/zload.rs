@@ -253,6 +253,8 @@ fn run_sta(root: &Path, folder: &Path, liberty: &Path) -> Result<StaFigures> {
 /// Thresholds of the written library and the capacitance of its pin Z (pF).
 fn read_library(path: &Path) -> Result<(Levels, f64, Library)> {
     let library = crate::kit::read_liberty(path, &[CELL])?;
+    crate::check::event::check_units(&library.header, false)
+        .with_context(|| format!("liberty file {}", path.display()))?;
     let levels = Levels::from_thresholds(&library.header.thresholds, VDD)
         .with_context(|| format!("header of {}", path.display()))?;
     let output = library.cells[0]
@@ -451,6 +453,7 @@ pub fn report(view: &str, liberty: &Path, slew_ns: f64, pin_pf: f64, rows: &[Row
 
 /// Runs OpenSTA and the decks, prints the comparison, and returns whether every row is within the bound.
 pub fn main(options: &Options) -> Result<bool> {
+    let folder = options.start("zload")?;
     let bound = crate::characterise::accuracy::read_accuracy(&options.accuracy)?.unseen_timing;
     if !options.liberty.is_file() {
         bail!("the Liberty file {} is missing", options.liberty.display());
@@ -466,10 +469,6 @@ pub fn main(options: &Options) -> Result<bool> {
     }
     let netlist = netlist(options, CELL)?;
     let ports = ports(&netlist, CELL, &PORTS)?;
-    let folder = options.root.join("build/zload").join(&options.view);
-    if folder.exists() {
-        std::fs::remove_dir_all(&folder).with_context(|| format!("cannot clear {}", folder.display()))?;
-    }
     std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
     write_text(
         &folder.join(".spiceinit"),
@@ -878,6 +877,42 @@ Driver waveform slew = 0.050000
 
     fn bilinear(values: &[[f64; 2]; 2], slew: f64, load: f64) -> f64 {
         crate::fixtures::bilinear(values, [0.05, 0.2], [0.003, 0.03], slew, load)
+    }
+
+    const RELEASE: &str = "doc/results/release/plain/tt_025C_1v80/zapcorn_sky130_fd_sc_hd__tt_025C_1v80.lib";
+
+    #[test]
+    fn library_must_be_in_nanoseconds_and_picofarads() {
+        let folder = std::env::temp_dir().join(format!("zapcorn-zload-units-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(&folder).unwrap();
+        let release = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join(RELEASE)).unwrap();
+        let edited = |from: &str, to: &str| {
+            assert!(release.contains(from), "{from}");
+            release.replace(from, to)
+        };
+        let read = |name: &str, text: String| {
+            let path = folder.join(format!("{name}.lib"));
+            std::fs::write(&path, text).unwrap();
+            read_library(&path).map(|_| ()).map_err(|error| format!("{error:#}"))
+        };
+
+        read("release", release.clone()).unwrap();
+        read("same_ns", edited("\"1ns\"", "\"1000ps\"")).unwrap();
+        read("millivolts", edited("\"1V\"", "\"1mV\"")).unwrap();
+        let refused = [
+            ("picoseconds", edited("\"1ns\"", "\"1ps\""), "0.001 ns and 1 pF"),
+            ("femtofarads", edited("\"pf\")", "\"ff\")"), "1 ns and 0.001 pF"),
+            ("past_one", edited("\"1ns\"", "\"1.000001ns\""), "1.000001 ns"),
+            ("no_time", edited("time_unit : \"1ns\";", ""), "no time_unit"),
+            ("no_load", edited("capacitive_load_unit(1.0000000000, \"pf\");", ""), "no capacitive_load_unit"),
+            ("garbled_time", edited("\"1ns\"", "\"1 fortnight\""), "time_unit"),
+        ];
+        for (name, text, expected) in refused {
+            let message = read(name, text).unwrap_err();
+            assert!(message.contains(expected), "{name}: {message}");
+        }
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 
     #[test]
