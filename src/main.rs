@@ -32,7 +32,7 @@ enum Command {
     Write {
         name: String,
     },
-    /// print signoff/pending; fails when a row names an accuracy gate
+    /// print signoff/pending and the run that judges each present row; fails when a row names an accuracy gate
     Pending,
     /// run one worker: one circuit, its jobs, one ngspice instance
     Worker { circuit: PathBuf, jobs: PathBuf, records: PathBuf },
@@ -109,6 +109,8 @@ enum Command {
     },
 }
 
+const FAILED: &str = "zapcorn: a gate missed or a point failed where signoff/pending does not name the cell, or a pending row has nothing under it; the FAIL lines above say which";
+
 fn main() -> Result<()> {
     match Cli::parse().command {
         Command::Run { views, cells, sample, jobs, name } => {
@@ -127,15 +129,14 @@ fn main() -> Result<()> {
                 }
             }
             if !zapcorn::run::characterise(options)? {
-                eprintln!("zapcorn: a gate missed or a point failed, and signoff/pending does not name the cell");
+                eprintln!("{FAILED}");
                 std::process::exit(1);
             }
             Ok(())
         }
         Command::Write { name } => {
-            let options = zapcorn::characterise::options::Options::saved(&std::env::current_dir()?, &name, 1)?;
-            if !zapcorn::run::characterise(options)? {
-                eprintln!("zapcorn: a gate missed or a point failed, and signoff/pending does not name the cell");
+            if !zapcorn::run::write(&std::env::current_dir()?, &name)? {
+                eprintln!("{FAILED}");
                 std::process::exit(1);
             }
             Ok(())
@@ -146,6 +147,10 @@ fn main() -> Result<()> {
                 println!("{}  {}", row.key, row.reason);
             }
             println!("{} open rows", pending.rows.len());
+            // a present row is judged only by a run that writes its cell
+            for line in pending.present_row_judges() {
+                println!("{line}");
+            }
             let gates = pending.gate_rows();
             if !gates.is_empty() {
                 for row in gates {

@@ -1,6 +1,7 @@
 use crate::characterise::build::build_cell;
 use crate::characterise::execute::{check_truth, execute, load_records, write_records};
-use crate::characterise::options::{CONFIG_CORNER, CellList, KIT_CORNER, LIBRARY_NAME, Options, left_out_library_path, library_path, sample_library_path};
+use crate::characterise::accuracy::Accuracy;
+use crate::characterise::options::{plain_run_name, CONFIG_CORNER, CellList, KIT_CORNER, LIBRARY_NAME, Options, left_out_library_path, library_path, sample_library_path};
 use crate::characterise::plan::{dc_jobs, grid_jobs, pin_capacitances, pin_jobs, plan_cell, unseen_jobs, CellPlan, Counters, Session};
 use crate::characterise::refine::{midpoint_misses, refine, PASSES};
 use crate::check::evaluate::{capacitance_rows, evaluate, failed_points, tail_lines};
@@ -21,7 +22,7 @@ pub fn release(options: Options) -> Result<bool> {
     let root = options.root.clone();
     let inputs = crate::check::release::checked_inputs(&root, &options.views, &options.cells)?;
     if !characterise(options.clone())? {
-        eprintln!("zapcorn: the release run missed a gate, so nothing is signed off or recorded");
+        eprintln!("zapcorn: the release run failed, so nothing is signed off or recorded");
         return Ok(false);
     }
     let again = crate::check::release::checked_inputs(&root, &options.views, &options.cells)?;
@@ -42,11 +43,34 @@ pub fn release(options: Options) -> Result<bool> {
 pub fn characterise(options: Options) -> Result<bool> {
     let started = Instant::now();
     options.check()?;
-    let root = options.root.clone();
+    let (accuracy, pending) = read_bounds_and_pending(&options.root)?;
+    clear_outputs(&options.root, &options.name)?;
+    characterise_checked(options, &accuracy, &pending, started)
+}
+
+/// `zapcorn write RUN`: the outputs of RUN are cleared before its run.json or any record is read,
+/// so a write that fails on a damaged run folder leaves nothing of an earlier write behind.
+pub fn write(root: &Path, run: &str) -> Result<bool> {
+    let started = Instant::now();
+    if !plain_run_name(run) {
+        bail!("run '{}' must be a folder name of letters, digits, '_', '-' and '.', not starting with '.'", run.escape_debug());
+    }
+    let (accuracy, pending) = read_bounds_and_pending(root)?;
+    clear_outputs(root, run)?;
+    let options = Options::saved(root, run, 1)?;
+    characterise_checked(options, &accuracy, &pending, started)
+}
+
+fn read_bounds_and_pending(root: &Path) -> Result<(Accuracy, gates::Pending)> {
     let accuracy = crate::characterise::accuracy::read_accuracy(&root.join("spec/accuracy.toml"))?;
     let pending = gates::read_pending(&root.join("signoff/pending"))?;
     pending.refuse_gate_rows()?;
-    clear_outputs(&root, &options.name)?;
+    Ok((accuracy, pending))
+}
+
+// the options and lists are checked and the outputs of the run cleared
+fn characterise_checked(options: Options, accuracy: &Accuracy, pending: &gates::Pending, started: Instant) -> Result<bool> {
+    let root = options.root.clone();
     let list = CellList::read(&root)?;
     let paths = KitPaths::from_env()?;
     let names: Vec<&str> = options.cells.iter().map(String::as_str).collect();
@@ -69,6 +93,7 @@ pub fn characterise(options: Options) -> Result<bool> {
         batch: 0,
     };
     if options.replay {
+        check_worker_circuits(&run_dir, &options)?;
         load_records(&mut context)?;
     } else {
         if run_dir.exists() {
@@ -109,7 +134,7 @@ pub fn characterise(options: Options) -> Result<bool> {
         let mut jobs = Vec::new();
         let mut added = 0;
         for plan in plans.iter_mut() {
-            let (rows, new_jobs) = refine(&context, plan, &accuracy);
+            let (rows, new_jobs) = refine(&context, plan, accuracy);
             added += rows;
             jobs.extend(new_jobs);
         }
@@ -119,7 +144,7 @@ pub fn characterise(options: Options) -> Result<bool> {
         }
         execute(&mut context, &plans, jobs, &format!("refine{pass}"))?;
     }
-    let worst_midpoints: Vec<String> = plans.iter().flat_map(|plan| midpoint_misses(&context, plan, &accuracy)).collect();
+    let worst_midpoints: Vec<String> = plans.iter().flat_map(|plan| midpoint_misses(&context, plan, accuracy)).collect();
 
     // unseen points, simulated fresh
     let mut jobs = Vec::new();
@@ -183,12 +208,12 @@ pub fn characterise(options: Options) -> Result<bool> {
         for (plan, cell) in cells {
             let as_written = read_back.cells.iter().find(|c| c.name == cell.name).ok_or_else(|| anyhow!("{view} {} is missing from the written text", cell.name))?;
             let mut notes = Vec::new();
-            let results = evaluate(&context, plan, as_written, units, &accuracy, &mut histograms, &mut notes)?;
+            let results = evaluate(&context, plan, as_written, units, accuracy, &mut histograms, &mut notes)?;
             for result in &results {
                 gate_lines.push(result.to_string());
             }
             gate_lines.extend(notes);
-            match gates::decide(&results, &pending, view, &cell.name, CONFIG_CORNER) {
+            match gates::decide(&results, pending, &options.name, view, &cell.name, CONFIG_CORNER) {
                 Decision::Write => written.entry(view.clone()).or_default().push(cell.clone()),
                 Decision::LeaveOut(line) => {
                     gate_lines.push(line);
@@ -252,7 +277,7 @@ pub fn characterise(options: Options) -> Result<bool> {
     let mean = if counters.transients > 0 { counters.transient_seconds / counters.transients as f64 } else { 0.0 };
     writeln!(report, "# zapcorn run {}\n", options.name)?;
     if !all_pass {
-        writeln!(report, "**This run failed.** A gate missed or a point failed, and signoff/pending does not name the cell.")?;
+        writeln!(report, "**This run failed.** A gate missed or a point failed where signoff/pending does not name the cell, or a pending row has nothing under it.")?;
         writeln!(report, "No library was written, so build/lib/{} is absent. The failures were:\n", options.name)?;
         for line in gate_lines.iter().filter(|line| line.starts_with("FAIL ")) {
             writeln!(report, "    {line}")?;
@@ -318,6 +343,36 @@ pub fn characterise(options: Options) -> Result<bool> {
     }
     println!("{report}");
     Ok(all_pass)
+}
+
+/// Every worker folder of a run that is written again must hold one of the run's circuits, because
+/// its records would otherwise stand in for a cell that run.json does not name.
+fn check_worker_circuits(run_dir: &Path, options: &Options) -> Result<()> {
+    let circuits = options.circuits();
+    let mut folders = Vec::new();
+    for entry in std::fs::read_dir(run_dir).with_context(|| format!("cannot read the run folder {}", run_dir.display()))? {
+        let folder = entry.with_context(|| format!("cannot read the run folder {}", run_dir.display()))?.path();
+        let worker = folder.file_name().and_then(|name| name.to_str()).is_some_and(|name| name.starts_with('w'));
+        if worker && folder.is_dir() {
+            folders.push(folder);
+        }
+    }
+    folders.sort();
+    for folder in folders {
+        let path = folder.join("circuit.json");
+        let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
+        let circuit: crate::sim::decks::Circuit = serde_json::from_str(&text).with_context(|| format!("bad circuit {}", path.display()))?;
+        if !circuits.contains(&(circuit.view.clone(), circuit.cell.clone())) {
+            bail!(
+                "{} names circuit {} {}, which is not among the circuits of {}",
+                path.display(),
+                circuit.view,
+                circuit.cell,
+                run_dir.join("run.json").display()
+            );
+        }
+    }
+    Ok(())
 }
 
 /// build/lib/.RUN.partial holds the libraries until the report is written. A run name never
@@ -401,19 +456,59 @@ use crate::check::gates::GateResult;
         let other = gates::parse_pending("extracted:liberty:cell_a/tt/present  kit_power_median 44 %\n").unwrap();
         let passing = [result("kit_power_median", true), result("unseen_energy", true)];
         let missing = [result("kit_power_median", false), result("unseen_energy", true)];
-        assert_eq!(gates::decide(&passing, &empty, "plain", "cell_a", CONFIG_CORNER), Decision::Write);
-        assert_eq!(gates::decide(&passing, &named, "plain", "cell_a", CONFIG_CORNER), Decision::Write);
-        assert!(matches!(gates::decide(&missing, &empty, "plain", "cell_a", CONFIG_CORNER), Decision::Fail(_)));
-        assert!(matches!(gates::decide(&missing, &other, "plain", "cell_a", CONFIG_CORNER), Decision::Fail(_)));
-        assert!(matches!(gates::decide(&missing, &named, "plain", "cell_b", CONFIG_CORNER), Decision::Fail(_)));
-        assert!(matches!(gates::decide(&missing, &named, "plain", "cell_a", CONFIG_CORNER), Decision::LeaveOut(_)));
+        assert_eq!(gates::decide(&passing, &empty, "default", "plain", "cell_a", CONFIG_CORNER), Decision::Write);
+        assert_eq!(gates::decide(&passing, &other, "default", "plain", "cell_a", CONFIG_CORNER), Decision::Write);
+        assert!(matches!(gates::decide(&missing, &empty, "default", "plain", "cell_a", CONFIG_CORNER), Decision::Fail(_)));
+        assert!(matches!(gates::decide(&missing, &other, "default", "plain", "cell_a", CONFIG_CORNER), Decision::Fail(_)));
+        assert!(matches!(gates::decide(&missing, &named, "default", "plain", "cell_b", CONFIG_CORNER), Decision::Fail(_)));
+        assert!(matches!(gates::decide(&missing, &named, "default", "plain", "cell_a", CONFIG_CORNER), Decision::LeaveOut(_)));
+    }
+
+    #[test]
+    fn a_row_that_leaves_out_a_cell_passing_every_gate_fails_in_the_runs_that_it_holds_for() {
+        let passing = [result("kit_power_median", true), result("unseen_energy", true)];
+        let every = gates::parse_pending("# list\nplain:liberty:cell_a/tt/present  kit_power_median 40 %\n").unwrap();
+        for run in ["default", "ci", "release"] {
+            match gates::decide(&passing, &every, run, "plain", "cell_a", CONFIG_CORNER) {
+                Decision::Fail(line) => assert_eq!(
+                    line,
+                    "FAIL plain cell_a: passes every gate, so nothing fails under signoff/pending line 2 plain:liberty:cell_a/tt/present, which must be removed"
+                ),
+                other => panic!("{run}: {other:?}"),
+            }
+        }
+        // the row is judged only where it holds: its view, its cell and its scope
+        assert_eq!(gates::decide(&passing, &every, "default", "extracted", "cell_a", CONFIG_CORNER), Decision::Write);
+        assert_eq!(gates::decide(&passing, &every, "default", "plain", "cell_b", CONFIG_CORNER), Decision::Write);
+        let release = gates::parse_pending("plain-release:liberty:cell_a/tt/present  kit_power_median 40 %\n").unwrap();
+        assert!(matches!(gates::decide(&passing, &release, "release", "plain", "cell_a", CONFIG_CORNER), Decision::Fail(_)));
+        for run in ["ci", "default"] {
+            assert_eq!(gates::decide(&passing, &release, run, "plain", "cell_a", CONFIG_CORNER), Decision::Write, "{run}");
+        }
+    }
+
+    #[test]
+    fn a_row_narrowed_to_one_scope_leaves_the_cell_out_in_that_scope_alone() {
+        let missing = [result("kit_power_median", false), result("unseen_energy", true)];
+        let release = gates::parse_pending("# list\nplain-release:liberty:cell_a/tt/present  kit_power_median 85 %\n").unwrap();
+        assert!(matches!(gates::decide(&missing, &release, "release", "plain", "cell_a", CONFIG_CORNER), Decision::LeaveOut(_)));
+        for run in ["ci", "default", "release2"] {
+            match gates::decide(&missing, &release, run, "plain", "cell_a", CONFIG_CORNER) {
+                Decision::Fail(line) => assert_eq!(
+                    line,
+                    "FAIL plain cell_a: missed kit_power_median and signoff/pending has no row plain:liberty:cell_a/tt/present; \
+                     line 2 plain-release:liberty:cell_a/tt/present leaves it out in a run of another scope"
+                ),
+                other => panic!("{run}: {other:?}"),
+            }
+        }
     }
 
     #[test]
     fn a_row_must_name_every_gate_that_the_cell_misses() {
         let both = [result("kit_power_median", false), result("unseen_energy", false)];
         let row = |reason: &str| gates::parse_pending(&format!("plain:liberty:cell_a/tt/present  {reason}\n")).unwrap();
-        let decide = |reason: &str| gates::decide(&both, &row(reason), "plain", "cell_a", CONFIG_CORNER);
+        let decide = |reason: &str| gates::decide(&both, &row(reason), "default", "plain", "cell_a", CONFIG_CORNER);
 
         // either gate named alone leaves the other one failing
         for (reason, unnamed) in [("kit_power_median 51.4 %", "unseen_energy"), ("unseen_energy 1.2", "kit_power_median")] {
@@ -810,8 +905,8 @@ use crate::check::gates::GateResult;
 
         let empty = gates::parse_pending("").unwrap();
         let named = gates::parse_pending("plain:liberty:cell_a/tt/present  failed_points: a centre fails to settle\n").unwrap();
-        assert!(matches!(gates::decide(&[result.clone()], &empty, "plain", "cell_a", CONFIG_CORNER), Decision::Fail(_)));
-        assert!(matches!(gates::decide(&[result], &named, "plain", "cell_a", CONFIG_CORNER), Decision::LeaveOut(_)));
+        assert!(matches!(gates::decide(&[result.clone()], &empty, "default", "plain", "cell_a", CONFIG_CORNER), Decision::Fail(_)));
+        assert!(matches!(gates::decide(&[result], &named, "default", "plain", "cell_a", CONFIG_CORNER), Decision::LeaveOut(_)));
     }
 
     #[test]

@@ -1,5 +1,8 @@
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
+use common::copy_folder;
+
+mod common;
 
 const CELL: &str = "sky130_fd_sc_hd__inv_1";
 
@@ -11,6 +14,7 @@ fn project(name: &str) -> PathBuf {
         std::fs::create_dir_all(root.join(file).parent().unwrap()).unwrap();
         std::fs::copy(source.join(file), root.join(file)).unwrap();
     }
+    copy_folder(&source.join("signoff/scope"), &root.join("signoff/scope"));
     let kept = root.join("build/runs/keep/w001/records.jsonl");
     std::fs::create_dir_all(kept.parent().unwrap()).unwrap();
     std::fs::write(&kept, "{}\n").unwrap();
@@ -63,6 +67,7 @@ fn refused_everywhere(root: &Path, committed: &str, rows: &[&str]) {
         for command in [
             &["pending"][..],
             &["run", "--name", "keep"][..],
+            &["write", "keep"][..],
             &["run", "--views", "plain", "--cells", CELL, "--jobs", "1", "--name", "fresh"][..],
         ] {
             let output = zapcorn(root, command);
@@ -123,4 +128,63 @@ fn rows_that_hold_a_gate_name_in_any_case_are_refused_before_any_folder_is_touch
         ],
     );
     taken_everywhere(&root, &committed, "zapcorn:unseen-energy_a2bb2o  the hidden power of a2bb2o is high");
+}
+
+#[test]
+fn rows_narrowed_to_a_scope_without_a_scope_file_are_refused_before_any_folder_is_touched() {
+    let root = project("unknown_scope");
+    let committed = std::fs::read_to_string(root.join("signoff/pending")).unwrap();
+    refused_everywhere(
+        &root,
+        &committed,
+        &[
+            "plain-nokit:liberty:sky130_fd_sc_hd__ebufn_2/tt/present  kit_power_median 40 %",
+            "extracted-nokit:arcs:sky130_fd_sc_hd__ebufn_2/tt/energy/Z  tool: the deck adds the Z capacitance",
+            "plain-nokit:rebuilt:*  the sample is rebuilt at the next release",
+            "extracted-no*:faults:*  every planted fault waits for the new benches",
+            "plain-../scope/ci:faults:*  every planted fault waits for the new benches",
+        ],
+    );
+    with_row(&root, &committed, "plain-nokit:rebuilt:*  the sample is rebuilt at the next release");
+    let says = String::from_utf8_lossy(&zapcorn(&root, &["pending"]).stderr).into_owned();
+    assert!(says.contains("signoff/scope/nokit.plain.toml"), "{says}");
+
+    // a scope file of the other view defines nothing for this one
+    std::fs::remove_file(root.join("signoff/scope/ci.plain.toml")).unwrap();
+    refused_everywhere(&root, &committed, &["plain-ci:rebuilt:*  the sample is rebuilt at the next release"]);
+    taken_everywhere(&root, &committed, "extracted-ci:rebuilt:*  the sample is rebuilt at the next release");
+    taken_everywhere(&root, &committed, "extracted-*:faults:*  every planted fault waits for the new benches");
+    taken_everywhere(&root, &committed, "zapcorn-nokit:design:mapping  a name of the project's own");
+}
+
+fn line_of(text: &str, key: &str) -> usize {
+    text.lines().position(|line| line.split_whitespace().next() == Some(key)).unwrap() + 1
+}
+
+#[test]
+fn pending_names_the_run_that_judges_each_present_row() {
+    let root = project("judged_by");
+    let committed = std::fs::read_to_string(root.join("signoff/pending")).unwrap();
+    let cell = "plain:liberty:sky130_fd_sc_hd__ebufn_2/tt/present";
+    with_row(&root, &committed, &format!("{cell}  kit_power_median 40 %"));
+    let text = std::fs::read_to_string(root.join("signoff/pending")).unwrap();
+    let output = zapcorn(&root, &["pending"]);
+    let printed = String::from_utf8_lossy(&output.stdout);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    assert!(printed.contains(&format!("line {LINE} {cell}: judged by any run that holds the cell\n")), "{printed}");
+    for view in ["plain", "extracted"] {
+        let key = format!("{view}-release:liberty:sky130_fd_sc_hd__fa_1/tt/present");
+        let line = line_of(&text, &key);
+        assert!(printed.contains(&format!("line {line} {key}: judged by a run of scope release that holds the cell\n")), "{printed}");
+    }
+    let arc = "plain-release:arcs:sky130_fd_sc_hd__ebufn_2/tt/energy/Z";
+    assert!(!printed.contains(&format!("line {} {arc}", line_of(&text, arc))), "{printed}");
+
+    // a corner that no run writes
+    let other = "extracted:liberty:sky130_fd_sc_hd__ebufn_2/ss/present";
+    with_row(&root, &committed, &format!("{other}  kit_power_median 40 %"));
+    let output = zapcorn(&root, &["pending"]);
+    let printed = String::from_utf8_lossy(&output.stdout);
+    assert!(output.status.success());
+    assert!(printed.contains(&format!("line {LINE} {other}: no zapcorn run judges it")), "{printed}");
 }

@@ -21,6 +21,7 @@ fn project(name: &str) -> PathBuf {
         std::fs::create_dir_all(root.join(file).parent().unwrap()).unwrap();
         std::fs::copy(source.join(file), root.join(file)).unwrap();
     }
+    copy_folder(&source.join("signoff/scope"), &root.join("signoff/scope"));
     root
 }
 
@@ -65,6 +66,13 @@ fn a_bad_option_fails_before_the_run_folder_is_touched() {
         assert!(!output.status.success(), "{options:?} was accepted");
         assert!(text.contains(says), "{options:?}: {text}");
         assert!(kept.exists(), "{options:?} touched build/runs/keep");
+    }
+    for name in ["../runs/keep", ".keep", "keep/w001"] {
+        let output = zapcorn(&root, &["write", name], &[]);
+        let text = stderr(&output);
+        assert!(!output.status.success(), "write {name} was accepted");
+        assert!(text.contains("must be a folder name"), "write {name}: {text}");
+        assert!(kept.exists(), "write {name} touched build/runs/keep");
     }
 }
 
@@ -291,13 +299,9 @@ fn a_write_whose_records_are_short_leaves_no_output_of_the_write_before() {
     assert_no_output(&root, "the write without its last worker folder");
 }
 
-#[test]
-fn a_write_that_misses_a_gate_writes_no_library_and_says_so_first() {
-    let root = copy_of_good_run("missed_gate");
-
-    // every callback energy doubled, so measure_agreement misses
-    let run = root.join("build/runs").join(GOOD);
-    for entry in std::fs::read_dir(&run).unwrap() {
+/// Every callback energy of the run doubled, so measure_agreement misses.
+fn double_callback_energy(run: &Path) {
+    for entry in std::fs::read_dir(run).unwrap() {
         let path = entry.unwrap().path().join("records.jsonl");
         if !path.is_file() {
             continue;
@@ -311,6 +315,12 @@ fn a_write_that_misses_a_gate_writes_no_library_and_says_so_first() {
         }
         std::fs::write(&path, text).unwrap();
     }
+}
+
+#[test]
+fn a_write_that_misses_a_gate_writes_no_library_and_says_so_first() {
+    let root = copy_of_good_run("missed_gate");
+    double_callback_energy(&root.join("build/runs").join(GOOD));
 
     let output = zapcorn(&root, &["write", GOOD], &[]);
     let says = stderr(&output);
@@ -327,6 +337,133 @@ fn a_write_that_misses_a_gate_writes_no_library_and_says_so_first() {
     let gates = text.find("## gates").unwrap();
     let first = text.find("FAIL measure_agreement plain sky130_fd_sc_hd__inv_1").unwrap_or(usize::MAX);
     assert!(first < gates, "the failures are not listed at the top: {text}");
+}
+
+#[test]
+fn a_write_whose_run_folder_is_damaged_leaves_no_output_of_the_run_before() {
+    let runs = |root: &Path| root.join("build/runs").join(GOOD);
+    let edit = |path: PathBuf, from: &str, to: &str| {
+        let text = std::fs::read_to_string(&path).unwrap();
+        assert!(text.contains(from), "{} holds no {from}", path.display());
+        std::fs::write(&path, text.replacen(from, to, 1)).unwrap();
+    };
+    let cell = format!("\"{CELL}\"");
+    let other = "\"sky130_fd_sc_hd__nand2_1\"";
+    let cases: [(&str, &dyn Fn(&Path), &str); 6] = [
+        ("garbled_record", &|root| {
+            let path = runs(root).join("w001/records.jsonl");
+            let text = std::fs::read_to_string(&path).unwrap();
+            let mut lines: Vec<&str> = text.lines().collect();
+            lines[1] = "{\"id\": 1, \"edges\": [";
+            std::fs::write(&path, lines.join("\n") + "\n").unwrap();
+        }, "record 2 in"),
+        ("circuit_of_another_cell", &|root| edit(runs(root).join("w001/circuit.json"), &cell, other), "w001/circuit.json names circuit plain sky130_fd_sc_hd__nand2_1"),
+        ("run_of_another_cell", &|root| edit(runs(root).join("run.json"), &cell, other), "w001/circuit.json names circuit plain sky130_fd_sc_hd__inv_1, which is not among the circuits of"),
+        ("run_of_another_name", &|root| edit(runs(root).join("run.json"), "\"name\": \"good\"", "\"name\": \"other\""), "names run other"),
+        ("garbled_run", &|root| edit(runs(root).join("run.json"), "\"views\"", "\"views"), "run.json"),
+        ("missing_run", &|root| std::fs::remove_file(runs(root).join("run.json")).unwrap(), "run.json"),
+    ];
+    for (name, damage, says) in cases {
+        let root = copy_of_good_run(&format!("damaged_{name}"));
+        for path in outputs(&root) {
+            assert!(path.is_file(), "{name}: the good run wrote no {}", path.display());
+        }
+        damage(&root);
+        let output = zapcorn(&root, &["write", GOOD], &[]);
+        let text = stderr(&output);
+        assert_eq!(output.status.code(), Some(1), "{name}: {text}");
+        assert!(text.contains(says), "{name}: {text}");
+        assert_no_output(&root, name);
+        assert!(!root.join("build/lib/other").exists() && !root.join("build/reports/other").exists(), "{name}");
+    }
+}
+
+// pending rows judged by a run
+
+/// A copy of the good run whose run folder is also copied to build/runs/release as a run of that name.
+fn copy_with_release_run(name: &str) -> PathBuf {
+    let root = copy_of_good_run(name);
+    let release = root.join("build/runs/release");
+    copy_folder(&root.join("build/runs").join(GOOD), &release);
+    let path = release.join("run.json");
+    let text = std::fs::read_to_string(&path).unwrap();
+    std::fs::write(&path, text.replace("\"name\": \"good\"", "\"name\": \"release\"")).unwrap();
+    root
+}
+
+fn add_row(root: &Path, row: &str) -> usize {
+    let path = root.join("signoff/pending");
+    let committed = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/pending")).unwrap();
+    std::fs::write(&path, format!("{committed}{row}\n")).unwrap();
+    committed.lines().count() + 1
+}
+
+fn stdout(output: &Output) -> String {
+    String::from_utf8_lossy(&output.stdout).into_owned()
+}
+
+#[test]
+fn a_write_that_finds_nothing_under_a_present_row_fails_and_names_the_row() {
+    let root = copy_with_release_run("stale_row");
+    let library_of = |run: &str| root.join("build/lib").join(run).join("plain").join(LIBRARY);
+
+    for (key, run) in [
+        (format!("plain:liberty:{CELL}/tt/present"), GOOD),
+        (format!("plain:liberty:{CELL}/tt/present"), "release"),
+        (format!("plain-release:liberty:{CELL}/tt/present"), "release"),
+    ] {
+        let line = add_row(&root, &format!("{key}  kit_power_median 40 %"));
+        let output = zapcorn(&root, &["write", run], &[]);
+        let printed = stdout(&output);
+        assert_eq!(output.status.code(), Some(1), "{key} in run {run}: {}", stderr(&output));
+        let fail = format!("FAIL plain {CELL}: passes every gate, so nothing fails under signoff/pending line {line} {key}");
+        assert!(printed.contains(&fail), "{key} in run {run}: {printed}");
+        let report = std::fs::read_to_string(root.join("build/reports").join(run).join("report.md")).unwrap();
+        let gates = report.find("## gates").unwrap();
+        assert!(report.find(&fail).is_some_and(|first| first < gates), "{key} in run {run}: {report}");
+        assert!(!root.join("build/lib").join(run).exists(), "{key} in run {run} wrote a library");
+    }
+
+    // a row narrowed to another scope is not judged
+    for (key, run) in [(format!("plain-release:liberty:{CELL}/tt/present"), GOOD), (format!("plain-ci:liberty:{CELL}/tt/present"), "release")] {
+        add_row(&root, &format!("{key}  kit_power_median 40 %"));
+        let output = zapcorn(&root, &["write", run], &[]);
+        assert!(output.status.success(), "{key} in run {run}: {}", stderr(&output));
+        assert!(library_of(run).is_file(), "{key} in run {run}");
+    }
+}
+
+#[test]
+fn a_present_row_narrowed_to_one_scope_leaves_the_cell_out_only_in_a_run_of_that_scope() {
+    let root = copy_with_release_run("narrowed_row");
+    for run in [GOOD, "release"] {
+        double_callback_energy(&root.join("build/runs").join(run));
+    }
+    let left_out = |run: &str| root.join("build/lib").join(run).join("left_out/plain").join(LIBRARY);
+    let reason = "measure_agreement 500 and unseen_energy 10 times their allowed error";
+
+    for (key, run, leaves_out) in [
+        (format!("plain-release:liberty:{CELL}/tt/present"), "release", true),
+        (format!("plain-release:liberty:{CELL}/tt/present"), GOOD, false),
+        (format!("plain-ci:liberty:{CELL}/tt/present"), "release", false),
+        (format!("plain-ci:liberty:{CELL}/tt/present"), GOOD, false),
+        (format!("extracted-release:liberty:{CELL}/tt/present"), "release", false),
+        (format!("plain:liberty:{CELL}/tt/present"), GOOD, true),
+        (format!("plain:liberty:{CELL}/tt/present"), "release", true),
+    ] {
+        let line = add_row(&root, &format!("{key}  {reason}"));
+        let output = zapcorn(&root, &["write", run], &[]);
+        let printed = stdout(&output);
+        if leaves_out {
+            assert!(output.status.success(), "{key} in run {run}: {}", stderr(&output));
+            assert!(printed.contains(&format!("LEFT OUT plain {CELL}: missed unseen_energy, measure_agreement; signoff/pending line {line} names it")), "{key} in run {run}: {printed}");
+            assert!(left_out(run).is_file(), "{key} in run {run}");
+        } else {
+            assert_eq!(output.status.code(), Some(1), "{key} in run {run}: {}", stderr(&output));
+            assert!(printed.contains(&format!("FAIL plain {CELL}: missed unseen_energy, measure_agreement and signoff/pending has no row plain:liberty:{CELL}/tt/present")), "{key} in run {run}: {printed}");
+            assert!(!root.join("build/lib").join(run).exists(), "{key} in run {run} wrote a library");
+        }
+    }
 }
 
 // signals

@@ -100,6 +100,12 @@ pub fn left_out_library_path(root: &Path, run: &str, view: &str) -> PathBuf {
     root.join("build/lib").join(run).join("left_out").join(view).join(KIT_CORNER).join(format!("{LIBRARY_NAME}.lib"))
 }
 
+/// The run folder build/runs/NAME is emptied, so NAME must stay a single plain folder name.
+pub fn plain_run_name(name: &str) -> bool {
+    let plain = name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_' || c == '-' || c == '.');
+    !name.is_empty() && plain && !name.starts_with('.')
+}
+
 impl Options {
     /// Every option is checked here, before any folder is touched.
     pub fn check(&self) -> Result<()> {
@@ -144,9 +150,7 @@ impl Options {
                 }
             }
         }
-        // the run folder build/runs/NAME is emptied, so NAME must stay a single plain folder name
-        let plain = self.name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_' || c == '-' || c == '.');
-        if self.name.is_empty() || !plain || self.name.starts_with('.') {
+        if !plain_run_name(&self.name) {
             bail!("--name '{}' must be a folder name of letters, digits, '_', '-' and '.', not starting with '.'", self.name.escape_debug());
         }
         Ok(())
@@ -204,9 +208,13 @@ impl Options {
         let path = root.join("build/runs").join(name).join("run.json");
         let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}; was run {name} made?", path.display()))?;
         let mut options: Options = serde_json::from_str(&text).with_context(|| format!("bad run options in {}", path.display()))?;
+        if options.name != name {
+            bail!("{} names run {}, not {name}, whose folder holds it", path.display(), options.name.escape_debug());
+        }
         options.root = root.to_path_buf();
         options.workers = workers;
         options.replay = true;
+        options.check().with_context(|| format!("bad run options in {}", path.display()))?;
         Ok(options)
     }
 }

@@ -3,7 +3,7 @@ use std::path::Path;
 
 use anyhow::{bail, Context, Result};
 
-use crate::characterise::options::VIEWS;
+use crate::characterise::options::{CONFIG_CORNER, VIEWS};
 use crate::kit::tables::relative_error;
 
 // statistics
@@ -146,15 +146,19 @@ pub enum Decision {
     Fail(String),
 }
 
-/// A cell that misses a gate is left out only where the committed pending list names it, and
-/// its row must name every gate that it misses, so a new miss behind an old row still fails.
-pub fn decide(results: &[GateResult], pending: &Pending, view: &str, cell: &str, corner: &str) -> Decision {
+/// A cell that misses a gate is left out only where the committed pending list names it for the
+/// run's scope, and its row must name every gate that it misses, so a new miss behind an old row
+/// still fails. A row that leaves out a cell passing every gate fails too, because signoff wants
+/// a row with nothing under it removed.
+pub fn decide(results: &[GateResult], pending: &Pending, run: &str, view: &str, cell: &str, corner: &str) -> Decision {
     let misses: Vec<&str> = results.iter().filter(|r| !r.pass).map(|r| r.gate.as_str()).collect();
-    if misses.is_empty() {
-        return Decision::Write;
-    }
-    match pending.cell_left_out(view, cell, corner) {
-        Some(row) => {
+    match (pending.cell_left_out(view, run, cell, corner), misses.is_empty()) {
+        (None, true) => Decision::Write,
+        (Some(row), true) => Decision::Fail(format!(
+            "FAIL {view} {cell}: passes every gate, so nothing fails under signoff/pending line {} {}, which must be removed",
+            row.line, row.key
+        )),
+        (Some(row), false) => {
             let named = |gate: &str| row.reason.split(|c: char| !(c.is_ascii_alphanumeric() || c == '_')).any(|word| word == gate);
             let unnamed: Vec<&str> = misses.iter().copied().filter(|gate| !named(gate)).collect();
             if unnamed.is_empty() {
@@ -168,10 +172,19 @@ pub fn decide(results: &[GateResult], pending: &Pending, view: &str, cell: &str,
                 ))
             }
         }
-        None => Decision::Fail(format!(
-            "FAIL {view} {cell}: missed {} and signoff/pending has no row {view}:liberty:{cell}/{corner}/present",
-            misses.join(", ")
-        )),
+        (None, false) => {
+            let elsewhere: Vec<String> = pending
+                .rows_of_other_scopes(view, run, cell, corner)
+                .iter()
+                .map(|row| format!("; line {} {} leaves it out in a run of another scope", row.line, row.key))
+                .collect();
+            Decision::Fail(format!(
+                "FAIL {view} {cell}: missed {} and signoff/pending has no row {}{}",
+                misses.join(", "),
+                present_key(view, cell, corner),
+                elsewhere.concat()
+            ))
+        }
     }
 }
 
@@ -206,6 +219,29 @@ pub struct Pending {
 
 fn present_key(view: &str, cell: &str, corner: &str) -> String {
     format!("{view}:liberty:{cell}/{corner}/present")
+}
+
+// VIEW[-SCOPE]:liberty:CELL/CORNER/present, or CORNER/present for a whole corner
+struct Present<'a> {
+    view: &'a str,
+    scope: Option<&'a str>,
+    cell: Option<&'a str>,
+    corner: &'a str,
+}
+
+fn present_parts(key: &str) -> Option<Present<'_>> {
+    let mut parts = key.splitn(3, ':');
+    let (name, check, item) = (parts.next()?, parts.next()?, parts.next()?);
+    let path = item.strip_suffix("/present").filter(|_| check == "liberty")?;
+    let (cell, corner) = match path.split_once('/') {
+        Some((cell, corner)) => (Some(cell), corner),
+        None => (None, path),
+    };
+    let (view, scope) = match name.split_once('-') {
+        Some((view, scope)) => (view, Some(scope)),
+        None => (name, None),
+    };
+    Some(Present { view, scope, cell, corner })
 }
 
 // one view, one cell and one corner, each written out in full
@@ -328,12 +364,45 @@ fn pending_text(bytes: &[u8]) -> Result<&str> {
     Ok(std::str::from_utf8(bytes)?)
 }
 
+/// Reads the pending list and checks each row narrowed to a scope against the scope files
+/// SCOPE.VIEW.toml in the folder scope/ beside the list.
 pub fn read_pending(path: &Path) -> Result<Pending> {
     let bytes = std::fs::read(path)
         .with_context(|| format!("cannot read pending list {}", path.display()))?;
+    let folder = path.parent().unwrap_or(Path::new("")).join("scope");
     pending_text(&bytes)
         .and_then(parse_pending)
+        .and_then(|pending| pending.check_scopes(&folder).map(|()| pending))
         .with_context(|| format!("bad pending list {}", path.display()))
+}
+
+// the scopes of a view, from the scope files SCOPE.VIEW.toml in folder
+fn defined_scopes(folder: &Path, view: &str) -> Result<Vec<String>> {
+    let entries = match std::fs::read_dir(folder) {
+        Ok(entries) => entries,
+        Err(error) if error.kind() == std::io::ErrorKind::NotFound => return Ok(Vec::new()),
+        Err(error) => return Err(error).with_context(|| format!("cannot read the scope folder {}", folder.display())),
+    };
+    let suffix = format!(".{view}.toml");
+    let mut scopes = Vec::new();
+    for entry in entries {
+        let entry = entry.with_context(|| format!("cannot read the scope folder {}", folder.display()))?;
+        if let Some(scope) = entry.file_name().to_str().and_then(|name| name.strip_suffix(&suffix)) {
+            scopes.push(scope.to_string());
+        }
+    }
+    Ok(scopes)
+}
+
+// '*' for any run of characters and '?' for one, as signoff reads a key
+fn glob_match(pattern: &[u8], text: &[u8]) -> bool {
+    match pattern.split_first() {
+        None => text.is_empty(),
+        Some((b'*', rest)) => (0..=text.len()).any(|skip| glob_match(rest, &text[skip..])),
+        Some((&first, rest)) => text
+            .split_first()
+            .is_some_and(|(&head, tail)| (first == b'?' || first == head) && glob_match(rest, tail)),
+    }
 }
 
 // a part holds a gate when the gate's name is found anywhere in it, in any case
@@ -343,13 +412,68 @@ fn holds_gate(part: &str) -> bool {
 }
 
 impl Pending {
-    /// The row that leaves a cell out of a view, for every scope (VIEW:...) or for one (VIEW-SCOPE:...).
-    pub fn cell_left_out(&self, view: &str, cell: &str, corner: &str) -> Option<&PendingRow> {
-        let key = present_key(view, cell, corner);
-        let scoped = |row: &PendingRow| {
-            row.key.split_once(':').is_some_and(|(name, rest)| name.split_once('-').is_some_and(|(base, _)| base == view) && rest == &key[view.len() + 1..])
-        };
-        self.rows.iter().find(|row| row.key == key || scoped(row))
+    /// The row that leaves a cell out of a view in run RUN. A row VIEW:... holds in every run, and
+    /// a row VIEW-SCOPE:... only in the run named SCOPE, which signoff reads with -D scope=SCOPE.
+    pub fn cell_left_out(&self, view: &str, run: &str, cell: &str, corner: &str) -> Option<&PendingRow> {
+        self.present_rows(view, cell, corner).into_iter().find(|(_, scope)| scope.is_none_or(|scope| scope == run)).map(|(row, _)| row)
+    }
+
+    /// Rows that leave the cell out of the view in runs of another scope than RUN.
+    pub fn rows_of_other_scopes(&self, view: &str, run: &str, cell: &str, corner: &str) -> Vec<&PendingRow> {
+        self.present_rows(view, cell, corner).into_iter().filter(|(_, scope)| scope.is_some_and(|scope| scope != run)).map(|(row, _)| row).collect()
+    }
+
+    // the present rows of the cell in the view, with the scope that each is narrowed to
+    fn present_rows(&self, view: &str, cell: &str, corner: &str) -> Vec<(&PendingRow, Option<&str>)> {
+        self.rows
+            .iter()
+            .filter_map(|row| {
+                let present = present_parts(&row.key)?;
+                (present.view == view && present.cell == Some(cell) && present.corner == corner).then_some((row, present.scope))
+            })
+            .collect()
+    }
+
+    /// One line for each present row, naming the run that can judge it.
+    pub fn present_row_judges(&self) -> Vec<String> {
+        self.rows
+            .iter()
+            .filter_map(|row| {
+                let present = present_parts(&row.key)?;
+                let judge = match (present.cell, present.scope) {
+                    (None, _) => "no zapcorn run judges it, because it names a whole corner".to_string(),
+                    _ if present.corner != CONFIG_CORNER => format!("no zapcorn run judges it, because every run writes corner {CONFIG_CORNER} alone"),
+                    (Some(_), Some(scope)) => format!("judged by a run of scope {scope} that holds the cell"),
+                    (Some(_), None) => "judged by any run that holds the cell".to_string(),
+                };
+                Some(format!("line {} {}: {judge}", row.line, row.key))
+            })
+            .collect()
+    }
+
+    /// A row named VIEW-SCOPE must find its scope among the scope files of its view in folder,
+    /// for every check, or signoff would never read it.
+    pub fn check_scopes(&self, folder: &Path) -> Result<()> {
+        for row in &self.rows {
+            let name = row.key.split(':').next().unwrap_or_default();
+            let Some((view, scope)) = name.split_once('-').filter(|(view, _)| VIEWS.contains(view)) else {
+                continue;
+            };
+            let plain = scope.chars().all(|c| c.is_ascii_alphanumeric() || "_-.".contains(c) || WILDCARDS.contains(&c));
+            if scope.is_empty() || scope.starts_with('.') || !plain {
+                bail!("line {}: key {} names scope '{scope}', which is not a plain scope name", row.line, row.key);
+            }
+            let scopes = defined_scopes(folder, view)?;
+            if !scopes.iter().any(|defined| glob_match(scope.as_bytes(), defined.as_bytes())) {
+                bail!(
+                    "line {}: key {} names scope {scope}, which no scope file of view {view} defines (no {})",
+                    row.line,
+                    row.key,
+                    folder.join(format!("{scope}.{view}.toml")).display()
+                );
+            }
+        }
+        Ok(())
     }
 
     /// Rows that excuse an accuracy gate rather than a single cell.
@@ -610,20 +734,20 @@ plain:kit_median_xor  xor kit tables use a different load model
         assert_eq!(pending.rows.len(), 4);
 
         let row = pending
-            .cell_left_out("plain", "sky130_fd_sc_hd__dlrtp_1", "ss_100C_1v60")
+            .cell_left_out("plain", "default", "sky130_fd_sc_hd__dlrtp_1", "ss_100C_1v60")
             .unwrap();
         assert_eq!(row.line, 3);
         assert_eq!(row.reason, "latch reset arc not yet characterised");
 
         // other view, other corner, other cell
         assert!(pending
-            .cell_left_out("extracted", "sky130_fd_sc_hd__dlrtp_1", "ss_100C_1v60")
+            .cell_left_out("extracted", "default", "sky130_fd_sc_hd__dlrtp_1", "ss_100C_1v60")
             .is_none());
         assert!(pending
-            .cell_left_out("plain", "sky130_fd_sc_hd__dlrtp_1", "tt_025C_1v80")
+            .cell_left_out("plain", "default", "sky130_fd_sc_hd__dlrtp_1", "tt_025C_1v80")
             .is_none());
         assert!(pending
-            .cell_left_out("plain", "sky130_fd_sc_hd__dlrtp_2", "ss_100C_1v60")
+            .cell_left_out("plain", "default", "sky130_fd_sc_hd__dlrtp_2", "ss_100C_1v60")
             .is_none());
     }
 
@@ -631,7 +755,7 @@ plain:kit_median_xor  xor kit tables use a different load model
     fn pending_present_rows_match_exactly() {
         let pending = parse_pending(PENDING).unwrap();
         let row = pending
-            .cell_left_out("extracted", "sky130_fd_sc_hd__sdfxtp_4", "tt_025C_1v80")
+            .cell_left_out("extracted", "default", "sky130_fd_sc_hd__sdfxtp_4", "tt_025C_1v80")
             .unwrap();
         assert_eq!(row.line, 4);
         for (view, cell) in [
@@ -642,7 +766,7 @@ plain:kit_median_xor  xor kit tables use a different load model
             ("*", "sky130_fd_sc_hd__sdfxtp_4"),
         ] {
             assert!(
-                pending.cell_left_out(view, cell, "tt_025C_1v80").is_none(),
+                pending.cell_left_out(view, "default", cell, "tt_025C_1v80").is_none(),
                 "{view} {cell}"
             );
         }
@@ -656,7 +780,7 @@ plain:kit_median_xor  xor kit tables use a different load model
             }],
         };
         assert!(unparsed
-            .cell_left_out("plain", "sky130_fd_sc_hd__nor4b_4", "tt")
+            .cell_left_out("plain", "default", "sky130_fd_sc_hd__nor4b_4", "tt")
             .is_none());
     }
 
@@ -705,18 +829,35 @@ plain:kit_median_xor  xor kit tables use a different load model
                 format!("{view}:liberty:sky130_fd_sc_hd__sdfxtp_4/tt/present  scan flops wait\n{view}:liberty:tt/present  corner left out\n");
             let pending = parse_pending(&text).unwrap();
             assert_eq!(pending.rows.len(), 2);
-            assert!(pending.cell_left_out(view, "tt", "present").is_none());
+            assert!(pending.cell_left_out(view, "default", "tt", "present").is_none());
         }
     }
 
     #[test]
-    fn a_present_row_narrowed_to_one_scope_leaves_the_cell_out_of_its_view() {
+    fn a_present_row_narrowed_to_one_scope_leaves_the_cell_out_of_its_view_in_that_scope_alone() {
         let pending = parse_pending("plain-release:liberty:sky130_fd_sc_hd__fa_1/tt/present  kit_power_median 85 %\n").unwrap();
-        let row = pending.cell_left_out("plain", "sky130_fd_sc_hd__fa_1", "tt").unwrap();
+        let row = pending.cell_left_out("plain", "release", "sky130_fd_sc_hd__fa_1", "tt").unwrap();
         assert_eq!(row.line, 1);
-        assert!(pending.cell_left_out("extracted", "sky130_fd_sc_hd__fa_1", "tt").is_none());
-        assert!(pending.cell_left_out("plain", "sky130_fd_sc_hd__fa_2", "tt").is_none());
-        assert!(pending.cell_left_out("plain", "sky130_fd_sc_hd__fa_1", "ss").is_none());
+        assert!(pending.cell_left_out("extracted", "release", "sky130_fd_sc_hd__fa_1", "tt").is_none());
+        assert!(pending.cell_left_out("plain", "release", "sky130_fd_sc_hd__fa_2", "tt").is_none());
+        assert!(pending.cell_left_out("plain", "release", "sky130_fd_sc_hd__fa_1", "ss").is_none());
+        for run in ["ci", "default", "releases", "Release", "fa1trial2"] {
+            assert!(pending.cell_left_out("plain", run, "sky130_fd_sc_hd__fa_1", "tt").is_none(), "{run}");
+            let others = pending.rows_of_other_scopes("plain", run, "sky130_fd_sc_hd__fa_1", "tt");
+            assert_eq!(others.len(), 1, "{run}");
+        }
+        assert!(pending.rows_of_other_scopes("plain", "release", "sky130_fd_sc_hd__fa_1", "tt").is_empty());
+
+        // a row for every scope holds in every run, and comes first where both are listed
+        let pending = parse_pending(
+            "plain-ci:liberty:sky130_fd_sc_hd__fa_1/tt/present  kit_power_median 85 %\n\
+             plain:liberty:sky130_fd_sc_hd__fa_1/tt/present  kit_power_median 85 %\n",
+        )
+        .unwrap();
+        assert_eq!(pending.cell_left_out("plain", "ci", "sky130_fd_sc_hd__fa_1", "tt").unwrap().line, 1);
+        for run in ["release", "default"] {
+            assert_eq!(pending.cell_left_out("plain", run, "sky130_fd_sc_hd__fa_1", "tt").unwrap().line, 2, "{run}");
+        }
 
         for key in [
             "plain-:liberty:sky130_fd_sc_hd__fa_1/tt/present",
@@ -727,6 +868,96 @@ plain:kit_median_xor  xor kit tables use a different load model
             let error = error_text(parse_pending(&format!("{key}  kit_power_median 85 %\n")));
             assert!(error.contains(key), "{key}: {error}");
         }
+    }
+
+    fn scope_folder(name: &str, files: &[&str]) -> PathBuf {
+        let folder = std::env::temp_dir().join(format!("zapcorn-scopes-{}-{name}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(folder.join("scope")).unwrap();
+        for file in files {
+            std::fs::write(folder.join("scope").join(file), "[library]\n").unwrap();
+        }
+        folder
+    }
+
+    #[test]
+    fn a_row_narrowed_to_a_scope_without_a_scope_file_is_refused_for_every_check() {
+        let folder = scope_folder("refused", &["ci.plain.toml", "release.plain.toml", "release.extracted.toml"]);
+        let list = folder.join("pending");
+        for key in [
+            "plain-nokit:liberty:sky130_fd_sc_hd__ebufn_2/tt/present",
+            "plain-nokit:liberty:tt/present",
+            "extracted-nokit:arcs:sky130_fd_sc_hd__ebufn_2/tt/energy/Z",
+            "plain-nokit:rebuilt:*",
+            "extracted-ci:rebuilt:*",
+            "plain-releas:faults:kss",
+            "plain-release_:faults:kss",
+            "plain-Release:faults:kss",
+            "plain-no*:faults:kss",
+            "extracted-c?:faults:kss",
+            "plain-../scope/ci:faults:kss",
+            "plain-.hidden:faults:kss",
+            "plain-:faults:kss",
+        ] {
+            std::fs::write(&list, format!("a:b  first\n{key}  open until the next release\n")).unwrap();
+            let error = error_text(read_pending(&list));
+            assert!(error.contains("line 2") && error.contains(key) && error.contains(&list.display().to_string()), "{key}: {error}");
+        }
+        std::fs::write(&list, "plain-nokit:rebuilt:*  waits\n").unwrap();
+        let error = error_text(read_pending(&list));
+        assert!(error.contains(&folder.join("scope/nokit.plain.toml").display().to_string()), "{error}");
+
+        let taken = "\
+plain-ci:rebuilt:*  the sample is rebuilt at the next release
+plain-release:liberty:sky130_fd_sc_hd__fa_1/tt/present  kit_power_median 85 %
+extracted-release:arcs:sky130_fd_sc_hd__ebufn_2/tt/energy/Z  tool: the deck adds the Z capacitance
+plain-*:faults:kss  every scope
+extracted-rel?ase:faults:kss  the release scope
+zapcorn-nokit:design:mapping  a name of the project's own
+*:faults:kss  every configuration
+plain:liberty:sky130_fd_sc_hd__fa_1/tt/present  kit_power_median 85 %
+";
+        std::fs::write(&list, taken).unwrap();
+        assert_eq!(read_pending(&list).unwrap().rows.len(), 8);
+
+        // without a scope folder no scope is defined
+        std::fs::remove_dir_all(folder.join("scope")).unwrap();
+        let error = error_text(read_pending(&list));
+        assert!(error.contains("line 1") && error.contains("plain-ci:rebuilt:*"), "{error}");
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn glob_matches_at_its_edges() {
+        for (pattern, text) in [("*", ""), ("*", "release"), ("rel?ase", "release"), ("r*e", "release"), ("release", "release"), ("*e*", "ci-extended")] {
+            assert!(glob_match(pattern.as_bytes(), text.as_bytes()), "{pattern} {text}");
+        }
+        for (pattern, text) in [("?", ""), ("releas", "release"), ("release", "releas"), ("r*x", "release"), ("ci?", "ci"), ("", "ci")] {
+            assert!(!glob_match(pattern.as_bytes(), text.as_bytes()), "{pattern} {text}");
+        }
+    }
+
+    #[test]
+    fn each_present_row_names_the_run_that_judges_it() {
+        let pending = parse_pending(
+            "plain-release:liberty:sky130_fd_sc_hd__fa_1/tt/present  kit_power_median 85 %\n\
+             extracted:liberty:sky130_fd_sc_hd__ebufn_2/tt/present  kit_power_median 40 %\n\
+             plain:liberty:sky130_fd_sc_hd__ebufn_2/ss/present  ss waits\n\
+             plain-ci:liberty:tt/present  corner left out\n\
+             plain-release:arcs:sky130_fd_sc_hd__ebufn_2/tt/energy/Z  tool: the deck adds the Z capacitance\n\
+             zapcorn:leakage  not written\n",
+        )
+        .unwrap();
+        assert_eq!(
+            pending.present_row_judges(),
+            [
+                "line 1 plain-release:liberty:sky130_fd_sc_hd__fa_1/tt/present: judged by a run of scope release that holds the cell",
+                "line 2 extracted:liberty:sky130_fd_sc_hd__ebufn_2/tt/present: judged by any run that holds the cell",
+                "line 3 plain:liberty:sky130_fd_sc_hd__ebufn_2/ss/present: no zapcorn run judges it, because every run writes corner tt alone",
+                "line 4 plain-ci:liberty:tt/present: no zapcorn run judges it, because it names a whole corner",
+            ]
+        );
+        assert!(parse_pending("zapcorn:leakage  not written\n").unwrap().present_row_judges().is_empty());
     }
 
     #[test]
@@ -815,7 +1046,7 @@ plain:kit_median_xor  xor kit tables use a different load model
         )
         .unwrap();
         assert!(pending
-            .cell_left_out("plain", "sky130_fd_sc_hd__inv_1", "tt_025C_1v80")
+            .cell_left_out("plain", "default", "sky130_fd_sc_hd__inv_1", "tt_025C_1v80")
             .is_none());
     }
 
@@ -930,9 +1161,9 @@ extracted:logic:sky130_fd_sc_hd__mux2i_2  tool: the floating node reads as a lat
         let pending = parse_pending(text).unwrap();
         assert_eq!(pending.rows.len(), 9);
         assert!(pending.refuse_gate_rows().is_ok());
-        let row = pending.cell_left_out("plain", "sky130_fd_sc_hd__a2bb2o_1", "tt").unwrap();
+        let row = pending.cell_left_out("plain", "default", "sky130_fd_sc_hd__a2bb2o_1", "tt").unwrap();
         assert_eq!(row.line, 7);
-        assert!(pending.cell_left_out("plain", "sky130_fd_sc_hd__a2bb2o_2", "tt").is_none());
+        assert!(pending.cell_left_out("plain", "default", "sky130_fd_sc_hd__a2bb2o_2", "tt").is_none());
     }
 
     #[test]

@@ -38,7 +38,7 @@ On the 8-core machine of this project, in a clean clone of commit 93db37c with i
 
 The options and the pending list are checked before any folder is touched. After that check, `zapcorn run` and `zapcorn write` remove the whole `build/lib/RUN` and the `report.md` and `points.csv` of `build/reports/RUN`, so a run that fails never leaves the outputs of an earlier run of its name. A run that passes writes its libraries into `build/lib/.RUN.partial` and moves that folder to `build/lib/RUN` after its report. A run that misses a gate writes no library, and its report, which is kept with `points.csv` for diagnosis, begins by saying that the run failed and lists the failures. A worker that fails prints its error with its run folder, and SIGINT or SIGTERM to `zapcorn run` stops every worker by its process id before the run exits. Run folders are kept in both cases.
 
-`zapcorn write RUN` writes the libraries of run RUN again from the records in `build/runs/RUN`, with every gate, and simulates nothing. It fails when a job that it plans has no record, as when the grids or states have changed since the run. It does not check that the records were made by the current sources.
+`zapcorn write RUN` writes the libraries of run RUN again from the records in `build/runs/RUN`, with every gate, and simulates nothing. It clears the outputs of RUN before it reads `build/runs/RUN/run.json` or any record, and it refuses a `run.json` that names another run and a worker folder whose `circuit.json` names a circuit that `run.json` does not hold. It fails when a job that it plans has no record, as when the grids or states have changed since the run. It does not check that the records were made by the current sources.
 
 `cells.toml` lists the cells of the release library, the fixed sample that CI characterises, and the slews of normalized_driver_waveform, which every library carries in its header. `zapcorn run --name release` characterises every cell of `cells.toml` in both views and ends with both signoff runs on the libraries that it puts in place under `doc/results/release/`. It also writes, from the same records, the library of the sample alone into `doc/results/sample/`, which is the reference of signoff's rebuilt check in CI. `doc/results/release.toml` records the digest of the release inputs, the signoff verdicts and the digest of each committed library, and is written only when both signoff runs end in SIGNOFF PASS or SIGNOFF OPEN. The release inputs are the rendered testbench and first-stage job list of every circuit, every simulated netlist, the model files that the testbench includes, the shipped Liberty, `spec/accuracy.toml`, `cells.toml`, the sources of the measurement and the Liberty writer, and the version lines of libngspice and signoff. `zapcorn release --check` computes them again, names every input that differs from the record and every committed library that differs from its digest, and exits non-zero on any difference.
 
@@ -48,7 +48,7 @@ The options and the pending list are checked before any folder is touched. After
 
 `zapcorn event --lib LIBRARY --view VIEW` compares the energy that OpenSTA reports for edges of fa_1 A with plain ngspice decks of the same edges (doc/method.rst, Two outputs in one event). It runs `sta` with `sta/fa_1_event.tcl` on the one-cell design `sta/fa_1_event.v`, writes its decks and report to `build/event/VIEW/`, and exits non-zero when the two differ by more than the unseen energy bound. `--jobs N` sets the decks run at once.
 
-`zapcorn pending` prints `signoff/pending` and exits non-zero when a row names an accuracy gate; `zapcorn run` refuses such a list too.
+`zapcorn pending` prints `signoff/pending` and exits non-zero when a row names an accuracy gate; `zapcorn run` refuses such a list too. It also names, for each present row, the run that judges it, because only a run that writes the cell can find that nothing fails under the row.
 
 `zapcorn zload --lib LIBRARY --view VIEW` holds the Z load convention of ebufn_2 to OpenSTA (doc/method.rst, Three-state outputs). It runs `sta` with `sta/ebufn_2_load.tcl` on the one-cell design `sta/ebufn_2_load.v`, with TE_B held low and Z at 2 fF and then 20 fF of external load, and compares the A to Z delay of each edge with a plain ngspice deck of the cell driving the same ideal capacitor. It fails when one differs by more than the unseen timing bound, and also when no load would tell the library from one indexed by the external load. Its report goes to `build/zload/VIEW/report.md`.
 
@@ -82,7 +82,7 @@ Groups are matched by cell, pin, related_pin and when, and by timing_type when i
 
 ## Accuracy gates
 
-The bounds of zapcorn's own gates are given in `spec/accuracy.toml`. Any miss fails the run. A cell that misses is left out of the written library only when the committed `signoff/pending` already names it with the key `VIEW:liberty:CELL/tt/present` (VIEW is `plain` or `extracted`), or `VIEW-SCOPE:liberty:CELL/tt/present` for one signoff scope, and its reason names every gate that the cell misses by the gate's name (`kit_power_median 90.0 %`). A gate that the row does not name fails the run, so a new miss behind an old row is not hidden. The left-out cells are written apart by a run that passes, into `build/lib/RUN/left_out/`, where their tables can still be studied. That library is never signed off. The characteriser reads the pending list and never edits it. The gates judge each library as written and read back, so an energy written in the wrong unit or a when string that names the wrong state fails them.
+The bounds of zapcorn's own gates are given in `spec/accuracy.toml`. Any miss fails the run. A cell that misses is left out of the written library only when the committed `signoff/pending` already names it with the key `VIEW:liberty:CELL/tt/present` (VIEW is `plain` or `extracted`), or `VIEW-SCOPE:liberty:CELL/tt/present` for one signoff scope, and its reason names every gate that the cell misses by the gate's name (`kit_power_median 90.0 %`). A gate that the row does not name fails the run, so a new miss behind an old row is not hidden. A row of the form `VIEW-SCOPE` holds only in the run named SCOPE (`release` or `ci`), and a run of any other name judges the cell by its gates alone. A run that finds a cell passing every gate under a row that holds for it fails, and names the row, which must then be removed. The left-out cells are written apart by a run that passes, into `build/lib/RUN/left_out/`, where their tables can still be studied. That library is never signed off. The characteriser reads the pending list and never edits it. The gates judge each library as written and read back, so an energy written in the wrong unit or a when string that names the wrong state fails them.
 
 ## Sign-off
 
@@ -106,7 +106,7 @@ The entry `fa_1_cout_power_swap` stands in `signoff/scope/release.extracted.toml
 
 ## Open items
 
-`signoff/pending` is the one list of open items: every figure not met and every part of the specification not built yet, one row a line as `KEY  reason`. Keys of the form `NAME:CHECK` or `NAME:CHECK:ITEM` belong to signoff, and keys starting with `zapcorn:` are the project's own. An accuracy gate is never pending. A row is removed when nothing fails under it any more. `zapcorn pending` and `zapcorn run` refuse, with its line, a key whose CHECK holds `*` or `?`, a key of the liberty, arcs, reference or logic check that holds `*` or `?` or names no ITEM, and a key any part of which contains the name of an accuracy gate in any case, because each could hide a missing cell, a failed item or a gate.
+`signoff/pending` is the one list of open items: every figure not met and every part of the specification not built yet, one row a line as `KEY  reason`. Keys of the form `NAME:CHECK` or `NAME:CHECK:ITEM` belong to signoff, and keys starting with `zapcorn:` are the project's own. An accuracy gate is never pending. A row is removed when nothing fails under it any more. `zapcorn pending`, `zapcorn run` and `zapcorn write` refuse, with its line, a key whose CHECK holds `*` or `?`, a key of the liberty, arcs, reference or logic check that holds `*` or `?` or names no ITEM, and a key any part of which contains the name of an accuracy gate in any case, because each could hide a missing cell, a failed item or a gate. They also refuse a key whose NAME is `VIEW-SCOPE` when no file `signoff/scope/SCOPE.VIEW.toml` defines SCOPE, for every check, because no signoff configuration would read that row.
 
 ## Continuous integration
 
