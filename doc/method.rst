@@ -244,6 +244,42 @@ The start level and the hold of every job are fixed as follows. The hold is the 
 
 A doubled period doubles every hold of the transient, and the start level does not change.
 
+The measured edges follow an edge of the same input, and never start from the DC point, because a floating stack node keeps the level that the last edges left for far longer than any clock period at which a cell toggles. In nor4b_4 with A high, B low and D_N high, C low joins the pfet stack node a_445_297 to Y (low) through the C pfets and the pfets gated by a_1191_21, and C high leaves the node joined to no rail. Its DC level is 0.534 V with C low and 1.799 V with C high, and only leakage takes it from the first to the second. ``tests/cases/stack_node.py`` toggles C at 10 ps with 0.5 fF on Y and gives rise_power plus fall_power for the cycle that follows one preconditioning cycle, with each edge less the DC leakage of the state after it over its hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - hold between edges
+     - plain
+     - extracted
+   * - 10 ns
+     - 0.340 fJ
+     - 0.487 fJ
+   * - 1 µs
+     - 0.192 fJ
+     - 0.251 fJ
+   * - 10 µs
+     - 0.160 fJ
+     - 0.261 fJ
+   * - 100 µs
+     - 2.731 fJ
+     - 2.694 fJ
+   * - 200 µs
+     - 4.980 fJ
+     - 5.764 fJ
+   * - 300 µs
+     - 6.852 fJ
+     - 7.602 fJ
+   * - 1 ms
+     - 14.016 fJ
+     - 17.249 fJ
+   * - 10 ms
+     - 17.553 fJ
+     - 25.221 fJ
+
+The node is back at 1.799 V before the C fall only at the 10 ms hold. At holds up to 10 µs the cycle stays below 0.5 fJ, and the release libraries write 0.5757 fJ (plain) and 0.6415 fJ (extracted) at 0.01 ns. The signoff arcs check runs the C rise and the C fall each as a transient of 2.07 ns from the DC point of its start state and takes the current still flowing at its end off as leakage. The deck run that way gives −5.462 and 10.173 fJ, together 4.710 fJ (plain), and −6.637 and 13.369 fJ, together 6.732 fJ (extracted), as signoff gives under ``--seed 20261221`` (4.71 and 6.732 fJ). The periodic cycle reaches that figure only at holds between 100 and 200 µs (plain) and between 200 and 300 µs (extracted). At 10 ms it draws far more than signoff's figure, because the whole recharge of the node then falls within the cycle.
+
 The transient is ``tran STEP STOP 0 MAX``. STEP is the full ramp divided by 10, held between 1 ps and 20 ps. MAX is the smallest of half the full ramp, 1/200 of the first period and 50 ps, and at least 0.1 ps. The cap keeps the Simpson and trapezoid integrations of the two energy measures close enough for the measure agreement gate. It does not grow when the period is doubled, so a doubled transient takes more steps.
 
 The DC leakage of a state comes from an operating point with every input at its level in that state, solved with ``reltol=1e-6 abstol=1e-15`` set by ``option`` before the ``op`` and the transient tolerances of the ``.option`` line set back after it. A worker solves each state once, because the leakage depends neither on the slew nor on the load, and the solution does not depend on the jobs run before it in the session.
