@@ -104,6 +104,8 @@ Each configuration includes its locked limits file (`signoff/plain.limits.toml`,
 
 The entry `fa_1_cout_power_swap` stands in `signoff/scope/release.extracted.toml`, because only the release run has records of fa_1, so it runs with the release scope alone.
 
+The scope `review` judges the committed release libraries under another draw of side states and sample points. It has no fault entry, and its rows in `signoff/pending` are narrowed to `plain-review` and `extracted-review`, because an item that fails only under that draw would leave a row with nothing under it in the release and ci scopes. The draw is rerun in each view with `signoff run signoff/VIEW.toml -D scope=review -D libs=doc/results/release --seed 20261221 --only logic,liberty,arcs,reference -j 2 --out build/signoff/review-VIEW`, which ends in `SIGNOFF PARTIAL` while every failed item is open. After a new release run, `python3 tests/cases/stack_node.py` and then `python3 tests/cases/review_rows.py VIEW build/signoff/review-VIEW/report.json --run RUN` print the rows again from the draw's report, with the ebufn_2 figures run through `tests/cases/index_as_load.py` on the records of run RUN (default eb4), so that they can be compared with the committed rows.
+
 ## Open items
 
 `signoff/pending` is the one list of open items: every figure not met and every part of the specification not built yet, one row a line as `KEY  reason`. Keys of the form `NAME:CHECK` or `NAME:CHECK:ITEM` belong to signoff, and keys starting with `zapcorn:` are the project's own. An accuracy gate is never pending. A row is removed when nothing fails under it any more. `zapcorn pending` and `zapcorn run` refuse, with its line, a key whose CHECK holds `*` or `?`, a key of the liberty, arcs, reference or logic check that holds `*` or `?` or names no ITEM, and a key any part of which contains the name of an accuracy gate in any case, because each could hide a missing cell, a failed item or a gate.

@@ -140,3 +140,24 @@ Median and largest relative error of each class, from the histograms of the run 
 The three-state class of ebufn_2 (Z's groups of TE_B) is kept apart from its output power. Against the kit it gave 28.2 % median and 105 % largest error in the plain view and 7.1 % and 33.4 % in the extracted view, and against the fresh unseen runs 0.046 % and 3.2 % (plain) and 0.040 % and 2.0 % (extracted).
 
 An unseen energy error above 5 % is an entry within the 0.5 fJ floor of the gate, which every cell passed. The largest unseen delay errors of ebufn_2 (11.8 % and 20.0 %) lie within the 2 ps floor of the timing gate, which ebufn_2 passed at 0.345 (plain) and 0.393 (extracted) of its allowance.
+
+## Review draw
+
+The committed release libraries were also judged under another draw of side states and sample points, in the review scope, whose cell list is that of the release scope:
+
+    signoff run signoff/VIEW.toml -D scope=review -D libs=doc/results/release --seed 20261221 --only logic,liberty,arcs,reference -j 2 --out build/signoff/review-VIEW
+
+| view | liberty | arcs | last line |
+| --- | --- | --- | --- |
+| plain | 19 of 20, 1 open | 180 of 193, 13 open | SIGNOFF PARTIAL plain-review (not signed off): 2 passed; open: liberty, arcs; not run: lock, spec, rebuilt, goals, faults |
+| extracted | 19 of 20, 1 open | 178 of 193, 15 open | SIGNOFF PARTIAL extracted-review (not signed off): 2 passed; open: liberty, arcs; not run: lock, spec, rebuilt, goals, faults |
+
+Logic and reference passed in both views. The open liberty item is fa_1/tt/present, as in the release scope. Of the open arcs items, 12 in the plain view and 13 in the extracted view are ebufn_2 items of Z at the points of this draw (the energy of Z and delays and slews of A and TE_B to Z). `tests/cases/index_as_load.py`, run on the circuit of run eb4 with the index as the external capacitor, came within −0.4 % to +0.7 % of signoff's figure at each of them (for example extracted A to Z cell_rise at 988 ps and 5.907 fF, 245.4 ps written, 288.6 ps from signoff and 288.65 ps from the worker). The others are these.
+
+| view | item | written | signoff | decks |
+| --- | --- | --- | --- | --- |
+| plain | nor4b_4 C when A&!B&D_N, rise_power plus fall_power at 10 ps and 0.5 fF | 0.5757 fJ | 4.71 fJ | 4.710 fJ for both edges from their DC points, 0.340 fJ a cycle with edges 10 ns apart |
+| extracted | the same | 0.6415 fJ | 6.732 fJ | 6.732 fJ and 0.487 fJ |
+| extracted | mux2i_2 A1 when A0&!S, rise_power plus fall_power at 10 ps and 0.5 fF | 0.008686 fJ | 2.602 fJ | none |
+
+The nor4b_4 decks are those of `tests/cases/stack_node.py` (Characterisation method, Testbench). The mux2i_2 item stands under the unnarrowed row of the release's A1 item when !A0&!S, which holds it in every scope. Every other item has a row of its own narrowed to `plain-review` or `extracted-review`, because the rows of the release scope do not apply here, and a row for an item of this draw alone would have nothing under it in the release and ci scopes. `tests/cases/review_rows.py` prints those rows from the draw's report.json.
