@@ -280,6 +280,8 @@ The measured edges follow an edge of the same input, and never start from the DC
 
 The node is back at 1.799 V before the C fall only at the 10 ms hold. At holds up to 10 µs the cycle stays below 0.5 fJ, and the release libraries write 0.5757 fJ (plain) and 0.6415 fJ (extracted) at 0.01 ns. The signoff arcs check runs the C rise and the C fall each as a transient of 2.07 ns from the DC point of its start state and takes the current still flowing at its end off as leakage. The deck run that way gives −5.462 and 10.173 fJ, together 4.710 fJ (plain), and −6.637 and 13.369 fJ, together 6.732 fJ (extracted), as signoff gives under ``--seed 20261221`` (4.71 and 6.732 fJ). The periodic cycle reaches that figure only at holds between 100 and 200 µs (plain) and between 200 and 300 µs (extracted). At 10 ms it draws far more than signoff's figure, because the whole recharge of the node then falls within the cycle.
 
+The periodic figure is written because a library's internal power is charged to events one clock period or a few apart, and at such periods the node never comes back. At a 10 ns hold the node has not settled after one preconditioning cycle either. Cycles 1 to 4 of the plain deck gave 0.795, 0.340, 0.143 and 0.086 fJ and cycle 8 gave 0.031 fJ, so the written figure, measured on the edges that follow one preconditioning edge, lies between the first two cycles.
+
 The transient is ``tran STEP STOP 0 MAX``. STEP is the full ramp divided by 10, held between 1 ps and 20 ps. MAX is the smallest of half the full ramp, 1/200 of the first period and 50 ps, and at least 0.1 ps. The cap keeps the Simpson and trapezoid integrations of the two energy measures close enough for the measure agreement gate. It does not grow when the period is doubled, so a doubled transient takes more steps.
 
 The DC leakage of a state comes from an operating point with every input at its level in that state, solved with ``reltol=1e-6 abstol=1e-15`` set by ``option`` before the ``op`` and the transient tolerances of the ``.option`` line set back after it. A worker solves each state once, because the leakage depends neither on the slew nor on the load, and the solution does not depend on the jobs run before it in the session.
