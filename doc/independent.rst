@@ -94,6 +94,30 @@ Where the written pin has ``three_state`` and the case's state makes it true aft
 
 The capacitance kind ``driver_off`` sweeps the three-state output itself in the listed states, all of which leave it undriven, with nothing attached to it. The mean over the states is held to the written ``capacitance`` of the pin within 5 %, because the written figure is a mean over the same states. At every bias the pin's conductance must stay below its susceptance, so a driver that is really on fails the sweep.
 
+Disable delay
+-------------
+
+A ``disable_point`` times the edge of an enable input that turns a three-state driver off. The edge and the level that the driver holds before it follow from the written ``three_state`` and ``function`` of the output in the case's state (TE_B rising for ebufn_2, with Z at the level of A). The deck starts from the DC point with the driver on, and the output must be within 10 % of VDD of its driven level there. A pull of 1 S to the opposite rail closes from 0.5 ns to 0.6 ns, and the input makes its one disabling edge at 5.5 ns, with the ramp of Edge sequence. The transient ends R + 5 ns after the ramp. The DC point and the transient take the tolerances, method (gear) and step of Static current and options. The output must be within 10 % of VDD of the pull's rail at the start of the edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - element
+     - connection
+   * - ``vpull_gate``
+     - the pull's conductance in S, 0 at the DC point and rising linearly to 1 over 0.5 ns to 0.6 ns
+   * - ``bpull``
+     - a current of V(pull_gate) · (V(OUT) − V(pull_rail)) from the output into ``pull_rail``
+   * - ``vpull_rail``
+     - the rail opposite to the driven level, whose current is the pull's
+   * - ``cout_OUT``
+     - the load index less the written capacitance of the output
+
+The pull's current at the start of the input ramp is the driver's on current. The delay runs from the input crossing its input threshold (50 % in the written header) to the pull's current falling to 10 % of the on current, both read from the samples and interpolated linearly between them. Only the ratio of the current to the on current is used, so either sign of current is timed alike. The delay is negative when the current falls before the input reaches its threshold. A deck whose on current is zero or whose current never falls to 10 % fails.
+
+The characteriser disables, enables and disables again before its measured edge, and these decks disable once from the DC point, so an agreement also shows that the delay does not depend on that start. On the libraries of run ``eb4`` the plain cell_fall at 1.5 ns and 5.9 fF was written as −127.40 ps, and the deck gave −127.52 ps.
+
 Compared items
 --------------
 
@@ -113,6 +137,9 @@ Compared items
    * - output energy
      - rise_power or fall_power by output edge, in the output's internal_power group with related_pin the input
      - the mean energy of that output edge over the states of the case and its ``other_states``
+   * - disable delay
+     - cell_rise (output low before the edge, 0 to Z) or cell_fall (output high, 1 to Z) of the pin's ``three_state_disable`` group with related_pin the input and no when, at the slew and load
+     - the delay of the one state
    * - hidden energy
      - rise_power (input rising) or fall_power (input falling) in the input's internal_power group with that ``when`` and no related_pin, at the slew (load axis 0)
      - the energy of the one state
@@ -124,7 +151,7 @@ A pin whose sensitizing states have both senses (every input of xnor3_1, S of mu
 
 The internal_power group of such a pin is one group, and its rise_power and fall_power average the output edge over the states of both senses. A case on that pin must therefore list the states of the other sense as ``other_states``. They are simulated on the opposite input edge, so they give the same output edge, and they enter the output energy alone. An output energy item fails when the written arc has groups of both senses and the case has no ``other_states``, when the case has ``other_states`` and the written arc has one sense, and when an ``other_states`` deck does not give the output edge of the case. On the plain mux2i_2 of run ``probe2``, S rising with A0=0 and A1=1 gave 1.197 fJ and S falling with A0=1 and A1=0 gave 20.806 fJ at 0.650743 ns and 0.00191701 pF, and the written fall_power there is their mean, 11.002 fJ.
 
-Energy agrees within the larger of ``[unseen_energy] pct`` and ``floor_fj``, delay and transition within the larger of ``[unseen_timing] pct`` and ``floor_ps``, and capacitance within 5 %, each of the deck figure. A failed deck fails every item that uses it.
+Energy agrees within the larger of ``[unseen_energy] pct`` and ``floor_fj``, delay, disable delay and transition within the larger of ``[unseen_timing] pct`` and ``floor_ps``, and capacitance within 5 %, each of the deck figure. A failed deck fails every item that uses it.
 
 Admittance sweep
 ----------------
@@ -169,8 +196,11 @@ The points are in ``tests/cases/independent.toml``. Every entry has a name that 
    * - ``capacitance``
      - ``state``, ``kind``
      - the side state and whether it is ``held`` or ``switching``
+   * - ``disable_point``
+     - ``state``, ``slew``, ``load``
+     - the one side state, the slew index (ns) and the total load on the net (pF)
 
-A state that leaves an input unset or is given twice in ``states`` and ``other_states``, a when string that differs from the state, an unknown field, view, edge or method, and a slew or load that is not positive all fail the file.
+A state that leaves an input unset or is given twice in ``states`` and ``other_states``, a when string that differs from the state, an unknown field, view, edge or method, and a slew or load that is not positive all fail the file. A ``disable_point`` that fails names its line.
 
 Two smaller case files are kept beside it.
 

@@ -1,7 +1,9 @@
 use std::path::{Path, PathBuf};
 
 use zapcorn::characterise::options::CellList;
-use zapcorn::check::independent::{self, Edge, Kind, Levels, Method, Simulation, Sweep, ThreeState, Transient, BIAS_STEPS, VDD};
+use zapcorn::check::independent::{
+    self, Disable, Edge, Kind, Levels, Method, Simulation, Sweep, ThreeState, Transient, BIAS_STEPS, VDD,
+};
 use zapcorn::kit::model::Thresholds;
 
 const CELL: &str = "sky130_fd_sc_hd__inv_1";
@@ -159,6 +161,76 @@ fn an_ebufn_2_edge_that_leaves_z_floating_through_the_ngspice_program() {
         // switch, and with A high the PMOS pair does the same while Z is high
         assert_eq!(low > high, low_bias_larger, "A={a}: {low} fF at 0 V, {high} fF at VDD");
     }
+}
+
+#[test]
+fn an_ebufn_2_disable_through_the_ngspice_program() {
+    let cell = "sky130_fd_sc_hd__ebufn_2";
+    let (kit, netlist, ports) = kit_cell(cell);
+
+    // TE_B rising at 1.5 ns; the capacitors are the kit's delay indices 5.9 and 128 fF less its 2.754 fF of Z
+    let levels = thresholds();
+    let spec = |a: bool, capacitor_pf: f64| Disable {
+        title: format!("independent disable deck: plain {cell} TE_B rise with A={}", u8::from(a)),
+        cell: cell.into(),
+        models: kit.join("sky130A/libs.tech/combined/sky130.lib.spice"),
+        netlist: netlist.clone(),
+        ports: ports.clone(),
+        pin: "TE_B".into(),
+        output: "Z".into(),
+        side: vec![("A".into(), a)],
+        edge: Edge::Rise,
+        driven_high: a,
+        full_ramp: levels.full_ramp(1.5, Edge::Rise, VDD),
+        capacitor_pf,
+        other_outputs: vec![],
+        levels: levels.clone(),
+        data: "disable.dat".into(),
+    };
+    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("independent_disable");
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    std::fs::write(folder.join(".spiceinit"), "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n").unwrap();
+    let cases = [(true, 0.0031532), (true, 0.125437), (false, 0.0031532)];
+    let specs: Vec<Disable> = cases
+        .iter()
+        .enumerate()
+        .map(|(index, &(a, capacitor))| Disable {
+            data: format!("d{index}.dat"),
+            ..spec(a, capacitor)
+        })
+        .collect();
+    let simulations: Vec<Simulation> = (0..specs.len())
+        .map(|index| {
+            std::fs::write(folder.join(format!("d{index}.sp")), independent::disable_deck(&specs[index])).unwrap();
+            Simulation {
+                folder: folder.clone(),
+                deck: format!("d{index}.sp"),
+                log: format!("d{index}.log"),
+                errors: format!("d{index}.err"),
+            }
+        })
+        .collect();
+    let outcomes = independent::simulate(&PathBuf::from("ngspice"), &simulations, 2);
+    let results: Vec<independent::DisableResult> = specs
+        .iter()
+        .enumerate()
+        .map(|(index, spec)| {
+            outcomes[index].as_ref().unwrap_or_else(|error| panic!("ngspice -b d{index}.sp: {error}"));
+            let log = std::fs::read_to_string(folder.join(format!("d{index}.log"))).unwrap();
+            let data = std::fs::read_to_string(folder.join(&spec.data)).unwrap();
+            independent::read_disable(spec, &log, &data).unwrap()
+        })
+        .collect();
+
+    // the pull sinks the current of a high Z and sources that of a low one, and holds Z within 1 mV
+    let (high, heavy, low) = (&results[0], &results[1], &results[2]);
+    assert!(high.release.on_current > 10e-6 && low.release.on_current < -10e-6, "{results:?}");
+    assert!(high.held.abs() < 1e-3 && (VDD - low.held).abs() < 1e-3, "{results:?}");
+    // a slow edge releases the high Z before the input's 50 % point and the low Z after it, and against
+    // the 1 S pull the load moves the delay by less than 1 ps
+    assert!(high.release.delay_ps < 0.0 && low.release.delay_ps > 0.0, "{results:?}");
+    assert!((high.release.delay_ps - heavy.release.delay_ps).abs() < 1.0, "{results:?}");
 }
 
 /// Runs one admittance deck with the ngspice program in a fresh folder and reads its result.

@@ -31,6 +31,12 @@ pub const DOUBLINGS: u32 = 4;
 const LARGEST_STEP: f64 = 10e-12;
 const STEPS_PER_RAMP: f64 = 50.0;
 
+// disable decks
+pub const PULL_SIEMENS: f64 = 1.0;
+const PULL_CLOSING: f64 = 0.1e-9;
+const PULL_HOLD: f64 = 5e-9;
+pub const RELEASE_FRACTION: f64 = 0.1;
+
 // admittance sweep
 pub const AC_FREQUENCY: f64 = 1e5;
 pub const BIAS_STEPS: usize = 361;
@@ -124,6 +130,8 @@ struct CaseFile {
     hidden_point: Vec<HiddenEntry>,
     #[serde(default)]
     capacitance: Vec<CapacitanceEntry>,
+    #[serde(default)]
+    disable_point: Vec<toml::Spanned<DisableEntry>>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -169,6 +177,19 @@ struct CapacitanceEntry {
     state: Option<String>,
     states: Option<Vec<String>>,
     kind: String,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct DisableEntry {
+    name: String,
+    view: String,
+    cell: String,
+    pin: String,
+    output: String,
+    state: String,
+    slew: f64,
+    load: f64,
 }
 
 #[derive(Clone, Debug, PartialEq, Eq)]
@@ -226,10 +247,25 @@ pub struct CapacitancePoint {
     pub kind: CapacitanceKind,
 }
 
+/// A disabling edge of the switching input with the output held at the opposite rail by the pull.
+#[derive(Clone, Debug, PartialEq)]
+pub struct DisablePoint {
+    pub name: String,
+    pub view: String,
+    pub cell: String,
+    pub pin: String,
+    pub output: String,
+    pub state: Vec<(String, bool)>,
+    pub slew: f64,
+    /// total load on the net (pF), the output's own written capacitance included
+    pub load: f64,
+}
+
 #[derive(Clone, Debug, PartialEq)]
 pub struct Cases {
     pub points: Vec<Point>,
     pub capacitance: Vec<CapacitancePoint>,
+    pub disable: Vec<DisablePoint>,
 }
 
 /// Parses `B=0,C=0,D_N=1`; every name once, every level 0 or 1.
@@ -449,7 +485,37 @@ pub fn parse_cases(text: &str) -> Result<Cases> {
         .with_context(|| format!("capacitance {:?}", entry.name))?;
         capacitance.push(point);
     }
-    Ok(Cases { points, capacitance })
+
+    let mut disable = Vec::new();
+    for spanned in &file.disable_point {
+        let entry = spanned.get_ref();
+        let line = line_of(text, spanned.span().start);
+        let point = (|| -> Result<DisablePoint> {
+            unique(&entry.name)?;
+            parse_view(&entry.view)?;
+            Ok(DisablePoint {
+                name: entry.name.clone(),
+                view: entry.view.clone(),
+                cell: entry.cell.clone(),
+                pin: entry.pin.clone(),
+                output: entry.output.clone(),
+                state: parse_state(&entry.state)?,
+                slew: positive("slew", entry.slew)?,
+                load: positive("load", entry.load)?,
+            })
+        })()
+        .with_context(|| format!("disable_point {:?} at line {line}", entry.name))?;
+        disable.push(point);
+    }
+    Ok(Cases {
+        points,
+        capacitance,
+        disable,
+    })
+}
+
+fn line_of(text: &str, offset: usize) -> usize {
+    text[..offset.min(text.len())].matches('\n').count() + 1
 }
 
 pub fn read_cases(path: &Path) -> Result<Cases> {
@@ -464,8 +530,10 @@ pub fn outside_sample(cases: &Cases, sample: &[(String, String)]) -> Vec<String>
     let in_sample = |view: &str, cell: &str| sample.iter().any(|(v, c)| v == view && c == cell);
     let points = cases.points.iter().map(|p| (&p.name, &p.view, &p.cell));
     let capacitance = cases.capacitance.iter().map(|p| (&p.name, &p.view, &p.cell));
+    let disable = cases.disable.iter().map(|p| (&p.name, &p.view, &p.cell));
     points
         .chain(capacitance)
+        .chain(disable)
         .filter(|(_, view, cell)| !in_sample(view, cell))
         .map(|(name, view, cell)| format!("{name:?} names {view} {cell}, which is outside the sample"))
         .collect()
@@ -509,6 +577,13 @@ pub fn check_sample_cases(sample_cases: &Cases, full: &Cases, sample: &[(String,
     compare_entries(
         &sample_cases.capacitance,
         &full.capacitance,
+        |p| (p.name.as_str(), p.view.as_str(), p.cell.as_str()),
+        in_sample,
+        &mut faults,
+    );
+    compare_entries(
+        &sample_cases.disable,
+        &full.disable,
         |p| (p.name.as_str(), p.view.as_str(), p.cell.as_str()),
         in_sample,
         &mut faults,
@@ -800,6 +875,61 @@ fn check_driver_off(cell: &Cell, output: &str, state: &[(String, bool)]) -> Resu
         bail!("the state {} drives {output}, so its admittance would be the driver's", side_text(cell, state));
     }
     Ok(())
+}
+
+/// The edge of `pin` that turns the driver of the output off in this side state, and whether the driver
+/// holds the output high before it. Both come from the written three_state and function.
+pub fn disabling_edge(output: &Pin, pin: &str, state: &[(String, bool)]) -> Result<(Edge, bool)> {
+    if output.three_state.is_none() {
+        bail!("output {} has no three_state, so it has no disable arc", output.name);
+    }
+    let with = |level: bool| {
+        let mut levels = state.to_vec();
+        levels.push((pin.to_string(), level));
+        levels
+    };
+    let edge = match (undriven(output, &with(false))?, undriven(output, &with(true))?) {
+        (false, true) => Edge::Rise,
+        (true, false) => Edge::Fall,
+        _ => bail!("{pin} does not turn the driver of {} on and off with {}", output.name, state_text(state)),
+    };
+    let function = output
+        .function
+        .as_ref()
+        .ok_or_else(|| anyhow!("output {} has no function", output.name))?;
+    let values: BTreeMap<String, bool> = with(edge == Edge::Fall).into_iter().collect();
+    let high = crate::kit::logic::parse(function)
+        .and_then(|expression| expression.eval(&values))
+        .with_context(|| format!("function {function:?} of {}", output.name))?;
+    Ok((edge, high))
+}
+
+/// The three_state_disable group of the related pin, with no when.
+pub fn disable_group<'a>(output: &'a Pin, related: &str) -> Result<&'a Timing> {
+    only(
+        output
+            .timing
+            .iter()
+            .filter(|t| t.related_pin == related && t.when.is_none() && t.timing_type == "three_state_disable")
+            .collect(),
+        &format!("three_state_disable group of {related} to {}", output.name),
+    )
+}
+
+/// A release from a low output (0 to Z) is the rise table, and from a high output (1 to Z) the fall table.
+pub fn disable_table_name(driven_high: bool) -> &'static str {
+    if driven_high {
+        "cell_fall"
+    } else {
+        "cell_rise"
+    }
+}
+
+/// The written disable delay (ns) at the slew and the total load on the net.
+pub fn written_disable(output: &Pin, related: &str, driven_high: bool, slew: f64, load: f64) -> Result<f64> {
+    let group = disable_group(output, related)?;
+    let table = if driven_high { group.cell_fall.as_ref() } else { group.cell_rise.as_ref() };
+    written(table, disable_table_name(driven_high), slew, load)
 }
 
 /// The written table of one compared quantity, looked up as OpenSTA does.
@@ -1216,6 +1346,105 @@ pub fn sweep_deck(spec: &Sweep) -> String {
     out
 }
 
+/// One disable deck: the DC point with the driver on, the pull closing at LEAD, and one disabling edge of
+/// the input PULL_HOLD later.
+#[derive(Clone, Debug)]
+pub struct Disable {
+    pub title: String,
+    pub cell: String,
+    pub models: PathBuf,
+    pub netlist: PathBuf,
+    pub ports: Vec<String>,
+    pub pin: String,
+    pub output: String,
+    pub side: Vec<(String, bool)>,
+    /// the edge of the input that turns the driver off
+    pub edge: Edge,
+    /// the driver holds the output high before the edge, so the pull goes to ground
+    pub driven_high: bool,
+    pub full_ramp: f64,
+    /// the load index less the written capacitance of the output (pF)
+    pub capacitor_pf: f64,
+    pub other_outputs: Vec<(String, f64)>,
+    pub levels: Levels,
+    pub data: String,
+}
+
+impl Disable {
+    pub fn start(&self) -> f64 {
+        LEAD + PULL_HOLD
+    }
+
+    pub fn stop(&self) -> f64 {
+        self.start() + 2.0 * self.full_ramp + BASE_HOLD
+    }
+
+    fn step(&self) -> f64 {
+        (self.full_ramp / STEPS_PER_RAMP).min(LARGEST_STEP)
+    }
+
+    /// The rail opposite to the driven level.
+    pub fn pull_rail(&self) -> f64 {
+        level_volts(!self.driven_high)
+    }
+}
+
+pub fn disable_deck(spec: &Disable) -> String {
+    let mut out = String::new();
+    writeln!(out, "* {}", spec.title).unwrap();
+    rails_and_cell(&mut out, &spec.models, &spec.netlist, &spec.ports, &spec.cell);
+
+    // the op and the transient both start with the driver on
+    let enabled = level_volts(spec.edge == Edge::Fall);
+    let disabled = level_volts(spec.edge == Edge::Rise);
+    let (start, stop) = (spec.start(), spec.stop());
+    let pin = node(&spec.pin);
+    writeln!(
+        out,
+        "vpin_{pin} {pin} 0 dc {enabled} pwl(0 {enabled} {} {enabled} {} {disabled} {} {disabled})",
+        seconds(start),
+        seconds(start + spec.full_ramp),
+        seconds(stop)
+    )
+    .unwrap();
+    for (name, level) in &spec.side {
+        writeln!(out, "vpin_{} {} 0 {}", node(name), node(name), level_volts(*level)).unwrap();
+    }
+    let output = node(&spec.output);
+    if spec.capacitor_pf > 0.0 {
+        writeln!(out, "cout_{output} {output} 0 {:e}p", spec.capacitor_pf).unwrap();
+    }
+    for (name, load) in &spec.other_outputs {
+        writeln!(out, "cout_{} {} 0 {load:e}p", node(name), node(name)).unwrap();
+    }
+
+    // pull to the other rail, open at the op
+    writeln!(
+        out,
+        "vpull_gate pull_gate 0 dc 0 pwl(0 0 {} 0 {} {PULL_SIEMENS})",
+        seconds(LEAD),
+        seconds(LEAD + PULL_CLOSING)
+    )
+    .unwrap();
+    writeln!(out, "bpull {output} pull_rail i=v(pull_gate)*(v({output})-v(pull_rail))").unwrap();
+    writeln!(out, "vpull_rail pull_rail 0 {}", spec.pull_rail()).unwrap();
+
+    writeln!(out, ".control").unwrap();
+    writeln!(out, "set numdgt=15").unwrap();
+    writeln!(out, "option reltol=1e-6 abstol=1e-15").unwrap();
+    writeln!(out, "op").unwrap();
+    writeln!(out, "print v({output})").unwrap();
+    writeln!(out, "option reltol=1e-4 abstol=1e-13 chgtol=1e-16 method=gear").unwrap();
+    let step = seconds(spec.step());
+    writeln!(out, "tran {step} {} 0 {step}", seconds(stop)).unwrap();
+    writeln!(out, "set wr_singlescale").unwrap();
+    writeln!(out, "set wr_vecnames").unwrap();
+    writeln!(out, "wrdata {} i(vpull_rail) v({pin}) v({output})", spec.data).unwrap();
+    writeln!(out, ".endc").unwrap();
+    writeln!(out, ".end").unwrap();
+    out
+}
+
 // ngspice output
 
 /// The value of `NAME = value` in an ngspice log; a name missing or given twice, or a value
@@ -1563,6 +1792,112 @@ pub fn read_sweep(log: &str, watched: bool) -> Result<SweepResult> {
     })
 }
 
+/// The disable delay read from the samples of one edge.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Release {
+    /// the pull's current at the start of the input edge (A), whose sign follows the pull's rail
+    pub on_current: f64,
+    /// the input at its threshold (s)
+    pub input_time: f64,
+    /// the pull's current at RELEASE_FRACTION of the on current (s)
+    pub release_time: f64,
+    pub delay_ps: f64,
+}
+
+/// First time after `start` at which `values` passes `level` downwards (`falling`) or upwards, interpolated
+/// linearly between samples. Values already past the level at `start` do not cross it.
+fn first_crossing(time: &[f64], values: &[f64], start: f64, level: f64, falling: bool) -> Option<f64> {
+    let past = |value: f64| if falling { value <= level } else { value >= level };
+    let mut previous = (start, at_time(time, values, start));
+    if past(previous.1) {
+        return None;
+    }
+    for index in time.partition_point(|&t| t <= start)..time.len() {
+        let (t, value) = (time[index], values[index]);
+        if past(value) {
+            return Some(previous.0 + (previous.1 - level) / (previous.1 - value) * (t - previous.0));
+        }
+        previous = (t, value);
+    }
+    None
+}
+
+/// From the input crossing its threshold to the pull's current falling to RELEASE_FRACTION of its value at
+/// `start`. Either sign of current is taken, since only its ratio to the on current counts.
+pub fn release(time: &[f64], input: &[f64], current: &[f64], start: f64, threshold: f64, edge: Edge) -> Result<Release> {
+    if input.len() != time.len() || current.len() != time.len() {
+        bail!("the traces differ in length");
+    }
+    if time.last().map_or(true, |&last| last <= start) {
+        bail!("no sample lies after the start of the edge at {start:e} s");
+    }
+    let on_current = at_time(time, current, start);
+    if on_current == 0.0 {
+        bail!("the pull carries no current at the start of the edge, so the driver has no on current");
+    }
+    let input_time = first_crossing(time, input, start, threshold, edge == Edge::Fall)
+        .ok_or_else(|| {
+            let direction = if edge == Edge::Rise { "rises" } else { "falls" };
+            anyhow!("the input never {direction} through {threshold} V after the start of the edge")
+        })?;
+    let ratio: Vec<f64> = current.iter().map(|value| value / on_current).collect();
+    let release_time = first_crossing(time, &ratio, start, RELEASE_FRACTION, true).ok_or_else(|| {
+        anyhow!(
+            "the pull's current never falls to {} % of its on current {on_current:e} A, and it ends at {:e} A",
+            RELEASE_FRACTION * 100.0,
+            current[current.len() - 1]
+        )
+    })?;
+    Ok(Release {
+        on_current,
+        input_time,
+        release_time,
+        delay_ps: (release_time - input_time) * 1e12,
+    })
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct DisableResult {
+    /// the output at the DC point, where the driver holds it
+    pub driven: f64,
+    /// the output at the start of the edge, where the pull holds it
+    pub held: f64,
+    pub release: Release,
+}
+
+pub fn read_disable(spec: &Disable, log: &str, data: &str) -> Result<DisableResult> {
+    let output = node(&spec.output);
+    let driven_rail = level_volts(spec.driven_high);
+    let driven = printed(log, &format!("v({output})"))?;
+    if (driven - driven_rail).abs() > 0.1 * VDD {
+        bail!("{} is at {driven} V at the DC point, where its driver should hold it at {driven_rail} V", spec.output);
+    }
+
+    let pin = node(&spec.pin);
+    let names = ["time".to_string(), "i(vpull_rail)".to_string(), format!("v({pin})"), format!("v({output})")];
+    let names: Vec<&str> = names.iter().map(String::as_str).collect();
+    let columns = read_columns(data, &names)?;
+    let time = &columns[0];
+    let end = *time.last().unwrap();
+    if (end - spec.stop()).abs() > 1e-3 * spec.stop() {
+        bail!("the transient ends at {end:e} s, not at {:e} s", spec.stop());
+    }
+    let held = at_time(time, &columns[3], spec.start());
+    if (held - spec.pull_rail()).abs() > 0.1 * VDD {
+        bail!(
+            "{} is at {held} V at the start of the edge, so the pull does not hold it at {} V",
+            spec.output,
+            spec.pull_rail()
+        );
+    }
+    let threshold = match spec.edge {
+        Edge::Rise => spec.levels.input_rise,
+        Edge::Fall => spec.levels.input_fall,
+    };
+    let release = release(time, &columns[2], &columns[1], spec.start(), threshold, spec.edge)?;
+    Ok(DisableResult { driven, held, release })
+}
+
 // points.csv
 
 /// One row of points.csv as the capacitance items read it.
@@ -1846,6 +2181,13 @@ struct SweepRun {
     result: Option<std::result::Result<SweepResult, String>>,
 }
 
+struct DisableRun {
+    point: usize,
+    spec: Disable,
+    stem: String,
+    result: Option<std::result::Result<DisableResult, String>>,
+}
+
 fn short(cell: &str) -> &str {
     cell.strip_prefix("sky130_fd_sc_hd__").unwrap_or(cell)
 }
@@ -1987,6 +2329,40 @@ fn prepare_sweep(
     Ok((spec, grid))
 }
 
+fn prepare_disable(point: &DisablePoint, view: &View, models: &Path) -> Result<Disable> {
+    let cell = find_cell(&view.library, &point.cell)?;
+    check_pins(cell, &point.pin, &point.output, &point.state)?;
+    let output = cell.pin(&point.output).unwrap();
+    let (edge, driven_high) = disabling_edge(output, &point.pin, &point.state)?;
+    let capacitor_pf = case_capacitor(output, point.load)?;
+    let netlist = netlist_of(view, &point.view, &point.cell);
+    let ports = read_ports(&netlist, cell)?;
+    Ok(Disable {
+        title: format!(
+            "independent disable deck: {} {} {} {} with {}",
+            point.view,
+            point.cell,
+            point.pin,
+            edge.name(),
+            side_text(cell, &point.state)
+        ),
+        cell: point.cell.clone(),
+        models: models.to_path_buf(),
+        netlist,
+        ports,
+        pin: point.pin.clone(),
+        output: point.output.clone(),
+        side: point.state.clone(),
+        edge,
+        driven_high,
+        full_ramp: view.levels.full_ramp(point.slew, edge, VDD),
+        capacitor_pf,
+        other_outputs: other_outputs(cell, &point.output, &point.pin)?,
+        levels: view.levels.clone(),
+        data: String::new(),
+    })
+}
+
 pub(crate) fn read_text(path: &Path) -> Result<String> {
     std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))
 }
@@ -2037,6 +2413,7 @@ pub fn main(options: &Options) -> Result<bool> {
     for view in VIEWS {
         let mut cells: Vec<&str> = cases.points.iter().filter(|p| p.view == view).map(|p| p.cell.as_str()).collect();
         cells.extend(cases.capacitance.iter().filter(|p| p.view == view).map(|p| p.cell.as_str()));
+        cells.extend(cases.disable.iter().filter(|p| p.view == view).map(|p| p.cell.as_str()));
         cells.sort();
         cells.dedup();
         if !cells.is_empty() {
@@ -2126,6 +2503,32 @@ pub fn main(options: &Options) -> Result<bool> {
         }
     }
 
+    let mut disables: Vec<DisableRun> = Vec::new();
+    let mut disable_preparation: BTreeMap<usize, String> = BTreeMap::new();
+    for (index, point) in cases.disable.iter().enumerate() {
+        match view_of(&views, &point.view).and_then(|view| prepare_disable(point, view, &models).map_err(|error| format!("{error:#}"))) {
+            Ok(mut spec) => {
+                let stem = format!(
+                    "d{index:02}_{}_{}_{}_{}",
+                    point.view,
+                    short(&point.cell),
+                    point.pin,
+                    state_compact(&point.state)
+                );
+                spec.data = format!("{stem}.dat");
+                disables.push(DisableRun {
+                    point: index,
+                    spec,
+                    stem,
+                    result: None,
+                });
+            }
+            Err(error) => {
+                disable_preparation.insert(index, error);
+            }
+        }
+    }
+
     // rounds: every deck once, then the open windows again with a doubled hold
     let mut transient_count = 0;
     let mut first_round = true;
@@ -2157,6 +2560,15 @@ pub fn main(options: &Options) -> Result<bool> {
                     deck: format!("{}.sp", sweep.stem),
                     log: format!("{}.log", sweep.stem),
                     errors: format!("{}.err", sweep.stem),
+                });
+            }
+            for run in &disables {
+                write_text(&folder.join(format!("{}.sp", run.stem)), &disable_deck(&run.spec))?;
+                simulations.push(Simulation {
+                    folder: folder.clone(),
+                    deck: format!("{}.sp", run.stem),
+                    log: format!("{}.log", run.stem),
+                    errors: format!("{}.err", run.stem),
                 });
             }
         }
@@ -2196,6 +2608,16 @@ pub fn main(options: &Options) -> Result<bool> {
                         .map_err(|error| format!("{}: {error:#}", sweep.stem)),
                 });
             }
+            for (slot, run) in disables.iter_mut().enumerate() {
+                let outcome = &outcomes[pending.len() + sweeps.len() + slot];
+                run.result = Some(match outcome {
+                    Err(error) => Err(format!("{error:#}")),
+                    Ok(()) => read_text(&folder.join(format!("{}.log", run.stem)))
+                        .and_then(|log| Ok((log, read_text(&folder.join(&run.spec.data))?)))
+                        .and_then(|(log, data)| read_disable(&run.spec, &log, &data))
+                        .map_err(|error| format!("{}: {error:#}", run.stem)),
+                });
+            }
         }
         first_round = false;
     }
@@ -2208,15 +2630,20 @@ pub fn main(options: &Options) -> Result<bool> {
     for (index, point) in cases.capacitance.iter().enumerate() {
         items.extend(capacitance_items(point, index, &sweep_preparation, &sweeps, &views, &charges));
     }
+    for (index, point) in cases.disable.iter().enumerate() {
+        items.push(disable_item(point, index, &disable_preparation, &disables, &views, &accuracy));
+    }
 
     let cpu = crate::sim::jobs::children_cpu_seconds() - cpu_before;
     let failed_decks = edges.iter().filter(|run| matches!(run.result, Some(Err(_)))).count()
-        + sweeps.iter().filter(|sweep| matches!(sweep.result, Some(Err(_)))).count();
+        + sweeps.iter().filter(|sweep| matches!(sweep.result, Some(Err(_)))).count()
+        + disables.iter().filter(|run| matches!(run.result, Some(Err(_)))).count();
     let summary = Summary {
         run: options.run.clone(),
         root: options.root.clone(),
         transient: transient_count,
         sweeps: sweeps.len(),
+        disable: disables.len(),
         failed_decks,
         cpu_seconds: cpu,
         wall_seconds: began.elapsed().as_secs_f64(),
@@ -2229,15 +2656,15 @@ pub fn main(options: &Options) -> Result<bool> {
     let report_folder = report_path.parent().unwrap();
     std::fs::create_dir_all(report_folder).with_context(|| format!("cannot create {}", report_folder.display()))?;
     let partial = report_path.with_extension("part");
-    write_text(&partial, &report(&summary, &accuracy, &items, &cases, &edges, &sweeps))?;
+    write_text(&partial, &report(&summary, &accuracy, &items, &cases, &edges, &sweeps, &disables))?;
     std::fs::rename(&partial, &report_path).with_context(|| format!("cannot move {} into place", partial.display()))?;
 
     for item in &items {
         println!("{}", item_line(item));
     }
     println!(
-        "decks: {} transient, {} admittance, {} failed; cpu {:.1} s, wall {:.1} s",
-        summary.transient, summary.sweeps, summary.failed_decks, summary.cpu_seconds, summary.wall_seconds
+        "decks: {} transient, {} disable, {} admittance, {} failed; cpu {:.1} s, wall {:.1} s",
+        summary.transient, summary.disable, summary.sweeps, summary.failed_decks, summary.cpu_seconds, summary.wall_seconds
     );
     println!("report: {}", report_path.display());
     println!("independent: {agreed} items agreed, {} missed", items.len() - agreed);
@@ -2580,6 +3007,51 @@ fn driver_off_items(
     driver_off_compared(pin, mean(&figures), &name)
 }
 
+/// The deck's disable delay against the written three_state_disable table of the release it makes.
+fn disable_item(
+    point: &DisablePoint,
+    index: usize,
+    preparation: &BTreeMap<usize, String>,
+    runs: &[DisableRun],
+    views: &Views,
+    accuracy: &Accuracy,
+) -> Item {
+    let run = runs.iter().find(|run| run.point == index);
+    let table = run.map_or("delay", |run| disable_table_name(run.spec.driven_high));
+    let name = format!(
+        "{}: {} to {} three_state_disable {table} at {} ns, {} pF",
+        point.name, point.pin, point.output, point.slew, point.load
+    );
+    let fail = |cause: String| Item::failed(name.clone(), "ps", cause);
+    if let Some(error) = preparation.get(&index) {
+        return fail(error.clone());
+    }
+    let Some(run) = run else {
+        return fail("the disable deck was not planned".to_string());
+    };
+    let result = match &run.result {
+        Some(Ok(result)) => result,
+        Some(Err(error)) => return fail(error.clone()),
+        None => return fail("the disable deck did not run".to_string()),
+    };
+    let view = match view_of(views, &point.view) {
+        Ok(view) => view,
+        Err(error) => return fail(error),
+    };
+    let output = find_cell(&view.library, &point.cell).unwrap().pin(&point.output).unwrap();
+    match written_disable(output, &point.pin, run.spec.driven_high, point.slew, point.load) {
+        Ok(value) => Item::compared(
+            name.clone(),
+            "ps",
+            value * 1e3,
+            result.release.delay_ps,
+            accuracy.unseen_timing.pct,
+            accuracy.unseen_timing.floor_ps,
+        ),
+        Err(error) => fail(format!("{error:#}")),
+    }
+}
+
 fn state_text(state: &[(String, bool)]) -> String {
     state
         .iter()
@@ -2611,6 +3083,7 @@ struct Summary {
     root: PathBuf,
     transient: usize,
     sweeps: usize,
+    disable: usize,
     failed_decks: usize,
     cpu_seconds: f64,
     wall_seconds: f64,
@@ -2639,7 +3112,15 @@ pub fn item_line(item: &Item) -> String {
     }
 }
 
-fn report(summary: &Summary, accuracy: &Accuracy, items: &[Item], cases: &Cases, edges: &[EdgeRun], sweeps: &[SweepRun]) -> String {
+fn report(
+    summary: &Summary,
+    accuracy: &Accuracy,
+    items: &[Item],
+    cases: &Cases,
+    edges: &[EdgeRun],
+    sweeps: &[SweepRun],
+    disables: &[DisableRun],
+) -> String {
     let mut out = String::new();
     let agreed = items.iter().filter(|item| item.agrees()).count();
     writeln!(out, "# independent decks\n").unwrap();
@@ -2656,14 +3137,15 @@ fn report(summary: &Summary, accuracy: &Accuracy, items: &[Item], cases: &Cases,
     .unwrap();
     writeln!(
         out,
-        "| transient decks | admittance decks | failed decks | CPU (s) | wall (s) | agreed | missed |"
+        "| transient decks | disable decks | admittance decks | failed decks | CPU (s) | wall (s) | agreed | missed |"
     )
     .unwrap();
-    writeln!(out, "| --- | --- | --- | --- | --- | --- | --- |").unwrap();
+    writeln!(out, "| --- | --- | --- | --- | --- | --- | --- | --- |").unwrap();
     writeln!(
         out,
-        "| {} | {} | {} | {:.1} | {:.1} | {agreed} | {} |\n",
+        "| {} | {} | {} | {} | {:.1} | {:.1} | {agreed} | {} |\n",
         summary.transient,
+        summary.disable,
         summary.sweeps,
         summary.failed_decks,
         summary.cpu_seconds,
@@ -2769,6 +3251,41 @@ fn report(summary: &Summary, accuracy: &Accuracy, items: &[Item], cases: &Cases,
             )
             .unwrap(),
             None => writeln!(out, "| {} | {} | {load} | not run | | | | |", sweep.stem, label).unwrap(),
+        }
+    }
+
+    writeln!(out, "\n## Disable decks\n").unwrap();
+    writeln!(
+        out,
+        "| deck | point | slew (ns) | load (pF) | capacitor (pF) | edge | driven (V) | held (V) | on current (uA) | input crossing (ns) | release (ns) | delay (ps) |"
+    )
+    .unwrap();
+    writeln!(out, "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |").unwrap();
+    for run in disables {
+        let point = &cases.disable[run.point];
+        let common = format!(
+            "| {} | {} | {} | {} | {:.7e} | {} |",
+            run.stem,
+            point.name,
+            point.slew,
+            point.load,
+            run.spec.capacitor_pf,
+            run.spec.edge.name()
+        );
+        match &run.result {
+            Some(Ok(result)) => writeln!(
+                out,
+                "{common} {:.4} | {:.4} | {:.3} | {:.4} | {:.4} | {:.3} |",
+                result.driven,
+                result.held,
+                result.release.on_current * 1e6,
+                result.release.input_time * 1e9,
+                result.release.release_time * 1e9,
+                result.release.delay_ps
+            )
+            .unwrap(),
+            Some(Err(error)) => writeln!(out, "{common} failed: {} | | | | | |", error.replace('|', "/")).unwrap(),
+            None => writeln!(out, "{common} not run | | | | | |").unwrap(),
         }
     }
     out
@@ -3052,6 +3569,7 @@ kind = "driver_off"
         let only_two = |cases: &Cases| Cases {
             points: cases.points.iter().filter(|p| p.name == "two").cloned().collect(),
             capacitance: Vec::new(),
+            disable: Vec::new(),
         };
         check_sample_cases(&only_two(&full), &full, &sample).unwrap();
 
@@ -3079,6 +3597,7 @@ kind = "driver_off"
         let empty = Cases {
             points: Vec::new(),
             capacitance: Vec::new(),
+            disable: Vec::new(),
         };
         assert!(check_sample_cases(&empty, &full, &sample).is_err());
         assert!(outside_sample(&only_two(&full), &sample).is_empty());
@@ -3861,6 +4380,25 @@ plain,sky130_fd_sc_hd__fa_1,A,,\"B=0,CIN=1\",1.500000e0,5.000000e-4,rise,1,1,0,0
                 assert_eq!(point.states.len() + point.other_states.len(), 4, "{}", point.name);
             }
         }
+        // a release from each level of Z in both views, at a slow edge into a light load and a fast one
+        // into the heaviest, and the plain high Z at 1.5 ns and 5.9 fF, where the kit writes -60.9 ps
+        for view in VIEWS {
+            for slew_load in [(1.5, 0.0059071700), (0.122474, 0.128191)] {
+                let levels: BTreeSet<bool> = cases
+                    .disable
+                    .iter()
+                    .filter(|point| point.view == view && point.cell == ebufn && (point.slew, point.load) == slew_load)
+                    .filter(|point| point.pin == "TE_B" && point.output == "Z")
+                    .flat_map(|point| point.state.iter().filter(|(name, _)| name == "A").map(|(_, level)| *level))
+                    .collect();
+                assert_eq!(levels, BTreeSet::from([false, true]), "{view} ebufn_2 disable at {slew_load:?}");
+            }
+        }
+        assert!(cases.disable.iter().any(|point| point.view == "plain"
+            && point.state == [("A".to_string(), true)]
+            && point.slew == 1.5
+            && point.load == 0.0059071700));
+
         let case_2 = cases.points.iter().find(|point| point.name == "case 2").unwrap();
         assert_eq!(
             (case_2.view.as_str(), case_2.method, case_2.edges.as_slice()),
@@ -3957,6 +4495,21 @@ plain,sky130_fd_sc_hd__fa_1,A,,\"B=0,CIN=1\",1.500000e0,5.000000e-4,rise,1,1,0,0
                     index_1 ("0.1, 1.5");
                     index_2 ("0.0040094, 0.0059072");
                     values ("0.10, 0.20", "0.30, 0.40");
+                }
+            }
+            timing () {
+                related_pin : "TE_B";
+                timing_sense : "positive_unate";
+                timing_type : "three_state_disable";
+                cell_rise ("del") {
+                    index_1 ("0.1, 0.5, 1.5");
+                    index_2 ("0.0032537, 0.0059072, 0.128191");
+                    values ("0.050, 0.051, 0.053", "0.060, 0.062, 0.065", "0.054, 0.057, 0.061");
+                }
+                cell_fall ("del") {
+                    index_1 ("0.1, 0.5, 1.5");
+                    index_2 ("0.0032537, 0.0059072, 0.128191");
+                    values ("0.013, 0.014, 0.016", "-0.020, -0.018, -0.015", "-0.128, -0.125, -0.121");
                 }
             }
             internal_power () {
@@ -4414,6 +4967,392 @@ plain,sky130_fd_sc_hd__fa_1,A,,\"B=0,CIN=1\",1.500000e0,5.000000e-4,rise,1,1,0,0
             .all(|result| result.as_ref().unwrap_err().to_string().contains("ended with")));
         let results = simulate(&script("works", "exit 0"), &[simulation("a.sp")], 1);
         assert!(results[0].is_ok());
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+
+    const DISABLE_ENTRY: &str = r#"
+[[disable_point]]
+name = "d"
+view = "plain"
+cell = "sky130_fd_sc_hd__ebufn_2"
+pin = "TE_B"
+output = "Z"
+state = "A=1"
+slew = 1.5
+load = 0.0059071700
+"#;
+
+    #[test]
+    fn a_disable_entry_is_read() {
+        let cases = parse_cases(&format!("{CASES}{DISABLE_ENTRY}")).unwrap();
+        assert_eq!(
+            cases.disable,
+            [DisablePoint {
+                name: "d".into(),
+                view: "plain".into(),
+                cell: "sky130_fd_sc_hd__ebufn_2".into(),
+                pin: "TE_B".into(),
+                output: "Z".into(),
+                state: levels_of("A=1"),
+                slew: 1.5,
+                load: 0.0059071700,
+            }]
+        );
+        assert!(parse_cases(CASES).unwrap().disable.is_empty());
+    }
+
+    #[test]
+    fn garbled_disable_entries_fail_with_their_line() {
+        // the entry's header is line 37 of the joined text
+        let line = CASES.lines().count() + 2;
+        assert_eq!(format!("{CASES}{DISABLE_ENTRY}").lines().nth(line - 1), Some("[[disable_point]]"));
+        let refused = |from: &str, to: &str, expected: &[&str]| {
+            let entry = DISABLE_ENTRY.replacen(from, to, 1);
+            assert_ne!(entry, DISABLE_ENTRY, "{from} is not in the entry");
+            let error = format!("{:#}", parse_cases(&format!("{CASES}{entry}")).unwrap_err());
+            for part in expected {
+                assert!(error.contains(part), "{part:?} in {error}");
+            }
+        };
+        let at = format!("disable_point \"d\" at line {line}");
+        refused("state = \"A=1\"", "state = \"A=2\"", &[&at, "neither 0 nor 1"]);
+        refused("state = \"A=1\"", "state = \"A1\"", &[&at, "is not NAME=0"]);
+        refused("view = \"plain\"", "view = \"nokit\"", &[&at, "neither plain nor extracted"]);
+        refused("slew = 1.5", "slew = 0.0", &[&at, "slew = 0 is not a finite, positive number"]);
+        refused("load = 0.0059071700", "load = -0.0059071700", &[&at, "load = -0.00590717 is not"]);
+        refused("name = \"d\"", "name = \"one\"", &[&format!("disable_point \"one\" at line {line}"), "used twice"]);
+
+        // serde names the line of a missing or unknown field itself
+        refused("load = 0.0059071700\n", "", &[&format!("line {line}"), "missing field `load`"]);
+        refused("state = \"A=1\"\n", "", &[&format!("line {line}"), "missing field `state`"]);
+        refused("state = \"A=1\"", "states = [\"A=1\"]", &[&format!("line {}", line + 6), "unknown field `states`"]);
+        refused("slew = 1.5", "slew = \"1.5\"", &[&format!("line {}", line + 7), "invalid type"]);
+    }
+
+    #[test]
+    fn the_disabling_edge_and_the_driven_level_follow_the_written_pin() {
+        let output = three_state_output();
+        assert_eq!(disabling_edge(&output, "TE_B", &levels_of("A=1")).unwrap(), (Edge::Rise, true));
+        assert_eq!(disabling_edge(&output, "TE_B", &levels_of("A=0")).unwrap(), (Edge::Rise, false));
+
+        let mut active_high = output.clone();
+        active_high.three_state = Some("(!TE)".into());
+        assert_eq!(disabling_edge(&active_high, "TE", &levels_of("A=1")).unwrap(), (Edge::Fall, true));
+        let mut inverting = output.clone();
+        inverting.function = Some("(!A)".into());
+        assert_eq!(disabling_edge(&inverting, "TE_B", &levels_of("A=1")).unwrap(), (Edge::Rise, false));
+
+        let error = format!("{:#}", disabling_edge(&output, "A", &levels_of("TE_B=0")).unwrap_err());
+        assert!(error.contains("A does not turn the driver of Z on and off with TE_B=0"), "{error}");
+        let mut driven = output.clone();
+        driven.three_state = None;
+        let error = format!("{:#}", disabling_edge(&driven, "TE_B", &levels_of("A=1")).unwrap_err());
+        assert!(error.contains("has no three_state"), "{error}");
+        let mut unwritten = output.clone();
+        unwritten.function = None;
+        let error = format!("{:#}", disabling_edge(&unwritten, "TE_B", &levels_of("A=1")).unwrap_err());
+        assert!(error.contains("has no function"), "{error}");
+    }
+
+    #[test]
+    fn the_disable_table_is_looked_up_off_the_grid() {
+        let output = three_state_output();
+        let rise = |slew: f64, load: f64| written_disable(&output, "TE_B", false, slew, load).unwrap();
+        let fall = |slew: f64, load: f64| written_disable(&output, "TE_B", true, slew, load).unwrap();
+
+        // a quarter along the first slew interval and half along the first load interval
+        close(rise(0.2, 0.00458045), 0.053125, 1e-9);
+        close(fall(0.2, 0.00458045), 0.005375, 1e-9);
+        // half along the last interval of both axes
+        close(rise(1.0, 0.0670491), 0.06125, 1e-9);
+        close(fall(1.0, 0.0670491), -0.06975, 1e-9);
+        // off the grid in one axis at a time
+        close(fall(1.5, 0.0670491), -0.123, 1e-9);
+        close(fall(1.0, 0.128191), -0.068, 1e-9);
+        close(fall(1.5, 0.0059072), -0.125, 1e-12);
+        assert_eq!((disable_table_name(false), disable_table_name(true)), ("cell_rise", "cell_fall"));
+
+        let error = format!("{:#}", written_disable(&output, "A", true, 1.5, 0.0059072).unwrap_err());
+        assert!(error.contains("no three_state_disable group of A to Z"), "{error}");
+        let mut doubled = output.clone();
+        doubled.timing.push(disable_group(&output, "TE_B").unwrap().clone());
+        let error = format!("{:#}", written_disable(&doubled, "TE_B", true, 1.5, 0.0059072).unwrap_err());
+        assert!(error.contains("2 groups of three_state_disable group of TE_B to Z"), "{error}");
+        let mut conditional = output.clone();
+        conditional.timing.iter_mut().for_each(|timing| timing.when = Some("A".into()));
+        assert!(written_disable(&conditional, "TE_B", true, 1.5, 0.0059072).is_err());
+        let mut halved = output.clone();
+        halved.timing.iter_mut().for_each(|timing| timing.cell_fall = None);
+        let error = format!("{:#}", written_disable(&halved, "TE_B", true, 1.5, 0.0059072).unwrap_err());
+        assert!(error.contains("no cell_fall table"), "{error}");
+        assert!(written_disable(&halved, "TE_B", false, 1.5, 0.0059072).is_ok());
+    }
+
+    // 10 ps samples over 3 ns: the input ramps from `start` = 1 ns to 2 ns and crosses 0.9 V at 1.5 ns;
+    // the current holds `on` until `fall`, falls linearly for 0.4 ns to `floor` times `on` and stays there
+    fn release_traces(edge: Edge, on: f64, fall: f64, floor: f64) -> (Vec<f64>, Vec<f64>, Vec<f64>) {
+        let time = grid(301, 10e-12);
+        let input = time
+            .iter()
+            .map(|&t| {
+                let rising = VDD * ((t - 1e-9) / 1e-9).clamp(0.0, 1.0);
+                if edge == Edge::Rise {
+                    rising
+                } else {
+                    VDD - rising
+                }
+            })
+            .collect();
+        let current = time
+            .iter()
+            .map(|&t| on * (1.0 - (1.0 - floor) * ((t - fall) / 0.4e-9).clamp(0.0, 1.0)))
+            .collect();
+        (time, input, current)
+    }
+
+    fn released(edge: Edge, on: f64, fall: f64, floor: f64) -> Result<Release> {
+        let (time, input, current) = release_traces(edge, on, fall, floor);
+        release(&time, &input, &current, 1e-9, 0.9, edge)
+    }
+
+    #[test]
+    fn the_release_ends_at_a_tenth_of_the_on_current() {
+        // the ratio falls from 1 at 1.2 ns to 0 at 1.6 ns and passes 0.1 at 1.56 ns
+        for on in [1.21337e-4, -3.52048e-4] {
+            for edge in [Edge::Rise, Edge::Fall] {
+                let found = released(edge, on, 1.2e-9, 0.0).unwrap();
+                close(found.on_current, on, 1e-12);
+                close(found.input_time, 1.5e-9, 1e-9);
+                close(found.release_time, 1.56e-9, 1e-9);
+                close(found.delay_ps, 60.0, 1e-6);
+            }
+        }
+        // a current that ends just under a tenth crosses near the end of its fall, and one just over never
+        close(released(Edge::Rise, 1e-4, 1.2e-9, 0.0999).unwrap().delay_ps, 100.0 - 0.4e3 * 0.0001 / 0.9001, 1e-6);
+        for on in [1e-4, -1e-4] {
+            let error = released(Edge::Rise, on, 1.2e-9, 0.1001).unwrap_err().to_string();
+            assert!(error.contains("never falls to 10 % of its on current"), "{error}");
+        }
+        // released before the input reaches its threshold
+        close(released(Edge::Rise, -1e-4, 1.0e-9, 0.0).unwrap().delay_ps, -140.0, 1e-6);
+    }
+
+    #[test]
+    fn a_release_that_cannot_be_timed_fails() {
+        let (time, input, current) = release_traces(Edge::Rise, 1e-4, 1.2e-9, 0.0);
+        let error = release(&time, &input, &vec![1e-4; time.len()], 1e-9, 0.9, Edge::Rise).unwrap_err().to_string();
+        assert!(error.contains("never falls"), "{error}");
+        let error = release(&time, &input, &vec![0.0; time.len()], 1e-9, 0.9, Edge::Rise).unwrap_err().to_string();
+        assert!(error.contains("no current at the start of the edge"), "{error}");
+        let mut late = current.clone();
+        late[..=105].iter_mut().for_each(|value| *value = 0.0);
+        assert!(release(&time, &input, &late, 1e-9, 0.9, Edge::Rise).unwrap_err().to_string().contains("no current"));
+        let error = release(&time, &input, &current, 1e-9, 0.9, Edge::Fall).unwrap_err().to_string();
+        assert!(error.contains("the input never falls through 0.9 V"), "{error}");
+        let error = release(&time, &input, &current, 3e-9, 0.9, Edge::Rise).unwrap_err().to_string();
+        assert!(error.contains("no sample lies after the start"), "{error}");
+        assert!(release(&time, &input[1..], &current, 1e-9, 0.9, Edge::Rise).is_err());
+    }
+
+    fn disable_spec(driven_high: bool) -> Disable {
+        let levels = levels();
+        Disable {
+            title: "independent disable deck: test".into(),
+            cell: "demo_ebufn".into(),
+            models: PathBuf::from("/nokit/sky130.lib.spice"),
+            netlist: PathBuf::from("/nokit/cells.spice"),
+            ports: ["A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"].map(String::from).to_vec(),
+            pin: "TE_B".into(),
+            output: "Z".into(),
+            side: vec![("A".into(), driven_high)],
+            edge: Edge::Rise,
+            driven_high,
+            full_ramp: levels.full_ramp(0.6, Edge::Rise, VDD),
+            capacitor_pf: 0.0031531,
+            other_outputs: Vec::new(),
+            levels,
+            data: "disable.dat".into(),
+        }
+    }
+
+    #[test]
+    fn the_disable_deck_starts_driven_and_pulls_to_the_other_rail() {
+        let deck = disable_deck(&disable_spec(true));
+        assert!(deck.starts_with("* independent disable deck: test\n"), "{deck}");
+        // enabled until 5.5 ns, a 1 ns ramp, then 7 ns disabled
+        assert!(
+            deck.contains("vpin_te_b te_b 0 dc 0 pwl(0 0 5.500000000e-9 0 6.500000000e-9 1.8 1.250000000e-8 1.8)\n"),
+            "{deck}"
+        );
+        assert!(deck.contains("vpin_a a 0 1.8\n"), "{deck}");
+        assert!(deck.contains("cout_z z 0 3.1531e-3p\n"), "{deck}");
+        assert!(deck.contains("vpull_gate pull_gate 0 dc 0 pwl(0 0 5.000000000e-10 0 6.000000000e-10 1)\n"), "{deck}");
+        assert!(deck.contains("bpull z pull_rail i=v(pull_gate)*(v(z)-v(pull_rail))\nvpull_rail pull_rail 0 0\n"), "{deck}");
+        assert!(deck.contains("op\nprint v(z)\n"), "{deck}");
+        assert!(deck.contains("tran 1.000000000e-11 1.250000000e-8 0 1.000000000e-11\n"), "{deck}");
+        assert!(deck.contains("wrdata disable.dat i(vpull_rail) v(te_b) v(z)\n"), "{deck}");
+        assert!(disable_deck(&disable_spec(false)).contains("vpull_rail pull_rail 0 1.8\n"));
+
+        let falling = Disable {
+            edge: Edge::Fall,
+            capacitor_pf: 0.0,
+            ..disable_spec(false)
+        };
+        let deck = disable_deck(&falling);
+        assert!(deck.contains("vpin_te_b te_b 0 dc 1.8 pwl(0 1.8 5.500000000e-9 1.8 6.500000000e-9 0 "), "{deck}");
+        assert!(!deck.contains("cout_z"), "{deck}");
+    }
+
+    // Z driven until the pull closes at 0.6 ns and held at `held` after; the pull's current is `on` from
+    // then until 0.2 ns after the start and falls to nothing over the next 0.4 ns
+    fn disable_data(spec: &Disable, on: f64, held: f64) -> String {
+        let (start, stop) = (spec.start(), spec.stop());
+        let mut times: Vec<f64> = (0..=2500).map(|i| stop * i as f64 / 2500.0).collect();
+        times.extend([0.6e-9, start, start + 0.2e-9, start + 0.6e-9]);
+        times.sort_by(f64::total_cmp);
+        times.dedup();
+        let driven = level_volts(spec.driven_high);
+        let mut data = String::from(" time i(vpull_rail) v(te_b) v(z)\n");
+        for t in times {
+            let current = if t < 0.6e-9 { 0.0 } else { on * (1.0 - ((t - start - 0.2e-9) / 0.4e-9).clamp(0.0, 1.0)) };
+            let input = VDD * ((t - start) / spec.full_ramp).clamp(0.0, 1.0);
+            let z = if t < 0.6e-9 { driven } else { held };
+            writeln!(data, " {t:e} {current:e} {input} {z}").unwrap();
+        }
+        data
+    }
+
+    #[test]
+    fn a_disable_deck_is_read() {
+        let spec = disable_spec(true);
+        let log = "v(z) = 1.799992234591352e+00\n";
+        let result = read_disable(&spec, log, &disable_data(&spec, 1.21337e-4, 1.2e-4)).unwrap();
+        close(result.driven, 1.799992234591352, 1e-12);
+        close(result.held, 1.2e-4, 1e-9);
+        close(result.release.on_current, 1.21337e-4, 1e-9);
+        // the input crosses 0.9 V 0.5 ns after the start and the current a tenth 0.56 ns after it
+        close(result.release.delay_ps, 60.0, 1e-6);
+
+        let low = disable_spec(false);
+        let result = read_disable(&low, "v(z) = 2e-6\n", &disable_data(&low, -3.52048e-4, VDD - 3.5e-4)).unwrap();
+        close(result.release.delay_ps, 60.0, 1e-6);
+
+        let failure = |log: &str, data: &str| format!("{:#}", read_disable(&spec, log, data).unwrap_err());
+        let data = disable_data(&spec, 1.21337e-4, 1.2e-4);
+        let error = failure("v(z) = 1.61\n", &data);
+        assert!(error.contains("Z is at 1.61 V at the DC point, where its driver should hold it at 1.8 V"), "{error}");
+        assert!(read_disable(&spec, "v(z) = 1.63\n", &data).is_ok());
+        let error = failure(log, &disable_data(&spec, 1.21337e-4, 0.19));
+        assert!(error.contains("Z is at 0.19 V at the start of the edge, so the pull does not hold it at 0 V"), "{error}");
+        assert!(read_disable(&spec, log, &disable_data(&spec, 1.21337e-4, 0.17)).is_ok());
+        let error = failure(log, &disable_data(&spec, 0.0, 1.2e-4));
+        assert!(error.contains("no current at the start of the edge"), "{error}");
+        assert!(failure("", &data).contains("v(z) is missing"));
+        assert!(failure(log, &data.replace("i(vpull_rail)", "i(vpull)")).contains("no column i(vpull_rail)"));
+        let short: String = data.lines().take(2000).map(|line| format!("{line}\n")).collect();
+        assert!(failure(log, &short).contains("the transient ends at"));
+    }
+
+    #[test]
+    fn disable_points_are_planned_from_the_written_pin() {
+        let folder = std::env::temp_dir().join(format!("zapcorn_independent_disable_{}", std::process::id()));
+        let view = three_state_view(&folder);
+        let models = Path::new("/nokit/sky130.lib.spice");
+        let point = |state: &str, load: f64| DisablePoint {
+            name: "z".into(),
+            view: "plain".into(),
+            cell: "demo_ebufn".into(),
+            pin: "TE_B".into(),
+            output: "Z".into(),
+            state: levels_of(state),
+            slew: 1.5,
+            load,
+        };
+        let spec = prepare_disable(&point("A=1", 0.0059072), &view, models).unwrap();
+        assert_eq!((spec.edge, spec.driven_high, spec.pull_rail()), (Edge::Rise, true, 0.0));
+        close(spec.capacitor_pf, 0.0059072 - 0.002754, 1e-9);
+        close(spec.full_ramp, 2.5e-9, 1e-9);
+        assert_eq!(spec.ports, ["A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"]);
+        let spec = prepare_disable(&point("A=0", 0.128191), &view, models).unwrap();
+        assert_eq!((spec.driven_high, spec.pull_rail()), (false, VDD));
+
+        let refused = |point: DisablePoint| format!("{:#}", prepare_disable(&point, &view, models).unwrap_err());
+        assert!(refused(point("A=1", 0.002754)).contains("places no capacitor"));
+        assert!(refused(point("A=1", 0.0005)).contains("is less than the written capacitance"));
+        assert!(refused(point("B=1", 0.0059072)).contains("not another input of demo_ebufn"));
+        let mut on_a = point("TE_B=0", 0.0059072);
+        on_a.pin = "A".into();
+        assert!(refused(on_a).contains("A does not turn the driver of Z on and off"));
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn a_disable_item_compares_the_table_of_its_release() {
+        let folder = std::env::temp_dir().join(format!("zapcorn_independent_disable_item_{}", std::process::id()));
+        let accuracy = crate::characterise::accuracy::read_accuracy(
+            &Path::new(env!("CARGO_MANIFEST_DIR")).join("spec/accuracy.toml"),
+        )
+        .unwrap();
+        let point = DisablePoint {
+            name: "d".into(),
+            view: "plain".into(),
+            cell: "demo_ebufn".into(),
+            pin: "TE_B".into(),
+            output: "Z".into(),
+            state: levels_of("A=1"),
+            slew: 1.5,
+            load: 0.0059072,
+        };
+        let view = three_state_view(&folder);
+        let spec = prepare_disable(&point, &view, Path::new("/nokit/sky130.lib.spice")).unwrap();
+        let run = |delay_ps: f64| DisableRun {
+            point: 0,
+            spec: spec.clone(),
+            stem: "d00".into(),
+            result: Some(Ok(DisableResult {
+                driven: VDD,
+                held: 1e-4,
+                release: Release {
+                    on_current: 1.2e-4,
+                    input_time: 6.75e-9,
+                    release_time: 6.75e-9 + delay_ps * 1e-12,
+                    delay_ps,
+                },
+            })),
+        };
+        let views = |view: View| Views::from([("plain".to_string(), Ok(view))]);
+        let none = BTreeMap::new();
+        let item = |runs: &[DisableRun], views: &Views, preparation: &BTreeMap<usize, String>| {
+            disable_item(&point, 0, preparation, runs, views, &accuracy)
+        };
+
+        // the written cell_fall is -125 ps, and 5 % of the deck figure is allowed
+        let agreed = item(&[run(-131.5)], &views(three_state_view(&folder)), &none);
+        assert!(agreed.agrees(), "{agreed:?}");
+        assert!(agreed.name.contains("TE_B to Z three_state_disable cell_fall"), "{}", agreed.name);
+        close(agreed.written, -125.0, 1e-9);
+        close(agreed.allowed, 6.575, 1e-9);
+        assert!(!item(&[run(-131.7)], &views(three_state_view(&folder)), &none).agrees());
+        assert!(!item(&[run(-118.9)], &views(three_state_view(&folder)), &none).agrees());
+        assert!(item(&[run(-119.1)], &views(three_state_view(&folder)), &none).agrees());
+
+        let mut unwritten = three_state_view(&folder);
+        let z = unwritten.library.cells[0].pins.iter_mut().find(|pin| pin.name == "Z").unwrap();
+        z.timing.retain(|timing| timing.timing_type != "three_state_disable");
+        let failed = item(&[run(-125.0)], &views(unwritten), &none);
+        assert!(failed.failure.as_deref().unwrap().contains("no three_state_disable group of TE_B to Z"), "{failed:?}");
+
+        let broken = DisableRun {
+            result: Some(Err("d00: the pull's current never falls to 10 % of its on current".into())),
+            ..run(0.0)
+        };
+        let failed = item(&[broken], &views(three_state_view(&folder)), &none);
+        assert!(failed.failure.as_deref().unwrap().contains("never falls"), "{failed:?}");
+        let preparation = BTreeMap::from([(0, "demo_ebufn has no input B".to_string())]);
+        let failed = item(&[], &views(three_state_view(&folder)), &preparation);
+        assert_eq!(failed.failure.as_deref(), Some("demo_ebufn has no input B"));
+        assert!(failed.name.contains("three_state_disable delay"), "{}", failed.name);
         std::fs::remove_dir_all(&folder).unwrap();
     }
 }

@@ -574,3 +574,91 @@ cell = "sky130_fd_sc_hd__ebufn_2"
 pin = "Z"
 states = ["A=0,TE_B=1", "A=1,TE_B=1"]
 kind = "driver_off"
+
+# disable delay
+
+# TE_B rising turns the driver of Z off. Each deck holds Z at the rail opposite to A through a 1 S pull
+# and times the pull's current down to a tenth of its value at the start of the edge. A low releases a
+# low Z (cell_rise) and A high a high Z (cell_fall). The load is the total on the net, as for A to Z.
+# The plain cell_fall at 1.5 ns and 5.9 fF must stay a case, because the disable delay that timed Z
+# leaving its level against a 10 kOhm pull gave -782 ps there, where the kit writes -60.9 ps.
+
+[[disable_point]]
+name = "plain ebufn_2 disable, A low, 1.5 ns"
+view = "plain"
+cell = "sky130_fd_sc_hd__ebufn_2"
+pin = "TE_B"
+output = "Z"
+state = "A=0"
+slew = 1.5
+load = 0.0059071700
+
+[[disable_point]]
+name = "plain ebufn_2 disable, A high, 1.5 ns"
+view = "plain"
+cell = "sky130_fd_sc_hd__ebufn_2"
+pin = "TE_B"
+output = "Z"
+state = "A=1"
+slew = 1.5
+load = 0.0059071700
+
+[[disable_point]]
+name = "plain ebufn_2 disable, A low, 0.122474 ns"
+view = "plain"
+cell = "sky130_fd_sc_hd__ebufn_2"
+pin = "TE_B"
+output = "Z"
+state = "A=0"
+slew = 0.122474
+load = 0.128191
+
+[[disable_point]]
+name = "plain ebufn_2 disable, A high, 0.122474 ns"
+view = "plain"
+cell = "sky130_fd_sc_hd__ebufn_2"
+pin = "TE_B"
+output = "Z"
+state = "A=1"
+slew = 0.122474
+load = 0.128191
+
+[[disable_point]]
+name = "extracted ebufn_2 disable, A low, 1.5 ns"
+view = "extracted"
+cell = "sky130_fd_sc_hd__ebufn_2"
+pin = "TE_B"
+output = "Z"
+state = "A=0"
+slew = 1.5
+load = 0.0059071700
+
+[[disable_point]]
+name = "extracted ebufn_2 disable, A high, 1.5 ns"
+view = "extracted"
+cell = "sky130_fd_sc_hd__ebufn_2"
+pin = "TE_B"
+output = "Z"
+state = "A=1"
+slew = 1.5
+load = 0.0059071700
+
+[[disable_point]]
+name = "extracted ebufn_2 disable, A low, 0.122474 ns"
+view = "extracted"
+cell = "sky130_fd_sc_hd__ebufn_2"
+pin = "TE_B"
+output = "Z"
+state = "A=0"
+slew = 0.122474
+load = 0.128191
+
+[[disable_point]]
+name = "extracted ebufn_2 disable, A high, 0.122474 ns"
+view = "extracted"
+cell = "sky130_fd_sc_hd__ebufn_2"
+pin = "TE_B"
+output = "Z"
+state = "A=1"
+slew = 0.122474
+load = 0.128191
