@@ -124,8 +124,72 @@ fn a_changed_liberty_writer_moves_the_digest() {
     assert_eq!(release::input_changes(&before, &after), vec!["changed  source src/liberty.rs".to_string()]);
 
     // its unit tests are not an input
-    edit(&root.join("src/liberty.rs"), |text| format!("{text}\n// moved\n"));
+    edit(&root.join("src/liberty.rs"), |text| in_tests(&text, "    // moved\n"));
     assert_eq!(release::digest(&inputs(&root)), release::digest(&after));
+}
+
+/// `text` with `line` put first in its test module.
+fn in_tests(text: &str, line: &str) -> String {
+    let head = "\n#[cfg(test)]\nmod tests {\n";
+    let at = text.find(head).expect("a test module") + head.len();
+    format!("{}{line}{}", &text[..at], &text[at..])
+}
+
+fn sha(inputs: &[Input], name: &str) -> String {
+    inputs.iter().find(|input| input.name == name).unwrap_or_else(|| panic!("no input {name}")).sha256.clone()
+}
+
+#[test]
+fn a_function_below_the_test_module_is_an_input() {
+    let root = scratch("below");
+    let path = root.join("src/liberty.rs");
+    let function = "fn numbers(values: &[f64]) -> Result<String> {\n    let texts = values\n        .iter()\n        .map(|value| number(*value))\n        .collect::<Result<Vec<_>>>()?;\n    Ok(texts.join(\", \"))\n}\n";
+    let before = inputs(&root);
+    edit(&path, |text| format!("{}\n{function}", text.replacen(function, "", 1)));
+    let moved = inputs(&root);
+    assert_ne!(release::digest(&moved), release::digest(&before));
+
+    edit(&path, |text| text.replacen("Ok(texts.join(\", \"))", "Ok(texts.join(\",\"))", 1));
+    let changed = inputs(&root);
+    assert_ne!(release::digest(&changed), release::digest(&moved));
+    assert_eq!(release::input_changes(&moved, &changed), vec!["changed  source src/liberty.rs".to_string()]);
+}
+
+#[test]
+fn code_after_the_test_module_of_every_source_is_an_input() {
+    let root = scratch("after");
+    let before = inputs(&root);
+    let sources: Vec<&str> = release::SOURCES.iter().copied().filter(|name| name.ends_with(".rs")).collect();
+    for name in &sources {
+        edit(&root.join(name), |text| format!("{text}\nfn probe() {{}}\n"));
+    }
+    let after = inputs(&root);
+    for name in &sources {
+        let input = format!("source {name}");
+        assert_ne!(sha(&after, &input), sha(&before, &input), "{name}");
+    }
+
+    // a line in a test module is not
+    for name in &sources {
+        let path = root.join(name);
+        if std::fs::read_to_string(&path).unwrap().contains("\n#[cfg(test)]\nmod tests {\n") {
+            edit(&path, |text| in_tests(&text, "    // probe\n"));
+        }
+    }
+    assert_eq!(release::digest(&inputs(&root)), release::digest(&after));
+}
+
+#[test]
+fn an_unbalanced_test_module_is_refused() {
+    let root = scratch("unbalanced");
+    edit(&root.join("src/liberty.rs"), |text| {
+        let end = text.trim_end().len() - 1;
+        assert_eq!(&text[end..end + 1], "}");
+        format!("{}\n", &text[..end])
+    });
+    let Err(error) = release::release_inputs(&root, &views(), &cells()) else { panic!("an unbalanced src/liberty.rs was taken") };
+    let error = format!("{error:#}");
+    assert!(error.contains("src/liberty.rs"), "{error}");
 }
 
 #[test]

@@ -1,4 +1,5 @@
 use std::collections::{BTreeMap, BTreeSet};
+use std::ops::Range;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 use std::sync::atomic::{AtomicUsize, Ordering};
@@ -138,8 +139,8 @@ pub fn release_inputs(root: &Path, views: &[String], cells: &[String]) -> Result
     for (kind, name) in [("spec", "spec/accuracy.toml"), ("cells", "cells.toml")].into_iter().chain(SOURCES.iter().map(|name| ("source", *name))) {
         let path = root.join(name);
         let bytes = std::fs::read(&path).with_context(|| format!("cannot read {}", path.display()))?;
-        let bytes = if name.ends_with(".rs") { without_tests(&bytes) } else { bytes.as_slice() };
-        add(Input::new(format!("{kind} {name}"), bytes));
+        let bytes = if name.ends_with(".rs") { without_tests(name, &bytes)? } else { bytes };
+        add(Input::new(format!("{kind} {name}"), &bytes));
     }
 
     // tool versions
@@ -149,11 +150,171 @@ pub fn release_inputs(root: &Path, views: &[String], cells: &[String]) -> Result
     Ok(inputs.into_values().collect())
 }
 
-/// A Rust source without its unit tests, which close the file under `#[cfg(test)]` and `mod tests`,
-/// because tests are not release inputs.
-fn without_tests(bytes: &[u8]) -> &[u8] {
-    let marker = b"\n#[cfg(test)]\nmod tests";
-    bytes.windows(marker.len()).position(|window| window == marker).map_or(bytes, |at| &bytes[..at + 1])
+/// A Rust source without its `#[cfg(test)]` modules, because unit tests are not release inputs.
+/// Whatever stands before or after a module stays in.
+fn without_tests(name: &str, bytes: &[u8]) -> Result<Vec<u8>> {
+    let cut = || -> Result<Vec<u8>> {
+        let text = std::str::from_utf8(bytes).context("the file is not UTF-8")?;
+        let code = blank_literals(text)?;
+        let mut kept = Vec::with_capacity(bytes.len());
+        let mut from = 0;
+        for module in test_modules(&code)? {
+            kept.extend_from_slice(&bytes[from..module.start]);
+            from = module.end;
+        }
+        kept.extend_from_slice(&bytes[from..]);
+        Ok(kept)
+    };
+    cut().with_context(|| format!("cannot take the unit tests out of {name}"))
+}
+
+/// The `#[cfg(test)] mod NAME { .. }` blocks of blanked code, each with the line break after it.
+fn test_modules(code: &[u8]) -> Result<Vec<Range<usize>>> {
+    let attribute = b"#[cfg(test)]";
+    let mut modules = Vec::new();
+    let mut from = 0;
+    while let Some(found) = find(&code[from..], attribute) {
+        let start = from + found;
+        let at = skip_space(code, start + attribute.len());
+        from = at;
+        if !(code[at..].starts_with(b"mod") && code.get(at + 3).is_some_and(u8::is_ascii_whitespace)) {
+            continue;
+        }
+        let name = skip_space(code, at + 3);
+        let name_end = name + code[name..].iter().take_while(|&&byte| is_word(byte)).count();
+        let open = skip_space(code, name_end);
+        if name_end == name || code.get(open) != Some(&b'{') {
+            bail!("the #[cfg(test)] module at line {} has no block in braces", line_of(code, start));
+        }
+
+        let mut depth = 0usize;
+        let mut close = None;
+        for (offset, &byte) in code[open..].iter().enumerate() {
+            match byte {
+                b'{' => depth += 1,
+                b'}' => {
+                    depth -= 1;
+                    if depth == 0 {
+                        close = Some(open + offset);
+                        break;
+                    }
+                }
+                _ => {}
+            }
+        }
+        let Some(close) = close else {
+            bail!("the braces of the #[cfg(test)] module at line {} do not balance", line_of(code, start));
+        };
+        let end = if code.get(close + 1) == Some(&b'\n') { close + 2 } else { close + 1 };
+        modules.push(start..end);
+        from = end;
+    }
+    Ok(modules)
+}
+
+/// `text` with its comments and its string and char literals turned to spaces, line breaks kept,
+/// so that attributes and braces are found in the code alone.
+fn blank_literals(text: &str) -> Result<Vec<u8>> {
+    let mut code = text.as_bytes().to_vec();
+    let mut at = 0;
+    while at < code.len() {
+        match literal_end(text, at)? {
+            Some(end) => {
+                for byte in code[at..end].iter_mut().filter(|byte| **byte != b'\n') {
+                    *byte = b' ';
+                }
+                at = end;
+            }
+            None => at += 1,
+        }
+    }
+    Ok(code)
+}
+
+/// The end of the comment or literal that starts at `at`, if one does.
+fn literal_end(text: &str, at: usize) -> Result<Option<usize>> {
+    let bytes = text.as_bytes();
+    let word_start = at == 0 || !is_word(bytes[at - 1]);
+    match &bytes[at..] {
+        [b'/', b'/', ..] => Ok(Some(bytes[at..].iter().position(|&byte| byte == b'\n').map_or(bytes.len(), |length| at + length))),
+        [b'/', b'*', ..] => {
+            // block comments nest
+            let mut depth = 0;
+            let mut index = at;
+            while index < bytes.len() {
+                if bytes[index..].starts_with(b"/*") {
+                    depth += 1;
+                    index += 2;
+                } else if bytes[index..].starts_with(b"*/") {
+                    depth -= 1;
+                    index += 2;
+                    if depth == 0 {
+                        return Ok(Some(index));
+                    }
+                } else {
+                    index += 1;
+                }
+            }
+            bail!("the block comment at line {} is not closed", line_of(bytes, at))
+        }
+        [b'"', ..] => {
+            let mut index = at + 1;
+            while index < bytes.len() {
+                match bytes[index] {
+                    b'\\' => index += 2,
+                    b'"' => return Ok(Some(index + 1)),
+                    _ => index += 1,
+                }
+            }
+            bail!("the string at line {} is not closed", line_of(bytes, at))
+        }
+        [b'r' | b'b' | b'c', ..] if word_start => {
+            let raw = if bytes[at] == b'r' { at } else { at + 1 };
+            if bytes.get(raw) != Some(&b'r') {
+                return Ok(None);
+            }
+            let hashes = bytes[raw + 1..].iter().take_while(|&&byte| byte == b'#').count();
+            if bytes.get(raw + 1 + hashes) != Some(&b'"') {
+                return Ok(None);
+            }
+            let body = raw + 2 + hashes;
+            let close: Vec<u8> = std::iter::once(b'"').chain(std::iter::repeat_n(b'#', hashes)).collect();
+            match find(&bytes[body..], &close) {
+                Some(length) => Ok(Some(body + length + close.len())),
+                None => bail!("the raw string at line {} is not closed", line_of(bytes, at)),
+            }
+        }
+        [b'\'', b'\\', ..] => {
+            // skip the escaped character, so that '\'' does not end at its middle quote
+            let from = at + 3;
+            match bytes.get(from..).and_then(|rest| rest.iter().position(|&byte| byte == b'\'' || byte == b'\n')) {
+                Some(length) if bytes[from + length] == b'\'' => Ok(Some(from + length + 1)),
+                _ => bail!("the char literal at line {} is not closed", line_of(bytes, at)),
+            }
+        }
+        [b'\'', ..] => {
+            // a quote that is not closed right after one character starts a lifetime or a label
+            let width = text[at + 1..].chars().next().map_or(0, char::len_utf8);
+            Ok((width > 0 && bytes.get(at + 1 + width) == Some(&b'\'')).then_some(at + 2 + width))
+        }
+        _ => Ok(None),
+    }
+}
+
+fn is_word(byte: u8) -> bool {
+    byte.is_ascii_alphanumeric() || byte == b'_' || byte >= 0x80
+}
+
+fn skip_space(code: &[u8], at: usize) -> usize {
+    at + code.get(at..).map_or(0, |rest| rest.iter().take_while(|byte| byte.is_ascii_whitespace()).count())
+}
+
+fn find(haystack: &[u8], needle: &[u8]) -> Option<usize> {
+    haystack.windows(needle.len()).position(|window| window == needle)
+}
+
+fn line_of(bytes: &[u8], at: usize) -> usize {
+    bytes[..at].iter().filter(|&&byte| byte == b'\n').count() + 1
 }
 
 /// The model lines of a circuit's testbench (every .lib and .include but the netlist's), with
@@ -624,15 +785,90 @@ mod tests {
         }
     }
 
+    fn cut(source: &str) -> String {
+        String::from_utf8(without_tests("src/x.rs", source.as_bytes()).unwrap()).unwrap()
+    }
+
+    fn cut_error(source: &str) -> String {
+        format!("{:#}", without_tests("src/x.rs", source.as_bytes()).unwrap_err())
+    }
+
     #[test]
     fn unit_tests_are_cut_from_a_source() {
-        let source = b"fn a() {}\n\n#[cfg(test)]\nmod tests {\n    fn b() {}\n}\n";
-        assert_eq!(without_tests(source), b"fn a() {}\n\n");
-        let changed = b"fn a() {}\n\n#[cfg(test)]\nmod tests {\n    fn c() {}\n}\n";
-        assert_eq!(without_tests(source), without_tests(changed));
-        // a file without a test module is taken whole, and code before the tests still counts
-        assert_eq!(without_tests(b"fn a() {}\n"), b"fn a() {}\n");
-        assert_ne!(without_tests(source), without_tests(b"fn d() {}\n\n#[cfg(test)]\nmod tests {}\n"));
+        let source = "fn a() {}\n\n#[cfg(test)]\nmod tests {\n    fn b() {}\n}\n";
+        assert_eq!(cut(source), "fn a() {}\n\n");
+        assert_eq!(cut(source), cut(&source.replace("fn b()", "fn c()")));
+        assert_eq!(cut("fn a() {}\n"), "fn a() {}\n");
+        assert_ne!(cut(source), cut(&source.replace("fn a()", "fn d()")));
+    }
+
+    #[test]
+    fn code_below_the_test_module_stays_in() {
+        let source = "fn a() {}\n\n#[cfg(test)]\nmod tests {\n    fn b() {}\n}\n\nfn below(x: f64) -> f64 {\n    x * 0.5\n}\n";
+        assert_eq!(cut(source), "fn a() {}\n\n\nfn below(x: f64) -> f64 {\n    x * 0.5\n}\n");
+        assert_ne!(cut(source), cut(&source.replace("x * 0.5", "x * 0.5 * 1.01")));
+        assert_eq!(cut(source), cut(&source.replace("fn b() {}", "fn b() { let _ = 1; }")));
+
+        // every test module goes, nested ones with their parent
+        let two = "fn a() {}\n#[cfg(test)]\nmod one {\n    #[cfg(test)]\n    mod inner {}\n}\nfn b() {}\n#[cfg(test)] mod two { fn c() {} }\nfn d() {}\n";
+        assert_eq!(cut(two), "fn a() {}\nfn b() {}\nfn d() {}\n");
+
+        // an attribute that is not on a module is code
+        let function = "#[cfg(test)]\nfn helper() {}\nfn a() {}\n";
+        assert_eq!(cut(function), function);
+    }
+
+    #[test]
+    fn braces_in_literals_and_comments_of_a_test_module_are_skipped() {
+        let bodies = [
+            r##"let s = "}";"##,
+            r##"let s = "\"}";"##,
+            r##"let s = "\\"; let t = "{";"##,
+            r##"let s = r"}\";"##,
+            r##"let s = r#"}"{"#;"##,
+            r###"let s = br##"{"#}"##;"###,
+            r##"let c = '}';"##,
+            r##"let c = '\''; let d = '{';"##,
+            r##"let c = b'{';"##,
+            r##"let c = '\u{7d}';"##,
+            r##"let c = 'é'; let s = "}";"##,
+            r##"// }"##,
+            r##"/* } /* { */ } */"##,
+            r##"fn f<'a>(x: &'a str) -> &'a str { x } let c = '}';"##,
+            r##"'outer: loop { break 'outer; }"##,
+        ];
+        for body in bodies {
+            let source = format!("fn a() {{}}\n#[cfg(test)]\nmod tests {{\n    {body}\n}}\nfn tail() {{}}\n");
+            assert_eq!(cut(&source), "fn a() {}\nfn tail() {}\n", "{body}");
+        }
+
+        // an attribute in a string or a comment is no module
+        for text in ["const MARK: &str = \"#[cfg(test)]\\nmod tests {\";\n", "// #[cfg(test)] mod tests {\n", "/* #[cfg(test)]\nmod tests { */\n"] {
+            assert_eq!(cut(text), text);
+        }
+    }
+
+    #[test]
+    fn an_unbalanced_test_module_is_refused() {
+        for source in [
+            "fn a() {}\n#[cfg(test)]\nmod tests {\n    fn b() {}\n",
+            "fn a() {}\n#[cfg(test)]\nmod tests {\n    fn b() { \"}\" }\n",
+            "fn a() {}\n#[cfg(test)]\nmod tests {\n    fn b() { '{' }\n",
+        ] {
+            let error = cut_error(source);
+            assert!(error.contains("src/x.rs") && error.contains("line 2 do not balance"), "{error}");
+        }
+        for (source, says) in [
+            ("fn a() {}\n#[cfg(test)]\nmod tests;\n", "has no block"),
+            ("#[cfg(test)]\nmod tests {\n    const S: &str = \"}\n", "string at line 3 is not closed"),
+            ("#[cfg(test)]\nmod tests {\n    const S: &str = r#\"}\"\n}\n", "raw string at line 3 is not closed"),
+            ("#[cfg(test)]\nmod tests {\n    /* } /* */\n}\n", "block comment at line 3 is not closed"),
+            ("#[cfg(test)]\nmod tests {\n    const C: char = '\\}\n}\n", "char literal at line 3 is not closed"),
+        ] {
+            let error = cut_error(source);
+            assert!(error.contains("src/x.rs") && error.contains(says), "{error}");
+        }
+        assert!(format!("{:#}", without_tests("src/x.rs", b"fn a() {}\xff\n").unwrap_err()).contains("src/x.rs"));
     }
 
     #[test]
