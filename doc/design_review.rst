@@ -247,3 +247,53 @@ A further review ran the landed project at f250eb8 against 40 bad-input, interru
      - ``zapcorn independent`` with a points.csv whose garbled row was one that no case reads exited 0 with "6 agreed, 0 missed".
      - points.csv is read whole into typed rows before any deck runs, and a row with the wrong field count, an unknown view or edge, an empty cell or input, or a slew, load or input charge that is not a finite number fails the command with its line.
      - ``independent::tests::a_garbled_row_fails_with_its_line_wherever_it_is``; ``independent_records::a_garbled_row_that_no_case_reads_fails_with_its_line`` (at f250eb8 with that commit's library path and the sample library of b97b1e5, which f250eb8 does not commit), ``a_good_record_file_passes``
+
+Review of the landed project at b97b1e5
+---------------------------------------
+
+A third review of the landed project ran b97b1e5 against 42 bad-input, interruption and rerun cases, in a copy with small runs of ebufn_2, and found six defects beside those of the review above. Each is mended at its cause, and no bound, gate or expectation was changed. The integration tests named below were run at b97b1e5, with the module paths of that commit put into their ``use`` lines, and failed there. Tests that call a function added by the mend could not be run at b97b1e5. They were run at 2942e68 with the mend taken out, or with the function's old form, and failed there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - id
+     - case
+     - mend
+     - covered by
+   * - N1
+     - ``* 1.01`` on the trapezoid integral of ``window_integral``, which stands after the test module of the worker source, left ``zapcorn release --check`` at rc 0 with the digest unchanged, because the digest cut each source at its test module and dropped the rest.
+     - Only the ``#[cfg(test)]`` module itself is taken out, found by its braces after comments, strings, raw strings and character literals are blanked. Code after it stays in the digest. A module whose braces do not balance, or a literal that never closes, fails the digest with the file and line.
+     - ``release_digest::a_function_below_the_test_module_is_an_input``, ``code_after_the_test_module_of_every_source_is_an_input``, ``an_unbalanced_test_module_is_refused``; ``release::tests::code_below_the_test_module_stays_in``, ``braces_in_literals_and_comments_of_a_test_module_are_skipped``, ``an_unbalanced_test_module_is_refused``
+   * - N2
+     - A plain release library changed by one byte with its ``[[library]]`` entry deleted, and a verdict edited to ``SIGNOFF PASS nokit``, both passed ``release --check``.
+     - Every file under doc/results/release/ and doc/results/sample/ must have an entry, and every entry its file. The record's digest covers the inputs, the verdicts and the library entries together. A verdict must be ``SIGNOFF PASS`` or ``SIGNOFF OPEN`` of the release configuration of its view (``plain-release``, ``extracted-release``), and the release run writes no record otherwise.
+     - ``release_record::a_library_without_an_entry_is_refused``, ``an_edited_verdict_is_refused``; ``release::tests::the_record_digest_holds_the_verdicts_and_the_library_entries``, ``every_committed_file_needs_an_entry``, ``a_verdict_names_the_release_configuration_of_its_view``, ``finish_refuses_a_committed_file_that_it_would_leave_unlisted``, ``a_verdict_of_another_configuration_writes_no_record``
+   * - N3
+     - ``zapcorn zload`` on a copy of the plain release library with ``time_unit : "1ps"``, and on one with ``capacitive_load_unit (1, ff)``, gave every figure as with the release library, although OpenSTA reads the Tcl's numbers and reports its delays in the library's units.
+     - ``zload`` and ``event`` read the library's units with the reader that ``zapcorn compare`` uses, before OpenSTA runs, and refuse a library that is not in ns and pF (``event`` also pJ of energy). A missing unit attribute is refused.
+     - ``opensta_checks::zload_refuses_a_library_in_picoseconds_or_femtofarads``, ``event_refuses_a_library_in_other_units``; ``zload::tests::library_must_be_in_nanoseconds_and_picofarads``, ``event::tests::library_must_be_in_nanoseconds_picofarads_and_volts``
+   * - N4
+     - ``zapcorn zload --jobs 0`` ran every deck one at a time and exited 0.
+     - ``zload`` and ``event`` refuse ``--jobs 0`` before they touch any output, as ``corners`` and ``independent`` do.
+     - ``opensta_checks::jobs_0_is_refused_before_any_output_is_touched``; ``event::tests::options_are_checked_before_the_outputs_are_cleared``
+   * - N5
+     - A row ``plain:liberty:sky130_fd_sc_hd__ebufn_2/tt/present`` for a cell that passes every gate was taken by ``zapcorn pending`` and ``zapcorn write`` at rc 0 without a word.
+     - A run or write that holds the row's view and cell in the row's scope and finds the cell passing every gate fails with a FAIL line that names the row and writes no library, as signoff fails a row with nothing under it. ``zapcorn pending`` names for each present row the run that judges it.
+     - ``run_control::a_write_that_finds_nothing_under_a_present_row_fails_and_names_the_row``; ``pending_rows::pending_names_the_run_that_judges_each_present_row``; ``run::tests::a_row_that_leaves_out_a_cell_passing_every_gate_fails_in_the_runs_that_it_holds_for``, ``gates::tests::each_present_row_names_the_run_that_judges_it``
+   * - N6
+     - The same row under ``plain-nokit:liberty:...`` for a cell that misses its gates left the cell out at rc 0.
+     - A row named VIEW-SCOPE is refused with its line, for every check, where no ``signoff/scope/SCOPE.VIEW.toml`` defines the scope. ``pending``, ``run`` and ``write`` refuse it before any folder is touched. A present row narrowed to a scope leaves the cell out only in the run of that name, and every other run judges the cell by its gates.
+     - ``pending_rows::rows_narrowed_to_a_scope_without_a_scope_file_are_refused_before_any_folder_is_touched``; ``run_control::a_present_row_narrowed_to_one_scope_leaves_the_cell_out_only_in_a_run_of_that_scope``; ``gates::tests::a_row_narrowed_to_a_scope_without_a_scope_file_is_refused_for_every_check``, ``run::tests::a_row_narrowed_to_one_scope_leaves_the_cell_out_in_that_scope_alone``
+   * - outputs
+     - ``zapcorn write RUN`` that failed on a garbled record line, a removed record line or worker folder, or a run.json or circuit.json of another cell left the earlier library of RUN. ``zapcorn zload`` that failed on a missing, garbled or cell-less library left the previous report.md, and ``event`` likewise.
+     - ``write`` checks the name RUN, the bounds and the pending list, then clears ``build/lib/RUN``, report.md and points.csv before it reads run.json, and refuses a run.json of another name and a worker folder whose circuit the run does not hold. ``zload`` and ``event`` check their options, then remove ``build/CHECK/VIEW`` before any step that can fail. A wrong ``--view`` is refused before anything is touched.
+     - ``run_control::a_write_whose_run_folder_is_damaged_leaves_no_output_of_the_run_before``, ``a_write_whose_records_are_short_leaves_no_output_of_the_write_before``; ``opensta_checks::a_failed_check_leaves_no_report_of_an_earlier_run``, ``a_wrong_view_touches_no_output`` (which passed at 2942e68 too)
+   * - disable
+     - The disable delay of ebufn_2 ran to Z leaving its level by 10 % of VDD against a 10 kΩ pull, so it carried the pull's RC with the load. At 1.5 ns and 5.9 fF the written cell_fall was −782.0 ps (plain) against the kit's −60.9 ps.
+     - The delay ends when the driver's current into a 1 S pull to the opposite rail has fallen to 10 % of its value at the edge start (Characterisation method, Three-state outputs). The tables no longer depend on the load.
+     - the disable cases of ``tests/cases/independent.toml`` at 1.5 ns and 5.907 fF and at 0.1225 ns and 128.2 fF in both views, whose decks start from the DC point; ``independent::tests::the_release_ends_at_a_tenth_of_the_on_current``, ``a_release_that_cannot_be_timed_fails``; ``independent_deck::an_ebufn_2_disable_through_the_ngspice_program``; the timing comparison with the kit in the run report (doc/results/release.md)
+   * - draw
+     - ``signoff run`` of the release scope with ``--seed 20261221`` failed four items that the pending list did not hold: nor4b_4 energy of C in both views and ebufn_2 A to Z rise delay and slew in the extracted view.
+     - The draw has a scope of its own, ``review``, because signoff fails a row with nothing under it and these items pass at the default seed. Each failing item of the draw has a row narrowed to ``plain-review`` or ``extracted-review`` with signoff's figure beside the project's deck figure.
+     - ``tests/cases/stack_node.py`` (nor4b_4), ``tests/cases/index_as_load.py`` (ebufn_2), ``tests/cases/review_rows.py``, which prints the rows from the draw's report.json

@@ -40,7 +40,7 @@ The options and the pending list are checked before any folder is touched. After
 
 `zapcorn write RUN` writes the libraries of run RUN again from the records in `build/runs/RUN`, with every gate, and simulates nothing. It clears the outputs of RUN before it reads `build/runs/RUN/run.json` or any record, and it refuses a `run.json` that names another run and a worker folder whose `circuit.json` names a circuit that `run.json` does not hold. It fails when a job that it plans has no record, as when the grids or states have changed since the run. It does not check that the records were made by the current sources.
 
-`cells.toml` lists the cells of the release library, the fixed sample that CI characterises, and the slews of normalized_driver_waveform, which every library carries in its header. `zapcorn run --name release` characterises every cell of `cells.toml` in both views and ends with both signoff runs on the libraries that it puts in place under `doc/results/release/`. It also writes, from the same records, the library of the sample alone into `doc/results/sample/`, which is the reference of signoff's rebuilt check in CI. `doc/results/release.toml` records the digest of the release inputs, the signoff verdicts and the digest of each committed library, and is written only when both signoff runs end in SIGNOFF PASS or SIGNOFF OPEN. The release inputs are the rendered testbench and first-stage job list of every circuit, every simulated netlist, the model files that the testbench includes, the shipped Liberty, `spec/accuracy.toml`, `cells.toml`, the sources of the measurement and the Liberty writer, and the version lines of libngspice and signoff. `zapcorn release --check` computes them again, names every input that differs from the record and every committed library that differs from its digest, and exits non-zero on any difference.
+`cells.toml` lists the cells of the release library, the fixed sample that CI characterises, and the slews of normalized_driver_waveform, which every library carries in its header. `zapcorn run --name release` characterises every cell of `cells.toml` in both views and ends with both signoff runs on the libraries that it puts in place under `doc/results/release/`. It also writes, from the same records, the library of the sample alone into `doc/results/sample/`, which is the reference of signoff's rebuilt check in CI. `doc/results/release.toml` records the digest of the release inputs, the signoff verdicts and the digest of each committed library, and is written only when both signoff runs end in SIGNOFF PASS or SIGNOFF OPEN. The release inputs are the rendered testbench and first-stage job list of every circuit, every simulated netlist, the model files that the testbench includes, the shipped Liberty, `spec/accuracy.toml`, `cells.toml`, the sources of the measurement and the Liberty writer, and the version lines of libngspice and signoff. `zapcorn release --check` computes them again, names every input that differs from the record and every committed library that differs from its digest, and exits non-zero on any difference. The record's digest covers the verdicts and the library entries as well as the inputs, every file under `doc/results/release/` and `doc/results/sample/` must have an entry, and each verdict must be `SIGNOFF PASS` or `SIGNOFF OPEN` of `plain-release` or `extracted-release`. A Rust source enters the digest without its `#[cfg(test)]` module, and code after that module stays in.
 
 `zapcorn expand` writes those decks alone. `zapcorn corners` expands every section of the kit's `sky130.lib.spice` into `build/corners/K<section>.spice` with explicit includes, writes the single .lib form `build/corners/A<section>.spice` beside it, and proves each pair equal by their flattened text and by an equivalence bench run in one ngspice session of each form. `--sections Kss,Ktt` limits it to some corners, `--jobs N` sets the sessions run at once and `--report FILE` writes the wiring report. The corner names, temperatures, supply, seeds and the bench are in `corners.toml`. It exits non-zero and names each failed corner when a proof fails. The corner names are checked against `corners.toml` before anything is touched. `proof.json`, the report and the decks and benches of the chosen corners are then removed, and `proof.json` and the report are written together once every chosen corner has been proved or has failed, so a run stopped by an error leaves neither, and a `--sections` run records its own corners only. `zapcorn expand` reads every deck through the same flattening as the proof before it writes any, so an include cycle, an included file that cannot be read or a parameter given twice fails it with the file and line and leaves no deck of the chosen corners. The decks name the kit by absolute paths, also when `PDK_ROOT` is relative.
 
