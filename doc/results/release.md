@@ -158,6 +158,6 @@ Logic and reference passed in both views. The open liberty item is fa_1/tt/prese
 | --- | --- | --- | --- | --- |
 | plain | nor4b_4 C when A&!B&D_N, rise_power plus fall_power at 10 ps and 0.5 fF | 0.5757 fJ | 4.71 fJ | 4.710 fJ for both edges from their DC points, 0.340 fJ a cycle with edges 10 ns apart |
 | extracted | the same | 0.6415 fJ | 6.732 fJ | 6.732 fJ and 0.487 fJ |
-| extracted | mux2i_2 A1 when A0&!S, rise_power plus fall_power at 10 ps and 0.5 fF | 0.008686 fJ | 2.602 fJ | none |
+| extracted | mux2i_2 A1 when A0&!S, rise_power plus fall_power at 10 ps and 0.5 fF | 0.008686 fJ | 2.602 fJ | 2.602 fJ for both edges from their DC points, 0.187 fJ for the first cycle with edges 10 ns apart and −0.057 fJ for the second |
 
-The nor4b_4 decks are those of `tests/cases/stack_node.py` (Characterisation method, Testbench). The mux2i_2 item stands under the unnarrowed row of the release's A1 item when !A0&!S, which holds it in every scope. Every other item has a row of its own narrowed to `plain-review` or `extracted-review`, because the rows of the release scope do not apply here, and a row for an item of this draw alone would have nothing under it in the release and ci scopes. `tests/cases/review_rows.py` prints those rows from the draw's report.json.
+The nor4b_4 decks are those of `tests/cases/stack_node.py` (Characterisation method, Testbench). The mux2i_2 figures come from `tests/cases/floating_node_a0.sp`, and the item stands under the unnarrowed row of the release's A1 item when !A0&!S, which holds it in every scope. In that deck node a_193_47 is at 0 V at the start of every A1 fall, while the pfet node a_361_297, which has no path to a rail with A1 high, starts the fall from the DC point at 1.798 V and each fall of the cycles at 0.646 V. Every other item has a row of its own narrowed to `plain-review` or `extracted-review`, because the rows of the release scope do not apply here, and a row for an item of this draw alone would have nothing under it in the release and ci scopes. `tests/cases/review_rows.py` prints those rows from the draw's report.json.
