@@ -179,7 +179,7 @@ Load of the output. OpenSTA sums the capacitance of every pin on a net, the driv
 
 Enable and disable. One transient serves one state, slew and load of both arcs. The input starts at the level that enables the driver, so the operating point has the output at its driven level, and it disables, enables and disables again one period apart. The preconditioning disable takes the output to the opposite rail through the precharge pull, which opens a quarter period before the enable edge, so the enable starts from the other rail with no fight, as the signoff arcs check starts it ("Z starting at 0 V"). The output must be within 1 % of VDD of that rail when the pull opens, or the period is doubled. The enable edge is timed like any output edge, and its window closes on the output and the supply current. The disable arc's transitions are written as the kit writes them, a scalar 0, and are not checked. The signoff arcs check does not simulate ``three_state_disable`` (its report notes "entry types that are not simulated: three_state_disable"), so the unseen timing gate alone holds the disable tables.
 
-Disable delay. A disable delay tells the next driver of a bus when this one has let go, so it ends when the driver's own output current has fallen to a small share of its on value. A quarter period before the disable edge the pull closes at 1 S to the rail opposite to the driven level, which holds Z within a few millivolts of that rail. The pull's current at the start of the input edge is the driver's on current, and the delay runs from the input's 50 % point to that current falling to 10 % of it. The pull's RC with the largest load index of the extracted view (128 fF) is 0.13 ps, so the tables do not depend on the load, and a 1.5 ns TE_B rise of plain ebufn_2 gave −127.4 ps at 5.9 fF and −127.3 ps at 128 fF in run ``eb4``. The disable delay that was written before timed Z leaving its level by 10 % of VDD against a 10 kΩ pull. It carried the pull's RC with the load, so at that slew it gave −782.0 ps at 5.9 fF and 212.7 ps at 0.1225 ns and 128 fF, in run ``release`` at b97b1e5, while the driver still conducted. The architecture's disable measure (a resistive pull and a fixed departure) was replaced by this one for that reason.
+Disable delay. A disable delay tells the next driver of a bus when this one has let go, so it ends when the driver's own output current has fallen to a small share of its on value. A quarter period before the disable edge the pull closes at 1 S to the rail opposite to the driven level, which holds Z within a few millivolts of that rail. The pull's current at the start of the input edge is the driver's on current, and the delay runs from the input's 50 % point to that current falling to 10 % of it. The pull's RC with the largest load index of the extracted view (128 fF) is 0.13 ps, so the tables do not depend on the load. A 1.5 ns TE_B rise of plain ebufn_2 gave −127.4 ps at 5.9 fF and −127.3 ps at 128 fF in run ``release`` (doc/results/release.md). The disable delay that was written before timed Z leaving its level by 10 % of VDD against a 10 kΩ pull. It carried the pull's RC with the load, so in the release run at d4936ad the same edge gave −782.0 ps at 5.9 fF, while the driver still conducted, and a 0.1225 ns edge gave −29.6 ps at 5.9 fF and 212.7 ps at 128 fF. The architecture's disable measure (a resistive pull and a fixed departure) was replaced by this one for that reason.
 
 Energy. The window of an edge that leaves the output undriven closes on the supply current alone, and no load term is taken off for that output. The input's own hidden-power points (no pull, the output already at its driven level after a preconditioning enable) give its input-pin groups when A and when !A, and these points are also simulated at every slew of the enable arc. The output's group of the enable input holds the enable edge less the input's own energy of the same edge at the same slew, one group per side state with its when, holding the one output edge that the enable gives there (rise_power when A, fall_power when !A). OpenSTA then charges an enable event to both groups, and a disable event to the input's group alone. The disable edge's energy is recorded with the pull's current in it and is not written.
 

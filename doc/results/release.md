@@ -1,8 +1,8 @@
 # Release of six cells at tt
 
-These figures come from run `release`, made by `target/release/zapcorn run --name release --jobs 8` in a clean clone of commit d4936ad on an 8-core machine, with the shared folder beside the clone. The corner is tt_025C_1v80 (1.80 V, 25 C). The run characterised sky130_fd_sc_hd__nor4b_4, a2bb2o_1, mux2i_2, xnor3_1, fa_1 and ebufn_2 in the plain and the extracted view, put its libraries in place under `doc/results/release/` and the libraries of the CI sample under `doc/results/sample/`, and ran both signoff configurations with `-D scope=release -D libs=doc/results/release`. `doc/results/release.toml` holds the digest of its inputs, the verdict lines and the digest of each library. These libraries are generated files, and their generator is `zapcorn run --name release`.
+These figures come from run `release`, made by `target/release/zapcorn run --name release --jobs 8` in a clean clone of commit 5abb0bc on an 8-core machine, with the shared folder beside the clone. The corner is tt_025C_1v80 (1.80 V, 25 C). The run characterised sky130_fd_sc_hd__nor4b_4, a2bb2o_1, mux2i_2, xnor3_1, fa_1 and ebufn_2 in the plain and the extracted view, put its libraries in place under `doc/results/release/` and the libraries of the CI sample under `doc/results/sample/`, and ran both signoff configurations with `-D scope=release -D libs=doc/results/release`. `doc/results/release.toml` holds the digest of its inputs, verdicts and libraries, the verdict lines and the digest of each library. These libraries are generated files, and their generator is `zapcorn run --name release`.
 
-The characterisation took 32,797 transients in 153 circuit loads (623.9 s of loading), 0.134 s a transient on average, and 668 s of wall time. 371 of 32,463 points doubled their period, at most 3 times, and no point failed. Refinement added 260 rows or columns in its first pass, 28 in its second and none in its third. The whole run, signoff runs and fault entries included, took 14 min 14 s of wall time and 5,648 CPU-seconds (user and system time of the run and its children, from `/usr/bin/time -v`), while a few builds and unit tests shared the machine. Commit d4936ad moved the sources into folders along the flow and mended the outputs of failed commands, the pending-row checks, `zapcorn expand` and the reading of points.csv (doc/design_review.rst, Review of the landed project at f250eb8). None of these changes the measurement, and the run wrote both release libraries and both sample libraries identical, byte for byte, to those of the earlier release run at commit 137cff3 (`cmp` of the committed files), with the same signoff verdicts. Only the digest in `doc/results/release.toml` changed, because the sources that it holds moved. The earlier run at 137cff3 took 1,289 s of characterisation and 27 min in all, while other work shared the machine, and an earlier one still at 2337945 wrote the same libraries too. The committed release record was copied from the clone.
+The characterisation took 31,101 transients in 146 circuit loads (582.9 s of loading), 0.144 s a transient on average, and 685 s of wall time. 371 of 30,767 points doubled their period, at most 3 times, and no point failed. Refinement added 259 rows or columns in its first pass, 11 in its second and none in its third. The whole run, signoff runs and fault entries included, took 14 min 52 s of wall time and 5,486 CPU-seconds (user and system time of the run and its children, from `/usr/bin/time -v`), while a test run shared the machine. Commit 5abb0bc changed the disable delay of three-state outputs (see Disable arcs below) and mended the release digest, the release record, the pending rows' scopes and the outputs of failed commands (doc/design_review.rst, Review of the landed project at b97b1e5). The libraries differ from those of the earlier release run at commit d4936ad only in the two three_state_disable groups of ebufn_2 in each view, whose grids were refined again under the new definition. Every other cell, the header and every other group of ebufn_2 are identical, and both sample libraries are identical byte for byte (a comparison of the committed files cell by cell, and `cmp`). The signoff verdicts are those of the earlier run, because the signoff arcs check does not simulate three_state_disable. The earlier run at d4936ad took 32,797 transients and 14 min 14 s in all. The committed release record was copied from the clone.
 
 fa_1 misses the kit power median gate in both views and is left out of both release libraries under its rows in `signoff/pending` (see zapcorn gates). Its tables are in the left-out libraries of the run (`build/lib/release/left_out/`), which are not committed. nor4b_4, a2bb2o_1, mux2i_2 and xnor3_1 were written with tables identical, byte for byte, to those of the previous release at commit 3301b00, and the libraries differ from it only by the cell ebufn_2 (`diff` of the committed files).
 
@@ -42,6 +42,28 @@ The signoff arcs check loads Z with a capacitor equal to the index and adds the 
 
 The kit power median of ebufn_2 reads the kit's Z tables at its external load plus its Z capacitance and takes half of that capacitance's C·VDD² off the kit's figure, and it adds TE_B's own group of the same edge to zapcorn's enable figure, as doc/method.rst gives. Without the half C·VDD² and TE_B's group, the trial run eb2 (Z capacitance from a 0.204 ns ramp) gave 43.0 % (plain) and 24.1 % (extracted), and the same records gave 28.6 % and 6.9 % with both.
 
+## Disable arcs of ebufn_2
+
+The disable delay runs from the input's 50 % point to the driver's current into a 1 S pull to the opposite rail falling to 10 % of its value at the edge start (doc/method.rst, Three-state outputs). Until commit 5abb0bc it ran to Z leaving its level by 10 % of VDD against a 10 kΩ pull, which carried the pull's RC with the load. The run report compares every timing table with the kit's at the kit's 49 grid points, reading the written table by bilinear lookup. The figures after are those of the report of run `release`. The figures before are those of the study run `ebold`, which ran ebufn_2 alone with the sources of commit 9911708 and the disable measure of commit 2942e68 put back. A separate Python reading of the libraries, with its own parser and bilinear lookup, gave the same medians and largest differences from the libraries of run `release` and from the committed libraries of the earlier release at d4936ad, so the figures before are also those of the earlier release.
+
+| view | table | median of the magnitude, before | largest, before (at slew, load) | median of the magnitude, after | largest, after (at slew, load) |
+| --- | --- | --- | --- | --- | --- |
+| plain | cell_rise (0 to Z) | 36.3 ps | −143.1 ps (1.5 ns, 3.25 fF) | 27.2 ps | −104.3 ps (1.5 ns, 22.6 fF) |
+| plain | cell_fall (1 to Z) | 74.2 ps | −736.4 ps (1.5 ns, 4.01 fF) | 21.6 ps | −66.5 ps (1.5 ns, 10.7 fF) |
+| extracted | cell_rise (0 to Z) | 22.9 ps | +147.8 ps (0.01 ns, 128.2 fF) | 4.0 ps | −38.8 ps (1.5 ns, 22.6 fF) |
+| extracted | cell_fall (1 to Z) | 72.6 ps | −739.3 ps (1.5 ns, 4.01 fF) | 14.0 ps | −59.7 ps (1.5 ns, 22.6 fF) |
+
+At the points that the review of b97b1e5 read, by bilinear lookup in the committed libraries:
+
+| table | point | kit | before, plain | before, extracted | after, plain | after, extracted |
+| --- | --- | --- | --- | --- | --- | --- |
+| cell_fall | 0.1225 ns, 5.9 fF | 34.4 ps | −29.6 ps | −29.1 ps | 12.7 ps | 20.3 ps |
+| cell_fall | 0.1225 ns, 128.2 fF | 34.4 ps | 212.7 ps | 215.7 ps | 12.8 ps | 20.4 ps |
+| cell_fall | 1.5 ns, 5.9 fF | −60.9 ps | −782.0 ps | −784.6 ps | −127.4 ps | −120.5 ps |
+| cell_rise | 1.5 ns, 5.9 fF | 159.3 ps | 19.8 ps | 71.5 ps | 55.0 ps | 120.5 ps |
+
+The tables no longer depend on the load (−127.4 ps at 5.9 fF and −127.3 ps at 128.2 fF for the plain cell_fall at 1.5 ns), as the kit's do not. Both still release the bus earlier than the kit at a slow TE_B ramp, the plain view most (cell_rise at 1.5 ns 55.0 ps against 159.3 ps). The disable edge's energy is not written. Its window still closes on the supply current, and the run's table of tails lists a disable edge of the extracted ebufn_2 (TE_B rising with A high at 0.01 ns and 128.2 fF) as the largest tail of that cell, 0.296 fC or 58 % of its window's charge.
+
 ## Sign-off
 
 | view | verdict | kit timing median (signoff reference) | arcs | faults |
@@ -53,13 +75,26 @@ The open arcs items are the 16 items of ebufn_2's Z in the plain view and 15 in 
 
 In both views the liberty check lists sky130_fd_sc_hd__fa_1/tt/present as open, because the pending list leaves fa_1 out. These rows are narrowed to the release scope (`plain-release:liberty:...`), so the CI scope, whose sample has no fa_1, does not see them. The logic and arcs checks noted that they did not simulate fa_1.
 
-The other open item is the energy of mux2i_2 A1 when !A0&!S in the extracted view. signoff gives 2.97 fJ for rise_power plus fall_power at 10 ps and 0.5 fF, and the library 0.0577 fJ. With S low, node a_193_47 has no path to a rail, and signoff's figure is the first cycle from the DC point, which charges it once. `tests/cases/floating_node.sp` gives 2.98 fJ for that first cycle and 0.137 fJ for the next one, which is the preconditioned state that zapcorn writes. The item stands in `signoff/pending` with a row that starts with `tool:`. The same start state stands behind mux2i_2 A0 when !A1&S (0.2009 fJ written against 2.959 fJ) and both items of the plain view (A1 0.1445 against 1.269 fJ, A0 0.2186 against 1.481 fJ). signoff accepted those three, so their difference is within its rough energy bound and not a sign of agreement.
+The other open item is the energy of mux2i_2 A1 when !A0&!S in the extracted view. signoff gives 2.97 fJ for rise_power plus fall_power at 10 ps and 0.5 fF, and the library 0.0577 fJ. With S low, node a_193_47 has no path to a rail. signoff's decks run the A1 rise and the A1 fall each from the DC point of its start state, so the rise charges the node from its DC level. `tests/cases/floating_node.sp` gives 2.98 fJ for the first cycle after the DC point and 0.137 fJ for the next one, which is the preconditioned state that zapcorn writes. The item stands in `signoff/pending` with a row that starts with `tool:`. The same start state stands behind mux2i_2 A0 when !A1&S (0.2009 fJ written against 2.959 fJ) and both items of the plain view (A1 0.1445 against 1.269 fJ, A0 0.2186 against 1.481 fJ). signoff accepted those three, so their difference is within its rough energy bound and not a sign of agreement.
 
 The five fault entries of `signoff/extracted.toml` and the entry fa_1_cout_power_swap of `signoff/scope/release.extracted.toml` were caught in the release scope. In the fa_1_cout_power_swap copy, `zapcorn write release` exited with 1 and printed `FAIL unseen_energy extracted sky130_fd_sc_hd__fa_1`, although the pending list leaves fa_1 out, because its row names the kit power median alone. mux2i_2_pfet_length, whose copy characterised mux2i_2 again with X1 twice as long, was caught by the A0 to Y rise delay, written as 1158 ps at 185.9 ps and 108 fF against 974.9 ps from ngspice (+18.8 %).
 
 ## Independent decks
 
-`zapcorn independent --run release --root CLONE --jobs 6`, built from commit 0938ba3 and given the release clone by `--root`, simulated the points of `tests/cases/independent.toml` with 110 transient decks and 20 admittance decks of 361 bias steps (976.4 CPU seconds). All 170 items agreed and no deck failed. The items cover an output edge of every cell in each view, an xnor3_1 case of each sense, a mux2i_2 hidden-power state in each view, the mux2i_2 A0 point where one state's delay is negative (the slower state sets the table), the ramp charge capacitance of one pin of each cell against its AC admittance, and for ebufn_2 in each view A to Z at a grid point and an unseen point, A when TE_B, TE_B when A and when !A, and Z's capacitance with the driver off against its admittance. The fa_1 tables were read from the left-out libraries.
+`zapcorn independent --run release --root CLONE --cases tests/cases/independent.toml --jobs 4`, built from commit 3a03d9d and given the clone of run `release` by `--root`, simulated the points of `tests/cases/independent.toml` with 110 transient decks, 8 disable decks and 20 admittance decks of 361 bias steps (543.7 CPU seconds, 147.5 s of wall time). All 178 items agreed and no deck failed. The items cover an output edge of every cell in each view, an xnor3_1 case of each sense, a mux2i_2 hidden-power state in each view, the mux2i_2 A0 point where one state's delay is negative (the slower state sets the table), the ramp charge capacitance of one pin of each cell against its AC admittance, and for ebufn_2 in each view A to Z at a grid point and an unseen point, A when TE_B, TE_B when A and when !A, Z's capacitance with the driver off against its admittance, and the disable delay from each level of Z at two points. The fa_1 tables were read from the left-out libraries. The disable decks start from the DC point with the driver on and disable it once, where the characteriser disables, enables and disables again, so their agreement also shows that the delay does not hang on that start.
+
+| ebufn_2 disable item | written | decks | allowed |
+| --- | --- | --- | --- |
+| plain cell_rise (A low) at 1.5 ns and 5.907 fF | 55.040 ps | 55.118 ps | 2.756 ps |
+| plain cell_fall (A high) at 1.5 ns and 5.907 fF | −127.400 ps | −127.520 ps | 6.376 ps |
+| plain cell_rise at 0.122474 ns and 128.191 fF | 56.434 ps | 56.605 ps | 2.830 ps |
+| plain cell_fall at 0.122474 ns and 128.191 fF | 12.832 ps | 12.855 ps | 2.000 ps |
+| extracted cell_rise at 1.5 ns and 5.907 fF | 120.517 ps | 120.887 ps | 6.044 ps |
+| extracted cell_fall at 1.5 ns and 5.907 fF | −120.534 ps | −120.639 ps | 6.032 ps |
+| extracted cell_rise at 0.122474 ns and 128.191 fF | 79.654 ps | 79.698 ps | 3.985 ps |
+| extracted cell_fall at 0.122474 ns and 128.191 fF | 20.413 ps | 20.447 ps | 2.000 ps |
+
+The other items gave the figures below, as in the run of the earlier release, whose tables they read are unchanged.
 
 | ebufn_2 item | written | decks | allowed |
 | --- | --- | --- | --- |
