@@ -1,31 +1,14 @@
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-use common::copy_folder;
 use zapcorn::check::release::{self, Input, LibraryEntry, Record};
 
 mod common;
 
 const CELL: &str = "sky130_fd_sc_hd__nor4b_4";
 
-fn project() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
-
-/// A copy of the project's files with nor4b_4 as the only release cell.
 fn scratch(name: &str) -> PathBuf {
-    let root = project().join("target/test-release-digest").join(name);
-    let _ = std::fs::remove_dir_all(&root);
-    std::fs::create_dir_all(&root).unwrap();
-    for folder in ["src", "templates", "spec", "signoff"] {
-        copy_folder(&project().join(folder), &root.join(folder));
-    }
-    std::fs::copy(project().join("Cargo.toml"), root.join("Cargo.toml")).unwrap();
-    let list = format!(
-        "cells = [\"{CELL}\"]\n\n[sample]\nplain = [\"{CELL}\"]\nextracted = [\"{CELL}\"]\n\n[waveform]\nslews = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]\n"
-    );
-    std::fs::write(root.join("cells.toml"), list).unwrap();
-    root
+    common::release_project("test-release-digest", name, CELL)
 }
 
 fn views() -> Vec<String> {

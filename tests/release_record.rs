@@ -2,7 +2,6 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use common::copy_folder;
 use zapcorn::check::release::{self, Input, LibraryEntry, Record};
 
 mod common;
@@ -10,24 +9,8 @@ mod common;
 const CELL: &str = "sky130_fd_sc_hd__nor4b_4";
 const PLAIN: &str = "doc/results/release/plain/tt_025C_1v80/z.lib";
 
-fn project() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
-
-/// A copy of the project's files with nor4b_4 as the only release cell.
 fn scratch(name: &str) -> PathBuf {
-    let root = project().join("target/test-release-record").join(name);
-    let _ = std::fs::remove_dir_all(&root);
-    std::fs::create_dir_all(&root).unwrap();
-    for folder in ["src", "templates", "spec", "signoff"] {
-        copy_folder(&project().join(folder), &root.join(folder));
-    }
-    std::fs::copy(project().join("Cargo.toml"), root.join("Cargo.toml")).unwrap();
-    let list = format!(
-        "cells = [\"{CELL}\"]\n\n[sample]\nplain = [\"{CELL}\"]\nextracted = [\"{CELL}\"]\n\n[waveform]\nslews = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]\n"
-    );
-    std::fs::write(root.join("cells.toml"), list).unwrap();
-    root
+    common::release_project("test-release-record", name, CELL)
 }
 
 fn seal(signoff: BTreeMap<String, String>, library: Vec<LibraryEntry>, input: Vec<Input>) -> Record {

@@ -62,3 +62,21 @@ pub fn copy_folder(from: &Path, to: &Path) {
         }
     }
 }
+
+/// A copy of the project's sources, templates, bounds and signoff files under target/FOLDER/NAME,
+/// with `cell` as the only release cell and the whole sample.
+pub fn release_project(folder: &str, name: &str, cell: &str) -> std::path::PathBuf {
+    let project = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let root = project.join("target").join(folder).join(name);
+    let _ = std::fs::remove_dir_all(&root);
+    std::fs::create_dir_all(&root).unwrap();
+    for part in ["src", "templates", "spec", "signoff"] {
+        copy_folder(&project.join(part), &root.join(part));
+    }
+    std::fs::copy(project.join("Cargo.toml"), root.join("Cargo.toml")).unwrap();
+    let list = format!(
+        "cells = [\"{cell}\"]\n\n[sample]\nplain = [\"{cell}\"]\nextracted = [\"{cell}\"]\n\n[waveform]\nslews = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]\n"
+    );
+    std::fs::write(root.join("cells.toml"), list).unwrap();
+    root
+}
