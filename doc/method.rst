@@ -509,7 +509,7 @@ The options are checked before any folder is touched. ``--jobs`` must be 1 or mo
 
 SIGINT, SIGTERM and SIGHUP to ``zapcorn run`` stop every running worker (and a running ``signoff extract``) by its own process id. The run sends SIGTERM, reaps each process, sends SIGKILL to one that has not ended after 100 polls 20 ms apart, prints the process ids and folders that it stopped, and exits with 128 plus the signal number. No worker is started after the signal. The run folders are kept.
 
-The report is written to ``build/reports/RUN/report.md`` with every edge record in ``points.csv``. The CSV file is written by the csv crate, so a side state of several pins (``B=1,C=0,D_N=1``) is one quoted field and every row has the 15 fields of the header. It gives the views, cells, circuits and workers, the circuit loads with their load time, the transients, the mean transient time, the failed points, the refinement passes, the centres still missing, the arc counts of each circuit, the gate lines and the histograms.
+The report is written to ``build/reports/RUN/report.md`` with every edge record in ``points.csv``. The CSV file is written by the csv crate, so a side state of several pins (``B=1,C=0,D_N=1``) is one quoted field and every row has the 15 fields of the header. It gives the views, cells, circuits and workers, the circuit loads with their load time, the transients, the mean transient time, the failed points, the refinement passes, the centres still missing, the arc counts of each circuit, the gate lines and the histograms. Under the histograms of each cell a table gives every delay and slew table of a timing group that the kit also writes (same pin, related pin, timing type and when) against the kit's table at the kit's grid points, with the written table read by bilinear lookup: the median magnitude of the difference and the largest difference with its point. Scalar tables are left out.
 
 ``zapcorn write RUN`` writes the libraries and the report of run RUN again from the records of ``build/runs/RUN`` and simulates nothing. It takes the run's options from ``run.json`` and every record of the worker folders, and runs the same planning, refinement and gates as ``zapcorn run``. A planned job without a record fails the command, as when the grids or states have changed since the run, and so does a worker folder with fewer records than jobs or with a job recorded twice. The command does not prove that the records came from the current sources.
 
