@@ -71,7 +71,7 @@ Groups are matched by cell, pin, related_pin and when, and by timing_type when i
 | `build/lib/RUN/VIEW/tt_025C_1v80/zapcorn_sky130_fd_sc_hd__tt_025C_1v80.lib` | Liberty of run RUN, view VIEW (`plain` or `extracted`), written only by a run that passes every gate |
 | `build/lib/RUN/sample/VIEW/tt_025C_1v80/zapcorn_sky130_fd_sc_hd__tt_025C_1v80.lib` | Liberty of the sample alone, written when the run holds every circuit of the sample |
 | `build/lib/RUN/left_out/VIEW/tt_025C_1v80/zapcorn_sky130_fd_sc_hd__tt_025C_1v80.lib` | Liberty of the cells that the pending list leaves out, for study only |
-| `build/reports/RUN/` | the run's report (`report.md`) with gate figures, error histograms, circuit loads and transients, and `points.csv` |
+| `build/reports/RUN/` | the run's report (`report.md`) with gate figures, error histograms, timing tables against the kit, circuit loads and transients, and `points.csv` |
 | `build/runs/RUN/` | the run's options (`run.json`) and the folder `wNNN` of each worker with its records and ngspice logs |
 | `build/extracted/CELL.spice` | extracted netlist of each cell |
 | `build/corners/` | K and A decks of every corner, the benches (`bench/FORM/`) and `proof.json` |
