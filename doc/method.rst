@@ -505,7 +505,7 @@ A progress bar shows the jobs done over the jobs planned in each stage. Every li
 
 A worker that fails writes its error as one line starting ``zapcorn worker:`` to ``worker.err``, with every path in it made absolute, because the worker runs in its own folder. The run prints that line with the worker's folder as soon as the worker ends (a missing libngspice, a file that is not a library, a model library whose section has no ``.endl``). At the end of a stage with a failed worker the run stops with the list of every failed worker. A worker that ends without error but leaves jobs without a record stops the run too. The run folders are kept in both cases.
 
-The options are checked before any folder is touched. ``--jobs`` must be 1 or more, every view must be ``plain`` or ``extracted``, a cell name must not be blank or hold white space, no view or cell may be named twice, and ``--name`` must be one folder name of letters, digits, ``_``, ``-`` and ``.`` that does not start with ``.``. ``--sample`` and ``--name release`` take their cells and views from ``cells.toml`` and refuse ``--cells`` and ``--views``.
+The options are checked before any folder is touched. ``--jobs`` must be 1 or more (every command that runs workers refuses 0 with the same words), every view must be ``plain`` or ``extracted``, a cell name must not be blank or hold white space, no view or cell may be named twice, and ``--name`` must be one folder name of letters, digits, ``_``, ``-`` and ``.`` that does not start with ``.``. ``--sample`` and ``--name release`` take their cells and views from ``cells.toml`` and refuse ``--cells`` and ``--views``.
 
 SIGINT, SIGTERM and SIGHUP to ``zapcorn run`` stop every running worker (and a running ``signoff extract``) by its own process id. The run sends SIGTERM, reaps each process, sends SIGKILL to one that has not ended after 100 polls 20 ms apart, prints the process ids and folders that it stopped, and exits with 128 plus the signal number. No worker is started after the signal. The run folders are kept.
 

@@ -168,9 +168,7 @@ fn main() -> Result<()> {
         }
         Command::Corners { sections, jobs, report } => {
             let workers = jobs.unwrap_or_else(|| std::thread::available_parallelism().map_or(2, |n| n.get()));
-            if workers == 0 {
-                anyhow::bail!("--jobs 0 runs nothing; give at least 1");
-            }
+            zapcorn::characterise::options::check_jobs(workers)?;
             zapcorn::sim::jobs::stop_on_signals()?;
             let options = zapcorn::check::proof::Options { root: std::env::current_dir()?, sections, workers, report };
             if !zapcorn::check::proof::main(&options)? {

@@ -21,6 +21,12 @@ use std::time::Instant;
 pub fn release(options: Options) -> Result<bool> {
     let root = options.root.clone();
     let inputs = crate::check::release::checked_inputs(&root, &options.views, &options.cells)?;
+    let relative = |path: PathBuf| path.strip_prefix(&root).map(Path::to_path_buf).unwrap_or(path);
+    let libraries: Vec<(String, PathBuf)> = options.views.iter().map(|view| (view.clone(), relative(library_path(&root, &options.name, view)))).collect();
+    let list = CellList::read(&root)?;
+    let samples: Vec<(String, PathBuf)> =
+        list.sample.keys().map(|view| (view.clone(), relative(sample_library_path(&root, &options.name, view)))).collect();
+    crate::check::release::refuse_stray_files(&root, &libraries, &samples)?;
     if !characterise(options.clone())? {
         eprintln!("zapcorn: the release run failed, so nothing is signed off or recorded");
         return Ok(false);
@@ -32,11 +38,6 @@ pub fn release(options: Options) -> Result<bool> {
         }
         bail!("the release inputs changed while the run went on, so its libraries are not recorded");
     }
-    let relative = |path: PathBuf| path.strip_prefix(&root).map(Path::to_path_buf).unwrap_or(path);
-    let libraries: Vec<(String, PathBuf)> = options.views.iter().map(|view| (view.clone(), relative(library_path(&root, &options.name, view)))).collect();
-    let list = CellList::read(&root)?;
-    let samples: Vec<(String, PathBuf)> =
-        list.sample.keys().map(|view| (view.clone(), relative(sample_library_path(&root, &options.name, view)))).collect();
     crate::check::release::finish(&root, &inputs, &libraries, &samples)
 }
 

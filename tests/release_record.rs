@@ -66,7 +66,7 @@ fn a_library_without_an_entry_is_refused() {
     let (code, output) = check(&root);
     assert_eq!(code, 0, "{output}");
 
-    // one byte changed and its entry taken out by hand
+    // one byte changed and its entry taken out
     let mut bytes = std::fs::read(root.join(PLAIN)).unwrap();
     bytes[0] = b'L';
     std::fs::write(root.join(PLAIN), bytes).unwrap();
@@ -132,4 +132,18 @@ fn an_edited_verdict_is_refused() {
         assert_eq!(code, 1, "{output}");
         assert!(output.contains(&format!("'{verdict}'")) && output.contains("plain-release"), "{output}");
     }
+}
+
+#[test]
+fn a_stray_committed_file_stops_the_release_run_before_it_characterises() {
+    let root = scratch("stray");
+    let stray = root.join("doc/results/sample/plain/tt_025C_1v80/old.lib");
+    std::fs::create_dir_all(stray.parent().unwrap()).unwrap();
+    std::fs::write(&stray, "library (old) { }\n").unwrap();
+    let output = Command::new(env!("CARGO_BIN_EXE_zapcorn")).args(["run", "--name", "release", "--jobs", "1"]).current_dir(&root).output().unwrap();
+    let text = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+    assert_eq!(output.status.code(), Some(1), "{text}");
+    assert!(text.contains("doc/results/sample/plain/tt_025C_1v80/old.lib are none of the libraries of this run"), "{text}");
+    assert!(!root.join("build/runs/release").exists(), "the run characterised before it refused the stray file: {text}");
+    assert!(stray.is_file());
 }

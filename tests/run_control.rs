@@ -52,7 +52,7 @@ fn a_bad_option_fails_before_the_run_folder_is_touched() {
     std::fs::write(&kept, "{}\n").unwrap();
     let cases: [(&[&str], &str); 6] = [
         (&["--views", "bogus"], "unknown view 'bogus'"),
-        (&["--jobs", "0"], "--jobs must be 1 or more"),
+        (&["--jobs", "0"], "--jobs 0 runs nothing; give at least 1"),
         (&["--cells", ""], "blank"),
         (&["--cells", "sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__inv_1"], "twice"),
         (&["--views", "plain,plain"], "twice"),
@@ -356,7 +356,7 @@ fn a_write_whose_run_folder_is_damaged_leaves_no_output_of_the_run_before() {
             let mut lines: Vec<&str> = text.lines().collect();
             lines[1] = "{\"id\": 1, \"edges\": [";
             std::fs::write(&path, lines.join("\n") + "\n").unwrap();
-        }, "record 2 in"),
+        }, "line 2 of"),
         ("circuit_of_another_cell", &|root| edit(runs(root).join("w001/circuit.json"), &cell, other), "w001/circuit.json names circuit plain sky130_fd_sc_hd__nand2_1"),
         ("run_of_another_cell", &|root| edit(runs(root).join("run.json"), &cell, other), "w001/circuit.json names circuit plain sky130_fd_sc_hd__inv_1, which is not among the circuits of"),
         ("run_of_another_name", &|root| edit(runs(root).join("run.json"), "\"name\": \"good\"", "\"name\": \"other\""), "names run other"),

@@ -105,9 +105,9 @@ pub(crate) fn execute(context: &mut Session, plans: &[CellPlan], planned: Vec<Pl
         let path = folder.join("records.jsonl");
         let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
         let mut got = 0;
-        for line in text.lines() {
-            let record: Record = serde_json::from_str(line).with_context(|| format!("record in {}", path.display()))?;
-            let key = keys.get(record.id).ok_or_else(|| anyhow!("record id {} out of range in {}", record.id, path.display()))?;
+        for (line, text) in text.lines().enumerate() {
+            let record: Record = serde_json::from_str(text).with_context(|| format!("line {} of {}", line + 1, path.display()))?;
+            let key = keys.get(record.id).ok_or_else(|| anyhow!("line {} of {}: record id {} out of range", line + 1, path.display(), record.id))?;
             context.counters.transients += record.transients;
             context.counters.transient_seconds += record.seconds;
             context.records.insert(key.clone(), record);
@@ -150,9 +150,10 @@ pub(crate) fn load_records(context: &mut Session) -> Result<()> {
         let circuit: crate::sim::decks::Circuit = serde_json::from_str(&read("circuit.json")?).with_context(|| format!("bad circuit.json in {}", folder.display()))?;
         let jobs: Vec<Job> = serde_json::from_str(&read("jobs.json")?).with_context(|| format!("bad jobs.json in {}", folder.display()))?;
         let mut got = 0;
+        let records = folder.join("records.jsonl");
         for (line, text) in read("records.jsonl")?.lines().enumerate() {
-            let record: Record = serde_json::from_str(text).with_context(|| format!("record {} in {}", line + 1, folder.display()))?;
-            let job = jobs.get(record.id).ok_or_else(|| anyhow!("record id {} out of range in {}", record.id, folder.display()))?;
+            let record: Record = serde_json::from_str(text).with_context(|| format!("line {} of {}", line + 1, records.display()))?;
+            let job = jobs.get(record.id).ok_or_else(|| anyhow!("line {} of {}: record id {} out of range", line + 1, records.display(), record.id))?;
             let timed = job.toggles.first().map_or("", String::as_str);
             let key = crate::characterise::plan::key(&circuit.view, &circuit.cell, &job.input, timed, &job.side, job.slew, job.load);
             context.counters.transients += record.transients;
@@ -314,13 +315,16 @@ mod tests {
     fn a_short_garbled_or_doubled_folder_is_refused() {
         for (label, records, says) in [
             ("short", record(0, 1), "holds 1 records of its 2 jobs"),
-            ("garbled", record(0, 1) + "{\"id\": 1, \"transients\": \n", "record 2 in"),
-            ("range", record(0, 1) + &record(2, 1), "record id 2 out of range"),
+            ("garbled", record(0, 1) + "{\"id\": 1, \"transients\": \n", "line 2 of "),
+            ("range", record(0, 1) + &record(2, 1), "w001/records.jsonl: record id 2 out of range"),
         ] {
             let run_dir = scratch(label);
             worker(&run_dir, "w001", &records);
             let error = format!("{:#}", load_records(&mut session(&run_dir)).unwrap_err());
             assert!(error.contains(says), "{label}: {error}");
+            if label != "short" {
+                assert!(error.contains("w001/records.jsonl"), "{label}: {error}");
+            }
             let _ = std::fs::remove_dir_all(&run_dir);
         }
         let run_dir = scratch("twice");

@@ -106,12 +106,18 @@ pub fn plain_run_name(name: &str) -> bool {
     !name.is_empty() && plain && !name.starts_with('.')
 }
 
+/// Every command that runs workers refuses --jobs 0 with the same words.
+pub fn check_jobs(workers: usize) -> Result<()> {
+    if workers == 0 {
+        bail!("--jobs 0 runs nothing; give at least 1");
+    }
+    Ok(())
+}
+
 impl Options {
     /// Every option is checked here, before any folder is touched.
     pub fn check(&self) -> Result<()> {
-        if self.workers == 0 {
-            bail!("--jobs must be 1 or more");
-        }
+        check_jobs(self.workers)?;
         if self.views.is_empty() {
             bail!("--views names no view; the views are {}", VIEWS.join(" and "));
         }

@@ -50,9 +50,7 @@ pub struct Options {
 impl Options {
     /// Every option is checked here, before any output is touched.
     pub fn check(&self) -> Result<()> {
-        if self.workers == 0 {
-            bail!("--jobs 0 runs nothing; give at least 1");
-        }
+        crate::characterise::options::check_jobs(self.workers)?;
         if !VIEWS.contains(&self.view.as_str()) {
             bail!("--view {:?} is neither plain nor extracted", self.view);
         }

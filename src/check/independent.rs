@@ -2392,9 +2392,7 @@ pub fn main(options: &Options) -> Result<bool> {
     if options.pdk_root.as_os_str().is_empty() {
         bail!("PDK_ROOT is not set");
     }
-    if options.workers == 0 {
-        bail!("--jobs 0 runs nothing; give at least 1");
-    }
+    crate::characterise::options::check_jobs(options.workers)?;
     let began = Instant::now();
     let cpu_before = crate::sim::jobs::children_cpu_seconds();
     let accuracy = crate::characterise::accuracy::read_accuracy(&options.accuracy)?;

@@ -754,6 +754,25 @@ fn committed_path(scope: &str, view: &str, path: &Path) -> Result<PathBuf> {
     Ok(PathBuf::from("doc/results").join(scope).join(view).join(crate::characterise::options::KIT_CORNER).join(file))
 }
 
+/// Refuses files in doc/results/release and doc/results/sample that are none of the libraries that
+/// a release run of these library paths would commit. The release run calls it before it
+/// characterises, and `finish` again before it copies.
+pub fn refuse_stray_files(root: &Path, libraries: &[(String, PathBuf)], sample_libraries: &[(String, PathBuf)]) -> Result<()> {
+    let mut targets = BTreeSet::new();
+    for (scope, view, path) in libraries.iter().map(|(view, path)| ("release", view, path)).chain(sample_libraries.iter().map(|(view, path)| ("sample", view, path))) {
+        targets.insert(committed_path(scope, view, path)?);
+    }
+    refuse_stray(root, &targets)
+}
+
+fn refuse_stray(root: &Path, targets: &BTreeSet<PathBuf>) -> Result<()> {
+    let stray: Vec<String> = committed_files(root)?.into_iter().filter(|file| !targets.contains(Path::new(file))).collect();
+    if !stray.is_empty() {
+        bail!("{} are none of the libraries of this run and would have no entry in {RECORD}; remove them before the release run", stray.join(", "));
+    }
+    Ok(())
+}
+
 fn finish_with(root: &Path, program: &Path, digest_inputs: &[Input], libraries: &[(String, PathBuf)], sample_libraries: &[(String, PathBuf)]) -> Result<bool> {
     if digest_inputs.is_empty() {
         bail!("no release input was given");
@@ -776,10 +795,7 @@ fn finish_with(root: &Path, program: &Path, digest_inputs: &[Input], libraries: 
             bail!("two {scope} libraries of {view} would both be copied to {}", target.display());
         }
     }
-    let stray: Vec<String> = committed_files(root)?.into_iter().filter(|file| !targets.contains(Path::new(file))).collect();
-    if !stray.is_empty() {
-        bail!("{} are none of the libraries of this run and would have no entry in {RECORD}; remove them before the release run", stray.join(", "));
-    }
+    refuse_stray(root, &targets)?;
 
     // the libraries are put in place first, so that signoff judges exactly the committed files
     let mut entries = Vec::new();
