@@ -1,8 +1,10 @@
 # Release of six cells at tt
 
-These figures come from run `release`, made by `target/release/zapcorn run --name release --jobs 8` in a clean clone of commit 5abb0bc on an 8-core machine, with the shared folder beside the clone. The corner is tt_025C_1v80 (1.80 V, 25 C). The run characterised sky130_fd_sc_hd__nor4b_4, a2bb2o_1, mux2i_2, xnor3_1, fa_1 and ebufn_2 in the plain and the extracted view, put its libraries in place under `doc/results/release/` and the libraries of the CI sample under `doc/results/sample/`, and ran both signoff configurations with `-D scope=release -D libs=doc/results/release`. `doc/results/release.toml` holds the digest of its inputs, verdicts and libraries, the verdict lines and the digest of each library. These libraries are generated files, and their generator is `zapcorn run --name release`.
+These figures come from run `release`, made by `target/release/zapcorn run --name release --jobs 8` in a clean clone of commit 189c26c on an 8-core machine, with the shared folder beside the clone. The corner is tt_025C_1v80 (1.80 V, 25 C). The run characterised sky130_fd_sc_hd__nor4b_4, a2bb2o_1, mux2i_2, xnor3_1, fa_1 and ebufn_2 in the plain and the extracted view, put its libraries in place under `doc/results/release/` and the libraries of the CI sample under `doc/results/sample/`, and ran both signoff configurations with `-D scope=release -D libs=doc/results/release`. `doc/results/release.toml` holds the digest of its inputs, verdicts and libraries, the verdict lines and the digest of each library. These libraries are generated files, and their generator is `zapcorn run --name release`.
 
-The characterisation took 31,101 transients in 146 circuit loads (582.9 s of loading), 0.144 s a transient on average, and 685 s of wall time. 371 of 30,767 points doubled their period, at most 3 times, and no point failed. Refinement added 259 rows or columns in its first pass, 11 in its second and none in its third. The whole run, signoff runs and fault entries included, took 14 min 52 s of wall time and 5,486 CPU-seconds (user and system time of the run and its children, from `/usr/bin/time -v`), while a test run shared the machine. Commit 5abb0bc changed the disable delay of three-state outputs (see Disable arcs below) and mended the release digest, the release record, the pending rows' scopes and the outputs of failed commands (doc/design_review.rst, Review of the landed project at b97b1e5). The libraries differ from those of the earlier release run at commit d4936ad only in the two three_state_disable groups of ebufn_2 in each view, whose grids were refined again under the new definition. Every other cell, the header and every other group of ebufn_2 are identical, and both sample libraries are identical byte for byte (a comparison of the committed files cell by cell, and `cmp`). The signoff verdicts are those of the earlier run, because the signoff arcs check does not simulate three_state_disable. The earlier run at d4936ad took 32,797 transients and 14 min 14 s in all. The committed release record was copied from the clone.
+The characterisation took 31,101 transients in 146 circuit loads (996.7 s of loading), 0.211 s a transient on average, and 1,023 s of wall time. 371 of 30,767 points doubled their period, at most 3 times, and no point failed. Refinement added 259 rows or columns in its first pass, 11 in its second and none in its third. The whole run, signoff runs and fault entries included, took 21 min 29 s of wall time and 8,512 CPU-seconds (user and system time of the run and its children, from `/usr/bin/time -v`), with nothing else running on the machine. An earlier run of the same measurement at commit 5abb0bc wrote the same four libraries, byte for byte (`cmp`), with the same verdict lines, in 685 s of characterisation and 14 min 52 s in all (0.144 s a transient), while a test run shared the machine. Commit 189c26c only gave `--jobs 0` one refusal for every command, named the file of a garbled record line and moved the refusal of stray committed files before the characterisation, so the digest changed and the libraries did not.
+
+Commit 5abb0bc changed the disable delay of three-state outputs (see Disable arcs below) and mended the release digest, the release record, the pending rows' scopes and the outputs of failed commands (doc/design_review.rst, Review of the landed project at b97b1e5). Its libraries differ from those of the earlier release run at commit d4936ad only in the two three_state_disable groups of ebufn_2 in each view, whose grids were refined again under the new definition. Every other cell, the header and every other group of ebufn_2 are identical, and both sample libraries are identical byte for byte (a comparison of the committed files cell by cell, and `cmp`). The signoff verdicts are those of the earlier run, because the signoff arcs check does not simulate three_state_disable. The earlier run at d4936ad took 32,797 transients and 14 min 14 s in all. The committed release record was copied from the clone.
 
 fa_1 misses the kit power median gate in both views and is left out of both release libraries under its rows in `signoff/pending` (see zapcorn gates). Its tables are in the left-out libraries of the run (`build/lib/release/left_out/`), which are not committed. nor4b_4, a2bb2o_1, mux2i_2 and xnor3_1 were written with tables identical, byte for byte, to those of the previous release at commit 3301b00, and the libraries differ from it only by the cell ebufn_2 (`diff` of the committed files).
 
@@ -44,7 +46,7 @@ The kit power median of ebufn_2 reads the kit's Z tables at its external load pl
 
 ## Disable arcs of ebufn_2
 
-The disable delay runs from the input's 50 % point to the driver's current into a 1 S pull to the opposite rail falling to 10 % of its value at the edge start (doc/method.rst, Three-state outputs). Until commit 5abb0bc it ran to Z leaving its level by 10 % of VDD against a 10 kΩ pull, which carried the pull's RC with the load. The run report compares every timing table with the kit's at the kit's 49 grid points, reading the written table by bilinear lookup. The figures after are those of the report of run `release`. The figures before are those of the study run `ebold`, which ran ebufn_2 alone with the sources of commit 9911708 and the disable measure of commit 2942e68 put back. A separate Python reading of the libraries, with its own parser and bilinear lookup, gave the same medians and largest differences from the libraries of run `release` and from the committed libraries of the earlier release at d4936ad, so the figures before are also those of the earlier release.
+The disable delay runs from the input's 50 % point to the driver's current into a 1 S pull to the opposite rail falling to 10 % of its value at the edge start (doc/method.rst, Three-state outputs). Until commit 5abb0bc it ran to Z leaving its level by 10 % of VDD against a 10 kΩ pull, which carried the pull's RC with the load. The run report compares every timing table with the kit's at the kit's 49 grid points, reading the written table by bilinear lookup. The figures after are those of the reports of run `release` at 5abb0bc and at 189c26c, which agree. The figures before are those of the study run `ebold`, which ran ebufn_2 alone with the sources of commit 9911708 and the disable measure of commit 2942e68 put back. A separate Python reading of the libraries, with its own parser and bilinear lookup, gave the same medians and largest differences from the libraries of run `release` and from the committed libraries of the earlier release at d4936ad, so the figures before are also those of the earlier release.
 
 | view | table | median of the magnitude, before | largest, before (at slew, load) | median of the magnitude, after | largest, after (at slew, load) |
 | --- | --- | --- | --- | --- | --- |
@@ -81,7 +83,7 @@ The five fault entries of `signoff/extracted.toml` and the entry fa_1_cout_power
 
 ## Independent decks
 
-`zapcorn independent --run release --root CLONE --cases tests/cases/independent.toml --jobs 4`, built from commit 3a03d9d and given the clone of run `release` by `--root`, simulated the points of `tests/cases/independent.toml` with 110 transient decks, 8 disable decks and 20 admittance decks of 361 bias steps (543.7 CPU seconds, 147.5 s of wall time). All 178 items agreed and no deck failed. The items cover an output edge of every cell in each view, an xnor3_1 case of each sense, a mux2i_2 hidden-power state in each view, the mux2i_2 A0 point where one state's delay is negative (the slower state sets the table), the ramp charge capacitance of one pin of each cell against its AC admittance, and for ebufn_2 in each view A to Z at a grid point and an unseen point, A when TE_B, TE_B when A and when !A, Z's capacitance with the driver off against its admittance, and the disable delay from each level of Z at two points. The fa_1 tables were read from the left-out libraries. The disable decks start from the DC point with the driver on and disable it once, where the characteriser disables, enables and disables again, so their agreement also shows that the delay does not hang on that start.
+`zapcorn independent --run release --root CLONE --cases tests/cases/independent.toml --jobs 4`, built from commit 3a03d9d and given the clone of run `release` at 5abb0bc by `--root` (its libraries are the committed ones), simulated the points of `tests/cases/independent.toml` with 110 transient decks, 8 disable decks and 20 admittance decks of 361 bias steps (543.7 CPU seconds, 147.5 s of wall time). All 178 items agreed and no deck failed. The items cover an output edge of every cell in each view, an xnor3_1 case of each sense, a mux2i_2 hidden-power state in each view, the mux2i_2 A0 point where one state's delay is negative (the slower state sets the table), the ramp charge capacitance of one pin of each cell against its AC admittance, and for ebufn_2 in each view A to Z at a grid point and an unseen point, A when TE_B, TE_B when A and when !A, Z's capacitance with the driver off against its admittance, and the disable delay from each level of Z at two points. The fa_1 tables were read from the left-out libraries. The disable decks start from the DC point with the driver on and disable it once, where the characteriser disables, enables and disables again, so their agreement also shows that the delay does not hang on that start.
 
 | ebufn_2 disable item | written | decks | allowed |
 | --- | --- | --- | --- |
