@@ -4,6 +4,7 @@ pub mod check;
 mod fixtures;
 pub mod kit;
 pub mod liberty;
+pub mod outputs;
 pub mod run;
 pub mod sim;
 #[cfg(test)]

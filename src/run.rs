@@ -97,9 +97,7 @@ fn characterise_checked(options: Options, accuracy: &Accuracy, pending: &gates::
         check_worker_circuits(&run_dir, &options)?;
         load_records(&mut context)?;
     } else {
-        if run_dir.exists() {
-            std::fs::remove_dir_all(&run_dir).with_context(|| format!("clearing {}", run_dir.display()))?;
-        }
+        crate::outputs::remove(&run_dir)?;
         std::fs::create_dir_all(&run_dir)?;
         std::fs::write(run_dir.join("run.json"), serde_json::to_string_pretty(&options)?)?;
     }
@@ -385,22 +383,9 @@ fn staging_folder(root: &Path, run: &str) -> PathBuf {
 /// Removes every library of an earlier run of this name, its report and points.csv, so that
 /// whatever the run leaves behind is its own, even when it fails.
 fn clear_outputs(root: &Path, run: &str) -> Result<()> {
-    for folder in [root.join("build/lib").join(run), staging_folder(root, run)] {
-        match std::fs::remove_dir_all(&folder) {
-            Err(error) if error.kind() != std::io::ErrorKind::NotFound => {
-                return Err(error).with_context(|| format!("clearing {}", folder.display()));
-            }
-            _ => {}
-        }
-    }
-    for file in ["report.md", "points.csv"] {
-        let path = root.join("build/reports").join(run).join(file);
-        match std::fs::remove_file(&path) {
-            Err(error) if error.kind() != std::io::ErrorKind::NotFound => {
-                return Err(error).with_context(|| format!("removing {}", path.display()));
-            }
-            _ => {}
-        }
+    let reports = root.join("build/reports").join(run);
+    for path in [root.join("build/lib").join(run), staging_folder(root, run), reports.join("report.md"), reports.join("points.csv")] {
+        crate::outputs::remove(&path)?;
     }
     Ok(())
 }

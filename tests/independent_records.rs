@@ -178,3 +178,24 @@ fn a_failed_run_leaves_no_report_of_the_run_before() {
     assert_eq!(decks(&folder), Vec::<String>::new());
     std::fs::remove_dir_all(&folder).unwrap();
 }
+
+#[test]
+fn jobs_0_is_refused_before_the_reports_of_the_run_before_are_touched() {
+    let folder = project("jobs0");
+    let old = report(&folder);
+    std::fs::create_dir_all(old.parent().unwrap()).unwrap();
+    std::fs::write(&old, "old\n").unwrap();
+    std::fs::create_dir_all(folder.join("build/independent")).unwrap();
+    std::fs::write(folder.join("build/independent/old.sp"), "* old\n").unwrap();
+
+    let output = Command::new(env!("CARGO_BIN_EXE_zapcorn"))
+        .args(["independent", "--run", RUN, "--cases", "cases.toml", "--jobs", "0"])
+        .current_dir(&folder)
+        .output()
+        .unwrap();
+    assert!(!output.status.success(), "{}", said(&output));
+    assert!(said(&output).contains("--jobs 0 runs nothing; give at least 1"), "{}", said(&output));
+    assert!(old.is_file());
+    assert_eq!(decks(&folder), vec!["old.sp".to_string()]);
+    std::fs::remove_dir_all(&folder).unwrap();
+}

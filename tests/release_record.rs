@@ -117,7 +117,7 @@ fn an_edited_verdict_is_refused() {
         check(&root)
     };
 
-    // a verdict edited by hand
+    // a verdict edited in the record
     let (code, output) = edited("SIGNOFF PASS nokit");
     assert_eq!(code, 1, "{output}");
     let (code, output) = edited("SIGNOFF PASS plain-release");

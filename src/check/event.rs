@@ -62,12 +62,7 @@ impl Options {
     pub(crate) fn start(&self, check: &str) -> Result<PathBuf> {
         self.check()?;
         let folder = self.root.join("build").join(check).join(&self.view);
-        match std::fs::remove_dir_all(&folder) {
-            Err(error) if error.kind() != std::io::ErrorKind::NotFound => {
-                return Err(error).with_context(|| format!("clearing {}", folder.display()));
-            }
-            _ => {}
-        }
+        crate::outputs::remove(&folder)?;
         if self.pdk_root.as_os_str().is_empty() {
             bail!("PDK_ROOT is not set");
         }

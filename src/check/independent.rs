@@ -2378,9 +2378,7 @@ pub const DECKS: &str = "build/independent";
 /// Removes the decks and reports of an earlier run, so that a run that fails leaves none of them behind.
 fn clear_outputs(output: &Path) -> Result<()> {
     for folder in [output.join(DECKS), output.join(REPORT).parent().unwrap().to_path_buf()] {
-        if folder.exists() {
-            std::fs::remove_dir_all(&folder).with_context(|| format!("cannot clear {}", folder.display()))?;
-        }
+        crate::outputs::remove(&folder)?;
     }
     Ok(())
 }
@@ -2388,11 +2386,11 @@ fn clear_outputs(output: &Path) -> Result<()> {
 /// Runs the check and writes the report; true when every item agrees. Only such a run writes
 /// report.md, and one with a miss or a failed deck writes report.failed.md.
 pub fn main(options: &Options) -> Result<bool> {
+    crate::characterise::options::check_jobs(options.workers)?;
     clear_outputs(&options.output)?;
     if options.pdk_root.as_os_str().is_empty() {
         bail!("PDK_ROOT is not set");
     }
-    crate::characterise::options::check_jobs(options.workers)?;
     let began = Instant::now();
     let cpu_before = crate::sim::jobs::children_cpu_seconds();
     let accuracy = crate::characterise::accuracy::read_accuracy(&options.accuracy)?;

@@ -489,13 +489,6 @@ fn deck_paths(out: &Path, section: &str) -> [PathBuf; 3] {
     [out.join(format!("{k_name}.spice")), out.join(format!("{}.spice", corners::a_name(section))), out.join(format!("{k_name}_reading2.spice"))]
 }
 
-fn remove_file(path: &Path) -> Result<()> {
-    match std::fs::remove_file(path) {
-        Err(error) if error.kind() != std::io::ErrorKind::NotFound => Err(error).with_context(|| format!("cannot remove {}", path.display())),
-        _ => Ok(()),
-    }
-}
-
 /// Writes every file, or none: on an error the files already written are removed again.
 fn write_all(files: &[(PathBuf, String)]) -> Result<()> {
     for (index, (path, text)) in files.iter().enumerate() {
@@ -563,7 +556,7 @@ pub fn expand(root: &Path, names: &[String]) -> Result<Vec<PathBuf>> {
     let out = root.join("build/corners");
     for name in &names {
         for path in deck_paths(&out, name) {
-            remove_file(&path)?;
+            crate::outputs::remove(&path)?;
         }
     }
 
@@ -665,9 +658,7 @@ pub fn prove(options: &Options, config: &Config, names: &[String]) -> Result<Vec
         result.files = file_uses(k_flat, &readers, &probes, &devices, &kit_folder)?;
         for (form, models) in [(&result.k, format!(".include \"{}\"", k_path.display())), (&result.a, format!(".lib \"{}\" {}", library.display(), result.section))] {
             let folder = out.join("bench").join(form);
-            if folder.exists() {
-                std::fs::remove_dir_all(&folder).with_context(|| format!("clearing {}", folder.display()))?;
-            }
+            crate::outputs::remove(&folder)?;
             std::fs::create_dir_all(&folder)?;
             let (deck, plan) = render_bench(config, &probes, form, &models, &cells_path, &subckts, &kit_library, &devices)?;
             std::fs::write(folder.join("bench.sp"), deck)?;
@@ -782,19 +773,16 @@ pub fn main(options: &Options) -> Result<bool> {
     let summary = out.join("proof.json");
 
     // earlier outputs
-    remove_file(&summary)?;
+    crate::outputs::remove(&summary)?;
     if let Some(path) = &options.report {
-        remove_file(path)?;
+        crate::outputs::remove(path)?;
     }
     for name in &names {
         for path in deck_paths(&out, name) {
-            remove_file(&path)?;
+            crate::outputs::remove(&path)?;
         }
         for form in [corners::k_name(name), corners::a_name(name)] {
-            let folder = out.join("bench").join(form);
-            if folder.exists() {
-                std::fs::remove_dir_all(&folder).with_context(|| format!("cannot remove {}", folder.display()))?;
-            }
+            crate::outputs::remove(&out.join("bench").join(form))?;
         }
     }
 
