@@ -275,8 +275,8 @@ A third review of the landed project ran b97b1e5 against 42 bad-input, interrupt
      - ``opensta_checks::zload_refuses_a_library_in_picoseconds_or_femtofarads``, ``event_refuses_a_library_in_other_units``; ``zload::tests::library_must_be_in_nanoseconds_and_picofarads``, ``event::tests::library_must_be_in_nanoseconds_picofarads_and_volts``
    * - N4
      - ``zapcorn zload --jobs 0`` ran every deck one at a time and exited 0.
-     - ``zload`` and ``event`` refuse ``--jobs 0`` before they touch any output, as ``corners`` and ``independent`` do.
-     - ``opensta_checks::jobs_0_is_refused_before_any_output_is_touched``; ``event::tests::options_are_checked_before_the_outputs_are_cleared``
+     - ``zload`` and ``event`` refuse ``--jobs 0`` before they touch any output, as ``corners`` does. ``independent`` refused it only after clearing its reports and now refuses it first. Every command refuses it with the same words.
+     - ``opensta_checks::jobs_0_is_refused_before_any_output_is_touched``; ``event::tests::options_are_checked_before_the_outputs_are_cleared``; ``independent_records::jobs_0_is_refused_before_the_reports_of_the_run_before_are_touched`` (failed with the order before the mend)
    * - N5
      - A row ``plain:liberty:sky130_fd_sc_hd__ebufn_2/tt/present`` for a cell that passes every gate was taken by ``zapcorn pending`` and ``zapcorn write`` at rc 0 without a word.
      - A run or write that holds the row's view and cell in the row's scope and finds the cell passing every gate fails with a FAIL line that names the row and writes no library, as signoff fails a row with nothing under it. ``zapcorn pending`` names for each present row the run that judges it.
@@ -288,9 +288,9 @@ A third review of the landed project ran b97b1e5 against 42 bad-input, interrupt
    * - outputs
      - ``zapcorn write RUN`` that failed on a garbled record line, a removed record line or worker folder, or a run.json or circuit.json of another cell left the earlier library of RUN. ``zapcorn zload`` that failed on a missing, garbled or cell-less library left the previous report.md, and ``event`` likewise.
      - ``write`` checks the name RUN, the bounds and the pending list, then clears ``build/lib/RUN``, report.md and points.csv before it reads run.json, and refuses a run.json of another name and a worker folder whose circuit the run does not hold. ``zload`` and ``event`` check their options, then remove ``build/CHECK/VIEW`` before any step that can fail. A wrong ``--view`` is refused before anything is touched.
-     - ``run_control::a_write_whose_run_folder_is_damaged_leaves_no_output_of_the_run_before``, ``a_write_whose_records_are_short_leaves_no_output_of_the_write_before``; ``opensta_checks::a_failed_check_leaves_no_report_of_an_earlier_run``, ``a_wrong_view_touches_no_output`` (which passed at 2942e68 too)
+     - ``run_control::a_write_whose_run_folder_is_damaged_leaves_no_output_of_the_run_before``, ``a_write_whose_records_are_short_leaves_no_output_of_the_write_before``; ``opensta_checks::a_failed_check_leaves_no_report_of_an_earlier_run``, ``a_wrong_view_touches_no_output`` (which passed at b97b1e5 too, because that commit already refused a bad view first)
    * - disable
-     - The disable delay of ebufn_2 ran to Z leaving its level by 10 % of VDD against a 10 kΩ pull, so it carried the pull's RC with the load. At 1.5 ns and 5.9 fF the written cell_fall was −782.0 ps (plain) against the kit's −60.9 ps.
+     - The disable delay of ebufn_2 ran to Z leaving its level by 10 % of VDD against a 10 kΩ pull, so it carried the pull's RC with the load. At 1.5 ns and 5.9 fF the cell_fall of the release run at d4936ad was −782.0 ps (plain) against the kit's −60.9 ps.
      - The delay ends when the driver's current into a 1 S pull to the opposite rail has fallen to 10 % of its value at the edge start (Characterisation method, Three-state outputs). The tables no longer depend on the load.
      - the disable cases of ``tests/cases/independent.toml`` at 1.5 ns and 5.907 fF and at 0.1225 ns and 128.2 fF in both views, whose decks start from the DC point; ``independent::tests::the_release_ends_at_a_tenth_of_the_on_current``, ``a_release_that_cannot_be_timed_fails``; ``independent_deck::an_ebufn_2_disable_through_the_ngspice_program``; the timing comparison with the kit in the run report (doc/results/release.md)
    * - draw
