@@ -1,8 +1,8 @@
 # Release of six cells at tt
 
-These figures come from run `release`, made by `target/release/zapcorn run --name release --jobs 8` in a clean clone of commit 189c26c on an 8-core machine, with the shared folder beside the clone. The corner is tt_025C_1v80 (1.80 V, 25 C). The run characterised sky130_fd_sc_hd__nor4b_4, a2bb2o_1, mux2i_2, xnor3_1, fa_1 and ebufn_2 in the plain and the extracted view, put its libraries in place under `doc/results/release/` and the libraries of the CI sample under `doc/results/sample/`, and ran both signoff configurations with `-D scope=release -D libs=doc/results/release`. `doc/results/release.toml` holds the digest of its inputs, verdicts and libraries, the verdict lines and the digest of each library. These libraries are generated files, and their generator is `zapcorn run --name release`.
+These figures come from run `release`, made by `target/release/zapcorn run --name release --jobs 8` in a clean clone of commit d1ed4cd on an 8-core machine, with the shared folder beside the clone. The corner is tt_025C_1v80 (1.80 V, 25 C). The run characterised sky130_fd_sc_hd__nor4b_4, a2bb2o_1, mux2i_2, xnor3_1, fa_1 and ebufn_2 in the plain and the extracted view, put its libraries in place under `doc/results/release/` and the libraries of the CI sample under `doc/results/sample/`, and ran both signoff configurations with `-D scope=release -D libs=doc/results/release`. `doc/results/release.toml` holds the digest of its inputs, verdicts and libraries, the verdict lines and the digest of each library. These libraries are generated files, and their generator is `zapcorn run --name release`.
 
-The characterisation took 31,101 transients in 146 circuit loads (996.7 s of loading), 0.211 s a transient on average, and 1,023 s of wall time. 371 of 30,767 points doubled their period, at most 3 times, and no point failed. Refinement added 259 rows or columns in its first pass, 11 in its second and none in its third. The whole run, signoff runs and fault entries included, took 21 min 29 s of wall time and 8,512 CPU-seconds (user and system time of the run and its children, from `/usr/bin/time -v`), with nothing else running on the machine. An earlier run of the same measurement at commit 5abb0bc wrote the same four libraries, byte for byte (`cmp`), with the same verdict lines, in 685 s of characterisation and 14 min 52 s in all (0.144 s a transient), while a test run shared the machine. Commit 189c26c only gave `--jobs 0` one refusal for every command, named the file of a garbled record line and moved the refusal of stray committed files before the characterisation, so the digest changed and the libraries did not.
+The characterisation took 31,101 transients in 146 circuit loads (951.9 s of loading), 0.198 s a transient on average, and 964 s of wall time. 371 of 30,767 points doubled their period, at most 3 times, and no point failed. Refinement added 259 rows or columns in its first pass, 11 in its second and none in its third. The whole run, signoff runs and fault entries included, took 20 min 33 s of wall time and 8,056 CPU-seconds (user and system time of the run and its children, from `/usr/bin/time -v`), with nothing else running on the machine. Two earlier runs of the same measurement wrote the same four libraries, byte for byte (`cmp`), with the same verdict lines: at commit 5abb0bc in 685 s of characterisation and 14 min 52 s in all (0.144 s a transient, while a test run shared the machine), and at 189c26c in 1,023 s and 21 min 29 s (0.211 s a transient). Commits 189c26c and d1ed4cd only gave `--jobs 0` one refusal for every command, named the file of a garbled record line, moved the refusal of stray committed files before the characterisation and gave every command one way to remove its earlier outputs, so the digest changed and the libraries did not.
 
 Commit 5abb0bc changed the disable delay of three-state outputs (see Disable arcs below) and mended the release digest, the release record, the pending rows' scopes and the outputs of failed commands (doc/design_review.rst, Review of the landed project at b97b1e5). Its libraries differ from those of the earlier release run at commit d4936ad only in the two three_state_disable groups of ebufn_2 in each view, whose grids were refined again under the new definition. Every other cell, the header and every other group of ebufn_2 are identical, and both sample libraries are identical byte for byte (a comparison of the committed files cell by cell, and `cmp`). The signoff verdicts are those of the earlier run, because the signoff arcs check does not simulate three_state_disable. The earlier run at d4936ad took 32,797 transients and 14 min 14 s in all. The committed release record was copied from the clone.
 
@@ -46,7 +46,7 @@ The kit power median of ebufn_2 reads the kit's Z tables at its external load pl
 
 ## Disable arcs of ebufn_2
 
-The disable delay runs from the input's 50 % point to the driver's current into a 1 S pull to the opposite rail falling to 10 % of its value at the edge start (doc/method.rst, Three-state outputs). Until commit 5abb0bc it ran to Z leaving its level by 10 % of VDD against a 10 kΩ pull, which carried the pull's RC with the load. The run report compares every timing table with the kit's at the kit's 49 grid points, reading the written table by bilinear lookup. The figures after are those of the reports of run `release` at 5abb0bc and at 189c26c, which agree. The figures before are those of the study run `ebold`, which ran ebufn_2 alone with the sources of commit 9911708 and the disable measure of commit 2942e68 put back. A separate Python reading of the libraries, with its own parser and bilinear lookup, gave the same medians and largest differences from the libraries of run `release` and from the committed libraries of the earlier release at d4936ad, so the figures before are also those of the earlier release.
+The disable delay runs from the input's 50 % point to the driver's current into a 1 S pull to the opposite rail falling to 10 % of its value at the edge start (doc/method.rst, Three-state outputs). Until commit 5abb0bc it ran to Z leaving its level by 10 % of VDD against a 10 kΩ pull, which carried the pull's RC with the load. The run report compares every timing table with the kit's at the kit's 49 grid points, reading the written table by bilinear lookup. The figures after are those of the reports of run `release` at 5abb0bc, 189c26c and d1ed4cd, which agree. The figures before are those of the study run `ebold`, which ran ebufn_2 alone with the sources of commit 9911708 and the disable measure of commit 2942e68 put back. A separate Python reading of the libraries, with its own parser and bilinear lookup, gave the same medians and largest differences from the libraries of run `release` and from the committed libraries of the earlier release at d4936ad, so the figures before are also those of the earlier release.
 
 | view | table | median of the magnitude, before | largest, before (at slew, load) | median of the magnitude, after | largest, after (at slew, load) |
 | --- | --- | --- | --- | --- | --- |
