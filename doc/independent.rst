@@ -33,11 +33,27 @@ The decks are run in ``build/independent/``, whose ``.spiceinit`` sets ``ngbehav
 Edge sequence
 -------------
 
-The input is a linear ramp over the full swing. Its time between the slew thresholds of the written header equals the slew index times ``slew_derate_from_library``, so at 20 %, 80 % and a derate of 1.0 the full ramp R lasts slew/0.6.
+The input is a linear ramp over the full swing. Its time between the slew thresholds of the written header equals the slew index times ``slew_derate_from_library``, so at 20 %, 80 % and a derate of 1.0 the full ramp R lasts slew/0.6. Every ramp is followed by a hold H, and the transient ends H after the measured ramp.
 
-The transient starts from the DC point with the input high, as the characteriser's transient does. The input falls at 0.5 ns, and each ramp is followed by a hold H. A measured rise is the second ramp, and a measured fall is the third, so it follows a whole cycle. The transient ends H after the measured ramp. H is R + 5 ns at first. When the window of the measured edge has not closed, H is doubled and the deck is run again, at most 4 times, and the item fails after that. Every hold takes the new value.
+An output point has two decks for each state and input edge. Hidden-power decks and the decks of ``other_states`` are cycle decks.
 
-The start level is part of the definition, because a floating node of a series stack can keep the charge that the starting DC point gave it over more than one cycle. On the extracted nor4b_4, B falling in the hidden state ``A&C&!D_N`` at 0.836 ns, decks that started from the DC point with B low gave 10.949 fJ after one rise, where the characteriser wrote 9.279 fJ from the high start. That was the one miss of the first check of run ``default`` (doc/results/tt_preconditioned.md), and the high start removed it.
+.. list-table::
+   :header-rows: 1
+   :widths: 15 60 25
+
+   * - deck
+     - input
+     - items
+   * - timing (``_dc``)
+     - The transient starts from the DC point of the state before the edge, with the input at its level before the edge. The input is held until 0.5 ns and then makes the measured edge, its only one.
+     - delay, transition
+   * - cycle
+     - The transient starts from the DC point with the input high, as the characteriser's transient does. The input falls at 0.5 ns. A measured rise is the second ramp and a measured fall is the third, so it follows a whole cycle.
+     - output energy, hidden energy
+
+H is R + 5 ns at first. When the window of the measured edge has not closed, H is doubled and the deck is run again, at most 4 times, and the items of the deck fail after that. Every hold takes the new value.
+
+The start is part of both definitions, because a floating node of a series stack can keep the charge that the starting DC point gave it over more than one cycle. On the plain nor4b_4, A falling with B = C = 0 and D_N = 1 at 1.0993 ns and 0.64 fF gives a Y rise of 388.7 ps from the DC point and 368.5 ps after a cycle (``tests/independent_deck.rs``). On the extracted nor4b_4, B falling in the hidden state ``A&C&!D_N`` at 0.836 ns, decks that started from the DC point with B low gave 10.949 fJ after one rise, where the characteriser wrote 9.279 fJ from the high start. That was the one miss of the first check of run ``default`` (doc/results/tt_preconditioned.md), and the high start of the cycle decks removed it.
 
 Static current and options
 --------------------------
@@ -47,7 +63,7 @@ The switching source carries a ``dc`` value at the level after the measured edge
 Measurements
 ------------
 
-The delay runs from the input crossing its input threshold to the output crossing its output threshold, and the transition runs between the slew thresholds of the output edge and is divided by the derate. Both are ngspice ``meas`` results with ``td`` at the start of the measured ramp. Both output directions are measured, because the direction is known only from the simulation, and the measure of the other direction fails in the log. The output edge is taken from the output at the start of the measured ramp and its DC level after the edge. An output point whose output does not cross to the other rail fails, and so does a hidden-power point whose output moves.
+The delay runs from the input crossing its input threshold to the output crossing its output threshold, and the transition runs between the slew thresholds of the output edge and is divided by the derate. Both are ngspice ``meas`` results with ``td`` at the start of the measured ramp, and the items take them from the timing decks. The cycle decks measure them as well, and a measure that fails there fails the deck. Both output directions are measured, because the direction is known only from the simulation, and the measure of the other direction fails in the log. The output edge is taken from the output at the start of the measured ramp and its DC level after the edge. An output point whose output does not cross to the other rail fails, and so does a hidden-power point whose output moves.
 
 Every other output of an output deck is traced as well. It toggles when its level at the start of the measured ramp and its DC level after the edge lie on opposite sides of VDD/2, and it then enters the window rule and the energy below. One that does not toggle but starts more than 10 % of VDD away from its rail fails the deck, because it moves without crossing. Delay and transition are measured on the output of the case alone.
 
@@ -130,13 +146,13 @@ Compared items
      - deck figure
    * - delay
      - cell_rise or cell_fall of the timing group of the arc whose timing_sense is that of the case, at the slew and load
-     - the greatest delay over the states of the case
+     - the greatest delay of the timing decks over the states of the case
    * - transition
      - rise_transition or fall_transition of that group
-     - the greatest transition over the states of the case
+     - the greatest transition of the timing decks over the states of the case
    * - output energy
      - rise_power or fall_power by output edge, in the output's internal_power group with related_pin the input
-     - the mean energy of that output edge over the states of the case and its ``other_states``
+     - the mean energy of that output edge in the cycle decks over the states of the case and its ``other_states``
    * - disable delay
      - cell_rise (output low before the edge, 0 to Z) or cell_fall (output high, 1 to Z) of the pin's ``three_state_disable`` group with related_pin the input and no when, at the slew and load
      - the delay of the one state
@@ -147,7 +163,7 @@ Compared items
      - input_charge_pc / VDD (rising) or / −VDD (falling) from ``build/reports/RUN/points.csv``, at the largest slew and smallest load of the pin's delay table (both timing groups of a pin must have the same grid)
      - the mean capacitance of the admittance sweep
 
-A pin whose sensitizing states have both senses (every input of xnor3_1, S of mux2i_2) is written as two timing groups, positive_unate and negative_unate, each holding the slowest state of its own sense. The sense of a case is taken from its decks for each input edge: positive_unate when the output edge equals the input edge, negative_unate otherwise. A case whose states show both senses fails its timing and energy items, and so does a written library that has no group of the case's sense or more than one.
+A pin whose sensitizing states have both senses (every input of xnor3_1, S of mux2i_2) is written as two timing groups, positive_unate and negative_unate, each holding the slowest state of its own sense. The sense of a case is taken for each input edge from its decks, positive_unate when the output edge equals the input edge and negative_unate otherwise. The delay and transition take the output edge and the sense of the timing decks, and the output energy takes the output edge of the cycle decks. A case whose timing decks show both senses fails its delay and transition, and one whose cycle decks do fails its output energy. A written library that has no group of the case's sense or more than one fails the delay and transition.
 
 The internal_power group of such a pin is one group, and its rise_power and fall_power average the output edge over the states of both senses. A case on that pin must therefore list the states of the other sense as ``other_states``. They are simulated on the opposite input edge, so they give the same output edge, and they enter the output energy alone. An output energy item fails when the written arc has groups of both senses and the case has no ``other_states``, when the case has ``other_states`` and the written arc has one sense, and when an ``other_states`` deck does not give the output edge of the case. On the plain mux2i_2 of run ``probe2``, S rising with A0=0 and A1=1 gave 1.197 fJ and S falling with A0=1 and A1=0 gave 20.806 fJ at 0.650743 ns and 0.00191701 pF, and the written fall_power there is their mean, 11.002 fJ.
 

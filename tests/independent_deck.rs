@@ -2,7 +2,7 @@ use std::path::{Path, PathBuf};
 
 use zapcorn::characterise::options::CellList;
 use zapcorn::check::independent::{
-    self, Disable, Edge, Kind, Levels, Method, Simulation, Sweep, ThreeState, Transient, BIAS_STEPS, VDD,
+    self, Disable, Edge, Kind, Levels, Method, Simulation, Start, Sweep, ThreeState, Transient, BIAS_STEPS, VDD,
 };
 use zapcorn::kit::model::Thresholds;
 
@@ -34,6 +34,7 @@ fn an_inverter_edge_through_the_ngspice_program() {
         output: "Y".into(),
         side: vec![],
         edge: Edge::Fall,
+        from: Start::Cycle,
         full_ramp,
         hold: 3e-9,
         load_pf: Some(LOAD_PF),
@@ -77,6 +78,7 @@ fn a_full_adder_edge_of_both_outputs_through_the_ngspice_program() {
         output: "SUM".into(),
         side: vec![("B".into(), false), ("CIN".into(), true)],
         edge: Edge::Rise,
+        from: Start::Cycle,
         full_ramp,
         hold: 3e-9,
         load_pf: Some(sum_load),
@@ -122,6 +124,7 @@ fn an_ebufn_2_edge_that_leaves_z_floating_through_the_ngspice_program() {
         output: "Z".into(),
         side: vec![("A".into(), true)],
         edge: Edge::Rise,
+        from: Start::Cycle,
         full_ramp,
         hold: 3e-9,
         load_pf: Some(0.0032537),
@@ -231,6 +234,70 @@ fn an_ebufn_2_disable_through_the_ngspice_program() {
     // the 1 S pull the load moves the delay by less than 1 ps
     assert!(high.release.delay_ps < 0.0 && low.release.delay_ps > 0.0, "{results:?}");
     assert!((high.release.delay_ps - heavy.release.delay_ps).abs() < 1.0, "{results:?}");
+}
+
+#[test]
+fn a_nor4b_4_rise_is_slower_from_the_dc_point_through_the_ngspice_program() {
+    let cell = "sky130_fd_sc_hd__nor4b_4";
+    let (kit, netlist, ports) = kit_cell(cell);
+
+    // A falling with B=C=0 and D_N=1 at 1.0993 ns and 0.64 fF, as case 1
+    let levels = thresholds();
+    let full_ramp = levels.full_ramp(1.0993, Edge::Fall, VDD);
+    let spec = |from: Start| Transient {
+        title: format!("independent deck: plain {cell} A fall with B=0,C=0,D_N=1 from the {} start", from.name()),
+        cell: cell.into(),
+        models: kit.join("sky130A/libs.tech/combined/sky130.lib.spice"),
+        netlist: netlist.clone(),
+        ports: ports.clone(),
+        pin: "A".into(),
+        output: "Y".into(),
+        side: vec![("B".into(), false), ("C".into(), false), ("D_N".into(), true)],
+        edge: Edge::Fall,
+        from,
+        full_ramp,
+        hold: full_ramp + 5e-9,
+        load_pf: Some(0.00064),
+        other_outputs: vec![],
+        method: Method::Gear,
+        levels: levels.clone(),
+        measure: true,
+        data: format!("{}.dat", from.name()),
+    };
+    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("independent_nor4b_starts");
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    std::fs::write(folder.join(".spiceinit"), "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n").unwrap();
+    let specs = [spec(Start::Cycle), spec(Start::Dc)];
+    let simulations: Vec<Simulation> = specs
+        .iter()
+        .map(|spec| {
+            let stem = spec.from.name();
+            std::fs::write(folder.join(format!("{stem}.sp")), independent::transient_deck(spec)).unwrap();
+            Simulation {
+                folder: folder.clone(),
+                deck: format!("{stem}.sp"),
+                log: format!("{stem}.log"),
+                errors: format!("{stem}.err"),
+            }
+        })
+        .collect();
+    let outcomes = independent::simulate(&PathBuf::from("ngspice"), &simulations, 2);
+    let delays: Vec<f64> = specs
+        .iter()
+        .zip(&outcomes)
+        .map(|(spec, outcome)| {
+            let stem = spec.from.name();
+            outcome.as_ref().unwrap_or_else(|error| panic!("ngspice -b {stem}.sp: {error}"));
+            let log = std::fs::read_to_string(folder.join(format!("{stem}.log"))).unwrap();
+            let data = std::fs::read_to_string(folder.join(&spec.data)).unwrap();
+            let result = independent::read_transient(spec, &log, &data).unwrap();
+            assert_eq!(result.output_edge, Some(Edge::Rise), "{stem}: {result:?}");
+            result.delay_ps.unwrap()
+        })
+        .collect();
+    let (cycle, dc) = (delays[0], delays[1]);
+    assert!(dc > 1.03 * cycle, "{dc} ps from the DC point against {cycle} ps after a cycle");
 }
 
 /// Runs one admittance deck with the ngspice program in a fresh folder and reads its result.

@@ -1110,7 +1110,26 @@ fn level_volts(level: bool) -> f64 {
 
 // decks
 
-/// One transient deck: the preconditioning edge, the hold, the measured edge and the hold again.
+/// Where the input stands when the transient starts.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Start {
+    /// high, with a whole cycle before a measured fall
+    Cycle,
+    /// at its level before the edge, which is the only one
+    Dc,
+}
+
+impl Start {
+    pub fn name(self) -> &'static str {
+        match self {
+            Start::Cycle => "cycle",
+            Start::Dc => "dc",
+        }
+    }
+}
+
+/// One transient deck: the measured edge after its preconditioning edges or from the DC point, and the
+/// hold after it.
 #[derive(Clone, Debug)]
 pub struct Transient {
     pub title: String,
@@ -1122,6 +1141,7 @@ pub struct Transient {
     pub output: String,
     pub side: Vec<(String, bool)>,
     pub edge: Edge,
+    pub from: Start,
     pub full_ramp: f64,
     pub hold: f64,
     /// load index of the output (pF), which the energy split takes
@@ -1147,9 +1167,13 @@ pub struct ThreeState {
 }
 
 impl Transient {
-    /// Start of the measured ramp. The input starts high, so a measured fall follows a whole cycle.
+    /// Start of the measured ramp.
     pub fn start(&self) -> f64 {
-        let ramps_before = if self.edge == Edge::Rise { 1.0 } else { 2.0 };
+        let ramps_before = match (self.from, self.edge) {
+            (Start::Dc, _) => 0.0,
+            (Start::Cycle, Edge::Rise) => 1.0,
+            (Start::Cycle, Edge::Fall) => 2.0,
+        };
         LEAD + ramps_before * (self.full_ramp + self.hold)
     }
 
@@ -1196,15 +1220,18 @@ fn render_transient(spec: &Transient, three_state: Option<&ThreeState>) -> Strin
     writeln!(out, "* {}", spec.title).unwrap();
     rails_and_cell(&mut out, &spec.models, &spec.netlist, &spec.ports, &spec.cell);
 
-    // input sources: the transient starts from the DC point with the input high, as the
-    // characteriser's does, because a floating stack node can keep the charge of the starting DC
-    // point over more than one cycle; the dc value sets the op to the state after the edge
+    // input sources: a cycle deck starts with the input high, as the characteriser's transient does,
+    // and a DC deck at the level before its one edge. The start is part of both definitions because a
+    // floating stack node can keep the charge of the starting DC point over more than one cycle. The
+    // dc value sets the op to the state after the edge.
     let end = level_volts(spec.edge == Edge::Rise);
     let (high, low) = (level_volts(true), level_volts(false));
     let (ramp, cycle) = (spec.full_ramp, spec.full_ramp + spec.hold);
-    let mut times = vec![0.0, LEAD, LEAD + ramp];
-    let mut values = vec![high, high, low];
-    if spec.edge == Edge::Fall {
+    let (mut times, mut values) = match spec.from {
+        Start::Dc => (vec![0.0], vec![level_volts(spec.edge == Edge::Fall)]),
+        Start::Cycle => (vec![0.0, LEAD, LEAD + ramp], vec![high, high, low]),
+    };
+    if spec.from == Start::Cycle && spec.edge == Edge::Fall {
         times.extend([LEAD + cycle, LEAD + cycle + ramp]);
         values.extend([low, high]);
     }
@@ -2252,38 +2279,47 @@ fn prepare_point(point: &Point, view: &View, models: &Path) -> Result<Vec<Planne
                 edge.name()
             );
         }
-        let spec = Transient {
-            title: format!(
-                "independent deck: {} {} {} {} with {}",
-                point.view,
-                point.cell,
-                point.pin,
-                edge.name(),
-                side_text(cell, state)
-            ),
-            cell: point.cell.clone(),
-            models: models.to_path_buf(),
-            netlist: netlist.clone(),
-            ports: ports.clone(),
-            pin: point.pin.clone(),
-            output: point.output.clone(),
-            side: state.clone(),
-            edge,
-            full_ramp,
-            hold: full_ramp + BASE_HOLD,
-            load_pf: load,
-            other_outputs: others.clone(),
-            method: point.method,
-            levels: view.levels.clone(),
-            measure: point.kind == Kind::Output,
-            data: String::new(),
-        };
         let three_state = output.three_state.is_some().then_some(ThreeState {
             pin_pf,
             undriven_before,
             undriven_after,
         });
-        runs.push((is_other, index, edge, spec, three_state));
+
+        // the cycle deck gives the energy, and the delay and transition of the case's states are
+        // timed on a deck of their own from the DC point
+        let timed = point.kind == Kind::Output && !is_other;
+        let starts: &[Start] = if timed { &[Start::Cycle, Start::Dc] } else { &[Start::Cycle] };
+        for &from in starts {
+            let spec = Transient {
+                title: format!(
+                    "independent deck: {} {} {} {} with {}{}",
+                    point.view,
+                    point.cell,
+                    point.pin,
+                    edge.name(),
+                    side_text(cell, state),
+                    if from == Start::Dc { ", from the DC point" } else { "" }
+                ),
+                cell: point.cell.clone(),
+                models: models.to_path_buf(),
+                netlist: netlist.clone(),
+                ports: ports.clone(),
+                pin: point.pin.clone(),
+                output: point.output.clone(),
+                side: state.clone(),
+                edge,
+                from,
+                full_ramp,
+                hold: full_ramp + BASE_HOLD,
+                load_pf: load,
+                other_outputs: others.clone(),
+                method: point.method,
+                levels: view.levels.clone(),
+                measure: point.kind == Kind::Output,
+                data: String::new(),
+            };
+            runs.push((is_other, index, edge, spec, three_state));
+        }
     }
     Ok(runs)
 }
@@ -2436,12 +2472,13 @@ pub fn main(options: &Options) -> Result<bool> {
                 for (other, state, edge, spec, three_state) in runs {
                     let levels = if other { &point.other_states[state] } else { &point.states[state] };
                     let stem = format!(
-                        "p{index:02}_{}_{}_{}_{}_{}",
+                        "p{index:02}_{}_{}_{}_{}_{}{}",
                         point.view,
                         short(&point.cell),
                         point.pin,
                         state_compact(levels),
-                        edge.name()
+                        edge.name(),
+                        if spec.from == Start::Dc { "_dc" } else { "" }
                     );
                     edges.push(EdgeRun {
                         point: index,
@@ -2667,6 +2704,36 @@ pub fn main(options: &Options) -> Result<bool> {
     Ok(passed)
 }
 
+/// Results of the decks of one input edge of a point from one start, in the case's states.
+fn finished<'a>(
+    edges: &'a [EdgeRun],
+    index: usize,
+    edge: Edge,
+    from: Start,
+    states: usize,
+) -> std::result::Result<Vec<(&'a EdgeRun, &'a EdgeResult)>, String> {
+    let runs: Vec<&EdgeRun> = edges
+        .iter()
+        .filter(|run| run.point == index && !run.other && run.edge == edge && run.spec.from == from)
+        .collect();
+    let failures: Vec<&str> = runs
+        .iter()
+        .filter_map(|run| run.result.as_ref().and_then(|r| r.as_ref().err()))
+        .map(String::as_str)
+        .collect();
+    if !failures.is_empty() {
+        return Err(failures.join("; "));
+    }
+    let results: Vec<(&EdgeRun, &EdgeResult)> = runs
+        .iter()
+        .filter_map(|run| Some((*run, run.result.as_ref()?.as_ref().ok()?)))
+        .collect();
+    if results.len() != states {
+        return Err("a deck did not run".to_string());
+    }
+    Ok(results)
+}
+
 fn point_items(
     point: &Point,
     index: usize,
@@ -2679,42 +2746,19 @@ fn point_items(
     let mut items = Vec::new();
     for &edge in &point.edges {
         let label = format!("{}: {} {}", point.name, point.pin, edge.name());
-        let quantities: &[(&str, &'static str)] = if hidden {
-            &[("power", "fJ")]
-        } else {
-            &[("delay", "ps"), ("transition", "ps"), ("power", "fJ")]
-        };
+        let failed =
+            |what: &str, unit: &'static str, cause: &str| Item::failed(format!("{label} {what}"), unit, cause.to_string());
         let fail_all = |cause: String| -> Vec<Item> {
-            quantities
-                .iter()
-                .map(|(what, unit)| Item::failed(format!("{label} {what}"), unit, cause.clone()))
-                .collect()
+            if hidden {
+                vec![failed("power", "fJ", &cause)]
+            } else {
+                vec![failed("delay", "ps", &cause), failed("transition", "ps", &cause), failed("power", "fJ", &cause)]
+            }
         };
         if let Some(error) = preparation.get(&index) {
             items.extend(fail_all(error.clone()));
             continue;
         }
-        let runs: Vec<&EdgeRun> = edges
-            .iter()
-            .filter(|run| run.point == index && !run.other && run.edge == edge)
-            .collect();
-        let failures: Vec<&str> = runs
-            .iter()
-            .filter_map(|run| run.result.as_ref().and_then(|r| r.as_ref().err()))
-            .map(String::as_str)
-            .collect();
-        if !failures.is_empty() || runs.len() != point.states.len() {
-            items.extend(fail_all(if failures.is_empty() {
-                "a deck did not run".to_string()
-            } else {
-                failures.join("; ")
-            }));
-            continue;
-        }
-        let results: Vec<(&EdgeRun, &EdgeResult)> = runs
-            .iter()
-            .map(|run| (*run, run.result.as_ref().unwrap().as_ref().unwrap()))
-            .collect();
         let view = match view_of(views, &point.view) {
             Ok(view) => view,
             Err(error) => {
@@ -2723,10 +2767,18 @@ fn point_items(
             }
         };
         let cell = find_cell(&view.library, &point.cell).unwrap();
-        let energies: Vec<f64> = results.iter().map(|(_, result)| result.energy_fj).collect();
-        let energy = mean(&energies);
+        let cycle = finished(edges, index, edge, Start::Cycle, point.states.len());
 
         if let Kind::Hidden { when } = &point.kind {
+            let results = match cycle {
+                Ok(results) => results,
+                Err(cause) => {
+                    items.extend(fail_all(cause));
+                    continue;
+                }
+            };
+            let energies: Vec<f64> = results.iter().map(|(_, result)| result.energy_fj).collect();
+            let energy = mean(&energies);
             let name = format!("{label} hidden power when {when}");
             let table_name = match edge {
                 Edge::Rise => "rise_power",
@@ -2765,61 +2817,79 @@ fn point_items(
             continue;
         }
 
-        let outputs: Vec<Edge> = results.iter().filter_map(|(_, result)| result.output_edge).collect();
-        let sense = match case_sense(edge, &outputs) {
-            Ok(sense) => sense,
-            Err(error) => {
-                items.extend(fail_all(format!("{error:#}")));
+        let load = point.load.unwrap_or(0.0);
+        let output_pin = cell.pin(&point.output).unwrap();
+        let sensed = |results: &[(&EdgeRun, &EdgeResult)]| -> std::result::Result<(Sense, Edge), String> {
+            let outputs: Vec<Edge> = results.iter().filter_map(|(_, result)| result.output_edge).collect();
+            case_sense(edge, &outputs).map(|sense| (sense, outputs[0])).map_err(|error| format!("{error:#}"))
+        };
+
+        // delay and transition from the DC start
+        let timed = finished(edges, index, edge, Start::Dc, point.states.len())
+            .and_then(|results| Ok((sensed(&results)?, results)));
+        match timed {
+            Err(cause) => items.extend([failed("delay", "ps", &cause), failed("transition", "ps", &cause)]),
+            Ok(((sense, output_edge), results)) => {
+                let labels: Vec<String> =
+                    results.iter().map(|(run, _)| side_text(cell, &point.states[run.state])).collect();
+                let delays: Vec<(&str, f64)> = labels
+                    .iter()
+                    .zip(&results)
+                    .map(|(label, (_, result))| (label.as_str(), result.delay_ps.unwrap()))
+                    .collect();
+                let transitions: Vec<(&str, f64)> = labels
+                    .iter()
+                    .zip(&results)
+                    .map(|(label, (_, result))| (label.as_str(), result.transition_ps.unwrap()))
+                    .collect();
+                let (slowest, delay) = greatest(&delays).unwrap();
+                let (widest, transition) = greatest(&transitions).unwrap();
+                let prefix = format!("{label}, {} {}", point.output, output_edge.name());
+                let (delay_table, transition_table) = match output_edge {
+                    Edge::Rise => ("cell_rise", "rise_transition"),
+                    Edge::Fall => ("cell_fall", "fall_transition"),
+                };
+                let timing = timing_group(output_pin, &point.pin, sense);
+                let timing_items = [(delay_table, delay, slowest, true), (transition_table, transition, widest, false)];
+                for (table_name, fresh, state, is_delay) in timing_items {
+                    let name = format!("{prefix} {table_name} of the {} group (worst state {state})", sense.name());
+                    let value = timing.as_ref().map_err(|error| anyhow!("{error:#}")).and_then(|group| {
+                        let table = match (is_delay, output_edge) {
+                            (true, Edge::Rise) => group.cell_rise.as_ref(),
+                            (true, Edge::Fall) => group.cell_fall.as_ref(),
+                            (false, Edge::Rise) => group.rise_transition.as_ref(),
+                            (false, Edge::Fall) => group.fall_transition.as_ref(),
+                        };
+                        written(table, table_name, point.slew, load)
+                    });
+                    items.push(match value {
+                        Ok(value) => Item::compared(
+                            name,
+                            "ps",
+                            value * 1e3,
+                            fresh,
+                            accuracy.unseen_timing.pct,
+                            accuracy.unseen_timing.floor_ps,
+                        ),
+                        Err(error) => Item::failed(name, "ps", format!("{error:#}")),
+                    });
+                }
+            }
+        }
+
+        // energy from the cycle
+        let (results, output_edge) = match cycle.and_then(|results| Ok((sensed(&results)?.1, results))) {
+            Ok((output_edge, results)) => (results, output_edge),
+            Err(cause) => {
+                items.push(failed("power", "fJ", &cause));
                 continue;
             }
         };
-        let output_edge = outputs[0];
-        let labels: Vec<String> = results.iter().map(|(run, _)| side_text(cell, &point.states[run.state])).collect();
-        let delays: Vec<(&str, f64)> = labels
-            .iter()
-            .zip(&results)
-            .map(|(label, (_, result))| (label.as_str(), result.delay_ps.unwrap()))
-            .collect();
-        let transitions: Vec<(&str, f64)> = labels
-            .iter()
-            .zip(&results)
-            .map(|(label, (_, result))| (label.as_str(), result.transition_ps.unwrap()))
-            .collect();
-        let (slowest, delay) = greatest(&delays).unwrap();
-        let (widest, transition) = greatest(&transitions).unwrap();
-        let load = point.load.unwrap_or(0.0);
-        let output_pin = cell.pin(&point.output).unwrap();
-        let prefix = format!("{label}, {} {}", point.output, output_edge.name());
-        let (delay_table, transition_table, power_table) = match output_edge {
-            Edge::Rise => ("cell_rise", "rise_transition", "rise_power"),
-            Edge::Fall => ("cell_fall", "fall_transition", "fall_power"),
+        let energies: Vec<f64> = results.iter().map(|(_, result)| result.energy_fj).collect();
+        let power_table = match output_edge {
+            Edge::Rise => "rise_power",
+            Edge::Fall => "fall_power",
         };
-
-        let timing = timing_group(output_pin, &point.pin, sense);
-        let timing_items = [(delay_table, delay, slowest, true), (transition_table, transition, widest, false)];
-        for (table_name, fresh, state, is_delay) in timing_items {
-            let name = format!("{prefix} {table_name} of the {} group (worst state {state})", sense.name());
-            let value = timing.as_ref().map_err(|error| anyhow!("{error:#}")).and_then(|group| {
-                let table = match (is_delay, output_edge) {
-                    (true, Edge::Rise) => group.cell_rise.as_ref(),
-                    (true, Edge::Fall) => group.cell_fall.as_ref(),
-                    (false, Edge::Rise) => group.rise_transition.as_ref(),
-                    (false, Edge::Fall) => group.fall_transition.as_ref(),
-                };
-                written(table, table_name, point.slew, load)
-            });
-            items.push(match value {
-                Ok(value) => Item::compared(
-                    name,
-                    "ps",
-                    value * 1e3,
-                    fresh,
-                    accuracy.unseen_timing.pct,
-                    accuracy.unseen_timing.floor_ps,
-                ),
-                Err(error) => Item::failed(name, "ps", format!("{error:#}")),
-            });
-        }
         let other_runs: Vec<&EdgeRun> = edges
             .iter()
             .filter(|run| run.point == index && run.other && run.edge == edge.opposite())
@@ -2838,7 +2908,9 @@ fn point_items(
         };
         let energy = other.and_then(|other| output_energy(output_edge, &energies, &other, both_senses(output_pin, &point.pin)));
         let name = format!(
-            "{prefix} {power_table} (mean of {} states)",
+            "{label}, {} {} {power_table} (mean of {} states)",
+            point.output,
+            output_edge.name(),
             results.len() + point.other_states.len()
         );
         let value = only(
@@ -3172,8 +3244,8 @@ fn report(
     }
 
     writeln!(out, "\n## Transient decks\n").unwrap();
-    writeln!(out, "| deck | point | slew (ns) | load (pF) | method | holds (ns) | I_dc (nA) | peak (uA) | window (ns) | toggling outputs | energy (fJ) | delay (ps) | transition (ps) |").unwrap();
-    writeln!(out, "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |").unwrap();
+    writeln!(out, "| deck | point | start | slew (ns) | load (pF) | method | holds (ns) | I_dc (nA) | peak (uA) | window (ns) | toggling outputs | energy (fJ) | delay (ps) | transition (ps) |").unwrap();
+    writeln!(out, "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |").unwrap();
     for run in edges {
         let point = &cases.points[run.point];
         let holds: Vec<String> = run.holds.iter().map(|hold| format!("{:.2}", hold * 1e9)).collect();
@@ -3184,9 +3256,10 @@ fn report(
             (Some(load), None) => format!("{load}"),
         };
         let common = format!(
-            "| {deck} | {}{} | {} | {load} | {} | {} |",
+            "| {deck} | {}{} | {} | {} | {load} | {} | {} |",
             point.name,
             if run.other { " (other sense)" } else { "" },
+            run.spec.from.name(),
             point.slew,
             point.method.name(),
             holds.join(", ")
@@ -3194,12 +3267,13 @@ fn report(
         match &run.result {
             Some(Ok(result)) => writeln!(
                 out,
-                "{common} {:.4} | {:.2} | {:.3} | {} | {:.3} | {} | {} |",
+                "{common} {:.4} | {:.2} | {:.3} | {} | {} | {} | {} |",
                 result.dc_current * 1e9,
                 result.window.peak * 1e6,
                 (result.window.end - result.window.start) * 1e9,
                 if result.toggled.is_empty() { "-".to_string() } else { result.toggled.join(", ") },
-                result.energy_fj,
+                // the energy of a DC-start deck enters no item
+                if run.spec.from == Start::Dc { "-".to_string() } else { figure(result.energy_fj) },
                 result.delay_ps.map_or("-".to_string(), figure),
                 result.transition_ps.map_or("-".to_string(), figure)
             )
@@ -3676,6 +3750,7 @@ transition_rise     =  1.909891e-10 targ=  1.188642e-08 trig=  1.169543e-08\n";
             output: "Y".into(),
             side: vec![("B".into(), false), ("C".into(), false), ("D_N".into(), true)],
             edge: Edge::Fall,
+            from: Start::Cycle,
             full_ramp: levels.full_ramp(1.5, Edge::Fall, VDD),
             hold: 2.5e-9 + BASE_HOLD,
             load_pf: Some(0.0005),
@@ -3722,6 +3797,38 @@ transition_rise     =  1.909891e-10 targ=  1.188642e-08 trig=  1.169543e-08\n";
         );
         assert!(deck.contains("method=gear"));
         assert!(!transient_deck(&spec(false)).contains("meas tran"));
+    }
+
+    #[test]
+    fn a_dc_deck_holds_the_level_before_its_one_edge() {
+        let fall = Transient { from: Start::Dc, ..spec(true) };
+        close(fall.start(), 0.5e-9, 1e-12);
+        close(fall.stop(), 10.5e-9, 1e-12);
+        let deck = transient_deck(&fall);
+        // high until 0.5 ns, one fall of 2.5 ns, low for 7.5 ns
+        assert!(deck.contains("vpin_a a 0 dc 0 pwl(0.000000000e0 1.8 5.000000000e-10 1.8 3.000000000e-9 0 1.050000000e-8 0)"), "{deck}");
+        assert!(
+            deck.contains("meas tran delay_rise trig v(a) val=0.900000 td=5.000000000e-10 fall=1 targ v(y) val=0.900000 td=5.000000000e-10 rise=1"),
+            "{deck}"
+        );
+        assert!(deck.contains("tran 1.000000000e-11 1.050000000e-8 0 1.000000000e-11"), "{deck}");
+
+        let rise = Transient { edge: Edge::Rise, ..fall };
+        let deck = transient_deck(&rise);
+        assert!(deck.contains("vpin_a a 0 dc 1.8 pwl(0.000000000e0 0 5.000000000e-10 0 3.000000000e-9 1.8 1.050000000e-8 1.8)"), "{deck}");
+    }
+
+    #[test]
+    fn a_dc_deck_without_a_crossing_fails() {
+        let spec = Transient { from: Start::Dc, ..spec(true) };
+        let data = settled_data(&spec, VDD, 0.0);
+        close(read_transient(&spec, LOG, &data).unwrap().delay_ps.unwrap(), 421.4635, 1e-9);
+        let missing: String =
+            LOG.lines().filter(|line| !line.starts_with("delay_rise")).map(|line| format!("{line}\n")).collect();
+        let error = read_transient(&spec, &missing, &data).unwrap_err();
+        assert!(format!("{error:#}").contains("delay_rise is missing"), "{error:#}");
+        let error = read_transient(&spec, LOG, &data.replace(" 1.8 0\n", " 1.8 x\n")).unwrap_err();
+        assert!(format!("{error:#}").contains("not a number"), "{error:#}");
     }
 
     // 0.1 mA from the supply for exactly 1 ns after the start of the measured ramp
@@ -4273,13 +4380,17 @@ plain,sky130_fd_sc_hd__fa_1,A,,\"B=0,CIN=1\",1.500000e0,5.000000e-4,rise,1,1,0,0
     #[test]
     fn the_committed_case_file_covers_every_cell_in_both_views() {
         let cases = read_cases(&Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/independent.toml")).unwrap();
+        // an output point times its states on decks of their own from the DC point
         let decks: usize = cases
             .points
             .iter()
-            .map(|point| (point.states.len() + point.other_states.len()) * point.edges.len())
+            .map(|point| {
+                let timed = if point.kind == Kind::Output { point.states.len() } else { 0 };
+                (point.states.len() + timed + point.other_states.len()) * point.edges.len()
+            })
             .sum();
         // each deck loads the models again, so the set stays small
-        assert!((40..=110).contains(&decks), "{decks} transient decks");
+        assert!((40..=200).contains(&decks), "{decks} transient decks");
         let ebufn = "sky130_fd_sc_hd__ebufn_2";
         let cells = [
             "sky130_fd_sc_hd__nor4b_4",
@@ -4773,7 +4884,11 @@ plain,sky130_fd_sc_hd__fa_1,A,,\"B=0,CIN=1\",1.500000e0,5.000000e-4,rise,1,1,0,0
 
         let output = three_state_point(Kind::Output, "A", "TE_B=0", Some(0.0032537));
         let runs = prepare_point(&output, &view, models).unwrap();
-        assert_eq!(runs.len(), 2);
+        let starts: Vec<(Edge, Start)> = runs.iter().map(|run| (run.2, run.3.from)).collect();
+        assert_eq!(
+            starts,
+            [(Edge::Rise, Start::Cycle), (Edge::Rise, Start::Dc), (Edge::Fall, Start::Cycle), (Edge::Fall, Start::Dc)]
+        );
         for (_, _, _, spec, output) in &runs {
             assert_eq!(spec.load_pf, Some(0.0032537));
             assert_eq!(*output, Some(driver(false, false)));
@@ -4808,6 +4923,74 @@ plain,sky130_fd_sc_hd__fa_1,A,,\"B=0,CIN=1\",1.500000e0,5.000000e-4,rise,1,1,0,0
         *index(&mut light) = 0.0005;
         let error = refused(three_state_point(hidden("TE_B"), "A", "TE_B=1", None), &light);
         assert!(error.contains("the load 0.0005 pF is less than the written capacitance"), "{error}");
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn timing_comes_from_the_dc_deck_and_energy_from_the_cycle() {
+        let folder = std::env::temp_dir().join(format!("zapcorn_independent_starts_{}", std::process::id()));
+        let accuracy = crate::characterise::accuracy::read_accuracy(
+            &Path::new(env!("CARGO_MANIFEST_DIR")).join("spec/accuracy.toml"),
+        )
+        .unwrap();
+        let point = Point {
+            edges: vec![Edge::Rise],
+            ..three_state_point(Kind::Output, "A", "TE_B=0", Some(0.0032537))
+        };
+        let view = three_state_view(&folder);
+        let planned = prepare_point(&point, &view, Path::new("/nokit/sky130.lib.spice")).unwrap();
+        let result = |delay_ps: f64, energy_fj: f64| EdgeResult {
+            dc_current: 0.0,
+            rail: Some(VDD),
+            output_edge: Some(Edge::Rise),
+            toggled: vec!["Z".into()],
+            delay_ps: Some(delay_ps),
+            transition_ps: Some(50.0),
+            window: Window {
+                start: 0.5e-9,
+                end: 2e-9,
+                closed: true,
+                peak: 1e-4,
+                tolerance: 1e-7,
+                charge: 1e-14,
+            },
+            energy_fj,
+            samples: 100,
+        };
+        let runs = |dc: std::result::Result<EdgeResult, String>| -> Vec<EdgeRun> {
+            planned
+                .iter()
+                .map(|(other, state, edge, spec, three_state)| EdgeRun {
+                    point: 0,
+                    state: *state,
+                    other: *other,
+                    edge: *edge,
+                    spec: spec.clone(),
+                    three_state: *three_state,
+                    attempt: 0,
+                    stem: "p00".into(),
+                    result: Some(match spec.from {
+                        Start::Cycle => Ok(result(150.0, 46.0)),
+                        Start::Dc => dc.clone(),
+                    }),
+                    holds: vec![spec.hold],
+                })
+                .collect()
+        };
+        let views = Views::from([("plain".to_string(), Ok(three_state_view(&folder)))]);
+        let items = |edges: &[EdgeRun]| point_items(&point, 0, &BTreeMap::new(), edges, &views, &accuracy);
+
+        // the written cell_rise is 100 ps, which the cycle's 150 ps would miss
+        let timed = items(&runs(Ok(result(101.0, 9.0))));
+        assert!(timed[0].name.contains("cell_rise") && timed[0].agrees(), "{timed:?}");
+        close(timed[0].fresh, 101.0, 1e-12);
+        close(timed[2].fresh, 46.0, 1e-12);
+
+        let missing = items(&runs(Err("p00_dc_h0: delay measure: delay_rise is missing".into())));
+        for item in &missing[..2] {
+            assert!(item.failure.as_deref().unwrap().contains("delay_rise is missing"), "{missing:?}");
+        }
+        assert!(missing[2].name.contains("rise_power") && missing[2].failure.is_none(), "{missing:?}");
         std::fs::remove_dir_all(&folder).unwrap();
     }
 

@@ -8,7 +8,7 @@ use anyhow::{anyhow, bail, Context, Result};
 use crate::characterise::accuracy::UnseenTiming;
 use crate::check::event::{netlist, number, ports};
 use crate::check::independent::{read_text, write_text};
-use crate::check::independent::{self, Edge, Levels, Method, Simulation, Transient, VDD};
+use crate::check::independent::{self, Edge, Levels, Method, Simulation, Start, Transient, VDD};
 use crate::kit::model::{Library, Table};
 
 pub const CELL: &str = "sky130_fd_sc_hd__ebufn_2";
@@ -354,6 +354,7 @@ pub fn deck(setup: &Setup, edge: Edge, load_pf: f64, stem: &str) -> Transient {
         output: "Z".to_string(),
         side: vec![("TE_B".to_string(), false)],
         edge,
+        from: Start::Cycle,
         full_ramp,
         hold: full_ramp + HOLD,
         load_pf: Some(load_pf),

@@ -59,6 +59,153 @@ slew = 0.35
 load = 0.012
 edges = ["rise", "fall"]
 
+# Y rising from A or B charges the inner nodes of the series pfet stack, and at light loads its
+# delay depends on where the transient starts. On the extracted cell, A falling at 0.01518 ns and
+# 0.6268 fF took 197.24 ps from the DC point and 179.02 ps after a preconditioning edge.
+
+[[output_point]]
+name = "plain nor4b_4 A from the DC point at 0.01518 ns"
+view = "plain"
+cell = "sky130_fd_sc_hd__nor4b_4"
+pin = "A"
+output = "Y"
+states = ["B=0,C=0,D_N=1"]
+slew = 0.01518
+load = 0.0006268
+edges = ["fall"]
+
+[[output_point]]
+name = "plain nor4b_4 A from the DC point at 0.05746 ns"
+view = "plain"
+cell = "sky130_fd_sc_hd__nor4b_4"
+pin = "A"
+output = "Y"
+states = ["B=0,C=0,D_N=1"]
+slew = 0.05746
+load = 0.000735
+edges = ["fall"]
+
+[[output_point]]
+name = "plain nor4b_4 A from the DC point at 1.217 ns"
+view = "plain"
+cell = "sky130_fd_sc_hd__nor4b_4"
+pin = "A"
+output = "Y"
+states = ["B=0,C=0,D_N=1"]
+slew = 1.217
+load = 0.0006268
+edges = ["fall"]
+
+[[output_point]]
+name = "plain nor4b_4 B from the DC point at 0.01518 ns"
+view = "plain"
+cell = "sky130_fd_sc_hd__nor4b_4"
+pin = "B"
+output = "Y"
+states = ["A=0,C=0,D_N=1"]
+slew = 0.01518
+load = 0.0006268
+edges = ["fall"]
+
+[[output_point]]
+name = "plain nor4b_4 B from the DC point at 0.05746 ns"
+view = "plain"
+cell = "sky130_fd_sc_hd__nor4b_4"
+pin = "B"
+output = "Y"
+states = ["A=0,C=0,D_N=1"]
+slew = 0.05746
+load = 0.000735
+edges = ["fall"]
+
+[[output_point]]
+name = "plain nor4b_4 B from the DC point at 1.217 ns"
+view = "plain"
+cell = "sky130_fd_sc_hd__nor4b_4"
+pin = "B"
+output = "Y"
+states = ["A=0,C=0,D_N=1"]
+slew = 1.217
+load = 0.0006268
+edges = ["fall"]
+
+[[output_point]]
+name = "extracted nor4b_4 A from the DC point at 0.01518 ns"
+view = "extracted"
+cell = "sky130_fd_sc_hd__nor4b_4"
+pin = "A"
+output = "Y"
+states = ["B=0,C=0,D_N=1"]
+slew = 0.01518
+load = 0.0006268
+edges = ["fall"]
+
+[[output_point]]
+name = "extracted nor4b_4 A from the DC point at 0.05746 ns"
+view = "extracted"
+cell = "sky130_fd_sc_hd__nor4b_4"
+pin = "A"
+output = "Y"
+states = ["B=0,C=0,D_N=1"]
+slew = 0.05746
+load = 0.000735
+edges = ["fall"]
+
+[[output_point]]
+name = "extracted nor4b_4 A from the DC point at 1.217 ns"
+view = "extracted"
+cell = "sky130_fd_sc_hd__nor4b_4"
+pin = "A"
+output = "Y"
+states = ["B=0,C=0,D_N=1"]
+slew = 1.217
+load = 0.0006268
+edges = ["fall"]
+
+[[output_point]]
+name = "extracted nor4b_4 A from the DC point at 1.0993 ns"
+view = "extracted"
+cell = "sky130_fd_sc_hd__nor4b_4"
+pin = "A"
+output = "Y"
+states = ["B=0,C=0,D_N=1"]
+slew = 1.0993
+load = 0.00064
+edges = ["fall"]
+
+[[output_point]]
+name = "extracted nor4b_4 B from the DC point at 0.01518 ns"
+view = "extracted"
+cell = "sky130_fd_sc_hd__nor4b_4"
+pin = "B"
+output = "Y"
+states = ["A=0,C=0,D_N=1"]
+slew = 0.01518
+load = 0.0006268
+edges = ["fall"]
+
+[[output_point]]
+name = "extracted nor4b_4 B from the DC point at 0.05746 ns"
+view = "extracted"
+cell = "sky130_fd_sc_hd__nor4b_4"
+pin = "B"
+output = "Y"
+states = ["A=0,C=0,D_N=1"]
+slew = 0.05746
+load = 0.000735
+edges = ["fall"]
+
+[[output_point]]
+name = "extracted nor4b_4 B from the DC point at 1.217 ns"
+view = "extracted"
+cell = "sky130_fd_sc_hd__nor4b_4"
+pin = "B"
+output = "Y"
+states = ["A=0,C=0,D_N=1"]
+slew = 1.217
+load = 0.0006268
+edges = ["fall"]
+
 [[output_point]]
 name = "extracted mux2i_2 S"
 view = "extracted"
