@@ -48,7 +48,7 @@ An output point has two decks for each state and input edge. Hidden-power decks 
      - The transient starts from the DC point of the state before the edge, with the input at its level before the edge. The input is held until 0.5 ns and then makes the measured edge, its only one.
      - delay, transition
    * - cycle
-     - The transient starts from the DC point with the input high, as the characteriser's transient does. The input falls at 0.5 ns. A measured rise is the second ramp and a measured fall is the third, so it follows a whole cycle.
+     - The transient starts from the DC point with the input high, as the characteriser's energy transient does. The input falls at 0.5 ns. A measured rise is the second ramp and a measured fall is the third, so it follows a whole cycle.
      - output energy, hidden energy
 
 H is R + 5 ns at first. When the window of the measured edge has not closed, H is doubled and the deck is run again, at most 4 times, and the items of the deck fail after that. Every hold takes the new value.

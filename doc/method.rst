@@ -154,7 +154,7 @@ Three-state outputs
 
 An output with a ``three_state`` attribute is undriven wherever that expression holds. The kit writes ebufn_2 with Z = A and ``three_state : "(TE_B)"``. In a side state where an input moves the expression, its edges give an enable and a disable arc, and no combinational pair. The enable arc is written as ``timing_type : three_state_enable`` and the disable arc as ``three_state_disable``, each with the sense of the input edge that enables or disables (negative_unate and positive_unate for TE_B). Such an input also has a hidden-power state in every side state, which carries the energy of the enable circuit itself. An input edge while the output is undriven toggles nothing and is a hidden-power state. For ebufn_2 this gives 5 pairs (1 combinational, 2 enable, 2 disable) in three timing groups and three hidden-power states (A when TE_B, TE_B when A and when !A) in both views of run ``release`` (doc/results/release.md). The truth table judges only the driven rows, and every row must be present.
 
-Every three-state output carries a pull element in the testbench, a current source of value g·(V(Z) − V\ :sub:`target`) with g and the target set by two PWL sources and a zero-volt source in series to read its current. g is zero in every job except the three below, and in every operating point.
+Every three-state output carries a pull element in the testbench, a current source of value g·(V(Z) − V\ :sub:`target`) with g and the target set by two PWL sources and a zero-volt source in series to read its current. g is zero at every leakage operating point and in every job except those below.
 
 .. list-table::
    :header-rows: 1
@@ -163,9 +163,9 @@ Every three-state output carries a pull element in the testbench, a current sour
    * - quantity
      - value
    * - precharge before an enable edge
-     - 1 mS to the rail opposite to the enabled level, from the preconditioning edge until a quarter period before the enable edge
+     - 1 mS to the rail opposite to the enabled level, in the energy transient from the preconditioning edge until a quarter period before the enable edge, and in the timing transient from the operating point until it opens over 30 to 40 ps, before the edge at 50 ps
    * - pull during a disable edge
-     - 1 S to the opposite rail, from a quarter period before the disable edge
+     - 1 S to the opposite rail, from the operating point of the timing transient to its end
    * - disable delay
      - from the input's 50 % point to the pull's current falling to 10 % of its value at the edge start
    * - drive for the pin capacitance
@@ -177,11 +177,11 @@ Capacitance of the output. The output is driven through the pull element at 1 S 
 
 Load of the output. OpenSTA sums the capacitance of every pin on a net, the driver's own output included, and reads the driver's tables at that sum. The delay and power tables of a three-state output are therefore indexed by the total load of the net. They take the kit's delay index of the output, which is its power index plus the kit's Z capacitance, and every point is simulated with an ideal capacitor of the index less the written capacitance of the output. The split takes half of index·VDD² off each output edge, which OpenSTA adds back as switching power. No net can load the output with less than its own capacitance, so index values below the written capacitance leave the grid and the capacitance itself (the output with no load) becomes the first value. In the extracted view of run ``release`` that replaced 3.2537 and 4.0094 fF by 4.783 fF.
 
-Enable and disable. One transient serves one state, slew and load of both arcs. The input starts at the level that enables the driver, so the operating point has the output at its driven level, and it disables, enables and disables again one period apart. The preconditioning disable takes the output to the opposite rail through the precharge pull, which opens a quarter period before the enable edge, so the enable starts from the other rail with no fight, as the signoff arcs check starts it ("Z starting at 0 V"). The output must be within 1 % of VDD of that rail when the pull opens, or the period is doubled. The enable edge is timed like any output edge, and its window closes on the output and the supply current. The disable arc's transitions are written as the kit writes them, a scalar 0, and are not checked. The signoff arcs check does not simulate ``three_state_disable`` (its report notes "entry types that are not simulated: three_state_disable"), so the unseen timing gate alone holds the disable tables.
+Enable and disable. One energy transient serves one state, slew and load of both arcs. The input starts at the level that enables the driver, so the operating point has the output at its driven level, and it disables, enables and disables again one period apart. The preconditioning disable takes the output to the opposite rail through the precharge pull, which opens a quarter period before the enable edge, so the enable starts from the other rail with no fight. The output must be within 1 % of VDD of that rail when the pull opens, or the period is doubled. Each arc is timed on a transient of its own from the operating point, as every other edge is. The enable's operating point has the driver off and the output held at the opposite rail by the precharge pull, which opens just before the edge, so the enable starts as the signoff arcs check starts it ("Z starting at 0 V"). The output must still be within 1 % of VDD of that rail at the edge start. The enable is timed like any output edge, and its window closes on the output and the supply current. The disable arc's transitions are written as the kit writes them, a scalar 0, and are not checked. The signoff arcs check does not simulate ``three_state_disable`` (its report notes "entry types that are not simulated: three_state_disable"), so the unseen timing gate alone holds the disable tables.
 
-Disable delay. A disable delay tells the next driver of a bus when this one has let go, so it ends when the driver's own output current has fallen to a small share of its on value. A quarter period before the disable edge the pull closes at 1 S to the rail opposite to the driven level, which holds Z within a few millivolts of that rail. The pull's current at the start of the input edge is the driver's on current, and the delay runs from the input's 50 % point to that current falling to 10 % of it. The pull's RC with the largest load index of the extracted view (128 fF) is 0.13 ps, so the tables do not depend on the load. A 1.5 ns TE_B rise of plain ebufn_2 gave −127.4 ps at 5.9 fF and −127.3 ps at 128 fF in run ``release`` (doc/results/release.md). The disable delay that was written before timed Z leaving its level by 10 % of VDD against a 10 kΩ pull. It carried the pull's RC with the load, so in the release run at d4936ad the same edge gave −782.0 ps at 5.9 fF, while the driver still conducted, and a 0.1225 ns edge gave −29.6 ps at 5.9 fF and 212.7 ps at 128 fF. The architecture's disable measure (a resistive pull and a fixed departure) was replaced by this one for that reason.
+Disable delay. A disable delay tells the next driver of a bus when this one has let go, so it ends when the driver's own output current has fallen to a small share of its on value. The disable's operating point has the driver on and the pull closed at 1 S to the rail opposite to the driven level, which holds Z within a few millivolts of that rail. The pull's current at the start of the input edge is the driver's on current, and the delay runs from the input's 50 % point to that current falling to 10 % of it. The pull's RC with the largest load index of the extracted view (128 fF) is 0.13 ps, so the tables do not depend on the load. A 1.5 ns TE_B rise of plain ebufn_2 gave −127.4 ps at 5.9 fF and −127.3 ps at 128 fF in run ``release`` (doc/results/release.md). The disable delay that was written before timed Z leaving its level by 10 % of VDD against a 10 kΩ pull. It carried the pull's RC with the load, so in the release run at d4936ad the same edge gave −782.0 ps at 5.9 fF, while the driver still conducted, and a 0.1225 ns edge gave −29.6 ps at 5.9 fF and 212.7 ps at 128 fF. The architecture's disable measure (a resistive pull and a fixed departure) was replaced by this one for that reason.
 
-Energy. The window of an edge that leaves the output undriven closes on the supply current alone, and no load term is taken off for that output. The input's own hidden-power points (no pull, the output already at its driven level after a preconditioning enable) give its input-pin groups when A and when !A, and these points are also simulated at every slew of the enable arc. The output's group of the enable input holds the enable edge less the input's own energy of the same edge at the same slew, one group per side state with its when, holding the one output edge that the enable gives there (rise_power when A, fall_power when !A). OpenSTA then charges an enable event to both groups, and a disable event to the input's group alone. The disable edge's energy is recorded with the pull's current in it and is not written.
+Energy. The window of an edge that leaves the output undriven closes on the supply current alone, and no load term is taken off for that output. The input's own hidden-power points (no pull, the output already at its driven level after a preconditioning enable) give its input-pin groups when A and when !A, and these points are also simulated at every slew of the enable arc. The output's group of the enable input holds the enable edge less the input's own energy of the same edge at the same slew, one group per side state with its when, holding the one output edge that the enable gives there (rise_power when A, fall_power when !A). OpenSTA then charges an enable event to both groups, and a disable event to the input's group alone. The energy of the second disable is recorded and is not written.
 
 Comparison with the kit. The kit indexes Z's power tables by the external load and writes the whole enable event into Z's group, with no group on TE_B. Run on the kit's own tt library reduced to ebufn_2, in a study scope with ``parasitics = "c"`` that is not committed, the signoff arcs check gave 31.37 fJ for an A cycle at 10 ps and 0.5 fF beyond the load's C·VDD², against 30.41 fJ in the kit's tables (Z and A's own group), so the kit's split takes half of the external load's C·VDD² off. The kit power median therefore reads zapcorn's Z tables at the kit's load plus its Z capacitance, takes half of that capacitance's C·VDD² off the kit's figure, and adds TE_B's own group of the same edge to zapcorn's enable figure. In run ``release`` the median came to 32.7 % in the plain view and 7.17 % in the extracted view. On trial runs before the Z capacitance took its 200 ns ramp, reading the kit at its load plus its Z capacitance alone gave 57.8 % (plain, run ``eb1``), taking half of that capacitance's C·VDD² off as well gave 43.0 % (plain) and 24.1 % (extracted, run ``eb2``), and adding TE_B's own group then gave 28.6 % and 6.9 % on the records of ``eb2``.
 
@@ -215,13 +215,20 @@ The ``.option`` line is the line of the decks that the signoff arcs check writes
 
 The switching input is a linear ramp over the full swing whose 20 % to 80 % time equals the index value. With the slew thresholds and derate read from the shipped header (20 %, 80 %, 1.0) the full ramp lasts index/0.6. The other inputs are held at their side-state levels. The output of the timed arc carries the load of the point, and every other output carries the smallest load index of its own grid for the switching input. A hidden-power point loads every output with the smallest load index of the cell's final arc grids. That is 0.0005 pF (0.5 fF) for every cell so far except ebufn_2, whose first Z index is the kit's 3.2537 fF in the plain view and the written Z capacitance of 4.783 fF in the extracted view in run ``release`` (see Three-state outputs).
 
-One transient serves one (state, slew, load) point and carries three edges of the switching input. The input starts high and falls at 50 ps, rises one period later and falls again one period after that, and the transient stops one period after the last edge. Only the rise and the last fall are measured. Each of them therefore follows the opposite edge of the same input and side state, held for one period, and neither starts from the DC operating point. In a series stack the inner nodes float at the operating point, and the start matters: zapcorn architecture (Measurement method, State before an edge) gives 363.3 ps after a rising A edge and 388.7 ps from the operating point for plain nor4b_4, A falling with B = C = 0 and D_N = 1, at 1.0993 ns and 0.64 fF. The delay also grows slowly with the hold after the preconditioning edge, as the floating node relaxes, so the hold is part of the definition and equals the period below. A floating node can even keep the charge of the starting operating point over more than one cycle (doc/independent.rst, Edge sequence), so the start level is part of the definition too, and it is the input high. The preconditioning edge must settle by the window rule of Measurements before the measured rise starts.
+Delay and transition are timed on one edge from the DC operating point of the state before it, which is how a direct transistor-level run and the signoff arcs check time an edge. Energy is measured on edges that follow the opposite edge of the same input. An arc point therefore has two transients.
+
+- The energy transient carries three edges of the switching input. The input starts high and falls at 50 ps, rises one period later and falls again one period after that, and the transient stops one period after the last edge. The energy of the rise and of the last fall is measured, so each follows the opposite edge of the same input and side state, held for one period. The first fall starts from the operating point, and it gives the delay and transition of the fall.
+- The timing transient holds the input low from the operating point, raises it at 50 ps and stops one period later. It gives the delay and transition of the rise.
+
+A hidden-power point has no timed output and runs the energy transient alone.
+
+In a series stack the inner nodes float at the operating point, so the start matters. For plain nor4b_4, A falling with B = C = 0 and D_N = 1, at 1.0993 ns and 0.64 fF, Y rises in 388.7 ps from the operating point and in 363.3 ps after a rising A edge (zapcorn architecture, Measurement method, State before an edge). The edge from the operating point is the slower one there, and it is the edge that an input held for some microseconds gives, because the floating node relaxes to its DC level. The energy keeps the preconditioned start for the reason given at the end of this section. The preconditioned edge also changes slowly with the hold, so the hold is part of the energy definition and equals the period below. A floating node can even keep the charge of the starting operating point over more than one cycle (doc/independent.rst, Edge sequence), so the start level is part of the definition too, and it is the input high. The first fall must settle by the window rule of Measurements before the measured rise starts, and the timed rise must settle by the same rule before its transient ends.
 
 The period is
 
    period = full ramp + 3·D + 6 ns
 
-where D is the largest of the kit's cell_rise, cell_fall, rise_transition and fall_transition for the arc, interpolated at the point. Where the kit writes a timing group of the job's own sense for the related pin, D is taken from that group, and otherwise from every kit group of the related pin. D is zero at a hidden-power point, which has no arc. The 6 ns margin covers the slow tail of a series stack, which the kit's tables do not show. When any of the three windows does not close, the period is doubled and the whole transient is run again, at most four times, and a point that has still not settled is a failed point. A longer first period costs little, because the step cap below grows with it up to 50 ps, while a doubling costs a whole transient.
+where D is the largest of the kit's cell_rise, cell_fall, rise_transition and fall_transition for the arc, interpolated at the point. Where the kit writes a timing group of the job's own sense for the related pin, D is taken from that group, and otherwise from every kit group of the related pin. D is zero at a hidden-power point, which has no arc. The 6 ns margin covers the slow tail of a series stack, which the kit's tables do not show. When any of the three windows of the energy transient does not close, the period is doubled and the whole transient is run again, at most four times, and a point that has still not settled is a failed point. The timing transient doubles its own period by the same rule, apart from the energy transient, so the hold of the energy edges never depends on the timed edge. A longer first period costs little, because the step cap below grows with it up to 50 ps, while a doubling costs a whole transient.
 
 The start level and the hold of every job are fixed as follows. The hold is the time from one edge of the switching input to the next, and it always equals the period.
 
@@ -233,18 +240,30 @@ The start level and the hold of every job are fixed as follows. The hold is the 
      - operating point
      - edges
      - measured
-   * - arc and hidden-power point
+   * - arc and hidden-power point, energy
      - switching input high, every other input at its side-state level
      - fall at 50 ps, rise and fall one period apart
-     - the rise and the second fall
-   * - enable and disable point
+     - energy of the rise and the second fall, timing of the first fall
+   * - arc point, timing of the rise
+     - switching input low, every other input at its side-state level
+     - rise at 50 ps
+     - timing of the rise
+   * - enable and disable point, energy
      - the input at the level that enables the driver
      - disable, enable and disable one period apart
-     - the enable and the second disable
+     - energy of the enable and the second disable
+   * - enable point, timing
+     - the input at the level that disables the driver, the output held at the opposite rail by the precharge pull
+     - enable at 50 ps
+     - timing of the enable
+   * - disable point, timing
+     - the input at the level that enables the driver, the output held at the opposite rail by the 1 S pull
+     - disable at 50 ps
+     - delay of the disable
 
 A doubled period doubles every hold of the transient, and the start level does not change.
 
-The measured edges follow an edge of the same input, and never start from the DC point, because a floating stack node keeps the level that the last edges left for far longer than any clock period at which a cell toggles. In nor4b_4 with A high, B low and D_N high, C low joins the pfet stack node a_445_297 to Y (low) through the C pfets and the pfets gated by a_1191_21, and C high leaves the node joined to no rail. Its DC level is 0.534 V with C low and 1.799 V with C high, and only leakage takes it from the first to the second. ``tests/cases/stack_node.py`` toggles C at 10 ps with 0.5 fF on Y and gives rise_power plus fall_power for the cycle that follows one preconditioning cycle, with each edge less the DC leakage of the state after it over its hold.
+The energy is measured on edges that follow an edge of the same input, and never on an edge from the DC point, because a floating stack node keeps the level that the last edges left for far longer than any clock period at which a cell toggles. In nor4b_4 with A high, B low and D_N high, C low joins the pfet stack node a_445_297 to Y (low) through the C pfets and the pfets gated by a_1191_21, and C high leaves the node joined to no rail. Its DC level is 0.534 V with C low and 1.799 V with C high, and only leakage takes it from the first to the second. ``tests/cases/stack_node.py`` toggles C at 10 ps with 0.5 fF on Y and gives rise_power plus fall_power for the cycle that follows one preconditioning cycle, with each edge less the DC leakage of the state after it over its hold.
 
 .. list-table::
    :header-rows: 1
@@ -332,7 +351,7 @@ The supply is VPWR and VPB together. The n-well of every cell is tied to VPWR wh
 
 Pin capacitance is taken from each input edge on its own: the charge that the switching input's source delivers during its ramp, divided by VDD for the rising edge (rise_capacitance) and by −VDD for the falling edge (fall_capacitance). capacitance is their mean. A charge taken over the whole settled window would give both edges the same value, because the input charge of a full cycle sums to zero, and the first run (doc/results/tt_first_cells.md) wrote 7.334 and 7.332 fF for plain nor4b_4 A in that way. The capacitances are measured at the middle slew of the kit grid of each arc and hidden-power state of the pin (index n/2, counted from 0) and at the smallest load index, and averaged over every state of the pin: the sensitizing states of each of its arcs and its hidden-power states. During a fast ramp the output has not yet moved, so the Miller charge of a switching state comes after the ramp, and the rise and fall values differ. At slow ramps both approach the quasi-static charge that an AC admittance swept over the input bias gives, and ``zapcorn independent`` compares them at the largest slew of one pin of each cell (doc/independent.rst).
 
-Each job leaves one record in ``records.jsonl``, which holds the number of period doublings and these fields for each of its two measured edges, in pJ, pC and ns.
+Each job leaves one record in ``records.jsonl``, which holds the number of period doublings of its energy transient and of its timing transients, and these fields for each of its two measured edges, in pJ, pC and ns.
 
 .. list-table::
    :header-rows: 1
@@ -341,7 +360,7 @@ Each job leaves one record in ``records.jsonl``, which holds the number of perio
    * - field
      - content
    * - outputs
-     - for each toggling output its edge, delay and transition
+     - for each toggling output its edge, and its delay and transition on the same input edge from the operating point
    * - energy_measure
      - first measure after the split, the share of one output where the edge switches two
    * - energy_stream

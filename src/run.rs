@@ -294,14 +294,18 @@ fn characterise_checked(options: Options, accuracy: &Accuracy, pending: &gates::
     writeln!(report, "circuit loads: {} ({:.1} s)", counters.loads, counters.load_seconds)?;
     writeln!(report, "transients: {}", counters.transients)?;
     writeln!(report, "mean transient time: {:.3} s", mean)?;
-    let doubled: Vec<usize> = context.records.values().filter(|r| r.doublings > 0).map(|r| r.doublings).collect();
-    writeln!(
-        report,
-        "points whose period doubled: {} of {} (at most {} doublings)",
-        doubled.len(),
-        context.records.len(),
-        doubled.iter().max().copied().unwrap_or(0)
-    )?;
+    let energy: fn(&crate::sim::worker::Record) -> usize = |record| record.doublings;
+    let timing: fn(&crate::sim::worker::Record) -> usize = |record| record.timing_doublings;
+    for (what, doublings) in [("energy", energy), ("timing", timing)] {
+        let doubled: Vec<usize> = context.records.values().map(doublings).filter(|d| *d > 0).collect();
+        writeln!(
+            report,
+            "points whose {what} period doubled: {} of {} (at most {} doublings)",
+            doubled.len(),
+            context.records.len(),
+            doubled.iter().max().copied().unwrap_or(0)
+        )?;
+    }
     let failed: Vec<String> = plans
         .iter()
         .flat_map(|plan| failed_points(&context, &plan.view, &plan.kit_cell.name).into_iter().map(move |f| format!("{} {} {f}", plan.view, plan.kit_cell.name)))

@@ -336,7 +336,7 @@ pub struct Setup {
     pub slew_ns: f64,
 }
 
-/// A deck with TE_B low and an ideal capacitor on Z; A is preceded by the opposite edge.
+/// A deck with TE_B low and an ideal capacitor on Z; A switches once from the DC point, as the tables time it.
 pub fn deck(setup: &Setup, edge: Edge, load_pf: f64, stem: &str) -> Transient {
     let full_ramp = setup.levels.full_ramp(setup.slew_ns, edge, VDD);
     Transient {
@@ -354,7 +354,7 @@ pub fn deck(setup: &Setup, edge: Edge, load_pf: f64, stem: &str) -> Transient {
         output: "Z".to_string(),
         side: vec![("TE_B".to_string(), false)],
         edge,
-        from: Start::Cycle,
+        from: Start::Dc,
         full_ramp,
         hold: full_ramp + HOLD,
         load_pf: Some(load_pf),

@@ -154,6 +154,12 @@ pub fn three_state_sequence(enable_level: f64, disable_level: f64, lead: f64, pe
     ]
 }
 
+/// One edge from `from` to `to` that starts at `lead` and lasts `full` (s), the level before it
+/// held from time zero, so the transient starts at the DC point of that level.
+pub fn one_edge(from: f64, to: f64, lead: f64, full: f64) -> Vec<(f64, f64)> {
+    vec![(0.0, from), (lead, from), (lead + full, to), (lead + full + 1.0, to)]
+}
+
 /// The input starts high and falls, so that the measured rise and fall that follow one period
 /// apart each come after the opposite edge. Every ramp lasts `full` (s).
 pub fn edge_sequence(vdd: f64, lead: f64, period: f64, full: f64) -> Vec<(f64, f64)> {
@@ -228,6 +234,18 @@ mod tests {
         let mut bad = circuit();
         bad.ports.retain(|p| p != "VPB");
         assert!(render(CELL_TEMPLATE, &bad).is_err());
+    }
+
+    #[test]
+    fn one_edge_holds_its_start_level_from_time_zero() {
+        let points = one_edge(0.0, 1.8, 5e-11, 5e-10);
+        assert_eq!(points[0], (0.0, 0.0));
+        assert_eq!(points[1], (5e-11, 0.0));
+        assert!((points[2].0 - 5.5e-10).abs() < 1e-20 && points[2].1 == 1.8, "{points:?}");
+        assert!(points[3].0 > 1.0 && points[3].1 == 1.8, "{points:?}");
+        let falling = one_edge(1.8, 0.0, 5e-11, 5e-10);
+        assert_eq!((falling[0].1, falling[3].1), (1.8, 0.0));
+        assert!(points.windows(2).all(|pair| pair[1].0 > pair[0].0));
     }
 
     #[test]

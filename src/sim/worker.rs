@@ -137,7 +137,11 @@ pub struct Record {
     pub error: Option<String>,
     pub levels: Vec<(String, f64)>,
     pub edges: Vec<EdgeRecord>,
+    /// doublings of the energy transient
     pub doublings: usize,
+    /// doublings of the transients that time the edges from the DC point
+    #[serde(default)]
+    pub timing_doublings: usize,
     pub transients: usize,
     pub seconds: f64,
 }
@@ -288,7 +292,18 @@ fn edges(spice: &Ngspice, circuit: &Circuit, job: &Job, leakages: &mut Leakages,
     set_levels(spice, circuit, &job.side)?;
     set_capacitors(spice, circuit, job)?;
     if job.kind != JobKind::ThreeState {
-        return with_doublings(spice, job, record, |period, record| edge_sequence(spice, circuit, job, period, [after_fall, after_rise], record));
+        // a hidden-power point has no timed output, so it needs no rise from the DC point
+        let rise = if job.toggles.is_empty() {
+            Vec::new()
+        } else {
+            let (rise, doublings) = with_doublings(spice, job, record, |period, record| rise_from_dc(spice, circuit, job, period, after_rise, record))
+                .context("rise from the DC point")?;
+            record.timing_doublings = doublings;
+            rise
+        };
+        let ((), doublings) = with_doublings(spice, job, record, |period, record| edge_sequence(spice, circuit, job, period, [after_fall, after_rise], &rise, record))?;
+        record.doublings = doublings;
+        return Ok(());
     }
     let output = job.three_state.as_ref().ok_or_else(|| anyhow!("three-state job {} names no three-state output", job.id))?;
     let enable_high = match output.driven {
@@ -297,7 +312,15 @@ fn edges(spice: &Ngspice, circuit: &Circuit, job: &Job, leakages: &mut Leakages,
         other => bail!("input {} does not enable {} on one level and disable it on the other ({other:?})", job.input, output.pin),
     };
     let leakage = if enable_high { [after_rise, after_fall] } else { [after_fall, after_rise] };
-    with_doublings(spice, job, record, |period, record| three_state_sequence(spice, circuit, job, output, enable_high, period, leakage, record))
+    let (timed, doublings) = with_doublings(spice, job, record, |period, record| {
+        let enable = enable_from_dc(spice, circuit, job, output, enable_high, period, leakage[0], record).context("enable from the DC point")?;
+        let disable = disable_from_dc(spice, circuit, job, output, enable_high, period, leakage[1], record).context("disable from the DC point")?;
+        Ok([enable, disable])
+    })?;
+    record.timing_doublings = doublings;
+    let ((), doublings) = with_doublings(spice, job, record, |period, record| three_state_sequence(spice, circuit, job, output, enable_high, period, leakage, &timed, record))?;
+    record.doublings = doublings;
+    Ok(())
 }
 
 fn set_capacitors(spice: &Ngspice, circuit: &Circuit, job: &Job) -> Result<()> {
@@ -307,15 +330,16 @@ fn set_capacitors(spice: &Ngspice, circuit: &Circuit, job: &Job) -> Result<()> {
     Ok(())
 }
 
-/// Runs a sequence, doubling the period while an energy window does not close.
-fn with_doublings(spice: &Ngspice, job: &Job, record: &mut Record, mut sequence: impl FnMut(f64, &mut Record) -> Result<()>) -> Result<()> {
+/// Runs a sequence, doubling the period while a window does not close, and gives its result with
+/// the doublings that it took.
+fn with_doublings<T>(spice: &Ngspice, job: &Job, record: &mut Record, mut sequence: impl FnMut(f64, &mut Record) -> Result<T>) -> Result<(T, usize)> {
     let mut period = job.period;
     let mut last = None;
+    let mut doublings = 0;
     for attempt in 0..=DOUBLINGS {
-        record.doublings = attempt;
-        record.edges.clear();
+        doublings = attempt;
         match sequence(period, record) {
-            Ok(()) => return Ok(()),
+            Ok(result) => return Ok((result, attempt)),
             Err(error) => {
                 let retry = format!("{error:#}").contains("did not close");
                 last = Some(error);
@@ -328,7 +352,7 @@ fn with_doublings(spice: &Ngspice, job: &Job, record: &mut Record, mut sequence:
         }
     }
     let error = last.unwrap_or_else(|| anyhow!("no attempt ran"));
-    Err(error.context(format!("after {} period doublings", record.doublings)))
+    Err(error.context(format!("after {doublings} period doublings")))
 }
 
 /// Ideal capacitor on an output (pF): its load, less the capacitance written on a three-state
@@ -392,7 +416,19 @@ fn rail_after(level: f64, vdd: f64, toggles: bool) -> f64 {
     if high != toggles { vdd } else { 0.0 }
 }
 
-fn edge_sequence(spice: &Ngspice, circuit: &Circuit, job: &Job, period: f64, leakage: [Leakage; 2], record: &mut Record) -> Result<()> {
+/// The energy transient of a point. The input falls from the DC point with the input high, which
+/// is the timed fall, and then rises and falls one period apart, which are the edges whose energy
+/// is measured. `rise` holds the outputs as timed on the rise from the DC point.
+fn edge_sequence(
+    spice: &Ngspice,
+    circuit: &Circuit,
+    job: &Job,
+    period: f64,
+    leakage: [Leakage; 2],
+    rise: &[TimedOutput],
+    record: &mut Record,
+) -> Result<()> {
+    record.edges.clear();
     let vdd = circuit.vdd;
     let starts = decks::edge_starts(LEAD, period);
     let stop = LEAD + 3.0 * period;
@@ -400,24 +436,52 @@ fn edge_sequence(spice: &Ngspice, circuit: &Circuit, job: &Job, period: f64, lea
     spice.run(&format!("alter @{}[pwl] = {}", decks::source(&job.input), decks::pwl_vector(&ramp)))?;
     let stream = transient(spice, job, stop, record)?;
 
-    // the preconditioning edge must settle too, so that the measured rise starts from its end state
+    // the first fall must settle too, so that the measured rise starts from its end state
     event_window(&stream, circuit, job, starts[0], starts[1], leakage[0].supply, false).context("preconditioning edge")?;
+    let fall = timed_outputs(spice, &stream, job, vdd, false, starts[0]).context("fall from the DC point")?;
 
     for (index, (start, end)) in [(starts[1], starts[2]), (starts[2], stop)].into_iter().enumerate() {
         let input_rise = index == 0;
-        let mut outputs = Vec::new();
+        let outputs = if input_rise { rise.to_vec() } else { fall.clone() };
         let mut toggled = Vec::new();
-        for pin in &job.toggles {
+        for (pin, rises, _, _) in &outputs {
             let before = value_at(&stream, &format!("v({})", decks::node(pin)), start)?;
-            let rises = before < vdd / 2.0;
-            let (delay, transition) = timing(spice, job, vdd, pin, rises, input_rise, start)?;
-            outputs.push((pin.clone(), rises, delay, transition));
-            toggled.push(Toggle { load: output_load(job, pin)? * 1e-12, rises });
+            if (before < vdd / 2.0) != *rises {
+                bail!("{pin} {} on the edge from the DC point but starts at {before:.4} V on the measured edge", if *rises { "rises" } else { "falls" });
+            }
+            toggled.push(Toggle { load: output_load(job, pin)? * 1e-12, rises: *rises });
         }
         let quiet = leakage[usize::from(input_rise)];
         record.edges.push(edge_record(spice, &stream, circuit, job, (start, end), input_rise, quiet, outputs, &toggled)?);
     }
     Ok(())
+}
+
+/// An output timed on one edge: (name, output rises, delay ns, transition ns).
+type TimedOutput = (String, bool, f64, f64);
+
+/// Delay and transition of every output that the job toggles, on the input edge that starts at `start`.
+fn timed_outputs(spice: &Ngspice, stream: &Stream, job: &Job, vdd: f64, input_rise: bool, start: f64) -> Result<Vec<TimedOutput>> {
+    let mut outputs = Vec::new();
+    for pin in &job.toggles {
+        let before = value_at(stream, &format!("v({})", decks::node(pin)), start)?;
+        let rises = before < vdd / 2.0;
+        let (delay, transition) = timing(spice, job, vdd, pin, rises, input_rise, start)?;
+        outputs.push((pin.clone(), rises, delay, transition));
+    }
+    Ok(outputs)
+}
+
+/// The rise of the input from the DC point with the input low, which a transient of its own
+/// times. Its window must close one period after the edge, as every other edge's must.
+fn rise_from_dc(spice: &Ngspice, circuit: &Circuit, job: &Job, period: f64, after: Leakage, record: &mut Record) -> Result<Vec<TimedOutput>> {
+    let vdd = circuit.vdd;
+    let stop = LEAD + period;
+    let ramp = decks::one_edge(0.0, vdd, LEAD, job.full_ramp);
+    spice.run(&format!("alter @{}[pwl] = {}", decks::source(&job.input), decks::pwl_vector(&ramp)))?;
+    let stream = transient(spice, job, stop, record)?;
+    event_window(&stream, circuit, job, LEAD, stop, after.supply, true)?;
+    timed_outputs(spice, &stream, job, vdd, true, LEAD)
 }
 
 fn transient(spice: &Ngspice, job: &Job, stop: f64, record: &mut Record) -> Result<Stream> {
@@ -475,13 +539,11 @@ fn edge_record(
     Ok(edge)
 }
 
-/// Enable and disable of a three-state output. The input starts at the level that enables the
-/// driver, so the DC point has the output at its driven level. The preconditioning disable
-/// takes the output to the opposite rail through a strong pull, which opens a quarter period
-/// before the measured enable, so the enable starts from the other rail with no fight. A stiff
-/// pull holds the output at the opposite rail from a quarter period before the measured disable,
-/// whose delay ends when the driver's current into that pull has fallen to DISABLE_SHARE of its
-/// value at the edge start.
+/// The energy transient of an enable and disable point. The input starts at the level that enables
+/// the driver, so the DC point has the output at its driven level. The preconditioning disable takes
+/// the output to the opposite rail through the precharge pull, which opens a quarter period before
+/// the measured enable, so the enable starts from the other rail with no fight. `timed` holds the
+/// output as timed on the enable and the disable from the DC point.
 #[allow(clippy::too_many_arguments)]
 fn three_state_sequence(
     spice: &Ngspice,
@@ -491,8 +553,10 @@ fn three_state_sequence(
     enable_high: bool,
     period: f64,
     [enabled, disabled]: [Leakage; 2],
+    timed: &[TimedOutput; 2],
     record: &mut Record,
 ) -> Result<()> {
+    record.edges.clear();
     let vdd = circuit.vdd;
     let level = |high: bool| if high { vdd } else { 0.0 };
     let [precondition, enable, disable] = decks::edge_starts(LEAD, period);
@@ -508,9 +572,7 @@ fn three_state_sequence(
         (precondition + PULL_EDGE, PRECHARGE_CONDUCTANCE),
         (enable - quarter, PRECHARGE_CONDUCTANCE),
         (enable - quarter + PULL_EDGE, 0.0),
-        (disable - quarter, 0.0),
-        (disable - quarter + PULL_EDGE, DISABLE_CONDUCTANCE),
-        (stop + 1.0, DISABLE_CONDUCTANCE),
+        (stop + 1.0, 0.0),
     ];
     set_pull(spice, &output.pin, &conductance, &decks::constant(opposite))?;
     let stream = transient(spice, job, stop, record)?;
@@ -522,21 +584,82 @@ fn three_state_sequence(
         bail!("precharge of {} did not close: {precharged:.4} V against {opposite} V when the pull opens", output.pin);
     }
 
-    // enable
-    let (delay, transition) = timing(spice, job, vdd, &output.pin, driven_high, enable_high, enable)?;
+    // enable, then disable
     let toggled = [Toggle { load: job.load * 1e-12, rises: driven_high }];
-    let outputs = vec![(output.pin.clone(), driven_high, delay, transition)];
-    record.edges.push(edge_record(spice, &stream, circuit, job, (enable, disable - quarter), enable_high, enabled, outputs, &toggled)?);
+    record.edges.push(edge_record(spice, &stream, circuit, job, (enable, disable - quarter), enable_high, enabled, vec![timed[0].clone()], &toggled)?);
+    record.edges.push(edge_record(spice, &stream, circuit, job, (disable, stop), !enable_high, disabled, vec![timed[1].clone()], &[])?);
+    Ok(())
+}
 
-    // disable, timed to the driver's current into the stiff pull
+/// The enable edge from the DC point with the driver off and its output held at the opposite rail
+/// by the precharge pull, which opens just before the edge, so the output starts at the other rail
+/// as the signoff arcs check starts it.
+#[allow(clippy::too_many_arguments)]
+fn enable_from_dc(
+    spice: &Ngspice,
+    circuit: &Circuit,
+    job: &Job,
+    output: &ThreeStateOutput,
+    enable_high: bool,
+    period: f64,
+    enabled: Leakage,
+    record: &mut Record,
+) -> Result<TimedOutput> {
+    let vdd = circuit.vdd;
+    let level = |high: bool| if high { vdd } else { 0.0 };
+    let stop = LEAD + period;
+    let driven_high = output.high[usize::from(enable_high)];
+    let opposite = level(!driven_high);
+    let ramp = decks::one_edge(level(!enable_high), level(enable_high), LEAD, job.full_ramp);
+    spice.run(&format!("alter @{}[pwl] = {}", decks::source(&job.input), decks::pwl_vector(&ramp)))?;
+    let opens = LEAD - PULL_EDGE;
+    let conductance = [(0.0, PRECHARGE_CONDUCTANCE), (opens - PULL_EDGE, PRECHARGE_CONDUCTANCE), (opens, 0.0), (stop + 1.0, 0.0)];
+    set_pull(spice, &output.pin, &conductance, &decks::constant(opposite))?;
+    let stream = transient(spice, job, stop, record)?;
+
+    let start = value_at(&stream, &format!("v({})", decks::node(&output.pin)), LEAD)?;
+    if (start - opposite).abs() > PRECHARGE_SHARE * vdd {
+        bail!("{} starts its enable at {start:.4} V, not at the opposite rail ({opposite} V)", output.pin);
+    }
+    event_window(&stream, circuit, job, LEAD, stop, enabled.supply, enable_high)?;
+    let (delay, transition) = timing(spice, job, vdd, &output.pin, driven_high, enable_high, LEAD)?;
+    Ok((output.pin.clone(), driven_high, delay, transition))
+}
+
+/// The disable edge from the DC point with the driver on and a stiff pull holding its output at the
+/// opposite rail. The delay ends when the driver's current into that pull has fallen to
+/// DISABLE_SHARE of its value at the edge start. 0 to Z is the rise of a disable arc, as Liberty
+/// has it, and its transition is the kit's fixed zero.
+#[allow(clippy::too_many_arguments)]
+fn disable_from_dc(
+    spice: &Ngspice,
+    circuit: &Circuit,
+    job: &Job,
+    output: &ThreeStateOutput,
+    enable_high: bool,
+    period: f64,
+    disabled: Leakage,
+    record: &mut Record,
+) -> Result<TimedOutput> {
+    let vdd = circuit.vdd;
+    let level = |high: bool| if high { vdd } else { 0.0 };
+    let stop = LEAD + period;
+    let driven_high = output.high[usize::from(enable_high)];
+    let ramp = decks::one_edge(level(enable_high), level(!enable_high), LEAD, job.full_ramp);
+    spice.run(&format!("alter @{}[pwl] = {}", decks::source(&job.input), decks::pwl_vector(&ramp)))?;
+    set_pull(spice, &output.pin, &decks::constant(DISABLE_CONDUCTANCE), &decks::constant(level(!driven_high)))?;
+    let stream = transient(spice, job, stop, record)?;
+
+    let node = decks::node(&output.pin);
     let sense = format!("i({})", decks::pull_sense(&output.pin));
-    let on = value_at(&stream, &sense, disable)?;
+    let on = value_at(&stream, &sense, LEAD)?;
     if !on.is_finite() || on == 0.0 {
         bail!("{} carries {on:e} A into the pull at the disable edge, so it has no on current to fall from", output.pin);
     }
+    event_window(&stream, circuit, job, LEAD, stop, disabled.supply, !enable_high)?;
     let edge = |rise: bool| if rise { "rise" } else { "fall" };
     spice.run(&format!(
-        "meas tran disable_{node} trig v({}) val={:e} td={disable:e} {}=1 targ {sense} val={:e} td={disable:e} cross=1",
+        "meas tran disable_{node} trig v({}) val={:e} td={LEAD:e} {}=1 targ {sense} val={:e} td={LEAD:e} cross=1",
         decks::node(&job.input),
         job.input_share * vdd,
         edge(!enable_high),
@@ -548,10 +671,7 @@ fn three_state_sequence(
     if !delay.is_finite() {
         bail!("{}: disable delay {delay:e} s is not finite", output.pin);
     }
-    // 0 to Z is the rise of a disable arc, as Liberty has it
-    let outputs = vec![(output.pin.clone(), !driven_high, delay * 1e9, 0.0)];
-    record.edges.push(edge_record(spice, &stream, circuit, job, (disable, stop), !enable_high, disabled, outputs, &[])?);
-    Ok(())
+    Ok((output.pin.clone(), !driven_high, delay * 1e9, 0.0))
 }
 
 /// Capacitance of a three-state output with its driver off: the pin is driven through the pull

@@ -50,7 +50,7 @@ The options and the pending list are checked before any folder is touched. After
 
 `zapcorn pending` prints `signoff/pending` and exits non-zero when a row names an accuracy gate; `zapcorn run` refuses such a list too. It also names, for each present row, the run that judges it, because only a run that writes the cell can find that nothing fails under the row.
 
-`zapcorn zload --lib LIBRARY --view VIEW` holds the Z load convention of ebufn_2 to OpenSTA (doc/method.rst, Three-state outputs). It runs `sta` with `sta/ebufn_2_load.tcl` on the one-cell design `sta/ebufn_2_load.v`, with TE_B held low and Z at 2 fF and then 20 fF of external load, and compares the A to Z delay of each edge with a plain ngspice deck of the cell driving the same ideal capacitor. It fails when one differs by more than the unseen timing bound, and also when no load would tell the library from one indexed by the external load. Its report goes to `build/zload/VIEW/report.md`. Both checks refuse `--jobs 0` and any view but plain and extracted before anything is touched, then remove `build/event/VIEW/` or `build/zload/VIEW/` ahead of every other step that can fail, and refuse a library whose units are not 1 ns and 1 pF (for `zapcorn event` also 1 V), because OpenSTA takes its units from the library.
+`zapcorn zload --lib LIBRARY --view VIEW` holds the Z load convention of ebufn_2 to OpenSTA (doc/method.rst, Three-state outputs). It runs `sta` with `sta/ebufn_2_load.tcl` on the one-cell design `sta/ebufn_2_load.v`, with TE_B held low and Z at 2 fF and then 20 fF of external load, and compares the A to Z delay of each edge with a plain ngspice deck of the cell driving the same ideal capacitor, in which A switches once from the DC point. It fails when one differs by more than the unseen timing bound, and also when no load would tell the library from one indexed by the external load. Its report goes to `build/zload/VIEW/report.md`. Both checks refuse `--jobs 0` and any view but plain and extracted before anything is touched, then remove `build/event/VIEW/` or `build/zload/VIEW/` ahead of every other step that can fail, and refuse a library whose units are not 1 ns and 1 pF (for `zapcorn event` also 1 V), because OpenSTA takes its units from the library.
 
 `zapcorn compare OLD NEW` compares two Liberty files, such as a fresh library against `doc/results/tt_first_cells.plain.lib`, and prints a Markdown table with one row per arc class.
 
