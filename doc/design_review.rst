@@ -153,8 +153,8 @@ The first run and a probe with plain ngspice decks written apart from the projec
      - covered by
    * - M1
      - One transient carried the rising and then the falling input edge, so a falling edge followed a toggle and a rising edge started from the DC point. Plain nor4b_4, A falling with B = C = 0 and D_N = 1, at 1.5 ns and 0.5 fF: 416.72 ps after a rising A edge, 443.03 ps from the DC point.
-     - Every transient starts from the DC point with the input high and carries a preconditioning fall, the measured rise and the measured fall, one period apart, and the preconditioning edge must settle by the window rule. The independent decks start the same way and share no code. A job's record does not depend on the jobs before it in its session.
-     - ``start_state::a_record_does_not_depend_on_the_jobs_before_it`` (the same job alone, after a job of the same states and after one of other states, equal to the last bit, and its delay near the preconditioned figure); ``decks::tests::every_measured_edge_follows_the_opposite_edge``; case 1 of ``zapcorn independent`` in ``.ci/run``
+     - Every energy transient starts from the DC point with the input high and carries a preconditioning fall, the measured rise and the measured fall, one period apart, and the preconditioning edge must settle by the window rule. The independent cycle decks start the same way and share no code. A job's record does not depend on the jobs before it in its session.
+     - ``start_state::a_record_does_not_depend_on_the_jobs_before_it`` (the same job alone, after a job of the same states and after one of other states, equal to the last bit, and its delay near a plain deck's figure from the DC point); ``decks::tests::every_measured_edge_follows_the_opposite_edge``; case 1 of ``zapcorn independent`` in ``.ci/run``
    * - M2
      - The static current was the mean over the last 10 % of the trace. On the extracted nor4b_4 after A rising (B = C = 0, D_N = 1, 0.6128 ns, 1.307 fF) that is a decaying stack tail, and the written table gave 10.69 fJ.
      - The static current is the DC leakage of the state after the edge from an operating point at ``reltol=1e-6 abstol=1e-15``. The tail beyond the window is reported per cell and view.
@@ -297,3 +297,7 @@ A third review of the landed project ran b97b1e5 against 42 bad-input, interrupt
      - ``signoff run`` of the release scope with ``--seed 20261221`` failed four items that the pending list did not hold: nor4b_4 energy of C in both views and ebufn_2 A to Z rise delay and slew in the extracted view.
      - The draw has a scope of its own, ``review``, because signoff fails a row with nothing under it and these items pass at the default seed. Each failing item of the draw has a row narrowed to ``plain-review`` or ``extracted-review`` with signoff's figure beside the project's deck figure.
      - ``tests/cases/stack_node.py`` (nor4b_4), ``tests/cases/index_as_load.py`` (ebufn_2), ``tests/cases/review_rows.py``, which prints the rows from the draw's report.json
+   * - start
+     - nor4b_4 Y rise tables, timed after a preconditioning edge, were up to 7.4 % fast against one edge from the DC point at ec9db3b.
+     - Delay and transition are timed from the DC point.
+     - DC-point cases of ``tests/cases/independent.toml``
