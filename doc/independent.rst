@@ -132,7 +132,7 @@ A ``disable_point`` times the edge of an enable input that turns a three-state d
 
 The pull's current at the start of the input ramp is the driver's on current. The delay runs from the input crossing its input threshold (50 % in the written header) to the pull's current falling to 10 % of the on current, both read from the samples and interpolated linearly between them. Only the ratio of the current to the on current is used, so either sign of current is timed alike. The delay is negative when the current falls before the input reaches its threshold. A deck whose on current is zero or whose current never falls to 10 % fails.
 
-The characteriser disables, enables and disables again before its measured edge, and these decks disable once from the DC point, so an agreement also shows that the delay does not depend on that start. On the libraries of run ``eb4`` the plain cell_fall at 1.5 ns and 5.9 fF was written as −127.40 ps, and the deck gave −127.52 ps.
+The characteriser times the disable from the DC point with the driver on as well, with its own pull element and measure. On the libraries of run ``release`` at 9c05136 the plain cell_fall at 1.5 ns and 5.9 fF was written as −127.41 ps, and the deck gave −127.52 ps.
 
 Compared items
 --------------
