@@ -177,7 +177,7 @@ Capacitance of the output. The output is driven through the pull element at 1 S 
 
 Load of the output. OpenSTA sums the capacitance of every pin on a net, the driver's own output included, and reads the driver's tables at that sum. The delay and power tables of a three-state output are therefore indexed by the total load of the net. They take the kit's delay index of the output, which is its power index plus the kit's Z capacitance, and every point is simulated with an ideal capacitor of the index less the written capacitance of the output. The split takes half of index·VDD² off each output edge, which OpenSTA adds back as switching power. No net can load the output with less than its own capacitance, so index values below the written capacitance leave the grid and the capacitance itself (the output with no load) becomes the first value. In the extracted view of run ``release`` that replaced 3.2537 and 4.0094 fF by 4.783 fF.
 
-Enable and disable. One energy transient serves one state, slew and load of both arcs. The input starts at the level that enables the driver, so the operating point has the output at its driven level, and it disables, enables and disables again one period apart. The preconditioning disable takes the output to the opposite rail through the precharge pull, which opens a quarter period before the enable edge, so the enable starts from the other rail with no fight. The output must be within 1 % of VDD of that rail when the pull opens, or the period is doubled. Each arc is timed on a transient of its own from the operating point, as every other edge is. The enable's operating point has the driver off and the output held at the opposite rail by the precharge pull, which opens just before the edge, so the enable starts as the signoff arcs check starts it ("Z starting at 0 V"). The output must still be within 1 % of VDD of that rail at the edge start. The enable is timed like any output edge, and its window closes on the output and the supply current. The disable arc's transitions are written as the kit writes them, a scalar 0, and are not checked. The signoff arcs check does not simulate ``three_state_disable`` (its report notes "entry types that are not simulated: three_state_disable"), so the unseen timing gate alone holds the disable tables.
+Enable and disable. One energy transient serves one state, slew and load of both arcs. The input starts at the level that enables the driver, so the operating point has the output at its driven level, and it disables, enables and disables again one period apart. The preconditioning disable takes the output to the opposite rail through the precharge pull, which opens a quarter period before the enable edge, so the enable starts from the other rail with no fight. The output must be within 1 % of VDD of that rail when the pull opens, or the period is doubled. Each arc is timed on a transient of its own from the operating point, as every other edge is. The enable's operating point has the driver off and the output held at the opposite rail by the precharge pull, which opens just before the edge, so the output starts at the other rail as in the signoff arcs check ("Z starting at 0 V"). That check reaches the start of an ebufn_2 edge through earlier input vectors instead, and holds Z with a pull that opens about 0.5 ns before an enable edge, so its start is not the DC point. At its failed enable items of run ``release`` the characteriser's worker, run with the index as the external capacitor by ``tests/cases/index_as_load.py``, came within −3.9 % to +3.3 % of signoff's figures. The output must still be within 1 % of VDD of that rail at the edge start. The enable is timed like any output edge, and its window closes on the output and the supply current. The disable arc's transitions are written as the kit writes them, a scalar 0, and are not checked. The signoff arcs check does not simulate ``three_state_disable`` (its report notes "entry types that are not simulated: three_state_disable"), so the unseen timing gate alone holds the disable tables.
 
 Disable delay. A disable delay tells the next driver of a bus when this one has let go, so it ends when the driver's own output current has fallen to a small share of its on value. The disable's operating point has the driver on and the pull closed at 1 S to the rail opposite to the driven level, which holds Z within a few millivolts of that rail. The pull's current at the start of the input edge is the driver's on current, and the delay runs from the input's 50 % point to that current falling to 10 % of it. The pull's RC with the largest load index of the extracted view (128 fF) is 0.13 ps, so the tables do not depend on the load. A 1.5 ns TE_B rise of plain ebufn_2 gave −127.4 ps at 5.9 fF and −127.3 ps at 128 fF in run ``release`` (doc/results/release.md). The disable delay that was written before timed Z leaving its level by 10 % of VDD against a 10 kΩ pull. It carried the pull's RC with the load, so in the release run at d4936ad the same edge gave −782.0 ps at 5.9 fF, while the driver still conducted, and a 0.1225 ns edge gave −29.6 ps at 5.9 fF and 212.7 ps at 128 fF. The architecture's disable measure (a resistive pull and a fixed departure) was replaced by this one for that reason.
 
@@ -215,7 +215,7 @@ The ``.option`` line is the line of the decks that the signoff arcs check writes
 
 The switching input is a linear ramp over the full swing whose 20 % to 80 % time equals the index value. With the slew thresholds and derate read from the shipped header (20 %, 80 %, 1.0) the full ramp lasts index/0.6. The other inputs are held at their side-state levels. The output of the timed arc carries the load of the point, and every other output carries the smallest load index of its own grid for the switching input. A hidden-power point loads every output with the smallest load index of the cell's final arc grids. That is 0.0005 pF (0.5 fF) for every cell so far except ebufn_2, whose first Z index is the kit's 3.2537 fF in the plain view and the written Z capacitance of 4.783 fF in the extracted view in run ``release`` (see Three-state outputs).
 
-Delay and transition are timed on one edge from the DC operating point of the state before it, which is how a direct transistor-level run and the signoff arcs check time an edge. Energy is measured on edges that follow the opposite edge of the same input. An arc point therefore has two transients.
+Delay and transition are timed on one edge from the DC operating point of the state before it, which is how a direct transistor-level run times an edge, and how the signoff arcs check times every edge of a cell without a three-state output. Energy is measured on edges that follow the opposite edge of the same input. An arc point therefore has two transients.
 
 - The energy transient carries three edges of the switching input. The input starts high and falls at 50 ps, rises one period later and falls again one period after that, and the transient stops one period after the last edge. The energy of the rise and of the last fall is measured, so each follows the opposite edge of the same input and side state, held for one period. The first fall starts from the operating point, and it gives the delay and transition of the fall.
 - The timing transient holds the input low from the operating point, raises it at 50 ps and stops one period later. It gives the delay and transition of the rise.
