@@ -1,6 +1,6 @@
 # Release of six cells at tt
 
-These figures come from run `release`, made by `target/release/zapcorn run --name release --jobs 8` in a clean clone of commit 9c05136 on an 8-core machine, with the shared folder beside the clone and nothing else running. The corner is tt_025C_1v80 (1.80 V, 25 C). The run characterised sky130_fd_sc_hd__nor4b_4, a2bb2o_1, mux2i_2, xnor3_1, fa_1 and ebufn_2 in the plain and the extracted view, put its libraries in place under `doc/results/release/` and the libraries of the CI sample under `doc/results/sample/`, and ran both signoff configurations with `-D scope=release -D libs=doc/results/release`. `doc/results/release.toml` holds the digest of its inputs, the verdict lines and the digest of each library. These libraries are generated files, and their generator is `zapcorn run --name release`. The sample libraries are byte for byte those of run `ci` (`zapcorn run --name ci --sample --jobs 4`) at the same commit.
+These figures come from run `release`, made by `target/release/zapcorn run --name release --jobs 8` in a clean clone of commit 9c05136 on an 8-core machine, with the shared folder beside the clone and nothing else running. The corner is tt_025C_1v80 (1.80 V, 25 C). The run characterised sky130_fd_sc_hd__nor4b_4, a2bb2o_1, mux2i_2, xnor3_1, fa_1 and ebufn_2 in the plain and the extracted view, put its libraries in place under `doc/results/release/` and the libraries of the CI sample under `doc/results/sample/`, and ran both signoff configurations with `-D scope=release -D libs=doc/results/release`. `doc/results/release.toml` holds the digest of its inputs, the verdict lines and the digest of each library. These libraries are generated files, and their generator is `zapcorn run --name release`. The sample libraries are byte for byte those of a run `ci` (`zapcorn run --name ci --sample --jobs 4`) built from the measurement and writer sources of 9c05136.
 
 Delay and transition are timed on one edge from the DC operating point of the state before it, and energy on preconditioned edges, so every arc point has an energy transient and a timing transient (Characterisation method, Testbench). The characterisation took 61,028 transients in 145 circuit loads (1,612.3 s of loading), 0.239 s a transient on average, and 2,207 s of wall time. Of 30,648 points, 371 doubled their energy period (at most 3 times) and 262 their timing period (once each), and no point failed. Refinement added 259 rows or columns in its first pass, 10 in its second and none in its third. The whole run, signoff runs and fault entries included, took 47 min 16 s of wall time and 17,463 CPU-seconds (user and system time of the run and its children, from `/usr/bin/time -v`).
 
