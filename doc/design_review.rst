@@ -73,7 +73,7 @@ A second reading of the plan gave three more cases. Each was checked against the
      - covered by
    * - R1
      - An ebufn_2 TE_B edge that leaves Z at its level switches the enable circuit and draws supply energy, but TE_B had no input-pin group and Z's group is charged only when Z toggles, so OpenSTA would report nothing for it.
-     - Held for the plan and is mended. TE_B carries internal_power for both edges, when A and when !A, measured with Z already at its driven level and no pull resistor, and that part comes off Z's TE_B group.
+     - Held for the plan and is mended. TE_B carries internal_power for both edges, when A and when !A, measured with Z already at its driven level and no pull resistor, and that part comes off Z's TE_B group. OpenSTA charges Z's groups at the activity of A, so a TE_B edge is charged to TE_B's own group alone, and Z's TE_B groups do not enter report_power.
      - the TE_B groups of ebufn_2 in run ``release``, held by the unseen energy gate; ``three_state_tests::an_enable_point_leaves_out_the_pins_own_energy_of_the_same_edge``; the TE_B cases of ``tests/cases/independent.toml``
    * - R2
      - A library too large for CI would be signed off on a fixed sample, so an arc outside the sample could miss its bound while CI prints SIGNOFF PASS.

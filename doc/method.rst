@@ -181,7 +181,7 @@ Enable and disable. One energy transient serves one state, slew and load of both
 
 Disable delay. A disable delay tells the next driver of a bus when this one has let go, so it ends when the driver's own output current has fallen to a small share of its on value. The disable's operating point has the driver on and the pull closed at 1 S to the rail opposite to the driven level, which holds Z within a few millivolts of that rail. The pull's current at the start of the input edge is the driver's on current, and the delay runs from the input's 50 % point to that current falling to 10 % of it. The pull's RC with the largest load index of the extracted view (128 fF) is 0.13 ps, so the tables do not depend on the load. A 1.5 ns TE_B rise of plain ebufn_2 gave −127.4 ps at 5.9 fF and −127.3 ps at 128 fF in run ``release`` (doc/results/release.md). The disable delay that was written before timed Z leaving its level by 10 % of VDD against a 10 kΩ pull. It carried the pull's RC with the load, so in the release run at d4936ad the same edge gave −782.0 ps at 5.9 fF, while the driver still conducted, and a 0.1225 ns edge gave −29.6 ps at 5.9 fF and 212.7 ps at 128 fF. The architecture's disable measure (a resistive pull and a fixed departure) was replaced by this one for that reason.
 
-Energy. The window of an edge that leaves the output undriven closes on the supply current alone, and no load term is taken off for that output. The input's own hidden-power points (no pull, the output already at its driven level after a preconditioning enable) give its input-pin groups when A and when !A, and these points are also simulated at every slew of the enable arc. The output's group of the enable input holds the enable edge less the input's own energy of the same edge at the same slew, one group per side state with its when, holding the one output edge that the enable gives there (rise_power when A, fall_power when !A). OpenSTA then charges an enable event to both groups, and a disable event to the input's group alone. The energy of the second disable is recorded and is not written.
+Energy. The window of an edge that leaves the output undriven closes on the supply current alone, and no load term is taken off for that output. The input's own hidden-power points (no pull, the output already at its driven level after a preconditioning enable) give its input-pin groups when A and when !A, and these points are also simulated at every slew of the enable arc. The output's group of the enable input holds the enable edge less the input's own energy of the same edge at the same slew, one group per side state with its when, holding the one output edge that the enable gives there (rise_power when A, fall_power when !A). OpenSTA charges Z's groups at the activity of Z's function (A), so an edge of TE_B alone is charged to TE_B's own group only, and the energy in Z's groups of TE_B does not enter report_power. The energy of the second disable is recorded and is not written.
 
 Comparison with the kit. The kit indexes Z's power tables by the external load and writes the whole enable event into Z's group, with no group on TE_B. Run on the kit's own tt library reduced to ebufn_2, in a study scope with ``parasitics = "c"`` that is not committed, the signoff arcs check gave 31.37 fJ for an A cycle at 10 ps and 0.5 fF beyond the load's C·VDD², against 30.41 fJ in the kit's tables (Z and A's own group), so the kit's split takes half of the external load's C·VDD² off. The kit power median therefore reads zapcorn's Z tables at the kit's load plus its Z capacitance, takes half of that capacitance's C·VDD² off the kit's figure, and adds TE_B's own group of the same edge to zapcorn's enable figure. In run ``release`` the median came to 32.7 % in the plain view and 7.17 % in the extracted view. On trial runs before the Z capacitance took its 200 ns ramp, reading the kit at its load plus its Z capacitance alone gave 57.8 % (plain, run ``eb1``), taking half of that capacitance's C·VDD² off as well gave 43.0 % (plain) and 24.1 % (extracted, run ``eb2``), and adding TE_B's own group then gave 28.6 % and 6.9 % on the records of ``eb2``.
 
@@ -664,3 +664,5 @@ Not built yet
 -------------
 
 The corner families, Monte Carlo, leakage, the design-level check and the cells inv_1 and nand2_1 are not built. Each is listed in ``signoff/pending``.
+
+Whole paths through a2bb2o_1 A1_N or A2_N with B1 and B2 low fail the 10 % path bound now, because each timing group holds the slowest side state of its sense and no state-dependent timing is written. OpenSTA then reads such a stage at its slowest state for the max and the min delay alike, so hold checks through these arcs are optimistic.
