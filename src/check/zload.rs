@@ -809,7 +809,7 @@ Driver waveform slew = 0.050000
     }
 
     #[test]
-    fn deck_ramps_a_over_the_slew_after_the_opposite_edge() {
+    fn deck_ramps_a_once_over_the_slew_from_its_dc_level() {
         for edge in [Edge::Rise, Edge::Fall] {
             let spec = deck(&setup(), edge, 0.002, "trial");
             close(spec.full_ramp, 0.1e-9 / 0.6, 1e-18);
@@ -827,9 +827,9 @@ Driver waveform slew = 0.050000
                 1e-15,
             );
 
-            // the edge before the measured one goes the other way
-            let before = corners.iter().rfind(|corner| corner.0 < spec.start()).unwrap();
-            assert_eq!(before.1, if rising { 0.0 } else { VDD });
+            // A holds its level before the edge from time zero
+            let level = if rising { 0.0 } else { VDD };
+            assert!(corners.iter().filter(|corner| corner.0 < spec.start()).all(|corner| corner.1 == level), "{corners:?}");
             assert!(text.contains("vpin_te_b te_b 0 0\n"), "{text}");
             assert!(text.contains("cout_z z 0 2e-3p\n"), "{text}");
         }
