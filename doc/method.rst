@@ -222,7 +222,7 @@ Delay and transition are timed on one edge from the DC operating point of the st
 
 A hidden-power point has no timed output and runs the energy transient alone.
 
-In a series stack the inner nodes float at the operating point, so the start matters. For plain nor4b_4, A falling with B = C = 0 and D_N = 1, at 1.0993 ns and 0.64 fF, the independent decks give a Y rise of 388.7 ps from the operating point and 368.5 ps after a rising A edge held for R + 5 ns (``independent_deck::a_nor4b_4_rise_is_slower_from_the_dc_point_through_the_ngspice_program``). The edge from the operating point is the slower one there, and it is the edge that an input held for some microseconds gives, because the floating node relaxes towards its DC level. The energy keeps the preconditioned start for the reason given at the end of this section. The preconditioned edge also changes slowly with the hold, so the hold is part of the energy definition and equals the period below. A floating node can even keep the charge of the starting operating point over more than one cycle (doc/independent.rst, Edge sequence), so the start level is part of the definition too, and it is the input high. The first fall must settle by the window rule of Measurements before the measured rise starts, and the timed rise must settle by the same rule before its transient ends.
+In a series stack the inner nodes float at the operating point, so the start matters. For plain nor4b_4, A falling with B = C = 0 and D_N = 1, at 1.0993 ns and 0.64 fF, the independent decks give a Y rise of 388.7 ps from the operating point and 368.5 ps after a rising A edge held for the full ramp plus 5 ns (``independent_deck::a_nor4b_4_rise_is_slower_from_the_dc_point_through_the_ngspice_program``). The edge from the operating point is the slower one there, and it is also the edge of an input that has been held long enough for the floating node to relax to its DC level. The energy keeps the preconditioned start for the reason given at the end of this section. The preconditioned edge also changes slowly with the hold, so the hold is part of the energy definition and equals the period below. A floating node can even keep the charge of the starting operating point over more than one cycle (doc/independent.rst, Edge sequence), so the start level is part of the definition too, and it is the input high. The first fall must settle by the window rule of Measurements before the measured rise starts, and the timed rise must settle by the same rule before its transient ends.
 
 The period is
 
