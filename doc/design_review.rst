@@ -298,6 +298,6 @@ A third review of the landed project ran b97b1e5 against 42 bad-input, interrupt
      - The draw has a scope of its own, ``review``, because signoff fails a row with nothing under it and these items pass at the default seed. Each failing item of the draw has a row narrowed to ``plain-review`` or ``extracted-review`` with signoff's figure beside the project's deck figure.
      - ``tests/cases/stack_node.py`` (nor4b_4), ``tests/cases/index_as_load.py`` (ebufn_2), ``tests/cases/review_rows.py``, which prints the rows from the draw's report.json
    * - start
-     - nor4b_4 Y rise tables, timed after a preconditioning edge, were up to 7.4 % fast against one edge from the DC point at ec9db3b.
+     - nor4b_4 Y rise tables, timed after a preconditioning edge, were up to 7.4 % fast against one edge from the DC point in run ci at ec9db3b.
      - Delay and transition are timed from the DC point.
      - DC-point cases of ``tests/cases/independent.toml``
